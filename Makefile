@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# Makefile -- build, main job and tests of scuclk
+# ------------------------------------------------------------------------------
+BUILD   := build/cmake
+CONFIG  := signoff/scuclk.toml
+CORNER  ?= tt
+APT     := cmake g++ make
+
+.PHONY: all deps build loop unit signoff test pending behavioural clean
+
+all: build
+
+# ============================================================================
+# Set-up
+# ============================================================================
+deps:
+	@missing=""; for tool in cmake g++ make; do command -v $$tool >/dev/null || missing=1; done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" = 0 ]; then \
+	    DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT) >/dev/null; \
+	  else echo "install: $(APT)"; exit 1; fi; \
+	fi
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+build: deps
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD) -j4
+
+# ============================================================================
+# Main job: the closed transistor loop at one corner
+# ============================================================================
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+behavioural: build
+	mkdir -p build/behavioural
+	cp benches/dev/loop_behavioural.sp build/behavioural/
+	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1
+	$(BUILD)/scuclk_loop measure build/behavioural/loop_behavioural.txt 1.8
+
+# ============================================================================
+# Tests
+# ============================================================================
+unit: build
+	cd $(BUILD) && ctest --output-on-failure
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: open rows, cells and faults"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build spec

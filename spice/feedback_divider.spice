@@ -1,0 +1,174 @@
+* ------------------------------------------------------------------------------
+* feedback_divider.spice -- TSPC modulus chain, divide by 8 to 31
+* ------------------------------------------------------------------------------
+
+.subckt feedback_divider clk n4 n3 n2 n1 n0 fb vdd vss
+
+* ------------------------------------------------------------------------------
+* Cell 0
+* ------------------------------------------------------------------------------
+* full input rate: counts to 3.4 GHz at ss, 4 GHz at tt
+* toggle flip-flop
+XMt0p1 toggle0_u state0    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMt0p2 toggle0_v n0_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMt0p3 toggle0_u mod0_b    toggle0_v vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMt0p4 toggle0_x clk       toggle0_u vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMt0n1 toggle0_x state0    toggle0_w vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt0n2 toggle0_w mod0_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt0n3 toggle0_w n0_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt0p5 toggle0_y clk       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt0n4 toggle0_y toggle0_x toggle0_e vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt0n5 toggle0_e clk       vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt0p6 state0    toggle0_y vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMt0n6 state0    clk       toggle0_f vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt0n7 toggle0_f toggle0_y vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+* A held TSPC output dips to about 1.1 V at each clock edge. The inverter
+* keeps the dip off the next cell's clock (under 0.2 V at every corner).
+XMc0p  clk1      state0    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872   as=0.4872   pd=3.94  ps=3.94
+XMc0n  clk1      state0    vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+* modulus flip-flop
+* It samples the next cell's modulus only while clk1 is high, a whole clk
+* period after clk1 rose, so the ripple through the chain never races it.
+XMm0p1 mod0_u    clk1      vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMm0p2 mod0_x    clk       mod0_u    vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMm0n1 mod0_x    clk1      vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm0p3 mod0_y    clk       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm0n2 mod0_y    mod0_x    mod0_e    vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm0n3 mod0_y    mod1_b    mod0_e    vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm0n4 mod0_e    clk       vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm0p4 mod0_b    mod0_y    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMm0n5 mod0_b    clk       mod0_f    vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm0n6 mod0_f    mod0_y    vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+* program bit
+XMb0p  n0_b      n0        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMb0n  n0_b      n0        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Cell 1
+* ------------------------------------------------------------------------------
+* half rate
+* toggle flip-flop
+XMt1p1 toggle1_u state1    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt1p2 toggle1_v n1_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt1p3 toggle1_u mod1_b    toggle1_v vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt1p4 toggle1_x clk1      toggle1_u vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt1n1 toggle1_x state1    toggle1_w vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt1n2 toggle1_w mod1_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt1n3 toggle1_w n1_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt1p5 toggle1_y clk1      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt1n4 toggle1_y toggle1_x toggle1_e vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt1n5 toggle1_e clk1      vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt1p6 state1    toggle1_y vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMt1n6 state1    clk1      toggle1_f vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt1n7 toggle1_f toggle1_y vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+* clock to the next cell
+XMc1p  clk2      state1    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
+XMc1n  clk2      state1    vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+* modulus flip-flop
+XMm1p1 mod1_u    clk2      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm1p2 mod1_x    clk1      mod1_u    vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm1n1 mod1_x    clk2      vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm1p3 mod1_y    clk1      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm1n2 mod1_y    mod1_x    mod1_e    vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm1n3 mod1_y    mod2_b    mod1_e    vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm1n4 mod1_e    clk1      vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm1p4 mod1_b    mod1_y    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMm1n5 mod1_b    clk1      mod1_f    vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm1n6 mod1_f    mod1_y    vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+* program bit
+XMb1p  n1_b      n1        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMb1n  n1_b      n1        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Cell 2
+* ------------------------------------------------------------------------------
+* quarter rate, near minimum
+* toggle flip-flop
+XMt2p1 toggle2_u state2    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt2p2 toggle2_v n2_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt2p3 toggle2_u mod2_b    toggle2_v vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt2p4 toggle2_x clk2      toggle2_u vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt2n1 toggle2_x state2    toggle2_w vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt2n2 toggle2_w mod2_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt2n3 toggle2_w n2_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt2p5 toggle2_y clk2      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt2n4 toggle2_y toggle2_x toggle2_e vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt2n5 toggle2_e clk2      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt2p6 state2    toggle2_y vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt2n6 state2    clk2      toggle2_f vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt2n7 toggle2_f toggle2_y vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* clock to the next cell
+XMc2p  clk3      state2    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+XMc2n  clk3      state2    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* modulus flip-flop
+XMm2p1 mod2_u    clk3      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm2p2 mod2_x    clk2      mod2_u    vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm2n1 mod2_x    clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm2p3 mod2_y    clk2      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm2n2 mod2_y    mod2_x    mod2_e    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* Range extension: n4 low holds this cell's modulus input active, so the
+* chain ends here and cell 3 runs idle.
+XMm2n3 mod2_y    mod3_b    mod2_z    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm2n4 mod2_z    n4        mod2_e    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm2n5 mod2_e    clk2      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm2p4 mod2_b    mod2_y    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm2n6 mod2_b    clk2      mod2_f    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm2n7 mod2_f    mod2_y    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* program bit
+XMb2p  n2_b      n2        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMb2n  n2_b      n2        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Cell 3
+* ------------------------------------------------------------------------------
+* eighth rate, near minimum
+* toggle flip-flop
+XMt3p1 toggle3_u state3    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt3p2 toggle3_v n3_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt3p3 toggle3_u mod3_b    toggle3_v vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt3p4 toggle3_x clk3      toggle3_u vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt3n1 toggle3_x state3    toggle3_w vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt3n2 toggle3_w mod3_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt3n3 toggle3_w n3_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt3p5 toggle3_y clk3      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt3n4 toggle3_y toggle3_x toggle3_e vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt3n5 toggle3_e clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt3p6 state3    toggle3_y vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMt3n6 state3    clk3      toggle3_f vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMt3n7 toggle3_f toggle3_y vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* clock to the next cell
+XMc3p  clk4      state3    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMc3n  clk4      state3    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* modulus flip-flop
+XMm3p1 mod3_u    clk4      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm3p2 mod3_x    clk3      mod3_u    vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm3n1 mod3_x    clk4      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm3p3 mod3_y    clk3      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm3n2 mod3_y    mod3_x    mod3_e    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm3n3 mod3_e    clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm3p4 mod3_b    mod3_y    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+XMm3n4 mod3_b    clk3      mod3_f    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMm3n5 mod3_f    mod3_y    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* program bit
+XMb3p  n3_b      n3        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+XMb3n  n3_b      n3        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Output
+* ------------------------------------------------------------------------------
+* fb is cell 0's modulus pulse, one clk period wide and timed by clk
+XMfbp  fb        mod0_b    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872   as=0.4872   pd=3.94  ps=3.94
+XMfbn  fb        mod0_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* estimated wire load, clock spine and fb route
+Cwclk  clk       vss       2f
+Cwclk1 clk1      vss       1f
+Cwclk2 clk2      vss       1f
+Cwclk3 clk3      vss       1f
+Cwfb   fb        vss       2f
+
+.ends feedback_divider
+

@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------------------
+* loop_filter.spice -- third-order passive loop filter
+* ------------------------------------------------------------------------------
+
+.subckt loop_filter cp_out c1_top vctrl vss
+
+* ------------------------------------------------------------------------------
+* Zero
+* ------------------------------------------------------------------------------
+* R1 10 kohm, w 1 um like the pump's Rref so Icp*R1 tracks
+XR1     cp_out  c1_top  vss sky130_fd_pr__res_high_po  w=1      l=29.65
+* C1 56 pF
+XC1     c1_top  vss         sky130_fd_pr__cap_mim_m3_1 w=167.2  l=167.2
+
+* ------------------------------------------------------------------------------
+* Second pole
+* ------------------------------------------------------------------------------
+* C2 0.6 pF less 50 fF on cp_out: pump switch and park gate junctions, the
+* replica amplifier gate and the wire to the filter
+XC2     cp_out  vss         sky130_fd_pr__cap_mim_m3_1 w=16.43  l=16.43
+
+* ------------------------------------------------------------------------------
+* Third pole
+* ------------------------------------------------------------------------------
+* R3 4 kohm
+XR3     cp_out  vctrl   vss sky130_fd_pr__res_high_po  w=1      l=11.16
+* C3 0.15 pF less 30 fF for the ring's control input and its wire
+XC3     vctrl   vss         sky130_fd_pr__cap_mim_m3_1 w=7.6    l=7.6
+
+.ends loop_filter

@@ -1,0 +1,96 @@
+// -----------------------------------------------------------------------------
+// loop_metrics.cpp -- phase error, static phase error and spur
+// -----------------------------------------------------------------------------
+#include "loop_metrics.hpp"
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace scuclk {
+
+std::vector<PhaseSample> phase_errors(const std::vector<double>& reference_edges,
+                                      const std::vector<double>& feedback_edges,
+                                      double reference_period)
+{
+    if (reference_edges.empty() || feedback_edges.empty())
+        throw MeasureError("no reference or no feedback edges");
+    std::vector<PhaseSample> samples;
+    for (double t_ref : reference_edges) {
+        auto next = std::lower_bound(feedback_edges.begin(), feedback_edges.end(), t_ref);
+        double best = INFINITY;
+        if (next != feedback_edges.end())
+            best = *next - t_ref;
+        if (next != feedback_edges.begin() && std::fabs(*(next - 1) - t_ref) < std::fabs(best))
+            best = *(next - 1) - t_ref;
+        if (std::fabs(best) < 0.5 * reference_period)
+            samples.push_back({t_ref, best});
+    }
+    return samples;
+}
+
+std::vector<PhaseSample> last_samples(const std::vector<PhaseSample>& samples,
+                                      std::size_t count)
+{
+    if (samples.size() < count)
+        throw MeasureError("only " + std::to_string(samples.size()) +
+                           " paired edges, " + std::to_string(count) + " needed");
+    return {samples.end() - count, samples.end()};
+}
+
+double largest_error(const std::vector<PhaseSample>& samples)
+{
+    if (samples.empty())
+        throw MeasureError("no phase samples");
+    double worst = 0;
+    for (const auto& sample : samples)
+        worst = std::max(worst, std::fabs(sample.error));
+    return worst;
+}
+
+double mean_error(const std::vector<PhaseSample>& samples)
+{
+    if (samples.empty())
+        throw MeasureError("no phase samples");
+    double sum = 0;
+    for (const auto& sample : samples)
+        sum += sample.error;
+    return sum / samples.size();
+}
+
+double reference_spur_dbc(const std::vector<double>& output_edges,
+                          double reference_frequency)
+{
+    const std::size_t count = output_edges.size();
+    if (count < 16)
+        throw MeasureError("too few output edges for a spur");
+
+    // straight-line fit t = a + k T
+    double sum_k = 0, sum_t = 0, sum_kk = 0, sum_kt = 0;
+    for (std::size_t k = 0; k < count; ++k) {
+        sum_k += k;
+        sum_t += output_edges[k];
+        sum_kk += double(k) * k;
+        sum_kt += k * output_edges[k];
+    }
+    double period = (count * sum_kt - sum_k * sum_t) / (count * sum_kk - sum_k * sum_k);
+    double offset = (sum_t - period * sum_k) / count;
+    if (!(period > 0))
+        throw MeasureError("output edges do not advance");
+
+    // deviation resolved at f_ref
+    const double two_pi = 2 * M_PI;
+    double in_phase = 0, quadrature = 0;
+    for (std::size_t k = 0; k < count; ++k) {
+        double deviation = output_edges[k] - (offset + k * period);
+        double angle = two_pi * reference_frequency * output_edges[k];
+        in_phase += deviation * std::cos(angle);
+        quadrature += deviation * std::sin(angle);
+    }
+    double amplitude = 2.0 / count * std::hypot(in_phase, quadrature);
+
+    double beta = two_pi * amplitude / period;
+    return 20 * std::log10(std::max(beta / 2, 1e-15));
+}
+
+}  // namespace scuclk

@@ -1,0 +1,97 @@
+// -----------------------------------------------------------------------------
+// spice_run.cpp -- corner settings and ngspice batch runs
+// -----------------------------------------------------------------------------
+#include "spice_run.hpp"
+#include "waveform.hpp"
+
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <unistd.h>
+
+namespace scuclk {
+
+namespace {
+
+std::string required(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw MeasureError(std::string("environment variable ") + name + " is not set");
+    return value;
+}
+
+double required_number(const char* name)
+{
+    std::string text = required(name);
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0')
+        throw MeasureError(std::string(name) + " is not a number: " + text);
+    return value;
+}
+
+}  // namespace
+
+Corner Corner::from_environment()
+{
+    Corner corner;
+    corner.name = required("SIGNOFF_CORNER");
+    corner.header = required("SIGNOFF_HEADER");
+    corner.netlist = required("SIGNOFF_NETLIST");
+    corner.folder = required("SIGNOFF_DIR");
+    corner.vdd = required_number("SIGNOFF_VDD");
+    corner.temp = required_number("SIGNOFF_TEMP");
+    const char* root = std::getenv("SCUCLK_ROOT");
+    if (root && *root) {
+        corner.root = root;
+    } else {
+        char buffer[4096];
+        if (!getcwd(buffer, sizeof buffer))
+            throw MeasureError("cannot read the working folder");
+        corner.root = buffer;
+    }
+    return corner;
+}
+
+void run_ngspice(const Corner& corner, const std::string& name, const std::string& text)
+{
+    std::string deck = corner.folder + "/" + name + ".sp";
+    std::string log = corner.folder + "/" + name + ".log";
+    {
+        std::ofstream file(deck);
+        if (!(file << text))
+            throw MeasureError("cannot write " + deck);
+    }
+    std::string command = "cd '" + corner.folder + "' && ngspice -b '" + deck + "' > '" + log + "' 2>&1";
+    int status = std::system(command.c_str());
+    if (status != 0)
+        throw MeasureError("ngspice failed on " + deck + " (status " + std::to_string(status) + "), see " + log);
+
+    std::ifstream file(log);
+    if (!file)
+        throw MeasureError("no log " + log);
+    std::string line;
+    while (std::getline(file, line)) {
+        bool fatal = line.rfind("Error", 0) == 0 || line.find("fatal") != std::string::npos ||
+                     line.find("Timestep too small") != std::string::npos ||
+                     line.find("simulation(s) aborted") != std::string::npos;
+        if (fatal)
+            throw MeasureError("ngspice reported '" + line + "' in " + log);
+    }
+}
+
+std::string standard_cell_spice()
+{
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    const char* pdk = std::getenv("PDK");
+    std::ostringstream path;
+    path << (pdk_root ? pdk_root : "/opt/pdk") << "/" << (pdk ? pdk : "sky130A")
+         << "/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+    std::ifstream probe(path.str());
+    if (!probe)
+        throw MeasureError("no standard-cell netlist at " + path.str());
+    return path.str();
+}
+
+}  // namespace scuclk

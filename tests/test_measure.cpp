@@ -1,0 +1,174 @@
+// -----------------------------------------------------------------------------
+// test_measure.cpp -- known-answer tests of the loop measurements
+// -----------------------------------------------------------------------------
+#include "loop_metrics.hpp"
+#include "waveform.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <string>
+
+using namespace scuclk;
+
+namespace {
+
+int failures = 0;
+
+void expect(bool condition, const std::string& what)
+{
+    if (!condition) {
+        std::printf("FAILED: %s\n", what.c_str());
+        ++failures;
+    }
+}
+
+void expect_near(double value, double expected, double tolerance, const std::string& what)
+{
+    expect(std::fabs(value - expected) <= tolerance,
+           what + ": " + std::to_string(value) + " against " + std::to_string(expected));
+}
+
+template <typename Action>
+void expect_throws(Action action, const std::string& what)
+{
+    try {
+        action();
+    } catch (const MeasureError&) {
+        return;
+    }
+    expect(false, what + " did not fail");
+}
+
+std::vector<double> edges_every(double period, int count, double offset)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < count; ++k)
+        edges.push_back(offset + k * period);
+    return edges;
+}
+
+// ============================================================================
+// Cases
+// ============================================================================
+const std::map<std::string, std::function<void()>> cases = {
+    {"sine_frequency", [] {
+        // 123 MHz sine on an uneven time grid
+        std::vector<double> time, value;
+        double t = 0;
+        for (int i = 0; t < 200e-9; ++i) {
+            time.push_back(t);
+            value.push_back(0.9 + 0.5 * std::sin(2 * M_PI * 123e6 * t + 0.3));
+            t += (i % 3 == 0) ? 7e-12 : 13e-12;
+        }
+        auto rising = crossings(time, value, 0.9, Edge::rising);
+        expect_near(mean_frequency(rising), 123e6, 123e6 * 1e-4, "sine frequency");
+        expect(rising.size() == 24 || rising.size() == 25, "sine edge count");
+    }},
+    {"square_edges", [] {
+        // 30% duty square with 20 ps edges: rises at 1 ns + k 10 ns, falls 3 ns later
+        std::vector<double> time, value;
+        for (int k = 0; k < 5; ++k) {
+            double rise = 1e-9 + k * 10e-9;
+            for (double t : {rise - 1e-12, rise + 20e-12, rise + 3e-9, rise + 3e-9 + 20e-12}) {
+                time.push_back(t);
+                value.push_back(t <= rise - 1e-12 || t >= rise + 3e-9 + 20e-12 ? 0.0 : 1.8);
+            }
+        }
+        auto rising = crossings(time, value, 0.9, Edge::rising);
+        auto falling = crossings(time, value, 0.9, Edge::falling);
+        expect(rising.size() == 5 && falling.size() == 5, "square edge counts");
+        expect_near(rising[2], 21e-9 + 9.5e-12, 1e-12, "third rising edge");
+        expect_near(falling[2], 24e-9 + 10e-12, 1e-12, "third falling edge");
+    }},
+    {"phase_error_sign", [] {
+        auto reference = edges_every(20e-9, 30, 5e-9);
+        auto late = edges_every(20e-9, 30, 5.3e-9);
+        auto early = edges_every(20e-9, 30, 4.6e-9);
+        auto late_errors = phase_errors(reference, late, 20e-9);
+        auto early_errors = phase_errors(reference, early, 20e-9);
+        expect_near(mean_error(late_errors), 0.3e-9, 1e-15, "feedback late is positive");
+        expect_near(mean_error(early_errors), -0.4e-9, 1e-15, "feedback early is negative");
+        expect(late_errors.size() == 30, "every edge paired");
+    }},
+    {"worst_in_both_orders", [] {
+        std::vector<PhaseSample> one = {{0, 0.1e-9}, {1, -0.4e-9}, {2, 0.2e-9}};
+        std::vector<PhaseSample> other = {{0, -0.4e-9}, {1, 0.2e-9}, {2, 0.1e-9}};
+        expect_near(largest_error(one), 0.4e-9, 1e-18, "worst, negative in the middle");
+        expect_near(largest_error(other), 0.4e-9, 1e-18, "worst, negative first");
+        std::vector<PhaseSample> positive = {{0, 0.5e-9}, {1, -0.1e-9}};
+        std::vector<PhaseSample> reversed = {{0, -0.1e-9}, {1, 0.5e-9}};
+        expect_near(largest_error(positive), 0.5e-9, 1e-18, "worst, positive first");
+        expect_near(largest_error(reversed), 0.5e-9, 1e-18, "worst, positive last");
+    }},
+    {"spur_known_modulation", [] {
+        // 1 GHz edges with a 50 MHz sinusoidal deviation of 2 ps:
+        // beta = 2 pi f0 A, spur = 20 log10(beta / 2) = 20 log10(pi f0 A)
+        const double amplitude = 2e-12;
+        std::vector<double> edges;
+        for (int k = 0; k < 400; ++k) {
+            double ideal = k * 1e-9;
+            edges.push_back(ideal + amplitude * std::sin(2 * M_PI * 50e6 * ideal + 0.7));
+        }
+        double expected = 20 * std::log10(M_PI * 1e9 * amplitude);
+        expect_near(reference_spur_dbc(edges, 50e6), expected, 0.1, "spur of 2 ps deviation");
+
+        std::vector<double> doubled;
+        for (int k = 0; k < 400; ++k) {
+            double ideal = k * 1e-9;
+            doubled.push_back(ideal + 2 * amplitude * std::sin(2 * M_PI * 50e6 * ideal));
+        }
+        expect_near(reference_spur_dbc(doubled, 50e6), expected + 6.02, 0.1, "spur of 4 ps deviation");
+    }},
+    {"time_average_ramp", [] {
+        std::vector<double> time = {0, 1e-9, 3e-9, 4e-9};
+        std::vector<double> value = {0, 1, 3, 4};
+        expect_near(time_average(time, value, 0, 4e-9), 2.0, 1e-12, "ramp average");
+        expect_near(time_average(time, value, 1e-9, 2e-9), 1.5, 1e-12, "part of a segment");
+        expect_throws([&] { time_average(time, value, 0, 5e-9); }, "window past the end");
+    }},
+    {"missing_file", [] {
+        expect_throws([] { Table::read("tests/cases/no_such_table.txt"); }, "missing file");
+    }},
+    {"garbled_number", [] {
+        expect_throws([] { Table::parse("time v(a)\n0 1\n1e-9 1.x\n", "garbled"); }, "garbled number");
+    }},
+    {"wrong_column_count", [] {
+        expect_throws([] { Table::parse("time v(a)\n0 1\n1e-9\n", "short"); }, "short row");
+    }},
+    {"missing_column", [] {
+        Table table = Table::parse("time v(a)\n0 1\n1e-9 2\n", "good");
+        expect(table.rows() == 2, "two rows read");
+        expect_throws([&] { table.column("v(b)"); }, "missing column");
+    }},
+    {"time_backwards", [] {
+        expect_throws([] { Table::parse("time v(a)\n0 1\n2e-9 2\n1e-9 3\n", "backwards"); }, "time backwards");
+    }},
+    {"header_only", [] {
+        expect_throws([] { Table::parse("time v(a)\n", "empty"); }, "header only");
+        expect_throws([] { Table::parse("", "nothing"); }, "empty text");
+    }},
+    {"too_few_samples", [] {
+        std::vector<PhaseSample> samples(5, {0, 0});
+        expect_throws([&] { last_samples(samples, 20); }, "five samples for twenty");
+    }},
+    {"no_feedback_edges", [] {
+        auto reference = edges_every(20e-9, 10, 0);
+        expect_throws([&] { phase_errors(reference, {}, 20e-9); }, "no feedback");
+        expect_throws([&] { mean_frequency({1e-9}); }, "one edge");
+    }},
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2 || !cases.count(argv[1])) {
+        std::printf("usage: test_measure CASE\n");
+        return 2;
+    }
+    cases.at(argv[1])();
+    std::printf("%s: %s\n", argv[1], failures ? "failed" : "passed");
+    return failures ? 1 : 0;
+}
