@@ -6,7 +6,7 @@ CONFIG  := signoff/scuclk.toml
 CORNER  ?= tt
 APT     := cmake g++ make
 
-.PHONY: all deps build loop unit signoff test pending behavioural clean
+.PHONY: all deps build loop unit signoff test pending behavioural plots clean
 
 all: build
 
@@ -39,6 +39,13 @@ behavioural: build
 	cp benches/dev/loop_behavioural.sp build/behavioural/
 	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1
 	$(BUILD)/scuclk_loop measure build/behavioural/loop_behavioural.txt 1.8
+
+# Plots in doc/plots, from the ring's development bench and the last
+# `make loop` at tt. Needs matplotlib.
+plots: build
+	benches/dev/run.sh benches/dev/ring_tb.sp tt build/plots/ring_tt
+	python3 scripts/plot_tuning.py build/plots/ring_tt/bench.log tt doc/plots/tuning_tt.png
+	python3 scripts/plot_lock.py build/signoff/scuclk.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png
 
 # ============================================================================
 # Tests

@@ -131,10 +131,10 @@ The minor findings and their fixes are listed below.
 4. Cases from the second review
 ===============================
 
-Two further cases were found by reading the plan and were checked by
-arithmetic, not by simulation. Both concern parts that are not built yet,
-so their rules are given here and their tests are listed in
-``signoff/pending``.
+Two further cases were found by reading the plan. The first concerns the
+lock detector, which is not built yet, so its rule is given here and its test
+is listed in ``signoff/pending``. The second was checked with one run of the
+ring on its own, and stays open.
 
 .. list-table::
    :header-rows: 1
@@ -161,5 +161,38 @@ so their rules are given here and their tests are listed in
      - The ring's drift at fixed band and vctrl over temperature and supply
        is budgeted against the range left above and below the lock point,
        and its bias is compensated to meet it.
-     - Model cases that calibrate at one temperature end and run to the other
-       (``review_band_drift``): not built.
+     - The ring alone (transistors, tt models, band 2, vctrl 0.708 V, kit
+       inverter loads) was run once: 1064.5 MHz at -40 °C, 1029.5 MHz at
+       25 °C and 1020.4 MHz at 125 °C (-4.1%), and 987.2 to 1067.6 MHz from
+       1.71 to 1.89 V at 25 °C (+8.1%). Temperature alone stays inside the
+       budget, but temperature and supply together reach the 12% of the
+       failing case, so the case is open. Model cases that calibrate at one
+       end and run to the other (``review_band_drift``): not built.
+
+5. Cases found by simulation
+============================
+
+The case below was found by the ring's development bench after the plan was
+fixed. It changes a budget, so it is recorded with the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - The ring's frequency rises as about the 0.35 to 0.45 power of its tail
+       current, so KVCO in band 2 at tt falls from 633 to 311 MHz/V across
+       the control window, although the V-to-I itself is linear. The gain
+       trim measures the slope between the low and high taps, and the slope
+       at a lock point near either end differs from it by far more than the
+       ±10% that the bandwidth budget allows.
+     - Open. Either the ring is made linear in frequency (a tail law that
+       compensates the load's square-root behaviour), or the trim takes its
+       slope from taps that bracket the lock point closely.
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` from the model over every
+       N and band: not built (``ring_kvco_linearity`` in
+       ``signoff/pending``).

@@ -23,7 +23,7 @@ XMt0p6 state0    toggle0_y vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 
 XMt0n6 state0    clk       toggle0_f vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
 XMt0n7 toggle0_f toggle0_y vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
 * A held TSPC output dips to about 1.1 V at each clock edge. The inverter
-* keeps the dip off the next cell's clock (under 0.2 V at every corner).
+* keeps the next cell's clock under 0.16 V (ss, ssc and ff).
 XMc0p  clk1      state0    vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872   as=0.4872   pd=3.94  ps=3.94
 XMc0n  clk1      state0    vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
 * modulus flip-flop

@@ -15,8 +15,8 @@ XC1     c1_top  vss         sky130_fd_pr__cap_mim_m3_1 w=167.2  l=167.2
 * ------------------------------------------------------------------------------
 * Second pole
 * ------------------------------------------------------------------------------
-* C2 0.6 pF less 50 fF on cp_out: pump switch and park gate junctions, the
-* replica amplifier gate and the wire to the filter
+* C2 0.6 pF less 50 fF on cp_out: the pump presents 30 to 40 fF (switch and
+* park gate junctions, amplifier gates) and the wire about 15 fF
 XC2     cp_out  vss         sky130_fd_pr__cap_mim_m3_1 w=16.43  l=16.43
 
 * ------------------------------------------------------------------------------

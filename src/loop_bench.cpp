@@ -8,7 +8,6 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
-#include <iostream>
 #include <sstream>
 #include <vector>
 
@@ -59,10 +58,10 @@ std::string header(const Corner& corner, const std::string& title)
 // ============================================================================
 // Preset: band, control voltage and first feedback edge
 // ============================================================================
-// The loop starts near lock. A coarse sweep of the ring on its own bias picks
-// the band, the open-loop oscillator path (same wiring as the loop) pins the
-// control voltage for the target, and a last open-loop run at that voltage
-// gives the first feedback edge, to which the reference is aligned.
+// The loop starts near lock. Short runs of the ring on its own bias pick the
+// band. Two open-loop runs of the loop's own oscillator path then give the
+// control voltage by a secant, and the first feedback edge, to which the
+// reference is aligned.
 struct Preset {
     int band = -1;
     double control = 0;
@@ -79,6 +78,8 @@ std::vector<double> edges_after(const Table& table, const std::string& column,
     return result;
 }
 
+// Every run starts from power-up (uic): the dividers' dynamic nodes give no
+// DC operating point.
 std::string control_block(const std::string& stop, const std::string& table,
                           const std::vector<std::string>& columns)
 {

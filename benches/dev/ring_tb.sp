@@ -70,7 +70,7 @@ foreach band $bandlist
   alter Vb0 dc = $&level0
   alter Vb1 dc = $&level1
   alter Vb2 dc = $&level2
-  let stop = 60n + 15n * code
+  let stop = 75n + 15n * code
   set stop = "$&stop"
   foreach vc $vclist
     alter Vc dc = $vc
