@@ -145,12 +145,206 @@ listed below.
 5. Characteristics
 ==================
 
-CHARACTERISTICS
+Every figure below comes from transistor-level simulation of the schematic
+netlists, with junction areas and estimated wire loads. None comes from an
+extracted layout or from the model, which do not exist yet. Each table names
+the run that made it.
+
+5.1 Closed loop
+---------------
+
+The closed loop was run by the bench ``loop`` of ``signoff run`` at 1 GHz,
+N = 20, post-divide 1, pump code 10. The program ``scuclk_loop`` presets the
+band and the control voltage from open-loop runs of the same oscillator path,
+aligns the reference to the first feedback edge, applies a 1 ns step to the
+reference after 10 cycles, and judges the last 20 of the 55 cycles that follow.
+The reference enters through 200 Ω with 200 ps edges, and the output drives four
+sky130_fd_sc_hd__clkbuf_16 and 50 fF from a separate supply. The figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Largest phase error, last 20 cycles
+     - 200 ps
+     - 68.7 ps
+     - 51.5 ps
+     - 30.3 ps
+   * - Reference spur
+     - -32 dBc
+     - -45.1 dBc
+     - -57.8 dBc
+     - -46.4 dBc
+   * - Mean phase offset, last 20 cycles
+     - 120 ps
+     - 41.4 ps
+     - 5.3 ps
+     - 8.8 ps
+   * - Supply power
+     - 14 mW (tt)
+     - 5.46 mW
+     - 5.20 mW
+     - 6.63 mW
+   * - Preset band, control voltage
+     -
+     - 2, 0.708 V
+     - 1, 0.905 V
+     - 4, 0.804 V
+
+The mean offset is taken while the step's slow tail (zero at 284 kHz) is still
+decaying, and without mismatch, so it is not yet the static phase error of the
+specification, which needs the pump bench's mismatch samples. The lock transient
+at tt is shown in ``doc/plots/lock_transient_tt.png``.
+
+5.2 Oscillator
+--------------
+
+The ring with both buffers, its bias and a kit inverter load on each buffer was
+run by the development bench ``benches/dev/ring_tb.sp`` over the control window
+0.40 to 1.20 V. The results are listed below, and the tt tuning curves are in
+``doc/plots/tuning_tt.png``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 16 14 14
+
+   * - Corner
+     - Band 7 bottom
+     - Band 0 top
+     - Span a band
+     - Step
+     - Least overlap
+   * - tt
+     - 346 MHz
+     - 1662 MHz
+     - 41 to 51%
+     - 1.18 to 1.20
+     - 57%
+   * - ss
+     - 273 MHz
+     - 1277 MHz
+     - 28 to 37%
+     - 1.19 to 1.21
+     - 33%
+   * - ff
+     - 465 MHz
+     - 2142 MHz
+     - 47 to 57%
+     - 1.16 to 1.18
+     - 66%
+   * - ss, -40 °C
+     - 246 MHz
+     - 1260 MHz
+     - 32 to 42%
+     - 1.19 to 1.23
+     - 36%
+   * - ff, 1.71 V, 125 °C
+     - 494 MHz
+     - 1771 MHz
+     - 25 to 30%
+     - 1.15 to 1.17
+     - 42%
+
+Note that the fast-hot corner leaves 1.2% below 500 MHz and the slow corner
+277 MHz above 1000 MHz, which the extracted ring (0.45 to 0.8 of the schematic)
+will not keep. KVCO in band 2 at tt falls from 633 to 311 MHz/V across the
+window (design review D1). The ring draws about 1.5 mA at 1 GHz and the two
+buffers 0.85 mA. Every band runs with vctrl at 0 V at every corner, and the ring
+starts from a supply ramp and from ``en`` (``benches/dev/ring_start_tb.sp``, tt,
+ss at -40 °C, and ff at 1.71 V and 125 °C). The buffer duty cycle is 0.48 to 0.55 inside
+the window at every corner, but 0.33 to 0.59 at ss, -40 °C with vctrl at 0 V.
+
+5.3 Charge pump and bias
+------------------------
+
+The pump with the bias, the filter and inverter-driven steering inputs was run by
+``benches/dev/pump_tb.sp``, with cp_out held at 0.4, 0.8 and 1.2 V. The results
+are listed below. Mismatch samples were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 16 18 16
+
+   * - Corner
+     - Icp, code 10 / 15
+     - Up/down mismatch
+     - Offset, lock-like
+     - Park settle, 2 mV
+   * - tt
+     - 71.4 / 106.9 µA
+     - 0.36%
+     - 14.6 ps
+     - 147 ns
+   * - ss
+     - 57.1 / 85.4 µA
+     - 0.40%
+     - 16.2 ps
+     - 189 ns
+   * - ff
+     - 89.2 / 133.6 µA
+     - 0.38%
+     - 16.8 ps
+     - 163 ns
+   * - ss, -40 °C
+     - 61.4 / 91.9 µA
+     - 0.42%
+     - 25.5 ps
+     - 253 ns
+   * - ff, 1.71 V, 125 °C
+     - 74.6 / 111.3 µA
+     - 1.29%
+     - 38.9 ps
+     - 129 ns
+
+Only the park move from the mid to the high tap was run. The bias
+(``benches/dev/bias_tb.sp``) starts during a 5 µs supply ramp at every corner
+and sinks 9.7 and 19.4 µA at tt, from 6.4 and 12.9 µA (ss, -40 °C) to 15.2 and
+30.3 µA (ff, 125 °C).
+
+5.4 Detector
+------------
+
+The detector was run by ``benches/dev/pfd_tb.sp`` with ref through 1 kΩ and 1 ns
+edges and fb from a kit inverter. Up minus down is linear through zero with no
+dead zone at every corner (gain 0.98 to 1.00). The reset pulse is 317 ps at tt,
+399 ps at ss and 252 ps at ff. The input stages differ in delay by -30 to +37 ps
+over the corners, and the up/upb crossings by up to 43 ps at ss.
+
+5.5 Dividers
+------------
+
+The feedback divider (``benches/dev/divider_tb.sp``, a kit-inverter clock at
+2.2 GHz and 0.3 GHz) counted N = 10 to 20 with no miscount at every corner,
+and still counts at 3.4 GHz at ss. The post-divider
+(``benches/dev/postdiv_tb.sp``) gave a narrowest output phase of 0.88 to 0.96
+of 500 ps across every select change at every corner, and no runt. Neither was
+run with the ring as its clock.
 
 6. Verification
 ===============
 
-VERIFICATION
+CI (``.ci/run``) builds the loop program, runs its 14 CTest cases (known-answer
+signals, both orders of a worst pick, missing and garbled input), then runs
+``signoff run signoff/scuclk.toml``, whose loop bench simulates the whole
+transistor loop at tt, ss and ff. The rows that bench meets are listed in
+section 5.1. Every other row, and every part of the specification that does
+not exist yet, is listed in ``signoff/pending`` with its reason, and CI prints
+that list.
+
+The development benches in ``benches/dev/`` were each run once outside CI at
+tt, ss, ff, ss at -40 °C and ff at 1.71 V and 125 °C. The behavioural loop
+``benches/dev/loop_behavioural.sp`` (XSPICE detector and oscillator, ideal pump)
+set the run length of the loop bench and is read by no row.
+
+Not run yet: the oscillator, pump (with mismatch), divider and post-divider
+sign-off benches, the passive-corner crossings, any noise or jitter estimate,
+the loop model, the controller and the ring's layout.
 
 7. Controller
 =============

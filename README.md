@@ -21,7 +21,27 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are those of the last `signoff run signoff/scuclk.toml`. The
+loop figures come from its bench `loop`: every block as transistors (schematic
+with junction areas and estimated wire loads, no extracted layout), 1 GHz,
+N = 20, pump code 10, started near lock, with a 1 ns step on the reference.
+No figure comes from the model yet, and no block has a layout yet.
+
+| Row | Limit | tt | ss (1.71 V, 125 °C) | ff (1.89 V, -40 °C) | Source |
+|---|---|---|---|---|---|
+| lock_typical, lock: phase error over the last 20 cycles | ≤ 200 ps | 68.7 ps | 51.5 ps | 30.3 ps | transistors, bench loop |
+| reference_spur | ≤ -32 dBc | -45.1 dBc | -57.8 dBc | -46.4 dBc | transistors, bench loop |
+| static_phase_error (nominal devices) | ≤ 120 ps | 41.4 ps | 5.3 ps | 8.8 ps | transistors, bench loop |
+| power at 1 GHz, post-divide 1 | ≤ 14 mW | 5.46 mW | (5.20 mW) | (6.63 mW) | transistors, bench loop |
+
+Every other row of the specification is open and listed, with its reason, in
+`signoff/pending`: the oscillator, pump, divider and post-divider sign-off
+benches, the loop model (bandwidth, phase margin, jitter, lock time, lock hold,
+model agreement), the logic and its flow, and the ring's layout. The
+static-phase-error figure above is taken over the last 20 cycles of the
+settling loop, without mismatch. The development benches under `benches/dev/`
+were run once outside CI at tt, ss, ff, ss at -40 °C and ff at 1.71 V and
+125 °C, and their figures are in the datasheet.
 
 ## Set-up and use
 
