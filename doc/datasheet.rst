@@ -78,11 +78,11 @@ given in the table below.
      - Content
    * - bias
      - Beta multiplier on an 8.8 kΩ res_high_po, start-up, power-down clamps,
-       NMOS sinks of 10, 10, 20 and 20 µA at tt.
+       NMOS sinks designed for 10, 10, 20 and 20 µA at tt.
    * - pfd
      - Input inverter pair on each input, NAND set gates with arming latches,
        NAND output latches, reset through NAND, res_high_po and inverters
-       (252 ps at ff to 399 ps at ss).
+       (252 ps at ff to 399 ps at ss, transistors, ``benches/dev/pfd_tb.sp``).
    * - charge_pump
      - 36-cell res_high_po ladder across vdd (Iunit fraction 7/36, taps 11/36,
        16/36 and 21/36), amplifier forcing the fraction across Rref, binary up
@@ -128,13 +128,13 @@ listed below.
      -
    * - Iunit
      - 7.14 µA
-     - tt, pump development bench
+     - tt, transistors, pump development bench
    * - Icp at code 10
      - 71.4 µA
-     - tt; 57.1 µA at ss, 89.2 µA at ff
+     - tt; 57.1 µA at ss, 89.2 µA at ff, pump development bench
    * - KVCO near 1 GHz
      - 467 MHz/V
-     - band 2 at 0.8 V, tt, ring development bench
+     - band 2 at 0.8 V, tt, transistors, ring development bench
    * - Filter zero
      - 284 kHz
      - R1·C1

@@ -4,7 +4,10 @@ Design failures
 
 Each entry records a design failure met while building scuclk, with its cause
 and the fix that was made. They are kept so that the same slip is not made
-twice.
+twice. Every figure in section 1 comes from the loop bench program or the
+behavioural loop, and every figure in sections 2 to 5 from transistor-level
+simulation of the schematic in the development bench of the block concerned
+(``benches/dev/``). None comes from an extracted layout or the model.
 
 1. Loop bench
 =============
