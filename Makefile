@@ -5,8 +5,9 @@ BUILD   := build/cmake
 CONFIG  := signoff/scuclk.toml
 CORNER  ?= tt
 APT     := cmake g++ make
+TOOLS   := ngspice signoff verilator iverilog
 
-.PHONY: all deps build loop unit signoff test pending behavioural plots clean
+.PHONY: all deps build loop model osc logic unit signoff test pending behavioural plots clean
 
 all: build
 
@@ -21,18 +22,28 @@ deps:
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT) >/dev/null; \
 	  else echo "install: $(APT)"; exit 1; fi; \
 	fi
-	@for tool in ngspice signoff; do \
+	@for tool in $(TOOLS); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 build: deps
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(BUILD) -j4
+	cmake --build $(BUILD) -j8
 
 # ============================================================================
-# Main job: the closed transistor loop at one corner
+# Main job and single benches at one corner, outside sign-off
 # ============================================================================
+# The closed transistor loop at 1 GHz with its figures.
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	scripts/run_bench.sh $(BUILD)/scuclk_loop $(CORNER) build/loop/$(CORNER)
+
+model: build
+	scripts/run_bench.sh $(BUILD)/scuclk_model $(CORNER) build/model/$(CORNER)
+
+osc: build
+	scripts/run_bench.sh $(BUILD)/scuclk_osc $(CORNER) build/osc/$(CORNER)
+
+logic: build
+	bash tests/logic/run.sh
 
 behavioural: build
 	mkdir -p build/behavioural
@@ -45,7 +56,7 @@ behavioural: build
 plots: build
 	benches/dev/run.sh benches/dev/ring_tb.sp tt build/plots/ring_tt
 	python3 scripts/plot_tuning.py build/plots/ring_tt/bench.log tt doc/plots/tuning_tt.png
-	python3 scripts/plot_lock.py build/signoff/scuclk.sim.loop/spec/loop/tt doc/plots/lock_transient_tt.png
+	python3 scripts/plot_lock.py build/loop/tt doc/plots/lock_transient_tt.png
 
 # ============================================================================
 # Tests
