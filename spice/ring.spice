@@ -47,21 +47,30 @@ XPC    x2     c      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 
 * Band bank on one ring node
 * ------------------------------------------------------------------------------
 
+* The units grow by 1.2, the step that keeps the slowest band's bottom under
+* 500 MHz at ff, 125 C and 1.71 V with the fastest band's top over 1200 MHz at ss.
 .subckt ring_bank node t1 t2 t3 t4 t5 t6 t7 vss
-XC1   node   b1     sky130_fd_pr__cap_mim_m3_1 w=3.129 l=3.129  $ 21.5 fF, steps of 1.17
-XS1    b1     t1     vss    vss  sky130_fd_pr__nfet_01v8 w=2.58 l=0.15 ad=0.748 as=0.748 pd=5.74 ps=5.74  $ 0.12 um/fF, Ron*C under 5 ps
-XC2   node   b2     sky130_fd_pr__cap_mim_m3_1 w=3.396 l=3.396  $ 25.2 fF, steps of 1.17
-XS2    b2     t2     vss    vss  sky130_fd_pr__nfet_01v8 w=3.02 l=0.15 ad=0.876 as=0.876 pd=6.62 ps=6.62  $ 0.12 um/fF, Ron*C under 5 ps
-XC3   node   b3     sky130_fd_pr__cap_mim_m3_1 w=3.686 l=3.686  $ 29.4 fF, steps of 1.17
-XS3    b3     t3     vss    vss  sky130_fd_pr__nfet_01v8 w=3.53 l=0.15 ad=1.024 as=1.024 pd=7.64 ps=7.64  $ 0.12 um/fF, Ron*C under 5 ps
-XC4   node   b4     sky130_fd_pr__cap_mim_m3_1 w=3.999 l=3.999  $ 34.4 fF, steps of 1.17
-XS4    b4     t4     vss    vss  sky130_fd_pr__nfet_01v8 w=4.13 l=0.15 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ 0.12 um/fF, Ron*C under 5 ps
-XC5   node   b5     sky130_fd_pr__cap_mim_m3_1 w=4.338 l=4.338  $ 40.3 fF, steps of 1.17
-XS5    b5     t5     vss    vss  sky130_fd_pr__nfet_01v8 w=4.83 l=0.15 ad=1.401 as=1.401 pd=10.24 ps=10.24  $ 0.12 um/fF, Ron*C under 5 ps
-XC6   node   b6     sky130_fd_pr__cap_mim_m3_1 w=4.705 l=4.705  $ 47.1 fF, steps of 1.17
-XS6    b6     t6     vss    vss  sky130_fd_pr__nfet_01v8 w=5.66 l=0.15 ad=1.641 as=1.641 pd=11.9 ps=11.9  $ 0.12 um/fF, Ron*C under 5 ps
-XC7   node   b7     sky130_fd_pr__cap_mim_m3_1 w=5.101 l=5.101  $ 55.2 fF, steps of 1.17
-XS7    b7     t7     vss    vss  sky130_fd_pr__nfet_01v8 w=6.62 l=0.15 ad=1.92 as=1.92 pd=13.82 ps=13.82  $ 0.12 um/fF, Ron*C under 5 ps
+XC1    node   b1     sky130_fd_pr__cap_mim_m3_1 w=3.482 l=3.482  $ 26.4 fF, 1.2 times the unit before
+XS1    b1     t1     vss    vss  sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 ad=0.766 as=0.766 pd=5.86 ps=5.86  $ 0.10 um/fF, Ron*C under 7 ps
+Cb1    b1     vss    0.98f  $ bottom plate to substrate, M3 area and fringe
+XC2    node   b2     sky130_fd_pr__cap_mim_m3_1 w=3.828 l=3.828  $ 31.7 fF, 1.2 times the unit before
+XS2    b2     t2     vss    vss  sky130_fd_pr__nfet_01v8 w=3.17 l=0.15 ad=0.919 as=0.919 pd=6.92 ps=6.92  $ 0.10 um/fF, Ron*C under 7 ps
+Cb2    b2     vss    1.13f  $ bottom plate to substrate, M3 area and fringe
+XC3    node   b3     sky130_fd_pr__cap_mim_m3_1 w=4.207 l=4.207  $ 38.0 fF, 1.2 times the unit before
+XS3    b3     t3     vss    vss  sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18  $ 0.10 um/fF, Ron*C under 7 ps
+Cb3    b3     vss    1.29f  $ bottom plate to substrate, M3 area and fringe
+XC4    node   b4     sky130_fd_pr__cap_mim_m3_1 w=4.622 l=4.622  $ 45.6 fF, 1.2 times the unit before
+XS4    b4     t4     vss    vss  sky130_fd_pr__nfet_01v8 w=4.56 l=0.15 ad=1.322 as=1.322 pd=9.7 ps=9.7  $ 0.10 um/fF, Ron*C under 7 ps
+Cb4    b4     vss    1.49f  $ bottom plate to substrate, M3 area and fringe
+XC5    node   b5     sky130_fd_pr__cap_mim_m3_1 w=5.077 l=5.077  $ 54.7 fF, 1.2 times the unit before
+XS5    b5     t5     vss    vss  sky130_fd_pr__nfet_01v8 w=5.47 l=0.15 ad=1.586 as=1.586 pd=11.52 ps=11.52  $ 0.10 um/fF, Ron*C under 7 ps
+Cb5    b5     vss    1.71f  $ bottom plate to substrate, M3 area and fringe
+XC6    node   b6     sky130_fd_pr__cap_mim_m3_1 w=5.576 l=5.576  $ 65.7 fF, 1.2 times the unit before
+XS6    b6     t6     vss    vss  sky130_fd_pr__nfet_01v8 w=6.57 l=0.15 ad=1.905 as=1.905 pd=13.72 ps=13.72  $ 0.10 um/fF, Ron*C under 7 ps
+Cb6    b6     vss    1.98f  $ bottom plate to substrate, M3 area and fringe
+XC7    node   b7     sky130_fd_pr__cap_mim_m3_1 w=6.121 l=6.121  $ 78.8 fF, 1.2 times the unit before
+XS7    b7     t7     vss    vss  sky130_fd_pr__nfet_01v8 w=7.88 l=0.15 ad=2.285 as=2.285 pd=16.34 ps=16.34  $ 0.10 um/fF, Ron*C under 7 ps
+Cb7    b7     vss    2.29f  $ bottom plate to substrate, M3 area and fringe
 .ends ring_bank
 
 * ------------------------------------------------------------------------------
@@ -69,9 +78,9 @@ XS7    b7     t7     vss    vss  sky130_fd_pr__nfet_01v8 w=6.62 l=0.15 ad=1.92 a
 * ------------------------------------------------------------------------------
 
 .subckt ring_stage inp inn outp outn nbias vdd vss
-XIP    outn   inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2x min L for flicker, LVT for tail headroom
-XIN    outp   inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2x min L for flicker, LVT for tail headroom
-XT     tail   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 12x XNB, wide for 0.1 V drain at ss
+XIP    outn   inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ min L and wide: speed and tail headroom at ss, -40 C
+XIN    outp   inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ min L and wide: speed and tail headroom at ss, -40 C
+XT     tail   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 0.2 V Vdsat at 0.5 mA, short for a fast nbias
 XDP    outp   outp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ LVT keeps node common mode near 1 V
 XDN    outn   outn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ LVT keeps node common mode near 1 V
 XCP    outp   outn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ half the diode, no latch
@@ -102,21 +111,36 @@ XG7    band2  band1  band0 t7n vdd vss ring_nand3
 XI7    t7n    t7     vdd vss ring_inverter
 
 * fixed tail part
-XPPIN  ib_ring ib_ring vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA, pin near 1 V
-XPFIX  fix    ib_ring vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 uA, ring runs at vctrl 0 V
+* It is 40 uA of the bias block's current, whose rise with temperature offsets
+* most of the ring's slowing when hot.
+XPPIN  ib_ring ib_ring vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA, L 2 for the supply error
+XPFIX  fix    ib_ring vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 40 uA, ring runs at vctrl 0 V
 XSFIX  nbias  enb    fix    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch, small drop
 
 * control part
-XNVI   vid    vctrl  vis    vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ native, on at 0.4 V at ssc
+XNVI   vid    vctrl  vis    vss  sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ native, on at 0.4 V at ssc
 XRVI   vis    vir    vss sky130_fd_pr__res_high_po w=0.35 l=16  $ 15.5 kohm, 19 to 56 uA over the window
 XSVI   vir    en     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ under 1% of the resistor
-XPVD   vid    vid    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide LVT, native saturated at 1.2 V
-XPVM   vim    vid    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 1:1 with XPVD
+XPVD   vid    vid    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ L 1: supply error near 3%, vid pole near 80 MHz
+XPVM   vim    vid    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=80 l=1 m=2 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ twice XPVD
 XSVM   nbias  enb    vim    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch, small drop
 
-* tail mirror input
-XNB    nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail L for matching
+* tail reference
+* XNB carries the reference current with its drain held at the tails' own
+* average voltage, so the tails copy it although they sit near triode at the
+* low supply. XNC copies the pair at XNB's current, and its gate follows the
+* replica load below.
+XNC    nbias  vcas   xref   vss  sky130_fd_pr__nfet_01v8_lvt w=9.87 l=0.15 ad=2.862 as=2.862 pd=20.32 ps=20.32  $ pair density at the reference current
+XNB    xref   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=18.6 l=0.35 ad=5.394 as=5.394 pd=37.78 ps=37.78  $ 1/3.44 of a tail
 XNOFF  nbias  enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pull-down only
+
+* replica load at half the reference current
+* Its load runs at a third of the stages' density. In oscillation the tails
+* follow the higher input, which sits about 0.12 V above the balanced common
+* mode, and the lighter load lifts vcas by as much.
+XRP    vcas   vcas   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16.7 l=0.35 ad=4.843 as=4.843 pd=33.98 ps=33.98  $ a third of the loads' density
+XRN    vcas   vcas   xrep   vss  sky130_fd_pr__nfet_01v8_lvt w=4.93 l=0.15 ad=1.43 as=1.43 pd=10.44 ps=10.44  $ half of XNC
+XRT    xrep   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=9.3 l=0.35 ad=2.697 as=2.697 pd=19.18 ps=19.18  $ half of XNB
 
 * stages
 XS1    outn   outp   p1     n1     nbias vdd vss ring_stage
@@ -132,11 +156,21 @@ XBoutp  outp   t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 XBoutn  outn   t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 
 * wire loads
-Cwp1    p1     vss 12f  $ estimated wire load
-Cwn1    n1     vss 12f  $ estimated wire load
-Cwp2    p2     vss 12f  $ estimated wire load
-Cwn2    n2     vss 12f  $ estimated wire load
-Cwoutp  outp   vss 12f  $ estimated wire load
-Cwoutn  outn   vss 12f  $ estimated wire load
+* Floorplan sketch: the stages sit in a row at a 25 um pitch and each node's
+* seven units stand in a 41 um column beside its stage (3.4 to 6.0 um units,
+* 1.2 um gaps), with the node on M4 over the top-plate contacts. An inner node
+* runs about 75 um (stage to column, along it, on to the next stage's gates
+* and its own loads) and an output about 120 um (back to stage 1 and out to
+* both buffers), at 0.15 fF/um with the via stacks. Each pair runs side by
+* side at twice minimum space, about 0.04 fF/um between p and n.
+Cwp1    p1     vss  14f  $ 75 um
+Cwn1    n1     vss  14f  $ 75 um
+Cwp2    p2     vss  14f  $ 75 um
+Cwn2    n2     vss  14f  $ 75 um
+Cwoutp  outp   vss  22f  $ 120 um and the buffer taps
+Cwoutn  outn   vss  22f  $ 120 um and the buffer taps
+Ccw1    p1     n1    3f  $ 75 um side by side
+Ccw2    p2     n2    3f  $ 75 um side by side
+Ccwout  outp   outn  5f  $ 120 um side by side
 
 .ends ring

@@ -7,7 +7,7 @@
 .include spice/bias.spice
 .include spice/ring.spice
 .include spice/cmos_buffer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 .option method=trap
 
 * ------------------------------------------------------------------------------

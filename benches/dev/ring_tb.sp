@@ -7,16 +7,18 @@
 .include spice/bias.spice
 .include spice/ring.spice
 .include spice/cmos_buffer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 .option method=trap
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 
-* Each supply ramps from 0 V at every run, so every point starts up afresh.
-Vring   vdd_ring 0 pwl(0 0 1n {vdd})
-Vbuf    vdd_buf  0 pwl(0 0 1n {vdd})
+* Every point starts from its DC point with the outputs forced apart, as in
+* the oscillator bench. A supply ramp would couple the open bank plates up to
+* the node level and run the fast bands a few percent fast.
+Vring   vdd_ring 0 {vdd}
+Vbuf    vdd_buf  0 {vdd}
 Vload   vdd_load 0 {vdd}
 Vc      vctrl    0 0.8
 Vb0     band0    0 0
@@ -44,6 +46,7 @@ XLFB    clk_fb   0 0 vdd_load vdd_load load_fb   sky130_fd_sc_hd__inv_4
 XLPOST  clk_post 0 0 vdd_load vdd_load load_post sky130_fd_sc_hd__inv_4
 Cwfb    clk_fb   0 10f  $ estimated wire load
 Cwpost  clk_post 0 10f  $ estimated wire load
+.ic v(outp)={vdd} v(outn)={vdd-0.6}
 
 * ------------------------------------------------------------------------------
 * Sweep

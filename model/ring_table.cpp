@@ -1,0 +1,383 @@
+// -----------------------------------------------------------------------------
+// ring_table.cpp -- ring tuning table from transistor runs
+// -----------------------------------------------------------------------------
+#include "ring_table.hpp"
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <sstream>
+
+namespace scuclk::model {
+
+namespace {
+
+// ============================================================================
+// Run sizing
+// ============================================================================
+constexpr double steps_a_cycle     = 50;
+constexpr int    measured_cycles   = 5;
+constexpr int    settling_cycles   = 3;
+constexpr double start_time        = 3e-9;    // release to settled tail bias, ss at -40 C
+constexpr double band_step         = 1.20;    // frequency ratio of adjacent bands
+constexpr double first_band_guess  = 1.1e9;   // band 0 at 0.40 V, typical
+constexpr double estimate_margin   = 1.35;    // rerun a point whose estimate is further off
+constexpr int    band_attempts     = 3;
+
+double guess(int band, double control)
+{
+    return first_band_guess / std::pow(band_step, band) * (0.7 + 0.6 * control);
+}
+
+double settle_time(const RingPoint& point)
+{
+    return point.stretch * (start_time + settling_cycles / point.estimate);
+}
+
+double stop_time(const RingPoint& point)
+{
+    return settle_time(point) + (measured_cycles * estimate_margin + 1) / point.estimate;
+}
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+// ============================================================================
+// Deck of a group of points
+// ============================================================================
+// The ring starts from its DC point with one output forced high, so neither
+// the bias block nor the V-to-I needs a start-up. The tail bias still moves
+// while the oscillation builds, which start_time covers.
+std::string points_deck(const Corner& corner, double temp, const std::string& group,
+                        const std::vector<const RingPoint*>& points, const std::string& stem)
+{
+    const double first_supply = points.front()->supply;
+    const int first_band = points.front()->band;
+    std::ostringstream deck;
+    deck << "* ring tuning points, " << group << ", corner " << corner.name
+         << " at " << number(temp) << " C (transistors)\n"
+         << ".include " << corner.header << "\n"
+         << ".temp " << number(temp) << "\n"
+         << ".param vdd=" << number(first_supply) << "\n"
+         << ".include " << corner.netlist << "\n"
+         << ".include " << standard_cell_spice() << "\n\n";
+
+    deck << "* supply and controls\n"
+         << "Vdd     vdd    0 " << number(first_supply) << "\n"
+         << "Vc      vc     0 " << number(points.front()->control) << "\n";
+    for (int bit = 2; bit >= 0; --bit)
+        deck << "Vb" << bit << "     band" << bit << "  0 "
+             << (((first_band >> bit) & 1) ? number(first_supply) : "0") << "\n";
+
+    deck << "\n* bias, with the pump's outputs on their own mirror diodes\n"
+         << "Xbias   vdd 0 vdd icp iamp iring ibuf bias\n"
+         << "Xdcp    icp  icp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+         << "Xdamp   iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n\n"
+         << "* ring, both buffers and their next stages\n"
+         << "Xring   vc band2 band1 band0 vdd p n iring vdd 0 ring\n"
+         << "Xfb     p n fb   ibuf vdd 0 cmos_buffer\n"
+         << "Xpost   p n post ibuf vdd 0 cmos_buffer\n"
+         << "Xlfb    fb   0 0 vdd vdd lfb   sky130_fd_sc_hd__inv_4\n"
+         << "Xlpost  post 0 0 vdd vdd lpost sky130_fd_sc_hd__inv_4\n"
+         << "Cwfb    fb   0 10f\n"
+         << "Cwpost  post 0 10f\n"
+         << ".ic v(p)=" << number(first_supply) << " v(n)=" << number(first_supply - 0.6) << "\n\n"
+         << ".option method=trap\n"
+         << ".save v(fb)\n"
+         << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
+
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const RingPoint& point = *points[k];
+        deck << "alter vdd dc=" << number(point.supply) << "\n";
+        for (int bit = 2; bit >= 0; --bit)
+            deck << "alter vb" << bit << " dc=" << (((point.band >> bit) & 1) ? number(point.supply) : "0")
+                 << "\n";
+        deck << "alter vc dc=" << number(point.control) << "\n"
+             << "tran 5p " << number(stop_time(point)) << " 0 "
+             << number(1 / (steps_a_cycle * point.estimate)) << "\n"
+             << "wrdata " << stem << "_" << k << ".txt v(fb)\n"
+             << "destroy all\n";
+    }
+    deck << ".endc\n.end\n";
+    return deck.str();
+}
+
+// Runs a group of points in one session and fills in their frequencies.
+// Returns the points whose estimate was too far off for the run's length or
+// time step, each carrying a better estimate for the next run.
+std::vector<RingPoint*> run_group(const Corner& corner, double temp, const std::string& group,
+                                  std::vector<RingPoint*>& points, const std::string& run_name, int attempt)
+{
+    std::string stem = run_name + "_" + group + "_" + std::to_string(attempt);
+    std::vector<const RingPoint*> constant(points.begin(), points.end());
+    run_ngspice(corner, stem, points_deck(corner, temp, group, constant, stem));
+
+    std::vector<RingPoint*> again;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        RingPoint& point = *points[k];
+        std::string path = corner.folder + "/" + stem + "_" + std::to_string(k) + ".txt";
+        // a missing or garbled table fails at once; too few edges or a drift gets a longer run
+        Table table = Table::read(path);
+        const auto& feedback = table.column("v(fb)");
+        double frequency = 0;
+        try {
+            frequency = settled_frequency(table.time(), feedback, point.supply / 2,
+                                          settle_time(point), measured_cycles);
+        } catch (const MeasureError& error) {
+            if (attempt + 1 >= band_attempts)
+                throw MeasureError("band " + std::to_string(point.band) + ", vctrl " + number(point.control) +
+                                   " V, supply " + number(point.supply) + " V: " + error.what());
+            if (dynamic_cast<const UnsettledError*>(&error))
+                point.stretch *= 2;
+            else
+                point.estimate /= 2;
+            again.push_back(&point);
+            continue;
+        }
+        point.frequency = frequency;
+        bool last = attempt + 1 >= band_attempts;
+        if (!last && (frequency > point.estimate * estimate_margin || frequency < point.estimate / estimate_margin)) {
+            point.estimate = frequency;
+            again.push_back(&point);
+        }
+    }
+    return again;
+}
+
+}  // namespace
+
+// ============================================================================
+// Transistor runs
+// ============================================================================
+std::vector<double> table_controls()
+{
+    std::vector<double> controls;
+    for (int k = 0; k <= 8; ++k)
+        controls.push_back(control_window_low + 0.1 * k);
+    return controls;
+}
+
+void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoint>& points,
+                         const std::string& run_name)
+{
+    // Points that all carry estimates share one session; otherwise each band
+    // has its own, so that it can start from the faster band's results.
+    bool estimated = true;
+    for (const auto& point : points)
+        estimated = estimated && point.estimate > 0;
+    std::map<int, std::vector<RingPoint*>> bands;
+    for (auto& point : points) {
+        if (point.band < 0 || point.band > 7)
+            throw MeasureError("band " + std::to_string(point.band) + " outside 0 to 7");
+        bands[estimated ? -1 : point.band].push_back(&point);
+    }
+
+    // A single probe point sets the scale of the first guesses, so that a
+    // fast or slow corner does not rerun its whole first band.
+    double scale = 1;
+    if (!estimated) {
+        const RingPoint& first = *bands.begin()->second.front();
+        RingPoint probe{first.band, first.control, first.supply, guess(first.band, first.control), 0};
+        std::vector<RingPoint*> pending{&probe};
+        for (int attempt = 0; attempt < band_attempts && !(probe.frequency > 0); ++attempt)
+            run_group(corner, temp, "probe", pending, run_name, attempt);
+        scale = probe.frequency / guess(first.band, first.control);
+    }
+
+    // each band starts from the faster band's result, scaled by one step, and
+    // with the settling time that the faster band needed
+    for (auto& [band, members] : bands) {
+        for (RingPoint* point : members) {
+            if (point->estimate > 0)
+                continue;
+            auto before = bands.find(band - 1);
+            double estimate = 0;
+            if (before != bands.end())
+                for (RingPoint* other : before->second)
+                    if (other->frequency > 0 && std::fabs(other->control - point->control) < 1e-6 &&
+                        std::fabs(other->supply - point->supply) < 1e-6) {
+                        estimate = other->frequency / band_step;
+                        point->stretch = std::max(point->stretch, other->stretch);
+                    }
+            point->estimate = estimate > 0 ? estimate : scale * guess(band, point->control);
+        }
+
+        std::string group = band < 0 ? "all" : "band" + std::to_string(band);
+        std::vector<RingPoint*> pending = members;
+        for (int attempt = 0; attempt < band_attempts && !pending.empty(); ++attempt)
+            pending = run_group(corner, temp, group, pending, run_name, attempt);
+        if (!pending.empty())
+            throw MeasureError(group + ": run size still off after " + std::to_string(band_attempts) +
+                               " attempts");
+    }
+}
+
+RingTable measure_ring_table(const Corner& corner, double vdd, double temp, const std::string& run_name)
+{
+    const double tap_mid = tap_mid_share * vdd;
+    std::vector<RingPoint> points;
+    for (int band = 0; band < 8; ++band) {
+        for (double control : table_controls())
+            points.push_back({band, control, vdd, 0, 0});
+        points.push_back({band, tap_mid, supply_low, 0, 0});
+        points.push_back({band, tap_mid, supply_high, 0, 0});
+    }
+
+    measure_ring_points(corner, temp, points, run_name);
+
+    RingTable table;
+    table.vdd = vdd;
+    table.temp = temp;
+    for (const auto& point : points) {
+        if (std::fabs(point.supply - vdd) < 1e-9 && std::fabs(point.control - tap_mid) > 1e-9) {
+            table.band[point.band].control.push_back(point.control);
+            table.band[point.band].frequency.push_back(point.frequency);
+        }
+    }
+    for (int band = 0; band < 8; ++band) {
+        double low = 0, high = 0;
+        for (const auto& point : points) {
+            if (point.band != band || std::fabs(point.control - tap_mid) > 1e-9)
+                continue;
+            if (std::fabs(point.supply - supply_low) < 1e-9)
+                low = point.frequency;
+            if (std::fabs(point.supply - supply_high) < 1e-9)
+                high = point.frequency;
+        }
+        table.pushing[band] = (high - low) / (supply_high - supply_low);
+    }
+    check_tuning(table);
+    return table;
+}
+
+double point_frequency(const std::string& path, double threshold, double settle, int cycles)
+{
+    Table table = Table::read(path);
+    return settled_frequency(table.time(), table.column("v(fb)"), threshold, settle, cycles);
+}
+
+double settled_frequency(const std::vector<double>& time, const std::vector<double>& value,
+                         double threshold, double settle, int cycles, double tolerance)
+{
+    if (cycles < 2)
+        throw MeasureError("a settled frequency needs two or more cycles");
+    std::vector<double> edges;
+    for (double t : crossings(time, value, threshold, Edge::rising))
+        if (t >= settle)
+            edges.push_back(t);
+    if (static_cast<int>(edges.size()) < cycles + 1)
+        throw MeasureError(std::to_string(edges.size()) + " rising edges after " + number(settle * 1e9) +
+                           " ns, " + std::to_string(cycles + 1) + " needed");
+
+    std::size_t half = (edges.size() - 1) / 2;
+    std::vector<double> first(edges.begin(), edges.begin() + half + 1);
+    std::vector<double> second(edges.end() - (half + 1), edges.end());
+    double early = mean_frequency(first), late = mean_frequency(second);
+    if (std::fabs(late - early) > tolerance * late)
+        throw UnsettledError("frequency still moving: " + number(early / 1e6) + " then " +
+                           number(late / 1e6) + " MHz");
+    return mean_frequency(edges);
+}
+
+// ============================================================================
+// Table analysis
+// ============================================================================
+double local_slope(const BandCurve& curve, double vctrl)
+{
+    const auto& x = curve.control;
+    const auto& y = curve.frequency;
+    if (x.size() < 3 || x.size() != y.size())
+        throw MeasureError("a local slope needs three or more table points");
+
+    // three points nearest vctrl
+    std::size_t first = 0;
+    double best = INFINITY;
+    for (std::size_t k = 0; k + 2 < x.size(); ++k) {
+        double distance = std::fabs(vctrl - x[k]) + std::fabs(vctrl - x[k + 1]) + std::fabs(vctrl - x[k + 2]);
+        if (distance < best) {
+            best = distance;
+            first = k;
+        }
+    }
+    double x0 = x[first], x1 = x[first + 1], x2 = x[first + 2];
+    double y0 = y[first], y1 = y[first + 1], y2 = y[first + 2];
+
+    // derivative of the Lagrange parabola
+    return y0 * ((vctrl - x1) + (vctrl - x2)) / ((x0 - x1) * (x0 - x2)) +
+           y1 * ((vctrl - x0) + (vctrl - x2)) / ((x1 - x0) * (x1 - x2)) +
+           y2 * ((vctrl - x0) + (vctrl - x1)) / ((x2 - x0) * (x2 - x1));
+}
+
+double chord_slope(const BandCurve& curve, double from, double to)
+{
+    if (!(to > from))
+        throw MeasureError("a chord needs two rising control voltages");
+    return (curve.at(to) - curve.at(from)) / (to - from);
+}
+
+double band_low(const BandCurve& curve)
+{
+    if (curve.frequency.empty())
+        throw MeasureError("empty band curve");
+    return *std::min_element(curve.frequency.begin(), curve.frequency.end());
+}
+
+double band_high(const BandCurve& curve)
+{
+    if (curve.frequency.empty())
+        throw MeasureError("empty band curve");
+    return *std::max_element(curve.frequency.begin(), curve.frequency.end());
+}
+
+double overlap_percent(const BandCurve& first, const BandCurve& second)
+{
+    const BandCurve& lower = band_low(first) <= band_low(second) ? first : second;
+    const BandCurve& upper = &lower == &first ? second : first;
+    double span = band_high(lower) - band_low(lower);
+    if (!(span > 0))
+        throw MeasureError("a band with no span has no overlap share");
+    return 100 * (band_high(lower) - band_low(upper)) / span;
+}
+
+WorstOverlap least_overlap(const RingTable& table)
+{
+    WorstOverlap worst;
+    for (int band = 0; band + 1 < 8; ++band) {
+        double percent = overlap_percent(table.band[band], table.band[band + 1]);
+        if (worst.band < 0 || percent < worst.percent)
+            worst = {band, percent};
+    }
+    return worst;
+}
+
+void check_tuning(const RingTable& table)
+{
+    for (int band = 0; band < 8; ++band) {
+        const BandCurve& curve = table.band[band];
+        std::string name = "band " + std::to_string(band);
+        if (curve.control.size() < 3 || curve.control.size() != curve.frequency.size())
+            throw MeasureError(name + ": fewer than three table points");
+        for (std::size_t k = 0; k < curve.control.size(); ++k) {
+            if (!std::isfinite(curve.frequency[k]) || !(curve.frequency[k] > 0))
+                throw MeasureError(name + ": no frequency at " + number(curve.control[k]) + " V");
+            if (k == 0)
+                continue;
+            if (!(curve.control[k] > curve.control[k - 1]))
+                throw MeasureError(name + ": control points not rising");
+            if (!(curve.frequency[k] > curve.frequency[k - 1]))
+                throw MeasureError(name + ": frequency does not rise with control near " +
+                                   number(curve.control[k]) + " V");
+        }
+        if (band > 0 && !(curve.at(0.5 * (control_window_low + control_window_high)) <
+                          table.band[band - 1].at(0.5 * (control_window_low + control_window_high))))
+            throw MeasureError(name + " is not slower than band " + std::to_string(band - 1));
+    }
+}
+
+}  // namespace scuclk::model

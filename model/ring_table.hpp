@@ -1,0 +1,98 @@
+// -----------------------------------------------------------------------------
+// ring_table.hpp -- ring tuning table from transistor runs
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include "params.hpp"
+#include "spice_run.hpp"
+#include "waveform.hpp"
+
+#include <string>
+#include <vector>
+
+namespace scuclk::model {
+
+// ============================================================================
+// Control window, park taps and supply range
+// ============================================================================
+constexpr double control_window_low  = 0.40;   // V
+constexpr double control_window_high = 1.20;   // V
+constexpr double tap_low_share       = 0.306;  // of VDD
+constexpr double tap_mid_share       = 0.444;
+constexpr double tap_high_share      = 0.583;
+constexpr double supply_low          = 1.71;   // V
+constexpr double supply_high         = 1.89;   // V
+
+// Control voltages of every band curve, window ends included.
+std::vector<double> table_controls();
+
+// ============================================================================
+// Transistor runs
+// ============================================================================
+// One setting of the ring on its own bias, both buffers loaded by a kit
+// inverter each. The estimate sizes the run and its time step. A point that
+// has not settled is run again with twice the settling time.
+struct RingPoint {
+    int band = 0;
+    double control = 0;    // V
+    double supply = 0;     // V, ring, bias and buffers together
+    double estimate = 0;   // Hz
+    double frequency = 0;  // Hz, at the feedback buffer's output
+    double stretch = 1;    // settling time, times the standard
+};
+
+// Runs every point at the given temperature, one ngspice session a band, or
+// one for all when every point carries an estimate. Decks and tables are written to corner.folder with names that start with
+// run_name. A point that does not oscillate or settle throws MeasureError.
+void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoint>& points,
+                         const std::string& run_name);
+
+// Tuning table of all eight bands at one supply and temperature, with the
+// pushing of each band at the mid tap across supply_low to supply_high.
+RingTable measure_ring_table(const Corner& corner, double vdd, double temp,
+                             const std::string& run_name);
+
+// A run whose frequency still moves between the halves of its measured span.
+struct UnsettledError : MeasureError {
+    using MeasureError::MeasureError;
+};
+
+// Mean frequency of the rising crossings after settle, over at least
+// cycles whole periods. The halves of that span must agree within
+// tolerance (a share), or the run has not settled.
+double settled_frequency(const std::vector<double>& time, const std::vector<double>& value,
+                         double threshold, double settle, int cycles, double tolerance = 0.01);
+
+// Frequency of column v(fb) of one point's simulator table.
+double point_frequency(const std::string& path, double threshold, double settle, int cycles);
+
+// ============================================================================
+// Table analysis
+// ============================================================================
+// Slope of the parabola through the three table points nearest vctrl, Hz/V.
+double local_slope(const BandCurve& curve, double vctrl);
+
+// Frequency change between two control voltages over their distance, Hz/V.
+double chord_slope(const BandCurve& curve, double from, double to);
+
+// Lowest and highest frequency of a band over its table.
+double band_low(const BandCurve& curve);
+double band_high(const BandCurve& curve);
+
+// Overlap of two bands' frequency ranges as a percentage of the span of the
+// lower one (the band with the lower lowest frequency). Negative is a gap.
+double overlap_percent(const BandCurve& first, const BandCurve& second);
+
+struct WorstOverlap {
+    int band = -1;        // faster band of the pair; the pair is band, band + 1
+    double percent = 0;
+};
+
+// Least overlap over the seven adjacent pairs.
+WorstOverlap least_overlap(const RingTable& table);
+
+// Throws MeasureError unless every band has rising control points, rising
+// frequency with control, and every band lies below the band before it.
+void check_tuning(const RingTable& table);
+
+}  // namespace scuclk::model
