@@ -1,0 +1,709 @@
+// -----------------------------------------------------------------------------
+// cases.cpp -- closed-loop cases around the Verilated controller
+// -----------------------------------------------------------------------------
+#include "cases.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+// Verilator's own headers trip -Wextra.
+#ifdef SCUCLK_HAVE_CONTROLLER
+#pragma GCC diagnostic push
+#pragma GCC diagnostic ignored "-Wunused-parameter"
+#pragma GCC diagnostic ignored "-Wsign-compare"
+#include "Vscuclk_ctrl.h"
+#include "verilated.h"
+#pragma GCC diagnostic pop
+#endif
+
+namespace scuclk::model {
+
+// ============================================================================
+// Lock-bit measurements
+// ============================================================================
+double lock_time(const std::vector<LevelChange>& lock_trace, double enable_write)
+{
+    if (!std::isfinite(enable_write))
+        throw std::runtime_error("lock time: no enable write");
+    for (const auto& change : lock_trace)
+        if (change.level && change.time >= enable_write)
+            return change.time - enable_write;
+    return NAN;
+}
+
+int uncommanded_falls(const std::vector<LevelChange>& lock_trace, const std::vector<Excuse>& excuses)
+{
+    int falls = 0;
+    for (std::size_t k = 0; k < lock_trace.size(); ++k) {
+        if (lock_trace[k].level)
+            continue;
+        double fall = lock_trace[k].time;
+        bool excused = false;
+        for (const auto& excuse : excuses) {
+            if (excuse.from > fall)
+                continue;
+            bool risen = false;
+            for (const auto& change : lock_trace)
+                if (change.level && change.time > excuse.from && change.time < fall)
+                    risen = true;
+            if (!risen)
+                excused = true;
+        }
+        if (!excused)
+            ++falls;
+    }
+    return falls;
+}
+
+const BootRecord& worst_boot(const std::vector<BootRecord>& boots)
+{
+    if (boots.empty())
+        throw std::runtime_error("no boot records");
+    const BootRecord* worst = &boots.front();
+    for (const auto& boot : boots) {
+        if (std::isnan(worst->lock_time))
+            break;
+        if (std::isnan(boot.lock_time) || boot.lock_time > worst->lock_time)
+            worst = &boot;
+    }
+    return *worst;
+}
+
+// ============================================================================
+// Stand-in parameters
+// ============================================================================
+// Typical figures of the datasheet (tt, transistors, development benches):
+// band 0 from 1138 MHz at 0.4 V, 46% span over the window, adjacent bands
+// 1.18 apart, pushing 0.45 of the frequency per volt, Iunit 7.14 uA with
+// 0.36% mismatch, reset 317 ps. Nothing here is measured by this program.
+LoopParams typical_parameters()
+{
+    LoopParams params;
+    params.corner = "typical stand-in";
+    params.vdd = 1.8;
+    params.temp = 25;
+    params.reference = 50e6;
+    for (int code = 0; code < 16; ++code) {
+        params.pump.up[code] = code * 7.14e-6 * 1.0018;
+        params.pump.down[code] = code * 7.14e-6 * 0.9982;
+    }
+    params.filter = {10e3, 56e-12, 0.6e-12, 4e3, 0.15e-12};
+    params.pfd_reset = 317e-12;
+    params.divider_delay = 0.6e-9;
+    params.tap_low = 0.306 * params.vdd;
+    params.tap_mid = 0.444 * params.vdd;
+    params.tap_high = 0.583 * params.vdd;
+
+    auto fill = [](RingTable& table, double vdd, double temp, double scale) {
+        table.vdd = vdd;
+        table.temp = temp;
+        for (int band = 0; band < 8; ++band) {
+            double low = scale * 1138e6 / std::pow(1.18, band);
+            BandCurve& curve = table.band[band];
+            for (int k = 0; k <= 18; ++k) {
+                double v = 0.1 * k;
+                double f = v < 0.4 ? low * (0.7 + 0.75 * v) : low * (1 + 0.575 * (v - 0.4));
+                if (v > 1.2)
+                    f = low * (1.46 + 0.2 * (v - 1.2));
+                curve.control.push_back(v);
+                curve.frequency.push_back(f);
+            }
+            table.pushing[band] = 0.45 * curve.at(0.8);
+        }
+    };
+    fill(params.ring, params.vdd, params.temp, 1.0);
+    fill(params.ring_other, params.vdd, -40, 1.03);
+    return params;
+}
+
+// ============================================================================
+// Controller
+// ============================================================================
+#ifdef SCUCLK_HAVE_CONTROLLER
+
+struct ControllerState {
+    VerilatedContext context;
+    Vscuclk_ctrl top{&context, "scuclk_ctrl"};
+};
+
+bool controller_available() { return true; }
+
+#else
+
+struct ControllerState {};
+
+bool controller_available() { return false; }
+
+#endif
+
+LoopRunner::LoopRunner(const LoopParams& params, std::FILE* log_file)
+    : plant(params), log(log_file)
+{
+#ifdef SCUCLK_HAVE_CONTROLLER
+    controller = std::make_unique<ControllerState>();
+    auto& top = controller->top;
+    top.clk_ref = 0;
+    top.fb = 0;
+    top.psel = 0;
+    top.penable = 0;
+    top.pwrite = 0;
+    top.paddr = 0;
+    top.pwdata = 0;
+    // a real falling edge on rst_n, so that the asynchronous reset acts at once
+    top.rst_n = 1;
+    top.eval();
+    top.rst_n = 0;
+    top.eval();
+    apply_outputs();
+    not_one_hot = 0;
+
+    // reset held over two reference cycles
+    double release = plant.reference.edge(2) - 1e-9;
+    while (time() < release)
+        step(release);
+    top.rst_n = 1;
+    top.eval();
+    released = time();
+    apply_outputs();
+    note_lock();
+#else
+    throw std::runtime_error("the controller rtl/scuclk_ctrl.sv was not built into the model");
+#endif
+}
+
+LoopRunner::~LoopRunner() = default;
+
+bool LoopRunner::lock() const
+{
+#ifdef SCUCLK_HAVE_CONTROLLER
+    return controller->top.lock;
+#else
+    return false;
+#endif
+}
+
+void LoopRunner::write(int address, int value)
+{
+    queue.push_back({address, value});
+}
+
+void LoopRunner::flush_writes()
+{
+    // writes go out on reference edges; a stopped reference never ends them
+    double stop = time() + 200 / plant.reference.frequency;
+    while ((!queue.empty() || bus_phase != 0) && time() < stop)
+        step(stop);
+    if (!queue.empty() || bus_phase != 0)
+        throw std::runtime_error("register writes did not complete");
+}
+
+int LoopRunner::read(int address)
+{
+#ifdef SCUCLK_HAVE_CONTROLLER
+    auto& top = controller->top;
+    auto psel = top.psel, penable = top.penable, pwrite = top.pwrite, paddr = top.paddr;
+    top.psel = 1;
+    top.penable = 0;
+    top.pwrite = 0;
+    top.paddr = address;
+    top.eval();
+    int value = top.prdata;
+    top.psel = psel;
+    top.penable = penable;
+    top.pwrite = pwrite;
+    top.paddr = paddr;
+    top.eval();
+    return value;
+#else
+    (void)address;
+    return 0;
+#endif
+}
+
+void LoopRunner::stop_reference(double duration)
+{
+    plant.reference.add_stop(time(), time() + duration);
+    excuse_falls();
+}
+
+void LoopRunner::excuse_falls()
+{
+    excused.push_back({time()});
+}
+
+void LoopRunner::run_for(double seconds)
+{
+    double stop = time() + seconds;
+    while (time() < stop)
+        step(stop);
+}
+
+bool LoopRunner::run_until_lock(double timeout)
+{
+    return run_until([this] { return lock(); }, timeout);
+}
+
+void LoopRunner::step(double stop)
+{
+    if (forced.active && forced.period > 0) {
+        if (forced_next <= time())
+            forced_next = time() + forced.period / 2;
+        stop = std::min(stop, forced_next);
+    }
+    ClockEdge edge = plant.advance(stop);
+    if (edge.clock == Clock::none) {
+        if (forced.active && forced.period > 0 && time() >= forced_next) {
+            forced_high = !forced_high;
+            forced_next += forced.period / 2;
+            on_edge({Clock::feedback, forced_high, time()});
+        }
+        return;
+    }
+    if (edge.clock == Clock::feedback && forced.active)
+        return;
+    on_edge(edge);
+}
+
+void LoopRunner::on_edge(const ClockEdge& edge)
+{
+#ifdef SCUCLK_HAVE_CONTROLLER
+    auto& top = controller->top;
+    controller->context.time(static_cast<uint64_t>(edge.time * 1e12));
+    if (edge.clock == Clock::feedback) {
+        top.fb = edge.rising;
+        top.eval();
+        apply_outputs();
+        note_lock();
+        return;
+    }
+
+    top.clk_ref = edge.rising;
+    top.eval();
+    if (edge.rising) {
+        // APB: setup on one edge, access on the next
+        if (bus_phase == 2) {
+            const Access done = queue.front();
+            queue.erase(queue.begin());
+            write_time = edge.time;
+            bool commanded = done.address == reg::ndiv ||
+                             (done.address == reg::ctrl && ((done.value & 2) || !(done.value & 1)));
+            if (commanded)
+                excused.push_back({edge.time});
+            if (log)
+                std::fprintf(log, "  %9.3f us  write %d <- 0x%02x\n", edge.time * 1e6, done.address, done.value);
+            top.psel = 0;
+            top.penable = 0;
+            top.pwrite = 0;
+            bus_phase = 0;
+        } else if (bus_phase == 1) {
+            top.penable = 1;
+            bus_phase = 2;
+        }
+        if (bus_phase == 0 && !queue.empty()) {
+            top.psel = 1;
+            top.penable = 0;
+            top.pwrite = 1;
+            top.paddr = queue.front().address;
+            top.pwdata = queue.front().value;
+            bus_phase = 1;
+        }
+        top.eval();
+    }
+    apply_outputs();
+    note_lock();
+#else
+    (void)edge;
+#endif
+}
+
+void LoopRunner::apply_outputs()
+{
+#ifdef SCUCLK_HAVE_CONTROLLER
+    auto& top = controller->top;
+    Controls controls;
+    controls.enable = top.en;
+    controls.band = top.band & 7;
+    controls.code = top.icp & 15;
+    controls.park = top.park;
+    controls.tap = top.tap & 3;
+    controls.ndiv = std::max<int>(top.ndiv & 31, 1);
+    int select = (top.sel1 ? 1 : 0) | (top.sel2 ? 2 : 0) | (top.sel4 ? 4 : 0);
+    controls.postdiv = (select == 1 || select == 2 || select == 4) ? select : 0;
+    if (controls.postdiv == 0)
+        ++not_one_hot;
+    const Controls& now = plant.controls();
+    if (controls.enable != now.enable || controls.band != now.band || controls.code != now.code ||
+        controls.park != now.park || controls.tap != now.tap || controls.ndiv != now.ndiv ||
+        controls.postdiv != now.postdiv)
+        plant.set(controls);
+#endif
+}
+
+void LoopRunner::note_lock()
+{
+    bool level = lock();
+    if (level != last_lock) {
+        trace.push_back({time(), level});
+        last_lock = level;
+        if (log)
+            std::fprintf(log, "  %9.3f us  lock %s\n", time() * 1e6, level ? "rises" : "falls");
+    }
+}
+
+// ============================================================================
+// Cases
+// ============================================================================
+namespace {
+
+constexpr double lock_timeout = 60e-6;    // s, twice the specification's lock time
+constexpr double hold_time    = 5e-6;     // s, locked run after each lock
+constexpr double drift_time   = 100e-6;   // s, ring moved between temperature ends
+
+int postdiv_code(int postdiv) { return postdiv == 1 ? 0 : postdiv == 2 ? 1 : 2; }
+
+std::string number(double value, int decimals)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    return text;
+}
+
+std::string hex(int value)
+{
+    char text[8];
+    std::snprintf(text, sizeof text, "0x%02x", value);
+    return text;
+}
+
+struct CaseLog {
+    CaseResults& results;
+    std::FILE* log;
+
+    void miss(const std::string& line)
+    {
+        results.misses.push_back(line);
+        if (log)
+            std::fprintf(log, "MISS %s\n", line.c_str());
+    }
+};
+
+// Band, gain, code and status read back, vctrl now, and the post-divider
+// output over a locked hold.
+BootRecord hold_and_record(LoopRunner& runner, int ndiv, int postdiv, double locked_after,
+                           const std::string& origin, CaseLog& cases)
+{
+    BootRecord record;
+    record.ndiv = ndiv;
+    record.postdiv = postdiv;
+    record.lock_time = locked_after;
+    record.origin = origin;
+    double start_cycles = runner.ring_cycles(), start = runner.time();
+    runner.run_for(hold_time);
+    record.output = (runner.ring_cycles() - start_cycles) / postdiv / (runner.time() - start);
+    record.band = runner.read(reg::band) & 7;
+    record.gain = runner.read(reg::gain);
+    record.code = runner.read(reg::icp) & 15;
+    record.status = runner.read(reg::status);
+    record.vctrl = runner.plant.filter().vctrl;
+    record.other_table = runner.plant.table_blend && runner.plant.table_blend(runner.time()) > 0.5;
+
+    double expected = ndiv * runner.plant.reference.frequency / postdiv;
+    if (std::fabs(record.output / expected - 1) > 1e-3)
+        cases.miss(origin + ": output " + number(record.output / 1e6, 3) + " MHz, expected " +
+                   number(expected / 1e6, 3) + " MHz");
+    if (runner.plant.controls().postdiv != postdiv)
+        cases.miss(origin + ": post-divide select is not the one-hot code of /" + std::to_string(postdiv));
+    if (!runner.lock())
+        cases.miss(origin + ": lock not held over " + number(hold_time * 1e6, 0) + " us");
+    return record;
+}
+
+void boot_cases(const LoopParams& params, CaseLog& cases)
+{
+    for (int ndiv = 10; ndiv <= 20; ++ndiv) {
+        for (int postdiv : {1, 2, 4}) {
+            LoopRunner runner(params, nullptr);
+            runner.write(reg::ndiv, ndiv);
+            runner.write(reg::postdiv, postdiv_code(postdiv));
+            runner.write(reg::ctrl, 1);
+            runner.flush_writes();
+            double enable = runner.last_write_time();
+            std::string origin = "boot N=" + std::to_string(ndiv) + " /" + std::to_string(postdiv);
+            runner.run_until_lock(lock_timeout);
+            double locked_after = lock_time(runner.lock_trace(), enable);
+            BootRecord record;
+            if (std::isnan(locked_after)) {
+                record.ndiv = ndiv;
+                record.postdiv = postdiv;
+                record.lock_time = NAN;
+                record.from_reset = NAN;
+                record.status = runner.read(reg::status);
+                record.band = runner.read(reg::band) & 7;
+                record.gain = runner.read(reg::gain);
+                record.code = runner.read(reg::icp) & 15;
+                record.vctrl = runner.plant.filter().vctrl;
+                record.origin = origin;
+                cases.miss(origin + ": no lock within " + number(lock_timeout * 1e6, 0) +
+                           " us, status " + hex(record.status));
+            } else {
+                record = hold_and_record(runner, ndiv, postdiv, locked_after, origin, cases);
+                record.from_reset = enable + locked_after - runner.reset_release();
+                cases.results.lock_points.push_back(record);
+            }
+            cases.results.boots.push_back(record);
+            cases.results.lock_drops += runner.drops();
+            if (cases.log)
+                std::fprintf(cases.log, "%-16s lock %8.3f us  band %d  gain %3d  code %2d  vctrl %.3f V  status 0x%02x\n",
+                             origin.c_str(), record.lock_time * 1e6, record.band, record.gain, record.code,
+                             record.vctrl, record.status);
+        }
+    }
+}
+
+// One loop moved across every N and post-divide setting while running.
+void retarget_case(const LoopParams& params, CaseLog& cases)
+{
+    LoopRunner runner(params, cases.log);
+    if (cases.log)
+        std::fprintf(cases.log, "retarget across every N and post-divide\n");
+    runner.write(reg::ndiv, 20);
+    runner.write(reg::ctrl, 1);
+    runner.flush_writes();
+    if (!runner.run_until_lock(lock_timeout)) {
+        cases.miss("retarget: first lock at N=20 not reached");
+        cases.results.lock_drops += runner.drops();
+        return;
+    }
+    for (int ndiv : {15, 10, 20, 12, 18, 11, 19, 13, 17, 14, 16}) {
+        runner.write(reg::ndiv, ndiv);
+        runner.flush_writes();
+        double written = runner.last_write_time();
+        std::string origin = "retarget N=" + std::to_string(ndiv);
+        if (!runner.run_until([&] { return !runner.lock(); }, 2e-6))
+            cases.miss(origin + ": lock still set 2 us after the write of N");
+        if (!runner.run_until_lock(lock_timeout)) {
+            cases.miss(origin + ": no lock within " + number(lock_timeout * 1e6, 0) + " us of the write");
+            continue;
+        }
+        double locked_after = runner.time() - written;
+        for (int postdiv : {2, 4, 1}) {
+            runner.write(reg::postdiv, postdiv_code(postdiv));
+            runner.flush_writes();
+            BootRecord record = hold_and_record(runner, ndiv, postdiv, locked_after,
+                                                origin + " /" + std::to_string(postdiv), cases);
+            cases.results.lock_points.push_back(record);
+        }
+    }
+    cases.results.lock_drops += runner.drops();
+}
+
+// The reference stops for 5 us while locked and returns on its own grid.
+void reference_loss_case(const LoopParams& params, CaseLog& cases)
+{
+    LoopRunner runner(params, cases.log);
+    if (cases.log)
+        std::fprintf(cases.log, "reference lost and returned\n");
+    runner.write(reg::ndiv, 16);
+    runner.write(reg::ctrl, 1);
+    runner.flush_writes();
+    if (!runner.run_until_lock(lock_timeout)) {
+        cases.miss("reference loss: first lock not reached");
+        cases.results.lock_drops += runner.drops();
+        return;
+    }
+    runner.run_for(hold_time);
+    runner.stop_reference(5e-6);
+    runner.run_for(5e-6);
+    double returned = runner.time();
+    if (!runner.run_until_lock(lock_timeout))
+        cases.miss("reference loss: no lock within " + number(lock_timeout * 1e6, 0) + " us of the return");
+    else if (cases.log)
+        std::fprintf(cases.log, "  lock again %.3f us after the return\n", (runner.time() - returned) * 1e6);
+    int status_bits = runner.read(reg::status);
+    if (!(status_bits & status::reference_lost))
+        cases.miss("reference loss: reference-lost flag not set");
+    runner.write(reg::status, status::reference_lost | status::lock_lost);
+    runner.flush_writes();
+    if (runner.lock()) {
+        BootRecord record = hold_and_record(runner, 16, 1, runner.time() - returned, "reference return", cases);
+        cases.results.lock_points.push_back(record);
+    }
+    cases.results.lock_drops += runner.drops();
+}
+
+// Lowest and highest ring frequency inside the control window.
+void window_range(const RingTable& table, double& lowest, double& highest)
+{
+    lowest = table.band[7].at(0.40);
+    highest = table.band[0].at(1.20);
+    for (int band = 0; band < 8; ++band) {
+        lowest = std::min(lowest, table.band[band].at(0.40));
+        highest = std::max(highest, table.band[band].at(1.20));
+    }
+}
+
+// A target no band reaches: an N beyond the measured range at this corner if
+// one exists, else a reference that puts N = 20 at 1.1 times the top of the
+// range. Band error, park, and a later good setting must lock.
+void out_of_range_case(const LoopParams& params, CaseLog& cases)
+{
+    double lowest, highest;
+    window_range(params.ring, lowest, highest);
+    int ndiv = 20;
+    double reference = params.reference;
+    if (20 * params.reference > highest) {
+        ndiv = 20;
+    } else if (10 * params.reference < lowest) {
+        ndiv = 10;
+    } else {
+        reference = 1.1 * highest / 20;
+    }
+
+    LoopRunner runner(params, cases.log);
+    if (cases.log)
+        std::fprintf(cases.log, "out of range: N=%d, reference %.2f MHz, target %.1f MHz, window range %.1f to %.1f MHz\n",
+                     ndiv, reference / 1e6, ndiv * reference / 1e6, lowest / 1e6, highest / 1e6);
+    if (reference != params.reference)
+        runner.plant.reference.retune(1, reference);
+    runner.write(reg::ndiv, ndiv);
+    runner.write(reg::ctrl, 1);
+    runner.flush_writes();
+    bool flagged = runner.run_until([&] { return (runner.read(reg::status) & status::band_error) != 0; },
+                                    lock_timeout);
+    runner.run_for(2e-6);
+    if (!flagged)
+        cases.miss("out of range: band error not raised within " + number(lock_timeout * 1e6, 0) + " us");
+    if (!runner.plant.controls().park)
+        cases.miss("out of range: loop not parked after the band error");
+    if (runner.lock())
+        cases.miss("out of range: lock set on an unreachable target");
+
+    // a reachable setting afterwards must lock
+    long cycle = static_cast<long>(std::ceil((runner.time() - runner.plant.reference.first_edge) * reference)) + 2;
+    runner.plant.reference.retune(cycle, params.reference);
+    runner.run_for(4 / reference);
+    runner.write(reg::ndiv, 15);
+    runner.flush_writes();
+    double written = runner.last_write_time();
+    if (!runner.run_until_lock(lock_timeout))
+        cases.miss("out of range: no lock at N=15 after the band error");
+    else
+        cases.results.lock_points.push_back(
+            hold_and_record(runner, 15, 1, runner.time() - written, "after out of range", cases));
+    cases.results.lock_drops += runner.drops();
+}
+
+// Calibrated at one temperature end, the ring is moved to the other over
+// 100 us while locked, and lock must hold.
+void drift_cases(const LoopParams& params, CaseLog& cases)
+{
+    for (int direction = 0; direction < 2; ++direction) {
+        for (int ndiv = 10; ndiv <= 20; ++ndiv) {
+            LoopRunner runner(params, nullptr);
+            double from = direction == 0 ? 0.0 : 1.0, to = 1 - from;
+            double start = -1;
+            runner.plant.table_blend = [&start, from, to](double t) {
+                if (start < 0 || t <= start)
+                    return from;
+                return from + (to - from) * std::min(1.0, (t - start) / drift_time);
+            };
+            std::string origin = "drift N=" + std::to_string(ndiv) + " from the " +
+                                 (direction == 0 ? "corner's temperature" : "other end");
+            runner.write(reg::ndiv, ndiv);
+            runner.write(reg::ctrl, 1);
+            runner.flush_writes();
+            if (!runner.run_until_lock(lock_timeout)) {
+                cases.miss(origin + ": first lock not reached, status " + hex(runner.read(reg::status)) +
+                           ", band " + std::to_string(runner.read(reg::band) & 7) + ", gain " +
+                           std::to_string(runner.read(reg::gain)));
+                cases.results.lock_drops += runner.drops();
+                continue;
+            }
+            BootRecord trimmed = hold_and_record(runner, ndiv, 1, 0, origin + ", trimmed", cases);
+            cases.results.lock_points.push_back(trimmed);
+            double v_start = runner.plant.filter().vctrl;
+            start = runner.time();
+            runner.run_for(drift_time);
+            BootRecord record = hold_and_record(runner, ndiv, 1, 0, origin + ", moved", cases);
+            cases.results.drift_points.push_back(record);
+            int drops = runner.drops();
+            cases.results.lock_drops += drops;
+            if (cases.log)
+                std::fprintf(cases.log, "%-44s band %d  vctrl %.3f -> %.3f V  drops %d\n", origin.c_str(),
+                             record.band, v_start, record.vctrl, drops);
+        }
+    }
+}
+
+// Calibrated at the corner's supply, the supply is moved to the farther end
+// of 1.71 to 1.89 V over 100 us while locked (both ends when they are equally
+// far), and lock must hold. The ring follows by its pushing.
+void supply_drift_cases(const LoopParams& params, CaseLog& cases)
+{
+    const double low = 1.71 - params.vdd, high = 1.89 - params.vdd;
+    std::vector<double> targets;
+    if (std::fabs(low) >= std::fabs(high) - 1e-6)
+        targets.push_back(low);
+    if (std::fabs(high) >= std::fabs(low) - 1e-6)
+        targets.push_back(high);
+    for (double target : targets) {
+        for (int ndiv = 10; ndiv <= 20; ++ndiv) {
+            LoopRunner runner(params, nullptr);
+            double start = -1;
+            runner.plant.supply_deviation = [&start, target](double t) {
+                if (start < 0 || t <= start)
+                    return 0.0;
+                return target * std::min(1.0, (t - start) / drift_time);
+            };
+            char origin[80];
+            std::snprintf(origin, sizeof origin, "supply N=%d to %.2f V", ndiv, params.vdd + target);
+            runner.write(reg::ndiv, ndiv);
+            runner.write(reg::ctrl, 1);
+            runner.flush_writes();
+            if (!runner.run_until_lock(lock_timeout)) {
+                cases.miss(std::string(origin) + ": first lock not reached, status " +
+                           hex(runner.read(reg::status)));
+                cases.results.lock_drops += runner.drops();
+                continue;
+            }
+            double v_start = runner.plant.filter().vctrl;
+            start = runner.time();
+            runner.run_for(drift_time);
+            BootRecord record = hold_and_record(runner, ndiv, 1, 0, origin, cases);
+            cases.results.supply_points.push_back(record);
+            int drops = runner.drops();
+            cases.results.lock_drops += drops;
+            if (cases.log)
+                std::fprintf(cases.log, "%-44s band %d  vctrl %.3f -> %.3f V  drops %d\n", origin, record.band,
+                             v_start, record.vctrl, drops);
+        }
+    }
+}
+
+}  // namespace
+
+CaseResults run_cases(const LoopParams& params, std::FILE* log)
+{
+    check_parameters(params);
+    if (!controller_available())
+        throw std::runtime_error("the controller rtl/scuclk_ctrl.sv was not built into the model");
+    CaseResults results;
+    CaseLog cases{results, log};
+    if (log)
+        std::fprintf(log, "boot from reset at every N and post-divide\n");
+    boot_cases(params, cases);
+    retarget_case(params, cases);
+    reference_loss_case(params, cases);
+    out_of_range_case(params, cases);
+    if (log)
+        std::fprintf(log, "calibrated at one temperature end, run at the other\n");
+    drift_cases(params, cases);
+    if (log)
+        std::fprintf(log, "calibrated at the corner's supply, run at the other end of the supply range\n");
+    supply_drift_cases(params, cases);
+    return results;
+}
+
+}  // namespace scuclk::model

@@ -1,0 +1,430 @@
+// -----------------------------------------------------------------------------
+// main.cpp -- model bench: block parameters, cases, figures
+// -----------------------------------------------------------------------------
+#include "cases.hpp"
+#include "linear.hpp"
+#include "loop_sim.hpp"
+#include "measure_blocks.hpp"
+#include "noise.hpp"
+#include "spice_run.hpp"
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace scuclk;
+using namespace scuclk::model;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+// ============================================================================
+// Small-signal figures at each lock point
+// ============================================================================
+struct PointFigures {
+    double crossover = NAN;   // Hz
+    double margin = NAN;      // deg
+    std::string error;
+};
+
+PointFigures point_figures(const LoopParams& params, const BootRecord& record)
+{
+    PointFigures figures;
+    try {
+        LoopParams local = params;
+        if (record.other_table)
+            local.ring = params.ring_other;
+        Crossover result = crossover(loop_point(local, record.ndiv, record.band, record.code, record.vctrl));
+        figures.crossover = result.frequency;
+        figures.margin = result.phase_margin_deg;
+    } catch (const std::exception& error) {
+        figures.error = error.what();
+    }
+    return figures;
+}
+
+struct Spread {
+    double bw_min = INFINITY, bw_max = -INFINITY, pm_min = INFINITY;
+    std::string bw_min_at, bw_max_at, pm_min_at;
+    std::vector<std::string> errors;
+
+    void add(const BootRecord& record, const PointFigures& figures)
+    {
+        if (!figures.error.empty()) {
+            errors.push_back(record.origin + ": " + figures.error);
+            return;
+        }
+        char where[160];
+        std::snprintf(where, sizeof where, "%s (band %d, code %d, vctrl %.3f V)", record.origin.c_str(),
+                      record.band, record.code, record.vctrl);
+        if (figures.crossover < bw_min) {
+            bw_min = figures.crossover;
+            bw_min_at = where;
+        }
+        if (figures.crossover > bw_max) {
+            bw_max = figures.crossover;
+            bw_max_at = where;
+        }
+        if (figures.margin < pm_min) {
+            pm_min = figures.margin;
+            pm_min_at = where;
+        }
+    }
+
+    void print_extremes() const
+    {
+        std::printf("  least fc at %s\n  greatest fc at %s\n  least margin at %s\n", bw_min_at.c_str(),
+                    bw_max_at.c_str(), pm_min_at.c_str());
+    }
+};
+
+// ============================================================================
+// Supply ripple in the time domain
+// ============================================================================
+// The plant runs at the 1 GHz lock point with a 10 mV peak-to-peak sine on
+// the supply, and the peak-to-peak of the feedback edge error over the last
+// two ripple periods is the deterministic jitter. A cross-check of the
+// linear sweep at three frequencies.
+double ripple_in_time(const LoopParams& params, const BootRecord& lock, double ripple)
+{
+    StepPreset preset;
+    preset.band = lock.band;
+    preset.code = lock.code;
+    preset.ndiv = lock.ndiv;
+    preset.filter = {lock.vctrl, lock.vctrl, lock.vctrl};
+    const double period = 1 / params.reference;
+    long settle = static_cast<long>(std::ceil(std::max(4e-6, 3 / ripple) / period));
+    long judged = static_cast<long>(std::ceil(2 / ripple / period)) + 2;
+    auto supply = [ripple](double t) { return 5e-3 * std::sin(2 * pi * ripple * t); };
+    auto samples = phase_step_response(params, preset, settle + judged + 10, 0, settle + judged, supply);
+    double low = INFINITY, high = -INFINITY;
+    for (long k = settle; k < settle + judged; ++k) {
+        low = std::min(low, samples[k].error);
+        high = std::max(high, samples[k].error);
+    }
+    return high - low;
+}
+
+// ============================================================================
+// Report
+// ============================================================================
+const BootRecord* find_boot(const CaseResults& results, int ndiv, int postdiv)
+{
+    for (const auto& boot : results.boots)
+        if (boot.ndiv == ndiv && boot.postdiv == postdiv)
+            return &boot;
+    return nullptr;
+}
+
+void print_lock_table(const LoopParams& params, const CaseResults& results)
+{
+    std::printf("\nlock points from reset, post-divide 1 (model, Verilated controller, corner %s)\n",
+                params.corner.c_str());
+    std::printf("   N  band  delta  code  vctrl V  lock us  (reset)   fc MHz   PM deg\n");
+    for (int ndiv = 10; ndiv <= 20; ++ndiv) {
+        const BootRecord* boot = find_boot(results, ndiv, 1);
+        if (!boot)
+            continue;
+        if (std::isnan(boot->lock_time)) {
+            std::printf("  %2d  %4d  %5d  %4d  %7.3f  no lock, status 0x%02x\n", ndiv, boot->band, boot->gain,
+                        boot->code, boot->vctrl, boot->status);
+            continue;
+        }
+        PointFigures figures = point_figures(params, *boot);
+        std::printf("  %2d  %4d  %5d  %4d  %7.3f  %7.2f  %7.2f  %7.3f  %7.1f%s\n", ndiv, boot->band, boot->gain,
+                    boot->code, boot->vctrl, boot->lock_time * 1e6, boot->from_reset * 1e6,
+                    figures.crossover / 1e6, figures.margin,
+                    figures.error.empty() ? "" : ("  " + figures.error).c_str());
+    }
+}
+
+void print_parameters(const LoopParams& params, const std::string& source)
+{
+    std::printf("loop parameters at %s, %.2f V, %.0f C (%s):\n", params.corner.c_str(), params.vdd, params.temp,
+                source.c_str());
+    std::printf("  pump code 10: up %.2f uA, down %.2f uA\n", params.pump.up[10] * 1e6, params.pump.down[10] * 1e6);
+    std::printf("  filter: R1 %.0f ohm, C1 %.2f pF, C2 %.3f pF, R3 %.0f ohm, C3 %.3f pF\n", params.filter.r1,
+                params.filter.c1 * 1e12, params.filter.c2 * 1e12, params.filter.r3, params.filter.c3 * 1e12);
+    std::printf("  taps %.3f / %.3f / %.3f V, reset %.0f ps, divider delay %.0f ps\n", params.tap_low,
+                params.tap_mid, params.tap_high, params.pfd_reset * 1e12, params.divider_delay * 1e12);
+    for (const RingTable* table : {&params.ring, &params.ring_other})
+        std::printf("  ring at %.0f C: band 7 %.1f MHz at 0.40 V, band 0 %.1f MHz at 1.20 V\n", table->temp,
+                    table->band[7].at(0.40) / 1e6, table->band[0].at(1.20) / 1e6);
+}
+
+// Runs every case and prints the figures. Returns the 1 GHz lock point, or
+// null when N = 20 did not lock.
+struct Summary {
+    const BootRecord* at_1ghz = nullptr;
+};
+
+// Small-signal spread after a drift with the trim kept. Figures only, no row
+// reads them.
+void report_moved(const LoopParams& params, const std::vector<BootRecord>& points, const std::string& what,
+                  const std::string& stem, const std::string& prefix)
+{
+    Spread moved;
+    for (const auto& record : points)
+        moved.add(record, point_figures(params, record));
+    std::printf("  after %s, trim kept (%zu points):\n", what.c_str(), points.size());
+    if (moved.errors.empty() && !points.empty()) {
+        std::printf("%sbw_%s_min_mhz = %.4f\n", prefix.c_str(), stem.c_str(), moved.bw_min / 1e6);
+        std::printf("%sbw_%s_max_mhz = %.4f\n", prefix.c_str(), stem.c_str(), moved.bw_max / 1e6);
+        std::printf("%spm_%s_min_deg = %.3f\n", prefix.c_str(), stem.c_str(), moved.pm_min);
+        moved.print_extremes();
+    }
+    for (const auto& line : moved.errors)
+        std::printf("  no crossover: %s\n", line.c_str());
+}
+
+Summary report_cases(const LoopParams& params, const CaseResults& results, const std::string& source,
+                     const std::string& prefix)
+{
+    print_lock_table(params, results);
+
+    Spread trimmed;
+    for (const auto& record : results.lock_points)
+        trimmed.add(record, point_figures(params, record));
+
+    std::printf("\nmisses in the cases: %zu\n", results.misses.size());
+    for (const auto& line : results.misses)
+        std::printf("  %s\n", line.c_str());
+    for (const auto& line : trimmed.errors)
+        std::printf("  no crossover: %s\n", line.c_str());
+
+    Summary summary;
+    summary.at_1ghz = find_boot(results, 20, 1);
+    if (summary.at_1ghz && std::isnan(summary.at_1ghz->lock_time))
+        summary.at_1ghz = nullptr;
+
+    std::printf("\nfigures from the model (event-driven loop around the Verilated controller, %s):\n",
+                source.c_str());
+    std::printf("  over %zu lock points after gain trim, sampling delay included\n", results.lock_points.size());
+    if (trimmed.errors.empty() && !results.lock_points.empty()) {
+        std::printf("%sbw_min_mhz = %.4f\n", prefix.c_str(), trimmed.bw_min / 1e6);
+        std::printf("%sbw_max_mhz = %.4f\n", prefix.c_str(), trimmed.bw_max / 1e6);
+        std::printf("%spm_min_deg = %.3f\n", prefix.c_str(), trimmed.pm_min);
+        trimmed.print_extremes();
+    } else {
+        std::printf("  bandwidth and phase margin not given: a lock point has no crossover or none locked\n");
+    }
+
+    const BootRecord& worst = worst_boot(results.boots);
+    if (std::isnan(worst.lock_time))
+        std::printf("  lock_time_us not given: %s never locked within 60 us\n", worst.origin.c_str());
+    else
+        std::printf("%slock_time_us = %.3f\n", prefix.c_str(), worst.lock_time * 1e6);
+    std::printf("  worst lock time: %s, counted from the enable write (%.3f us from the release of reset)\n",
+                worst.origin.c_str(), worst.from_reset * 1e6);
+    std::printf("%slock_drops = %d\n", prefix.c_str(), results.lock_drops);
+
+    report_moved(params, results.drift_points, "the ring moved to the other temperature end", "drift", prefix);
+    report_moved(params, results.supply_points, "the supply moved to the other end of its range", "supply",
+                 prefix);
+    return summary;
+}
+
+void report_ripple(const LoopParams& params, const BootRecord& lock, const std::string& prefix)
+{
+    LoopParams local = params;
+    LoopPoint point = loop_point(local, lock.ndiv, lock.band, lock.code, lock.vctrl);
+    RippleSweep sweep;
+    sweep.pushing = params.ring.pushing[lock.band];
+    sweep.output = lock.ndiv * params.reference;
+    double linear = ripple_dj_ps(point, sweep);
+    std::printf("\nsupply ripple, 10 mV peak to peak, 10 kHz to 10 MHz, at 1 GHz, band %d, pushing %.1f MHz/V "
+                "(model, pushing from the ring table of %s)\n", lock.band, sweep.pushing / 1e6, params.corner.c_str());
+    for (double ripple : {100e3, 1e6, 3e6})
+        std::printf("  time-domain plant at %.1f MHz: %.2f ps peak to peak\n", ripple / 1e6,
+                    ripple_in_time(params, lock, ripple) * 1e12);
+    std::printf("%sripple_dj_ps = %.3f\n", prefix.c_str(), linear);
+}
+
+// ============================================================================
+// Parameter file
+// ============================================================================
+// The measured parameters are written beside the bench's runs, so that the
+// cases can be replayed on them without the block simulations.
+void save_parameters(const LoopParams& params, const std::string& path)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw MeasureError("cannot write " + path);
+    std::fprintf(file, "# loop parameters measured by the bench model at %s (generated)\n", params.corner.c_str());
+    std::fprintf(file, "corner %s\nsupply %.17g %.17g %.17g\n", params.corner.c_str(), params.vdd, params.temp,
+                 params.reference);
+    for (const auto* currents : {&params.pump.up, &params.pump.down}) {
+        std::fprintf(file, "pump");
+        for (double value : *currents)
+            std::fprintf(file, " %.17g", value);
+        std::fprintf(file, "\n");
+    }
+    const Filter& f = params.filter;
+    std::fprintf(file, "filter %.17g %.17g %.17g %.17g %.17g\n", f.r1, f.c1, f.c2, f.r3, f.c3);
+    std::fprintf(file, "timing %.17g %.17g\ntaps %.17g %.17g %.17g\n", params.pfd_reset, params.divider_delay,
+                 params.tap_low, params.tap_mid, params.tap_high);
+    for (const RingTable* table : {&params.ring, &params.ring_other}) {
+        std::fprintf(file, "ring %.17g %.17g\n", table->vdd, table->temp);
+        for (int band = 0; band < 8; ++band) {
+            const BandCurve& curve = table->band[band];
+            std::fprintf(file, "band %d %.17g %zu", band, table->pushing[band], curve.control.size());
+            for (std::size_t k = 0; k < curve.control.size(); ++k)
+                std::fprintf(file, " %.17g %.17g", curve.control[k], curve.frequency[k]);
+            std::fprintf(file, "\n");
+        }
+    }
+    std::fclose(file);
+}
+
+LoopParams load_parameters(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot read " + path);
+    std::string line;
+    do {
+        if (!std::getline(file, line))
+            throw MeasureError(path + ": empty");
+    } while (line.rfind("#", 0) == 0);
+
+    LoopParams params;
+    std::istringstream first(line);
+    std::string key;
+    auto expect_key = [&](std::istream& in, const char* name) {
+        if (!(in >> key) || key != name)
+            throw MeasureError(path + ": expected " + name);
+    };
+    expect_key(first, "corner");
+    first >> params.corner;
+    expect_key(file, "supply");
+    file >> params.vdd >> params.temp >> params.reference;
+    for (auto* currents : {&params.pump.up, &params.pump.down}) {
+        expect_key(file, "pump");
+        for (double& value : *currents)
+            file >> value;
+    }
+    expect_key(file, "filter");
+    file >> params.filter.r1 >> params.filter.c1 >> params.filter.c2 >> params.filter.r3 >> params.filter.c3;
+    expect_key(file, "timing");
+    file >> params.pfd_reset >> params.divider_delay;
+    expect_key(file, "taps");
+    file >> params.tap_low >> params.tap_mid >> params.tap_high;
+    for (RingTable* table : {&params.ring, &params.ring_other}) {
+        expect_key(file, "ring");
+        file >> table->vdd >> table->temp;
+        for (int band = 0; band < 8; ++band) {
+            int index = -1;
+            std::size_t points = 0;
+            expect_key(file, "band");
+            file >> index >> table->pushing[band] >> points;
+            if (!file || index != band || points > 1000)
+                throw MeasureError(path + ": bad band line " + std::to_string(band));
+            BandCurve& curve = table->band[band];
+            curve.control.resize(points);
+            curve.frequency.resize(points);
+            for (std::size_t k = 0; k < points; ++k)
+                file >> curve.control[k] >> curve.frequency[k];
+        }
+    }
+    if (!file)
+        throw MeasureError(path + ": garbled number");
+    check_parameters(params);
+    return params;
+}
+
+// ============================================================================
+// Modes
+// ============================================================================
+int run_bench()
+{
+    Corner corner = Corner::from_environment();
+    std::printf("model bench at %s: %.2f V, %.0f C\n", corner.name.c_str(), corner.vdd, corner.temp);
+
+    LoopParams params = measure_blocks(corner);
+    check_parameters(params);
+    print_parameters(params, "transistors, block runs of this bench");
+    save_parameters(params, corner.folder + "/loop_params.txt");
+
+    std::string case_log = corner.folder + "/model_cases.log";
+    std::FILE* log = std::fopen(case_log.c_str(), "w");
+    if (!log)
+        throw MeasureError("cannot write " + case_log);
+    std::clock_t started = std::clock();
+    CaseResults results = run_cases(params, log);
+    std::fclose(log);
+    std::printf("cases: %.1f s of processor time, log %s\n",
+                double(std::clock() - started) / CLOCKS_PER_SEC, case_log.c_str());
+
+    Summary summary = report_cases(params, results,
+                                   "parameters from the transistor block runs of this bench at " + corner.name, "");
+    if (!summary.at_1ghz) {
+        std::printf("  jitter_ps and ripple_dj_ps not given: N = 20 did not lock from reset\n");
+        return 0;
+    }
+    const BootRecord& lock = *summary.at_1ghz;
+    report_ripple(params, lock, "");
+
+    LoopPoint point = loop_point(params, lock.ndiv, lock.band, lock.code, lock.vctrl);
+    JitterEstimate jitter = estimate_jitter(corner, point, lock.band, lock.vctrl, lock.code);
+    print_jitter(jitter);
+    write_phase_noise(corner.folder + "/phase_noise.txt", jitter,
+                      "bench model at " + corner.name + ", N = 20, band " + std::to_string(lock.band));
+    return 0;
+}
+
+// Stand-in parameters with no simulation behind them, for work on the model
+// itself. Nothing is printed as a figure.
+int run_typical()
+{
+    std::printf("development run on typical stand-in parameters (not a bench result)\n");
+    LoopParams params = typical_parameters();
+    print_parameters(params, "typical stand-in, no simulation");
+    CaseResults results = run_cases(params, stdout);
+    Summary summary = report_cases(params, results, "typical stand-in parameters", "  stand-in ");
+    if (summary.at_1ghz)
+        report_ripple(params, *summary.at_1ghz, "  stand-in ");
+    return 0;
+}
+
+// The cases on parameters saved by an earlier bench run, for work on the
+// controller or the model. Nothing is printed as a figure.
+int run_replay(const std::string& path)
+{
+    LoopParams params = load_parameters(path);
+    std::printf("development replay on %s (not a bench result)\n", path.c_str());
+    print_parameters(params, "transistors, saved by an earlier bench run");
+    CaseResults results = run_cases(params, stdout);
+    Summary summary = report_cases(params, results, "replayed parameters of " + path, "  replay ");
+    if (summary.at_1ghz)
+        report_ripple(params, *summary.at_1ghz, "  replay ");
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);
+    try {
+        if (argc == 1)
+            return run_bench();
+        if (argc == 2 && std::string(argv[1]) == "--typical")
+            return run_typical();
+        if (argc == 3 && std::string(argv[1]) == "--replay")
+            return run_replay(argv[2]);
+        std::fprintf(stderr, "usage: scuclk_model                 (bench, from the SIGNOFF_* environment)\n"
+                             "       scuclk_model --typical       (development run on stand-in parameters)\n"
+                             "       scuclk_model --replay FILE   (cases on a saved loop_params.txt)\n");
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "scuclk_model: %s\n", error.what());
+        return 1;
+    }
+}

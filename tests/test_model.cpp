@@ -1,0 +1,369 @@
+// -----------------------------------------------------------------------------
+// test_model.cpp -- known-answer tests of the loop model
+// -----------------------------------------------------------------------------
+#include "cases.hpp"
+#include "loop_sim.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+using namespace scuclk::model;
+
+namespace {
+
+int failures = 0;
+
+void expect(bool condition, const std::string& what)
+{
+    if (!condition) {
+        std::printf("FAILED: %s\n", what.c_str());
+        ++failures;
+    }
+}
+
+void expect_near(double value, double expected, double tolerance, const std::string& what)
+{
+    expect(std::fabs(value - expected) <= tolerance,
+           what + ": " + std::to_string(value) + " against " + std::to_string(expected));
+}
+
+template <typename Action>
+void expect_throws(Action action, const std::string& what)
+{
+    try {
+        action();
+    } catch (const std::runtime_error&) {
+        return;
+    }
+    expect(false, what + " did not fail");
+}
+
+// ============================================================================
+// Parameters
+// ============================================================================
+// A ring whose frequency is the same at every control voltage.
+LoopParams flat_ring(double frequency)
+{
+    LoopParams params = typical_parameters();
+    for (RingTable* table : {&params.ring, &params.ring_other})
+        for (int band = 0; band < 8; ++band) {
+            table->band[band].control = {0.0, 1.8};
+            table->band[band].frequency = {frequency, frequency};
+            table->pushing[band] = 0;
+        }
+    return params;
+}
+
+// Unequal parts, so that a swapped R or C shows.
+const Filter test_filter{12e3, 47e-12, 0.8e-12, 3e3, 0.2e-12};
+
+// vctrl after a current step I into cp_out from rest, by partial fractions.
+// The node determinant is s P(s) with
+//     P(s) = C1 C2 C3 s^2 + (g1 C2 C3 + C1 C3 (g1 + g3) + C1 C2 g3) s + g1 g3 (C1 + C2 + C3)
+// and V3(s) = I g3 (g1 + s C1) / (s^2 P(s)), so
+//     vctrl(t) = I [H(0) t + H'(0) + sum_k g3 (g1 + C1 p_k) e^(p_k t) / (p_k^2 P'(p_k))]
+// with H(s) = g3 (g1 + s C1) / P(s) and p_k the roots of P.
+double closed_form_vctrl(const Filter& f, double current, double t)
+{
+    double g1 = 1 / f.r1, g3 = 1 / f.r3;
+    double a = f.c1 * f.c2 * f.c3;
+    double b = g1 * f.c2 * f.c3 + f.c1 * f.c3 * (g1 + g3) + f.c1 * f.c2 * g3;
+    double c = g1 * g3 * (f.c1 + f.c2 + f.c3);
+    double root = std::sqrt(b * b - 4 * a * c);
+    double p[2] = {(-b + root) / (2 * a), (-b - root) / (2 * a)};
+    double h0 = g3 * g1 / c;
+    double h1 = (g3 * f.c1 * c - g3 * g1 * b) / (c * c);
+    double v = h0 * t + h1;
+    for (double pole : p)
+        v += g3 * (g1 + f.c1 * pole) * std::exp(pole * t) / (pole * pole * (2 * a * pole + b));
+    return current * v;
+}
+
+// ============================================================================
+// Cases
+// ============================================================================
+const std::map<std::string, std::function<void()>> cases = {
+    {"filter_step_closed_form", [] {
+        LoopFilter filter(test_filter, 40e-9);
+        const double current = 50e-6;
+        for (double t : {0.2e-9, 1e-9, 5e-9, 30e-9, 400e-9, 3e-6}) {
+            FilterState state = filter.advance({}, current, false, 0, t);
+            double expected = closed_form_vctrl(test_filter, current, t);
+            expect_near(state.vctrl, expected, 1e-6 * std::fabs(expected) + 1e-12,
+                        "vctrl at " + std::to_string(t * 1e9) + " ns");
+        }
+        // the ramp: all charge on the three capacitors
+        FilterState late = filter.advance({}, current, false, 0, 3e-6);
+        double charge = test_filter.c1 * late.c1_top + test_filter.c2 * late.cp_out + test_filter.c3 * late.vctrl;
+        expect_near(charge, current * 3e-6, 1e-9 * current * 3e-6, "charge after 3 us");
+    }},
+    {"filter_steps_compose", [] {
+        // many unequal steps land where one step does
+        LoopFilter filter(test_filter, 40e-9);
+        FilterState start{0.3, 0.9, 0.7};
+        FilterState stepped = start;
+        double t = 0;
+        for (int k = 0; t < 200e-9; ++k) {
+            double dt = (k % 3 + 1) * 0.37e-9;
+            stepped = filter.advance(stepped, -20e-6, false, 0, dt);
+            t += dt;
+        }
+        FilterState once = filter.advance(start, -20e-6, false, 0, t);
+        expect_near(stepped.vctrl, once.vctrl, 1e-9, "vctrl");
+        expect_near(stepped.c1_top, once.c1_top, 1e-9, "c1_top");
+        expect_near(stepped.cp_out, once.cp_out, 1e-9, "cp_out");
+    }},
+    {"park_time_constant", [] {
+        // the slowest parked mode decays with the stated time constant
+        const double tau = 40e-9, tap = 1.05;
+        LoopFilter filter(test_filter, tau);
+        FilterState start{0.55, 0.55, 0.55};
+        FilterState early = filter.advance(start, 0, true, tap, 5 * tau);
+        FilterState late = filter.advance(start, 0, true, tap, 8 * tau);
+        expect_near((tap - late.c1_top) / (tap - early.c1_top), std::exp(-3.0), 1e-3, "C1 decay over 3 tau");
+        expect(std::fabs(tap - late.vctrl) < 0.5 * std::exp(-7.0), "vctrl settles to the tap");
+        // pump current has no effect while parked
+        FilterState pumped = filter.advance(start, 1e-3, true, tap, 8 * tau);
+        expect_near(pumped.vctrl, late.vctrl, 1e-12, "parked pump current");
+    }},
+    {"ring_phase_constant", [] {
+        // 1 GHz everywhere, N = 20: fb edges every 20 ns, delayed by the divider
+        LoopParams params = flat_ring(1e9);
+        params.divider_delay = 0.7e-9;
+        Plant plant(params);
+        Controls controls;
+        controls.enable = true;
+        controls.ndiv = 20;
+        controls.park = true;
+        plant.set(controls);
+        plant.reference.first_edge = 1e-3;   // no reference in the run
+        plant.preset(0, {0.8, 0.8, 0.8}, 3.5);
+        std::vector<double> rises, falls;
+        for (;;) {
+            ClockEdge edge = plant.advance(300e-9);
+            if (edge.clock == Clock::none)
+                break;
+            if (edge.clock == Clock::feedback)
+                (edge.rising ? rises : falls).push_back(edge.time);
+        }
+        expect(rises.size() == 15, "fb rises in 300 ns: " + std::to_string(rises.size()));
+        if (rises.size() >= 2) {
+            expect_near(rises.front(), 3.5e-9 + 0.7e-9, 1e-15, "first fb rise");
+            expect_near(rises.back() - rises.front(), (rises.size() - 1) * 20e-9, 1e-14, "fb period");
+        }
+        if (!falls.empty() && !rises.empty())
+            expect_near(falls.back() - rises.back(), 10e-9, 1e-14, "fb high time");
+        expect_near(plant.ring_phase(), 300.0 - 0.0, 1e-6, "ring cycles in 300 ns");
+    }},
+    {"detector_net_charge", [] {
+        // ring held at exactly N fref; a 1 ns offset each way over one cycle
+        LoopParams params = flat_ring(1e9);
+        params.divider_delay = 0;
+        const Filter& f = params.filter;
+        for (double offset : {1e-9, -1e-9}) {
+            Plant plant(params);
+            Controls controls;
+            controls.enable = true;
+            controls.code = 10;
+            controls.ndiv = 20;
+            controls.park = false;
+            plant.set(controls);
+            plant.reference.first_edge = 20e-9;
+            // fb rises offset after ref (positive offset: ref leads)
+            plant.preset(0, {0.8, 0.8, 0.8}, (20e-9 + offset) * 1e9);
+            auto charge = [&] {
+                const FilterState& s = plant.filter();
+                return f.c1 * s.c1_top + f.c2 * s.cp_out + f.c3 * s.vctrl;
+            };
+            double before = charge();
+            while (plant.advance(35e-9).clock != Clock::none) {
+            }
+            double up = params.pump.up[10], down = params.pump.down[10];
+            double reset = params.pfd_reset, lead = std::fabs(offset);
+            double expected = offset > 0 ? up * (lead + reset) - down * reset
+                                         : up * reset - down * (lead + reset);
+            expect_near(charge() - before, expected, 1e-3 * std::fabs(expected),
+                        "net charge for offset " + std::to_string(offset * 1e9) + " ns");
+        }
+    }},
+    {"step_response_sign", [] {
+        // settled at 1 GHz in band 2, then the reference 1 ns later
+        LoopParams params = typical_parameters();
+        StepPreset preset;
+        preset.band = 2;
+        preset.code = 10;
+        preset.ndiv = 20;
+        double v = params.ring.band[2].control_for(1e9);
+        preset.filter = {v, v, v};
+        auto samples = phase_step_response(params, preset, 10, 1e-9, 80);
+        expect(samples.size() == 80, "sample count");
+        if (samples.size() < 80)
+            return;
+        for (int k = 0; k < 10; ++k)
+            expect(std::fabs(samples[k].error) < 30e-12, "settled before the step, cycle " + std::to_string(k));
+        expect_near(samples[10].error, -1e-9, 30e-12, "error at the step");
+        expect(samples[20].error > samples[10].error + 0.3e-9, "error shrinks after the step");
+        expect(std::fabs(samples[79].error) < 0.15e-9, "error after 70 cycles: " +
+                                                           std::to_string(samples[79].error * 1e12) + " ps");
+    }},
+    {"reference_schedule", [] {
+        // 50 MHz from 10 ns, 1 ns later from cycle 5, 100 MHz from cycle 10
+        Reference reference;
+        reference.first_edge = 10e-9;
+        reference.add_step(5, 1e-9);
+        reference.retune(10, 100e6);
+        expect_near(reference.edge(3), 70e-9, 1e-18, "edge 3");
+        expect_near(reference.edge(5), 111e-9, 1e-18, "edge 5, stepped");
+        expect_near(reference.edge(12), 231e-9, 1e-18, "edge 12, retuned");
+        expect_near(reference.period_at(9), 20e-9, 1e-18, "period before the retune");
+        expect_near(reference.period_at(10), 10e-9, 1e-18, "period after the retune");
+        expect_throws([&] { reference.retune(20, 0); }, "zero reference frequency");
+
+        // a stop from 45 to 105 ns removes the rises at 50, 70 and 90 ns
+        LoopParams params = typical_parameters();
+        Plant plant(params);
+        plant.reference.first_edge = 10e-9;
+        plant.reference.add_stop(45e-9, 105e-9);
+        std::vector<double> rises;
+        for (ClockEdge edge = plant.advance(160e-9); edge.clock != Clock::none; edge = plant.advance(160e-9))
+            if (edge.clock == Clock::reference && edge.rising)
+                rises.push_back(edge.time);
+        expect(rises.size() == 5, "rises with the stop: " + std::to_string(rises.size()));
+        if (rises.size() == 5)
+            expect_near(rises[2], 110e-9, 1e-18, "first rise after the stop");
+    }},
+    {"register_write_timing", [] {
+        // setup driven after the first reference edge past the queue, access
+        // after the second, so the write lands on the third
+        if (!controller_available()) {
+            expect(false, "controller not built");
+            return;
+        }
+        LoopParams params = typical_parameters();
+        LoopRunner runner(params);
+        double queued = runner.time();
+        runner.write(reg::ndiv, 15);
+        runner.flush_writes();
+        const Reference& reference = runner.plant.reference;
+        long cycle = 0;
+        while (reference.edge(cycle) <= queued)
+            ++cycle;
+        expect_near(runner.last_write_time() * 1e9, reference.edge(cycle + 2) * 1e9, 1e-6, "write on the third edge, ns");
+        expect(runner.read(reg::ndiv) == 15, "NDIV reads back");
+        expect(runner.plant.controls().ndiv == 15, "ndiv output follows");
+        runner.write(reg::ndiv, 9);
+        runner.flush_writes();
+        expect(runner.read(reg::ndiv) == 15, "N = 9 refused");
+        expect((runner.read(reg::status) & status::setting_error) != 0, "setting error for N = 9");
+    }},
+    {"lock_time_known_trace", [] {
+        std::vector<LevelChange> trace{{5e-6, true}, {7e-6, false}, {26.5e-6, true}, {40e-6, false}};
+        expect_near(lock_time(trace, 6e-6), 20.5e-6, 1e-15, "lock time after the write");
+        expect_near(lock_time(trace, 4e-6), 1e-6, 1e-15, "lock time, earlier write");
+        expect(std::isnan(lock_time(trace, 30e-6)), "no rise after the write gives NaN");
+        expect(std::isnan(lock_time({}, 1e-6)), "empty trace gives NaN");
+        expect_throws([&] { lock_time(trace, NAN); }, "missing enable write");
+    }},
+    {"worst_lock_in_both_orders", [] {
+        BootRecord fast, slow, never;
+        fast.ndiv = 12;
+        fast.lock_time = 14e-6;
+        slow.ndiv = 19;
+        slow.lock_time = 23e-6;
+        never.ndiv = 15;
+        never.lock_time = NAN;
+        expect(worst_boot({fast, slow}).ndiv == 19, "slow last");
+        expect(worst_boot({slow, fast}).ndiv == 19, "slow first");
+        expect(worst_boot({fast, never, slow}).ndiv == 15, "unlocked in the middle");
+        expect(worst_boot({never, slow}).ndiv == 15, "unlocked first");
+        expect_throws([] { worst_boot({}); }, "empty boot list");
+    }},
+    {"uncommanded_falls_known_trace", [] {
+        // falls at 7 (after a write at 6.9), 12 (none), 30 (reference stop at 25)
+        std::vector<LevelChange> trace{{5e-6, true}, {7e-6, false}, {9e-6, true}, {12e-6, false},
+                                       {20e-6, true}, {30e-6, false}, {40e-6, true}, {50e-6, false}};
+        expect(uncommanded_falls(trace, {{6.9e-6}, {25e-6}}) == 2, "falls at 12 and 50 us");
+        expect(uncommanded_falls(trace, {{6.9e-6}}) == 3, "without the stop");
+        expect(uncommanded_falls(trace, {}) == 4, "no excuse");
+        // an excuse ends at the next rise
+        expect(uncommanded_falls(trace, {{3e-6}}) == 4, "excuse before a rise covers nothing later");
+    }},
+    {"missing_parameters", [] {
+        LoopParams params = typical_parameters();
+        params.ring.band[3].control.clear();
+        params.ring.band[3].frequency.clear();
+        expect_throws([&] { check_parameters(params); }, "empty band curve");
+        expect_throws([&] { Plant plant(params); }, "plant on an empty band curve");
+        expect_throws([&] { run_cases(params, nullptr); }, "cases on an empty band curve");
+        LoopParams no_other = typical_parameters();
+        no_other.ring_other = RingTable{};
+        expect_throws([&] { check_parameters(no_other); }, "missing table at the other end");
+        LoopParams empty;
+        expect_throws([&] { check_parameters(empty); }, "default parameters");
+    }},
+    {"step_parameters_partial", [] {
+        // a step run needs only its own band and code
+        LoopParams params = typical_parameters();
+        params.ring_other = RingTable{};
+        for (int band : {0, 1, 3, 4, 5, 6, 7})
+            params.ring.band[band] = BandCurve{};
+        for (int code = 0; code < 16; ++code)
+            if (code != 10)
+                params.pump.up[code] = params.pump.down[code] = 0;
+        params.tap_low = params.tap_mid = params.tap_high = 0;
+        StepPreset preset;
+        preset.band = 2;
+        preset.code = 10;
+        double v = params.ring.band[2].control_for(1e9);
+        preset.filter = {v, v, v};
+        expect(phase_step_response(params, preset, 5, 1e-9, 20).size() == 20, "partial parameters run");
+        preset.band = 3;
+        expect_throws([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "band without a curve");
+        preset.band = 2;
+        preset.code = 11;
+        expect_throws([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "code without a current");
+        preset.code = 10;
+        params.filter.c3 = NAN;
+        expect_throws([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "garbled filter");
+    }},
+    {"garbled_parameters", [] {
+        LoopParams params = typical_parameters();
+        params.filter.r1 = NAN;
+        expect_throws([&] { check_parameters(params); }, "NaN R1");
+        params = typical_parameters();
+        params.pump.down[7] = -params.pump.down[7];
+        expect_throws([&] { check_parameters(params); }, "negative pump current");
+        params = typical_parameters();
+        std::swap(params.tap_low, params.tap_high);
+        expect_throws([&] { check_parameters(params); }, "swapped taps");
+        params = typical_parameters();
+        params.ring.band[2].control[4] = params.ring.band[2].control[3];
+        expect_throws([&] { check_parameters(params); }, "control not rising");
+        params = typical_parameters();
+        params.pfd_reset = 3e-6;
+        expect_throws([&] { check_parameters(params); }, "reset width in microseconds");
+    }},
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2 || !cases.count(argv[1])) {
+        std::printf("usage: test_model CASE\n");
+        return 2;
+    }
+    try {
+        cases.at(argv[1])();
+    } catch (const std::exception& error) {
+        std::printf("FAILED: %s\n", error.what());
+        return 1;
+    }
+    if (failures == 0)
+        std::printf("%s passed\n", argv[1]);
+    return failures == 0 ? 0 : 1;
+}
