@@ -76,6 +76,8 @@ LoopPoint loop_point(const LoopParams& params, int n, int band, int code, double
     point.reference = params.reference;
     point.pfd_reset = params.pfd_reset;
     point.delay = params.divider_delay;
+    if (!params.control_pole.control.empty())
+        point.control_pole = params.control_pole.at(vctrl);
     return point;
 }
 

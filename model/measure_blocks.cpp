@@ -659,6 +659,7 @@ LoopParams measure_blocks(const Corner& corner)
     params.filter = measure_filter(corner, ladder.mid);
     params.pfd_reset = measure_pfd_reset(corner, ladder.mid);
     params.divider_delay = measure_divider_delay(corner, ladder.mid);
+    params.control_pole = measure_control_pole(corner);
     params.ring = measure_ring_table(corner, corner.vdd, corner.temp, "ring_own");
     params.ring_other = measure_ring_table(corner, corner.vdd, other_temperature(corner.temp),
                                            "ring_other");

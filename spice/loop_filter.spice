@@ -8,7 +8,7 @@
 * Zero
 * ------------------------------------------------------------------------------
 * R1 9.8 kohm, w 1 um like the pump's Rref so Icp*R1 tracks. 2% below the
-* first 10 kohm keeps the fastest trimmed point at ff under 4 MHz with C2 cut.
+* planned 10 kohm, to offset the crossover's rise from the smaller C2.
 XR1     cp_out  c1_top  vss sky130_fd_pr__res_high_po  w=1      l=29.05
 * C1 56 pF
 XC1     c1_top  vss         sky130_fd_pr__cap_mim_m3_1 w=167.2  l=167.2
@@ -19,7 +19,7 @@ XC1     c1_top  vss         sky130_fd_pr__cap_mim_m3_1 w=167.2  l=167.2
 * C2 0.4 pF less 50 fF on cp_out: the pump presents 30 to 40 fF (switch and
 * park gate junctions, amplifier gates) and the wire about 15 fF. The ring's
 * control path lags 3 to 7 degrees at the crossover (a pole of 31 to 76 MHz),
-* and 0.6 pF then left 51.7 degrees of margin at ss.
+* and 0.6 pF left 51.7 degrees of margin at ss with the first ring.
 XC2     cp_out  vss         sky130_fd_pr__cap_mim_m3_1 w=13.1   l=13.1
 
 * ------------------------------------------------------------------------------
