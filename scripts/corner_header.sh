@@ -6,7 +6,7 @@
 # ssc (slow, cold) and ffh (fast, hot) are the crossing checks run outside CI.
 set -euo pipefail
 corner=${1:?corner}
-combined=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/combined
+combined=${PDK_ROOT:?PDK_ROOT must name the kit folder}/${PDK:-sky130A}/libs.tech/combined
 
 case $corner in
   tt)  process=tt; rescap=res_typical__cap_typical; vdd=1.80; temp=25  ;;

@@ -245,22 +245,35 @@ XMb1        buf_mirror  dummy       buf_tail    vss sky130_fd_pr__nfet_03v3_nvt 
 XMb2        buf_stage   buffer_in   buf_tail    vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMb3        buf_mirror  buf_mirror  vdd         vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMb4        buf_stage   buf_mirror  vdd         vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Output stage: eight mirror units for 40 uA. Park adds twenty units and 100 uA
+* Parked, the amplifier runs at four times its current with its mirror four
+* times as wide, so every mirror unit keeps the 5 uA of an output unit and the
+* stage stays balanced. At 1x it recovered buf_stage from the rail in about
+* 150 ns after a downward slew, and the move rang (5.4 mV at ssc, 14.7 mV at
+* ff with res and cap high, 320 ns after the move).
+XMbtailpk   buf_tail_pk buffer_n    vss         vss sky130_fd_pr__nfet_01v8     w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbtailsw   buf_tail    park        buf_tail_pk vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb3pk      mirror_pk   buf_mirror  vdd         vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb3sw      buf_mirror  park_b      mirror_pk   vdd sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb4pk      stage_pk    buf_mirror  vdd         vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb4sw      buf_stage   park_b      stage_pk    vdd sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Output stage: eight mirror units for 40 uA. Park adds forty units and 200 uA
 * of sink together, which keeps the stage balanced and the offset unchanged.
+* The sink sets the downward slew of C1, and 100 uA left the mid-to-low move
+* 2.1 mV from its tap 320 ns after it at ss.
 XMbout      dummy       buf_stage   vdd         vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbsink     dummy       output_n    vss         vss sky130_fd_pr__nfet_01v8     w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The boost PMOS is switched at its gate: a source switch dropped enough to
 * unbalance the stage by a few mV.
-XMbboost    dummy       boost_gate  vdd         vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbboost    dummy       boost_gate  vdd         vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbgaten    buf_stage   park        boost_gate  vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbgatep    buf_stage   park_b      boost_gate  vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbgateoff  boost_gate  park        vdd         vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMbsinken   dummy       park        boost_sink  vss sky130_fd_pr__nfet_01v8     w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMbboostsk  boost_sink  output_n    vss         vss sky130_fd_pr__nfet_01v8     w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller compensation, 1 pF running and 0.25 pF parked. C1 then sets the
-* output pole, and a full 1 pF left the park move ringing at ssc.
-XCbuf       buf_stage   buf_zero    sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCbufrun    buf_stage   cc_run      sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XMbboostsk  boost_sink  output_n    vss         vss sky130_fd_pr__nfet_01v8     w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller compensation, 1 pF running and none parked. C1 then sets the output
+* pole. A full 1 pF left the park move ringing at ssc, and 0.25 pF still rang
+* for 300 ns there, since the amplifier's few uA recover buf_stage slowly.
+XCbufrun    buf_stage   cc_run      sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1
 XMccrunn    cc_run      park_b      buf_zero    vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMccrunp    cc_run      park        buf_zero    vdd sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -31,7 +31,10 @@ XMc0n  clk1      state0    vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 
 * period after clk1 rose, so the ripple through the chain never races it.
 XMm0p1 mod0_u    clk1      vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
 XMm0p2 mod0_x    clk       mod0_u    vdd sky130_fd_pr__pfet_01v8 w=1.26  l=0.15 ad=0.3654   as=0.3654   pd=3.1   ps=3.1
-XMm0n1 mod0_x    clk1      vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
+* Long pull-down: clk1 follows clk by one toggle delay, and at ff, cold a
+* fast one let mod0_x fall before mod0_y had evaluated, which left a 0.2 ns
+* glitch on fb (cell 0) or lost a whole cycle of cell 3 (N = 17 counted 9).
+XMm0n1 mod0_x    clk1      vss       vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.5  ad=0.2436   as=0.2436   pd=2.26  ps=2.26
 XMm0p3 mod0_y    clk       vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
 XMm0n2 mod0_y    mod0_x    mod0_e    vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
 XMm0n3 mod0_y    mod1_b    mod0_e    vss sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
@@ -67,7 +70,8 @@ XMc1n  clk2      state1    vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 
 * modulus flip-flop
 XMm1p1 mod1_u    clk2      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
 XMm1p2 mod1_x    clk1      mod1_u    vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
-XMm1n1 mod1_x    clk2      vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
+* long pull-down, as in cell 0
+XMm1n1 mod1_x    clk2      vss       vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.5  ad=0.1856   as=0.1856   pd=1.86  ps=1.86
 XMm1p3 mod1_y    clk1      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
 XMm1n2 mod1_y    mod1_x    mod1_e    vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
 XMm1n3 mod1_y    mod2_b    mod1_e    vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
@@ -103,7 +107,8 @@ XMc2n  clk3      state2    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 
 * modulus flip-flop
 XMm2p1 mod2_u    clk3      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
 XMm2p2 mod2_x    clk2      mod2_u    vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMm2n1 mod2_x    clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* long pull-down, as in cell 0
+XMm2n1 mod2_x    clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218   as=0.1218   pd=1.42  ps=1.42
 XMm2p3 mod2_y    clk2      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
 XMm2n2 mod2_y    mod2_x    mod2_e    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
 * Range extension: n4 low holds this cell's modulus input active, so the
@@ -142,7 +147,8 @@ XMc3n  clk4      state3    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 
 * modulus flip-flop
 XMm3p1 mod3_u    clk4      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
 XMm3p2 mod3_x    clk3      mod3_u    vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMm3n1 mod3_x    clk4      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* long pull-down, as in cell 0
+XMm3n1 mod3_x    clk4      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218   as=0.1218   pd=1.42  ps=1.42
 XMm3p3 mod3_y    clk3      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
 XMm3n2 mod3_y    mod3_x    mod3_e    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
 XMm3n3 mod3_e    clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42

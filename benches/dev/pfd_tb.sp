@@ -4,7 +4,7 @@ pfd development testbench
 * ------------------------------------------------------------------------------
 
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 .include spice/pfd.spice
 
 * fb runs slower than ref by a fixed step a cycle, so each cycle sees a new

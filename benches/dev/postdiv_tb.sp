@@ -4,7 +4,7 @@
 * Models and cells
 * ------------------------------------------------------------------------------
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 .include spice/post_divider.spice
 .option method=trap
 .csparam vsupply={vdd}

@@ -2,7 +2,7 @@
 * pump_tb.sp -- pump currents, matching, lock-like charge and park move
 * ------------------------------------------------------------------------------
 .include corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 .include spice/bias.spice
 .include spice/charge_pump.spice
 .include spice/loop_filter.spice

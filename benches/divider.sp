@@ -1,0 +1,210 @@
+* divider -- feedback_divider counts for N = 10 to 20 on the ring clock
+* ------------------------------------------------------------------------------
+* divider.sp -- feedback_divider count check with the ring as its clock
+* ------------------------------------------------------------------------------
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.option method=trap
+.csparam vsupply={vdd}
+
+* ------------------------------------------------------------------------------
+* Run settings, changed from the control block
+* ------------------------------------------------------------------------------
+* Each divider steps through its share of N and holds each value for five of
+* its output periods. start is where N first changes, and span is five clock
+* periods, so a value N lasts N spans.
+.param vc=1.2 b2=0 b1=0 b0=0
+.param start=40n span=5n
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* The ring and buffers ramp at every run so the ring starts afresh. The bias
+* has its own steady supply and is settled from the operating point.
+Vbias     vdd_bias  0    {vdd}
+Vring     vdd_ring  0    pwl(0 0 1n {vdd})
+Vdut      vdd_dut   0    {vdd}
+Vlogic    vdd_logic 0    {vdd}
+Vctrl     vctrl     0    {vc}
+Vband2    band2     0    {b2*vdd}
+Vband1    band1     0    {b1*vdd}
+Vband0    band0     0    {b0*vdd}
+
+* ------------------------------------------------------------------------------
+* Bias and its pump-side loads
+* ------------------------------------------------------------------------------
+Xbias     vdd_bias  0    vdd_bias ib_cp ib_amp ib_ring ib_buf bias
+XDcp      ib_cp     ib_cp  vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDamp     ib_amp    ib_amp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Ring and both buffers, wired as in the top level
+* ------------------------------------------------------------------------------
+* The second divider on the output buffer stands in for the post-divider's
+* input stage and halves the run, so N = 10 to 15 runs on the feedback side
+* and N = 16 to 20 on the output side.
+Xring     vctrl band2 band1 band0 vdd_ring ring_p ring_n ib_ring vdd_ring 0 ring
+Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd_ring 0 cmos_buffer
+Xbuf_out  ring_p ring_n clk_post ib_buf vdd_ring 0 cmos_buffer
+Cwrp      ring_p    0    4f
+Cwrn      ring_n    0    4f
+Cwcf      clk_fb    0    5f
+Cwcp      clk_post  0    5f
+
+* ------------------------------------------------------------------------------
+* Divide ratios from the register
+* ------------------------------------------------------------------------------
+* Edges of 100 ps through 1 kohm. N = 10 to 15 starts at 0, 10, 21, 33, 46
+* and 60 spans, N = 16 to 20 at 0, 16, 33, 51 and 70 spans.
+Van4 an4_src 0 0
+Van3 an3_src 0 {vdd}
+Van2 an2_src 0 pwl(0 0 {start+span*21} 0 {start+span*21+100p} {vdd})
+Van1 an1_src 0 pwl(0 {vdd} {start+span*21} {vdd} {start+span*21+100p} 0
++ {start+span*46} 0 {start+span*46+100p} {vdd})
+Van0 an0_src 0 pwl(0 0 {start+span*10} 0 {start+span*10+100p} {vdd}
++ {start+span*21} {vdd} {start+span*21+100p} 0 {start+span*33} 0
++ {start+span*33+100p} {vdd} {start+span*46} {vdd} {start+span*46+100p} 0
++ {start+span*60} 0 {start+span*60+100p} {vdd})
+Vbn4 bn4_src 0 {vdd}
+Vbn3 bn3_src 0 0
+Vbn2 bn2_src 0 pwl(0 0 {start+span*70} 0 {start+span*70+100p} {vdd})
+Vbn1 bn1_src 0 pwl(0 0 {start+span*33} 0 {start+span*33+100p} {vdd}
++ {start+span*70} {vdd} {start+span*70+100p} 0)
+Vbn0 bn0_src 0 pwl(0 0 {start+span*16} 0 {start+span*16+100p} {vdd}
++ {start+span*33} {vdd} {start+span*33+100p} 0 {start+span*51} 0
++ {start+span*51+100p} {vdd} {start+span*70} {vdd} {start+span*70+100p} 0)
+Ran4 an4_src an4 1k
+Ran3 an3_src an3 1k
+Ran2 an2_src an2 1k
+Ran1 an1_src an1 1k
+Ran0 an0_src an0 1k
+Rbn4 bn4_src bn4 1k
+Rbn3 bn3_src bn3 1k
+Rbn2 bn2_src bn2 1k
+Rbn1 bn1_src bn1 1k
+Rbn0 bn0_src bn0 1k
+
+* ------------------------------------------------------------------------------
+* Dividers and the detector's fb input
+* ------------------------------------------------------------------------------
+Xdiv_a    clk_fb an4 an3 an2 an1 an0 fb_a vdd_dut 0 feedback_divider
+Cwfb_a    fb_a      0    5f
+Xpfd_a    fb_a      0    0    vdd_logic vdd_logic load_a sky130_fd_sc_hd__inv_2
+Xdiv_b    clk_post bn4 bn3 bn2 bn1 bn0 fb_b vdd_dut 0 feedback_divider
+Cwfb_b    fb_b      0    5f
+Xpfd_b    fb_b      0    0    vdd_logic vdd_logic load_b sky130_fd_sc_hd__inv_2
+
+.control
+set num_threads=1
+let threshold = vsupply/2
+let miscounts = 0
+let checks = 0
+let periods = 5
+let fastest_mhz = 0
+let slowest_mhz = 0
+let n_values = vector(11)
+let n_starts = vector(11)
+let n_values[0] = 10
+let n_values[1] = 11
+let n_values[2] = 12
+let n_values[3] = 13
+let n_values[4] = 14
+let n_values[5] = 15
+let n_values[6] = 16
+let n_values[7] = 17
+let n_values[8] = 18
+let n_values[9] = 19
+let n_values[10] = 20
+let n_starts[0] = 0
+let n_starts[1] = 10
+let n_starts[2] = 21
+let n_starts[3] = 33
+let n_starts[4] = 46
+let n_starts[5] = 60
+let n_starts[6] = 0
+let n_starts[7] = 16
+let n_starts[8] = 33
+let n_starts[9] = 51
+let n_starts[10] = 70
+* Vectors made after a tran belong to its plot and go with destroy, so
+* every value carried between runs is made here first.
+let clock_period = 1e-9
+let span = 5e-9
+let stop = 1e-6
+let tstep = 20e-12
+let setting = 0
+
+* fastest setting, then slowest
+while setting < 2
+  if setting = 0
+    alterparam vc=1.2
+    alterparam b2=0
+    alterparam b1=0
+    alterparam b0=0
+  else
+    alterparam vc=0.4
+    alterparam b2=1
+    alterparam b1=1
+    alterparam b0=1
+  end
+  alterparam span=1u
+  reset
+
+  * clock period first, so the N steps can be timed in clock cycles
+  tran 20p 60.01n
+  let five_periods = -1
+  meas tran five_periods trig v(clk_fb) val=$&threshold td=25n rise=1 targ v(clk_fb) val=$&threshold td=25n rise=6
+  let clock_period = five_periods/5
+  let span = periods*clock_period
+  let tstep = clock_period/30
+  let stop = 40e-9 + 90*span + clock_period + tstep/2
+  destroy all
+  alterparam span = $&span
+  reset
+  tran $&tstep $&stop
+
+  * clock period over the whole run
+  meas tran run_period trig v(clk_fb) val=$&threshold td=30n rise=1 targ v(clk_fb) val=$&threshold td=30n rise=201
+  let run_period = run_period/200
+  if setting = 0
+    let fastest_mhz = 1e-6/run_period
+  else
+    let slowest_mhz = 1e-6/run_period
+  end
+
+  * Each N holds five output periods. The first two carry the change, and
+  * the two whole periods after them are checked.
+  let k = 0
+  while k < 11
+    let n = n_values[k]
+    let window = 40e-9 + span*n_starts[k] + 2*n*clock_period
+    if k < 6
+      meas tran edge1 when v(fb_a)=$&threshold rise=1 td=$&window
+      meas tran edge2 when v(fb_a)=$&threshold rise=2 td=$&window
+      meas tran edge3 when v(fb_a)=$&threshold rise=3 td=$&window
+    else
+      meas tran edge1 when v(fb_b)=$&threshold rise=1 td=$&window
+      meas tran edge2 when v(fb_b)=$&threshold rise=2 td=$&window
+      meas tran edge3 when v(fb_b)=$&threshold rise=3 td=$&window
+    end
+    let first_count = (edge2 - edge1)/run_period
+    let second_count = (edge3 - edge2)/run_period
+    let checks = checks + 2
+    if abs(first_count - n) > 0.25
+      let miscounts = miscounts + 1
+      echo "miscount: setting $&setting N=$&n counted $&first_count"
+    end
+    if abs(second_count - n) > 0.25
+      let miscounts = miscounts + 1
+      echo "miscount: setting $&setting N=$&n counted $&second_count"
+    end
+    let k = k + 1
+  end
+  destroy all
+  let setting = setting + 1
+end
+echo "fastest_clock_mhz = $&fastest_mhz"
+echo "slowest_clock_mhz = $&slowest_mhz"
+echo "checks = $&checks"
+echo "miscounts = $&miscounts"
+.endc
+.end
