@@ -49,7 +49,7 @@ behavioural: build
 	mkdir -p build/behavioural
 	cp benches/dev/loop_behavioural.sp build/behavioural/
 	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1
-	$(BUILD)/scuclk_loop measure build/behavioural/loop_behavioural.txt 1.8
+	$(BUILD)/scuclk_loop measure build/behavioural/loop_behavioural.txt 1.8 301.505e-9
 
 # Plots in doc/plots, from the ring's development bench and the last
 # `make loop` at tt. Needs matplotlib.

@@ -58,6 +58,51 @@ double mean_error(const std::vector<PhaseSample>& samples)
     return sum / samples.size();
 }
 
+std::vector<PhaseSample> samples_at(const std::vector<PhaseSample>& samples,
+                                    const std::vector<double>& expected_edges,
+                                    double tolerance)
+{
+    if (expected_edges.empty())
+        throw MeasureError("no expected reference edges");
+    std::vector<PhaseSample> picked;
+    for (double expected : expected_edges) {
+        const PhaseSample* nearest = nullptr;
+        for (const auto& sample : samples)
+            if (!nearest || std::fabs(sample.time - expected) < std::fabs(nearest->time - expected))
+                nearest = &sample;
+        if (!nearest || !(std::fabs(nearest->time - expected) <= tolerance))
+            throw MeasureError("no paired reference edge near " + std::to_string(expected * 1e9) + " ns");
+        picked.push_back(*nearest);
+    }
+    return picked;
+}
+
+double error_spread(const std::vector<PhaseSample>& samples)
+{
+    if (samples.empty())
+        throw MeasureError("no phase samples");
+    double low = INFINITY, high = -INFINITY;
+    for (const auto& sample : samples) {
+        low = std::min(low, sample.error);
+        high = std::max(high, sample.error);
+    }
+    return high - low;
+}
+
+double largest_difference(const std::vector<double>& one, const std::vector<double>& other)
+{
+    if (one.empty() || one.size() != other.size())
+        throw MeasureError("responses of " + std::to_string(one.size()) + " and " +
+                           std::to_string(other.size()) + " cycles cannot be compared");
+    double worst = 0;
+    for (std::size_t k = 0; k < one.size(); ++k) {
+        if (!std::isfinite(one[k]) || !std::isfinite(other[k]))
+            throw MeasureError("response value at cycle " + std::to_string(k) + " is not a number");
+        worst = std::max(worst, std::fabs(one[k] - other[k]));
+    }
+    return worst;
+}
+
 double reference_spur_dbc(const std::vector<double>& output_edges,
                           double reference_frequency)
 {

@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #pragma once
 
+#include <cstddef>
 #include <vector>
 
 namespace scuclk {
@@ -27,6 +28,20 @@ double largest_error(const std::vector<PhaseSample>& samples);
 
 // Mean phase error, s (signed: feedback late is positive).
 double mean_error(const std::vector<PhaseSample>& samples);
+
+// The sample nearest each expected reference edge. An expected edge with
+// no sample within tolerance is an error, so a gap never shortens a window.
+std::vector<PhaseSample> samples_at(const std::vector<PhaseSample>& samples,
+                                    const std::vector<double>& expected_edges,
+                                    double tolerance);
+
+// Largest minus smallest phase error, s.
+double error_spread(const std::vector<PhaseSample>& samples);
+
+// Largest magnitude of one - other, element by element, s. Responses of
+// unequal length, empty or holding a non-finite value are an error.
+double largest_difference(const std::vector<double>& one,
+                          const std::vector<double>& other);
 
 // Sideband at the reference frequency, dBc, from the output's rising edge
 // times: the edge-time deviation from a straight-line fit is resolved at

@@ -6,6 +6,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <algorithm>
 #include <functional>
 #include <map>
 #include <string>
@@ -120,6 +121,86 @@ const std::map<std::string, std::function<void()>> cases = {
             doubled.push_back(ideal + 2 * amplitude * std::sin(2 * M_PI * 50e6 * ideal));
         }
         expect_near(reference_spur_dbc(doubled, 50e6), expected + 6.02, 0.1, "spur of 4 ps deviation");
+    }},
+    {"settled_window_known", [] {
+        // reference every 20 ns from 5 ns; the step moves the edge of cycle 15
+        std::vector<PhaseSample> samples;
+        const std::vector<double> errors = {-900e-12, -400e-12, -150e-12, -60e-12, -20e-12,
+                                            12e-12, -31e-12, 18e-12, 25e-12, -9e-12};
+        for (std::size_t k = 0; k < errors.size(); ++k)
+            samples.push_back({5e-9 + 20e-9 * (k + 5), errors[k]});
+        std::vector<double> expected;
+        for (int k = 10; k < 15; ++k)
+            expected.push_back(5e-9 + 20e-9 * k);
+        auto window = samples_at(samples, expected, 5e-9);
+        expect(window.size() == 5, "five cycles picked");
+        expect_near(window.front().error, 12e-12, 1e-18, "first cycle of the window");
+        expect_near(largest_error(window), 31e-12, 1e-18, "largest error in the window");
+        expect_near(error_spread(window), 56e-12, 1e-18, "spread in the window");
+
+        // the same window with the worst cycle last and then first
+        std::vector<PhaseSample> late = {{0, 12e-12}, {1, 18e-12}, {2, 25e-12}, {3, -9e-12}, {4, -31e-12}};
+        std::vector<PhaseSample> early = {{0, -31e-12}, {1, 25e-12}, {2, 18e-12}, {3, -9e-12}, {4, 12e-12}};
+        expect_near(error_spread(late), 56e-12, 1e-18, "spread, lowest last");
+        expect_near(error_spread(early), 56e-12, 1e-18, "spread, lowest first");
+        std::vector<PhaseSample> rising = {{0, 40e-12}, {1, 45e-12}, {2, 50e-12}, {3, 55e-12}, {4, 60e-12}};
+        std::vector<PhaseSample> falling = {{0, 60e-12}, {1, 55e-12}, {2, 50e-12}, {3, 45e-12}, {4, 40e-12}};
+        expect_near(error_spread(rising), 20e-12, 1e-18, "spread of a rising drift");
+        expect_near(error_spread(falling), 20e-12, 1e-18, "spread of a falling drift");
+    }},
+    {"settled_window_gap", [] {
+        // cycle 12 has no feedback partner: the window must fail, not shrink
+        std::vector<PhaseSample> samples;
+        for (int k = 0; k < 15; ++k)
+            if (k != 12)
+                samples.push_back({20e-9 * k, 10e-12});
+        std::vector<double> expected;
+        for (int k = 10; k < 15; ++k)
+            expected.push_back(20e-9 * k);
+        expect_throws([&] { samples_at(samples, expected, 5e-9); }, "window with a missing cycle");
+        expect_throws([&] { samples_at({}, expected, 5e-9); }, "no samples");
+        expect_throws([&] { samples_at(samples, {}, 5e-9); }, "no expected edges");
+        expect_throws([&] { error_spread({}); }, "spread of nothing");
+    }},
+    {"step_difference_known", [] {
+        // 1 ns step decaying with 3 cycles against one decaying with 4
+        std::vector<double> transistors, model;
+        double worst = 0;
+        for (int k = 0; k < 40; ++k) {
+            transistors.push_back(-1e-9 * std::exp(-k / 3.0));
+            model.push_back(-1e-9 * std::exp(-k / 4.0));
+            worst = std::max(worst, std::fabs(transistors.back() - model.back()));
+        }
+        expect(worst > 0.1e-9 && worst < 0.2e-9, "constructed difference in range");
+        expect_near(largest_difference(transistors, model), worst, 1e-18, "transistors first");
+        expect_near(largest_difference(model, transistors), worst, 1e-18, "model first");
+
+        // a factor of two and a swapped sign
+        std::vector<double> doubled, negated;
+        for (double value : transistors) {
+            doubled.push_back(2 * value);
+            negated.push_back(-value);
+        }
+        expect_near(largest_difference(transistors, doubled), 1e-9, 1e-18, "factor of two");
+        expect_near(largest_difference(transistors, negated), 2e-9, 1e-18, "swapped sign");
+
+        // worst cycle early in one pair and late in the other
+        std::vector<double> base(10, 0.0), early(10, 0.0), late(10, 0.0);
+        early[1] = 150e-12;
+        early[8] = -60e-12;
+        late[1] = 60e-12;
+        late[8] = -150e-12;
+        expect_near(largest_difference(base, early), 150e-12, 1e-18, "worst early");
+        expect_near(largest_difference(base, late), 150e-12, 1e-18, "worst late, negative");
+    }},
+    {"step_difference_garbled", [] {
+        std::vector<double> five(5, 1e-12), four(4, 1e-12);
+        expect_throws([&] { largest_difference(five, four); }, "unequal lengths");
+        expect_throws([&] { largest_difference({}, {}); }, "empty responses");
+        std::vector<double> broken = five;
+        broken[2] = NAN;
+        expect_throws([&] { largest_difference(five, broken); }, "not a number in the model");
+        expect_throws([&] { largest_difference(broken, five); }, "not a number in the transistors");
     }},
     {"time_average_ramp", [] {
         std::vector<double> time = {0, 1e-9, 3e-9, 4e-9};

@@ -8,12 +8,14 @@
 .param icp=72u
 .param kvco=500e6
 .param center=0.8
-.param first=25.93n
-.param step_at={first+29.5*20n}
+.param first=0.38n
+.param step_at={first+14.5*20n}
 
 * ============================================================================
-* Reference with a 1 ns phase step, aligned to the first feedback edge
+* Reference with a 1 ns phase step at cycle 15, aligned to the feedback edges
 * ============================================================================
+* The divider's first output edge comes at 0.5 ns, so the reference starts
+* there and the loop starts in lock, as the transistor bench does.
 Vearly  ref_early 0 PULSE(0 {vdd} {first} 250p 250p 9.75n 20n)
 Vlate   ref_late  0 PULSE(0 {vdd} {first+1n} 250p 250p 9.75n 20n)
 Bref    ref 0 V = time < step_at ? v(ref_early) : v(ref_late)
@@ -56,13 +58,13 @@ Adiv    osc_d fb_d by20
 Aout    [fb_d osc_d] [fb clk_out] analog
 .model analog dac_bridge(out_low=0 out_high=1.8 t_rise=20p t_fall=20p)
 
-.ic v(vctrl)=0.806 v(cp_out)=0.806 v(c1_top)=0.806
+.ic v(vctrl)=0.8 v(cp_out)=0.8 v(c1_top)=0.8
 .option method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 1845n 0 20p
+tran 5p 1193n 0 20p
 let xpll.fb = v(fb)
 wrdata loop_behavioural.txt v(ref) v(fb) v(clk_out) v(vctrl)
 .endc

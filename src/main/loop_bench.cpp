@@ -2,12 +2,17 @@
 // loop_bench.cpp -- closed transistor loop at 1 GHz, N = 20
 // -----------------------------------------------------------------------------
 #include "loop_metrics.hpp"
+#include "loop_sim.hpp"
+#include "measure_blocks.hpp"
+#include "ring_table.hpp"
 #include "spice_run.hpp"
 #include "waveform.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iomanip>
 #include <sstream>
 #include <vector>
 
@@ -27,10 +32,21 @@ constexpr double target_frequency    = reference_frequency * divide_ratio;
 constexpr double reference_edge      = 200e-12;  // 10-90 of the source
 constexpr double reference_impedance = 200;      // ohm
 constexpr double phase_step          = 1e-9;
-constexpr int    cycles_before_step  = 10;
-constexpr int    cycles_after_step   = 55;
+constexpr int    release_cycle       = 6;        // pump code set half a cycle before
+constexpr int    cycles_before_step  = 20;
+constexpr int    cycles_after_step   = 45;
 constexpr int    judged_cycles       = 20;
+constexpr int    settled_cycles      = 5;        // just before the step
+constexpr double settled_limit       = 50e-12;   // spread over those cycles
 constexpr double max_time_step       = 20e-12;   // 50 points a 1 GHz cycle
+
+// Open-loop runs last long enough for the bias to settle (about 60 ns at
+// tt), and only their last part gives the frequency.
+constexpr double open_run            = 160e-9;
+constexpr double open_settled_from   = 90e-9;
+constexpr double open_drift_limit    = 1e-3;     // between the settled halves
+constexpr int    open_runs_most      = 4;
+constexpr double preset_miss_limit   = 2e-4;     // 0.4 mV of vctrl at tt
 
 constexpr double window_low          = 0.40;
 constexpr double window_high         = 1.20;
@@ -46,6 +62,15 @@ std::string bits(int value, int count, const char* high, const char* low)
     return text;
 }
 
+// Pins of a code: a named net (icp3, icp1, ...) where the bit is set.
+std::string code_pins(int value, int count, const std::string& prefix)
+{
+    std::string text;
+    for (int bit = count - 1; bit >= 0; --bit)
+        text += " " + (((value >> bit) & 1) ? prefix + std::to_string(bit) : std::string("0"));
+    return text;
+}
+
 std::string header(const Corner& corner, const std::string& title)
 {
     std::ostringstream deck;
@@ -56,16 +81,17 @@ std::string header(const Corner& corner, const std::string& title)
 }
 
 // ============================================================================
-// Preset: band, control voltage and first feedback edge
+// Preset: band, control voltage and reference edges
 // ============================================================================
-// The loop starts near lock. Short runs of the ring on its own bias pick the
-// band. Two open-loop runs of the loop's own oscillator path then give the
-// control voltage by a secant, and the first feedback edge, to which the
-// reference is aligned.
+// The loop starts in lock. Short runs of the ring on its own bias pick the
+// band. Open-loop runs of the whole loop, each from a preset filter, then
+// give the preset by a secant on their settled frequencies. The feedback
+// edges of the run at the preset place the reference edges, so the closed
+// loop sees the start-up of bias and pump as no phase error.
 struct Preset {
     int band = -1;
     double control = 0;
-    double first_feedback_edge = 0;
+    std::vector<double> feedback_edges;  // open loop, from the preset
 };
 
 std::vector<double> edges_after(const Table& table, const std::string& column,
@@ -96,6 +122,17 @@ std::string control_block(const std::string& stop, const std::string& table,
     return text.str();
 }
 
+// Only C1 and the ring's input are preset. With the present pump an initial
+// value on cp_out stops the first time step (timestep too small at 50 fs),
+// so cp_out charges from zero through R1 and takes a few mV from C1, in the
+// open and the closed loop alike.
+std::string filter_preset(const std::string& core, double control)
+{
+    std::ostringstream text;
+    text << ".ic v(" << core << ".vctrl)=" << control << " v(" << core << ".c1_top)=" << control << "\n";
+    return text.str();
+}
+
 // Ring, both buffers and bias, with a clock input of each divider as load.
 std::string ring_instance(const std::string& id, int band, double control)
 {
@@ -118,25 +155,26 @@ std::string ring_instance(const std::string& id, int band, double control)
     return text.str();
 }
 
-// The loop's oscillator path and bias, the detector as the feedback load and
-// the clock-buffer load on the output, with the control voltage held.
-std::string path_instance(const std::string& id, int band, double control)
+// The loop opened at the detector, with the pump idle and its code at zero
+// as the closed loop has it until release. Bias, pump and filter start up as
+// they do there, and the filter then holds its preset plus what that
+// start-up puts on it. A second detector is the feedback load, and the
+// clock-buffer load is on the output.
+std::string open_loop_instance(const std::string& id, int band, double control)
 {
     std::ostringstream text;
-    text << "* band " << band << ", vctrl " << control << " V\n"
-         << "Vc_" << id << " vc_" << id << " 0 " << control << "\n"
-         << "Xbias_" << id << " vdd 0 vdd icp_" << id << " iamp_" << id
-         << " iring_" << id << " ibuf_" << id << " bias\n"
+    text << "* band " << band << ", vctrl preset " << control << " V\n"
          << "Xpfd_" << id << " 0 fb_" << id << " up_" << id << " upb_" << id
          << " dn_" << id << " dnb_" << id << " vdd 0 pfd\n"
-         << "Xosc_" << id << " vc_" << id << bits(band, 3, "vdd", "0") << " vdd"
-         << bits(divide_ratio, 5, "vdd", "0") << " vdd 0 0 fb_" << id << " out_" << id
-         << " iring_" << id << " ibuf_" << id << " vdd 0 scuclk_oscillator\n";
+         << "Xcore_" << id << " 0 vdd 0 vdd fb_" << id << " out_" << id << " vdd"
+         << bits(band, 3, "vdd", "0") << bits(0, 4, "vdd", "0") << " 0 0 vdd"
+         << bits(divide_ratio, 5, "vdd", "0") << " vdd 0 0 vdd 0 scuclk_core\n";
     for (int k = 1; k <= 4; ++k)
         text << "Xl" << k << "_" << id << " out_" << id << " 0 0 vdd_load vdd_load l" << k
              << "_" << id << " sky130_fd_sc_hd__clkbuf_16\n";
     text << "Cwo_" << id << " out_" << id << " 0 50f\n"
-         << ".ic v(xosc_" << id << ".ring_p)={vdd} v(xosc_" << id << ".ring_n)={vdd-0.6}\n";
+         << filter_preset("xcore_" + id, control)
+         << ".ic v(xcore_" << id << ".xosc.ring_p)={vdd} v(xcore_" << id << ".xosc.ring_n)={vdd-0.6}\n";
     return text.str();
 }
 
@@ -161,26 +199,44 @@ double ring_frequency(const Corner& corner, int band, double control)
     return frequency;
 }
 
-struct PathRun {
-    double frequency;
-    double first_feedback_edge;
+struct OpenRun {
+    double control;
+    double frequency;                    // settled, at the output
+    std::vector<double> feedback_edges;  // every one in the run
 };
 
-// The loop's own oscillator path, open, at a held control voltage.
-PathRun path_frequency(const Corner& corner, int band, double control)
+// The open loop from one preset. The settled part is split in halves, and
+// halves that differ by more than the drift limit mean the bias has not
+// settled: the run is refused.
+OpenRun open_loop_run(const Corner& corner, int band, double control, const std::string& name)
 {
+    std::ostringstream stop;
+    stop << open_run;
     std::ostringstream deck;
-    deck << preset_header(corner, "scuclk preset, oscillator path")
-         << path_instance("p", band, control)
-         << control_block("100n", "preset_path.txt", {"v(fb_p)", "v(out_p)"});
-    run_ngspice(corner, "preset_path", deck.str());
-    Table table = Table::read(corner.folder + "/preset_path.txt");
-    auto feedback = edges_after(table, "v(fb_p)", corner.vdd, 1e-9);
-    if (feedback.empty())
-        throw MeasureError("no feedback edge in the oscillator path run");
-    PathRun run{mean_frequency(edges_after(table, "v(out_p)", corner.vdd, 30e-9)), feedback.front()};
-    std::printf("oscillator path: band %d, vctrl %.4f V, %.3f MHz, first fb edge %.3f ns\n",
-                band, control, run.frequency / 1e6, run.first_feedback_edge * 1e9);
+    deck << preset_header(corner, "scuclk preset, open loop")
+         << open_loop_instance("p", band, control)
+         << control_block(stop.str(), name + ".txt", {"v(fb_p)", "v(out_p)", "v(xcore_p.c1_top)"});
+    run_ngspice(corner, name, deck.str());
+    Table table = Table::read(corner.folder + "/" + name + ".txt");
+
+    auto output = edges_after(table, "v(out_p)", corner.vdd, open_settled_from);
+    if (output.size() < 20)
+        throw MeasureError("the open loop gave " + std::to_string(output.size()) +
+                           " output edges in its settled part");
+    std::size_t half = output.size() / 2;
+    double first = mean_frequency({output.begin(), output.begin() + half + 1});
+    double second = mean_frequency({output.begin() + half, output.end()});
+    if (std::fabs(second / first - 1) > open_drift_limit)
+        throw MeasureError("the open loop still drifts: " + std::to_string(first / 1e6) +
+                           " then " + std::to_string(second / 1e6) + " MHz");
+
+    OpenRun run{control, mean_frequency(output), edges_after(table, "v(fb_p)", corner.vdd, 0)};
+    if (run.feedback_edges.size() < 3)
+        throw MeasureError("the open loop gave fewer than three feedback edges");
+    std::printf("open loop: band %d, preset %.4f V, C1 %.4f V at the end, %.3f MHz, "
+                "%zu fb edges from %.3f ns\n",
+                band, control, table.column("v(xcore_p.c1_top)").back(), run.frequency / 1e6,
+                run.feedback_edges.size(), run.feedback_edges.front() * 1e9);
     return run;
 }
 
@@ -206,10 +262,13 @@ Preset find_preset(const Corner& corner)
 
     // the band's ends; step to a neighbour if the target lies outside
     Preset preset;
+    double band_low = 0, band_high = 0;
     for (int attempt = 0; attempt < 3 && preset.band < 0; ++attempt) {
         double low = ring_frequency(corner, band, window_low);
         double mid = middle_frequency(band);
         double high = ring_frequency(corner, band, window_high);
+        band_low = low;
+        band_high = high;
         if (target_frequency < low && band < 7) {
             ++band;
         } else if (target_frequency > high && band > 0) {
@@ -226,32 +285,69 @@ Preset find_preset(const Corner& corner)
     if (preset.band < 0)
         throw MeasureError("no band reaches the target inside the control window");
 
-    // secant on the loop's own oscillator path
-    const double nudge = 0.02;
-    PathRun first = path_frequency(corner, preset.band, preset.control);
-    double second_control = preset.control + (first.frequency < target_frequency ? nudge : -nudge);
-    PathRun second = path_frequency(corner, preset.band, second_control);
-    double slope = (second.frequency - first.frequency) / (second_control - preset.control);
-    if (!(slope > 0))
-        throw MeasureError("the oscillator path does not rise with vctrl");
-    preset.control = second_control + (target_frequency - second.frequency) / slope;
-    preset.first_feedback_edge = second.first_feedback_edge;
+    // secant on the open loop; the second point is aimed at the target with
+    // the ring's own slope, so the later steps are short ones
+    const double least_nudge = 0.01, largest_nudge = 0.25;
+    double ring_slope = (band_high - band_low) / (window_high - window_low);
+    std::vector<OpenRun> runs;
+    runs.push_back(open_loop_run(corner, preset.band, preset.control, "preset_open_0"));
+    double nudge = (target_frequency - runs[0].frequency) / ring_slope;
+    nudge = std::copysign(std::clamp(std::fabs(nudge), least_nudge, largest_nudge), nudge);
+    runs.push_back(open_loop_run(corner, preset.band, preset.control + nudge, "preset_open_1"));
+
+    // Further runs at each new estimate until one lands on the target. The
+    // first divided edge can move by a whole ring cycle between presets a few
+    // mV apart, so the reference takes the edges of the run that landed and
+    // edges are never interpolated between runs.
+    auto miss = [](const OpenRun& run) { return run.frequency / target_frequency - 1; };
+    while (int(runs.size()) < open_runs_most && std::fabs(miss(runs.back())) > preset_miss_limit) {
+        const OpenRun& older = runs[runs.size() - 2];
+        const OpenRun& newer = runs.back();
+        double slope = (newer.frequency - older.frequency) / (newer.control - older.control);
+        if (!(slope > 0))
+            throw MeasureError("the open loop does not rise with the preset");
+        double control = newer.control + (target_frequency - newer.frequency) / slope;
+        std::string name = "preset_open_" + std::to_string(runs.size());
+        runs.push_back(open_loop_run(corner, preset.band, control, name));
+    }
+    const OpenRun& landed = runs.back();
+    std::printf("preset_miss_ppm = %.1f\n", miss(landed) * 1e6);
+    if (std::fabs(miss(landed)) > preset_miss_limit)
+        std::printf("loop bench: the preset misses the target by %.0f ppm after %zu open-loop runs\n",
+                    miss(landed) * 1e6, runs.size());
+    preset.control = landed.control;
+    preset.feedback_edges = landed.feedback_edges;
     return preset;
 }
 
 // ============================================================================
 // Closed loop
 // ============================================================================
-std::string reference_source(double vdd, double first_edge, double stop)
+// Rising reference edges: the preset's feedback edges, then a steady 20 ns
+// grid from the last of them. Edges from step_cycle on are moved by the step.
+std::vector<double> reference_edges(const Preset& preset)
+{
+    std::vector<double> edges;
+    const int count = cycles_before_step + cycles_after_step;
+    for (int cycle = 0; cycle < count; ++cycle) {
+        double edge = cycle < int(preset.feedback_edges.size())
+            ? preset.feedback_edges[cycle]
+            : preset.feedback_edges.back() +
+                  (cycle + 1 - int(preset.feedback_edges.size())) * reference_period;
+        if (cycle >= cycles_before_step)
+            edge += phase_step;
+        edges.push_back(edge);
+    }
+    return edges;
+}
+
+std::string reference_source(double vdd, const std::vector<double>& edges)
 {
     std::ostringstream pwl;
-    pwl << "PWL(0 0";
+    pwl << std::setprecision(12) << "PWL(0 0";
     const double ramp = reference_edge / 0.8;
-    const double step_time = first_edge + cycles_before_step * reference_period - ramp;
-    for (int cycle = 0; first_edge + cycle * reference_period < stop; ++cycle) {
-        double start = first_edge - ramp / 2 + cycle * reference_period;
-        if (start >= step_time)
-            start += phase_step;
+    for (double edge : edges) {
+        double start = edge - ramp / 2;
         double half = start + reference_period / 2;
         pwl << "\n+ " << start << " 0 " << start + ramp << " " << vdd
             << " " << half << " " << vdd << " " << half + ramp << " 0";
@@ -260,7 +356,22 @@ std::string reference_source(double vdd, double first_edge, double stop)
     return pwl.str();
 }
 
-std::string loop_deck(const Corner& corner, const Preset& preset, double stop)
+// The pump code is zero until release and the code of the run after it, as a
+// controller writes it, through kit buffers. Up to release the pump's
+// reset pulses carry no charge while bias and pump settle.
+std::string code_drivers(double vdd, double release)
+{
+    std::ostringstream text;
+    text << std::setprecision(12)
+         << "Vcode code 0 PWL(0 0 " << release << " 0 " << release + reference_edge / 0.8 << " " << vdd << ")\n";
+    for (int bit = 3; bit >= 0; --bit)
+        if ((pump_code >> bit) & 1)
+            text << "Xcode" << bit << " code 0 0 vdd vdd icp" << bit << " sky130_fd_sc_hd__buf_2\n";
+    return text.str();
+}
+
+std::string loop_deck(const Corner& corner, const Preset& preset,
+                      const std::vector<double>& edges, double stop, const std::string& table)
 {
     std::ostringstream deck;
     deck << header(corner, "scuclk closed loop at 1 GHz")
@@ -268,49 +379,169 @@ std::string loop_deck(const Corner& corner, const Preset& preset, double stop)
          << ".include " << standard_cell_spice() << "\n\n"
          << "Vdd      vdd      0  {vdd}\n"
          << "Vload    vdd_load 0  {vdd}\n\n"
-         << "Vref     ref_source 0 " << reference_source(corner.vdd, preset.first_feedback_edge, stop) << "\n"
+         << "Vref     ref_source 0 " << reference_source(corner.vdd, edges) << "\n"
          << "Rref     ref_source ref " << reference_impedance << "\n"
          << "Cwref    ref 0 50f\n\n"
          << "Xpll ref clk_out vdd" << bits(preset.band, 3, "vdd", "0")
-         << bits(pump_code, 4, "vdd", "0") << " 0 0 vdd"
+         << code_pins(pump_code, 4, "icp") << " 0 0 vdd"
          << bits(divide_ratio, 5, "vdd", "0") << " vdd 0 0 vdd 0 scuclk\n\n"
+         << code_drivers(corner.vdd, edges[release_cycle] - reference_period / 2) << "\n"
          << "Xload1 clk_out 0 0 vdd_load vdd_load load1 sky130_fd_sc_hd__clkbuf_16\n"
          << "Xload2 clk_out 0 0 vdd_load vdd_load load2 sky130_fd_sc_hd__clkbuf_16\n"
          << "Xload3 clk_out 0 0 vdd_load vdd_load load3 sky130_fd_sc_hd__clkbuf_16\n"
          << "Xload4 clk_out 0 0 vdd_load vdd_load load4 sky130_fd_sc_hd__clkbuf_16\n"
          << "Cwout  clk_out 0 50f\n\n"
-         << ".ic v(xpll.vctrl)=" << preset.control << " v(xpll.cp_out)=" << preset.control
-         << " v(xpll.c1_top)=" << preset.control << "\n"
-         << ".ic v(xpll.xosc.ring_p)={vdd} v(xpll.xosc.ring_n)={vdd-0.6}\n"
+         << filter_preset("xpll.xcore", preset.control)
+         << ".ic v(xpll.xcore.xosc.ring_p)={vdd} v(xpll.xcore.xosc.ring_n)={vdd-0.6}\n"
          << ".option method=trap\n"
-         << ".save v(ref) v(xpll.fb) v(clk_out) v(xpll.vctrl) i(vdd)\n"
+         << ".save v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
          << "tran 5p " << stop << " 0 " << max_time_step << " uic\n"
-         << "wrdata loop.txt v(ref) v(xpll.fb) v(clk_out) v(xpll.vctrl) i(vdd)\n"
+         << "wrdata " << table << " v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
          << ".endc\n.end\n";
     return deck.str();
 }
 
-struct LoopFigures {
-    double lock_error = 0, static_error = 0, spur = 0, power = 0;
-};
+// The closed loop's divider can leave power-up a ring cycle away from the
+// open loop's, since its detector drives the pump switches from the start,
+// and its first divided period differs too. A short run of the closed loop
+// gives its own second feedback edge, and the reference moves by the
+// difference, less the delay of its source impedance. Where the reference
+// lies does not move those edges, because the pump code is zero until release.
+std::vector<double> align_reference(const Corner& corner, const Preset& preset,
+                                    std::vector<double> edges)
+{
+    if (preset.feedback_edges.size() < 2)
+        throw MeasureError("the open loop gave fewer than two feedback edges");
+    const double stop = preset.feedback_edges[1] + 8e-9;
+    run_ngspice(corner, "align", loop_deck(corner, preset, edges, stop, "align.txt"));
+    Table table = Table::read(corner.folder + "/align.txt");
+    auto feedback = edges_after(table, "v(xpll.fb)", corner.vdd, 0);
+    auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
+    if (feedback.size() < 2 || reference.empty())
+        throw MeasureError("the alignment run has fewer than two feedback edges or no reference edge");
+    double shift = feedback[1] - preset.feedback_edges[1];
+    double delay = reference.front() - edges.front();
+    std::printf("alignment: second fb edge %.3f ns closed, %.3f ns open, reference delay %.1f ps\n",
+                feedback[1] * 1e9, preset.feedback_edges[1] * 1e9, delay * 1e12);
+    for (double& edge : edges)
+        edge += shift - delay;
+    return edges;
+}
 
-LoopFigures measure_loop(const Table& table, double vdd, double stop, const std::string& trace,
-                         bool with_power, const std::string& feedback_column = "v(xpll.fb)")
+// ============================================================================
+// Model at the same corner
+// ============================================================================
+// Only what a step response reads is measured: the pump at every code, the
+// filter, the detector's reset and the divider's latency at the preset
+// control, and the chosen band of the ring on its own bias.
+model::LoopParams model_parameters(const Corner& corner, const Preset& preset)
+{
+    model::LoopParams params;
+    params.corner = corner.name;
+    params.vdd = corner.vdd;
+    params.temp = corner.temp;
+    params.reference = reference_frequency;
+
+    model::Ladder ladder;
+    model::measure_pump(corner, params.pump, ladder);
+    params.tap_low = ladder.low;
+    params.tap_mid = ladder.mid;
+    params.tap_high = ladder.high;
+    params.filter = model::measure_filter(corner, preset.control);
+    params.pfd_reset = model::measure_pfd_reset(corner, preset.control);
+    params.divider_delay = model::measure_divider_delay(corner, preset.control);
+
+    std::vector<model::RingPoint> points;
+    for (double control : model::table_controls())
+        points.push_back({preset.band, control, corner.vdd, 0, 0});
+    model::measure_ring_points(corner, corner.temp, points, "model_ring");
+    params.ring.vdd = corner.vdd;
+    params.ring.temp = corner.temp;
+    for (const auto& point : points) {
+        params.ring.band[preset.band].control.push_back(point.control);
+        params.ring.band[preset.band].frequency.push_back(point.frequency);
+    }
+
+    const auto& filter = params.filter;
+    std::printf("model parameters (transistor block runs): up %.2f uA, down %.2f uA at code %d, "
+                "R1 %.0f ohm, C1 %.2f pF, C2 %.3f pF, R3 %.0f ohm, C3 %.3f pF, reset %.0f ps, "
+                "divider %.0f ps\n",
+                params.pump.up[pump_code] * 1e6, params.pump.down[pump_code] * 1e6, pump_code,
+                filter.r1, filter.c1 * 1e12, filter.c2 * 1e12, filter.r3, filter.c3 * 1e12,
+                params.pfd_reset * 1e12, params.divider_delay * 1e12);
+    return params;
+}
+
+// The model starts in lock at its own control voltage, feedback on the first
+// reference edge, and takes the same step at the same cycle. Its response is
+// returned cycle by cycle from the first reference edge.
+std::vector<double> model_response(const model::LoopParams& params, int band)
+{
+    const auto& curve = params.ring.band[band];
+    double lock = curve.control_for(target_frequency);
+    if (!std::isfinite(lock))
+        throw MeasureError("the model's band " + std::to_string(band) + " does not reach the target");
+    std::printf("model lock point: band %d, vctrl %.4f V, KVCO %.0f MHz/V\n", band, lock,
+                curve.slope(lock) / 1e6);
+
+    model::StepPreset preset;
+    preset.band = band;
+    preset.code = pump_code;
+    preset.ndiv = divide_ratio;
+    preset.filter = {lock, lock, lock};
+    preset.first_feedback = 0;
+    const long cycles = cycles_before_step + cycles_after_step;
+    auto samples = model::phase_step_response(params, preset, cycles_before_step, phase_step, cycles);
+    if (long(samples.size()) != cycles)
+        throw MeasureError("the model gave " + std::to_string(samples.size()) + " cycles");
+
+    std::vector<double> errors;
+    for (long cycle = 0; cycle < cycles; ++cycle) {
+        if (samples[cycle].cycle != cycle)
+            throw MeasureError("the model's cycles are out of order");
+        errors.push_back(samples[cycle].error);
+    }
+    return errors;
+}
+
+// ============================================================================
+// Figures
+// ============================================================================
+std::vector<PhaseSample> loop_phase(const Table& table, double vdd, double stop,
+                                    const std::string& feedback_column)
 {
     const auto& time = table.time();
     auto reference = crossings(time, table.column("v(ref)"), vdd / 2, detector_edge);
     auto feedback = crossings(time, table.column(feedback_column), vdd / 2, detector_edge);
     auto samples = phase_errors(reference, feedback, reference_period);
 
-    std::ofstream file(trace);
-    file << "# reference edge (s), feedback minus reference (s)\n";
-    for (const auto& sample : samples)
-        file << sample.time << " " << sample.error << "\n";
-
     // keep the edges whose whole period lies inside the run
     while (!samples.empty() && samples.back().time + reference_period / 2 > stop)
         samples.pop_back();
+    return samples;
+}
+
+void write_trace(const std::string& path, const std::vector<PhaseSample>& samples,
+                 const std::string& source)
+{
+    std::ofstream file(path);
+    file << "# " << source << "\n# reference edge (s), feedback minus reference (s)\n";
+    for (const auto& sample : samples)
+        file << sample.time << " " << sample.error << "\n";
+    if (!file)
+        throw MeasureError("cannot write " + path);
+}
+
+struct LoopFigures {
+    double lock_error = 0, spur = 0, power = 0;
+};
+
+// Lock error, spur and power over the last judged cycles of the run.
+LoopFigures measure_tail(const Table& table, const std::vector<PhaseSample>& samples,
+                         double vdd, double stop, bool with_power)
+{
+    const auto& time = table.time();
     auto judged = last_samples(samples, judged_cycles);
     double window_start = judged.front().time - reference_period / 2;
     double window_stop = judged.back().time + reference_period / 2;
@@ -324,11 +555,22 @@ LoopFigures measure_loop(const Table& table, double vdd, double stop, const std:
 
     LoopFigures figures;
     figures.lock_error = largest_error(judged);
-    figures.static_error = std::fabs(mean_error(judged));
     figures.spur = reference_spur_dbc(output_edges, reference_frequency);
     if (with_power)
         figures.power = -vdd * time_average(time, table.column("i(vdd)"), window_start, window_stop);
     return figures;
+}
+
+// The settled cycles just before the step. The reference edges of the run
+// name them, and every one must have its feedback partner.
+std::vector<PhaseSample> before_step(const std::vector<PhaseSample>& samples,
+                                     const std::vector<double>& edges, int step_cycle)
+{
+    if (step_cycle < settled_cycles || step_cycle > int(edges.size()))
+        throw MeasureError("no room for the settled cycles before the step");
+    std::vector<double> expected(edges.begin() + step_cycle - settled_cycles,
+                                 edges.begin() + step_cycle);
+    return samples_at(samples, expected, reference_period / 4);
 }
 
 int run_bench()
@@ -340,28 +582,74 @@ int run_bench()
     Preset preset = find_preset(corner);
     std::printf("preset_band = %d\npreset_vctrl_v = %.4f\n", preset.band, preset.control);
 
-    const double stop = preset.first_feedback_edge +
-                        (cycles_before_step + cycles_after_step) * reference_period + 5e-9;
-    run_ngspice(corner, "loop", loop_deck(corner, preset, stop));
+    auto edges = align_reference(corner, preset, reference_edges(preset));
+    const double stop = edges.back() + reference_period / 2 + 2e-9;
+    run_ngspice(corner, "loop", loop_deck(corner, preset, edges, stop, "loop.txt"));
     Table table = Table::read(corner.folder + "/loop.txt");
-    LoopFigures figures = measure_loop(table, corner.vdd, stop, corner.folder + "/phase_error.txt", true);
+    auto samples = loop_phase(table, corner.vdd, stop, "v(xpll.fb)");
+    write_trace(corner.folder + "/phase_error.txt", samples,
+                "closed loop on transistors, corner " + corner.name);
 
+    // settled before the step: the error must stay inside the limit's band
+    auto settled = before_step(samples, edges, cycles_before_step);
+    double spread = error_spread(settled);
+    std::printf("pre_step_spread_ps = %.2f\n", spread * 1e12);
+    std::printf("pre_step_error_ps = %.2f\n", largest_error(settled) * 1e12);
+    if (!(spread <= settled_limit))
+        std::printf("loop bench: the loop is not settled before the step (spread %.1f ps against %.0f ps), "
+                    "so spe_ps and step_error_pct are not taken from a settled loop\n",
+                    spread * 1e12, settled_limit * 1e12);
+
+    LoopFigures figures = measure_tail(table, samples, corner.vdd, stop, true);
     std::printf("lock_error_ps = %.2f\n", figures.lock_error * 1e12);
-    std::printf("spe_ps = %.2f\n", figures.static_error * 1e12);
+    std::printf("spe_ps = %.2f\n", std::fabs(mean_error(settled)) * 1e12);
     std::printf("spur_dbc = %.2f\n", figures.spur);
     std::printf("power_mw = %.3f\n", figures.power * 1e3);
+    std::printf("static phase error over the %d cycles before the step (cycles %d to %d)\n",
+                settled_cycles, cycles_before_step - settled_cycles, cycles_before_step - 1);
+
+    // model from the same preset and step
+    auto params = model_parameters(corner, preset);
+    auto model_errors = model_response(params, preset.band);
+    auto after = samples_at(samples, {edges.begin() + cycles_before_step, edges.end()},
+                            reference_period / 4);
+    std::vector<double> transistors, predicted;
+    std::vector<PhaseSample> model_trace;
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        model_trace.push_back({edges[k], model_errors[k]});
+    for (std::size_t k = 0; k < after.size(); ++k) {
+        transistors.push_back(after[k].error);
+        predicted.push_back(model_errors[cycles_before_step + k]);
+    }
+    write_trace(corner.folder + "/model_phase_error.txt", model_trace,
+                "loop model at corner " + corner.name + ", parameters from this run's block runs");
+    std::vector<PhaseSample> model_settled(model_trace.begin() + cycles_before_step - settled_cycles,
+                                           model_trace.begin() + cycles_before_step);
+    std::printf("model_pre_step_error_ps = %.2f\n", largest_error(model_settled) * 1e12);
+    std::printf("step_error_pct = %.2f\n",
+                100 * largest_difference(transistors, predicted) / phase_step);
     return 0;
 }
 
 // Measures a table written by another deck with the same columns, less
-// the supply current (the behavioural development bench has none).
-int run_measure(const std::string& path, double vdd)
+// the supply current (the behavioural development bench has none). The
+// step edge, when given, marks the settled cycles before it.
+int run_measure(const std::string& path, double vdd, double step_edge)
 {
     Table table = Table::read(path);
     double stop = table.time().back();
-    LoopFigures figures = measure_loop(table, vdd, stop, path + ".phase", false, "v(fb)");
-    std::printf("lock_error_ps = %.2f\nspe_ps = %.2f\nspur_dbc = %.2f\n",
-                figures.lock_error * 1e12, figures.static_error * 1e12, figures.spur);
+    auto samples = loop_phase(table, vdd, stop, "v(fb)");
+    write_trace(path + ".phase", samples, "behavioural loop, " + path);
+    LoopFigures figures = measure_tail(table, samples, vdd, stop, false);
+    std::printf("lock_error_ps = %.2f\nspur_dbc = %.2f\n", figures.lock_error * 1e12, figures.spur);
+    if (std::isfinite(step_edge)) {
+        std::vector<double> expected;
+        for (int k = settled_cycles; k >= 1; --k)
+            expected.push_back(step_edge - k * reference_period);
+        auto settled = samples_at(samples, expected, reference_period / 4);
+        std::printf("pre_step_error_ps = %.2f\nspe_ps = %.2f\n", largest_error(settled) * 1e12,
+                    std::fabs(mean_error(settled)) * 1e12);
+    }
     return 0;
 }
 
@@ -373,10 +661,10 @@ int main(int argc, char** argv)
     try {
         if (argc == 1)
             return run_bench();
-        if (argc == 4 && std::string(argv[1]) == "measure")
-            return run_measure(argv[2], std::stod(argv[3]));
+        if ((argc == 4 || argc == 5) && std::string(argv[1]) == "measure")
+            return run_measure(argv[2], std::stod(argv[3]), argc == 5 ? std::stod(argv[4]) : NAN);
         std::fprintf(stderr, "usage: scuclk_loop            (bench, from the SIGNOFF_* environment)\n"
-                             "       scuclk_loop measure TABLE VDD\n");
+                             "       scuclk_loop measure TABLE VDD [STEP_EDGE]\n");
         return 2;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "scuclk_loop: %s\n", error.what());
