@@ -51,12 +51,16 @@ behavioural: build
 	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log 2>&1
 	$(BUILD)/scuclk_loop measure build/behavioural/loop_behavioural.txt 1.8 301.505e-9
 
-# Plots in doc/plots, from the ring's development bench and the last
-# `make loop` at tt. Needs matplotlib.
+# Plots in doc/plots, from the osc, model and loop programs at tt. Needs
+# matplotlib. The loop and model runs take 10 to 25 minutes each.
 plots: build
-	benches/dev/run.sh benches/dev/ring_tb.sp tt build/plots/ring_tt
-	python3 scripts/plot_tuning.py build/plots/ring_tt/bench.log tt doc/plots/tuning_tt.png
-	python3 scripts/plot_lock.py build/loop/tt doc/plots/lock_transient_tt.png
+	mkdir -p build/plots
+	scripts/run_bench.sh $(BUILD)/scuclk_osc tt build/plots/osc > build/plots/osc.log
+	python3 scripts/plot_tuning.py build/plots/osc.log "tt, 1.80 V, 25 C" doc/plots/tuning_tt.png
+	scripts/run_bench.sh $(BUILD)/scuclk_model tt build/plots/model > build/plots/model.log
+	python3 scripts/plot_phase_noise.py build/plots/model/phase_noise.txt tt doc/plots/phase_noise_tt.png
+	scripts/run_bench.sh $(BUILD)/scuclk_loop tt build/plots/loop > build/plots/loop.log
+	python3 scripts/plot_lock.py build/plots/loop doc/plots/lock_transient_tt.png
 
 # ============================================================================
 # Tests
