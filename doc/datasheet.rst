@@ -17,14 +17,14 @@ across a res_high_po resistor, so Icp·R1 follows VDD whatever the process and
 temperature. The gain trim parks the control voltage at taps of a res_high_po
 ladder across the same supply and counts feedback cycles at each, so the count
 difference is proportional to KVCO·VDD/N, and a pump code set from it cancels
-VDD, KVCO and N. The first closed loop already contains the pump reference and
-the park ladder. The controller that runs the trim is not built yet (section 7).
+VDD, KVCO and N. A SystemVerilog controller clocked from the reference powers
+the loop up, picks the band, trims the pump code and reports lock (section 7).
 
 2. Ports
 ========
 
-The ports of the top level ``scuclk`` (``spice/scuclk.spice``) are listed
-below. Control inputs are CMOS levels.
+The ports of the analog top level ``scuclk`` (``spice/scuclk.spice``) are
+listed below. Control inputs are CMOS levels driven by the controller.
 
 .. list-table::
    :header-rows: 1
@@ -64,11 +64,44 @@ below. Control inputs are CMOS levels.
      - supply
      - 1.8 V supply and ground
 
+The controller ``scuclk_ctrl`` (``rtl/scuclk_ctrl.sv``) has the ports below.
+Its outputs en, band, icp, park, tap, ndiv and sel drive the analog ports of
+the same names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 60
+
+   * - Port
+     - Dir
+     - Function
+   * - clk_ref
+     - in
+     - 50 MHz reference, the controller's clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - fb
+     - in
+     - feedback divider output, second clock domain
+   * - psel, penable, pwrite, paddr[3:0], pwdata[7:0]
+     - in
+     - APB-style register port
+   * - prdata[7:0]
+     - out
+     - register read data
+   * - en, band[2:0], icp[3:0], park, tap[1:0], ndiv[4:0], sel1, sel2, sel4
+     - out
+     - loop controls
+   * - lock
+     - out
+     - lock flag (STATUS bit 0)
+
 3. Blocks
 =========
 
-Each block is one hand-written subcircuit in ``spice/``. Their contents are
-given in the table below.
+Each analog block is one hand-written subcircuit in ``spice/``. Their contents
+are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -78,30 +111,35 @@ given in the table below.
      - Content
    * - bias
      - Beta multiplier on an 8.8 kΩ res_high_po, start-up, power-down clamps,
-       NMOS sinks designed for 10, 10, 20 and 20 µA at tt.
+       NMOS sinks for the pump, its amplifiers, the ring and the buffers.
    * - pfd
-     - Input inverter pair on each input, NAND set gates with arming latches,
-       NAND output latches, reset through NAND, res_high_po and inverters
-       (252 ps at ff to 399 ps at ss, transistors, ``benches/dev/pfd_tb.sp``).
+     - Input inverter pair on each input (the reference receiver), NAND set
+       gates with arming latches, NAND output latches, reset through NAND,
+       res_high_po and inverters.
    * - charge_pump
      - 36-cell res_high_po ladder across vdd (Iunit fraction 7/36, taps 11/36,
        16/36 and 21/36), amplifier forcing the fraction across Rref, binary up
        and down sources steered between cp_out and a dummy node, replica
        amplifier setting the down sinks, two-stage dummy buffer that doubles as
-       the park driver with a transmission gate to c1_top.
+       the park driver (40 boost units and a 200 µA sink while parked, its
+       amplifier at four times its current) with a transmission gate to c1_top.
    * - loop_filter
-     - R1 10 kΩ, C1 56 pF, C2 0.55 pF, R3 4 kΩ, C3 0.12 pF. C2 and C3 are the
-       plan's 0.6 and 0.15 pF less the pump's output node and the ring's input.
+     - R1 9.8 kΩ, C1 56 pF, C2 0.4 pF, R3 4 kΩ, C3 0.12 pF in res_high_po and
+       cap_mim_m3_1, with 15 fF of estimated wiring on cp_out and vctrl.
    * - ring
-     - Three stages of a low-threshold NMOS pair with low-threshold PMOS diode
-       and cross-coupled loads. Tail of a fixed 5 µA from ib_ring plus a native
-       source follower with 15.5 kΩ degeneration, mirrored 12:1. Seven MIM
-       units of 21.5 to 55.2 fF (ratio 1.17) on each of the six nodes, decoded
-       from the band code.
+     - Three stages of a low-threshold NMOS pair (16/0.15 µm) with
+       low-threshold PMOS diode and cross-coupled loads. The tail is a fixed
+       40 µA from ib_ring plus a native source follower with 15.5 kΩ
+       degeneration, mirrored into the tails by a reference whose drain is
+       held at the tails' own voltage by a replica load. Seven MIM units of
+       26.4 to 78.8 fF (ratio 1.2) on each of the six nodes, decoded from the
+       band code. Wire loads come from a floorplan sketch (14 fF on inner
+       nodes, 22 fF on outputs).
    * - cmos_buffer
      - NMOS pair on a 140 µA tail, push-pull output, two inverters. Placed twice.
    * - feedback_divider
-     - Four TSPC divide-by-2/3 cells with range extension, N = 8 to 31.
+     - Four TSPC divide-by-2/3 cells with range extension, N = 8 to 31. The
+       first-stage pull-down of each modulus flip-flop is L 0.5 µm.
    * - post_divider
      - TSPC divide by 2 and a Johnson divide by 4, one synchroniser and enable
        flip-flop a path on a strobe of its own clock, break-before-make
@@ -110,8 +148,8 @@ given in the table below.
 4. Loop parameters
 ==================
 
-The loop is designed for a crossover near 2.8 MHz at 1 GHz. Its parameters are
-listed below.
+The loop is designed for a crossover near 2.8 MHz at every N after the trim.
+Its parameters are listed below. Each measured value names its run.
 
 .. list-table::
    :header-rows: 1
@@ -123,246 +161,501 @@ listed below.
    * - Reference
      - 50 MHz
      -
-   * - N at 1 GHz
-     - 20
-     -
-   * - Iunit
-     - 7.14 µA
-     - tt, transistors, pump development bench
-   * - Icp at code 10
-     - 71.4 µA
-     - tt; 57.1 µA at ss, 89.2 µA at ff, pump development bench
-   * - KVCO near 1 GHz
-     - 467 MHz/V
-     - band 2 at 0.8 V, tt, transistors, ring development bench
-   * - Filter zero
-     - 284 kHz
-     - R1·C1
    * - Control window
      - 0.40 to 1.20 V
      -
+   * - Park taps
+     - 0.550, 0.800, 1.050 V
+     - tt, transistors, block runs of bench model
+   * - Iunit
+     - 7.15 µA
+     - tt, transistors, block runs of bench model
+   * - Icp at code 10
+     - 71.3 / 71.5 µA up / down
+     - tt; 57.0 µA at ss, 89.1 µA at ff, same runs
+   * - Trim
+     - code = round(640/Δcount), 8 to 15
+     - Δcount over 256 reference cycles between the low and high taps
+   * - Filter zero
+     - 290 kHz
+     - R1·C1
+   * - Detector reset
+     - 302 ps
+     - tt; 381 ps at ss, 241 ps at ff, block runs of bench model
 
 5. Characteristics
 ==================
 
-Every figure below comes from transistor-level simulation of the schematic
-netlists, with junction areas and estimated wire loads. None comes from an
-extracted layout or from the model, which do not exist yet. Each table names
-the run that made it.
+Every figure below says whether it comes from transistors (the schematic
+netlists with junction areas and estimated wire loads) or from the model. None
+comes from an extracted layout, since no block is drawn yet. ngspice's devices
+are silent in transient, so no transient below shows random jitter, and the
+jitter of section 5.5 is an estimate.
 
-5.1 Closed loop
----------------
+5.1 Specification rows
+----------------------
 
-The closed loop was run by the bench ``loop`` of ``signoff run`` at 1 GHz,
-N = 20, post-divide 1, pump code 10. The program ``scuclk_loop`` presets the
-band and the control voltage from open-loop runs of the same oscillator path,
-aligns the reference to the first feedback edge, applies a 1 ns step to the
-reference after 10 cycles, and judges the last 20 of the 55 cycles that follow.
-The reference enters through 200 Ω with 200 ps edges, and the output drives four
-sky130_fd_sc_hd__clkbuf_16 and 50 fF from a separate supply. The figures are
-listed below.
+The rows of the specification, as judged by ``signoff run signoff/scuclk.toml``
+at tt (1.80 V, 25 °C), ss (1.71 V, 125 °C, high passives) and ff (1.89 V,
+-40 °C, low passives), are listed below. Where a row is taken at both
+temperature ends, the worse of the two is given. The source of each figure is
+named in the last column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 14 14 14 14
+   :widths: 24 10 11 11 11 20
 
-   * - Figure
+   * - Row
      - Limit
      - tt
      - ss
      - ff
-   * - Largest phase error, last 20 cycles
-     - 200 ps
-     - 68.7 ps
-     - 51.5 ps
-     - 30.3 ps
-   * - Reference spur
-     - -32 dBc
-     - -45.1 dBc
-     - -57.8 dBc
-     - -46.4 dBc
-   * - Mean phase offset, last 20 cycles
-     - 120 ps
-     - 41.4 ps
-     - 5.3 ps
-     - 8.8 ps
-   * - Supply power
-     - 14 mW (tt)
-     - 5.46 mW
-     - 5.20 mW
-     - 6.63 mW
-   * - Preset band, control voltage
-     -
-     - 2, 0.708 V
-     - 1, 0.905 V
-     - 4, 0.804 V
+     - Source
+@SUMMARY@
 
-The mean offset is taken while the step's slow tail (zero at 284 kHz) is still
-decaying, and without mismatch, so it is not yet the static phase error of the
-specification, which needs the pump bench's mismatch samples. The lock transient
+The run that made these figures is named in section 8. Rows marked unmet stand
+in ``signoff/pending`` with their reasons.
+
+5.2 Closed loop
+---------------
+
+The bench ``loop`` (program ``scuclk_loop``) runs the whole transistor loop at
+1 GHz, N = 20, post-divide 1. It picks the band from short runs of the ring
+alone, then presets the control voltage by a secant over open-loop runs of the
+loop less its detector (pump idle, filter preset), which are refused until
+their frequency has settled. A short closed-loop run aligns the reference to
+the loop's own feedback edges. The pump code is held at 0 until cycle 6 and
+then written to 10 through kit buffers, as the controller writes it. The
+reference enters through 200 Ω with 200 ps edges, and the output drives four
+sky130_fd_sc_hd__clkbuf_16 and 50 fF from a separate supply. A 1 ns step is
+applied to the reference on cycle 20 of 65.
+
+The bench judges its own start. The phase error over the five cycles before
+the step must lie within 50 ps (``pre_step_spread_ps``), and the static phase
+error is the mean over those five settled cycles of the run started in lock,
+without mismatch. Lock error, spur and power are taken over the last 20 cycles.
+The model is then run from its own lock point with parameters measured at the
+same corner, with the same step on the same cycle, and the largest difference
+between the two responses is given as a share of the step. The lock transient
 at tt is shown in ``doc/plots/lock_transient_tt.png``.
 
-5.2 Oscillator
+5.3 Oscillator
 --------------
 
-The ring with both buffers, its bias and a kit inverter load on each buffer was
-run by the development bench ``benches/dev/ring_tb.sp`` over the control window
-0.40 to 1.20 V. The results are listed below, and the tt tuning curves are in
+The bench ``osc`` (program ``scuclk_osc``) runs the ring with its bias, both
+buffers and a kit inverter on each buffer at every corner and both temperature
+ends. Each point starts from its DC point and is measured over five settled
+cycles, and every band is swept over the control window in steps of 0.1 V. The
+bench prints the range and overlap rows, and its log holds the KVCO table
+(local slope at the taps and window ends, chord between the taps), the pushing
+table and a lock-point table (band, lock voltage, local slope against the chord
+and room left against drift for each N). The tt tuning curves are in
 ``doc/plots/tuning_tt.png``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 16 16 16 14 14
+Pushing over 1.71 to 1.89 V at the mid tap is 3.3 to 4.3% at tt and ff and up
+to 6.7% at ss, -40 °C, against 8.1% for the first ring. At fixed band and
+control voltage the ring moves 3 to 12% from one temperature end to the other.
+Together these exceed the room between the worst lock point and the window's
+end by 2 to 7% at tt and ss, which is the open drift budget of design review S2
+(section 8).
 
-   * - Corner
-     - Band 7 bottom
-     - Band 0 top
-     - Span a band
-     - Step
-     - Least overlap
-   * - tt
-     - 346 MHz
-     - 1662 MHz
-     - 41 to 51%
-     - 1.18 to 1.20
-     - 57%
-   * - ss
-     - 273 MHz
-     - 1277 MHz
-     - 28 to 37%
-     - 1.19 to 1.21
-     - 33%
-   * - ff
-     - 465 MHz
-     - 2142 MHz
-     - 47 to 57%
-     - 1.16 to 1.18
-     - 66%
-   * - ss, -40 °C
-     - 246 MHz
-     - 1260 MHz
-     - 32 to 42%
-     - 1.19 to 1.23
-     - 36%
-   * - ff, 1.71 V, 125 °C
-     - 494 MHz
-     - 1771 MHz
-     - 25 to 30%
-     - 1.15 to 1.17
-     - 42%
+5.4 Loop model
+--------------
 
-Note that the fast-hot corner leaves 1.2% below 500 MHz and the slow corner
-277 MHz above 1000 MHz, which the extracted ring (0.45 to 0.8 of the schematic)
-will not keep. KVCO in band 2 at tt falls from 633 to 311 MHz/V across the
-window (design review D1). The ring draws about 1.5 mA at 1 GHz and the two
-buffers 0.85 mA. Every band runs with vctrl at 0 V at every corner, and the ring
-starts from a supply ramp and from ``en`` (``benches/dev/ring_start_tb.sp``, tt,
-ss at -40 °C, and ff at 1.71 V and 125 °C). The buffer duty cycle is 0.48 to 0.55 inside
-the window at every corner, but 0.33 to 0.59 at ss, -40 °C with vctrl at 0 V.
+The model is an event-driven simulation of the loop around the Verilated
+controller. The bench ``model`` measures every block at its corner (pump table,
+park taps, filter network, detector reset, divider delay, the ring's
+control-path pole, and the ring tables at both temperature ends) and runs the
+cases below from reset. The filter is solved exactly between events in its
+modes, the detector keeps both currents on for the measured reset width, the
+park driver settles with a 40 ns time constant, and the ring phase is
+integrated from the band tables with pushing. The cases take about 2 s.
 
-5.3 Charge pump and bias
-------------------------
-
-The pump with the bias, the filter and inverter-driven steering inputs was run by
-``benches/dev/pump_tb.sp``, with cp_out held at 0.4, 0.8 and 1.2 V. The results
-are listed below. Mismatch samples were not run.
+The cases are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 20 16 18 16
+   :widths: 30 60
 
-   * - Corner
-     - Icp, code 10 / 15
-     - Up/down mismatch
-     - Offset, lock-like
-     - Park settle, 2 mV
-   * - tt
-     - 71.4 / 106.9 µA
-     - 0.36%
-     - 14.6 ps
-     - 147 ns
-   * - ss
-     - 57.1 / 85.4 µA
-     - 0.40%
-     - 16.2 ps
-     - 189 ns
-   * - ff
-     - 89.2 / 133.6 µA
-     - 0.38%
-     - 16.8 ps
-     - 163 ns
-   * - ss, -40 °C
-     - 61.4 / 91.9 µA
-     - 0.42%
-     - 25.5 ps
-     - 253 ns
-   * - ff, 1.71 V, 125 °C
-     - 74.6 / 111.3 µA
-     - 1.29%
-     - 38.9 ps
-     - 129 ns
+   * - Case
+     - Content
+   * - boot
+     - from reset at every N from 10 to 20 with every post-divide, lock time
+       from the enable write
+   * - retarget
+     - one loop moved across every N, each followed by /2, /4 and /1
+   * - reference loss
+     - the reference stops for 5 µs while locked and returns
+   * - out of range
+     - a target no band reaches, then N = 15 at 50 MHz
+   * - temperature drift
+     - calibrated at one temperature end, the ring moved to the other over
+       100 µs, every N, both ways
+   * - supply drift
+     - calibrated at the corner's supply, moved to the far end of 1.71 to
+       1.89 V over 100 µs, every N
 
-Only the park move from the mid to the high tap was run. The bias
-(``benches/dev/bias_tb.sp``) starts during a 5 µs supply ramp at every corner
-and sinks 9.7 and 19.4 µA at tt, from 6.4 and 12.9 µA (ss, -40 °C) to 15.2 and
-30.3 µA (ff, 125 °C).
+Falls of lock after a write of N or CTRL, and from a stopped reference until
+lock sets again, are commanded. Every other fall counts in ``lock_drops``. The
+bandwidth and phase margin are taken from the linearised loop at every lock
+point that the controller reaches in these cases, with the trimmed code, the
+local KVCO at the lock point, the sampling delay e^(-sT/2), the divider delay
+and the ring's control-path pole. The ripple figure sweeps 10 mV peak-to-peak
+on the supply from 10 kHz to 10 MHz through the measured pushing and the
+loop's error transfer.
 
-5.4 Detector
+5.5 Phase noise and jitter
+--------------------------
+
+ngspice has no periodic noise analysis, so the jitter at 1 GHz is an estimate
+from the impulse sensitivity function and ``.noise``, combined through the
+loop's transfer functions in the model. The bench ``model`` runs these decks at
+its corner, at the band, control voltage and pump code that the controller
+chose for N = 20.
+
+The ring runs on its own bias with both buffers and their inverter loads. A free
+transient and a second one with 40 kicks of 1 fC, one every five cycles at
+phases spread over the cycle and in turn into an inner stage's output and the
+ring's output, give the impulse sensitivity of both nodes from the shift of the
+output's edges (5 ps steps, trap). The kicks' voltage steps give the node
+capacitance and a sign check. A 1 µA step into the tails' common gate in the
+same run gives the frequency per volt on that node. Each kicked node's stage,
+held at 12 points of the cycle, gives the short-circuit noise currents of its
+outputs by ``.noise``, and the ring at its DC point gives the noise voltage on
+the tails' gate. The phase noise then follows Hajimiri and Lee, with white noise
+weighted by the rms and flicker by the mean of the sensitivity.
+
+The pump's output noise is taken with both sources on and both off, and each is
+gated by the reset pulse. R1 and R3 give 4kT/R through the fitted network, and
+the detector's input stages give their input-referred noise at the trip point
+over the input edge. The feedback divider enters only through its output edge
+rate, since its TSPC stages have no DC operating point for ``.noise``. The band
+switches' thermal noise and the buffers' noise are not included.
+
+Two development runs outside the bench check the ring's part. A seeded white
+current of 1e-22 A²/Hz injected into the inner node gave 0.384 ps of period
+jitter over 240 cycles against 0.396 ps predicted from the kicks, and a 10 MHz
+sine into the tails' gate gave a phase deviation within 0.1% of that predicted
+from the step's gain. The phase noise by source at tt is plotted in
+``doc/plots/phase_noise_tt.png``.
+
+@JITTER@
+
+5.6 Charge pump, park driver and bias
+-------------------------------------
+
+The bench ``pump`` runs the detector, pump, filter and bias at the trim's
+1 GHz code in 30 mismatch samples at tt. The offset slides over one 0.9 µs run,
+and a line fitted to the net charge per cycle against the offset gives the
+offset that nulls it. The bench ``park`` moves the park driver between the taps
+as the gain trim does and reports the largest distance of vctrl from the tap
+320 to 480 ns after each move, when the next count window opens (design review
+R4). The bias starts during a 5 µs supply ramp at every corner
+(``benches/dev/bias_tb.sp``).
+
+5.7 Detector
 ------------
 
 The detector was run by ``benches/dev/pfd_tb.sp`` with ref through 1 kΩ and 1 ns
 edges and fb from a kit inverter. Up minus down is linear through zero with no
 dead zone at every corner (gain 0.98 to 1.00). The reset pulse is 317 ps at tt,
-399 ps at ss and 252 ps at ff. The input stages differ in delay by -30 to +37 ps
-over the corners, and the up/upb crossings by up to 43 ps at ss.
+399 ps at ss and 252 ps at ff, and 268 to 393 ps at the crossings of section
+5.9. The input stages differ in delay by -30 to +37 ps over the corners, and the
+up/upb crossings by up to 43 ps at ss. These figures are from the development
+bench of the first loop, and the detector is unchanged since.
 
-5.5 Dividers
+5.8 Dividers
 ------------
 
-The feedback divider (``benches/dev/divider_tb.sp``, a kit-inverter clock at
-2.2 GHz and 0.3 GHz) counted N = 10 to 20 with no miscount at every corner,
-and still counts at 3.4 GHz at ss. The post-divider
-(``benches/dev/postdiv_tb.sp``) gave a narrowest output phase of 0.88 to 0.96
-of 500 ps across every select change at every corner, and no runt. Neither was
-run with the ring as its clock.
+The bench ``divider`` clocks two feedback dividers from the ring through
+cmos_buffer, at its fastest (band 0, 1.2 V) and slowest (band 7, 0.4 V)
+settings, and counts every N from 10 to 20. The bench ``postdiv`` finds about
+1 GHz on the ring, drives the post-divider through cmos_buffer into four
+sky130_fd_sc_hd__clkbuf_16 and 50 fF, and steps the select through six changes
+(1→2, 2→4, 4→1, 1→4, 4→2, 2→1) with real edges at times unrelated to the clock.
+It reports the narrowest output phase over half the input period.
 
-6. Verification
-===============
+5.9 Crossings
+-------------
 
-CI (``.ci/run``) builds the loop program, runs its 14 CTest cases (known-answer
-signals, both orders of a worst pick, missing and garbled input), then runs
-``signoff run signoff/scuclk.toml``, whose loop bench simulates the whole
-transistor loop at tt, ss and ff. The rows that bench meets are listed in
-section 5.1. Every other row, and every part of the specification that does
-not exist yet, is listed in ``signoff/pending`` with its reason, and CI prints
-that list.
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow: ss at -40 °C and 1.71 V (ssc), ff at 125 °C and
+1.71 V (ffh), ss transistors with low passives, and ff transistors with high
+passives. The results are listed below (transistors).
 
-The development benches in ``benches/dev/`` were each run once outside CI at
-tt, ss, ff, ss at -40 °C and ff at 1.71 V and 125 °C. The behavioural loop
-``benches/dev/loop_behavioural.sp`` (XSPICE detector and oscillator, ideal pump)
-set the run length of the loop bench and is read by no row.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
 
-Not run yet: the oscillator, pump (with mismatch), divider and post-divider
-sign-off benches, the passive-corner crossings, any noise or jitter estimate,
-the loop model, the controller and the ring's layout.
+   * - Block
+     - ssc
+     - ffh
+     - ss, low passives
+     - ff, high passives
+   * - ring (osc)
+     - 223 / 1389 MHz, overlap 57%
+     - 465 / 1822 MHz, overlap 41%
+     - 357 / 1504 MHz, overlap 47%, local/chord 0.54 to 1.25
+     - 300 / 1545 MHz, overlap 41%
+   * - park driver
+     - met after mend (5.4 mV before)
+     - met
+     - met
+     - met after mend (14.7 mV before)
+   * - feedback divider
+     - no miscount
+     - no miscount
+     - no miscount
+     - met after mend (glitch at -40 °C before)
+   * - bias, pfd, pump, post-divider
+     - met
+     - met
+     - met
+     - met
+
+The ring's figures are for the ring of the first rework (section 8). At ss
+transistors with low passives the ring's tuning bends above about 0.9 V (local
+slope 0.54 of the tap chord at the top lock point), so the trim would set the
+loop gain far off there. This case is listed in ``signoff/pending``. The three
+cases mended were the park driver's slow recovery (failure 3.8) and the
+divider's hold race (failure 5.4), and the benches ``park`` and ``divider`` keep
+them at the signed-off corners.
+
+6. Calibration and lock
+=======================
+
+A write of CTRL.enable = 1 starts the sequence below. Cycles are reference
+cycles counted from the edge that takes the write. Every count window opens
+18 cycles after the move before it, which is 16 cycles of settling plus the
+two flip-flops of the count synchroniser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 12 12
+
+   * - Step
+     - Action
+     - Cycles
+     - Ends at
+   * - start-up
+     - bias and ring enabled, parked at the mid tap, band 4
+     - 100
+     - 100
+   * - band search
+     - successive approximation on the band at the mid tap, three windows
+       of 32, then the neighbour on the side the last count points to, and
+       the band whose count is nearer 32 is kept
+     - 200
+     - 300
+   * - gain trim
+     - 256-cycle counts at the low and the high tap
+     - 548
+     - 848
+   * - return
+     - results taken, parked at the mid tap again
+     - 16
+     - 864
+   * - acquisition and lock
+     - park released, lock set at the end of a 32-cycle window
+     - at least 128
+     - at least 992
+
+Release therefore comes 17.3 µs after the write, and an ideal loop shows lock
+at 19.8 µs. A write of N or of the recalibrate bit skips the start-up and
+releases 764 cycles after the write. With the band override the search is
+skipped.
+
+The pump code is round(640/Δcount), computed by comparing Δcount·(2k − 1)
+with 1280 for each code k, and saturates at 8 and 15. The gain error is raised
+when Δcount is zero or negative or the unsaturated code lies outside 8 to 15.
+The band error is raised only when the line through the two counts puts the
+lock point outside the control window. With the taps at 11/36 and 21/36 of VDD
+and the window taken as 8/36 to 24/36 of VDD, that is when
+10·(256 − c_low) < −3·Δcount or 10·(256 − c_low) > 13·Δcount. On either error,
+or on a lock timeout, the loop stays parked at the mid tap with the flag set
+until N or the recalibrate bit is written.
+
+Windows of 32 cycles run back to back from the release. Lock sets when the
+last four windows are each within one count of 32 and sum to exactly 128. From
+then on the count error of each window is accumulated, and lock clears when a
+window is off by two or more or the accumulated error reaches two in
+magnitude. After such a fall the detector starts again, and the timeout (1000
+cycles) restarts at the fall. Note that a loop stuck 0.5% off therefore clears
+lock and sets the lock-lost bit, then may set lock again after four good
+windows, and toggles about every 7.5 µs while it stays stuck.
+
+A watchdog clocked by fb samples a 4-bit Gray reference counter and raises its
+flag after 16 fb cycles without a change. The lock pin is gated by that flag,
+so it falls while the reference domain is stopped. The flag stays up until the
+reference domain has acknowledged it. When the reference returns, the
+controller sets the reference-lost bit and reruns the band search and trim.
 
 7. Controller
 =============
 
-The SystemVerilog controller, clocked from the reference, is not built. It will
-hold a start-up sequencer, a band search with the control voltage parked, a gain
-trim that counts at the low and high taps and sets the pump code to Q/Δcount,
-and a lock and loss-of-lock detector, behind the register map of the plan.
-Until it exists, the band, pump code and park controls are pins that a bench
-ties, and the loop bench presets them.
+The controller (``rtl/scuclk_ctrl.sv``) is synthesisable SystemVerilog clocked
+from the reference. Divided cycles are counted by a free-running 9-bit Gray
+counter clocked by fb, which the reference domain samples through two
+flip-flops. Every count is the difference of two such samples modulo 512, so a
+stopped fb reads as no count and never stalls the sequence. The fb domain
+leaves reset through its own synchroniser and stays reset while the ring is
+off.
 
-The lock detector must follow the rules below.
+The register port is APB-style with 4-bit addresses and 8-bit data. A write is
+taken at the reference edge where psel, penable and pwrite are high, and
+prdata is driven from paddr while psel is high. The registers are listed below.
 
-- Lock sets after 128 reference cycles with no net count error and no window
-  of 32 off by more than one.
-- Lock clears when a window is off by two or more, when the reference stops,
-  or when the count error accumulated since lock set reaches two in
-  magnitude. The accumulation runs without a sliding window, so a loop stuck
-  0.5% off in frequency loses lock, while sampling ambiguity alone stays
-  within one count.
-- A write of N or of the recalibrate bit clears lock as a commanded fall.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 10 60
+
+   * - Addr
+     - Name
+     - Reset
+     - Bits
+   * - 0
+     - CTRL
+     - 0x00
+     - 0 enable, 1 recalibrate (self-clearing, reads 0)
+   * - 1
+     - NDIV
+     - 0x14
+     - 4:0 N. A value outside 10 to 20 is refused with the setting error.
+   * - 2
+     - POSTDIV
+     - 0x00
+     - 1:0 divide by 1, 2 or 4. Code 3 is refused with the setting error.
+   * - 3
+     - BAND
+     - 0x04
+     - 2:0 band in use, 7 override. A write is taken at the next calibration.
+   * - 4
+     - GAIN
+     - 0x00
+     - 7:0 Δcount between the low and high taps, saturated to 0 to 255
+   * - 5
+     - ICP
+     - 0x0A
+     - 3:0 pump code in use, 7 override. A write is taken at the next
+       calibration.
+   * - 6
+     - STATUS
+     - 0x00
+     - see below
+
+The status bits are set and cleared as listed below. Bits 1 and 4 are cleared
+by writing 1 to them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 38 38
+
+   * - Bit
+     - Name
+     - Set
+     - Cleared
+   * - 0
+     - lock
+     - by the lock detector
+     - by a count error, a lost reference or a write of enable, N or
+       recalibrate
+   * - 1
+     - lock lost
+     - when lock falls on a count error
+     - by writing 1
+   * - 2
+     - band error
+     - when the lock point lies outside the control window
+     - when a new calibration starts
+   * - 3
+     - gain error
+     - when Δcount is not positive or the code lies outside 8 to 15
+     - when a new calibration starts
+   * - 4
+     - reference lost
+     - when the reference returns after the watchdog flagged it
+     - by writing 1
+   * - 5
+     - calibrated
+     - while the loop is released after a trim without error
+     - when the loop is parked
+   * - 6
+     - setting error
+     - when an N or post-divide write is refused
+     - by the next valid N or post-divide write
+   * - 7
+     - lock timeout
+     - when lock is not reached within 1000 cycles of release
+     - when a new calibration starts
+
+A post-divide write moves the one-hot select at once, and the select is held
+in three flip-flops so that no decoder glitch reaches the post-divider. The
+controller is lint-clean in Verilator and maps in Yosys with no latch
+(``rtl/lint.sh``). It has not been taken through the OpenROAD flow yet.
+
+8. Verification
+===============
+
+CI (``.ci/run``) builds the bench programs, the model and the Verilated
+controller, runs the CTest cases of the measurement and model code (known-answer
+signals, both orders of a worst pick, a swapped sign, missing and garbled
+input), then runs ``signoff run signoff/scuclk.toml``. Its benches are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 30 30
+
+   * - Bench
+     - Kind
+     - Content
+     - Rows
+   * - osc
+     - command, tt, ss, ff at -40 and 125 °C
+     - ring, bias, buffers and their loads over every band and the window
+     - tuning_low, tuning_high, band_overlap
+   * - pump
+     - deck, 30 mismatch samples at tt
+     - detector, pump, filter, bias at the 1 GHz code
+     - static_phase_error_mismatch
+   * - park
+     - deck, tt, ss, ff
+     - park moves of the gain trim
+     - park_settle (project row)
+   * - divider
+     - deck, tt, ss, ff at -40 and 125 °C
+     - feedback divider clocked by the ring at both ends of its range
+     - divider_range
+   * - postdiv
+     - deck, tt, ss, ff
+     - post-divider clocked by the ring at 1 GHz through every select change
+     - no_runt
+   * - model
+     - command, tt, ss, ff
+     - block runs at the corner, the loop model's cases and the jitter
+       estimate
+     - bandwidth_low, bandwidth_high, phase_margin, jitter, lock_time,
+       lock_hold, ripple_jitter (stretch)
+   * - loop
+     - command, tt, ss, ff
+     - the whole transistor loop at 1 GHz and the model on the same step
+     - lock_typical, lock, reference_spur, static_phase_error, power,
+       model_agreement
+   * - logic
+     - command, no corners
+     - Icarus reset test, directed controller cases, the self-checking bench
+       around the model
+     - logic_bench, logic_reset
+
+Four planted faults, each a patch applied to a copy, must turn a passing row
+into a failing one: the post-divider's divide-by-1 gate fed from the raw
+select (no_runt), the pump code bus declared in reverse (bandwidth_low), the
+lock detector judging a sliding window (logic_bench), and the fb-domain Gray
+counters on a synchronous reset (logic_reset).
+
+@RUN@
+
+Not run yet: the ring's layout, its extraction and the analog configuration
+``signoff/scuclk_ring.toml``, and the controller's OpenROAD flow (rows
+route_violations, slack_slow and slack_fast). Every figure above therefore
+comes from the schematic or the model.

@@ -9,8 +9,10 @@ The plan was reviewed before any circuit existed, by working concrete cases
 through it: headroom, range, stability and start-up at the worst corner, the
 logic's sequences and the CPU time of the longest run. Each finding below was
 shown by a failing case, and the plan was fixed. The last column names the
-test or run that covers it. Where that test or run does not exist yet the
-entry says "not built", and the part is listed in ``signoff/pending``.
+test or run that covers it. The sign-off benches are those of
+``signoff/scuclk.toml`` (osc, pump, park, divider, postdiv, model, loop and
+logic). Where a case is still open, the part is listed in ``signoff/pending``
+with its best figure.
 
 2. Serious findings
 ===================
@@ -33,32 +35,39 @@ The serious findings are listed in the table below.
      - serious
      - Filter sized from its exact network with C3 well below C2: R1 10 kΩ,
        C1 56 pF, C2 0.6 pF, R3 4 kΩ, C3 0.15 pF (``spice/loop_filter.spice``).
-     - Row ``phase_margin`` from the model: not built. The transistor loop
-       bench runs the filter as drawn at every corner.
+     - Row ``phase_margin`` of bench model, from the network fitted to the
+       filter's netlist with its real loads at each corner, with the sampling
+       delay, the divider delay and the ring's control-path pole. CTest
+       ``linear_third_order_network``, ``linear_planned_loop``. The
+       transistor loop bench runs the filter as drawn at every corner.
    * - R2
      - Band error fired when the best band left the count over 6% off, so
        N = 13, 15, 18 and 19 raised it at tt.
      - serious
      - Band error only when the line through the two tap counts puts the lock
        point outside the control window. A lock timeout catches the rest.
-     - Logic bench cases at N = 13, 15, 18, 19 and model boot at every N:
-       not built.
+     - Logic bench cases ``boot_n13``, ``boot_n15``, ``boot_n18``,
+       ``boot_n19``; the exhaustive check of the band-error test in
+       ``tests/logic/gain_code_tb.sv``; model boot at every N and corner
+       (rows ``lock_time``, ``lock_hold``).
    * - R3
      - A retarget of N cleared lock, so ``lock_hold`` failed at the first
        retarget.
      - serious
      - A write of N or recalibrate clears lock as a commanded fall, which
        ``lock_drops`` does not count.
-     - Row ``lock_hold`` over the model's retarget sequence, and a logic bench
-       case in steady lock: not built.
+     - Row ``lock_hold`` over the model's retarget case, logic bench case
+       ``steady_lock_retargets`` and directed cases ``retarget`` and
+       ``refused_settings`` (``tests/logic/sequence_tb.sv``).
    * - R4
      - Park moves settled through R1·C1 and the trim counted before vctrl
        had arrived, so Δcount read 8 to 12% low.
      - serious
      - The park driver holds cp_out and the C1 plate through a transmission
        gate, and counts start 16 cycles after a move. Start-up is 2 µs.
-     - Park driver built in ``spice/charge_pump.spice``. The transistor run
-       of a park move at ss against the 2 mV bound: not built as a row.
+     - Row ``park_settle`` of bench park (project row): every trim move at
+       tt, ss and ff within 2 mV of its tap 320 ns after the move. The model
+       parks with the measured taps.
    * - R5
      - The trim taps sat below most lock points, and at ss, cold and 1.71 V
        the low tap was under an NMOS V-to-I threshold. A code above 15
@@ -66,31 +75,34 @@ The serious findings are listed in the table below.
      - serious
      - Taps at 0.306, 0.444 and 0.583 of VDD. The V-to-I is linear over the
        whole window. The code saturates and raises the gain error.
-     - Taps and V-to-I built. The oscillator bench's KVCO table over both
-       temperature ends and the logic cases of Δcount too small, too large,
-       zero and negative: not built.
+     - KVCO table of bench osc at both temperature ends of every corner;
+       logic bench cases ``delta_too_small``, ``delta_too_large``,
+       ``delta_zero`` and ``delta_negative``.
    * - R6
      - The bandwidth spread was understated and reached 2.0 MHz, the limit.
      - serious
      - Counts at the low and high taps, Q = 640, code 8 to 15, each window
        opening on an fb edge. Budget ±24%, 2.15 to 3.5 MHz.
-     - Rows ``bandwidth_low`` and ``bandwidth_high`` and a CTest case of the
-       code computation: not built.
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` of bench model over
+       every lock point the controller reaches; logic bench cases
+       ``code_delta_45``, ``code_delta_64``, ``code_delta_76`` and the
+       exhaustive check in ``tests/logic/gain_code_tb.sv``.
    * - R7
      - A reference-clocked synchroniser cannot count fb, and fb-domain flops
        with a synchronous reset stay unknown while the ring is off.
      - serious
      - A free-running 9-bit Gray counter on fb, sampled by two reference
        flops. Asynchronous reset in the fb domain.
-     - Logic bench with fb at 200 MHz, at fref and stopped, and the Icarus
-       reset test: not built.
+     - Logic bench cases ``feedback_200mhz``, ``feedback_at_reference`` and
+       ``feedback_stopped``; the Icarus reset test (row ``logic_reset``) with
+       fb stopped low and high, at 200 MHz, near fref and started by en.
    * - R8
      - Equal band units gave unequal steps, and the fast end's overlap fell
        to 20% at ss.
      - serious
      - Seven geometrically growing units decoded from the 3-bit code.
-     - Built in ``spice/ring.spice``. Row ``band_overlap``: the oscillator
-       bench is not built.
+     - Row ``band_overlap`` of bench osc at both temperature ends of every
+       corner.
 
 3. Minor findings
 =================
@@ -108,33 +120,34 @@ The minor findings and their fixes are listed below.
    * - m1
      - The pump bench held no loop filter.
      - The pump bench holds pfd, charge_pump, loop_filter and bias.
-     - The development pump bench does. The sign-off pump bench: not built.
+     - The pump bench (row ``static_phase_error_mismatch``) holds all four.
    * - m2
      - The jitter budget counted a reference buffer that no block contains.
      - The pfd input stage is the reference receiver.
-     - Built in ``spice/pfd.spice``. Jitter row: not built.
+     - The jitter estimate takes the receivers' noise at their trip point
+       (row ``jitter``).
    * - m3
      - A loop railed 2% slow kept its lock bit while slipping.
      - Lock also clears when the net error reaches two.
-     - Logic bench: not built.
+     - Logic bench case ``stuck_half_percent`` and directed case
+       ``lock_slip``.
    * - m4
      - A two-bit post-divide code could pass through divide by 1.
      - One-hot select with a break-before-make interlock.
-     - Built in ``spice/post_divider.spice``. Row ``no_runt``: the sign-off
-       post-divider bench is not built.
+     - Row ``no_runt`` of bench postdiv over six select changes, with the
+       ring as the clock.
    * - m5
      - 256-cycle counts overflow 8 bits, and a swapped-sign gain then reads as
        a large positive Δcount.
      - 9-bit counters, a signed 10-bit difference, GAIN saturating at 255.
-     - Logic bench: not built.
+     - Exhaustive check over every pair of 9-bit counts
+       (``tests/logic/gain_code_tb.sv``).
 
 4. Cases from the second review
 ===============================
 
-Two further cases were found by reading the plan. The first concerns the
-lock detector, which is not built yet, so its rule is given here and its test
-is listed in ``signoff/pending``. The second was checked with one run of the
-ring on its own, and stays open.
+Two further cases were found by reading the plan. Their rules and the tests or
+runs that cover them are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -152,28 +165,29 @@ ring on its own, and stays open.
      - While locked, the count error is accumulated from the moment lock set,
        without a sliding window, and lock clears when its magnitude reaches
        two. Sampling ambiguity alone stays within one.
-     - Logic bench case with a 0.5% stuck frequency (``review_lock_slip``):
-       not built.
+     - Logic bench case ``stuck_half_percent`` and directed case
+       ``lock_slip``; the planted fault of a sliding window must fail the
+       logic bench. Lock clears and the lock-lost bit is set. Lock may then
+       set again after four good windows, so it toggles while the loop stays
+       stuck (datasheet section 6).
    * - S2
      - Calibrated at -40 °C and warmed to 125 °C, the chosen band can leave
        the target outside the control window, and search reruns only on a
        write.
      - The ring's drift at fixed band and vctrl over temperature and supply
-       is budgeted against the range left above and below the lock point,
-       and its bias is compensated to meet it.
-     - The ring alone (transistors, tt models, band 2, vctrl 0.708 V, kit
-       inverter loads) was run once: 1064.5 MHz at -40 °C, 1029.5 MHz at
-       25 °C and 1020.4 MHz at 125 °C (-4.1%), and 987.2 to 1067.6 MHz from
-       1.71 to 1.89 V at 25 °C (+8.1%). Temperature alone stays inside the
-       budget, but temperature and supply together reach the 12% of the
-       failing case, so the case is open. Model cases that calibrate at one
-       end and run to the other (``review_band_drift``): not built.
+       is budgeted against the range left above and below the lock point.
+     - The osc bench's lock-point table gives the room left against the
+       drift at every N, corner and temperature end. The model's temperature
+       drift case (calibrated at one end, ring moved to the other over
+       100 µs, every N, both ways) and supply drift case count their falls
+       of lock in row ``lock_hold``. @S2@
 
 5. Cases found by simulation
 ============================
 
-The case below was found by the ring's development bench after the plan was
-fixed. It changes a budget, so it is recorded with the review.
+The cases below were found by simulation after the plan was fixed, or by
+reading the first closed loop's netlists and waveforms. Each changes a budget
+or a bench, so it is recorded with the review.
 
 .. list-table::
    :header-rows: 1
@@ -185,14 +199,86 @@ fixed. It changes a budget, so it is recorded with the review.
      - Test or run
    * - D1
      - The ring's frequency rises as about the 0.35 to 0.45 power of its tail
-       current, so KVCO in band 2 at tt falls from 633 to 311 MHz/V across
-       the control window, although the V-to-I itself is linear. The gain
-       trim measures the slope between the low and high taps, and the slope
-       at a lock point near either end differs from it by far more than the
-       ±10% that the bandwidth budget allows.
-     - Open. Either the ring is made linear in frequency (a tail law that
-       compensates the load's square-root behaviour), or the trim takes its
-       slope from taps that bracket the lock point closely.
-     - Rows ``bandwidth_low`` and ``bandwidth_high`` from the model over every
-       N and band: not built (``ring_kvco_linearity`` in
-       ``signoff/pending``).
+       current, so KVCO in band 2 at tt fell from 633 to 311 MHz/V across the
+       window. The trim measures the chord between the taps, and the slope at
+       a lock point near either end differed from it by far more than the
+       ±10% of the budget. At ss the bandwidth fell to 1.90 MHz.
+     - The tails no longer compress (reference held at the tails' voltage),
+       and the search keeps lock points near the mid tap, so the local slope
+       at every lock point lies near the chord (section L5).
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` of bench model over every
+       lock point the controller reaches; the osc bench's lock-point table
+       prints the local slope against the chord.
+   * - L1
+     - The loop bench's phase error over the ten cycles before the 1 ns step
+       ran from −0.6 to −1.6 ns and was −0.37 ns when the step arrived, so the
+       bench measured start-up plus step.
+     - The loop starts in lock: open-loop runs of the loop less its detector
+       give the preset by a secant once their frequency has settled, a short
+       closed-loop run aligns the reference to the loop's own feedback edges,
+       and the pump code stays at zero until cycle 6.
+     - Bench loop prints ``pre_step_spread_ps`` over the five cycles before
+       the step (limit 50 ps) and fails when that window cannot be found;
+       CTest ``measure_settled_window_known`` and
+       ``measure_settled_window_gap``.
+   * - L2
+     - spe_ps was a mean over cycles where the step's tail still fell from 69
+       to 19 ps.
+     - spe_ps is the mean over the five settled cycles before the step of a
+       run started in lock, and the bench prints which cycles.
+     - Row ``static_phase_error`` of bench loop.
+   * - L3
+     - ``make loop``, the README's first command, ended in an error because
+       the unmeasured row model_agreement made ``signoff sim`` exit non-zero.
+     - ``make loop`` runs the loop program outside sign-off
+       (``scripts/run_bench.sh``), so it ends with its figures, and
+       ``make test`` judges them.
+     - The README's first command, run on a fresh clone.
+   * - L4
+     - The fastest band topped out at 1277 MHz at ss with 12 fF of wiring a
+       node, which an extracted ring at 0.45 to 0.8 of its schematic would not
+       keep.
+     - Wire loads from a floorplan sketch (inner nodes 14 fF, outputs 22 fF,
+       p to n coupling and the units' bottom plates), and a faster core.
+     - Row ``tuning_high`` of bench osc at ss at both temperature ends
+       against the 1200 MHz target of the review, and ``tuning_low`` at ff,
+       125 °C and the ffh crossing. @L4@
+   * - L5
+     - KVCO in band 2 at tt halved across the window, beyond the trim's 10%
+       allowance between the chord and the lock point's slope.
+     - Tail reference held at the tails' own drain voltage, so the tails
+       stop compressing at the top of the window.
+     - The osc bench's lock-point table (local slope against the chord at
+       every N) and rows ``bandwidth_low``, ``bandwidth_high`` of bench
+       model. @L5@
+   * - L6
+     - Pushing was +8.1% from 1.71 to 1.89 V, so the drift after calibration
+       and the ripple jitter (near 250 ps peak-to-peak) were out of budget.
+     - Replica-held tail reference and an L 1 µm V-to-I mirror (pushing 3.3
+       to 6.7%), and a larger fixed tail part whose rise with temperature
+       offsets part of the ring's slowing.
+     - The osc bench's pushing and lock-point tables, the model's drift
+       cases (row ``lock_hold``) and the stretch row ``ripple_jitter``. @L6@
+   * - L7
+     - Six development decks included the standard cells from a fixed folder.
+     - ``benches/dev/run.sh`` writes the include from ``$PDK_ROOT`` into the
+       run folder and stops when it is missing, and ``corner_header.sh``
+       requires ``PDK_ROOT``.
+     - Every development deck run through ``benches/dev/run.sh``.
+   * - J1
+     - The jitter budget assumed a ring near −100 dBc/Hz at 1 MHz. The first
+       estimate gave about −76 dBc/Hz free-running and 20.6 to 27 ps in the
+       loop, most of it noise on the tails' common gate from the tail
+       reference and the bias block.
+     - Larger tail and reference devices at twice the reference current, and
+       the fixed part's gate filtered at 160 kHz, outside the vctrl path.
+     - Row ``jitter`` of bench model (estimate from the impulse sensitivity
+       function and ``.noise``). @J1@
+   * - M1
+     - The model's KVCO was flat with frequency, but the ring's control path
+       acts as a pole at 31 to 76 MHz and cost 3 to 7° of margin at the
+       crossover (51.7° at ss).
+     - The pole is measured at each corner and carried in the loop gain, and
+       the filter's C2 and R1 were trimmed.
+     - Row ``phase_margin`` of bench model; CTest
+       ``linear_control_pole_phase``.

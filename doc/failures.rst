@@ -4,10 +4,10 @@ Design failures
 
 Each entry records a design failure met while building scuclk, with its cause
 and the fix that was made. They are kept so that the same slip is not made
-twice. Every figure in section 1 comes from the loop bench program or the
-behavioural loop, and every figure in sections 2 to 5 from transistor-level
-simulation of the schematic in the development bench of the block concerned
-(``benches/dev/``). None comes from an extracted layout or the model.
+twice. Figures in sections 1 to 6 come from transistor-level simulation of the
+schematic (the loop bench, the sign-off benches or the development bench of the
+block concerned), and figures in sections 7 to 9 from the controller's RTL or the
+loop model, as each entry says. None comes from an extracted layout.
 
 1. Loop bench
 =============
@@ -85,6 +85,53 @@ band 7 at vctrl 0 V (tt) and 0.445 at ff. Mirrors at L 0.3 µm fixed the offset
 but could not follow 2.1 GHz. They are at L 0.2 µm with a 140 µA tail and a
 2.4 times pull-up mirror.
 
+2.6 Open bank plates take their level from the start
+----------------------------------------------------
+
+An off unit's bottom plate has no DC path but its off switch. Started from a
+supply ramp the plates couple up to about 1 V and band 0 ran 5% faster than from
+the DC point, where they sit near 0 V. In silicon the ramp level leaks away in
+milliseconds. Gated leakers from plate to node fixed the level but added about
+50 fF of gate capacitance a node (band 0 at ss, -40 °C, fell from 1418 to
+972 MHz), so they were removed. Every bench point starts from its DC point, which
+is the leaked level, and the plates' capacitance to substrate is in the
+schematic.
+
+2.7 Tail current rising with the supply
+---------------------------------------
+
+With a diode reference (drain near 0.8 V) against tails at 0.1 to 0.4 V, and an
+L 0.5 µm PMOS mirror in the V-to-I, the tail current rose 12% from 1.71 to 1.89 V
+and the ring 8.1% at tt. The reference now has its drain held at the tails' own
+voltage by a cascode whose gate follows a replica load, and the mirror is
+L 1 µm. Pushing fell to 3.4 to 4.5% at tt.
+
+2.8 Replica balanced while the tails switch
+-------------------------------------------
+
+A replica at the stages' balanced common mode set the reference drain 0.12 V
+below the oscillating tails' average, because each tail follows the higher of
+its two inputs. At ss and -40 °C the tail current then ran away to 4.5 mA in
+oscillation. The replica load runs at a third of the stages' current density,
+which lifts its level by the same 0.12 V.
+
+2.9 Slow V-to-I mirror
+----------------------
+
+An L 2 µm mirror halved the supply error again but put the pole from vctrl to the
+tail current at 22 MHz, 9° of lag at 3 MHz. The mirror is L 1 µm, with its pole
+at 82 MHz (tt) and 93 MHz (ss, -40 °C). A cascode on the mirror output had no
+headroom at 1.71 V.
+
+2.10 Settling after the DC start
+--------------------------------
+
+With 96/0.5 µm tails the tails' gate recovered from the oscillation's start with
+a 3 to 5 ns time constant, and the first tuning tables stopped on a frequency
+still moving. The tails are 64/0.35 µm with twice the reference current, and the
+table waits 3 ns and three cycles and reruns a point that still drifts by more
+than 1%.
+
 3. Bias and charge pump
 =======================
 
@@ -136,6 +183,20 @@ larger Miller capacitor or more boost current made it worse. The Miller
 capacitor now drops from 1 pF to 0.25 pF while parked, and the full 1 pF stays
 in while the loop runs, because a fixed 0.25 pF made the running buffer ring at
 ff.
+
+3.8 Park driver slow when slow and cold
+---------------------------------------
+
+The mid to low move ended 2.1 mV from its tap 320 ns after the move at ss,
+because the 100 µA boost sink slews C1 at about 2 mV/ns, and at ss, -40 °C the
+driver rang (55 mV at 320 ns). A larger parked Miller capacitor made it worse
+(92 to 102 mV), and removing it helped (5.5 mV). A 200 µA sink with 40 boost
+units still left 5.4 mV at ss, -40 °C and 14.7 mV at ff with high passives,
+where the bias unit is about 6.5 µA and the amplifier recovers its output stage
+from the rail slowly. While parked, the amplifier and its mirror now run at four
+times their current, which keeps the stage balanced, and every move ends within
+0.33 to 1.07 mV at every corner and crossing. A parked tail boost alone moved
+the parked output by 22 mV and was dropped.
 
 4. Phase-frequency detector
 ===========================
@@ -194,3 +255,142 @@ now counted only between the first and last mid-supply crossings.
 Widening the evaluation NMOS of every TSPC flip-flop by 1.5 times raised the
 bump on the third cell's clock from 0.16 V to 0.49 V at ss and -40 °C, because
 the next cell's clocked devices kick back onto it. The widths were restored.
+
+5.4 Hold race in the modulus flip-flops
+---------------------------------------
+
+At ff and -40 °C with the ring slowest (band 7, 0.4 V), one period of N = 19
+counted 11, and a rerun counted N = 17 as 9. Cell 3's own output rises 40 ps
+after its clock there, and the first-stage pull-down of its modulus flip-flop
+discharged before the next node had evaluated, so the cell's weight of 8 was
+lost for two periods. The same race put a glitch on fb at ff, -40 °C with high
+passives. The first-stage pull-down of all four cells is L 0.5 µm, which has a
+whole clock period to act, and the row ``divider_range`` at ff and -40 °C keeps
+the case.
+
+6. Sign-off benches
+===================
+
+6.1 Carried values lost at the first transient
+----------------------------------------------
+
+Vectors made after a ``tran`` belong to its plot, so ``destroy all`` dropped the
+values that the post-divider bench carries from run to run and its control
+voltage search never moved. Every carried vector is now made before the first
+transient. A vector named ``frequency`` also fails, since that is a scale name.
+
+6.2 Time step too small at the stop time
+----------------------------------------
+
+ngspice 45 ended every post-divider run at ss with "Timestep too small" at
+exactly the stop time, whenever the stop time was a whole multiple of the
+print step. Every deck now stops half a step off that grid.
+
+6.3 A failed measure voids the run
+----------------------------------
+
+Sign-off voids a run on any failed measure whose result is used, so an edge
+search that runs past the last edge voided the divider run. The divider bench
+measures exactly three feedback edges a window, which always exist in 3.5 output
+periods.
+
+7. Controller
+=============
+
+7.1 Commanded lock fall one cycle late
+--------------------------------------
+
+The lock detector saw a retarget only through the sequencer's registered state,
+so lock was still high in the cycle after the write. The write decode now clears
+the detector on the write edge itself.
+
+7.2 Unknown test on a concatenation
+-----------------------------------
+
+In Icarus 13, ``$isunknown`` on a concatenation of the controller's outputs
+returned 1 with every bit known. The reset test compares each bit with 0 and 1,
+and both forms were checked to catch an unknown planted on a copy.
+
+8. Loop model
+=============
+
+8.1 Control voltage without compliance
+--------------------------------------
+
+With the ring stuck, the first plant drove vctrl to 20 V, since its pump had no
+compliance. The up source now turns off above VDD − 0.25 V and the down sink
+below 0.25 V on cp_out.
+
+8.2 Reset without an edge
+-------------------------
+
+Verilator never fired the controller's asynchronous reset when rst_n started
+low, so the post-divide select read 000 until the first clock. The bench drives
+rst_n high and then low.
+
+8.3 Open-loop gain a factor of 2π high
+--------------------------------------
+
+The first open-loop gain used s/2π in place of s and gave 14.6 MHz and −0.8° for
+the planned loop. With KVCO in Hz/V, the pump's Icp/2π already cancels the 2π.
+The CTest case of the planned loop (2.82 MHz, 66.0°) catches it.
+
+8.4 Filter without its wire loads
+---------------------------------
+
+The filter fitted at tt gave C2 0.585 pF and C3 0.129 pF against 0.6 and
+0.15 pF planned, because the wire loads that the filter's comments subtract were
+not in the netlist. Estimated wire loads of 15 fF on cp_out and vctrl are now in
+``spice/loop_filter.spice``.
+
+8.5 Phase lost in the ring's control path
+-----------------------------------------
+
+The model first took KVCO as flat with frequency. The path from vctrl to the
+tail current acts as a pole at 31 to 76 MHz and costs 3 to 7° at the crossover,
+so the phase margin at ss fell from 57.8 to 51.7°. The pole is measured at each
+corner and carried in the loop gain, and the filter is C2 0.4 pF with R1
+9.8 kΩ.
+
+8.6 Simulator note inside a measured line
+-----------------------------------------
+
+At ss the pump table stopped on "idle_8 is not a number", because ngspice
+printed a gmin-stepping note into the echoed line. The deck writes its figures to
+a file of its own.
+
+9. Jitter estimate
+==================
+
+9.1 Ring started from zero
+--------------------------
+
+The first kick run started the ring from zero volts, and its period still moved
+from 984 to 991 ps at 60 ns while the bias and the tails' gate settled, so the
+kicks' phase shifts sat on a drift. The ring starts from its balanced operating
+point with a small nudge into one output, and its period settles within 0.01 ps
+in 10 ns.
+
+9.2 Kick step read across earlier kicks
+---------------------------------------
+
+The node's voltage step was first read as the kicked run minus the free run at
+the end of each pulse. After the first kick the two runs differ in phase, so a
+good kick failed the sign check on a steep edge. The step is now the change of
+that difference across the pulse.
+
+9.3 Noise spectrum not in the current plot
+------------------------------------------
+
+After ``noise`` in a control block ngspice leaves its summary plot current, and
+the spectrum vector was not found. Each spectrum is written after ``setplot`` of
+the analysis concerned.
+
+9.4 Noise on the tails' common gate
+-----------------------------------
+
+The first estimate gave 20.6 ps at tt against the limit of 15 ps. Most of it
+came from the tail reference's diode (4/0.5 µm, 12:1 into each tail), whose
+noise on the tails' common gate moves all three tails together, and later from
+the bias block through the 40 µA fixed tail part. It cannot be filtered on that
+node, because vctrl reaches the tails through it.

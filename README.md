@@ -21,32 +21,24 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below are those of the last `signoff run signoff/scuclk.toml`. The
-loop figures come from its bench `loop`: every block as transistors (schematic
-with junction areas and estimated wire loads, no extracted layout), 1 GHz,
-N = 20, pump code 10, started near lock, with a 1 ns step on the reference.
-No figure comes from the model yet, and no block has a layout yet.
+The figures below are those of the last `signoff run signoff/scuclk.toml`,
+named in the datasheet's section 8. Loop figures come from the bench `loop`:
+every block as transistors (schematic with junction areas and estimated wire
+loads, no extracted layout), 1 GHz, N = 20, started in lock, with a 1 ns step
+on the reference. Model figures come from the bench `model`, which measures
+every block at the corner on transistors and runs the event-driven loop model
+around the Verilated controller. No block has a layout yet.
 
-| Row | Limit | tt | ss (1.71 V, 125 °C) | ff (1.89 V, -40 °C) | Source |
-|---|---|---|---|---|---|
-| lock_typical, lock: phase error over the last 20 cycles | ≤ 200 ps | 68.7 ps | 51.5 ps | 30.3 ps | transistors, bench loop |
-| reference_spur | ≤ -32 dBc | -45.1 dBc | -57.8 dBc | -46.4 dBc | transistors, bench loop |
-| static_phase_error (nominal devices) | ≤ 120 ps | 41.4 ps | 5.3 ps | 8.8 ps | transistors, bench loop |
-| power at 1 GHz, post-divide 1 | ≤ 14 mW | 5.46 mW | (5.20 mW) | (6.63 mW) | transistors, bench loop |
+@README_TABLE@
 
-Every other row of the specification is open and listed, with its reason, in
-`signoff/pending`: the oscillator, pump, divider and post-divider sign-off
-benches, the loop model (bandwidth, phase margin, jitter, lock time, lock hold,
-model agreement), the logic and its flow, and the ring's layout. The
-static-phase-error figure above is taken over the last 20 cycles of the
-settling loop, without mismatch. The development benches under `benches/dev/`
-were run once outside CI at tt, ss, ff, ss at -40 °C and ff at 1.71 V and
-125 °C, and their figures are in the datasheet.
+Rows still open stand, with their reasons and best figures, in
+`signoff/pending`, which CI prints.
 
 ## Set-up and use
 
 The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, cmake and g++,
-and the sign-off command `signoff`, which judges every row of the specification.
+Verilator 5, Icarus Verilog 13, and the sign-off command `signoff`, which judges
+every row of the specification. The plot scripts need python3 with matplotlib.
 Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure is on the pending list `signoff/pending`.
 
@@ -56,16 +48,22 @@ installed when run as root):
     make loop     # main job: the closed transistor loop at 1 GHz, typical corner, with its figures
     make test     # unit tests of the measurements, then `signoff run signoff/scuclk.toml`
 
-`make loop CORNER=ss` runs another corner. `make behavioural` runs the
-behavioural loop that sized the run length of the loop bench.
+`make loop` runs the loop program outside sign-off, so it ends with its figures
+and exit status 0 whether or not they meet their rows; `make test` judges them.
+`make loop CORNER=ss` runs another corner, and `make model`, `make osc` and
+`make logic` run the other command benches the same way. `make behavioural`
+runs the behavioural loop that sized the run length of the loop bench.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `scuclk.spice` |
-| `src/` | the loop bench program (`scuclk_loop`) and its measurement code |
-| `tests/` | CTest cases of the measurement code |
+| `src/` | measurement code and the transistor bench programs (`scuclk_loop`, `scuclk_osc`) |
+| `model/` | loop model, block measurements, linear analysis, jitter estimate, the bench `scuclk_model` and the logic bench `scuclk_logic` |
+| `rtl/` | SystemVerilog controller, one module a file, and its lint script |
+| `benches/` | sign-off deck benches (pump, park, divider, postdiv) |
+| `tests/` | CTest cases, planted faults (`tests/faults/`), Icarus tests and the logic bench command (`tests/logic/`) |
 | `benches/dev/` | development benches of each block, and the behavioural loop |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures |
