@@ -129,12 +129,12 @@ are given in the table below.
    * - ring
      - Three stages of a low-threshold NMOS pair (16/0.15 µm) with
        low-threshold PMOS diode and cross-coupled loads. The tail is a fixed
-       40 µA from ib_ring plus a native source follower with 15.5 kΩ
-       degeneration, mirrored into the tails by a reference whose drain is
-       held at the tails' own voltage by a replica load. Seven MIM units of
-       26.4 to 78.8 fF (ratio 1.2) on each of the six nodes, decoded from the
-       band code. Wire loads come from a floorplan sketch (14 fF on inner
-       nodes, 22 fF on outputs).
+       40 µA from ib_ring plus a native source follower with 15.5 kΩ of
+       res_high_po degeneration, mirrored into the tails (64/0.35 µm) by a
+       reference at 1/3.44 of a tail whose drain is held at the tails' own
+       voltage by a replica load. Seven MIM units of 26.4 to 65.7 fF (ratio
+       1.2) on each of the six nodes, decoded from the band code. Wire loads
+       come from a floorplan sketch (14 fF on inner nodes, 22 fF on outputs).
    * - cmos_buffer
      - NMOS pair on a 140 µA tail, push-pull output, two inverters. Placed twice.
    * - feedback_divider
@@ -252,12 +252,21 @@ table and a lock-point table (band, lock voltage, local slope against the chord
 and room left against drift for each N). The tt tuning curves are in
 ``doc/plots/tuning_tt.png``.
 
-Pushing over 1.71 to 1.89 V at the mid tap is 3.3 to 4.3% at tt and ff and up
+Pushing over 1.71 to 1.89 V at the mid tap is 3.3 to 4.5% at tt and ff and up
 to 6.7% at ss, -40 °C, against 8.1% for the first ring. At fixed band and
 control voltage the ring moves 3 to 12% from one temperature end to the other.
 Together these exceed the room between the worst lock point and the window's
-end by 2 to 7% at tt and ss, which is the open drift budget of design review S2
-(section 8).
+end by 2 to 7% at tt and ss (design review S2), and the model's drift case
+loses lock at ss (section 5.4).
+
+A quieter ring was built and held back. Its fixed tail part has its mirror gate
+filtered at 160 kHz, and its tail reference runs at twice the current with four
+times the area. In the model it met the jitter row (10.6 to 11.7 ps) and held
+lock in every drift case, but the filter's 1 µs time constant leaves the ring
+drifting for microseconds after power-up. The benches that start from power-up
+then saw a moving frequency (the divider bench miscounted at three of six runs),
+and the controller's 2 µs start-up would run the band search on a drifting ring
+(failure 2.15).
 
 5.4 Loop model
 --------------

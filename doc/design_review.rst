@@ -180,7 +180,11 @@ runs that cover them are listed below.
        drift at every N, corner and temperature end. The model's temperature
        drift case (calibrated at one end, ring moved to the other over
        100 µs, every N, both ways) and supply drift case count their falls
-       of lock in row ``lock_hold``. @S2@
+       of lock in row ``lock_hold``. Open. On the kept ring the drift case loses lock at ss (N = 12
+       and 15, calibrated at -40 °C), and the osc bench's budget is short by
+       2 to 7% at tt and ss (``review_band_drift``, row ``lock_hold`` in
+       ``signoff/pending``). A held-back ring (failure 2.15) held lock in every
+       drift case.
 
 5. Cases found by simulation
 ============================
@@ -242,7 +246,9 @@ or a bench, so it is recorded with the review.
        p to n coupling and the units' bottom plates), and a faster core.
      - Row ``tuning_high`` of bench osc at ss at both temperature ends
        against the 1200 MHz target of the review, and ``tuning_low`` at ff,
-       125 °C and the ffh crossing. @L4@
+       125 °C and the ffh crossing. The fastest band's top at ss is 1389 MHz at -40 °C and
+       1215 MHz at 125 °C, and the slowest band's bottom at ff, 125 °C is
+       483 MHz and at the ffh crossing 465 MHz (transistors, bench osc).
    * - L5
      - KVCO in band 2 at tt halved across the window, beyond the trim's 10%
        allowance between the chord and the lock point's slope.
@@ -250,7 +256,10 @@ or a bench, so it is recorded with the review.
        stop compressing at the top of the window.
      - The osc bench's lock-point table (local slope against the chord at
        every N) and rows ``bandwidth_low``, ``bandwidth_high`` of bench
-       model. @L5@
+       model. The local slope at the lock points lies within 0.90 to
+       1.10 of the chord at five corner ends and 0.828 to 1.082 at ss,
+       -40 °C (``ring_kvco_linearity``), and the bandwidth rows hold at tt,
+       ss and ff.
    * - L6
      - Pushing was +8.1% from 1.71 to 1.89 V, so the drift after calibration
        and the ripple jitter (near 250 ps peak-to-peak) were out of budget.
@@ -258,7 +267,9 @@ or a bench, so it is recorded with the review.
        to 6.7%), and a larger fixed tail part whose rise with temperature
        offsets part of the ring's slowing.
      - The osc bench's pushing and lock-point tables, the model's drift
-       cases (row ``lock_hold``) and the stretch row ``ripple_jitter``. @L6@
+       cases (row ``lock_hold``) and the stretch row ``ripple_jitter``. Pushing is 3.3 to 4.5% over the supply range at tt and ff
+       and up to 6.7% at ss, -40 °C, so the stretch row stays far from
+       25 ps, and the drift budget of S2 is still short.
    * - L7
      - Six development decks included the standard cells from a fixed folder.
      - ``benches/dev/run.sh`` writes the include from ``$PDK_ROOT`` into the
@@ -273,7 +284,11 @@ or a bench, so it is recorded with the review.
      - Larger tail and reference devices at twice the reference current, and
        the fixed part's gate filtered at 160 kHz, outside the vctrl path.
      - Row ``jitter`` of bench model (estimate from the impulse sensitivity
-       function and ``.noise``). @J1@
+       function and ``.noise``). Open. The estimate is 20.6 ps at tt on the first ring and
+       26 to 27 ps at tt, ss and ff on the kept ring. The fix in the Fix
+       column gave 10.6 to 11.7 ps in a ring that was held back for its
+       start-up (failure 2.15), so row ``jitter`` stays in
+       ``signoff/pending``.
    * - M1
      - The model's KVCO was flat with frequency, but the ring's control path
        acts as a pole at 31 to 76 MHz and cost 3 to 7° of margin at the

@@ -132,6 +132,63 @@ still moving. The tails are 64/0.35 µm with twice the reference current, and th
 table waits 3 ns and three cycles and reruns a point that still drifts by more
 than 1%.
 
+2.11 Reference noise on the tails' gate
+---------------------------------------
+
+The jitter estimate gave 27 ps against 15 ps. Most of it was noise on the tails'
+common gate, which moves all three tails together, from the bias block through
+the fixed part and from the tail reference. The fixed part's mirror gate was
+filtered at 160 kHz (400 kΩ and 2.5 pF to vdd), which the control path cannot
+be. The reference then carried 92% of that noise, mostly flicker. It was made to
+run at twice the current (1/1.72 of a tail) as a stack of two devices at the
+tails' length with four times the area, and the tails went from 64/0.35 to
+96/0.5 µm. The estimate at tt fell from 27.0 to 11.7 ps. That ring was held
+back (entry 2.15).
+
+2.12 Large tails slow the fastest band
+--------------------------------------
+
+Tails of 128/0.7 and 192/0.7 µm made band 0 at ss, -40 °C 13 to 25% slower
+while the other bands sped up, until band 1 ran faster than band 0 and the osc
+bench stopped. With the tails' drain junction set to zero band 0 came back, so
+the tail node's capacitance was the cause. The tails were set at 96/0.5 µm.
+
+2.13 Reference longer than the tails
+------------------------------------
+
+A single reference device at twice the tails' length moved the mirror ratio,
+and band 2 at tt fell from 1075 to 813 MHz. The reference was made a stack of
+two devices at the tails' own length, sized by width for the ratio.
+
+2.14 Lock lost when warming after a cold calibration
+----------------------------------------------------
+
+At ss, loops calibrated at -40 °C in the upper half of a band (N = 12 in band 4,
+N = 15 in band 3) needed vctrl above 1.2 V at 125 °C, so the model's drift case
+lost lock. The ring slowed 4.5 to 10.7% at fixed vctrl, most where the V-to-I
+current dominates, because its res_high_po resistor rose 9% over the range, and
+the slow bands stepped by 1.24, so a pick could sit 12% above its band's mid
+tap. In the held-back ring the V-to-I resistor was res_xhigh_po, the units grew
+by 1.125 from 36.6 fF for even steps, and the stacked reference gave about 5%
+less current at ss, -40 °C, and no drift case lost lock. Note that the kit declares a temperature coefficient of
+-1.47e-3 on res_xhigh_po, but its body is an expression resistor and ngspice
+gives it flat (17.79, 17.80 and 17.77 kΩ at -40, 25 and 125 °C, ss). If
+silicon follows the declared coefficient, the drift turns the other way. That
+case has not been simulated.
+
+2.15 Filtered tail part drifting after power-up
+-----------------------------------------------
+
+The ring of entries 2.11 to 2.14 met the jitter row in the model, but its
+fixed-part filter (400 kΩ and 2.5 pF, 1 µs) starts from power-up far from its
+operating point and settles over several microseconds. In the divider bench the
+counts came out fractional (10.3 for N = 10, 9.0 for N = 17) at three of six
+runs, and the loop bench preset band 0 at 0.71 V where the settled tables put
+1 GHz in band 2 near 0.98 V. The controller's 2 µs start-up would also run the
+band search on a drifting ring. That ring was held back, and the ring of entries
+2.6 to 2.10 is kept until start-up handles the filter, for example by holding
+its resistor shorted while the bias starts.
+
 3. Bias and charge pump
 =======================
 
