@@ -1,6 +1,7 @@
 // -----------------------------------------------------------------------------
 // test_linear.cpp -- known-answer tests of the loop analysis and fit
 // -----------------------------------------------------------------------------
+#include "check.hpp"
 #include "linear.hpp"
 #include "measure_blocks.hpp"
 #include "waveform.hpp"
@@ -13,6 +14,7 @@
 #include <string>
 
 using namespace scuclk;
+using namespace scuclk::test;
 using namespace scuclk::model;
 
 namespace {
@@ -21,37 +23,10 @@ using Complex = std::complex<double>;
 
 constexpr double pi = 3.14159265358979323846;
 
-int failures = 0;
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition) {
-        std::printf("FAILED: %s\n", what.c_str());
-        ++failures;
-    }
-}
-
 void expect_relative(double value, double expected, double tolerance, const std::string& what)
 {
     expect(std::fabs(value - expected) <= tolerance * std::fabs(expected),
            what + ": " + std::to_string(value) + " against " + std::to_string(expected));
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    expect(std::fabs(value - expected) <= tolerance,
-           what + ": " + std::to_string(value) + " against " + std::to_string(expected));
-}
-
-template <typename Action>
-void expect_throws(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const MeasureError&) {
-        return;
-    }
-    expect(false, what + " did not fail");
 }
 
 // The planned filter, pump and ring near 1 GHz
@@ -346,20 +321,5 @@ const std::map<std::string, std::function<void()>> cases = {
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::printf("usage: test_linear CASE\n");
-        return 2;
-    }
-    auto found = cases.find(argv[1]);
-    if (found == cases.end()) {
-        std::printf("no case %s\n", argv[1]);
-        return 2;
-    }
-    try {
-        found->second();
-    } catch (const std::exception& error) {
-        std::printf("FAILED: %s threw: %s\n", argv[1], error.what());
-        return 1;
-    }
-    return failures == 0 ? 0 : 1;
+    return run_case(argc, argv, cases, "test_linear");
 }

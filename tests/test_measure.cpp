@@ -1,6 +1,7 @@
 // -----------------------------------------------------------------------------
 // test_measure.cpp -- known-answer tests of the loop measurements
 // -----------------------------------------------------------------------------
+#include "check.hpp"
 #include "loop_metrics.hpp"
 #include "waveform.hpp"
 
@@ -12,35 +13,9 @@
 #include <string>
 
 using namespace scuclk;
+using namespace scuclk::test;
 
 namespace {
-
-int failures = 0;
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition) {
-        std::printf("FAILED: %s\n", what.c_str());
-        ++failures;
-    }
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    expect(std::fabs(value - expected) <= tolerance,
-           what + ": " + std::to_string(value) + " against " + std::to_string(expected));
-}
-
-template <typename Action>
-void expect_throws(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const MeasureError&) {
-        return;
-    }
-    expect(false, what + " did not fail");
-}
 
 std::vector<double> edges_every(double period, int count, double offset)
 {
@@ -245,11 +220,5 @@ const std::map<std::string, std::function<void()>> cases = {
 
 int main(int argc, char** argv)
 {
-    if (argc != 2 || !cases.count(argv[1])) {
-        std::printf("usage: test_measure CASE\n");
-        return 2;
-    }
-    cases.at(argv[1])();
-    std::printf("%s: %s\n", argv[1], failures ? "failed" : "passed");
-    return failures ? 1 : 0;
+    return run_case(argc, argv, cases, "test_measure");
 }

@@ -1,6 +1,7 @@
 // -----------------------------------------------------------------------------
 // test_model.cpp -- known-answer tests of the loop model
 // -----------------------------------------------------------------------------
+#include "check.hpp"
 #include "cases.hpp"
 #include "loop_sim.hpp"
 
@@ -12,35 +13,9 @@
 #include <string>
 
 using namespace scuclk::model;
+using namespace scuclk::test;
 
 namespace {
-
-int failures = 0;
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition) {
-        std::printf("FAILED: %s\n", what.c_str());
-        ++failures;
-    }
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    expect(std::fabs(value - expected) <= tolerance,
-           what + ": " + std::to_string(value) + " against " + std::to_string(expected));
-}
-
-template <typename Action>
-void expect_throws(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const std::runtime_error&) {
-        return;
-    }
-    expect(false, what + " did not fail");
-}
 
 // ============================================================================
 // Parameters
@@ -221,7 +196,7 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_near(reference.edge(12), 231e-9, 1e-18, "edge 12, retuned");
         expect_near(reference.period_at(9), 20e-9, 1e-18, "period before the retune");
         expect_near(reference.period_at(10), 10e-9, 1e-18, "period after the retune");
-        expect_throws([&] { reference.retune(20, 0); }, "zero reference frequency");
+        expect_throws<std::runtime_error>([&] { reference.retune(20, 0); }, "zero reference frequency");
 
         // a stop from 45 to 105 ns removes the rises at 50, 70 and 90 ns
         LoopParams params = typical_parameters();
@@ -266,7 +241,7 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_near(lock_time(trace, 4e-6), 1e-6, 1e-15, "lock time, earlier write");
         expect(std::isnan(lock_time(trace, 30e-6)), "no rise after the write gives NaN");
         expect(std::isnan(lock_time({}, 1e-6)), "empty trace gives NaN");
-        expect_throws([&] { lock_time(trace, NAN); }, "missing enable write");
+        expect_throws<std::runtime_error>([&] { lock_time(trace, NAN); }, "missing enable write");
     }},
     {"worst_lock_in_both_orders", [] {
         BootRecord fast, slow, never;
@@ -280,7 +255,7 @@ const std::map<std::string, std::function<void()>> cases = {
         expect(worst_boot({slow, fast}).ndiv == 19, "slow first");
         expect(worst_boot({fast, never, slow}).ndiv == 15, "unlocked in the middle");
         expect(worst_boot({never, slow}).ndiv == 15, "unlocked first");
-        expect_throws([] { worst_boot({}); }, "empty boot list");
+        expect_throws<std::runtime_error>([] { worst_boot({}); }, "empty boot list");
     }},
     {"uncommanded_falls_known_trace", [] {
         // falls at 7 (after a write at 6.9), 12 (none), 30 (reference stop at 25)
@@ -296,14 +271,14 @@ const std::map<std::string, std::function<void()>> cases = {
         LoopParams params = typical_parameters();
         params.ring.band[3].control.clear();
         params.ring.band[3].frequency.clear();
-        expect_throws([&] { check_parameters(params); }, "empty band curve");
-        expect_throws([&] { Plant plant(params); }, "plant on an empty band curve");
-        expect_throws([&] { run_cases(params, nullptr); }, "cases on an empty band curve");
+        expect_throws<std::runtime_error>([&] { check_parameters(params); }, "empty band curve");
+        expect_throws<std::runtime_error>([&] { Plant plant(params); }, "plant on an empty band curve");
+        expect_throws<std::runtime_error>([&] { run_cases(params, nullptr); }, "cases on an empty band curve");
         LoopParams no_other = typical_parameters();
         no_other.ring_other = RingTable{};
-        expect_throws([&] { check_parameters(no_other); }, "missing table at the other end");
+        expect_throws<std::runtime_error>([&] { check_parameters(no_other); }, "missing table at the other end");
         LoopParams empty;
-        expect_throws([&] { check_parameters(empty); }, "default parameters");
+        expect_throws<std::runtime_error>([&] { check_parameters(empty); }, "default parameters");
     }},
     {"step_parameters_partial", [] {
         // a step run needs only its own band and code
@@ -322,30 +297,30 @@ const std::map<std::string, std::function<void()>> cases = {
         preset.filter = {v, v, v};
         expect(phase_step_response(params, preset, 5, 1e-9, 20).size() == 20, "partial parameters run");
         preset.band = 3;
-        expect_throws([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "band without a curve");
+        expect_throws<std::runtime_error>([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "band without a curve");
         preset.band = 2;
         preset.code = 11;
-        expect_throws([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "code without a current");
+        expect_throws<std::runtime_error>([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "code without a current");
         preset.code = 10;
         params.filter.c3 = NAN;
-        expect_throws([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "garbled filter");
+        expect_throws<std::runtime_error>([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "garbled filter");
     }},
     {"garbled_parameters", [] {
         LoopParams params = typical_parameters();
         params.filter.r1 = NAN;
-        expect_throws([&] { check_parameters(params); }, "NaN R1");
+        expect_throws<std::runtime_error>([&] { check_parameters(params); }, "NaN R1");
         params = typical_parameters();
         params.pump.down[7] = -params.pump.down[7];
-        expect_throws([&] { check_parameters(params); }, "negative pump current");
+        expect_throws<std::runtime_error>([&] { check_parameters(params); }, "negative pump current");
         params = typical_parameters();
         std::swap(params.tap_low, params.tap_high);
-        expect_throws([&] { check_parameters(params); }, "swapped taps");
+        expect_throws<std::runtime_error>([&] { check_parameters(params); }, "swapped taps");
         params = typical_parameters();
         params.ring.band[2].control[4] = params.ring.band[2].control[3];
-        expect_throws([&] { check_parameters(params); }, "control not rising");
+        expect_throws<std::runtime_error>([&] { check_parameters(params); }, "control not rising");
         params = typical_parameters();
         params.pfd_reset = 3e-6;
-        expect_throws([&] { check_parameters(params); }, "reset width in microseconds");
+        expect_throws<std::runtime_error>([&] { check_parameters(params); }, "reset width in microseconds");
     }},
 };
 
@@ -353,17 +328,5 @@ const std::map<std::string, std::function<void()>> cases = {
 
 int main(int argc, char** argv)
 {
-    if (argc != 2 || !cases.count(argv[1])) {
-        std::printf("usage: test_model CASE\n");
-        return 2;
-    }
-    try {
-        cases.at(argv[1])();
-    } catch (const std::exception& error) {
-        std::printf("FAILED: %s\n", error.what());
-        return 1;
-    }
-    if (failures == 0)
-        std::printf("%s passed\n", argv[1]);
-    return failures == 0 ? 0 : 1;
+    return run_case(argc, argv, cases, "test_model");
 }

@@ -1,6 +1,7 @@
 // -----------------------------------------------------------------------------
 // test_noise.cpp -- known-answer tests of the jitter estimate
 // -----------------------------------------------------------------------------
+#include "check.hpp"
 #include "linear.hpp"
 #include "noise.hpp"
 #include "waveform.hpp"
@@ -12,38 +13,12 @@
 #include <string>
 
 using namespace scuclk;
+using namespace scuclk::test;
 using namespace scuclk::model;
 
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
-
-int failures = 0;
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition) {
-        std::printf("FAILED: %s\n", what.c_str());
-        ++failures;
-    }
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    expect(std::fabs(value - expected) <= tolerance,
-           what + ": " + std::to_string(value) + " against " + std::to_string(expected));
-}
-
-template <typename Action>
-void expect_throws(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const MeasureError&) {
-        return;
-    }
-    expect(false, what + " did not fail");
-}
 
 std::vector<double> decade_grid(double from, double to, int per_decade)
 {
@@ -436,15 +411,5 @@ const std::map<std::string, std::function<void()>> cases = {
 
 int main(int argc, char** argv)
 {
-    if (argc != 2 || !cases.count(argv[1])) {
-        std::fprintf(stderr, "usage: test_noise CASE\n");
-        return 2;
-    }
-    try {
-        cases.at(argv[1])();
-    } catch (const std::exception& error) {
-        std::printf("FAILED: %s threw: %s\n", argv[1], error.what());
-        return 1;
-    }
-    return failures == 0 ? 0 : 1;
+    return run_case(argc, argv, cases, "test_noise");
 }

@@ -1,6 +1,7 @@
 // -----------------------------------------------------------------------------
 // test_osc.cpp -- known-answer tests of the oscillator measurements
 // -----------------------------------------------------------------------------
+#include "check.hpp"
 #include "ring_table.hpp"
 #include "waveform.hpp"
 
@@ -14,36 +15,10 @@
 #include <string>
 
 using namespace scuclk;
+using namespace scuclk::test;
 using namespace scuclk::model;
 
 namespace {
-
-int failures = 0;
-
-void expect(bool condition, const std::string& what)
-{
-    if (!condition) {
-        std::printf("FAILED: %s\n", what.c_str());
-        ++failures;
-    }
-}
-
-void expect_near(double value, double expected, double tolerance, const std::string& what)
-{
-    expect(std::fabs(value - expected) <= tolerance,
-           what + ": " + std::to_string(value) + " against " + std::to_string(expected));
-}
-
-template <typename Action>
-void expect_throws(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const MeasureError&) {
-        return;
-    }
-    expect(false, what + " did not fail");
-}
 
 std::string case_file(const std::string& name)
 {
@@ -193,16 +168,5 @@ const std::map<std::string, std::function<void()>> cases = {
 
 int main(int argc, char** argv)
 {
-    if (argc != 2 || !cases.count(argv[1])) {
-        std::printf("usage: test_osc CASE\n");
-        return 2;
-    }
-    try {
-        cases.at(argv[1])();
-    } catch (const std::exception& error) {
-        std::printf("FAILED: %s\n", error.what());
-        ++failures;
-    }
-    std::printf("%s: %s\n", argv[1], failures ? "failed" : "passed");
-    return failures ? 1 : 0;
+    return run_case(argc, argv, cases, "test_osc");
 }
