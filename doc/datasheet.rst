@@ -211,7 +211,156 @@ named in the last column.
      - ss
      - ff
      - Source
-@SUMMARY@
+   * - tuning_low
+     - ≤ 500 MHz
+     - 322.7
+     - 230.2
+     - 482.7
+     - transistors, bench osc (worse of -40 and 125 °C)
+   * - tuning_high
+     - ≥ 1000 MHz
+     - 1483.5
+     - 1215.0
+     - 1891.7
+     - transistors, bench osc (worse of -40 and 125 °C)
+   * - band_overlap
+     - ≥ 10 %
+     - 43.13
+     - 44.30
+     - 39.81
+     - transistors, bench osc (worse of -40 and 125 °C)
+   * - bandwidth_low
+     - ≥ 2.0 MHz
+     - 2.49
+     - 2.21
+     - 2.49
+     - model, bench model
+   * - bandwidth_high
+     - ≤ 4.0 MHz
+     - 3.01
+     - 3.1
+     - 3.22
+     - model, bench model
+   * - phase_margin
+     - ≥ 55 deg
+     - 63.18
+     - 60.69
+     - 62.80
+     - model, bench model
+   * - jitter
+     - ≤ 15 ps
+     - 27.71
+     - 27.50
+     - 26.71
+     - model, bench model
+   * - lock_time
+     - ≤ 30 us
+     - 20.48
+     - 20.48
+     - 20.48
+     - model, bench model
+   * - lock_hold
+     - ≤ 0
+     - 0
+     - 2
+     - 0
+     - model, bench model
+   * - ripple_jitter
+     - ≤ 25 ps
+     - 118.5
+     - 131.7
+     - 105.4
+     - model, bench model (stretch)
+   * - lock_typical
+     - ≤ 200 ps
+     - 35.51
+     - —
+     - —
+     - transistors, bench loop
+   * - lock
+     - ≤ 200 ps
+     - 35.51
+     - 65.21
+     - 32.17
+     - transistors, bench loop
+   * - reference_spur
+     - ≤ -32 dBc
+     - -48.71
+     - -54.55
+     - -44.97
+     - transistors, bench loop
+   * - static_phase_error
+     - ≤ 120 ps
+     - 37.48
+     - 87.29
+     - 48.29
+     - transistors, bench loop
+   * - power
+     - ≤ 14 mW
+     - 5.27
+     - —
+     - —
+     - transistors, bench loop
+   * - model_agreement
+     - ≤ 20 %
+     - 13.26
+     - 17.90
+     - 15.09
+     - transistors against model, bench loop
+   * - static_phase_error_mismatch
+     - ≤ 120 ps
+     - 61.10
+     - —
+     - —
+     - transistors, bench pump (worst of 30 samples)
+   * - divider_range
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - transistors, bench divider (both temperature ends)
+   * - no_runt
+     - ≥ 0.8
+     - 0.946
+     - 0.909
+     - 0.983
+     - transistors, bench postdiv
+   * - logic_bench
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - RTL, bench logic
+   * - logic_reset
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - RTL, bench logic
+   * - route_violations
+     - ≤ 0
+     - —
+     - —
+     - —
+     - not built (bench flow)
+   * - slack_slow
+     - ≥ 0 ns
+     - —
+     - —
+     - —
+     - not built (bench flow)
+   * - slack_fast
+     - ≥ 0 ns
+     - —
+     - —
+     - —
+     - not built (bench flow)
+   * - park_settle
+     - ≤ 2 mV
+     - 0.434
+     - 0.487
+     - 0.429
+     - transistors, bench park
 
 The run that made these figures is named in section 8. Rows marked unmet stand
 in ``signoff/pending`` with their reasons.
@@ -348,7 +497,59 @@ sine into the tails' gate gave a phase deviation within 0.1% of that predicted
 from the step's gain. The phase noise by source at tt is plotted in
 ``doc/plots/phase_noise_tt.png``.
 
-@JITTER@
+The figures at 1 GHz, integrated from 10 kHz to 20 MHz, are listed below
+(model, estimate from the impulse sensitivity function and ``.noise``, bench
+model of the run in section 8). The ring's share is split into the stages' white
+and flicker noise and the noise on the tails' common gate. The shares add in
+power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - Total (limit 15 ps)
+     - 27.71 ps
+     - 27.50 ps
+     - 26.71 ps
+   * - Ring
+     - 27.68 ps
+     - 27.46 ps
+     - 26.69 ps
+   * - of which stages, white
+     - 9.34 ps
+     - 8.59 ps
+     - 8.63 ps
+   * - of which stages, flicker
+     - 6.71 ps
+     - 4.51 ps
+     - 7.62 ps
+   * - of which tails' common gate
+     - 25.17 ps
+     - 25.69 ps
+     - 24.07 ps
+   * - Pump and detector
+     - 0.80 ps
+     - 1.04 ps
+     - 0.65 ps
+   * - R1 and R3
+     - 0.92 ps
+     - 1.13 ps
+     - 0.78 ps
+   * - Detector receivers and divider edge
+     - 0.05 ps
+     - 0.06 ps
+     - 0.04 ps
+
+The row is unmet at every corner. The noise on the tails' common gate, from the
+tail reference and the bias block through the fixed tail part, moves all three
+tails together and makes most of the total. It cannot be filtered on that node,
+because vctrl reaches the tails through it. A held-back ring (section 5.3)
+filtered the fixed part's gate and gave the reference four times the area at
+twice the current, and its estimate was 10.6 to 11.7 ps at tt, ss and ff.
 
 5.6 Charge pump, park driver and bias
 -------------------------------------
@@ -662,7 +863,12 @@ select (no_runt), the pump code bus declared in reverse (bandwidth_low), the
 lock detector judging a sliding window (logic_bench), and the fb-domain Gray
 counters on a synchronous reset (logic_reset).
 
-@RUN@
+The figures of sections 5.1, 5.2 and 5.5 come from one run of ``.ci/run`` on a
+clean clone of commit 9716daa with an empty HOME, on 8 cores. Its sign-off run
+(``signoff run signoff/scuclk.toml``) ended SIGNOFF OPEN, with 19 of 24 spec
+items met and the five others (jitter, lock_hold and the three flow rows) on
+the pending list. The loop bench took 20 to 25 minutes a corner, and the spec
+check 1464 s. Figures of other sections name their own runs.
 
 Not run yet: the ring's layout, its extraction and the analog configuration
 ``signoff/scuclk_ring.toml``, and the controller's OpenROAD flow (rows

@@ -29,7 +29,33 @@ on the reference. Model figures come from the bench `model`, which measures
 every block at the corner on transistors and runs the event-driven loop model
 around the Verilated controller. No block has a layout yet.
 
-@README_TABLE@
+| Row | Limit | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| tuning_low | ≤ 500 MHz | 322.7 | 230.2 | 482.7 | transistors, bench osc (worse of -40 and 125 °C) |
+| tuning_high | ≥ 1000 MHz | 1483.5 | 1215.0 | 1891.7 | transistors, bench osc (worse of -40 and 125 °C) |
+| band_overlap | ≥ 10 % | 43.13 | 44.30 | 39.81 | transistors, bench osc (worse of -40 and 125 °C) |
+| bandwidth_low | ≥ 2.0 MHz | 2.49 | 2.21 | 2.49 | model, bench model |
+| bandwidth_high | ≤ 4.0 MHz | 3.01 | 3.1 | 3.22 | model, bench model |
+| phase_margin | ≥ 55 deg | 63.18 | 60.69 | 62.80 | model, bench model |
+| jitter | ≤ 15 ps | 27.71 | 27.50 | 26.71 | model, bench model |
+| lock_time | ≤ 30 us | 20.48 | 20.48 | 20.48 | model, bench model |
+| lock_hold | ≤ 0 | 0 | 2 | 0 | model, bench model |
+| ripple_jitter | ≤ 25 ps | 118.5 | 131.7 | 105.4 | model, bench model (stretch) |
+| lock_typical | ≤ 200 ps | 35.51 | — | — | transistors, bench loop |
+| lock | ≤ 200 ps | 35.51 | 65.21 | 32.17 | transistors, bench loop |
+| reference_spur | ≤ -32 dBc | -48.71 | -54.55 | -44.97 | transistors, bench loop |
+| static_phase_error | ≤ 120 ps | 37.48 | 87.29 | 48.29 | transistors, bench loop |
+| power | ≤ 14 mW | 5.27 | — | — | transistors, bench loop |
+| model_agreement | ≤ 20 % | 13.26 | 17.90 | 15.09 | transistors against model, bench loop |
+| static_phase_error_mismatch | ≤ 120 ps | 61.10 | — | — | transistors, bench pump (worst of 30 samples) |
+| divider_range | ≤ 0 | 0 | 0 | 0 | transistors, bench divider (both temperature ends) |
+| no_runt | ≥ 0.8 | 0.946 | 0.909 | 0.983 | transistors, bench postdiv |
+| logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
+| logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
+| route_violations | ≤ 0 | — | — | — | not built (bench flow) |
+| slack_slow | ≥ 0 ns | — | — | — | not built (bench flow) |
+| slack_fast | ≥ 0 ns | — | — | — | not built (bench flow) |
+| park_settle | ≤ 2 mV | 0.434 | 0.487 | 0.429 | transistors, bench park |
 
 Rows still open stand, with their reasons and best figures, in
 `signoff/pending`, which CI prints.
