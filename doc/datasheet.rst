@@ -867,8 +867,13 @@ The figures of sections 5.1, 5.2 and 5.5 come from one run of ``.ci/run`` on a
 clean clone of commit 9716daa with an empty HOME, on 8 cores. Its sign-off run
 (``signoff run signoff/scuclk.toml``) ended SIGNOFF OPEN, with 19 of 24 spec
 items met and the five others (jitter, lock_hold and the three flow rows) on
-the pending list. The loop bench took 20 to 25 minutes a corner, and the spec
-check 1464 s. Figures of other sections name their own runs.
+the pending list, and each of the four planted faults failed its row. The spec
+check took 1464 s, the faults 857 s and the whole of CI 2349 s, which is over the
+30 minutes that CI aims at. The loop bench's 20 to 25 minutes a corner set the
+spec check, and the faults start only after it, where the pump-code fault reruns
+the model bench at every corner. Figures of other sections name their own runs.
+Later commits changed only documents, plots, the pending list's reasons and the
+test programs' shared header, whose 87 CTest cases pass on a clean clone.
 
 Not run yet: the ring's layout, its extraction and the analog configuration
 ``signoff/scuclk_ring.toml``, and the controller's OpenROAD flow (rows
