@@ -503,7 +503,7 @@ double measure_pfd_reset(const Corner& corner, double hold)
         up_mean += up[k] / 3;
         dn_mean += dn[k] / 3;
     }
-    // ref leads, so up must outlast dn by about the lead
+    // ref comes first, so up must outlast dn by about that offset
     double lead = up_mean - dn_mean;
     if (lead < 0.5 * reference_lead || lead > 1.5 * reference_lead)
         throw MeasureError("detector up outlasts dn by " + std::to_string(lead * 1e12) +
