@@ -252,7 +252,7 @@ named in the last column.
      - 27.71
      - 27.50
      - 26.71
-     - model, bench model
+     - model, estimate from the impulse sensitivity function and .noise, bench model
    * - lock_time
      - ≤ 30 us
      - 20.48

@@ -37,7 +37,7 @@ around the Verilated controller. No block has a layout yet.
 | bandwidth_low | ≥ 2.0 MHz | 2.49 | 2.21 | 2.49 | model, bench model |
 | bandwidth_high | ≤ 4.0 MHz | 3.01 | 3.1 | 3.22 | model, bench model |
 | phase_margin | ≥ 55 deg | 63.18 | 60.69 | 62.80 | model, bench model |
-| jitter | ≤ 15 ps | 27.71 | 27.50 | 26.71 | model, bench model |
+| jitter | ≤ 15 ps | 27.71 | 27.50 | 26.71 | model, estimate from the impulse sensitivity function and .noise, bench model |
 | lock_time | ≤ 30 us | 20.48 | 20.48 | 20.48 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 2 | 0 | model, bench model |
 | ripple_jitter | ≤ 25 ps | 118.5 | 131.7 | 105.4 | model, bench model (stretch) |
