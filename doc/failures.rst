@@ -185,7 +185,8 @@ operating point and settles over several microseconds. In the divider bench the
 counts came out fractional (10.3 for N = 10, 9.0 for N = 17) at three of six
 runs, and the loop bench preset band 0 at 0.71 V where the settled tables put
 1 GHz in band 2 near 0.98 V. The controller's 2 µs start-up would also run the
-band search on a drifting ring. That ring was held back, and the ring of entries
+band search on a drifting ring. That ring was held back
+(``spice/held_back/ring.spice``, included by no bench), and the ring of entries
 2.6 to 2.10 is kept until start-up handles the filter, for example by holding
 its resistor shorted while the bias starts.
 
