@@ -149,7 +149,9 @@ are given in the table below.
 ==================
 
 The loop is designed for a crossover near 2.8 MHz at every N after the trim.
-Its parameters are listed below. Each measured value names its run.
+Its parameters are listed below. The measured values come from the block runs
+of bench model in the CI run of section 8 (transistors, tt, with ss and ff
+where given).
 
 .. list-table::
    :header-rows: 1
@@ -166,22 +168,25 @@ Its parameters are listed below. Each measured value names its run.
      -
    * - Park taps
      - 0.550, 0.800, 1.050 V
-     - tt, transistors, block runs of bench model
-   * - Iunit
-     - 7.15 µA
-     - tt, transistors, block runs of bench model
+     - 0.523 to 0.998 V at ss, 0.578 to 1.103 V at ff
    * - Icp at code 10
      - 71.3 / 71.5 µA up / down
-     - tt; 57.0 µA at ss, 89.1 µA at ff, same runs
+     - 57.1 µA at ss, 89.1 µA at ff
    * - Trim
      - code = round(640/Δcount), 8 to 15
      - Δcount over 256 reference cycles between the low and high taps
+   * - Filter, fitted
+     - R1 9.83 kΩ, C1 56.0 pF, C2 0.40 pF, R3 4.00 kΩ, C3 0.15 pF
+     - with the pump's output and the ring's input as loads
    * - Filter zero
-     - 290 kHz
+     - 289 kHz
      - R1·C1
    * - Detector reset
-     - 302 ps
-     - tt; 381 ps at ss, 241 ps at ff, block runs of bench model
+     - 305 ps
+     - 383 ps at ss, 240 ps at ff
+   * - Divider delay
+     - 376 ps
+     - 482 ps at ss, 296 ps at ff
 
 5. Characteristics
 ==================
