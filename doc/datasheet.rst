@@ -374,15 +374,20 @@ in ``signoff/pending`` with their reasons.
 ---------------
 
 The bench ``loop`` (program ``scuclk_loop``) runs the whole transistor loop at
-1 GHz, N = 20, post-divide 1. It picks the band from short runs of the ring
-alone, then presets the control voltage by a secant over open-loop runs of the
-loop less its detector (pump idle, filter preset), which are refused until
-their frequency has settled. A short closed-loop run aligns the reference to
-the loop's own feedback edges. The pump code is held at 0 until cycle 6 and
+1 GHz, N = 20, post-divide 1. It picks the band from runs of the ring alone on
+its own bias, taken after the bias has settled, then presets the control
+voltage from open-loop runs of the loop less its detector (pump idle, filter
+preset), which are refused until their frequency has settled. The first two
+open-loop runs go side by side 30 mV apart, and a secant on the two nearest
+the target follows until one lands within 1000 ppm. The closed loop runs
+some 500 ppm from the open loop until release anyway, since bias and pump
+start up differently there. A short closed-loop run aligns the reference to
+the loop's own feedback edges. The pump code is held at 0 until cycle 5 and
 then written to 10 through kit buffers, as the controller writes it. The
 reference enters through 200 Ω with 200 ps edges, and the output drives four
 sky130_fd_sc_hd__clkbuf_16 and 50 fF from a separate supply. A 1 ns step is
-applied to the reference on cycle 20 of 65.
+applied to the reference on cycle 18 of 51, and the model's block runs go on
+beside the closed loop.
 
 The bench judges its own start. The phase error over the five cycles before
 the step must lie within 50 ps (``pre_step_spread_ps``), and the static phase

@@ -220,7 +220,7 @@ or a bench, so it is recorded with the review.
      - The loop starts in lock: open-loop runs of the loop less its detector
        give the preset by a secant once their frequency has settled, a short
        closed-loop run aligns the reference to the loop's own feedback edges,
-       and the pump code stays at zero until cycle 6.
+       and the pump code stays at zero until cycle 5.
      - Bench loop prints ``pre_step_spread_ps`` over the five cycles before
        the step (limit 50 ps) and fails when that window cannot be found;
        CTest ``measure_settled_window_known`` and

@@ -42,6 +42,18 @@ first feedback edge of an open-loop run of the same oscillator path, and the
 control voltage is preset by a secant on that path, so the loop starts near lock
 and the 1 ns step dominates what is left.
 
+1.4 Preset from a ring still starting up
+----------------------------------------
+
+The loop bench took its first control voltage from 40 ns runs of the ring
+alone, measured from 15 ns, while the bias was still settling. Those runs read
+7% fast at tt and ff (1072 MHz against 999 MHz in the open loop at 0.80 V), so
+the preset took four open-loop runs of 160 ns each and the bench ran 22 minutes
+a corner in CI. The ring alone now runs 120 ns and is measured from 90 ns, and
+it then lands within 1% of the open loop. The first two open-loop runs go side
+by side, and a preset within 1000 ppm ends the search, because the closed loop
+runs some 500 ppm from the open loop until release in any case.
+
 2. Ring
 =======
 

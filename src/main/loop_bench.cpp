@@ -10,6 +10,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
+#include <future>
 #include <cstdio>
 #include <fstream>
 #include <iomanip>
@@ -32,9 +34,9 @@ constexpr double target_frequency    = reference_frequency * divide_ratio;
 constexpr double reference_edge      = 200e-12;  // 10-90 of the source
 constexpr double reference_impedance = 200;      // ohm
 constexpr double phase_step          = 1e-9;
-constexpr int    release_cycle       = 6;        // pump code set half a cycle before
-constexpr int    cycles_before_step  = 20;
-constexpr int    cycles_after_step   = 45;
+constexpr int    release_cycle       = 5;        // pump code set half a cycle before
+constexpr int    cycles_before_step  = 18;
+constexpr int    cycles_after_step   = 33;
 constexpr int    judged_cycles       = 20;
 constexpr int    settled_cycles      = 5;        // just before the step
 constexpr double settled_limit       = 50e-12;   // spread over those cycles
@@ -46,7 +48,16 @@ constexpr double open_run            = 160e-9;
 constexpr double open_settled_from   = 90e-9;
 constexpr double open_drift_limit    = 1e-3;     // between the settled halves
 constexpr int    open_runs_most      = 4;
-constexpr double preset_miss_limit   = 2e-4;     // 0.4 mV of vctrl at tt
+constexpr double open_probe          = 0.03;     // V, second run of the first pair
+
+// Until release the closed loop runs some 500 ppm from the open loop at its
+// preset, since bias and pump start up differently there, so a finer preset
+// buys nothing. The settled check before the step judges the result.
+constexpr double preset_miss_limit   = 1e-3;
+
+// The ring alone settles with its bias as the open loop does.
+constexpr double ring_run            = 120e-9;
+constexpr double ring_settled_from   = 90e-9;
 
 constexpr double window_low          = 0.40;
 constexpr double window_high         = 1.20;
@@ -188,13 +199,15 @@ std::string preset_header(const Corner& corner, const std::string& title)
 // Frequency of the ring on its own bias, at the feedback buffer's output.
 double ring_frequency(const Corner& corner, int band, double control)
 {
+    std::ostringstream stop;
+    stop << ring_run;
     std::ostringstream deck;
     deck << preset_header(corner, "scuclk preset, ring alone")
          << ring_instance("r", band, control)
-         << control_block("40n", "preset_ring.txt", {"v(fb_r)"});
+         << control_block(stop.str(), "preset_ring.txt", {"v(fb_r)"});
     run_ngspice(corner, "preset_ring", deck.str());
     Table table = Table::read(corner.folder + "/preset_ring.txt");
-    double frequency = mean_frequency(edges_after(table, "v(fb_r)", corner.vdd, 15e-9));
+    double frequency = mean_frequency(edges_after(table, "v(fb_r)", corner.vdd, ring_settled_from));
     std::printf("ring alone: band %d, vctrl %.4f V, %.2f MHz\n", band, control, frequency / 1e6);
     return frequency;
 }
@@ -262,13 +275,10 @@ Preset find_preset(const Corner& corner)
 
     // the band's ends; step to a neighbour if the target lies outside
     Preset preset;
-    double band_low = 0, band_high = 0;
     for (int attempt = 0; attempt < 3 && preset.band < 0; ++attempt) {
         double low = ring_frequency(corner, band, window_low);
         double mid = middle_frequency(band);
         double high = ring_frequency(corner, band, window_high);
-        band_low = low;
-        band_high = high;
         if (target_frequency < low && band < 7) {
             ++band;
         } else if (target_frequency > high && band > 0) {
@@ -285,32 +295,33 @@ Preset find_preset(const Corner& corner)
     if (preset.band < 0)
         throw MeasureError("no band reaches the target inside the control window");
 
-    // secant on the open loop; the second point is aimed at the target with
-    // the ring's own slope, so the later steps are short ones
-    const double least_nudge = 0.01, largest_nudge = 0.25;
-    double ring_slope = (band_high - band_low) / (window_high - window_low);
+    // A pair of open-loop runs at once, a little apart, then a secant on the
+    // two nearest the target until one lands. The first divided edge can
+    // move by a whole ring cycle between presets a few mV apart, so the
+    // reference takes the edges of the run that landed and edges are never
+    // interpolated between runs.
+    auto miss = [](const OpenRun& run) { return run.frequency / target_frequency - 1; };
+    auto nearer = [&](const OpenRun& a, const OpenRun& b) { return std::fabs(miss(a)) < std::fabs(miss(b)); };
+    double probe = preset.control + open_probe > window_high ? -open_probe : open_probe;
+    auto second = std::async(std::launch::async, open_loop_run, std::cref(corner), preset.band,
+                             preset.control + probe, std::string("preset_open_1"));
     std::vector<OpenRun> runs;
     runs.push_back(open_loop_run(corner, preset.band, preset.control, "preset_open_0"));
-    double nudge = (target_frequency - runs[0].frequency) / ring_slope;
-    nudge = std::copysign(std::clamp(std::fabs(nudge), least_nudge, largest_nudge), nudge);
-    runs.push_back(open_loop_run(corner, preset.band, preset.control + nudge, "preset_open_1"));
+    runs.push_back(second.get());
+    std::sort(runs.begin(), runs.end(), nearer);
 
-    // Further runs at each new estimate until one lands on the target. The
-    // first divided edge can move by a whole ring cycle between presets a few
-    // mV apart, so the reference takes the edges of the run that landed and
-    // edges are never interpolated between runs.
-    auto miss = [](const OpenRun& run) { return run.frequency / target_frequency - 1; };
-    while (int(runs.size()) < open_runs_most && std::fabs(miss(runs.back())) > preset_miss_limit) {
-        const OpenRun& older = runs[runs.size() - 2];
-        const OpenRun& newer = runs.back();
-        double slope = (newer.frequency - older.frequency) / (newer.control - older.control);
+    while (int(runs.size()) < open_runs_most && std::fabs(miss(runs.front())) > preset_miss_limit) {
+        const OpenRun& best = runs[0];
+        const OpenRun& next = runs[1];
+        double slope = (best.frequency - next.frequency) / (best.control - next.control);
         if (!(slope > 0))
             throw MeasureError("the open loop does not rise with the preset");
-        double control = newer.control + (target_frequency - newer.frequency) / slope;
+        double control = best.control + (target_frequency - best.frequency) / slope;
         std::string name = "preset_open_" + std::to_string(runs.size());
         runs.push_back(open_loop_run(corner, preset.band, control, name));
+        std::sort(runs.begin(), runs.end(), nearer);
     }
-    const OpenRun& landed = runs.back();
+    const OpenRun& landed = runs.front();
     std::printf("preset_miss_ppm = %.1f\n", miss(landed) * 1e6);
     if (std::fabs(miss(landed)) > preset_miss_limit)
         std::printf("loop bench: the preset misses the target by %.0f ppm after %zu open-loop runs\n",
@@ -583,6 +594,9 @@ int run_bench()
     std::printf("preset_band = %d\npreset_vctrl_v = %.4f\n", preset.band, preset.control);
 
     auto edges = align_reference(corner, preset, reference_edges(preset));
+
+    // the model's block runs go on beside the closed loop
+    auto parameters = std::async(std::launch::async, model_parameters, std::cref(corner), std::cref(preset));
     const double stop = edges.back() + reference_period / 2 + 2e-9;
     run_ngspice(corner, "loop", loop_deck(corner, preset, edges, stop, "loop.txt"));
     Table table = Table::read(corner.folder + "/loop.txt");
@@ -609,7 +623,7 @@ int run_bench()
                 settled_cycles, cycles_before_step - settled_cycles, cycles_before_step - 1);
 
     // model from the same preset and step
-    auto params = model_parameters(corner, preset);
+    auto params = parameters.get();
     auto model_errors = model_response(params, preset.band);
     auto after = samples_at(samples, {edges.begin() + cycles_before_step, edges.end()},
                             reference_period / 4);
