@@ -375,18 +375,20 @@ in ``signoff/pending`` with their reasons.
 
 The bench ``loop`` (program ``scuclk_loop``) runs the whole transistor loop at
 1 GHz, N = 20, post-divide 1. It picks the band from runs of the ring alone on
-its own bias, taken after the bias has settled, then presets the control
-voltage from open-loop runs of the loop less its detector (pump idle, filter
-preset), which are refused until their frequency has settled. The first two
-open-loop runs go side by side 30 mV apart, and a secant on the two nearest
-the target follows until one lands within 1000 ppm. The closed loop runs
-some 500 ppm from the open loop until release anyway, since bias and pump
-start up differently there. A short closed-loop run aligns the reference to
-the loop's own feedback edges. The pump code is held at 0 until cycle 5 and
+its own bias, taken after the bias has settled. Runs of the closed-loop deck
+itself with the pump code held at zero (held runs) then give the preset
+control voltage, and they are refused until their frequency has settled. The
+first two go side by side 30 mV apart. A held run within 1000 ppm of the
+target is taken as it is, and two that bracket the target with their dividers
+on the same ring edge give the preset and its feedback edges by
+interpolation. Otherwise a secant on the two nearest adds a run. The
+reference takes the preset's feedback edges, less the delay of its source
+impedance, so the loop starts in lock, and the bench fails when the error
+before release exceeds 100 ps. The pump code is held at 0 until cycle 6 and
 then written to 10 through kit buffers, as the controller writes it. The
 reference enters through 200 Ω with 200 ps edges, and the output drives four
 sky130_fd_sc_hd__clkbuf_16 and 50 fF from a separate supply. A 1 ns step is
-applied to the reference on cycle 18 of 51, and the model's block runs go on
+applied to the reference on cycle 20 of 53, and the model's block runs go on
 beside the closed loop.
 
 The bench judges its own start. The phase error over the five cycles before
@@ -394,8 +396,12 @@ the step must lie within 50 ps (``pre_step_spread_ps``), and the static phase
 error is the mean over those five settled cycles of the run started in lock,
 without mismatch. Lock error, spur and power are taken over the last 20 cycles.
 The model is then run from its own lock point with parameters measured at the
-same corner, with the same step on the same cycle, and the largest difference
-between the two responses is given as a share of the step. The lock transient
+same corner, with the same step on the same cycle. Each response is taken from
+its own mean error over the five cycles before the step, and the largest
+difference between the two is given as a share of the step. The model carries
+no static phase error of the detector's paths (about 1 ps against 36 to 90 ps
+on transistors), and that error is judged by its own row. The bench also
+prints the difference with the settled errors left in. The lock transient
 at tt is shown in ``doc/plots/lock_transient_tt.png``.
 
 5.3 Oscillator
@@ -867,11 +873,14 @@ below.
        around the model
      - logic_bench, logic_reset
 
-Four planted faults, each a patch applied to a copy, must turn a passing row
+Five planted faults, each a patch applied to a copy, must turn a passing row
 into a failing one: the post-divider's divide-by-1 gate fed from the raw
-select (no_runt), the pump code bus declared in reverse (bandwidth_low), the
-lock detector judging a sliding window (logic_bench), and the fb-domain Gray
-counters on a synchronous reset (logic_reset).
+select (no_runt), the park driver's boost sink enabled by the inverted park
+line (park_settle), the lock detector judging a sliding window (logic_bench),
+the fb-domain Gray counters on a synchronous reset (logic_reset), and the pump
+code bus declared in reverse (bandwidth_low). The last reruns the model bench
+at every corner, about 14 minutes of a CI run, so it runs only with the
+release bars (``signoff run --release``), and CI runs the other four.
 
 The figures of sections 5.1, 5.2 and 5.5 come from one run of ``.ci/run`` on a
 clean clone of commit 9716daa with an empty HOME, on 8 cores. Its sign-off run

@@ -217,12 +217,14 @@ or a bench, so it is recorded with the review.
      - The loop bench's phase error over the ten cycles before the 1 ns step
        ran from −0.6 to −1.6 ns and was −0.37 ns when the step arrived, so the
        bench measured start-up plus step.
-     - The loop starts in lock: open-loop runs of the loop less its detector
-       give the preset by a secant once their frequency has settled, a short
-       closed-loop run aligns the reference to the loop's own feedback edges,
-       and the pump code stays at zero until cycle 5.
+     - The loop starts in lock: runs of the closed-loop deck with the pump
+       code held at zero give the preset and the loop's own feedback edges
+       once their frequency has settled, the reference takes those edges, and
+       the pump code stays at zero until cycle 6.
      - Bench loop prints ``pre_step_spread_ps`` over the five cycles before
-       the step (limit 50 ps) and fails when that window cannot be found;
+       the step (limit 50 ps) and fails when that window cannot be found,
+       and fails when the error before release exceeds 100 ps
+       (``pre_release_error_ps``);
        CTest ``measure_settled_window_known`` and
        ``measure_settled_window_gap``.
    * - L2

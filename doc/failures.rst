@@ -48,11 +48,36 @@ and the 1 ns step dominates what is left.
 The loop bench took its first control voltage from 40 ns runs of the ring
 alone, measured from 15 ns, while the bias was still settling. Those runs read
 7% fast at tt and ff (1072 MHz against 999 MHz in the open loop at 0.80 V), so
-the preset took four open-loop runs of 160 ns each and the bench ran 22 minutes
-a corner in CI. The ring alone now runs 120 ns and is measured from 90 ns, and
-it then lands within 1% of the open loop. The first two open-loop runs go side
-by side, and a preset within 1000 ppm ends the search, because the closed loop
-runs some 500 ppm from the open loop until release in any case.
+the preset took four open-loop runs of 160 ns each, a short closed-loop run
+then aligned the reference, and the bench ran 22 minutes a corner in CI. The
+open loop also ran some 500 ppm from the closed loop before release, because
+bias and pump start up differently without the detector. The ring alone now
+runs 120 ns and is measured from 90 ns, which lands within 1% of the loop.
+The preset runs are the closed-loop deck itself with the pump code held at
+zero, two at once, and two runs that bracket the target on the same divider
+phase give the preset by interpolation, so the alignment run is gone.
+
+1.5 Release on a pump still starting up
+---------------------------------------
+
+With the pump code released on cycle 5 and the step on cycle 18, the release
+kicked the phase by 200 ps at ss, 125 °C, because the pump had not settled at
+100 ns. The loop was still recovering over cycles 13 to 17, and the static
+phase error read 123.7 ps (limit 120 ps), against 87 ps with release on cycle
+6. Release stays on cycle 6 and the step on cycle 20.
+
+1.6 Static phase error counted as model disagreement
+-----------------------------------------------------
+
+model_agreement compared the raw phase errors, so the transistors' static
+phase error (36 to 90 ps), which the model does not carry, counted as
+disagreement on the step, and at ss, 125 °C, so did the loop's drift before
+the step while the bias still settles. With the held-run preset the figure
+read 19.9% at ss against its limit of 20%, of which 9 points were the settled
+error before the step. Each response is now taken from its own settled mean
+before the step, and the static phase error keeps its own row. Taken this way
+from the same traces, the ss run reads 10.8% in place of 19.9%, and the tt and
+ff runs of the CI run before it 9.3% and 10.3% in place of 13.3% and 14.6%.
 
 2. Ring
 =======

@@ -103,6 +103,41 @@ double largest_difference(const std::vector<double>& one, const std::vector<doub
     return worst;
 }
 
+std::vector<double> step_response(const std::vector<double>& errors, const std::vector<double>& settled)
+{
+    if (settled.empty())
+        throw MeasureError("no settled errors before the step");
+    double baseline = 0;
+    for (double error : settled) {
+        if (!std::isfinite(error))
+            throw MeasureError("settled error is not a number");
+        baseline += error / settled.size();
+    }
+    std::vector<double> response;
+    for (double error : errors) {
+        if (!std::isfinite(error))
+            throw MeasureError("response value is not a number");
+        response.push_back(error - baseline);
+    }
+    return response;
+}
+
+double divider_phase_offset(const std::vector<double>& one, const std::vector<double>& other)
+{
+    const std::size_t count = std::min(one.size(), other.size());
+    if (count < 3)
+        throw MeasureError("runs of " + std::to_string(one.size()) + " and " +
+                           std::to_string(other.size()) + " feedback edges give no divider phase");
+    for (std::size_t k = 0; k < count; ++k)
+        if (!std::isfinite(one[k]) || !std::isfinite(other[k]))
+            throw MeasureError("feedback edge " + std::to_string(k) + " is not a number");
+
+    double time_first = one[1], time_last = one[count - 1];
+    double gap_first = other[1] - one[1], gap_last = other[count - 1] - one[count - 1];
+    double slope = (gap_last - gap_first) / (time_last - time_first);
+    return gap_first - slope * time_first;
+}
+
 double reference_spur_dbc(const std::vector<double>& output_edges,
                           double reference_frequency)
 {

@@ -43,6 +43,20 @@ double error_spread(const std::vector<PhaseSample>& samples);
 double largest_difference(const std::vector<double>& one,
                           const std::vector<double>& other);
 
+// Response to a step: each error less the mean of the settled errors just
+// before the step, so a static phase error is no part of it. No settled
+// errors, or a non-finite value, is an error.
+std::vector<double> step_response(const std::vector<double>& errors,
+                                  const std::vector<double>& settled);
+
+// Gap between two runs' feedback edges carried back to time zero along the
+// line through the second and last gaps, s (other minus one). Runs of the
+// same start whose dividers left power-up a ring cycle apart show about one
+// ring period. Fewer than three edges in either, or a non-finite edge, is an
+// error.
+double divider_phase_offset(const std::vector<double>& one,
+                            const std::vector<double>& other);
+
 // Sideband at the reference frequency, dBc, from the output's rising edge
 // times: the edge-time deviation from a straight-line fit is resolved at
 // f_ref, and a peak phase deviation beta gives 20 log10(beta/2).

@@ -177,6 +177,41 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([&] { largest_difference(five, broken); }, "not a number in the model");
         expect_throws([&] { largest_difference(broken, five); }, "not a number in the transistors");
     }},
+    {"step_response_known", [] {
+        // settled at -90 ps before a 1 ns step
+        auto response = step_response({-1090e-12, -600e-12, -95e-12}, {-85e-12, -95e-12, -90e-12});
+        expect(response.size() == 3, "one value a cycle");
+        expect_near(response[0], -1000e-12, 1e-18, "step itself");
+        expect_near(response[2], -5e-12, 1e-18, "tail");
+        auto raised = step_response({-1090e-12}, {85e-12, 95e-12, 90e-12});
+        expect_near(raised[0], -1180e-12, 1e-18, "baseline of the other sign");
+    }},
+    {"step_response_garbled", [] {
+        expect_throws([] { step_response({1e-12}, {}); }, "no settled errors");
+        expect_throws([] { step_response({NAN}, {1e-12}); }, "response not a number");
+        expect_throws([] { step_response({1e-12}, {NAN}); }, "baseline not a number");
+    }},
+    {"divider_phase_known", [] {
+        // same start, 1% apart in frequency, then the faster a ring cycle late
+        std::vector<double> slow, fast, slipped;
+        for (int k = 0; k < 7; ++k) {
+            double t = 30e-9 + 20e-9 * k;
+            slow.push_back(t);
+            fast.push_back(t * 0.99);
+            slipped.push_back(t * 0.99 + 1e-9);
+        }
+        expect_near(divider_phase_offset(slow, fast), 0, 1e-15, "same phase");
+        expect_near(divider_phase_offset(slow, slipped), 1e-9, 1e-15, "a ring cycle late");
+        // timed on the slipped run, the line reaches zero 1 ns later
+        expect_near(divider_phase_offset(slipped, slow), -1e-9 - 0.01e-9 / 0.99, 1e-15,
+                    "a ring cycle late, other order");
+        expect_near(divider_phase_offset(fast, slow), 0, 1e-15, "same phase, other order");
+    }},
+    {"divider_phase_garbled", [] {
+        expect_throws([] { divider_phase_offset({30e-9, 50e-9}, {30e-9, 50e-9, 70e-9}); }, "two edges");
+        expect_throws([] { divider_phase_offset({30e-9, NAN, 70e-9}, {30e-9, 50e-9, 70e-9}); }, "not a number");
+        expect_throws([] { divider_phase_offset({}, {}); }, "no edges");
+    }},
     {"time_average_ramp", [] {
         std::vector<double> time = {0, 1e-9, 3e-9, 4e-9};
         std::vector<double> value = {0, 1, 3, 4};

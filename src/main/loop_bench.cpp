@@ -34,28 +34,29 @@ constexpr double target_frequency    = reference_frequency * divide_ratio;
 constexpr double reference_edge      = 200e-12;  // 10-90 of the source
 constexpr double reference_impedance = 200;      // ohm
 constexpr double phase_step          = 1e-9;
-constexpr int    release_cycle       = 5;        // pump code set half a cycle before
-constexpr int    cycles_before_step  = 18;
+constexpr int    release_cycle       = 6;        // pump code set half a cycle before
+constexpr int    cycles_before_step  = 20;
 constexpr int    cycles_after_step   = 33;
 constexpr int    judged_cycles       = 20;
 constexpr int    settled_cycles      = 5;        // just before the step
 constexpr double settled_limit       = 50e-12;   // spread over those cycles
+constexpr double held_limit          = 100e-12;  // error up to release
 constexpr double max_time_step       = 20e-12;   // 50 points a 1 GHz cycle
 
-// Open-loop runs last long enough for the bias to settle (about 60 ns at
-// tt), and only their last part gives the frequency.
-constexpr double open_run            = 160e-9;
-constexpr double open_settled_from   = 90e-9;
-constexpr double open_drift_limit    = 1e-3;     // between the settled halves
-constexpr int    open_runs_most      = 4;
-constexpr double open_probe          = 0.03;     // V, second run of the first pair
+// Held runs (code at zero) last long enough for the bias to settle (about
+// 60 ns at tt), and only their last part gives the frequency.
+constexpr double held_run_length     = 160e-9;
+constexpr double held_settled_from   = 90e-9;
+constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
+constexpr double held_drift_limit    = 1e-3;     // between the settled halves
+constexpr int    held_runs_most      = 4;
+constexpr double held_probe          = 0.03;     // V, second run of the first pair
+constexpr double divider_phase_limit = 0.3;      // ring cycles
 
-// Until release the closed loop runs some 500 ppm from the open loop at its
-// preset, since bias and pump start up differently there, so a finer preset
-// buys nothing. The settled check before the step judges the result.
+// A preset within this of the target leaves a tail of a few ps at release.
 constexpr double preset_miss_limit   = 1e-3;
 
-// The ring alone settles with its bias as the open loop does.
+// The ring alone settles with its bias as the loop does.
 constexpr double ring_run            = 120e-9;
 constexpr double ring_settled_from   = 90e-9;
 
@@ -92,17 +93,18 @@ std::string header(const Corner& corner, const std::string& title)
 }
 
 // ============================================================================
-// Preset: band, control voltage and reference edges
+// Closed-loop deck
 // ============================================================================
 // The loop starts in lock. Short runs of the ring on its own bias pick the
-// band. Open-loop runs of the whole loop, each from a preset filter, then
-// give the preset by a secant on their settled frequencies. The feedback
-// edges of the run at the preset place the reference edges, so the closed
-// loop sees the start-up of bias and pump as no phase error.
+// band. Runs of the closed-loop deck with the pump code held at zero, each
+// from a preset filter, then give the preset control voltage and the loop's
+// own feedback edges, which place the reference edges. The closed loop thus
+// sees the start-up of bias and pump as no phase error.
 struct Preset {
     int band = -1;
     double control = 0;
-    std::vector<double> feedback_edges;  // open loop, from the preset
+    std::vector<double> feedback_edges;  // code held at zero, from the preset
+    double reference_delay = 0;          // source edge to the ref pin
 };
 
 std::vector<double> edges_after(const Table& table, const std::string& column,
@@ -135,8 +137,7 @@ std::string control_block(const std::string& stop, const std::string& table,
 
 // Only C1 and the ring's input are preset. With the present pump an initial
 // value on cp_out stops the first time step (timestep too small at 50 fs),
-// so cp_out charges from zero through R1 and takes a few mV from C1, in the
-// open and the closed loop alike.
+// so cp_out charges from zero through R1 and takes a few mV from C1.
 std::string filter_preset(const std::string& core, double control)
 {
     std::ostringstream text;
@@ -166,29 +167,70 @@ std::string ring_instance(const std::string& id, int band, double control)
     return text.str();
 }
 
-// The loop opened at the detector, with the pump idle and its code at zero
-// as the closed loop has it until release. Bias, pump and filter start up as
-// they do there, and the filter then holds its preset plus what that
-// start-up puts on it. A second detector is the feedback load, and the
-// clock-buffer load is on the output.
-std::string open_loop_instance(const std::string& id, int band, double control)
+std::string reference_source(double vdd, const std::vector<double>& edges)
+{
+    std::ostringstream pwl;
+    pwl << std::setprecision(12) << "PWL(0 0";
+    const double ramp = reference_edge / 0.8;
+    for (double edge : edges) {
+        double start = edge - ramp / 2;
+        double half = start + reference_period / 2;
+        pwl << "\n+ " << start << " 0 " << start + ramp << " " << vdd
+            << " " << half << " " << vdd << " " << half + ramp << " 0";
+    }
+    pwl << ")";
+    return pwl.str();
+}
+
+// The pump code is zero until release and the code of the run after it, as a
+// controller writes it, through kit buffers. Up to release the pump's
+// reset pulses carry no charge while bias and pump settle.
+std::string code_drivers(double vdd, double release)
 {
     std::ostringstream text;
-    text << "* band " << band << ", vctrl preset " << control << " V\n"
-         << "Xpfd_" << id << " 0 fb_" << id << " up_" << id << " upb_" << id
-         << " dn_" << id << " dnb_" << id << " vdd 0 pfd\n"
-         << "Xcore_" << id << " 0 vdd 0 vdd fb_" << id << " out_" << id << " vdd"
-         << bits(band, 3, "vdd", "0") << bits(0, 4, "vdd", "0") << " 0 0 vdd"
-         << bits(divide_ratio, 5, "vdd", "0") << " vdd 0 0 vdd 0 scuclk_core\n";
-    for (int k = 1; k <= 4; ++k)
-        text << "Xl" << k << "_" << id << " out_" << id << " 0 0 vdd_load vdd_load l" << k
-             << "_" << id << " sky130_fd_sc_hd__clkbuf_16\n";
-    text << "Cwo_" << id << " out_" << id << " 0 50f\n"
-         << filter_preset("xcore_" + id, control)
-         << ".ic v(xcore_" << id << ".xosc.ring_p)={vdd} v(xcore_" << id << ".xosc.ring_n)={vdd-0.6}\n";
+    text << std::setprecision(12)
+         << "Vcode code 0 PWL(0 0 " << release << " 0 " << release + reference_edge / 0.8 << " " << vdd << ")\n";
+    for (int bit = 3; bit >= 0; --bit)
+        if ((pump_code >> bit) & 1)
+            text << "Xcode" << bit << " code 0 0 vdd vdd icp" << bit << " sky130_fd_sc_hd__buf_2\n";
     return text.str();
 }
 
+std::string loop_deck(const Corner& corner, int band, double control, const std::vector<double>& edges,
+                      double release, double stop, const std::string& table)
+{
+    std::ostringstream deck;
+    deck << header(corner, "scuclk closed loop at 1 GHz")
+         << ".include " << corner.root << "/spice/scuclk.spice\n"
+         << ".include " << standard_cell_spice() << "\n\n"
+         << "Vdd      vdd      0  {vdd}\n"
+         << "Vload    vdd_load 0  {vdd}\n\n"
+         << "Vref     ref_source 0 " << reference_source(corner.vdd, edges) << "\n"
+         << "Rref     ref_source ref " << reference_impedance << "\n"
+         << "Cwref    ref 0 50f\n\n"
+         << "Xpll ref clk_out vdd" << bits(band, 3, "vdd", "0")
+         << code_pins(pump_code, 4, "icp") << " 0 0 vdd"
+         << bits(divide_ratio, 5, "vdd", "0") << " vdd 0 0 vdd 0 scuclk\n\n"
+         << code_drivers(corner.vdd, release) << "\n"
+         << "Xload1 clk_out 0 0 vdd_load vdd_load load1 sky130_fd_sc_hd__clkbuf_16\n"
+         << "Xload2 clk_out 0 0 vdd_load vdd_load load2 sky130_fd_sc_hd__clkbuf_16\n"
+         << "Xload3 clk_out 0 0 vdd_load vdd_load load3 sky130_fd_sc_hd__clkbuf_16\n"
+         << "Xload4 clk_out 0 0 vdd_load vdd_load load4 sky130_fd_sc_hd__clkbuf_16\n"
+         << "Cwout  clk_out 0 50f\n\n"
+         << filter_preset("xpll.xcore", control)
+         << ".ic v(xpll.xcore.xosc.ring_p)={vdd} v(xpll.xcore.xosc.ring_n)={vdd-0.6}\n"
+         << ".option method=trap\n"
+         << ".save v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
+         << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+         << "tran 5p " << stop << " 0 " << max_time_step << " uic\n"
+         << "wrdata " << table << " v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
+         << ".endc\n.end\n";
+    return deck.str();
+}
+
+// ============================================================================
+// Preset
+// ============================================================================
 std::string preset_header(const Corner& corner, const std::string& title)
 {
     return header(corner, title) + ".include " + corner.root + "/spice/scuclk.spice\n" +
@@ -212,45 +254,59 @@ double ring_frequency(const Corner& corner, int band, double control)
     return frequency;
 }
 
-struct OpenRun {
+struct HeldRun {
     double control;
     double frequency;                    // settled, at the output
     std::vector<double> feedback_edges;  // every one in the run
+    double reference_delay;
 };
 
-// The open loop from one preset. The settled part is split in halves, and
+// The closed-loop deck from one preset with the pump code held at zero, so
+// the reference moves no charge. The settled part is split in halves, and
 // halves that differ by more than the drift limit mean the bias has not
 // settled: the run is refused.
-OpenRun open_loop_run(const Corner& corner, int band, double control, const std::string& name)
+HeldRun held_run(const Corner& corner, int band, double control, const std::string& name)
 {
-    std::ostringstream stop;
-    stop << open_run;
-    std::ostringstream deck;
-    deck << preset_header(corner, "scuclk preset, open loop")
-         << open_loop_instance("p", band, control)
-         << control_block(stop.str(), name + ".txt", {"v(fb_p)", "v(out_p)", "v(xcore_p.c1_top)"});
-    run_ngspice(corner, name, deck.str());
+    std::vector<double> edges;
+    for (double edge = held_first_edge; edge < held_run_length; edge += reference_period)
+        edges.push_back(edge);
+    run_ngspice(corner, name, loop_deck(corner, band, control, edges, 1, held_run_length, name + ".txt"));
     Table table = Table::read(corner.folder + "/" + name + ".txt");
 
-    auto output = edges_after(table, "v(out_p)", corner.vdd, open_settled_from);
+    auto output = edges_after(table, "v(clk_out)", corner.vdd, held_settled_from);
     if (output.size() < 20)
-        throw MeasureError("the open loop gave " + std::to_string(output.size()) +
+        throw MeasureError("the held loop gave " + std::to_string(output.size()) +
                            " output edges in its settled part");
     std::size_t half = output.size() / 2;
     double first = mean_frequency({output.begin(), output.begin() + half + 1});
     double second = mean_frequency({output.begin() + half, output.end()});
-    if (std::fabs(second / first - 1) > open_drift_limit)
-        throw MeasureError("the open loop still drifts: " + std::to_string(first / 1e6) +
+    if (std::fabs(second / first - 1) > held_drift_limit)
+        throw MeasureError("the held loop still drifts: " + std::to_string(first / 1e6) +
                            " then " + std::to_string(second / 1e6) + " MHz");
 
-    OpenRun run{control, mean_frequency(output), edges_after(table, "v(fb_p)", corner.vdd, 0)};
-    if (run.feedback_edges.size() < 3)
-        throw MeasureError("the open loop gave fewer than three feedback edges");
-    std::printf("open loop: band %d, preset %.4f V, C1 %.4f V at the end, %.3f MHz, "
+    auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
+    HeldRun run{control, mean_frequency(output), edges_after(table, "v(xpll.fb)", corner.vdd, 0),
+                reference.empty() ? NAN : reference.front() - edges.front()};
+    if (run.feedback_edges.size() < std::size_t(release_cycle + 1))
+        throw MeasureError("the held loop gave " + std::to_string(run.feedback_edges.size()) +
+                           " feedback edges, fewer than the cycles to release");
+    if (!(std::fabs(run.reference_delay) < 100e-12))
+        throw MeasureError("the held loop's reference pin shows no edge near its source's");
+    std::printf("held loop: band %d, preset %.4f V, C1 %.4f V at the end, %.3f MHz, "
                 "%zu fb edges from %.3f ns\n",
-                band, control, table.column("v(xcore_p.c1_top)").back(), run.frequency / 1e6,
+                band, control, table.column("v(xpll.xcore.c1_top)").back(), run.frequency / 1e6,
                 run.feedback_edges.size(), run.feedback_edges.front() * 1e9);
     return run;
+}
+
+// Two held runs whose frequencies bracket the target give the preset by
+// interpolation, edges included, when their dividers left power-up on the
+// same ring edge. A ring cycle between them shows as an offset of the edge
+// differences that does not shrink towards time zero.
+bool same_divider_phase(const HeldRun& low, const HeldRun& high)
+{
+    double offset = divider_phase_offset(low.feedback_edges, high.feedback_edges);
+    return std::fabs(offset) < divider_phase_limit / target_frequency;
 }
 
 Preset find_preset(const Corner& corner)
@@ -295,47 +351,68 @@ Preset find_preset(const Corner& corner)
     if (preset.band < 0)
         throw MeasureError("no band reaches the target inside the control window");
 
-    // A pair of open-loop runs at once, a little apart, then a secant on the
-    // two nearest the target until one lands. The first divided edge can
-    // move by a whole ring cycle between presets a few mV apart, so the
-    // reference takes the edges of the run that landed and edges are never
-    // interpolated between runs.
-    auto miss = [](const OpenRun& run) { return run.frequency / target_frequency - 1; };
-    auto nearer = [&](const OpenRun& a, const OpenRun& b) { return std::fabs(miss(a)) < std::fabs(miss(b)); };
-    double probe = preset.control + open_probe > window_high ? -open_probe : open_probe;
-    auto second = std::async(std::launch::async, open_loop_run, std::cref(corner), preset.band,
-                             preset.control + probe, std::string("preset_open_1"));
-    std::vector<OpenRun> runs;
-    runs.push_back(open_loop_run(corner, preset.band, preset.control, "preset_open_0"));
+    // A pair of held runs at once, a little apart, then a secant on the two
+    // nearest the target until one lands or two bracket it on the same
+    // divider phase.
+    auto miss = [](const HeldRun& run) { return run.frequency / target_frequency - 1; };
+    auto nearer = [&](const HeldRun& a, const HeldRun& b) { return std::fabs(miss(a)) < std::fabs(miss(b)); };
+    double probe = preset.control + held_probe > window_high ? -held_probe : held_probe;
+    auto second = std::async(std::launch::async, held_run, std::cref(corner), preset.band,
+                             preset.control + probe, std::string("preset_held_1"));
+    std::vector<HeldRun> runs;
+    runs.push_back(held_run(corner, preset.band, preset.control, "preset_held_0"));
     runs.push_back(second.get());
-    std::sort(runs.begin(), runs.end(), nearer);
 
-    while (int(runs.size()) < open_runs_most && std::fabs(miss(runs.front())) > preset_miss_limit) {
-        const OpenRun& best = runs[0];
-        const OpenRun& next = runs[1];
+    for (;;) {
+        std::sort(runs.begin(), runs.end(), nearer);
+        const HeldRun& best = runs.front();
+        if (std::fabs(miss(best)) <= preset_miss_limit) {
+            std::printf("preset: held run at %.4f V lands %.1f ppm from the target\n",
+                        best.control, miss(best) * 1e6);
+            preset.control = best.control;
+            preset.feedback_edges = best.feedback_edges;
+            preset.reference_delay = best.reference_delay;
+            return preset;
+        }
+
+        // the closest bracketing pair on one divider phase
+        const HeldRun* low = nullptr;
+        const HeldRun* high = nullptr;
+        for (const auto& a : runs)
+            for (const auto& b : runs)
+                if (miss(a) < 0 && miss(b) > 0 && same_divider_phase(a, b) &&
+                    (!low || b.control - a.control < high->control - low->control)) {
+                    low = &a;
+                    high = &b;
+                }
+        if (low) {
+            double weight = (target_frequency - low->frequency) / (high->frequency - low->frequency);
+            std::size_t count = std::min(low->feedback_edges.size(), high->feedback_edges.size());
+            preset.control = low->control + weight * (high->control - low->control);
+            for (std::size_t k = 0; k < count; ++k)
+                preset.feedback_edges.push_back(low->feedback_edges[k] +
+                                                weight * (high->feedback_edges[k] - low->feedback_edges[k]));
+            preset.reference_delay = low->reference_delay + weight * (high->reference_delay - low->reference_delay);
+            std::printf("preset: %.4f V between held runs at %.4f and %.4f V (weight %.3f)\n",
+                        preset.control, low->control, high->control, weight);
+            return preset;
+        }
+
+        if (int(runs.size()) >= held_runs_most)
+            throw MeasureError("no held run lands on the target, and no two bracket it on one divider phase, after " +
+                               std::to_string(runs.size()) + " runs");
+        const HeldRun& next = runs[1];
         double slope = (best.frequency - next.frequency) / (best.control - next.control);
         if (!(slope > 0))
-            throw MeasureError("the open loop does not rise with the preset");
+            throw MeasureError("the held loop does not rise with the preset");
         double control = best.control + (target_frequency - best.frequency) / slope;
-        std::string name = "preset_open_" + std::to_string(runs.size());
-        runs.push_back(open_loop_run(corner, preset.band, control, name));
-        std::sort(runs.begin(), runs.end(), nearer);
+        runs.push_back(held_run(corner, preset.band, control, "preset_held_" + std::to_string(runs.size())));
     }
-    const OpenRun& landed = runs.front();
-    std::printf("preset_miss_ppm = %.1f\n", miss(landed) * 1e6);
-    if (std::fabs(miss(landed)) > preset_miss_limit)
-        std::printf("loop bench: the preset misses the target by %.0f ppm after %zu open-loop runs\n",
-                    miss(landed) * 1e6, runs.size());
-    preset.control = landed.control;
-    preset.feedback_edges = landed.feedback_edges;
-    return preset;
 }
 
-// ============================================================================
-// Closed loop
-// ============================================================================
-// Rising reference edges: the preset's feedback edges, then a steady 20 ns
-// grid from the last of them. Edges from step_cycle on are moved by the step.
+// Rising reference edges at the pin: the preset's feedback edges, then a
+// steady 20 ns grid from the last of them. Edges from the step on are moved
+// by the step, and every edge leaves the source early by the pin's delay.
 std::vector<double> reference_edges(const Preset& preset)
 {
     std::vector<double> edges;
@@ -347,96 +424,8 @@ std::vector<double> reference_edges(const Preset& preset)
                   (cycle + 1 - int(preset.feedback_edges.size())) * reference_period;
         if (cycle >= cycles_before_step)
             edge += phase_step;
-        edges.push_back(edge);
+        edges.push_back(edge - preset.reference_delay);
     }
-    return edges;
-}
-
-std::string reference_source(double vdd, const std::vector<double>& edges)
-{
-    std::ostringstream pwl;
-    pwl << std::setprecision(12) << "PWL(0 0";
-    const double ramp = reference_edge / 0.8;
-    for (double edge : edges) {
-        double start = edge - ramp / 2;
-        double half = start + reference_period / 2;
-        pwl << "\n+ " << start << " 0 " << start + ramp << " " << vdd
-            << " " << half << " " << vdd << " " << half + ramp << " 0";
-    }
-    pwl << ")";
-    return pwl.str();
-}
-
-// The pump code is zero until release and the code of the run after it, as a
-// controller writes it, through kit buffers. Up to release the pump's
-// reset pulses carry no charge while bias and pump settle.
-std::string code_drivers(double vdd, double release)
-{
-    std::ostringstream text;
-    text << std::setprecision(12)
-         << "Vcode code 0 PWL(0 0 " << release << " 0 " << release + reference_edge / 0.8 << " " << vdd << ")\n";
-    for (int bit = 3; bit >= 0; --bit)
-        if ((pump_code >> bit) & 1)
-            text << "Xcode" << bit << " code 0 0 vdd vdd icp" << bit << " sky130_fd_sc_hd__buf_2\n";
-    return text.str();
-}
-
-std::string loop_deck(const Corner& corner, const Preset& preset,
-                      const std::vector<double>& edges, double stop, const std::string& table)
-{
-    std::ostringstream deck;
-    deck << header(corner, "scuclk closed loop at 1 GHz")
-         << ".include " << corner.root << "/spice/scuclk.spice\n"
-         << ".include " << standard_cell_spice() << "\n\n"
-         << "Vdd      vdd      0  {vdd}\n"
-         << "Vload    vdd_load 0  {vdd}\n\n"
-         << "Vref     ref_source 0 " << reference_source(corner.vdd, edges) << "\n"
-         << "Rref     ref_source ref " << reference_impedance << "\n"
-         << "Cwref    ref 0 50f\n\n"
-         << "Xpll ref clk_out vdd" << bits(preset.band, 3, "vdd", "0")
-         << code_pins(pump_code, 4, "icp") << " 0 0 vdd"
-         << bits(divide_ratio, 5, "vdd", "0") << " vdd 0 0 vdd 0 scuclk\n\n"
-         << code_drivers(corner.vdd, edges[release_cycle] - reference_period / 2) << "\n"
-         << "Xload1 clk_out 0 0 vdd_load vdd_load load1 sky130_fd_sc_hd__clkbuf_16\n"
-         << "Xload2 clk_out 0 0 vdd_load vdd_load load2 sky130_fd_sc_hd__clkbuf_16\n"
-         << "Xload3 clk_out 0 0 vdd_load vdd_load load3 sky130_fd_sc_hd__clkbuf_16\n"
-         << "Xload4 clk_out 0 0 vdd_load vdd_load load4 sky130_fd_sc_hd__clkbuf_16\n"
-         << "Cwout  clk_out 0 50f\n\n"
-         << filter_preset("xpll.xcore", preset.control)
-         << ".ic v(xpll.xcore.xosc.ring_p)={vdd} v(xpll.xcore.xosc.ring_n)={vdd-0.6}\n"
-         << ".option method=trap\n"
-         << ".save v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
-         << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-         << "tran 5p " << stop << " 0 " << max_time_step << " uic\n"
-         << "wrdata " << table << " v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
-         << ".endc\n.end\n";
-    return deck.str();
-}
-
-// The closed loop's divider can leave power-up a ring cycle away from the
-// open loop's, since its detector drives the pump switches from the start,
-// and its first divided period differs too. A short run of the closed loop
-// gives its own second feedback edge, and the reference moves by the
-// difference, less the delay of its source impedance. Where the reference
-// lies does not move those edges, because the pump code is zero until release.
-std::vector<double> align_reference(const Corner& corner, const Preset& preset,
-                                    std::vector<double> edges)
-{
-    if (preset.feedback_edges.size() < 2)
-        throw MeasureError("the open loop gave fewer than two feedback edges");
-    const double stop = preset.feedback_edges[1] + 8e-9;
-    run_ngspice(corner, "align", loop_deck(corner, preset, edges, stop, "align.txt"));
-    Table table = Table::read(corner.folder + "/align.txt");
-    auto feedback = edges_after(table, "v(xpll.fb)", corner.vdd, 0);
-    auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
-    if (feedback.size() < 2 || reference.empty())
-        throw MeasureError("the alignment run has fewer than two feedback edges or no reference edge");
-    double shift = feedback[1] - preset.feedback_edges[1];
-    double delay = reference.front() - edges.front();
-    std::printf("alignment: second fb edge %.3f ns closed, %.3f ns open, reference delay %.1f ps\n",
-                feedback[1] * 1e9, preset.feedback_edges[1] * 1e9, delay * 1e12);
-    for (double& edge : edges)
-        edge += shift - delay;
     return edges;
 }
 
@@ -593,16 +582,27 @@ int run_bench()
     Preset preset = find_preset(corner);
     std::printf("preset_band = %d\npreset_vctrl_v = %.4f\n", preset.band, preset.control);
 
-    auto edges = align_reference(corner, preset, reference_edges(preset));
+    auto edges = reference_edges(preset);
 
     // the model's block runs go on beside the closed loop
     auto parameters = std::async(std::launch::async, model_parameters, std::cref(corner), std::cref(preset));
     const double stop = edges.back() + reference_period / 2 + 2e-9;
-    run_ngspice(corner, "loop", loop_deck(corner, preset, edges, stop, "loop.txt"));
+    const double release = edges[release_cycle] - reference_period / 2;
+    run_ngspice(corner, "loop", loop_deck(corner, preset.band, preset.control, edges, release, stop, "loop.txt"));
     Table table = Table::read(corner.folder + "/loop.txt");
     auto samples = loop_phase(table, corner.vdd, stop, "v(xpll.fb)");
     write_trace(corner.folder + "/phase_error.txt", samples,
                 "closed loop on transistors, corner " + corner.name);
+
+    // Up to release the loop must follow its held run's edges, or it was
+    // not started in lock.
+    auto held = samples_at(samples, {edges.begin() + 2, edges.begin() + release_cycle + 1},
+                           reference_period / 4);
+    double held_error = largest_error(held);
+    std::printf("pre_release_error_ps = %.2f\n", held_error * 1e12);
+    if (!(held_error <= held_limit))
+        throw MeasureError("the loop leaves its preset's edges before release by " +
+                           std::to_string(held_error * 1e12) + " ps");
 
     // settled before the step: the error must stay inside the limit's band
     auto settled = before_step(samples, edges, cycles_before_step);
@@ -640,8 +640,21 @@ int run_bench()
     std::vector<PhaseSample> model_settled(model_trace.begin() + cycles_before_step - settled_cycles,
                                            model_trace.begin() + cycles_before_step);
     std::printf("model_pre_step_error_ps = %.2f\n", largest_error(model_settled) * 1e12);
-    std::printf("step_error_pct = %.2f\n",
+
+    // The responses are compared from each side's settled error before the
+    // step. The model carries no static phase error of the detector's paths,
+    // and that is judged by its own row.
+    std::vector<double> settled_errors, model_settled_errors;
+    for (const auto& sample : settled)
+        settled_errors.push_back(sample.error);
+    for (const auto& sample : model_settled)
+        model_settled_errors.push_back(sample.error);
+    auto transistor_response = step_response(transistors, settled_errors);
+    auto model_step = step_response(predicted, model_settled_errors);
+    std::printf("with the settled errors left in, the responses differ by %.2f%% of the step\n",
                 100 * largest_difference(transistors, predicted) / phase_step);
+    std::printf("step_error_pct = %.2f\n",
+                100 * largest_difference(transistor_response, model_step) / phase_step);
     return 0;
 }
 
