@@ -278,27 +278,27 @@ named in the last column.
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 35.51
+     - 56.01
      - —
      - —
      - transistors, bench loop
    * - lock
      - ≤ 200 ps
-     - 35.51
-     - 65.21
-     - 32.17
+     - 56.01
+     - 114.97
+     - 81.10
      - transistors, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -48.71
-     - -54.55
-     - -44.97
+     - -42.89
+     - -54.81
+     - -37.82
      - transistors, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 37.48
-     - 87.29
-     - 48.29
+     - 16.56
+     - 89.68
+     - 22.64
      - transistors, bench loop
    * - power
      - ≤ 14 mW
@@ -308,9 +308,9 @@ named in the last column.
      - transistors, bench loop
    * - model_agreement
      - ≤ 20 %
-     - 13.26
-     - 17.90
-     - 15.09
+     - 10.61
+     - 10.84
+     - 10.65
      - transistors against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
@@ -399,10 +399,11 @@ The model is then run from its own lock point with parameters measured at the
 same corner, with the same step on the same cycle. Each response is taken from
 its own mean error over the five cycles before the step, and the largest
 difference between the two is given as a share of the step. The model carries
-no static phase error of the detector's paths (about 1 ps against 36 to 90 ps
-on transistors), and that error is judged by its own row. The bench also
+no static phase error of the detector's paths (about 1 ps against 17 to 90 ps
+on transistors in the CI run of section 8), and that error is judged by its own row. The bench also
 prints the difference with the settled errors left in. The lock transient
-at tt is shown in ``doc/plots/lock_transient_tt.png``.
+at tt is shown in ``doc/plots/lock_transient_tt.png``, drawn by
+``scripts/plot_lock.py`` from the tt loop run of the CI run of section 8.
 
 5.3 Oscillator
 --------------
@@ -883,16 +884,15 @@ at every corner, about 14 minutes of a CI run, so it runs only with the
 release bars (``signoff run --release``), and CI runs the other four.
 
 The figures of sections 5.1, 5.2 and 5.5 come from one run of ``.ci/run`` on a
-clean clone of commit 9716daa with an empty HOME, on 8 cores. Its sign-off run
+clean clone of commit d256a71 with an empty HOME, on 8 cores. Its sign-off run
 (``signoff run signoff/scuclk.toml``) ended SIGNOFF OPEN, with 19 of 24 spec
 items met and the five others (jitter, lock_hold and the three flow rows) on
-the pending list, and each of the four planted faults failed its row. The spec
-check took 1464 s, the faults 857 s and the whole of CI 2349 s, which is over the
-30 minutes that CI aims at. The loop bench's 20 to 25 minutes a corner set the
-spec check, and the faults start only after it, where the pump-code fault reruns
-the model bench at every corner. Figures of other sections name their own runs.
-Later commits changed only documents, plots, the pending list's reasons and the
-test programs' shared header, whose 87 CTest cases pass on a clean clone.
+the pending list, and each of the four planted faults of CI failed its row.
+All 91 CTest cases passed. The spec check took 1181 s, the faults 344 s and
+the whole of CI 1547 s (26 minutes), inside the 30 minutes that CI aims at.
+The loop bench, about 17 to 20 minutes a corner there, sets the spec check.
+The pump-code fault was not run in it, since it runs only with the release
+bars. Figures of other sections name their own runs.
 
 Not run yet: the ring's layout, its extraction and the analog configuration
 ``signoff/scuclk_ring.toml``, and the controller's OpenROAD flow (rows

@@ -70,7 +70,7 @@ phase error read 123.7 ps (limit 120 ps), against 87 ps with release on cycle
 -----------------------------------------------------
 
 model_agreement compared the raw phase errors, so the transistors' static
-phase error (36 to 90 ps), which the model does not carry, counted as
+phase error (17 to 90 ps), which the model does not carry, counted as
 disagreement on the step, and at ss, 125 °C, so did the loop's drift before
 the step while the bias still settles. With the held-run preset the figure
 read 19.9% at ss against its limit of 20%, of which 9 points were the settled

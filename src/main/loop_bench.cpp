@@ -53,8 +53,9 @@ constexpr int    held_runs_most      = 4;
 constexpr double held_probe          = 0.03;     // V, second run of the first pair
 constexpr double divider_phase_limit = 0.3;      // ring cycles
 
-// A preset within this of the target leaves a tail of a few ps at release.
+// A held run within this of the target is taken as the preset.
 constexpr double preset_miss_limit   = 1e-3;
+constexpr double no_release          = 1;        // s, after the end of any run
 
 // The ring alone settles with its bias as the loop does.
 constexpr double ring_run            = 120e-9;
@@ -270,7 +271,7 @@ HeldRun held_run(const Corner& corner, int band, double control, const std::stri
     std::vector<double> edges;
     for (double edge = held_first_edge; edge < held_run_length; edge += reference_period)
         edges.push_back(edge);
-    run_ngspice(corner, name, loop_deck(corner, band, control, edges, 1, held_run_length, name + ".txt"));
+    run_ngspice(corner, name, loop_deck(corner, band, control, edges, no_release, held_run_length, name + ".txt"));
     Table table = Table::read(corner.folder + "/" + name + ".txt");
 
     auto output = edges_after(table, "v(clk_out)", corner.vdd, held_settled_from);

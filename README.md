@@ -41,12 +41,12 @@ around the Verilated controller. No block has a layout yet.
 | lock_time | ≤ 30 us | 20.48 | 20.48 | 20.48 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 2 | 0 | model, bench model |
 | ripple_jitter | ≤ 25 ps | 118.5 | 131.7 | 105.4 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 35.51 | — | — | transistors, bench loop |
-| lock | ≤ 200 ps | 35.51 | 65.21 | 32.17 | transistors, bench loop |
-| reference_spur | ≤ -32 dBc | -48.71 | -54.55 | -44.97 | transistors, bench loop |
-| static_phase_error | ≤ 120 ps | 37.48 | 87.29 | 48.29 | transistors, bench loop |
+| lock_typical | ≤ 200 ps | 56.01 | — | — | transistors, bench loop |
+| lock | ≤ 200 ps | 56.01 | 114.97 | 81.10 | transistors, bench loop |
+| reference_spur | ≤ -32 dBc | -42.89 | -54.81 | -37.82 | transistors, bench loop |
+| static_phase_error | ≤ 120 ps | 16.56 | 89.68 | 22.64 | transistors, bench loop |
 | power | ≤ 14 mW | 5.27 | — | — | transistors, bench loop |
-| model_agreement | ≤ 20 % | 13.26 | 17.90 | 15.09 | transistors against model, bench loop |
+| model_agreement | ≤ 20 % | 10.61 | 10.84 | 10.65 | transistors against model, bench loop (each response from its settled error before the step) |
 | static_phase_error_mismatch | ≤ 120 ps | 61.10 | — | — | transistors, bench pump (worst of 30 samples) |
 | divider_range | ≤ 0 | 0 | 0 | 0 | transistors, bench divider (both temperature ends) |
 | no_runt | ≥ 0.8 | 0.946 | 0.909 | 0.983 | transistors, bench postdiv |
