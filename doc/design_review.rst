@@ -67,7 +67,8 @@ The serious findings are listed in the table below.
        gate, and counts start 16 cycles after a move. Start-up is 2 µs.
      - Row ``park_settle`` of bench park (project row): every trim move at
        tt, ss and ff within 2 mV of its tap 320 ns after the move. The model
-       parks with the measured taps.
+       parks with the measured taps. The planted fault
+       ``park_sink_enable_inverted`` must fail that row.
    * - R5
      - The trim taps sat below most lock points, and at ss, cold and 1.71 V
        the low tap was under an NMOS V-to-I threshold. A code above 15

@@ -61,10 +61,10 @@ phase give the preset by interpolation, so the alignment run is gone.
 ---------------------------------------
 
 With the pump code released on cycle 5 and the step on cycle 18, the release
-kicked the phase by 200 ps at ss, 125 °C, because the pump had not settled at
-100 ns. The loop was still recovering over cycles 13 to 17, and the static
-phase error read 123.7 ps (limit 120 ps), against 87 ps with release on cycle
-6. Release stays on cycle 6 and the step on cycle 20.
+kicked the phase by about 200 ps at ss, 125 °C, against about 65 ps with
+release on cycle 6. The loop was still recovering over cycles 13 to 17, and
+the static phase error read 123.7 ps (limit 120 ps), against 87 ps with
+release on cycle 6. Release stays on cycle 6 and the step on cycle 20.
 
 1.6 Static phase error counted as model disagreement
 -----------------------------------------------------
