@@ -400,9 +400,9 @@ same corner, with the same step on the same cycle. Each response is taken from
 its own mean error over the five cycles before the step, and the largest
 difference between the two is given as a share of the step. The model carries
 no static phase error of the detector's paths (about 1 ps against 17 to 90 ps
-on transistors in the CI run of section 8), and that error is judged by its own row. The bench also
-prints the difference with the settled errors left in. The lock transient
-at tt is shown in ``doc/plots/lock_transient_tt.png``, drawn by
+on transistors in the CI run of section 8), and that error is judged by its
+own row. The bench also prints the difference with the settled errors left
+in. The lock transient at tt is shown in ``doc/plots/lock_transient_tt.png``, drawn by
 ``scripts/plot_lock.py`` from the tt loop run of the CI run of section 8.
 
 5.3 Oscillator
@@ -890,7 +890,7 @@ items met and the five others (jitter, lock_hold and the three flow rows) on
 the pending list, and each of the four planted faults of CI failed its row.
 All 91 CTest cases passed. The spec check took 1181 s, the faults 344 s and
 the whole of CI 1547 s (26 minutes), inside the 30 minutes that CI aims at.
-The loop bench, about 17 to 20 minutes a corner there, sets the spec check.
+The loop bench, 16 to 18 minutes a corner there, sets the spec check.
 The pump-code fault was not run in it, since it runs only with the release
 bars. Figures of other sections name their own runs.
 

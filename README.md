@@ -22,7 +22,7 @@ connects them. The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below are those of the last `signoff run signoff/scuclk.toml`,
-named in the datasheet's section 8. Loop figures come from the bench `loop`:
+from the CI run of commit d256a71 described in the datasheet's section 8. Loop figures come from the bench `loop`:
 every block as transistors (schematic with junction areas and estimated wire
 loads, no extracted layout), 1 GHz, N = 20, started in lock, with a 1 ns step
 on the reference. Model figures come from the bench `model`, which measures
