@@ -6,10 +6,12 @@ CONFIG  := signoff/scuclk.toml
 CORNER  ?= tt
 APT     := cmake g++ make
 TOOLS   := ngspice signoff verilator iverilog
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := ring bias cmos_buffer
 
-.PHONY: all deps build loop model osc logic unit signoff test pending behavioural plots clean
+.PHONY: all deps build gds loop model osc logic unit signoff test pending behavioural plots clean
 
-all: build
+all: build gds
 
 # ============================================================================
 # Set-up
@@ -28,6 +30,10 @@ deps:
 build: deps
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD) -j8
+
+# Layouts of the drawn blocks, written to build/gds (never committed).
+gds:
+	@for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
 # ============================================================================
 # Main job and single benches at one corner, outside sign-off

@@ -1,466 +1,588 @@
 # ------------------------------------------------------------------------------
 # ring.py -- layout of the banded ring oscillator, klayout.db
 # ------------------------------------------------------------------------------
-# Run with $PYTHON_EXE (it has the klayout module): writes build/gds/ring.gds.
-# Devices stand in two rows, NMOS below and PMOS mirrored above, with one
-# routing channel between them. Every device brings its gate, source and
-# drain up to the channel on a metal-3 stub, and every net runs along the
-# channel on one metal-2 track. The band bank sits under the stages, one
-# column of seven units a ring node.
+# The three stages stand side by side in slices of two bank columns each, NMOS
+# at the bottom, PMOS above, with the six ring nodes on metal-2 tracks of equal
+# span between them. Each node climbs on metal 4 to its own column of seven
+# units, which stands straight over its half of the stage. The control part
+# (V-to-I, fixed part, tail reference and replica) is placed left of the
+# stages, and the band decoder, in kit logic cells, left of the bank.
 
 import os
 import sys
 
 import klayout.db as db
 
-GRID = 0.005
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices as dev   # noqa: E402
 
-# ============================================================================
-# Layers
-# ============================================================================
-NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
-LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
-MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
-NSDM, PSDM, LVTN, HVI, HVNTM, LVID = (93, 44), (94, 20), (125, 44), (75, 20), (125, 20), (81, 60)
-RPM, POLYRES = (86, 20), (66, 13)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+from devices import (BAR, MCON, MET1, MET2, MET3, MET4, NWELL, STUB, VIA1, VIA2, VIA3, snap)   # noqa: E402
 
-# ============================================================================
-# Rules used (um)
-# ============================================================================
-SD      = 0.30     # contacted source or drain, licon 0.065 from gate and edge
-CUT     = 0.17     # licon and mcon
-CUT_PITCH = 0.34
-MCON_PITCH = 0.36
-STRIP   = 0.26     # met1 over a source or drain, wide enough for via1
-BAR     = 0.38     # met2 bar under via1 and via2
-STUB    = 0.34     # met3 stub, via2 with 0.07 of enclosure
-COLUMN  = 1.28     # stub column pitch; PMOS columns sit half a pitch over
-TRACK   = 0.40     # met2 channel track
-TRACK_PITCH = 0.80
+D = dev.Drawing("ring")
+TOP = D.top
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+def box(pair, x1, y1, x2, y2):
+    D.box(TOP, pair, x1, y1, x2, y2)
 
 
-class Block:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("ring")
-        self.layers = {}
-
-    def layer(self, pair):
-        if pair not in self.layers:
-            self.layers[pair] = self.layout.layer(pair[0], pair[1])
-        return self.layers[pair]
-
-    def box(self, cell, pair, x1, y1, x2, y2):
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        cell.shapes(self.layer(pair)).insert(box)
-
-    def label(self, pair, x, y, text):
-        self.top.shapes(self.layer(TEXT[pair])).insert(db.DText(text, snap(x), snap(y)))
+def stack(x, y, lower, upper):
+    dev.stack(D, TOP, x, y, lower, upper)
 
 
-B = Block()
+def hwire(pair, x1, x2, y, width):
+    box(pair, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(pair, x, y1, y2, width):
+    box(pair, x - width / 2, y1, x + width / 2, y2)
 
 
 # ============================================================================
-# Contacts and vias
+# Placement helpers
 # ============================================================================
-def cut_row(cell, pair, x1, x2, y, size, pitch, margin):
-    """Cuts of one size along x between x1 and x2, centred on y."""
-    count = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
-    span = (count - 1) * pitch + size
-    start = snap((x1 + x2 - span) / 2)
-    for i in range(count):
-        x = start + i * pitch
-        B.box(cell, pair, x, y - size / 2, x + size, y + size / 2)
+def mos(kind, finger, length, fingers, reach=()):
+    return dev.compact_transistor(D, kind, finger, length, fingers, reach)
 
 
-def cut_column(cell, pair, x, y1, y2, size, pitch, margin):
-    count = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
-    span = (count - 1) * pitch + size
-    start = snap((y1 + y2 - span) / 2)
-    for i in range(count):
-        y = start + i * pitch
-        B.box(cell, pair, x - size / 2, y, x + size / 2, y + size)
+class Placed:
+    """A compact transistor placed in the top cell, in top-cell coordinates."""
+
+    def __init__(self, info, x, y, mirrored=False):
+        self.info, self.x, self.y, self.mirrored = info, x, y, mirrored
+        trans = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        TOP.insert(db.DCellInstArray(info["cell"].cell_index(), trans))
+
+    def ly(self, local):
+        return self.y - local if self.mirrored else self.y + local
+
+    @property
+    def gate_y(self):
+        return self.ly(self.info["gate_y"])
+
+    @property
+    def source_y(self):
+        return self.ly(self.info["source_y"])
+
+    @property
+    def drain_y(self):
+        return self.ly(self.info["drain_y"])
+
+    def xs(self, key):
+        return [self.x + x for x in self.info[key]]
+
+    @property
+    def gate_x(self):
+        return (self.x + self.info["gate"][0], self.x + self.info["gate"][1])
+
+    @property
+    def right(self):
+        return self.x + self.info["width"]
+
+    def top_edge(self):
+        """Far edge of the drain bar from the base line."""
+        return self.ly(self.info["drain_y"] + BAR / 2)
 
 
-def via12(cell, x, y):
-    B.box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    B.box(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    B.box(cell, MET2, x - BAR / 2, y - BAR / 2, x + BAR / 2, y + BAR / 2)
-
-
-def via23(cell, x, y):
-    B.box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    B.box(cell, MET2, x - BAR / 2, y - BAR / 2, x + BAR / 2, y + BAR / 2)
-    B.box(cell, MET3, x - STUB / 2, y - 0.36, x + STUB / 2, y + 0.36)   # met3 area rule
-
-
-def via34(cell, x, y):
-    B.box(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    B.box(cell, MET3, x - STUB / 2, y - 0.36, x + STUB / 2, y + 0.36)
-    B.box(cell, MET4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-# ============================================================================
-# Transistor
-# ============================================================================
-# Fingers run in y from 0 to the finger width. Gates join in a poly bar
-# under the diffusion, sources go to a met2 bar over the lower diffusion and
-# drains to a met2 bar over its top. The three stub points (gate, source,
-# drain) sit one column apart from local x = 0.
-KINDS = {
-    "nfet":    dict(implant=NSDM, lvt=False, thick=False),
-    "nfet_lvt": dict(implant=NSDM, lvt=True, thick=False),
-    "pfet":    dict(implant=PSDM, lvt=False, thick=False),
-    "pfet_lvt": dict(implant=PSDM, lvt=True, thick=False),
-    "nfet_nvt": dict(implant=NSDM, lvt=True, thick=True),
-}
-_cells = {}
-
-
-def transistor(kind, finger, length, fingers, pads="gsd"):
-    key = (kind, finger, length, fingers, pads)
-    if key in _cells:
-        return _cells[key]
-    spec = KINDS[kind]
-    cell = B.layout.create_cell(f"{kind}_w{finger:g}_l{length:g}_f{fingers}_{pads}".replace(".", "p"))
-    sd = 0.31 if spec["thick"] else SD
-    pitch = length + sd
-    left = 2 * COLUMN + 0.6                     # diffusion starts right of the gate and source stubs
-    width = sd + fingers * pitch
-    right = left + width
-    B.box(cell, DIFF, left, 0, right, finger)
-    B.box(cell, spec["implant"], left - 0.125, -0.125, right + 0.125, finger + 0.125)
-
-    # gates and their bar; poly contacts stay 0.235 from the diffusion
-    poly_bottom, poly_top = -0.485, -0.155
-    for i in range(fingers):
-        x = left + sd + i * pitch
-        B.box(cell, POLY, x, poly_bottom, x + length, finger + 0.13)
-    # a short single gate gets a bar wide enough for its contact
-    centre = snap((left + right) / 2)
-    bar_left, bar_right = min(left + sd, centre - 0.17), max(right - sd, centre + 0.17)
-    B.box(cell, POLY, bar_left, poly_bottom, bar_right, poly_top)
-    contact_y = (poly_bottom + poly_top) / 2
-    cut_row(cell, LICON, bar_left, bar_right, contact_y, CUT, CUT_PITCH, 0.08)
-    B.box(cell, NPC, bar_left - 0.1, poly_bottom - 0.02, bar_right + 0.1, poly_top + 0.02)
-    B.box(cell, LI, bar_left, contact_y - 0.085, bar_right, contact_y + 0.085)
-    cut_row(cell, MCON, bar_left + 0.05, bar_right - 0.05, contact_y, CUT, MCON_PITCH, 0.0)
-    B.box(cell, MET1, 0.0, contact_y - 0.13, bar_right + 0.05, contact_y + 0.13)
-    via12(cell, 0.0, contact_y)
-    if "g" in pads:
-        via23(cell, 0.0, contact_y)
-
-    # sources and drains
-    source_y = 0.04 + BAR / 2
-    drain_y = finger + 0.25 + BAR / 2
-    sources, drains = [], []
-    for i in range(fingers + 1):
-        x = left + i * pitch + sd / 2
-        cut_column(cell, LICON, x, 0, finger, CUT, CUT_PITCH, 0.08)
-        B.box(cell, LI, x - 0.085, 0.0, x + 0.085, finger)
-        cut_column(cell, MCON, x, 0.02, finger - 0.02, CUT, MCON_PITCH, 0.04)
-        if i % 2 == 0:
-            sources.append(x)
-            B.box(cell, MET1, x - STRIP / 2, 0.0, x + STRIP / 2, max(finger, source_y + 0.16))
-            B.box(cell, VIA1, x - 0.075, source_y - 0.075, x + 0.075, source_y + 0.075)
-        else:
-            drains.append(x)
-            B.box(cell, MET1, x - STRIP / 2, 0.0, x + STRIP / 2, drain_y + 0.16)
-            B.box(cell, VIA1, x - 0.075, drain_y - 0.075, x + 0.075, drain_y + 0.075)
-    if not drains:
-        raise ValueError("a transistor needs a drain")
-    B.box(cell, MET2, COLUMN - BAR / 2, source_y - BAR / 2, max(sources) + BAR / 2, source_y + BAR / 2)
-    B.box(cell, MET2, min(drains) - BAR / 2, drain_y - BAR / 2,
-          max(2 * COLUMN + BAR / 2, max(drains) + BAR / 2), drain_y + BAR / 2)
-    B.box(cell, MET2, min(2 * COLUMN, min(drains)) - BAR / 2, drain_y - BAR / 2,
-          max(drains) + BAR / 2, drain_y + BAR / 2)
-    if "s" in pads:
-        via23(cell, COLUMN, source_y)
-    via23(cell, 2 * COLUMN, drain_y)
-
-    # threshold and oxide
-    gate_left, gate_right = left + sd, right - sd
-    if spec["lvt"]:
-        B.box(cell, LVTN, gate_left - 0.18, -0.18, gate_right + 0.18, finger + 0.18)
-    if spec["thick"]:
-        B.box(cell, HVI, left - 0.4, poly_bottom - 0.4, right + 0.4, finger + 0.4)
-        B.box(cell, HVNTM, left - 0.185, -0.185, right + 0.185, finger + 0.185)
-        B.box(cell, LVID, gate_left - 0.1, -0.1, gate_right + 0.1, finger + 0.1)
-
-    info = dict(cell=cell, width=right + 0.6, height=drain_y + BAR / 2,
-                terminals={"g": (0.0, contact_y), "s": (COLUMN, source_y), "d": (2 * COLUMN, drain_y)})
-    _cells[key] = info
-    return info
+def gate_via(device, x, upper=3):
+    """Via stack from the gate bar at x up to metal `upper`."""
+    stack(x, device.gate_y, 1, upper)
 
 
 # ============================================================================
-# Placement in rows
+# Sizes as drawn
 # ============================================================================
-class Row:
-    """Devices side by side; the PMOS row is mirrored about its base line."""
+# Finger counts are kept low on purpose: Magic extracts every finger as its
+# own device, and each one costs simulation time in every bench.
+TAIL      = ("nfet_01v8", 16.0, 0.5, 6)
+PAIR      = ("nfet_01v8_lvt", 8.0, 0.15, 2)
+DIODE     = ("pfet_01v8_lvt", 6.0, 0.35, 2)
+CROSS     = ("pfet_01v8_lvt", 6.0, 0.35, 1)
 
-    def __init__(self, x, mirrored, offset):
-        self.x = x
-        self.mirrored = mirrored
-        self.offset = offset      # stub columns of this row, in units of COLUMN
-        self.items = []
+# band units: capm width, capm length and switch width, unit 1 first; the
+# capm is 4 um wide so that each switch fits beside its unit in one finger
+UNIT_WIDTH = 4.0
+UNITS = [(4.26, 1.83), (4.811, 2.06), (5.431, 2.32), (6.128, 2.61),
+         (6.914, 2.93), (7.796, 3.3), (8.79, 3.71)]
+NODES = ["p1", "n1", "p2", "n2", "outp", "outn"]
+# stage s drives NODES[2s] and NODES[2s+1]; its inputs (inp, inn) are below
+STAGE_INPUTS = [("outn", "outp"), ("p1", "n1"), ("p2", "n2")]   # crossed at the wrap
 
-    def place(self, name, info, nets, gap=0.0):
-        x = self.column_after(self.x + gap)
-        self.items.append((name, info, x, nets))
-        self.x = x + info["width"]
-        return x
+COLUMN_WIDTH = 7.4      # bank column: tap, switch, unit
+PLATE_GAP    = 1.3      # between bottom plates (capm.2b 1.2, capm.11 1.34 to the capm)
+SLICE        = 2 * COLUMN_WIDTH
+LANE         = 0.7      # met3 lane pitch
+TRACK_WIDTH  = 0.3
+TRACK_PITCH  = 1.0
 
-    def column_after(self, x):
-        count = int((x - self.offset * COLUMN) / COLUMN + 0.999999)
-        return snap(self.offset * COLUMN + count * COLUMN)
+# ============================================================================
+# Stages
+# ============================================================================
+# Slice-local x of everything in the left (p) half; the right half mirrors it.
+# Lanes are met3 verticals from a device bar to its node track.
+X_DIODE       = 1.0     # XDP diffusion
+X_CROSS       = 3.6     # XCP diffusion
+X_PAIR        = 5.3     # XIN diffusion
+LANE_DIODE    = 0.55    # XDP gate and drain
+LANE_BANK     = 2.35    # via stack to the bank strap
+LANE_INPUT    = 3.05    # XIN gate, from the stage before
+LANE_CROSS_D  = 4.4     # XCP drain (X_CROSS + 0.8)
+LANE_CROSS_G  = 5.1     # XCP gate, to the other half's node
+LANE_PAIR_D   = 5.9     # XIN drain (X_PAIR + 0.6)
 
-    def skip_to(self, x):
-        self.x = max(self.x, x)
+
+def mirror(x):
+    return SLICE - x
+
+
+def draw_core(x0, y0):
+    """Stages, node channel and bank; returns the nets' attachment points."""
+    tail = mos(*TAIL)
+    pair_width = PAIR[3] * (PAIR[2] + 0.3) + 0.3
+    diode_width = DIODE[3] * (DIODE[2] + 0.3) + 0.3
+    cross_width = CROSS[3] * (CROSS[2] + 0.3) + 0.3
+    pair_left = mos(*PAIR, reach=(LANE_INPUT - X_PAIR,))
+    pair_right = mos(*PAIR, reach=(X_PAIR + pair_width - LANE_INPUT,))
+    diode_left = mos(*DIODE, reach=(LANE_DIODE - X_DIODE,))
+    diode_right = mos(*DIODE, reach=(X_DIODE + diode_width - LANE_DIODE,))
+    cross_left = mos(*CROSS, reach=(LANE_CROSS_G - X_CROSS,))
+    cross_right = mos(*CROSS, reach=(X_CROSS + cross_width - LANE_CROSS_G,))
+
+    # rows, bottom up
+    ptap_y = y0
+    tail_y = ptap_y + 1.2
+    pair_y = tail_y + tail["drain_y"] + BAR / 2 + 0.3 + 0.485
+    channel_bottom = pair_y + pair_left["drain_y"] + BAR / 2 + 0.6
+    track_y = {}
+    # nodes in phase order, so that neighbouring tracks are 60 degrees apart
+    # and never a stage's own pair
+    order = ["p1", "p2", "outp", "n1", "n2", "outn"]
+    for i, net in enumerate(order):
+        track_y[net] = channel_bottom + TRACK_WIDTH / 2 + i * TRACK_PITCH
+    channel_top = channel_bottom + len(order) * TRACK_PITCH
+    pmos_base = channel_top + 0.6 + DIODE[1] + 0.25 + BAR
+    ntap_y = pmos_base + 1.2
+    width = 3 * SLICE
+    points = {"nbias": [], "vdd": [], "vss": []}
+
+    for s in range(3):
+        sx = x0 + s * SLICE
+        outp, outn = NODES[2 * s], NODES[2 * s + 1]
+        inp, inn = STAGE_INPUTS[s]
+
+        # tail, centred
+        t = Placed(tail, sx + (SLICE - tail["width"]) / 2, tail_y)
+        # gate via over a drain strip, clear of the source jumpers
+        gate_via(t, t.xs("drains")[0])
+        points["nbias"].append((t.xs("drains")[0], t.gate_y))
+
+        # substrate tap column at the slice's edge, within the latch-up
+        # distance of the tail and the pair
+        dev.tap_column(D, TOP, "ptap", sx + 0.5, ptap_y + 0.6, channel_bottom - 0.4, rail=ptap_y)
+        for x in t.xs("sources"):
+            vwire(MET2, x, ptap_y, t.source_y, 0.3)
+            stack(x, ptap_y, 1, 2)
+
+        # pair: XIN (drain outp) left, XIP (drain outn) right
+        halves = [(Placed(pair_left, sx + X_PAIR, pair_y), inn, outp, +1),
+                  (Placed(pair_right, sx + mirror(X_PAIR) - pair_width, pair_y), inp, outn, -1)]
+        for device, gate_net, drain_net, side in halves:
+            lane = lambda x: sx + (x if side > 0 else mirror(x))   # noqa: E731
+            gate_via(device, lane(LANE_INPUT))
+            vwire(MET3, lane(LANE_INPUT), device.gate_y, track_y[gate_net], STUB)
+            stack(lane(LANE_INPUT), track_y[gate_net], 2, 3)
+            drain_x = lane(LANE_PAIR_D)
+            stack(drain_x, device.drain_y, 2, 3)
+            vwire(MET3, drain_x, device.drain_y, track_y[drain_net], STUB)
+            stack(drain_x, track_y[drain_net], 2, 3)
+            # sources down to the tail's drain bar
+            # inner sources down to the tail's drain bar
+            bar = (min(t.xs("drains")), max(t.xs("drains")))
+            for x in device.xs("sources"):
+                if bar[0] <= x <= bar[1]:
+                    vwire(MET2, x, t.drain_y, device.source_y, 0.3)
+
+        # loads, mirrored row: drains face the channel, gates the well tap
+        loads = [(Placed(diode_left, sx + X_DIODE, pmos_base, True), outp, outp, LANE_DIODE, LANE_DIODE, +1),
+                 (Placed(cross_left, sx + X_CROSS, pmos_base, True), outn, outp, LANE_CROSS_G, LANE_CROSS_D, +1),
+                 (Placed(cross_right, sx + mirror(X_CROSS) - cross_width, pmos_base, True), outp, outn,
+                  LANE_CROSS_G, LANE_CROSS_D, -1),
+                 (Placed(diode_right, sx + mirror(X_DIODE) - diode_width, pmos_base, True), outn, outn,
+                  LANE_DIODE, LANE_DIODE, -1)]
+        for device, gate_net, drain_net, gate_lane, drain_lane, side in loads:
+            lane = lambda x: sx + (x if side > 0 else mirror(x))   # noqa: E731
+            gx, dx = lane(gate_lane), lane(drain_lane)
+            if gate_lane != drain_lane:
+                # a single finger is not symmetric: its drain lies on the right
+                dx = device.xs("drains")[0]
+            gate_via(device, gx)
+            vwire(MET3, gx, device.gate_y, track_y[gate_net], STUB)
+            stack(gx, track_y[gate_net], 2, 3)
+            if dx != gx:
+                stack(dx, device.drain_y, 2, 3)
+                vwire(MET3, dx, device.drain_y, track_y[drain_net], STUB)
+                stack(dx, track_y[drain_net], 2, 3)
+            else:
+                # diode: the drain bar runs out to the gate's lane
+                lo, hi = sorted((gx, min(device.xs("drains"), key=lambda x: abs(x - gx))))
+                hwire(MET2, lo - BAR / 2, hi + BAR / 2, device.drain_y, BAR)
+                stack(gx, device.drain_y, 2, 3)
+            for x in device.xs("sources"):
+                vwire(MET2, x, device.source_y, ntap_y, 0.3)
+                stack(x, ntap_y, 1, 2)
+
+        # node tracks' bank vias
+        for net, side in ((outp, +1), (outn, -1)):
+            x = sx + (LANE_BANK if side > 0 else mirror(LANE_BANK))
+            stack(x, track_y[net], 2, 4)
+            points.setdefault("bank_" + net, (x, track_y[net]))
+
+    # nbias on met3 along the tails' gates
+    xs = [x for x, _ in points["nbias"]]
+    hwire(MET3, min(xs) - STUB / 2, max(xs) + STUB / 2, points["nbias"][0][1], STUB)
+
+    # node tracks span the whole core, so that every node sees the same wiring
+    for net in order:
+        hwire(MET2, x0 + 0.2, x0 + width - 0.2, track_y[net], TRACK_WIDTH)
+
+    # taps and well; vss climbs at the left edge to the bank's tap columns
+    dev.tap_strip(D, TOP, "ptap", x0 - 1.0, x0 + width, ptap_y)
+    dev.tap_strip(D, TOP, "ntap", x0, x0 + width, ntap_y)
+    box(NWELL, x0 - 0.4, channel_top + 0.3, x0 + width + 0.4, ntap_y + 0.6)
+    points["track_y"] = track_y
+    points["ptap_y"], points["ntap_y"] = ptap_y, ntap_y
+    points["top"] = ntap_y + 0.6
+    return points
 
 
 # ============================================================================
-# Netlist of the ring, as drawn
+# Band bank
 # ============================================================================
+def draw_bank(x0, y0, points):
+    """Six columns of seven units over the stages; returns the band lines' y."""
+    switch_cells = [mos("nfet_01v8", w, 0.15, 1, reach=(1.0,)) for _, w in UNITS]
+    rows = []
+    y = y0
+    for (length, w), cell in zip(UNITS, switch_cells):
+        height = max(length + 0.6, w + 1.2)
+        rows.append((y, length, w, cell))
+        y += height + PLATE_GAP
+    top = y - PLATE_GAP
+    gate_lines = []
+    for c, node in enumerate(NODES):
+        cx = x0 + c * COLUMN_WIDTH
+        # ptap column for the switches' sources
+        dev.tap_column(D, TOP, "ptap", cx + 0.1, y0 - 0.3, top)
+        strap_x = cx + 3.2 + UNIT_WIDTH / 2
+        for k, (ry, length, w, cell) in enumerate(rows):
+            switch = Placed(cell, cx + 0.9, ry + 0.5)
+            dev.mim(D, TOP, cx + 3.0, ry + 0.2, UNIT_WIDTH, length)
+            # drain to the bottom plate on met3; the via stays 1.34 um from
+            # the capm (capm.11)
+            dx = switch.xs("drains")[0]
+            stack(dx, switch.drain_y, 2, 3)
+            hwire(MET3, dx - STUB / 2, cx + 3.6, switch.drain_y, STUB)
+            # source to the tap column on met2
+            hwire(MET2, cx + 0.2, switch.xs("sources")[0] + BAR / 2, switch.source_y, BAR)
+            stack(cx + 0.305, switch.source_y, 1, 2)
+            if c == 0:
+                gate_lines.append(switch.gate_y)
+            # gate to the row's band line on met2
+            stack(switch.x + 1.0, switch.gate_y, 1, 2)
+        # node strap on met4 down to the track via
+        bx, by = points["bank_" + node]
+        vwire(MET4, strap_x, rows[0][0] + 0.4, rows[-1][0] + rows[-1][1], 1.0)
+        hwire(MET4, min(bx, strap_x) - 0.2, max(bx, strap_x) + 0.2, y0 - 1.0, 0.6)
+        vwire(MET4, strap_x, y0 - 1.3, rows[0][0] + 0.5, 1.0)
+        vwire(MET4, bx, by - 0.2, y0 - 0.7, 0.4)
+    # the tap columns' vss line, joined to the core's substrate rail at the left
+    hwire(MET1, x0 - 1.0, x0 + 5 * COLUMN_WIDTH + 0.465, y0 - 0.7, 0.32)
+    for c in range(6):
+        box(MET1, x0 + c * COLUMN_WIDTH + 0.145, y0 - 0.86, x0 + c * COLUMN_WIDTH + 0.465, y0 - 0.3)
+
+    # band lines along each row, met2
+    for k, gy in enumerate(gate_lines):
+        hwire(MET2, x0 - 0.2, x0 + 6 * COLUMN_WIDTH - 0.4, gy, BAR)
+    return gate_lines, top
+
+
+
+# ============================================================================
+# Control part
+# ============================================================================
+# NMOS in a row over the substrate tap, PMOS mirrored above under the well
+# tap, each device with its gate, source and drain points on met3 stubs left
+# of its diffusion, and the nets on metal-2 tracks packed from the left in the
+# channel between the rows. The fingers are tall to keep the device count
+# low, so tap columns stand between the devices (LU.2, 15 um).
 # (name, kind, finger width, length, fingers, gate, source, drain)
-def stage_devices(stage, inp, inn, outp, outn):
-    tail = f"tail{stage}"
-    nmos = [
-        (f"XS{stage}.XIP", "nfet_lvt", 4.0, 0.15, 4, inp, tail, outn),
-        (f"XS{stage}.XT", "nfet", 4.0, 0.35, 16, "nbias", "vss", tail),
-        (f"XS{stage}.XIN", "nfet_lvt", 4.0, 0.15, 4, inn, tail, outp),
-    ]
-    pmos = [
-        (f"XS{stage}.XDP", "pfet_lvt", 3.0, 0.35, 4, outp, "vdd", outp),
-        (f"XS{stage}.XCP", "pfet_lvt", 3.0, 0.35, 2, outn, "vdd", outp),
-        (f"XS{stage}.XCN", "pfet_lvt", 3.0, 0.35, 2, outp, "vdd", outn),
-        (f"XS{stage}.XDN", "pfet_lvt", 3.0, 0.35, 4, outn, "vdd", outn),
-    ]
-    return nmos, pmos
-
-
-def gate_devices(name, kind, inputs, output):
-    """Static CMOS gates of the band decoder, one device a transistor."""
-    n_width, p_width = {"inv": (0.42, 0.84), "nand2": (0.84, 0.84), "nand3": (1.26, 0.84),
-                        "nor2": (0.42, 1.68), "nor3": (0.42, 2.52)}[kind]
-    nmos, pmos = [], []
-    letters = "abc"
-    if kind == "inv":
-        nmos.append((f"{name}.XN", "nfet", n_width, 0.15, 1, inputs[0], "vss", output))
-        pmos.append((f"{name}.XP", "pfet", p_width, 0.15, 1, inputs[0], "vdd", output))
-    elif kind.startswith("nand"):
-        chain = [output] + [f"{name}.x{i + 1}" for i in range(len(inputs) - 1)] + ["vss"]
-        for i, net in enumerate(inputs):
-            nmos.append((f"{name}.XN{letters[i]}", "nfet", n_width, 0.15, 1, net, chain[i + 1], chain[i]))
-            pmos.append((f"{name}.XP{letters[i]}", "pfet", p_width, 0.15, 1, net, "vdd", output))
-    else:
-        chain = [output] + [f"{name}.x{i + 1}" for i in range(len(inputs) - 1)] + ["vdd"]
-        for i, net in enumerate(inputs):
-            nmos.append((f"{name}.XN{letters[i]}", "nfet", n_width, 0.15, 1, net, "vss", output))
-            pmos.append((f"{name}.XP{letters[i]}", "pfet", p_width, 0.15, 1, net, chain[i + 1], chain[i]))
-    return nmos, pmos
-
-
-DECODER = [
-    ("XIEN", "inv", ["en"], "enb"),
-    ("XIB2", "inv", ["band2"], "b2n"),
-    ("XG1", "nor3", ["band2", "band1", "band0"], "t1n"),
-    ("XI1", "inv", ["t1n"], "t1"),
-    ("XG2", "nor2", ["band2", "band1"], "t2n"),
-    ("XI2", "inv", ["t2n"], "t2"),
-    ("XG3A", "nand2", ["band1", "band0"], "and10n"),
-    ("XG3", "nand2", ["b2n", "and10n"], "t3"),
-    ("XI4", "inv", ["b2n"], "t4"),
-    ("XG5A", "nor2", ["band1", "band0"], "or10n"),
-    ("XG5", "nor2", ["b2n", "or10n"], "t5"),
-    ("XG6", "nand2", ["band2", "band1"], "t6n"),
-    ("XI6", "inv", ["t6n"], "t6"),
-    ("XG7", "nand3", ["band2", "band1", "band0"], "t7n"),
-    ("XI7", "inv", ["t7n"], "t7"),
-]
-
 CONTROL_NMOS = [
-    ("XSVI", "nfet", 2.0, 0.15, 2, "en", "vss", "vir"),
-    ("XNVI", "nfet_nvt", 5.0, 0.9, 4, "vctrl", "vis", "vid"),
-    ("XNC", "nfet_lvt", 3.29, 0.15, 3, "vcas", "xref", "nbias"),
-    ("XNB", "nfet", 3.1, 0.35, 6, "nbias", "vss", "xref"),
-    ("XNOFF", "nfet", 1.0, 0.15, 1, "enb", "vss", "nbias"),
-    ("XRN", "nfet_lvt", 2.465, 0.15, 2, "vcas", "xrep", "vcas"),
-    ("XRT", "nfet", 3.1, 0.35, 3, "nbias", "vss", "xrep"),
+    ("XSVI", "nfet_01v8", 8.0, 0.15, 1, "en", "vss", "vir"),
+    ("XNVI", "nfet_03v3_nvt", 20.0, 0.9, 2, "vctrl", "vis", "vid"),
+    "tap",
+    ("XNOFF", "nfet_01v8", 1.0, 0.15, 1, "enb", "vss", "nbias"),
+    ("XNC", "nfet_01v8_lvt", 19.74, 0.15, 1, "vcas", "xref", "nbias"),
+    ("XRN", "nfet_01v8_lvt", 4.93, 0.15, 1, "vcas", "xrep", "vcas"),
+    "tap",
+    ("XNB", "nfet_01v8", 31.25, 0.5, 4, "nbias", "xnb", "xref"),
+    "tap",
+    ("XNB2", "nfet_01v8", 31.25, 0.5, 4, "nbias", "vss", "xnb"),
+    ("XRT", "nfet_01v8", 13.95, 0.5, 1, "nbias", "vss", "xrep"),
+    "tap",
 ]
 CONTROL_PMOS = [
-    ("XPPIN", "pfet_lvt", 4.0, 2.0, 2, "ib_ring", "vdd", "ib_ring"),
-    ("XPFIX", "pfet_lvt", 4.0, 2.0, 4, "ib_ring", "vdd", "fix"),
-    ("XSFIX", "pfet", 2.0, 0.15, 1, "enb", "fix", "nbias"),
-    ("XPVD", "pfet_lvt", 5.0, 1.0, 16, "vid", "vdd", "vid"),
-    ("XPVM", "pfet_lvt", 5.0, 1.0, 32, "vid", "vdd", "vim"),
-    ("XSVM", "pfet", 2.0, 0.15, 1, "enb", "vim", "nbias"),
-    ("XRP", "pfet_lvt", 3.34, 0.35, 5, "vcas", "vdd", "vcas"),
+    ("XPPIN", "pfet_01v8_lvt", 8.0, 2.0, 1, "ib_ring", "vdd", "ib_ring"),
+    ("XPFIX", "pfet_01v8_lvt", 32.0, 2.0, 1, "ib_ring", "vdd", "fix"),
+    ("XSFIX", "pfet_01v8", 4.0, 0.15, 1, "enb", "fix", "nbias"),
+    "tap",
+    ("XPVD", "pfet_01v8_lvt", 32.0, 1.0, 5, "vid", "vdd", "vid"),
+    "tap",
+    ("XPVM", "pfet_01v8_lvt", 32.0, 1.0, 10, "vid", "vdd", "vim"),
+    "tap",
+    ("XSVM", "pfet_01v8", 4.0, 0.15, 1, "enb", "vim", "nbias"),
+    ("XRP", "pfet_01v8_lvt", 16.7, 0.35, 1, "vcas", "vdd", "vcas"),
+    "tap",
 ]
-
-# band units: cap side and switch finger (two fingers a switch)
-UNITS = [(3.48, 1.32), (3.83, 1.585), (4.205, 1.9), (4.62, 2.28), (5.075, 2.735),
-         (5.575, 3.285), (6.12, 3.94)]
-NODES = ["p1", "n1", "p2", "n2", "outp", "outn"]
+RESISTOR = (0.69, 16.0)       # XRVI, vis to vir
+CHANNEL_TRACK = 0.4
+CHANNEL_PITCH = 0.8
 
 
-# ============================================================================
-# Rows, stubs and channel
-# ============================================================================
-stubs = []          # (net, x, y of the terminal, 'n' or 'p')
+def column_after(x, offset):
+    count = int((x - offset * dev.COLUMN) / dev.COLUMN + 0.999999)
+    return snap(offset * dev.COLUMN + count * dev.COLUMN)
 
 
-def place_device(row, device, base_y, side):
-    name, kind, finger, length, fingers, gate, source, drain = device
-    info = transistor(kind, finger, length, fingers)
-    x = row.place(name, info, (gate, source, drain))
-    trans = db.DTrans(db.DTrans.M0 if row.mirrored else db.DTrans.R0, db.DVector(x, base_y))
-    B.top.insert(db.DCellInstArray(info["cell"].cell_index(), trans))
-    for key, net in zip("gsd", (gate, source, drain)):
-        point = trans * db.DPoint(*info["terminals"][key])
-        stubs.append((net, point.x, point.y, side))
-    return x, info
+def draw_control(x0, ptap_y, reach):
+    """Control rows and channel from x0. `reach` gives the x that the track
+    of a net leaving the block must run to. Returns track y and the edges."""
+    stubs = []           # (net, x, y, side)
+    taps = []            # (x, side)
+    placed = []
 
+    def height(devices):
+        return max(dev.transistor(D, *d[1:5])["height"] for d in devices if d != "tap")
 
-def tap_strip(x1, x2, y, implant, rail_net):
-    """Tap row with its met1 rail, centred on y."""
-    B.box(B.top, TAP, x1, y - 0.205, x2, y + 0.205)
-    B.box(B.top, implant, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    cut_row(B.top, LICON, x1, x2, y, CUT, CUT_PITCH, 0.12)
-    B.box(B.top, LI, x1, y - 0.085, x2, y + 0.085)
-    cut_row(B.top, MCON, x1 + 0.05, x2 - 0.05, y, CUT, MCON_PITCH, 0.0)
-    B.box(B.top, MET1, x1, y - 0.16, x2, y + 0.16)
+    def arrange(devices, offset):
+        x, items = x0 + 1.0, []
+        for device in devices:
+            if device == "tap":
+                x = snap(x + 0.2)
+                items.append(("tap", x))
+                x += 1.2
+                continue
+            info = dev.transistor(D, *device[1:5])
+            x = column_after(x, offset)
+            items.append((device, info, x))
+            x += info["width"]
+        return items, x
 
+    nmos_items, nmos_right = arrange(CONTROL_NMOS, 0)
+    pmos_items, pmos_right = arrange(CONTROL_PMOS, 0.5)
+    resistor = dev.resistor(D, *RESISTOR)
+    resistor_x = snap(max(nmos_right, pmos_right) + 1.5)
+    right = resistor_x + 2.5
 
-def mim(x, y, side):
-    """cap_mim_m3_1 of side x side um; bottom plate met3 0.2 round the capm."""
-    B.box(B.top, MET3, x, y, x + side + 0.4, y + side + 0.4)
-    B.box(B.top, CAPM, x + 0.2, y + 0.2, x + side + 0.2, y + side + 0.2)
-    inner = (x + 0.5, y + 0.5, x + side - 0.1, y + side - 0.1)
-    count = int((inner[2] - inner[0] - 0.2) / 0.4 + 1e-6) + 1
-    for i in range(count):
-        for j in range(count):
-            vx, vy = inner[0] + i * 0.4, inner[1] + j * 0.4
-            B.box(B.top, VIA3, vx, vy, vx + 0.2, vy + 0.2)
-    B.box(B.top, MET4, x + 0.4, y + 0.4, x + side, y + side)
+    nmos_base = ptap_y + 1.2
+    nmos_top = nmos_base + height(CONTROL_NMOS)
+    channel_bottom = nmos_top + 0.8
 
+    # terminal points
+    for item in nmos_items:
+        if item[0] == "tap":
+            taps.append((item[1], "n"))
+            continue
+        device, info, x = item
+        for key, net in zip("gsd", device[5:8]):
+            px, py = info["points"][key]
+            stubs.append((net, x + px, nmos_base + py, "n"))
+    pmos_points = []
+    for item in pmos_items:
+        if item[0] == "tap":
+            continue
+        device, info, x = item
+        for key, net in zip("gsd", device[5:8]):
+            px, py = info["points"][key]
+            pmos_points.append((net, x + px, py))
+    resistor_points = [("vis", resistor_x, resistor["points"]["b"][1]),
+                       ("vir", resistor_x + dev.COLUMN, resistor["points"]["a"][1])]
 
-def resistor(x, top):
-    """res_high_po 0.35 x 16 um, vertical, heads at top and top - 20.16."""
-    length, head = 16.0, 2.08
-    bottom = top - length - 2 * head
-    B.box(B.top, POLY, x - 0.175, bottom, x + 0.175, top)
-    B.box(B.top, POLYRES, x - 0.175, bottom + head, x + 0.175, top - head)
-    B.box(B.top, RPM, x - 0.635, bottom - 0.2, x + 0.635, top + 0.2)
-    B.box(B.top, PSDM, x - 0.5, bottom - 0.3, x + 0.5, top + 0.3)
-    B.box(B.top, NPC, x - 0.27, bottom - 0.095, x + 0.27, top + 0.095)
-    ends = []
-    for y1 in (top - head, bottom + 0.08):
-        B.box(B.top, LICON, x - 0.095, y1, x + 0.095, y1 + 2.0)
-        B.box(B.top, LI, x - 0.175, y1 - 0.08, x + 0.175, y1 + 2.08)
-        cut_column(B.top, MCON, x, y1, y1 + 2.0, CUT, MCON_PITCH, 0.0)
-        B.box(B.top, MET1, x - 0.16, y1 - 0.05, x + 0.16, y1 + 2.05)
-        ends.append(y1 + 1.0)
-    return ends
-
-
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds"
-
-    control_n, control_p = [], []
-    for name, kind, inputs, output in DECODER:
-        n, p = gate_devices(name, kind, inputs, output)
-        control_n += n
-        control_p += p
-    control_n += CONTROL_NMOS
-    control_p += CONTROL_PMOS
-    wiring = [("outn", "outp", "p1", "n1"), ("p1", "n1", "p2", "n2"), ("p2", "n2", "outp", "outn")]
-    stages = [stage_devices(s, *w) for s, w in enumerate(wiring, start=1)]
-
-    def height(device):
-        return transistor(*device[1:5])["height"]
-
-    nmos_height = max(height(d) for d in control_n + sum((s[0] for s in stages), []))
-    pmos_height = max(height(d) for d in control_p + sum((s[1] for s in stages), []))
-
-    # NMOS row: control part, a gap for the resistor and the bank lines, stages
-    nmos_row = Row(0.0, False, 0)
-    pmos_row = Row(0.0, True, 0.5)
-    for device in control_n:
-        place_device(nmos_row, device, 0.0, "n")
-    resistor_x = nmos_row.column_after(nmos_row.x + 1.0)
-    line_x = resistor_x + 4 * COLUMN
-    core_x = line_x + 12 * COLUMN
-
-    # stage slots of equal pitch; two free columns in each carry the node trunks
-    slot = 30 * COLUMN
-    trunks = {}
-    for s, (nmos, pmos) in enumerate(stages):
-        trunk_x = nmos_row.column_after(core_x + s * slot)
-        nmos_row.skip_to(trunk_x + 2 * COLUMN)
-        for device in nmos:
-            place_device(nmos_row, device, 0.0, "n")
-        outputs = wiring[s][2:]
-        trunks[outputs[0]] = trunk_x
-        trunks[outputs[1]] = trunk_x + COLUMN
-    core_right = core_x + 3 * slot
-
-    # channel tracks, left-edge packing of each net's span; the ring nodes
-    # span the whole core so that the six see equal wiring
-    channel_bottom = nmos_height + 0.8
+    # tracks packed from the left over each net's span
     spans = {}
-    for net, x, _, _ in stubs:
+    for net, x, *_ in stubs + [(n, x, 0) for n, x, _ in pmos_points] + [(n, x, 0) for n, x, _ in resistor_points]:
         lo, hi = spans.get(net, (x, x))
         spans[net] = (min(lo, x), max(hi, x))
-
-    # PMOS placement needs the channel height, so the PMOS spans are
-    # estimated from their row first and tracks are laid out after.
-    pmos_positions = []
-    probe = Row(0.0, True, 0.5)
-    for device in control_p:
-        x = probe.place(device[0], transistor(*device[1:5]), None)
-        pmos_positions.append(x)
-    for s, (nmos, pmos) in enumerate(stages):
-        probe.skip_to(core_x + s * slot + 0.64)
-        for device in pmos:
-            x = probe.place(device[0], transistor(*device[1:5]), None)
-            pmos_positions.append(x)
-    for device, x in zip(control_p + sum((s[1] for s in stages), []), pmos_positions):
-        for offset, net in zip((0.0, COLUMN, 2 * COLUMN), device[5:8]):
-            lo, hi = spans.get(net, (x + offset, x + offset))
-            spans[net] = (min(lo, x + offset), max(hi, x + offset))
-
-    # bank lines and the supplies' own stubs
-    bank_nets = [f"t{k}" for k in range(1, 8)] + ["vss"]
-    for k, net in enumerate(bank_nets):
-        lo, hi = spans.get(net, (line_x, line_x))
-        spans[net] = (min(lo, line_x + k * COLUMN), max(hi, line_x + k * COLUMN))
-    vdd_x = line_x + 8.5 * COLUMN
-    lo, hi = spans["vdd"]
-    spans["vdd"] = (min(lo, vdd_x), max(hi, vdd_x))
-    node_lo = min([core_x - 0.5] + [spans[net][0] for net in trunks])
-    node_hi = max([core_right] + [spans[net][1] for net in trunks])
-    for net in trunks:
-        spans[net] = (node_lo, node_hi)
-    resistor_top = -3.0
-    lo, hi = spans["vis"]
-    spans["vis"] = (min(lo, resistor_x), max(hi, resistor_x))
-    lo, hi = spans["vir"]
-    spans["vir"] = (min(lo, resistor_x + COLUMN), max(hi, resistor_x + COLUMN))
-    ports = ["vctrl", "band2", "band1", "band0", "en", "outp", "outn", "ib_ring", "vdd", "vss"]
-    for net in ports:
+    # supplies reach their tap rails at the block's left edge
+    supply_x = {"vss": x0 - 0.2, "vdd": x0 + 0.5}
+    for net, x in supply_x.items():
         lo, hi = spans[net]
-        spans[net] = (min(lo, -1.0), hi)
+        spans[net] = (min(lo, x), hi)
+    for net, x in reach.items():
+        lo, hi = spans[net]
+        x = right + 0.6 if x is None else x      # None: just past the right edge
+        spans[net] = (min(lo, x), max(hi, x))
+    tracks, ends = {}, []
+    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(ends):
+            if end + 1.2 < lo:
+                ends[index] = hi
+                tracks[net] = index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(hi)
+    track_y = {net: channel_bottom + 0.4 + index * CHANNEL_PITCH for net, index in tracks.items()}
+    channel_top = channel_bottom + 0.4 + len(ends) * CHANNEL_PITCH
+    pmos_base = channel_top + 0.6 + height(CONTROL_PMOS)
+    ntap_y = pmos_base + 1.2
 
-    tracks = {}
-    ends = []
+    # devices
+    for item in nmos_items:
+        if item[0] != "tap":
+            D.place(item[1], item[2], nmos_base)
+    for item in pmos_items:
+        if item[0] == "tap":
+            taps.append((item[1], "p"))
+            continue
+        device, info, x = item
+        trans = D.place(info, x, pmos_base, mirrored=True)
+        for key, net in zip("gsd", device[5:8]):
+            point = trans * db.DPoint(*info["points"][key])
+            stubs.append((net, point.x, point.y, "p"))
+
+    # resistor standing right of the rows, heads brought up on stubs
+    res_y = nmos_base
+    D.place(resistor, resistor_x, res_y)
+    for net, x, y in resistor_points:
+        head_x, head_y = resistor_x, res_y + y
+        if x != resistor_x:
+            box(MET1, head_x - 0.16, head_y - 0.16, x + 0.16, head_y + 0.16)
+        stubs.append((net, x, head_y, "r"))
+
+    # stubs and tracks
+    for net, (lo, hi) in spans.items():
+        hwire(MET2, lo - 0.3, hi + 0.3, track_y[net], CHANNEL_TRACK)
+    for net, x, y, side in stubs:
+        ty = track_y[net]
+        if side == "r":
+            stack(x, y, 1, 3)
+        else:
+            stack(x, y, 2, 3)
+        vwire(MET3, x, min(y, ty), max(y, ty), STUB)
+        stack(x, ty, 2, 3)
+
+    # taps: rails, and columns between the devices
+    dev.tap_strip(D, TOP, "ptap", x0 - 0.5, right, ptap_y)
+    dev.tap_strip(D, TOP, "ntap", x0 - 0.5, right, ntap_y)
+    box(NWELL, x0 - 0.9, channel_top + 0.3, right + 0.4, ntap_y + 0.6)
+    for net, rail in (("vss", ptap_y), ("vdd", ntap_y)):
+        x, ty = supply_x[net], track_y[net]
+        stack(x, rail, 1, 3)
+        vwire(MET3, x, min(rail, ty), max(rail, ty), STUB)
+        stack(x, ty, 2, 3)
+    for x, side in taps:
+        if side == "n":
+            dev.tap_column(D, TOP, "ptap", x, nmos_base, nmos_top - 0.5, rail=ptap_y)
+        else:
+            dev.tap_column(D, TOP, "ntap", x, pmos_base - height(CONTROL_PMOS) + 0.5, pmos_base, rail=ntap_y)
+    return dict(track_y=track_y, right=right, ntap_y=ntap_y, top=ntap_y + 0.6,
+                channel=(channel_bottom, channel_top))
+
+
+# ============================================================================
+# Band decoder in kit logic cells
+# ============================================================================
+# One row of sky130_fd_sc_hd cells with well taps, its pins brought up on
+# met2 to met3 tracks above. Pin points are spots inside each cell's li1 pin
+# shape (the kit's LEF) where an mcon fits.
+CELL_FILE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                         "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+LOGIC = {
+    "inv_1":         dict(width=1.38, pins={"A": (0.485, 1.195), "Y": (0.885, 1.90)}),
+    "nand2_1":       dict(width=1.38, pins={"B": (0.26, 1.19), "Y": (0.70, 1.90), "A": (1.105, 1.20)}),
+    "nor2_1":        dict(width=1.38, pins={"B": (0.26, 1.20), "Y": (0.69, 1.19), "A": (1.12, 1.20)}),
+    "tapvpwrvgnd_1": dict(width=0.46, pins={}),
+}
+DECODER = [
+    ("tap", "tapvpwrvgnd_1", {}),
+    ("XIEN", "inv_1", {"A": "en", "Y": "enb"}),
+    ("XIB2", "inv_1", {"A": "band2", "Y": "b2n"}),
+    ("XIB1", "inv_1", {"A": "band1", "Y": "b1n"}),
+    ("XN10", "nor2_1", {"A": "band1", "B": "band0", "Y": "nor10"}),
+    ("XA10", "nand2_1", {"A": "band1", "B": "band0", "Y": "nand10"}),
+    ("tap", "tapvpwrvgnd_1", {}),
+    ("XT1", "nand2_1", {"A": "b2n", "B": "nor10", "Y": "t1"}),
+    ("XT5", "nor2_1", {"A": "b2n", "B": "nor10", "Y": "t5"}),
+    ("XT2", "nand2_1", {"A": "b2n", "B": "b1n", "Y": "t2"}),
+    ("XT6", "nor2_1", {"A": "b2n", "B": "b1n", "Y": "t6"}),
+    ("tap", "tapvpwrvgnd_1", {}),
+    ("XT3", "nand2_1", {"A": "b2n", "B": "nand10", "Y": "t3"}),
+    ("XT7", "nor2_1", {"A": "b2n", "B": "nand10", "Y": "t7"}),
+    ("XT4", "inv_1", {"A": "b2n", "Y": "t4"}),
+    ("tap", "tapvpwrvgnd_1", {}),
+]
+LOGIC_TRACK = 0.33
+LOGIC_PITCH = 0.7
+
+
+def logic_cell(name):
+    key = ("logic", name)
+    if key not in D.cells:
+        source = db.Layout()
+        source.read(CELL_FILE)
+        kit_cell = source.cell("sky130_fd_sc_hd__" + name)
+        if kit_cell is None:
+            raise SystemExit(f"ring.py: no sky130_fd_sc_hd__{name} in {CELL_FILE}")
+        cell = D.layout.create_cell("sky130_fd_sc_hd__" + name)
+        cell.copy_tree(kit_cell)
+        D.cells[key] = cell
+    return D.cells[key]
+
+
+def pin_stack(x, y):
+    """li1 pin to met2: mcon, met1 pad, via1 with a narrow met2 pad."""
+    box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(MET1, x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+    box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def track_stack(x, y):
+    """met2 stub onto a met3 track: via2 with a narrow met2 pad."""
+    box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    box(MET3, x - 0.4, y - LOGIC_TRACK / 2, x + 0.4, y + LOGIC_TRACK / 2)
+
+
+def track_via3(x, y):
+    """met3 track up to met4: via3 inside the track's width, met4 pad."""
+    box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(MET3, x - 0.2, y - LOGIC_TRACK / 2, x + 0.2, y + LOGIC_TRACK / 2)
+    box(MET4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def draw_decoder(x0, y0, reach):
+    """Logic row with its rails at y0 and y0 + 2.72; `reach` gives the x that
+    the track of a net leaving the row must run to."""
+    pins = []
+    x = x0
+    for name, kind, nets in DECODER:
+        cell = logic_cell(kind)
+        TOP.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y0)))))
+        for pin, net in nets.items():
+            px, py = LOGIC[kind]["pins"][pin]
+            pins.append((net, x + px, y0 + py))
+        x += LOGIC[kind]["width"]
+    right = x
+
+    spans = {}
+    for net, px, _ in pins:
+        lo, hi = spans.get(net, (px, px))
+        spans[net] = (min(lo, px), max(hi, px))
+    for net, rx in reach.items():
+        lo, hi = spans[net]
+        spans[net] = (min(lo, rx), max(hi, rx))
+    tracks, ends = {}, []
     for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
         for index, end in enumerate(ends):
             if end + 1.0 < lo:
@@ -470,119 +592,96 @@ def main():
         else:
             tracks[net] = len(ends)
             ends.append(hi)
-    track_y = {net: channel_bottom + 0.4 + index * TRACK_PITCH for net, index in tracks.items()}
-    channel_top = channel_bottom + 0.4 + len(ends) * TRACK_PITCH
-    pmos_base = channel_top + 0.6 + pmos_height
-
-    for device in control_p:
-        place_device(pmos_row, device, pmos_base, "p")
-    for s, (nmos, pmos) in enumerate(stages):
-        pmos_row.skip_to(core_x + s * slot + 0.64)
-        for device in pmos:
-            place_device(pmos_row, device, pmos_base, "p")
-    right = max(nmos_row.x, pmos_row.x, core_right) + 1.0
-
-    # tracks and stubs
+    channel = y0 + 2.96 + 0.6
+    track_y = {net: channel + LOGIC_TRACK / 2 + index * LOGIC_PITCH for net, index in tracks.items()}
     for net, (lo, hi) in spans.items():
-        y = track_y[net]
-        B.box(B.top, MET2, lo - 0.3, y - TRACK / 2, hi + 0.3, y + TRACK / 2)
-    for net, x, y, side in stubs:
-        ty = track_y[net]
-        B.box(B.top, MET3, x - STUB / 2, min(y, ty) - STUB / 2, x + STUB / 2, max(y, ty) + STUB / 2)
-        via23(B.top, x, ty)
+        hwire(MET3, lo - 0.4, hi + 0.4, track_y[net], LOGIC_TRACK)
+    for net, px, py in pins:
+        pin_stack(px, py)
+        vwire(MET2, px, py, track_y[net], 0.14)
+        track_stack(px, track_y[net])
+    top = channel + len(ends) * LOGIC_PITCH
+    return dict(track_y=track_y, right=right, top=top, spans=spans)
 
-    # taps and wells
-    tap_strip(-1.0, right, -1.2, PSDM, "vss")
-    tap_strip(-1.0, right, pmos_base + 1.2, NSDM, "vdd")
-    B.box(B.top, NWELL, -1.4, channel_top + 0.3, right + 0.4, pmos_base + 1.8)
-    via12(B.top, vdd_x, pmos_base + 1.2)
-    via23(B.top, vdd_x, pmos_base + 1.2)
-    B.box(B.top, MET3, vdd_x - STUB / 2, track_y["vdd"], vdd_x + STUB / 2, pmos_base + 1.2)
-    via23(B.top, vdd_x, track_y["vdd"])
 
-    # resistor under the row, its two heads brought up on stubs
-    head_top, head_bottom = resistor(resistor_x, resistor_top)
-    for x, y, net in ((resistor_x, head_top, "vis"), (resistor_x + COLUMN, head_bottom, "vir")):
-        if x != resistor_x:
-            B.box(B.top, MET1, resistor_x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        via12(B.top, x, y)
-        via23(B.top, x, y)
-        B.box(B.top, MET3, x - STUB / 2, y, x + STUB / 2, track_y[net])
-        via23(B.top, x, track_y[net])
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds"
 
-    # band bank under the stages
-    bank_top = -4.0
-    rows = []
-    y = bank_top
-    for side, finger in reversed(UNITS):
-        plate = side + 0.4
-        base = y - plate
-        rows.append((base, side, finger))
-        y = base - 1.2
-    rows.reverse()                      # unit 1 first
-    column_width = 2 * COLUMN + 0.6 + 0.3 + 2 * 0.45 + 0.6 + 0.8 + UNITS[-1][0] + 0.4 + 1.8
-    for c, node in enumerate(NODES):
-        stage = c // 2
-        x0 = core_x + stage * slot + (c % 2) * (column_width + 1.0)
-        trunk_bank_x = x0 + column_width - 0.6
-        for k, (base, side, finger) in enumerate(rows):
-            info = transistor("nfet", finger, 0.15, 2, "d")
-            switch_y = base + 0.6
-            trans = db.DTrans(db.DTrans.R0, db.DVector(x0 + 0.8, switch_y))
-            B.top.insert(db.DCellInstArray(info["cell"].cell_index(), trans))
-            cap_x = x0 + 0.8 + info["width"] + 0.2
-            mim(cap_x, base, side)
-            drain = trans * db.DPoint(*info["terminals"]["d"])
-            B.box(B.top, MET3, drain.x - STUB / 2, drain.y - STUB / 2, cap_x + 0.5, drain.y + STUB / 2)
-            B.box(B.top, MET4, x0 + 0.8 + info["width"] + 0.6, base + side / 2 - 0.5,
-                  trunk_bank_x + 0.5, base + side / 2 + 0.5)
-        # up to the channel on met4, over the NMOS row; the two nodes of a
-        # stage jog at different heights
-        jog = -3.4 if c % 2 == 0 else -2.6
-        B.box(B.top, MET4, trunk_bank_x - 0.5, rows[0][0], trunk_bank_x + 0.5, jog + 0.4)
-        tx = trunks[node]
-        B.box(B.top, MET4, min(tx, trunk_bank_x) - 0.5, jog, max(tx, trunk_bank_x) + 0.5, jog + 0.4)
-        B.box(B.top, MET4, tx - 0.2, jog, tx + 0.2, track_y[node] + 0.2)
-        via34(B.top, tx, track_y[node])
-        via23(B.top, tx, track_y[node])
-        # ptap column at the left, tying the vss lines
-        B.box(B.top, TAP, x0, rows[0][0], x0 + 0.41, bank_top)
-        B.box(B.top, PSDM, x0 - 0.125, rows[0][0] - 0.125, x0 + 0.535, bank_top + 0.125)
-        cut_column(B.top, LICON, x0 + 0.205, rows[0][0], bank_top, CUT, CUT_PITCH, 0.12)
-        B.box(B.top, LI, x0 + 0.12, rows[0][0], x0 + 0.29, bank_top)
-        cut_column(B.top, MCON, x0 + 0.205, rows[0][0] + 0.05, bank_top - 0.05, CUT, MCON_PITCH, 0.0)
-        B.box(B.top, MET1, x0 + 0.045, rows[0][0], x0 + 0.365, bank_top)
-    bank_right = core_x + 2 * slot + 2 * (column_width + 1.0)
-    for k, (base, side, finger) in enumerate(rows):
-        switch_y = base + 0.6
-        gate_y = switch_y - 0.32
-        source_y = switch_y + 0.23
-        tx = line_x + k * COLUMN
-        B.box(B.top, MET2, tx - 0.2, gate_y - 0.1, bank_right, gate_y + 0.1)
-        via23(B.top, tx, gate_y)
-        B.box(B.top, MET3, tx - STUB / 2, gate_y, tx + STUB / 2, track_y[f"t{k + 1}"])
-        via23(B.top, tx, track_y[f"t{k + 1}"])
-        vx = line_x + 7 * COLUMN
-        B.box(B.top, MET2, vx - 0.2, source_y - 0.16, bank_right, source_y + 0.16)
-        via23(B.top, vx, source_y)
-        for c in range(6):
-            x0 = core_x + (c // 2) * slot + (c % 2) * (column_width + 1.0)
-            B.box(B.top, VIA1, x0 + 0.13, source_y - 0.075, x0 + 0.28, source_y + 0.075)
-    vx = line_x + 7 * COLUMN
-    B.box(B.top, MET3, vx - STUB / 2, rows[0][0], vx + STUB / 2, track_y["vss"])
-    via12(B.top, vx, -1.2)
-    via23(B.top, vx, -1.2)
-    via23(B.top, vx, track_y["vss"])
+    # control part at the left, stages right of it
+    en_x, enb_x = -1.0, -1.8
+    control = draw_control(0.0, 0.0, {"nbias": None, "en": en_x, "enb": enb_x, "vctrl": -0.5, "ib_ring": -0.5})
+    ctrl_right = control["right"]
+    core_x = snap(ctrl_right + 4.5)
+    points = draw_core(core_x, 0.0)
+    bank_y = points["top"] + 2.0
+    lines, bank_top = draw_bank(core_x, bank_y, points)
 
-    # ports and probe points on the tracks
-    for net in ports + ["p1", "n1", "p2", "n2", "nbias"]:
-        lo, _ = spans[net]
-        B.label(MET2, lo, track_y[net], net)
+    # substrate: the core's rail on to the control's, up at the left edge to
+    # the bank's tap columns
+    hwire(MET1, ctrl_right, core_x, 0.0, 0.32)
+    stack(core_x - 0.6, 0.0, 1, 2)
+    stack(core_x - 0.6, bank_y - 0.7, 1, 2)
+    vwire(MET2, core_x - 0.6, 0.0, bank_y - 0.7, 0.4)
 
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    B.layout.write(out)
-    bbox = B.top.dbbox()
-    print(f"ring: {bbox.width():.2f} x {bbox.height():.2f} um, {len(stubs)} stubs, {len(ends)} tracks")
+    # supply: the core's well tap up to the control's
+    vdd_x = core_x - 1.6
+    hwire(MET1, vdd_x - 0.3, core_x, points["ntap_y"], 0.32)
+    hwire(MET1, ctrl_right - 0.5, vdd_x + 0.3, control["ntap_y"], 0.32)
+    stack(vdd_x, points["ntap_y"], 1, 3)
+    stack(vdd_x, control["ntap_y"], 1, 3)
+    vwire(MET3, vdd_x, points["ntap_y"], control["ntap_y"], STUB)
+
+    # nbias: the control's track down to the tails' gate line
+    nbias_x = ctrl_right + 0.6
+    ny = control["track_y"]["nbias"]
+    stack(nbias_x, ny, 2, 3)
+    gate_y = points["nbias"][0][1]
+    vwire(MET3, nbias_x, gate_y, ny, STUB)
+    hwire(MET3, nbias_x - STUB / 2, points["nbias"][0][0], gate_y, STUB)
+
+    # decoder above the control part; its outputs climb on met4 lanes to the
+    # band lines
+    decoder_y = control["top"] + 1.5
+    lane_x = {f"t{k + 1}": core_x - 2.4 - 0.8 * k for k in range(7)}
+    reach = dict(lane_x)
+    reach.update({"en": en_x, "enb": enb_x, "band0": -0.5, "band1": -0.5, "band2": -0.5})
+    decoder = draw_decoder(1.0, decoder_y, reach)
+    for k, y in enumerate(lines):
+        net = f"t{k + 1}"
+        x, ty = lane_x[net], decoder["track_y"][net]
+        track_via3(x, ty)
+        vwire(MET4, x, min(y, ty) - 0.2, max(y, ty) + 0.2, 0.4)
+        stack(x, y, 2, 4)
+        hwire(MET2, x - 0.2, core_x, y, BAR)
+
+    # en and enb between the decoder's tracks (met3) and the control's (met2)
+    for net, x in (("en", en_x), ("enb", enb_x)):
+        top_y, low_y = decoder["track_y"][net], control["track_y"][net]
+        track_via3(x, top_y)
+        stack(x, low_y, 2, 4)
+        vwire(MET4, x, low_y - 0.2, top_y + 0.2, 0.4)
+
+    # decoder rails: ground along to the bank's first tap column, supply down
+    # to the control's well tap
+    hwire(MET1, decoder["right"] - 0.5, core_x + 0.465, decoder_y, 0.48)
+    hwire(MET1, 0.3, 1.2, decoder_y + 2.72, 0.48)
+    stack(0.5, decoder_y + 2.72, 1, 2)
+    stack(0.5, control["ntap_y"], 1, 2)
+    vwire(MET2, 0.5, control["ntap_y"], decoder_y + 2.72, 0.3)
+
+    # ports and probe points
+    for net in ("vctrl", "ib_ring"):
+        D.label(MET2, -0.4, control["track_y"][net], net)
+    for net in ("en", "band0", "band1", "band2"):
+        D.label(MET3, -0.4, decoder["track_y"][net], net)
+    for net, y in points["track_y"].items():
+        D.label(MET2, core_x + 3 * SLICE - 0.3, y, net)
+    D.label(MET3, points["nbias"][0][0], gate_y, "nbias")
+    D.label(MET1, core_x + 1.0, 0.0, "vss")
+    D.label(MET1, core_x + 1.0, points["ntap_y"], "vdd")
+
+    width, height = D.write(out)
+    print(f"ring: {width:.2f} x {height:.2f} um, area {width * height:.0f} um2")
 
 
 if __name__ == "__main__":
