@@ -6,6 +6,7 @@
 #include "loop_sim.hpp"
 #include "measure_blocks.hpp"
 #include "noise.hpp"
+#include "ring_table.hpp"
 #include "spice_run.hpp"
 #include "waveform.hpp"
 
@@ -350,6 +351,8 @@ int run_bench()
     LoopParams params = measure_blocks(corner);
     check_parameters(params);
     print_parameters(params, "transistors, block runs of this bench");
+    print_pushing(params.ring, params.ring_other);
+    print_lock_points(params.ring, params.ring_other);
     save_parameters(params, corner.folder + "/loop_params.txt");
 
     std::string case_log = corner.folder + "/model_cases.log";

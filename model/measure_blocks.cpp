@@ -10,6 +10,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <future>
 #include <sstream>
 
 namespace scuclk::model {
@@ -642,6 +643,8 @@ BandCurve measure_control_pole(const Corner& corner)
 // ============================================================================
 // Every block
 // ============================================================================
+// The block runs, the ring table at the corner's temperature and the one at
+// the other end go side by side, three ngspice runs at most.
 LoopParams measure_blocks(const Corner& corner)
 {
     LoopParams params;
@@ -650,19 +653,25 @@ LoopParams measure_blocks(const Corner& corner)
     params.temp = corner.temp;
     params.reference = reference_frequency;
 
+    auto own = std::async(std::launch::async, [&corner] {
+        return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own");
+    });
+    auto other = std::async(std::launch::async, [&corner] {
+        return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other");
+    });
+
     Ladder ladder;
     measure_pump(corner, params.pump, ladder);
     params.tap_low = ladder.low;
     params.tap_mid = ladder.mid;
     params.tap_high = ladder.high;
-
     params.filter = measure_filter(corner, ladder.mid);
     params.pfd_reset = measure_pfd_reset(corner, ladder.mid);
     params.divider_delay = measure_divider_delay(corner, ladder.mid);
     params.control_pole = measure_control_pole(corner);
-    params.ring = measure_ring_table(corner, corner.vdd, corner.temp, "ring_own");
-    params.ring_other = measure_ring_table(corner, corner.vdd, other_temperature(corner.temp),
-                                           "ring_other");
+
+    params.ring = own.get();
+    params.ring_other = other.get();
     return params;
 }
 

@@ -10,6 +10,7 @@
 #include <complex>
 #include <cstdio>
 #include <fstream>
+#include <future>
 #include <numeric>
 #include <sstream>
 
@@ -263,6 +264,20 @@ Sensitivity impulse_sensitivity(const std::vector<double>& free_edges,
                      capacitances.end());
     result.capacitance = capacitances[capacitances.size() / 2];
     return result;
+}
+
+EdgeLine edge_line(const std::vector<double>& edges, int cycles)
+{
+    if (cycles < 1 || edges.size() < std::size_t(cycles + 1))
+        throw MeasureError(std::to_string(edges.size()) + " edges, too few for a line over " +
+                           std::to_string(cycles) + " cycles");
+    for (int k = 0; k <= cycles; ++k) {
+        if (!std::isfinite(edges[k]))
+            throw MeasureError("edge " + std::to_string(k) + " is not a number");
+        if (k > 0 && !(edges[k] > edges[k - 1]))
+            throw MeasureError("edges do not rise at edge " + std::to_string(k));
+    }
+    return {edges[0], (edges[cycles] - edges[0]) / cycles};
 }
 
 // ============================================================================
@@ -558,19 +573,21 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
 {
     const std::string folder = corner.folder + "/";
 
-    // free run long enough for the kicks and the bias step, with the ring
-    // up to 12% below the carrier
-    double estimate_stop = settle_time + (kick_count * kick_spacing + 4) * 1.12 / carrier +
-                           bias_settle + bias_window;
-    run_ngspice(corner, "jitter_ring_free",
-                ring_transient(corner, band, vctrl, estimate_stop, "", "jitter_ring_free.txt"));
-    Table free_run = Table::read(folder + "jitter_ring_free.txt");
-    auto free_edges = differential_edges(free_run);
-    auto settled = edges_between(free_edges, settle_time, estimate_stop);
-    if (settled.size() < std::size_t(kick_count * kick_spacing + 4))
-        throw MeasureError("free ring run has " + std::to_string(settled.size()) +
-                           " settled edges, too few for the kicks");
-    double period = (settled[kick_spacing * 2] - settled[0]) / (kick_spacing * 2);
+    // A short pilot of the free run gives the settled period, and the kick
+    // times follow from it, so that the free and the kicked run can go side
+    // by side. The ring is settled at settle_time (at tt on the schematic its
+    // edges stay within 0.05 ps of the pilot's line over the kicks), and a
+    // free run that leaves the line by 5% of a period is refused.
+    const int pilot_cycles = 2 * kick_spacing;
+    double pilot_stop = settle_time + (pilot_cycles + 2) * 1.12 / carrier;
+    run_ngspice(corner, "jitter_ring_pilot",
+                ring_transient(corner, band, vctrl, pilot_stop, "", "jitter_ring_pilot.txt"));
+    const EdgeLine pilot = edge_line(
+        edges_between(differential_edges(Table::read(folder + "jitter_ring_pilot.txt")), settle_time,
+                      pilot_stop),
+        pilot_cycles);
+    const double pilot_period = pilot.period;
+    auto predicted = [&](int edge) { return pilot.at(edge); };
 
     // kicks at spread phases, one every kick_spacing cycles, nodes in turn
     const int stage_count = int(kicked_stages.size());
@@ -582,7 +599,7 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
     const double amplitude = kick_charge / (kick_flat + kick_rise);
     for (int k = 0; k < kick_count; ++k) {
         int s = k % stage_count;
-        double start = settled[1 + k * kick_spacing] + (k / stage_count + 0.5) / phases * period -
+        double start = predicted(1 + k * kick_spacing) + (k / stage_count + 0.5) / phases * pilot_period -
                        kick_flat / 2 - kick_rise;
         pwl[s] << "\n+ " << start << " 0 " << start + kick_rise << " " << amplitude << " "
                << start + kick_rise + kick_flat << " " << amplitude << " "
@@ -592,18 +609,35 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
     std::string sources;
     for (auto& text : pwl)
         sources += text.str() + ")\n";
-    double kicks_end = settled[1 + kick_count * kick_spacing];
-    double step_start = kicks_end + period;
+    double kicks_end = predicted(1 + kick_count * kick_spacing);
+    double step_start = kicks_end + pilot_period;
     double stop = step_start + bias_settle + bias_window;
-    if (stop > estimate_stop)
-        throw MeasureError("free ring run too short for the bias step");
     std::ostringstream step;
     step << "Ibias    0 xring.nbias pwl(0 0 " << step_start << " 0 " << step_start + 1e-9 << " "
          << bias_injection << ")\n";
     sources += step.str();
 
-    run_ngspice(corner, "jitter_ring_kicked",
-                ring_transient(corner, band, vctrl, stop, sources, "jitter_ring_kicked.txt"));
+    auto kicked_done = std::async(std::launch::async, [&] {
+        run_ngspice(corner, "jitter_ring_kicked",
+                    ring_transient(corner, band, vctrl, stop, sources, "jitter_ring_kicked.txt"));
+    });
+    run_ngspice(corner, "jitter_ring_free",
+                ring_transient(corner, band, vctrl, stop, "", "jitter_ring_free.txt"));
+    kicked_done.get();
+
+    Table free_run = Table::read(folder + "jitter_ring_free.txt");
+    auto free_edges = differential_edges(free_run);
+    auto settled = edges_between(free_edges, settle_time, stop);
+    if (settled.size() < std::size_t(kick_count * kick_spacing + 4))
+        throw MeasureError("free ring run has " + std::to_string(settled.size()) +
+                           " settled edges, too few for the kicks");
+    double period = (settled[kick_spacing * 2] - settled[0]) / (kick_spacing * 2);
+    double slip = settled[kick_count * kick_spacing] - predicted(kick_count * kick_spacing);
+    if (!(std::fabs(slip) < 0.05 * period))
+        throw MeasureError("free ring run left its pilot's period by " + std::to_string(slip * 1e12) +
+                           " ps over the kicks");
+    std::printf("jitter: free ring %.3f ps from its pilot's line at the last kick\n", slip * 1e12);
+
     Table kicked_run = Table::read(folder + "jitter_ring_kicked.txt");
     auto kicked_edges = differential_edges(kicked_run);
 
@@ -677,8 +711,16 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
 // ---------------------------------------------------------------------------
 void stage_noise(const Corner& corner, RingRuns& runs, std::vector<double>& frequency)
 {
+    // The netlist under test may be an extracted ring, flat and without
+    // ring_stage, so the stage comes from the schematic. The held points
+    // still come from the ring of the netlist under test.
+    const std::string schematic = corner.root + "/spice/ring.spice";
     std::ostringstream deck;
-    deck << deck_header(corner, "scuclk ring stage noise at points of the cycle", false)
+    deck << "* scuclk ring stage noise at points of the cycle, corner " << corner.name
+         << " (transistors, ring_stage of the schematic)\n"
+         << ".include " << corner.header << "\n"
+         << read_subcircuit(schematic, "ring_stage")
+         << "Vdd      vdd      0  {vdd}\n"
          << "Vinp     inp     0  0 ac 1\n"
          << "Vinn     inn     0  0\n"
          << "Vgate    nbias   0  0\n"
@@ -709,6 +751,8 @@ void stage_noise(const Corner& corner, RingRuns& runs, std::vector<double>& freq
         }
     deck << noise_control(runs_text);
     run_ngspice(corner, "jitter_stage", deck.str());
+    std::printf("jitter: stage .noise on ring_stage of the schematic %s, held at points of the ring in %s\n",
+                schematic.c_str(), corner.netlist.c_str());
     frequency = noise_grid();
 
     for (std::size_t s = 0; s < runs.stages.size(); ++s)
@@ -867,12 +911,30 @@ JitterEstimate estimate_jitter(const Corner& corner, const LoopPoint& point, int
     JitterEstimate estimate;
     estimate.carrier = point.n * point.reference;
 
+    // The runs off the ring go beside the ring's own, three ngspice runs at most.
+    struct Others {
+        std::vector<double> bias_voltage;
+        PumpNoise pump;
+        double ref_density = 0, fb_density = 0, fb_rise = 0;
+    };
+    auto others = std::async(std::launch::async, [&] {
+        Others result;
+        const std::vector<double> grid = noise_grid();
+        result.bias_voltage = bias_noise(corner, band, vctrl, grid);
+        result.pump = pump_noise(corner, vctrl, code, grid);
+        result.ref_density = receiver_noise(corner, "ref", "ref_bar");
+        result.fb_density = receiver_noise(corner, "fb", "fb_bar");
+        result.fb_rise = feedback_edge(corner, point.n, estimate.carrier);
+        return result;
+    });
+
     // ring
     RingRuns runs = ring_runs(corner, band, vctrl, estimate.carrier);
     RingNoise ring;
     stage_noise(corner, runs, ring.frequency);
+    Others other = others.get();
     ring.stages = runs.stages;
-    ring.bias_voltage = bias_noise(corner, band, vctrl, ring.frequency);
+    ring.bias_voltage = other.bias_voltage;
     ring.bias_gain = runs.bias_gain;
     std::printf("jitter: ring %.2f MHz alone, band %d, vctrl %.4f V, %.3g Hz/V on the tails' gate\n",
                 runs.frequency / 1e6, band, vctrl, ring.bias_gain);
@@ -891,15 +953,13 @@ JitterEstimate estimate_jitter(const Corner& corner, const LoopPoint& point, int
     estimate.ring_free = ring_phase_noise(ring, offsets);
 
     // pump, on for the reset pulse
-    PumpNoise pump = pump_noise(corner, vctrl, code, ring.frequency);
+    const PumpNoise& pump = other.pump;
     const double duty = point.pfd_reset * point.reference;
     if (!(duty > 0 && duty < 1))
         throw MeasureError("detector reset pulse gives a pump duty of " + std::to_string(duty));
 
     // detector inputs and the feedback edge
-    double ref_density = receiver_noise(corner, "ref", "ref_bar");
-    double fb_density = receiver_noise(corner, "fb", "fb_bar");
-    double fb_rise = feedback_edge(corner, point.n, estimate.carrier);
+    const double ref_density = other.ref_density, fb_density = other.fb_density, fb_rise = other.fb_rise;
     double swing = 0.8 * corner.vdd;
     double edge_variance = ref_density * reference_edge / (2 * swing * swing) +
                            fb_density * fb_rise / (2 * swing * swing);

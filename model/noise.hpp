@@ -52,6 +52,17 @@ Sensitivity impulse_sensitivity(const std::vector<double>& free_edges,
                                 const std::vector<Kick>& kicks, int node = 0,
                                 double settle_cycles = 1.5);
 
+// Line through a settled ring's rising edges, from the first to the one
+// cycles later: edge k lies at start + k period. Fewer than cycles + 1
+// edges, edges that do not rise or a non-finite edge throws.
+struct EdgeLine {
+    double start = 0;    // s
+    double period = 0;   // s
+
+    double at(int edge) const { return start + edge * period; }
+};
+EdgeLine edge_line(const std::vector<double>& edges, int cycles);
+
 // ============================================================================
 // Ring phase noise
 // ============================================================================

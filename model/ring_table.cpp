@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <future>
 #include <map>
 #include <sstream>
 
@@ -164,7 +165,7 @@ std::vector<double> table_controls()
 }
 
 void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoint>& points,
-                         const std::string& run_name)
+                         const std::string& run_name, int chains)
 {
     // Points that all carry estimates share one session; otherwise each band
     // has its own, so that it can start from the faster band's results.
@@ -177,6 +178,8 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
             throw MeasureError("band " + std::to_string(point.band) + " outside 0 to 7");
         bands[estimated ? -1 : point.band].push_back(&point);
     }
+    if (chains < 1)
+        throw MeasureError("ring points need one or more chains of bands");
 
     // A single probe point sets the scale of the first guesses, so that a
     // fast or slow corner does not rerun its whole first band.
@@ -190,15 +193,17 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
         scale = probe.frequency / guess(first.band, first.control);
     }
 
-    // each band starts from the faster band's result, scaled by one step, and
-    // with the settling time that the faster band needed
-    for (auto& [band, members] : bands) {
+    // Each band starts from the faster band's result, scaled by one step, and
+    // with the settling time that the faster band needed. The bands are split
+    // into chains of neighbours that run side by side, and the first band of
+    // a chain starts from the probe's scale.
+    auto run_band = [&](int band, std::vector<RingPoint*>& members, bool chain_start) {
         for (RingPoint* point : members) {
             if (point->estimate > 0)
                 continue;
             auto before = bands.find(band - 1);
             double estimate = 0;
-            if (before != bands.end())
+            if (!chain_start && before != bands.end())
                 for (RingPoint* other : before->second)
                     if (other->frequency > 0 && std::fabs(other->control - point->control) < 1e-6 &&
                         std::fabs(other->supply - point->supply) < 1e-6) {
@@ -215,21 +220,37 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
         if (!pending.empty())
             throw MeasureError(group + ": run size still off after " + std::to_string(band_attempts) +
                                " attempts");
-    }
+    };
+
+    std::vector<std::vector<int>> chain_bands(std::min<std::size_t>(chains, bands.size()));
+    std::size_t index = 0;
+    for (const auto& entry : bands)
+        chain_bands[index++ * chain_bands.size() / bands.size()].push_back(entry.first);
+    std::vector<std::future<void>> running;
+    for (const auto& members : chain_bands)
+        running.push_back(std::async(std::launch::async, [&, members] {
+            for (std::size_t k = 0; k < members.size(); ++k)
+                run_band(members[k], bands.at(members[k]), k == 0);
+        }));
+    for (auto& chain : running)
+        chain.get();
 }
 
-RingTable measure_ring_table(const Corner& corner, double vdd, double temp, const std::string& run_name)
+RingTable measure_ring_table(const Corner& corner, double vdd, double temp, const std::string& run_name,
+                             bool with_pushing, int chains)
 {
     const double tap_mid = tap_mid_share * vdd;
     std::vector<RingPoint> points;
     for (int band = 0; band < 8; ++band) {
         for (double control : table_controls())
             points.push_back({band, control, vdd, 0, 0});
-        points.push_back({band, tap_mid, supply_low, 0, 0});
-        points.push_back({band, tap_mid, supply_high, 0, 0});
+        if (with_pushing) {
+            points.push_back({band, tap_mid, supply_low, 0, 0});
+            points.push_back({band, tap_mid, supply_high, 0, 0});
+        }
     }
 
-    measure_ring_points(corner, temp, points, run_name);
+    measure_ring_points(corner, temp, points, run_name, chains);
 
     RingTable table;
     table.vdd = vdd;
@@ -240,7 +261,9 @@ RingTable measure_ring_table(const Corner& corner, double vdd, double temp, cons
             table.band[point.band].frequency.push_back(point.frequency);
         }
     }
-    for (int band = 0; band < 8; ++band) {
+    for (int band = 0; band < 8 && !with_pushing; ++band)
+        table.pushing[band] = NAN;
+    for (int band = 0; band < 8 && with_pushing; ++band) {
         double low = 0, high = 0;
         for (const auto& point : points) {
             if (point.band != band || std::fabs(point.control - tap_mid) > 1e-9)
@@ -378,6 +401,96 @@ void check_tuning(const RingTable& table)
                           table.band[band - 1].at(0.5 * (control_window_low + control_window_high))))
             throw MeasureError(name + " is not slower than band " + std::to_string(band - 1));
     }
+}
+
+// ============================================================================
+// Log tables
+// ============================================================================
+namespace {
+
+constexpr double reference_frequency = 50e6;
+constexpr int    divide_low          = 10;
+constexpr int    divide_high         = 20;
+
+double mhz(double hz) { return hz / 1e6; }
+
+}  // namespace
+
+int chosen_band(const RingTable& table, double target)
+{
+    const double tap_mid = tap_mid_share * table.vdd;
+    int best = 0;
+    for (int band = 1; band < 8; ++band)
+        if (std::fabs(table.band[band].at(tap_mid) - target) <
+            std::fabs(table.band[best].at(tap_mid) - target))
+            best = band;
+    return best;
+}
+
+void print_kvco(const RingTable& table)
+{
+    const double vdd = table.vdd;
+    const double taps[3] = {tap_low_share * vdd, tap_mid_share * vdd, tap_high_share * vdd};
+    std::printf("\nKVCO table (transistors, settled sweep, %.0f C), MHz/V: local slope at the window ends and "
+                "taps, chord between the low and high taps\n", table.temp);
+    std::printf("kvco band  f_mid_mhz  at_%.2f  tap_%.3f  tap_%.3f  tap_%.3f  at_%.2f  chord  mid/chord\n",
+                control_window_low, taps[0], taps[1], taps[2], control_window_high);
+    for (int band = 0; band < 8; ++band) {
+        const BandCurve& curve = table.band[band];
+        double chord = chord_slope(curve, taps[0], taps[2]);
+        std::printf("kvco %d %9.1f %8.1f %9.1f %9.1f %9.1f %8.1f %6.1f %9.3f\n", band,
+                    mhz(curve.at(taps[1])), mhz(local_slope(curve, control_window_low)),
+                    mhz(local_slope(curve, taps[0])), mhz(local_slope(curve, taps[1])),
+                    mhz(local_slope(curve, taps[2])), mhz(local_slope(curve, control_window_high)),
+                    mhz(chord), local_slope(curve, taps[1]) / chord);
+    }
+}
+
+void print_pushing(const RingTable& table, const RingTable& other)
+{
+    const double tap_mid = tap_mid_share * table.vdd;
+    std::printf("\npushing table (transistors) at vctrl %.3f V, %.2f to %.2f V, %.0f C: band, f MHz, MHz/V, %%/V, "
+                "change to %.0f C %%\n", tap_mid, supply_low, supply_high, table.temp, other.temp);
+    for (int band = 0; band < 8; ++band) {
+        double frequency = table.band[band].at(tap_mid);
+        double change = other.band[band].at(tap_mid) / frequency - 1;
+        std::printf("pushing %d %.1f %.1f %.2f %.2f\n", band, mhz(frequency), mhz(table.pushing[band]),
+                    100 * table.pushing[band] / frequency, 100 * change);
+    }
+}
+
+void print_lock_points(const RingTable& table, const RingTable& other)
+{
+    const double vdd = table.vdd;
+    const double tap_low = tap_low_share * vdd, tap_mid = tap_mid_share * vdd,
+                 tap_high = tap_high_share * vdd;
+    std::printf("\nlock points (transistors, %.0f C): target MHz, band, vctrl V, local/chord slope, "
+                "room below and above %%, drift over supply and to %.0f C %%\n", table.temp, other.temp);
+    double worst_ratio_low = INFINITY, worst_ratio_high = 0, worst_room = INFINITY;
+    for (int n = divide_low; n <= divide_high; ++n) {
+        double target = n * reference_frequency;
+        int band = chosen_band(table, target);
+        const BandCurve& curve = table.band[band];
+        double control = curve.control_for(target);
+        if (std::isnan(control)) {
+            std::printf("lock %.0f band %d outside the control window\n", mhz(target), band);
+            worst_room = -INFINITY;
+            continue;
+        }
+        double ratio = local_slope(curve, control) / chord_slope(curve, tap_low, tap_high);
+        double below = 100 * (1 - band_low(curve) / target);
+        double above = 100 * (band_high(curve) / target - 1);
+        double change = other.band[band].at(tap_mid) / curve.at(tap_mid) - 1;
+        double drift = 100 * (std::fabs(table.pushing[band]) * (supply_high - supply_low) /
+                              curve.at(tap_mid) + std::fabs(change));
+        std::printf("lock %.0f %d %.3f %.3f %.1f %.1f %.1f\n", mhz(target), band, control, ratio,
+                    below, above, drift);
+        worst_ratio_low = std::min(worst_ratio_low, ratio);
+        worst_ratio_high = std::max(worst_ratio_high, ratio);
+        worst_room = std::min(worst_room, std::min(below, above) - drift);
+    }
+    std::printf("lock worst local/chord slope %.3f to %.3f, least room after drift %.1f %%\n",
+                worst_ratio_low, worst_ratio_high, worst_room);
 }
 
 }  // namespace scuclk::model

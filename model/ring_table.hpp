@@ -42,15 +42,18 @@ struct RingPoint {
 };
 
 // Runs every point at the given temperature, one ngspice session a band, or
-// one for all when every point carries an estimate. Decks and tables are written to corner.folder with names that start with
-// run_name. A point that does not oscillate or settle throws MeasureError.
+// one for all when every point carries an estimate. The bands run in up to
+// chains sessions side by side. Decks and tables are written to
+// corner.folder with names that start with run_name. A point that does not
+// oscillate or settle throws MeasureError.
 void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoint>& points,
-                         const std::string& run_name);
+                         const std::string& run_name, int chains = 1);
 
 // Tuning table of all eight bands at one supply and temperature, with the
 // pushing of each band at the mid tap across supply_low to supply_high.
+// Without pushing, its 16 supply points are not run and every pushing is NaN.
 RingTable measure_ring_table(const Corner& corner, double vdd, double temp,
-                             const std::string& run_name);
+                             const std::string& run_name, bool with_pushing = true, int chains = 1);
 
 // A run whose frequency still moves between the halves of its measured span.
 struct UnsettledError : MeasureError {
@@ -94,5 +97,24 @@ WorstOverlap least_overlap(const RingTable& table);
 // Throws MeasureError unless every band has rising control points, rising
 // frequency with control, and every band lies below the band before it.
 void check_tuning(const RingTable& table);
+
+// ============================================================================
+// Log tables
+// ============================================================================
+// The band whose mid-tap frequency lies nearest the target, as the band
+// search picks it.
+int chosen_band(const RingTable& table, double target);
+
+// KVCO of every band at the window ends and taps, and the taps' chord.
+void print_kvco(const RingTable& table);
+
+// Pushing of every band at the mid tap, and the change of the mid-tap
+// frequency from table to other (another temperature, same supply).
+void print_pushing(const RingTable& table, const RingTable& other);
+
+// Band, lock point, local slope against the taps' chord, and the room to
+// the window ends against pushing over the supply range plus the change to
+// other, for N = 10 to 20 at 50 MHz.
+void print_lock_points(const RingTable& table, const RingTable& other);
 
 }  // namespace scuclk::model

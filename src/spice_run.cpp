@@ -4,10 +4,13 @@
 #include "spice_run.hpp"
 #include "waveform.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <unistd.h>
+#include <utility>
 
 namespace scuclk {
 
@@ -29,6 +32,22 @@ double required_number(const char* name)
     if (end == text.c_str() || *end != '\0')
         throw MeasureError(std::string(name) + " is not a number: " + text);
     return value;
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return char(std::tolower(c)); });
+    return text;
+}
+
+// First two words of a line, lower case.
+std::pair<std::string, std::string> leading_words(const std::string& line)
+{
+    std::istringstream words(line);
+    std::string first, second;
+    words >> first >> second;
+    return {lower(first), lower(second)};
 }
 
 }  // namespace
@@ -92,6 +111,48 @@ std::string standard_cell_spice()
     if (!probe)
         throw MeasureError("no standard-cell netlist at " + path.str());
     return path.str();
+}
+
+std::string subcircuit_text(const std::string& text, const std::string& name,
+                            const std::string& origin)
+{
+    const std::string wanted = lower(name);
+    std::istringstream lines(text);
+    std::string line, result;
+    int found = 0;
+    bool inside = false;
+    while (std::getline(lines, line)) {
+        auto [first, second] = leading_words(line);
+        if (first == ".subckt") {
+            if (inside)
+                throw MeasureError(origin + ": subcircuit " + name + " holds a nested .subckt");
+            if (second == wanted) {
+                inside = true;
+                ++found;
+            }
+        }
+        if (inside)
+            result += line + "\n";
+        if (inside && first == ".ends")
+            inside = false;
+    }
+    if (found == 0)
+        throw MeasureError(origin + ": no subcircuit " + name);
+    if (found > 1)
+        throw MeasureError(origin + ": subcircuit " + name + " is defined " + std::to_string(found) + " times");
+    if (inside)
+        throw MeasureError(origin + ": subcircuit " + name + " has no .ends");
+    return result;
+}
+
+std::string read_subcircuit(const std::string& path, const std::string& name)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot read " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return subcircuit_text(text.str(), name, path);
 }
 
 }  // namespace scuclk

@@ -27,4 +27,13 @@ void run_ngspice(const Corner& corner, const std::string& name, const std::strin
 
 std::string standard_cell_spice();
 
+// The lines of one subcircuit, from its .subckt line to its .ends, out of
+// SPICE text. A subcircuit that is missing, given twice, nested or left
+// without .ends throws.
+std::string subcircuit_text(const std::string& text, const std::string& name,
+                            const std::string& origin);
+
+// The same out of a file.
+std::string read_subcircuit(const std::string& path, const std::string& name);
+
 }  // namespace scuclk

@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #include "check.hpp"
 #include "loop_metrics.hpp"
+#include "spice_run.hpp"
 #include "waveform.hpp"
 
 #include <cmath>
@@ -218,6 +219,37 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_near(time_average(time, value, 0, 4e-9), 2.0, 1e-12, "ramp average");
         expect_near(time_average(time, value, 1e-9, 2e-9), 1.5, 1e-12, "part of a segment");
         expect_throws([&] { time_average(time, value, 0, 5e-9); }, "window past the end");
+    }},
+    {"subcircuit_known", [] {
+        const std::string text =
+            "* two blocks\n"
+            ".subckt ring_inverter a y vdd vss\nXN y a vss vss nfet w=0.42\n.ends ring_inverter\n"
+            ".SUBCKT ring_stage inp inn outp outn nbias vdd vss\nXIP outn inp tail vss nfet w=16\n"
+            "+ l=0.15\n.ENDS\n"
+            ".subckt ring vctrl\nXS1 a b c d e f g ring_stage\n.ends ring\n";
+        std::string stage = subcircuit_text(text, "ring_stage", "known");
+        expect(stage == ".SUBCKT ring_stage inp inn outp outn nbias vdd vss\nXIP outn inp tail vss nfet w=16\n"
+                        "+ l=0.15\n.ENDS\n", "ring_stage alone, continuation kept");
+        std::string first = subcircuit_text(text, "ring_inverter", "known");
+        expect(first.find("ring_stage") == std::string::npos && first.find("XN y a") != std::string::npos,
+               "first block alone");
+        expect(subcircuit_text(text, "RING", "known").find("XS1") != std::string::npos, "name in any case");
+    }},
+    {"subcircuit_schematic", [] {
+        std::string stage = read_subcircuit(SCUCLK_TEST_CASES "/../../spice/ring.spice", "ring_stage");
+        expect(stage.rfind(".subckt ring_stage inp inn outp outn nbias vdd vss", 0) == 0, "stage ports");
+        expect(stage.find(".ends ring_stage") != std::string::npos, "stage end");
+        expect(stage.find("ring_bank") == std::string::npos, "nothing past the stage");
+    }},
+    {"subcircuit_garbled", [] {
+        const std::string twice = ".subckt a x\nR1 x 0 1\n.ends\n.subckt a x\nR1 x 0 2\n.ends\n";
+        expect_throws([&] { subcircuit_text(twice, "a", "twice"); }, "defined twice");
+        expect_throws([] { subcircuit_text(".subckt a x\nR1 x 0 1\n", "a", "open"); }, "no .ends");
+        expect_throws([] { subcircuit_text(".subckt a x\n.subckt b y\n.ends\n.ends\n", "a", "nested"); },
+                      "nested");
+        expect_throws([] { subcircuit_text(".subckt ab x\n.ends\n", "a", "prefix"); }, "name prefix only");
+        expect_throws([] { read_subcircuit(SCUCLK_TEST_CASES "/no_such_netlist.spice", "ring_stage"); },
+                      "missing file");
     }},
     {"missing_file", [] {
         expect_throws([] { Table::read("tests/cases/no_such_table.txt"); }, "missing file");

@@ -187,6 +187,23 @@ const std::map<std::string, std::function<void()>> cases = {
         mask.pop_back();
         expect_throws([&] { integrated_jitter(grid, mask, 1e9, 10e3, 20e6); }, "short table");
     }},
+    {"edge_line_known", [] {
+        // 1.25 GHz from 20 ns; the edges past the line's span do not move it
+        std::vector<double> edges;
+        for (int k = 0; k < 15; ++k)
+            edges.push_back(20e-9 + k * 0.8e-9 + (k > 10 ? 5e-12 : 0));
+        EdgeLine line = edge_line(edges, 10);
+        expect_near(line.period, 0.8e-9, 1e-18, "period");
+        expect_near(line.start, 20e-9, 1e-18, "start");
+        expect_near(line.at(200), 20e-9 + 160e-9, 1e-15, "edge 200");
+    }},
+    {"edge_line_garbled", [] {
+        std::vector<double> edges = {1e-9, 2e-9, 3e-9};
+        expect_throws([&] { edge_line(edges, 3); }, "too few edges");
+        expect_throws([&] { edge_line(edges, 0); }, "no cycle");
+        expect_throws([] { edge_line({1e-9, 3e-9, 2e-9, 4e-9}, 3); }, "falling edge time");
+        expect_throws([] { edge_line({1e-9, NAN, 3e-9}, 2); }, "not a number");
+    }},
     {"isf_known_answer", [] {
         KickRun run = synthetic_run(32);
         Sensitivity node = impulse_sensitivity(run.free_edges, run.kicked_edges, run.kicks);

@@ -119,7 +119,9 @@ std::vector<double> edges_after(const Table& table, const std::string& column,
 }
 
 // Every run starts from power-up (uic): the dividers' dynamic nodes give no
-// DC operating point.
+// DC operating point. The ring alone takes a 1 ps first step, because on the
+// drawn ring a 5 ps one stops at 50 fs (timestep too small at the n output's
+// load). Its frequency moves by 3 ppm on the schematic.
 std::string control_block(const std::string& stop, const std::string& table,
                           const std::vector<std::string>& columns)
 {
@@ -128,7 +130,7 @@ std::string control_block(const std::string& stop, const std::string& table,
     for (const auto& column : columns)
         text << " " << column;
     text << "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-         << "tran 5p " << stop << " 0 " << max_time_step << " uic\n"
+         << "tran 1p " << stop << " 0 " << max_time_step << " uic\n"
          << "wrdata " << table;
     for (const auto& column : columns)
         text << " " << column;
@@ -244,12 +246,14 @@ double ring_frequency(const Corner& corner, int band, double control)
 {
     std::ostringstream stop;
     stop << ring_run;
+    const std::string name = "preset_ring_" + std::to_string(band) + "_" +
+                             std::to_string(std::lround(control * 1e3));
     std::ostringstream deck;
     deck << preset_header(corner, "scuclk preset, ring alone")
          << ring_instance("r", band, control)
-         << control_block(stop.str(), "preset_ring.txt", {"v(fb_r)"});
-    run_ngspice(corner, "preset_ring", deck.str());
-    Table table = Table::read(corner.folder + "/preset_ring.txt");
+         << control_block(stop.str(), name + ".txt", {"v(fb_r)"});
+    run_ngspice(corner, name, deck.str());
+    Table table = Table::read(corner.folder + "/" + name + ".txt");
     double frequency = mean_frequency(edges_after(table, "v(fb_r)", corner.vdd, ring_settled_from));
     std::printf("ring alone: band %d, vctrl %.4f V, %.2f MHz\n", band, control, frequency / 1e6);
     return frequency;
@@ -320,6 +324,16 @@ Preset find_preset(const Corner& corner)
             at_middle[band] = ring_frequency(corner, band, middle);
         return at_middle[band];
     };
+
+    // The search starts at band 3 and nearly always needs bands 1 and 2, so
+    // those three go side by side. The search below then picks from them.
+    {
+        std::vector<std::future<double>> first;
+        for (int band : {1, 2, 3})
+            first.push_back(std::async(std::launch::async, ring_frequency, std::cref(corner), band, middle));
+        for (int band : {1, 2, 3})
+            at_middle[band] = first[band - 1].get();
+    }
     int band = 3;
     int direction = middle_frequency(band) > target_frequency ? 1 : -1;
     while (band + direction >= 0 && band + direction <= 7) {
@@ -333,9 +347,10 @@ Preset find_preset(const Corner& corner)
     // the band's ends; step to a neighbour if the target lies outside
     Preset preset;
     for (int attempt = 0; attempt < 3 && preset.band < 0; ++attempt) {
+        auto window_top = std::async(std::launch::async, ring_frequency, std::cref(corner), band, window_high);
         double low = ring_frequency(corner, band, window_low);
         double mid = middle_frequency(band);
-        double high = ring_frequency(corner, band, window_high);
+        double high = window_top.get();
         if (target_frequency < low && band < 7) {
             ++band;
         } else if (target_frequency > high && band > 0) {
