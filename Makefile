@@ -2,14 +2,14 @@
 # Makefile -- build, main job and tests of scuclk
 # ------------------------------------------------------------------------------
 BUILD   := build/cmake
-CONFIG  := signoff/scuclk.toml
+CONFIGS := signoff/scuclk.toml signoff/scuclk_ring.toml
 CORNER  ?= tt
 APT     := cmake g++ make
 TOOLS   := ngspice signoff verilator iverilog
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := ring bias cmos_buffer
 
-.PHONY: all deps build gds loop model osc logic unit signoff test pending behavioural plots clean
+.PHONY: all deps build gds extract loop model osc logic unit signoff test pending behavioural plots clean
 
 all: build gds
 
@@ -35,17 +35,21 @@ build: deps
 gds:
 	@for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
+# Extracted netlists of the drawn blocks, for the benches run outside sign-off.
+extract: gds
+	signoff extract signoff/scuclk.toml $(LAYOUTS)
+
 # ============================================================================
 # Main job and single benches at one corner, outside sign-off
 # ============================================================================
 # The closed transistor loop at 1 GHz with its figures.
-loop: build
+loop: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_loop $(CORNER) build/loop/$(CORNER)
 
-model: build
+model: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_model $(CORNER) build/model/$(CORNER)
 
-osc: build
+osc: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_osc $(CORNER) build/osc/$(CORNER)
 
 logic: build
@@ -59,7 +63,7 @@ behavioural: build
 
 # Plots in doc/plots, from the osc, model and loop programs at tt. Needs
 # matplotlib. The loop and model runs take 10 to 25 minutes each.
-plots: build
+plots: build extract
 	mkdir -p build/plots
 	scripts/run_bench.sh $(BUILD)/scuclk_osc tt build/plots/osc > build/plots/osc.log
 	python3 scripts/plot_tuning.py build/plots/osc.log "tt, 1.80 V, 25 C" doc/plots/tuning_tt.png
@@ -67,6 +71,7 @@ plots: build
 	python3 scripts/plot_phase_noise.py build/plots/model/phase_noise.txt tt doc/plots/phase_noise_tt.png
 	scripts/run_bench.sh $(BUILD)/scuclk_loop tt build/plots/loop > build/plots/loop.log
 	python3 scripts/plot_lock.py build/plots/loop doc/plots/lock_transient_tt.png
+	$(PYTHON) scripts/plot_layout.py build/gds/ring.gds doc/plots/ring_layout.png
 
 # ============================================================================
 # Tests
@@ -74,8 +79,9 @@ plots: build
 unit: build
 	cd $(BUILD) && ctest --output-on-failure
 
-signoff: build
-	signoff run $(CONFIG)
+# Both configurations run whole, even when the first fails.
+signoff: build gds
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: open rows, cells and faults"

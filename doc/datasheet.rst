@@ -111,7 +111,8 @@ are given in the table below.
      - Content
    * - bias
      - Beta multiplier on an 8.8 kΩ res_high_po, start-up, power-down clamps,
-       NMOS sinks for the pump, its amplifiers, the ring and the buffers.
+       NMOS sinks for the pump, its amplifiers, the ring and the buffers. Drawn
+       (section 9).
    * - pfd
      - Input inverter pair on each input (the reference receiver), NAND set
        gates with arming latches, NAND output latches, reset through NAND,
@@ -128,15 +129,17 @@ are given in the table below.
        cap_mim_m3_1, with 15 fF of estimated wiring on cp_out and vctrl.
    * - ring
      - Three stages of a low-threshold NMOS pair (16/0.15 µm) with
-       low-threshold PMOS diode and cross-coupled loads. The tail is a fixed
-       40 µA from ib_ring plus a native source follower with 15.5 kΩ of
-       res_high_po degeneration, mirrored into the tails (64/0.35 µm) by a
-       reference at 1/3.44 of a tail whose drain is held at the tails' own
-       voltage by a replica load. Seven MIM units of 26.4 to 65.7 fF (ratio
-       1.2) on each of the six nodes, decoded from the band code. Wire loads
-       come from a floorplan sketch (14 fF on inner nodes, 22 fF on outputs).
+       low-threshold PMOS diode and cross-coupled loads, on 96/0.5 µm tails.
+       The tail is a fixed 80 µA from ib_ring plus a native source follower
+       with 7.9 kΩ of res_high_po degeneration, mirrored into the tails by a
+       stack of two 125/0.5 µm devices at 1/1.72 of a tail, whose drain is
+       held at the tails' own voltage by a replica load. Seven MIM units of
+       36.6 to 74.2 fF (ratio 1.125, 4 µm wide) on each of the six nodes, each
+       with its own switch, decoded from the band code by kit logic cells.
+       Drawn (section 9).
    * - cmos_buffer
      - NMOS pair on a 140 µA tail, push-pull output, two inverters. Placed twice.
+       Drawn (section 9).
    * - feedback_divider
      - Four TSPC divide-by-2/3 cells with range extension, N = 8 to 31. The
        first-stage pull-down of each modulus flip-flop is L 0.5 µm.

@@ -300,3 +300,55 @@ or a bench, so it is recorded with the review.
        the filter's C2 and R1 were trimmed.
      - Row ``phase_margin`` of bench model; CTest
        ``linear_control_pole_phase``.
+
+6. Review of the calibrated loop and the first ring layout
+==========================================================
+
+The calibrated loop and the first drawn ring were read and run again: the
+loop and model logs at tt, ss and ff, CI on a clean clone, the ring's
+configuration with the schematic's wire loads removed, and the loop bench at
+two crossings. The cases that the drawn ring answers are listed below. The
+others (V4 to V10, V12 and v13) concern the quiet ring's start-up path, the
+resistor's temperature law and the loop's settling, and stand in
+``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - CI on a clean clone took 61 minutes and 4.5 CPU-hours and failed on two
+       time-outs, before the drawn ring and the flow were added.
+     - Simulation cost cut without easing a check (datasheet section 8), and
+       the ring drawn with few fingers, since every extracted finger is a
+       device in every bench.
+     - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
+       section 8.
+   * - V2
+     - The first drawn ring topped out at 865 MHz at ss, 125 °C: every net ran
+       along one 327 µm channel.
+     - Stages in slices two bank columns wide, node tracks in phase order
+       across the stages only, each node's units straight over its half
+       stage, and band switches at 0.05 µm/fF (failures 10.1 to 10.3).
+     - Row ``ring_range`` of ``signoff/scuclk_ring.toml`` on the extracted
+       layout at both temperature ends of tt, ss and ff, and rows
+       ``tuning_high``, ``tuning_low`` and ``band_overlap`` of bench osc on
+       the same layout.
+   * - V3
+     - ``ring_range`` was judged on the schematic only, because the ring's
+       bench holds the undrawn bias and buffers.
+     - ``layout/bias.py`` and ``layout/cmos_buffer.py`` draw them, and both
+       configurations list the three layouts.
+     - The drc, lvs and pex checks of ``signoff/scuclk_ring.toml`` on all
+       three cells, and row ``ring_range`` judged on their extracted layouts.
+   * - V11
+     - The quiet tails (96/0.5 µm) and the stacked reference slow the fastest
+       band, so a range sized without them would be spent twice.
+     - The ring was sized and drawn with both in place (tails 96/0.5 µm, a
+       stacked reference of two 125/0.5 µm devices at twice the current).
+       The fixed part's filter and its start-up path are not built yet.
+     - Row ``ring_range`` and bench osc as for V2.

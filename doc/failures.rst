@@ -7,7 +7,8 @@ and the fix that was made. They are kept so that the same slip is not made
 twice. Figures in sections 1 to 6 come from transistor-level simulation of the
 schematic (the loop bench, the sign-off benches or the development bench of the
 block concerned), and figures in sections 7 to 9 from the controller's RTL or the
-loop model, as each entry says. None comes from an extracted layout.
+loop model, as each entry says. Section 10 covers the drawn ring, and its
+figures come from the extracted layout where they say so.
 
 1. Loop bench
 =============
@@ -489,3 +490,59 @@ came from the tail reference's diode (4/0.5 µm, 12:1 into each tail), whose
 noise on the tails' common gate moves all three tails together, and later from
 the bias block through the 40 µA fixed tail part. It cannot be filtered on that
 node, because vctrl reaches the tails through it.
+
+10. Ring layout
+===============
+
+10.1 One long channel for every net
+-----------------------------------
+
+The first drawn ring put every device in two rows with one 327 µm routing
+channel, every net on a metal-2 track along it, and the banks under the
+stages. Extraction put 68 fF on each inner node and 103 fF on each output
+against the schematic's 17 and 27 fF, and the fastest band's top at ss fell to
+909 MHz at -40 °C and 865 MHz at 125 °C (extracted layout, ring bench). The
+ring was redrawn with the stages side by side in slices as wide as two bank
+columns, the six node tracks only across the stages, and each node's column
+of units straight over its own half stage.
+
+10.2 Neighbouring tracks in antiphase
+-------------------------------------
+
+In the redrawn core the node tracks were first laid in the order p1, n1, p2,
+n2, outp, outn at a 0.7 µm pitch. Each node then had about 6 fF to its
+neighbours, which are its own complement or 120° away, and the fastest band's
+top at ss, 125 °C was 1067 MHz (schematic control part around the extracted
+core). Removing the node-to-node capacitors alone gave 1226 MHz. The tracks
+are now in phase order (p1, p2, outp, n1, n2, outn), so neighbours are 60°
+apart, at a 1.0 µm pitch.
+
+10.3 Open bank plates load the fastest band
+-------------------------------------------
+
+In band 0 every unit hangs on its node through the bottom plate's own
+capacitance, which the extraction gave as 2.0 to 3.6 fF of plate and wiring
+plus the switch's drain junction, about 28 fF a node over seven units. With the
+switches at 0.10 µm/fF the extracted core ran the fastest band at 1067 MHz, and
+without those capacitors at 1188 MHz (ss, 125 °C). The switches are now
+0.05 µm/fF, which halves the junction and keeps Ron·C under 14 ps. With 10.2
+the fastest band's top at ss is 1249 MHz at 125 °C and 1341 MHz at -40 °C
+(extracted layout, ring bench of signoff/scuclk_ring.toml).
+
+10.4 Rules of the MIM bank
+--------------------------
+
+Units spaced by the capm rule (0.84 µm) failed capm.2b, which asks 1.2 µm
+between bottom plates, and capm.11, which keeps unrelated metal 3 1.34 µm from
+a capm. A switch's drain via placed 0.93 µm from its own unit counted as
+unrelated too. The plates are 1.3 µm apart, and each switch stands 1.5 µm from
+its unit with a metal-3 strap into the plate. The planted layout fault
+``tests/faults/layout_plate_spacing.patch`` puts the spacing back to 0.9 µm, and
+the ring configuration's drc check must catch it.
+
+10.5 Tall fingers out of reach of a tap
+---------------------------------------
+
+Tails drawn as six 16 µm fingers over one substrate tap rail failed Magic's
+LU.2 (n-diffusion within 15 µm of a p-tap). Tap columns now stand at each
+slice's edge, and between the control part's tall devices.
