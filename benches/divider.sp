@@ -149,14 +149,16 @@ while setting < 2
   alterparam span=1u
   reset
 
-  * clock period first, so the N steps can be timed in clock cycles
+  * clock period first, so the N steps can be timed in clock cycles. The
+  * run ends ten clock periods after the last edge that it checks, because
+  * the ring is still settling when this first period is taken.
   tran 20p 60.01n
   let five_periods = -1
   meas tran five_periods trig v(clk_fb) val=$&threshold td=25n rise=1 targ v(clk_fb) val=$&threshold td=25n rise=6
   let clock_period = five_periods/5
   let span = periods*clock_period
   let tstep = clock_period/30
-  let stop = 40e-9 + 90*span + clock_period + tstep/2
+  let stop = 40e-9 + 90*span + 10*clock_period + tstep/2
   destroy all
   alterparam span = $&span
   reset

@@ -901,3 +901,49 @@ Not run yet: the ring's layout, its extraction and the analog configuration
 ``signoff/scuclk_ring.toml``, and the controller's OpenROAD flow (rows
 route_violations, slack_slow and slack_fast). Every figure above therefore
 comes from the schematic or the model.
+
+9. Layout
+=========
+
+The ring, the bias block and the buffer are drawn by short klayout.db
+scripts (``layout/ring.py``, ``layout/bias.py``, ``layout/cmos_buffer.py``) on
+the device and contact drawing of ``layout/devices.py``, since the kit's
+KLayout PCells do not run here. ``make gds`` writes the three GDS files to
+``build/gds``, and nothing drawn is committed. Magic extracts each cell with
+capacitance only, and both sign-off configurations simulate those netlists in
+place of the schematics.
+
+The ring's three stages stand side by side in slices two bank columns wide,
+NMOS at the bottom and PMOS mirrored above, with the six node tracks between
+them in phase order, so that neighbouring tracks are 60° apart. Every node
+climbs on metal 4 to its own column of seven units, which stands over its
+half of the stage, with each unit's switch beside it in one finger. The
+control part (V-to-I, fixed part, tail reference and replica) is placed left
+of the stages, and the band decoder, in kit logic cells with their well taps,
+above it. Devices are drawn with few, tall fingers, with tap columns beside
+them, because every extracted finger is a device in every bench. The cells
+are listed below (extracted layout, ``signoff run signoff/scuclk_ring.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 14 14
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted devices
+   * - ring
+     - 119.85 × 101.49 µm
+     - 12 164 µm²
+     - 165 MOS, 42 MIM, 1 resistor
+   * - bias
+     - 79.30 × 19.92 µm
+     - 1 580 µm²
+     - 21 MOS, 1 resistor
+   * - cmos_buffer
+     - 46.35 × 24.64 µm
+     - 1 142 µm²
+     - 18 MOS
+
+The drawn ring is shown in ``doc/plots/ring_layout.png``, drawn by
+``scripts/plot_layout.py`` from the built GDS.

@@ -546,3 +546,23 @@ the ring configuration's drc check must catch it.
 Tails drawn as six 16 µm fingers over one substrate tap rail failed Magic's
 LU.2 (n-diffusion within 15 µm of a p-tap). Tap columns now stand at each
 slice's edge, and between the control part's tall devices.
+
+10.6 Drawn bias starting later
+------------------------------
+
+The extracted bias block starts about 20 ns later than its schematic at ss,
+125 °C (the core's gate_n rises at 38 ns against 18 ns), because the
+start-up's weak pull-up charges the extra wiring on its kick node. The model's
+divider-latency run (60 ns from power-up) then saw its buffer start at 47 ns
+and gave fewer than two feedback edges. That run is now 100 ns long and takes
+its last two edges. The start-up is well inside the controller's 2 µs
+start-up step, so the circuit was not changed.
+
+10.7 Divider bench ending on its last edge
+------------------------------------------
+
+At ss, -40 °C on the drawn ring the divider bench missed the third edge of
+N = 20 on the slowest setting, because its run ended one clock period after
+that edge and the clock period is taken at 25 ns, while the quiet ring's tail
+node still settles. The run now ends ten clock periods after the last edge that
+it checks.

@@ -518,7 +518,9 @@ double measure_pfd_reset(const Corner& corner, double hold)
 // The oscillator path of the top level near 1 GHz with vctrl held at the mid
 // tap. Ring crossing to buffer edge, then the rising buffer edge to the
 // rising fb edge; each part must be shorter than the ring period, which the
-// chain's retimed output keeps at every corner.
+// chain's retimed output keeps at every corner. The last two edges of a
+// 100 ns run are taken: the drawn bias block starts the buffers about 50 ns
+// after power-up at ss, 125 C.
 double measure_divider_delay(const Corner& corner, double hold)
 {
     std::ostringstream deck;
@@ -536,7 +538,7 @@ double measure_divider_delay(const Corner& corner, double hold)
     deck << "Cwo clk_out 0 50f\n"
          << ".ic v(xosc.ring_p)={vdd} v(xosc.ring_n)={vdd-0.6}\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-         << "tran 5p 60n 0 20p uic\n"
+         << "tran 5p 100n 0 20p uic\n"
          << "let ring_diff = v(xosc.ring_p) - v(xosc.ring_n)\n"
          << "wrdata divider_delay.txt ring_diff v(xosc.clk_fb) v(fb)\n"
          << ".endc\n.end\n";
@@ -565,7 +567,7 @@ double measure_divider_delay(const Corner& corner, double hold)
     if (latencies.size() < 2 || ring_up.size() < 20)
         throw MeasureError("divider run gives fewer than two feedback edges after start-up");
     double ring_period = (ring_up.back() - ring_up.front()) / (ring_up.size() - 1);
-    double latency = 0.5 * (latencies[0] + latencies[1]);
+    double latency = 0.5 * (latencies[latencies.size() - 2] + latencies.back());
     if (!(latency > 0) || latency > 0.8 * ring_period)
         throw MeasureError("divider latency " + std::to_string(latency * 1e12) +
                            " ps is not well inside one ring period");
