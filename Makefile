@@ -2,7 +2,7 @@
 # Makefile -- build, main job and tests of scuclk
 # ------------------------------------------------------------------------------
 BUILD   := build/cmake
-CONFIGS := signoff/scuclk.toml signoff/scuclk_ring.toml
+CONFIGS := signoff/scuclk_ring.toml signoff/scuclk.toml
 CORNER  ?= tt
 APT     := cmake g++ make
 TOOLS   := ngspice signoff verilator iverilog

@@ -138,6 +138,18 @@ double divider_phase_offset(const std::vector<double>& one, const std::vector<do
     return gap_first - slope * time_first;
 }
 
+HalfFrequencies half_frequencies(const std::vector<double>& edges)
+{
+    if (edges.size() < 3)
+        throw MeasureError(std::to_string(edges.size()) + " edges give no halves");
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        if (!std::isfinite(edges[k]) || (k > 0 && !(edges[k] > edges[k - 1])))
+            throw MeasureError("edge " + std::to_string(k) + " is not a number or not after the one before");
+    const std::size_t middle = edges.size() / 2;
+    return {mean_frequency({edges.begin(), edges.begin() + middle + 1}),
+            mean_frequency({edges.begin() + middle, edges.end()})};
+}
+
 double reference_spur_dbc(const std::vector<double>& output_edges,
                           double reference_frequency)
 {

@@ -57,6 +57,15 @@ std::vector<double> step_response(const std::vector<double>& errors,
 double divider_phase_offset(const std::vector<double>& one,
                             const std::vector<double>& other);
 
+// Frequencies of the first and second halves of a run of like edges, the
+// middle edge counted in both. Fewer than three edges, a non-finite edge or
+// edges out of order throw.
+struct HalfFrequencies {
+    double first;
+    double second;
+};
+HalfFrequencies half_frequencies(const std::vector<double>& edges);
+
 // Sideband at the reference frequency, dBc, from the output's rising edge
 // times: the edge-time deviation from a straight-line fit is resolved at
 // f_ref, and a peak phase deviation beta gives 20 log10(beta/2).

@@ -100,6 +100,29 @@ void run_ngspice(const Corner& corner, const std::string& name, const std::strin
     }
 }
 
+NodeVoltages operating_point_nodes(const Table& table,
+                                   const std::map<std::string, std::string>& places,
+                                   const std::set<std::string>& skip)
+{
+    if (table.time().front() != 0)
+        throw MeasureError("the operating point's table starts at " +
+                           std::to_string(table.time().front()) + " s, not at zero");
+    NodeVoltages nodes;
+    const auto& names = table.column_names();
+    for (std::size_t k = 1; k < names.size(); ++k) {
+        const std::string& name = names[k];
+        if (name == names.front() || name.find('#') != std::string::npos || skip.count(name))
+            continue;
+        auto place = places.find(name.substr(0, name.find('.')));
+        if (place == places.end())
+            throw MeasureError("node " + name + " of the operating point has no place in the deck");
+        nodes.emplace_back(place->second + name, table.column(name).front());
+    }
+    if (nodes.empty())
+        throw MeasureError("the operating point gives no node voltage");
+    return nodes;
+}
+
 std::string standard_cell_spice()
 {
     const char* pdk_root = std::getenv("PDK_ROOT");

@@ -3,9 +3,15 @@
 // -----------------------------------------------------------------------------
 #pragma once
 
+#include <map>
+#include <set>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace scuclk {
+
+class Table;
 
 struct Corner {
     std::string name;
@@ -20,6 +26,19 @@ struct Corner {
     // SIGNOFF_VDD and SIGNOFF_TEMP; a missing one is an error.
     static Corner from_environment();
 };
+
+// Node voltages of an operating point, renamed for another deck. The table
+// is written by "wrdata FILE all" after a transient without uic, so its
+// first row, at time zero, is the operating point. Each node takes the
+// prefix that places gives for the first part of its name (up to the first
+// dot). Nodes in skip are left out, as are the scale, which "all" repeats
+// among the vectors, and ngspice's own vectors, whose names hold '#'
+// (device-internal nodes and branch currents). A node with no place, a
+// first row not at time zero or no node at all throws.
+using NodeVoltages = std::vector<std::pair<std::string, double>>;
+NodeVoltages operating_point_nodes(const Table& table,
+                                   const std::map<std::string, std::string>& places,
+                                   const std::set<std::string>& skip);
 
 // Writes text to folder/name and runs ngspice -b on it with its log beside
 // it. A non-zero exit, a missing log or a simulator error line throws.

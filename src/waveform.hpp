@@ -20,6 +20,7 @@ public:
     static Table parse(const std::string& text, const std::string& origin);
 
     const std::vector<double>& column(const std::string& name) const;
+    const std::vector<std::string>& column_names() const { return names; }
     const std::vector<double>& time() const { return column_data.front(); }
     std::size_t rows() const { return column_data.empty() ? 0 : column_data.front().size(); }
 

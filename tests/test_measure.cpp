@@ -213,6 +213,51 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([] { divider_phase_offset({30e-9, NAN, 70e-9}, {30e-9, 50e-9, 70e-9}); }, "not a number");
         expect_throws([] { divider_phase_offset({}, {}); }, "no edges");
     }},
+    {"half_frequencies_known", [] {
+        // ten periods of 1 ns, then ten of 1.01 ns: the middle edge closes both halves
+        std::vector<double> edges = edges_every(1e-9, 11, 2e-9);
+        for (int k = 1; k <= 10; ++k)
+            edges.push_back(12e-9 + k * 1.01e-9);
+        auto halves = half_frequencies(edges);
+        expect_near(halves.first, 1e9, 1e-3, "first half at 1 GHz");
+        expect_near(halves.second, 1e9 / 1.01, 1e-3, "second half slower");
+        auto odd = half_frequencies(edges_every(0.5e-9, 6, 0));
+        expect_near(odd.first, 2e9, 1e-3, "odd count, first half");
+        expect_near(odd.second, 2e9, 1e-3, "odd count, second half");
+    }},
+    {"half_frequencies_garbled", [] {
+        expect_throws([] { half_frequencies({1e-9, 2e-9}); }, "two edges");
+        expect_throws([] { half_frequencies({1e-9, NAN, 3e-9}); }, "not a number");
+        expect_throws([] { half_frequencies({1e-9, 3e-9, 2e-9, 4e-9}); }, "out of order");
+        expect_throws([] { half_frequencies({1e-9, 1e-9, 2e-9}); }, "repeated edge");
+    }},
+    {"operating_point_known", [] {
+        // first row is the operating point; the second must not be read
+        Table table = Table::parse(
+            "time vdd ib_ring xring.nbias m.xbias.x0.msky130_fd_pr__nfet_01v8#body vdd#branch ring_p time\n"
+            "0 1.8 0.8936 0.7334 0.01 -0.0031 1.1032 0\n"
+            "1e-15 1.8 0.9 0.74 0.01 -0.0031 1.2 1e-15\n", "known");
+        auto nodes = operating_point_nodes(table, {{"vdd", ""}, {"ib_ring", "xpll.xcore."},
+                                                   {"xring", "xpll.xcore.xosc."}}, {"ring_p"});
+        expect(nodes.size() == 3, "three nodes: scale, device-internal, branch and skipped left out");
+        if (nodes.size() == 3) {
+            expect(nodes[0].first == "vdd" && nodes[0].second == 1.8, "supply at the top");
+            expect(nodes[1].first == "xpll.xcore.ib_ring" && nodes[1].second == 0.8936, "port net moved");
+            expect(nodes[2].first == "xpll.xcore.xosc.xring.nbias" && nodes[2].second == 0.7334,
+                   "inner node moved, first row");
+        }
+    }},
+    {"operating_point_garbled", [] {
+        const std::map<std::string, std::string> places = {{"vdd", ""}, {"ib_ring", "xpll.xcore."}};
+        Table stray = Table::parse("time vdd ib_ring cp_out\n0 1.8 0.89 0.85\n1e-15 1.8 0.89 0.85\n", "stray");
+        expect_throws([&] { operating_point_nodes(stray, places, {}); }, "node with no place");
+        Table late = Table::parse("time vdd ib_ring\n1e-9 1.8 0.89\n2e-9 1.8 0.89\n", "late");
+        expect_throws([&] { operating_point_nodes(late, places, {}); }, "first row not at zero");
+        Table internal = Table::parse("time vdd#branch\n0 -0.003\n1e-15 -0.003\n", "internal");
+        expect_throws([&] { operating_point_nodes(internal, places, {}); }, "no node voltage");
+        Table skipped = Table::parse("time vdd\n0 1.8\n1e-15 1.8\n", "skipped");
+        expect_throws([&] { operating_point_nodes(skipped, places, {"vdd"}); }, "every node skipped");
+    }},
     {"time_average_ramp", [] {
         std::vector<double> time = {0, 1e-9, 3e-9, 4e-9};
         std::vector<double> value = {0, 1, 3, 4};

@@ -15,6 +15,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iomanip>
+#include <map>
 #include <sstream>
 #include <vector>
 
@@ -43,13 +44,13 @@ constexpr double settled_limit       = 50e-12;   // spread over those cycles
 constexpr double held_limit          = 100e-12;  // error up to release
 constexpr double max_time_step       = 20e-12;   // 50 points a 1 GHz cycle
 
-// Held runs (code at zero) last long enough for the bias to settle (about
-// 60 ns at tt), and only their last part gives the frequency.
-constexpr double held_run_length     = 160e-9;
-constexpr double held_settled_from   = 90e-9;
+// Held runs (code at zero) start settled and last past the feedback edge
+// of the release cycle. Their last 70 ns give the frequency.
+constexpr double held_run_length     = 140e-9;
+constexpr double held_settled_from   = 70e-9;
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
-constexpr double held_drift_limit    = 1e-3;     // between the settled halves
 constexpr int    held_runs_most      = 4;
+constexpr double drift_limit         = 1e-3;     // between the settled halves of a run
 constexpr double held_probe          = 0.03;     // V, second run of the first pair
 constexpr double divider_phase_limit = 0.3;      // ring cycles
 
@@ -57,15 +58,18 @@ constexpr double divider_phase_limit = 0.3;      // ring cycles
 constexpr double preset_miss_limit   = 1e-3;
 constexpr double no_release          = 1;        // s, after the end of any run
 
-// The ring alone settles with its bias as the loop does.
-constexpr double ring_run            = 120e-9;
-constexpr double ring_settled_from   = 90e-9;
+// The ring alone starts from its own operating point.
+constexpr double ring_run            = 60e-9;
+constexpr double ring_settled_from   = 30e-9;
 
 constexpr double window_low          = 0.40;
 constexpr double window_high         = 1.20;
 
 // The PFD acts on rising edges of ref and fb.
 constexpr Edge detector_edge = Edge::rising;
+
+// park, tap1 and tap0 of the closed loop: park off
+constexpr const char* trim_pins = "0 0 vdd";
 
 std::string bits(int value, int count, const char* high, const char* low)
 {
@@ -98,9 +102,8 @@ std::string header(const Corner& corner, const std::string& title)
 // ============================================================================
 // The loop starts in lock. Short runs of the ring on its own bias pick the
 // band. Runs of the closed-loop deck with the pump code held at zero, each
-// from a preset filter, then give the preset control voltage and the loop's
-// own feedback edges, which place the reference edges. The closed loop thus
-// sees the start-up of bias and pump as no phase error.
+// started settled at its own control voltage, then give the preset control
+// voltage and the loop's own feedback edges, which place the reference edges.
 struct Preset {
     int band = -1;
     double control = 0;
@@ -118,10 +121,8 @@ std::vector<double> edges_after(const Table& table, const std::string& column,
     return result;
 }
 
-// Every run starts from power-up (uic): the dividers' dynamic nodes give no
-// DC operating point. The ring alone takes a 1 ps first step, because on the
-// drawn ring a 5 ps one stops at 50 fs (timestep too small at the n output's
-// load). Its frequency moves by 3 ppm on the schematic.
+// The ring alone has no divider, so it starts from its own operating
+// point, in which .ic holds its outputs apart until the run starts.
 std::string control_block(const std::string& stop, const std::string& table,
                           const std::vector<std::string>& columns)
 {
@@ -130,7 +131,7 @@ std::string control_block(const std::string& stop, const std::string& table,
     for (const auto& column : columns)
         text << " " << column;
     text << "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-         << "tran 1p " << stop << " 0 " << max_time_step << " uic\n"
+         << "tran 5p " << stop << " 0 " << max_time_step << "\n"
          << "wrdata " << table;
     for (const auto& column : columns)
         text << " " << column;
@@ -138,14 +139,93 @@ std::string control_block(const std::string& stop, const std::string& table,
     return text.str();
 }
 
-// Only C1 and the ring's input are preset. With the present pump an initial
-// value on cp_out stops the first time step (timestep too small at 50 fs),
-// so cp_out charges from zero through R1 and takes a few mV from C1.
-std::string filter_preset(const std::string& core, double control)
+// ============================================================================
+// Settled start
+// ============================================================================
+// The dividers' dynamic nodes give the closed-loop deck no DC operating
+// point, so its runs start from power-up (uic). Every node of the loop less
+// its detector and dividers is preset, from the operating point of that part
+// alone with the filter held at the run's control voltage, so bias, pump,
+// filter, ring and buffers start settled. Supply included, because a node
+// preset against a supply at zero is kicked by the supply's first step.
+// Detector, dividers and code buffers start from zero, and the ring's
+// outputs are pushed apart to start it.
+struct OperatingPoint {
+    std::string run;
+    NodeVoltages nodes;  // named as in the closed-loop deck
+};
+
+// Where each part of the operating point's deck sits in the closed-loop deck
+const std::map<std::string, std::string> core_places = {
+    {"vdd",      ""},
+    {"xbias",    "xpll.xcore."},
+    {"xpump",    "xpll.xcore."},
+    {"xfilter",  "xpll.xcore."},
+    {"ib_cp",    "xpll.xcore."},
+    {"ib_amp",   "xpll.xcore."},
+    {"ib_ring",  "xpll.xcore."},
+    {"ib_buf",   "xpll.xcore."},
+    {"cp_out",   "xpll.xcore."},
+    {"c1_top",   "xpll.xcore."},
+    {"vctrl",    "xpll.xcore."},
+    {"xring",    "xpll.xcore.xosc."},
+    {"xbuf_fb",  "xpll.xcore.xosc."},
+    {"xbuf_out", "xpll.xcore.xosc."},
+    {"ring_p",   "xpll.xcore.xosc."},
+    {"ring_n",   "xpll.xcore.xosc."},
+    {"clk_fb",   "xpll.xcore.xosc."},
+    {"clk_post", "xpll.xcore.xosc."},
+};
+
+// The pump idles at code zero with up and down low, as the detector leaves
+// them between edges. Only a transient's starting point honours .ic without
+// uic, so the deck runs 2 fs and its first row is the operating point.
+OperatingPoint operating_point(const Corner& corner, int band, double control, const std::string& name)
+{
+    std::ostringstream deck;
+    deck << header(corner, "scuclk loop less detector and dividers, operating point")
+         << ".include " << standard_cell_spice() << "\n\n"
+         << "Vdd      vdd 0 {vdd}\n"
+         << "Xbias    vdd 0 vdd ib_cp ib_amp ib_ring ib_buf bias\n"
+         << "Xpump    0 vdd 0 vdd 0 0 0 0 " << trim_pins << " cp_out c1_top ib_cp ib_amp vdd 0 charge_pump\n"
+         << "Xfilter  cp_out c1_top vctrl 0 loop_filter\n"
+         << "Xring    vctrl" << bits(band, 3, "vdd", "0") << " vdd ring_p ring_n ib_ring vdd 0 ring\n"
+         << "Xbuf_fb  ring_p ring_n clk_fb ib_buf vdd 0 cmos_buffer\n"
+         << "Xbuf_out ring_p ring_n clk_post ib_buf vdd 0 cmos_buffer\n\n"
+         << std::setprecision(9)
+         << ".ic v(vctrl)=" << control << " v(c1_top)=" << control << " v(cp_out)=" << control << "\n"
+         << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+         << "tran 1f 2f\nwrdata " << name << ".txt all\n.endc\n.end\n";
+    run_ngspice(corner, name, deck.str());
+    Table table = Table::read(corner.folder + "/" + name + ".txt");
+    return {name, operating_point_nodes(table, core_places, {"ring_p", "ring_n"})};
+}
+
+std::string preset_lines(const OperatingPoint& point)
 {
     std::ostringstream text;
-    text << ".ic v(" << core << ".vctrl)=" << control << " v(" << core << ".c1_top)=" << control << "\n";
+    text << std::setprecision(9) << "* preset from " << point.run << "\n";
+    for (const auto& [node, voltage] : point.nodes)
+        text << ".ic v(" << node << ")=" << voltage << "\n";
     return text.str();
+}
+
+// For the log: the run, the count and the bias block's outputs.
+std::string describe(const OperatingPoint& point)
+{
+    auto voltage = [&](const std::string& node) {
+        for (const auto& [name, value] : point.nodes)
+            if (name == node)
+                return value;
+        throw MeasureError(point.run + " gives no voltage at " + node);
+    };
+    char text[300];
+    std::snprintf(text, sizeof text,
+                  "operating point %s, %zu nodes of bias, pump, filter, ring and buffers "
+                  "(ib_ring %.4f V, ib_buf %.4f V, ib_cp %.4f V, ib_amp %.4f V)",
+                  point.run.c_str(), point.nodes.size(), voltage("xpll.xcore.ib_ring"),
+                  voltage("xpll.xcore.ib_buf"), voltage("xpll.xcore.ib_cp"), voltage("xpll.xcore.ib_amp"));
+    return text;
 }
 
 // Ring, both buffers and bias, with a clock input of each divider as load.
@@ -199,8 +279,9 @@ std::string code_drivers(double vdd, double release)
     return text.str();
 }
 
-std::string loop_deck(const Corner& corner, int band, double control, const std::vector<double>& edges,
-                      double release, double stop, const std::string& table)
+std::string loop_deck(const Corner& corner, int band, const OperatingPoint& point,
+                      const std::vector<double>& edges, double release, double stop,
+                      const std::string& table)
 {
     std::ostringstream deck;
     deck << header(corner, "scuclk closed loop at 1 GHz")
@@ -212,7 +293,7 @@ std::string loop_deck(const Corner& corner, int band, double control, const std:
          << "Rref     ref_source ref " << reference_impedance << "\n"
          << "Cwref    ref 0 50f\n\n"
          << "Xpll ref clk_out vdd" << bits(band, 3, "vdd", "0")
-         << code_pins(pump_code, 4, "icp") << " 0 0 vdd"
+         << code_pins(pump_code, 4, "icp") << " " << trim_pins
          << bits(divide_ratio, 5, "vdd", "0") << " vdd 0 0 vdd 0 scuclk\n\n"
          << code_drivers(corner.vdd, release) << "\n"
          << "Xload1 clk_out 0 0 vdd_load vdd_load load1 sky130_fd_sc_hd__clkbuf_16\n"
@@ -220,7 +301,7 @@ std::string loop_deck(const Corner& corner, int band, double control, const std:
          << "Xload3 clk_out 0 0 vdd_load vdd_load load3 sky130_fd_sc_hd__clkbuf_16\n"
          << "Xload4 clk_out 0 0 vdd_load vdd_load load4 sky130_fd_sc_hd__clkbuf_16\n"
          << "Cwout  clk_out 0 50f\n\n"
-         << filter_preset("xpll.xcore", control)
+         << preset_lines(point)
          << ".ic v(xpll.xcore.xosc.ring_p)={vdd} v(xpll.xcore.xosc.ring_n)={vdd-0.6}\n"
          << ".option method=trap\n"
          << ".save v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
@@ -241,6 +322,23 @@ std::string preset_header(const Corner& corner, const std::string& title)
            "Vdd vdd 0 {vdd}\nVload vdd_load 0 {vdd}\n";
 }
 
+// Mean frequency of a run's settled edges. Halves further apart than the
+// drift limit mean the run has not settled, and it is refused.
+struct Settled {
+    double frequency;
+    double drift;  // second half over first, less one
+};
+
+Settled settled_frequency(const std::vector<double>& edges, const std::string& what)
+{
+    auto halves = half_frequencies(edges);
+    double drift = halves.second / halves.first - 1;
+    if (!(std::fabs(drift) <= drift_limit))
+        throw MeasureError(what + " still drifts: " + std::to_string(halves.first / 1e6) +
+                           " then " + std::to_string(halves.second / 1e6) + " MHz");
+    return {mean_frequency(edges), drift};
+}
+
 // Frequency of the ring on its own bias, at the feedback buffer's output.
 double ring_frequency(const Corner& corner, int band, double control)
 {
@@ -254,9 +352,12 @@ double ring_frequency(const Corner& corner, int band, double control)
          << control_block(stop.str(), name + ".txt", {"v(fb_r)"});
     run_ngspice(corner, name, deck.str());
     Table table = Table::read(corner.folder + "/" + name + ".txt");
-    double frequency = mean_frequency(edges_after(table, "v(fb_r)", corner.vdd, ring_settled_from));
-    std::printf("ring alone: band %d, vctrl %.4f V, %.2f MHz\n", band, control, frequency / 1e6);
-    return frequency;
+    auto settled = settled_frequency(edges_after(table, "v(fb_r)", corner.vdd, ring_settled_from),
+                                     "the ring alone in band " + std::to_string(band));
+    std::printf("ring alone: band %d, vctrl %.4f V, %.2f MHz, halves %+.0f ppm apart, "
+                "from its own operating point\n",
+                band, control, settled.frequency / 1e6, settled.drift * 1e6);
+    return settled.frequency;
 }
 
 struct HeldRun {
@@ -267,30 +368,24 @@ struct HeldRun {
 };
 
 // The closed-loop deck from one preset with the pump code held at zero, so
-// the reference moves no charge. The settled part is split in halves, and
-// halves that differ by more than the drift limit mean the bias has not
-// settled: the run is refused.
+// the reference moves no charge.
 HeldRun held_run(const Corner& corner, int band, double control, const std::string& name)
 {
     std::vector<double> edges;
     for (double edge = held_first_edge; edge < held_run_length; edge += reference_period)
         edges.push_back(edge);
-    run_ngspice(corner, name, loop_deck(corner, band, control, edges, no_release, held_run_length, name + ".txt"));
+    OperatingPoint point = operating_point(corner, band, control, name + "_point");
+    run_ngspice(corner, name, loop_deck(corner, band, point, edges, no_release, held_run_length, name + ".txt"));
     Table table = Table::read(corner.folder + "/" + name + ".txt");
 
     auto output = edges_after(table, "v(clk_out)", corner.vdd, held_settled_from);
     if (output.size() < 20)
         throw MeasureError("the held loop gave " + std::to_string(output.size()) +
                            " output edges in its settled part");
-    std::size_t half = output.size() / 2;
-    double first = mean_frequency({output.begin(), output.begin() + half + 1});
-    double second = mean_frequency({output.begin() + half, output.end()});
-    if (std::fabs(second / first - 1) > held_drift_limit)
-        throw MeasureError("the held loop still drifts: " + std::to_string(first / 1e6) +
-                           " then " + std::to_string(second / 1e6) + " MHz");
+    auto settled = settled_frequency(output, "the held loop");
 
     auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
-    HeldRun run{control, mean_frequency(output), edges_after(table, "v(xpll.fb)", corner.vdd, 0),
+    HeldRun run{control, settled.frequency, edges_after(table, "v(xpll.fb)", corner.vdd, 0),
                 reference.empty() ? NAN : reference.front() - edges.front()};
     if (run.feedback_edges.size() < std::size_t(release_cycle + 1))
         throw MeasureError("the held loop gave " + std::to_string(run.feedback_edges.size()) +
@@ -298,9 +393,10 @@ HeldRun held_run(const Corner& corner, int band, double control, const std::stri
     if (!(std::fabs(run.reference_delay) < 100e-12))
         throw MeasureError("the held loop's reference pin shows no edge near its source's");
     std::printf("held loop: band %d, preset %.4f V, C1 %.4f V at the end, %.3f MHz, "
-                "%zu fb edges from %.3f ns\n",
+                "halves %+.0f ppm apart, %zu fb edges from %.3f ns, started from %s\n",
                 band, control, table.column("v(xpll.xcore.c1_top)").back(), run.frequency / 1e6,
-                run.feedback_edges.size(), run.feedback_edges.front() * 1e9);
+                settled.drift * 1e6, run.feedback_edges.size(), run.feedback_edges.front() * 1e9,
+                describe(point).c_str());
     return run;
 }
 
@@ -604,7 +700,9 @@ int run_bench()
     auto parameters = std::async(std::launch::async, model_parameters, std::cref(corner), std::cref(preset));
     const double stop = edges.back() + reference_period / 2 + 2e-9;
     const double release = edges[release_cycle] - reference_period / 2;
-    run_ngspice(corner, "loop", loop_deck(corner, preset.band, preset.control, edges, release, stop, "loop.txt"));
+    OperatingPoint point = operating_point(corner, preset.band, preset.control, "loop_point");
+    std::printf("closed loop: started from %s\n", describe(point).c_str());
+    run_ngspice(corner, "loop", loop_deck(corner, preset.band, point, edges, release, stop, "loop.txt"));
     Table table = Table::read(corner.folder + "/loop.txt");
     auto samples = loop_phase(table, corner.vdd, stop, "v(xpll.fb)");
     write_trace(corner.folder + "/phase_error.txt", samples,
