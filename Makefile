@@ -9,7 +9,7 @@ TOOLS   := ngspice signoff verilator iverilog
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := ring bias cmos_buffer
 
-.PHONY: all deps build gds extract loop model osc logic unit signoff test pending behavioural plots clean
+.PHONY: all deps build gds extract loop loop-whole model osc logic unit signoff test pending behavioural plots clean
 
 all: build gds
 
@@ -42,9 +42,15 @@ extract: gds
 # ============================================================================
 # Main job and single benches at one corner, outside sign-off
 # ============================================================================
-# The closed transistor loop at 1 GHz with its figures.
+# The loop at 1 GHz with its figures: the settling run with the behavioural
+# oscillator and dividers, and ten cycles on transistors.
 loop: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_loop $(CORNER) build/loop/$(CORNER)
+
+# The whole loop on transistors, 53 reference cycles: 30 to 50 CPU-minutes a
+# corner, so it is a recorded run outside CI.
+loop-whole: build extract
+	scripts/run_bench.sh $(BUILD)/scuclk_loop $(CORNER) build/loop-whole/$(CORNER) whole
 
 model: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_model $(CORNER) build/model/$(CORNER)

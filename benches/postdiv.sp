@@ -82,7 +82,8 @@ let target = 1e9
 * frequencies of bands 0 and 7 at 0.8 V. Two secant steps on vctrl follow,
 * held inside the control window. Each try runs 45 ns and is measured after
 * 30 ns, because the ring settles slowly from its start at ss, -40 C and read
-* 13% fast at 10 ns.
+* 13% fast at 10 ns. Band 7 at ss, 125 C gives only two whole periods after
+* 30 ns, so the band runs measure two.
 * Vectors made after a tran belong to its plot and go with destroy, so
 * every value carried between runs is made here first.
 let band_mhz = vector(2)
@@ -106,9 +107,9 @@ while index < 2
   alter vctrl dc = 0.8
   tran 20p 45.01n
   let ring_period = -1
-  meas tran ring_period trig v(clk_post) val=$&threshold td=30n rise=1 targ v(clk_post) val=$&threshold td=30n rise=4
+  meas tran ring_period trig v(clk_post) val=$&threshold td=30n rise=1 targ v(clk_post) val=$&threshold td=30n rise=3
   if ring_period > 0
-    let band_mhz[index] = 3e-6/ring_period
+    let band_mhz[index] = 2e-6/ring_period
   end
   destroy all
   let index = index + 1

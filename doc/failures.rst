@@ -80,6 +80,27 @@ before the step, and the static phase error keeps its own row. Taken this way
 from the same traces, the ss run reads 10.8% in place of 19.9%, and the tt and
 ff runs of the CI run before it 9.3% and 10.3% in place of 13.3% and 14.6%.
 
+1.7 Whole transistor loop over its time-out
+--------------------------------------------
+
+On the extracted ring, bias and buffers the closed transistor loop of 53
+reference cycles took 28 minutes wall and 50 CPU-minutes at tt alone, and a
+CI run passed the bench's 40-minute time-out. The bench now runs the two runs
+that the specification allows in its place: the settling run, with the
+detector, pump, filter and bias on transistors and an XSPICE oscillator and
+dividers fitted at the corner, and ten reference cycles of the whole loop on
+transistors. The whole loop stays as ``make loop-whole``.
+
+1.8 Pump released on the detector's power-up state
+---------------------------------------------------
+
+The first ten-cycle run released the pump half a cycle before cycle 1. The
+detector's first edge pair arrives at 0.15 ns, while its flip-flops still
+power up, and one of them was left set, so the pump ran at full current for
+10 ns and cycle 1 read 4.07 ns of error. The pump is now released before
+cycle 2, after a whole edge pair has cleared the detector, and cycle 2 reads
+5.8 ps at tt.
+
 2. Ring
 =======
 
@@ -566,3 +587,13 @@ N = 20 on the slowest setting, because its run ended one clock period after
 that edge and the clock period is taken at 25 ns, while the quiet ring's tail
 node still settles. The run now ends ten clock periods after the last edge that
 it checks.
+
+10.8 Post-divider bench band estimate at ss, 125 °C
+----------------------------------------------------
+
+The post-divider bench picks the band nearest 1 GHz from bands 0 and 7 at
+0.8 V, each measured over three periods after 30 ns of a 45 ns run. On the
+drawn ring at ss, 125 °C band 7 starts later and gave only two whole periods
+in that window, so the measure failed and sign-off refused the row. The band
+runs now measure two periods. The row then read 0.907 at ss.
+

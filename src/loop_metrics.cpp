@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <string>
 
 namespace scuclk {
 
@@ -148,6 +149,78 @@ HalfFrequencies half_frequencies(const std::vector<double>& edges)
     const std::size_t middle = edges.size() / 2;
     return {mean_frequency({edges.begin(), edges.begin() + middle + 1}),
             mean_frequency({edges.begin() + middle, edges.end()})};
+}
+
+namespace {
+
+void check_ordered(const std::vector<double>& edges, const std::string& what)
+{
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        if (!std::isfinite(edges[k]) || (k > 0 && !(edges[k] > edges[k - 1])))
+            throw MeasureError(what + " edge " + std::to_string(k) +
+                               " is not a number or not after the one before");
+}
+
+}  // namespace
+
+double error_drift(const std::vector<PhaseSample>& samples, double reference_period)
+{
+    if (samples.size() < 3)
+        throw MeasureError(std::to_string(samples.size()) + " samples give no drift");
+    const std::size_t count = samples.size();
+    double mean_time = 0, mean_error = 0;
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!std::isfinite(samples[k].time) || !std::isfinite(samples[k].error) ||
+            (k > 0 && !(samples[k].time > samples[k - 1].time)))
+            throw MeasureError("phase sample " + std::to_string(k) + " is not a number or out of order");
+        mean_time += samples[k].time / count;
+        mean_error += samples[k].error / count;
+    }
+    double covariance = 0, variance = 0;
+    for (const auto& sample : samples) {
+        covariance += (sample.time - mean_time) * (sample.error - mean_error);
+        variance += (sample.time - mean_time) * (sample.time - mean_time);
+    }
+    return covariance / variance * reference_period;
+}
+
+std::vector<int> edges_per_interval(const std::vector<double>& feedback_edges,
+                                    const std::vector<double>& output_edges)
+{
+    if (feedback_edges.size() < 2)
+        throw MeasureError(std::to_string(feedback_edges.size()) + " feedback edges give no interval");
+    if (output_edges.empty())
+        throw MeasureError("no output edge to count");
+    check_ordered(feedback_edges, "feedback");
+    check_ordered(output_edges, "output");
+
+    std::vector<int> counts;
+    auto next = output_edges.begin();
+    for (std::size_t k = 0; k + 1 < feedback_edges.size(); ++k) {
+        next = std::lower_bound(next, output_edges.end(), feedback_edges[k]);
+        auto end = std::lower_bound(next, output_edges.end(), feedback_edges[k + 1]);
+        counts.push_back(int(end - next));
+        next = end;
+    }
+    return counts;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double when)
+{
+    if (time.size() != value.size() || time.size() < 2)
+        throw MeasureError("a waveform of " + std::to_string(time.size()) + " times and " +
+                           std::to_string(value.size()) + " values");
+    if (!std::isfinite(when) || when < time.front() || when > time.back())
+        throw MeasureError("time " + std::to_string(when) + " s lies outside the waveform");
+    std::size_t k = std::upper_bound(time.begin(), time.end(), when) - time.begin();
+    if (k == time.size())
+        k = time.size() - 1;
+    double span = time[k] - time[k - 1];
+    double weight = span > 0 ? (when - time[k - 1]) / span : 1;
+    double result = value[k - 1] + weight * (value[k] - value[k - 1]);
+    if (!std::isfinite(result))
+        throw MeasureError("the waveform is not a number at " + std::to_string(when) + " s");
+    return result;
 }
 
 double reference_spur_dbc(const std::vector<double>& output_edges,

@@ -38,6 +38,11 @@ std::vector<PhaseSample> samples_at(const std::vector<PhaseSample>& samples,
 // Largest minus smallest phase error, s.
 double error_spread(const std::vector<PhaseSample>& samples);
 
+// Drift of the phase error, s a reference cycle: the slope of a straight
+// line fitted to the samples against their reference edges. Fewer than
+// three samples, a non-finite value or edges out of order throw.
+double error_drift(const std::vector<PhaseSample>& samples, double reference_period);
+
 // Largest magnitude of one - other, element by element, s. Responses of
 // unequal length, empty or holding a non-finite value are an error.
 double largest_difference(const std::vector<double>& one,
@@ -65,6 +70,17 @@ struct HalfFrequencies {
     double second;
 };
 HalfFrequencies half_frequencies(const std::vector<double>& edges);
+
+// Output edges in each interval from one feedback edge to the next, the
+// interval's first edge counted and its last not. Fewer than two feedback
+// edges, no output edge, or edges out of order or not finite throw.
+std::vector<int> edges_per_interval(const std::vector<double>& feedback_edges,
+                                    const std::vector<double>& output_edges);
+
+// A waveform's value at a time, interpolated between its points. A time
+// outside the waveform, unequal lengths or a non-finite value throw.
+double value_at(const std::vector<double>& time, const std::vector<double>& value,
+                double when);
 
 // Sideband at the reference frequency, dBc, from the output's rising edge
 // times: the edge-time deviation from a straight-line fit is resolved at

@@ -231,6 +231,53 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([] { half_frequencies({1e-9, 3e-9, 2e-9, 4e-9}); }, "out of order");
         expect_throws([] { half_frequencies({1e-9, 1e-9, 2e-9}); }, "repeated edge");
     }},
+    {"error_drift_known", [] {
+        // error falling 2 ps a 20 ns cycle with a 1 ps wobble that cancels
+        std::vector<PhaseSample> falling;
+        for (int k = 0; k < 5; ++k)
+            falling.push_back({k * 20e-9, 50e-12 - 2e-12 * k + (k == 2 ? 1e-12 : 0)});
+        expect_near(error_drift(falling, 20e-9), -2e-12 + 0, 0.11e-12, "falling 2 ps a cycle");
+        std::vector<PhaseSample> rising = {{0, -10e-12}, {20e-9, -7e-12}, {40e-9, -4e-12}};
+        expect_near(error_drift(rising, 20e-9), 3e-12, 1e-18, "rising 3 ps a cycle");
+        expect_near(error_drift(rising, 10e-9), 1.5e-12, 1e-18, "per cycle of the period given");
+    }},
+    {"error_drift_garbled", [] {
+        expect_throws([] { error_drift({{0, 1e-12}, {20e-9, 2e-12}}, 20e-9); }, "two samples");
+        expect_throws([] { error_drift({{0, 1e-12}, {20e-9, NAN}, {40e-9, 0}}, 20e-9); }, "not a number");
+        expect_throws([] { error_drift({{0, 1e-12}, {40e-9, 2e-12}, {20e-9, 0}}, 20e-9); }, "out of order");
+    }},
+    {"edges_per_interval_known", [] {
+        // twenty output edges a feedback interval, then nineteen, then twenty-one
+        std::vector<double> output = edges_every(1e-9, 60, 0.3e-9);
+        std::vector<double> feedback = {0, 20e-9, 39e-9, 60e-9};
+        auto counts = edges_per_interval(feedback, output);
+        expect(counts.size() == 3, "three intervals");
+        if (counts.size() == 3)
+            expect(counts[0] == 20 && counts[1] == 19 && counts[2] == 21, "20, 19 and 21 in order");
+        auto on_edge = edges_per_interval({1e-9, 3e-9}, {1e-9, 2e-9, 3e-9});
+        expect(on_edge.size() == 1 && on_edge[0] == 2, "an edge on the interval's start counts, on its end not");
+    }},
+    {"edges_per_interval_garbled", [] {
+        expect_throws([] { edges_per_interval({1e-9}, {1e-9, 2e-9}); }, "one feedback edge");
+        expect_throws([] { edges_per_interval({0, 2e-9}, {}); }, "no output edge");
+        expect_throws([] { edges_per_interval({2e-9, 1e-9}, {1e-9}); }, "feedback out of order");
+        expect_throws([] { edges_per_interval({0, 2e-9}, {1e-9, NAN}); }, "output not a number");
+    }},
+    {"value_at_known", [] {
+        std::vector<double> time = {0, 1e-9, 3e-9};
+        std::vector<double> rising = {0.8, 0.9, 0.7};
+        expect_near(value_at(time, rising, 0.5e-9), 0.85, 1e-12, "inside the first segment");
+        expect_near(value_at(time, rising, 2e-9), 0.8, 1e-12, "falling segment");
+        expect_near(value_at(time, rising, 3e-9), 0.7, 1e-12, "last point");
+        expect_near(value_at(time, rising, 0), 0.8, 1e-12, "first point");
+    }},
+    {"value_at_garbled", [] {
+        std::vector<double> time = {0, 1e-9};
+        expect_throws([&] { value_at(time, {0.8, 0.9}, 2e-9); }, "after the end");
+        expect_throws([&] { value_at(time, {0.8, 0.9}, -1e-9); }, "before the start");
+        expect_throws([&] { value_at(time, {0.8}, 0.5e-9); }, "unequal lengths");
+        expect_throws([&] { value_at(time, {0.8, NAN}, 0.5e-9); }, "not a number");
+    }},
     {"operating_point_known", [] {
         // first row is the operating point; the second must not be read
         Table table = Table::parse(

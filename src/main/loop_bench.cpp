@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// loop_bench.cpp -- closed transistor loop at 1 GHz, N = 20
+// loop_bench.cpp -- closed loop at 1 GHz, N = 20, and its model
 // -----------------------------------------------------------------------------
 #include "loop_metrics.hpp"
 #include "loop_sim.hpp"
@@ -35,19 +35,35 @@ constexpr double target_frequency    = reference_frequency * divide_ratio;
 constexpr double reference_edge      = 200e-12;  // 10-90 of the source
 constexpr double reference_impedance = 200;      // ohm
 constexpr double phase_step          = 1e-9;
-constexpr int    release_cycle       = 6;        // pump code set half a cycle before
-constexpr int    cycles_before_step  = 20;
-constexpr int    cycles_after_step   = 33;
+// Cycles of a closed run: the pump code is set half a cycle before the
+// release cycle, and the step comes on the step cycle. The settling run
+// costs little, so it settles longer before its step, because the loop's
+// R1 C1 doublet (0.6 to 0.75 us) still moves the phase error by about 1 ps a
+// cycle at cycle 15 at ss.
+struct Schedule {
+    int release;
+    int step;
+    int after;  // cycles from the step to the end
+};
+constexpr Schedule whole_schedule    = {6, 20, 33};
+constexpr Schedule settling_schedule = {3, 35, 33};
 constexpr int    judged_cycles       = 20;
 constexpr int    settled_cycles      = 5;        // just before the step
 constexpr double settled_limit       = 50e-12;   // spread over those cycles
 constexpr double held_limit          = 100e-12;  // error up to release
+constexpr double drift_limit_cycle   = 1e-12;    // settled cycles, a cycle
 constexpr double max_time_step       = 20e-12;   // 50 points a 1 GHz cycle
 
 // Held runs (code at zero) start settled and last past the feedback edge
-// of the release cycle. Their last 70 ns give the frequency.
-constexpr double held_run_length     = 140e-9;
-constexpr double held_settled_from   = 70e-9;
+// of the release cycle. Their part after the settling time gives the
+// frequency. The whole loop releases on cycle 6, the ten cycles on cycle 2.
+struct HeldLength {
+    double run;
+    double settled_from;
+    int edges;  // feedback edges the run must give
+};
+constexpr HeldLength held_for_whole  = {140e-9, 70e-9, 7};
+constexpr HeldLength held_for_cycles = {60e-9, 25e-9, 3};
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
 constexpr int    held_runs_most      = 4;
 constexpr double drift_limit         = 1e-3;     // between the settled halves of a run
@@ -61,6 +77,20 @@ constexpr double no_release          = 1;        // s, after the end of any run
 // The ring alone starts from its own operating point.
 constexpr double ring_run            = 60e-9;
 constexpr double ring_settled_from   = 30e-9;
+
+// Ten reference cycles on transistors from power-up. The pump is released
+// before cycle 2, once a whole edge pair has cleared the detector's
+// power-up state. The reference then leads by the offset for three cycles
+// and lags by it for three, so the pump must charge C1 and then discharge it.
+constexpr int    transistor_cycles   = 10;
+constexpr int    first_judged        = 2;
+constexpr double correction_offset   = 400e-12;
+constexpr int    lead_from           = 3;
+constexpr int    lag_from            = 6;
+constexpr int    offset_cycles       = 3;
+
+// The settling run's oscillator is digital, so its time step can be longer.
+constexpr double settling_time_step  = 50e-12;
 
 constexpr double window_low          = 0.40;
 constexpr double window_high         = 1.20;
@@ -109,6 +139,7 @@ struct Preset {
     double control = 0;
     std::vector<double> feedback_edges;  // code held at zero, from the preset
     double reference_delay = 0;          // source edge to the ref pin
+    std::vector<std::pair<double, double>> tuning;  // held runs: control, output frequency
 };
 
 std::vector<double> edges_after(const Table& table, const std::string& column,
@@ -229,11 +260,11 @@ std::string describe(const OperatingPoint& point)
 }
 
 // Ring, both buffers and bias, with a clock input of each divider as load.
-std::string ring_instance(const std::string& id, int band, double control)
+std::string ring_instance(const std::string& id, int band, double control, bool ac = false)
 {
     std::ostringstream text;
     text << "* band " << band << ", vctrl " << control << " V\n"
-         << "Vc_" << id << " vc_" << id << " 0 " << control << "\n"
+         << "Vc_" << id << " vc_" << id << " 0 dc " << control << (ac ? " ac 1" : "") << "\n"
          << "Xbias_" << id << " vdd 0 vdd icp_" << id << " iamp_" << id
          << " iring_" << id << " ibuf_" << id << " bias\n"
          << "Xring_" << id << " vc_" << id << bits(band, 3, "vdd", "0")
@@ -369,16 +400,17 @@ struct HeldRun {
 
 // The closed-loop deck from one preset with the pump code held at zero, so
 // the reference moves no charge.
-HeldRun held_run(const Corner& corner, int band, double control, const std::string& name)
+HeldRun held_run(const Corner& corner, int band, double control, const HeldLength& length,
+                 const std::string& name)
 {
     std::vector<double> edges;
-    for (double edge = held_first_edge; edge < held_run_length; edge += reference_period)
+    for (double edge = held_first_edge; edge < length.run; edge += reference_period)
         edges.push_back(edge);
     OperatingPoint point = operating_point(corner, band, control, name + "_point");
-    run_ngspice(corner, name, loop_deck(corner, band, point, edges, no_release, held_run_length, name + ".txt"));
+    run_ngspice(corner, name, loop_deck(corner, band, point, edges, no_release, length.run, name + ".txt"));
     Table table = Table::read(corner.folder + "/" + name + ".txt");
 
-    auto output = edges_after(table, "v(clk_out)", corner.vdd, held_settled_from);
+    auto output = edges_after(table, "v(clk_out)", corner.vdd, length.settled_from);
     if (output.size() < 20)
         throw MeasureError("the held loop gave " + std::to_string(output.size()) +
                            " output edges in its settled part");
@@ -387,7 +419,7 @@ HeldRun held_run(const Corner& corner, int band, double control, const std::stri
     auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
     HeldRun run{control, settled.frequency, edges_after(table, "v(xpll.fb)", corner.vdd, 0),
                 reference.empty() ? NAN : reference.front() - edges.front()};
-    if (run.feedback_edges.size() < std::size_t(release_cycle + 1))
+    if (run.feedback_edges.size() < std::size_t(length.edges))
         throw MeasureError("the held loop gave " + std::to_string(run.feedback_edges.size()) +
                            " feedback edges, fewer than the cycles to release");
     if (!(std::fabs(run.reference_delay) < 100e-12))
@@ -410,7 +442,7 @@ bool same_divider_phase(const HeldRun& low, const HeldRun& high)
     return std::fabs(offset) < divider_phase_limit / target_frequency;
 }
 
-Preset find_preset(const Corner& corner)
+Preset find_preset(const Corner& corner, const HeldLength& length)
 {
     // band whose middle lies nearest the target (frequency falls as band rises)
     const double middle = 0.5 * (window_low + window_high);
@@ -470,12 +502,17 @@ Preset find_preset(const Corner& corner)
     auto nearer = [&](const HeldRun& a, const HeldRun& b) { return std::fabs(miss(a)) < std::fabs(miss(b)); };
     double probe = preset.control + held_probe > window_high ? -held_probe : held_probe;
     auto second = std::async(std::launch::async, held_run, std::cref(corner), preset.band,
-                             preset.control + probe, std::string("preset_held_1"));
+                             preset.control + probe, std::cref(length), std::string("preset_held_1"));
     std::vector<HeldRun> runs;
-    runs.push_back(held_run(corner, preset.band, preset.control, "preset_held_0"));
+    runs.push_back(held_run(corner, preset.band, preset.control, length, "preset_held_0"));
     runs.push_back(second.get());
 
     for (;;) {
+        preset.tuning.clear();
+        for (const auto& run : runs)
+            preset.tuning.emplace_back(run.control, run.frequency);
+        std::sort(preset.tuning.begin(), preset.tuning.end());
+
         std::sort(runs.begin(), runs.end(), nearer);
         const HeldRun& best = runs.front();
         if (std::fabs(miss(best)) <= preset_miss_limit) {
@@ -518,27 +555,34 @@ Preset find_preset(const Corner& corner)
         if (!(slope > 0))
             throw MeasureError("the held loop does not rise with the preset");
         double control = best.control + (target_frequency - best.frequency) / slope;
-        runs.push_back(held_run(corner, preset.band, control, "preset_held_" + std::to_string(runs.size())));
+        runs.push_back(held_run(corner, preset.band, control, length,
+                                "preset_held_" + std::to_string(runs.size())));
     }
 }
 
 // Rising reference edges at the pin: the preset's feedback edges, then a
 // steady 20 ns grid from the last of them. Edges from the step on are moved
 // by the step, and every edge leaves the source early by the pin's delay.
-std::vector<double> reference_edges(const Preset& preset)
+std::vector<double> reference_edges(const std::vector<double>& feedback_edges, double reference_delay,
+                                    int count, const std::function<double(int)>& shift)
 {
+    if (feedback_edges.empty())
+        throw MeasureError("no feedback edge to place the reference on");
     std::vector<double> edges;
-    const int count = cycles_before_step + cycles_after_step;
     for (int cycle = 0; cycle < count; ++cycle) {
-        double edge = cycle < int(preset.feedback_edges.size())
-            ? preset.feedback_edges[cycle]
-            : preset.feedback_edges.back() +
-                  (cycle + 1 - int(preset.feedback_edges.size())) * reference_period;
-        if (cycle >= cycles_before_step)
-            edge += phase_step;
-        edges.push_back(edge - preset.reference_delay);
+        double edge = cycle < int(feedback_edges.size())
+            ? feedback_edges[cycle]
+            : feedback_edges.back() + (cycle + 1 - int(feedback_edges.size())) * reference_period;
+        edges.push_back(edge + shift(cycle) - reference_delay);
     }
     return edges;
+}
+
+std::vector<double> step_edges(const std::vector<double>& feedback_edges, double reference_delay,
+                               const Schedule& schedule)
+{
+    return reference_edges(feedback_edges, reference_delay, schedule.step + schedule.after,
+                           [&](int cycle) { return cycle >= schedule.step ? phase_step : 0.0; });
 }
 
 // ============================================================================
@@ -588,7 +632,7 @@ model::LoopParams model_parameters(const Corner& corner, const Preset& preset)
 // The model starts in lock at its own control voltage, feedback on the first
 // reference edge, and takes the same step at the same cycle. Its response is
 // returned cycle by cycle from the first reference edge.
-std::vector<double> model_response(const model::LoopParams& params, int band)
+std::vector<double> model_response(const model::LoopParams& params, int band, const Schedule& schedule)
 {
     const auto& curve = params.ring.band[band];
     double lock = curve.control_for(target_frequency);
@@ -603,8 +647,8 @@ std::vector<double> model_response(const model::LoopParams& params, int band)
     preset.ndiv = divide_ratio;
     preset.filter = {lock, lock, lock};
     preset.first_feedback = 0;
-    const long cycles = cycles_before_step + cycles_after_step;
-    auto samples = model::phase_step_response(params, preset, cycles_before_step, phase_step, cycles);
+    const long cycles = schedule.step + schedule.after;
+    auto samples = model::phase_step_response(params, preset, schedule.step, phase_step, cycles);
     if (long(samples.size()) != cycles)
         throw MeasureError("the model gave " + std::to_string(samples.size()) + " cycles");
 
@@ -685,32 +729,204 @@ std::vector<PhaseSample> before_step(const std::vector<PhaseSample>& samples,
     return samples_at(samples, expected, reference_period / 4);
 }
 
-int run_bench()
+// ============================================================================
+// Ten cycles on transistors
+// ============================================================================
+// The whole loop on transistors from the preset, released before its first
+// judged cycle. The report is returned, since the run goes on beside others. It must count twenty ring cycles a reference cycle and
+// charge C1 while the reference leads, discharge it while it lags. C1 is
+// read a quarter cycle before each reference edge, with the pump idle.
+std::string transistor_run(const Corner& corner, const Preset& preset)
 {
-    Corner corner = Corner::from_environment();
-    std::printf("loop bench at %s: %.2f V, %.0f C, transistors, N = %d, code %d\n",
-                corner.name.c_str(), corner.vdd, corner.temp, divide_ratio, pump_code);
+    std::string report;
+    auto say = [&report](const char* format, auto... values) {
+        char line[200];
+        std::snprintf(line, sizeof line, format, values...);
+        report += line;
+    };
 
-    Preset preset = find_preset(corner);
-    std::printf("preset_band = %d\npreset_vctrl_v = %.4f\n", preset.band, preset.control);
-
-    auto edges = reference_edges(preset);
-
-    // the model's block runs go on beside the closed loop
-    auto parameters = std::async(std::launch::async, model_parameters, std::cref(corner), std::cref(preset));
+    auto shift = [](int cycle) {
+        if (cycle >= lag_from && cycle < lag_from + offset_cycles)
+            return correction_offset;
+        if (cycle >= lead_from && cycle < lead_from + offset_cycles)
+            return -correction_offset;
+        return 0.0;
+    };
+    auto edges = reference_edges(preset.feedback_edges, preset.reference_delay, transistor_cycles + 1, shift);
     const double stop = edges.back() + reference_period / 2 + 2e-9;
-    const double release = edges[release_cycle] - reference_period / 2;
-    OperatingPoint point = operating_point(corner, preset.band, preset.control, "loop_point");
-    std::printf("closed loop: started from %s\n", describe(point).c_str());
-    run_ngspice(corner, "loop", loop_deck(corner, preset.band, point, edges, release, stop, "loop.txt"));
-    Table table = Table::read(corner.folder + "/loop.txt");
+    const double release = edges[first_judged] - reference_period / 2;
+    OperatingPoint point = operating_point(corner, preset.band, preset.control, "cycles_point");
+    report += "ten cycles on transistors: started from " + describe(point) + "\n";
+    run_ngspice(corner, "cycles", loop_deck(corner, preset.band, point, edges, release, stop, "cycles.txt"));
+    Table table = Table::read(corner.folder + "/cycles.txt");
     auto samples = loop_phase(table, corner.vdd, stop, "v(xpll.fb)");
-    write_trace(corner.folder + "/phase_error.txt", samples,
-                "closed loop on transistors, corner " + corner.name);
+    write_trace(corner.folder + "/cycles_phase_error.txt", samples,
+                "ten cycles on transistors, corner " + corner.name);
+    auto judged = samples_at(samples, {edges.begin() + first_judged, edges.end()}, reference_period / 4);
+
+    double start_error = std::fabs(judged.front().error);
+    say("cycles_start_error_ps = %.2f\n", start_error * 1e12);
+    if (!(start_error <= held_limit))
+        throw MeasureError("the ten cycles do not start in lock: " + std::to_string(start_error * 1e12) + " ps");
+
+    // ring cycles a reference cycle, at the output (post-divide 1)
+    std::vector<double> feedback;
+    for (double t : crossings(table.time(), table.column("v(xpll.fb)"), corner.vdd / 2, Edge::rising))
+        if (t >= edges[first_judged] - reference_period / 2)
+            feedback.push_back(t);
+    auto counts = edges_per_interval(feedback, crossings(table.time(), table.column("v(clk_out)"),
+                                                         corner.vdd / 2, Edge::rising));
+    if (counts.size() < std::size_t(transistor_cycles - first_judged))
+        throw MeasureError("the ten cycles gave " + std::to_string(counts.size()) + " feedback intervals");
+    auto [fewest, most] = std::minmax_element(counts.begin(), counts.end());
+    say("cycles_count_min = %d\ncycles_count_max = %d\n", *fewest, *most);
+    if (*fewest != divide_ratio || *most != divide_ratio)
+        throw MeasureError("the divider counts " + std::to_string(*fewest) + " to " +
+                           std::to_string(*most) + " ring cycles, not " + std::to_string(divide_ratio));
+
+    // correction: C1 up while the reference leads, down while it lags
+    const auto& time = table.time();
+    const auto& c1 = table.column("v(xpll.xcore.c1_top)");
+    auto c1_before = [&](int cycle) { return value_at(time, c1, edges[cycle] - reference_period / 4); };
+    double lead_change = c1_before(lead_from + offset_cycles) - c1_before(lead_from);
+    double lag_change = c1_before(lag_from + offset_cycles) - c1_before(lag_from);
+    say("lead_c1_mv = %+.3f\nlag_c1_mv = %+.3f\n", lead_change * 1e3, lag_change * 1e3);
+    for (int cycle = first_judged; cycle <= transistor_cycles; ++cycle)
+        say("cycle %2d: reference moved %+4.0f ps, feedback minus reference %+7.1f ps\n", cycle,
+                    shift(cycle) * 1e12, judged[cycle - first_judged].error * 1e12);
+    if (!(lead_change > 0) || !(lag_change < 0))
+        throw MeasureError("the pump corrects with the wrong sign: C1 moves " +
+                           std::to_string(lead_change * 1e3) + " mV while the reference leads and " +
+                           std::to_string(lag_change * 1e3) + " mV while it lags");
+
+    double power = -corner.vdd * time_average(time, table.column("i(vdd)"), edges[first_judged], edges.back());
+    say("power over the ten cycles (transistors, run cycles)\npower_mw = %.3f\n", power * 1e3);
+    return report;
+}
+
+// ============================================================================
+// Settling run
+// ============================================================================
+// Detector, pump, filter and bias on transistors. The ring and both
+// dividers are XSPICE models fitted at the corner: the oscillator to the
+// held runs' output frequencies, the feedback divider's delay to its block
+// run, and the ring's input at vctrl to its capacitance from an .ac run.
+double ring_input_capacitance(const Corner& corner, int band, double control)
+{
+    const std::string name = "ring_input";
+    std::ostringstream deck;
+    deck << preset_header(corner, "scuclk ring's control input, small signal")
+         << ring_instance("r", band, control, true)
+         << ".control\nset num_threads=1\nac lin 1 1meg 1meg\n"
+         << "let input_f = -imag(i(vc_r))/(2*pi*1e6)\n"
+         << "echo \"input_f = $&input_f\" > " << name << ".txt\n.endc\n.end\n";
+    run_ngspice(corner, name, deck.str());
+    double capacitance = model::Figures::read(corner.folder + "/" + name + ".txt").get("input_f");
+    if (!(capacitance > 10e-15 && capacitance < 5e-12))
+        throw MeasureError("the ring's control input reads " + std::to_string(capacitance * 1e12) + " pF");
+    std::printf("ring's control input: %.3f pF at %.4f V in band %d (transistors, run %s)\n",
+                capacitance * 1e12, control, band, name.c_str());
+    return capacitance;
+}
+
+struct Behavioural {
+    std::vector<std::pair<double, double>> tuning;  // control, ring frequency
+    double divider_delay = 0;
+    double input_capacitance = 0;
+};
+
+std::string settling_deck(const Corner& corner, const Preset& preset, const Behavioural& oscillator,
+                          const std::vector<double>& edges, double release, double stop,
+                          const std::string& table)
+{
+    std::ostringstream deck;
+    deck << std::setprecision(9)
+         << "* scuclk loop settling run, corner " << corner.name
+         << " (transistor detector, pump, filter and bias; behavioural oscillator and dividers)\n"
+         << ".include " << corner.header << "\n"
+         << ".include " << corner.netlist << "\n"
+         << ".include " << standard_cell_spice() << "\n\n"
+         << "Vdd      vdd      0  {vdd}\n\n"
+         << "Vref     ref_source 0 " << reference_source(corner.vdd, edges) << "\n"
+         << "Rref     ref_source ref " << reference_impedance << "\n"
+         << "Cwref    ref 0 50f\n\n"
+         << "Xpfd     ref fb up upb dn dnb vdd 0 pfd\n"
+         << "Xbias    vdd 0 vdd ib_cp ib_amp ib_ring ib_buf bias\n"
+         << "Xpump    up upb dn dnb" << code_pins(pump_code, 4, "icp") << " " << trim_pins
+         << " cp_out c1_top ib_cp ib_amp vdd 0 charge_pump\n"
+         << "Xfilter  cp_out c1_top vctrl 0 loop_filter\n"
+         << "Cwup     up  0 3f\nCwdn     dn  0 3f\nCwupb    upb 0 3f\nCwdnb    dnb 0 3f\n\n"
+         << code_drivers(corner.vdd, release) << "\n"
+         << "* oscillator and dividers, fitted at this corner\n"
+         << "Cring    vctrl 0 " << oscillator.input_capacitance << "\n"
+         << "Aring    vctrl ring_d ring\n"
+         << ".model ring d_osc(cntl_array=[";
+    for (const auto& [control, frequency] : oscillator.tuning)
+        deck << " " << control;
+    deck << " ] freq_array=[";
+    for (const auto& [control, frequency] : oscillator.tuning)
+        deck << " " << frequency;
+    deck << " ]\n+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)\n"
+         << "Adivide  ring_d fb_d divide\n"
+         << ".model divide d_fdiv(div_factor=" << divide_ratio << " high_cycles=" << divide_ratio / 2
+         << " i_count=0\n+ rise_delay=" << oscillator.divider_delay << " fall_delay="
+         << oscillator.divider_delay << ")\n"
+         << "Aout     [fb_d ring_d] [fb clk_out] drive\n"
+         << ".model drive dac_bridge(out_low=0 out_high=" << corner.vdd << " t_rise=50p t_fall=50p)\n\n"
+         << ".ic v(vctrl)=" << preset.control << " v(c1_top)=" << preset.control
+         << " v(cp_out)=" << preset.control << "\n"
+         << ".option method=trap\n"
+         << ".save v(ref) v(fb) v(clk_out) v(vctrl) v(c1_top)\n"
+         << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+         << "tran 5p " << stop << " 0 " << settling_time_step << "\n"
+         << "wrdata " << table << " v(ref) v(fb) v(clk_out) v(vctrl) v(c1_top)\n"
+         << ".endc\n.end\n";
+    return deck.str();
+}
+
+// The settling run's own feedback edges with the code held at zero, which
+// place its reference edges as the held runs place the transistor loop's.
+std::vector<double> settling_feedback(const Corner& corner, const Preset& preset,
+                                      const Behavioural& oscillator, double& reference_delay)
+{
+    std::vector<double> grid;
+    for (int cycle = 0; cycle <= settling_schedule.release + 2; ++cycle)
+        grid.push_back(2e-9 + cycle * reference_period);
+    const double stop = grid.back() + reference_period / 2;
+    run_ngspice(corner, "settling_held",
+                settling_deck(corner, preset, oscillator, grid, no_release, stop, "settling_held.txt"));
+    Table table = Table::read(corner.folder + "/settling_held.txt");
+    auto feedback = edges_after(table, "v(fb)", corner.vdd, 0);
+    auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
+    if (feedback.size() < std::size_t(settling_schedule.release + 1) || reference.empty())
+        throw MeasureError("the held settling run gave " + std::to_string(feedback.size()) +
+                           " feedback edges");
+    reference_delay = reference.front() - grid.front();
+    if (!(std::fabs(reference_delay) < 100e-12))
+        throw MeasureError("the settling run's reference pin shows no edge near its source's");
+    auto settled = settled_frequency(feedback, "the held settling run");
+    std::printf("held settling run: %.4f MHz at the feedback, %zu fb edges from %.3f ns\n",
+                settled.frequency / 1e6, feedback.size(), feedback.front() * 1e9);
+    return feedback;
+}
+
+// ============================================================================
+// Judging a closed run
+// ============================================================================
+// Phase error from release to the end: started in lock, settled before the
+// step, lock error and spur over the last judged cycles, and the step
+// response against the model's from the same preset.
+void judge_closed_run(const Corner& corner, const Table& table, const std::vector<double>& edges,
+                      double stop, const std::string& feedback_column, const std::string& run,
+                      bool with_power, const model::LoopParams& params, int band,
+                      const Schedule& schedule)
+{
+    auto samples = loop_phase(table, corner.vdd, stop, feedback_column);
+    write_trace(corner.folder + "/phase_error.txt", samples, run + ", corner " + corner.name);
 
     // Up to release the loop must follow its held run's edges, or it was
     // not started in lock.
-    auto held = samples_at(samples, {edges.begin() + 2, edges.begin() + release_cycle + 1},
+    auto held = samples_at(samples, {edges.begin() + 2, edges.begin() + schedule.release + 1},
                            reference_period / 4);
     double held_error = largest_error(held);
     std::printf("pre_release_error_ps = %.2f\n", held_error * 1e12);
@@ -719,7 +935,7 @@ int run_bench()
                            std::to_string(held_error * 1e12) + " ps");
 
     // settled before the step: the error must stay inside the limit's band
-    auto settled = before_step(samples, edges, cycles_before_step);
+    auto settled = before_step(samples, edges, schedule.step);
     double spread = error_spread(settled);
     std::printf("pre_step_spread_ps = %.2f\n", spread * 1e12);
     std::printf("pre_step_error_ps = %.2f\n", largest_error(settled) * 1e12);
@@ -728,31 +944,40 @@ int run_bench()
                     "so spe_ps and step_error_pct are not taken from a settled loop\n",
                     spread * 1e12, settled_limit * 1e12);
 
-    LoopFigures figures = measure_tail(table, samples, corner.vdd, stop, true);
+    // The static phase error is a mean over these cycles, so they must
+    // not be a ramp.
+    double drift = error_drift(settled, reference_period);
+    std::printf("pre_step_drift_ps = %+.3f a cycle\n", drift * 1e12);
+    if (!(std::fabs(drift) <= drift_limit_cycle))
+        throw MeasureError("the phase error still drifts " + std::to_string(drift * 1e12) +
+                           " ps a cycle before the step");
+
+    LoopFigures figures = measure_tail(table, samples, corner.vdd, stop, with_power);
+    std::printf("figures below from %s\n", run.c_str());
     std::printf("lock_error_ps = %.2f\n", figures.lock_error * 1e12);
     std::printf("spe_ps = %.2f\n", std::fabs(mean_error(settled)) * 1e12);
     std::printf("spur_dbc = %.2f\n", figures.spur);
-    std::printf("power_mw = %.3f\n", figures.power * 1e3);
+    if (with_power)
+        std::printf("power_mw = %.3f\n", figures.power * 1e3);
     std::printf("static phase error over the %d cycles before the step (cycles %d to %d)\n",
-                settled_cycles, cycles_before_step - settled_cycles, cycles_before_step - 1);
+                settled_cycles, schedule.step - settled_cycles, schedule.step - 1);
 
     // model from the same preset and step
-    auto params = parameters.get();
-    auto model_errors = model_response(params, preset.band);
-    auto after = samples_at(samples, {edges.begin() + cycles_before_step, edges.end()},
+    auto model_errors = model_response(params, band, schedule);
+    auto after = samples_at(samples, {edges.begin() + schedule.step, edges.end()},
                             reference_period / 4);
-    std::vector<double> transistors, predicted;
+    std::vector<double> closed, predicted;
     std::vector<PhaseSample> model_trace;
     for (std::size_t k = 0; k < edges.size(); ++k)
         model_trace.push_back({edges[k], model_errors[k]});
     for (std::size_t k = 0; k < after.size(); ++k) {
-        transistors.push_back(after[k].error);
-        predicted.push_back(model_errors[cycles_before_step + k]);
+        closed.push_back(after[k].error);
+        predicted.push_back(model_errors[schedule.step + k]);
     }
     write_trace(corner.folder + "/model_phase_error.txt", model_trace,
                 "loop model at corner " + corner.name + ", parameters from this run's block runs");
-    std::vector<PhaseSample> model_settled(model_trace.begin() + cycles_before_step - settled_cycles,
-                                           model_trace.begin() + cycles_before_step);
+    std::vector<PhaseSample> model_settled(model_trace.begin() + schedule.step - settled_cycles,
+                                           model_trace.begin() + schedule.step);
     std::printf("model_pre_step_error_ps = %.2f\n", largest_error(model_settled) * 1e12);
 
     // The responses are compared from each side's settled error before the
@@ -763,12 +988,77 @@ int run_bench()
         settled_errors.push_back(sample.error);
     for (const auto& sample : model_settled)
         model_settled_errors.push_back(sample.error);
-    auto transistor_response = step_response(transistors, settled_errors);
+    auto closed_response = step_response(closed, settled_errors);
     auto model_step = step_response(predicted, model_settled_errors);
     std::printf("with the settled errors left in, the responses differ by %.2f%% of the step\n",
-                100 * largest_difference(transistors, predicted) / phase_step);
+                100 * largest_difference(closed, predicted) / phase_step);
     std::printf("step_error_pct = %.2f\n",
-                100 * largest_difference(transistor_response, model_step) / phase_step);
+                100 * largest_difference(closed_response, model_step) / phase_step);
+}
+
+// ============================================================================
+// Bench
+// ============================================================================
+// The closed loop on transistors takes over 30 minutes a corner under a
+// whole CI's load, so the bench runs it as two runs: the settling run with
+// the behavioural oscillator and dividers, and ten cycles on transistors.
+// The whole transistor loop stays as its own mode.
+int run_bench(bool whole)
+{
+    Corner corner = Corner::from_environment();
+    std::printf("loop bench at %s: %.2f V, %.0f C, N = %d, code %d, %s\n",
+                corner.name.c_str(), corner.vdd, corner.temp, divide_ratio, pump_code,
+                whole ? "whole loop on transistors" : "settling run and ten cycles on transistors");
+
+    Preset preset = find_preset(corner, whole ? held_for_whole : held_for_cycles);
+    std::printf("preset_band = %d\npreset_vctrl_v = %.4f\n", preset.band, preset.control);
+
+    // the model's block runs go on beside the transistor run
+    auto parameters = std::async(std::launch::async, model_parameters, std::cref(corner), std::cref(preset));
+
+    if (whole) {
+        auto edges = step_edges(preset.feedback_edges, preset.reference_delay, whole_schedule);
+        const double stop = edges.back() + reference_period / 2 + 2e-9;
+        const double release = edges[whole_schedule.release] - reference_period / 2;
+        OperatingPoint point = operating_point(corner, preset.band, preset.control, "loop_point");
+        std::printf("closed loop: started from %s\n", describe(point).c_str());
+        run_ngspice(corner, "loop", loop_deck(corner, preset.band, point, edges, release, stop, "loop.txt"));
+        Table table = Table::read(corner.folder + "/loop.txt");
+        auto params = parameters.get();
+        judge_closed_run(corner, table, edges, stop, "v(xpll.fb)", "the whole loop on transistors (run loop)",
+                         true, params, preset.band, whole_schedule);
+        return 0;
+    }
+
+    auto cycles = std::async(std::launch::async, transistor_run, std::cref(corner), std::cref(preset));
+    double input_capacitance = ring_input_capacitance(corner, preset.band, preset.control);
+    auto params = parameters.get();
+
+    Behavioural oscillator;
+    for (const auto& [control, frequency] : preset.tuning)
+        oscillator.tuning.emplace_back(control, frequency);
+    oscillator.divider_delay = params.divider_delay;
+    oscillator.input_capacitance = input_capacitance;
+    if (oscillator.tuning.size() < 2)
+        throw MeasureError("the held runs give fewer than two points of the tuning curve");
+    std::printf("behavioural oscillator: %.4f V %.3f MHz to %.4f V %.3f MHz (%zu held runs), "
+                "divider delay %.0f ps\n",
+                oscillator.tuning.front().first, oscillator.tuning.front().second / 1e6,
+                oscillator.tuning.back().first, oscillator.tuning.back().second / 1e6,
+                oscillator.tuning.size(), oscillator.divider_delay * 1e12);
+
+    double reference_delay = 0;
+    auto feedback = settling_feedback(corner, preset, oscillator, reference_delay);
+    auto edges = step_edges(feedback, reference_delay, settling_schedule);
+    const double stop = edges.back() + reference_period / 2 + 2e-9;
+    const double release = edges[settling_schedule.release] - reference_period / 2;
+    run_ngspice(corner, "settling", settling_deck(corner, preset, oscillator, edges, release, stop, "settling.txt"));
+    Table table = Table::read(corner.folder + "/settling.txt");
+    judge_closed_run(corner, table, edges, stop, "v(fb)",
+                     "the settling run (transistor detector, pump, filter and bias; behavioural oscillator "
+                     "and dividers; run settling)",
+                     false, params, preset.band, settling_schedule);
+    std::fputs(cycles.get().c_str(), stdout);
     return 0;
 }
 
@@ -801,10 +1091,13 @@ int main(int argc, char** argv)
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     try {
         if (argc == 1)
-            return run_bench();
+            return run_bench(false);
+        if (argc == 2 && std::string(argv[1]) == "whole")
+            return run_bench(true);
         if ((argc == 4 || argc == 5) && std::string(argv[1]) == "measure")
             return run_measure(argv[2], std::stod(argv[3]), argc == 5 ? std::stod(argv[4]) : NAN);
         std::fprintf(stderr, "usage: scuclk_loop            (bench, from the SIGNOFF_* environment)\n"
+                             "       scuclk_loop whole      (the whole loop on transistors instead)\n"
                              "       scuclk_loop measure TABLE VDD [STEP_EDGE]\n");
         return 2;
     } catch (const std::exception& error) {
