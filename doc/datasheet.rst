@@ -376,37 +376,54 @@ in ``signoff/pending`` with their reasons.
 5.2 Closed loop
 ---------------
 
-The bench ``loop`` (program ``scuclk_loop``) runs the whole transistor loop at
-1 GHz, N = 20, post-divide 1. It picks the band from runs of the ring alone on
-its own bias, taken after the bias has settled. Runs of the closed-loop deck
-itself with the pump code held at zero (held runs) then give the preset
-control voltage, and they are refused until their frequency has settled. The
-first two go side by side 30 mV apart. A held run within 1000 ppm of the
-target is taken as it is, and two that bracket the target with their dividers
-on the same ring edge give the preset and its feedback edges by
-interpolation. Otherwise a secant on the two nearest adds a run. The
-reference takes the preset's feedback edges, less the delay of its source
-impedance, so the loop starts in lock, and the bench fails when the error
-before release exceeds 100 ps. The pump code is held at 0 until cycle 6 and
-then written to 10 through kit buffers, as the controller writes it. The
-reference enters through 200 Ω with 200 ps edges, and the output drives four
-sky130_fd_sc_hd__clkbuf_16 and 50 fF from a separate supply. A 1 ns step is
-applied to the reference on cycle 20 of 53, and the model's block runs go on
-beside the closed loop.
+The whole loop on transistors takes 28 minutes wall and 50 CPU-minutes a
+corner alone on the extracted ring, and over 40 minutes under a CI run's load.
+The bench ``loop`` (program ``scuclk_loop``) therefore runs the two runs that
+the specification allows in its place, at 1 GHz, N = 20, post-divide 1, and
+each figure names its run.
 
-The bench judges its own start. The phase error over the five cycles before
-the step must lie within 50 ps (``pre_step_spread_ps``), and the static phase
-error is the mean over those five settled cycles of the run started in lock,
-without mismatch. Lock error, spur and power are taken over the last 20 cycles.
-The model is then run from its own lock point with parameters measured at the
-same corner, with the same step on the same cycle. Each response is taken from
-its own mean error over the five cycles before the step, and the largest
-difference between the two is given as a share of the step. The model carries
-no static phase error of the detector's paths (about 1 ps against 17 to 90 ps
-on transistors in the CI run of section 8), and that error is judged by its
-own row. The bench also prints the difference with the settled errors left
-in. The lock transient at tt is shown in ``doc/plots/lock_transient_tt.png``, drawn by
-``scripts/plot_lock.py`` from the tt loop run of the CI run of section 8.
+Both start from one preset. The band comes from runs of the ring alone on its
+own bias. Two runs of the whole closed-loop deck with the pump code held at
+zero (held runs), 30 mV apart and started from the DC operating point of bias,
+pump, filter, ring and buffers, give the output frequency at two control
+voltages. They are refused until their frequency has settled. Two that bracket
+the target with their dividers on the same ring edge give the preset control
+voltage and its feedback edges by interpolation, and otherwise a secant adds a
+run.
+
+The ten-cycle run is the whole loop on transistors from the preset, with the
+reference on the preset's feedback edges. The pump code is written to 10
+through kit buffers before cycle 2, once a whole edge pair has cleared the
+detector's power-up state. The reference then leads by 400 ps for cycles 3 to
+5 and lags by 400 ps for cycles 6 to 8. The run fails unless it starts within
+100 ps of lock, every reference cycle holds exactly 20 output cycles, and C1
+charges while the reference leads and discharges while it lags. The row power
+is the mean supply power over its cycles 2 to 10.
+
+The settling run has the detector, pump, filter, bias and code buffers on
+transistors, and an XSPICE oscillator (d_osc) and dividers (d_fdiv) fitted at
+the corner. The oscillator takes its tuning from the held runs' output
+frequencies, the feedback divider its delay from the model's divider run, and
+the ring's control input its capacitance from an .ac run of the ring (0.04 pF).
+A short run with the code held at zero gives its feedback edges, on which the
+reference is placed. The pump code is written before cycle 3, and a 1 ns step
+comes on cycle 35 of 68. The run fails when the error before release exceeds
+100 ps, or when the error over the five cycles before the step drifts by more
+than 1 ps a cycle, because the loop's R1·C1 doublet (0.6 to 0.75 µs) still
+moves it by about 1 ps a cycle at cycle 15 at ss. The static phase error is the
+mean over those five cycles, without mismatch. Lock error and spur are taken
+over the last 20 cycles, the spur from the XSPICE oscillator's edges, so it
+holds the ripple on the control voltage and not the ring's own supply
+coupling. The model is run from its own lock point with parameters measured at
+the same corner and the same step on the same cycle. Each response is taken
+from its own mean error over the five cycles before the step, and the largest
+difference between the two is given as a share of the step.
+
+``make loop-whole`` runs the whole loop on transistors for 53 cycles instead
+(release on cycle 6, step on cycle 20), with the same judging. It is a
+recorded run outside CI. The lock transient at tt is shown in
+``doc/plots/lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from
+the tt loop run.
 
 5.3 Oscillator
 --------------
@@ -868,9 +885,12 @@ below.
        lock_hold, ripple_jitter (stretch)
    * - loop
      - command, tt, ss, ff
-     - the whole transistor loop at 1 GHz and the model on the same step
-     - lock_typical, lock, reference_spur, static_phase_error, power,
-       model_agreement
+     - at 1 GHz: the settling run (detector, pump, filter and bias on
+       transistors, XSPICE oscillator and dividers fitted at the corner) with
+       the model on the same step, and ten reference cycles of the whole loop
+       on transistors
+     - lock_typical, lock, reference_spur, static_phase_error,
+       model_agreement (settling run), power (ten cycles)
    * - logic
      - command, no corners
      - Icarus reset test, directed controller cases, the self-checking bench

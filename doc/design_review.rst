@@ -307,10 +307,10 @@ or a bench, so it is recorded with the review.
 The calibrated loop and the first drawn ring were read and run again: the
 loop and model logs at tt, ss and ff, CI on a clean clone, the ring's
 configuration with the schematic's wire loads removed, and the loop bench at
-two crossings. The cases that the drawn ring answers are listed below. The
-others (V4 to V10, V12 and v13) concern the quiet ring's start-up path, the
-resistor's temperature law and the loop's settling, and stand in
-``signoff/pending`` until they are built.
+two crossings. The cases that the drawn ring and the loop bench answer are
+listed below. The others (V4, V5, V7 to V10, V12 and v13) concern the quiet
+ring's start-up path, the resistor's temperature law and the loop at the
+crossing corners, and stand in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +345,20 @@ resistor's temperature law and the loop's settling, and stand in
        configurations list the three layouts.
      - The drc, lvs and pex checks of ``signoff/scuclk_ring.toml`` on all
        three cells, and row ``ring_range`` judged on their extracted layouts.
+   * - V6
+     - At ss the phase error ran from -55 to -102 ps over the ten cycles
+       before the step, about 5 ps a cycle, so the static phase error was a
+       mean over a ramp.
+     - The drift is the loop's R1·C1 doublet (0.6 to 0.75 µs) settling after
+       release. The bench now fails when the five cycles before the step
+       drift by more than 1 ps a cycle. The settling run releases on cycle 3
+       and steps on cycle 35, and read +0.24 ps a cycle at ss in a
+       single-bench run (failure 1.7).
+       The whole transistor loop of ``make loop-whole`` keeps release on
+       cycle 6 and the step on cycle 20. Its last run at ss, made before the
+       check, spread 22.8 ps over those five cycles, so it would fail there.
+       It was not run again with the check.
+     - ``pre_step_drift_ps`` of bench loop at tt, ss and ff.
    * - V11
      - The quiet tails (96/0.5 µm) and the stacked reference slow the fastest
        band, so a range sized without them would be spent twice.

@@ -597,3 +597,31 @@ drawn ring at ss, 125 °C band 7 starts later and gave only two whole periods
 in that window, so the measure failed and sign-off refused the row. The band
 runs now measure two periods. The row then read 0.907 at ss.
 
+
+10.9 Frequency set by the ring's start
+--------------------------------------
+
+On the extracted ring at ff, -40 °C, band 3, 0.40 V, a point started with one
+output forced high in its operating point drifted by 0.7% over its first
+40 ns and settled at 850.5 MHz, while a start from the balanced operating point
+with a 50 µA pulse of 50 ps into p held 853.2 MHz from its fifth cycle. Some
+node of the ring or its buffers keeps its start level for over 150 ns, and it
+was not identified. The ring tables of the model and osc benches now start
+every point balanced with the pulse, settle for five cycles, refuse halves
+more than 0.2% apart and rerun a point that runs more than 8% faster than its
+estimate, so that it keeps 50 time points a cycle.
+
+10.10 Model bench over its time-out
+-----------------------------------
+
+On the drawn blocks the model bench took 25 CPU-minutes a corner, and a CI run
+passed its 20-minute time-out at tt. The detector receivers' trip points now
+come from a 20 mV sweep refined by 0.5 mV around the crossing, the divider
+latency from a 30 ns run from the DC operating point whose last two latencies
+must agree within 4 ps, and each jitter kick from a run of its own. In
+single-bench runs the bench now takes 21 to 27 CPU-minutes at ff in place of
+32, and 22 in place of 27 at tt (wall 7 to 9 minutes in place of 12 to 14).
+Its figures moved by at most 0.6% (phase margin at tt) and 2% (ripple jitter
+at tt). That is still over the 9 CPU-minutes that would keep it under half its
+time-out under a CI run's load, because the ring table alone (176 points at
+50 time points a cycle) takes 6 to 10 CPU-minutes.

@@ -33,9 +33,13 @@ constexpr int    filter_code         = 10;       // pump idle, any code
 constexpr int    filter_band         = 3;
 constexpr int    delay_band          = 2;        // near 1 GHz at the mid tap
 constexpr int    delay_ratio         = 10;
+constexpr double delay_stop          = 30e-9;
+constexpr double delay_from          = 5e-9;     // edges before are not judged
+constexpr double delay_spread        = 4e-12;    // last two latencies, settled
 constexpr int    pole_band           = 2;
 constexpr double pole_fit_from       = 1e6;      // the loop's band, where the
 constexpr double pole_fit_to         = 20e6;     // lag costs phase margin
+constexpr int    ring_chains         = 2;        // band chains of each ring table
 
 std::string bits(int value, int count, const std::string& high, const std::string& low)
 {
@@ -515,12 +519,37 @@ double measure_pfd_reset(const Corner& corner, double hold)
 // ============================================================================
 // Divider latency
 // ============================================================================
+double divider_latency(const std::vector<double>& ring, const std::vector<double>& clock,
+                       const std::vector<double>& feedback, double from, double spread)
+{
+    std::vector<double> latencies;
+    for (double edge : feedback) {
+        if (edge < from)
+            continue;
+        double clock_edge = latest_before(clock, edge);
+        double ring_edge = latest_before(ring, clock_edge);
+        if (std::isnan(ring_edge))
+            continue;
+        latencies.push_back(edge - ring_edge);
+    }
+    if (latencies.size() < 2)
+        throw MeasureError("divider run gives fewer than two feedback edges after " +
+                           std::to_string(from * 1e9) + " ns");
+    double last = latencies.back(), before = latencies[latencies.size() - 2];
+    if (!(std::fabs(last - before) <= spread))
+        throw MeasureError("divider latency still moving: " + std::to_string(before * 1e12) + " then " +
+                           std::to_string(last * 1e12) + " ps");
+    return 0.5 * (before + last);
+}
+
 // The oscillator path of the top level near 1 GHz with vctrl held at the mid
 // tap. Ring crossing to buffer edge, then the rising buffer edge to the
 // rising fb edge; each part must be shorter than the ring period, which the
-// chain's retimed output keeps at every corner. The last two edges of a
-// 100 ns run are taken: the drawn bias block starts the buffers about 50 ns
-// after power-up at ss, 125 C.
+// chain's retimed output keeps at every corner. The run starts from the DC
+// operating point with the ring's outputs preset apart, so the bias block
+// needs no start-up (at ff the first fb edge is within 1 ps of the later
+// ones), and the last two edges past delay_from are taken. A run too short
+// for two such edges, or whose two disagree, is repeated at twice the length.
 double measure_divider_delay(const Corner& corner, double hold)
 {
     std::ostringstream deck;
@@ -536,42 +565,48 @@ double measure_divider_delay(const Corner& corner, double hold)
         deck << "Xload" << k << " clk_out 0 0 vdd_load vdd_load load" << k
              << " sky130_fd_sc_hd__clkbuf_16\n";
     deck << "Cwo clk_out 0 50f\n"
-         << ".ic v(xosc.ring_p)={vdd} v(xosc.ring_n)={vdd-0.6}\n"
-         << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-         << "tran 5p 100n 0 20p uic\n"
-         << "let ring_diff = v(xosc.ring_p) - v(xosc.ring_n)\n"
-         << "wrdata divider_delay.txt ring_diff v(xosc.clk_fb) v(fb)\n"
-         << ".endc\n.end\n";
-    run_ngspice(corner, "divider_delay", deck.str());
+         << ".ic v(xosc.ring_p)={vdd} v(xosc.ring_n)={vdd-0.6}\n";
+    const std::string head = deck.str();
 
-    Table table = Table::read(corner.folder + "/divider_delay.txt");
     double half = corner.vdd / 2;
-    auto ring_up = crossings(table.time(), table.column("ring_diff"), 0, Edge::rising);
-    auto ring_down = crossings(table.time(), table.column("ring_diff"), 0, Edge::falling);
-    std::vector<double> ring = ring_up;
-    ring.insert(ring.end(), ring_down.begin(), ring_down.end());
-    std::sort(ring.begin(), ring.end());
-    auto clock = crossings(table.time(), table.column("v(xosc.clk_fb)"), half, Edge::rising);
-    auto feedback = crossings(table.time(), table.column("v(fb)"), half, Edge::rising);
+    for (double stop = delay_stop;; stop *= 2) {
+        std::ostringstream control;
+        control << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                << "tran 5p " << number(stop) << " 0 20p\n"
+                << "let ring_diff = v(xosc.ring_p) - v(xosc.ring_n)\n"
+                << "wrdata divider_delay.txt ring_diff v(xosc.clk_fb) v(fb)\n"
+                << ".endc\n.end\n";
+        run_ngspice(corner, "divider_delay", head + control.str());
 
-    std::vector<double> latencies;
-    for (double edge : feedback) {
-        if (edge < 15e-9)
+        Table table = Table::read(corner.folder + "/divider_delay.txt");
+        auto ring_up = crossings(table.time(), table.column("ring_diff"), 0, Edge::rising);
+        auto ring_down = crossings(table.time(), table.column("ring_diff"), 0, Edge::falling);
+        std::vector<double> ring = ring_up;
+        ring.insert(ring.end(), ring_down.begin(), ring_down.end());
+        std::sort(ring.begin(), ring.end());
+        auto clock = crossings(table.time(), table.column("v(xosc.clk_fb)"), half, Edge::rising);
+        auto feedback = crossings(table.time(), table.column("v(fb)"), half, Edge::rising);
+
+        bool last = stop >= 2 * delay_stop;
+        if (ring_up.size() < 20) {
+            if (last)
+                throw MeasureError("divider run gives fewer than twenty ring periods");
             continue;
-        double clock_edge = latest_before(clock, edge);
-        double ring_edge = latest_before(ring, clock_edge);
-        if (std::isnan(ring_edge))
+        }
+        double ring_period = (ring_up.back() - ring_up.front()) / (ring_up.size() - 1);
+        double latency = 0;
+        try {
+            latency = divider_latency(ring, clock, feedback, delay_from, delay_spread);
+        } catch (const MeasureError&) {
+            if (last)
+                throw;
             continue;
-        latencies.push_back(edge - ring_edge);
+        }
+        if (!(latency > 0) || latency > 0.8 * ring_period)
+            throw MeasureError("divider latency " + std::to_string(latency * 1e12) +
+                               " ps is not well inside one ring period");
+        return latency;
     }
-    if (latencies.size() < 2 || ring_up.size() < 20)
-        throw MeasureError("divider run gives fewer than two feedback edges after start-up");
-    double ring_period = (ring_up.back() - ring_up.front()) / (ring_up.size() - 1);
-    double latency = 0.5 * (latencies[latencies.size() - 2] + latencies.back());
-    if (!(latency > 0) || latency > 0.8 * ring_period)
-        throw MeasureError("divider latency " + std::to_string(latency * 1e12) +
-                           " ps is not well inside one ring period");
-    return latency;
 }
 
 // ============================================================================
@@ -645,8 +680,10 @@ BandCurve measure_control_pole(const Corner& corner)
 // ============================================================================
 // Every block
 // ============================================================================
-// The block runs, the ring table at the corner's temperature and the one at
-// the other end go side by side, three ngspice runs at most.
+// The ring tables at the corner's temperature and at the other end go side
+// by side, each in two chains of bands. The block runs follow, the pump and
+// the control pole first, then the runs held at the mid tap. Four ngspice
+// runs at most.
 LoopParams measure_blocks(const Corner& corner)
 {
     LoopParams params;
@@ -656,24 +693,28 @@ LoopParams measure_blocks(const Corner& corner)
     params.reference = reference_frequency;
 
     auto own = std::async(std::launch::async, [&corner] {
-        return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own");
+        return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own", true, ring_chains);
     });
     auto other = std::async(std::launch::async, [&corner] {
-        return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other");
+        return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other", true,
+                                  ring_chains);
     });
+    params.ring = own.get();
+    params.ring_other = other.get();
 
+    auto pole = std::async(std::launch::async, [&corner] { return measure_control_pole(corner); });
     Ladder ladder;
     measure_pump(corner, params.pump, ladder);
     params.tap_low = ladder.low;
     params.tap_mid = ladder.mid;
     params.tap_high = ladder.high;
-    params.filter = measure_filter(corner, ladder.mid);
-    params.pfd_reset = measure_pfd_reset(corner, ladder.mid);
-    params.divider_delay = measure_divider_delay(corner, ladder.mid);
-    params.control_pole = measure_control_pole(corner);
+    params.control_pole = pole.get();
 
-    params.ring = own.get();
-    params.ring_other = other.get();
+    auto filter = std::async(std::launch::async, [&] { return measure_filter(corner, ladder.mid); });
+    auto reset = std::async(std::launch::async, [&] { return measure_pfd_reset(corner, ladder.mid); });
+    params.divider_delay = measure_divider_delay(corner, ladder.mid);
+    params.filter = filter.get();
+    params.pfd_reset = reset.get();
     return params;
 }
 

@@ -30,6 +30,14 @@ Filter measure_filter(const Corner& corner, double hold);
 double measure_pfd_reset(const Corner& corner, double hold);
 double measure_divider_delay(const Corner& corner, double hold);
 
+// Divider latency from sorted edge times: the ring's zero crossings both
+// ways, the buffer's rising edges and the feedback's rising edges. For each
+// feedback edge from the given time on, the time back to the ring crossing
+// before the buffer edge before it. Returns the mean of the last two, which
+// must agree within spread; fewer than two, or more apart, throws.
+double divider_latency(const std::vector<double>& ring, const std::vector<double>& clock,
+                       const std::vector<double>& feedback, double from, double spread);
+
 // Pole of the ring's control path (vctrl to tail current) against vctrl, Hz,
 // from the AC response of the ring outputs' common mode at each table point.
 BandCurve measure_control_pole(const Corner& corner);

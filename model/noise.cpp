@@ -2,6 +2,7 @@
 // noise.cpp -- phase noise and jitter estimate of the loop
 // -----------------------------------------------------------------------------
 #include "noise.hpp"
+#include "measure_blocks.hpp"
 #include "waveform.hpp"
 
 #include <algorithm>
@@ -41,6 +42,8 @@ constexpr double bias_window      = 10e-9;
 constexpr double reference_edge   = 200e-12;  // 10-90 of the reference source
 constexpr double reference_source = 200;      // ohm
 constexpr double divider_edge     = 80e-12;   // edges of the divider's clock source
+constexpr double trip_coarse_step = 0.02;     // V, detector input sweeps
+constexpr double trip_fine_step   = 0.5e-3;
 
 constexpr double jitter_from      = 10e3;     // Hz
 constexpr double jitter_to        = 20e6;
@@ -278,6 +281,16 @@ EdgeLine edge_line(const std::vector<double>& edges, int cycles)
             throw MeasureError("edges do not rise at edge " + std::to_string(k));
     }
     return {edges[0], (edges[cycles] - edges[0]) / cycles};
+}
+
+double receiver_trip(const std::string& text, double coarse_step)
+{
+    Figures figures = Figures::parse(text, "receiver trip");
+    double coarse = figures.get("coarse"), trip = figures.get("trip");
+    if (!(coarse_step > 0) || !(std::fabs(trip - coarse) <= coarse_step))
+        throw MeasureError("receiver trip " + std::to_string(trip) + " V lies more than a coarse step from " +
+                           std::to_string(coarse) + " V");
+    return trip;
 }
 
 // ============================================================================
@@ -574,7 +587,7 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
     const std::string folder = corner.folder + "/";
 
     // A short pilot of the free run gives the settled period, and the kick
-    // times follow from it, so that the free and the kicked run can go side
+    // times follow from it, so that the free and the kicked runs can go side
     // by side. The ring is settled at settle_time (at tt on the schematic its
     // edges stay within 0.05 ps of the pilot's line over the kicks), and a
     // free run that leaves the line by 5% of a period is refused.
@@ -589,87 +602,101 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
     const double pilot_period = pilot.period;
     auto predicted = [&](int edge) { return pilot.at(edge); };
 
-    // kicks at spread phases, one every kick_spacing cycles, nodes in turn
+    // Each kicked node has a run of its own, with its kicks at spread phases,
+    // one every kick_spacing cycles, so that the runs are half as long and go
+    // side by side with the free run. The first carries the bias step.
     const int stage_count = int(kicked_stages.size());
     const int phases = kick_count / stage_count;
-    std::vector<Kick> kicks;
-    std::vector<std::ostringstream> pwl(stage_count);
-    for (int s = 0; s < stage_count; ++s)
-        pwl[s] << "Ikick" << s << "   0 " << kicked_stages[s].node << " pwl(0 0";
+    const int span = phases * kick_spacing;
     const double amplitude = kick_charge / (kick_flat + kick_rise);
-    for (int k = 0; k < kick_count; ++k) {
-        int s = k % stage_count;
-        double start = predicted(1 + k * kick_spacing) + (k / stage_count + 0.5) / phases * pilot_period -
-                       kick_flat / 2 - kick_rise;
-        pwl[s] << "\n+ " << start << " 0 " << start + kick_rise << " " << amplitude << " "
-               << start + kick_rise + kick_flat << " " << amplitude << " "
-               << start + 2 * kick_rise + kick_flat << " 0";
-        kicks.push_back({start + kick_rise + kick_flat / 2, kick_charge, 0, s});
+    std::vector<std::vector<Kick>> kicks(stage_count);
+    std::vector<std::string> sources(stage_count);
+    for (int s = 0; s < stage_count; ++s) {
+        std::ostringstream pwl;
+        pwl << "Ikick" << s << "   0 " << kicked_stages[s].node << " pwl(0 0";
+        for (int j = 0; j < phases; ++j) {
+            double start = predicted(1 + j * kick_spacing) + (j + 0.5) / phases * pilot_period -
+                           kick_flat / 2 - kick_rise;
+            pwl << "\n+ " << start << " 0 " << start + kick_rise << " " << amplitude << " "
+                << start + kick_rise + kick_flat << " " << amplitude << " "
+                << start + 2 * kick_rise + kick_flat << " 0";
+            kicks[s].push_back({start + kick_rise + kick_flat / 2, kick_charge, 0, s});
+        }
+        sources[s] = pwl.str() + ")\n";
     }
-    std::string sources;
-    for (auto& text : pwl)
-        sources += text.str() + ")\n";
-    double kicks_end = predicted(1 + kick_count * kick_spacing);
+    double kicks_end = predicted(1 + span);
     double step_start = kicks_end + pilot_period;
     double stop = step_start + bias_settle + bias_window;
     std::ostringstream step;
     step << "Ibias    0 xring.nbias pwl(0 0 " << step_start << " 0 " << step_start + 1e-9 << " "
          << bias_injection << ")\n";
-    sources += step.str();
+    sources[0] += step.str();
 
-    auto kicked_done = std::async(std::launch::async, [&] {
-        run_ngspice(corner, "jitter_ring_kicked",
-                    ring_transient(corner, band, vctrl, stop, sources, "jitter_ring_kicked.txt"));
-    });
+    auto kicked_name = [](int s) { return "jitter_ring_kicked" + std::to_string(s); };
+    std::vector<std::future<void>> kicked_done;
+    for (int s = 0; s < stage_count; ++s)
+        kicked_done.push_back(std::async(std::launch::async, [&, s] {
+            double run_stop = s == 0 ? stop : step_start + pilot_period;
+            run_ngspice(corner, kicked_name(s),
+                        ring_transient(corner, band, vctrl, run_stop, sources[s], kicked_name(s) + ".txt"));
+        }));
     run_ngspice(corner, "jitter_ring_free",
                 ring_transient(corner, band, vctrl, stop, "", "jitter_ring_free.txt"));
-    kicked_done.get();
+    for (auto& done : kicked_done)
+        done.get();
 
     Table free_run = Table::read(folder + "jitter_ring_free.txt");
     auto free_edges = differential_edges(free_run);
     auto settled = edges_between(free_edges, settle_time, stop);
-    if (settled.size() < std::size_t(kick_count * kick_spacing + 4))
+    if (settled.size() < std::size_t(span + 4))
         throw MeasureError("free ring run has " + std::to_string(settled.size()) +
                            " settled edges, too few for the kicks");
     double period = (settled[kick_spacing * 2] - settled[0]) / (kick_spacing * 2);
-    double slip = settled[kick_count * kick_spacing] - predicted(kick_count * kick_spacing);
+    double slip = settled[span] - predicted(span);
     if (!(std::fabs(slip) < 0.05 * period))
         throw MeasureError("free ring run left its pilot's period by " + std::to_string(slip * 1e12) +
                            " ps over the kicks");
     std::printf("jitter: free ring %.3f ps from its pilot's line at the last kick\n", slip * 1e12);
 
-    Table kicked_run = Table::read(folder + "jitter_ring_kicked.txt");
-    auto kicked_edges = differential_edges(kicked_run);
+    std::vector<Table> kicked_runs;
+    std::vector<std::vector<double>> kicked_edges;
+    for (int s = 0; s < stage_count; ++s) {
+        kicked_runs.push_back(Table::read(folder + kicked_name(s) + ".txt"));
+        kicked_edges.push_back(differential_edges(kicked_runs.back()));
+    }
 
     // Voltage step of each kick across its pulse. The runs differ by the
     // phase the earlier kicks left, so the difference is taken at both ends.
-    for (auto& kick : kicks) {
-        const std::string column = std::string("v(") + kicked_stages[kick.node].node + ")";
-        auto difference = [&](double t) {
-            return interpolate(kicked_run.time(), kicked_run.column(column), t) -
-                   interpolate(free_run.time(), free_run.column(column), t);
-        };
-        double half = kick_flat / 2 + kick_rise;
-        kick.step = difference(kick.time + half) - difference(kick.time - half);
+    for (int s = 0; s < stage_count; ++s) {
+        const Table& kicked_run = kicked_runs[s];
+        const std::string column = std::string("v(") + kicked_stages[s].node + ")";
+        for (auto& kick : kicks[s]) {
+            auto difference = [&](double t) {
+                return interpolate(kicked_run.time(), kicked_run.column(column), t) -
+                       interpolate(free_run.time(), free_run.column(column), t);
+            };
+            double half = kick_flat / 2 + kick_rise;
+            kick.step = difference(kick.time + half) - difference(kick.time - half);
+        }
     }
 
     RingRuns runs;
     runs.frequency = 1 / period;
     auto judged_free = edges_between(free_edges, settle_time, step_start);
-    auto judged_kicked = edges_between(kicked_edges, settle_time - period / 2, step_start + period / 2);
-    double origin = settled[kick_count * kick_spacing - 1];
+    double origin = settled[span - 1];
     for (int s = 0; s < stage_count; ++s) {
         const KickedStage& kicked = kicked_stages[s];
         StageModel stage;
         stage.count = kicked.count;
-        stage.node = impulse_sensitivity(judged_free, judged_kicked, kicks, s);
+        auto judged_kicked = edges_between(kicked_edges[s], settle_time - period / 2, step_start + period / 2);
+        stage.node = impulse_sensitivity(judged_free, judged_kicked, kicks[s], s);
 
         // node swing over the last kick window
         const auto& node_voltage = free_run.column(std::string("v(") + kicked.node + ")");
         double low = 1e9, high = -1e9;
         for (std::size_t i = 0; i < free_run.rows(); ++i) {
             double t = free_run.time()[i];
-            if (t >= settled[kick_count * kick_spacing - 2] && t < kicks_end) {
+            if (t >= settled[span - 2] && t < kicks_end) {
                 low = std::min(low, node_voltage[i]);
                 high = std::max(high, node_voltage[i]);
             }
@@ -695,10 +722,11 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
 
     // tails' gate: frequency per volt from the injected step
     double from = step_start + bias_settle, to = stop - period;
+    const Table& stepped_run = kicked_runs.front();
     auto free_window = edges_between(free_edges, from, to);
-    auto kicked_window = edges_between(kicked_edges, from, to);
+    auto kicked_window = edges_between(kicked_edges.front(), from, to);
     double gate_free = time_average(free_run.time(), free_run.column("v(xring.nbias)"), from, to);
-    double gate_kicked = time_average(kicked_run.time(), kicked_run.column("v(xring.nbias)"), from, to);
+    double gate_kicked = time_average(stepped_run.time(), stepped_run.column("v(xring.nbias)"), from, to);
     if (free_window.size() < 3 || kicked_window.size() < 3 || !(gate_kicked > gate_free))
         throw MeasureError("bias step gave no usable frequency or gate move");
     runs.bias_gain = (mean_frequency(kicked_window) - mean_frequency(free_window)) /
@@ -821,9 +849,14 @@ PumpNoise pump_noise(const Corner& corner, double vctrl, int code,
 // Detector input stages at their trip points, and the feedback edge
 // ---------------------------------------------------------------------------
 // Input-referred white density, V^2/Hz, of one detector input stage with its
-// input held where its first inverter's output crosses half the supply.
+// input held where its first inverter's output crosses half the supply. The
+// trip is found by a coarse sweep over the supply and a fine one around its
+// crossing: every DC point of the detector needs gmin stepping, so a single
+// fine sweep over the supply costs about a minute.
 double receiver_noise(const Corner& corner, const std::string& input, const std::string& inner)
 {
+    const std::string stem = "jitter_" + input + "_receiver";
+    const std::string node = "v(xpfd." + inner + ")";
     std::ostringstream deck;
     deck << deck_header(corner, "scuclk detector " + input + " receiver noise", false)
          << "Vsource  source  0  0 ac 1\n"
@@ -833,15 +866,25 @@ double receiver_noise(const Corner& corner, const std::string& input, const std:
          << " up upb dn dnb vdd 0 pfd\n"
          << "Cwire    drive   0  50f\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-         << "dc Vsource 0 " << corner.vdd << " 0.002\n"
-         << "meas dc trip when v(xpfd." << inner << ")=" << corner.vdd / 2 << " fall=1\n"
+         << "dc Vsource 0 " << corner.vdd << " " << trip_coarse_step << "\n"
+         << "meas dc coarse when " << node << "=" << corner.vdd / 2 << " fall=1\n"
+         << "echo \"coarse = $&coarse\" > " << stem << "_trip.txt\n"
+         << "let from = coarse - " << trip_coarse_step << "\n"
+         << "let to = coarse + " << trip_coarse_step << "\n"
+         << "dc Vsource $&from $&to " << trip_fine_step << "\n"
+         << "meas dc trip when " << node << "=" << corner.vdd / 2 << " fall=1\n"
+         << "echo \"trip = $&trip\" >> " << stem << "_trip.txt\n"
          << "alter Vsource dc = $&trip\n"
-         << "noise v(xpfd." << inner << ") Vsource dec 10 1e7 1e8\n"
-         << "setplot noise1\n"
-         << "wrdata jitter_" << input << "_receiver.txt inoise_spectrum\n"
+         << "noise " << node << " Vsource dec 10 1e7 1e8\n"
+         << "setplot previous\n"
+         << "wrdata " << stem << ".txt inoise_spectrum\n"
          << ".endc\n.end\n";
-    run_ngspice(corner, "jitter_" + input + "_receiver", deck.str());
-    Table table = Table::read(corner.folder + "/jitter_" + input + "_receiver.txt");
+    run_ngspice(corner, stem, deck.str());
+    std::ifstream trip_file(corner.folder + "/" + stem + "_trip.txt");
+    std::stringstream trip_text;
+    trip_text << trip_file.rdbuf();
+    receiver_trip(trip_text.str(), trip_coarse_step);
+    Table table = Table::read(corner.folder + "/" + stem + ".txt");
     double density = table.column("inoise_spectrum").back();
     if (!(density > 0))
         throw MeasureError(input + " receiver noise is not above zero");
@@ -911,7 +954,7 @@ JitterEstimate estimate_jitter(const Corner& corner, const LoopPoint& point, int
     JitterEstimate estimate;
     estimate.carrier = point.n * point.reference;
 
-    // The runs off the ring go beside the ring's own, three ngspice runs at most.
+    // The runs off the ring go beside the ring's own, four ngspice runs at most.
     struct Others {
         std::vector<double> bias_voltage;
         PumpNoise pump;

@@ -63,6 +63,12 @@ struct EdgeLine {
 };
 EdgeLine edge_line(const std::vector<double>& edges, int cycles);
 
+// Trip of a detector input stage from the "coarse = V" and "trip = V" lines
+// of its run, the crossings of a coarse sweep and of a fine one about it. A
+// fine trip further than one coarse step from the coarse one, or a missing or
+// garbled line, throws.
+double receiver_trip(const std::string& text, double coarse_step);
+
 // ============================================================================
 // Ring phase noise
 // ============================================================================

@@ -9,6 +9,7 @@
 #include <cstdio>
 #include <future>
 #include <map>
+#include <set>
 #include <sstream>
 
 namespace scuclk::model {
@@ -20,11 +21,14 @@ namespace {
 // ============================================================================
 constexpr double steps_a_cycle     = 50;
 constexpr int    measured_cycles   = 5;
-constexpr int    settling_cycles   = 3;
-constexpr double start_time        = 3e-9;    // release to settled tail bias, ss at -40 C
+constexpr int    settling_cycles   = 5;
+constexpr double start_time        = 0.2e-9;  // end of the start pulse
 constexpr double band_step         = 1.20;    // frequency ratio of adjacent bands
 constexpr double first_band_guess  = 1.1e9;   // band 0 at 0.40 V, typical
 constexpr double estimate_margin   = 1.35;    // rerun a point whose estimate is further off
+constexpr double neighbour_margin  = 1.10;    // run length over an estimate from a measured band
+constexpr double step_margin       = 1.08;    // time step over the estimate, and the rerun limit
+constexpr double settled_share     = 0.002;   // halves of the measured span
 constexpr int    band_attempts     = 3;
 
 double guess(int band, double control)
@@ -37,9 +41,12 @@ double settle_time(const RingPoint& point)
     return point.stretch * (start_time + settling_cycles / point.estimate);
 }
 
-double stop_time(const RingPoint& point)
+// An estimate taken from the faster band at the same control is good to a
+// few percent, and a first guess only to estimate_margin.
+double stop_time(const RingPoint& point, bool measured_estimate)
 {
-    return settle_time(point) + (measured_cycles * estimate_margin + 1) / point.estimate;
+    double margin = measured_estimate ? neighbour_margin : estimate_margin;
+    return settle_time(point) + (measured_cycles * margin + 1) / point.estimate;
 }
 
 std::string number(double value)
@@ -52,14 +59,15 @@ std::string number(double value)
 // ============================================================================
 // Deck of a group of points
 // ============================================================================
-// The ring starts from its DC point with one output forced high, so neither
-// the bias block nor the V-to-I needs a start-up. The tail bias still moves
-// while the oscillation builds, which start_time covers.
-std::string points_deck(const Corner& corner, double temp, const std::string& group,
-                        const std::vector<const RingPoint*>& points, const std::string& stem)
+// The ring starts from its balanced DC point with a short current pulse into
+// p, so neither the bias block nor the V-to-I needs a start-up, and it is
+// settled about five cycles on. A start with one output forced high in the
+// operating point drifts by 0.7% over its first 40 ns (band 3, ff) and
+// settles 0.3% below the balanced start.
+std::string points_head(const Corner& corner, double temp, const std::string& group, const RingPoint& first)
 {
-    const double first_supply = points.front()->supply;
-    const int first_band = points.front()->band;
+    const double first_supply = first.supply;
+    const int first_band = first.band;
     std::ostringstream deck;
     deck << "* ring tuning points, " << group << ", corner " << corner.name
          << " at " << number(temp) << " C (transistors)\n"
@@ -71,7 +79,7 @@ std::string points_deck(const Corner& corner, double temp, const std::string& gr
 
     deck << "* supply and controls\n"
          << "Vdd     vdd    0 " << number(first_supply) << "\n"
-         << "Vc      vc     0 " << number(points.front()->control) << "\n";
+         << "Vc      vc     0 " << number(first.control) << "\n";
     for (int bit = 2; bit >= 0; --bit)
         deck << "Vb" << bit << "     band" << bit << "  0 "
              << (((first_band >> bit) & 1) ? number(first_supply) : "0") << "\n";
@@ -88,63 +96,82 @@ std::string points_deck(const Corner& corner, double temp, const std::string& gr
          << "Xlpost  post 0 0 vdd vdd lpost sky130_fd_sc_hd__inv_4\n"
          << "Cwfb    fb   0 10f\n"
          << "Cwpost  post 0 10f\n"
-         << ".ic v(p)=" << number(first_supply) << " v(n)=" << number(first_supply - 0.6) << "\n\n"
+         << "Istart  0 p pwl(0 0 0.1n 0 0.11n 50u 0.15n 50u 0.16n 0)\n\n"
          << ".option method=trap\n"
          << ".save v(fb)\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
-
-    for (std::size_t k = 0; k < points.size(); ++k) {
-        const RingPoint& point = *points[k];
-        deck << "alter vdd dc=" << number(point.supply) << "\n";
-        for (int bit = 2; bit >= 0; --bit)
-            deck << "alter vb" << bit << " dc=" << (((point.band >> bit) & 1) ? number(point.supply) : "0")
-                 << "\n";
-        deck << "alter vc dc=" << number(point.control) << "\n"
-             << "tran 5p " << number(stop_time(point)) << " 0 "
-             << number(1 / (steps_a_cycle * point.estimate)) << "\n"
-             << "wrdata " << stem << "_" << k << ".txt v(fb)\n"
-             << "destroy all\n";
-    }
-    deck << ".endc\n.end\n";
     return deck.str();
+}
+
+std::string point_run(const RingPoint& point, bool measured_estimate, const std::string& table)
+{
+    std::ostringstream run;
+    run << "alter vdd dc=" << number(point.supply) << "\n";
+    for (int bit = 2; bit >= 0; --bit)
+        run << "alter vb" << bit << " dc=" << (((point.band >> bit) & 1) ? number(point.supply) : "0") << "\n";
+    run << "alter vc dc=" << number(point.control) << "\n"
+        << "tran 5p " << number(stop_time(point, measured_estimate)) << " 0 "
+        << number(1 / (steps_a_cycle * step_margin * point.estimate)) << "\n"
+        << "wrdata " << table << " v(fb)\n"
+        << "destroy all\n";
+    return run.str();
 }
 
 // Runs a group of points in one session and fills in their frequencies.
 // Returns the points whose estimate was too far off for the run's length or
-// time step, each carrying a better estimate for the next run.
+// time step, each carrying a better estimate for the next run. Points in
+// measured carry an estimate taken from a measured frequency; a rerun on a
+// measured frequency joins them.
 std::vector<RingPoint*> run_group(const Corner& corner, double temp, const std::string& group,
-                                  std::vector<RingPoint*>& points, const std::string& run_name, int attempt)
+                                  std::vector<RingPoint*>& points, const std::string& run_name, int attempt,
+                                  std::set<const RingPoint*>& measured)
 {
     std::string stem = run_name + "_" + group + "_" + std::to_string(attempt);
-    std::vector<const RingPoint*> constant(points.begin(), points.end());
-    run_ngspice(corner, stem, points_deck(corner, temp, group, constant, stem));
+    std::ostringstream deck;
+    deck << points_head(corner, temp, group, *points.front());
+    for (std::size_t k = 0; k < points.size(); ++k)
+        deck << point_run(*points[k], measured.count(points[k]) > 0, stem + "_" + std::to_string(k) + ".txt");
+    deck << ".endc\n.end\n";
+    run_ngspice(corner, stem, deck.str());
 
     std::vector<RingPoint*> again;
     for (std::size_t k = 0; k < points.size(); ++k) {
         RingPoint& point = *points[k];
         std::string path = corner.folder + "/" + stem + "_" + std::to_string(k) + ".txt";
+        std::string where = "band " + std::to_string(point.band) + ", vctrl " + number(point.control) +
+                            " V, supply " + number(point.supply) + " V: ";
+        bool last = attempt + 1 >= band_attempts;
+
         // a missing or garbled table fails at once; too few edges or a drift gets a longer run
         Table table = Table::read(path);
         const auto& feedback = table.column("v(fb)");
         double frequency = 0;
         try {
             frequency = settled_frequency(table.time(), feedback, point.supply / 2,
-                                          settle_time(point), measured_cycles);
+                                          settle_time(point), measured_cycles, settled_share);
         } catch (const MeasureError& error) {
-            if (attempt + 1 >= band_attempts)
-                throw MeasureError("band " + std::to_string(point.band) + ", vctrl " + number(point.control) +
-                                   " V, supply " + number(point.supply) + " V: " + error.what());
-            if (dynamic_cast<const UnsettledError*>(&error))
+            if (last)
+                throw MeasureError(where + error.what());
+            if (dynamic_cast<const UnsettledError*>(&error)) {
                 point.stretch *= 2;
-            else
+            } else {
                 point.estimate /= 2;
+                measured.erase(&point);
+            }
             again.push_back(&point);
             continue;
         }
         point.frequency = frequency;
-        bool last = attempt + 1 >= band_attempts;
-        if (!last && (frequency > point.estimate * estimate_margin || frequency < point.estimate / estimate_margin)) {
+
+        // fewer than steps_a_cycle time steps a cycle, or a run sized far off
+        bool fast = frequency > point.estimate * step_margin;
+        bool slow = frequency < point.estimate / estimate_margin;
+        if (fast && last)
+            throw MeasureError(where + number(frequency / 1e6) + " MHz, above the estimate of its last run by " +
+                               number(100 * (frequency / point.estimate - 1)) + "%");
+        if (!last && (fast || slow)) {
             point.estimate = frequency;
+            measured.insert(&point);
             again.push_back(&point);
         }
     }
@@ -188,8 +215,9 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
         const RingPoint& first = *bands.begin()->second.front();
         RingPoint probe{first.band, first.control, first.supply, guess(first.band, first.control), 0};
         std::vector<RingPoint*> pending{&probe};
+        std::set<const RingPoint*> measured;
         for (int attempt = 0; attempt < band_attempts && !(probe.frequency > 0); ++attempt)
-            run_group(corner, temp, "probe", pending, run_name, attempt);
+            run_group(corner, temp, "probe", pending, run_name, attempt, measured);
         scale = probe.frequency / guess(first.band, first.control);
     }
 
@@ -198,6 +226,7 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
     // into chains of neighbours that run side by side, and the first band of
     // a chain starts from the probe's scale.
     auto run_band = [&](int band, std::vector<RingPoint*>& members, bool chain_start) {
+        std::set<const RingPoint*> measured;
         for (RingPoint* point : members) {
             if (point->estimate > 0)
                 continue;
@@ -211,12 +240,14 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
                         point->stretch = std::max(point->stretch, other->stretch);
                     }
             point->estimate = estimate > 0 ? estimate : scale * guess(band, point->control);
+            if (estimate > 0)
+                measured.insert(point);
         }
 
         std::string group = band < 0 ? "all" : "band" + std::to_string(band);
         std::vector<RingPoint*> pending = members;
         for (int attempt = 0; attempt < band_attempts && !pending.empty(); ++attempt)
-            pending = run_group(corner, temp, group, pending, run_name, attempt);
+            pending = run_group(corner, temp, group, pending, run_name, attempt, measured);
         if (!pending.empty())
             throw MeasureError(group + ": run size still off after " + std::to_string(band_attempts) +
                                " attempts");

@@ -31,7 +31,8 @@ std::vector<double> table_controls();
 // ============================================================================
 // One setting of the ring on its own bias, both buffers loaded by a kit
 // inverter each. The estimate sizes the run and its time step. A point that
-// has not settled is run again with twice the settling time.
+// has not settled is run again with twice the settling time, and one that
+// ran faster than its time step allows is run again on its own frequency.
 struct RingPoint {
     int band = 0;
     double control = 0;    // V

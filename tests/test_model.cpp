@@ -4,6 +4,7 @@
 #include "check.hpp"
 #include "cases.hpp"
 #include "loop_sim.hpp"
+#include "measure_blocks.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -61,6 +62,25 @@ double closed_form_vctrl(const Filter& f, double current, double t)
 // ============================================================================
 // Cases
 // ============================================================================
+// Ring crossings every 0.5 ns, a buffer edge 0.3 ns after every second one
+// and a feedback edge 0.35 ns after every tenth buffer edge, so the latency
+// is 0.65 ns; a ring edge taken before the feedback edge instead gives 0.15.
+struct DividerEdges {
+    std::vector<double> ring, clock, feedback;
+};
+
+DividerEdges divider_edges()
+{
+    DividerEdges edges;
+    for (int k = 0; k < 100; ++k)
+        edges.ring.push_back(0.5e-9 * k);
+    for (int k = 0; k < 50; ++k)
+        edges.clock.push_back(1e-9 * k + 0.3e-9);
+    for (int k = 0; k < 5; ++k)
+        edges.feedback.push_back(10e-9 * k + 0.65e-9);
+    return edges;
+}
+
 const std::map<std::string, std::function<void()>> cases = {
     {"filter_step_closed_form", [] {
         LoopFilter filter(test_filter, 40e-9);
@@ -304,6 +324,25 @@ const std::map<std::string, std::function<void()>> cases = {
         preset.code = 10;
         params.filter.c3 = NAN;
         expect_throws<std::runtime_error>([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "garbled filter");
+    }},
+    {"divider_latency_known", [] {
+        DividerEdges edges = divider_edges();
+        expect_near(divider_latency(edges.ring, edges.clock, edges.feedback, 15e-9, 2e-12), 0.65e-9, 1e-15,
+                    "latency of the last two edges");
+        edges.feedback.back() += 1e-12;
+        expect_near(divider_latency(edges.ring, edges.clock, edges.feedback, 15e-9, 2e-12), 0.6505e-9, 1e-15,
+                    "mean of the last two");
+        edges.feedback.back() += 4e-12;
+        expect_throws([&] { divider_latency(edges.ring, edges.clock, edges.feedback, 15e-9, 2e-12); },
+                      "latency still moving");
+    }},
+    {"divider_latency_missing", [] {
+        DividerEdges edges = divider_edges();
+        expect_throws([&] { divider_latency(edges.ring, edges.clock, edges.feedback, 35e-9, 2e-12); },
+                      "one feedback edge after the start");
+        expect_throws([&] { divider_latency({}, edges.clock, edges.feedback, 15e-9, 2e-12); }, "no ring edge");
+        expect_throws([&] { divider_latency(edges.ring, {}, edges.feedback, 15e-9, 2e-12); }, "no buffer edge");
+        expect_throws([&] { divider_latency(edges.ring, edges.clock, {}, 15e-9, 2e-12); }, "no feedback edge");
     }},
     {"garbled_parameters", [] {
         LoopParams params = typical_parameters();

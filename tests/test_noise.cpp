@@ -422,6 +422,20 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([] { read_noise_density(case_file("noise_negative.txt"), {1e4, 1e5, 1e6}); },
                       "negative density");
     }},
+    {"receiver_trip_known", [] {
+        expect_near(receiver_trip("coarse = 0.7823\ntrip = 0.7821\n", 0.02), 0.7821, 1e-12, "fine trip");
+        expect_near(receiver_trip("noise note\ntrip = 0.801\ncoarse = 0.79\n", 0.02), 0.801, 1e-12,
+                    "lines in any order");
+        expect_throws([] { receiver_trip("coarse = 0.78\ntrip = 0.83\n", 0.02); }, "trip a step off");
+        expect_throws([] { receiver_trip("coarse = 0.78\ntrip = -0.78\n", 0.02); }, "trip of the other sign");
+    }},
+    {"receiver_trip_garbled", [] {
+        expect_throws([] { receiver_trip("coarse = 0.78\n", 0.02); }, "no fine trip");
+        expect_throws([] { receiver_trip("trip = 0.78\n", 0.02); }, "no coarse trip");
+        expect_throws([] { receiver_trip("coarse = 0.78\ntrip = nan\n", 0.02); }, "trip not a number");
+        expect_throws([] { receiver_trip("coarse = 0.78\ntrip = 0.78 V\n", 0.02); }, "trip with a unit");
+        expect_throws([] { receiver_trip("coarse = 0.78\ntrip = 0.78\n", 0); }, "no coarse step");
+    }},
 };
 
 }  // namespace
