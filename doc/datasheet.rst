@@ -194,11 +194,13 @@ where given).
 5. Characteristics
 ==================
 
-Every figure below says whether it comes from transistors (the schematic
-netlists with junction areas and estimated wire loads) or from the model. None
-comes from an extracted layout, since no block is drawn yet. ngspice's devices
-are silent in transient, so no transient below shows random jitter, and the
-jitter of section 5.5 is an estimate.
+Every figure below says whether it comes from transistors or from the model.
+The ring, the bias block and the CMOS buffers are drawn (section 9), and every
+bench simulates them as extracted layout (capacitance only). The detector,
+pump, filter and both dividers are schematic netlists with junction areas and
+estimated wire loads. ngspice's devices are silent in transient, so no
+transient below shows random jitter, and the jitter of section 5.5 is an
+estimate.
 
 5.1 Specification rows
 ----------------------

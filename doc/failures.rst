@@ -624,4 +624,9 @@ single-bench runs the bench now takes 21 to 27 CPU-minutes at ff in place of
 Its figures moved by at most 0.6% (phase margin at tt) and 2% (ripple jitter
 at tt). That is still over the 9 CPU-minutes that would keep it under half its
 time-out under a CI run's load, because the ring table alone (176 points at
-50 time points a cycle) takes 6 to 10 CPU-minutes.
+50 time points a cycle) takes 6 to 10 CPU-minutes. In the CI run of 72a2c75
+the bench still passed its time-out at tt and ss, in the jitter runs after
+about 14 minutes of model figures, while eight to twenty ngspice runs shared
+the 8 cores. Each ring table now runs in four chains of bands in place of
+two, so that the bench holds a larger share of the machine under that load.
+Alone at tt it then took 5.1 minutes wall and 18.5 CPU-minutes.

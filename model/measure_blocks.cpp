@@ -39,7 +39,7 @@ constexpr double delay_spread        = 4e-12;    // last two latencies, settled
 constexpr int    pole_band           = 2;
 constexpr double pole_fit_from       = 1e6;      // the loop's band, where the
 constexpr double pole_fit_to         = 20e6;     // lag costs phase margin
-constexpr int    ring_chains         = 2;        // band chains of each ring table
+constexpr int    ring_chains         = 4;        // band chains of each ring table
 
 std::string bits(int value, int count, const std::string& high, const std::string& low)
 {
@@ -681,9 +681,10 @@ BandCurve measure_control_pole(const Corner& corner)
 // Every block
 // ============================================================================
 // The ring tables at the corner's temperature and at the other end go side
-// by side, each in two chains of bands. The block runs follow, the pump and
-// the control pole first, then the runs held at the mid tap. Four ngspice
-// runs at most.
+// by side, each in four chains of bands, eight ngspice runs at most. Under a
+// whole CI run's load the bench then takes a larger share of the machine,
+// which keeps it inside its time-out. The block runs follow, the pump and
+// the control pole first, then the runs held at the mid tap.
 LoopParams measure_blocks(const Corner& corner)
 {
     LoopParams params;

@@ -64,21 +64,26 @@ Rows still open stand, with their reasons and best figures, in
 
 The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, cmake and g++,
 Verilator 5, Icarus Verilog 13, and the sign-off command `signoff`, which judges
-every row of the specification. The plot scripts need python3 with matplotlib.
+every row of the specification and runs the drawn blocks' DRC (KLayout and
+Magic), LVS (netgen) and extraction. The layout scripts need the Python of
+`$PYTHON_EXE` with the klayout module, and the plot scripts python3 with
+matplotlib.
 Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure is on the pending list `signoff/pending`.
 
 On a fresh machine two commands do all the set-up (missing Debian packages are
 installed when run as root):
 
-    make loop     # main job: the closed transistor loop at 1 GHz, typical corner, with its figures
-    make test     # unit tests of the measurements, then `signoff run signoff/scuclk.toml`
+    make loop     # main job: the loop at 1 GHz (settling run and ten transistor cycles), typical corner, with its figures
+    make test     # unit tests, the layouts, then `signoff run` on signoff/scuclk_ring.toml and signoff/scuclk.toml
 
 `make loop` runs the loop program outside sign-off, so it ends with its figures
 and exit status 0 whether or not they meet their rows; `make test` judges them.
 `make loop CORNER=ss` runs another corner, and `make model`, `make osc` and
-`make logic` run the other command benches the same way. `make behavioural`
-runs the behavioural loop that sized the run length of the loop bench.
+`make logic` run the other command benches the same way. `make loop-whole`
+runs the whole loop on transistors for 53 reference cycles (30 to 50
+CPU-minutes a corner), which CI does not run. `make behavioural` runs the
+behavioural loop that sized the run length of the loop bench.
 
 ## Layout of the repository
 
@@ -91,6 +96,7 @@ runs the behavioural loop that sized the run length of the loop bench.
 | `benches/` | sign-off deck benches (pump, park, divider, postdiv) |
 | `tests/` | CTest cases, planted faults (`tests/faults/`), Icarus tests and the logic bench command (`tests/logic/`) |
 | `benches/dev/` | development benches of each block, and the behavioural loop |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | klayout.db scripts of the drawn blocks (ring, bias, cmos_buffer); `make gds` writes build/gds |
+| `signoff/` | sign-off configurations (main, and the drawn ring's analog one), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures |
 | `scripts/` | corner model header, plot generator |
