@@ -179,7 +179,7 @@ where given).
      - code = round(640/Δcount), 8 to 15
      - Δcount over 256 reference cycles between the low and high taps
    * - Filter, fitted
-     - R1 9.83 kΩ, C1 56.0 pF, C2 0.40 pF, R3 4.00 kΩ, C3 0.15 pF
+     - R1 9.83 kΩ, C1 56.0 pF, C2 0.40 pF, R3 4.00 kΩ, C3 0.18 pF
      - with the pump's output and the ring's input as loads
    * - Filter zero
      - 289 kHz
@@ -188,8 +188,8 @@ where given).
      - 305 ps
      - 383 ps at ss, 240 ps at ff
    * - Divider delay
-     - 376 ps
-     - 482 ps at ss, 296 ps at ff
+     - 538 ps
+     - 642 ps at ss, 452 ps at ff, on the extracted ring and buffers
 
 5. Characteristics
 ==================
@@ -223,103 +223,103 @@ named in the last column.
      - Source
    * - tuning_low
      - ≤ 500 MHz
-     - 322.7
-     - 230.2
-     - 482.7
-     - transistors, bench osc (worse of -40 and 125 °C)
+     - 300.3
+     - 210.5
+     - 453.8
+     - transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C)
    * - tuning_high
      - ≥ 1000 MHz
-     - 1483.5
-     - 1215.0
-     - 1891.7
-     - transistors, bench osc (worse of -40 and 125 °C)
+     - 1549.7
+     - 1252.5
+     - 1975.6
+     - transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C)
    * - band_overlap
      - ≥ 10 %
-     - 43.13
-     - 44.30
-     - 39.81
-     - transistors, bench osc (worse of -40 and 125 °C)
+     - 44.46
+     - 43.63
+     - 45.70
+     - transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C)
    * - bandwidth_low
      - ≥ 2.0 MHz
-     - 2.49
-     - 2.21
-     - 2.49
-     - model, bench model
+     - 2.52
+     - 2.42
+     - 2.53
+     - model fitted to transistor block runs (extracted ring), bench model
    * - bandwidth_high
      - ≤ 4.0 MHz
-     - 3.01
-     - 3.1
-     - 3.22
-     - model, bench model
+     - 3.00
+     - 3.14
+     - 3.12
+     - model fitted to transistor block runs (extracted ring), bench model
    * - phase_margin
      - ≥ 55 deg
-     - 63.18
-     - 60.69
-     - 62.80
-     - model, bench model
+     - 62.48
+     - 59.59
+     - 62.83
+     - model fitted to transistor block runs (extracted ring), bench model
    * - jitter
      - ≤ 15 ps
-     - 27.71
-     - 27.50
-     - 26.71
-     - model, estimate from the impulse sensitivity function and .noise, bench model
+     - 23.82
+     - 22.63
+     - 19.80
+     - model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model
    * - lock_time
      - ≤ 30 us
      - 20.48
      - 20.48
-     - 20.48
+     - 23.04
      - model, bench model
    * - lock_hold
      - ≤ 0
      - 0
-     - 2
+     - 1
      - 0
      - model, bench model
    * - ripple_jitter
      - ≤ 25 ps
-     - 118.5
-     - 131.7
-     - 105.4
+     - 123.6
+     - 125.8
+     - 109.6
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 56.01
+     - 81.07
      - —
      - —
-     - transistors, bench loop
+     - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 56.01
-     - 114.97
-     - 81.10
-     - transistors, bench loop
+     - 81.07
+     - 75.78
+     - 85.36
+     - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -42.89
-     - -54.81
-     - -37.82
-     - transistors, bench loop
+     - -40.12
+     - -43.90
+     - -37.35
+     - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 16.56
-     - 89.68
-     - 22.64
-     - transistors, bench loop
+     - 7.81
+     - 11.36
+     - 28.14
+     - settling run, bench loop
    * - power
      - ≤ 14 mW
-     - 5.27
+     - 5.88
      - —
      - —
-     - transistors, bench loop
+     - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
    * - model_agreement
      - ≤ 20 %
-     - 10.61
-     - 10.84
-     - 10.65
-     - transistors against model, bench loop
+     - 12.14
+     - 10.27
+     - 12.16
+     - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
-     - 61.10
+     - 56.87
      - —
      - —
      - transistors, bench pump (worst of 30 samples)
@@ -328,13 +328,13 @@ named in the last column.
      - 0
      - 0
      - 0
-     - transistors, bench divider (both temperature ends)
+     - transistors (extracted ring), bench divider (both temperature ends)
    * - no_runt
      - ≥ 0.8
-     - 0.946
-     - 0.909
-     - 0.983
-     - transistors, bench postdiv
+     - 0.939
+     - 0.907
+     - 0.972
+     - transistors (extracted ring), bench postdiv
    * - logic_bench
      - ≤ 0
      - 0
@@ -378,8 +378,8 @@ in ``signoff/pending`` with their reasons.
 5.2 Closed loop
 ---------------
 
-The whole loop on transistors takes 28 minutes wall and 50 CPU-minutes a
-corner alone on the extracted ring, and over 40 minutes under a CI run's load.
+The whole loop on transistors takes 28 to 40 minutes wall and 35 to 51
+CPU-minutes a corner on the extracted ring, and more under a CI run's load.
 The bench ``loop`` (program ``scuclk_loop``) therefore runs the two runs that
 the specification allows in its place, at 1 GHz, N = 20, post-divide 1, and
 each figure names its run.
@@ -421,31 +421,75 @@ the same corner and the same step on the same cycle. Each response is taken
 from its own mean error over the five cycles before the step, and the largest
 difference between the two is given as a share of the step.
 
+The checks of both runs in the CI run of section 8 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - preset band, control voltage
+     - 2, 0.895 V
+     - 1, 1.019 V
+     - 4, 1.004 V
+   * - ten cycles: error at release (limit 100 ps)
+     - 5.7 ps
+     - 8.1 ps
+     - 18.3 ps
+   * - ten cycles: ring cycles a reference cycle
+     - 20 to 20
+     - 20 to 20
+     - 20 to 20
+   * - ten cycles: C1 while the reference leads, lags
+     - +0.92, -1.49 mV
+     - +0.70, -1.04 mV
+     - +1.26, -2.08 mV
+   * - settling run: error before release (limit 100 ps)
+     - 37.2 ps
+     - 1.7 ps
+     - 43.0 ps
+   * - settling run: drift before the step (limit 1 ps a cycle)
+     - -0.04 ps
+     - +0.24 ps
+     - +0.20 ps
+
 ``make loop-whole`` runs the whole loop on transistors for 53 cycles instead
 (release on cycle 6, step on cycle 20), with the same judging. It is a
-recorded run outside CI. The lock transient at tt is shown in
+recorded run outside CI. Its last runs, at tt and ss on the extracted ring,
+bias and buffers (single-bench runs of commit a197920, before the drift check),
+gave a lock error of 57.7 and 54.1 ps, a static phase error of 21.0 and
+46.3 ps, a spur of -42.7 and -55.2 dBc, 5.90 and 5.54 mW and a model agreement
+of 13.5 and 14.6%. They took 40 and 28 minutes wall and 51 and 35 CPU-minutes
+beside other workers' runs. It was not run at ff. The lock transient at tt is shown in
 ``doc/plots/lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from
-the tt loop run.
+the tt loop run of the CI run of section 8.
 
 5.3 Oscillator
 --------------
 
-The bench ``osc`` (program ``scuclk_osc``) runs the ring with its bias, both
-buffers and a kit inverter on each buffer at every corner and both temperature
-ends. Each point starts from its DC point and is measured over five settled
-cycles, and every band is swept over the control window in steps of 0.1 V. The
-bench prints the range and overlap rows, and its log holds the KVCO table
-(local slope at the taps and window ends, chord between the taps), the pushing
-table and a lock-point table (band, lock voltage, local slope against the chord
-and room left against drift for each N). The tt tuning curves are in
-``doc/plots/tuning_tt.png``.
+The bench ``osc`` (program ``scuclk_osc``) runs the extracted ring with its
+extracted bias, both extracted buffers and a kit inverter on each buffer at
+every corner and both temperature ends. Each point starts from the balanced DC
+point with a 50 µA, 50 ps pulse into one output, settles for five cycles and is
+measured over five, and every band is swept over the control window in steps
+of 0.1 V. The bench prints the range and overlap rows and the KVCO table (local
+slope at the window ends and taps, chord between the taps). The model bench
+prints the pushing table and the lock-point table (band, lock voltage, local
+slope against the chord and room left against drift for each N) at each
+corner. The tuning curves at tt, 125 °C are in ``doc/plots/tuning_tt.png``,
+drawn by ``scripts/plot_tuning.py`` from that run's log in the CI run of
+section 8.
 
-Pushing over 1.71 to 1.89 V at the mid tap is 3.3 to 4.5% at tt and ff and up
-to 6.7% at ss, -40 °C, against 8.1% for the first ring. At fixed band and
-control voltage the ring moves 3 to 12% from one temperature end to the other.
-Together these exceed the room between the worst lock point and the window's
-end by 2 to 7% at tt and ss (design review S2), and the model's drift case
-loses lock at ss (section 5.4).
+Pushing over 1.71 to 1.89 V at the mid tap is 18 to 26%/V on the drawn ring,
+3.2 to 4.7% over the range. At fixed band and control voltage the ring moves by
+up to 7.5% from one temperature end to the other. The room between the worst
+lock point and the window's end after both is 3.1% at tt and 2.8% at ff, and
+-1.0% at ss, 125 °C, where the model's drift case at N = 14 loses lock
+(section 5.4, design review S2). The local slope at the lock points lies within
+0.91 to 1.09 of the tap chord at each corner's own temperature.
 
 A quieter ring was built and held back. Its fixed tail part has its mirror gate
 filtered at 160 kHz, and its tail reference runs at twice the current with four
@@ -510,11 +554,12 @@ loop's transfer functions in the model. The bench ``model`` runs these decks at
 its corner, at the band, control voltage and pump code that the controller
 chose for N = 20.
 
-The ring runs on its own bias with both buffers and their inverter loads. A free
-transient and a second one with 40 kicks of 1 fC, one every five cycles at
-phases spread over the cycle and in turn into an inner stage's output and the
-ring's output, give the impulse sensitivity of both nodes from the shift of the
-output's edges (5 ps steps, trap). The kicks' voltage steps give the node
+The extracted ring runs on its extracted bias with both buffers and their
+inverter loads. A free transient and one kicked transient for each of two nodes
+(an inner stage's output and the ring's output), each with 20 kicks of 1 fC,
+one every five cycles at phases spread over the cycle, give the impulse
+sensitivity of both nodes from the shift of the output's edges (5 ps steps,
+trap). The kicks' voltage steps give the node
 capacitance and a sign check. A 1 µA step into the tails' common gate in the
 same run gives the frequency per volt on that node. Each kicked node's stage,
 held at 12 points of the cycle, gives the short-circuit noise currents of its
@@ -534,7 +579,8 @@ current of 1e-22 A²/Hz injected into the inner node gave 0.384 ps of period
 jitter over 240 cycles against 0.396 ps predicted from the kicks, and a 10 MHz
 sine into the tails' gate gave a phase deviation within 0.1% of that predicted
 from the step's gain. The phase noise by source at tt is plotted in
-``doc/plots/phase_noise_tt.png``.
+``doc/plots/phase_noise_tt.png``, drawn by ``scripts/plot_phase_noise.py`` from
+the tt model run of the CI run of section 8.
 
 The figures at 1 GHz, integrated from 10 kHz to 20 MHz, are listed below
 (model, estimate from the impulse sensitivity function and ``.noise``, bench
@@ -551,33 +597,33 @@ power.
      - ss
      - ff
    * - Total (limit 15 ps)
-     - 27.71 ps
-     - 27.50 ps
-     - 26.71 ps
+     - 23.82 ps
+     - 22.63 ps
+     - 19.80 ps
    * - Ring
-     - 27.68 ps
-     - 27.46 ps
-     - 26.69 ps
+     - 23.78 ps
+     - 22.58 ps
+     - 19.77 ps
    * - of which stages, white
-     - 9.34 ps
-     - 8.59 ps
-     - 8.63 ps
+     - 9.82 ps
+     - 9.00 ps
+     - 8.58 ps
    * - of which stages, flicker
-     - 6.71 ps
-     - 4.51 ps
-     - 7.62 ps
+     - 5.20 ps
+     - 3.61 ps
+     - 5.55 ps
    * - of which tails' common gate
-     - 25.17 ps
-     - 25.69 ps
-     - 24.07 ps
+     - 21.02 ps
+     - 20.39 ps
+     - 16.92 ps
    * - Pump and detector
-     - 0.80 ps
-     - 1.04 ps
-     - 0.65 ps
+     - 0.81 ps
+     - 0.93 ps
+     - 0.64 ps
    * - R1 and R3
-     - 0.92 ps
-     - 1.13 ps
-     - 0.78 ps
+     - 0.99 ps
+     - 1.01 ps
+     - 0.76 ps
    * - Detector receivers and divider edge
      - 0.05 ps
      - 0.06 ps
@@ -588,7 +634,9 @@ tail reference and the bias block through the fixed tail part, moves all three
 tails together and makes most of the total. It cannot be filtered on that node,
 because vctrl reaches the tails through it. A held-back ring (section 5.3)
 filtered the fixed part's gate and gave the reference four times the area at
-twice the current, and its estimate was 10.6 to 11.7 ps at tt, ss and ff.
+twice the current, and its estimate was 10.6 to 11.7 ps at tt, ss and ff. The
+drawn ring has the stacked reference and the quiet tails of that ring but not
+the filter, whose start-up path is not built yet.
 
 5.6 Charge pump, park driver and bias
 -------------------------------------
@@ -899,30 +947,63 @@ below.
        around the model
      - logic_bench, logic_reset
 
-Five planted faults, each a patch applied to a copy, must turn a passing row
-into a failing one: the post-divider's divide-by-1 gate fed from the raw
-select (no_runt), the park driver's boost sink enabled by the inverted park
-line (park_settle), the lock detector judging a sliding window (logic_bench),
-the fb-domain Gray counters on a synchronous reset (logic_reset), and the pump
-code bus declared in reverse (bandwidth_low). The last reruns the model bench
-at every corner, about 14 minutes of a CI run, so it runs only with the
-release bars (``signoff run --release``), and CI runs the other four.
+Six planted faults, each a patch applied to a copy, must turn a passing row
+into a failing one: the band units of a column spaced by the MIM-to-MIM rule
+alone (drc of ``signoff/scuclk_ring.toml``), the post-divider's divide-by-1
+gate fed from the raw select (no_runt), the park driver's boost sink enabled
+by the inverted park line (park_settle), the lock detector judging a sliding
+window (logic_bench), the fb-domain Gray counters on a synchronous reset
+(logic_reset), and the pump code bus declared in reverse (bandwidth_low). The
+post-divider and pump-code faults rerun long benches at every corner, so they
+run only with the release bars (``signoff run --release``), and CI runs the
+other four. The two release faults were not run on the drawn blocks.
 
-The figures of sections 5.1, 5.2 and 5.5 come from one run of ``.ci/run`` on a
-clean clone of commit d256a71 with an empty HOME, on 8 cores. Its sign-off run
-(``signoff run signoff/scuclk.toml``) ended SIGNOFF OPEN, with 19 of 24 spec
-items met and the five others (jitter, lock_hold and the three flow rows) on
-the pending list, and each of the four planted faults of CI failed its row.
-All 91 CTest cases passed. The spec check took 1181 s, the faults 344 s and
-the whole of CI 1547 s (26 minutes), inside the 30 minutes that CI aims at.
-The loop bench, 16 to 18 minutes a corner there, sets the spec check.
-The pump-code fault was not run in it, since it runs only with the release
-bars. Figures of other sections name their own runs.
+The figures of sections 5.1, 5.2, 5.5 and 9 come from one run of ``.ci/run`` on
+a clean clone of commit b16fef5 with an empty HOME, on 8 cores, timed with
+``/usr/bin/time``. ``signoff run signoff/scuclk_ring.toml`` ended SIGNOFF PASS,
+with its drc, lvs, pex, spec (ring_range at six corner ends) and fault checks
+passed. ``signoff run signoff/scuclk.toml`` ended SIGNOFF OPEN: every failure
+(jitter, lock_hold and the three flow rows) is on the pending list, and each
+of its three planted faults failed its row. All 111 CTest cases passed. The
+run took 2663 s (44 minutes) wall and 18 213 s (5.1 CPU-hours) of user time,
+over the 30 minutes and 2.5 CPU-hours that CI aims at (``ci_cost`` in
+``signoff/pending``). The longest bench runs under that load are listed below
+against their time-outs.
 
-Not run yet: the ring's layout, its extraction and the analog configuration
-``signoff/scuclk_ring.toml``, and the controller's OpenROAD flow (rows
-route_violations, slack_slow and slack_fast). Every figure above therefore
-comes from the schematic or the model.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 20
+
+   * - Bench
+     - Longest run under load
+     - Time-out
+   * - model
+     - 19.5 min (ss)
+     - 20 min
+   * - loop
+     - 19.2 min (ff)
+     - 40 min
+   * - divider
+     - 10.9 min
+     - 15 min
+   * - osc
+     - 10.0 min
+     - 20 min
+   * - postdiv
+     - 7.6 min
+     - 15 min
+   * - pump
+     - 2.7 min a sample
+     - 10 min
+
+The model, divider and postdiv benches are over half their time-outs under
+that load, and the model bench ended 30 s inside its time-out. An earlier run
+of the same benches on commit 72a2c75, with two chains a ring table, passed the
+model bench's time-out at tt and ss.
+
+Not run yet: the controller's OpenROAD flow (rows route_violations,
+slack_slow and slack_fast). The detector, pump, filter and dividers are not
+drawn, so their figures come from the schematic.
 
 9. Layout
 =========
@@ -969,3 +1050,33 @@ are listed below (extracted layout, ``signoff run signoff/scuclk_ring.toml``).
 
 The drawn ring is shown in ``doc/plots/ring_layout.png``, drawn by
 ``scripts/plot_layout.py`` from the built GDS.
+
+In the CI run of section 8, ``signoff run signoff/scuclk_ring.toml`` passed
+its drc (KLayout's deck and Magic's full rules), lvs (netgen) and pex checks on
+all three cells with no error. Density rules run only on cells marked for them
+and antenna rules are not run, and neither was run here. The row
+``ring_range`` is judged on the bench ``ring`` (``benches/ring.sp``), which
+steps the control voltage of the extracted ring in band 0 from 0.4 to 1.2 V,
+on the extracted bias and buffers with a kit inverter on each buffer. Its
+figure is the frequency at 1.2 V, listed below (extracted layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16
+
+   * - ring_range (≥ 1000 MHz)
+     - tt
+     - ss
+     - ff
+   * - -40 °C
+     - 1730.5 MHz
+     - 1341.1 MHz
+     - 2188.3 MHz
+   * - 125 °C
+     - 1546.0 MHz
+     - 1248.8 MHz
+     - 1972.3 MHz
+
+The configuration's planted fault, ``tests/faults/layout_plate_spacing.patch``,
+spaces the band units of a column by the MIM-to-MIM rule alone, which leaves
+their bottom plates closer than capm.2b allows, and the drc check fails on it.

@@ -323,11 +323,15 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
    * - V1
      - CI on a clean clone took 61 minutes and 4.5 CPU-hours and failed on two
        time-outs, before the drawn ring and the flow were added.
-     - Simulation cost cut without easing a check (datasheet section 8), and
-       the ring drawn with few fingers, since every extracted finger is a
-       device in every bench.
+     - Simulation cost cut without easing a check, and the ring drawn with
+       few fingers, since every extracted finger is a device in every bench.
+       The loop bench runs the specification's settling run and ten
+       transistor cycles in place of the whole transistor loop (failures 1.7),
+       and the model bench's block and jitter runs are shorter (failures
+       10.10). Not met: CI on the drawn blocks took 44 minutes and 5.1
+       CPU-hours, and the model bench came within 30 s of its time-out.
      - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
-       section 8.
+       section 8, and ``ci_cost`` in ``signoff/pending``.
    * - V2
      - The first drawn ring topped out at 865 MHz at ss, 125 °C: every net ran
        along one 327 µm channel.

@@ -84,8 +84,9 @@ ff runs of the CI run before it 9.3% and 10.3% in place of 13.3% and 14.6%.
 --------------------------------------------
 
 On the extracted ring, bias and buffers the closed transistor loop of 53
-reference cycles took 28 minutes wall and 50 CPU-minutes at tt alone, and a
-CI run passed the bench's 40-minute time-out. The bench now runs the two runs
+reference cycles took 40 minutes wall and 51 CPU-minutes at tt and 28 minutes
+and 35 CPU-minutes at ss, beside other runs, and in a CI run on the schematic
+ring the bench had already passed its 40-minute time-out at ff. The bench now runs the two runs
 that the specification allows in its place: the settling run, with the
 detector, pump, filter and bias on transistors and an XSPICE oscillator and
 dividers fitted at the corner, and ten reference cycles of the whole loop on
@@ -618,7 +619,7 @@ On the drawn blocks the model bench took 25 CPU-minutes a corner, and a CI run
 passed its 20-minute time-out at tt. The detector receivers' trip points now
 come from a 20 mV sweep refined by 0.5 mV around the crossing, the divider
 latency from a 30 ns run from the DC operating point whose last two latencies
-must agree within 4 ps, and each jitter kick from a run of its own. In
+must agree within 4 ps, and each kicked node from a run of its own. In
 single-bench runs the bench now takes 21 to 27 CPU-minutes at ff in place of
 32, and 22 in place of 27 at tt (wall 7 to 9 minutes in place of 12 to 14).
 Its figures moved by at most 0.6% (phase margin at tt) and 2% (ripple jitter
@@ -629,4 +630,6 @@ the bench still passed its time-out at tt and ss, in the jitter runs after
 about 14 minutes of model figures, while eight to twenty ngspice runs shared
 the 8 cores. Each ring table now runs in four chains of bands in place of
 two, so that the bench holds a larger share of the machine under that load.
-Alone at tt it then took 5.1 minutes wall and 18.5 CPU-minutes.
+Alone at tt it then took 5.1 minutes wall and 18.5 CPU-minutes, and in the CI
+run of b16fef5 it finished in 19.1 to 19.5 minutes at tt and ss, inside its
+time-out but not inside half of it.

@@ -21,41 +21,56 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below are those of the last `signoff run signoff/scuclk.toml`,
-from the CI run of commit d256a71 described in the datasheet's section 8. Loop figures come from the bench `loop`:
-every block as transistors (schematic with junction areas and estimated wire
-loads, no extracted layout), 1 GHz, N = 20, started in lock, with a 1 ns step
-on the reference. Model figures come from the bench `model`, which measures
+The figures below come from the CI run of commit b16fef5 described in the
+datasheet's section 8, which ended `SIGNOFF PASS` on the drawn ring's
+configuration and `SIGNOFF OPEN` on the main one. The ring, the bias block and
+the CMOS buffers are drawn, and every bench simulates them as extracted layout
+(capacitance only). The detector, pump, filter and both dividers are schematic
+netlists with junction areas and estimated wire loads. The whole loop on
+transistors takes over 30 minutes a corner under CI's load, so the bench
+`loop` runs the two runs that the specification allows in its place: a
+settling run (detector, pump, filter and bias on transistors, an XSPICE
+oscillator and dividers fitted at the corner, 1 GHz, N = 20, a 1 ns step on the
+reference), which gives lock, spur, static phase error and the comparison with
+the model, and ten reference cycles of the whole loop on transistors, which
+give the power and must count 20 ring cycles a reference cycle and correct
+with the right sign. Model figures come from the bench `model`, which measures
 every block at the corner on transistors and runs the event-driven loop model
-around the Verilated controller. No block has a layout yet.
+around the Verilated controller.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| tuning_low | ≤ 500 MHz | 322.7 | 230.2 | 482.7 | transistors, bench osc (worse of -40 and 125 °C) |
-| tuning_high | ≥ 1000 MHz | 1483.5 | 1215.0 | 1891.7 | transistors, bench osc (worse of -40 and 125 °C) |
-| band_overlap | ≥ 10 % | 43.13 | 44.30 | 39.81 | transistors, bench osc (worse of -40 and 125 °C) |
-| bandwidth_low | ≥ 2.0 MHz | 2.49 | 2.21 | 2.49 | model, bench model |
-| bandwidth_high | ≤ 4.0 MHz | 3.01 | 3.1 | 3.22 | model, bench model |
-| phase_margin | ≥ 55 deg | 63.18 | 60.69 | 62.80 | model, bench model |
-| jitter | ≤ 15 ps | 27.71 | 27.50 | 26.71 | model, estimate from the impulse sensitivity function and .noise, bench model |
-| lock_time | ≤ 30 us | 20.48 | 20.48 | 20.48 | model, bench model |
-| lock_hold | ≤ 0 | 0 | 2 | 0 | model, bench model |
-| ripple_jitter | ≤ 25 ps | 118.5 | 131.7 | 105.4 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 56.01 | — | — | transistors, bench loop |
-| lock | ≤ 200 ps | 56.01 | 114.97 | 81.10 | transistors, bench loop |
-| reference_spur | ≤ -32 dBc | -42.89 | -54.81 | -37.82 | transistors, bench loop |
-| static_phase_error | ≤ 120 ps | 16.56 | 89.68 | 22.64 | transistors, bench loop |
-| power | ≤ 14 mW | 5.27 | — | — | transistors, bench loop |
-| model_agreement | ≤ 20 % | 10.61 | 10.84 | 10.65 | transistors against model, bench loop (each response from its settled error before the step) |
-| static_phase_error_mismatch | ≤ 120 ps | 61.10 | — | — | transistors, bench pump (worst of 30 samples) |
-| divider_range | ≤ 0 | 0 | 0 | 0 | transistors, bench divider (both temperature ends) |
-| no_runt | ≥ 0.8 | 0.946 | 0.909 | 0.983 | transistors, bench postdiv |
+| tuning_low | ≤ 500 MHz | 300.3 | 210.5 | 453.8 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
+| tuning_high | ≥ 1000 MHz | 1549.7 | 1252.5 | 1975.6 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
+| band_overlap | ≥ 10 % | 44.46 | 43.63 | 45.70 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
+| bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.42 | 2.53 | model fitted to transistor block runs (extracted ring), bench model |
+| bandwidth_high | ≤ 4.0 MHz | 3.00 | 3.14 | 3.12 | model fitted to transistor block runs (extracted ring), bench model |
+| phase_margin | ≥ 55 deg | 62.48 | 59.59 | 62.83 | model fitted to transistor block runs (extracted ring), bench model |
+| jitter | ≤ 15 ps | 23.82 | 22.63 | 19.80 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
+| lock_time | ≤ 30 us | 20.48 | 20.48 | 23.04 | model, bench model |
+| lock_hold | ≤ 0 | 0 | 1 | 0 | model, bench model |
+| ripple_jitter | ≤ 25 ps | 123.6 | 125.8 | 109.6 | model, bench model (stretch) |
+| lock_typical | ≤ 200 ps | 81.07 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 81.07 | 75.78 | 85.36 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.12 | -43.90 | -37.35 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 7.81 | 11.36 | 28.14 | settling run, bench loop |
+| power | ≤ 14 mW | 5.88 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
+| model_agreement | ≤ 20 % | 12.14 | 10.27 | 12.16 | settling run against model, bench loop |
+| static_phase_error_mismatch | ≤ 120 ps | 56.87 | — | — | transistors, bench pump (worst of 30 samples) |
+| divider_range | ≤ 0 | 0 | 0 | 0 | transistors (extracted ring), bench divider (both temperature ends) |
+| no_runt | ≥ 0.8 | 0.939 | 0.907 | 0.972 | transistors (extracted ring), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
 | logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
 | route_violations | ≤ 0 | — | — | — | not built (bench flow) |
 | slack_slow | ≥ 0 ns | — | — | — | not built (bench flow) |
 | slack_fast | ≥ 0 ns | — | — | — | not built (bench flow) |
 | park_settle | ≤ 2 mV | 0.434 | 0.487 | 0.429 | transistors, bench park |
+
+The drawn ring's configuration `signoff/scuclk_ring.toml` passed DRC (KLayout
+and Magic), LVS (netgen) and extraction on the ring, bias and buffer, and its
+row ring_range (≥ 1000 MHz, extracted layout) read 1546.0, 1248.8 and
+1972.3 MHz at 125 °C and 1730.5, 1341.1 and 2188.3 MHz at -40 °C at tt, ss and
+ff.
 
 Rows still open stand, with their reasons and best figures, in
 `signoff/pending`, which CI prints.
