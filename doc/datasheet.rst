@@ -997,9 +997,12 @@ against their time-outs.
      - 10 min
 
 The model, divider and postdiv benches are over half their time-outs under
-that load, and the model bench ended 30 s inside its time-out. An earlier run
-of the same benches on commit 72a2c75, with two chains a ring table, passed the
-model bench's time-out at tt and ss.
+that load, and the model bench ended 30 s inside its time-out. A second run of
+``.ci/run`` on commit bc13059, whose changes from b16fef5 are documents and
+plots only, failed: the model bench at tt and ss passed its time-out in the
+jitter runs, after 14 minutes of model figures. An earlier run on commit
+72a2c75, with two chains a ring table, failed the same way. CI is therefore not
+reliably green until the model bench is cut further.
 
 Not run yet: the controller's OpenROAD flow (rows route_violations,
 slack_slow and slack_fast). The detector, pump, filter and dividers are not

@@ -23,7 +23,9 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 The figures below come from the CI run of commit b16fef5 described in the
 datasheet's section 8, which ended `SIGNOFF PASS` on the drawn ring's
-configuration and `SIGNOFF OPEN` on the main one. The ring, the bias block and
+configuration and `SIGNOFF OPEN` on the main one. A second run of the same
+code failed, because the model bench passed its 20-minute time-out under the
+run's load (datasheet section 8, `ci_cost` in `signoff/pending`). The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
 netlists with junction areas and estimated wire loads. The whole loop on
