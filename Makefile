@@ -55,8 +55,10 @@ loop-whole: build extract
 model: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_model $(CORNER) build/model/$(CORNER)
 
+# The settled sweep of every band at nine control voltages; the osc bench in
+# sign-off runs the window ends and the middle.
 osc: build extract
-	scripts/run_bench.sh $(BUILD)/scuclk_osc $(CORNER) build/osc/$(CORNER)
+	scripts/run_bench.sh $(BUILD)/scuclk_osc $(CORNER) build/osc/$(CORNER) sweep
 
 logic: build
 	bash tests/logic/run.sh
@@ -71,7 +73,7 @@ behavioural: build
 # matplotlib. The loop and model runs take 10 to 25 minutes each.
 plots: build extract
 	mkdir -p build/plots
-	scripts/run_bench.sh $(BUILD)/scuclk_osc tt build/plots/osc > build/plots/osc.log
+	scripts/run_bench.sh $(BUILD)/scuclk_osc tt build/plots/osc sweep > build/plots/osc.log
 	python3 scripts/plot_tuning.py build/plots/osc.log "tt, 1.80 V, 25 C" doc/plots/tuning_tt.png
 	scripts/run_bench.sh $(BUILD)/scuclk_model tt build/plots/model > build/plots/model.log
 	python3 scripts/plot_phase_noise.py build/plots/model/phase_noise.txt tt doc/plots/phase_noise_tt.png
@@ -85,9 +87,16 @@ plots: build extract
 unit: build
 	cd $(BUILD) && ctest --output-on-failure
 
-# Both configurations run whole, even when the first fails.
+# Both configurations run whole and side by side, each into its own log,
+# which is printed when both have ended.
 signoff: build gds
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending: open rows, cells and faults"

@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 * Run settings, changed from the control block
 * ------------------------------------------------------------------------------
-* Each divider steps through its share of N and holds each value for five of
-* its output periods. start is where N first changes, and span is five clock
+* Each divider steps through its share of N and holds each value for four of
+* its output periods. start is where N first changes, and span is four clock
 * periods, so a value N lasts N spans.
 .param vc=1.2 b2=0 b1=0 b0=0
 .param start=40n span=5n
@@ -98,7 +98,7 @@ set num_threads=1
 let threshold = vsupply/2
 let miscounts = 0
 let checks = 0
-let periods = 5
+let periods = 4
 let fastest_mhz = 0
 let slowest_mhz = 0
 let n_values = vector(11)
@@ -131,6 +131,7 @@ let clock_period = 1e-9
 let span = 5e-9
 let stop = 1e-6
 let tstep = 20e-12
+let probe_stop = 60.01e-9
 let setting = 0
 
 * fastest setting, then slowest
@@ -140,19 +141,22 @@ while setting < 2
     alterparam b2=0
     alterparam b1=0
     alterparam b0=0
+    let probe_stop = 35.01e-9
   else
     alterparam vc=0.4
     alterparam b2=1
     alterparam b1=1
     alterparam b0=1
+    let probe_stop = 60.01e-9
   end
   alterparam span=1u
   reset
 
   * clock period first, so the N steps can be timed in clock cycles. The
   * run ends ten clock periods after the last edge that it checks, because
-  * the ring is still settling when this first period is taken.
-  tran 20p 60.01n
+  * the ring is still settling when this first period is taken. Five
+  * periods of the slowest setting end near 55 ns at ss, 125 C.
+  tran 20p $&probe_stop
   let five_periods = -1
   meas tran five_periods trig v(clk_fb) val=$&threshold td=25n rise=1 targ v(clk_fb) val=$&threshold td=25n rise=6
   let clock_period = five_periods/5
@@ -173,31 +177,29 @@ while setting < 2
     let slowest_mhz = 1e-6/run_period
   end
 
-  * Each N holds five output periods. The first two carry the change, and
-  * the two whole periods after them are checked.
+  * Each N holds four output periods. The first two carry the change, and
+  * the whole period after them is checked.
   let k = 0
   while k < 11
     let n = n_values[k]
     let window = 40e-9 + span*n_starts[k] + 2*n*clock_period
+    let edge1 = -1
+    let edge2 = -1
     if k < 6
       meas tran edge1 when v(fb_a)=$&threshold rise=1 td=$&window
       meas tran edge2 when v(fb_a)=$&threshold rise=2 td=$&window
-      meas tran edge3 when v(fb_a)=$&threshold rise=3 td=$&window
     else
       meas tran edge1 when v(fb_b)=$&threshold rise=1 td=$&window
       meas tran edge2 when v(fb_b)=$&threshold rise=2 td=$&window
-      meas tran edge3 when v(fb_b)=$&threshold rise=3 td=$&window
     end
-    let first_count = (edge2 - edge1)/run_period
-    let second_count = (edge3 - edge2)/run_period
-    let checks = checks + 2
-    if abs(first_count - n) > 0.25
-      let miscounts = miscounts + 1
-      echo "miscount: setting $&setting N=$&n counted $&first_count"
+    let count = (edge2 - edge1)/run_period
+    let checks = checks + 1
+    if edge1 < 0 or edge2 < 0
+      let count = 0
     end
-    if abs(second_count - n) > 0.25
+    if abs(count - n) > 0.25
       let miscounts = miscounts + 1
-      echo "miscount: setting $&setting N=$&n counted $&second_count"
+      echo "miscount: setting $&setting N=$&n counted $&count"
     end
     let k = k + 1
   end

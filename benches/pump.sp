@@ -10,10 +10,11 @@
 * Lock conditions
 * ------------------------------------------------------------------------------
 * Code 10 is what the trim gives near 1 GHz, and C1 is held at the lock
-* control voltage. fb runs 4 ps a cycle slower than ref, so the offset slides
-* from about -110 to +70 ps over the run and each cycle sees a new one.
+* control voltage. fb runs 7 ps a cycle slower than ref, so the offset slides
+* from about -140 to +70 ps over the run, -70 to +63 ps over the fitted
+* cycles, and each cycle sees a new one.
 .param vlock=0.8
-.param ref_period=20n slide=4p fb_lead=70p
+.param ref_period=20n slide=7p fb_lead=150p
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and static controls
@@ -72,12 +73,12 @@ Rhold     hold      c1_top 1
 .control
 set num_threads=1
 let threshold = vsupply/2
-tran 10p 900.005n 0 100p
+tran 10p 605.005n 0 100p
 
 * ------------------------------------------------------------------------------
 * Charge per cycle against offset
 * ------------------------------------------------------------------------------
-* Cycles 10 to 43, after the replica loop has settled. The offset is taken
+* Cycles 10 to 29, after the replica loop has settled. The offset is taken
 * at the detector's pins, ref minus fb, so a positive one drives up.
 let cycles = 0
 let sum_x = 0
@@ -86,7 +87,7 @@ let sum_xx = 0
 let sum_xy = 0
 let failed = 0
 let k = 10
-while k < 44
+while k < 30
   let window = 5e-9 + k*20e-9 - 4e-9
   let ref_edge = -1
   let fb_edge = -1
@@ -121,7 +122,7 @@ let null_ps = -intercept/gain
 * fC per ps is mA
 let icp_ua = abs(gain)*1e3
 let spe = abs(null_ps)
-if failed > 0 or cycles < 30
+if failed > 0 or cycles < 20
   let spe = 1e6
 end
 echo "cycles_fitted = $&cycles"

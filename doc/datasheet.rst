@@ -385,7 +385,7 @@ the specification allows in its place, at 1 GHz, N = 20, post-divide 1, and
 each figure names its run.
 
 Both start from one preset. The band comes from runs of the ring alone on its
-own bias. Two runs of the whole closed-loop deck with the pump code held at
+own bias, each started and judged as a point of the oscillator bench. Two 50 ns runs of the whole closed-loop deck with the pump code held at
 zero (held runs), 30 mV apart and started from the DC operating point of bias,
 pump, filter, ring and buffers, give the output frequency at two control
 voltages. They are refused until their frequency has settled. Two that bracket
@@ -405,7 +405,8 @@ is the mean supply power over its cycles 2 to 10.
 The settling run has the detector, pump, filter, bias and code buffers on
 transistors, and an XSPICE oscillator (d_osc) and dividers (d_fdiv) fitted at
 the corner. The oscillator takes its tuning from the held runs' output
-frequencies, the feedback divider its delay from the model's divider run, and
+frequencies, the feedback divider its delay (ring crossing to fb) from the
+same held runs, and
 the ring's control input its capacitance from an .ac run of the ring (0.04 pF).
 A short run with the code held at zero gives its feedback edges, on which the
 reference is placed. The pump code is written before cycle 3, and a 1 ns step
@@ -473,15 +474,18 @@ the tt loop run of the CI run of section 8.
 The bench ``osc`` (program ``scuclk_osc``) runs the extracted ring with its
 extracted bias, both extracted buffers and a kit inverter on each buffer at
 every corner and both temperature ends. Each point starts from the balanced DC
-point with a 50 µA, 50 ps pulse into one output, settles for five cycles and is
-measured over five, and every band is swept over the control window in steps
-of 0.1 V. The bench prints the range and overlap rows and the KVCO table (local
-slope at the window ends and taps, chord between the taps). The model bench
-prints the pushing table and the lock-point table (band, lock voltage, local
-slope against the chord and room left against drift for each N) at each
-corner. The tuning curves at tt, 125 °C are in ``doc/plots/tuning_tt.png``,
-drawn by ``scripts/plot_tuning.py`` from that run's log in the CI run of
-section 8.
+point with a 50 µA, 50 ps pulse into one output, settles for four cycles and is
+measured over four, whose halves must agree within 0.2%. Every band rises with
+its control, so the range and overlap rows are set by the window ends: in
+sign-off each band is run at 0.4, 0.8 and 1.2 V, and the three points must
+rise. The settled sweep in steps of 0.1 V, with the KVCO table (local slope at
+the window ends and taps, chord between the taps), is ``make osc``
+(``scuclk_osc sweep``). The model bench measures that sweep at each corner's
+own temperature and the other end for its cases, and prints the KVCO,
+pushing and lock-point tables (band, lock voltage, local slope against the
+chord and room left against drift for each N). The tuning curves at tt, 25 °C
+are in ``doc/plots/tuning_tt.png``, drawn by ``scripts/plot_tuning.py`` from a
+``make plots`` sweep.
 
 Pushing over 1.71 to 1.89 V at the mid tap is 18 to 26%/V on the drawn ring,
 3.2 to 4.7% over the range. At fixed band and control voltage the ring moves by
@@ -642,9 +646,12 @@ the filter, whose start-up path is not built yet.
 -------------------------------------
 
 The bench ``pump`` runs the detector, pump, filter and bias at the trim's
-1 GHz code in 30 mismatch samples at tt. The offset slides over one 0.9 µs run,
-and a line fitted to the net charge per cycle against the offset gives the
-offset that nulls it. The bench ``park`` moves the park driver between the taps
+1 GHz code in 30 mismatch samples at tt. The offset slides by 7 ps a cycle
+over one 0.6 µs run, and a line fitted to the net charge per cycle against the
+offset over cycles 10 to 29 (-70 to +63 ps) gives the offset that nulls it.
+Halving the largest time step from 100 to 50 ps moved the figure of one
+sample at tt by 1.9 ps (earlier 0.9 µs run), which is its numerical
+uncertainty. The bench ``park`` moves the park driver between the taps
 as the gain trim does and reports the largest distance of vctrl from the tap
 320 to 480 ns after each move, when the next count window opens (design review
 R4). The bias starts during a 5 µs supply ramp at every corner
@@ -666,7 +673,8 @@ bench of the first loop, and the detector is unchanged since.
 
 The bench ``divider`` clocks two feedback dividers from the ring through
 cmos_buffer, at its fastest (band 0, 1.2 V) and slowest (band 7, 0.4 V)
-settings, and counts every N from 10 to 20. The bench ``postdiv`` finds about
+settings, and counts every N from 10 to 20 over one whole output period
+after two periods for the change. The bench ``postdiv`` finds about
 1 GHz on the ring, drives the post-divider through cmos_buffer into four
 sky130_fd_sc_hd__clkbuf_16 and 50 fF, and steps the select through six changes
 (1→2, 2→4, 4→1, 1→4, 4→2, 2→1) with real edges at times unrelated to the clock.

@@ -287,7 +287,13 @@ double Plant::frequency_at(int band, double vctrl, double time) const
     double own = params.ring.band[band].at(vctrl) + params.ring.pushing[band] * supply;
     if (blend == 0)
         return std::max(own, 0.0);
-    double other = params.ring_other.band[band].at(vctrl) + params.ring_other.pushing[band] * supply;
+    double other = params.ring_other.band[band].at(vctrl);
+    if (supply != 0) {
+        // the other end's table is measured at the corner's supply alone
+        if (!std::isfinite(params.ring_other.pushing[band]))
+            throw std::runtime_error("supply moved on the other temperature's table, which has no pushing");
+        other += params.ring_other.pushing[band] * supply;
+    }
     return std::max((1 - blend) * own + blend * other, 0.0);
 }
 
@@ -429,7 +435,7 @@ ClockEdge Plant::advance(double stop)
 // ============================================================================
 namespace {
 
-void check_band(const RingTable& table, int band)
+void check_band(const RingTable& table, int band, bool with_pushing = true)
 {
     const BandCurve& curve = table.band[band];
     require(curve.control.size() >= 2 && curve.control.size() == curve.frequency.size(),
@@ -441,7 +447,8 @@ void check_band(const RingTable& table, int band)
             require(curve.control[k] > curve.control[k - 1],
                     "ring band " + std::to_string(band) + " control must rise");
     }
-    require(std::isfinite(table.pushing[band]), "ring pushing is not a number");
+    if (with_pushing)
+        require(std::isfinite(table.pushing[band]), "ring pushing is not a number");
 }
 
 void check_code(const PumpTable& pump, int code)
@@ -468,9 +475,10 @@ void check_parameters(const LoopParams& params)
 {
     check_common(params);
     require(std::isfinite(params.temp), "temperature is not a number");
-    for (const RingTable* table : {&params.ring, &params.ring_other})
-        for (int band = 0; band < 8; ++band)
-            check_band(*table, band);
+    for (int band = 0; band < 8; ++band) {
+        check_band(params.ring, band);
+        check_band(params.ring_other, band, false);
+    }
     for (int code = 1; code < 16; ++code)
         check_code(params.pump, code);
     require(positive(params.tap_low) && params.tap_low < params.tap_mid && params.tap_mid < params.tap_high &&

@@ -141,7 +141,8 @@ struct PlantSettings {
 //               reset is lost
 //     pump      i = up Iup(code) - dn Idn(code) into cp_out, 0 while parked
 //     filter    C dv/dt = -G v + u, exact for constant i (Network)
-//     ring      f = (1 - b) f_own(band, vctrl) + b f_other(band, vctrl) + pushing dVdd
+//     ring      f = (1 - b) f_own(band, vctrl) + b f_other(band, vctrl) + pushing dVdd,
+//               the other end's table has no pushing, so no case moves both
 //               phase = integral of f dt, in ring cycles
 //               The tables end at the control window and the frequency is
 //               held beyond their ends, so a loop that needs vctrl outside

@@ -13,6 +13,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <fstream>
 #include <sstream>
@@ -324,7 +325,13 @@ LoopParams load_parameters(const std::string& path)
             int index = -1;
             std::size_t points = 0;
             expect_key(file, "band");
-            file >> index >> table->pushing[band] >> points;
+            // the other end's table has no pushing, written as nan
+            std::string pushing;
+            file >> index >> pushing >> points;
+            char* end = nullptr;
+            table->pushing[band] = std::strtod(pushing.c_str(), &end);
+            if (pushing.empty() || *end != '\0')
+                throw MeasureError(path + ": bad pushing in band line " + std::to_string(band));
             if (!file || index != band || points > 1000)
                 throw MeasureError(path + ": bad band line " + std::to_string(band));
             BandCurve& curve = table->band[band];
@@ -351,6 +358,8 @@ int run_bench()
     LoopParams params = measure_blocks(corner);
     check_parameters(params);
     print_parameters(params, "transistors, block runs of this bench");
+    print_kvco(params.ring);
+    print_kvco(params.ring_other);
     print_pushing(params.ring, params.ring_other);
     print_lock_points(params.ring, params.ring_other);
     save_parameters(params, corner.folder + "/loop_params.txt");

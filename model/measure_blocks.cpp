@@ -697,7 +697,7 @@ LoopParams measure_blocks(const Corner& corner)
         return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own", true, ring_chains);
     });
     auto other = std::async(std::launch::async, [&corner] {
-        return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other", true,
+        return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other", false,
                                   ring_chains);
     });
     params.ring = own.get();

@@ -20,8 +20,8 @@ namespace {
 // Run sizing
 // ============================================================================
 constexpr double steps_a_cycle     = 50;
-constexpr int    measured_cycles   = 5;
-constexpr int    settling_cycles   = 5;
+constexpr int    measured_cycles   = 4;
+constexpr int    settling_cycles   = 4;
 constexpr double start_time        = 0.2e-9;  // end of the start pulse
 constexpr double band_step         = 1.20;    // frequency ratio of adjacent bands
 constexpr double first_band_guess  = 1.1e9;   // band 0 at 0.40 V, typical
@@ -30,11 +30,6 @@ constexpr double neighbour_margin  = 1.10;    // run length over an estimate fro
 constexpr double step_margin       = 1.08;    // time step over the estimate, and the rerun limit
 constexpr double settled_share     = 0.002;   // halves of the measured span
 constexpr int    band_attempts     = 3;
-
-double guess(int band, double control)
-{
-    return first_band_guess / std::pow(band_step, band) * (0.7 + 0.6 * control);
-}
 
 double settle_time(const RingPoint& point)
 {
@@ -61,7 +56,7 @@ std::string number(double value)
 // ============================================================================
 // The ring starts from its balanced DC point with a short current pulse into
 // p, so neither the bias block nor the V-to-I needs a start-up, and it is
-// settled about five cycles on. A start with one output forced high in the
+// settled about four cycles on. A start with one output forced high in the
 // operating point drifts by 0.7% over its first 40 ns (band 3, ff) and
 // settles 0.3% below the balanced start.
 std::string points_head(const Corner& corner, double temp, const std::string& group, const RingPoint& first)
@@ -183,12 +178,22 @@ std::vector<RingPoint*> run_group(const Corner& corner, double temp, const std::
 // ============================================================================
 // Transistor runs
 // ============================================================================
+double first_guess(int band, double control)
+{
+    return first_band_guess / std::pow(band_step, band) * (0.7 + 0.6 * control);
+}
+
 std::vector<double> table_controls()
 {
     std::vector<double> controls;
     for (int k = 0; k <= 8; ++k)
         controls.push_back(control_window_low + 0.1 * k);
     return controls;
+}
+
+std::vector<double> range_controls()
+{
+    return {control_window_low, 0.5 * (control_window_low + control_window_high), control_window_high};
 }
 
 void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoint>& points,
@@ -213,12 +218,12 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
     double scale = 1;
     if (!estimated) {
         const RingPoint& first = *bands.begin()->second.front();
-        RingPoint probe{first.band, first.control, first.supply, guess(first.band, first.control), 0};
+        RingPoint probe{first.band, first.control, first.supply, first_guess(first.band, first.control), 0};
         std::vector<RingPoint*> pending{&probe};
         std::set<const RingPoint*> measured;
         for (int attempt = 0; attempt < band_attempts && !(probe.frequency > 0); ++attempt)
             run_group(corner, temp, "probe", pending, run_name, attempt, measured);
-        scale = probe.frequency / guess(first.band, first.control);
+        scale = probe.frequency / first_guess(first.band, first.control);
     }
 
     // Each band starts from the faster band's result, scaled by one step, and
@@ -239,7 +244,7 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
                         estimate = other->frequency / band_step;
                         point->stretch = std::max(point->stretch, other->stretch);
                     }
-            point->estimate = estimate > 0 ? estimate : scale * guess(band, point->control);
+            point->estimate = estimate > 0 ? estimate : scale * first_guess(band, point->control);
             if (estimate > 0)
                 measured.insert(point);
         }
@@ -268,12 +273,12 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
 }
 
 RingTable measure_ring_table(const Corner& corner, double vdd, double temp, const std::string& run_name,
-                             bool with_pushing, int chains)
+                             bool with_pushing, int chains, const std::vector<double>& controls)
 {
     const double tap_mid = tap_mid_share * vdd;
     std::vector<RingPoint> points;
     for (int band = 0; band < 8; ++band) {
-        for (double control : table_controls())
+        for (double control : controls)
             points.push_back({band, control, vdd, 0, 0});
         if (with_pushing) {
             points.push_back({band, tap_mid, supply_low, 0, 0});

@@ -23,8 +23,14 @@ constexpr double tap_high_share      = 0.583;
 constexpr double supply_low          = 1.71;   // V
 constexpr double supply_high         = 1.89;   // V
 
+// Typical frequency of a band at a control voltage, that sizes a first run.
+double first_guess(int band, double control);
+
 // Control voltages of every band curve, window ends included.
 std::vector<double> table_controls();
+
+// The window ends and its middle: the band edges and the band order.
+std::vector<double> range_controls();
 
 // ============================================================================
 // Transistor runs
@@ -50,11 +56,13 @@ struct RingPoint {
 void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoint>& points,
                          const std::string& run_name, int chains = 1);
 
-// Tuning table of all eight bands at one supply and temperature, with the
-// pushing of each band at the mid tap across supply_low to supply_high.
-// Without pushing, its 16 supply points are not run and every pushing is NaN.
+// Tuning table of all eight bands at one supply and temperature, at the
+// given control voltages, with the pushing of each band at the mid tap
+// across supply_low to supply_high. Without pushing, its 16 supply points are
+// not run and every pushing is NaN.
 RingTable measure_ring_table(const Corner& corner, double vdd, double temp,
-                             const std::string& run_name, bool with_pushing = true, int chains = 1);
+                             const std::string& run_name, bool with_pushing = true, int chains = 1,
+                             const std::vector<double>& controls = table_controls());
 
 // A run whose frequency still moves between the halves of its measured span.
 struct UnsettledError : MeasureError {

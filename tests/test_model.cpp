@@ -300,6 +300,29 @@ const std::map<std::string, std::function<void()>> cases = {
         LoopParams empty;
         expect_throws<std::runtime_error>([&] { check_parameters(empty); }, "default parameters");
     }},
+    {"other_table_without_pushing", [] {
+        // the other end at 0.9 of the own table, no pushing measured there
+        LoopParams params = typical_parameters();
+        for (int band = 0; band < 8; ++band) {
+            params.ring_other.band[band] = params.ring.band[band];
+            for (double& f : params.ring_other.band[band].frequency)
+                f *= 0.9;
+            params.ring_other.pushing[band] = NAN;
+        }
+        check_parameters(params);
+        Plant plant(params);
+        double own = params.ring.band[2].at(0.8);
+        plant.table_blend = [](double) { return 1.0; };
+        expect_near(plant.frequency_at(2, 0.8, 0), 0.9 * own, 1e-3 * own, "other table, no supply move");
+        plant.supply_deviation = [](double) { return 0.05; };
+        expect_throws<std::runtime_error>([&] { plant.frequency_at(2, 0.8, 0); }, "supply moved on the other table");
+        plant.table_blend = nullptr;
+        expect_near(plant.frequency_at(2, 0.8, 0), own + 0.05 * params.ring.pushing[2], 1e-3 * own,
+                    "own table follows its pushing");
+        LoopParams own_nan = typical_parameters();
+        own_nan.ring.pushing[4] = NAN;
+        expect_throws<std::runtime_error>([&] { check_parameters(own_nan); }, "own table without pushing");
+    }},
     {"step_parameters_partial", [] {
         // a step run needs only its own band and code
         LoopParams params = typical_parameters();

@@ -13,6 +13,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <vector>
 
 using namespace scuclk;
 using namespace scuclk::test;
@@ -146,6 +147,35 @@ const std::map<std::string, std::function<void()>> cases = {
         expect(local_slope(table.band[2], 0.8) < 0, "swapped band has a negative slope");
         expect_throws([&] { check_tuning(table); }, "frequency falling with control");
         check_tuning(even_table(1.2, 1.5));
+    }},
+    {"range_points", [] {
+        // bent rising curves: the window ends and middle give the nine-point
+        // sweep's band edges and overlap, and a two-point table is refused
+        std::vector<double> controls = range_controls();
+        expect(controls.size() == 3 && controls.front() == control_window_low &&
+               controls.back() == control_window_high, "window ends and middle");
+        auto bent = [](const std::vector<double>& at, double bottom) {
+            BandCurve curve;
+            curve.control = at;
+            for (double v : at)
+                curve.frequency.push_back(bottom * (1 + 0.9 * (v - 0.4) - 0.3 * (v - 0.4) * (v - 0.4)));
+            return curve;
+        };
+        RingTable sweep, range;
+        sweep.vdd = range.vdd = 1.8;
+        for (int band = 0; band < 8; ++band) {
+            double bottom = 1.5e9 / std::pow(1.25, band);
+            sweep.band[band] = bent(table_controls(), bottom);
+            range.band[band] = bent(controls, bottom);
+        }
+        check_tuning(range);
+        expect_near(overlap_percent(range.band[2], range.band[3]),
+                    overlap_percent(sweep.band[2], sweep.band[3]), 1e-9, "overlap");
+        expect_near(band_low(range.band[7]), band_low(sweep.band[7]), 1e-3, "slowest bottom");
+        expect_near(band_high(range.band[0]), band_high(sweep.band[0]), 1e-3, "fastest top");
+        range.band[4].control.pop_back();
+        range.band[4].frequency.pop_back();
+        expect_throws([&] { check_tuning(range); }, "two points in a band");
     }},
     {"band_order", [] {
         RingTable table = even_table(1.2, 1.5);

@@ -63,8 +63,10 @@ struct HeldLength {
     int edges;  // feedback edges the run must give
 };
 constexpr HeldLength held_for_whole  = {140e-9, 70e-9, 7};
-constexpr HeldLength held_for_cycles = {60e-9, 25e-9, 3};
+constexpr HeldLength held_for_cycles = {50e-9, 25e-9, 3};
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
+constexpr double latency_from        = 5e-9;     // feedback edges before are not judged
+constexpr double latency_spread      = 4e-12;    // between the two judged latencies
 constexpr int    held_runs_most      = 4;
 constexpr double drift_limit         = 1e-3;     // between the settled halves of a run
 constexpr double held_probe          = 0.03;     // V, second run of the first pair
@@ -73,10 +75,6 @@ constexpr double divider_phase_limit = 0.3;      // ring cycles
 // A held run within this of the target is taken as the preset.
 constexpr double preset_miss_limit   = 1e-3;
 constexpr double no_release          = 1;        // s, after the end of any run
-
-// The ring alone starts from its own operating point.
-constexpr double ring_run            = 60e-9;
-constexpr double ring_settled_from   = 30e-9;
 
 // Ten reference cycles on transistors from power-up. The pump is released
 // before cycle 2, once a whole edge pair has cleared the detector's
@@ -139,6 +137,7 @@ struct Preset {
     double control = 0;
     std::vector<double> feedback_edges;  // code held at zero, from the preset
     double reference_delay = 0;          // source edge to the ref pin
+    double divider_latency = 0;          // ring crossing to fb, from the held runs
     std::vector<std::pair<double, double>> tuning;  // held runs: control, output frequency
 };
 
@@ -150,24 +149,6 @@ std::vector<double> edges_after(const Table& table, const std::string& column,
         if (t > after)
             result.push_back(t);
     return result;
-}
-
-// The ring alone has no divider, so it starts from its own operating
-// point, in which .ic holds its outputs apart until the run starts.
-std::string control_block(const std::string& stop, const std::string& table,
-                          const std::vector<std::string>& columns)
-{
-    std::ostringstream text;
-    text << ".option method=trap\n.save";
-    for (const auto& column : columns)
-        text << " " << column;
-    text << "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-         << "tran 5p " << stop << " 0 " << max_time_step << "\n"
-         << "wrdata " << table;
-    for (const auto& column : columns)
-        text << " " << column;
-    text << "\n.endc\n.end\n";
-    return text.str();
 }
 
 // ============================================================================
@@ -310,6 +291,11 @@ std::string code_drivers(double vdd, double release)
     return text.str();
 }
 
+// The ring's outputs and the divider's clock give the divider latency.
+const char* const loop_columns =
+    "v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd) "
+    "v(xpll.xcore.xosc.ring_p) v(xpll.xcore.xosc.ring_n) v(xpll.xcore.xosc.clk_fb)";
+
 std::string loop_deck(const Corner& corner, int band, const OperatingPoint& point,
                       const std::vector<double>& edges, double release, double stop,
                       const std::string& table)
@@ -335,10 +321,10 @@ std::string loop_deck(const Corner& corner, int band, const OperatingPoint& poin
          << preset_lines(point)
          << ".ic v(xpll.xcore.xosc.ring_p)={vdd} v(xpll.xcore.xosc.ring_n)={vdd-0.6}\n"
          << ".option method=trap\n"
-         << ".save v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
+         << ".save " << loop_columns << "\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
          << "tran 5p " << stop << " 0 " << max_time_step << " uic\n"
-         << "wrdata " << table << " v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd)\n"
+         << "wrdata " << table << " " << loop_columns << "\n"
          << ".endc\n.end\n";
     return deck.str();
 }
@@ -370,25 +356,18 @@ Settled settled_frequency(const std::vector<double>& edges, const std::string& w
     return {mean_frequency(edges), drift};
 }
 
-// Frequency of the ring on its own bias, at the feedback buffer's output.
-double ring_frequency(const Corner& corner, int band, double control)
+// Frequency of the ring on its own bias, at the feedback buffer's output, as
+// the model bench's ring tables take it: from the balanced operating point
+// with a start pulse, sized by an estimate and refused until settled.
+double ring_frequency(const Corner& corner, int band, double control, double estimate)
 {
-    std::ostringstream stop;
-    stop << ring_run;
     const std::string name = "preset_ring_" + std::to_string(band) + "_" +
                              std::to_string(std::lround(control * 1e3));
-    std::ostringstream deck;
-    deck << preset_header(corner, "scuclk preset, ring alone")
-         << ring_instance("r", band, control)
-         << control_block(stop.str(), name + ".txt", {"v(fb_r)"});
-    run_ngspice(corner, name, deck.str());
-    Table table = Table::read(corner.folder + "/" + name + ".txt");
-    auto settled = settled_frequency(edges_after(table, "v(fb_r)", corner.vdd, ring_settled_from),
-                                     "the ring alone in band " + std::to_string(band));
-    std::printf("ring alone: band %d, vctrl %.4f V, %.2f MHz, halves %+.0f ppm apart, "
-                "from its own operating point\n",
-                band, control, settled.frequency / 1e6, settled.drift * 1e6);
-    return settled.frequency;
+    std::vector<model::RingPoint> point{{band, control, corner.vdd, estimate, 0}};
+    model::measure_ring_points(corner, corner.temp, point, name);
+    std::printf("ring alone: band %d, vctrl %.4f V, %.2f MHz, settled from its balanced operating point\n",
+                band, control, point.front().frequency / 1e6);
+    return point.front().frequency;
 }
 
 struct HeldRun {
@@ -396,7 +375,26 @@ struct HeldRun {
     double frequency;                    // settled, at the output
     std::vector<double> feedback_edges;  // every one in the run
     double reference_delay;
+    double latency;                      // ring crossing to fb rise
 };
+
+// Latency from a ring crossing through the feedback buffer and divider to the
+// fb pin, as the model bench's divider run takes it.
+double held_latency(const Table& table, double vdd)
+{
+    std::vector<double> difference(table.rows());
+    const auto& p = table.column("v(xpll.xcore.xosc.ring_p)");
+    const auto& n = table.column("v(xpll.xcore.xosc.ring_n)");
+    for (std::size_t row = 0; row < table.rows(); ++row)
+        difference[row] = p[row] - n[row];
+    auto ring = crossings(table.time(), difference, 0, Edge::rising);
+    auto falling = crossings(table.time(), difference, 0, Edge::falling);
+    ring.insert(ring.end(), falling.begin(), falling.end());
+    std::sort(ring.begin(), ring.end());
+    auto clock = crossings(table.time(), table.column("v(xpll.xcore.xosc.clk_fb)"), vdd / 2, Edge::rising);
+    auto feedback = crossings(table.time(), table.column("v(xpll.fb)"), vdd / 2, Edge::rising);
+    return model::divider_latency(ring, clock, feedback, latency_from, latency_spread);
+}
 
 // The closed-loop deck from one preset with the pump code held at zero, so
 // the reference moves no charge.
@@ -418,17 +416,17 @@ HeldRun held_run(const Corner& corner, int band, double control, const HeldLengt
 
     auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
     HeldRun run{control, settled.frequency, edges_after(table, "v(xpll.fb)", corner.vdd, 0),
-                reference.empty() ? NAN : reference.front() - edges.front()};
+                reference.empty() ? NAN : reference.front() - edges.front(), held_latency(table, corner.vdd)};
     if (run.feedback_edges.size() < std::size_t(length.edges))
         throw MeasureError("the held loop gave " + std::to_string(run.feedback_edges.size()) +
                            " feedback edges, fewer than the cycles to release");
     if (!(std::fabs(run.reference_delay) < 100e-12))
         throw MeasureError("the held loop's reference pin shows no edge near its source's");
     std::printf("held loop: band %d, preset %.4f V, C1 %.4f V at the end, %.3f MHz, "
-                "halves %+.0f ppm apart, %zu fb edges from %.3f ns, started from %s\n",
+                "halves %+.0f ppm apart, %zu fb edges from %.3f ns, divider latency %.1f ps, started from %s\n",
                 band, control, table.column("v(xpll.xcore.c1_top)").back(), run.frequency / 1e6,
                 settled.drift * 1e6, run.feedback_edges.size(), run.feedback_edges.front() * 1e9,
-                describe(point).c_str());
+                run.latency * 1e12, describe(point).c_str());
     return run;
 }
 
@@ -446,21 +444,26 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
 {
     // band whose middle lies nearest the target (frequency falls as band rises)
     const double middle = 0.5 * (window_low + window_high);
+    double scale = 1;
+    auto ring = [&](int band, double control) {
+        return ring_frequency(corner, band, control, scale * model::first_guess(band, control));
+    };
     std::vector<double> at_middle(8, NAN);
     auto middle_frequency = [&](int band) {
         if (std::isnan(at_middle[band]))
-            at_middle[band] = ring_frequency(corner, band, middle);
+            at_middle[band] = ring(band, middle);
         return at_middle[band];
     };
 
     // The search starts at band 3 and nearly always needs bands 1 and 2, so
-    // those three go side by side. The search below then picks from them.
+    // those three go side by side. Their results scale the later estimates.
     {
         std::vector<std::future<double>> first;
         for (int band : {1, 2, 3})
-            first.push_back(std::async(std::launch::async, ring_frequency, std::cref(corner), band, middle));
+            first.push_back(std::async(std::launch::async, ring, band, middle));
         for (int band : {1, 2, 3})
             at_middle[band] = first[band - 1].get();
+        scale = at_middle[2] / model::first_guess(2, middle);
     }
     int band = 3;
     int direction = middle_frequency(band) > target_frequency ? 1 : -1;
@@ -475,8 +478,8 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
     // the band's ends; step to a neighbour if the target lies outside
     Preset preset;
     for (int attempt = 0; attempt < 3 && preset.band < 0; ++attempt) {
-        auto window_top = std::async(std::launch::async, ring_frequency, std::cref(corner), band, window_high);
-        double low = ring_frequency(corner, band, window_low);
+        auto window_top = std::async(std::launch::async, ring, band, window_high);
+        double low = ring(band, window_low);
         double mid = middle_frequency(band);
         double high = window_top.get();
         if (target_frequency < low && band < 7) {
@@ -521,6 +524,7 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
             preset.control = best.control;
             preset.feedback_edges = best.feedback_edges;
             preset.reference_delay = best.reference_delay;
+            preset.divider_latency = best.latency;
             return preset;
         }
 
@@ -542,6 +546,7 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
                 preset.feedback_edges.push_back(low->feedback_edges[k] +
                                                 weight * (high->feedback_edges[k] - low->feedback_edges[k]));
             preset.reference_delay = low->reference_delay + weight * (high->reference_delay - low->reference_delay);
+            preset.divider_latency = low->latency + weight * (high->latency - low->latency);
             std::printf("preset: %.4f V between held runs at %.4f and %.4f V (weight %.3f)\n",
                         preset.control, low->control, high->control, weight);
             return preset;
@@ -606,7 +611,7 @@ model::LoopParams model_parameters(const Corner& corner, const Preset& preset)
     params.tap_high = ladder.high;
     params.filter = model::measure_filter(corner, preset.control);
     params.pfd_reset = model::measure_pfd_reset(corner, preset.control);
-    params.divider_delay = model::measure_divider_delay(corner, preset.control);
+    params.divider_delay = preset.divider_latency;
 
     std::vector<model::RingPoint> points;
     for (double control : model::table_controls())
@@ -622,7 +627,7 @@ model::LoopParams model_parameters(const Corner& corner, const Preset& preset)
     const auto& filter = params.filter;
     std::printf("model parameters (transistor block runs): up %.2f uA, down %.2f uA at code %d, "
                 "R1 %.0f ohm, C1 %.2f pF, C2 %.3f pF, R3 %.0f ohm, C3 %.3f pF, reset %.0f ps, "
-                "divider %.0f ps\n",
+                "divider %.0f ps (held runs)\n",
                 params.pump.up[pump_code] * 1e6, params.pump.down[pump_code] * 1e6, pump_code,
                 filter.r1, filter.c1 * 1e12, filter.c2 * 1e12, filter.r3, filter.c3 * 1e12,
                 params.pfd_reset * 1e12, params.divider_delay * 1e12);

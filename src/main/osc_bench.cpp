@@ -8,15 +8,17 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <string>
+#include <vector>
 
 using namespace scuclk;
 using namespace scuclk::model;
 
 namespace {
 
-// Band sessions side by side. Each bench run stays at three ngspice runs, so
-// a corner's two temperatures take six.
-constexpr int osc_chains = 3;
+// Band sessions side by side. Each bench run stays at two ngspice runs, so
+// a corner's two temperatures take four.
+constexpr int osc_chains = 2;
 
 double mhz(double hz) { return hz / 1e6; }
 
@@ -35,17 +37,20 @@ void print_tuning(const RingTable& table)
 // ============================================================================
 // Bench
 // ============================================================================
-int run_bench()
+int run_bench(bool sweep)
 {
     Corner corner = Corner::from_environment();
     std::printf("osc bench at %s: %.2f V, %.0f C, transistors (ring, bias, both cmos_buffer with "
                 "kit inverter loads)\n", corner.name.c_str(), corner.vdd, corner.temp);
 
-    // Pushing and the lock-point table are printed by the model bench, which
-    // measures both temperature ends and the supply ends for its cases.
-    RingTable table = measure_ring_table(corner, corner.vdd, corner.temp, "osc", false, osc_chains);
+    // Each band rises with its control, so its range and the overlaps are set
+    // by the window ends. The settled sweep for KVCO and the pushing are the
+    // model bench's, at each corner's own temperature and the other end.
+    std::vector<double> controls = sweep ? table_controls() : range_controls();
+    RingTable table = measure_ring_table(corner, corner.vdd, corner.temp, "osc", false, osc_chains, controls);
     print_tuning(table);
-    print_kvco(table);
+    if (sweep)
+        print_kvco(table);
 
     double low = INFINITY, high = 0;
     for (const auto& curve : table.band) {
@@ -62,11 +67,16 @@ int run_bench()
 
 }  // namespace
 
-int main()
+int main(int argc, char** argv)
 {
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
+    bool sweep = argc == 2 && std::string(argv[1]) == "sweep";
+    if (argc > 2 || (argc == 2 && !sweep)) {
+        std::fprintf(stderr, "usage: scuclk_osc [sweep]\n");
+        return 2;
+    }
     try {
-        return run_bench();
+        return run_bench(sweep);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "scuclk_osc: %s\n", error.what());
         return 1;
