@@ -87,16 +87,11 @@ plots: build extract
 unit: build
 	cd $(BUILD) && ctest --output-on-failure
 
-# Both configurations run whole and side by side, each into its own log,
-# which is printed when both have ended.
+# Both configurations run whole, even when the first fails. They run one
+# after the other: side by side, the ring's bench ran four times slower than
+# alone and passed its time-out.
 signoff: build gds
-	@mkdir -p build/logs; pids=""; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
-	exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: open rows, cells and faults"

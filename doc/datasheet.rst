@@ -904,8 +904,8 @@ controller is lint-clean in Verilator and maps in Yosys with no latch
 CI (``.ci/run``) builds the bench programs, the model and the Verilated
 controller, runs the CTest cases of the measurement and model code (known-answer
 signals, both orders of a worst pick, a swapped sign, missing and garbled
-input), then runs ``signoff run signoff/scuclk.toml``. Its benches are listed
-below.
+input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
+``signoff/scuclk.toml``. The benches of the second are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -917,7 +917,8 @@ below.
      - Rows
    * - osc
      - command, tt, ss, ff at -40 and 125 °C
-     - ring, bias, buffers and their loads over every band and the window
+     - ring, bias, buffers and their loads at the window ends and middle of
+       every band
      - tuning_low, tuning_high, band_overlap
    * - pump
      - deck, 30 mismatch samples at tt

@@ -681,10 +681,11 @@ BandCurve measure_control_pole(const Corner& corner)
 // Every block
 // ============================================================================
 // The ring tables at the corner's temperature and at the other end go side
-// by side, each in four chains of bands, eight ngspice runs at most. Under a
-// whole CI run's load the bench then takes a larger share of the machine,
-// which keeps it inside its time-out. The block runs follow, the pump and
-// the control pole first, then the runs held at the mid tap.
+// by side, each in four chains of bands, and the block runs go beside them:
+// the control pole, and the pump table followed by the runs held at its mid
+// tap. None of them needs another's result. Under a whole CI run's load the
+// bench then takes a larger share of the machine, which keeps it inside its
+// time-out.
 LoopParams measure_blocks(const Corner& corner)
 {
     LoopParams params;
@@ -700,22 +701,23 @@ LoopParams measure_blocks(const Corner& corner)
         return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other", false,
                                   ring_chains);
     });
+    auto pole = std::async(std::launch::async, [&corner] { return measure_control_pole(corner); });
+    auto blocks = std::async(std::launch::async, [&corner, &params] {
+        Ladder ladder;
+        measure_pump(corner, params.pump, ladder);
+        params.tap_low = ladder.low;
+        params.tap_mid = ladder.mid;
+        params.tap_high = ladder.high;
+        auto filter = std::async(std::launch::async, [&] { return measure_filter(corner, ladder.mid); });
+        auto reset = std::async(std::launch::async, [&] { return measure_pfd_reset(corner, ladder.mid); });
+        params.divider_delay = measure_divider_delay(corner, ladder.mid);
+        params.filter = filter.get();
+        params.pfd_reset = reset.get();
+    });
+    blocks.get();
+    params.control_pole = pole.get();
     params.ring = own.get();
     params.ring_other = other.get();
-
-    auto pole = std::async(std::launch::async, [&corner] { return measure_control_pole(corner); });
-    Ladder ladder;
-    measure_pump(corner, params.pump, ladder);
-    params.tap_low = ladder.low;
-    params.tap_mid = ladder.mid;
-    params.tap_high = ladder.high;
-    params.control_pole = pole.get();
-
-    auto filter = std::async(std::launch::async, [&] { return measure_filter(corner, ladder.mid); });
-    auto reset = std::async(std::launch::async, [&] { return measure_pfd_reset(corner, ladder.mid); });
-    params.divider_delay = measure_divider_delay(corner, ladder.mid);
-    params.filter = filter.get();
-    params.pfd_reset = reset.get();
     return params;
 }
 
