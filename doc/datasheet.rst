@@ -221,23 +221,23 @@ named in the last column.
      - ss
      - ff
      - Source
-   * - tuning_low
+   * - * - tuning_low
      - ≤ 500 MHz
      - 300.3
      - 210.5
-     - 453.8
+     - 454.1
      - transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C)
    * - tuning_high
      - ≥ 1000 MHz
      - 1549.7
      - 1252.5
-     - 1975.6
+     - 1975.9
      - transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C)
    * - band_overlap
      - ≥ 10 %
-     - 44.46
-     - 43.63
-     - 45.70
+     - 44.45
+     - 43.58
+     - 45.68
      - transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C)
    * - bandwidth_low
      - ≥ 2.0 MHz
@@ -249,23 +249,23 @@ named in the last column.
      - ≤ 4.0 MHz
      - 3.00
      - 3.14
-     - 3.12
+     - 3.13
      - model fitted to transistor block runs (extracted ring), bench model
    * - phase_margin
      - ≥ 55 deg
-     - 62.48
+     - 62.47
      - 59.59
-     - 62.83
+     - 62.78
      - model fitted to transistor block runs (extracted ring), bench model
    * - jitter
      - ≤ 15 ps
-     - 23.82
-     - 22.63
-     - 19.80
+     - 23.83
+     - 22.62
+     - 19.79
      - model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model
    * - lock_time
      - ≤ 30 us
-     - 20.48
+     - 22.40
      - 20.48
      - 23.04
      - model, bench model
@@ -277,33 +277,33 @@ named in the last column.
      - model, bench model
    * - ripple_jitter
      - ≤ 25 ps
-     - 123.6
-     - 125.8
-     - 109.6
+     - 123.5
+     - 125.7
+     - 109.2
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 81.07
+     - 80.85
      - —
      - —
      - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 81.07
-     - 75.78
-     - 85.36
+     - 80.85
+     - 75.40
+     - 84.78
      - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -40.12
-     - -43.90
-     - -37.35
+     - -40.15
+     - -43.94
+     - -37.41
      - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 7.81
-     - 11.36
-     - 28.14
+     - 7.10
+     - 13.47
+     - 24.49
      - settling run, bench loop
    * - power
      - ≤ 14 mW
@@ -313,13 +313,13 @@ named in the last column.
      - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
    * - model_agreement
      - ≤ 20 %
+     - 11.99
+     - 9.86
      - 12.14
-     - 10.27
-     - 12.16
      - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
-     - 56.87
+     - 59.01
      - —
      - —
      - transistors, bench pump (worst of 30 samples)
@@ -434,28 +434,28 @@ The checks of both runs in the CI run of section 8 are listed below.
      - ff
    * - preset band, control voltage
      - 2, 0.895 V
-     - 1, 1.019 V
+     - 1, 1.018 V
      - 4, 1.004 V
    * - ten cycles: error at release (limit 100 ps)
-     - 5.7 ps
-     - 8.1 ps
-     - 18.3 ps
+     - 5.2 ps
+     - 8.4 ps
+     - 19.0 ps
    * - ten cycles: ring cycles a reference cycle
      - 20 to 20
      - 20 to 20
      - 20 to 20
    * - ten cycles: C1 while the reference leads, lags
-     - +0.92, -1.49 mV
-     - +0.70, -1.04 mV
-     - +1.26, -2.08 mV
+     - +0.92, -1.50 mV
+     - +0.70, -1.03 mV
+     - +1.25, -2.11 mV
    * - settling run: error before release (limit 100 ps)
-     - 37.2 ps
-     - 1.7 ps
-     - 43.0 ps
+     - 37.3 ps
+     - 1.4 ps
+     - 87.8 ps
    * - settling run: drift before the step (limit 1 ps a cycle)
-     - -0.04 ps
-     - +0.24 ps
-     - +0.20 ps
+     - -0.14 ps
+     - +0.35 ps
+     - +0.00 ps
 
 ``make loop-whole`` runs the whole loop on transistors for 53 cycles instead
 (release on cycle 6, step on cycle 20), with the same judging. It is a
@@ -484,14 +484,16 @@ the window ends and taps, chord between the taps), is ``make osc``
 own temperature and the other end for its cases, and prints the KVCO,
 pushing and lock-point tables (band, lock voltage, local slope against the
 chord and room left against drift for each N). The tuning curves at tt, 25 °C
-are in ``doc/plots/tuning_tt.png``, drawn by ``scripts/plot_tuning.py`` from a
-``make plots`` sweep.
+are in ``doc/plots/tuning_tt.png``, drawn by ``scripts/plot_tuning.py`` from
+``scuclk_osc sweep`` run through ``scripts/run_bench.sh`` with the ring-point
+settings of commit 3d30419, which runs ngspice without sign-off's start-up
+file.
 
 Pushing over 1.71 to 1.89 V at the mid tap is 18 to 26%/V on the drawn ring,
 3.2 to 4.7% over the range. At fixed band and control voltage the ring moves by
 up to 7.5% from one temperature end to the other. The room between the worst
 lock point and the window's end after both is 3.1% at tt and 2.8% at ff, and
--1.0% at ss, 125 °C, where the model's drift case at N = 14 loses lock
+-1.1% at ss, 125 °C, where the model's drift case at N = 14 loses lock
 (section 5.4, design review S2). The local slope at the lock points lies within
 0.91 to 1.09 of the tap chord at each corner's own temperature.
 
@@ -601,15 +603,15 @@ power.
      - ss
      - ff
    * - Total (limit 15 ps)
-     - 23.82 ps
+     - 23.83 ps
      - 22.63 ps
-     - 19.80 ps
+     - 19.79 ps
    * - Ring
-     - 23.78 ps
+     - 23.79 ps
      - 22.58 ps
-     - 19.77 ps
+     - 19.76 ps
    * - of which stages, white
-     - 9.82 ps
+     - 9.83 ps
      - 9.00 ps
      - 8.58 ps
    * - of which stages, flicker
@@ -617,7 +619,7 @@ power.
      - 3.61 ps
      - 5.55 ps
    * - of which tails' common gate
-     - 21.02 ps
+     - 21.03 ps
      - 20.39 ps
      - 16.92 ps
    * - Pump and detector
@@ -968,16 +970,16 @@ run only with the release bars (``signoff run --release``), and CI runs the
 other four. The two release faults were not run on the drawn blocks.
 
 The figures of sections 5.1, 5.2, 5.5 and 9 come from one run of ``.ci/run`` on
-a clean clone of commit b16fef5 with an empty HOME, on 8 cores, timed with
-``/usr/bin/time``. ``signoff run signoff/scuclk_ring.toml`` ended SIGNOFF PASS,
-with its drc, lvs, pex, spec (ring_range at six corner ends) and fault checks
-passed. ``signoff run signoff/scuclk.toml`` ended SIGNOFF OPEN: every failure
-(jitter, lock_hold and the three flow rows) is on the pending list, and each
-of its three planted faults failed its row. All 111 CTest cases passed. The
-run took 2663 s (44 minutes) wall and 18 213 s (5.1 CPU-hours) of user time,
-over the 30 minutes and 2.5 CPU-hours that CI aims at (``ci_cost`` in
-``signoff/pending``). The longest bench runs under that load are listed below
-against their time-outs.
+a clean clone of commit e9a682d with an empty HOME, on 8 cores, timed with
+``/usr/bin/time``. It exited 0. ``signoff run signoff/scuclk_ring.toml`` ended
+SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner ends) and
+fault checks passed. ``signoff run signoff/scuclk.toml`` ended SIGNOFF OPEN:
+every failure (jitter, lock_hold and the three flow rows) is on the pending
+list, and each of its three planted faults failed its row. All 113 CTest cases
+passed. The run took 2379 s (40 minutes) wall and 15 558 s (4.3 CPU-hours) of
+user time, over the 30 minutes and 2.5 CPU-hours that CI aims at (``ci_cost``
+in ``signoff/pending``). The longest bench runs under that load are listed
+below against their time-outs.
 
 .. list-table::
    :header-rows: 1
@@ -986,32 +988,35 @@ against their time-outs.
    * - Bench
      - Longest run under load
      - Time-out
-   * - model
-     - 19.5 min (ss)
-     - 20 min
    * - loop
-     - 19.2 min (ff)
+     - 18.8 min (ff)
      - 40 min
+   * - model
+     - 16.9 min (ss)
+     - 20 min
    * - divider
-     - 10.9 min
+     - 8.8 min (ff, -40 °C)
+     - 15 min
+   * - postdiv
+     - 7.6 min (tt)
      - 15 min
    * - osc
-     - 10.0 min
+     - 5.3 min (ff, -40 °C)
      - 20 min
-   * - postdiv
-     - 7.6 min
-     - 15 min
    * - pump
-     - 2.7 min a sample
+     - 3.6 min a sample
+     - 10 min
+   * - ring (drawn ring's configuration)
+     - 3.2 min, all six corner ends
      - 10 min
 
 The model, divider and postdiv benches are over half their time-outs under
-that load, and the model bench ended 30 s inside its time-out. A second run of
-``.ci/run`` on commit bc13059, whose changes from b16fef5 are documents and
-plots only, failed: the model bench at tt and ss passed its time-out in the
-jitter runs, after 14 minutes of model figures. An earlier run on commit
-72a2c75, with two chains a ring table, failed the same way. CI is therefore not
-reliably green until the model bench is cut further.
+that load. The runs before it, on b16fef5 (44 minutes, 5.1 CPU-hours, exit 0)
+and on bc13059 and 72a2c75 (the model bench past its time-out at tt and ss),
+led to the cuts of ``doc/failures.rst`` 10.11. A run of commit 3d30419, with the
+two configurations side by side, failed: the ring's bench passed its 10-minute
+time-out at all six corner ends, and the model bench at tt and ss passed its
+own in the jitter runs, while the load average reached 33 on 8 cores.
 
 Not run yet: the controller's OpenROAD flow (rows route_violations,
 slack_slow and slack_fast). The detector, pump, filter and dividers are not

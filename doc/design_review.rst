@@ -328,8 +328,9 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
        The loop bench runs the specification's settling run and ten
        transistor cycles in place of the whole transistor loop (failures 1.7),
        and the model bench's block and jitter runs are shorter (failures
-       10.10). Not met: CI on the drawn blocks took 44 minutes and 5.1
-       CPU-hours, and the model bench came within 30 s of its time-out.
+       10.10 and 10.11). Not met: CI on the drawn blocks took 40 minutes and
+       4.3 CPU-hours (commit e9a682d), and the model, divider and postdiv
+       benches ran over half their time-outs.
      - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
        section 8, and ``ci_cost`` in ``signoff/pending``.
    * - V2

@@ -633,3 +633,30 @@ two, so that the bench holds a larger share of the machine under that load.
 Alone at tt it then took 5.1 minutes wall and 18.5 CPU-minutes, and in the CI
 run of b16fef5 it finished in 19.1 to 19.5 minutes at tt and ss, inside its
 time-out but not inside half of it.
+
+10.11 CI over its time and CPU budget
+-------------------------------------
+
+CI on b16fef5 took 44 minutes and 5.1 CPU-hours, and a rerun of the same code
+failed on the model bench's time-out. Timed one corner at a time under
+sign-off's environment, most of the work was points that no row reads, runs
+that wait on each other, and ring runs started from a forced output that took
+60 ns to settle. The osc bench now runs each band at the window ends and
+middle, which set the range and overlap rows exactly when the band rises,
+and ``make osc`` keeps the settled sweep. The bench took 179 CPU-seconds for
+both temperature ends at tt, where the nine-point sweep took 258 for one. Ring points settle and are measured over four cycles in place
+of five (0.06% at most on the tt sweep, 37% less time). The other
+temperature's table runs no supply points, since no case moves the supply on
+it. The loop bench takes its preset bands from ring points of the same kind
+and its divider latency from its held runs (454 ps at tt for N = 20, where the
+model's N = 10 run gave 534 ps), and its held runs are 50 ns. The divider bench
+checks one whole output period of each N, the pump bench fits 20 cycles with
+the offset sliding 7 ps a cycle over the same span, and the jitter kicks are
+four cycles apart (23.83 ps in place of 23.82 at tt). The model bench runs its
+block runs beside the ring tables. A shorter time step in the divider bench
+saved nothing, because its steps are set by the logic's edges, and the two
+sign-off configurations side by side made the ring's bench pass its time-out,
+so they run one after the other.
+The CI run of e9a682d then took 40 minutes and 4.3 CPU-hours and passed, with
+the model bench at 16.9 of its 20 minutes. It is still over the 30 minutes and
+2.5 CPU-hours that CI aims at (``ci_cost``).

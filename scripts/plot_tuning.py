@@ -37,7 +37,7 @@ def main():
     axes.axhspan(500, 1000, color="grey", alpha=0.08, label="500 to 1000 MHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Ring tuning curves, {corner} (transistors, schematic with wire loads)",
+    axes.set_title(f"Ring tuning curves, {corner} (transistors, extracted ring, bias and buffers)",
                    fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=3)

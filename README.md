@@ -21,11 +21,12 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit b16fef5 described in the
-datasheet's section 8, which ended `SIGNOFF PASS` on the drawn ring's
-configuration and `SIGNOFF OPEN` on the main one. A second run of the same
-code failed, because the model bench passed its 20-minute time-out under the
-run's load (datasheet section 8, `ci_cost` in `signoff/pending`). The ring, the bias block and
+The figures below come from the CI run of commit e9a682d described in the
+datasheet's section 8, which exited 0 in 40 minutes and 4.3 CPU-hours, over
+the 30 minutes and 2.5 CPU-hours that CI aims at (`ci_cost` in
+`signoff/pending`). It ended `SIGNOFF PASS` on the drawn ring's configuration
+and `SIGNOFF OPEN` on the main one. The table is written by
+`scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
 netlists with junction areas and estimated wire loads. The whole loop on
@@ -42,23 +43,23 @@ around the Verilated controller.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| tuning_low | ≤ 500 MHz | 300.3 | 210.5 | 453.8 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
-| tuning_high | ≥ 1000 MHz | 1549.7 | 1252.5 | 1975.6 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
-| band_overlap | ≥ 10 % | 44.46 | 43.63 | 45.70 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
+| tuning_low | ≤ 500 MHz | 300.3 | 210.5 | 454.1 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
+| tuning_high | ≥ 1000 MHz | 1549.7 | 1252.5 | 1975.9 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
+| band_overlap | ≥ 10 % | 44.45 | 43.58 | 45.68 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.42 | 2.53 | model fitted to transistor block runs (extracted ring), bench model |
-| bandwidth_high | ≤ 4.0 MHz | 3.00 | 3.14 | 3.12 | model fitted to transistor block runs (extracted ring), bench model |
-| phase_margin | ≥ 55 deg | 62.48 | 59.59 | 62.83 | model fitted to transistor block runs (extracted ring), bench model |
-| jitter | ≤ 15 ps | 23.82 | 22.63 | 19.80 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
-| lock_time | ≤ 30 us | 20.48 | 20.48 | 23.04 | model, bench model |
+| bandwidth_high | ≤ 4.0 MHz | 3.00 | 3.14 | 3.13 | model fitted to transistor block runs (extracted ring), bench model |
+| phase_margin | ≥ 55 deg | 62.47 | 59.59 | 62.78 | model fitted to transistor block runs (extracted ring), bench model |
+| jitter | ≤ 15 ps | 23.83 | 22.62 | 19.79 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
+| lock_time | ≤ 30 us | 22.40 | 20.48 | 23.04 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 1 | 0 | model, bench model |
-| ripple_jitter | ≤ 25 ps | 123.6 | 125.8 | 109.6 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 81.07 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
-| lock | ≤ 200 ps | 81.07 | 75.78 | 85.36 | settling run, bench loop |
-| reference_spur | ≤ -32 dBc | -40.12 | -43.90 | -37.35 | settling run, bench loop |
-| static_phase_error | ≤ 120 ps | 7.81 | 11.36 | 28.14 | settling run, bench loop |
+| ripple_jitter | ≤ 25 ps | 123.5 | 125.7 | 109.2 | model, bench model (stretch) |
+| lock_typical | ≤ 200 ps | 80.85 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 80.85 | 75.40 | 84.78 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.15 | -43.94 | -37.41 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 7.10 | 13.47 | 24.49 | settling run, bench loop |
 | power | ≤ 14 mW | 5.88 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
-| model_agreement | ≤ 20 % | 12.14 | 10.27 | 12.16 | settling run against model, bench loop |
-| static_phase_error_mismatch | ≤ 120 ps | 56.87 | — | — | transistors, bench pump (worst of 30 samples) |
+| model_agreement | ≤ 20 % | 11.99 | 9.86 | 12.14 | settling run against model, bench loop |
+| static_phase_error_mismatch | ≤ 120 ps | 59.01 | — | — | transistors, bench pump (worst of 30 samples) |
 | divider_range | ≤ 0 | 0 | 0 | 0 | transistors (extracted ring), bench divider (both temperature ends) |
 | no_runt | ≥ 0.8 | 0.939 | 0.907 | 0.972 | transistors (extracted ring), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
@@ -97,7 +98,9 @@ installed when run as root):
 `make loop` runs the loop program outside sign-off, so it ends with its figures
 and exit status 0 whether or not they meet their rows; `make test` judges them.
 `make loop CORNER=ss` runs another corner, and `make model`, `make osc` and
-`make logic` run the other command benches the same way. `make loop-whole`
+`make logic` run the other command benches the same way (`make osc` as the
+settled nine-point sweep of every band, where sign-off runs the window ends
+and middle). `make loop-whole`
 runs the whole loop on transistors for 53 reference cycles (30 to 50
 CPU-minutes a corner), which CI does not run. `make behavioural` runs the
 behavioural loop that sized the run length of the loop bench.
