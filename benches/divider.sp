@@ -13,7 +13,7 @@
 * its output periods. start is where N first changes, and span is four clock
 * periods, so a value N lasts N spans.
 .param vc=1.2 b2=0 b1=0 b0=0
-.param start=40n span=5n
+.param start=40n span=4n
 
 * ------------------------------------------------------------------------------
 * Supplies
