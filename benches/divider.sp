@@ -2,24 +2,33 @@
 * ------------------------------------------------------------------------------
 * divider.sp -- feedback_divider count check with the ring as its clock
 * ------------------------------------------------------------------------------
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* Run by scuclk_divider (src/main/divider_bench.cpp) once at the ring's
+* fastest setting (band 0, vctrl 1.2 V) and once at its slowest (band 7,
+* vctrl 0.4 V), the two side by side. It includes the corner's models, the
+* blocks and the kit's cells, and writes the run settings below, with span
+* from the clock period of a run of the ring alone on its own bias
+* (transistors) at the same setting.
 .option method=trap
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------
-* Run settings, changed from the control block
+* Run settings, written by scuclk_divider
 * ------------------------------------------------------------------------------
 * Each divider steps through its share of N and holds each value for four of
 * its output periods. start is where N first changes, and span is four clock
 * periods, so a value N lasts N spans.
-.param vc=1.2 b2=0 b1=0 b0=0
-.param start=40n span=4n
+.param vc=1.2 b2=0 b1=0 b0=0 span=2n
+.param start=40n
+.csparam clock_span={span}
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 * The ring and buffers ramp at every run so the ring starts afresh. The bias
-* has its own steady supply and is settled from the operating point.
+* has its own steady supply and is settled from the operating point. With the
+* ring balanced in the operating point instead, the operating point of this
+* deck failed at ss, 125 C (gmin and source stepping both failed), so the
+* ramp stays, and span carries a margin for the ramped ring's speed.
 Vbias     vdd_bias  0    {vdd}
 Vring     vdd_ring  0    pwl(0 0 1n {vdd})
 Vdut      vdd_dut   0    {vdd}
@@ -98,9 +107,6 @@ set num_threads=1
 let threshold = vsupply/2
 let miscounts = 0
 let checks = 0
-let periods = 4
-let fastest_mhz = 0
-let slowest_mhz = 0
 let n_values = vector(11)
 let n_starts = vector(11)
 let n_values[0] = 10
@@ -125,89 +131,64 @@ let n_starts[7] = 16
 let n_starts[8] = 33
 let n_starts[9] = 51
 let n_starts[10] = 70
-* Vectors made after a tran belong to its plot and go with destroy, so
-* every value carried between runs is made here first.
-let clock_period = 1e-9
-let span = 5e-9
-let stop = 1e-6
-let tstep = 20e-12
-let probe_stop = 60.01e-9
-let setting = 0
 
-* fastest setting, then slowest
-while setting < 2
-  if setting = 0
-    alterparam vc=1.2
-    alterparam b2=0
-    alterparam b1=0
-    alterparam b0=0
-    let probe_stop = 35.01e-9
-  else
-    alterparam vc=0.4
-    alterparam b2=1
-    alterparam b1=1
-    alterparam b0=1
-    let probe_stop = 60.01e-9
-  end
-  alterparam span=1u
-  reset
+* The run ends ten clock periods after the last N has held its four spans.
+let clock_period = clock_span/4
+let tstep = clock_period/30
+let stop = 40e-9 + 90*clock_span + 10*clock_period + tstep/2
+tran $&tstep $&stop
 
-  * clock period first, so the N steps can be timed in clock cycles. The
-  * run ends ten clock periods after the last edge that it checks, because
-  * the ring is still settling when this first period is taken. Five
-  * periods of the slowest setting end near 55 ns at ss, 125 C.
-  tran 20p $&probe_stop
-  let five_periods = -1
-  meas tran five_periods trig v(clk_fb) val=$&threshold td=25n rise=1 targ v(clk_fb) val=$&threshold td=25n rise=6
-  let clock_period = five_periods/5
-  let span = periods*clock_period
-  let tstep = clock_period/30
-  let stop = 40e-9 + 90*span + 10*clock_period + tstep/2
-  destroy all
-  alterparam span = $&span
-  reset
-  tran $&tstep $&stop
+* clock period over 200 cycles of the run; the command refuses a run whose
+* clock is slower than span allows for
+let run_period = -1
+meas tran run_period trig v(clk_fb) val=$&threshold td=30n rise=1 targ v(clk_fb) val=$&threshold td=30n rise=201
+let run_period = run_period/200
+let clock_mhz = 1e-6/run_period
 
-  * clock period over the whole run
-  meas tran run_period trig v(clk_fb) val=$&threshold td=30n rise=1 targ v(clk_fb) val=$&threshold td=30n rise=201
-  let run_period = run_period/200
-  if setting = 0
-    let fastest_mhz = 1e-6/run_period
-  else
-    let slowest_mhz = 1e-6/run_period
-  end
-
-  * Each N holds four output periods. The first two carry the change, and
-  * the whole period after them is checked.
-  let k = 0
-  while k < 11
-    let n = n_values[k]
-    let window = 40e-9 + span*n_starts[k] + 2*n*clock_period
-    let edge1 = -1
-    let edge2 = -1
-    if k < 6
-      meas tran edge1 when v(fb_a)=$&threshold rise=1 td=$&window
-      meas tran edge2 when v(fb_a)=$&threshold rise=2 td=$&window
-    else
-      meas tran edge1 when v(fb_b)=$&threshold rise=1 td=$&window
-      meas tran edge2 when v(fb_b)=$&threshold rise=2 td=$&window
+* Each N holds four output periods. The first two carry the change, and
+* the whole period after them is checked: the Nth rising clock edge after
+* its first fb edge must come before its second, and the next clock edge
+* after it. Clock edges are counted, since the ring's period moves by about
+* 1% from cycle to cycle at the slowest setting and drifts after the ramp.
+let k = 0
+while k < 11
+  let n = n_values[k]
+  let n_next = n + 1
+  let window = 40e-9 + clock_span*n_starts[k] + 2*n*clock_period
+  let edge1 = -1
+  let edge2 = -1
+  let clock_n = -1
+  let clock_next = -1
+  if k < 6
+    meas tran edge1 when v(fb_a)=$&threshold rise=1 td=$&window
+    meas tran edge2 when v(fb_a)=$&threshold rise=2 td=$&window
+    if edge1 > 0
+      meas tran clock_n when v(clk_fb)=$&threshold rise=$&n td=$&edge1
+      meas tran clock_next when v(clk_fb)=$&threshold rise=$&n_next td=$&edge1
     end
+  else
+    meas tran edge1 when v(fb_b)=$&threshold rise=1 td=$&window
+    meas tran edge2 when v(fb_b)=$&threshold rise=2 td=$&window
+    if edge1 > 0
+      meas tran clock_n when v(clk_post)=$&threshold rise=$&n td=$&edge1
+      meas tran clock_next when v(clk_post)=$&threshold rise=$&n_next td=$&edge1
+    end
+  end
+  let checks = checks + 1
+  let right = 0
+  if edge1 > 0 and edge2 > 0 and clock_n > 0 and clock_next > 0
+    if clock_n < edge2 and edge2 < clock_next
+      let right = 1
+    end
+  end
+  if right = 0
+    let miscounts = miscounts + 1
     let count = (edge2 - edge1)/run_period
-    let checks = checks + 1
-    if edge1 < 0 or edge2 < 0
-      let count = 0
-    end
-    if abs(count - n) > 0.25
-      let miscounts = miscounts + 1
-      echo "miscount: setting $&setting N=$&n counted $&count"
-    end
-    let k = k + 1
+    echo "miscount: N=$&n, fb edges $&edge1 and $&edge2, about $&count mean clock periods apart"
   end
-  destroy all
-  let setting = setting + 1
+  let k = k + 1
 end
-echo "fastest_clock_mhz = $&fastest_mhz"
-echo "slowest_clock_mhz = $&slowest_mhz"
+echo "clock_mhz = $&clock_mhz"
 echo "checks = $&checks"
 echo "miscounts = $&miscounts"
 .endc

@@ -2,24 +2,35 @@
 * ------------------------------------------------------------------------------
 * postdiv.sp -- runt check of the post-divide select on the ring clock
 * ------------------------------------------------------------------------------
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* Run by scuclk_postdiv (src/main/postdiv_bench.cpp), which includes the
+* corner's models, the blocks and the kit's cells, and writes the run
+* settings below: the band and vctrl that put the ring nearest 1 GHz, found
+* from runs of the ring on its own bias (transistors), since a run of this
+* whole deck costs three times one of the ring alone.
 .option method=trap
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------
+* Run settings, written by scuclk_postdiv
+* ------------------------------------------------------------------------------
+.param vc=0.8 b2=0 b1=0 b0=0
+
+* ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* The ring and buffers ramp at every run so the ring starts afresh. The bias
-* has its own steady supply and is settled from the operating point.
+* Every part starts from the operating point, the ring balanced, and a short
+* current pulse into ring_p starts it, as in the runs of the ring alone. A
+* ring whose supply ramps from zero runs up to 3.5% fast for tens of ns
+* (ss, band 0, 30 to 50 ns), and the settings come from the settled ring.
 Vbias     vdd_bias  0    {vdd}
-Vring     vdd_ring  0    pwl(0 0 1n {vdd})
+Vring     vdd_ring  0    {vdd}
 Vdut      vdd_dut   0    {vdd}
 Vlogic    vdd_logic 0    {vdd}
 Vtree     vdd_tree  0    {vdd}
-Vctrl     vctrl     0    0.8
-Vband2    band2     0    0
-Vband1    band1     0    0
-Vband0    band0     0    0
+Vctrl     vctrl     0    {vc}
+Vband2    band2     0    {b2*vdd}
+Vband1    band1     0    {b1*vdd}
+Vband0    band0     0    {b0*vdd}
 
 * ------------------------------------------------------------------------------
 * Bias and its pump-side loads
@@ -32,6 +43,7 @@ XDamp     ib_amp    ib_amp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * Ring and both buffers, wired as in the top level
 * ------------------------------------------------------------------------------
 Xring     vctrl band2 band1 band0 vdd_ring ring_p ring_n ib_ring vdd_ring 0 ring
+Istart    0         ring_p pwl(0 0 0.1n 0 0.11n 50u 0.15n 50u 0.16n 0)
 Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd_ring 0 cmos_buffer
 Xbuf_out  ring_p ring_n clk_post ib_buf vdd_ring 0 cmos_buffer
 Cwrp      ring_p    0    4f
@@ -76,88 +88,6 @@ let threshold = vsupply/2
 let target = 1e9
 
 * ------------------------------------------------------------------------------
-* Ring setting nearest 1 GHz
-* ------------------------------------------------------------------------------
-* Bands step by a near-constant ratio, so the band is taken from the
-* frequencies of bands 0 and 7 at 0.8 V. Two secant steps on vctrl follow,
-* held inside the control window. Each try runs 45 ns and is measured after
-* 30 ns, because the ring settles slowly from its start at ss, -40 C and read
-* 13% fast at 10 ns. Band 7 at ss, 125 C gives only two whole periods after
-* 30 ns, so the band runs measure two.
-* Vectors made after a tran belong to its plot and go with destroy, so
-* every value carried between runs is made here first.
-let band_mhz = vector(2)
-let index = 0
-let level = 0
-let band = 0
-let bit0 = 0
-let bit1 = 0
-let bit2 = 0
-let control_old = 0
-let control_new = 0.8
-let mhz_old = 0
-let mhz_new = 0
-let slope = 500
-let step = 0
-while index < 2
-  let level = index*vsupply
-  alter vband0 dc = $&level
-  alter vband1 dc = $&level
-  alter vband2 dc = $&level
-  alter vctrl dc = 0.8
-  tran 20p 45.01n
-  let ring_period = -1
-  meas tran ring_period trig v(clk_post) val=$&threshold td=30n rise=1 targ v(clk_post) val=$&threshold td=30n rise=3
-  if ring_period > 0
-    let band_mhz[index] = 2e-6/ring_period
-  end
-  destroy all
-  let index = index + 1
-end
-let band = 0
-if band_mhz[0] > 0 and band_mhz[1] > 0
-  let band = floor(ln(band_mhz[0]/1e3)/ln(band_mhz[0]/band_mhz[1])*7 + 0.5)
-  let band = max(0, min(7, band))
-end
-let bit0 = band - 2*floor(band/2)
-let bit1 = floor(band/2) - 2*floor(band/4)
-let bit2 = floor(band/4)
-let level = bit0*vsupply
-alter vband0 dc = $&level
-let level = bit1*vsupply
-alter vband1 dc = $&level
-let level = bit2*vsupply
-alter vband2 dc = $&level
-
-while step < 2
-  let control_new = max(0.4, min(1.2, control_new))
-  alter vctrl dc = $&control_new
-  tran 20p 45.01n
-  let ring_period = -1
-  meas tran ring_period trig v(clk_post) val=$&threshold td=30n rise=1 targ v(clk_post) val=$&threshold td=30n rise=4
-  let mhz_new = 0
-  if ring_period > 0
-    let mhz_new = 3e-6/ring_period
-  end
-  destroy all
-  * the first step assumes 500 MHz/V
-  let slope = 500
-  if step > 0 and abs(control_new - control_old) > 1e-3
-    let slope = (mhz_new - mhz_old)/(control_new - control_old)
-  end
-  let control_old = control_new
-  let mhz_old = mhz_new
-  if slope > 50
-    let control_new = control_new + (1e3 - mhz_new)/slope
-  end
-  let step = step + 1
-end
-let control = max(0.4, min(1.2, control_new))
-alter vctrl dc = $&control
-echo "ring_band = $&band"
-echo "ring_vctrl_v = $&control"
-
-* ------------------------------------------------------------------------------
 * Select sequence
 * ------------------------------------------------------------------------------
 tran 20p 226.31n
@@ -171,7 +101,14 @@ echo "div1_current_ua = $&current_ua"
 
 * Crossings at mid supply give the phases. The 20% and 80% crossings over the
 * same span must match them in number, else a pulse stopped short of a rail.
-let half_period = 0.5/target
+* Phases are judged against half the period of the slower of 1 GHz and this
+* run's own ring, so a ring a little slow does not flatter the ratio and one
+* a little fast is judged against 1 GHz.
+let judged_hz = target
+if ring_period > 0
+  let judged_hz = min(target, 20/ring_period)
+end
+let half_period = 0.5/judged_hz
 let narrowest = 10
 let runts = 0
 let mid_count = 0

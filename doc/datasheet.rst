@@ -675,12 +675,23 @@ bench of the first loop, and the detector is unchanged since.
 
 The bench ``divider`` clocks two feedback dividers from the ring through
 cmos_buffer, at its fastest (band 0, 1.2 V) and slowest (band 7, 0.4 V)
-settings, and counts every N from 10 to 20 over one whole output period
-after two periods for the change. The bench ``postdiv`` finds about
-1 GHz on the ring, drives the post-divider through cmos_buffer into four
-sky130_fd_sc_hd__clkbuf_16 and 50 fF, and steps the select through six changes
-(1→2, 2→4, 4→1, 1→4, 4→2, 2→1) with real edges at times unrelated to the clock.
-It reports the narrowest output phase over half the input period.
+settings, and checks every N from 10 to 20 over one whole output period
+after two periods for the change: the Nth rising clock edge after the first
+fb edge must come before the second fb edge and the next clock edge after
+it. The two settings are two runs side by side, and the N steps are timed
+from the clock period of a run of the ring alone at the same setting,
+stretched by 5%; a run whose clock is slower than that allows is refused.
+The bench ``postdiv`` sets the ring nearest 1 GHz from runs of the ring alone
+(bands 0 and 7 at 0.8 V, then two secant steps on vctrl), drives the
+post-divider through cmos_buffer into four sky130_fd_sc_hd__clkbuf_16 and
+50 fF, and steps the select through six changes (1→2, 2→4, 4→1, 1→4, 4→2,
+2→1) with real edges at times unrelated to the clock. It reports the
+narrowest output phase over half the period of the slower of 1 GHz and its
+own ring, and refuses a ring more than 5% from 1 GHz. Its ring starts
+balanced from the operating point with a short pulse, as the ring alone
+does; the divider deck's ring starts from a supply ramp, since its operating
+point with the ring balanced failed at ss, 125 °C (``doc/failures.rst``
+10.12).
 
 5.9 Crossings
 -------------
@@ -931,11 +942,11 @@ input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
      - park moves of the gain trim
      - park_settle (project row)
    * - divider
-     - deck, tt, ss, ff at -40 and 125 °C
+     - command, tt, ss, ff at -40 and 125 °C
      - feedback divider clocked by the ring at both ends of its range
      - divider_range
    * - postdiv
-     - deck, tt, ss, ff
+     - command, tt, ss, ff
      - post-divider clocked by the ring at 1 GHz through every select change
      - no_runt
    * - model

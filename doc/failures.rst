@@ -660,3 +660,50 @@ so they run one after the other.
 The CI run of e9a682d then took 40 minutes and 4.3 CPU-hours and passed, with
 the model bench at 16.9 of its 20 minutes. It is still over the 30 minutes and
 2.5 CPU-hours that CI aims at (``ci_cost``).
+
+10.12 Divider and post-divider benches tuned on the whole deck
+--------------------------------------------------------------
+
+The post-divider bench tuned its ring with four 45 ns runs of the whole deck,
+and the divider bench probed its clock period with a 35 ns and a 60 ns run of
+its whole deck, before the runs that judge. A 45 ns run of the post-divider
+deck took 42.6 CPU-seconds at tt and the same run of the ring, bias and
+buffers alone 13.3: the post_divider, the four clkbuf_16 and the logic's
+inverters set the cost, even with their supplies off (39.3). Both benches are
+now commands (scuclk_divider, scuclk_postdiv) that take the setting or the
+clock period from runs of the ring alone on its own bias, about 4 CPU-seconds
+a point, and then run their decks once; the divider's two settings run side
+by side. The post-divider bench at tt took 254 CPU-seconds in all, where the
+deck took about 390.
+
+The ring alone starts balanced from its operating point, and the decks' ring
+from a supply ramp, which runs fast for tens of ns: the post-divider deck set
+to 1 GHz on the ring alone ran at 1035.5 MHz at ss, 125 °C. Started balanced
+as the ring alone, the same deck ran at 991.7 MHz, so the post-divider deck now
+starts so and judges phases against the slower of 1 GHz and its own ring. The
+divider deck started balanced failed its operating point at ss, 125 °C (gmin
+and source stepping both failed, and the pseudo-transient start ran past the
+15-minute time-out), so it keeps the ramp, and its N steps are timed from the
+ring alone's period stretched by 5%; the runs at tt and ss were 1.1% slower to
+2.1% faster than the ring alone. The count now looks for the Nth clock edge
+after the first fb edge before the second and the next clock edge after it,
+in place of the time between them over the run's mean period, since the
+ring's period moves by about 1% from cycle to cycle at the slowest setting.
+
+The divider timed so miscounts at ss at the slowest setting (band 7, 0.4 V):
+N = 20 counted 12 ring cycles at -40 °C, and N = 18 missed its count at
+125 °C, with the select steady, where the earlier deck, timed from its own
+ramped ring, counted every N right at every corner. Started balanced at
+ss, -40 °C, divider b counted 15 and then 3 ring cycles for N = 17, 90 to
+200 ns after the change, with a clean clock (the same crossings at 20, 50
+and 80% of the supply) and full-swing fb pulses. The slow cells of the chain
+run at 12 to 24 MHz there, and their dynamic TSPC nodes float for tens of ns;
+that is the suspected cause, not yet confirmed. It is not mended, the row
+divider_range fails at ss, and it stands in ``signoff/pending`` as
+``divider_slip``.
+
+The model bench's divider latency run finds its operating point by source
+stepping at tt and ss, after gmin stepping fails, which costs about 40
+CPU-seconds of its 97 at tt. Starting with source stepping found the same
+point at tt, but at ff, where true gmin stepping succeeds, source stepping
+failed and the pseudo-transient start did not finish, so the run is unchanged.

@@ -123,6 +123,38 @@ NodeVoltages operating_point_nodes(const Table& table,
     return nodes;
 }
 
+std::string deck_from_template(const Corner& corner, const std::string& text,
+                               const std::string& origin, const std::string& settings,
+                               const std::string& replacement)
+{
+    if (settings.rfind(".param ", 0) != 0 || replacement.rfind(".param ", 0) != 0)
+        throw MeasureError(origin + ": run settings must be a .param line");
+    std::istringstream lines(text);
+    std::string title;
+    if (!std::getline(lines, title) || title.empty() || title[0] != '*')
+        throw MeasureError(origin + ": no title line");
+
+    std::ostringstream deck;
+    deck << title << "\n"
+         << ".include " << corner.header << "\n"
+         << ".include " << corner.netlist << "\n"
+         << ".include " << standard_cell_spice() << "\n";
+    int found = 0;
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line == settings) {
+            ++found;
+            deck << replacement << "\n";
+        } else {
+            deck << line << "\n";
+        }
+    }
+    if (found != 1)
+        throw MeasureError(origin + ": the settings line '" + settings + "' is given " +
+                           std::to_string(found) + " times, not once");
+    return deck.str();
+}
+
 std::string standard_cell_spice()
 {
     const char* pdk_root = std::getenv("PDK_ROOT");

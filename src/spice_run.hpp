@@ -46,6 +46,15 @@ void run_ngspice(const Corner& corner, const std::string& name, const std::strin
 
 std::string standard_cell_spice();
 
+// A bench deck from a committed template: its title line, then the corner's
+// header and netlist and the kit's cells, then the rest of the template with
+// its one line of run settings (settings, a line that starts with .param)
+// replaced by the given line. A template whose settings line is missing or
+// given twice, or that has no title line, throws.
+std::string deck_from_template(const Corner& corner, const std::string& text,
+                               const std::string& origin, const std::string& settings,
+                               const std::string& replacement);
+
 // The lines of one subcircuit, from its .subckt line to its .ends, out of
 // SPICE text. A subcircuit that is missing, given twice, nested or left
 // without .ends throws.

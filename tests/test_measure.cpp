@@ -368,6 +368,35 @@ const std::map<std::string, std::function<void()>> cases = {
         std::vector<PhaseSample> samples(5, {0, 0});
         expect_throws([&] { last_samples(samples, 20); }, "five samples for twenty");
     }},
+    {"deck_template_known", [] {
+        // the title stays first, the corner's files follow it, and the one
+        // settings line is replaced
+        Corner corner;
+        corner.header = "/run/header.spice";
+        corner.netlist = "/run/cells.spice";
+        std::string text = "* bench title\n.option method=trap\n.param vc=0.8 b0=0\nVc vc 0 {vc}\n.end\n";
+        std::string deck = deck_from_template(corner, text, "case", ".param vc=0.8 b0=0", ".param vc=1.1 b0=1");
+        expect(deck.rfind("* bench title\n.include /run/header.spice\n.include /run/cells.spice\n.include ", 0) == 0,
+               "title, header, netlist and cells first");
+        expect(deck.find(".param vc=1.1 b0=1\n") != std::string::npos, "settings replaced");
+        expect(deck.find(".param vc=0.8") == std::string::npos, "old settings gone");
+        expect(deck.find("Vc vc 0 {vc}\n.end\n") != std::string::npos, "rest kept in order");
+    }},
+    {"deck_template_garbled", [] {
+        Corner corner;
+        corner.header = "/run/header.spice";
+        corner.netlist = "/run/cells.spice";
+        const std::string line = ".param vc=0.8 b0=0";
+        expect_throws([&] { deck_from_template(corner, "* title\nVc vc 0 1\n", "missing", line, ".param vc=1"); },
+                      "settings line missing");
+        expect_throws([&] { deck_from_template(corner, "* title\n" + line + "\n" + line + "\n", "twice", line,
+                                               ".param vc=1"); }, "settings line twice");
+        expect_throws([&] { deck_from_template(corner, line + "\n", "untitled", line, ".param vc=1"); },
+                      "no title line");
+        expect_throws([&] { deck_from_template(corner, "", "empty", line, ".param vc=1"); }, "empty template");
+        expect_throws([&] { deck_from_template(corner, "* title\n" + line + "\n", "bad", line, "vc=1"); },
+                      "replacement not a .param line");
+    }},
     {"no_feedback_edges", [] {
         auto reference = edges_every(20e-9, 10, 0);
         expect_throws([&] { phase_errors(reference, {}, 20e-9); }, "no feedback");

@@ -110,10 +110,10 @@ behavioural loop that sized the run length of the loop bench.
 | Folder | Content |
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `scuclk.spice`; `spice/held_back/` holds a ring variant that no bench includes (datasheet 5.3) |
-| `src/` | measurement code and the transistor bench programs (`scuclk_loop`, `scuclk_osc`) |
+| `src/` | measurement code and the transistor bench programs (`scuclk_loop`, `scuclk_osc`, `scuclk_divider`, `scuclk_postdiv`) |
 | `model/` | loop model, block measurements, linear analysis, jitter estimate, the bench `scuclk_model` and the logic bench `scuclk_logic` |
 | `rtl/` | SystemVerilog controller, one module a file, and its lint script |
-| `benches/` | sign-off deck benches (pump, park, divider, postdiv) |
+| `benches/` | sign-off decks: pump and park run as they are, divider and postdiv through their commands |
 | `tests/` | CTest cases, planted faults (`tests/faults/`), Icarus tests and the logic bench command (`tests/logic/`) |
 | `benches/dev/` | development benches of each block, and the behavioural loop |
 | `layout/` | klayout.db scripts of the drawn blocks (ring, bias, cmos_buffer); `make gds` writes build/gds |
