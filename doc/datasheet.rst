@@ -326,14 +326,14 @@ named in the last column.
    * - divider_range
      - ≤ 0
      - 0
-     - 0
+     - 1 (missed)
      - 0
      - transistors (extracted ring), bench divider (both temperature ends)
    * - no_runt
      - ≥ 0.8
-     - 0.939
-     - 0.907
-     - 0.972
+     - 0.934
+     - 0.899
+     - 0.967
      - transistors (extracted ring), bench postdiv
    * - logic_bench
      - ≤ 0
@@ -981,16 +981,19 @@ run only with the release bars (``signoff run --release``), and CI runs the
 other four. The two release faults were not run on the drawn blocks.
 
 The figures of sections 5.1, 5.2, 5.5 and 9 come from one run of ``.ci/run`` on
-a clean clone of commit e9a682d with an empty HOME, on 8 cores, timed with
-``/usr/bin/time``. It exited 0. ``signoff run signoff/scuclk_ring.toml`` ended
-SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner ends) and
-fault checks passed. ``signoff run signoff/scuclk.toml`` ended SIGNOFF OPEN:
-every failure (jitter, lock_hold and the three flow rows) is on the pending
-list, and each of its three planted faults failed its row. All 113 CTest cases
-passed. The run took 2379 s (40 minutes) wall and 15 558 s (4.3 CPU-hours) of
-user time, over the 30 minutes and 2.5 CPU-hours that CI aims at (``ci_cost``
-in ``signoff/pending``). The longest bench runs under that load are listed
-below against their time-outs.
+a clean clone of commit f2f62b1 with an empty HOME, on 8 cores, timed with
+``/usr/bin/time``. It **failed** (exit 2). ``signoff run signoff/scuclk_ring.toml``
+ended SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner
+ends) and fault checks passed. ``signoff run signoff/scuclk.toml`` ended SIGNOFF
+FAIL: the row divider_range missed at ss at both temperature ends (one
+miscount each at the ring's slowest setting, ``divider_slip`` in
+``signoff/pending`` and ``doc/failures.rst`` 10.12), and every other failure
+(jitter, lock_hold and the three flow rows) is on the pending list. Each of its
+three planted faults failed its row. All 115 CTest cases passed. The run took
+2059 s (34 minutes) wall and 14 232 s (4.0 CPU-hours) of user time, over the 30
+minutes and 2.5 CPU-hours that CI aims at (``ci_cost`` in ``signoff/pending``).
+The longest bench runs under that load are listed below against their
+time-outs; they are the span from a run folder's creation to its last file.
 
 .. list-table::
    :header-rows: 1
@@ -1000,34 +1003,39 @@ below against their time-outs.
      - Longest run under load
      - Time-out
    * - loop
-     - 18.8 min (ff)
+     - 18.9 min (ff)
      - 40 min
    * - model
-     - 16.9 min (ss)
+     - 15.2 min (ss)
      - 20 min
    * - divider
-     - 8.8 min (ff, -40 °C)
+     - 7.8 min (tt, -40 °C)
      - 15 min
    * - postdiv
-     - 7.6 min (tt)
+     - 6.0 min (tt)
      - 15 min
    * - osc
-     - 5.3 min (ff, -40 °C)
+     - 5.6 min (ff, -40 °C)
      - 20 min
    * - pump
-     - 3.6 min a sample
+     - 2.9 min a sample
      - 10 min
    * - ring (drawn ring's configuration)
-     - 3.2 min, all six corner ends
+     - 3.0 min, all six corner ends
      - 10 min
 
-The model, divider and postdiv benches are over half their time-outs under
-that load. The runs before it, on b16fef5 (44 minutes, 5.1 CPU-hours, exit 0)
-and on bc13059 and 72a2c75 (the model bench past its time-out at tt and ss),
-led to the cuts of ``doc/failures.rst`` 10.11. A run of commit 3d30419, with the
-two configurations side by side, failed: the ring's bench passed its 10-minute
-time-out at all six corner ends, and the model bench at tt and ss passed its
-own in the jitter runs, while the load average reached 33 on 8 cores.
+The model bench (15.2 of 20 minutes) and the divider bench (7.8 of 15) are
+over half their time-outs under that load; the postdiv bench is now inside
+half. Against the run of e9a682d (40 minutes, 4.3 CPU-hours, exit 0), the
+divider and postdiv benches take their settings from runs of the ring alone
+(``doc/failures.rst`` 10.12), and the sign-off phase of the main configuration
+took 1738 s in place of 2060. The runs before, on b16fef5 (44 minutes, 5.1
+CPU-hours, exit 0) and on bc13059 and 72a2c75 (the model bench past its
+time-out at tt and ss), led to the cuts of ``doc/failures.rst`` 10.11. A run of
+commit 3d30419, with the two configurations side by side, failed: the ring's
+bench passed its 10-minute time-out at all six corner ends, and the model
+bench at tt and ss passed its own in the jitter runs, while the load average
+reached 33 on 8 cores.
 
 Not run yet: the controller's OpenROAD flow (rows route_violations,
 slack_slow and slack_fast). The detector, pump, filter and dividers are not

@@ -328,8 +328,10 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
        The loop bench runs the specification's settling run and ten
        transistor cycles in place of the whole transistor loop (failures 1.7),
        and the model bench's block and jitter runs are shorter (failures
-       10.10 and 10.11). Not met: CI on the drawn blocks took 40 minutes and
-       4.3 CPU-hours (commit e9a682d), and the model, divider and postdiv
+       10.10 and 10.11); the divider and postdiv benches take their settings
+       from runs of the ring alone (failures 10.12). Not met: CI on the drawn
+       blocks took 34 minutes and 4.0 CPU-hours (commit f2f62b1, which failed
+       on the divider's slip, ``divider_slip``), and the model and divider
        benches ran over half their time-outs.
      - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
        section 8, and ``ci_cost`` in ``signoff/pending``.

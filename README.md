@@ -21,11 +21,15 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit e9a682d described in the
-datasheet's section 8, which exited 0 in 40 minutes and 4.3 CPU-hours, over
-the 30 minutes and 2.5 CPU-hours that CI aims at (`ci_cost` in
-`signoff/pending`). It ended `SIGNOFF PASS` on the drawn ring's configuration
-and `SIGNOFF OPEN` on the main one. The table is written by
+The figures below come from the CI run of commit f2f62b1 described in the
+datasheet's section 8, which took 34 minutes and 4.0 CPU-hours, over the 30
+minutes and 2.5 CPU-hours that CI aims at (`ci_cost` in `signoff/pending`), and
+**failed**: the divider bench, now timed from runs of the ring alone, found the
+feedback divider miscounting at the ring's slowest setting at ss at both
+temperature ends (row divider_range, `divider_slip` in `signoff/pending`,
+`doc/failures.rst` 10.12). It ended `SIGNOFF PASS` on the drawn ring's
+configuration and `SIGNOFF FAIL` on the main one, whose other failures are on
+the pending list. The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
@@ -60,8 +64,8 @@ around the Verilated controller.
 | power | ≤ 14 mW | 5.88 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
 | model_agreement | ≤ 20 % | 11.99 | 9.86 | 12.14 | settling run against model, bench loop |
 | static_phase_error_mismatch | ≤ 120 ps | 59.01 | — | — | transistors, bench pump (worst of 30 samples) |
-| divider_range | ≤ 0 | 0 | 0 | 0 | transistors (extracted ring), bench divider (both temperature ends) |
-| no_runt | ≥ 0.8 | 0.939 | 0.907 | 0.972 | transistors (extracted ring), bench postdiv |
+| divider_range | ≤ 0 | 0 | 1 | 0 | transistors (extracted ring), bench divider (both temperature ends) |
+| no_runt | ≥ 0.8 | 0.934 | 0.899 | 0.967 | transistors (extracted ring), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
 | logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
 | route_violations | ≤ 0 | — | — | — | not built (bench flow) |
