@@ -696,11 +696,15 @@ N = 20 counted 12 ring cycles at -40 °C, and N = 18 missed its count at
 ramped ring, counted every N right at every corner. Started balanced at
 ss, -40 °C, divider b counted 15 and then 3 ring cycles for N = 17, 90 to
 200 ns after the change, with a clean clock (the same crossings at 20, 50
-and 80% of the supply) and full-swing fb pulses. The slow cells of the chain
-run at 12 to 24 MHz there, and their dynamic TSPC nodes float for tens of ns;
-that is the suspected cause, not yet confirmed. It is not mended, the row
-divider_range fails at ss, and it stands in ``signoff/pending`` as
-``divider_slip``.
+and 80% of the supply) and full-swing fb pulses. A rerun of the N = 20 case
+at ss, -40 °C with every node of divider b saved shows the cause in cells 2
+and 3, whose clocks run at 12 to 50 MHz there: dynamic TSPC nodes held at
+mid-supply by charge sharing while they float, mod2_y at 0.41 to 0.48 V and
+mod3_y at 0.93 V for 20 ns each, toggle2_x at 0.75 to 0.81 V. With mod3_y at
+0.93 V, cell 2 gave one clock3 interval of 8 input cycles where 12 were due,
+and the output periods came out 12 in place of 20. The chain needs static or
+kept nodes where its clocks are slow. It is not mended, the row divider_range
+fails at ss, and it stands in ``signoff/pending`` as ``divider_slip``.
 
 The model bench's divider latency run finds its operating point by source
 stepping at tt and ss, after gmin stepping fails, which costs about 40
