@@ -16,7 +16,7 @@
 * ------------------------------------------------------------------------------
 * Each divider steps through its share of N and holds each value for four of
 * its output periods. start is where N first changes, and span is four clock
-* periods, so a value N lasts N spans.
+* periods of the ring alone stretched by 5%, so a value N lasts N spans.
 .param vc=1.2 b2=0 b1=0 b0=0 span=2n
 .param start=40n
 .csparam clock_span={span}
