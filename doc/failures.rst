@@ -666,14 +666,14 @@ the model bench at 16.9 of its 20 minutes. It is still over the 30 minutes and
 
 The post-divider bench tuned its ring with four 45 ns runs of the whole deck,
 and the divider bench probed its clock period with a 35 ns and a 60 ns run of
-its whole deck, before the runs that judge. A 45 ns run of the post-divider
-deck took 42.6 CPU-seconds at tt and the same run of the ring, bias and
+its whole deck, before the runs that judge. In single runs outside CI (transistors, extracted ring), a 45 ns run of the
+post-divider deck took 42.6 CPU-seconds at tt and the same run of the ring, bias and
 buffers alone 13.3: the post_divider, the four clkbuf_16 and the logic's
 inverters set the cost, even with their supplies off (39.3). Both benches are
 now commands (scuclk_divider, scuclk_postdiv) that take the setting or the
 clock period from runs of the ring alone on its own bias, about 4 CPU-seconds
 a point, and then run their decks once; the divider's two settings run side
-by side. The post-divider bench at tt took 254 CPU-seconds in all, where the
+by side. The post-divider bench at tt (``signoff sim``, transistors) took 254 CPU-seconds in all, where the
 deck took about 390.
 
 The ring alone starts balanced from its operating point, and the decks' ring

@@ -155,6 +155,17 @@ std::string deck_from_template(const Corner& corner, const std::string& text,
     return deck.str();
 }
 
+std::string deck_from_template_file(const Corner& corner, const std::string& path,
+                                    const std::string& settings, const std::string& replacement)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot read " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return deck_from_template(corner, text.str(), path, settings, replacement);
+}
+
 std::string standard_cell_spice()
 {
     const char* pdk_root = std::getenv("PDK_ROOT");

@@ -55,6 +55,10 @@ std::string deck_from_template(const Corner& corner, const std::string& text,
                                const std::string& origin, const std::string& settings,
                                const std::string& replacement);
 
+// The same from a template file; a file that cannot be read throws.
+std::string deck_from_template_file(const Corner& corner, const std::string& path,
+                                    const std::string& settings, const std::string& replacement);
+
 // The lines of one subcircuit, from its .subckt line to its .ends, out of
 // SPICE text. A subcircuit that is missing, given twice, nested or left
 // without .ends throws.

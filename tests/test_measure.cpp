@@ -394,6 +394,8 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([&] { deck_from_template(corner, line + "\n", "untitled", line, ".param vc=1"); },
                       "no title line");
         expect_throws([&] { deck_from_template(corner, "", "empty", line, ".param vc=1"); }, "empty template");
+        expect_throws([&] { deck_from_template_file(corner, "/nonexistent/nokit.sp", line, ".param vc=1"); },
+                      "missing template file");
         expect_throws([&] { deck_from_template(corner, "* title\n" + line + "\n", "bad", line, "vc=1"); },
                       "replacement not a .param line");
     }},

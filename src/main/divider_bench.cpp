@@ -12,9 +12,7 @@
 
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <future>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -26,9 +24,8 @@ namespace {
 // A span is four clock periods of the ring alone, stretched by this margin:
 // the deck's ring starts from a supply ramp and carries other loads on its
 // buffers, and ran from 1.1% slower to 2.1% faster than the ring alone in
-// the runs at tt and ss. A clock
-// slower than the span allows would move an N change into a checked period,
-// so such a run is refused.
+// the runs at tt and ss. A clock slower than the span allows would move an N
+// change into a checked period, so such a run is refused.
 constexpr double span_periods = 4;
 constexpr double span_margin  = 1.05;
 
@@ -48,24 +45,15 @@ struct Counted {
     int miscounts = 0;
 };
 
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-Counted count_run(const Corner& corner, const Setting& setting, double ring, const std::string& deck)
+Counted count_run(const Corner& corner, const Setting& setting, double ring)
 {
     const double span = span_periods * span_margin / ring;
     char settings[160];
     std::snprintf(settings, sizeof settings, ".param vc=%.4f b2=%d b1=%d b0=%d span=%.6g",
                   setting.control, (setting.band >> 2) & 1, (setting.band >> 1) & 1, setting.band & 1, span);
     const std::string name = std::string("count_") + setting.name;
-    run_ngspice(corner, name, deck_from_template(corner, deck, "benches/divider.sp", settings_line, settings));
+    run_ngspice(corner, name,
+                deck_from_template_file(corner, corner.root + "/benches/divider.sp", settings_line, settings));
 
     Figures figures = Figures::read(corner.folder + "/" + name + ".log");
     Counted counted;
@@ -92,10 +80,9 @@ int run_bench()
         {slowest.band, slowest.control, corner.vdd, first_guess(slowest.band, slowest.control), 0}};
     measure_ring_points(corner, corner.temp, points, "clock", 2);
 
-    const std::string deck = read_text(corner.root + "/benches/divider.sp");
     auto slow = std::async(std::launch::async, count_run, std::cref(corner), std::cref(slowest),
-                           points[1].frequency, std::cref(deck));
-    Counted fast = count_run(corner, fastest, points[0].frequency, deck);
+                           points[1].frequency);
+    Counted fast = count_run(corner, fastest, points[0].frequency);
     Counted slow_counted = slow.get();
 
     const int checks = fast.checks + slow_counted.checks;

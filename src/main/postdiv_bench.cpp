@@ -12,8 +12,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -88,16 +86,6 @@ Setting ring_setting(const Corner& corner)
     return setting;
 }
 
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 int run_bench()
 {
     Corner corner = Corner::from_environment();
@@ -110,9 +98,8 @@ int run_bench()
     char settings[160];
     std::snprintf(settings, sizeof settings, ".param vc=%.6f b2=%d b1=%d b0=%d", setting.control,
                   (setting.band >> 2) & 1, (setting.band >> 1) & 1, setting.band & 1);
-    const std::string path = corner.root + "/benches/postdiv.sp";
     run_ngspice(corner, "sequence",
-                deck_from_template(corner, read_text(path), path, settings_line, settings));
+                deck_from_template_file(corner, corner.root + "/benches/postdiv.sp", settings_line, settings));
 
     Figures figures = Figures::read(corner.folder + "/sequence.log");
     double ring = figures.get("ring_mhz") * 1e6;
