@@ -8,7 +8,12 @@
 * blocks and the kit's cells, and writes the run settings below, with span
 * from the clock period of a run of the ring alone on its own bias
 * (transistors) at the same setting.
-.option method=trap
+* Trap integration is damped (xmu 0.4, where 0.5 is the plain rule). At the
+* slowest setting the step limit is near 170 ps, and undamped ringing there
+* lifted a discharged TSPC node by 1 V in one step and dropped counts
+* (failures 10.13). The damped deck's clock runs 3.6 to 5.5% faster than the
+* ring alone, which the span allows.
+.option method=trap xmu=0.4
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------

@@ -141,8 +141,10 @@ are given in the table below.
      - NMOS pair on a 140 µA tail, push-pull output, two inverters. Placed twice.
        Drawn (section 9).
    * - feedback_divider
-     - Four TSPC divide-by-2/3 cells with range extension, N = 8 to 31. The
-       first-stage pull-down of each modulus flip-flop is L 0.5 µm.
+     - Four divide-by-2/3 cells with range extension, N = 8 to 31. Cells 0
+       and 1 are TSPC, with the first-stage pull-down of each modulus
+       flip-flop at L 0.5 µm. Cells 2 and 3 are static kit flip-flops and
+       gates.
    * - post_divider
      - TSPC divide by 2 and a Johnson divide by 4, one synchroniser and enable
        flip-flop a path on a strobe of its own clock, break-before-make

@@ -697,17 +697,79 @@ ramped ring, counted every N right at every corner. Started balanced at
 ss, -40 °C, divider b counted 15 and then 3 ring cycles for N = 17, 90 to
 200 ns after the change, with a clean clock (the same crossings at 20, 50
 and 80% of the supply) and full-swing fb pulses. A rerun of the N = 20 case
-at ss, -40 °C with every node of divider b saved shows the cause in cells 2
-and 3, whose clocks run at 12 to 50 MHz there: dynamic TSPC nodes held at
-mid-supply by charge sharing while they float, mod2_y at 0.41 to 0.48 V and
-mod3_y at 0.93 V for 20 ns each, toggle2_x at 0.75 to 0.81 V. With mod3_y at
-0.93 V, cell 2 gave one clock3 interval of 8 input cycles where 12 were due,
-and the output periods came out 12 in place of 20. The chain needs static or
-kept nodes where its clocks are slow. It is not mended, the row divider_range
-fails at ss, and it stands in ``signoff/pending`` as ``divider_slip``.
+at ss, -40 °C with every node of divider b saved showed TSPC nodes of cells
+2 and 3 near mid-supply while they float (mod2_y at 0.41 to 0.48 V, mod3_y at
+0.93 V for 20 ns), which was read at first as charge sharing. Section 10.13
+shows that it was trapezoidal ringing in the simulation.
 
 The model bench's divider latency run finds its operating point by source
 stepping at tt and ss, after gmin stepping fails, which costs about 40
 CPU-seconds of its 97 at tt. Starting with source stepping found the same
 point at tt, but at ff, where true gmin stepping succeeds, source stepping
 failed and the pseudo-transient start did not finish, so the run is unchanged.
+
+10.13 Divider slip from trapezoidal ringing
+-------------------------------------------
+
+The divider deck limits its time step to a thirtieth of the clock period, about
+170 ps at the slowest setting at ss, and the TSPC edges inside the divider are
+near 50 ps. The miscounts of section 10.12 came from undamped trapezoidal
+integration over those edges, not from the circuit. Single runs of the slowest
+count deck at ss, -40 °C (transistors, extracted ring, signoff's own ngspice
+settings) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - divider
+     - integration
+     - miscounts
+     - CPU-seconds
+   * - TSPC cells 0 to 3
+     - trap
+     - 1 (N = 20 counted 12)
+     - 104
+   * - TSPC cells 0 to 3
+     - trap, xmu 0.4
+     - 0
+     - 135
+   * - kit flip-flops in cells 2 and 3
+     - trap
+     - 1 (N = 18 counted 16 and 2)
+     - 174
+   * - kit flip-flops in cells 2 and 3
+     - trap, xmu 0.4
+     - 0
+     - 207
+   * - kit flip-flops in cells 2 and 3
+     - trap, trtol 1
+     - 0
+     - 381
+   * - kit flip-flops in cells 2 and 3
+     - gear
+     - 0
+     - 368
+   * - kit flip-flops in cells 2 and 3
+     - trap, 50 ps step limit
+     - 0
+     - 399
+
+With static cells 2 and 3 the undamped run still miscounted, and its saved
+nodes show why. At 992.44 ns mod1_y of cell 1 sat at -0.15 V, discharged, with
+clk1 at 1.79 V holding its precharge device off. One 160 ps step later, as
+mod2_b fell 1 V in that same step, mod1_y read 0.91 V. Nothing in the cell can
+lift that node while clk1 is high, and the neighbouring samples alternate in
+sign, which is the mark of trapezoidal ringing. The deck now damps the rule
+(``xmu=0.4``).
+
+Damped, the all-TSPC chain then miscounted at ff, -40 °C (N = 18 counted 10
+and 8, slowest setting, 431 MHz), and that is the circuit. In cell 3's modulus
+stage, clk3 rose at 480.14 ns and state3, clk4 and then mod3_x fell by 480.21
+ns, one inverter later, before mod3_y had discharged. mod3_y stopped near 0.9
+V and mod3_b stayed low, which is the race that cell 0's long pull-down
+answers, here with near-minimum devices. Cells 2 and 3 now use kit flip-flops
+(dfxbp_1, dfxtp_1) and gates, which sample at the rising clock edge as the
+TSPC cells did and hold no dynamic node. They cost half as much time again in
+the divider deck, and they leave no race to size at each corner. The same
+static chain had counted right at ff at both temperature ends before the
+damping was added.

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* feedback_divider.spice -- TSPC modulus chain, divide by 8 to 31
+* feedback_divider.spice -- 2/3 cell chain, divide by 8 to 31
 * ------------------------------------------------------------------------------
 
 .subckt feedback_divider clk n4 n3 n2 n1 n0 fb vdd vss
@@ -86,39 +86,18 @@ XMb1n  n1_b      n1        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 
 * ------------------------------------------------------------------------------
 * Cell 2
 * ------------------------------------------------------------------------------
-* quarter rate, near minimum
-* toggle flip-flop
-XMt2p1 toggle2_u state2    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt2p2 toggle2_v n2_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt2p3 toggle2_u mod2_b    toggle2_v vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt2p4 toggle2_x clk2      toggle2_u vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt2n1 toggle2_x state2    toggle2_w vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt2n2 toggle2_w mod2_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt2n3 toggle2_w n2_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt2p5 toggle2_y clk2      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt2n4 toggle2_y toggle2_x toggle2_e vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt2n5 toggle2_e clk2      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt2p6 state2    toggle2_y vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt2n6 state2    clk2      toggle2_f vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt2n7 toggle2_f toggle2_y vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-* clock to the next cell
-XMc2p  clk3      state2    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436   as=0.2436   pd=2.26  ps=2.26
-XMc2n  clk3      state2    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-* modulus flip-flop
-XMm2p1 mod2_u    clk3      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMm2p2 mod2_x    clk2      mod2_u    vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-* long pull-down, as in cell 0
-XMm2n1 mod2_x    clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm2p3 mod2_y    clk2      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm2n2 mod2_y    mod2_x    mod2_e    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-* Range extension: n4 low holds this cell's modulus input active, so the
-* chain ends here and cell 3 runs idle.
-XMm2n3 mod2_y    mod3_b    mod2_z    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm2n4 mod2_z    n4        mod2_e    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm2n5 mod2_e    clk2      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm2p4 mod2_b    mod2_y    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMm2n6 mod2_b    clk2      mod2_f    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm2n7 mod2_f    mod2_y    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+* Quarter rate, static. Cells 2 and 3 run at 50 to 575 MHz, so kit
+* flip-flops serve. As TSPC cells, cell 3's modulus stage lost its evaluation
+* at ff, -40 C when its x node fell one inverter after clk3 rose (failures
+* 10.13). Each flip-flop samples at its clock's rising edge, as before:
+*   state2 <- not(state2 and (mod2_b or n2_b))   toggles, or holds high once
+*   mod2_b <- state2 or (mod3_b and n4)          active low while clk3 is high
+* toggle flip-flop, Q_N the next cell's clock
+Xt2    clk2      toggle2_d vss       vss vdd vdd state2 clk3 sky130_fd_sc_hd__dfxbp_1
+Xt2g   mod2_b    n2_b      state2    vss vss vdd vdd toggle2_d sky130_fd_sc_hd__o21ai_1
+* modulus flip-flop, n4 low ends the chain here
+Xm2    clk2      mod2_d    vss       vss vdd vdd mod2_b sky130_fd_sc_hd__dfxtp_1
+Xm2g   mod3_b    n4        state2    vss vss vdd vdd mod2_d sky130_fd_sc_hd__a21o_1
 * program bit
 XMb2p  n2_b      n2        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
 XMb2n  n2_b      n2        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
@@ -126,35 +105,14 @@ XMb2n  n2_b      n2        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 
 * ------------------------------------------------------------------------------
 * Cell 3
 * ------------------------------------------------------------------------------
-* eighth rate, near minimum
+* Eighth rate, static. The last cell's modulus input is always active:
+*   state3 <- not(state3 and (mod3_b or n3_b))
+*   mod3_b <- state3                              active low while clk4 is high
 * toggle flip-flop
-XMt3p1 toggle3_u state3    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt3p2 toggle3_v n3_b      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt3p3 toggle3_u mod3_b    toggle3_v vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt3p4 toggle3_x clk3      toggle3_u vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt3n1 toggle3_x state3    toggle3_w vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt3n2 toggle3_w mod3_b    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt3n3 toggle3_w n3_b      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt3p5 toggle3_y clk3      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt3n4 toggle3_y toggle3_x toggle3_e vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt3n5 toggle3_e clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt3p6 state3    toggle3_y vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMt3n6 state3    clk3      toggle3_f vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMt3n7 toggle3_f toggle3_y vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-* clock to the next cell
-XMc3p  clk4      state3    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMc3n  clk4      state3    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+Xt3    clk3      toggle3_d vss       vss vdd vdd state3 sky130_fd_sc_hd__dfxtp_1
+Xt3g   mod3_b    n3_b      state3    vss vss vdd vdd toggle3_d sky130_fd_sc_hd__o21ai_1
 * modulus flip-flop
-XMm3p1 mod3_u    clk4      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMm3p2 mod3_x    clk3      mod3_u    vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-* long pull-down, as in cell 0
-XMm3n1 mod3_x    clk4      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm3p3 mod3_y    clk3      vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm3n2 mod3_y    mod3_x    mod3_e    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm3n3 mod3_e    clk3      vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm3p4 mod3_b    mod3_y    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64  l=0.15 ad=0.1856   as=0.1856   pd=1.86  ps=1.86
-XMm3n4 mod3_b    clk3      mod3_f    vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
-XMm3n5 mod3_f    mod3_y    vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
+Xm3    clk3      state3    vss       vss vdd vdd mod3_b sky130_fd_sc_hd__dfxtp_1
 * program bit
 XMb3p  n3_b      n3        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
 XMb3n  n3_b      n3        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218   as=0.1218   pd=1.42  ps=1.42
