@@ -1,10 +1,10 @@
-* divider -- feedback_divider counts on the ring clock, one part of N = 10 to 20
+* divider -- feedback_divider counts for N = 10 to 20 on the ring clock
 * ------------------------------------------------------------------------------
 * divider.sp -- feedback_divider count check with the ring as its clock
 * ------------------------------------------------------------------------------
-* Run by scuclk_divider (src/main/divider_bench.cpp) at the ring's fastest
-* setting (band 0, vctrl 1.2 V) and at its slowest (band 7, vctrl 0.4 V), in
-* two parts each, the four side by side. It includes the corner's models, the
+* Run by scuclk_divider (src/main/divider_bench.cpp) once at the ring's
+* fastest setting (band 0, vctrl 1.2 V) and once at its slowest (band 7,
+* vctrl 0.4 V), the two side by side. It includes the corner's models, the
 * blocks and the kit's cells, and writes the run settings below, with span
 * from the clock period of a run of the ring alone on its own bias
 * (transistors) at the same setting.
@@ -19,19 +19,12 @@
 * ------------------------------------------------------------------------------
 * Run settings, written by scuclk_divider
 * ------------------------------------------------------------------------------
-* Each divider steps through three values of N, na1 to na3 or nb1 to nb3,
-* and holds each for four of its output periods. start is where N first
-* changes, and span is four clock periods of the ring alone stretched by 5%,
-* so a value N lasts N spans. The values here are the first part.
-.param vc=1.2 b2=0 b1=0 b0=0 span=2n na1=20 na2=15 na3=10 nb1=19 nb2=14 nb3=12
+* Each divider steps through its share of N and holds each value for four of
+* its output periods. start is where N first changes, and span is four clock
+* periods of the ring alone stretched by 5%, so a value N lasts N spans.
+.param vc=1.2 b2=0 b1=0 b0=0 span=2n
 .param start=40n
 .csparam clock_span={span}
-.csparam na1={na1}
-.csparam na2={na2}
-.csparam na3={na3}
-.csparam nb1={nb1}
-.csparam nb2={nb2}
-.csparam nb3={nb3}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -61,7 +54,8 @@ XDamp     ib_amp    ib_amp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * Ring and both buffers, wired as in the top level
 * ------------------------------------------------------------------------------
 * The second divider on the output buffer stands in for the post-divider's
-* input stage and halves the run.
+* input stage and halves the run, so N = 10 to 15 runs on the feedback side
+* and N = 16 to 20 on the output side.
 Xring     vctrl band2 band1 band0 vdd_ring ring_p ring_n ib_ring vdd_ring 0 ring
 Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd_ring 0 cmos_buffer
 Xbuf_out  ring_p ring_n clk_post ib_buf vdd_ring 0 cmos_buffer
@@ -73,29 +67,25 @@ Cwcp      clk_post  0    5f
 * ------------------------------------------------------------------------------
 * Divide ratios from the register
 * ------------------------------------------------------------------------------
-* Edges of 100 ps through 1 kohm, at start + span*n1 and start +
-* span*(n1 + n2).
-.func bitof(n, j) {floor(n/pwr(2, j) + 0.01) - 2*floor(n/pwr(2, j + 1) + 0.01)}
-Van4 an4_src 0 pwl(0 {vdd*bitof(na1, 4)} {start+span*na1} {vdd*bitof(na1, 4)} {start+span*na1+100p} {vdd*bitof(na2, 4)}
-+ {start+span*(na1+na2)} {vdd*bitof(na2, 4)} {start+span*(na1+na2)+100p} {vdd*bitof(na3, 4)})
-Van3 an3_src 0 pwl(0 {vdd*bitof(na1, 3)} {start+span*na1} {vdd*bitof(na1, 3)} {start+span*na1+100p} {vdd*bitof(na2, 3)}
-+ {start+span*(na1+na2)} {vdd*bitof(na2, 3)} {start+span*(na1+na2)+100p} {vdd*bitof(na3, 3)})
-Van2 an2_src 0 pwl(0 {vdd*bitof(na1, 2)} {start+span*na1} {vdd*bitof(na1, 2)} {start+span*na1+100p} {vdd*bitof(na2, 2)}
-+ {start+span*(na1+na2)} {vdd*bitof(na2, 2)} {start+span*(na1+na2)+100p} {vdd*bitof(na3, 2)})
-Van1 an1_src 0 pwl(0 {vdd*bitof(na1, 1)} {start+span*na1} {vdd*bitof(na1, 1)} {start+span*na1+100p} {vdd*bitof(na2, 1)}
-+ {start+span*(na1+na2)} {vdd*bitof(na2, 1)} {start+span*(na1+na2)+100p} {vdd*bitof(na3, 1)})
-Van0 an0_src 0 pwl(0 {vdd*bitof(na1, 0)} {start+span*na1} {vdd*bitof(na1, 0)} {start+span*na1+100p} {vdd*bitof(na2, 0)}
-+ {start+span*(na1+na2)} {vdd*bitof(na2, 0)} {start+span*(na1+na2)+100p} {vdd*bitof(na3, 0)})
-Vbn4 bn4_src 0 pwl(0 {vdd*bitof(nb1, 4)} {start+span*nb1} {vdd*bitof(nb1, 4)} {start+span*nb1+100p} {vdd*bitof(nb2, 4)}
-+ {start+span*(nb1+nb2)} {vdd*bitof(nb2, 4)} {start+span*(nb1+nb2)+100p} {vdd*bitof(nb3, 4)})
-Vbn3 bn3_src 0 pwl(0 {vdd*bitof(nb1, 3)} {start+span*nb1} {vdd*bitof(nb1, 3)} {start+span*nb1+100p} {vdd*bitof(nb2, 3)}
-+ {start+span*(nb1+nb2)} {vdd*bitof(nb2, 3)} {start+span*(nb1+nb2)+100p} {vdd*bitof(nb3, 3)})
-Vbn2 bn2_src 0 pwl(0 {vdd*bitof(nb1, 2)} {start+span*nb1} {vdd*bitof(nb1, 2)} {start+span*nb1+100p} {vdd*bitof(nb2, 2)}
-+ {start+span*(nb1+nb2)} {vdd*bitof(nb2, 2)} {start+span*(nb1+nb2)+100p} {vdd*bitof(nb3, 2)})
-Vbn1 bn1_src 0 pwl(0 {vdd*bitof(nb1, 1)} {start+span*nb1} {vdd*bitof(nb1, 1)} {start+span*nb1+100p} {vdd*bitof(nb2, 1)}
-+ {start+span*(nb1+nb2)} {vdd*bitof(nb2, 1)} {start+span*(nb1+nb2)+100p} {vdd*bitof(nb3, 1)})
-Vbn0 bn0_src 0 pwl(0 {vdd*bitof(nb1, 0)} {start+span*nb1} {vdd*bitof(nb1, 0)} {start+span*nb1+100p} {vdd*bitof(nb2, 0)}
-+ {start+span*(nb1+nb2)} {vdd*bitof(nb2, 0)} {start+span*(nb1+nb2)+100p} {vdd*bitof(nb3, 0)})
+* Edges of 100 ps through 1 kohm. N = 10 to 15 starts at 0, 10, 21, 33, 46
+* and 60 spans, N = 16 to 20 at 0, 16, 33, 51 and 70 spans.
+Van4 an4_src 0 0
+Van3 an3_src 0 {vdd}
+Van2 an2_src 0 pwl(0 0 {start+span*21} 0 {start+span*21+100p} {vdd})
+Van1 an1_src 0 pwl(0 {vdd} {start+span*21} {vdd} {start+span*21+100p} 0
++ {start+span*46} 0 {start+span*46+100p} {vdd})
+Van0 an0_src 0 pwl(0 0 {start+span*10} 0 {start+span*10+100p} {vdd}
++ {start+span*21} {vdd} {start+span*21+100p} 0 {start+span*33} 0
++ {start+span*33+100p} {vdd} {start+span*46} {vdd} {start+span*46+100p} 0
++ {start+span*60} 0 {start+span*60+100p} {vdd})
+Vbn4 bn4_src 0 {vdd}
+Vbn3 bn3_src 0 0
+Vbn2 bn2_src 0 pwl(0 0 {start+span*70} 0 {start+span*70+100p} {vdd})
+Vbn1 bn1_src 0 pwl(0 0 {start+span*33} 0 {start+span*33+100p} {vdd}
++ {start+span*70} {vdd} {start+span*70+100p} 0)
+Vbn0 bn0_src 0 pwl(0 0 {start+span*16} 0 {start+span*16+100p} {vdd}
++ {start+span*33} {vdd} {start+span*33+100p} 0 {start+span*51} 0
++ {start+span*51+100p} {vdd} {start+span*70} {vdd} {start+span*70+100p} 0)
 Ran4 an4_src an4 1k
 Ran3 an3_src an3 1k
 Ran2 an2_src an2 1k
@@ -122,29 +112,35 @@ set num_threads=1
 let threshold = vsupply/2
 let miscounts = 0
 let checks = 0
-let n_values = vector(6)
-let n_starts = vector(6)
-let n_values[0] = na1
-let n_values[1] = na2
-let n_values[2] = na3
-let n_values[3] = nb1
-let n_values[4] = nb2
-let n_values[5] = nb3
+let n_values = vector(11)
+let n_starts = vector(11)
+let n_values[0] = 10
+let n_values[1] = 11
+let n_values[2] = 12
+let n_values[3] = 13
+let n_values[4] = 14
+let n_values[5] = 15
+let n_values[6] = 16
+let n_values[7] = 17
+let n_values[8] = 18
+let n_values[9] = 19
+let n_values[10] = 20
 let n_starts[0] = 0
-let n_starts[1] = na1
-let n_starts[2] = na1 + na2
-let n_starts[3] = 0
-let n_starts[4] = nb1
-let n_starts[5] = nb1 + nb2
-let longest = na1 + na2 + na3
-if nb1 + nb2 + nb3 > longest
-  let longest = nb1 + nb2 + nb3
-end
+let n_starts[1] = 10
+let n_starts[2] = 21
+let n_starts[3] = 33
+let n_starts[4] = 46
+let n_starts[5] = 60
+let n_starts[6] = 0
+let n_starts[7] = 16
+let n_starts[8] = 33
+let n_starts[9] = 51
+let n_starts[10] = 70
 
 * The run ends ten clock periods after the last N has held its four spans.
 let clock_period = clock_span/4
 let tstep = clock_period/30
-let stop = 40e-9 + longest*clock_span + 10*clock_period + tstep/2
+let stop = 40e-9 + 90*clock_span + 10*clock_period + tstep/2
 tran $&tstep $&stop
 
 * clock period over 200 cycles of the run; the command refuses a run whose
@@ -160,7 +156,7 @@ let clock_mhz = 1e-6/run_period
 * after it. Clock edges are counted, since the ring's period moves by about
 * 1% from cycle to cycle at the slowest setting and drifts after the ramp.
 let k = 0
-while k < 6
+while k < 11
   let n = n_values[k]
   let n_next = n + 1
   let window = 40e-9 + clock_span*n_starts[k] + 2*n*clock_period
@@ -168,7 +164,7 @@ while k < 6
   let edge2 = -1
   let clock_n = -1
   let clock_next = -1
-  if k < 3
+  if k < 6
     meas tran edge1 when v(fb_a)=$&threshold rise=1 td=$&window
     meas tran edge2 when v(fb_a)=$&threshold rise=2 td=$&window
     if edge1 > 0

@@ -680,14 +680,9 @@ cmos_buffer, at its fastest (band 0, 1.2 V) and slowest (band 7, 0.4 V)
 settings, and checks every N from 10 to 20 over one whole output period
 after two periods for the change: the Nth rising clock edge after the first
 fb edge must come before the second fb edge and the next clock edge after
-it. Each setting runs in two parts, the four runs side by side, and in each
-part a divider steps through three values of N, up and down (20, 15, 10 and
-19, 14, 12, then 18, 16, 11 and 17, 15, 13). The N steps are timed from the
-clock period of a run of the ring alone at the same setting, stretched by
-5%, and a run whose clock is slower than that allows is refused. The deck
-damps its trapezoidal integration (``xmu=0.4``), since undamped ringing over
-its 170 ps steps at the slowest setting dropped counts (``doc/failures.rst``
-10.13).
+it. The two settings are two runs side by side, and the N steps are timed
+from the clock period of a run of the ring alone at the same setting,
+stretched by 5%; a run whose clock is slower than that allows is refused.
 The bench ``postdiv`` sets the ring nearest 1 GHz from runs of the ring alone
 (bands 0 and 7 at 0.8 V, then two secant steps on vctrl), drives the
 post-divider through cmos_buffer into four sky130_fd_sc_hd__clkbuf_16 and

@@ -773,14 +773,3 @@ TSPC cells did and hold no dynamic node. They cost half as much time again in
 the divider deck, and they leave no race to size at each corner. The same
 static chain had counted right at ff at both temperature ends before the
 damping was added.
-
-10.14 Divider bench at half its time-out
-----------------------------------------
-
-In the CI run of e6ea1dc (clean clone, empty HOME, 8 cores) the divider bench
-at ff, -40 °C took about 460 s under the whole run's load, past half of its
-15-minute time-out. Its slowest deck alone needed 338 CPU-seconds there, 11
-Newton iterations a time point against 5.5 at 125 °C, and an undamped run of
-the same deck took 307 (single runs, transistors, extracted ring). Each
-setting now runs in two parts side by side, with three values of N a divider
-and 45 spans a divider where one run took 90, so each run is half as long.
