@@ -766,10 +766,27 @@ Damped, the all-TSPC chain then miscounted at ff, -40 °C (N = 18 counted 10
 and 8, slowest setting, 431 MHz), and that is the circuit. In cell 3's modulus
 stage, clk3 rose at 480.14 ns and state3, clk4 and then mod3_x fell by 480.21
 ns, one inverter later, before mod3_y had discharged. mod3_y stopped near 0.9
-V and mod3_b stayed low, which is the race that cell 0's long pull-down
+V and mod3_b stayed low. This is the race that cell 0's long pull-down
 answers, here with near-minimum devices. Cells 2 and 3 now use kit flip-flops
-(dfxbp_1, dfxtp_1) and gates, which sample at the rising clock edge as the
-TSPC cells did and hold no dynamic node. They cost half as much time again in
-the divider deck, and they leave no race to size at each corner. The same
-static chain had counted right at ff at both temperature ends before the
-damping was added.
+and gates (dfxbp_1, dfxtp_1, o21ai_1, a21o_1), which sample at the rising
+clock edge as the TSPC cells did and hold no dynamic node. The damped deck
+with them counted right at all six corner ends, in single runs and in CI.
+They make the divider deck cost half as much time again. The TSPC cells with
+the modulus pull-down of cells 2 and 3 at L 1.0 µm in place of 0.5 µm were
+tried as the cheaper mend, and they miscounted at tt, -40 °C (N = 14 counted
+15 at the slowest setting), so they were not kept.
+
+10.14 Divider bench at half its time-out
+----------------------------------------
+
+In the CI run of e6ea1dc (clean clone, empty HOME, 8 cores) the divider bench
+at ff, -40 °C took about 460 s under the whole run's load, just past half of
+its 15-minute time-out. Its slowest deck alone took 338 CPU-seconds there,
+with 11 Newton iterations a time point against 5.5 at 125 °C; undamped, the
+same deck took 307. Each setting was then run in two parts side by side, three
+values of N a divider and 45 spans where one run took 90. Alone at tt this
+halved the bench's time for the same CPU, but in CI (commit 7df68cf) the 24
+runs at once raised the divider's CPU time from 2295 to 3600 s and its time at
+ff, -40 °C to about 570 s, and the whole run from 7125 to 8972 CPU-seconds. The
+split was reverted. The bench stays just past half its time-out at that corner
+end, and ``ci_cost`` in ``signoff/pending`` says so.
