@@ -257,7 +257,7 @@ named in the last column.
      - ≥ 55 deg
      - 62.47
      - 59.59
-     - 62.78
+     - 62.79
      - model fitted to transistor block runs (extracted ring), bench model
    * - jitter
      - ≤ 15 ps
@@ -285,39 +285,39 @@ named in the last column.
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 80.85
+     - 80.98
      - —
      - —
      - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 80.85
-     - 75.40
-     - 84.78
+     - 80.98
+     - 75.42
+     - 85.41
      - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -40.15
+     - -40.14
      - -43.94
-     - -37.41
+     - -37.39
      - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 7.10
-     - 13.47
-     - 24.49
+     - 7.14
+     - 13.60
+     - 24.51
      - settling run, bench loop
    * - power
      - ≤ 14 mW
-     - 5.88
+     - 5.90
      - —
      - —
      - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
    * - model_agreement
      - ≤ 20 %
-     - 11.99
-     - 9.86
-     - 12.14
+     - 11.97
+     - 9.87
+     - 12.27
      - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
@@ -328,7 +328,7 @@ named in the last column.
    * - divider_range
      - ≤ 0
      - 0
-     - 1 (missed)
+     - 0
      - 0
      - transistors (extracted ring), bench divider (both temperature ends)
    * - no_runt
@@ -683,6 +683,9 @@ fb edge must come before the second fb edge and the next clock edge after
 it. The two settings are two runs side by side, and the N steps are timed
 from the clock period of a run of the ring alone at the same setting,
 stretched by 5%; a run whose clock is slower than that allows is refused.
+The deck damps its trapezoidal integration (``xmu=0.4``), since undamped
+ringing over its steps of up to 170 ps at the slowest setting dropped counts
+(``doc/failures.rst`` 10.13).
 The bench ``postdiv`` sets the ring nearest 1 GHz from runs of the ring alone
 (bands 0 and 7 at 0.8 V, then two secant steps on vctrl), drives the
 post-divider through cmos_buffer into four sky130_fd_sc_hd__clkbuf_16 and
@@ -983,19 +986,17 @@ run only with the release bars (``signoff run --release``), and CI runs the
 other four. The two release faults were not run on the drawn blocks.
 
 The figures of sections 5.1, 5.2, 5.5 and 9 come from one run of ``.ci/run`` on
-a clean clone of commit f2f62b1 with an empty HOME, on 8 cores, timed with
-``/usr/bin/time``. It **failed** (exit 2). ``signoff run signoff/scuclk_ring.toml``
+a clean clone of commit c19d5a9 with an empty HOME, on 8 cores, timed with
+``/usr/bin/time``. It passed (exit 0). ``signoff run signoff/scuclk_ring.toml``
 ended SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner
 ends) and fault checks passed. ``signoff run signoff/scuclk.toml`` ended SIGNOFF
-FAIL: the row divider_range missed at ss at both temperature ends (one
-miscount each at the ring's slowest setting, ``divider_slip`` in
-``signoff/pending`` and ``doc/failures.rst`` 10.12), and every other failure
-(jitter, lock_hold and the three flow rows) is on the pending list. Each of its
-three planted faults failed its row. All 115 CTest cases passed. The run took
-2059 s (34 minutes) wall and 14 232 s (4.0 CPU-hours) of user time, over the 30
-minutes and 2.5 CPU-hours that CI aims at (``ci_cost`` in ``signoff/pending``).
-The longest bench runs under that load are listed below against their
-time-outs; they are the span from a run folder's creation to its last file.
+OPEN (not signed off): its spec check failed only on rows of the pending list
+(jitter, lock_hold and the three flow rows), and each of its three planted
+faults failed its row. All 115 CTest cases passed. The run took 1080 s (18
+minutes) wall and 7068 s (2.0 CPU-hours) of user time, inside the 30 minutes
+and 2.5 CPU-hours that CI aims at. The longest bench runs under that load are
+listed below against their time-outs; they are the span from a run folder's
+creation to its last file.
 
 .. list-table::
    :header-rows: 1
@@ -1005,39 +1006,40 @@ time-outs; they are the span from a run folder's creation to its last file.
      - Longest run under load
      - Time-out
    * - loop
-     - 18.9 min (ff)
+     - 9.5 min (ff)
      - 40 min
-   * - model
-     - 15.2 min (ss)
-     - 20 min
    * - divider
-     - 7.8 min (tt, -40 °C)
+     - 8.1 min (ff, -40 °C)
      - 15 min
+   * - model
+     - 5.8 min (ss)
+     - 20 min
    * - postdiv
-     - 6.0 min (tt)
+     - 2.7 min (tt)
      - 15 min
    * - osc
-     - 5.6 min (ff, -40 °C)
+     - 2.0 min (ff, -40 °C)
      - 20 min
    * - pump
-     - 2.9 min a sample
+     - 1.2 min a sample
      - 10 min
    * - ring (drawn ring's configuration)
-     - 3.0 min, all six corner ends
+     - 1.2 min (ff, -40 °C)
      - 10 min
 
-The model bench (15.2 of 20 minutes) and the divider bench (7.8 of 15) are
-over half their time-outs under that load; the postdiv bench is now inside
-half. Against the run of e9a682d (40 minutes, 4.3 CPU-hours, exit 0), the
-divider and postdiv benches take their settings from runs of the ring alone
-(``doc/failures.rst`` 10.12), and the sign-off phase of the main configuration
-took 1738 s in place of 2060. The runs before, on b16fef5 (44 minutes, 5.1
-CPU-hours, exit 0) and on bc13059 and 72a2c75 (the model bench past its
-time-out at tt and ss), led to the cuts of ``doc/failures.rst`` 10.11. A run of
-commit 3d30419, with the two configurations side by side, failed: the ring's
-bench passed its 10-minute time-out at all six corner ends, and the model
-bench at tt and ss passed its own in the jitter runs, while the load average
-reached 33 on 8 cores.
+The divider bench at ff, -40 °C is just past half its time-out under that
+load (``ci_cost`` in ``signoff/pending``, ``doc/failures.rst`` 10.14), and every
+other bench is inside half. The divider's miscounts of the run of f2f62b1 are
+mended (``doc/failures.rst`` 10.13). That run and the earlier ones (f2f62b1:
+34 minutes, 4.0 CPU-hours; e9a682d: 40 minutes, 4.3 CPU-hours; b16fef5: 44
+minutes, 5.1 CPU-hours) were made on a slower machine. Commit e6ea1dc, which
+changes only the divider and its bench from f2f62b1 and makes the divider
+deck dearer, ran CI in 18 minutes on this one, so the times are not
+comparable with the run above. A run of commit 3d30419,
+with the two configurations side by side, failed: the ring's bench passed its
+10-minute time-out at all six corner ends, and the model bench at tt and ss
+passed its own in the jitter runs, while the load average reached 33 on 8
+cores.
 
 Not run yet: the controller's OpenROAD flow (rows route_violations,
 slack_slow and slack_fast). The detector, pump, filter and dividers are not

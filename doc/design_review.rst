@@ -329,10 +329,10 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
        transistor cycles in place of the whole transistor loop (failures 1.7),
        and the model bench's block and jitter runs are shorter (failures
        10.10 and 10.11); the divider and postdiv benches take their settings
-       from runs of the ring alone (failures 10.12). Not met: CI on the drawn
-       blocks took 34 minutes and 4.0 CPU-hours (commit f2f62b1, which failed
-       on the divider's slip, ``divider_slip``), and the model and divider
-       benches ran over half their time-outs.
+       from runs of the ring alone (failures 10.12). CI of c19d5a9 on a clean
+       clone took 18 minutes and 2.0 CPU-hours and exited 0. Not met: under
+       that load the divider bench at ff, -40 °C took 8.1 of its 15 minutes,
+       just past half its time-out (failures 10.14).
      - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
        section 8, and ``ci_cost`` in ``signoff/pending``.
    * - V2

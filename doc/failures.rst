@@ -788,5 +788,11 @@ values of N a divider and 45 spans where one run took 90. Alone at tt this
 halved the bench's time for the same CPU, but in CI (commit 7df68cf) the 24
 runs at once raised the divider's CPU time from 2295 to 3600 s and its time at
 ff, -40 °C to about 570 s, and the whole run from 7125 to 8972 CPU-seconds. The
-split was reverted. The bench stays just past half its time-out at that corner
-end, and ``ci_cost`` in ``signoff/pending`` says so.
+split was reverted. Integration settings were then measured on the same
+slowest deck at ff, -40 °C, three single runs side by side: ``abstol=1e-11``
+took 334 CPU-seconds, ``trtol=10`` 324 and ``xmu=0.45`` 305, each counting
+right, against 338 to 356 for the deck as it is. None was kept: the gains are
+under 15%, and the two that loosen the rule would need the ringing case of
+section 10.13 run again. In the CI run of c19d5a9 the bench at ff, -40 °C
+took about 487 s, 8.1 of its 15 minutes, and ``ci_cost`` in ``signoff/pending``
+records it.

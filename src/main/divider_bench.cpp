@@ -22,10 +22,10 @@ using namespace scuclk::model;
 namespace {
 
 // A span is four clock periods of the ring alone, stretched by this margin:
-// the deck's ring starts from a supply ramp and carries other loads on its
-// buffers, and ran from 1.1% slower to 2.1% faster than the ring alone in
-// the runs at tt and ss. A clock slower than the span allows would move an N
-// change into a checked period, so such a run is refused.
+// the deck's ring starts from a supply ramp, carries other loads on its
+// buffers and runs under damped integration, and ran 3.6 to 5.5% faster than
+// the ring alone at tt, ss and ff. A clock slower than the span allows would
+// move an N change into a checked period, so such a run is refused.
 constexpr double span_periods = 4;
 constexpr double span_margin  = 1.05;
 

@@ -21,15 +21,13 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit f2f62b1 described in the
-datasheet's section 8, which took 34 minutes and 4.0 CPU-hours, over the 30
-minutes and 2.5 CPU-hours that CI aims at (`ci_cost` in `signoff/pending`), and
-**failed**: the divider bench, now timed from runs of the ring alone, found the
-feedback divider miscounting at the ring's slowest setting at ss at both
-temperature ends (row divider_range, `divider_slip` in `signoff/pending`,
-`doc/failures.rst` 10.12). It ended `SIGNOFF PASS` on the drawn ring's
-configuration and `SIGNOFF FAIL` on the main one, whose other failures are on
-the pending list. The table is written by
+The figures below come from the CI run of commit c19d5a9 described in the
+datasheet's section 8, which took 18 minutes and 2.0 CPU-hours and exited 0.
+It ended `SIGNOFF PASS` on the drawn ring's configuration and `SIGNOFF OPEN`
+(not signed off) on the main one, whose failed rows (jitter, lock_hold and
+the three flow rows) are all on the pending list. Under that run's load the
+divider bench at ff, -40 °C took 8.1 of its 15 minutes, just past half its
+time-out (`ci_cost` in `signoff/pending`). The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
@@ -52,19 +50,19 @@ around the Verilated controller.
 | band_overlap | ≥ 10 % | 44.45 | 43.58 | 45.68 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.42 | 2.53 | model fitted to transistor block runs (extracted ring), bench model |
 | bandwidth_high | ≤ 4.0 MHz | 3.00 | 3.14 | 3.13 | model fitted to transistor block runs (extracted ring), bench model |
-| phase_margin | ≥ 55 deg | 62.47 | 59.59 | 62.78 | model fitted to transistor block runs (extracted ring), bench model |
+| phase_margin | ≥ 55 deg | 62.47 | 59.59 | 62.79 | model fitted to transistor block runs (extracted ring), bench model |
 | jitter | ≤ 15 ps | 23.83 | 22.62 | 19.79 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
 | lock_time | ≤ 30 us | 22.40 | 20.48 | 23.04 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 1 | 0 | model, bench model |
 | ripple_jitter | ≤ 25 ps | 123.5 | 125.7 | 109.2 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 80.85 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
-| lock | ≤ 200 ps | 80.85 | 75.40 | 84.78 | settling run, bench loop |
-| reference_spur | ≤ -32 dBc | -40.15 | -43.94 | -37.41 | settling run, bench loop |
-| static_phase_error | ≤ 120 ps | 7.10 | 13.47 | 24.49 | settling run, bench loop |
-| power | ≤ 14 mW | 5.88 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
-| model_agreement | ≤ 20 % | 11.99 | 9.86 | 12.14 | settling run against model, bench loop |
+| lock_typical | ≤ 200 ps | 80.98 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 80.98 | 75.42 | 85.41 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.14 | -43.94 | -37.39 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 7.14 | 13.60 | 24.51 | settling run, bench loop |
+| power | ≤ 14 mW | 5.90 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
+| model_agreement | ≤ 20 % | 11.97 | 9.87 | 12.27 | settling run against model, bench loop |
 | static_phase_error_mismatch | ≤ 120 ps | 59.01 | — | — | transistors, bench pump (worst of 30 samples) |
-| divider_range | ≤ 0 | 0 | 1 | 0 | transistors (extracted ring), bench divider (both temperature ends) |
+| divider_range | ≤ 0 | 0 | 0 | 0 | transistors (extracted ring), bench divider (both temperature ends) |
 | no_runt | ≥ 0.8 | 0.934 | 0.899 | 0.967 | transistors (extracted ring), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
 | logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
