@@ -1027,7 +1027,13 @@ creation to its last file.
      - 1.2 min (ff, -40 °C)
      - 10 min
 
-The divider bench at ff, -40 °C is just past half its time-out under that
+A second run on a clean clone of 5bcfd0e, which changes only documents and
+a comment from c19d5a9, gave the same figures and passed (exit 0) in 1275 s
+(21 minutes) wall and 8531 s (2.4 CPU-hours), with the loop bench at 12.8
+minutes and the divider bench at 10.0 minutes (ff, -40 °C) under its load,
+which shows how much the times move on this machine from run to run.
+
+The divider bench at ff, -40 °C is past half its time-out under that
 load (``ci_cost`` in ``signoff/pending``, ``doc/failures.rst`` 10.14), and every
 other bench is inside half. The divider's miscounts of the run of f2f62b1 are
 mended (``doc/failures.rst`` 10.13). That run and the earlier ones (f2f62b1:

@@ -330,9 +330,10 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
        and the model bench's block and jitter runs are shorter (failures
        10.10 and 10.11); the divider and postdiv benches take their settings
        from runs of the ring alone (failures 10.12). CI of c19d5a9 on a clean
-       clone took 18 minutes and 2.0 CPU-hours and exited 0. Not met: under
-       that load the divider bench at ff, -40 °C took 8.1 of its 15 minutes,
-       just past half its time-out (failures 10.14).
+       clone took 18 minutes and 2.0 CPU-hours and exited 0, and a rerun of
+       the same code 21 minutes and 2.4 CPU-hours. Not met: under that load
+       the divider bench at ff, -40 °C took 8.1 and 10.0 of its 15 minutes,
+       past half its time-out (failures 10.14).
      - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
        section 8, and ``ci_cost`` in ``signoff/pending``.
    * - V2

@@ -794,5 +794,5 @@ took 334 CPU-seconds, ``trtol=10`` 324 and ``xmu=0.45`` 305, each counting
 right, against 338 to 356 for the deck as it is. None was kept: the gains are
 under 15%, and the two that loosen the rule would need the ringing case of
 section 10.13 run again. In the CI run of c19d5a9 the bench at ff, -40 °C
-took about 487 s, 8.1 of its 15 minutes, and ``ci_cost`` in ``signoff/pending``
-records it.
+took about 487 s, 8.1 of its 15 minutes, and 599 s in a second run of the
+same code (5bcfd0e), and ``ci_cost`` in ``signoff/pending`` records it.
