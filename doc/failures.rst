@@ -781,18 +781,19 @@ tried as the cheaper mend, and they miscounted at tt, -40 °C (N = 14 counted
 
 In the CI run of e6ea1dc (clean clone, empty HOME, 8 cores) the divider bench
 at ff, -40 °C took about 460 s under the whole run's load, just past half of
-its 15-minute time-out. Its slowest deck alone took 338 CPU-seconds there,
-with 11 Newton iterations a time point against 5.5 at 125 °C; undamped, the
-same deck took 307. Each setting was then run in two parts side by side, three
-values of N a divider and 45 spans where one run took 90. Alone at tt this
-halved the bench's time for the same CPU, but in CI (commit 7df68cf) the 24
+its 15-minute time-out. Its slowest deck took 338 CPU-seconds there in that
+run, and 356 in a single run with 11 Newton iterations a time point against
+5.5 at 125 °C; undamped, the same deck took 307. Each setting was then run in two parts side by side, three
+values of N a divider and 45 spans where one run took 90. Alone at tt both
+temperature ends took 129 s for 736 CPU-seconds, the unsplit bench's CPU in
+CI, but in CI (commit 7df68cf) the 24
 runs at once raised the divider's CPU time from 2295 to 3600 s and its time at
 ff, -40 °C to about 570 s, and the whole run from 7125 to 8972 CPU-seconds. The
 split was reverted. Integration settings were then measured on the same
 slowest deck at ff, -40 °C, three single runs side by side: ``abstol=1e-11``
 took 334 CPU-seconds, ``trtol=10`` 324 and ``xmu=0.45`` 305, each counting
 right, against 338 to 356 for the deck as it is. None was kept: the gains are
-under 15%, and the two that loosen the rule would need the ringing case of
-section 10.13 run again. In the CI run of c19d5a9 the bench at ff, -40 °C
+under 15%, and each loosens the integration, so the ringing case of section
+10.13 would have to be run again. In the CI run of c19d5a9 the bench at ff, -40 °C
 took about 487 s, 8.1 of its 15 minutes, and 599 s in a second run of the
 same code (5bcfd0e), and ``ci_cost`` in ``signoff/pending`` records it.
