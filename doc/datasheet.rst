@@ -1031,7 +1031,10 @@ A second run on a clean clone of 5bcfd0e, which changes only documents and
 a comment from c19d5a9, gave the same figures and passed (exit 0) in 1275 s
 (21 minutes) wall and 8531 s (2.4 CPU-hours), with the loop bench at 12.8
 minutes and the divider bench at 10.0 minutes (ff, -40 °C) under its load,
-which shows how much the times move on this machine from run to run.
+which shows how much the times move on this machine from run to run. A third
+run, of c60c322 (documents only since), gave the same figures again and passed
+in 1369 s (23 minutes) wall and 9129 s of user time, 2.54 CPU-hours, over the
+2.5 that CI aims at, with the divider bench at 11.1 minutes.
 
 The divider bench at ff, -40 °C is past half its time-out under that
 load (``ci_cost`` in ``signoff/pending``, ``doc/failures.rst`` 10.14), and every

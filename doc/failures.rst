@@ -795,5 +795,5 @@ took 334 CPU-seconds, ``trtol=10`` 324 and ``xmu=0.45`` 305, each counting
 right, against 338 to 356 for the deck as it is. None was kept: the gains are
 under 15%, and each loosens the integration, so the ringing case of section
 10.13 would have to be run again. In the CI run of c19d5a9 the bench at ff, -40 °C
-took about 487 s, 8.1 of its 15 minutes, and 599 s in a second run of the
-same code (5bcfd0e), and ``ci_cost`` in ``signoff/pending`` records it.
+took about 487 s, 8.1 of its 15 minutes, 599 s and 664 s in two later runs of
+the same code (5bcfd0e and c60c322, the last at 2.54 CPU-hours in all), and ``ci_cost`` in ``signoff/pending`` records it.
