@@ -92,6 +92,8 @@ XMb1n  n1_b      n1        vss       vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 
 * 10.13). Each flip-flop samples at its clock's rising edge, as before:
 *   state2 <- not(state2 and (mod2_b or n2_b))   toggles, or holds high once
 *   mod2_b <- state2 or (mod3_b and n4)          active low while clk3 is high
+* Drive strength 1 throughout: each output sees at most three gate inputs
+* and the 1 fF clock wire.
 * toggle flip-flop, Q_N the next cell's clock
 Xt2    clk2      toggle2_d vss       vss vdd vdd state2 clk3 sky130_fd_sc_hd__dfxbp_1
 Xt2g   mod2_b    n2_b      state2    vss vss vdd vdd toggle2_d sky130_fd_sc_hd__o21ai_1
