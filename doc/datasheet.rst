@@ -1034,7 +1034,9 @@ minutes and the divider bench at 10.0 minutes (ff, -40 °C) under its load,
 which shows how much the times move on this machine from run to run. A third
 run, of c60c322 (documents only since), gave the same figures again and passed
 in 1369 s (23 minutes) wall and 9129 s of user time, 2.54 CPU-hours, over the
-2.5 that CI aims at, with the divider bench at 11.1 minutes.
+2.5 that CI aims at, with the divider bench at 11.1 minutes. A fourth, of
+9c03203 (a netlist comment since), passed in 1419 s (24 minutes) and 9460 s
+(2.63 CPU-hours), with the divider bench at 10.1 minutes.
 
 The divider bench at ff, -40 °C is past half its time-out under that
 load (``ci_cost`` in ``signoff/pending``, ``doc/failures.rst`` 10.14), and every

@@ -331,8 +331,8 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
        10.10 and 10.11); the divider and postdiv benches take their settings
        from runs of the ring alone (failures 10.12). CI of c19d5a9 on a clean
        clone took 18 minutes and 2.0 CPU-hours and exited 0, and a rerun of
-       the same code 21 and 23 minutes and 2.4 and 2.54 CPU-hours. Not met:
-       the last run passed 2.5 CPU-hours, and under its load the divider
+       the same code 21 to 24 minutes and 2.4 to 2.63 CPU-hours. Not met:
+       the later runs passed 2.5 CPU-hours, and under its load the divider
        bench at ff, -40 °C took 11.1 of its 15 minutes, past half its
        time-out (failures 10.14).
      - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
