@@ -5,11 +5,11 @@ BUILD   := build/cmake
 CONFIGS := signoff/scuclk_ring.toml signoff/scuclk.toml
 CORNER  ?= tt
 APT     := cmake g++ make
-TOOLS   := ngspice signoff verilator iverilog
+TOOLS   := ngspice signoff verilator iverilog yosys openroad
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := ring bias cmos_buffer
 
-.PHONY: all deps build gds extract loop loop-whole model osc logic unit signoff test pending behavioural plots clean
+.PHONY: all deps build gds extract loop loop-whole model osc logic flow crossings mismatch unit signoff test pending behavioural plots clean
 
 all: build gds
 
@@ -62,6 +62,23 @@ osc: build extract
 
 logic: build
 	bash tests/logic/run.sh
+
+# The controller through the kit's stock OpenROAD flow, into build/flow.
+flow: build
+	bash flow/run.sh
+
+# ============================================================================
+# Longer runs outside CI, with their results recorded in the datasheet
+# ============================================================================
+# Each block's shortest bench at the crossings of the specification's ranges
+# (slow and cold, fast and hot at low supply, passives against transistors):
+# 20 runs, about 30 CPU-minutes, three at a time.
+crossings: build extract
+	scripts/crossings.sh build/crossings
+
+# The pump bench at tt with 100 mismatch samples, where sign-off runs 30.
+mismatch: build
+	signoff sim signoff/scuclk.toml pump --corner tt --samples 100 --out build/mismatch
 
 behavioural: build
 	mkdir -p build/behavioural

@@ -351,22 +351,22 @@ named in the last column.
      - RTL, bench logic
    * - route_violations
      - ≤ 0
+     - 0
      - —
      - —
-     - —
-     - not built (bench flow)
+     - routed controller (OpenROAD flow, slow and fast Liberty), bench flow
    * - slack_slow
      - ≥ 0 ns
+     - 0.159
      - —
      - —
-     - —
-     - not built (bench flow)
+     - routed controller, ss_100C_1v60 with 5% derate, bench flow
    * - slack_fast
      - ≥ 0 ns
+     - 0.104
      - —
      - —
-     - —
-     - not built (bench flow)
+     - routed controller, ff_n40C_1v95 with 5% derate, bench flow
    * - park_settle
      - ≤ 2 mV
      - 0.434
@@ -702,47 +702,94 @@ point with the ring balanced failed at ss, 125 °C (``doc/failures.rst``
 -------------
 
 Each block's shortest bench was run once outside CI at the crossings that the
-specification's ranges allow: ss at -40 °C and 1.71 V (ssc), ff at 125 °C and
-1.71 V (ffh), ss transistors with low passives, and ff transistors with high
-passives. The results are listed below (transistors).
+specification's ranges allow, with the drawn blocks as extracted layout
+(``make crossings``, commit of section 7.1, transistors). The four crossings
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Name
+     - ssc
+     - ffh
+     - ssl
+     - ffp
+   * - Transistors
+     - ss
+     - ff
+     - ss
+     - ff
+   * - Passives
+     - high
+     - low
+     - low
+     - high
+   * - Supply, temperature
+     - 1.71 V, -40 °C
+     - 1.71 V, 125 °C
+     - 1.71 V, 125 °C
+     - 1.89 V, -40 °C
+
+The results are listed below against the rows of the signed-off corners.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 20 20 20 20
 
-   * - Block
+   * - Block (bench)
      - ssc
      - ffh
-     - ss, low passives
-     - ff, high passives
-   * - ring (osc)
-     - 223 / 1389 MHz, overlap 57%
-     - 465 / 1822 MHz, overlap 41%
-     - 357 / 1504 MHz, overlap 47%, local/chord 0.54 to 1.25
-     - 300 / 1545 MHz, overlap 41%
-   * - park driver
-     - met after mend (5.4 mV before)
-     - met
-     - met
-     - met after mend (14.7 mV before)
-   * - feedback divider
-     - no miscount
-     - no miscount
-     - no miscount
-     - met after mend (glitch at -40 °C before)
-   * - bias, pfd, pump, post-divider
-     - met
-     - met
-     - met
-     - met
+     - ssl
+     - ffp
+   * - ring, bias, buffers (osc): lowest and highest frequency, least
+       overlap
+     - 194 / 1349 MHz, 56%
+     - 439 / 1903 MHz, 47%
+     - 337 / 1445 MHz, 43%
+     - 260 / 1879 MHz, 52%
+   * - feedback divider (divider): miscounts of 22
+     - 0
+     - 0
+     - 0
+     - 6 at the slowest setting, 0 with gear or a third of the step
+   * - post-divider (postdiv): runts, narrowest pulse
+     - 0, 0.93
+     - 0, 0.87
+     - 0, 0.90
+     - 0, 1.00
+   * - detector, pump, filter (pump): static phase error, no mismatch
+     - 33.5 ps
+     - 34.1 ps
+     - 0.4 ps
+     - 37.4 ps
+   * - park driver (park): settling
+     - 0.33 mV
+     - 1.07 mV
+     - 0.37 mV
+     - 0.48 mV
 
-The ring's figures are for the ring of the first rework (section 8). At ss
-transistors with low passives the ring's tuning bends above about 0.9 V (local
-slope 0.54 of the tap chord at the top lock point), so the trim would set the
-loop gain far off there. This case is listed in ``signoff/pending``. The three
-cases mended were the park driver's slow recovery (failure 3.8) and the
-divider's hold race (failure 5.4), and the benches ``park`` and ``divider`` keep
-them at the signed-off corners.
+Every figure meets its row except the divider at ffp. There the deck's damped
+trapezoidal integration, at its step of a thirtieth of the 3.7 ns clock
+period, ran the ring 4.5% fast and dropped or added counts at N = 13 to 19.
+The same deck with gear integration counted every N (254 MHz clock), and so
+did the damped deck at a third of the step (264 MHz, against 260 MHz for the
+ring alone), so the divider counts and the deck's step is too coarse for that
+case (``doc/failures.rst`` 10.15, ``divider_deck_step`` in
+``signoff/pending``). The cmos_buffer runs inside the osc, divider and
+postdiv benches, and the loop filter inside the pump and park benches.
+
+At ssl the settled sweep of every band (``make osc`` at that corner) gives a
+local slope of 1.19 of the tap chord at the low tap and 0.79 at the high tap
+in band 0 (0.54 on the first ring), and 1.005 to 1.009 at the middle tap. The
+model bench at ssl, run outside CI, gives bandwidths of 1.50 to 3.23 MHz over
+its 90 trimmed lock points, against the 2.0 MHz of bandwidth_low, with the
+least at a lock point drifted from the other temperature end (N = 19, band 3,
+1.05 V), a phase margin of at least 60.8°, and 2 lock falls in its drift
+cases. At the lock points from reset the bandwidth is 2.18 to 3.23 MHz and
+the local slope 0.90 to 1.12 of the chord. These two misses belong to the
+band drift of section 5.3 and are listed in ``signoff/pending``
+(``crossing_runs``).
 
 6. Calibration and lock
 =======================
@@ -914,7 +961,78 @@ by writing 1 to them.
 A post-divide write moves the one-hot select at once, and the select is held
 in three flip-flops so that no decoder glitch reaches the post-divider. The
 controller is lint-clean in Verilator and maps in Yosys with no latch
-(``rtl/lint.sh``). It has not been taken through the OpenROAD flow yet.
+(``rtl/lint.sh``).
+
+7.1 Physical implementation
+---------------------------
+
+The controller is taken through the kit's stock OpenROAD flow for sky130hd
+by ``flow/run.sh`` (``make flow``, and the bench ``flow`` in sign-off):
+synthesis with Yosys's SystemVerilog reader, floorplan at 35% utilisation,
+placement, clock tree, global and detailed routing. The flow repairs and
+times two corners at once, the slow Liberty view ss_100C_1v60 and the fast
+view ff_n40C_1v95, with a 5% derate early and late on cells and nets, 0.1 ns
+of clock uncertainty and a hold margin of 0.1 ns. The constraints are in
+``flow/scuclk_ctrl.sdc`` and are summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Constraint
+   * - clk_ref
+     - 20 ns (50 MHz)
+   * - fb
+     - 4.5 ns (222 MHz), the fastest extracted ring (2188 MHz at ff,
+       -40 °C) over the smallest N
+   * - register port inputs
+     - 0.5 to 4 ns after clk_ref, driven by a buf_2
+   * - outputs
+     - 4 ns before clk_ref (lock 1 ns), 10 fF each
+   * - Gray counts, loss flag and its acknowledge
+     - into the first flop of a two-flop synchroniser, at most one fb
+       period from launch, no hold check
+   * - rst_n
+     - asynchronous assert, at most one fb period to the reset
+       synchronisers, no hold check
+   * - lock
+     - its fb-domain part at most one fb period to the port
+
+The lock port changes on either clock, so it must be read through a
+synchroniser. Nothing else is cut. The routed block holds 1874 cells, 211 of
+them flip-flops, in a die of 38,000 µm². The bench ``flow`` reads its figures
+from the flow's own reports: the violations from the detailed router's DRC
+report, checked against the router's last count in its log, and the worst
+setup and hold slack of every path group at each corner from OpenSTA on the
+final database with the flow's extracted parasitics. A report that is missing
+or cannot be read fails the bench, as does a final SDC that derates by less
+than 5%. The results of the CI run of section 8 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Figure
+     - Slow
+     - Fast
+     - Row
+   * - violations after detailed routing
+     - 0
+     -
+     - route_violations
+   * - worst setup slack
+     - 0.159 ns (fb)
+     - 2.946 ns
+     -
+   * - worst hold slack
+     - 0.236 ns
+     - 0.104 ns
+     -
+   * - worst of setup and hold
+     - 0.159 ns
+     - 0.104 ns
+     - slack_slow, slack_fast
 
 8. Verification
 ===============
@@ -973,6 +1091,11 @@ input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
      - Icarus reset test, directed controller cases, the self-checking bench
        around the model
      - logic_bench, logic_reset
+   * - flow
+     - command, no corners
+     - the controller through the OpenROAD flow, timed at the slow and fast
+       Liberty views (section 7.1)
+     - route_violations, slack_slow, slack_fast
 
 Six planted faults, each a patch applied to a copy, must turn a passing row
 into a failing one: the band units of a column spaced by the MIM-to-MIM rule
@@ -1052,9 +1175,8 @@ with the two configurations side by side, failed: the ring's bench passed its
 passed its own in the jitter runs, while the load average reached 33 on 8
 cores.
 
-Not run yet: the controller's OpenROAD flow (rows route_violations,
-slack_slow and slack_fast). The detector, pump, filter and dividers are not
-drawn, so their figures come from the schematic.
+The detector, pump, filter and dividers are not drawn, so their figures come
+from the schematic.
 
 9. Layout
 =========

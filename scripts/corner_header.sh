@@ -2,8 +2,10 @@
 # ------------------------------------------------------------------------------
 # corner_header.sh -- SKY130 model includes for one corner
 # ------------------------------------------------------------------------------
-# usage: corner_header.sh tt|ss|ff|ssc|ffh [vdd] [temp] > corner.spice
-# ssc (slow, cold) and ffh (fast, hot) are the crossing checks run outside CI.
+# usage: corner_header.sh tt|ss|ff|ssc|ffh|ssl|ffp [vdd] [temp] > corner.spice
+# ssc (slow, cold), ffh (fast, hot at low supply), ssl (slow transistors, low
+# passives) and ffp (fast transistors, high passives) are the crossing checks
+# run outside CI.
 set -euo pipefail
 corner=${1:?corner}
 combined=${PDK_ROOT:?PDK_ROOT must name the kit folder}/${PDK:-sky130A}/libs.tech/combined
@@ -14,6 +16,8 @@ case $corner in
   ff)  process=ff; rescap=res_low__cap_low;         vdd=1.89; temp=-40 ;;
   ssc) process=ss; rescap=res_high__cap_high;       vdd=1.71; temp=-40 ;;
   ffh) process=ff; rescap=res_low__cap_low;         vdd=1.71; temp=125 ;;
+  ssl) process=ss; rescap=res_low__cap_low;         vdd=1.71; temp=125 ;;
+  ffp) process=ff; rescap=res_high__cap_high;       vdd=1.89; temp=-40 ;;
   *) echo "corner_header.sh: unknown corner '$corner'" >&2; exit 2 ;;
 esac
 vdd=${2:-$vdd}

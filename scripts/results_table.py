@@ -45,6 +45,9 @@ rows = [
  ('divider_range','≤ 0','divider','miscounts',max,0,'tsf','transistors (extracted ring), bench divider (both temperature ends)'),
  ('no_runt','≥ 0.8','postdiv','min_pulse_ratio',min,3,'tsf','transistors (extracted ring), bench postdiv'),
  ('park_settle','≤ 2 mV','park','park_settle_mv',max,3,'tsf','transistors, bench park'),
+ ('route_violations','≤ 0','flow','drc_violations',max,0,'t','routed controller (OpenROAD flow, slow and fast Liberty), bench flow'),
+ ('slack_slow','≥ 0 ns','flow','slack_slow_ns',min,3,'t','routed controller, ss_100C_1v60 with 5% derate, bench flow'),
+ ('slack_fast','≥ 0 ns','flow','slack_fast_ns',min,3,'t','routed controller, ff_n40C_1v95 with 5% derate, bench flow'),
 ]
 cmap={'t':'tt','s':'ss','f':'ff'}
 md=[]; rst=[]

@@ -69,9 +69,9 @@ around the Verilated controller.
 | no_runt | ≥ 0.8 | 0.934 | 0.899 | 0.967 | transistors (extracted ring), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
 | logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
-| route_violations | ≤ 0 | — | — | — | not built (bench flow) |
-| slack_slow | ≥ 0 ns | — | — | — | not built (bench flow) |
-| slack_fast | ≥ 0 ns | — | — | — | not built (bench flow) |
+| route_violations | ≤ 0 | 0 | — | — | routed controller (OpenROAD flow, slow and fast Liberty), bench flow |
+| slack_slow | ≥ 0 ns | 0.159 | — | — | routed controller, ss_100C_1v60 with 5% derate, bench flow |
+| slack_fast | ≥ 0 ns | 0.104 | — | — | routed controller, ff_n40C_1v95 with 5% derate, bench flow |
 | park_settle | ≤ 2 mV | 0.434 | 0.487 | 0.429 | transistors, bench park |
 
 The drawn ring's configuration `signoff/scuclk_ring.toml` passed DRC (KLayout
@@ -86,9 +86,10 @@ Rows still open stand, with their reasons and best figures, in
 ## Set-up and use
 
 The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, cmake and g++,
-Verilator 5, Icarus Verilog 13, and the sign-off command `signoff`, which judges
-every row of the specification and runs the drawn blocks' DRC (KLayout and
-Magic), LVS (netgen) and extraction. The layout scripts need the Python of
+Verilator 5, Icarus Verilog 13, Yosys with its SystemVerilog reader, OpenROAD
+and the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off command
+`signoff`, which judges every row of the specification and runs the drawn
+blocks' DRC (KLayout and Magic), LVS (netgen) and extraction. The layout scripts need the Python of
 `$PYTHON_EXE` with the klayout module, and the plot scripts python3 with
 matplotlib.
 Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
@@ -103,11 +104,14 @@ installed when run as root):
 `make loop` runs the loop program outside sign-off, so it ends with its figures
 and exit status 0 whether or not they meet their rows; `make test` judges them.
 `make loop CORNER=ss` runs another corner, and `make model`, `make osc` and
-`make logic` run the other command benches the same way (`make osc` as the
+`make logic` and `make flow` (the controller through the OpenROAD flow) run the other command benches the same way (`make osc` as the
 settled nine-point sweep of every band, where sign-off runs the window ends
 and middle). `make loop-whole`
 runs the whole loop on transistors for 53 reference cycles (30 to 50
-CPU-minutes a corner), which CI does not run. `make behavioural` runs the
+CPU-minutes a corner), which CI does not run. `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges, and
+`make mismatch` the pump bench with 100 mismatch samples; their results are
+recorded in the datasheet (sections 5.9 and 5.6). `make behavioural` runs the
 behavioural loop that sized the run length of the loop bench.
 
 ## Layout of the repository
@@ -118,10 +122,11 @@ behavioural loop that sized the run length of the loop bench.
 | `src/` | measurement code and the transistor bench programs (`scuclk_loop`, `scuclk_osc`, `scuclk_divider`, `scuclk_postdiv`) |
 | `model/` | loop model, block measurements, linear analysis, jitter estimate, the bench `scuclk_model` and the logic bench `scuclk_logic` |
 | `rtl/` | SystemVerilog controller, one module a file, and its lint script |
+| `flow/` | OpenROAD flow settings, constraints and run script of the controller |
 | `benches/` | sign-off decks: pump and park run as they are, divider and postdiv through their commands |
 | `tests/` | CTest cases, planted faults (`tests/faults/`), Icarus tests and the logic bench command (`tests/logic/`) |
 | `benches/dev/` | development benches of each block, and the behavioural loop |
 | `layout/` | klayout.db scripts of the drawn blocks (ring, bias, cmos_buffer); `make gds` writes build/gds |
 | `signoff/` | sign-off configurations (main, and the drawn ring's analog one), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures |
-| `scripts/` | corner model header, plot generator |
+| `scripts/` | corner model header, single bench and deck runners, crossing runs, plot generator |
