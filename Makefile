@@ -9,7 +9,7 @@ TOOLS   := ngspice signoff verilator iverilog yosys openroad
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := ring bias cmos_buffer
 
-.PHONY: all deps build gds extract loop loop-whole model osc logic flow crossings mismatch unit signoff test pending behavioural plots clean
+.PHONY: all deps build gds extract loop loop-whole model osc logic flow crossings sweep mismatch unit signoff test pending behavioural plots clean
 
 all: build gds
 
@@ -76,9 +76,16 @@ flow: build
 crossings: build extract
 	scripts/crossings.sh build/crossings
 
+# Ten reference cycles of the whole loop on transistors at every N and
+# post-divide, at CORNER: 33 runs of 3 to 5 CPU-minutes, four at a time.
+DIVIDES      ?= 10 11 12 13 14 15 16 17 18 19 20
+POST_DIVIDES ?= 1 2 4
+sweep: build extract
+	scripts/sweep.sh $(CORNER) build/sweep/$(CORNER) "$(DIVIDES)" "$(POST_DIVIDES)"
+
 # The pump bench at tt with 100 mismatch samples, where sign-off runs 30.
 mismatch: build
-	signoff sim signoff/scuclk.toml pump --corner tt --samples 100 --out build/mismatch
+	signoff sim signoff/scuclk.toml pump --corner tt --samples 100 -j 4 --out build/mismatch
 
 behavioural: build
 	mkdir -p build/behavioural
@@ -97,6 +104,8 @@ plots: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_loop tt build/plots/loop > build/plots/loop.log
 	python3 scripts/plot_lock.py build/plots/loop doc/plots/lock_transient_tt.png
 	$(PYTHON) scripts/plot_layout.py build/gds/ring.gds doc/plots/ring_layout.png
+	bash flow/run.sh > build/plots/flow.log
+	$(PYTHON) scripts/plot_layout.py build/flow/results/sky130hd/scuclk_ctrl/base/6_final.gds doc/plots/controller_layout.png
 
 # ============================================================================
 # Tests

@@ -95,7 +95,8 @@ the same names.
      - loop controls
    * - lock
      - out
-     - lock flag (STATUS bit 0)
+     - lock flag (STATUS bit 0), gated by the fb-domain reference-loss flag,
+       so it is asynchronous to clk_ref and must be synchronised by its user
 
 3. Blocks
 =========
@@ -470,6 +471,11 @@ beside other workers' runs. It was not run at ff. The lock transient at tt is sh
 ``doc/plots/lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from
 the tt loop run of the CI run of section 8.
 
+.. figure:: plots/lock_transient_tt.png
+   :width: 90%
+
+   Lock transient at tt, 1 GHz (settling run and ten transistor cycles)
+
 5.3 Oscillator
 --------------
 
@@ -490,6 +496,11 @@ are in ``doc/plots/tuning_tt.png``, drawn by ``scripts/plot_tuning.py`` from
 ``scuclk_osc sweep`` run through ``scripts/run_bench.sh`` with the ring-point
 settings of commit 3d30419, which runs ngspice without sign-off's start-up
 file.
+
+.. figure:: plots/tuning_tt.png
+   :width: 90%
+
+   Tuning curves of the eight bands at tt, 25 °C (transistors, extracted ring)
 
 Pushing over 1.71 to 1.89 V at the mid tap is 18 to 26%/V on the drawn ring,
 3.2 to 4.7% over the range. At fixed band and control voltage the ring moves by
@@ -589,6 +600,11 @@ sine into the tails' gate gave a phase deviation within 0.1% of that predicted
 from the step's gain. The phase noise by source at tt is plotted in
 ``doc/plots/phase_noise_tt.png``, drawn by ``scripts/plot_phase_noise.py`` from
 the tt model run of the CI run of section 8.
+
+.. figure:: plots/phase_noise_tt.png
+   :width: 90%
+
+   Phase noise at 1 GHz by source at tt (model, estimate)
 
 The figures at 1 GHz, integrated from 10 kHz to 20 MHz, are listed below
 (model, estimate from the impulse sensitivity function and ``.noise``, bench
@@ -1106,7 +1122,20 @@ window (logic_bench), the fb-domain Gray counters on a synchronous reset
 (logic_reset), and the pump code bus declared in reverse (bandwidth_low). The
 post-divider and pump-code faults rerun long benches at every corner, so they
 run only with the release bars (``signoff run --release``), and CI runs the
-other four. The two release faults were not run on the drawn blocks.
+other four.
+
+``signoff run --release`` was run once on each configuration, on commit
+a32a600 (documents and scripts outside the benches changed since). On
+``signoff/scuclk_ring.toml`` it ended SIGNOFF PASS in 93 s, with the layout
+fault caught. On ``signoff/scuclk.toml`` it ended SIGNOFF FAIL (not signed
+off) in 1560 s wall and 9536 s of user time: its spec check passed 22 of 24
+rows, the flow rows among them, and failed jitter (23.8 ps at tt) and
+lock_hold (1 fall at ss), which stand in ``signoff/pending`` with three
+recorded attempts each but no ``out_of_reach`` record in the locked limits,
+so the release bars do not accept them. All five of its planted faults were
+caught, the two release faults included: the pump code bus reversed read a
+bandwidth of 0.39 MHz at ss against the 2.0 MHz of bandwidth_low, and the
+post-divider's ungated select a narrowest pulse of 0.718 at ff against 0.8.
 
 The figures of sections 5.1, 5.2, 5.5 and 9 come from one run of ``.ci/run`` on
 a clean clone of commit c19d5a9 with an empty HOME, on 8 cores, timed with
@@ -1223,6 +1252,19 @@ are listed below (extracted layout, ``signoff run signoff/scuclk_ring.toml``).
 
 The drawn ring is shown in ``doc/plots/ring_layout.png``, drawn by
 ``scripts/plot_layout.py`` from the built GDS.
+
+.. figure:: plots/ring_layout.png
+   :width: 60%
+
+   Drawn ring (46.35 × 24.64 µm)
+
+The routed controller is shown in ``doc/plots/controller_layout.png``, drawn
+by the same script from the flow's final GDS (194.9 × 194.9 µm).
+
+.. figure:: plots/controller_layout.png
+   :width: 60%
+
+   Routed controller (sky130hd cells)
 
 In the CI run of section 8, ``signoff run signoff/scuclk_ring.toml`` passed
 its drc (KLayout's deck and Magic's full rules), lvs (netgen) and pex checks on

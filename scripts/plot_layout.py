@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_layout.py -- ring layout picture and size
+# plot_layout.py -- layout picture and size of a drawn block
 # ------------------------------------------------------------------------------
 # Generator: run with $PYTHON_EXE, whose klayout module renders the picture.
-# Reads build/gds/ring.gds and writes doc/plots/ring_layout.png, and prints the
-# top cell's width, height and area in um.
+# Reads build/gds/ring.gds and writes doc/plots/ring_layout.png by default (the
+# controller's picture comes from the flow's 6_final.gds), and prints the top
+# cell's width, height and area in um.
 # usage: plot_layout.py [LAYOUT.gds [OUTPUT.png]]
 import os
 import sys

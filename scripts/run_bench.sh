@@ -16,18 +16,7 @@ shift 3
 mkdir -p "$rundir"
 rundir=$(cd "$rundir" && pwd)
 
-# corner header and blocks; the drawn blocks as extracted (make extract), as
-# sign-off simulates them
-"$root/scripts/corner_header.sh" "$corner" > "$rundir/header.spice"
-: > "$rundir/cells.spice"
-for cell in bias ring cmos_buffer; do
-  extracted=$root/build/extracted/$cell.spice
-  [ -f "$extracted" ] || { echo "run_bench.sh: no $extracted; run make extract" >&2; exit 1; }
-  cat "$extracted" >> "$rundir/cells.spice"
-done
-for cell in pfd charge_pump loop_filter feedback_divider post_divider; do
-  cat "$root/spice/$cell.spice" >> "$rundir/cells.spice"
-done
+"$root/scripts/corner_files.sh" "$corner" "$rundir"
 
 vdd=$(sed -n 's/^\.param vdd=//p' "$rundir/header.spice")
 temp=$(sed -n 's/^\.temp //p' "$rundir/header.spice")

@@ -16,16 +16,7 @@ command -v ngspice >/dev/null || { echo "run_deck.sh: ngspice not found" >&2; ex
 mkdir -p "$rundir/spice"
 rundir=$(cd "$rundir" && pwd)
 
-"$root/scripts/corner_header.sh" "$corner" > "$rundir/header.spice"
-: > "$rundir/cells.spice"
-for cell in bias ring cmos_buffer; do
-  extracted=$root/build/extracted/$cell.spice
-  [ -f "$extracted" ] || { echo "run_deck.sh: no $extracted; run make extract" >&2; exit 1; }
-  cat "$extracted" >> "$rundir/cells.spice"
-done
-for cell in pfd charge_pump loop_filter feedback_divider post_divider; do
-  cat "$root/spice/$cell.spice" >> "$rundir/cells.spice"
-done
+"$root/scripts/corner_files.sh" "$corner" "$rundir"
 
 name=$(basename "$deck")
 {

@@ -205,6 +205,40 @@ std::vector<int> edges_per_interval(const std::vector<double>& feedback_edges,
     return counts;
 }
 
+CycleCount count_cycles(const std::vector<double>& feedback_edges,
+                        const std::vector<double>& clock_edges,
+                        const std::vector<double>& output_edges,
+                        int divide, int post_divide)
+{
+    if (divide < 1 || post_divide < 1)
+        throw MeasureError("divide " + std::to_string(divide) + " with post-divide " +
+                           std::to_string(post_divide) + " gives no count");
+
+    CycleCount count;
+    count.ring = edges_per_interval(feedback_edges, clock_edges);
+    count.output = edges_per_interval(feedback_edges, output_edges);
+    for (int edges : count.output)
+        count.output_total += edges;
+    count.output_expected = double(divide) * count.ring.size() / post_divide;
+
+    auto [fewest, most] = std::minmax_element(count.ring.begin(), count.ring.end());
+    auto [output_fewest, output_most] = std::minmax_element(count.output.begin(), count.output.end());
+    const int per_interval = divide / post_divide;
+    if (*fewest != divide || *most != divide)
+        count.fault = "the divider counts " + std::to_string(*fewest) + " to " + std::to_string(*most) +
+                      " ring cycles, not " + std::to_string(divide);
+    else if (!(std::fabs(count.output_total - count.output_expected) < 1))
+        count.fault = "the output gives " + std::to_string(count.output_total) + " edges over " +
+                      std::to_string(count.ring.size()) + " intervals, not " +
+                      std::to_string(count.output_expected) + " (post-divide " +
+                      std::to_string(post_divide) + ")";
+    else if (divide % post_divide == 0 && (*output_fewest != per_interval || *output_most != per_interval))
+        count.fault = "the output gives " + std::to_string(*output_fewest) + " to " +
+                      std::to_string(*output_most) + " edges an interval, not " +
+                      std::to_string(per_interval) + " (post-divide " + std::to_string(post_divide) + ")";
+    return count;
+}
+
 double value_at(const std::vector<double>& time, const std::vector<double>& value, double when)
 {
     if (time.size() != value.size() || time.size() < 2)

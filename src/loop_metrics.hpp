@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstddef>
+#include <string>
 #include <vector>
 
 namespace scuclk {
@@ -76,6 +77,28 @@ HalfFrequencies half_frequencies(const std::vector<double>& edges);
 // edges, no output edge, or edges out of order or not finite throw.
 std::vector<int> edges_per_interval(const std::vector<double>& feedback_edges,
                                     const std::vector<double>& output_edges);
+
+// Counts of a closed run over its judged feedback intervals: ring cycles in
+// each interval from the divider's own clock, and output edges in each
+// interval and from the first feedback edge to the last. The counts are
+// right when every interval holds divide ring cycles and the output holds
+// divide x intervals / post_divide edges within less than one. Where divide
+// is a multiple of post_divide, every interval must also hold exactly
+// divide / post_divide output edges. Otherwise the output's count alternates
+// from interval to interval, so only its total is judged. Fewer than two
+// feedback edges, no clock or output edge, edges out of order or not finite,
+// or a divide or post-divide below one throw.
+struct CycleCount {
+    std::vector<int> ring;        // ring cycles in each interval
+    std::vector<int> output;      // output edges in each interval
+    int output_total = 0;
+    double output_expected = 0;
+    std::string fault;            // empty when the counts are right
+};
+CycleCount count_cycles(const std::vector<double>& feedback_edges,
+                        const std::vector<double>& clock_edges,
+                        const std::vector<double>& output_edges,
+                        int divide, int post_divide);
 
 // A waveform's value at a time, interpolated between its points. A time
 // outside the waveform, unequal lengths or a non-finite value throw.

@@ -26,6 +26,31 @@ std::vector<double> edges_every(double period, int count, double offset)
     return edges;
 }
 
+// Ring edges every nanosecond, with the divider's fb edge every divide ring
+// cycles and the output every post_divide, each behind the ring by its own
+// latency. Output edges start on ring cycle phase.
+struct DividedEdges {
+    std::vector<double> feedback, clock, output;
+};
+
+DividedEdges divided_edges(int divide, int post_divide, int intervals, int phase)
+{
+    const double ring = 1e-9;
+    const int cycles = divide * (intervals + 2);
+    DividedEdges edges;
+    edges.clock = edges_every(ring, cycles, 0.1e-9);
+    for (int k = 1; k <= intervals + 1; ++k)
+        edges.feedback.push_back(k * divide * ring + 0.35e-9);
+    for (int k = phase; k < cycles; k += post_divide)
+        edges.output.push_back(k * ring + 0.55e-9);
+    return edges;
+}
+
+CycleCount count_of(const DividedEdges& edges, int divide, int post_divide)
+{
+    return count_cycles(edges.feedback, edges.clock, edges.output, divide, post_divide);
+}
+
 // ============================================================================
 // Cases
 // ============================================================================
@@ -262,6 +287,89 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([] { edges_per_interval({0, 2e-9}, {}); }, "no output edge");
         expect_throws([] { edges_per_interval({2e-9, 1e-9}, {1e-9}); }, "feedback out of order");
         expect_throws([] { edges_per_interval({0, 2e-9}, {1e-9, NAN}); }, "output not a number");
+    }},
+    {"count_cycles_known", [] {
+        const std::vector<std::pair<int, int>> settings = {{20, 1}, {10, 2}, {16, 4}, {10, 4}, {13, 4}, {17, 2}};
+        for (const auto& setting : settings) {
+            const int divide = setting.first, post_divide = setting.second;
+            const std::string name = "N = " + std::to_string(divide) + ", P = " + std::to_string(post_divide);
+            auto count = count_of(divided_edges(divide, post_divide, 8, 1), divide, post_divide);
+            expect(count.fault.empty(), name + " judged right: " + count.fault);
+            expect(count.ring.size() == 8, name + ": eight intervals");
+            expect(std::all_of(count.ring.begin(), count.ring.end(), [&](int n) { return n == divide; }),
+                   name + ": divide ring cycles in every interval");
+            expect(count.output_total == 8 * divide / post_divide, name + ": output total");
+            expect_near(count.output_expected, 8.0 * divide / post_divide, 1e-12, name + ": output expected");
+        }
+
+        // N = 10, P = 4 alternates two and three output edges an interval
+        auto alternating = count_of(divided_edges(10, 4, 8, 0), 10, 4);
+        expect(alternating.fault.empty(), "N = 10, P = 4 judged right: " + alternating.fault);
+        auto [fewest, most] = std::minmax_element(alternating.output.begin(), alternating.output.end());
+        expect(*fewest == 2 && *most == 3, "N = 10, P = 4: two to three output edges an interval");
+        expect(alternating.output_total == 20, "N = 10, P = 4: twenty output edges over eight intervals");
+
+        // three intervals expect 7.5 output edges: 7 and 8 both pass, by phase
+        for (int phase : {0, 2}) {
+            auto odd = count_of(divided_edges(10, 4, 3, phase), 10, 4);
+            expect(odd.fault.empty(), "N = 10, P = 4, three intervals, phase " + std::to_string(phase) +
+                                          ": " + odd.fault);
+            expect(odd.output_total == (phase == 0 ? 7 : 8), "three intervals, phase " +
+                                                                  std::to_string(phase) + ": output total");
+        }
+    }},
+    {"count_cycles_wrong", [] {
+        auto judged_wrong = [](const DividedEdges& edges, int divide, int post_divide, const std::string& what) {
+            expect(!count_of(edges, divide, post_divide).fault.empty(), what + " passed");
+        };
+
+        // one output edge too many or too few
+        auto extra = divided_edges(20, 1, 8, 0);
+        extra.output.push_back(50.8e-9);
+        std::sort(extra.output.begin(), extra.output.end());
+        judged_wrong(extra, 20, 1, "N = 20, P = 1 with an extra output edge");
+        for (int post_divide : {2, 4}) {
+            auto missing = divided_edges(10, post_divide, 8, 0);
+            missing.output.erase(missing.output.begin() + 10);
+            judged_wrong(missing, 10, post_divide, "N = 10, P = " + std::to_string(post_divide) +
+                                                       " with a missing output edge");
+            auto added = divided_edges(10, post_divide, 8, 0);
+            added.output.push_back(60.9e-9);
+            std::sort(added.output.begin(), added.output.end());
+            judged_wrong(added, 10, post_divide, "N = 10, P = " + std::to_string(post_divide) +
+                                                     " with an extra output edge");
+        }
+
+        // one output edge moved across an fb edge: the total holds, an interval does not
+        auto moved = divided_edges(20, 1, 8, 0);
+        moved.output[39] = 40.4e-9;
+        judged_wrong(moved, 20, 1, "N = 20, P = 1 with 21 and 19 output edges in two intervals");
+
+        // a factor of two in the output or the ring
+        judged_wrong(divided_edges(10, 2, 8, 0), 10, 4, "output at P = 2 judged as P = 4");
+        judged_wrong(divided_edges(10, 4, 8, 0), 10, 2, "output at P = 4 judged as P = 2");
+        judged_wrong(divided_edges(10, 1, 8, 0), 20, 1, "ring at N = 10 judged as N = 20");
+        judged_wrong(divided_edges(20, 4, 8, 0), 10, 4, "ring at N = 20 judged as N = 10");
+
+        // the divider swallows one ring cycle
+        auto swallowed = divided_edges(10, 4, 8, 0);
+        swallowed.clock.erase(swallowed.clock.begin() + 35);
+        auto count = count_of(swallowed, 10, 4);
+        expect(!count.fault.empty() && count.fault.find("ring cycles") != std::string::npos,
+               "a swallowed ring cycle is judged as a miscount: " + count.fault);
+    }},
+    {"count_cycles_garbled", [] {
+        auto edges = divided_edges(10, 4, 8, 0);
+        expect_throws([&] { count_cycles({}, edges.clock, edges.output, 10, 4); }, "no feedback edge");
+        expect_throws([&] { count_cycles({10.35e-9}, edges.clock, edges.output, 10, 4); }, "one feedback edge");
+        expect_throws([&] { count_cycles(edges.feedback, {}, edges.output, 10, 4); }, "no clock edge");
+        expect_throws([&] { count_cycles(edges.feedback, edges.clock, {}, 10, 4); }, "no output edge");
+        expect_throws([&] { count_cycles({20e-9, 10e-9}, edges.clock, edges.output, 10, 4); },
+                      "feedback out of order");
+        expect_throws([&] { count_cycles(edges.feedback, edges.clock, {1e-9, NAN}, 10, 4); },
+                      "output not a number");
+        expect_throws([&] { count_cycles(edges.feedback, edges.clock, edges.output, 0, 4); }, "divide zero");
+        expect_throws([&] { count_cycles(edges.feedback, edges.clock, edges.output, 10, 0); }, "post-divide zero");
     }},
     {"value_at_known", [] {
         std::vector<double> time = {0, 1e-9, 3e-9};

@@ -9,6 +9,7 @@
 #include "waveform.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <functional>
 #include <future>
@@ -29,8 +30,20 @@ namespace {
 constexpr double reference_frequency = 50e6;
 constexpr double reference_period    = 1 / reference_frequency;
 constexpr int    divide_ratio        = 20;
-constexpr int    pump_code           = 10;
+constexpr int    pump_code           = 10;       // trim code at 1 GHz, kept at every N
 constexpr double target_frequency    = reference_frequency * divide_ratio;
+
+// Feedback divide and post-divide of the transistor runs. The sign-off bench
+// and the whole loop run at divide_ratio with post-divide 1, and the cycles
+// mode at any N and post-divide.
+struct Setting {
+    int divide = divide_ratio;
+    int post_divide = 1;
+
+    double ring_frequency() const { return reference_frequency * divide; }
+};
+constexpr int    divide_least        = 10;
+constexpr int    divide_most         = 20;
 
 constexpr double reference_edge      = 200e-12;  // 10-90 of the source
 constexpr double reference_impedance = 200;      // ohm
@@ -64,6 +77,7 @@ struct HeldLength {
 };
 constexpr HeldLength held_for_whole  = {140e-9, 70e-9, 7};
 constexpr HeldLength held_for_cycles = {50e-9, 25e-9, 3};
+constexpr int    held_edges_least    = 20;       // settled ring edges at divide_ratio
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
 constexpr double latency_from        = 5e-9;     // feedback edges before are not judged
 constexpr double latency_spread      = 4e-12;    // between the two judged latencies
@@ -291,17 +305,42 @@ std::string code_drivers(double vdd, double release)
     return text.str();
 }
 
+// Pins sel1, sel2 and sel4 of the post-divider, one-hot.
+std::string select_pins(int post_divide)
+{
+    switch (post_divide) {
+    case 1: return "vdd 0 0";
+    case 2: return "0 vdd 0";
+    case 4: return "0 0 vdd";
+    }
+    throw MeasureError("no post-divide of " + std::to_string(post_divide));
+}
+
+std::string loop_title(const Setting& setting)
+{
+    const double frequency = setting.ring_frequency();
+    char text[120];
+    if (frequency >= 1e9)
+        std::snprintf(text, sizeof text, "scuclk closed loop at %g GHz", frequency / 1e9);
+    else
+        std::snprintf(text, sizeof text, "scuclk closed loop at %g MHz", frequency / 1e6);
+    std::string title = text;
+    if (setting.post_divide != 1)
+        title += ", post-divide " + std::to_string(setting.post_divide);
+    return title;
+}
+
 // The ring's outputs and the divider's clock give the divider latency.
 const char* const loop_columns =
     "v(ref) v(xpll.fb) v(clk_out) v(xpll.xcore.vctrl) v(xpll.xcore.c1_top) i(vdd) "
     "v(xpll.xcore.xosc.ring_p) v(xpll.xcore.xosc.ring_n) v(xpll.xcore.xosc.clk_fb)";
 
-std::string loop_deck(const Corner& corner, int band, const OperatingPoint& point,
+std::string loop_deck(const Corner& corner, const Setting& setting, int band, const OperatingPoint& point,
                       const std::vector<double>& edges, double release, double stop,
                       const std::string& table)
 {
     std::ostringstream deck;
-    deck << header(corner, "scuclk closed loop at 1 GHz")
+    deck << header(corner, loop_title(setting))
          << ".include " << corner.root << "/spice/scuclk.spice\n"
          << ".include " << standard_cell_spice() << "\n\n"
          << "Vdd      vdd      0  {vdd}\n"
@@ -311,7 +350,8 @@ std::string loop_deck(const Corner& corner, int band, const OperatingPoint& poin
          << "Cwref    ref 0 50f\n\n"
          << "Xpll ref clk_out vdd" << bits(band, 3, "vdd", "0")
          << code_pins(pump_code, 4, "icp") << " " << trim_pins
-         << bits(divide_ratio, 5, "vdd", "0") << " vdd 0 0 vdd 0 scuclk\n\n"
+         << bits(setting.divide, 5, "vdd", "0") << " " << select_pins(setting.post_divide)
+         << " vdd 0 scuclk\n\n"
          << code_drivers(corner.vdd, release) << "\n"
          << "Xload1 clk_out 0 0 vdd_load vdd_load load1 sky130_fd_sc_hd__clkbuf_16\n"
          << "Xload2 clk_out 0 0 vdd_load vdd_load load2 sky130_fd_sc_hd__clkbuf_16\n"
@@ -372,7 +412,7 @@ double ring_frequency(const Corner& corner, int band, double control, double est
 
 struct HeldRun {
     double control;
-    double frequency;                    // settled, at the output
+    double frequency;                    // settled ring frequency
     std::vector<double> feedback_edges;  // every one in the run
     double reference_delay;
     double latency;                      // ring crossing to fb rise
@@ -397,21 +437,26 @@ double held_latency(const Table& table, double vdd)
 }
 
 // The closed-loop deck from one preset with the pump code held at zero, so
-// the reference moves no charge.
-HeldRun held_run(const Corner& corner, int band, double control, const HeldLength& length,
-                 const std::string& name)
+// the reference moves no charge. At post-divide 1 the ring frequency is read
+// at the output, as the sign-off bench reads it. A divided output gives too
+// few edges in the settled part, so the divider's clock is read instead.
+HeldRun held_run(const Corner& corner, const Setting& setting, int band, double control,
+                 const HeldLength& length, const std::string& name)
 {
     std::vector<double> edges;
     for (double edge = held_first_edge; edge < length.run; edge += reference_period)
         edges.push_back(edge);
     OperatingPoint point = operating_point(corner, band, control, name + "_point");
-    run_ngspice(corner, name, loop_deck(corner, band, point, edges, no_release, length.run, name + ".txt"));
+    run_ngspice(corner, name, loop_deck(corner, setting, band, point, edges, no_release, length.run,
+                                        name + ".txt"));
     Table table = Table::read(corner.folder + "/" + name + ".txt");
 
-    auto output = edges_after(table, "v(clk_out)", corner.vdd, length.settled_from);
-    if (output.size() < 20)
-        throw MeasureError("the held loop gave " + std::to_string(output.size()) +
-                           " output edges in its settled part");
+    const char* column = setting.post_divide == 1 ? "v(clk_out)" : "v(xpll.xcore.xosc.clk_fb)";
+    auto output = edges_after(table, column, corner.vdd, length.settled_from);
+    const std::size_t least = held_edges_least * setting.divide / divide_ratio;
+    if (output.size() < least)
+        throw MeasureError("the held loop gave " + std::to_string(output.size()) + " edges at " + column +
+                           " in its settled part, fewer than " + std::to_string(least));
     auto settled = settled_frequency(output, "the held loop");
 
     auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
@@ -434,14 +479,16 @@ HeldRun held_run(const Corner& corner, int band, double control, const HeldLengt
 // interpolation, edges included, when their dividers left power-up on the
 // same ring edge. A ring cycle between them shows as an offset of the edge
 // differences that does not shrink towards time zero.
-bool same_divider_phase(const HeldRun& low, const HeldRun& high)
+bool same_divider_phase(const HeldRun& low, const HeldRun& high, double ring_frequency)
 {
     double offset = divider_phase_offset(low.feedback_edges, high.feedback_edges);
-    return std::fabs(offset) < divider_phase_limit / target_frequency;
+    return std::fabs(offset) < divider_phase_limit / ring_frequency;
 }
 
-Preset find_preset(const Corner& corner, const HeldLength& length)
+// The search starts at most together ngspice runs side by side (two or three).
+Preset find_preset(const Corner& corner, const Setting& setting, const HeldLength& length, int together)
 {
+    const double target = setting.ring_frequency();
     // band whose middle lies nearest the target (frequency falls as band rises)
     const double middle = 0.5 * (window_low + window_high);
     double scale = 1;
@@ -455,21 +502,23 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
         return at_middle[band];
     };
 
-    // The search starts at band 3 and nearly always needs bands 1 and 2, so
-    // those three go side by side. Their results scale the later estimates.
+    // The search starts at band 3 and at 1 GHz nearly always needs bands 1
+    // and 2, so those three go side by side. Band 2 scales the later
+    // estimates. With two runs at once, band 1 waits until the search needs it.
     {
+        std::vector<int> first_bands = together >= 3 ? std::vector<int>{1, 2, 3} : std::vector<int>{2, 3};
         std::vector<std::future<double>> first;
-        for (int band : {1, 2, 3})
+        for (int band : first_bands)
             first.push_back(std::async(std::launch::async, ring, band, middle));
-        for (int band : {1, 2, 3})
-            at_middle[band] = first[band - 1].get();
+        for (std::size_t k = 0; k < first_bands.size(); ++k)
+            at_middle[first_bands[k]] = first[k].get();
         scale = at_middle[2] / model::first_guess(2, middle);
     }
     int band = 3;
-    int direction = middle_frequency(band) > target_frequency ? 1 : -1;
+    int direction = middle_frequency(band) > target ? 1 : -1;
     while (band + direction >= 0 && band + direction <= 7) {
-        double here = std::fabs(std::log(middle_frequency(band) / target_frequency));
-        double next = std::fabs(std::log(middle_frequency(band + direction) / target_frequency));
+        double here = std::fabs(std::log(middle_frequency(band) / target));
+        double next = std::fabs(std::log(middle_frequency(band + direction) / target));
         if (next >= here)
             break;
         band += direction;
@@ -482,15 +531,15 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
         double low = ring(band, window_low);
         double mid = middle_frequency(band);
         double high = window_top.get();
-        if (target_frequency < low && band < 7) {
+        if (target < low && band < 7) {
             ++band;
-        } else if (target_frequency > high && band > 0) {
+        } else if (target > high && band > 0) {
             --band;
-        } else if (low <= target_frequency && target_frequency <= high) {
+        } else if (low <= target && target <= high) {
             preset.band = band;
-            preset.control = target_frequency < mid
-                ? window_low + (target_frequency - low) / (mid - low) * (middle - window_low)
-                : middle + (target_frequency - mid) / (high - mid) * (window_high - middle);
+            preset.control = target < mid
+                ? window_low + (target - low) / (mid - low) * (middle - window_low)
+                : middle + (target - mid) / (high - mid) * (window_high - middle);
         } else {
             break;
         }
@@ -501,13 +550,13 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
     // A pair of held runs at once, a little apart, then a secant on the two
     // nearest the target until one lands or two bracket it on the same
     // divider phase.
-    auto miss = [](const HeldRun& run) { return run.frequency / target_frequency - 1; };
+    auto miss = [target](const HeldRun& run) { return run.frequency / target - 1; };
     auto nearer = [&](const HeldRun& a, const HeldRun& b) { return std::fabs(miss(a)) < std::fabs(miss(b)); };
     double probe = preset.control + held_probe > window_high ? -held_probe : held_probe;
-    auto second = std::async(std::launch::async, held_run, std::cref(corner), preset.band,
+    auto second = std::async(std::launch::async, held_run, std::cref(corner), std::cref(setting), preset.band,
                              preset.control + probe, std::cref(length), std::string("preset_held_1"));
     std::vector<HeldRun> runs;
-    runs.push_back(held_run(corner, preset.band, preset.control, length, "preset_held_0"));
+    runs.push_back(held_run(corner, setting, preset.band, preset.control, length, "preset_held_0"));
     runs.push_back(second.get());
 
     for (;;) {
@@ -533,13 +582,13 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
         const HeldRun* high = nullptr;
         for (const auto& a : runs)
             for (const auto& b : runs)
-                if (miss(a) < 0 && miss(b) > 0 && same_divider_phase(a, b) &&
+                if (miss(a) < 0 && miss(b) > 0 && same_divider_phase(a, b, target) &&
                     (!low || b.control - a.control < high->control - low->control)) {
                     low = &a;
                     high = &b;
                 }
         if (low) {
-            double weight = (target_frequency - low->frequency) / (high->frequency - low->frequency);
+            double weight = (target - low->frequency) / (high->frequency - low->frequency);
             std::size_t count = std::min(low->feedback_edges.size(), high->feedback_edges.size());
             preset.control = low->control + weight * (high->control - low->control);
             for (std::size_t k = 0; k < count; ++k)
@@ -559,8 +608,8 @@ Preset find_preset(const Corner& corner, const HeldLength& length)
         double slope = (best.frequency - next.frequency) / (best.control - next.control);
         if (!(slope > 0))
             throw MeasureError("the held loop does not rise with the preset");
-        double control = best.control + (target_frequency - best.frequency) / slope;
-        runs.push_back(held_run(corner, preset.band, control, length,
+        double control = best.control + (target - best.frequency) / slope;
+        runs.push_back(held_run(corner, setting, preset.band, control, length,
                                 "preset_held_" + std::to_string(runs.size())));
     }
 }
@@ -738,12 +787,20 @@ std::vector<PhaseSample> before_step(const std::vector<PhaseSample>& samples,
 // Ten cycles on transistors
 // ============================================================================
 // The whole loop on transistors from the preset, released before its first
-// judged cycle. The report is returned, since the run goes on beside others. It must count twenty ring cycles a reference cycle and
-// charge C1 while the reference leads, discharge it while it lags. C1 is
-// read a quarter cycle before each reference edge, with the pump idle.
-std::string transistor_run(const Corner& corner, const Preset& preset)
-{
+// judged cycle. The report and the counts are handed back in run, since the
+// run goes on beside others in the sign-off bench. The divider must count N
+// ring cycles a reference cycle, the output must give N / P edges a
+// reference cycle, and the pump must charge C1 while the reference leads and
+// discharge it while it lags. C1 is read a quarter cycle before each
+// reference edge, with the pump idle.
+struct CyclesRun {
     std::string report;
+    CycleCount count;
+};
+
+void transistor_run(const Corner& corner, const Setting& setting, const Preset& preset, CyclesRun& run)
+{
+    std::string& report = run.report;
     auto say = [&report](const char* format, auto... values) {
         char line[200];
         std::snprintf(line, sizeof line, format, values...);
@@ -762,7 +819,7 @@ std::string transistor_run(const Corner& corner, const Preset& preset)
     const double release = edges[first_judged] - reference_period / 2;
     OperatingPoint point = operating_point(corner, preset.band, preset.control, "cycles_point");
     report += "ten cycles on transistors: started from " + describe(point) + "\n";
-    run_ngspice(corner, "cycles", loop_deck(corner, preset.band, point, edges, release, stop, "cycles.txt"));
+    run_ngspice(corner, "cycles", loop_deck(corner, setting, preset.band, point, edges, release, stop, "cycles.txt"));
     Table table = Table::read(corner.folder + "/cycles.txt");
     auto samples = loop_phase(table, corner.vdd, stop, "v(xpll.fb)");
     write_trace(corner.folder + "/cycles_phase_error.txt", samples,
@@ -774,20 +831,23 @@ std::string transistor_run(const Corner& corner, const Preset& preset)
     if (!(start_error <= held_limit))
         throw MeasureError("the ten cycles do not start in lock: " + std::to_string(start_error * 1e12) + " ps");
 
-    // ring cycles a reference cycle, at the output (post-divide 1)
+    // ring cycles a reference cycle at the divider's clock, output edges at clk_out
+    auto rising = [&](const char* column) {
+        return crossings(table.time(), table.column(column), corner.vdd / 2, Edge::rising);
+    };
     std::vector<double> feedback;
-    for (double t : crossings(table.time(), table.column("v(xpll.fb)"), corner.vdd / 2, Edge::rising))
+    for (double t : rising("v(xpll.fb)"))
         if (t >= edges[first_judged] - reference_period / 2)
             feedback.push_back(t);
-    auto counts = edges_per_interval(feedback, crossings(table.time(), table.column("v(clk_out)"),
-                                                         corner.vdd / 2, Edge::rising));
+    run.count = count_cycles(feedback, rising("v(xpll.xcore.xosc.clk_fb)"), rising("v(clk_out)"),
+                             setting.divide, setting.post_divide);
+    const auto& counts = run.count.ring;
     if (counts.size() < std::size_t(transistor_cycles - first_judged))
         throw MeasureError("the ten cycles gave " + std::to_string(counts.size()) + " feedback intervals");
     auto [fewest, most] = std::minmax_element(counts.begin(), counts.end());
     say("cycles_count_min = %d\ncycles_count_max = %d\n", *fewest, *most);
-    if (*fewest != divide_ratio || *most != divide_ratio)
-        throw MeasureError("the divider counts " + std::to_string(*fewest) + " to " +
-                           std::to_string(*most) + " ring cycles, not " + std::to_string(divide_ratio));
+    if (!run.count.fault.empty())
+        throw MeasureError(run.count.fault);
 
     // correction: C1 up while the reference leads, down while it lags
     const auto& time = table.time();
@@ -806,7 +866,6 @@ std::string transistor_run(const Corner& corner, const Preset& preset)
 
     double power = -corner.vdd * time_average(time, table.column("i(vdd)"), edges[first_judged], edges.back());
     say("power over the ten cycles (transistors, run cycles)\npower_mw = %.3f\n", power * 1e3);
-    return report;
 }
 
 // ============================================================================
@@ -1015,7 +1074,8 @@ int run_bench(bool whole)
                 corner.name.c_str(), corner.vdd, corner.temp, divide_ratio, pump_code,
                 whole ? "whole loop on transistors" : "settling run and ten cycles on transistors");
 
-    Preset preset = find_preset(corner, whole ? held_for_whole : held_for_cycles);
+    const Setting setting;
+    Preset preset = find_preset(corner, setting, whole ? held_for_whole : held_for_cycles, 3);
     std::printf("preset_band = %d\npreset_vctrl_v = %.4f\n", preset.band, preset.control);
 
     // the model's block runs go on beside the transistor run
@@ -1027,7 +1087,7 @@ int run_bench(bool whole)
         const double release = edges[whole_schedule.release] - reference_period / 2;
         OperatingPoint point = operating_point(corner, preset.band, preset.control, "loop_point");
         std::printf("closed loop: started from %s\n", describe(point).c_str());
-        run_ngspice(corner, "loop", loop_deck(corner, preset.band, point, edges, release, stop, "loop.txt"));
+        run_ngspice(corner, "loop", loop_deck(corner, setting, preset.band, point, edges, release, stop, "loop.txt"));
         Table table = Table::read(corner.folder + "/loop.txt");
         auto params = parameters.get();
         judge_closed_run(corner, table, edges, stop, "v(xpll.fb)", "the whole loop on transistors (run loop)",
@@ -1035,7 +1095,9 @@ int run_bench(bool whole)
         return 0;
     }
 
-    auto cycles = std::async(std::launch::async, transistor_run, std::cref(corner), std::cref(preset));
+    CyclesRun cycles_run;
+    auto cycles = std::async(std::launch::async, transistor_run, std::cref(corner), std::cref(setting),
+                             std::cref(preset), std::ref(cycles_run));
     double input_capacitance = ring_input_capacitance(corner, preset.band, preset.control);
     auto params = parameters.get();
 
@@ -1063,8 +1125,55 @@ int run_bench(bool whole)
                      "the settling run (transistor detector, pump, filter and bias; behavioural oscillator "
                      "and dividers; run settling)",
                      false, params, preset.band, settling_schedule);
-    std::fputs(cycles.get().c_str(), stdout);
+    cycles.get();
+    std::fputs(cycles_run.report.c_str(), stdout);
     return 0;
+}
+
+// ============================================================================
+// Ten cycles alone
+// ============================================================================
+// The preset search and the ten cycles on transistors at any N and
+// post-divide, with no settling run and no model. The report is printed
+// before a failed check is passed on, so a sweep keeps the figures of a
+// failing setting.
+int run_cycles(const Setting& setting)
+{
+    Corner corner = Corner::from_environment();
+    std::printf("loop bench at %s: %.2f V, %.0f C, N = %d, post-divide %d, code %d, "
+                "ten cycles on transistors alone\n",
+                corner.name.c_str(), corner.vdd, corner.temp, setting.divide, setting.post_divide, pump_code);
+    std::printf("cycles_divide_ratio = %d\ncycles_post_divide = %d\n", setting.divide, setting.post_divide);
+
+    Preset preset = find_preset(corner, setting, held_for_cycles, 2);
+    std::printf("preset_band = %d\npreset_vctrl_v = %.4f\n", preset.band, preset.control);
+
+    CyclesRun run;
+    auto print = [&run] {
+        std::fputs(run.report.c_str(), stdout);
+        if (!run.count.output.empty())
+            std::printf("output edges over the judged cycles (transistors, run cycles)\n"
+                        "cycles_output_edges = %d\ncycles_output_expected = %.1f\n",
+                        run.count.output_total, run.count.output_expected);
+    };
+    try {
+        transistor_run(corner, setting, preset, run);
+    } catch (...) {
+        print();
+        throw;
+    }
+    print();
+    return 0;
+}
+
+// A whole number of up to three digits, or nothing.
+bool parse_whole(const std::string& text, int& value)
+{
+    auto digit = [](unsigned char c) { return std::isdigit(c) != 0; };
+    if (text.empty() || text.size() > 3 || !std::all_of(text.begin(), text.end(), digit))
+        return false;
+    value = std::stoi(text);
+    return true;
 }
 
 // Measures a table written by another deck with the same columns, less
@@ -1099,10 +1208,17 @@ int main(int argc, char** argv)
             return run_bench(false);
         if (argc == 2 && std::string(argv[1]) == "whole")
             return run_bench(true);
+        Setting setting;
+        if (argc == 4 && std::string(argv[1]) == "cycles" && parse_whole(argv[2], setting.divide) &&
+            parse_whole(argv[3], setting.post_divide) && setting.divide >= divide_least &&
+            setting.divide <= divide_most &&
+            (setting.post_divide == 1 || setting.post_divide == 2 || setting.post_divide == 4))
+            return run_cycles(setting);
         if ((argc == 4 || argc == 5) && std::string(argv[1]) == "measure")
             return run_measure(argv[2], std::stod(argv[3]), argc == 5 ? std::stod(argv[4]) : NAN);
         std::fprintf(stderr, "usage: scuclk_loop            (bench, from the SIGNOFF_* environment)\n"
                              "       scuclk_loop whole      (the whole loop on transistors instead)\n"
+                             "       scuclk_loop cycles N P (ten cycles on transistors alone, N 10 to 20, P 1, 2 or 4)\n"
                              "       scuclk_loop measure TABLE VDD [STEP_EDGE]\n");
         return 2;
     } catch (const std::exception& error) {
