@@ -467,7 +467,86 @@ bias and buffers (single-bench runs of commit a197920, before the drift check),
 gave a lock error of 57.7 and 54.1 ps, a static phase error of 21.0 and
 46.3 ps, a spur of -42.7 and -55.2 dBc, 5.90 and 5.54 mW and a model agreement
 of 13.5 and 14.6%. They took 40 and 28 minutes wall and 51 and 35 CPU-minutes
-beside other workers' runs. It was not run at ff. The lock transient at tt is shown in
+beside other workers' runs. It was not run at ff.
+
+``make sweep`` runs the preset search and the ten transistor cycles of the
+bench at every N from 10 to 20 and every post-divide (``scuclk_loop cycles N
+P``), with the pump at its 1 GHz code of 10. Each run must count N ring
+cycles in every reference cycle at the divider's clock, give N × 8 / P output
+edges over the eight judged cycles (N / P in each where P divides N), and
+correct with the right sign. At tt all 33 runs passed (commit ffbd79d,
+extracted ring, bias and buffers, 1969 s wall and 8882 CPU-seconds, four runs
+at a time). The power over the ten cycles is listed below for post-divide 1,
+2 and 4, and the C1 moves while the reference leads and lags were +0.87 to
++0.97 mV and -1.43 to -1.52 mV at every setting. The sweep was not run at ss
+or ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 10 10 10 10 10
+
+   * - N
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+     - 17
+     - 18
+     - 19
+     - 20
+   * - band
+     - 5
+     - 5
+     - 4
+     - 4
+     - 4
+     - 3
+     - 3
+     - 3
+     - 2
+     - 2
+     - 2
+   * - P = 1, mW
+     - 4.93
+     - 5.38
+     - 5.00
+     - 5.38
+     - 5.78
+     - 5.25
+     - 5.59
+     - 5.93
+     - 5.34
+     - 5.61
+     - 5.90
+   * - P = 2, mW
+     - 4.82
+     - 5.27
+     - 4.87
+     - 5.24
+     - 5.63
+     - 5.09
+     - 5.42
+     - 5.74
+     - 5.15
+     - 5.41
+     - 5.68
+   * - P = 4, mW
+     - 4.77
+     - 5.21
+     - 4.81
+     - 5.17
+     - 5.56
+     - 5.01
+     - 5.33
+     - 5.65
+     - 5.05
+     - 5.31
+     - 5.58
+
+The lock transient at tt is shown in
 ``doc/plots/lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from
 the tt loop run of the CI run of section 8.
 
@@ -671,7 +750,12 @@ over one 0.6 µs run, and a line fitted to the net charge per cycle against the
 offset over cycles 10 to 29 (-70 to +63 ps) gives the offset that nulls it.
 Halving the largest time step from 100 to 50 ps moved the figure of one
 sample at tt by 1.9 ps (earlier 0.9 µs run), which is its numerical
-uncertainty. The bench ``park`` moves the park driver between the taps
+uncertainty. ``make mismatch`` runs the same bench with 100 samples at tt
+outside CI (commit a32a600, 523 s wall, 1798 CPU-seconds, transistors): the
+nulling offset has a mean of -14.4 ps and a standard deviation of 15.9 ps,
+its magnitude lies between 0.7 and 59.0 ps (sample 26, the worst of the 30
+that CI runs too), and every sample meets the 120 ps of
+static_phase_error_mismatch. The bench ``park`` moves the park driver between the taps
 as the gain trim does and reports the largest distance of vctrl from the tap
 320 to 480 ns after each move, when the next count window opens (design review
 R4). The bias starts during a 5 µs supply ramp at every corner
