@@ -1221,18 +1221,19 @@ caught, the two release faults included: the pump code bus reversed read a
 bandwidth of 0.39 MHz at ss against the 2.0 MHz of bandwidth_low, and the
 post-divider's ungated select a narrowest pulse of 0.718 at ff against 0.8.
 
-The figures of sections 5.1, 5.2, 5.5 and 9 come from one run of ``.ci/run`` on
-a clean clone of commit c19d5a9 with an empty HOME, on 8 cores, timed with
+The figures of sections 5.1, 5.2, 5.5, 7.1 and 9, and the plots of the lock
+transient and the phase noise, come from one run of ``.ci/run`` on a clean
+clone of commit 6d2b20f with an empty HOME, on 8 cores, timed with
 ``/usr/bin/time``. It passed (exit 0). ``signoff run signoff/scuclk_ring.toml``
 ended SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner
 ends) and fault checks passed. ``signoff run signoff/scuclk.toml`` ended SIGNOFF
-OPEN (not signed off): its spec check failed only on rows of the pending list
-(jitter, lock_hold and the three flow rows), and each of its three planted
-faults failed its row. All 115 CTest cases passed. The run took 1080 s (18
-minutes) wall and 7068 s (2.0 CPU-hours) of user time, inside the 30 minutes
-and 2.5 CPU-hours that CI aims at. The longest bench runs under that load are
-listed below against their time-outs; they are the span from a run folder's
-creation to its last file.
+OPEN (not signed off): its spec check passed 22 of 24 rows and failed only
+jitter and lock_hold, which are on the pending list, and each of its three
+planted faults failed its row. All 128 CTest cases passed. The run took
+1344 s (22 minutes) wall and 8405 s (2.33 CPU-hours) of user time, inside the
+30 minutes and 2.5 CPU-hours that CI aims at. The longest bench runs under
+that load are listed below against their time-outs; they are the span from a
+run folder's creation to its last file.
 
 .. list-table::
    :header-rows: 1
@@ -1242,47 +1243,47 @@ creation to its last file.
      - Longest run under load
      - Time-out
    * - loop
-     - 9.5 min (ff)
+     - 11.2 min (ff)
      - 40 min
    * - divider
-     - 8.1 min (ff, -40 °C)
+     - 8.5 min (ff, -40 °C)
      - 15 min
    * - model
-     - 5.8 min (ss)
+     - 6.8 min (ss)
      - 20 min
+   * - flow
+     - 4.6 min
+     - 30 min
    * - postdiv
-     - 2.7 min (tt)
+     - 3.0 min (tt)
      - 15 min
    * - osc
-     - 2.0 min (ff, -40 °C)
+     - 2.2 min (ff, -40 °C)
      - 20 min
    * - pump
      - 1.2 min a sample
      - 10 min
    * - ring (drawn ring's configuration)
-     - 1.2 min (ff, -40 °C)
+     - 1.3 min (tt, -40 °C)
      - 10 min
 
-A second run on a clean clone of 5bcfd0e, which changes only documents and
-a comment from c19d5a9, gave the same figures and passed (exit 0) in 1275 s
-(21 minutes) wall and 8531 s (2.4 CPU-hours), with the loop bench at 12.8
-minutes and the divider bench at 10.0 minutes (ff, -40 °C) under its load,
-which shows how much the times move on this machine from run to run. A third
-run, of c60c322 (documents only since), gave the same figures again and passed
-in 1369 s (23 minutes) wall and 9129 s of user time, 2.54 CPU-hours, over the
-2.5 that CI aims at, with the divider bench at 11.1 minutes. A fourth, of
-9c03203 (a netlist comment since), passed in 1419 s (24 minutes) and 9460 s
-(2.63 CPU-hours), with the divider bench at 10.1 minutes.
+The flow bench started last, after every other bench had started, and was
+the last to end. Four runs of the same figures before the flow
+was added (c19d5a9, 5bcfd0e, c60c322 and 9c03203, documents and a comment
+apart) took 18 to 24 minutes wall and 2.0 to 2.63 CPU-hours, the last two
+over 2.5, with the divider bench at ff, -40 °C at 8.1 to 11.1 minutes, which
+shows how much the times move on this machine from run to run.
 
 The divider bench at ff, -40 °C is past half its time-out under that
-load (``ci_cost`` in ``signoff/pending``, ``doc/failures.rst`` 10.14), and every
-other bench is inside half. The divider's miscounts of the run of f2f62b1 are
-mended (``doc/failures.rst`` 10.13). That run and the earlier ones (f2f62b1:
+load (8.5 of 15 minutes, ``ci_cost`` in ``signoff/pending``,
+``doc/failures.rst`` 10.14), and every other bench is inside half. The
+divider's miscounts of the run of f2f62b1 are mended (``doc/failures.rst``
+10.13). That run and the earlier ones (f2f62b1:
 34 minutes, 4.0 CPU-hours; e9a682d: 40 minutes, 4.3 CPU-hours; b16fef5: 44
 minutes, 5.1 CPU-hours) were made on a slower machine. Commit e6ea1dc, which
 changes only the divider and its bench from f2f62b1 and makes the divider
 deck dearer, ran CI in 18 minutes on this one, so the times are not
-comparable with the run above. A run of commit 3d30419,
+comparable with the runs above. A run of commit 3d30419,
 with the two configurations side by side, failed: the ring's bench passed its
 10-minute time-out at all six corner ends, and the model bench at tt and ss
 passed its own in the jitter runs, while the load average reached 33 on 8

@@ -21,16 +21,13 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit c19d5a9 described in the
-datasheet's section 8, which took 18 minutes and 2.0 CPU-hours and exited 0 (runs of the same
-code at 5bcfd0e, c60c322 and 9c03203 gave the same figures in 21 to 24
-minutes and 2.4 to 2.6 CPU-hours, the last two over the 2.5 CPU-hours that CI
-aims at).
-It ended `SIGNOFF PASS` on the drawn ring's configuration and `SIGNOFF OPEN`
-(not signed off) on the main one, whose failed rows (jitter, lock_hold and
-the three flow rows) are all on the pending list. Under that run's load the
-divider bench at ff, -40 °C took 8.1 of its 15 minutes (10.0 to 11.1 in the
-later runs), past half its time-out (`ci_cost` in `signoff/pending`). The table is written by
+The figures below come from the CI run of commit 6d2b20f described in the
+datasheet's section 8, which took 22 minutes and 2.33 CPU-hours on 8 cores
+and exited 0. It ended `SIGNOFF PASS` on the drawn ring's configuration and
+`SIGNOFF OPEN` (not signed off) on the main one, whose only failed rows
+(jitter and lock_hold) are on the pending list. Under that run's load the
+divider bench at ff, -40 °C took 8.5 of its 15 minutes, past half its
+time-out (`ci_cost` in `signoff/pending`). The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
@@ -81,7 +78,10 @@ row ring_range (≥ 1000 MHz, extracted layout) read 1546.0, 1248.8 and
 ff.
 
 Rows still open stand, with their reasons and best figures, in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. With the release bars (`signoff run
+--release`, run once on each configuration, datasheet section 8) the drawn
+ring's configuration passed and the main one failed on jitter and lock_hold,
+with all of its five planted faults caught.
 
 ## Set-up and use
 
