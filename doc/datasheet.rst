@@ -1268,7 +1268,12 @@ run folder's creation to its last file.
      - 10 min
 
 The flow bench started last, after every other bench had started, and was
-the last to end. Four runs of the same figures before the flow
+the last to end. A second run, of dc26cd3 (documents and plots only since),
+on a clean clone without the shared folder beside it (so sign-off's lock
+check read N/A), gave the same figures and passed in 1441 s (24 minutes) wall
+and 9247 s (2.57 CPU-hours), over the 2.5 CPU-hours that CI aims at, with the
+divider bench at 9.8 minutes (ff, -40 °C) and the loop bench at 11.5 minutes
+(ff) under its load. Four runs of the same figures before the flow
 was added (c19d5a9, 5bcfd0e, c60c322 and 9c03203, documents and a comment
 apart) took 18 to 24 minutes wall and 2.0 to 2.63 CPU-hours, the last two
 over 2.5, with the divider bench at ff, -40 °C at 8.1 to 11.1 minutes, which
