@@ -572,9 +572,9 @@ own temperature and the other end for its cases, and prints the KVCO,
 pushing and lock-point tables (band, lock voltage, local slope against the
 chord and room left against drift for each N). The tuning curves at tt, 25 °C
 are in ``doc/plots/tuning_tt.png``, drawn by ``scripts/plot_tuning.py`` from
-``scuclk_osc sweep`` run through ``scripts/run_bench.sh`` with the ring-point
-settings of commit 3d30419, which runs ngspice without sign-off's start-up
-file.
+one single run of ``scuclk_osc sweep`` through ``scripts/run_bench.sh`` on
+the extracted ring, bias and buffers of commit 41d9751 (transistors), which
+runs ngspice without sign-off's start-up file.
 
 .. figure:: plots/tuning_tt.png
    :width: 90%
@@ -803,8 +803,8 @@ point with the ring balanced failed at ss, 125 °C (``doc/failures.rst``
 
 Each block's shortest bench was run once outside CI at the crossings that the
 specification's ranges allow, with the drawn blocks as extracted layout
-(``make crossings``, commit of section 7.1, transistors). The four crossings
-are listed below.
+(``make crossings`` on the circuits and benches of commit 01b615e, which later
+commits leave as they are, transistors). The four crossings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -871,7 +871,7 @@ The results are listed below against the rows of the signed-off corners.
 
 Every figure meets its row except the divider at ffp. There the deck's damped
 trapezoidal integration, at its step of a thirtieth of the 3.7 ns clock
-period, ran the ring 4.5% fast and dropped or added counts at N = 13 to 19.
+period, ran the ring 4.5% fast and miscounted at N = 11, 13, 15, 17, 18 and 19.
 The same deck with gear integration counted every N (254 MHz clock), and so
 did the damped deck at a third of the step (264 MHz, against 260 MHz for the
 ring alone), so the divider counts and the deck's step is too coarse for that
@@ -881,8 +881,10 @@ postdiv benches, and the loop filter inside the pump and park benches.
 
 At ssl the settled sweep of every band (``make osc`` at that corner) gives a
 local slope of 1.19 of the tap chord at the low tap and 0.79 at the high tap
-in band 0 (0.54 on the first ring), and 1.005 to 1.009 at the middle tap. The
-model bench at ssl, run outside CI, gives bandwidths of 1.50 to 3.23 MHz over
+in band 0 (0.54 on the first ring), and 1.005 to 1.009 at the middle tap
+(transistors, single run). The model bench at ssl, one single run outside CI
+on the same circuits (model fitted to transistor block runs at ssl, extracted
+ring), gives bandwidths of 1.50 to 3.23 MHz over
 its 90 trimmed lock points, against the 2.0 MHz of bandwidth_low, with the
 least at a lock point drifted from the other temperature end (N = 19, band 3,
 1.05 V), a phase margin of at least 60.8°, and 2 lock falls in its drift
@@ -1349,7 +1351,9 @@ The drawn ring is shown in ``doc/plots/ring_layout.png``, drawn by
    Drawn ring (46.35 × 24.64 µm)
 
 The routed controller is shown in ``doc/plots/controller_layout.png``, drawn
-by the same script from the flow's final GDS (194.9 × 194.9 µm).
+by the same script from the final GDS of a single run of the bench ``flow``
+on the sources of commit a32a600, which gave the figures of the CI run
+(194.9 × 194.9 µm).
 
 .. figure:: plots/controller_layout.png
    :width: 60%

@@ -821,13 +821,13 @@ in ``signoff/pending`` records it.
 At the crossing of ff transistors with high passives (1.89 V, -40 °C) the
 divider bench miscounted 6 of 11 values of N at its slowest setting (band 7,
 0.4 V, a 3.7 ns clock). The fb edges came two or three clock periods apart
-at N = 13 to 17, and one period late at N = 18 and 19. The damped trapezoidal
+at N = 13, 15 and 17, and one period early or late at N = 11, 18 and 19. The damped trapezoidal
 deck ran the ring at 271 MHz against 260 MHz for the ring alone, 4.5% fast.
 The same deck counted every N with gear integration (254 MHz, 356 s) and with
 damped trapezoidal integration at a third of the step (264 MHz, 325 s), so
 the divider counts right and the step of a thirtieth of the clock period is
 too coarse for the fast edges of that case. At the signed-off ff corner the
-deck's step is 104 ps and it counts right, with less margin than the 123 ps
-here. A finer step would raise the cost of a bench that is already past half
+deck's step is 104 ps and it counts right, not far from the 123 ps that
+failed here. A finer step would raise the cost of a bench that is already past half
 its time-out under CI's load (10.14), so the deck was left as it is and the
 case is listed in ``signoff/pending`` (``divider_deck_step``).
