@@ -1275,7 +1275,10 @@ on a clean clone without the shared folder beside it (so sign-off's lock
 check read N/A), gave the same figures and passed in 1441 s (24 minutes) wall
 and 9247 s (2.57 CPU-hours), over the 2.5 CPU-hours that CI aims at, with the
 divider bench at 9.8 minutes (ff, -40 °C) and the loop bench at 11.5 minutes
-(ff) under its load. Four runs of the same figures before the flow
+(ff) under its load. A third, of 5bd5492 (documents and the tuning plot
+since), the same way, gave the same figures and passed in 1579 s (26 minutes)
+wall and 10232 s (2.84 CPU-hours), over 2.5, with the divider bench at 12.1
+minutes and the loop bench at 13.5 minutes. Four runs of the same figures before the flow
 was added (c19d5a9, 5bcfd0e, c60c322 and 9c03203, documents and a comment
 apart) took 18 to 24 minutes wall and 2.0 to 2.63 CPU-hours, the last two
 over 2.5, with the divider bench at ff, -40 °C at 8.1 to 11.1 minutes, which

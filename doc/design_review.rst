@@ -331,11 +331,12 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
        10.10 and 10.11); the divider and postdiv benches take their settings
        from runs of the ring alone (failures 10.12). CI of 6d2b20f, with the
        controller's flow added, took 22 minutes and 2.33 CPU-hours on a clean
-       clone and exited 0, and a rerun of dc26cd3 (documents since) 24
-       minutes and 2.57 CPU-hours; four runs of the same figures before the
-       flow took 18 to 24 minutes and 2.0 to 2.63 CPU-hours. Not met: three
-       of those six passed 2.5 CPU-hours, and under the load of every run the divider
-       bench at ff, -40 °C took 8.1 to 11.1 of its 15 minutes, past half its
+       clone and exited 0, and reruns of dc26cd3 and 5bd5492 (documents
+       since) 24 and 26 minutes and 2.57 and 2.84 CPU-hours; four runs of the
+       same figures before the flow took 18 to 24 minutes and 2.0 to 2.63
+       CPU-hours. Not met: four of those seven passed 2.5 CPU-hours, and
+       under the load of every run the divider bench at ff, -40 °C took 8.1
+       to 12.1 of its 15 minutes, past half its
        time-out (failures 10.14).
      - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
        section 8, and ``ci_cost`` in ``signoff/pending``.

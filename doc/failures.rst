@@ -811,8 +811,8 @@ under 15%, and each loosens the integration, so the ringing case of section
 10.13 would have to be run again. In the CI run of c19d5a9 the bench at ff, -40 °C
 took about 487 s, 8.1 of its 15 minutes, 599 s and 664 s in two later runs of
 the same code (5bcfd0e and c60c322, the last at 2.54 CPU-hours in all), and
-508 s in the run of 6d2b20f, which added the controller's flow (585 s in a
-rerun of the same code at 2.57 CPU-hours in all), and ``ci_cost``
+508 s in the run of 6d2b20f, which added the controller's flow (585 and 723 s in
+two reruns of the same code at 2.57 and 2.84 CPU-hours in all), and ``ci_cost``
 in ``signoff/pending`` records it.
 
 10.15 Divider deck too coarse at fast transistors with high passives

@@ -24,11 +24,12 @@ connects them. The datasheet is `doc/datasheet.rst`.
 The figures below come from the CI run of commit 6d2b20f described in the
 datasheet's section 8, which took 22 minutes and 2.33 CPU-hours on 8 cores
 and exited 0 (a run of dc26cd3, documents and plots only since, gave the same
-figures in 24 minutes and 2.57 CPU-hours, over the 2.5 that CI aims at). It
+figures in 24 minutes and 2.57 CPU-hours, and one of 5bd5492 in 26 minutes and
+2.84 CPU-hours, both over the 2.5 that CI aims at). It
 ended `SIGNOFF PASS` on the drawn ring's configuration and
 `SIGNOFF OPEN` (not signed off) on the main one, whose only failed rows
 (jitter and lock_hold) are on the pending list. Under that run's load the
-divider bench at ff, -40 °C took 8.5 of its 15 minutes (9.8 in the second run), past half its
+divider bench at ff, -40 °C took 8.5 of its 15 minutes (9.8 and 12.1 in the later runs), past half its
 time-out (`ci_cost` in `signoff/pending`). The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
