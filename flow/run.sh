@@ -41,3 +41,12 @@ make -C "$FLOW_HOME" \
   || { tail -n 40 "$work/flow.log" >&2; fail "the flow stopped (log: $work/flow.log)"; }
 
 "$report" "$work"
+status=$?
+
+# ==============================================================================
+# Processor time
+# ==============================================================================
+# Two lines of user and system time: this shell's, then its tools' together.
+echo "processor time of the flow and its tools:"
+times
+exit $status

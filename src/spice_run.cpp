@@ -7,8 +7,10 @@
 #include <algorithm>
 #include <cctype>
 #include <cstdlib>
+#include <cstdio>
 #include <fstream>
 #include <sstream>
+#include <sys/resource.h>
 #include <unistd.h>
 #include <utility>
 
@@ -177,6 +179,17 @@ std::string standard_cell_spice()
     if (!probe)
         throw MeasureError("no standard-cell netlist at " + path.str());
     return path.str();
+}
+
+void print_processor_time(const std::string& program)
+{
+    rusage self{}, children{};
+    getrusage(RUSAGE_SELF, &self);
+    getrusage(RUSAGE_CHILDREN, &children);
+    auto seconds = [](const timeval& value) { return double(value.tv_sec) + 1e-6 * double(value.tv_usec); };
+    std::printf("processor time of %s and its simulations: %.1f s user, %.1f s system\n", program.c_str(),
+                seconds(self.ru_utime) + seconds(children.ru_utime),
+                seconds(self.ru_stime) + seconds(children.ru_stime));
 }
 
 std::string subcircuit_text(const std::string& text, const std::string& name,

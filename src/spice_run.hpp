@@ -46,6 +46,10 @@ void run_ngspice(const Corner& corner, const std::string& name, const std::strin
 
 std::string standard_cell_spice();
 
+// Processor time of this program and of every simulation it has waited for,
+// one line on standard output, for the verification table's CPU column.
+void print_processor_time(const std::string& program);
+
 // A bench deck from a committed template: its title line, then the corner's
 // header and netlist and the kit's cells, then the rest of the template with
 // its one line of run settings (settings, a line that starts with .param)

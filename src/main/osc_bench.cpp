@@ -76,7 +76,9 @@ int main(int argc, char** argv)
         return 2;
     }
     try {
-        return run_bench(sweep);
+        int status = run_bench(sweep);
+        print_processor_time("scuclk_osc");
+        return status;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "scuclk_osc: %s\n", error.what());
         return 1;

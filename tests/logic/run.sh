@@ -90,3 +90,10 @@ status=$?
 cat "$work/bench.log"
 [ $status -eq 0 ] || fail "scuclk_logic exited with status $status"
 [ -n "$(figure failures "$work/bench.log")" ] || fail "scuclk_logic printed no failures figure"
+
+# ==============================================================================
+# Processor time
+# ==============================================================================
+# Two lines of user and system time: this shell's, then its tools' together.
+echo "processor time of the logic bench and its tools:"
+times
