@@ -11,10 +11,10 @@
 * ------------------------------------------------------------------------------
 * Code 10 is what the trim gives near 1 GHz, and C1 is held at the lock
 * control voltage. fb runs 7 ps a cycle slower than ref, so the offset slides
-* from about -140 to +70 ps over the run, -70 to +63 ps over the fitted
+* from about -84 to +63 ps over the run, -70 to +63 ps over the fitted
 * cycles, and each cycle sees a new one.
 .param vlock=0.8
-.param ref_period=20n slide=7p fb_lead=150p
+.param ref_period=20n slide=7p fb_lead=94p
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and static controls
@@ -73,21 +73,26 @@ Rhold     hold      c1_top 1
 .control
 set num_threads=1
 let threshold = vsupply/2
-tran 10p 605.005n 0 100p
+* The null moves by up to 1.2 ps with a 200 ps step limit, and is a few ps
+* from its converged value at 100 ps (transistors, tt, seed 26: -59.0 ps
+* here, -63.7 ps at 50 ps, -63.9 ps at 25 ps).
+tran 10p 445.005n 0 100p
 
 * ------------------------------------------------------------------------------
 * Charge per cycle against offset
 * ------------------------------------------------------------------------------
-* Cycles 10 to 29, after the replica loop has settled. The offset is taken
-* at the detector's pins, ref minus fb, so a positive one drives up.
+* Cycles 2 to 21. The operating point already holds the replica loop near its
+* running value, and only the first cycle's charge is off (by up to 0.17 fC).
+* Ten cycles of lead-in gave the same null within 0.05 ps. The offset is
+* taken at the detector's pins, ref minus fb, so a positive one drives up.
 let cycles = 0
 let sum_x = 0
 let sum_y = 0
 let sum_xx = 0
 let sum_xy = 0
 let failed = 0
-let k = 10
-while k < 30
+let k = 2
+while k < 22
   let window = 5e-9 + k*20e-9 - 4e-9
   let ref_edge = -1
   let fb_edge = -1

@@ -10,9 +10,12 @@
 * ------------------------------------------------------------------------------
 * Band 0 switches in no bank unit, so it is the fastest band. vctrl starts at
 * 0.40 V and climbs in 0.20 V steps to 1.20 V. The first level is held for
-* the ring's start-up, each later one for hold.
+* the ring's start-up, each later one for hold. A 40 ns hold leaves the
+* slowest level's window (882 MHz at ss, -40 C) about 7 ns short of the next
+* step. Holds of 120 and 45 ns read f_high_mhz 0.02% higher (extracted
+* layout, tt, ss and ff), since the ring's frequency still creeps slowly.
 .param b2=0 b1=0 b0=0
-.param first=120n hold=45n ramp=1n
+.param first=60n hold=40n ramp=1n
 .csparam first_level={first}
 .csparam level_hold={hold}
 
