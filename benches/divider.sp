@@ -1,64 +1,61 @@
-* divider -- feedback_divider counts for N = 10 to 20 on the ring clock
+* divider -- feedback_divider counts for N = 10 to 20 on the replayed ring clock
 * ------------------------------------------------------------------------------
-* divider.sp -- feedback_divider count check with the ring as its clock
+* divider.sp -- feedback_divider count check on the replayed ring clock
 * ------------------------------------------------------------------------------
 * Run by scuclk_divider (src/main/divider_bench.cpp) once at the ring's
 * fastest setting (band 0, vctrl 1.2 V) and once at its slowest (band 7,
 * vctrl 0.4 V), the two side by side. It includes the corner's models, the
-* blocks and the kit's cells, and writes the run settings below, with span
-* from the clock period of a run of the ring alone on its own bias
-* (transistors) at the same setting.
-* Trap integration is damped (xmu 0.4, where 0.5 is the plain rule). At the
-* slowest setting the step limit is near 170 ps, and undamped ringing there
-* lifted a discharged TSPC node by 1 V in one step and dropped counts
-* (failures 10.13). The damped deck's clock runs 3.6 to 5.5% faster than the
-* ring alone, which the span allows.
+* blocks and the kit's cells, and writes the run settings below with the
+* clock sources. The clock is a bench stimulus: one settled period of the
+* outputs of the extracted ring alone on its own bias (transistors) at the
+* same setting, replayed as sums of sines 5% faster at the fastest setting
+* and 5% slower at the slowest. It drives both cmos_buffer through 100 ohm,
+* so the buffers see the ring's own swing and edges. The ring itself is not
+* in this deck; the loop bench runs it with both dividers.
+* Trap integration is damped (xmu 0.4, where 0.5 is the plain rule), and the
+* step is held to a thirtieth of the clock period and to 45 ps. Undamped
+* ringing over steps near 170 ps lifted a discharged TSPC node by 1 V in one
+* step and dropped counts (failures 10.13). With the replayed clock, a
+* thirtieth of the period still miscounted 8 of 11 values at the slowest
+* setting at ffp (162 ps) and a twentieth 7 at tt (188 ps), and a ninetieth
+* (45 ps) counted every value at ffp.
 .option method=trap xmu=0.4
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------
 * Run settings, written by scuclk_divider
 * ------------------------------------------------------------------------------
-* Each divider steps through its share of N and holds each value for four of
-* its output periods. start is where N first changes, and span is four clock
-* periods of the ring alone stretched by 5%, so a value N lasts N spans.
-.param vc=1.2 b2=0 b1=0 b0=0 span=2n
-.param start=40n
-.csparam clock_span={span}
+.param period=1n
+.csparam clock_period={period}
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* The ring and buffers ramp at every run so the ring starts afresh. The bias
-* has its own steady supply and is settled from the operating point. With the
-* ring balanced in the operating point instead, the operating point of this
-* deck failed at ss, 125 C (gmin and source stepping both failed), so the
-* ramp stays, and span carries a margin for the ramped ring's speed.
 Vbias     vdd_bias  0    {vdd}
-Vring     vdd_ring  0    pwl(0 0 1n {vdd})
+Vbuf      vdd_buf   0    {vdd}
 Vdut      vdd_dut   0    {vdd}
 Vlogic    vdd_logic 0    {vdd}
-Vctrl     vctrl     0    {vc}
-Vband2    band2     0    {b2*vdd}
-Vband1    band1     0    {b1*vdd}
-Vband0    band0     0    {b0*vdd}
 
 * ------------------------------------------------------------------------------
-* Bias and its pump-side loads
+* Bias, with the pump's and the ring's inputs as loads
 * ------------------------------------------------------------------------------
 Xbias     vdd_bias  0    vdd_bias ib_cp ib_amp ib_ring ib_buf bias
 XDcp      ib_cp     ib_cp  vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDamp     ib_amp    ib_amp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDring    ib_ring   ib_ring vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
-* Ring and both buffers, wired as in the top level
+* Replayed ring outputs and both buffers, wired as in the top level
 * ------------------------------------------------------------------------------
-* The second divider on the output buffer stands in for the post-divider's
-* input stage and halves the run, so N = 10 to 15 runs on the feedback side
-* and N = 16 to 20 on the output side.
-Xring     vctrl band2 band1 band0 vdd_ring ring_p ring_n ib_ring vdd_ring 0 ring
-Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd_ring 0 cmos_buffer
-Xbuf_out  ring_p ring_n clk_post ib_buf vdd_ring 0 cmos_buffer
+* 100 ohm is well under the ring's own output resistance, so the buffers'
+* inputs follow the replayed outputs within a few ps. The second divider on
+* the output buffer stands in for the post-divider's input stage and halves
+* the run, so N = 10 to 15 runs on the feedback side and N = 16 to 20 on the
+* output side.
+Rclkp     clock_p   ring_p   100
+Rclkn     clock_n   ring_n   100
+Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd_buf 0 cmos_buffer
+Xbuf_out  ring_p ring_n clk_post ib_buf vdd_buf 0 cmos_buffer
 Cwrp      ring_p    0    4f
 Cwrn      ring_n    0    4f
 Cwcf      clk_fb    0    5f
@@ -67,25 +64,27 @@ Cwcp      clk_post  0    5f
 * ------------------------------------------------------------------------------
 * Divide ratios from the register
 * ------------------------------------------------------------------------------
-* Edges of 100 ps through 1 kohm. N = 10 to 15 starts at 0, 10, 21, 33, 46
-* and 60 spans, N = 16 to 20 at 0, 16, 33, 51 and 70 spans.
+* Edges of 100 ps through 1 kohm. Each change flips one bit, so the output
+* period under way when it lands counts the old or the new N, and the next
+* period is the first that is checked. A value holds for its longest possible
+* period under way, its own period and two clock periods for the fb delay.
+* From the operating point the first two output periods are start-up (3.7
+* and 10 clock periods for N = 18 at tt), so each first value holds three of
+* its periods and two clock periods, and its third period is checked.
+* Divider a runs 10, 11, 15, 14, 12, 13 from 0, 32, 56, 88, 119 and 147
+* clock periods, divider b 18, 19, 17, 16, 20 from 0, 56, 96, 134 and 169.
 Van4 an4_src 0 0
 Van3 an3_src 0 {vdd}
-Van2 an2_src 0 pwl(0 0 {start+span*21} 0 {start+span*21+100p} {vdd})
-Van1 an1_src 0 pwl(0 {vdd} {start+span*21} {vdd} {start+span*21+100p} 0
-+ {start+span*46} 0 {start+span*46+100p} {vdd})
-Van0 an0_src 0 pwl(0 0 {start+span*10} 0 {start+span*10+100p} {vdd}
-+ {start+span*21} {vdd} {start+span*21+100p} 0 {start+span*33} 0
-+ {start+span*33+100p} {vdd} {start+span*46} {vdd} {start+span*46+100p} 0
-+ {start+span*60} 0 {start+span*60+100p} {vdd})
+Van2 an2_src 0 pwl(0 0 {period*56} 0 {period*56+100p} {vdd})
+Van1 an1_src 0 pwl(0 {vdd} {period*119} {vdd} {period*119+100p} 0)
+Van0 an0_src 0 pwl(0 0 {period*32} 0 {period*32+100p} {vdd}
++ {period*88} {vdd} {period*88+100p} 0 {period*147} 0 {period*147+100p} {vdd})
 Vbn4 bn4_src 0 {vdd}
 Vbn3 bn3_src 0 0
-Vbn2 bn2_src 0 pwl(0 0 {start+span*70} 0 {start+span*70+100p} {vdd})
-Vbn1 bn1_src 0 pwl(0 0 {start+span*33} 0 {start+span*33+100p} {vdd}
-+ {start+span*70} {vdd} {start+span*70+100p} 0)
-Vbn0 bn0_src 0 pwl(0 0 {start+span*16} 0 {start+span*16+100p} {vdd}
-+ {start+span*33} {vdd} {start+span*33+100p} 0 {start+span*51} 0
-+ {start+span*51+100p} {vdd} {start+span*70} {vdd} {start+span*70+100p} 0)
+Vbn2 bn2_src 0 pwl(0 0 {period*169} 0 {period*169+100p} {vdd})
+Vbn1 bn1_src 0 pwl(0 {vdd} {period*96} {vdd} {period*96+100p} 0)
+Vbn0 bn0_src 0 pwl(0 0 {period*56} 0 {period*56+100p} {vdd}
++ {period*134} {vdd} {period*134+100p} 0)
 Ran4 an4_src an4 1k
 Ran3 an3_src an3 1k
 Ran2 an2_src an2 1k
@@ -112,68 +111,48 @@ set num_threads=1
 let threshold = vsupply/2
 let miscounts = 0
 let checks = 0
-let n_values = vector(11)
-let n_starts = vector(11)
-let n_values[0] = 10
-let n_values[1] = 11
-let n_values[2] = 12
-let n_values[3] = 13
-let n_values[4] = 14
-let n_values[5] = 15
-let n_values[6] = 16
-let n_values[7] = 17
-let n_values[8] = 18
-let n_values[9] = 19
-let n_values[10] = 20
-let n_starts[0] = 0
-let n_starts[1] = 10
-let n_starts[2] = 21
-let n_starts[3] = 33
-let n_starts[4] = 46
-let n_starts[5] = 60
-let n_starts[6] = 0
-let n_starts[7] = 16
-let n_starts[8] = 33
-let n_starts[9] = 51
-let n_starts[10] = 70
+compose n_values values 10 11 15 14 12 13 18 19 17 16 20
+compose n_starts values 0 32 56 88 119 147 0 56 96 134 169
+compose n_ends values 32 56 88 119 147 175 56 96 134 169 211
+compose n_skips values 1 0 0 0 0 0 1 0 0 0 0
 
-* The run ends ten clock periods after the last N has held its four spans.
-let clock_period = clock_span/4
-let tstep = clock_period/30
-let stop = 40e-9 + 90*clock_span + 10*clock_period + tstep/2
+let tstep = min(clock_period/30, 45e-12)
+let stop = clock_period*212
 tran $&tstep $&stop
 
-* clock period over 200 cycles of the run; the command refuses a run whose
-* clock is slower than span allows for
+* clock period over 100 cycles, which must be the replayed one
 let run_period = -1
-meas tran run_period trig v(clk_fb) val=$&threshold td=30n rise=1 targ v(clk_fb) val=$&threshold td=30n rise=201
-let run_period = run_period/200
+let settle = 2*clock_period
+meas tran run_period trig v(clk_fb) val=$&threshold td=$&settle rise=1 targ v(clk_fb) val=$&threshold td=$&settle rise=101
+let run_period = run_period/100
 let clock_mhz = 1e-6/run_period
 
-* Each N holds four output periods. The first two carry the change, and
-* the whole period after them is checked: the Nth rising clock edge after
-* its first fb edge must come before its second, and the next clock edge
-* after it. Clock edges are counted, since the ring's period moves by about
-* 1% from cycle to cycle at the slowest setting and drifts after the ramp.
+* The output period that starts at the first fb edge after a change, or at
+* the second after the start, is checked: the Nth rising clock edge after that edge must come before the
+* second fb edge and the next clock edge after it, and the second fb edge
+* must come before the next change, so that no change reaches the period.
 let k = 0
 while k < 11
   let n = n_values[k]
   let n_next = n + 1
-  let window = 40e-9 + clock_span*n_starts[k] + 2*n*clock_period
+  let rise1 = 1 + n_skips[k]
+  let rise2 = 2 + n_skips[k]
+  let window = clock_period*n_starts[k]
+  let change = clock_period*n_ends[k]
   let edge1 = -1
   let edge2 = -1
   let clock_n = -1
   let clock_next = -1
   if k < 6
-    meas tran edge1 when v(fb_a)=$&threshold rise=1 td=$&window
-    meas tran edge2 when v(fb_a)=$&threshold rise=2 td=$&window
+    meas tran edge1 when v(fb_a)=$&threshold rise=$&rise1 td=$&window
+    meas tran edge2 when v(fb_a)=$&threshold rise=$&rise2 td=$&window
     if edge1 > 0
       meas tran clock_n when v(clk_fb)=$&threshold rise=$&n td=$&edge1
       meas tran clock_next when v(clk_fb)=$&threshold rise=$&n_next td=$&edge1
     end
   else
-    meas tran edge1 when v(fb_b)=$&threshold rise=1 td=$&window
-    meas tran edge2 when v(fb_b)=$&threshold rise=2 td=$&window
+    meas tran edge1 when v(fb_b)=$&threshold rise=$&rise1 td=$&window
+    meas tran edge2 when v(fb_b)=$&threshold rise=$&rise2 td=$&window
     if edge1 > 0
       meas tran clock_n when v(clk_post)=$&threshold rise=$&n td=$&edge1
       meas tran clock_next when v(clk_post)=$&threshold rise=$&n_next td=$&edge1
@@ -182,14 +161,14 @@ while k < 11
   let checks = checks + 1
   let right = 0
   if edge1 > 0 and edge2 > 0 and clock_n > 0 and clock_next > 0
-    if clock_n < edge2 and edge2 < clock_next
+    if clock_n < edge2 and edge2 < clock_next and edge2 < change
       let right = 1
     end
   end
   if right = 0
     let miscounts = miscounts + 1
     let count = (edge2 - edge1)/run_period
-    echo "miscount: N=$&n, fb edges $&edge1 and $&edge2, about $&count mean clock periods apart"
+    echo "miscount: N=$&n, fb edges $&edge1 and $&edge2, about $&count clock periods apart, next change at $&change"
   end
   let k = k + 1
 end

@@ -1,51 +1,49 @@
-* postdiv -- post_divider select changes with the ring at 1 GHz as its clock
+* postdiv -- post_divider select changes on the ring clock replayed at 1 GHz
 * ------------------------------------------------------------------------------
 * postdiv.sp -- runt check of the post-divide select on the ring clock
 * ------------------------------------------------------------------------------
 * Run by scuclk_postdiv (src/main/postdiv_bench.cpp), which includes the
 * corner's models, the blocks and the kit's cells, and writes the run
-* settings below: the band and vctrl that put the ring nearest 1 GHz, found
-* from runs of the ring on its own bias (transistors), since a run of this
-* whole deck costs three times one of the ring alone.
+* settings below with the clock sources. The clock is a bench stimulus: one
+* settled period of the outputs of the extracted ring alone on its own bias
+* (transistors), at the band and vctrl that put it nearest 1 GHz, replayed
+* at exactly 1 GHz as sums of sines. It drives both cmos_buffer through
+* 100 ohm, so the buffers see the ring's own swing and edges. The ring's
+* control path is not in this deck.
 .option method=trap
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------
 * Run settings, written by scuclk_postdiv
 * ------------------------------------------------------------------------------
-.param vc=0.8 b2=0 b1=0 b0=0
+.param period=1n
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* Every part starts from the operating point, the ring balanced, and a short
-* current pulse into ring_p starts it, as in the runs of the ring alone. A
-* ring whose supply ramps from zero runs up to 3.5% fast for tens of ns
-* (ss, band 0, 30 to 50 ns), and the settings come from the settled ring.
 Vbias     vdd_bias  0    {vdd}
-Vring     vdd_ring  0    {vdd}
+Vbuf      vdd_buf   0    {vdd}
 Vdut      vdd_dut   0    {vdd}
 Vlogic    vdd_logic 0    {vdd}
 Vtree     vdd_tree  0    {vdd}
-Vctrl     vctrl     0    {vc}
-Vband2    band2     0    {b2*vdd}
-Vband1    band1     0    {b1*vdd}
-Vband0    band0     0    {b0*vdd}
 
 * ------------------------------------------------------------------------------
-* Bias and its pump-side loads
+* Bias, with the pump's and the ring's inputs as loads
 * ------------------------------------------------------------------------------
 Xbias     vdd_bias  0    vdd_bias ib_cp ib_amp ib_ring ib_buf bias
 XDcp      ib_cp     ib_cp  vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDamp     ib_amp    ib_amp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDring    ib_ring   ib_ring vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
-* Ring and both buffers, wired as in the top level
+* Replayed ring outputs and both buffers, wired as in the top level
 * ------------------------------------------------------------------------------
-Xring     vctrl band2 band1 band0 vdd_ring ring_p ring_n ib_ring vdd_ring 0 ring
-Istart    0         ring_p pwl(0 0 0.1n 0 0.11n 50u 0.15n 50u 0.16n 0)
-Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd_ring 0 cmos_buffer
-Xbuf_out  ring_p ring_n clk_post ib_buf vdd_ring 0 cmos_buffer
+* 100 ohm is well under the ring's own output resistance, so the buffers'
+* inputs follow the replayed outputs within a few ps.
+Rclkp     clock_p   ring_p   100
+Rclkn     clock_n   ring_n   100
+Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd_buf 0 cmos_buffer
+Xbuf_out  ring_p ring_n clk_post ib_buf vdd_buf 0 cmos_buffer
 Cwrp      ring_p    0    4f
 Cwrn      ring_n    0    4f
 Cwcf      clk_fb    0    5f
@@ -59,12 +57,12 @@ Xfb_load  clk_fb    0    0    vdd_logic vdd_logic fb_load sky130_fd_sc_hd__inv_4
 * Edges of 100 ps through 1 kohm into kit inverters, so each source holds the
 * inverse of its select. Change times are unrelated to the clock, and the
 * changes are simultaneous, overlapping by 0.2 ns or apart by 0.2 ns.
-Vsel1     sel1_n    0    pwl(0 0 60.37n 0 60.47n {vdd} 119.83n {vdd} 119.93n 0
-+                            142.61n 0 142.71n {vdd} 183.69n {vdd} 183.79n 0)
-Vsel2     sel2_n    0    pwl(0 {vdd} 60.37n {vdd} 60.47n 0 80.91n 0 81.01n {vdd}
-+                            163.17n {vdd} 163.27n 0 183.49n 0 183.59n {vdd})
-Vsel4     sel4_n    0    pwl(0 {vdd} 80.71n {vdd} 80.81n 0 119.63n 0 119.73n {vdd}
-+                            142.41n {vdd} 142.51n 0 163.37n 0 163.47n {vdd})
+Vsel1     sel1_n    0    pwl(0 0 30.37n 0 30.47n {vdd} 89.83n {vdd} 89.93n 0
++                            112.61n 0 112.71n {vdd} 153.69n {vdd} 153.79n 0)
+Vsel2     sel2_n    0    pwl(0 {vdd} 30.37n {vdd} 30.47n 0 50.91n 0 51.01n {vdd}
++                            133.17n {vdd} 133.27n 0 153.49n 0 153.59n {vdd})
+Vsel4     sel4_n    0    pwl(0 {vdd} 50.71n {vdd} 50.81n 0 89.63n 0 89.73n {vdd}
++                            112.41n {vdd} 112.51n 0 133.37n 0 133.47n {vdd})
 Rsel1     sel1_n    sel1_in 1k
 Rsel2     sel2_n    sel2_in 1k
 Rsel4     sel4_n    sel4_in 1k
@@ -90,25 +88,19 @@ let target = 1e9
 * ------------------------------------------------------------------------------
 * Select sequence
 * ------------------------------------------------------------------------------
-tran 20p 226.31n
-let ring_period = -1
-meas tran ring_period trig v(clk_post) val=$&threshold td=30n rise=1 targ v(clk_post) val=$&threshold td=30n rise=21
-meas tran idut avg i(vdut) from=35n to=55n
-let ring_mhz = 20/ring_period/1e6
+tran 20p 196.31n
+let clock_period = -1
+meas tran clock_period trig v(clk_post) val=$&threshold td=5n rise=1 targ v(clk_post) val=$&threshold td=5n rise=21
+meas tran idut avg i(vdut) from=5n to=25n
+let clock_mhz = 20/clock_period/1e6
 let current_ua = -idut*1e6
-echo "ring_mhz = $&ring_mhz"
+echo "clock_mhz = $&clock_mhz"
 echo "div1_current_ua = $&current_ua"
 
 * Crossings at mid supply give the phases. The 20% and 80% crossings over the
 * same span must match them in number, else a pulse stopped short of a rail.
-* Phases are judged against half the period of the slower of 1 GHz and this
-* run's own ring, so a ring a little slow does not flatter the ratio and one
-* a little fast is judged against 1 GHz.
-let judged_hz = target
-if ring_period > 0
-  let judged_hz = min(target, 20/ring_period)
-end
-let half_period = 0.5/judged_hz
+* Phases are judged against half the 1 GHz period.
+let half_period = 0.5/target
 let narrowest = 10
 let runts = 0
 let mid_count = 0
@@ -117,8 +109,8 @@ let mid_last = 0
 foreach fraction 0.5 0.2 0.8
   let level = $fraction*vsupply
   if $fraction = 0.5
-    let previous = 40e-9
-    let stop = 222e-9
+    let previous = 10e-9
+    let stop = 192e-9
   else
     let previous = mid_first - 200e-12
     let stop = mid_last + 200e-12

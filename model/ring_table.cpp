@@ -59,7 +59,8 @@ std::string number(double value)
 // settled about four cycles on. A start with one output forced high in the
 // operating point drifts by 0.7% over its first 40 ns (band 3, ff) and
 // settles 0.3% below the balanced start.
-std::string points_head(const Corner& corner, double temp, const std::string& group, const RingPoint& first)
+std::string points_head(const Corner& corner, double temp, const std::string& group, const RingPoint& first,
+                        bool outputs = false)
 {
     const double first_supply = first.supply;
     const int first_band = first.band;
@@ -93,7 +94,7 @@ std::string points_head(const Corner& corner, double temp, const std::string& gr
          << "Cwpost  post 0 10f\n"
          << "Istart  0 p pwl(0 0 0.1n 0 0.11n 50u 0.15n 50u 0.16n 0)\n\n"
          << ".option method=trap\n"
-         << ".save v(fb)\n"
+         << ".save v(fb)" << (outputs ? " v(p) v(n)" : "") << "\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
     return deck.str();
 }
@@ -107,7 +108,7 @@ std::string point_run(const RingPoint& point, bool measured_estimate, const std:
     run << "alter vc dc=" << number(point.control) << "\n"
         << "tran 5p " << number(stop_time(point, measured_estimate)) << " 0 "
         << number(1 / (steps_a_cycle * step_margin * point.estimate)) << "\n"
-        << "wrdata " << table << " v(fb)\n"
+        << "wrdata " << table << " v(fb)" << (point.outputs ? " v(p) v(n)" : "") << "\n"
         << "destroy all\n";
     return run.str();
 }
@@ -123,7 +124,9 @@ std::vector<RingPoint*> run_group(const Corner& corner, double temp, const std::
 {
     std::string stem = run_name + "_" + group + "_" + std::to_string(attempt);
     std::ostringstream deck;
-    deck << points_head(corner, temp, group, *points.front());
+    bool outputs = std::any_of(points.begin(), points.end(),
+                               [](const RingPoint* point) { return point->outputs; });
+    deck << points_head(corner, temp, group, *points.front(), outputs);
     for (std::size_t k = 0; k < points.size(); ++k)
         deck << point_run(*points[k], measured.count(points[k]) > 0, stem + "_" + std::to_string(k) + ".txt");
     deck << ".endc\n.end\n";
@@ -157,6 +160,7 @@ std::vector<RingPoint*> run_group(const Corner& corner, double temp, const std::
             continue;
         }
         point.frequency = frequency;
+        point.table = path;
 
         // fewer than steps_a_cycle time steps a cycle, or a run sized far off
         bool fast = frequency > point.estimate * step_margin;

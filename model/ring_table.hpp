@@ -46,6 +46,8 @@ struct RingPoint {
     double estimate = 0;   // Hz
     double frequency = 0;  // Hz, at the feedback buffer's output
     double stretch = 1;    // settling time, times the standard
+    bool outputs = false;  // the table also holds the ring outputs v(p), v(n)
+    std::string table{};   // simulator table of the run that gave frequency
 };
 
 // Runs every point at the given temperature, one ngspice session a band, or
