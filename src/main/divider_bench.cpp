@@ -117,7 +117,9 @@ int main(int argc, char**)
         return 2;
     }
     try {
-        return run_bench();
+        int status = run_bench();
+        print_processor_time("scuclk_divider");
+        return status;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "scuclk_divider: %s\n", error.what());
         return 1;

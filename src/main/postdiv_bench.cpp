@@ -131,7 +131,9 @@ int main(int argc, char**)
         return 2;
     }
     try {
-        return run_bench();
+        int status = run_bench();
+        print_processor_time("scuclk_postdiv");
+        return status;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "scuclk_postdiv: %s\n", error.what());
         return 1;
