@@ -39,6 +39,18 @@ std::vector<PhaseSample> last_samples(const std::vector<PhaseSample>& samples,
     return {samples.end() - count, samples.end()};
 }
 
+std::vector<PhaseSample> samples_reached(const std::vector<PhaseSample>& samples,
+                                         double stop, double reach)
+{
+    if (!std::isfinite(stop) || !std::isfinite(reach) || reach < 0)
+        throw MeasureError("no run end for the phase samples");
+    std::vector<PhaseSample> kept;
+    for (const auto& sample : samples)
+        if (sample.time + reach <= stop)
+            kept.push_back(sample);
+    return kept;
+}
+
 double largest_error(const std::vector<PhaseSample>& samples)
 {
     if (samples.empty())

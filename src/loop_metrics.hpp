@@ -24,6 +24,12 @@ std::vector<PhaseSample> phase_errors(const std::vector<double>& reference_edges
 std::vector<PhaseSample> last_samples(const std::vector<PhaseSample>& samples,
                                       std::size_t count);
 
+// The samples whose reference edge lies reach or more before the end of
+// the run, in order. A later edge may have lost its feedback partner to the
+// run's end. A stop or reach that is not finite, or a negative reach, throws.
+std::vector<PhaseSample> samples_reached(const std::vector<PhaseSample>& samples,
+                                         double stop, double reach);
+
 // Largest magnitude of the phase error, s.
 double largest_error(const std::vector<PhaseSample>& samples);
 

@@ -256,6 +256,25 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([] { half_frequencies({1e-9, 3e-9, 2e-9, 4e-9}); }, "out of order");
         expect_throws([] { half_frequencies({1e-9, 1e-9, 2e-9}); }, "repeated edge");
     }},
+    {"samples_reached_known", [] {
+        // edges every 20 ns; the run ends 1.5 ns after the last
+        std::vector<PhaseSample> samples;
+        for (int k = 0; k < 5; ++k)
+            samples.push_back({k * 20e-9, (k - 2) * 1e-12});
+        auto whole = samples_reached(samples, 81.5e-9, 1e-9);
+        expect(whole.size() == 5, "an edge 1.5 ns before the end kept at 1 ns reach");
+        auto half = samples_reached(samples, 81.5e-9, 10e-9);
+        expect(half.size() == 4 && half.back().error == 1e-12, "the last edge dropped at 10 ns reach");
+        auto exact = samples_reached(samples, samples[3].time + 10e-9, 10e-9);
+        expect(exact.size() == 4 && exact.back().error == 1e-12, "an edge exactly reach before the end kept");
+        expect(samples_reached(samples, 5e-9, 10e-9).empty(), "none reached");
+    }},
+    {"samples_reached_garbled", [] {
+        std::vector<PhaseSample> samples = {{0, 1e-12}, {20e-9, 2e-12}};
+        expect_throws([&] { samples_reached(samples, NAN, 1e-9); }, "stop not a number");
+        expect_throws([&] { samples_reached(samples, 40e-9, -1e-9); }, "negative reach");
+        expect_throws([&] { samples_reached(samples, 40e-9, INFINITY); }, "reach not finite");
+    }},
     {"error_drift_known", [] {
         // error falling 2 ps a 20 ns cycle with a 1 ps wobble that cancels
         std::vector<PhaseSample> falling;

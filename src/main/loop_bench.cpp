@@ -76,7 +76,7 @@ struct HeldLength {
     int edges;  // feedback edges the run must give
 };
 constexpr HeldLength held_for_whole  = {140e-9, 70e-9, 7};
-constexpr HeldLength held_for_cycles = {50e-9, 25e-9, 3};
+constexpr HeldLength held_for_cycles = {44e-9, 20e-9, 3};
 constexpr int    held_edges_least    = 20;       // settled ring edges at divide_ratio
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
 constexpr double latency_from        = 5e-9;     // feedback edges before are not judged
@@ -100,9 +100,15 @@ constexpr double correction_offset   = 400e-12;
 constexpr int    lead_from           = 3;
 constexpr int    lag_from            = 6;
 constexpr int    offset_cycles       = 3;
+// The run ends this long after the last reference edge, so the last edge
+// keeps a feedback partner up to half of it late. A later partner leaves a
+// feedback interval out, and the count fails.
+constexpr double cycles_tail         = 2e-9;
 
 // The settling run's oscillator is digital, so its time step can be longer.
-constexpr double settling_time_step  = 50e-12;
+// Its events place a time point at every ring edge, and at 100 ps a step the
+// phase error moved by at most 1.2 ps from the 50 ps run at tt.
+constexpr double settling_time_step  = 100e-12;
 
 constexpr double window_low          = 0.40;
 constexpr double window_high         = 1.20;
@@ -719,17 +725,15 @@ std::vector<double> model_response(const model::LoopParams& params, int band, co
 // Figures
 // ============================================================================
 std::vector<PhaseSample> loop_phase(const Table& table, double vdd, double stop,
-                                    const std::string& feedback_column)
+                                    const std::string& feedback_column,
+                                    double reach = reference_period / 2)
 {
     const auto& time = table.time();
     auto reference = crossings(time, table.column("v(ref)"), vdd / 2, detector_edge);
     auto feedback = crossings(time, table.column(feedback_column), vdd / 2, detector_edge);
     auto samples = phase_errors(reference, feedback, reference_period);
 
-    // keep the edges whose whole period lies inside the run
-    while (!samples.empty() && samples.back().time + reference_period / 2 > stop)
-        samples.pop_back();
-    return samples;
+    return samples_reached(samples, stop, reach);
 }
 
 void write_trace(const std::string& path, const std::vector<PhaseSample>& samples,
@@ -815,13 +819,13 @@ void transistor_run(const Corner& corner, const Setting& setting, const Preset& 
         return 0.0;
     };
     auto edges = reference_edges(preset.feedback_edges, preset.reference_delay, transistor_cycles + 1, shift);
-    const double stop = edges.back() + reference_period / 2 + 2e-9;
+    const double stop = edges.back() + cycles_tail;
     const double release = edges[first_judged] - reference_period / 2;
     OperatingPoint point = operating_point(corner, preset.band, preset.control, "cycles_point");
     report += "ten cycles on transistors: started from " + describe(point) + "\n";
     run_ngspice(corner, "cycles", loop_deck(corner, setting, preset.band, point, edges, release, stop, "cycles.txt"));
     Table table = Table::read(corner.folder + "/cycles.txt");
-    auto samples = loop_phase(table, corner.vdd, stop, "v(xpll.fb)");
+    auto samples = loop_phase(table, corner.vdd, stop, "v(xpll.fb)", cycles_tail / 2);
     write_trace(corner.folder + "/cycles_phase_error.txt", samples,
                 "ten cycles on transistors, corner " + corner.name);
     auto judged = samples_at(samples, {edges.begin() + first_judged, edges.end()}, reference_period / 4);
@@ -1098,13 +1102,14 @@ int run_bench(bool whole)
     CyclesRun cycles_run;
     auto cycles = std::async(std::launch::async, transistor_run, std::cref(corner), std::cref(setting),
                              std::cref(preset), std::ref(cycles_run));
+    // The settling run takes only the held runs and the ring's input from
+    // this point, so it does not wait for the model's block runs.
     double input_capacitance = ring_input_capacitance(corner, preset.band, preset.control);
-    auto params = parameters.get();
 
     Behavioural oscillator;
     for (const auto& [control, frequency] : preset.tuning)
         oscillator.tuning.emplace_back(control, frequency);
-    oscillator.divider_delay = params.divider_delay;
+    oscillator.divider_delay = preset.divider_latency;
     oscillator.input_capacitance = input_capacitance;
     if (oscillator.tuning.size() < 2)
         throw MeasureError("the held runs give fewer than two points of the tuning curve");
@@ -1121,6 +1126,7 @@ int run_bench(bool whole)
     const double release = edges[settling_schedule.release] - reference_period / 2;
     run_ngspice(corner, "settling", settling_deck(corner, preset, oscillator, edges, release, stop, "settling.txt"));
     Table table = Table::read(corner.folder + "/settling.txt");
+    auto params = parameters.get();
     judge_closed_run(corner, table, edges, stop, "v(fb)",
                      "the settling run (transistor detector, pump, filter and bias; behavioural oscillator "
                      "and dividers; run settling)",
