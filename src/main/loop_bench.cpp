@@ -1210,10 +1210,11 @@ int main(int argc, char** argv)
 {
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     try {
-        if (argc == 1)
-            return run_bench(false);
-        if (argc == 2 && std::string(argv[1]) == "whole")
-            return run_bench(true);
+        if (argc == 1 || (argc == 2 && std::string(argv[1]) == "whole")) {
+            int status = run_bench(argc == 2);
+            print_processor_time("scuclk_loop");
+            return status;
+        }
         Setting setting;
         if (argc == 4 && std::string(argv[1]) == "cycles" && parse_whole(argv[2], setting.divide) &&
             parse_whole(argv[3], setting.post_divide) && setting.divide >= divide_least &&
