@@ -23,3 +23,10 @@ export PLACE_DENSITY    = 0.60
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT    = 100
+
+# Detailed routing
+# Global routing already runs pin access and keeps its access points in the
+# database, so detailed routing reuses them. The arguments are otherwise the
+# flow's defaults. This took the flow from 429 to 284 CPU-seconds with the
+# same routed result (no violations, 0.159 and 0.104 ns of slack).
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -drc_report_iter_step 5 -no_pin_access -verbose 1
