@@ -420,43 +420,51 @@ BootRecord hold_and_record(LoopRunner& runner, int ndiv, int postdiv, double loc
     return record;
 }
 
+// From reset to lock and over the hold, and the miss lines that go with it.
+BootRecord boot_and_record(const LoopParams& params, int ndiv, int postdiv, CaseLog& cases)
+{
+    LoopRunner runner(params, nullptr);
+    runner.write(reg::ndiv, ndiv);
+    runner.write(reg::postdiv, postdiv_code(postdiv));
+    runner.write(reg::ctrl, 1);
+    runner.flush_writes();
+    double enable = runner.last_write_time();
+    std::string origin = "boot N=" + std::to_string(ndiv) + " /" + std::to_string(postdiv);
+    runner.run_until_lock(lock_timeout);
+    double locked_after = lock_time(runner.lock_trace(), enable);
+    BootRecord record;
+    if (std::isnan(locked_after)) {
+        record.ndiv = ndiv;
+        record.postdiv = postdiv;
+        record.lock_time = NAN;
+        record.from_reset = NAN;
+        record.status = runner.read(reg::status);
+        record.band = runner.read(reg::band) & 7;
+        record.gain = runner.read(reg::gain);
+        record.code = runner.read(reg::icp) & 15;
+        record.vctrl = runner.plant.filter().vctrl;
+        record.origin = origin;
+        cases.miss(origin + ": no lock within " + number(lock_timeout * 1e6, 0) +
+                   " us, status " + hex(record.status));
+    } else {
+        record = hold_and_record(runner, ndiv, postdiv, locked_after, origin, cases);
+        record.from_reset = enable + locked_after - runner.reset_release();
+    }
+    cases.results.lock_drops += runner.drops();
+    return record;
+}
+
 void boot_cases(const LoopParams& params, CaseLog& cases)
 {
     for (int ndiv = 10; ndiv <= 20; ++ndiv) {
         for (int postdiv : {1, 2, 4}) {
-            LoopRunner runner(params, nullptr);
-            runner.write(reg::ndiv, ndiv);
-            runner.write(reg::postdiv, postdiv_code(postdiv));
-            runner.write(reg::ctrl, 1);
-            runner.flush_writes();
-            double enable = runner.last_write_time();
-            std::string origin = "boot N=" + std::to_string(ndiv) + " /" + std::to_string(postdiv);
-            runner.run_until_lock(lock_timeout);
-            double locked_after = lock_time(runner.lock_trace(), enable);
-            BootRecord record;
-            if (std::isnan(locked_after)) {
-                record.ndiv = ndiv;
-                record.postdiv = postdiv;
-                record.lock_time = NAN;
-                record.from_reset = NAN;
-                record.status = runner.read(reg::status);
-                record.band = runner.read(reg::band) & 7;
-                record.gain = runner.read(reg::gain);
-                record.code = runner.read(reg::icp) & 15;
-                record.vctrl = runner.plant.filter().vctrl;
-                record.origin = origin;
-                cases.miss(origin + ": no lock within " + number(lock_timeout * 1e6, 0) +
-                           " us, status " + hex(record.status));
-            } else {
-                record = hold_and_record(runner, ndiv, postdiv, locked_after, origin, cases);
-                record.from_reset = enable + locked_after - runner.reset_release();
+            BootRecord record = boot_and_record(params, ndiv, postdiv, cases);
+            if (!std::isnan(record.lock_time))
                 cases.results.lock_points.push_back(record);
-            }
             cases.results.boots.push_back(record);
-            cases.results.lock_drops += runner.drops();
             if (cases.log)
                 std::fprintf(cases.log, "%-16s lock %8.3f us  band %d  gain %3d  code %2d  vctrl %.3f V  status 0x%02x\n",
-                             origin.c_str(), record.lock_time * 1e6, record.band, record.gain, record.code,
+                             record.origin.c_str(), record.lock_time * 1e6, record.band, record.gain, record.code,
                              record.vctrl, record.status);
         }
     }
@@ -683,6 +691,16 @@ void supply_drift_cases(const LoopParams& params, CaseLog& cases)
 }
 
 }  // namespace
+
+BootRecord boot_from_reset(const LoopParams& params, int ndiv, int postdiv)
+{
+    check_parameters(params);
+    if (!controller_available())
+        throw std::runtime_error("the controller rtl/scuclk_ctrl.sv was not built into the model");
+    CaseResults results;
+    CaseLog cases{results, nullptr};
+    return boot_and_record(params, ndiv, postdiv, cases);
+}
 
 CaseResults run_cases(const LoopParams& params, std::FILE* log)
 {

@@ -179,6 +179,10 @@ struct CaseResults {
     std::vector<std::string> misses;   // a line for each failed expectation
 };
 
+// The boot case of one N and post-divide alone, as run_cases runs it. It
+// reads the ring table of the corner's temperature only.
+BootRecord boot_from_reset(const LoopParams& params, int ndiv, int postdiv);
+
 // Every case of the model bench at the parameters' corner, with a log.
 CaseResults run_cases(const LoopParams& params, std::FILE* log);
 

@@ -7,6 +7,7 @@
 #include "measure_blocks.hpp"
 #include "noise.hpp"
 #include "ring_table.hpp"
+#include "run_slots.hpp"
 #include "spice_run.hpp"
 #include "waveform.hpp"
 
@@ -16,6 +17,7 @@
 #include <cstdlib>
 #include <ctime>
 #include <fstream>
+#include <future>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -355,7 +357,30 @@ int run_bench()
     Corner corner = Corner::from_environment();
     std::printf("model bench at %s: %.2f V, %.0f C\n", corner.name.c_str(), corner.vdd, corner.temp);
 
-    LoopParams params = measure_blocks(corner);
+    // The ring's jitter decks need only the lock point at 1 GHz. That comes
+    // from the boot case of N = 20 alone, which reads no ring table but the
+    // corner's own, so the decks go beside the other end's table and the
+    // reference side's runs, which need no lock point.
+    const int ndiv = 20;
+    StagedBlocks staged = start_blocks(corner);
+    const double carrier = ndiv * staged.params.reference;
+    auto reference = std::async(std::launch::async, [&corner, carrier] {
+        PriorityScope scope(Priority::filler);
+        return reference_noise(corner, ndiv, carrier);
+    });
+    std::future<JitterRuns> decks;
+    {
+        LoopParams early = staged.params;
+        early.ring_other = early.ring;
+        BootRecord first = boot_from_reset(early, ndiv, 1);
+        if (!std::isnan(first.lock_time))
+            decks = std::async(std::launch::async, [&corner, first, carrier] {
+                return run_jitter_decks(corner, first.band, first.vctrl, first.code, carrier);
+            });
+    }
+    LoopParams params = staged.params;
+    params.ring_other = staged.other.get();
+
     check_parameters(params);
     print_parameters(params, "transistors, block runs of this bench");
     print_kvco(params.ring);
@@ -383,8 +408,18 @@ int run_bench()
     const BootRecord& lock = *summary.at_1ghz;
     report_ripple(params, lock, "");
 
+    // The cases' own boot must have reached the same lock point; otherwise
+    // the decks run again at theirs.
+    JitterRuns runs;
+    if (decks.valid())
+        runs = decks.get();
+    if (runs.band != lock.band || runs.vctrl != lock.vctrl || runs.code != lock.code) {
+        std::printf("jitter: the early boot's lock point differs from the cases', decks run again\n");
+        runs = run_jitter_decks(corner, lock.band, lock.vctrl, lock.code, carrier);
+    }
+
     LoopPoint point = loop_point(params, lock.ndiv, lock.band, lock.code, lock.vctrl);
-    JitterEstimate jitter = estimate_jitter(corner, point, lock.band, lock.vctrl, lock.code);
+    JitterEstimate jitter = combine_jitter(corner, point, runs, reference.get());
     print_jitter(jitter);
     write_phase_noise(corner.folder + "/phase_noise.txt", jitter,
                       "bench model at " + corner.name + ", N = 20, band " + std::to_string(lock.band));

@@ -4,9 +4,11 @@
 #include "measure_blocks.hpp"
 #include "linear.hpp"
 #include "ring_table.hpp"
+#include "run_slots.hpp"
 #include "waveform.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -375,7 +377,7 @@ void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
              << "alter Vdn_in dc = " << high << "\nalter Vdnb_in dc = 0\n";
     }
     deck << ".endc\n.end\n";
-    run_ngspice(corner, "pump_table", deck.str());
+    run_deck(corner, "pump_table", deck.str());
 
     // The figures go to a file of their own: in the log, ngspice's notes on
     // stderr can land inside an echoed line.
@@ -431,7 +433,7 @@ Filter measure_filter(const Corner& corner, double hold)
          << "let z22_re = real(v(vctrl))\nlet z22_im = imag(v(vctrl))\n"
          << "wrdata filter_port2.txt z12_re z12_im z22_re z22_im\n"
          << ".endc\n.end\n";
-    run_ngspice(corner, "filter_ac", deck.str());
+    run_deck(corner, "filter_ac", deck.str());
 
     Table port1 = Table::read(corner.folder + "/filter_port1.txt");
     Table port2 = Table::read(corner.folder + "/filter_port2.txt");
@@ -479,10 +481,10 @@ double measure_pfd_reset(const Corner& corner, double hold)
          << "Xpfd ref fb up upb dn dnb vdd 0 pfd\n"
          << "Vhold hold 0 " << number(hold) << "\nRhold hold cp_out 1\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-         << "tran 5p " << number(ref_start + 4.25 * period) << " 0 20p\n"
+         << "tran 5p " << number(ref_start + 3.25 * period) << " 0 20p\n"
          << "wrdata pfd_reset.txt v(up) v(dn)\n"
          << ".endc\n.end\n";
-    run_ngspice(corner, "pfd_reset", deck.str());
+    run_deck(corner, "pfd_reset", deck.str());
 
     Table table = Table::read(corner.folder + "/pfd_reset.txt");
     double half = corner.vdd / 2;
@@ -545,11 +547,13 @@ double divider_latency(const std::vector<double>& ring, const std::vector<double
 // The oscillator path of the top level near 1 GHz with vctrl held at the mid
 // tap. Ring crossing to buffer edge, then the rising buffer edge to the
 // rising fb edge; each part must be shorter than the ring period, which the
-// chain's retimed output keeps at every corner. The run starts from the DC
-// operating point with the ring's outputs preset apart, so the bias block
-// needs no start-up (at ff the first fb edge is within 1 ps of the later
-// ones), and the last two edges past delay_from are taken. A run too short
-// for two such edges, or whose two disagree, is repeated at twice the length.
+// chain's retimed output keeps at every corner. The run starts from the
+// balanced DC operating point with a short pulse into the ring, as the ring
+// tables do, so the bias block needs no start-up. With the ring's outputs
+// preset apart in place of the pulse the operating point took gmin or
+// source stepping, about a quarter of the run. The last two edges past
+// delay_from are taken. A run too short for two such edges, or whose two
+// disagree, is repeated at twice the length.
 double measure_divider_delay(const Corner& corner, double hold)
 {
     std::ostringstream deck;
@@ -565,7 +569,7 @@ double measure_divider_delay(const Corner& corner, double hold)
         deck << "Xload" << k << " clk_out 0 0 vdd_load vdd_load load" << k
              << " sky130_fd_sc_hd__clkbuf_16\n";
     deck << "Cwo clk_out 0 50f\n"
-         << ".ic v(xosc.ring_p)={vdd} v(xosc.ring_n)={vdd-0.6}\n";
+         << "Istart 0 xosc.ring_p pwl(0 0 0.1n 0 0.11n 50u 0.15n 50u 0.16n 0)\n";
     const std::string head = deck.str();
 
     double half = corner.vdd / 2;
@@ -576,7 +580,7 @@ double measure_divider_delay(const Corner& corner, double hold)
                 << "let ring_diff = v(xosc.ring_p) - v(xosc.ring_n)\n"
                 << "wrdata divider_delay.txt ring_diff v(xosc.clk_fb) v(fb)\n"
                 << ".endc\n.end\n";
-        run_ngspice(corner, "divider_delay", head + control.str());
+        run_deck(corner, "divider_delay", head + control.str());
 
         Table table = Table::read(corner.folder + "/divider_delay.txt");
         auto ring_up = crossings(table.time(), table.column("ring_diff"), 0, Edge::rising);
@@ -663,7 +667,7 @@ BandCurve measure_control_pole(const Corner& corner)
              << "wrdata control_pole_" << tag << ".txt common_re common_im\n";
     }
     deck << ".endc\n.end\n";
-    run_ngspice(corner, "control_pole", deck.str());
+    run_deck(corner, "control_pole", deck.str());
 
     BandCurve poles;
     for (std::size_t k = 0; k < controls.size(); ++k) {
@@ -680,15 +684,17 @@ BandCurve measure_control_pole(const Corner& corner)
 // ============================================================================
 // Every block
 // ============================================================================
-// The ring tables at the corner's temperature and at the other end go side
-// by side, each in four chains of bands, and the block runs go beside them:
-// the control pole, and the pump table followed by the runs held at its mid
-// tap. None of them needs another's result. Under a whole CI run's load the
-// bench then takes a larger share of the machine, which keeps it inside its
-// time-out.
-LoopParams measure_blocks(const Corner& corner)
+// The ring table at the corner's temperature, in four chains of bands, and
+// the block runs share the bench's ngspice slots. The pump table and the
+// divider run after it are the longest chain of block runs and hold one
+// slot between them.
+// The table at the other end is needed last (by the drift cases alone), so
+// it is started when the rest is done, at filler priority, and handed back
+// unfinished.
+StagedBlocks start_blocks(const Corner& corner)
 {
-    LoopParams params;
+    StagedBlocks staged;
+    LoopParams& params = staged.params;
     params.corner = corner.name;
     params.vdd = corner.vdd;
     params.temp = corner.temp;
@@ -697,28 +703,44 @@ LoopParams measure_blocks(const Corner& corner)
     auto own = std::async(std::launch::async, [&corner] {
         return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own", true, ring_chains);
     });
-    auto other = std::async(std::launch::async, [&corner] {
-        return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other", false,
-                                  ring_chains);
-    });
     auto pole = std::async(std::launch::async, [&corner] { return measure_control_pole(corner); });
     auto blocks = std::async(std::launch::async, [&corner, &params] {
-        Ladder ladder;
-        measure_pump(corner, params.pump, ladder);
-        params.tap_low = ladder.low;
-        params.tap_mid = ladder.mid;
-        params.tap_high = ladder.high;
-        auto filter = std::async(std::launch::async, [&] { return measure_filter(corner, ladder.mid); });
-        auto reset = std::async(std::launch::async, [&] { return measure_pfd_reset(corner, ladder.mid); });
-        params.divider_delay = measure_divider_delay(corner, ladder.mid);
-        params.filter = filter.get();
-        params.pfd_reset = reset.get();
+        std::promise<double> hold;
+        std::shared_future<double> held = hold.get_future().share();
+        auto side = std::async(std::launch::async, [&corner, &params, held] {
+            auto filter = std::async(std::launch::async, [&corner, held] {
+                return measure_filter(corner, held.get());
+            });
+            params.pfd_reset = measure_pfd_reset(corner, held.get());
+            params.filter = filter.get();
+        });
+        try {
+            run_in_slot(Priority::critical, [&] {
+                Ladder ladder;
+                measure_pump(corner, params.pump, ladder);
+                params.tap_low = ladder.low;
+                params.tap_mid = ladder.mid;
+                params.tap_high = ladder.high;
+                hold.set_value(ladder.mid);
+                params.divider_delay = measure_divider_delay(corner, ladder.mid);
+            });
+        } catch (...) {
+            if (held.wait_for(std::chrono::seconds(0)) != std::future_status::ready)
+                hold.set_exception(std::current_exception());
+            throw;
+        }
+        side.get();
     });
     blocks.get();
     params.control_pole = pole.get();
     params.ring = own.get();
-    params.ring_other = other.get();
-    return params;
+
+    staged.other = std::async(std::launch::async, [&corner] {
+        PriorityScope scope(Priority::filler);
+        return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other", false,
+                                  ring_chains);
+    });
+    return staged;
 }
 
 }  // namespace scuclk::model

@@ -7,6 +7,7 @@
 #include "spice_run.hpp"
 
 #include <complex>
+#include <future>
 #include <map>
 #include <string>
 #include <vector>
@@ -14,8 +15,14 @@
 namespace scuclk::model {
 
 // Every parameter of the loop at the corner, from ngspice runs of the
-// blocks in corner.folder (transistors). Nothing is typed in.
-LoopParams measure_blocks(const Corner& corner);
+// blocks in corner.folder (transistors), in two steps: all but the ring
+// table at the other temperature end, whose runs go on while the caller
+// uses the rest. Nothing is typed in.
+struct StagedBlocks {
+    LoopParams params;                // ring_other still empty
+    std::future<RingTable> other;
+};
+StagedBlocks start_blocks(const Corner& corner);
 
 // Summary for the bench log, one parameter a line, with no "name = value"
 // lines so that nothing in it is read as a figure.

@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #include "noise.hpp"
 #include "measure_blocks.hpp"
+#include "run_slots.hpp"
 #include "waveform.hpp"
 
 #include <algorithm>
@@ -30,7 +31,7 @@ constexpr double boltzmann = 1.380649e-23;
 constexpr double time_step        = 5e-12;    // 200 points a 1 GHz cycle
 constexpr double settle_time      = 15e-9;    // ring start from its operating point
 constexpr int    kick_count       = 40;       // in turn into each kicked node
-constexpr int    kick_spacing     = 4;        // cycles from kick to kick
+constexpr int    kick_spacing     = 3;        // cycles from kick to kick
 constexpr double kick_charge      = 1e-15;    // C, a few % of qmax
 constexpr double kick_rise        = 1e-12;
 constexpr double kick_flat        = 8e-12;
@@ -580,69 +581,85 @@ struct RingRuns {
     std::vector<std::vector<std::array<double, 5>>> held;   // inp inn outp outn nbias
     double bias_gain = 0;
     double frequency = 0;
+    std::string slip;                                        // log line
 };
 
 RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
 {
     const std::string folder = corner.folder + "/";
 
-    // A short pilot of the free run gives the settled period, and the kick
-    // times follow from it, so that the free and the kicked runs can go side
-    // by side. The ring is settled at settle_time (at tt on the schematic its
-    // edges stay within 0.05 ps of the pilot's line over the kicks), and a
-    // free run that leaves the line by 5% of a period is refused.
-    const int pilot_cycles = 2 * kick_spacing;
-    double pilot_stop = settle_time + (pilot_cycles + 2) * 1.12 / carrier;
-    run_ngspice(corner, "jitter_ring_pilot",
-                ring_transient(corner, band, vctrl, pilot_stop, "", "jitter_ring_pilot.txt"));
-    const EdgeLine pilot = edge_line(
-        edges_between(differential_edges(Table::read(folder + "jitter_ring_pilot.txt")), settle_time,
-                      pilot_stop),
-        pilot_cycles);
-    const double pilot_period = pilot.period;
-    auto predicted = [&](int edge) { return pilot.at(edge); };
-
-    // Each kicked node has a run of its own, with its kicks at spread phases,
-    // one every kick_spacing cycles, so that the runs are half as long and go
-    // side by side with the free run. The first carries the bias step.
+    // A short pilot gives the settled period, and the kick times follow
+    // from it, so that the free and the kicked runs can go side by side.
+    // The ring is settled at settle_time, and a free run that leaves the
+    // pilot's line by 5% of a period is refused. The line cannot stand in
+    // for the free run, because at ss the free ring's edges leave it by
+    // 2.5 ps over 100 cycles, which moved the sensitivity's mean by a
+    // quarter. The pilot and the first kicked run hold one slot between
+    // them.
+    const int pilot_cycles = 8;
+    const double pilot_stop = settle_time + (pilot_cycles + 2) * 1.12 / carrier;
     const int stage_count = int(kicked_stages.size());
     const int phases = kick_count / stage_count;
     const int span = phases * kick_spacing;
-    const double amplitude = kick_charge / (kick_flat + kick_rise);
+    EdgeLine pilot;
     std::vector<std::vector<Kick>> kicks(stage_count);
-    std::vector<std::string> sources(stage_count);
-    for (int s = 0; s < stage_count; ++s) {
-        std::ostringstream pwl;
-        pwl << "Ikick" << s << "   0 " << kicked_stages[s].node << " pwl(0 0";
-        for (int j = 0; j < phases; ++j) {
-            double start = predicted(1 + j * kick_spacing) + (j + 0.5) / phases * pilot_period -
-                           kick_flat / 2 - kick_rise;
-            pwl << "\n+ " << start << " 0 " << start + kick_rise << " " << amplitude << " "
-                << start + kick_rise + kick_flat << " " << amplitude << " "
-                << start + 2 * kick_rise + kick_flat << " 0";
-            kicks[s].push_back({start + kick_rise + kick_flat / 2, kick_charge, 0, s});
-        }
-        sources[s] = pwl.str() + ")\n";
-    }
-    double kicks_end = predicted(1 + span);
-    double step_start = kicks_end + pilot_period;
-    double stop = step_start + bias_settle + bias_window;
-    std::ostringstream step;
-    step << "Ibias    0 xring.nbias pwl(0 0 " << step_start << " 0 " << step_start + 1e-9 << " "
-         << bias_injection << ")\n";
-    sources[0] += step.str();
-
+    double kicks_end = 0, step_start = 0, stop = 0;
     auto kicked_name = [](int s) { return "jitter_ring_kicked" + std::to_string(s); };
-    std::vector<std::future<void>> kicked_done;
-    for (int s = 0; s < stage_count; ++s)
-        kicked_done.push_back(std::async(std::launch::async, [&, s] {
-            double run_stop = s == 0 ? stop : step_start + pilot_period;
-            run_ngspice(corner, kicked_name(s),
-                        ring_transient(corner, band, vctrl, run_stop, sources[s], kicked_name(s) + ".txt"));
-        }));
-    run_ngspice(corner, "jitter_ring_free",
-                ring_transient(corner, band, vctrl, stop, "", "jitter_ring_free.txt"));
-    for (auto& done : kicked_done)
+
+    // The free run needs no kick time, so it starts with the pilot and runs
+    // past the latest stop that the pilot's period can give.
+    const double free_stop = settle_time + (span + 4) * 1.12 / carrier + bias_settle + bias_window;
+    std::vector<std::future<void>> side_runs;
+    side_runs.push_back(std::async(std::launch::async, [&] {
+        PriorityScope scope(Priority::critical);
+        run_deck(corner, "jitter_ring_free",
+                 ring_transient(corner, band, vctrl, free_stop, "", "jitter_ring_free.txt"));
+    }));
+    run_in_slot(Priority::critical, [&] {
+        run_deck(corner, "jitter_ring_pilot",
+                 ring_transient(corner, band, vctrl, pilot_stop, "", "jitter_ring_pilot.txt"));
+        pilot = edge_line(edges_between(differential_edges(Table::read(folder + "jitter_ring_pilot.txt")),
+                                        settle_time, pilot_stop),
+                          pilot_cycles);
+
+        // Each kicked node has a run of its own, with its kicks at spread
+        // phases, one every kick_spacing cycles. The first carries the bias
+        // step after its kicks, and the second stops before it.
+        const double amplitude = kick_charge / (kick_flat + kick_rise);
+        std::vector<std::string> sources(stage_count);
+        for (int s = 0; s < stage_count; ++s) {
+            std::ostringstream pwl;
+            pwl << "Ikick" << s << "   0 " << kicked_stages[s].node << " pwl(0 0";
+            for (int j = 0; j < phases; ++j) {
+                double start = pilot.at(1 + j * kick_spacing) + (j + 0.5) / phases * pilot.period -
+                               kick_flat / 2 - kick_rise;
+                pwl << "\n+ " << start << " 0 " << start + kick_rise << " " << amplitude << " "
+                    << start + kick_rise + kick_flat << " " << amplitude << " "
+                    << start + 2 * kick_rise + kick_flat << " 0";
+                kicks[s].push_back({start + kick_rise + kick_flat / 2, kick_charge, 0, s});
+            }
+            sources[s] = pwl.str() + ")\n";
+        }
+        kicks_end = pilot.at(1 + span);
+        step_start = kicks_end + 2.5 * pilot.period;
+        stop = step_start + bias_settle + bias_window;
+        if (stop > free_stop)
+            throw MeasureError("ring period from the pilot is more than 10% above the carrier's");
+        std::ostringstream step;
+        step << "Ibias    0 xring.nbias pwl(0 0 " << step_start << " 0 " << step_start + 1e-9 << " "
+             << bias_injection << ")\n";
+        sources[0] += step.str();
+
+        for (int s = 1; s < stage_count; ++s)
+            side_runs.push_back(std::async(std::launch::async, [&, s, source = sources[s]] {
+                PriorityScope scope(Priority::critical);
+                run_deck(corner, kicked_name(s),
+                         ring_transient(corner, band, vctrl, step_start, source, kicked_name(s) + ".txt"));
+            }));
+        run_deck(corner, kicked_name(0),
+                 ring_transient(corner, band, vctrl, stop, sources[0], kicked_name(0) + ".txt"));
+    });
+    for (auto& done : side_runs)
         done.get();
 
     Table free_run = Table::read(folder + "jitter_ring_free.txt");
@@ -651,12 +668,14 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
     if (settled.size() < std::size_t(span + 4))
         throw MeasureError("free ring run has " + std::to_string(settled.size()) +
                            " settled edges, too few for the kicks");
-    double period = (settled[kick_spacing * 2] - settled[0]) / (kick_spacing * 2);
-    double slip = settled[span] - predicted(span);
+    double period = (settled[pilot_cycles] - settled[0]) / pilot_cycles;
+    double slip = settled[span] - pilot.at(span);
     if (!(std::fabs(slip) < 0.05 * period))
         throw MeasureError("free ring run left its pilot's period by " + std::to_string(slip * 1e12) +
                            " ps over the kicks");
-    std::printf("jitter: free ring %.3f ps from its pilot's line at the last kick\n", slip * 1e12);
+    char slip_line[120];
+    std::snprintf(slip_line, sizeof slip_line, "jitter: free ring %.3f ps from its pilot's line at the last kick",
+                  slip * 1e12);
 
     std::vector<Table> kicked_runs;
     std::vector<std::vector<double>> kicked_edges;
@@ -682,13 +701,15 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
 
     RingRuns runs;
     runs.frequency = 1 / period;
-    auto judged_free = edges_between(free_edges, settle_time, step_start);
+    runs.slip = slip_line;
+    // the last kick is judged two and three cycles on, as the kicks before it
+    auto judged_free = edges_between(free_edges, settle_time, kicks_end + 1.5 * period);
     double origin = settled[span - 1];
     for (int s = 0; s < stage_count; ++s) {
         const KickedStage& kicked = kicked_stages[s];
         StageModel stage;
         stage.count = kicked.count;
-        auto judged_kicked = edges_between(kicked_edges[s], settle_time - period / 2, step_start + period / 2);
+        auto judged_kicked = edges_between(kicked_edges[s], settle_time - period / 2, kicks_end + 2 * period);
         stage.node = impulse_sensitivity(judged_free, judged_kicked, kicks[s], s);
 
         // node swing over the last kick window
@@ -778,9 +799,7 @@ void stage_noise(const Corner& corner, RingRuns& runs, std::vector<double>& freq
                                               "onoise_spectrum", table(s, j, name)));
         }
     deck << noise_control(runs_text);
-    run_ngspice(corner, "jitter_stage", deck.str());
-    std::printf("jitter: stage .noise on ring_stage of the schematic %s, held at points of the ring in %s\n",
-                schematic.c_str(), corner.netlist.c_str());
+    run_deck(corner, "jitter_stage", deck.str());
     frequency = noise_grid();
 
     for (std::size_t s = 0; s < runs.stages.size(); ++s)
@@ -803,7 +822,7 @@ std::vector<double> bias_noise(const Corner& corner, int band, double vctrl,
          << ring_instance(band, vctrl)
          << noise_control({noise_run(0, "v(xring.nbias)", "Vc", "onoise_spectrum",
                                      "jitter_bias.txt")});
-    run_ngspice(corner, "jitter_bias", deck.str());
+    run_deck(corner, "jitter_bias", deck.str());
     return read_noise_density(corner.folder + "/jitter_bias.txt", frequency);
 }
 
@@ -837,7 +856,7 @@ PumpNoise pump_noise(const Corner& corner, double vctrl, int code,
     deck << noise_control({noise_run(0, "v(sense)", "Vhold", "onoise_spectrum", "jitter_pump_on.txt"),
                            off,
                            noise_run(1, "v(sense)", "Vhold", "onoise_spectrum", "jitter_pump_off.txt")});
-    run_ngspice(corner, "jitter_pump", deck.str());
+    run_deck(corner, "jitter_pump", deck.str());
 
     PumpNoise result;
     result.on = read_noise_density(corner.folder + "/jitter_pump_on.txt", frequency);
@@ -879,7 +898,7 @@ double receiver_noise(const Corner& corner, const std::string& input, const std:
          << "setplot previous\n"
          << "wrdata " << stem << ".txt inoise_spectrum\n"
          << ".endc\n.end\n";
-    run_ngspice(corner, stem, deck.str());
+    run_deck(corner, stem, deck.str());
     std::ifstream trip_file(corner.folder + "/" + stem + "_trip.txt");
     std::stringstream trip_text;
     trip_text << trip_file.rdbuf();
@@ -897,7 +916,8 @@ double feedback_edge(const Corner& corner, int n, double clock)
     std::ostringstream deck;
     double period = 1 / clock;
     double width = period / 2 - divider_edge;
-    double stop = 3.2 * n * period;
+    // the first output rise comes about 0.8 N cycles after the start
+    double stop = 2.4 * n * period;
     deck << deck_header(corner, "scuclk feedback divider edge", true)
          << "Vclock   source  0  pulse(0 {vdd} 0 " << divider_edge << " "
          << divider_edge << " " << width << " " << period << ")\n"
@@ -910,13 +930,13 @@ double feedback_edge(const Corner& corner, int n, double clock)
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
          << "tran " << time_step << " " << stop << " 0 " << time_step << " uic\n"
          << "wrdata jitter_divider.txt v(fb)\n.endc\n.end\n";
-    run_ngspice(corner, "jitter_divider", deck.str());
+    run_deck(corner, "jitter_divider", deck.str());
     Table table = Table::read(corner.folder + "/jitter_divider.txt");
     auto low = crossings(table.time(), table.column("v(fb)"), 0.1 * corner.vdd, Edge::rising);
     auto high = crossings(table.time(), table.column("v(fb)"), 0.9 * corner.vdd, Edge::rising);
     std::vector<double> rises;
     for (double t : low) {
-        if (t < n * period)
+        if (t < 0.5 * n * period)
             continue;
         auto next = std::upper_bound(high.begin(), high.end(), t);
         if (next != high.end() && *next - t < period)
@@ -948,39 +968,69 @@ void write_sensitivity(const std::string& path, const std::vector<StageModel>& s
 // ============================================================================
 // Estimate at a corner
 // ============================================================================
-JitterEstimate estimate_jitter(const Corner& corner, const LoopPoint& point, int band,
-                               double vctrl, int code)
+ReferenceNoise reference_noise(const Corner& corner, int ndiv, double carrier)
+{
+    // three runs at the caller's priority, side by side
+    const Priority priority = thread_priority();
+    auto side = [&](auto run) {
+        return std::async(std::launch::async, [&, run] {
+            PriorityScope scope(priority);
+            return run();
+        });
+    };
+    auto ref = side([&] { return receiver_noise(corner, "ref", "ref_bar"); });
+    auto fb = side([&] { return receiver_noise(corner, "fb", "fb_bar"); });
+    auto edge = side([&] { return feedback_edge(corner, ndiv, carrier); });
+    ReferenceNoise result;
+    result.ref_density = ref.get();
+    result.fb_density = fb.get();
+    result.fb_rise = edge.get();
+    return result;
+}
+
+JitterRuns run_jitter_decks(const Corner& corner, int band, double vctrl, int code, double carrier)
+{
+    PriorityScope scope(Priority::critical);
+    JitterRuns result;
+    result.band = band;
+    result.vctrl = vctrl;
+    result.code = code;
+    result.carrier = carrier;
+
+    auto others = std::async(std::launch::async, [&] {
+        PriorityScope inner(Priority::normal);
+        const std::vector<double> grid = noise_grid();
+        result.ring.bias_voltage = bias_noise(corner, band, vctrl, grid);
+        PumpNoise pump = pump_noise(corner, vctrl, code, grid);
+        result.pump_on = pump.on;
+        result.pump_off = pump.off;
+    });
+    RingRuns runs = ring_runs(corner, band, vctrl, carrier);
+    {
+        PriorityScope inner(Priority::normal);
+        stage_noise(corner, runs, result.ring.frequency);
+    }
+    others.get();
+    result.ring.stages = runs.stages;
+    result.ring.bias_gain = runs.bias_gain;
+    result.ring_frequency = runs.frequency;
+    result.log = runs.slip;
+    return result;
+}
+
+JitterEstimate combine_jitter(const Corner& corner, const LoopPoint& point, const JitterRuns& runs,
+                              const ReferenceNoise& reference)
 {
     JitterEstimate estimate;
     estimate.carrier = point.n * point.reference;
-
-    // The runs off the ring go beside the ring's own, four ngspice runs at most.
-    struct Others {
-        std::vector<double> bias_voltage;
-        PumpNoise pump;
-        double ref_density = 0, fb_density = 0, fb_rise = 0;
-    };
-    auto others = std::async(std::launch::async, [&] {
-        Others result;
-        const std::vector<double> grid = noise_grid();
-        result.bias_voltage = bias_noise(corner, band, vctrl, grid);
-        result.pump = pump_noise(corner, vctrl, code, grid);
-        result.ref_density = receiver_noise(corner, "ref", "ref_bar");
-        result.fb_density = receiver_noise(corner, "fb", "fb_bar");
-        result.fb_rise = feedback_edge(corner, point.n, estimate.carrier);
-        return result;
-    });
-
-    // ring
-    RingRuns runs = ring_runs(corner, band, vctrl, estimate.carrier);
-    RingNoise ring;
-    stage_noise(corner, runs, ring.frequency);
-    Others other = others.get();
-    ring.stages = runs.stages;
-    ring.bias_voltage = other.bias_voltage;
-    ring.bias_gain = runs.bias_gain;
+    if (std::fabs(runs.carrier / estimate.carrier - 1) > 1e-9)
+        throw MeasureError("jitter decks were run for another carrier");
+    const RingNoise& ring = runs.ring;
+    std::printf("%s\n", runs.log.c_str());
+    std::printf("jitter: stage .noise on ring_stage of the schematic %s/spice/ring.spice, held at points of "
+                "the ring in %s\n", corner.root.c_str(), corner.netlist.c_str());
     std::printf("jitter: ring %.2f MHz alone, band %d, vctrl %.4f V, %.3g Hz/V on the tails' gate\n",
-                runs.frequency / 1e6, band, vctrl, ring.bias_gain);
+                runs.ring_frequency / 1e6, runs.band, runs.vctrl, ring.bias_gain);
     for (std::size_t s = 0; s < ring.stages.size(); ++s) {
         const Sensitivity& node = ring.stages[s].node;
         std::printf("jitter: node %s, qmax %.3g C, Gamma rms %.3f, Gamma dc %.3f\n",
@@ -996,13 +1046,13 @@ JitterEstimate estimate_jitter(const Corner& corner, const LoopPoint& point, int
     estimate.ring_free = ring_phase_noise(ring, offsets);
 
     // pump, on for the reset pulse
-    const PumpNoise& pump = other.pump;
     const double duty = point.pfd_reset * point.reference;
     if (!(duty > 0 && duty < 1))
         throw MeasureError("detector reset pulse gives a pump duty of " + std::to_string(duty));
 
     // detector inputs and the feedback edge
-    const double ref_density = other.ref_density, fb_density = other.fb_density, fb_rise = other.fb_rise;
+    const double ref_density = reference.ref_density, fb_density = reference.fb_density,
+                 fb_rise = reference.fb_rise;
     double swing = 0.8 * corner.vdd;
     double edge_variance = ref_density * reference_edge / (2 * swing * swing) +
                            fb_density * fb_rise / (2 * swing * swing);
@@ -1012,8 +1062,8 @@ JitterEstimate estimate_jitter(const Corner& corner, const LoopPoint& point, int
     LoopSources sources;
     sources.frequency = offsets;
     sources.temperature = corner.temp + 273.15;
-    auto pump_on = gated_density(ring.frequency, pump.on, duty, point.reference, offsets, true);
-    auto pump_off = gated_density(ring.frequency, pump.off, duty, point.reference, offsets, false);
+    auto pump_on = gated_density(ring.frequency, runs.pump_on, duty, point.reference, offsets, true);
+    auto pump_off = gated_density(ring.frequency, runs.pump_off, duty, point.reference, offsets, false);
     for (std::size_t i = 0; i < offsets.size(); ++i) {
         sources.ring.push_back(estimate.ring_free.white[i] + estimate.ring_free.flicker[i] +
                                estimate.ring_free.bias[i]);

@@ -180,13 +180,34 @@ struct JitterEstimate {
     RingPhaseNoise ring_free;               // at table.frequency
 };
 
-// Runs the ring kick runs, the stage, bias, pump and detector .noise runs and
-// a divider transient in corner.folder (transistors), at the lock point the
-// controller chose, and combines them through the loop. Integrated from
+// Detector input stages at their trip points and the feedback divider's
+// output edge, which do not depend on the lock point.
+struct ReferenceNoise {
+    double ref_density = 0, fb_density = 0;   // V^2/Hz, input-referred
+    double fb_rise = 0;                       // s, 10 to 90%
+};
+ReferenceNoise reference_noise(const Corner& corner, int ndiv, double carrier);
+
+// Transistor runs in corner.folder at the lock point that the controller
+// chose: the ring's pilot, free and kicked runs, its stage .noise runs, and
+// the bias and pump .noise runs.
+struct JitterRuns {
+    int band = -1;
+    double vctrl = 0;                         // V
+    int code = -1;
+    double carrier = 0;                       // Hz
+    double ring_frequency = 0;                // Hz, the ring alone
+    RingNoise ring;
+    std::vector<double> pump_on, pump_off;    // A^2/Hz into cp_out
+    std::string log;                          // the free ring against its pilot
+};
+JitterRuns run_jitter_decks(const Corner& corner, int band, double vctrl, int code, double carrier);
+
+// The runs combined through the loop at its lock point, integrated from
 // 10 kHz to 20 MHz at N times the reference. The kicked nodes' sensitivity
-// goes to jitter_isf.txt there.
-JitterEstimate estimate_jitter(const Corner& corner, const LoopPoint& point, int band,
-                               double vctrl, int code);
+// goes to jitter_isf.txt in corner.folder.
+JitterEstimate combine_jitter(const Corner& corner, const LoopPoint& point, const JitterRuns& runs,
+                              const ReferenceNoise& reference);
 
 // The figure lines: jitter_ps and one share a source.
 void print_jitter(const JitterEstimate& estimate);

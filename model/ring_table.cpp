@@ -2,6 +2,7 @@
 // ring_table.cpp -- ring tuning table from transistor runs
 // -----------------------------------------------------------------------------
 #include "ring_table.hpp"
+#include "run_slots.hpp"
 #include "waveform.hpp"
 
 #include <algorithm>
@@ -127,7 +128,7 @@ std::vector<RingPoint*> run_group(const Corner& corner, double temp, const std::
     for (std::size_t k = 0; k < points.size(); ++k)
         deck << point_run(*points[k], measured.count(points[k]) > 0, stem + "_" + std::to_string(k) + ".txt");
     deck << ".endc\n.end\n";
-    run_ngspice(corner, stem, deck.str());
+    run_deck(corner, stem, deck.str());
 
     std::vector<RingPoint*> again;
     for (std::size_t k = 0; k < points.size(); ++k) {
@@ -262,9 +263,11 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
     std::size_t index = 0;
     for (const auto& entry : bands)
         chain_bands[index++ * chain_bands.size() / bands.size()].push_back(entry.first);
+    const Priority priority = thread_priority();
     std::vector<std::future<void>> running;
     for (const auto& members : chain_bands)
         running.push_back(std::async(std::launch::async, [&, members] {
+            PriorityScope scope(priority);
             for (std::size_t k = 0; k < members.size(); ++k)
                 run_band(members[k], bands.at(members[k]), k == 0);
         }));

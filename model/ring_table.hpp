@@ -50,7 +50,8 @@ struct RingPoint {
 
 // Runs every point at the given temperature, one ngspice session a band, or
 // one for all when every point carries an estimate. The bands run in up to
-// chains sessions side by side. Decks and tables are written to
+// chains sessions side by side, inside the bench's ngspice slots and at the
+// calling thread's priority. Decks and tables are written to
 // corner.folder with names that start with run_name. A point that does not
 // oscillate or settle throws MeasureError.
 void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoint>& points,

@@ -5,13 +5,20 @@
 #include "cases.hpp"
 #include "loop_sim.hpp"
 #include "measure_blocks.hpp"
+#include "run_slots.hpp"
 
+#include <algorithm>
+#include <atomic>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <functional>
 #include <map>
+#include <mutex>
 #include <stdexcept>
 #include <string>
+#include <thread>
+#include <vector>
 
 using namespace scuclk::model;
 using namespace scuclk::test;
@@ -254,6 +261,122 @@ const std::map<std::string, std::function<void()>> cases = {
         runner.flush_writes();
         expect(runner.read(reg::ndiv) == 15, "N = 9 refused");
         expect((runner.read(reg::status) & status::setting_error) != 0, "setting error for N = 9");
+    }},
+    {"boot_alone_matches_cases", [] {
+        // the early boot reads the corner's own table only, so a wrong other table does not move it
+        LoopParams params = typical_parameters();
+        CaseResults results = run_cases(params, nullptr);
+        LoopParams other_wrong = params;
+        other_wrong.ring_other = params.ring;
+        for (auto& curve : other_wrong.ring_other.band)
+            for (auto& frequency : curve.frequency)
+                frequency *= 0.9;
+        BootRecord alone = boot_from_reset(other_wrong, 20, 1);
+        const BootRecord* in_cases = nullptr;
+        for (const auto& boot : results.boots)
+            if (boot.ndiv == 20 && boot.postdiv == 1)
+                in_cases = &boot;
+        expect(in_cases != nullptr, "N = 20 /1 among the boots");
+        if (in_cases) {
+            expect(alone.band == in_cases->band && alone.code == in_cases->code, "same band and code");
+            expect(alone.vctrl == in_cases->vctrl, "same vctrl to the bit");
+            expect(alone.lock_time == in_cases->lock_time, "same lock time");
+        }
+        expect(!std::isnan(alone.lock_time), "N = 20 locks on typical parameters");
+    }},
+    {"slots_limit_and_order", [] {
+        // one slot, so that the jobs start strictly one after another
+        Slots slots(1, 1);
+        std::mutex guard;
+        std::vector<int> started;
+        std::atomic<bool> release{false};
+        auto job = [&](int tag) {
+            {
+                std::lock_guard<std::mutex> lock(guard);
+                started.push_back(tag);
+            }
+            while (!release)
+                std::this_thread::sleep_for(std::chrono::milliseconds(1));
+        };
+        // a filler holds the slot while a filler, a critical job, a filler and a normal one queue
+        std::vector<std::thread> threads;
+        threads.emplace_back([&] { slots.run(Priority::filler, [&] { job(1); }); });
+        while (slots.most_at_once() < 1)
+            std::this_thread::sleep_for(std::chrono::milliseconds(1));
+        auto queue = [&](Priority priority, int tag) {
+            int before = slots.queued();
+            threads.emplace_back([&, priority, tag] { slots.run(priority, [&, tag] { job(tag); }); });
+            while (slots.queued() == before)
+                std::this_thread::sleep_for(std::chrono::milliseconds(1));
+        };
+        queue(Priority::filler, 3);
+        queue(Priority::critical, 4);
+        queue(Priority::filler, 6);
+        queue(Priority::normal, 5);
+        {
+            std::lock_guard<std::mutex> lock(guard);
+            expect(started.size() == 1 && slots.queued() == 4, "one job running, four waiting");
+        }
+        release = true;
+        for (auto& thread : threads)
+            thread.join();
+        expect(started == std::vector<int>{1, 4, 5, 3, 6},
+               "critical, then normal, then the fillers in the order they asked");
+        expect(slots.most_at_once() == 1, "never more than one at once");
+    }},
+    {"slots_limit", [] {
+        Slots slots(2, 2);
+        std::mutex guard;
+        int inside = 0, most = 0;
+        std::vector<std::thread> threads;
+        for (int k = 0; k < 6; ++k)
+            threads.emplace_back([&] {
+                slots.run(Priority::normal, [&] {
+                    {
+                        std::lock_guard<std::mutex> lock(guard);
+                        most = std::max(most, ++inside);
+                    }
+                    std::this_thread::sleep_for(std::chrono::milliseconds(5));
+                    std::lock_guard<std::mutex> lock(guard);
+                    --inside;
+                });
+            });
+        for (auto& thread : threads)
+            thread.join();
+        expect(most <= 2 && slots.most_at_once() <= 2, "never more than two at once");
+        expect_throws<std::invalid_argument>([] { Slots none(0, 1); }, "pool of no slots");
+        expect_throws<std::invalid_argument>([] { Slots wide(2, 3); }, "more filler slots than slots");
+    }},
+    {"slots_filler_share", [] {
+        // three slots, one filler at a time: a second filler waits while a normal job goes by
+        Slots slots(3, 1);
+        std::atomic<bool> release{false}, second_ran{false}, normal_ran{false};
+        std::thread first([&] {
+            slots.run(Priority::filler, [&] {
+                while (!release)
+                    std::this_thread::sleep_for(std::chrono::milliseconds(1));
+            });
+        });
+        while (slots.most_at_once() < 1)
+            std::this_thread::sleep_for(std::chrono::milliseconds(1));
+        std::thread second([&] { slots.run(Priority::filler, [&] { second_ran = true; }); });
+        while (slots.queued() < 1)
+            std::this_thread::sleep_for(std::chrono::milliseconds(1));
+        slots.run(Priority::normal, [&] { normal_ran = true; });
+        expect(normal_ran && !second_ran, "normal job ran beside the filler, the second filler waits");
+        release = true;
+        first.join();
+        second.join();
+        expect(second_ran, "second filler ran after the first");
+    }},
+    {"slots_free_on_failure", [] {
+        Slots slots(1, 1);
+        expect_throws<std::runtime_error>([&] {
+            slots.run(Priority::normal, [] { throw std::runtime_error("run failed"); });
+        }, "a failing job throws through");
+        bool ran = false;
+        slots.run(Priority::normal, [&] { ran = true; });
+        expect(ran, "the slot is free again after a failure");
     }},
     {"lock_time_known_trace", [] {
         std::vector<LevelChange> trace{{5e-6, true}, {7e-6, false}, {26.5e-6, true}, {40e-6, false}};

@@ -1,0 +1,82 @@
+// -----------------------------------------------------------------------------
+// run_slots.hpp -- limit and order of ngspice runs side by side
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include "spice_run.hpp"
+
+#include <condition_variable>
+#include <functional>
+#include <mutex>
+#include <set>
+#include <string>
+#include <utility>
+
+namespace scuclk::model {
+
+// ============================================================================
+// Priorities
+// ============================================================================
+// Lower runs first: the runs on the bench's longest path, then the other
+// block runs, then the runs that only fill the slots that are left.
+enum class Priority { critical = 0, normal = 1, filler = 2 };
+
+// ============================================================================
+// Slots
+// ============================================================================
+// At most count jobs at once, and at most filler_share of them fillers, so
+// that a run on the longest path never waits for a long filler run. A freed
+// slot goes to the waiting job of the lowest priority value, and among
+// equals to the one that asked first.
+class Slots {
+public:
+    Slots(int count, int filler_share);
+
+    void run(Priority priority, const std::function<void()>& job);
+
+    int most_at_once() const;
+    int queued() const;
+
+private:
+    mutable std::mutex lock;
+    std::condition_variable freed;
+    std::set<std::pair<int, long>> waiting;
+    int count;
+    int filler_share;
+    int busy = 0;
+    int fillers = 0;
+    int peak = 0;
+    long tickets = 0;
+};
+
+// ============================================================================
+// ngspice runs of the model bench
+// ============================================================================
+constexpr int ngspice_slots = 5;
+constexpr int filler_slots  = 3;
+
+// run_ngspice in the bench's one pool, at the calling thread's priority.
+// Inside run_in_slot it runs in the slot held there.
+void run_deck(const Corner& corner, const std::string& name, const std::string& text);
+
+// Holds one slot of the pool over a chain of runs, so that no other job
+// takes it between them.
+void run_in_slot(Priority priority, const std::function<void()>& chain);
+
+// The calling thread's priority. A thread starts at Priority::normal, and
+// one started by it does not take its priority over.
+Priority thread_priority();
+
+// Sets the calling thread's priority until the end of the scope.
+class PriorityScope {
+public:
+    explicit PriorityScope(Priority priority);
+    ~PriorityScope();
+    PriorityScope(const PriorityScope&) = delete;
+    PriorityScope& operator=(const PriorityScope&) = delete;
+
+private:
+    Priority saved;
+};
+
+}  // namespace scuclk::model
