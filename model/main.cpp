@@ -365,7 +365,7 @@ int run_bench()
     StagedBlocks staged = start_blocks(corner);
     const double carrier = ndiv * staged.params.reference;
     auto reference = std::async(std::launch::async, [&corner, carrier] {
-        PriorityScope scope(Priority::filler);
+        PriorityScope scope(Priority::last);
         return reference_noise(corner, ndiv, carrier);
     });
     std::future<JitterRuns> decks;
@@ -377,6 +377,8 @@ int run_bench()
             decks = std::async(std::launch::async, [&corner, first, carrier] {
                 return run_jitter_decks(corner, first.band, first.vctrl, first.code, carrier);
             });
+        else
+            open_filler_slots();
     }
     LoopParams params = staged.params;
     params.ring_other = staged.other.get();

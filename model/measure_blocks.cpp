@@ -8,7 +8,6 @@
 #include "waveform.hpp"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -685,11 +684,11 @@ BandCurve measure_control_pole(const Corner& corner)
 // Every block
 // ============================================================================
 // The ring table at the corner's temperature, in four chains of bands, and
-// the block runs share the bench's ngspice slots. The pump table and the
-// divider run after it are the longest chain of block runs and hold one
-// slot between them.
-// The table at the other end is needed last (by the drift cases alone), so
-// it is started when the rest is done, at filler priority, and handed back
+// the block runs share the bench's ngspice slots. The block runs after the
+// pump table need its mid tap, and they hold one slot from the pump table
+// on, which takes about as long as a chain of the ring table. The table
+// at the other end is needed last (by the drift cases alone), so it is
+// started when the rest is done, at filler priority, and handed back
 // unfinished.
 StagedBlocks start_blocks(const Corner& corner)
 {
@@ -705,31 +704,16 @@ StagedBlocks start_blocks(const Corner& corner)
     });
     auto pole = std::async(std::launch::async, [&corner] { return measure_control_pole(corner); });
     auto blocks = std::async(std::launch::async, [&corner, &params] {
-        std::promise<double> hold;
-        std::shared_future<double> held = hold.get_future().share();
-        auto side = std::async(std::launch::async, [&corner, &params, held] {
-            auto filter = std::async(std::launch::async, [&corner, held] {
-                return measure_filter(corner, held.get());
-            });
-            params.pfd_reset = measure_pfd_reset(corner, held.get());
-            params.filter = filter.get();
+        run_in_slot(Priority::critical, [&] {
+            Ladder ladder;
+            measure_pump(corner, params.pump, ladder);
+            params.tap_low = ladder.low;
+            params.tap_mid = ladder.mid;
+            params.tap_high = ladder.high;
+            params.pfd_reset = measure_pfd_reset(corner, ladder.mid);
+            params.filter = measure_filter(corner, ladder.mid);
+            params.divider_delay = measure_divider_delay(corner, ladder.mid);
         });
-        try {
-            run_in_slot(Priority::critical, [&] {
-                Ladder ladder;
-                measure_pump(corner, params.pump, ladder);
-                params.tap_low = ladder.low;
-                params.tap_mid = ladder.mid;
-                params.tap_high = ladder.high;
-                hold.set_value(ladder.mid);
-                params.divider_delay = measure_divider_delay(corner, ladder.mid);
-            });
-        } catch (...) {
-            if (held.wait_for(std::chrono::seconds(0)) != std::future_status::ready)
-                hold.set_exception(std::current_exception());
-            throw;
-        }
-        side.get();
     });
     blocks.get();
     params.control_pole = pole.get();

@@ -652,9 +652,11 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
 
         for (int s = 1; s < stage_count; ++s)
             side_runs.push_back(std::async(std::launch::async, [&, s, source = sources[s]] {
-                PriorityScope scope(Priority::critical);
-                run_deck(corner, kicked_name(s),
-                         ring_transient(corner, band, vctrl, step_start, source, kicked_name(s) + ".txt"));
+                run_in_slot(Priority::critical, [&] {
+                    open_filler_slots();
+                    run_deck(corner, kicked_name(s),
+                             ring_transient(corner, band, vctrl, step_start, source, kicked_name(s) + ".txt"));
+                });
             }));
         run_deck(corner, kicked_name(0),
                  ring_transient(corner, band, vctrl, stop, sources[0], kicked_name(0) + ".txt"));

@@ -32,7 +32,7 @@ Slots::Slots(int count, int filler_share) : count(count), filler_share(filler_sh
 
 void Slots::run(Priority priority, const std::function<void()>& job)
 {
-    const bool filler = priority == Priority::filler;
+    const bool filler = priority == Priority::filler || priority == Priority::last;
     std::unique_lock<std::mutex> guard(lock);
     const std::pair<int, long> ticket{static_cast<int>(priority), tickets++};
     waiting.insert(ticket);
@@ -59,6 +59,15 @@ void Slots::run(Priority priority, const std::function<void()>& job)
         throw;
     }
     release();
+}
+
+void Slots::set_filler_share(int share)
+{
+    if (share < 1 || share > count)
+        throw std::invalid_argument("a filler share must lie between one and the pool's slots");
+    std::lock_guard<std::mutex> guard(lock);
+    filler_share = share;
+    freed.notify_all();
 }
 
 int Slots::most_at_once() const
@@ -100,6 +109,11 @@ void run_in_slot(Priority priority, const std::function<void()>& chain)
         }
         holding_slot = false;
     });
+}
+
+void open_filler_slots()
+{
+    bench_slots().set_filler_share(ngspice_slots);
 }
 
 Priority thread_priority()

@@ -18,21 +18,25 @@ namespace scuclk::model {
 // Priorities
 // ============================================================================
 // Lower runs first: the runs on the bench's longest path, then the other
-// block runs, then the runs that only fill the slots that are left.
-enum class Priority { critical = 0, normal = 1, filler = 2 };
+// block runs, then the runs that only fill the slots that are left, the
+// longest chains of them first.
+enum class Priority { critical = 0, normal = 1, filler = 2, last = 3 };
 
 // ============================================================================
 // Slots
 // ============================================================================
-// At most count jobs at once, and at most filler_share of them fillers, so
-// that a run on the longest path never waits for a long filler run. A freed
-// slot goes to the waiting job of the lowest priority value, and among
-// equals to the one that asked first.
+// At most count jobs at once, and at most filler_share of them fillers
+// (filler or last), so that a run on the longest path does not wait for a
+// long filler run. A freed slot goes to the waiting job of the lowest
+// priority value, and among equals to the one that asked first.
 class Slots {
 public:
     Slots(int count, int filler_share);
 
     void run(Priority priority, const std::function<void()>& job);
+
+    // A new share takes effect for the next jobs that start.
+    void set_filler_share(int share);
 
     int most_at_once() const;
     int queued() const;
@@ -53,7 +57,7 @@ private:
 // ngspice runs of the model bench
 // ============================================================================
 constexpr int ngspice_slots = 5;
-constexpr int filler_slots  = 3;
+constexpr int filler_slots  = 2;
 
 // run_ngspice in the bench's one pool, at the calling thread's priority.
 // Inside run_in_slot it runs in the slot held there.
@@ -62,6 +66,10 @@ void run_deck(const Corner& corner, const std::string& name, const std::string& 
 // Holds one slot of the pool over a chain of runs, so that no other job
 // takes it between them.
 void run_in_slot(Priority priority, const std::function<void()>& chain);
+
+// Lets fillers take every slot of the pool, once the runs on the longest
+// path have all started.
+void open_filler_slots();
 
 // The calling thread's priority. A thread starts at Priority::normal, and
 // one started by it does not take its priority over.

@@ -298,7 +298,7 @@ const std::map<std::string, std::function<void()>> cases = {
             while (!release)
                 std::this_thread::sleep_for(std::chrono::milliseconds(1));
         };
-        // a filler holds the slot while a filler, a critical job, a filler and a normal one queue
+        // a filler holds the slot while a last job, a filler, a critical job, a filler and a normal one queue
         std::vector<std::thread> threads;
         threads.emplace_back([&] { slots.run(Priority::filler, [&] { job(1); }); });
         while (slots.most_at_once() < 1)
@@ -309,19 +309,20 @@ const std::map<std::string, std::function<void()>> cases = {
             while (slots.queued() == before)
                 std::this_thread::sleep_for(std::chrono::milliseconds(1));
         };
+        queue(Priority::last, 7);
         queue(Priority::filler, 3);
         queue(Priority::critical, 4);
         queue(Priority::filler, 6);
         queue(Priority::normal, 5);
         {
             std::lock_guard<std::mutex> lock(guard);
-            expect(started.size() == 1 && slots.queued() == 4, "one job running, four waiting");
+            expect(started.size() == 1 && slots.queued() == 5, "one job running, five waiting");
         }
         release = true;
         for (auto& thread : threads)
             thread.join();
-        expect(started == std::vector<int>{1, 4, 5, 3, 6},
-               "critical, then normal, then the fillers in the order they asked");
+        expect(started == std::vector<int>{1, 4, 5, 3, 6, 7},
+               "critical, then normal, then the fillers in the order they asked, then the last");
         expect(slots.most_at_once() == 1, "never more than one at once");
     }},
     {"slots_limit", [] {
@@ -364,10 +365,13 @@ const std::map<std::string, std::function<void()>> cases = {
             std::this_thread::sleep_for(std::chrono::milliseconds(1));
         slots.run(Priority::normal, [&] { normal_ran = true; });
         expect(normal_ran && !second_ran, "normal job ran beside the filler, the second filler waits");
+        // a wider share lets the second filler go while the first still runs
+        slots.set_filler_share(2);
+        second.join();
+        expect(second_ran && !release, "second filler ran beside the first once the share was widened");
         release = true;
         first.join();
-        second.join();
-        expect(second_ran, "second filler ran after the first");
+        expect_throws<std::invalid_argument>([&] { slots.set_filler_share(4); }, "share above the slots");
     }},
     {"slots_free_on_failure", [] {
         Slots slots(1, 1);
