@@ -831,3 +831,124 @@ deck's step is 104 ps and it counts right, not far from the 123 ps that
 failed here. A finer step would raise the cost of a bench that is already past half
 its time-out under CI's load (10.14), so the deck was left as it is and the
 case is listed in ``signoff/pending`` (``divider_deck_step``).
+
+The case is closed by the replayed clock of section 11.2. With the ring out of
+the deck, a step of a thirtieth of the period still miscounted 8 of 11 values
+at the slowest setting at this crossing (162 ps) and a twentieth 7 at tt
+(188 ps), while 45 ps counted every value. The deck now holds its step to
+the smaller of a thirtieth of the period and 45 ps, and the bench counted
+every N at this crossing, at -40 °C (transistors, single run of
+``scripts/run_bench.sh build/cmake/scuclk_divider ffp``, 1973.1 and
+247.2 MHz replayed clocks, 137 CPU-seconds).
+
+11. CI cost
+===========
+
+Figures in this section are processor time (user) of single bench runs made
+beside other work on the same 8-core machine, with ``signoff sim``, unless an
+entry names a CI run.
+
+11.1 CI past 1.5 CPU-hours
+--------------------------
+
+CI on a clean clone of 8dea353 took 33 minutes and 3.12 CPU-hours and failed,
+because the divider bench passed its 15-minute time-out at four of its six
+corner ends, and three green runs of the same code took 2.33 to 2.84
+CPU-hours. Most of the time went into the extracted ring, which every divider
+and post-divider run simulated through its whole count (about 850 of the
+divider deck's 1,100 elements for 360 clock periods), into run lengths and
+steps set wider than their figures need, and into the router's second pin
+access. Sections 11.2 to 11.6 give each cut, with the figures before and
+after. No row, corner, temperature end, mismatch sample or planted fault was
+dropped, and no time-out was raised.
+
+11.2 Ring simulated through every count
+---------------------------------------
+
+The divider and post-divider benches now run the ring only in their short
+runs of the ring alone on its own bias, and capture one settled period of its
+outputs there. The count and the select sequence run on that period replayed
+as a sum of five to seven harmonics, through 100 Ω into both cmos_buffer with
+their real next stages, so the buffers see the ring's own swing and edges.
+The loop bench keeps the ring driving both dividers on transistors. A
+repeating PWL of the captured period was tried first and forced about 240
+time points a period, since each of its corners is a breakpoint. The divider's
+clock is set 5% faster than the ring alone at the fastest setting and 5%
+slower at the slowest, where the TSPC cells hold their dynamic nodes longest.
+Each N now holds for the longest output period that can be under way at the
+change, its own period and two clock periods, with one bit flipped at each
+change, and the check also fails when the checked period's second fb edge
+comes after the next change. In a sweep at tt the period under way at a change
+counted the old N or a mix (13 and 8 for 11 to 12), and the next period always
+counted the new N. The runs are 175 and 211 clock periods where they were 372.
+
+Every N counted right at every corner end before and after. The divider bench
+took 720, 668 and 815 CPU-seconds at tt, ss and ff before and 246, 286 and 264
+after. The post-divider bench took 107, 106 and 103 before and 49, 54 and 63
+after. Its ring is now set by one estimate step from bands 0 and 7 at 0.8 V in
+place of two secant runs, accepted within 5% of 1 GHz (1.3, 0.9 and 1.2% at
+tt, ss and ff) and replayed at exactly 1 GHz. min_pulse_ratio moved from
+0.93381, 0.89869 and 0.96656 to 0.93174, 0.89680 and 0.96338 at tt, ss and
+ff, since the clock is now exactly 1 GHz where the deck's own ring ran at
+991.7 to 993.6 MHz. The planted ungated select still fails no_runt (0.272 at
+ff, where the deck with the ring read 0.718).
+
+11.3 Pump bench settling cycles
+-------------------------------
+
+The pump bench left ten reference cycles for the replica loop to settle
+before its 20 fitted cycles. The operating point already holds the replica
+near its running value, and only the first cycle's charge is off (by up to
+0.17 fC), so two lead-in cycles are kept and the slide starts at -84 ps in
+place of -140 ps, over the same fitted offsets. The 30 samples took 529 and
+376 CPU-seconds before and after, and every sample's null offset moved by
+0.028 ps at most (worst sample 59.006 to 59.025 ps). A step limit of 200 ps
+moved the worst sample by 1.2 ps and fewer fitted cycles moved samples by up
+to 1.9 ps, so neither was kept. Note that the null is not converged in the
+step: the worst sample reads -59.0 ps at the 100 ps step limit, -63.7 ps at
+50 ps and -63.9 ps at 25 ps (-62.0 ps with ``trtol=1``), so the bench's
+numerical error is up to about 5 ps against the 120 ps limit.
+
+11.4 Ring bench start-up and holds
+----------------------------------
+
+The drawn ring's bench held its first control level for 120 ns and each later
+level for 45 ns. It now holds 60 and 40 ns, which leaves the slowest level's
+measured window (882 MHz at ss, -40 °C) about 7 ns short of the next step.
+f_high_mhz moved by 0.02% at most (1730.54 to 1730.52 and 1545.98 to 1545.67
+MHz at tt, extracted layout), and the bench took 108 CPU-seconds at tt for both
+temperature ends in place of 150.
+
+11.5 Loop bench run lengths
+---------------------------
+
+The ten transistor cycles ended 12 ns after their last reference edge and now
+end 2 ns after it, with only the edges whose feedback partner can lie inside
+the run judged, so a partner more than 1 ns late still fails the count. The
+held runs are 44 ns with the frequency taken from 20 ns (50 and 25 ns before),
+which moves their frequencies by 60 ppm at most. The settling run's step limit
+is 100 ps in place of 50 ps, since its XSPICE oscillator places a time point
+at every ring edge, and the settling run no longer waits for the model's block
+runs. At 200 and 400 ps the lock error moved by 2.3 and 2.9 ps at tt, so those
+were not kept. The bench took 382, 346 and 468 CPU-seconds at tt, ss and ff
+before and 315, 275 and 392 after. lock_error, spur, step_error and power moved
+by at most 0.9 ps, 0.06 dB, 0.17 points and 0.0%. At ff the settling run's
+error before release fell from 87.5 to 2.6 ps and spe_ps rose from 24.51 to
+26.45 ps. At the 50 ps step the ff run's first feedback interval came out 75
+ps shorter than in its own held run, and the same decks at 100 ps agree
+within 7 ps, so the 87.5 ps was an artefact of the step. The ten-cycle run is
+still the longest (about 140 s alone at tt): 888 kit transistors at 20 ps a
+step over 200 ns, plus 13 to 15 s of subcircuit expansion, and its iteration
+count did not respond to abstol, vntol or reltol.
+
+11.6 Second pin access in the flow
+----------------------------------
+
+The stock flow runs pin access in global routing and again in detailed
+routing, 94 CPU-seconds each for the controller. Detailed routing now reuses
+the access points that global routing left in the database
+(``-no_pin_access``, with the flow's other default arguments). The flow took
+284 CPU-seconds in place of 429, with the same routed result: no violations,
+0.159 ns of setup slack at the slow corner and 0.104 ns of hold slack at the
+fast one.
+

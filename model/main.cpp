@@ -462,8 +462,11 @@ int main(int argc, char** argv)
 {
     std::setvbuf(stdout, nullptr, _IOLBF, 0);
     try {
-        if (argc == 1)
-            return run_bench();
+        if (argc == 1) {
+            int status = run_bench();
+            print_processor_time("scuclk_model");
+            return status;
+        }
         if (argc == 2 && std::string(argv[1]) == "--typical")
             return run_typical();
         if (argc == 3 && std::string(argv[1]) == "--replay")

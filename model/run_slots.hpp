@@ -56,8 +56,11 @@ private:
 // ============================================================================
 // ngspice runs of the model bench
 // ============================================================================
-constexpr int ngspice_slots = 5;
-constexpr int filler_slots  = 2;
+// One slot a core of an 8-core machine. Under a whole sign-off run the bench
+// shares the machine with the other benches, and fewer slots left it a
+// smaller share and a longer wall time.
+constexpr int ngspice_slots = 8;
+constexpr int filler_slots  = 3;
 
 // run_ngspice in the bench's one pool, at the calling thread's priority.
 // Inside run_in_slot it runs in the slot held there.
