@@ -388,10 +388,11 @@ the specification allows in its place, at 1 GHz, N = 20, post-divide 1, and
 each figure names its run.
 
 Both start from one preset. The band comes from runs of the ring alone on its
-own bias, each started and judged as a point of the oscillator bench. Two 50 ns runs of the whole closed-loop deck with the pump code held at
+own bias, each started and judged as a point of the oscillator bench. Two 44 ns runs of the whole closed-loop deck with the pump code held at
 zero (held runs), 30 mV apart and started from the DC operating point of bias,
 pump, filter, ring and buffers, give the output frequency at two control
-voltages. They are refused until their frequency has settled. Two that bracket
+voltages. Their frequency is taken from 20 ns on, and they are refused until it
+has settled. Two that bracket
 the target with their dividers on the same ring edge give the preset control
 voltage and its feedback edges by interpolation, and otherwise a secant adds a
 run.
@@ -403,7 +404,9 @@ detector's power-up state. The reference then leads by 400 ps for cycles 3 to
 5 and lags by 400 ps for cycles 6 to 8. The run fails unless it starts within
 100 ps of lock, every reference cycle holds exactly 20 output cycles, and C1
 charges while the reference leads and discharges while it lags. The row power
-is the mean supply power over its cycles 2 to 10.
+is the mean supply power over its cycles 2 to 10. The run ends 2 ns after the
+last reference edge, so a feedback edge more than 1 ns late there leaves an
+interval out and fails the count.
 
 The settling run has the detector, pump, filter, bias and code buffers on
 transistors, and an XSPICE oscillator (d_osc) and dividers (d_fdiv) fitted at
@@ -411,7 +414,8 @@ the corner. The oscillator takes its tuning from the held runs' output
 frequencies, the feedback divider its delay (ring crossing to fb) from the
 same held runs, and
 the ring's control input its capacitance from an .ac run of the ring (0.04 pF).
-A short run with the code held at zero gives its feedback edges, on which the
+Its time step is held to 100 ps, and the oscillator's events add a time point
+at every ring edge. A short run with the code held at zero gives its feedback edges, on which the
 reference is placed. The pump code is written before cycle 3, and a 1 ns step
 comes on cycle 35 of 68. The run fails when the error before release exceeds
 100 ps, or when the error over the five cycles before the step drifts by more
@@ -746,11 +750,13 @@ the filter, whose start-up path is not built yet.
 
 The bench ``pump`` runs the detector, pump, filter and bias at the trim's
 1 GHz code in 30 mismatch samples at tt. The offset slides by 7 ps a cycle
-over one 0.6 µs run, and a line fitted to the net charge per cycle against the
-offset over cycles 10 to 29 (-70 to +63 ps) gives the offset that nulls it.
-Halving the largest time step from 100 to 50 ps moved the figure of one
-sample at tt by 1.9 ps (earlier 0.9 µs run), which is its numerical
-uncertainty. ``make mismatch`` runs the same bench with 100 samples at tt
+over one 0.45 µs run, and a line fitted to the net charge per cycle against
+the offset over cycles 2 to 21 (-70 to +63 ps) gives the offset that nulls it.
+The operating point holds the replica loop near its running value, so two
+lead-in cycles suffice (ten gave the same null within 0.03 ps). The null is
+not converged in the time step: the worst sample reads -59.0 ps at the bench's
+100 ps step limit, -63.7 ps at 50 ps and -63.9 ps at 25 ps, so the figure's
+numerical uncertainty is about 5 ps (``doc/failures.rst`` 11.3). ``make mismatch`` runs the same bench with 100 samples at tt
 outside CI (commit a32a600, 523 s wall, 1798 CPU-seconds, transistors): the
 nulling offset has a mean of -14.4 ps and a standard deviation of 15.9 ps,
 its magnitude lies between 0.7 and 59.0 ps (sample 26, the worst of the 30
@@ -775,36 +781,42 @@ bench of the first loop, and the detector is unchanged since.
 5.8 Dividers
 ------------
 
-The bench ``divider`` clocks two feedback dividers from the ring through
-cmos_buffer, at its fastest (band 0, 1.2 V) and slowest (band 7, 0.4 V)
-settings, and checks every N from 10 to 20 over one whole output period
-after two periods for the change: the Nth rising clock edge after the first
-fb edge must come before the second fb edge and the next clock edge after
-it. The two settings are two runs side by side, and the N steps are timed
-from the clock period of a run of the ring alone at the same setting,
-stretched by 5%; a run whose clock is slower than that allows is refused.
-The deck damps its trapezoidal integration (``xmu=0.4``), since undamped
-ringing over its steps of up to 170 ps at the slowest setting dropped counts
-(``doc/failures.rst`` 10.13).
-The bench ``postdiv`` sets the ring nearest 1 GHz from runs of the ring alone
-(bands 0 and 7 at 0.8 V, then two secant steps on vctrl), drives the
-post-divider through cmos_buffer into four sky130_fd_sc_hd__clkbuf_16 and
-50 fF, and steps the select through six changes (1→2, 2→4, 4→1, 1→4, 4→2,
-2→1) with real edges at times unrelated to the clock. It reports the
-narrowest output phase over half the period of the slower of 1 GHz and its
-own ring, and refuses a ring more than 5% from 1 GHz. Its ring starts
-balanced from the operating point with a short pulse, as the ring alone
-does; the divider deck's ring starts from a supply ramp, since its operating
-point with the ring balanced failed at ss, 125 °C (``doc/failures.rst``
-10.12).
+The bench ``divider`` checks two feedback dividers at the ring's fastest
+(band 0, 1.2 V) and slowest (band 7, 0.4 V) settings. A run of the extracted
+ring alone on its own bias at each setting gives its frequency and one
+settled period of its outputs. That period is replayed as a sum of five to
+seven harmonics through 100 Ω into both cmos_buffer, each with its next stage,
+so the buffers see the ring's own swing and edges, and the dividers run on
+their outputs. The clock is 5% faster than the ring alone at the fastest
+setting and 5% slower at the slowest, where the TSPC cells hold their dynamic
+nodes longest. The ring itself runs with both dividers in the loop bench.
+Each divider steps through its share of N with one bit flipped at each
+change, and holds each value for the longest output period that can be under
+way at the change, its own period and two clock periods. The period after the
+first fb edge that follows a change is checked: the Nth rising clock edge
+after that edge must come before the second fb edge and the next clock edge
+after it, and the second fb edge must come before the next change. The deck
+damps its trapezoidal integration (``xmu=0.4``) and holds its step to the
+smaller of a thirtieth of the clock period and 45 ps, because coarser steps
+dropped counts at the slowest setting (``doc/failures.rst`` 10.13 and 10.15).
+
+The bench ``postdiv`` picks the band nearest 1 GHz from runs of the ring alone
+in bands 0 and 7 at 0.8 V, sets vctrl by one estimate step, and accepts the
+ring within 5% of 1 GHz, with one secant step otherwise. Its captured period
+is replayed at exactly 1 GHz into cmos_buffer, which drives the post-divider,
+four sky130_fd_sc_hd__clkbuf_16 and 50 fF. The select steps through six
+changes (1→2, 2→4, 4→1, 1→4, 4→2, 2→1) with real edges at times unrelated
+to the clock, and the bench reports the narrowest output phase over half the
+1 GHz period.
 
 5.9 Crossings
 -------------
 
 Each block's shortest bench was run once outside CI at the crossings that the
 specification's ranges allow, with the drawn blocks as extracted layout
-(``make crossings`` on the circuits and benches of commit 01b615e, which later
-commits leave as they are, transistors). The four crossings are listed below.
+(``make crossings`` on the circuits and benches of commit 01b615e,
+transistors). Later commits leave the circuits as they are, and the benches
+changed since are named below. The four crossings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -852,7 +864,8 @@ The results are listed below against the rows of the signed-off corners.
      - 0
      - 0
      - 0
-     - 6 at the slowest setting, 0 with gear or a third of the step
+     - 6 at the slowest setting on the deck of 01b615e, 0 on the replayed
+       clock of 98b1bbc (-40 °C)
    * - post-divider (postdiv): runts, narrowest pulse
      - 0, 0.93
      - 0, 0.87
@@ -869,14 +882,16 @@ The results are listed below against the rows of the signed-off corners.
      - 0.37 mV
      - 0.48 mV
 
-Every figure meets its row except the divider at ffp. There the deck's damped
+Every figure met its row except the divider at ffp. There the deck's damped
 trapezoidal integration, at its step of a thirtieth of the 3.7 ns clock
-period, ran the ring 4.5% fast and miscounted at N = 11, 13, 15, 17, 18 and 19.
-The same deck with gear integration counted every N (254 MHz clock), and so
-did the damped deck at a third of the step (264 MHz, against 260 MHz for the
-ring alone), so the divider counts and the deck's step is too coarse for that
-case (``doc/failures.rst`` 10.15, ``divider_deck_step`` in
-``signoff/pending``). The cmos_buffer runs inside the osc, divider and
+period, ran the ring 4.5% fast and miscounted at N = 11, 13, 15, 17, 18 and 19,
+while gear integration and a third of the step counted every N, so the deck's
+step was too coarse for that case (``doc/failures.rst`` 10.15). The divider
+and post-divider benches have since moved to the ring's replayed clock
+(section 5.8) with the step held to 45 ps at most, and the divider bench at
+ffp, -40 °C counted every N on commit 98b1bbc (1973.1 and 247.2 MHz clocks,
+transistors, single run of ``scripts/run_bench.sh``). The other crossings of
+the divider and post-divider were not run again on the new decks. The cmos_buffer runs inside the osc, divider and
 postdiv benches, and the loop filter inside the pump and park benches.
 
 At ssl the settled sweep of every band (``make osc`` at that corner) gives a

@@ -952,3 +952,33 @@ the access points that global routing left in the database
 0.159 ns of setup slack at the slow corner and 0.104 ns of hold slack at the
 fast one.
 
+
+11.7 Model bench runs in a queue of their own making
+----------------------------------------------------
+
+The model bench started its block runs, ring tables and jitter runs as each
+part of the program reached them, so up to 11 ngspice runs went at once and
+the jitter runs waited for both ring tables. Every run now goes through one
+pool of eight slots (``model/run_slots.cpp``), taken in priority order, with
+the longest chain (pump table, detector reset, filter, divider latency) held
+in one slot. The jitter runs start once the corner's own table and the block
+runs are done, from a boot case of N = 20 run on its own, which gives the same
+band, code and control voltage as the full cases, and the bench checks that
+after the cases. The kicks are three cycles apart in place of four (311 ns of
+ring runs in place of 360), the divider latency run starts balanced with the
+ring tables' 50 µA pulse, whose operating point now converges at once at tt
+and ss, the detector reset run stops after its three pulses, and the divider
+edge run is 48 ns in place of 64.
+
+With five slots the bench took 470, 548 and 512 CPU-seconds at tt, ss and ff
+before and 421, 408 and 502 after, at 103 to 124 s wall, and with eight slots
+415 CPU-seconds and 90 s at tt. jitter_ps moved from 23.829, 22.625 and
+19.787 ps to 23.847, 22.628 and 19.818 ps, the divider delay by -0.7, -0.8 and
++0.4 ps, and the phase margins by 0.001°. Every other figure, the lock table
+and lock_drops among them, is unchanged. The ring tables themselves (162
+points of about 9.6 cycles at 54 steps a cycle) take about 210 CPU-seconds a
+corner and were left as they are: three measured cycles in place of four moved
+the points by 0.034% but the local KVCO slopes by up to 1.7%. Taking the free
+ring's edge line from the pilot run in place of the free run moved ring_isf_dc
+at ss from -0.0648 to -0.0564, because a slow node still settles there, so the
+free run stays.
