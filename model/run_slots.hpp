@@ -56,11 +56,12 @@ private:
 // ============================================================================
 // ngspice runs of the model bench
 // ============================================================================
-// One slot a core of an 8-core machine. Under a whole sign-off run the bench
-// shares the machine with the other benches, and fewer slots left it a
-// smaller share and a longer wall time.
-constexpr int ngspice_slots = 8;
-constexpr int filler_slots  = 3;
+// Three slots, so that sign-off's four bench runs at a time keep the machine
+// near one simulation a core. With eight slots the bench took 1657 to 1941
+// CPU-seconds in CI runs against about 1250 alone, because more simulations
+// than cores ran at once.
+constexpr int ngspice_slots = 3;
+constexpr int filler_slots  = 1;
 
 // run_ngspice in the bench's one pool, at the calling thread's priority.
 // Inside run_in_slot it runs in the slot held there.
