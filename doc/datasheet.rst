@@ -224,7 +224,7 @@ named in the last column.
      - ss
      - ff
      - Source
-   * - * - tuning_low
+   * - tuning_low
      - ≤ 500 MHz
      - 300.3
      - 210.5
@@ -256,15 +256,15 @@ named in the last column.
      - model fitted to transistor block runs (extracted ring), bench model
    * - phase_margin
      - ≥ 55 deg
-     - 62.47
+     - 62.48
      - 59.59
-     - 62.79
+     - 62.78
      - model fitted to transistor block runs (extracted ring), bench model
    * - jitter
      - ≤ 15 ps
-     - 23.83
-     - 22.62
-     - 19.79
+     - 23.85
+     - 22.63
+     - 19.82
      - model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model
    * - lock_time
      - ≤ 30 us
@@ -286,27 +286,27 @@ named in the last column.
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 80.98
+     - 80.43
      - —
      - —
      - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 80.98
-     - 75.42
-     - 85.41
+     - 80.43
+     - 75.46
+     - 84.56
      - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -40.14
+     - -40.19
      - -43.94
-     - -37.39
+     - -37.45
      - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 7.14
-     - 13.60
-     - 24.51
+     - 7.05
+     - 12.79
+     - 26.45
      - settling run, bench loop
    * - power
      - ≤ 14 mW
@@ -316,13 +316,13 @@ named in the last column.
      - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
    * - model_agreement
      - ≤ 20 %
-     - 11.97
-     - 9.87
-     - 12.27
+     - 11.85
+     - 9.91
+     - 12.10
      - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
-     - 59.01
+     - 59.02
      - —
      - —
      - transistors, bench pump (worst of 30 samples)
@@ -331,13 +331,13 @@ named in the last column.
      - 0
      - 0
      - 0
-     - transistors (extracted ring), bench divider (both temperature ends)
+     - transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends)
    * - no_runt
      - ≥ 0.8
-     - 0.934
-     - 0.899
-     - 0.967
-     - transistors (extracted ring), bench postdiv
+     - 0.932
+     - 0.897
+     - 0.963
+     - transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv
    * - logic_bench
      - ≤ 0
      - 0
@@ -444,25 +444,25 @@ The checks of both runs in the CI run of section 8 are listed below.
      - 1, 1.018 V
      - 4, 1.004 V
    * - ten cycles: error at release (limit 100 ps)
-     - 5.2 ps
-     - 8.4 ps
-     - 19.0 ps
+     - 3.9 ps
+     - 7.2 ps
+     - 8.7 ps
    * - ten cycles: ring cycles a reference cycle
      - 20 to 20
      - 20 to 20
      - 20 to 20
    * - ten cycles: C1 while the reference leads, lags
-     - +0.92, -1.50 mV
-     - +0.70, -1.03 mV
-     - +1.25, -2.11 mV
+     - +0.92, -1.48 mV
+     - +0.68, -1.05 mV
+     - +1.30, -2.05 mV
    * - settling run: error before release (limit 100 ps)
-     - 37.3 ps
+     - 36.9 ps
      - 1.4 ps
-     - 87.8 ps
+     - 2.6 ps
    * - settling run: drift before the step (limit 1 ps a cycle)
-     - -0.14 ps
-     - +0.35 ps
-     - +0.00 ps
+     - -0.11 ps
+     - +0.19 ps
+     - +0.01 ps
 
 ``make loop-whole`` runs the whole loop on transistors for 53 cycles instead
 (release on cycle 6, step on cycle 20), with the same judging. It is a
@@ -552,7 +552,8 @@ or ff.
 
 The lock transient at tt is shown in
 ``doc/plots/lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from
-the tt loop run of the CI run of section 8.
+the tt loop run of the CI run of commit 6d2b20f. It was not redrawn from the
+later run of section 8, whose tt lock error is 0.55 ps lower.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 90%
@@ -682,7 +683,8 @@ jitter over 240 cycles against 0.396 ps predicted from the kicks, and a 10 MHz
 sine into the tails' gate gave a phase deviation within 0.1% of that predicted
 from the step's gain. The phase noise by source at tt is plotted in
 ``doc/plots/phase_noise_tt.png``, drawn by ``scripts/plot_phase_noise.py`` from
-the tt model run of the CI run of section 8.
+the tt model run of the CI run of commit 6d2b20f. It was not redrawn from the
+later run of section 8, whose tt jitter is 0.02 ps higher.
 
 .. figure:: plots/phase_noise_tt.png
    :width: 90%
@@ -704,25 +706,25 @@ power.
      - ss
      - ff
    * - Total (limit 15 ps)
-     - 23.83 ps
+     - 23.85 ps
      - 22.63 ps
-     - 19.79 ps
+     - 19.82 ps
    * - Ring
-     - 23.79 ps
-     - 22.58 ps
-     - 19.76 ps
+     - 23.81 ps
+     - 22.59 ps
+     - 19.79 ps
    * - of which stages, white
      - 9.83 ps
      - 9.00 ps
-     - 8.58 ps
+     - 8.59 ps
    * - of which stages, flicker
-     - 5.20 ps
-     - 3.61 ps
-     - 5.55 ps
+     - 5.22 ps
+     - 3.62 ps
+     - 5.59 ps
    * - of which tails' common gate
-     - 21.03 ps
+     - 21.05 ps
      - 20.39 ps
-     - 16.92 ps
+     - 16.93 ps
    * - Pump and detector
      - 0.81 ps
      - 0.93 ps
@@ -1183,11 +1185,13 @@ input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
      - park_settle (project row)
    * - divider
      - command, tt, ss, ff at -40 and 125 °C
-     - feedback divider clocked by the ring at both ends of its range
+     - feedback dividers and buffers on the ring's replayed outputs at both
+       ends of its range
      - divider_range
    * - postdiv
      - command, tt, ss, ff
-     - post-divider clocked by the ring at 1 GHz through every select change
+     - post-divider and buffer on the ring's outputs replayed at 1 GHz
+       through every select change
      - no_runt
    * - model
      - command, tt, ss, ff
@@ -1238,81 +1242,99 @@ caught, the two release faults included: the pump code bus reversed read a
 bandwidth of 0.39 MHz at ss against the 2.0 MHz of bandwidth_low, and the
 post-divider's ungated select a narrowest pulse of 0.718 at ff against 0.8.
 
-The figures of sections 5.1, 5.2, 5.5, 7.1 and 9, and the plots of the lock
-transient and the phase noise, come from one run of ``.ci/run`` on a clean
-clone of commit 6d2b20f with an empty HOME, on 8 cores, timed with
-``/usr/bin/time``. It passed (exit 0). ``signoff run signoff/scuclk_ring.toml``
-ended SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner
-ends) and fault checks passed. ``signoff run signoff/scuclk.toml`` ended SIGNOFF
-OPEN (not signed off): its spec check passed 22 of 24 rows and failed only
-jitter and lock_hold, which are on the pending list, and each of its three
-planted faults failed its row. All 128 CTest cases passed. The run took
-1344 s (22 minutes) wall and 8405 s (2.33 CPU-hours) of user time, inside the
-30 minutes and 2.5 CPU-hours that CI aims at. The longest bench runs under
-that load are listed below against their time-outs; they are the span from a
-run folder's creation to its last file.
+The figures of sections 5.1, 5.2, 5.5, 7.1 and 9 come from one run of
+``.ci/run`` on a clean clone of commit 8c9525a with an empty HOME, on 8 cores,
+timed with ``/usr/bin/time``. It passed (exit 0). ``signoff run
+signoff/scuclk_ring.toml`` ended SIGNOFF PASS, with its drc, lvs, pex, spec
+(ring_range at six corner ends) and fault checks passed. ``signoff run
+signoff/scuclk.toml`` ended SIGNOFF OPEN (not signed off): its spec check
+failed only jitter and lock_hold, which are on the pending list, and each of
+its three planted faults failed its row. All 144 CTest cases passed. The run
+took 1115 s (19 minutes) wall and 5289 s (1.47 CPU-hours) of user time, inside
+the 30 minutes and 1.5 CPU-hours that CI is held to, with 111 s of that
+margin. Two earlier runs of the same benches with other scheduling
+(``doc/failures.rst`` 11.8) took 5377 s (f17c1b9, every core
+starting a bench run) and 5686 s (9ca0b9d, the model bench on eight slots), so
+the margin is smaller than the run-to-run spread, and a slower machine can
+pass 1.5 CPU-hours.
+
+Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
+simulation that shares its core with another takes about 40% more processor
+time. The processor time of each bench over all its corner runs and samples is
+listed below. The command benches print their own processor time with that of
+their simulations, and those figures are from the CI run. The deck benches
+cannot print theirs, so pump, park and ring were run alone with ``signoff
+sim`` on a clean clone of the same commit, timed with ``/usr/bin/time``. The
+longest run is the span from a run folder's creation to its last file in the
+CI run, against the bench's time-out.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 24 20
+   :widths: 16 20 22 18 14
 
    * - Bench
+     - Runs
+     - Processor time
      - Longest run under load
      - Time-out
-   * - loop
-     - 11.2 min (ff)
-     - 40 min
-   * - divider
-     - 8.5 min (ff, -40 °C)
-     - 15 min
    * - model
-     - 6.8 min (ss)
-     - 20 min
-   * - flow
-     - 4.6 min
-     - 30 min
-   * - postdiv
-     - 3.0 min (tt)
-     - 15 min
-   * - osc
-     - 2.2 min (ff, -40 °C)
-     - 20 min
+     - 3
+     - 1521 s (CI)
+     - 241 s (ff)
+     - 1200 s
+   * - loop
+     - 3
+     - 1197 s (CI)
+     - 297 s (ff)
+     - 2400 s
+   * - divider
+     - 6
+     - 918 s (CI)
+     - 140 s (ss, -40 °C)
+     - 900 s
    * - pump
-     - 1.2 min a sample
-     - 10 min
+     - 30 samples
+     - 355 s (alone)
+     - 17 s a sample
+     - 600 s
    * - ring (drawn ring's configuration)
-     - 1.3 min (tt, -40 °C)
-     - 10 min
+     - 6
+     - 307 s (alone)
+     - 57 s (ff, -40 °C)
+     - 600 s
+   * - flow
+     - 1
+     - 288 s (CI)
+     - 204 s
+     - 1800 s
+   * - osc
+     - 6
+     - 286 s (CI)
+     - 33 s (ff, -40 °C)
+     - 1200 s
+   * - postdiv
+     - 3
+     - 156 s (CI)
+     - 56 s (ff)
+     - 900 s
+   * - logic
+     - 1
+     - 14 s (CI)
+     - 15 s
+     - 600 s
+   * - park
+     - 3
+     - 14 s (alone)
+     - 4 s (ff)
+     - 300 s
 
-The flow bench started last, after every other bench had started, and was
-the last to end. A second run, of dc26cd3 (documents and plots only since),
-on a clean clone without the shared folder beside it (so sign-off's lock
-check read N/A), gave the same figures and passed in 1441 s (24 minutes) wall
-and 9247 s (2.57 CPU-hours), over the 2.5 CPU-hours that CI aims at, with the
-divider bench at 9.8 minutes (ff, -40 °C) and the loop bench at 11.5 minutes
-(ff) under its load. A third, of 5bd5492 (documents and the tuning plot
-since), the same way, gave the same figures and passed in 1579 s (26 minutes)
-wall and 10232 s (2.84 CPU-hours), over 2.5, with the divider bench at 12.1
-minutes and the loop bench at 13.5 minutes. Four runs of the same figures before the flow
-was added (c19d5a9, 5bcfd0e, c60c322 and 9c03203, documents and a comment
-apart) took 18 to 24 minutes wall and 2.0 to 2.63 CPU-hours, the last two
-over 2.5, with the divider bench at ff, -40 °C at 8.1 to 11.1 minutes, which
-shows how much the times move on this machine from run to run.
-
-The divider bench at ff, -40 °C is past half its time-out under that
-load (8.5 of 15 minutes, ``ci_cost`` in ``signoff/pending``,
-``doc/failures.rst`` 10.14), and every other bench is inside half. The
-divider's miscounts of the run of f2f62b1 are mended (``doc/failures.rst``
-10.13). That run and the earlier ones (f2f62b1:
-34 minutes, 4.0 CPU-hours; e9a682d: 40 minutes, 4.3 CPU-hours; b16fef5: 44
-minutes, 5.1 CPU-hours) were made on a slower machine. Commit e6ea1dc, which
-changes only the divider and its bench from f2f62b1 and makes the divider
-deck dearer, ran CI in 18 minutes on this one, so the times are not
-comparable with the runs above. A run of commit 3d30419,
-with the two configurations side by side, failed: the ring's bench passed its
-10-minute time-out at all six corner ends, and the model bench at tt and ss
-passed its own in the jitter runs, while the load average reached 33 on 8
-cores.
+The rest of the run's time went into the build, the planted faults (the park
+bench again at three corners, the logic bench twice and one rebuild of the
+Verilated controller) and the drawn blocks' DRC, LVS and extraction. Every
+bench's longest run stayed under a third of its time-out. Before these cuts,
+in CI runs of 6d2b20f, dc26cd3 and 5bd5492 (2.33 to 2.84 CPU-hours), the
+divider bench's longest run took 508 to 723 s of its 900 s, the model's 408 to
+486 s and the loop's 674 to 812 s (``doc/failures.rst`` section 11).
 
 The detector, pump, filter and dividers are not drawn, so their figures come
 from the schematic.
@@ -1397,12 +1419,12 @@ figure is the frequency at 1.2 V, listed below (extracted layout).
      - ff
    * - -40 °C
      - 1730.5 MHz
-     - 1341.1 MHz
-     - 2188.3 MHz
+     - 1341.2 MHz
+     - 2188.2 MHz
    * - 125 °C
-     - 1546.0 MHz
-     - 1248.8 MHz
-     - 1972.3 MHz
+     - 1545.7 MHz
+     - 1248.6 MHz
+     - 1971.9 MHz
 
 The configuration's planted fault, ``tests/faults/layout_plate_spacing.patch``,
 spaces the band units of a column by the MIM-to-MIM rule alone, which leaves

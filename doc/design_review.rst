@@ -339,7 +339,7 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
        to 12.1 of its 15 minutes, past half its
        time-out (failures 10.14).
      - The timed run of ``.ci/run`` on a clean clone recorded in the datasheet,
-       section 8, and ``ci_cost`` in ``signoff/pending``.
+       section 8. Met with the cuts of W1 (section 7).
    * - V2
      - The first drawn ring topped out at 865 MHz at ss, 125 °C: every net ran
        along one 327 µm channel.
@@ -378,3 +378,41 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
        stacked reference of two 125/0.5 µm devices at twice the current).
        The fixed part's filter and its start-up path are not built yet.
      - Row ``ring_range`` and bench osc as for V2.
+
+7. Review of the drawn ring, the flow and the rest of the specification
+=======================================================================
+
+The drawn ring, the flow and the rest of the specification were read and run
+again: the ring, bias and divider netlists, the loop and model logs at tt, ss
+and ff, the datasheet, ``signoff/``, ``.ci/run`` and the pending list, with
+CI on a clean clone and the loop bench at two crossings. The case answered so
+far is listed below. W2 to W7 and w8 concern the band search's choice and the
+drift it leaves, and stand in ``signoff/pending`` (``review_band_choice``)
+until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - CI on a clean clone of 8dea353 took 33 minutes and 3.12 CPU-hours and
+       failed, because the divider bench passed its 15-minute time-out at
+       four of its six corner ends. Every divider and post-divider run
+       simulated the extracted ring through its whole count.
+     - The divider and post-divider benches run on one settled period of the
+       ring alone's outputs, replayed into the buffers, with shorter holds
+       per N and a step of at most 45 ps. The pump bench keeps two lead-in
+       cycles, the ring bench shorter holds, the loop bench shorter runs
+       around its ten cycles, the model bench one queue of three simulation
+       slots, the flow one pin access, and sign-off starts bench runs on half
+       the cores (``doc/failures.rst`` 11.1 to 11.8). No row, corner,
+       temperature end, sample or fault was dropped and no time-out raised.
+     - The timed run of ``.ci/run`` on a clean clone of 8c9525a (datasheet
+       section 8): exit 0, 19 minutes, 1.47 CPU-hours, every bench's longest
+       run under a third of its time-out, with the processor time of each
+       bench tabulated.
+

@@ -858,7 +858,7 @@ CPU-hours. Most of the time went into the extracted ring, which every divider
 and post-divider run simulated through its whole count (about 850 of the
 divider deck's 1,100 elements for 360 clock periods), into run lengths and
 steps set wider than their figures need, and into the router's second pin
-access. Sections 11.2 to 11.6 give each cut, with the figures before and
+access. Sections 11.2 to 11.8 give each cut, with the figures before and
 after. No row, corner, temperature end, mismatch sample or planted fault was
 dropped, and no time-out was raised.
 
@@ -959,7 +959,7 @@ fast one.
 The model bench started its block runs, ring tables and jitter runs as each
 part of the program reached them, so up to 11 ngspice runs went at once and
 the jitter runs waited for both ring tables. Every run now goes through one
-pool of eight slots (``model/run_slots.cpp``), taken in priority order, with
+pool of slots (``model/run_slots.cpp``), taken in priority order, with
 the longest chain (pump table, detector reset, filter, divider latency) held
 in one slot. The jitter runs start once the corner's own table and the block
 runs are done, from a boot case of N = 20 run on its own, which gives the same
@@ -971,8 +971,9 @@ and ss, the detector reset run stops after its three pulses, and the divider
 edge run is 48 ns in place of 64.
 
 With five slots the bench took 470, 548 and 512 CPU-seconds at tt, ss and ff
-before and 421, 408 and 502 after, at 103 to 124 s wall, and with eight slots
-415 CPU-seconds and 90 s at tt. jitter_ps moved from 23.829, 22.625 and
+before and 421, 408 and 502 after, at 103 to 124 s wall, with eight slots 415
+CPU-seconds and 90 s at tt, and with the three slots it now has (section
+11.8) 489 CPU-seconds and 182 s at ff. jitter_ps moved from 23.829, 22.625 and
 19.787 ps to 23.847, 22.628 and 19.818 ps, the divider delay by -0.7, -0.8 and
 +0.4 ps, and the phase margins by 0.001°. Every other figure, the lock table
 and lock_drops among them, is unchanged. The ring tables themselves (162
@@ -982,3 +983,20 @@ the points by 0.034% but the local KVCO slopes by up to 1.7%. Taking the free
 ring's edge line from the pilot run in place of the free run moved ring_isf_dc
 at ss from -0.0648 to -0.0564, because a slow node still settles there, so the
 free run stays.
+
+11.8 More simulations than cores
+--------------------------------
+
+With the cuts above, CI on a clean clone of f17c1b9 passed in 908 s and 5377
+CPU-seconds, 23 s under the 1.5 CPU-hours, and the model bench, then on eight
+slots, took 1657 CPU-seconds against about 1250 for its three corners alone.
+With sign-off limited to four bench runs at a time (9ca0b9d) the run took
+5686 CPU-seconds and the model bench 1941, because its three corners then
+started together with up to 24 simulations. Sixteen copies of one ring-table
+deck on the 8 cores took 21.7 CPU-seconds each, against 15.6 for eight
+copies and 17.5 for one, so a simulation that shares its core pays about 40%
+more processor time. Sign-off now starts bench runs on half the cores
+(``SIGNOFF_JOBS`` in the Makefile, at least two), and the model bench runs on
+three slots, so that the machine carries about one simulation a core. CI on
+a clean clone of 8c9525a then took 1115 s and 5289 CPU-seconds, with the
+model bench at 1521.

@@ -21,20 +21,20 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit 6d2b20f described in the
-datasheet's section 8, which took 22 minutes and 2.33 CPU-hours on 8 cores
-and exited 0 (a run of dc26cd3, documents and plots only since, gave the same
-figures in 24 minutes and 2.57 CPU-hours, and one of 5bd5492 in 26 minutes and
-2.84 CPU-hours, both over the 2.5 that CI aims at). It
+The figures below come from the CI run of commit 8c9525a described in the
+datasheet's section 8, which took 19 minutes and 5289 CPU-seconds (1.47
+CPU-hours) of user time on 8 cores and exited 0. It
 ended `SIGNOFF PASS` on the drawn ring's configuration and
 `SIGNOFF OPEN` (not signed off) on the main one, whose only failed rows
-(jitter and lock_hold) are on the pending list. Under that run's load the
-divider bench at ff, -40 °C took 8.5 of its 15 minutes (9.8 and 12.1 in the later runs), past half its
-time-out (`ci_cost` in `signoff/pending`). The table is written by
+(jitter and lock_hold) are on the pending list. Every bench's longest run
+under that run's load stayed under a third of its time-out. The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
-netlists with junction areas and estimated wire loads. The whole loop on
+netlists with junction areas and estimated wire loads. The divider and
+post-divider benches run the extracted ring alone on its own bias and replay
+one settled period of its outputs into the buffers and dividers, and the loop
+bench keeps the ring driving both dividers. The whole loop on
 transistors takes over 30 minutes a corner under CI's load, so the bench
 `loop` runs the two runs that the specification allows in its place: a
 settling run (detector, pump, filter and bias on transistors, an XSPICE
@@ -53,20 +53,20 @@ around the Verilated controller.
 | band_overlap | ≥ 10 % | 44.45 | 43.58 | 45.68 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.42 | 2.53 | model fitted to transistor block runs (extracted ring), bench model |
 | bandwidth_high | ≤ 4.0 MHz | 3.00 | 3.14 | 3.13 | model fitted to transistor block runs (extracted ring), bench model |
-| phase_margin | ≥ 55 deg | 62.47 | 59.59 | 62.79 | model fitted to transistor block runs (extracted ring), bench model |
-| jitter | ≤ 15 ps | 23.83 | 22.62 | 19.79 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
+| phase_margin | ≥ 55 deg | 62.48 | 59.59 | 62.78 | model fitted to transistor block runs (extracted ring), bench model |
+| jitter | ≤ 15 ps | 23.85 | 22.63 | 19.82 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
 | lock_time | ≤ 30 us | 22.40 | 20.48 | 23.04 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 1 | 0 | model, bench model |
 | ripple_jitter | ≤ 25 ps | 123.5 | 125.7 | 109.2 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 80.98 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
-| lock | ≤ 200 ps | 80.98 | 75.42 | 85.41 | settling run, bench loop |
-| reference_spur | ≤ -32 dBc | -40.14 | -43.94 | -37.39 | settling run, bench loop |
-| static_phase_error | ≤ 120 ps | 7.14 | 13.60 | 24.51 | settling run, bench loop |
+| lock_typical | ≤ 200 ps | 80.43 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 80.43 | 75.46 | 84.56 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.19 | -43.94 | -37.45 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 7.05 | 12.79 | 26.45 | settling run, bench loop |
 | power | ≤ 14 mW | 5.90 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
-| model_agreement | ≤ 20 % | 11.97 | 9.87 | 12.27 | settling run against model, bench loop |
-| static_phase_error_mismatch | ≤ 120 ps | 59.01 | — | — | transistors, bench pump (worst of 30 samples) |
-| divider_range | ≤ 0 | 0 | 0 | 0 | transistors (extracted ring), bench divider (both temperature ends) |
-| no_runt | ≥ 0.8 | 0.934 | 0.899 | 0.967 | transistors (extracted ring), bench postdiv |
+| model_agreement | ≤ 20 % | 11.85 | 9.91 | 12.10 | settling run against model, bench loop |
+| static_phase_error_mismatch | ≤ 120 ps | 59.02 | — | — | transistors, bench pump (worst of 30 samples) |
+| divider_range | ≤ 0 | 0 | 0 | 0 | transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends) |
+| no_runt | ≥ 0.8 | 0.932 | 0.897 | 0.963 | transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
 | logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
 | route_violations | ≤ 0 | 0 | — | — | routed controller (OpenROAD flow, slow and fast Liberty), bench flow |
@@ -76,9 +76,9 @@ around the Verilated controller.
 
 The drawn ring's configuration `signoff/scuclk_ring.toml` passed DRC (KLayout
 and Magic), LVS (netgen) and extraction on the ring, bias and buffer, and its
-row ring_range (≥ 1000 MHz, extracted layout) read 1546.0, 1248.8 and
-1972.3 MHz at 125 °C and 1730.5, 1341.1 and 2188.3 MHz at -40 °C at tt, ss and
-ff.
+row ring_range (≥ 1000 MHz, extracted layout) read 1545.7, 1248.6 and
+1971.9 MHz at 125 °C and 1730.5, 1341.2 and 2188.2 MHz at -40 °C at tt, ss and
+ff in the same CI run.
 
 Rows still open stand, with their reasons and best figures, in
 `signoff/pending`, which CI prints. With the release bars (`signoff run
