@@ -23,7 +23,8 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 The figures below come from the CI run of commit 8c9525a described in the
 datasheet's section 8, which took 19 minutes and 5289 CPU-seconds (1.47
-CPU-hours) of user time on 8 cores and exited 0. It
+CPU-hours) of user time on 8 cores and exited 0 (a run of 01fcd12, documents
+only since, gave the same figures in 17 minutes and 1.35 CPU-hours). It
 ended `SIGNOFF PASS` on the drawn ring's configuration and
 `SIGNOFF OPEN` (not signed off) on the main one, whose only failed rows
 (jitter and lock_hold) are on the pending list. Every bench's longest run
