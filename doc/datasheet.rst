@@ -1254,8 +1254,8 @@ took 1115 s (19 minutes) wall and 5289 s (1.47 CPU-hours) of user time, inside
 the 30 minutes and 1.5 CPU-hours that CI is held to, with 111 s of that
 margin. Two earlier runs of the same benches with other scheduling
 (``doc/failures.rst`` 11.8) took 5377 s (f17c1b9, every core
-starting a bench run) and 5686 s (9ca0b9d, the model bench on eight slots), and a
-run of 01fcd12 (documents only since 8c9525a) gave the same figures in 1031 s
+starting a bench run) and 5686 s (9ca0b9d, the model bench on eight slots). A
+later run of 01fcd12 (documents only since 8c9525a) gave the same figures in 1031 s
 (17 minutes) and 4843 s (1.35 CPU-hours), with the model, loop and divider
 benches at 1440, 989 and 790 CPU-seconds and every longest run again under a
 third of its time-out. The spread between runs of the same benches is about
