@@ -1258,8 +1258,8 @@ starting a bench run) and 5686 s (9ca0b9d, the model bench on eight slots). A
 later run of 01fcd12 (documents only since 8c9525a) gave the same figures in 1031 s
 (17 minutes) and 4843 s (1.35 CPU-hours), with the model, loop and divider
 benches at 1440, 989 and 790 CPU-seconds and every longest run again under a
-third of its time-out. The spread between runs of the same benches is about
-15%, so a slower machine can pass 1.5 CPU-hours.
+third of its time-out. Those two runs of the same code differ by 9% in
+processor time, so a slower machine can pass 1.5 CPU-hours.
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor

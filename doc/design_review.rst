@@ -382,11 +382,10 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
 7. Review of the drawn ring, the flow and the rest of the specification
 =======================================================================
 
-The drawn ring, the flow and the rest of the specification were read and run
-again: the ring, bias and divider netlists, the loop and model logs at tt, ss
-and ff, the datasheet, ``signoff/``, ``.ci/run`` and the pending list, with
-CI on a clean clone and the loop bench at two crossings. The case answered so
-far is listed below. W2 to W7 and w8 concern the band search's choice and the
+The drawn ring, the flow and the rest of the specification were read: the
+ring, bias and divider netlists, the loop and model logs at tt, ss and ff, the
+datasheet, ``signoff/``, ``.ci/run`` and the pending list, and CI was run on a
+clean clone. The case answered so far is listed below. W2 to W7 and w8 concern the band search's choice and the
 drift it leaves, and stand in ``signoff/pending`` (``review_band_choice``)
 until they are built.
 
