@@ -92,9 +92,11 @@ LoopParams typical_parameters()
     params.filter = {10e3, 56e-12, 0.6e-12, 4e3, 0.15e-12};
     params.pfd_reset = 317e-12;
     params.divider_delay = 0.6e-9;
-    params.tap_low = 0.306 * params.vdd;
-    params.tap_mid = 0.444 * params.vdd;
-    params.tap_high = 0.583 * params.vdd;
+    params.tap_bottom = 8.0 / 36 * params.vdd;
+    params.tap_low = 11.0 / 36 * params.vdd;
+    params.tap_mid = 16.0 / 36 * params.vdd;
+    params.tap_high = 21.0 / 36 * params.vdd;
+    params.tap_top = 24.0 / 36 * params.vdd;
 
     auto fill = [](RingTable& table, double vdd, double temp, double scale) {
         table.vdd = vdd;
@@ -327,7 +329,7 @@ void LoopRunner::apply_outputs()
     controls.band = top.band & 7;
     controls.code = top.icp & 15;
     controls.park = top.park;
-    controls.tap = top.tap & 3;
+    controls.tap = top.tap & 7;
     controls.ndiv = std::max<int>(top.ndiv & 31, 1);
     int select = (top.sel1 ? 1 : 0) | (top.sel2 ? 2 : 0) | (top.sel4 ? 4 : 0);
     controls.postdiv = (select == 1 || select == 2 || select == 4) ? select : 0;

@@ -26,9 +26,11 @@ namespace {
 constexpr double reference     = 50e6;
 constexpr double count_unit    = 20 * reference / 256;   // Hz of ring per count
 constexpr double vdd           = 1.8;
+constexpr double tap_bottom    = 8.0 / 36 * vdd;
 constexpr double tap_low       = 11.0 / 36 * vdd;
 constexpr double tap_mid       = 16.0 / 36 * vdd;
 constexpr double tap_high      = 21.0 / 36 * vdd;
+constexpr double tap_top       = 24.0 / 36 * vdd;
 constexpr double band_step     = 1.18;
 constexpr double lock_limit    = 30e-6;                  // s, from the enable write
 constexpr double stuck_offset  = -0.005;                 // share of the target
@@ -66,9 +68,11 @@ LoopParams synthetic(double count_low = 224, double count_high = 288, double sca
     params.filter = {10e3, 56e-12, 0.6e-12, 4e3, 0.15e-12};
     params.pfd_reset = 320e-12;
     params.divider_delay = 0.6e-9;
+    params.tap_bottom = tap_bottom;
     params.tap_low = tap_low;
     params.tap_mid = tap_mid;
     params.tap_high = tap_high;
+    params.tap_top = tap_top;
     params.ring = straight_ring(count_low, count_high, scale);
     params.ring_other = params.ring;
     return params;

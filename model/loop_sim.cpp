@@ -319,6 +319,8 @@ double Plant::tap_voltage() const
     switch (present.tap) {
     case 0: return params.tap_low;
     case 2: return params.tap_high;
+    case 4: return params.tap_bottom;
+    case 6: return params.tap_top;
     default: return params.tap_mid;
     }
 }
@@ -481,8 +483,9 @@ void check_parameters(const LoopParams& params)
     }
     for (int code = 1; code < 16; ++code)
         check_code(params.pump, code);
-    require(positive(params.tap_low) && params.tap_low < params.tap_mid && params.tap_mid < params.tap_high &&
-            params.tap_high < params.vdd, "park taps must rise inside the supply");
+    require(positive(params.tap_bottom) && params.tap_bottom < params.tap_low && params.tap_low < params.tap_mid &&
+            params.tap_mid < params.tap_high && params.tap_high < params.tap_top && params.tap_top < params.vdd,
+            "park taps must rise inside the supply");
 }
 
 void check_step_parameters(const LoopParams& params, int band, int code)

@@ -112,7 +112,7 @@ struct Controls {
     int  band    = 0;    // 0 fastest, 7 slowest
     int  code    = 0;    // pump code, 0 to 15
     bool park    = true;
-    int  tap     = 1;    // 0 low, 1 mid, 2 high
+    int  tap     = 1;    // 0 low, 1 mid, 2 high, 4 bottom, 6 top
     int  ndiv    = 20;
     int  postdiv = 1;    // 1, 2 or 4; 0 while the select is not one-hot
 };

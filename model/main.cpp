@@ -156,8 +156,9 @@ void print_parameters(const LoopParams& params, const std::string& source)
     std::printf("  pump code 10: up %.2f uA, down %.2f uA\n", params.pump.up[10] * 1e6, params.pump.down[10] * 1e6);
     std::printf("  filter: R1 %.0f ohm, C1 %.2f pF, C2 %.3f pF, R3 %.0f ohm, C3 %.3f pF\n", params.filter.r1,
                 params.filter.c1 * 1e12, params.filter.c2 * 1e12, params.filter.r3, params.filter.c3 * 1e12);
-    std::printf("  taps %.3f / %.3f / %.3f V, reset %.0f ps, divider delay %.0f ps\n", params.tap_low,
-                params.tap_mid, params.tap_high, params.pfd_reset * 1e12, params.divider_delay * 1e12);
+    std::printf("  taps %.3f / %.3f / %.3f / %.3f / %.3f V, reset %.0f ps, divider delay %.0f ps\n",
+                params.tap_bottom, params.tap_low, params.tap_mid, params.tap_high, params.tap_top,
+                params.pfd_reset * 1e12, params.divider_delay * 1e12);
     for (const RingTable* table : {&params.ring, &params.ring_other})
         std::printf("  ring at %.0f C: band 7 %.1f MHz at 0.40 V, band 0 %.1f MHz at 1.20 V\n", table->temp,
                     table->band[7].at(0.40) / 1e6, table->band[0].at(1.20) / 1e6);
@@ -272,8 +273,9 @@ void save_parameters(const LoopParams& params, const std::string& path)
     }
     const Filter& f = params.filter;
     std::fprintf(file, "filter %.17g %.17g %.17g %.17g %.17g\n", f.r1, f.c1, f.c2, f.r3, f.c3);
-    std::fprintf(file, "timing %.17g %.17g\ntaps %.17g %.17g %.17g\n", params.pfd_reset, params.divider_delay,
-                 params.tap_low, params.tap_mid, params.tap_high);
+    std::fprintf(file, "timing %.17g %.17g\ntaps %.17g %.17g %.17g %.17g %.17g\n", params.pfd_reset,
+                 params.divider_delay, params.tap_bottom, params.tap_low, params.tap_mid, params.tap_high,
+                 params.tap_top);
     for (const RingTable* table : {&params.ring, &params.ring_other}) {
         std::fprintf(file, "ring %.17g %.17g\n", table->vdd, table->temp);
         for (int band = 0; band < 8; ++band) {
@@ -319,7 +321,7 @@ LoopParams load_parameters(const std::string& path)
     expect_key(file, "timing");
     file >> params.pfd_reset >> params.divider_delay;
     expect_key(file, "taps");
-    file >> params.tap_low >> params.tap_mid >> params.tap_high;
+    file >> params.tap_bottom >> params.tap_low >> params.tap_mid >> params.tap_high >> params.tap_top;
     for (RingTable* table : {&params.ring, &params.ring_other}) {
         expect_key(file, "ring");
         file >> table->vdd >> table->temp;

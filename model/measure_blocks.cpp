@@ -219,8 +219,8 @@ std::string describe(const LoopParams& params)
 {
     char line[200];
     std::string text = "block parameters, corner " + params.corner + " (transistors, measure_blocks)\n";
-    std::snprintf(line, sizeof line, "  taps            %.4f  %.4f  %.4f V\n", params.tap_low,
-                  params.tap_mid, params.tap_high);
+    std::snprintf(line, sizeof line, "  taps            %.4f  %.4f  %.4f  %.4f  %.4f V\n", params.tap_bottom,
+                  params.tap_low, params.tap_mid, params.tap_high, params.tap_top);
     text += line;
     std::snprintf(line, sizeof line, "  pump code 10    up %.2f uA, down %.2f uA\n",
                   params.pump.up[10] * 1e6, params.pump.down[10] * 1e6);
@@ -356,11 +356,14 @@ void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
          << "Vhold hold 0 {vdd/2}\nRhold hold cp_out 1\n"
          << ".control\nset num_threads=1\n"
          << "op\n"
-         << "let tap_low = v(xpump.tap_low)\nlet tap_mid = v(xpump.tap_mid)\n"
-         << "let tap_high = v(xpump.tap_high)\n"
-         << "echo \"tap_low = $&tap_low\" > pump_table.txt\n"
+         << "let tap_bottom = v(xpump.tap_bottom)\nlet tap_low = v(xpump.tap_low)\n"
+         << "let tap_mid = v(xpump.tap_mid)\nlet tap_high = v(xpump.tap_high)\n"
+         << "let tap_top = v(xpump.tap_top)\n"
+         << "echo \"tap_bottom = $&tap_bottom\" > pump_table.txt\n"
+         << "echo \"tap_low = $&tap_low\" >> pump_table.txt\n"
          << "echo \"tap_mid = $&tap_mid\" >> pump_table.txt\n"
          << "echo \"tap_high = $&tap_high\" >> pump_table.txt\n"
+         << "echo \"tap_top = $&tap_top\" >> pump_table.txt\n"
          << "alter Vhold dc = $&tap_mid\n";
     std::string high = number(corner.vdd);
     for (int code = 0; code < 16; ++code) {
@@ -381,13 +384,16 @@ void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
     // The figures go to a file of their own: in the log, ngspice's notes on
     // stderr can land inside an echoed line.
     Figures figures = Figures::read(corner.folder + "/pump_table.txt");
+    ladder.bottom = figures.get("tap_bottom");
     ladder.low = figures.get("tap_low");
     ladder.mid = figures.get("tap_mid");
     ladder.high = figures.get("tap_high");
-    if (!(0 < ladder.low && ladder.low < ladder.mid && ladder.mid < ladder.high &&
-          ladder.high < corner.vdd))
-        throw MeasureError("ladder taps out of order: " + std::to_string(ladder.low) + ", " +
-                           std::to_string(ladder.mid) + ", " + std::to_string(ladder.high) + " V");
+    ladder.top = figures.get("tap_top");
+    if (!(0 < ladder.bottom && ladder.bottom < ladder.low && ladder.low < ladder.mid && ladder.mid < ladder.high &&
+          ladder.high < ladder.top && ladder.top < corner.vdd))
+        throw MeasureError("ladder taps out of order: " + std::to_string(ladder.bottom) + ", " +
+                           std::to_string(ladder.low) + ", " + std::to_string(ladder.mid) + ", " +
+                           std::to_string(ladder.high) + ", " + std::to_string(ladder.top) + " V");
 
     // Current into the hold source is current the pump sources into cp_out.
     for (int code = 0; code < 16; ++code) {
@@ -707,9 +713,11 @@ StagedBlocks start_blocks(const Corner& corner)
         run_in_slot(Priority::critical, [&] {
             Ladder ladder;
             measure_pump(corner, params.pump, ladder);
+            params.tap_bottom = ladder.bottom;
             params.tap_low = ladder.low;
             params.tap_mid = ladder.mid;
             params.tap_high = ladder.high;
+            params.tap_top = ladder.top;
             params.pfd_reset = measure_pfd_reset(corner, ladder.mid);
             params.filter = measure_filter(corner, ladder.mid);
             params.divider_delay = measure_divider_delay(corner, ladder.mid);

@@ -30,7 +30,7 @@ std::string describe(const LoopParams& params);
 
 // The parts, one run each.
 struct Ladder {
-    double low = 0, mid = 0, high = 0;  // V
+    double bottom = 0, low = 0, mid = 0, high = 0, top = 0;  // V
 };
 void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder);
 Filter measure_filter(const Corner& corner, double hold);

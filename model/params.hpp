@@ -56,9 +56,11 @@ struct LoopParams {
     double pfd_reset = 0;      // s, width of the detector's reset pulse
     double divider_delay = 0;  // s, ring edge to feedback edge
     BandCurve control_pole;    // Hz against vctrl, the ring's control path
-    double tap_low = 0;        // V, park taps at the corner's supply
+    double tap_bottom = 0;     // V, park taps at the corner's supply
+    double tap_low = 0;
     double tap_mid = 0;
     double tap_high = 0;
+    double tap_top = 0;
 };
 
 }  // namespace scuclk::model

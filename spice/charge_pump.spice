@@ -26,7 +26,8 @@ XModiode    output_n    output_n    vss         vss sky130_fd_pr__nfet_01v8     
 * ------------------------------------------------------------------------------
 * Supply ladder
 * ------------------------------------------------------------------------------
-* 36 equal cells of about 10 kohm: fraction 7/36, low 11/36, mid 16/36, high 21/36
+* 36 equal cells of about 10 kohm: fraction 7/36, bottom 8/36, low 11/36,
+* mid 16/36, high 21/36, top 24/36
 XRlad1   vss       ladder1   vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad2   ladder1   ladder2   vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad3   ladder2   ladder3   vss sky130_fd_pr__res_high_po w=1 l=29
@@ -34,8 +35,8 @@ XRlad4   ladder3   ladder4   vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad5   ladder4   ladder5   vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad6   ladder5   ladder6   vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad7   ladder6   fraction  vss sky130_fd_pr__res_high_po w=1 l=29
-XRlad8   fraction  ladder8   vss sky130_fd_pr__res_high_po w=1 l=29
-XRlad9   ladder8   ladder9   vss sky130_fd_pr__res_high_po w=1 l=29
+XRlad8   fraction  tap_bottom vss sky130_fd_pr__res_high_po w=1 l=29
+XRlad9   tap_bottom ladder9  vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad10  ladder9   ladder10  vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad11  ladder10  tap_low   vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad12  tap_low   ladder12  vss sky130_fd_pr__res_high_po w=1 l=29
@@ -50,8 +51,8 @@ XRlad20  ladder19  ladder20  vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad21  ladder20  tap_high  vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad22  tap_high  ladder22  vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad23  ladder22  ladder23  vss sky130_fd_pr__res_high_po w=1 l=29
-XRlad24  ladder23  ladder24  vss sky130_fd_pr__res_high_po w=1 l=29
-XRlad25  ladder24  ladder25  vss sky130_fd_pr__res_high_po w=1 l=29
+XRlad24  ladder23  tap_top   vss sky130_fd_pr__res_high_po w=1 l=29
+XRlad25  tap_top   ladder25  vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad26  ladder25  ladder26  vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad27  ladder26  ladder27  vss sky130_fd_pr__res_high_po w=1 l=29
 XRlad28  ladder27  ladder28  vss sky130_fd_pr__res_high_po w=1 l=29

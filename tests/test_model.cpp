@@ -505,6 +505,9 @@ const std::map<std::string, std::function<void()>> cases = {
         std::swap(params.tap_low, params.tap_high);
         expect_throws<std::runtime_error>([&] { check_parameters(params); }, "swapped taps");
         params = typical_parameters();
+        std::swap(params.tap_bottom, params.tap_top);
+        expect_throws<std::runtime_error>([&] { check_parameters(params); }, "swapped end taps");
+        params = typical_parameters();
         params.ring.band[2].control[4] = params.ring.band[2].control[3];
         expect_throws<std::runtime_error>([&] { check_parameters(params); }, "control not rising");
         params = typical_parameters();
