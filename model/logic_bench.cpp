@@ -4,6 +4,8 @@
 #include "cases.hpp"
 #include "loop_sim.hpp"
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -35,6 +37,11 @@ constexpr double band_step     = 1.18;
 constexpr double lock_limit    = 30e-6;                  // s, from the enable write
 constexpr double stuck_offset  = -0.005;                 // share of the target
 
+// Band search figures of the controller
+constexpr int    search_window = 32;
+constexpr int    room_window   = 96;
+constexpr std::array<int, 7> allowance = {10, 8, 5, 2, 0, -2, -3};   // counts, pair (F, F + 1)
+
 RingTable straight_ring(double count_low, double count_high, double scale)
 {
     RingTable table;
@@ -50,6 +57,40 @@ RingTable straight_ring(double count_low, double count_high, double scale)
             curve.frequency.push_back(low + (high - low) * (v - tap_low) / (tap_high - tap_low));
         }
         table.pushing[band] = 0;
+    }
+    return table;
+}
+
+// A compressive ring: every band follows 1 + 0.75 x - 0.15625 x^2 of its
+// frequency at the bottom tap, x = vctrl - 0.40 V, so that the local slope at
+// 0.40 V is 1.5 times that at 1.20 V and the window spans 1.5. Band steps run
+// from 1.24 (band 0 to 1) down to 1.18 (band 6 to 7).
+constexpr std::array<double, 7> compressive_step = {1.24, 1.23, 1.22, 1.21, 1.20, 1.19, 1.18};
+
+double compressive_shape(double vctrl)
+{
+    double x = vctrl - tap_bottom;
+    return 1 + 0.75 * x - 0.15625 * x * x;
+}
+
+// Ring scaled so that the given band runs at the given frequency at the bottom tap.
+RingTable compressive_ring(int band, double bottom)
+{
+    std::array<double, 8> bottoms{};
+    bottoms[7] = 1;
+    for (int k = 6; k >= 0; --k)
+        bottoms[k] = bottoms[k + 1] * compressive_step[k];
+    RingTable table;
+    table.vdd = vdd;
+    table.temp = 25;
+    for (int k = 0; k < 8; ++k) {
+        BandCurve& curve = table.band[k];
+        for (int point = 0; point <= 36; ++point) {
+            double v = 0.05 * point;
+            curve.control.push_back(v);
+            curve.frequency.push_back(bottom * bottoms[k] / bottoms[band] * compressive_shape(v));
+        }
+        table.pushing[k] = 0;
     }
     return table;
 }
@@ -76,6 +117,72 @@ LoopParams synthetic(double count_low = 224, double count_high = 288, double sca
     params.ring = straight_ring(count_low, count_high, scale);
     params.ring_other = params.ring;
     return params;
+}
+
+// The synthetic loop on the compressive ring, with the target at the given
+// multiple of one band's frequency at the bottom tap.
+LoopParams compressive(int ndiv, int band, double ratio)
+{
+    LoopParams params = synthetic();
+    params.ring = compressive_ring(band, ndiv * reference / ratio);
+    params.ring_other = params.ring;
+    return params;
+}
+
+// ============================================================================
+// Band choice from the exact counts
+// ============================================================================
+// Real-valued counts of the ring's curves, as the controller's windows would
+// read them with no phase error.
+struct BandChoice {
+    int faster = -1;          // candidates F and S = F + 1, or F = -1 with one
+    int slower = -1;
+    double search_margin = 0; // least distance of a search count from 32
+    double room_faster = 0;   // counts of 96
+    double room_slower = 0;
+    double decision = 0;      // room_faster + A[F] - room_slower
+    int by_room = -1;         // band of the room rule
+    int by_nearer_count = -1; // band of the nearer-count rule at the mid tap
+};
+
+BandChoice expected_choice(const LoopParams& params, int ndiv)
+{
+    double target = ndiv * params.reference;
+    auto count = [&](int band, double tap, int window) {
+        return window * params.ring.band[band].at(tap) / target;
+    };
+
+    // Successive approximation at the mid tap, too fast keeps the bit
+    BandChoice choice;
+    choice.search_margin = INFINITY;
+    int band = 4, kept = 0;
+    bool fast = false;
+    for (int bit = 2; bit >= 0; --bit) {
+        double measured = count(band, params.tap_mid, search_window);
+        choice.search_margin = std::min(choice.search_margin, std::fabs(measured - search_window));
+        fast = measured > search_window;
+        if (bit == 0)
+            break;
+        kept = fast ? band : kept;
+        band = kept | (1 << (bit - 1));
+    }
+    if (fast && band == 7) {
+        choice.by_room = choice.by_nearer_count = 7;
+        return choice;
+    }
+
+    choice.faster = fast ? band : band - 1;
+    choice.slower = choice.faster + 1;
+    choice.room_faster = room_window - count(choice.faster, params.tap_bottom, room_window);
+    choice.room_slower = count(choice.slower, params.tap_top, room_window) - room_window;
+    choice.decision = choice.room_faster + allowance[choice.faster] - choice.room_slower;
+    choice.by_room = choice.decision >= 0 ? choice.faster : choice.slower;
+
+    int other = fast ? choice.slower : choice.faster;
+    double measured = std::fabs(count(band, params.tap_mid, search_window) - search_window);
+    double neighbour = std::fabs(count(other, params.tap_mid, search_window) - search_window);
+    choice.by_nearer_count = neighbour >= measured ? band : other;
+    return choice;
 }
 
 // ============================================================================
@@ -236,6 +343,109 @@ Case feedback_case(double period, int band)
     };
 }
 
+// Taps and bands the controller drives, each change once.
+struct Setting {
+    int tap, band;
+    bool operator==(const Setting& other) const { return tap == other.tap && band == other.band; }
+};
+
+std::string describe(const std::vector<Setting>& settings)
+{
+    std::string text;
+    for (const Setting& setting : settings)
+        text += (text.empty() ? "" : " ") + std::to_string(setting.tap) + "/" + std::to_string(setting.band);
+    return text;
+}
+
+// Target at ratio times one band's bottom-tap frequency on the compressive
+// ring, built for the given band. The case first checks its own target on
+// the exact curves (a search count at least 1 from 32, and a room decision
+// at least 3 counts from the tie), then runs twice: as built, and with the
+// feedback phase moved by half a cycle during the start-up, so that the
+// window counts round the other way.
+enum class Room { rules_differ, allowance_decides, end_band };
+
+Case room_case(int ndiv, int band, double ratio, int expected, Room kind)
+{
+    return [=](Check& check) {
+        LoopParams params = compressive(ndiv, band, ratio);
+        BandChoice choice = expected_choice(params, ndiv);
+        std::string label = "N=" + std::to_string(ndiv);
+        check.expect(choice.by_room == expected, "the curves give band " + std::to_string(choice.by_room) +
+                                                     " by room, the case is built for " + std::to_string(expected));
+        check.expect(choice.search_margin >= 1, "a search count lies within 1 of 32");
+        if (choice.faster >= 0)
+            check.expect(std::fabs(choice.decision) >= 3, "room decision within 3 counts of the tie");
+        if (kind == Room::rules_differ)
+            check.expect(choice.by_nearer_count != choice.by_room, "the nearer-count rule gives the same band");
+        if (kind == Room::allowance_decides)
+            check.expect(choice.room_slower - choice.room_faster >= 3 && choice.decision >= 3,
+                         "the allowance does not decide");
+
+        // Expected taps and bands after the three search windows at mid: bottom
+        // with F, top with S, then high, low and mid with the chosen band
+        std::vector<Setting> tail;
+        if (choice.faster >= 0)
+            tail = {{4, choice.faster}, {6, choice.slower}};
+        for (int tap : {2, 0, 1})
+            tail.push_back({tap, expected});
+
+        std::string times;
+        for (int phase = 0; phase < 2; ++phase) {
+            std::string when = phase ? " (phase moved)" : "";
+            LoopRunner runner(params);
+            if (phase == 1)
+                runner.plant.reference.add_step(60, 0.5 * ndiv / params.ring.band[4].at(params.tap_mid));
+
+            std::vector<Setting> settings = {{runner.plant.controls().tap, runner.plant.controls().band}};
+            enable(runner, ndiv);
+            double written = runner.last_write_time();
+            bool locked = runner.run_until([&] {
+                Setting now{runner.plant.controls().tap, runner.plant.controls().band};
+                if (!(now == settings.back()))
+                    settings.push_back(now);
+                return runner.lock();
+            }, lock_limit);
+            check.expect(locked, "no lock within 30 us at " + label + when + ", status " +
+                                     hex(runner.read(reg::status)));
+            if (!locked)
+                continue;
+            char lock_time[16];
+            std::snprintf(lock_time, sizeof lock_time, "%.2f", (runner.time() - written) * 1e6);
+            times += (times.empty() ? "" : " and ") + std::string(lock_time);
+
+            int band_read = runner.read(reg::band) & 7;
+            int status_bits = runner.read(reg::status);
+            check.expect(band_read == expected, "band " + std::to_string(band_read) + when + ", expected " +
+                                                    std::to_string(expected));
+            check.expect(!(status_bits & status::band_error), "band error raised" + when + ", status " +
+                                                                  hex(status_bits));
+            check.expect(!(status_bits & status::gain_error), "gain error raised" + when + ", status " +
+                                                                  hex(status_bits));
+            bool ends_right = settings.size() == tail.size() + 3 &&
+                              std::equal(tail.begin(), tail.end(), settings.begin() + 3);
+            check.expect(ends_right, "taps/bands " + describe(settings) + when + ", expected to end " +
+                                         describe(tail));
+            if (kind == Room::end_band) {
+                int beyond = 7 - expected;
+                bool wrapped = std::any_of(settings.begin(), settings.end(),
+                                           [&](const Setting& setting) { return setting.band == beyond; });
+                check.expect(!wrapped, "band " + std::to_string(beyond) + " driven" + when + ", a wrap past band " +
+                                           std::to_string(expected));
+            }
+            expect_frequency(runner, ndiv * reference, 5e-6, check, "locked" + when);
+        }
+
+        if (choice.faster >= 0)
+            std::printf("  %s: bands %d and %d, rooms %.1f and %.1f counts, allowance %d, room rule %d, "
+                        "nearer count %d, lock %s us\n",
+                        label.c_str(), choice.faster, choice.slower, choice.room_faster, choice.room_slower,
+                        allowance[choice.faster], choice.by_room, choice.by_nearer_count, times.c_str());
+        else
+            std::printf("  %s: one candidate, band %d, lock %s us\n", label.c_str(), choice.by_room, times.c_str());
+    };
+}
+
 void steady_lock(Check& check)
 {
     LoopRunner runner(synthetic());
@@ -392,6 +602,12 @@ const std::vector<std::pair<std::string, Case>> cases = {
     {"reference_loss",         reference_loss},
     {"postdiv_one_hot",        postdiv_select},
     {"ndiv_setting_error",     ndiv_setting_error},
+    {"room_n11",               room_case(11, 5, 1.380, 4, Room::rules_differ)},
+    {"room_n14",               room_case(14, 4, 1.375, 3, Room::rules_differ)},
+    {"room_n17",               room_case(17, 3, 1.365, 2, Room::rules_differ)},
+    {"room_allowance_decides", room_case(20, 2, 1.340, 1, Room::allowance_decides)},
+    {"room_band0_top",         room_case(20, 0, 1.450, 0, Room::end_band)},
+    {"room_band7_bottom",      room_case(10, 7, 1.050, 7, Room::end_band)},
 };
 
 }  // namespace

@@ -17,7 +17,7 @@ module scuclk_ctrl (
   output logic [2:0] band,
   output logic [3:0] icp,
   output logic       park,
-  output logic [1:0] tap,
+  output logic [2:0] tap,
   output logic [4:0] ndiv,
   output logic       sel1,
   output logic       sel2,

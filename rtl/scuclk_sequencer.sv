@@ -4,12 +4,14 @@
 `timescale 1ns / 1ps
 
 module scuclk_sequencer #(
-  parameter int STARTUP_CYCLES = 100,
-  parameter int SETTLE_CYCLES  = 18,    // 16 after a move, 2 for the count synchroniser
-  parameter int SEARCH_WINDOW  = 32,
-  parameter int TRIM_WINDOW    = 256,
-  parameter int RETURN_CYCLES  = 16,
-  parameter int REF_WAIT       = 64
+  parameter int STARTUP_CYCLES      = 100,
+  parameter int SETTLE_CYCLES       = 18,    // 16 after a move, 2 for the count synchroniser
+  parameter int CROSS_SETTLE_CYCLES = 34,    // after the move from the bottom tap to the top
+  parameter int SEARCH_WINDOW       = 32,
+  parameter int ROOM_WINDOW         = 96,
+  parameter int TRIM_WINDOW         = 256,
+  parameter int RETURN_CYCLES       = 16,
+  parameter int REF_WAIT            = 64
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -28,7 +30,7 @@ module scuclk_sequencer #(
 
   output logic       en,
   output logic       park,
-  output logic [1:0] tap,
+  output logic [2:0] tap,
   output logic [2:0] band,
   output logic [3:0] code,
   output logic [7:0] gain,
@@ -52,18 +54,24 @@ module scuclk_sequencer #(
   localparam logic [2:0] PARKED    = 3'd6;
   localparam logic [2:0] WAIT_REF  = 3'd7;
 
-  localparam logic [2:0] SEARCH_2  = 3'd0;
-  localparam logic [2:0] SEARCH_1  = 3'd1;
-  localparam logic [2:0] SEARCH_0  = 3'd2;
-  localparam logic [2:0] NEIGHBOUR = 3'd3;
-  localparam logic [2:0] TRIM_LOW  = 3'd4;
-  localparam logic [2:0] TRIM_HIGH = 3'd5;
+  localparam logic [2:0] SEARCH_2   = 3'd0;
+  localparam logic [2:0] SEARCH_1   = 3'd1;
+  localparam logic [2:0] SEARCH_0   = 3'd2;
+  localparam logic [2:0] ROOM_FAST  = 3'd3;
+  localparam logic [2:0] ROOM_SLOW  = 3'd4;
+  localparam logic [2:0] TRIM_HIGH  = 3'd5;
+  localparam logic [2:0] TRIM_LOW   = 3'd6;
 
-  localparam logic [1:0] TAP_LOW   = 2'b00;
-  localparam logic [1:0] TAP_MID   = 2'b01;
-  localparam logic [1:0] TAP_HIGH  = 2'b10;
+  localparam logic [2:0] TAP_LOW    = 3'b000;
+  localparam logic [2:0] TAP_MID    = 3'b001;
+  localparam logic [2:0] TAP_HIGH   = 3'b010;
+  localparam logic [2:0] TAP_BOTTOM = 3'b100;
+  localparam logic [2:0] TAP_TOP    = 3'b110;
 
-  localparam logic [8:0] TARGET    = 9'(SEARCH_WINDOW);
+  localparam logic [8:0] TARGET     = 9'(SEARCH_WINDOW);
+
+  // A[6] down to A[0], from the oscillator bench's window ends at -40 and 125 C, tt, drawn ring
+  localparam logic [34:0] ALLOWANCE = {-5'sd3, -5'sd2, 5'sd0, 5'sd2, 5'sd5, 5'sd8, 5'sd10};
 
   // ==========================================================================
   // Registers
@@ -73,8 +81,7 @@ module scuclk_sequencer #(
   logic [9:0] timer,         timer_next;
   logic [8:0] mark,          mark_next;
   logic [2:0] search_result, search_result_next;
-  logic [2:0] trial_band,    trial_band_next;
-  logic [8:0] trial_count,   trial_count_next;
+  logic [8:0] count_fast,    count_fast_next;
   logic [8:0] count_low,     count_low_next;
   logic [8:0] count_high,    count_high_next;
   logic       hold_code,     hold_code_next;
@@ -85,17 +92,21 @@ module scuclk_sequencer #(
   logic       gain_error_next;
   logic       lock_timeout_next;
   logic       ref_lost_event_next;
-  logic [1:0] tap_next;
+  logic [2:0] tap_next;
 
   // ==========================================================================
   // Count arithmetic
   // ==========================================================================
-  logic [8:0] measured;
-  logic [8:0] window_last;
-  logic       fast;
-  logic [8:0] distance_measured;
-  logic [8:0] distance_trial;
-  logic       begin_run;
+  logic [8:0]         measured;
+  logic [9:0]         settle_last;
+  logic [9:0]         window_last;
+  logic               fast;
+  logic signed [10:0] room_fast;
+  logic signed [10:0] room_slow;
+  logic [2:0]         faster;
+  logic signed [10:0] allowance;
+  logic               keep_fast;
+  logic               begin_run;
 
   logic [7:0] solved_gain;
   logic [3:0] solved_code;
@@ -103,11 +114,22 @@ module scuclk_sequencer #(
   logic       code_ok;
   logic       window_ok;
 
-  assign measured          = count - mark;
-  assign window_last       = (step >= TRIM_LOW) ? 9'(TRIM_WINDOW - 1) : 9'(SEARCH_WINDOW - 1);
-  assign fast              = (measured > TARGET);
-  assign distance_measured = fast ? measured - TARGET : TARGET - measured;
-  assign distance_trial    = (trial_count > TARGET) ? trial_count - TARGET : TARGET - trial_count;
+  // The count wraps at 512. A room window reads at most about 400 at the
+  // fastest feedback (200 MHz), so ROOM_WINDOW must not grow past 127.
+  assign measured    = count - mark;
+  assign settle_last = (step == ROOM_SLOW) ? 10'(CROSS_SETTLE_CYCLES - 1) : 10'(SETTLE_CYCLES - 1);
+  assign window_last = (step >= TRIM_HIGH) ? 10'(TRIM_WINDOW - 1)
+                     : (step >= ROOM_FAST) ? 10'(ROOM_WINDOW - 1)
+                     :                       10'(SEARCH_WINDOW - 1);
+  assign fast        = (measured > TARGET);
+
+  // Rooms in counts, taken while the slower candidate is counted at the top
+  // tap, so that the faster one is band - 1. A tie keeps the faster band.
+  assign faster    = band - 1'b1;
+  assign allowance = 11'($signed(ALLOWANCE[5 * faster +: 5]));
+  assign room_fast = 11'(ROOM_WINDOW) - $signed({2'b0, count_fast});
+  assign room_slow = $signed({2'b0, measured}) - 11'(ROOM_WINDOW);
+  assign keep_fast = (room_fast + allowance >= room_slow);
 
   scuclk_gain_code #(.WINDOW(TRIM_WINDOW)) solver (
     .count_low,
@@ -128,8 +150,7 @@ module scuclk_sequencer #(
     timer_next          = timer;
     mark_next           = mark;
     search_result_next  = search_result;
-    trial_band_next     = trial_band;
-    trial_count_next    = trial_count;
+    count_fast_next     = count_fast;
     count_low_next      = count_low;
     count_high_next     = count_high;
     hold_code_next      = hold_code;
@@ -151,7 +172,7 @@ module scuclk_sequencer #(
 
       SETTLE: begin
         timer_next = timer + 1'b1;
-        if (timer == 10'(SETTLE_CYCLES - 1)) begin
+        if (timer == settle_last) begin
           mark_next  = count;
           timer_next = '0;
           state_next = COUNT;
@@ -160,7 +181,7 @@ module scuclk_sequencer #(
 
       COUNT: begin
         timer_next = timer + 1'b1;
-        if (timer == 10'(window_last)) begin
+        if (timer == window_last) begin
           timer_next = '0;
           state_next = SETTLE;
           step_next  = step + 1'b1;
@@ -172,28 +193,35 @@ module scuclk_sequencer #(
               band_next          = (fast ? band : search_result) | (3'b010 >> step);
             end
 
-            // Last bit, then the neighbour on the side the count points to
+            // Last bit: the band measured and its neighbour on the side the
+            // count points to. The band here is odd, so only a count too fast
+            // at band 7 leaves one candidate, and no neighbour wraps.
             SEARCH_0: begin
-              trial_band_next  = band;
-              trial_count_next = measured;
               if (fast && band == 3'd7)
-                step_next = TRIM_LOW;
-              else
-                band_next = fast ? band + 1'b1 : band - 1'b1;
+                step_next = TRIM_HIGH;
+              else if (!fast)
+                band_next = band - 1'b1;
             end
 
-            NEIGHBOUR: begin
-              if (distance_measured >= distance_trial)
-                band_next = trial_band;
+            // Faster candidate at the bottom tap, then the slower at the top
+            ROOM_FAST: begin
+              count_fast_next = measured;
+              band_next       = band + 1'b1;
             end
 
-            TRIM_LOW: begin
-              count_low_next = measured;
+            ROOM_SLOW: begin
+              if (keep_fast)
+                band_next = band - 1'b1;
+            end
+
+            // Trim from the high tap first, a short move from the top
+            TRIM_HIGH: begin
+              count_high_next = measured;
             end
 
             default: begin
-              count_high_next = measured;
-              state_next      = SOLVE;
+              count_low_next = measured;
+              state_next     = SOLVE;
             end
           endcase
         end
@@ -246,7 +274,7 @@ module scuclk_sequencer #(
       state_next = SETTLE;
       if (band_override) begin
         band_next = band_setting;
-        step_next = TRIM_LOW;
+        step_next = TRIM_HIGH;
       end else begin
         search_result_next = '0;
         band_next          = 3'b100;
@@ -280,10 +308,14 @@ module scuclk_sequencer #(
   // ==========================================================================
   always_comb begin
     tap_next = TAP_MID;
-    if ((state_next == SETTLE || state_next == COUNT) && step_next == TRIM_LOW)
-      tap_next = TAP_LOW;
-    else if ((state_next == SETTLE || state_next == COUNT) && step_next == TRIM_HIGH)
-      tap_next = TAP_HIGH;
+    if (state_next == SETTLE || state_next == COUNT)
+      case (step_next)
+        ROOM_FAST: tap_next = TAP_BOTTOM;
+        ROOM_SLOW: tap_next = TAP_TOP;
+        TRIM_HIGH: tap_next = TAP_HIGH;
+        TRIM_LOW:  tap_next = TAP_LOW;
+        default:   ;
+      endcase
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -293,8 +325,7 @@ module scuclk_sequencer #(
       timer          <= '0;
       mark           <= '0;
       search_result  <= '0;
-      trial_band     <= '0;
-      trial_count    <= '0;
+      count_fast     <= '0;
       count_low      <= '0;
       count_high     <= '0;
       hold_code      <= 1'b0;
@@ -316,8 +347,7 @@ module scuclk_sequencer #(
       timer          <= timer_next;
       mark           <= mark_next;
       search_result  <= search_result_next;
-      trial_band     <= trial_band_next;
-      trial_count    <= trial_count_next;
+      count_fast     <= count_fast_next;
       count_low      <= count_low_next;
       count_high     <= count_high_next;
       hold_code      <= hold_code_next;

@@ -9,7 +9,7 @@ module reset_tb;
   // Stimulus
   // ==========================================================================
   localparam int  CASES       = 5;
-  localparam int  OUTPUT_BITS = 31;
+  localparam int  OUTPUT_BITS = 32;
   localparam real REF_HALF    = 10.0;
 
   logic       clk_ref = 1'b0;
@@ -54,7 +54,7 @@ module reset_tb;
     logic [2:0] band;
     logic [3:0] icp;
     logic       park;
-    logic [1:0] tap;
+    logic [2:0] tap;
     logic [4:0] ndiv;
     logic       sel1;
     logic       sel2;

@@ -23,7 +23,7 @@ module sequence_tb;
   logic [2:0] band;
   logic [3:0] icp;
   logic       park;
-  logic [1:0] tap;
+  logic [2:0] tap;
   logic [4:0] ndiv;
   logic       sel1;
   logic       sel2;
@@ -54,10 +54,12 @@ module sequence_tb;
   logic fb_stop    = 1'b0;
   logic fb_aligned = 1'b0;       // released fb on the reference edges themselves
 
-  function automatic real tap_volts(input logic [1:0] code);
+  function automatic real tap_volts(input logic [2:0] code);
     case (code)
-      2'b00:   return 0.55;
-      2'b10:   return 1.05;
+      3'b100:  return 0.40;
+      3'b000:  return 0.55;
+      3'b010:  return 1.05;
+      3'b110:  return 1.20;
       default: return 0.80;
     endcase
   endfunction
@@ -149,9 +151,10 @@ module sequence_tb;
         broken = "select not one-hot";
       // Reduction XOR is unknown when any bit is; $isunknown of this
       // concatenation read 1 in Icarus 13 with every bit known.
-      else if (tap === 2'b11 || (^{prdata, en, band, icp, park, tap, ndiv, lock}) === 1'bx)
-        broken = "unknown output or tap 11";
-      else if (!en && (!park || tap !== 2'b01))
+      else if (tap === 3'b011 || tap === 3'b101 || tap === 3'b111 ||
+               (^{prdata, en, band, icp, park, tap, ndiv, lock}) === 1'bx)
+        broken = "unknown output or tap code";
+      else if (!en && (!park || tap !== 3'b001))
         broken = "off but not parked at mid";
       else if (lock && park)
         broken = "lock while parked";
@@ -224,7 +227,8 @@ module sequence_tb;
 
     $timeformat(-9, 1, " ns", 0);
 
-    // Boot at N = 20
+    // Boot at N = 20. Bands 2 and 3 have nearly equal rooms on this linear
+    // ring (16.1 and 15.5 counts), so the allowance of 5 keeps band 2.
     begin_case("boot_readback");
     enable_loop();
     wait_lock(1500, locked);
@@ -232,9 +236,9 @@ module sequence_tb;
     $display("  behavioural ring: lock %0.2f us after enable, band %0d, code %0d", (lock_time - enable_time) / 1000.0, band, icp);
     read(GAIN, value);
     $display("  GAIN %0d", value);
-    expect_true(band == 3'd3, "band 3");
-    expect_true(icp == 4'd9, "code 9");
-    expect_true(value >= 8'd70 && value <= 8'd74, "GAIN 70 to 74");
+    expect_true(band == 3'd2, "band 2");
+    expect_true(icp == 4'd8, "code 8");
+    expect_true(value >= 8'd82 && value <= 8'd86, "GAIN 82 to 86");
     expect_status(8'hff, 8'h21, "lock and calibrated only");
     end_case();
 
@@ -298,7 +302,7 @@ module sequence_tb;
     write(CTRL, 8'h00);
     @(posedge clk_ref);
     #(1.0);
-    expect_true(!en && park && tap == 2'b01 && !lock, "off, parked at mid");
+    expect_true(!en && park && tap == 3'b001 && !lock, "off, parked at mid");
     expect_status(8'h02, 8'h00, "no lock lost");
     end_case();
 
@@ -308,7 +312,7 @@ module sequence_tb;
     enable_loop();
     wait_lock(1500, locked);
     expect_true(!locked, "no lock");
-    expect_true(en && park && tap == 2'b01, "parked at mid");
+    expect_true(en && park && tap == 3'b001, "parked at mid");
     expect_status(8'h2c, 8'h04, "band error alone");
     ring_top = 1500.0;
     write(CTRL, 8'h03);
@@ -322,7 +326,7 @@ module sequence_tb;
     ring_slope = 0.0;
     enable_loop();
     wait_lock(1500, locked);
-    expect_true(!locked && park && tap == 2'b01, "parked at mid");
+    expect_true(!locked && park && tap == 3'b001, "parked at mid");
     expect_status(8'h08, 8'h08, "gain error");
     end_case();
 
@@ -360,7 +364,7 @@ module sequence_tb;
     fb_stop = 1'b1;
     enable_loop();
     wait_lock(1500, locked);
-    expect_true(!locked && park && tap == 2'b01, "parked at mid");
+    expect_true(!locked && park && tap == 3'b001, "parked at mid");
     expect_status(8'h08, 8'h08, "gain error");
     end_case();
 
@@ -394,13 +398,14 @@ module sequence_tb;
     expect_status(8'h02, 8'h00, "lock lost cleared by writing 1");
     end_case();
 
-    // A loop 2% off never locks
+    // A loop 2% off never locks. The timeout comes 1000 cycles after the
+    // release, 1058 cycles after the enable.
     begin_case("lock_timeout");
     fb_offset = 0.02;
     enable_loop();
-    repeat (2000) @(posedge clk_ref);
+    repeat (2200) @(posedge clk_ref);
     expect_true(lock_rises == 0 || !lock, "no lock");
-    expect_true(park && tap == 2'b01, "parked at mid");
+    expect_true(park && tap == 3'b001, "parked at mid");
     expect_status(8'h80, 8'h80, "lock timeout");
     end_case();
 
@@ -420,9 +425,12 @@ module sequence_tb;
     expect_true(value > 8'd40, "GAIN measured");
     end_case();
 
-    // Code override: a gain outside the code range raises no error
+    // Code override: a gain outside the code range raises no error. N = 19
+    // puts the target inside band 3. At N = 20 this flat ring's bands barely
+    // overlap, and the room rule keeps band 2 with its lock point at 0.36 V.
     begin_case("override_code_range");
     ring_slope = 0.2;
+    write(NDIV, 8'd19);
     write(ICP, 8'h8c);
     enable_loop();
     wait_lock(1500, locked);
