@@ -140,7 +140,7 @@ struct BandChoice {
     double search_margin = 0; // least distance of a search count from 32
     double room_faster = 0;   // counts of 96
     double room_slower = 0;
-    double decision = 0;      // room_faster + A[F] - room_slower
+    double decision = 0;      // room_faster + A[F] / 2 - room_slower
     int by_room = -1;         // band of the room rule
     int by_nearer_count = -1; // band of the nearer-count rule at the mid tap
 };
@@ -175,8 +175,13 @@ BandChoice expected_choice(const LoopParams& params, int ndiv)
     choice.slower = choice.faster + 1;
     choice.room_faster = room_window - count(choice.faster, params.tap_bottom, room_window);
     choice.room_slower = count(choice.slower, params.tap_top, room_window) - room_window;
-    choice.decision = choice.room_faster + allowance[choice.faster] - choice.room_slower;
-    choice.by_room = choice.decision >= 0 ? choice.faster : choice.slower;
+    choice.decision = choice.room_faster + 0.5 * allowance[choice.faster] - choice.room_slower;
+    if (choice.room_faster >= 0 && choice.room_slower < 0)
+        choice.by_room = choice.faster;
+    else if (choice.room_faster < 0 && choice.room_slower >= 0)
+        choice.by_room = choice.slower;
+    else
+        choice.by_room = choice.decision >= 0 ? choice.faster : choice.slower;
 
     int other = fast ? choice.slower : choice.faster;
     double measured = std::fabs(count(band, params.tap_mid, search_window) - search_window);
@@ -360,10 +365,11 @@ std::string describe(const std::vector<Setting>& settings)
 // Target at ratio times one band's bottom-tap frequency on the compressive
 // ring, built for the given band. The case first checks its own target on
 // the exact curves (a search count at least 1 from 32, and a room decision
-// at least 3 counts from the tie), then runs twice: as built, and with the
+// more than 2 counts from the tie, since each of the two room counts errs by
+// less than one at any count phase), then runs twice: as built, and with the
 // feedback phase moved by half a cycle during the start-up, so that the
 // window counts round the other way.
-enum class Room { rules_differ, allowance_decides, end_band };
+enum class Room { rules_differ, allowance_decides, half_weight, end_band };
 
 Case room_case(int ndiv, int band, double ratio, int expected, Room kind)
 {
@@ -375,12 +381,16 @@ Case room_case(int ndiv, int band, double ratio, int expected, Room kind)
                                                      " by room, the case is built for " + std::to_string(expected));
         check.expect(choice.search_margin >= 1, "a search count lies within 1 of 32");
         if (choice.faster >= 0)
-            check.expect(std::fabs(choice.decision) >= 3, "room decision within 3 counts of the tie");
+            check.expect(std::fabs(choice.decision) > 2.25, "room decision within 2.25 counts of the tie");
         if (kind == Room::rules_differ)
             check.expect(choice.by_nearer_count != choice.by_room, "the nearer-count rule gives the same band");
         if (kind == Room::allowance_decides)
-            check.expect(choice.room_slower - choice.room_faster >= 3 && choice.decision >= 3,
+            check.expect(choice.room_slower - choice.room_faster > 2.25 && choice.decision > 2.25,
                          "the allowance does not decide");
+        if (kind == Room::half_weight)
+            check.expect(choice.by_room == choice.slower &&
+                             choice.room_faster + allowance[choice.faster] - choice.room_slower > 0,
+                         "the allowance at full weight would keep the same band");
 
         // Expected taps and bands after the three search windows at mid: bottom
         // with F, top with S, then high, low and mid with the chosen band
@@ -507,6 +517,46 @@ void unreachable_target(Check& check)
     check.expect(!(runner.read(reg::status) & status::band_error), "band error still set after locking");
 }
 
+// Targets 0.5% beyond band 0's top and 1.5% below band 7's bottom on the
+// compressive ring. The line through the tap counts lies above the curve at
+// both window ends, so it would still place the top one inside the window.
+Case beyond_end_case(int ndiv, int band, double ratio)
+{
+    return [=](Check& check) {
+        LoopRunner runner(compressive(ndiv, band, ratio));
+        enable(runner, ndiv);
+        bool flagged = status_set(runner, status::band_error, lock_limit);
+        check.expect(flagged, "no band error within 30 us, status " + hex(runner.read(reg::status)) + ", band " +
+                                  std::to_string(runner.read(reg::band) & 7));
+        if (flagged)
+            expect_parked_no_hang(runner, status::band_error, check);
+    };
+}
+
+// The reference stops for 5 us inside the slower candidate's room count.
+// The search must start again on its return and keep the band of the room
+// rule.
+void room_reference_loss(Check& check)
+{
+    LoopParams params = compressive(14, 4, 1.375);
+    int expected = expected_choice(params, 14).by_room;
+    LoopRunner runner(params);
+    enable(runner, 14);
+    bool at_top = runner.run_until([&] { return runner.plant.controls().tap == 6; }, lock_limit);
+    check.expect(at_top, "the top tap was never selected");
+    if (!at_top)
+        return;
+    runner.run_for(60 / reference);
+    runner.stop_reference(5e-6);
+    runner.run_for(5e-6);
+    check.expect(runner.run_until_lock(40e-6), "no lock within 40 us of the reference's return");
+    int band_read = runner.read(reg::band) & 7;
+    check.expect(band_read == expected, "band " + std::to_string(band_read) + " after the return, expected " +
+                                            std::to_string(expected));
+    check.expect(runner.read(reg::status) & status::reference_lost, "reference-lost flag not set");
+    check.expect(!(runner.read(reg::status) & status::band_error), "band error raised after the return");
+}
+
 void reference_loss(Check& check)
 {
     LoopRunner runner(synthetic());
@@ -605,9 +655,13 @@ const std::vector<std::pair<std::string, Case>> cases = {
     {"room_n11",               room_case(11, 5, 1.380, 4, Room::rules_differ)},
     {"room_n14",               room_case(14, 4, 1.375, 3, Room::rules_differ)},
     {"room_n17",               room_case(17, 3, 1.365, 2, Room::rules_differ)},
-    {"room_allowance_decides", room_case(20, 2, 1.340, 1, Room::allowance_decides)},
+    {"room_allowance_decides", room_case(20, 1, 1.3525, 0, Room::allowance_decides)},
+    {"room_half_allowance",    room_case(20, 2, 1.320, 2, Room::half_weight)},
     {"room_band0_top",         room_case(20, 0, 1.450, 0, Room::end_band)},
     {"room_band7_bottom",      room_case(10, 7, 1.050, 7, Room::end_band)},
+    {"beyond_band0_top",       beyond_end_case(20, 0, 1.005 * 1.5)},
+    {"below_band7_bottom",     beyond_end_case(10, 7, 0.985)},
+    {"room_reference_loss",    room_reference_loss},
 };
 
 }  // namespace

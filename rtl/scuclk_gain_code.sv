@@ -6,10 +6,6 @@
 module scuclk_gain_code #(
   parameter int Q           = 640,   // code = round(Q / delta)
   parameter int WINDOW      = 256,   // count at lock over one trim window
-  parameter int TAP_LOW     = 11,    // ladder taps and control window,
-  parameter int TAP_HIGH    = 21,    // in 36ths of VDD
-  parameter int RANGE_LOW   = 8,
-  parameter int RANGE_HIGH  = 24,
   parameter int CODE_MIN    = 8,
   parameter int CODE_MAX    = 15
 ) (
@@ -62,15 +58,17 @@ module scuclk_gain_code #(
   end
 
   // Lock point against the control window. The count is taken as linear in
-  // the control voltage between the taps, so the lock point lies at
-  //   v / VDD = (TAP_LOW + (WINDOW - count_low) / delta * (TAP_HIGH - TAP_LOW)) / 36.
-  // With delta > 0 it is below the window when
-  //   (WINDOW - count_low) * (TAP_HIGH - TAP_LOW) < (RANGE_LOW - TAP_LOW) * delta
-  // and above it when
-  //   (WINDOW - count_low) * (TAP_HIGH - TAP_LOW) > (RANGE_HIGH - TAP_LOW) * delta,
-  // that is 10 * offset < -3 * delta or 10 * offset > 13 * delta.
+  // the control voltage between the taps (11/36 and 21/36 of VDD), so the
+  // lock point lies offset / delta tap spans above the low tap, and a
+  // straight line would put the window (8/36 to 24/36) at -0.3 to 1.3 spans.
+  // The ring's curve is compressive and lies below the line at both ends:
+  // its tables put the window's top 1.20 to 1.27 spans up and its bottom
+  // 0.33 to 0.38 spans down. The top is taken at 1.15 spans, so that every
+  // target beyond band 0's top raises the error, and the bottom stays at
+  // -0.3, already inside every table's bottom. Out of the window:
+  //   10 * offset < -3 * delta  or  20 * offset > 23 * delta
   assign window_ok = slope_ok
-      && !(offset * 15'(TAP_HIGH - TAP_LOW) < delta_wide * 15'(RANGE_LOW  - TAP_LOW))
-      && !(offset * 15'(TAP_HIGH - TAP_LOW) > delta_wide * 15'(RANGE_HIGH - TAP_LOW));
+      && !(offset * 15'sd10 < delta_wide * -15'sd3)
+      && !(offset * 15'sd20 > delta_wide * 15'sd23);
 
 endmodule

@@ -6,7 +6,6 @@
 module scuclk_sequencer #(
   parameter int STARTUP_CYCLES      = 100,
   parameter int SETTLE_CYCLES       = 18,    // 16 after a move, 2 for the count synchroniser
-  parameter int CROSS_SETTLE_CYCLES = 34,    // after the move from the bottom tap to the top
   parameter int SEARCH_WINDOW       = 32,
   parameter int ROOM_WINDOW         = 96,
   parameter int TRIM_WINDOW         = 256,
@@ -98,13 +97,12 @@ module scuclk_sequencer #(
   // Count arithmetic
   // ==========================================================================
   logic [8:0]         measured;
-  logic [9:0]         settle_last;
   logic [9:0]         window_last;
   logic               fast;
-  logic signed [10:0] room_fast;
-  logic signed [10:0] room_slow;
+  logic signed [11:0] room_fast;
+  logic signed [11:0] room_slow;
   logic [2:0]         faster;
-  logic signed [10:0] allowance;
+  logic signed [11:0] allowance;
   logic               keep_fast;
   logic               begin_run;
 
@@ -117,19 +115,24 @@ module scuclk_sequencer #(
   // The count wraps at 512. A room window reads at most about 400 at the
   // fastest feedback (200 MHz), so ROOM_WINDOW must not grow past 127.
   assign measured    = count - mark;
-  assign settle_last = (step == ROOM_SLOW) ? 10'(CROSS_SETTLE_CYCLES - 1) : 10'(SETTLE_CYCLES - 1);
   assign window_last = (step >= TRIM_HIGH) ? 10'(TRIM_WINDOW - 1)
                      : (step >= ROOM_FAST) ? 10'(ROOM_WINDOW - 1)
                      :                       10'(SEARCH_WINDOW - 1);
   assign fast        = (measured > TARGET);
 
   // Rooms in counts, taken while the slower candidate is counted at the top
-  // tap, so that the faster one is band - 1. A tie keeps the faster band.
+  // tap, so that the faster one is band - 1. The allowance is the warming
+  // from -40 to 125 C and counts at half weight, since the calibration's own
+  // temperature is unknown: a calibration anywhere in the range then errs by
+  // at most half of it. A room below the window never wins over one inside
+  // it, and a tie keeps the faster band.
   assign faster    = band - 1'b1;
-  assign allowance = 11'($signed(ALLOWANCE[5 * faster +: 5]));
-  assign room_fast = 11'(ROOM_WINDOW) - $signed({2'b0, count_fast});
-  assign room_slow = $signed({2'b0, measured}) - 11'(ROOM_WINDOW);
-  assign keep_fast = (room_fast + allowance >= room_slow);
+  assign allowance = 12'($signed(ALLOWANCE[5 * faster +: 5]));
+  assign room_fast = 12'(ROOM_WINDOW) - $signed({3'b0, count_fast});
+  assign room_slow = $signed({3'b0, measured}) - 12'(ROOM_WINDOW);
+  assign keep_fast = (room_fast >= 0 && room_slow < 0)
+                  || (!(room_fast < 0 && room_slow >= 0)
+                      && 2 * room_fast + allowance >= 2 * room_slow);
 
   scuclk_gain_code #(.WINDOW(TRIM_WINDOW)) solver (
     .count_low,
@@ -172,7 +175,7 @@ module scuclk_sequencer #(
 
       SETTLE: begin
         timer_next = timer + 1'b1;
-        if (timer == settle_last) begin
+        if (timer == 10'(SETTLE_CYCLES - 1)) begin
           mark_next  = count;
           timer_next = '0;
           state_next = COUNT;
