@@ -35,47 +35,59 @@ Xdn       idle_hi   0    0    vdd_logic vdd_logic dn  sky130_fd_sc_hd__inv_2
 Xdnb      idle_lo   0    0    vdd_logic vdd_logic dnb sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
-* Tap moves of the gain trim: mid, low, high, mid
+* Tap moves of the band search and gain trim
 * ------------------------------------------------------------------------------
-* tap1 tap0: 01 mid, 00 low, 10 high. Each source holds the inverse of its
+* tap2 tap1 tap0: 001 mid, 100 bottom, 110 top, 010 high, 000 low, 001 mid,
+* one move every 500 ns from 100 ns. Each source holds the inverse of its
 * line, with 100 ps edges through 1 kohm into a kit inverter.
-Vtap1     tap1_n    0    pwl(0 {vdd} 600n {vdd} 600.1n 0 1100n 0 1100.1n {vdd})
-Vtap0     tap0_n    0    pwl(0 0 100n 0 100.1n {vdd} 1100n {vdd} 1100.1n 0)
+Vtap2     tap2_n    0    pwl(0 {vdd} 100n {vdd} 100.1n 0 1100n 0 1100.1n {vdd})
+Vtap1     tap1_n    0    pwl(0 {vdd} 600n {vdd} 600.1n 0 1600n 0 1600.1n {vdd})
+Vtap0     tap0_n    0    pwl(0 0 100n 0 100.1n {vdd} 2100n {vdd} 2100.1n 0)
+Rtap2     tap2_n    tap2_in 1k
 Rtap1     tap1_n    tap1_in 1k
 Rtap0     tap0_n    tap0_in 1k
+Xtap2     tap2_in   0    0    vdd_logic vdd_logic tap2 sky130_fd_sc_hd__inv_1
 Xtap1     tap1_in   0    0    vdd_logic vdd_logic tap1 sky130_fd_sc_hd__inv_1
 Xtap0     tap0_in   0    0    vdd_logic vdd_logic tap0 sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
 * Pump, filter and the ring's control input
 * ------------------------------------------------------------------------------
-Xpump     up upb dn dnb icp3 icp2 icp1 icp0 park tap1 tap0 cp_out c1_top ib_cp ib_amp
+Xpump     up upb dn dnb icp3 icp2 icp1 icp0 park tap2 tap1 tap0 cp_out c1_top ib_cp ib_amp
 + vdd_pump 0 charge_pump
 Xfilter   cp_out c1_top vctrl 0 loop_filter
 XCvin     vctrl     0    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 .control
 set num_threads=1
-tran 0.5n 1.60025u
+tran 0.5n 2.60025u
 
 * ------------------------------------------------------------------------------
 * Distance from the tap over each count window
 * ------------------------------------------------------------------------------
-* The window opens 16 reference cycles (320 ns) after the move and is taken
-* here for 160 ns, to the next move.
+* The distance is taken from 16 reference cycles (320 ns) after the move for
+* 160 ns, to the next move. The bottom-to-top move is the largest but upward,
+* where the boost PMOS sources far more than the sink's 200 uA, so it gets the
+* same 16 cycles as the rest.
 let settle_mv = 0
 let move = 0
-while move < 3
+while move < 5
   let commanded = 100e-9 + move*500e-9
   let window_open = commanded + 320e-9
   let window_close = window_open + 160e-9
   if move = 0
-    let error = v(vctrl) - v(xpump.tap_low)
+    let error = v(vctrl) - v(xpump.tap_bottom)
   end
   if move = 1
-    let error = v(vctrl) - v(xpump.tap_high)
+    let error = v(vctrl) - v(xpump.tap_top)
   end
   if move = 2
+    let error = v(vctrl) - v(xpump.tap_high)
+  end
+  if move = 3
+    let error = v(vctrl) - v(xpump.tap_low)
+  end
+  if move = 4
     let error = v(vctrl) - v(xpump.tap_mid)
   end
   let error_max = 1
@@ -94,12 +106,20 @@ end
 * ------------------------------------------------------------------------------
 * Tap levels as a share of the supply
 * ------------------------------------------------------------------------------
+* Taken 400 ns after the first move, since the buffer input kicks the ladder
+* by up to 0.1 V for about 200 ns after each move.
+meas tran tap_bottom avg v(xpump.tap_bottom) from=0.5u to=0.55u
 meas tran tap_low avg v(xpump.tap_low) from=0.5u to=0.55u
-meas tran tap_high avg v(xpump.tap_high) from=1u to=1.05u
+meas tran tap_high avg v(xpump.tap_high) from=0.5u to=0.55u
+meas tran tap_top avg v(xpump.tap_top) from=0.5u to=0.55u
+let bottom_ratio = tap_bottom/vsupply
 let low_ratio = tap_low/vsupply
 let high_ratio = tap_high/vsupply
+let top_ratio = tap_top/vsupply
+echo "tap_bottom_ratio = $&bottom_ratio"
 echo "tap_low_ratio = $&low_ratio"
 echo "tap_high_ratio = $&high_ratio"
+echo "tap_top_ratio = $&top_ratio"
 echo "park_settle_mv = $&settle_mv"
 .endc
 .end

@@ -27,6 +27,7 @@ Vicp2     icp2      0    0
 Vicp1     icp1      0    {vdd}
 Vicp0     icp0      0    0
 Vpark     park      0    0
+Vtap2     tap2      0    0
 Vtap1     tap1      0    0
 Vtap0     tap0      0    {vdd}
 
@@ -56,7 +57,7 @@ Cwup      up        0    3f
 Cwupb     upb       0    3f
 Cwdn      dn        0    3f
 Cwdnb     dnb       0    3f
-Xpump     up upb dn dnb icp3 icp2 icp1 icp0 park tap1 tap0 cp_out c1_top ib_cp ib_amp
+Xpump     up upb dn dnb icp3 icp2 icp1 icp0 park tap2 tap1 tap0 cp_out c1_top ib_cp ib_amp
 + vdd_pump 0 charge_pump
 Xfilter   cp_out c1_top vctrl 0 loop_filter
 * ring control input and its wire

@@ -89,9 +89,10 @@ std::string pump_and_filter(int code)
         text << "Vicp" << bit << " icp" << bit << "_in 0 " << (((code >> bit) & 1) ? "{vdd}" : "0")
              << "\nRicp" << bit << " icp" << bit << "_in icp" << bit << " 1k\n";
     text << "Vpark park_in 0 0\nRpark park_in park 1k\n"
+         << "Vtap2 tap2_in 0 0\nRtap2 tap2_in tap2 1k\n"
          << "Vtap1 tap1_in 0 0\nRtap1 tap1_in tap1 1k\n"
          << "Vtap0 tap0_in 0 0\nRtap0 tap0_in tap0 1k\n"
-         << "Xpump up upb dn dnb icp3 icp2 icp1 icp0 park tap1 tap0 cp_out c1_top ib_cp ib_amp\n"
+         << "Xpump up upb dn dnb icp3 icp2 icp1 icp0 park tap2 tap1 tap0 cp_out c1_top ib_cp ib_amp\n"
          << "+ vdd 0 charge_pump\n"
          << "Xfilter cp_out c1_top vctrl 0 loop_filter\n"
          << "Cwup up 0 3f\nCwupb upb 0 3f\nCwdn dn 0 3f\nCwdnb dnb 0 3f\n";

@@ -851,7 +851,7 @@ PumpNoise pump_noise(const Corner& corner, double vctrl, int code,
          << "Xdring   iring iring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
          << "Xdbuf    ibuf  ibuf  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
          << "Xpump    up upb dn dnb" << bits(code, 4, "vdd", "0")
-         << " 0 0 vdd cp_out c1_top icp iamp vdd 0 charge_pump\n";
+         << " 0 0 0 vdd cp_out c1_top icp iamp vdd 0 charge_pump\n";
     std::string off = "alter Vup dc = 0\nalter Vdn dc = 0\nalter Vupb dc = " +
                       std::to_string(corner.vdd) + "\nalter Vdnb dc = " +
                       std::to_string(corner.vdd) + "\n";

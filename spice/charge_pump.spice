@@ -2,7 +2,7 @@
 * charge_pump.spice -- current-steering pump with replica and park driver
 * ------------------------------------------------------------------------------
 
-.subckt charge_pump up upb dn dnb icp3 icp2 icp1 icp0 park tap1 tap0 cp_out c1_top
+.subckt charge_pump up upb dn dnb icp3 icp2 icp1 icp0 park tap2 tap1 tap0 cp_out c1_top
 + ib_cp ib_amp vdd vss
 
 * ------------------------------------------------------------------------------
@@ -217,20 +217,23 @@ XMr6        gate_dn     gate_dn     vss         vss sky130_fd_pr__nfet_01v8     
 * ------------------------------------------------------------------------------
 * Tap select
 * ------------------------------------------------------------------------------
+* tap2 tap1 tap0: 000 low, 001 mid, 010 high, 100 bottom, 110 top. The select
+* drives only the buffer's gate, so minimum switches will do. tap2 and the
+* window-end pair are at the end of the subcircuit.
 XMtapinv1p  tap1_b      tap1        vdd         vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtapinv1n  tap1_b      tap1        vss         vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtapinv0p  tap0_b      tap0        vdd         vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtapinv0n  tap0_b      tap0        vss         vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tap1 picks high or low, then tap0 overrides with mid
+* inner taps: tap1 picks high or low, then tap0 overrides with mid
 XMselhighn  tap_high    tap1        tap_outer   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMselhighp  tap_high    tap1_b      tap_outer   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsellown   tap_low     tap1_b      tap_outer   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsellowp   tap_low     tap1        tap_outer   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMselmidn   tap_mid     tap0        tap_select  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMselmidp   tap_mid     tap0_b      tap_select  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMseloutern tap_outer   tap0_b      tap_select  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMselouterp tap_outer   tap0        tap_select  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselmidn   tap_mid     tap0        tap_inner   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselmidp   tap_mid     tap0_b      tap_inner   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMseloutern tap_outer   tap0_b      tap_inner   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselouterp tap_outer   tap0        tap_inner   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffer input: the selected tap while parked, cp_out otherwise
 XMinparkn   tap_select  park        buffer_in   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -289,5 +292,25 @@ XMpkon      dummy       park        cp_out      vss sky130_fd_pr__nfet_01v8_lvt 
 XMpkop      dummy       park_b      cp_out      vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMpk1n      dummy       park        c1_top      vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMpk1p      dummy       park_b      c1_top      vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* Tap select, window ends
+* ------------------------------------------------------------------------------
+* These are placed last because the kit draws mismatch in netlist order, and
+* devices inserted above would redraw the samples of every device below them.
+XMtapinv2p  tap2_b      tap2        vdd         vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtapinv2n  tap2_b      tap2        vss         vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* window ends: tap1 picks top or bottom
+XMseltopn   tap_top     tap1        tap_end     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMseltopp   tap_top     tap1_b      tap_end     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselbotn   tap_bottom  tap1_b      tap_end     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselbotp   tap_bottom  tap1        tap_end     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tap2 takes the window ends over the inner taps
+XMselendn   tap_end     tap2        tap_select  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselendp   tap_end     tap2_b      tap_select  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselinnern tap_inner   tap2_b      tap_select  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselinnerp tap_inner   tap2        tap_select  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends charge_pump

@@ -29,9 +29,9 @@ Cwfb     fb       vss 5f
 * The loop bench runs this level with the pump idle to preset the closed
 * loop, so the start-up of bias, pump and filter matches the loop's own.
 .subckt scuclk_core up upb dn dnb fb clk_out en band2 band1 band0 icp3 icp2 icp1 icp0
-+ park tap1 tap0 n4 n3 n2 n1 n0 sel1 sel2 sel4 vdd vss
++ park tap2 tap1 tap0 n4 n3 n2 n1 n0 sel1 sel2 sel4 vdd vss
 Xbias    vdd vss en ib_cp ib_amp ib_ring ib_buf bias
-Xpump    up upb dn dnb icp3 icp2 icp1 icp0 park tap1 tap0 cp_out c1_top ib_cp ib_amp
+Xpump    up upb dn dnb icp3 icp2 icp1 icp0 park tap2 tap1 tap0 cp_out c1_top ib_cp ib_amp
 + vdd vss charge_pump
 Xfilter  cp_out c1_top vctrl vss loop_filter
 Xosc     vctrl band2 band1 band0 en n4 n3 n2 n1 n0 sel1 sel2 sel4 fb clk_out ib_ring ib_buf
@@ -47,9 +47,9 @@ Cwdnb    dnb      vss 3f
 * ============================================================================
 * Clock generator
 * ============================================================================
-.subckt scuclk ref clk_out en band2 band1 band0 icp3 icp2 icp1 icp0 park tap1 tap0
+.subckt scuclk ref clk_out en band2 band1 band0 icp3 icp2 icp1 icp0 park tap2 tap1 tap0
 + n4 n3 n2 n1 n0 sel1 sel2 sel4 vdd vss
 Xpfd     ref fb up upb dn dnb vdd vss pfd
-Xcore    up upb dn dnb fb clk_out en band2 band1 band0 icp3 icp2 icp1 icp0 park tap1 tap0
-+ n4 n3 n2 n1 n0 sel1 sel2 sel4 vdd vss scuclk_core
+Xcore    up upb dn dnb fb clk_out en band2 band1 band0 icp3 icp2 icp1 icp0 park tap2 tap1
++ tap0 n4 n3 n2 n1 n0 sel1 sel2 sel4 vdd vss scuclk_core
 .ends scuclk

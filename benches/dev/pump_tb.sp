@@ -48,18 +48,20 @@ Xinvupb upb_in 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
 Xinvdn  dn_in  0 0 vdd vdd dn  sky130_fd_sc_hd__inv_2
 Xinvdnb dnb_in 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 
-* park and tap controls through 1 kohm, tap moves from 01 to 10 at 1 us
+* park and tap controls through 1 kohm, tap moves from 001 to 010 at 1 us
 Vpark   park_in 0 {park_on*vdd}
 Rpark   park_in park 1k
+Vtap2   tap2_in 0 0
 Vtap1   tap1_in 0 pwl(0 0 1u 0 1.05u {tap_step*vdd})
 Vtap0   tap0_in 0 pwl(0 {tap_start*vdd} 1u {tap_start*vdd} 1.05u {(1-tap_step)*tap_start*vdd})
+Rtap2   tap2_in tap2 1k
 Rtap1   tap1_in tap1 1k
 Rtap0   tap0_in tap0 1k
 
 * ------------------------------------------------------------------------------
 * Pump and filter
 * ------------------------------------------------------------------------------
-Xpump up upb dn dnb icp3 icp2 icp1 icp0 park tap1 tap0 cp_out c1_top ib_cp ib_amp
+Xpump up upb dn dnb icp3 icp2 icp1 icp0 park tap2 tap1 tap0 cp_out c1_top ib_cp ib_amp
 + vdd_pump 0 charge_pump
 Xfilter cp_out c1_top vctrl 0 loop_filter
 * ring control input and its wire

@@ -116,8 +116,8 @@ constexpr double window_high         = 1.20;
 // The PFD acts on rising edges of ref and fb.
 constexpr Edge detector_edge = Edge::rising;
 
-// park, tap1 and tap0 of the closed loop: park off
-constexpr const char* trim_pins = "0 0 vdd";
+// park and tap2 to tap0 of the closed loop: park off, mid tap
+constexpr const char* trim_pins = "0 0 0 vdd";
 
 std::string bits(int value, int count, const char* high, const char* low)
 {
