@@ -9,7 +9,7 @@ TOOLS   := ngspice signoff verilator iverilog yosys openroad
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := ring bias cmos_buffer
 
-.PHONY: all deps build gds extract loop loop-whole model osc logic flow crossings sweep mismatch unit signoff test pending behavioural plots clean
+.PHONY: all deps build gds extract loop loop-whole model ring-noise osc logic flow crossings sweep mismatch unit signoff test pending behavioural plots clean
 
 all: build gds
 
@@ -54,6 +54,11 @@ loop-whole: build extract
 
 model: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_model $(CORNER) build/model/$(CORNER)
+
+# Spot phase noise of the free ring in every band at the mid tap. Not part
+# of CI.
+ring-noise: build extract
+	scripts/run_bench.sh $(BUILD)/scuclk_model $(CORNER) build/ring_noise/$(CORNER) --ring-noise
 
 # The settled sweep of every band at nine control voltages; the osc bench in
 # sign-off runs the window ends and the middle.

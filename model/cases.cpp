@@ -2,6 +2,7 @@
 // cases.cpp -- closed-loop cases around the Verilated controller
 // -----------------------------------------------------------------------------
 #include "cases.hpp"
+#include "ring_table.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -410,15 +411,21 @@ BootRecord hold_and_record(LoopRunner& runner, int ndiv, int postdiv, double loc
     record.status = runner.read(reg::status);
     record.vctrl = runner.plant.filter().vctrl;
     record.other_table = runner.plant.table_blend && runner.plant.table_blend(runner.time()) > 0.5;
+    record.supply = runner.plant.supply(runner.time());
 
     double expected = ndiv * runner.plant.reference.frequency / postdiv;
-    if (std::fabs(record.output / expected - 1) > 1e-3)
+    record.held = true;
+    if (std::fabs(record.output / expected - 1) > 1e-3) {
         cases.miss(origin + ": output " + number(record.output / 1e6, 3) + " MHz, expected " +
                    number(expected / 1e6, 3) + " MHz");
+        record.held = false;
+    }
     if (runner.plant.controls().postdiv != postdiv)
         cases.miss(origin + ": post-divide select is not the one-hot code of /" + std::to_string(postdiv));
-    if (!runner.lock())
+    if (!runner.lock()) {
         cases.miss(origin + ": lock not held over " + number(hold_time * 1e6, 0) + " us");
+        record.held = false;
+    }
     return record;
 }
 
@@ -445,6 +452,7 @@ BootRecord boot_and_record(const LoopParams& params, int ndiv, int postdiv, Case
         record.gain = runner.read(reg::gain);
         record.code = runner.read(reg::icp) & 15;
         record.vctrl = runner.plant.filter().vctrl;
+        record.supply = runner.plant.supply(runner.time());
         record.origin = origin;
         cases.miss(origin + ": no lock within " + number(lock_timeout * 1e6, 0) +
                    " us, status " + hex(record.status));
@@ -692,6 +700,58 @@ void supply_drift_cases(const LoopParams& params, CaseLog& cases)
     }
 }
 
+// Calibrated at one temperature end and one end of the supply range, both
+// are moved to the opposite ends together over 100 us while locked, from
+// each of the four starting combinations, and lock must hold.
+void combined_drift_cases(const LoopParams& params, CaseLog& cases)
+{
+    for (int band = 0; band < 8; ++band)
+        if (!std::isfinite(params.ring_other.pushing[band]))
+            throw std::runtime_error("combined drift: the other end's ring table has no pushing");
+    for (int start_end = 0; start_end < 4; ++start_end) {
+        const double blend_from = start_end & 1 ? 1.0 : 0.0, blend_to = 1 - blend_from;
+        const double supply_from = (start_end & 2 ? supply_high : supply_low) - params.vdd;
+        const double supply_to = (start_end & 2 ? supply_low : supply_high) - params.vdd;
+        const double temp_from = start_end & 1 ? params.ring_other.temp : params.ring.temp;
+        const double temp_to = start_end & 1 ? params.ring.temp : params.ring_other.temp;
+        for (int ndiv = 10; ndiv <= 20; ++ndiv) {
+            LoopRunner runner(params, nullptr);
+            double start = -1;
+            auto moved = [&start](double t) {
+                return start < 0 || t <= start ? 0.0 : std::min(1.0, (t - start) / drift_time);
+            };
+            runner.plant.table_blend = [moved, blend_from, blend_to](double t) {
+                return blend_from + (blend_to - blend_from) * moved(t);
+            };
+            runner.plant.supply_deviation = [moved, supply_from, supply_to](double t) {
+                return supply_from + (supply_to - supply_from) * moved(t);
+            };
+            char origin[96];
+            std::snprintf(origin, sizeof origin, "combined N=%d from %.0f C, %.2f V to %.0f C, %.2f V", ndiv,
+                          temp_from, params.vdd + supply_from, temp_to, params.vdd + supply_to);
+            runner.write(reg::ndiv, ndiv);
+            runner.write(reg::ctrl, 1);
+            runner.flush_writes();
+            if (!runner.run_until_lock(lock_timeout)) {
+                cases.miss(std::string(origin) + ": first lock not reached, status " +
+                           hex(runner.read(reg::status)) + ", band " + std::to_string(runner.read(reg::band) & 7));
+                cases.results.lock_drops += runner.drops();
+                continue;
+            }
+            double v_start = runner.plant.filter().vctrl;
+            start = runner.time();
+            runner.run_for(drift_time);
+            BootRecord record = hold_and_record(runner, ndiv, 1, 0, origin, cases);
+            cases.results.combined_points.push_back(record);
+            int drops = runner.drops();
+            cases.results.lock_drops += drops;
+            if (cases.log)
+                std::fprintf(cases.log, "%-56s band %d  vctrl %.3f -> %.3f V  drops %d\n", origin, record.band,
+                             v_start, record.vctrl, drops);
+        }
+    }
+}
+
 }  // namespace
 
 BootRecord boot_from_reset(const LoopParams& params, int ndiv, int postdiv)
@@ -723,6 +783,9 @@ CaseResults run_cases(const LoopParams& params, std::FILE* log)
     if (log)
         std::fprintf(log, "calibrated at the corner's supply, run at the other end of the supply range\n");
     supply_drift_cases(params, cases);
+    if (log)
+        std::fprintf(log, "calibrated at one temperature and supply end, run at the opposite ends\n");
+    combined_drift_cases(params, cases);
     return results;
 }
 

@@ -71,6 +71,8 @@ struct BootRecord {
     double vctrl = 0;       // V, at the end of the hold after lock
     double output = 0;      // Hz, post-divider output over the hold
     bool other_table = false;  // ring at the other temperature end
+    double supply = 0;      // V, at the end of the hold
+    bool held = false;      // lock held over the hold at the expected output
     std::string origin;     // case that reached this lock
 };
 
@@ -175,6 +177,7 @@ struct CaseResults {
     std::vector<BootRecord> lock_points;  // every lock reached right after a gain trim
     std::vector<BootRecord> drift_points; // after the ring moved to the other temperature end
     std::vector<BootRecord> supply_points; // after the supply moved to the other end of its range
+    std::vector<BootRecord> combined_points; // after temperature and supply moved to the opposite ends
     int lock_drops = 0;
     std::vector<std::string> misses;   // a line for each failed expectation
 };

@@ -302,26 +302,33 @@ double Plant::ring_frequency() const
     return present.enable ? frequency_at(present.band, state.vctrl, now) : 0.0;
 }
 
+double Plant::supply(double time) const
+{
+    return params.vdd + (supply_deviation ? supply_deviation(time) : 0.0);
+}
+
 double Plant::pump_current() const
 {
     if (present.park)
         return 0;
+    const double vdd = supply(now), scale = vdd / params.vdd;
     double current = 0;
-    if (detector_up && state.cp_out < params.vdd - settings.pump_headroom)
-        current += params.pump.up[present.code];
+    if (detector_up && state.cp_out < vdd - settings.pump_headroom)
+        current += scale * params.pump.up[present.code];
     if (detector_down && state.cp_out > settings.pump_headroom)
-        current -= params.pump.down[present.code];
+        current -= scale * params.pump.down[present.code];
     return current;
 }
 
 double Plant::tap_voltage() const
 {
+    const double scale = supply(now) / params.vdd;
     switch (present.tap) {
-    case 0: return params.tap_low;
-    case 2: return params.tap_high;
-    case 4: return params.tap_bottom;
-    case 6: return params.tap_top;
-    default: return params.tap_mid;
+    case 0: return scale * params.tap_low;
+    case 2: return scale * params.tap_high;
+    case 4: return scale * params.tap_bottom;
+    case 6: return scale * params.tap_top;
+    default: return scale * params.tap_mid;
     }
 }
 

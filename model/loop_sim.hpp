@@ -139,10 +139,14 @@ struct PlantSettings {
 //     detector  up on a ref rise, dn on an fb rise; once both are on they stay
 //               on for pfd_reset and clear together, and an edge inside the
 //               reset is lost
-//     pump      i = up Iup(code) - dn Idn(code) into cp_out, 0 while parked
+//     pump      i = up Iup(code) - dn Idn(code) into cp_out, 0 while parked,
+//               both in proportion to the supply (the unit current is 7/36
+//               of VDD across a resistor)
+//     park      the taps are fixed shares of the supply
 //     filter    C dv/dt = -G v + u, exact for constant i (Network)
-//     ring      f = (1 - b) f_own(band, vctrl) + b f_other(band, vctrl) + pushing dVdd,
-//               the other end's table has no pushing, so no case moves both
+//     ring      f = (1 - b) (f_own(band, vctrl) + pushing_own dVdd)
+//                   + b (f_other(band, vctrl) + pushing_other dVdd),
+//               and a supply move on an other table without pushing throws
 //               phase = integral of f dt, in ring cycles
 //               The tables end at the control window and the frequency is
 //               held beyond their ends, so a loop that needs vctrl outside
@@ -182,6 +186,7 @@ public:
     const FilterState& filter() const { return state; }
     double ring_phase() const { return phase; }  // ring cycles
     double ring_frequency() const;                // Hz, at the present state
+    double supply(double time) const;             // V
     double frequency_at(int band, double vctrl, double time) const;
     bool up() const { return detector_up; }
     bool down() const { return detector_down; }
@@ -240,7 +245,8 @@ struct PhaseErrorSample {
 // Runs the plant without the controller, pump active and park released, from
 // the preset, with the reference stepped by step_size (s, later edges) at
 // step_cycle, for the given number of reference cycles. A supply deviation
-// (V against time) moves the ring by its pushing.
+// (V against time) moves the ring by its pushing, and the pump current in
+// proportion.
 std::vector<PhaseErrorSample> phase_step_response(const LoopParams& params,
                                                   const StepPreset& preset,
                                                   long step_cycle, double step_size,

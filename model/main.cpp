@@ -7,6 +7,7 @@
 #include "measure_blocks.hpp"
 #include "noise.hpp"
 #include "ring_table.hpp"
+#include "room.hpp"
 #include "run_slots.hpp"
 #include "spice_run.hpp"
 #include "waveform.hpp"
@@ -16,6 +17,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <filesystem>
 #include <fstream>
 #include <future>
 #include <sstream>
@@ -45,6 +47,12 @@ PointFigures point_figures(const LoopParams& params, const BootRecord& record)
         LoopParams local = params;
         if (record.other_table)
             local.ring = params.ring_other;
+        // the pump's unit current follows the supply
+        if (record.supply > 0)
+            for (int code = 0; code < 16; ++code) {
+                local.pump.up[code] *= record.supply / params.vdd;
+                local.pump.down[code] *= record.supply / params.vdd;
+            }
         Crossover result = crossover(loop_point(local, record.ndiv, record.band, record.code, record.vctrl));
         figures.crossover = result.frequency;
         figures.margin = result.phase_margin_deg;
@@ -149,6 +157,40 @@ void print_lock_table(const LoopParams& params, const CaseResults& results)
     }
 }
 
+// Room of each lock point from reset to its band's window ends, at the
+// corner and after temperature and supply drift.
+void print_room_table(const LoopParams& params, const CaseResults& results, const std::string& prefix)
+{
+    std::printf("\nroom to the window ends, lock points from reset, post-divide 1 (model, ring tables at %.0f and "
+                "%.0f C of this run, pushing to %.2f and %.2f V), %% of the target\n",
+                params.ring.temp, params.ring_other.temp, supply_low, supply_high);
+    std::printf("room   N  band  vctrl V  below  above  least  set at\n");
+    double worst = INFINITY;
+    std::string worst_at;
+    bool complete = true;
+    for (int ndiv = 10; ndiv <= 20; ++ndiv) {
+        const BootRecord* boot = find_boot(results, ndiv, 1);
+        if (!boot || std::isnan(boot->lock_time)) {
+            std::printf("room  %2d  no lock from reset\n", ndiv);
+            complete = false;
+            continue;
+        }
+        LockRoom room = lock_room(params.ring, params.ring_other, boot->band, ndiv * params.reference);
+        std::printf("room  %2d  %4d  %7.3f  %5.1f  %5.1f  %5.1f  %s\n", ndiv, boot->band, boot->vctrl, room.below,
+                    room.above, room.least, room.where().c_str());
+        if (room.least < worst) {
+            worst = room.least;
+            worst_at = "N=" + std::to_string(ndiv) + ", band " + std::to_string(boot->band) + ", " + room.where();
+        }
+    }
+    if (!complete) {
+        std::printf("  room_drift_min_pct not given: a lock point from reset is missing\n");
+        return;
+    }
+    std::printf("%sroom_drift_min_pct = %.2f\n", prefix.c_str(), worst);
+    std::printf("  least room after drift at %s\n", worst_at.c_str());
+}
+
 void print_parameters(const LoopParams& params, const std::string& source)
 {
     std::printf("loop parameters at %s, %.2f V, %.0f C (%s):\n", params.corner.c_str(), params.vdd, params.temp,
@@ -170,16 +212,25 @@ struct Summary {
     const BootRecord* at_1ghz = nullptr;
 };
 
-// Small-signal spread after a drift with the trim kept. Figures only, no row
-// reads them.
+// Small-signal spread after a drift with the trim kept. A point whose lock
+// or output did not hold is left out, because it is no lock point and
+// already counts as a miss. Figures only, no row reads them.
 void report_moved(const LoopParams& params, const std::vector<BootRecord>& points, const std::string& what,
                   const std::string& stem, const std::string& prefix)
 {
     Spread moved;
-    for (const auto& record : points)
-        moved.add(record, point_figures(params, record));
-    std::printf("  after %s, trim kept (%zu points):\n", what.c_str(), points.size());
-    if (moved.errors.empty() && !points.empty()) {
+    std::vector<std::string> left_out;
+    for (const auto& record : points) {
+        if (record.held)
+            moved.add(record, point_figures(params, record));
+        else
+            left_out.push_back(record.origin);
+    }
+    std::printf("  after %s, trim kept (%zu points, %zu out of lock left out):\n", what.c_str(),
+                points.size() - left_out.size(), left_out.size());
+    for (const auto& origin : left_out)
+        std::printf("  out of lock: %s\n", origin.c_str());
+    if (moved.errors.empty() && std::isfinite(moved.bw_min)) {
         std::printf("%sbw_%s_min_mhz = %.4f\n", prefix.c_str(), stem.c_str(), moved.bw_min / 1e6);
         std::printf("%sbw_%s_max_mhz = %.4f\n", prefix.c_str(), stem.c_str(), moved.bw_max / 1e6);
         std::printf("%spm_%s_min_deg = %.3f\n", prefix.c_str(), stem.c_str(), moved.pm_min);
@@ -233,6 +284,9 @@ Summary report_cases(const LoopParams& params, const CaseResults& results, const
     report_moved(params, results.drift_points, "the ring moved to the other temperature end", "drift", prefix);
     report_moved(params, results.supply_points, "the supply moved to the other end of its range", "supply",
                  prefix);
+    report_moved(params, results.combined_points, "temperature and supply moved to the opposite ends", "combined",
+                 prefix);
+    print_room_table(params, results, prefix);
     return summary;
 }
 
@@ -425,8 +479,53 @@ int run_bench()
     LoopPoint point = loop_point(params, lock.ndiv, lock.band, lock.code, lock.vctrl);
     JitterEstimate jitter = combine_jitter(corner, point, runs, reference.get());
     print_jitter(jitter);
+    print_spot_noise(jitter);
     write_phase_noise(corner.folder + "/phase_noise.txt", jitter,
                       "bench model at " + corner.name + ", N = 20, band " + std::to_string(lock.band));
+    return 0;
+}
+
+// The free ring's spot phase noise in every band at the mid tap of the
+// corner's supply, each band in a folder of its own and inside the bench's
+// ngspice slots. Nothing is printed as a figure.
+int run_ring_noise()
+{
+    Corner corner = Corner::from_environment();
+    const double control = tap_mid_share * corner.vdd;
+    std::printf("free ring phase noise at %s, %.2f V, %.0f C, every band at vctrl %.3f V (model, estimate from the "
+                "impulse sensitivity function and .noise of transistor runs in %s)\n", corner.name.c_str(),
+                corner.vdd, corner.temp, control, corner.folder.c_str());
+
+    std::vector<RingPoint> points;
+    for (int band = 0; band < 8; ++band)
+        points.push_back({band, control, corner.vdd, first_guess(band, control), 0});
+    measure_ring_points(corner, corner.temp, points, "ring_noise_pilot");
+
+    std::vector<std::future<FreeRingNoise>> bands;
+    for (const auto& point : points) {
+        Corner local = corner;
+        local.folder = corner.folder + "/band" + std::to_string(point.band);
+        std::filesystem::create_directories(local.folder);
+        bands.push_back(std::async(std::launch::async, [local, point] {
+            return free_ring_noise(local, point.band, point.control, point.frequency);
+        }));
+    }
+
+    std::printf("L(f) dBc/Hz at each band's own frequency, then scaled to 1 GHz by 20 log10(1 GHz / f)\n");
+    std::printf("band  f MHz    100 kHz    1 MHz   10 MHz   100 kHz@1G  1 MHz@1G  10 MHz@1G\n");
+    for (auto& future : bands) {
+        FreeRingNoise ring = future.get();
+        std::vector<double> total;
+        for (std::size_t i = 0; i < ring.offsets.size(); ++i)
+            total.push_back(ring.noise.white[i] + ring.noise.flicker[i] + ring.noise.bias[i]);
+        std::printf("%4d  %7.1f", ring.band, ring.frequency / 1e6);
+        double to_1ghz = 20 * std::log10(1e9 / ring.frequency);
+        for (double offset : spot_offsets())
+            std::printf("  %7.2f", spot_phase_noise(ring.offsets, total, offset));
+        for (double offset : spot_offsets())
+            std::printf("  %9.2f", spot_phase_noise(ring.offsets, total, offset) + to_1ghz);
+        std::printf("\n");
+    }
     return 0;
 }
 
@@ -471,10 +570,16 @@ int main(int argc, char** argv)
         }
         if (argc == 2 && std::string(argv[1]) == "--typical")
             return run_typical();
+        if (argc == 2 && std::string(argv[1]) == "--ring-noise") {
+            int status = run_ring_noise();
+            print_processor_time("scuclk_model --ring-noise");
+            return status;
+        }
         if (argc == 3 && std::string(argv[1]) == "--replay")
             return run_replay(argv[2]);
         std::fprintf(stderr, "usage: scuclk_model                 (bench, from the SIGNOFF_* environment)\n"
                              "       scuclk_model --typical       (development run on stand-in parameters)\n"
+                             "       scuclk_model --ring-noise    (free ring's spot phase noise in every band)\n"
                              "       scuclk_model --replay FILE   (cases on a saved loop_params.txt)\n");
         return 2;
     } catch (const std::exception& error) {

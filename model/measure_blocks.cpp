@@ -693,9 +693,10 @@ BandCurve measure_control_pole(const Corner& corner)
 // the block runs share the bench's ngspice slots. The block runs after the
 // pump table need its mid tap, and they hold one slot from the pump table
 // on, which takes about as long as a chain of the ring table. The table
-// at the other end is needed last (by the drift cases alone), so it is
-// started when the rest is done, at filler priority, and handed back
-// unfinished.
+// at the other end is needed last (by the drift cases and the room table
+// alone), so it is started when the rest is done, at filler priority, and
+// handed back unfinished. The combined drift case needs its pushing, which
+// is measured in one band and carried to the others by fill_pushing.
 StagedBlocks start_blocks(const Corner& corner)
 {
     StagedBlocks staged;
@@ -706,7 +707,7 @@ StagedBlocks start_blocks(const Corner& corner)
     params.reference = reference_frequency;
 
     auto own = std::async(std::launch::async, [&corner] {
-        return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own", true, ring_chains);
+        return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own", Pushing::every_band, ring_chains);
     });
     auto pole = std::async(std::launch::async, [&corner] { return measure_control_pole(corner); });
     auto blocks = std::async(std::launch::async, [&corner, &params] {
@@ -727,10 +728,12 @@ StagedBlocks start_blocks(const Corner& corner)
     params.control_pole = pole.get();
     params.ring = own.get();
 
-    staged.other = std::async(std::launch::async, [&corner] {
+    staged.other = std::async(std::launch::async, [&corner, own = params.ring] {
         PriorityScope scope(Priority::filler);
-        return measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other", false,
-                                  ring_chains);
+        RingTable other = measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other",
+                                             Pushing::one_band, ring_chains);
+        fill_pushing(other, own);
+        return other;
     });
     return staged;
 }

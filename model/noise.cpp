@@ -403,6 +403,28 @@ double integrated_jitter(const std::vector<double>& frequency,
     return std::sqrt(2 * area) / (2 * pi * carrier);
 }
 
+double spot_phase_noise(const std::vector<double>& frequency, const std::vector<double>& phase_noise,
+                        double offset)
+{
+    if (frequency.size() < 2 || frequency.size() != phase_noise.size())
+        throw MeasureError("phase noise table needs two or more points of equal length");
+    for (std::size_t i = 0; i < frequency.size(); ++i) {
+        if (!std::isfinite(frequency[i]) || !std::isfinite(phase_noise[i]))
+            throw MeasureError("phase noise table has a bad value at point " + std::to_string(i));
+        if (i > 0 && !(frequency[i] > frequency[i - 1]))
+            throw MeasureError("phase noise frequencies do not rise at point " + std::to_string(i));
+    }
+    if (!(offset >= frequency.front() && offset <= frequency.back()))
+        throw MeasureError("spot offset " + std::to_string(offset) + " Hz lies outside the phase noise table");
+    return 10 * std::log10(interpolate_log(frequency, phase_noise, offset));
+}
+
+const std::vector<double>& spot_offsets()
+{
+    static const std::vector<double> offsets = {100e3, 1e6, 10e6};
+    return offsets;
+}
+
 // ============================================================================
 // Loop combination
 // ============================================================================
@@ -1122,6 +1144,59 @@ void print_jitter(const JitterEstimate& estimate)
     std::printf("ring_isf_rms = %.4f\n", estimate.isf_rms);
     std::printf("ring_isf_dc = %.4f\n", estimate.isf_mean);
     std::printf("ring_output_isf_rms = %.4f\n", estimate.output_isf_rms);
+}
+
+namespace {
+
+std::string offset_name(double offset)
+{
+    char text[16];
+    if (offset >= 1e6)
+        std::snprintf(text, sizeof text, "%.0fmhz", offset / 1e6);
+    else
+        std::snprintf(text, sizeof text, "%.0fkhz", offset / 1e3);
+    return text;
+}
+
+}  // namespace
+
+void print_spot_noise(const JitterEstimate& estimate)
+{
+    const auto& t = estimate.table;
+    std::vector<double> free;
+    for (std::size_t i = 0; i < t.frequency.size(); ++i)
+        free.push_back(estimate.ring_free.white[i] + estimate.ring_free.flicker[i] + estimate.ring_free.bias[i]);
+    std::printf("phase noise at %.0f MHz, dBc/Hz (model, estimate from the impulse sensitivity function and "
+                ".noise): the free ring and the locked output\n", estimate.carrier / 1e6);
+    for (double offset : spot_offsets())
+        std::printf("pn_ring_%s_dbc = %.2f\n", offset_name(offset).c_str(),
+                    spot_phase_noise(t.frequency, free, offset));
+    for (double offset : spot_offsets())
+        std::printf("pn_locked_%s_dbc = %.2f\n", offset_name(offset).c_str(),
+                    spot_phase_noise(t.frequency, t.total, offset));
+}
+
+FreeRingNoise free_ring_noise(const Corner& corner, int band, double vctrl, double carrier)
+{
+    FreeRingNoise result;
+    result.band = band;
+    result.vctrl = vctrl;
+    RingNoise ring;
+    auto bias = std::async(std::launch::async, [&, priority = thread_priority()] {
+        PriorityScope scope(priority);
+        return bias_noise(corner, band, vctrl, noise_grid());
+    });
+    RingRuns runs = ring_runs(corner, band, vctrl, carrier);
+    stage_noise(corner, runs, ring.frequency);
+    ring.bias_voltage = bias.get();
+    ring.stages = runs.stages;
+    ring.bias_gain = runs.bias_gain;
+    result.frequency = runs.frequency;
+    for (double f : ring.frequency)
+        if (f <= table_to * 1.0001)
+            result.offsets.push_back(f);
+    result.noise = ring_phase_noise(ring, result.offsets);
+    return result;
 }
 
 void write_phase_noise(const std::string& path, const JitterEstimate& estimate,

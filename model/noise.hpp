@@ -141,6 +141,15 @@ double integrated_jitter(const std::vector<double>& frequency,
                          const std::vector<double>& phase_noise,
                          double carrier, double from, double to);
 
+// Phase noise in dBc/Hz at one offset of L(f) (1/Hz, linear), taken as a
+// power law between points. An offset outside the table, a frequency that
+// does not rise, or a value that is not above zero or not finite throws.
+double spot_phase_noise(const std::vector<double>& frequency, const std::vector<double>& phase_noise,
+                        double offset);
+
+// Offsets of the spot values that the model bench prints.
+const std::vector<double>& spot_offsets();
+
 // ============================================================================
 // Loop combination
 // ============================================================================
@@ -211,6 +220,26 @@ JitterEstimate combine_jitter(const Corner& corner, const LoopPoint& point, cons
 
 // The figure lines: jitter_ps and one share a source.
 void print_jitter(const JitterEstimate& estimate);
+
+// The figure lines of the free ring's and the locked output's phase noise
+// at each spot offset, dBc/Hz.
+void print_spot_noise(const JitterEstimate& estimate);
+
+// ============================================================================
+// Free ring in every band
+// ============================================================================
+// The free ring's phase noise at one band and control voltage, from the
+// ring's kicked runs, its stage .noise runs and the bias .noise run in
+// corner.folder. The carrier sizes the runs and must lie within 10% of the
+// ring's frequency.
+struct FreeRingNoise {
+    int band = -1;
+    double vctrl = 0;            // V
+    double frequency = 0;        // Hz, the ring alone
+    std::vector<double> offsets; // Hz
+    RingPhaseNoise noise;        // 1/Hz at the offsets
+};
+FreeRingNoise free_ring_noise(const Corner& corner, int band, double vctrl, double carrier);
 
 // L(f) by source, dBc/Hz, one row an offset, with a header naming the run.
 void write_phase_noise(const std::string& path, const JitterEstimate& estimate,

@@ -280,14 +280,17 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
 }
 
 RingTable measure_ring_table(const Corner& corner, double vdd, double temp, const std::string& run_name,
-                             bool with_pushing, int chains, const std::vector<double>& controls)
+                             Pushing pushing, int chains, const std::vector<double>& controls)
 {
     const double tap_mid = tap_mid_share * vdd;
+    auto with_pushing = [pushing](int band) {
+        return pushing == Pushing::every_band || (pushing == Pushing::one_band && band == pushing_band);
+    };
     std::vector<RingPoint> points;
     for (int band = 0; band < 8; ++band) {
         for (double control : controls)
             points.push_back({band, control, vdd, 0, 0});
-        if (with_pushing) {
+        if (with_pushing(band)) {
             points.push_back({band, tap_mid, supply_low, 0, 0});
             points.push_back({band, tap_mid, supply_high, 0, 0});
         }
@@ -304,9 +307,10 @@ RingTable measure_ring_table(const Corner& corner, double vdd, double temp, cons
             table.band[point.band].frequency.push_back(point.frequency);
         }
     }
-    for (int band = 0; band < 8 && !with_pushing; ++band)
+    for (int band = 0; band < 8; ++band) {
         table.pushing[band] = NAN;
-    for (int band = 0; band < 8 && with_pushing; ++band) {
+        if (!with_pushing(band))
+            continue;
         double low = 0, high = 0;
         for (const auto& point : points) {
             if (point.band != band || std::fabs(point.control - tap_mid) > 1e-9)
@@ -320,6 +324,20 @@ RingTable measure_ring_table(const Corner& corner, double vdd, double temp, cons
     }
     check_tuning(table);
     return table;
+}
+
+void fill_pushing(RingTable& other, const RingTable& own)
+{
+    auto share = [](const RingTable& table, int band) {
+        double value = table.pushing[band] / table.band[band].at(tap_mid_share * table.vdd);
+        if (!std::isfinite(value))
+            throw MeasureError("ring table at " + number(table.temp) + " C has no pushing in band " +
+                               std::to_string(band));
+        return value;
+    };
+    const double ratio = share(other, pushing_band) / share(own, pushing_band);
+    for (int band = 0; band < 8; ++band)
+        other.pushing[band] = ratio * share(own, band) * other.band[band].at(tap_mid_share * other.vdd);
 }
 
 double point_frequency(const std::string& path, double threshold, double settle, int cycles)
@@ -493,12 +511,14 @@ void print_pushing(const RingTable& table, const RingTable& other)
 {
     const double tap_mid = tap_mid_share * table.vdd;
     std::printf("\npushing table (transistors) at vctrl %.3f V, %.2f to %.2f V, %.0f C: band, f MHz, MHz/V, %%/V, "
-                "change to %.0f C %%\n", tap_mid, supply_low, supply_high, table.temp, other.temp);
+                "change to %.0f C %%, %%/V at %.0f C (band %d measured, the others carried over)\n", tap_mid, supply_low,
+                supply_high, table.temp, other.temp, other.temp, pushing_band);
     for (int band = 0; band < 8; ++band) {
         double frequency = table.band[band].at(tap_mid);
         double change = other.band[band].at(tap_mid) / frequency - 1;
-        std::printf("pushing %d %.1f %.1f %.2f %.2f\n", band, mhz(frequency), mhz(table.pushing[band]),
-                    100 * table.pushing[band] / frequency, 100 * change);
+        std::printf("pushing %d %.1f %.1f %.2f %.2f %.2f\n", band, mhz(frequency), mhz(table.pushing[band]),
+                    100 * table.pushing[band] / frequency, 100 * change,
+                    100 * other.pushing[band] / other.band[band].at(tap_mid));
     }
 }
 
@@ -532,7 +552,7 @@ void print_lock_points(const RingTable& table, const RingTable& other)
         worst_ratio_high = std::max(worst_ratio_high, ratio);
         worst_room = std::min(worst_room, std::min(below, above) - drift);
     }
-    std::printf("lock worst local/chord slope %.3f to %.3f, least room after drift %.1f %%\n",
+    std::printf("lock worst local/chord slope %.3f to %.3f, least room less the summed drift %.1f %%\n",
                 worst_ratio_low, worst_ratio_high, worst_room);
 }
 

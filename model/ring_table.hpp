@@ -59,13 +59,26 @@ struct RingPoint {
 void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoint>& points,
                          const std::string& run_name, int chains = 1);
 
+// Bands whose pushing a ring table measures at the mid tap, across
+// supply_low to supply_high. The pushing of a band not measured is NaN.
+enum class Pushing { none, every_band, one_band };
+constexpr int pushing_band = 4;   // the band that Pushing::one_band measures
+
 // Tuning table of all eight bands at one supply and temperature, at the
-// given control voltages, with the pushing of each band at the mid tap
-// across supply_low to supply_high. Without pushing, its 16 supply points are
-// not run and every pushing is NaN.
+// given control voltages, with two supply points for each band whose
+// pushing is measured.
 RingTable measure_ring_table(const Corner& corner, double vdd, double temp,
-                             const std::string& run_name, bool with_pushing = true, int chains = 1,
+                             const std::string& run_name, Pushing pushing = Pushing::every_band, int chains = 1,
                              const std::vector<double>& controls = table_controls());
+
+// Pushing of every band of other from the pushing_band that it measured: each
+// band keeps the share of its mid-tap frequency per volt that own gives it,
+// times the ratio of the two tables' shares in pushing_band. This saves 14
+// supply points (about 17 s of processor time a corner). Against a run that
+// measured every band at tt, ss and ff, the carried pushing came within 3%
+// except in band 0 at ss, where it was 12% low at -40 C. A pushing of own or
+// of other's pushing_band that is not a number throws.
+void fill_pushing(RingTable& other, const RingTable& own);
 
 // A run whose frequency still moves between the halves of its measured span.
 struct UnsettledError : MeasureError {
@@ -120,8 +133,9 @@ int chosen_band(const RingTable& table, double target);
 // KVCO of every band at the window ends and taps, and the taps' chord.
 void print_kvco(const RingTable& table);
 
-// Pushing of every band at the mid tap, and the change of the mid-tap
-// frequency from table to other (another temperature, same supply).
+// Pushing of every band at the mid tap, the change of the mid-tap
+// frequency from table to other (another temperature, same supply), and
+// other's own pushing (NaN where it was not measured).
 void print_pushing(const RingTable& table, const RingTable& other);
 
 // Band, lock point, local slope against the taps' chord, and the room to

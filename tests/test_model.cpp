@@ -5,6 +5,8 @@
 #include "cases.hpp"
 #include "loop_sim.hpp"
 #include "measure_blocks.hpp"
+#include "ring_table.hpp"
+#include "room.hpp"
 #include "run_slots.hpp"
 
 #include <algorithm>
@@ -18,6 +20,7 @@
 #include <stdexcept>
 #include <string>
 #include <thread>
+#include <tuple>
 #include <vector>
 
 using namespace scuclk::model;
@@ -39,6 +42,22 @@ LoopParams flat_ring(double frequency)
             table->pushing[band] = 0;
         }
     return params;
+}
+
+// Band 3 linear across the window at 1.8 V, every other band a copy of it
+// one band step away, so that each table is whole.
+RingTable straight_table(double temp, double at_low, double at_high, double pushing)
+{
+    RingTable table;
+    table.vdd = 1.8;
+    table.temp = temp;
+    for (int band = 0; band < 8; ++band) {
+        double scale = std::pow(1.2, 3 - band);
+        table.band[band].control = {0.4, 1.2};
+        table.band[band].frequency = {scale * at_low, scale * at_high};
+        table.pushing[band] = scale * pushing;
+    }
+    return table;
 }
 
 // Unequal parts, so that a swapped R or C shows.
@@ -449,6 +468,115 @@ const std::map<std::string, std::function<void()>> cases = {
         LoopParams own_nan = typical_parameters();
         own_nan.ring.pushing[4] = NAN;
         expect_throws<std::runtime_error>([&] { check_parameters(own_nan); }, "own table without pushing");
+    }},
+    {"room_known_answer", [] {
+        // 880 MHz in 800 to 1000 MHz at 25 C, 760 to 950 MHz at 125 C; 18 and
+        // 17.1 MHz of pushing over 0.09 V. Least: 932.9 MHz at 125 C, 1.71 V.
+        RingTable own = straight_table(25, 800e6, 1000e6, 200e6);
+        RingTable other = straight_table(125, 760e6, 950e6, 190e6);
+        LockRoom room = lock_room(own, other, 3, 880e6);
+        expect_near(room.below, 100.0 * 80 / 880, 1e-9, "room below at the corner");
+        expect_near(room.above, 100.0 * 120 / 880, 1e-9, "room above at the corner");
+        expect_near(room.least, 100 * (932.9 / 880 - 1), 1e-9, "least room");
+        expect(room.least_temp == 125 && room.least_supply == 1.71 && room.least_above, "least at " + room.where());
+    }},
+    {"room_least_both_orders", [] {
+        // the other end faster: least is below, 858.9 MHz at 1.89 V
+        RingTable own = straight_table(25, 800e6, 1000e6, 200e6);
+        RingTable fast = straight_table(125, 840e6, 1050e6, 210e6);
+        LockRoom room = lock_room(own, fast, 3, 880e6);
+        expect_near(room.least, 100 * (1 - 858.9 / 880), 1e-9, "least room below");
+        expect(room.least_temp == 125 && room.least_supply == 1.89 && !room.least_above, "least at " + room.where());
+
+        // tables swapped: the own table now sets the least
+        RingTable slow = straight_table(125, 760e6, 950e6, 190e6);
+        room = lock_room(slow, own, 3, 880e6);
+        expect_near(room.least, 100 * (932.9 / 880 - 1), 1e-9, "least room from the own table");
+        expect(room.least_temp == 125 && room.least_above, "least at " + room.where());
+        expect_near(room.below, 100.0 * 120 / 880, 1e-9, "room below from the own table");
+    }},
+    {"room_missing_band_or_table", [] {
+        RingTable own = straight_table(25, 800e6, 1000e6, 200e6);
+        RingTable other = straight_table(125, 760e6, 950e6, 190e6);
+        expect_throws([&] { lock_room(own, other, 8, 880e6); }, "band 8");
+        expect_throws([&] { lock_room(own, other, -1, 880e6); }, "band -1");
+        expect_throws([&] { lock_room(own, other, 3, 0); }, "no target");
+        RingTable broken = other;
+        broken.band[3] = BandCurve{};
+        expect_throws([&] { lock_room(own, broken, 3, 880e6); }, "other table without band 3");
+        expect_throws([&] { lock_room(broken, own, 3, 880e6); }, "own table without band 3");
+        expect_throws([&] { lock_room(own, RingTable{}, 3, 880e6); }, "empty other table");
+        broken = other;
+        broken.pushing[3] = NAN;
+        expect_throws([&] { lock_room(own, broken, 3, 880e6); }, "other table without pushing");
+        broken = other;
+        broken.band[3].control = {0.5, 1.2};
+        expect_throws([&] { lock_room(own, broken, 3, 880e6); }, "band short of the window");
+        broken = other;
+        broken.vdd = 1.71;
+        expect_throws([&] { lock_room(own, broken, 3, 880e6); }, "tables at two supplies");
+        expect_near(lock_room(own, other, 4, 880e6 / 1.2).least, 100 * (932.9 / 880 - 1), 1e-9,
+                    "band 4 of the same shape");
+    }},
+    {"pushing_carried_from_one_band", [] {
+        // own: 20 %/V in band 4, 25 %/V in band 0; other measured 18 %/V in
+        // band 4, so band 0 carries 22.5 %/V of its own frequency there
+        RingTable own = straight_table(25, 800e6, 1000e6, 0);
+        RingTable other = straight_table(125, 760e6, 950e6, 0);
+        const double mid = tap_mid_share * 1.8;
+        for (int band = 0; band < 8; ++band) {
+            own.pushing[band] = (band == 0 ? 0.25 : 0.20) * own.band[band].at(mid);
+            other.pushing[band] = NAN;
+        }
+        other.pushing[4] = 0.18 * other.band[4].at(mid);
+        fill_pushing(other, own);
+        expect_near(other.pushing[0] / other.band[0].at(mid), 0.225, 1e-12, "band 0 carried");
+        expect_near(other.pushing[7] / other.band[7].at(mid), 0.18, 1e-12, "band 7 carried");
+        expect_near(other.pushing[4] / other.band[4].at(mid), 0.18, 1e-12, "band 4 kept");
+
+        RingTable unmeasured = other;
+        unmeasured.pushing[4] = NAN;
+        expect_throws([&] { fill_pushing(unmeasured, own); }, "other table without band 4's pushing");
+        RingTable gap = own;
+        gap.pushing[6] = NAN;
+        expect_throws([&] { fill_pushing(other, gap); }, "own table without band 6's pushing");
+    }},
+    {"supply_moves_taps_and_pump", [] {
+        LoopParams params = typical_parameters();
+        // parked: each tap at its share of the moved supply
+        for (auto [tap, deviation, share] : {std::tuple{4, 0.09, 8.0 / 36}, std::tuple{6, -0.09, 24.0 / 36}}) {
+            Plant plant(params);
+            plant.supply_deviation = [deviation = deviation](double) { return deviation; };
+            Controls controls;
+            controls.park = true;
+            controls.tap = tap;
+            plant.set(controls);
+            plant.reference.first_edge = 1e-3;
+            while (plant.time() < 2e-6)
+                plant.advance(2e-6);
+            expect_near(plant.filter().vctrl, share * (1.8 + deviation), 1e-4,
+                        "tap " + std::to_string(tap) + " at " + std::to_string(1.8 + deviation) + " V");
+        }
+
+        // up held on from the first reference edge with the ring off, so the
+        // charge on the filter is the pump current times 190 ns
+        auto charge = [&](double deviation) {
+            Plant plant(params);
+            plant.supply_deviation = [deviation](double) { return deviation; };
+            Controls controls;
+            controls.park = false;
+            controls.code = 10;
+            plant.set(controls);
+            while (plant.time() < 200e-9)
+                plant.advance(200e-9);
+            const Filter& f = params.filter;
+            const FilterState& v = plant.filter();
+            return f.c1 * v.c1_top + f.c2 * v.cp_out + f.c3 * v.vctrl;
+        };
+        double nominal = charge(0);
+        expect_near(nominal, params.pump.up[10] * 190e-9, 1e-3 * nominal, "charge at 1.80 V");
+        expect_near(charge(-0.09) / nominal, 1.71 / 1.8, 1e-6, "pump current at 1.71 V");
+        expect_near(charge(0.09) / nominal, 1.89 / 1.8, 1e-6, "pump current at 1.89 V");
     }},
     {"step_parameters_partial", [] {
         // a step run needs only its own band and code

@@ -338,6 +338,38 @@ const std::map<std::string, std::function<void()>> cases = {
         RingNoise outside = flat_ring(1e-24, 0, 0);
         expect_throws([&] { ring_phase_noise(outside, {1e3}); }, "offset below the spectrum");
     }},
+    {"spot_known_values", [] {
+        // 1/f^3 up to 1 MHz, 1/f^2 above: -80, -110 and -130 dBc/Hz at the spots
+        auto grid = decade_grid(1e4, 1e8, 10);
+        std::vector<double> noise;
+        for (double f : grid)
+            noise.push_back(f <= 1e6 ? 1e-8 * std::pow(1e5 / f, 3) : 1e-11 * std::pow(1e6 / f, 2));
+        const std::vector<double> expected = {-80, -110, -130};
+        expect(spot_offsets() == std::vector<double>({100e3, 1e6, 10e6}), "spot offsets");
+        for (std::size_t k = 0; k < expected.size(); ++k)
+            expect_near(spot_phase_noise(grid, noise, spot_offsets()[k]), expected[k], 1e-9, "spot value");
+        // between grid points the power law holds
+        expect_near(spot_phase_noise(grid, noise, 3e5), -80 - 30 * std::log10(3.0), 0.02, "off the grid");
+        expect_near(spot_phase_noise(grid, noise, 3e6), -110 - 20 * std::log10(3.0), 0.02, "off the grid, 1/f^2");
+    }},
+    {"spot_garbled", [] {
+        auto grid = decade_grid(1e4, 1e8, 10);
+        std::vector<double> noise(grid.size(), 1e-12);
+        expect_throws([&] { spot_phase_noise(grid, noise, 1e3); }, "offset below the table");
+        expect_throws([&] { spot_phase_noise(grid, noise, 2e8); }, "offset above the table");
+        auto bad = noise;
+        bad[20] = NAN;
+        expect_throws([&] { spot_phase_noise(grid, bad, 1e6); }, "a value that is not a number");
+        bad = noise;
+        bad[3] = 0;
+        expect_throws([&] { spot_phase_noise(grid, bad, 1e6); }, "a value of zero");
+        bad.pop_back();
+        expect_throws([&] { spot_phase_noise(grid, bad, 1e6); }, "a short table");
+        auto shuffled = grid;
+        std::swap(shuffled[5], shuffled[6]);
+        expect_throws([&] { spot_phase_noise(shuffled, noise, 1e6); }, "frequencies that do not rise");
+        expect_throws([&] { spot_phase_noise({}, {}, 1e6); }, "an empty table");
+    }},
     {"loop_reference_in_band", [] {
         // far inside the loop the reference's phase appears N times larger
         auto grid = decade_grid(1e3, 1e8, 10);

@@ -47,7 +47,7 @@ int run_bench(bool sweep)
     // by the window ends. The settled sweep for KVCO and the pushing are the
     // model bench's, at each corner's own temperature and the other end.
     std::vector<double> controls = sweep ? table_controls() : range_controls();
-    RingTable table = measure_ring_table(corner, corner.vdd, corner.temp, "osc", false, osc_chains, controls);
+    RingTable table = measure_ring_table(corner, corner.vdd, corner.temp, "osc", Pushing::none, osc_chains, controls);
     print_tuning(table);
     if (sweep)
         print_kvco(table);
