@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #include "cases.hpp"
 #include "loop_sim.hpp"
+#include "ring_table.hpp"
 
 #include <algorithm>
 #include <array>
@@ -40,7 +41,7 @@ constexpr double stuck_offset  = -0.005;                 // share of the target
 // Band search figures of the controller
 constexpr int    search_window = 32;
 constexpr int    room_window   = 96;
-constexpr std::array<int, 7> allowance = {10, 8, 5, 2, 0, -2, -3};   // counts, pair (F, F + 1)
+constexpr const std::array<int, 7>& allowance = room_allowance;
 
 RingTable straight_ring(double count_low, double count_high, double scale)
 {

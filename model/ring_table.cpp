@@ -479,13 +479,32 @@ double mhz(double hz) { return hz / 1e6; }
 
 int chosen_band(const RingTable& table, double target)
 {
-    const double tap_mid = tap_mid_share * table.vdd;
-    int best = 0;
-    for (int band = 1; band < 8; ++band)
-        if (std::fabs(table.band[band].at(tap_mid) - target) <
-            std::fabs(table.band[best].at(tap_mid) - target))
-            best = band;
-    return best;
+    auto count = [&](int band, double share, int window) {
+        return window * table.band[band].at(share * table.vdd) / target;
+    };
+
+    // Successive approximation, too fast keeps the bit
+    int band = 4, kept = 0;
+    bool fast = false;
+    for (int bit = 2; bit >= 0; --bit) {
+        fast = count(band, tap_mid_share, 32) > 32;
+        if (bit == 0)
+            break;
+        kept = fast ? band : kept;
+        band = kept | (1 << (bit - 1));
+    }
+    if (fast && band == 7)
+        return 7;
+
+    // Rooms of the two candidates, the allowance at half weight
+    int faster = fast ? band : band - 1, slower = faster + 1;
+    double room_faster = 96 - count(faster, tap_bottom_share, 96);
+    double room_slower = count(slower, tap_top_share, 96) - 96;
+    if (room_faster >= 0 && room_slower < 0)
+        return faster;
+    if (room_faster < 0 && room_slower >= 0)
+        return slower;
+    return 2 * room_faster + room_allowance[faster] >= 2 * room_slower ? faster : slower;
 }
 
 void print_kvco(const RingTable& table)

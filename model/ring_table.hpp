@@ -7,6 +7,7 @@
 #include "spice_run.hpp"
 #include "waveform.hpp"
 
+#include <array>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,12 @@ constexpr double control_window_high = 1.20;   // V
 constexpr double tap_low_share       = 0.306;  // of VDD
 constexpr double tap_mid_share       = 0.444;
 constexpr double tap_high_share      = 0.583;
+constexpr double tap_bottom_share    = 8.0 / 36;
+constexpr double tap_top_share       = 24.0 / 36;
+
+// Warming allowance of each band pair F, F + 1 in counts of 96, as the
+// controller holds it
+constexpr std::array<int, 7> room_allowance = {10, 8, 5, 2, 0, -2, -3};
 constexpr double supply_low          = 1.71;   // V
 constexpr double supply_high         = 1.89;   // V
 
@@ -126,8 +133,9 @@ void check_tuning(const RingTable& table);
 // ============================================================================
 // Log tables
 // ============================================================================
-// The band whose mid-tap frequency lies nearest the target, as the band
-// search picks it.
+// The band that the controller keeps for the target, from the exact
+// frequencies: successive approximation at the mid tap, then the rooms of
+// the two candidates at the bottom and top taps.
 int chosen_band(const RingTable& table, double target);
 
 // KVCO of every band at the window ends and taps, and the taps' chord.

@@ -182,15 +182,16 @@ const std::map<std::string, std::function<void()>> cases = {
         std::swap(table.band[4], table.band[5]);
         expect_throws([&] { check_tuning(table); }, "band 5 faster than band 4");
     }},
-    {"lock_band_nearest", [] {
-        // mid-tap frequencies are 1.2495 times each band's bottom
+    {"lock_band_room", [] {
+        // Bands 1 and 2 are the candidates from 933 to 1120 MHz. Band 1's
+        // bottom is 895.8 MHz and band 2's top 1119.7 MHz, so with the
+        // allowance of 8 counts at half weight the rooms tie at 987.2 MHz
+        // (967.4 MHz at full weight, 1007.8 MHz with none).
         RingTable table = even_table(1.2, 1.5);
-        const double tap_mid = tap_mid_share * table.vdd;
-        double f1 = table.band[1].at(tap_mid), f2 = table.band[2].at(tap_mid);
-        expect_near(f2, 300e6 * std::pow(1.2, 5) * (1 + 0.5 * (tap_mid - 0.4) / 0.8), 1, "band 2 mid tap");
-        double between = 0.5 * (f1 + f2);
-        expect(chosen_band(table, between - 5e6) == 2, "just below the midpoint: band 2");
-        expect(chosen_band(table, between + 5e6) == 1, "just above the midpoint: band 1");
+        expect_near(table.band[1].at(tap_bottom_share * table.vdd), 300e6 * std::pow(1.2, 6), 1, "band 1 bottom");
+        expect_near(table.band[2].at(tap_top_share * table.vdd), 1.5 * 300e6 * std::pow(1.2, 5), 1, "band 2 top");
+        expect(chosen_band(table, 975e6) == 2, "below the tie: band 2");
+        expect(chosen_band(table, 1000e6) == 1, "above the tie: band 1");
         expect(chosen_band(table, 100e6) == 7, "below every band: band 7");
         expect(chosen_band(table, 5e9) == 0, "above every band: band 0");
     }},
