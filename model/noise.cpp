@@ -548,6 +548,9 @@ const std::vector<std::string> ring_columns = {"v(p)", "v(n)", "v(xring.p1)", "v
 std::string ring_transient(const Corner& corner, int band, double vctrl, double stop,
                            const std::string& sources, const std::string& table)
 {
+    // A stop half a step past the grid ended the pilot of band 4 at tt with
+    // "timestep too small", so the stop is rounded up to a whole step.
+    stop = std::ceil(stop / time_step - 1e-6) * time_step;
     std::ostringstream deck;
     deck << deck_header(corner, "scuclk ring impulse sensitivity", true)
          << ring_instance(band, vctrl)
@@ -630,7 +633,11 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
 
     // The free run needs no kick time, so it starts with the pilot and runs
     // past the latest stop that the pilot's period can give.
-    const double free_stop = settle_time + (span + 4) * 1.12 / carrier + bias_settle + bias_window;
+    // The frequency after the bias step is judged over the window less a
+    // period, which leaves band 7 fewer than three edges in 10 ns, so a slow
+    // ring gets eight of its periods.
+    const double window = std::max(bias_window, 8 * 1.12 / carrier);
+    const double free_stop = settle_time + (span + 4) * 1.12 / carrier + bias_settle + window;
     std::vector<std::future<void>> side_runs;
     side_runs.push_back(std::async(std::launch::async, [&] {
         PriorityScope scope(Priority::critical);
@@ -664,7 +671,7 @@ RingRuns ring_runs(const Corner& corner, int band, double vctrl, double carrier)
         }
         kicks_end = pilot.at(1 + span);
         step_start = kicks_end + 2.5 * pilot.period;
-        stop = step_start + bias_settle + bias_window;
+        stop = step_start + bias_settle + window;
         if (stop > free_stop)
             throw MeasureError("ring period from the pilot is more than 10% above the carrier's");
         std::ostringstream step;
