@@ -51,9 +51,10 @@ listed below. Control inputs are CMOS levels driven by the controller.
    * - park
      - in
      - steers the pump to its dummy node and holds the filter at a tap
-   * - tap1, tap0
+   * - tap2..tap0
      - in
-     - park tap: 00 low, 01 mid, 10 high, 11 mid
+     - park tap: 000 low, 001 mid, 010 high, 100 bottom, 110 top (011 gives
+       mid, 101 bottom and 111 top)
    * - n4..n0
      - in
      - feedback divide ratio N, 8 to 31 (10 to 20 in use)
@@ -90,7 +91,7 @@ the same names.
    * - prdata[7:0]
      - out
      - register read data
-   * - en, band[2:0], icp[3:0], park, tap[1:0], ndiv[4:0], sel1, sel2, sel4
+   * - en, band[2:0], icp[3:0], park, tap[2:0], ndiv[4:0], sel1, sel2, sel4
      - out
      - loop controls
    * - lock
@@ -119,8 +120,8 @@ are given in the table below.
        gates with arming latches, NAND output latches, reset through NAND,
        res_high_po and inverters.
    * - charge_pump
-     - 36-cell res_high_po ladder across vdd (Iunit fraction 7/36, taps 11/36,
-       16/36 and 21/36), amplifier forcing the fraction across Rref, binary up
+     - 36-cell res_high_po ladder across vdd (Iunit fraction 7/36, park taps
+       8/36, 11/36, 16/36, 21/36 and 24/36), amplifier forcing the fraction across Rref, binary up
        and down sources steered between cp_out and a dummy node, replica
        amplifier setting the down sinks, two-stage dummy buffer that doubles as
        the park driver (40 boost units and a 200 µA sink while parked, its
@@ -173,8 +174,8 @@ where given).
      - 0.40 to 1.20 V
      -
    * - Park taps
-     - 0.550, 0.800, 1.050 V
-     - 0.523 to 0.998 V at ss, 0.578 to 1.103 V at ff
+     - 0.400, 0.550, 0.800, 1.050, 1.200 V
+     - 0.380 to 1.140 V at ss, 0.420 to 1.260 V at ff
    * - Icp at code 10
      - 71.3 / 71.5 µA up / down
      - 57.1 µA at ss, 89.1 µA at ff
@@ -245,68 +246,68 @@ named in the last column.
    * - bandwidth_low
      - ≥ 2.0 MHz
      - 2.52
-     - 2.42
-     - 2.53
+     - 2.61
+     - 2.55
      - model fitted to transistor block runs (extracted ring), bench model
    * - bandwidth_high
      - ≤ 4.0 MHz
-     - 3.00
-     - 3.14
-     - 3.13
+     - 3.07
+     - 3.40
+     - 3.12
      - model fitted to transistor block runs (extracted ring), bench model
    * - phase_margin
      - ≥ 55 deg
-     - 62.48
-     - 59.59
-     - 62.78
+     - 61.99
+     - 57.41
+     - 62.79
      - model fitted to transistor block runs (extracted ring), bench model
    * - jitter
      - ≤ 15 ps
      - 23.85
-     - 22.63
-     - 19.82
+     - 25.55
+     - 24.86
      - model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model
    * - lock_time
      - ≤ 30 us
-     - 22.40
-     - 20.48
-     - 23.04
+     - 24.04
+     - 24.04
+     - 26.60
      - model, bench model
    * - lock_hold
      - ≤ 0
      - 0
-     - 1
+     - 0
      - 0
      - model, bench model
    * - ripple_jitter
      - ≤ 25 ps
      - 123.5
-     - 125.7
-     - 109.2
+     - 155.9
+     - 121.1
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 80.43
+     - 80.13
      - —
      - —
      - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 80.43
-     - 75.46
-     - 84.56
+     - 80.13
+     - 75.45
+     - 84.52
      - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -40.19
+     - -40.18
      - -43.94
      - -37.45
      - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 7.05
-     - 12.79
-     - 26.45
+     - 7.02
+     - 12.81
+     - 26.44
      - settling run, bench loop
    * - power
      - ≤ 14 mW
@@ -316,9 +317,9 @@ named in the last column.
      - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
    * - model_agreement
      - ≤ 20 %
-     - 11.85
-     - 9.91
-     - 12.10
+     - 11.86
+     - 9.90
+     - 12.07
      - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
@@ -358,21 +359,21 @@ named in the last column.
      - routed controller (OpenROAD flow, slow and fast Liberty), bench flow
    * - slack_slow
      - ≥ 0 ns
-     - 0.159
+     - 0.160
      - —
      - —
      - routed controller, ss_100C_1v60 with 5% derate, bench flow
    * - slack_fast
      - ≥ 0 ns
-     - 0.104
+     - 0.073
      - —
      - —
      - routed controller, ff_n40C_1v95 with 5% derate, bench flow
    * - park_settle
      - ≤ 2 mV
-     - 0.434
-     - 0.487
-     - 0.429
+     - 0.453
+     - 0.489
+     - 0.462
      - transistors, bench park
 
 The run that made these figures is named in section 8. Rows marked unmet stand
@@ -388,7 +389,13 @@ the specification allows in its place, at 1 GHz, N = 20, post-divide 1, and
 each figure names its run.
 
 Both start from one preset. The band comes from runs of the ring alone on its
-own bias, each started and judged as a point of the oscillator bench. Two 44 ns runs of the whole closed-loop deck with the pump code held at
+own bias, each started and judged as a point of the oscillator bench, and is
+the band whose middle lies nearest the target. At ss and ff that is not the
+controller's band for N = 20 (section 6): the bench runs band 1 at 1.02 V and
+band 4 at 1.00 V where the controller keeps band 0 near 0.59 V and band 3
+near 0.63 V. With the controller's choice the held runs at ss did not settle
+(failure 12.8), so the bench keeps its own choice, and the case stands in
+``signoff/pending`` (loop_band_choice). Two 44 ns runs of the whole closed-loop deck with the pump code held at
 zero (held runs), 30 mV apart and started from the DC operating point of bias,
 pump, filter, ring and buffers, give the output frequency at two control
 voltages. Their frequency is taken from 20 ns on, and they are refused until it
@@ -460,9 +467,9 @@ The checks of both runs in the CI run of section 8 are listed below.
      - 1.4 ps
      - 2.6 ps
    * - settling run: drift before the step (limit 1 ps a cycle)
-     - -0.11 ps
-     - +0.19 ps
-     - +0.01 ps
+     - -0.10 ps
+     - +0.18 ps
+     - +0.03 ps
 
 ``make loop-whole`` runs the whole loop on transistors for 53 cycles instead
 (release on cycle 6, step on cycle 20), with the same judging. It is a
@@ -638,6 +645,9 @@ The cases are listed below.
    * - supply drift
      - calibrated at the corner's supply, moved to the far end of 1.71 to
        1.89 V over 100 µs, every N
+   * - combined drift
+     - calibrated at each of the four pairs of a temperature end and a
+       supply end, both moved to the opposite ends over 100 µs, every N
 
 Falls of lock after a write of N or CTRL, and from a stopped reference until
 lock sets again, are commanded. Every other fall counts in ``lock_drops``. The
@@ -646,7 +656,52 @@ point that the controller reaches in these cases, with the trimmed code, the
 local KVCO at the lock point, the sampling delay e^(-sT/2), the divider delay
 and the ring's control-path pole. The ripple figure sweeps 10 mV peak-to-peak
 on the supply from 10 kHz to 10 MHz through the measured pushing and the
-loop's error transfer.
+loop's error transfer. In the supply and combined drift cases the park taps
+and the pump's unit current follow the supply, as their ladder does.
+
+The bandwidth and phase margin at the drifted lock points, with the code
+trimmed before the drift, are given below beside those at the trimmed lock
+points (model, bench model of the run in section 8). The specification's
+rows hold the trimmed points only. The drifted figures outside 2.0 to
+4.0 MHz or under 55° stand in ``signoff/pending`` with their cases
+(drift_bandwidth_temperature and drift_bandwidth_combined).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Lock points
+     - tt
+     - ss
+     - ff
+   * - trimmed
+     - 2.52 to 3.07 MHz, 61.99°
+     - 2.61 to 3.40 MHz, 57.41°
+     - 2.55 to 3.13 MHz, 62.79°
+   * - temperature drift
+     - 2.14 to 3.65 MHz, 58.73°
+     - 1.87 to 4.46 MHz, 49.14°
+     - 1.96 to 4.29 MHz, 57.04°
+   * - supply drift
+     - 2.42 to 3.26 MHz, 60.79°
+     - 2.96 to 3.47 MHz, 56.50°
+     - 2.36 to 2.77 MHz, 64.28°
+   * - combined drift
+     - 1.89 to 4.14 MHz, 54.84°
+     - 1.67 to 5.25 MHz, 42.15°
+     - 1.73 to 4.65 MHz, 54.79°
+
+The model bench also prints the room from each lock point of N = 10 to 20
+to the window's ends, at the corner and after the ring has moved to both
+temperature ends and both supply ends at fixed band. The least room after
+drift is 5.99% at tt, -0.12% at ss and 5.68% at ff. With the nearer-count
+band choice it was 4.69, 5.84 and -0.50% (single runs on b7b5299). At ss,
+N = 16 is kept in band 1 at 0.505 V. At 1.71 V the bottom and top taps sit
+20 and 60 mV below the window's ends, which credits the faster band, and the
+warming allowance adds to it (design review X4). Moved to -40 °C and 1.89 V
+from that calibration, the combined case needs vctrl below the window and
+its output lies 0.12% off the target, though lock holds. Lock held in every
+drift case at tt, ss and ff.
 
 5.5 Phase noise and jitter
 --------------------------
@@ -747,6 +802,137 @@ twice the current, and its estimate was 10.6 to 11.7 ps at tt, ss and ff. The
 drawn ring has the stacked reference and the quiet tails of that ring but not
 the filter, whose start-up path is not built yet.
 
+The phase noise at fixed offsets, at 1 GHz, is given below for the free
+ring (the extracted ring on its own bias at the band and control voltage of
+N = 20, with its buffers) and for the locked output, in which the loop's
+transfer functions shape every source (model, estimate from the impulse
+sensitivity function and ``.noise``, bench model of the run in section 8).
+At 100 kHz, inside the loop's bandwidth, the loop suppresses the ring's
+noise by 37 to 41 dB, and at 10 MHz the locked output lies 2.2 to 2.7 dB
+above the free ring, where the loop's peaking and the pump's noise add to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - dBc/Hz at 1 GHz
+     - tt
+     - ss
+     - ff
+   * - free ring, 100 kHz
+     - −52.2
+     - −52.0
+     - −50.3
+   * - free ring, 1 MHz
+     - −77.4
+     - −76.4
+     - −76.2
+   * - free ring, 10 MHz
+     - −101.3
+     - −100.8
+     - −100.4
+   * - locked output, 100 kHz
+     - −90.0
+     - −89.2
+     - −91.4
+   * - locked output, 1 MHz
+     - −85.2
+     - −85.6
+     - −85.0
+   * - locked output, 10 MHz
+     - −99.1
+     - −98.1
+     - −97.9
+
+``make ring-noise`` (``scuclk_model --ring-noise``, outside CI) runs the same
+decks on the free ring in every band at the mid tap (0.799 V) at tt. Its one
+run, on the binary of commit 1158e32, took 480 s wall and 1336 CPU-seconds,
+and gave the figures below at each band's own frequency and scaled to 1 GHz
+by 20·log10(1 GHz/f) (model, estimate from the impulse sensitivity function
+and ``.noise``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 12 12 12 14 14 14
+
+   * - Band
+     - f, MHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - 100 kHz at 1 GHz
+     - 1 MHz at 1 GHz
+     - 10 MHz at 1 GHz
+   * - 0
+     - 1406.5
+     - −49.96
+     - −75.17
+     - −99.40
+     - −52.92
+     - −78.13
+     - −102.36
+   * - 1
+     - 1188.4
+     - −50.64
+     - −75.84
+     - −99.94
+     - −52.14
+     - −77.34
+     - −101.44
+   * - 2
+     - 966.0
+     - −52.00
+     - −77.16
+     - −101.18
+     - −51.70
+     - −76.86
+     - −100.88
+   * - 3
+     - 779.2
+     - −53.69
+     - −78.82
+     - −102.78
+     - −51.52
+     - −76.65
+     - −100.61
+   * - 4
+     - 631.6
+     - −55.49
+     - −80.58
+     - −104.50
+     - −51.49
+     - −76.59
+     - −100.51
+   * - 5
+     - 516.8
+     - −57.27
+     - −82.34
+     - −106.24
+     - −51.53
+     - −76.60
+     - −100.50
+   * - 6
+     - 427.1
+     - −58.97
+     - −84.02
+     - −107.91
+     - −51.58
+     - −76.63
+     - −100.52
+   * - 7
+     - 356.7
+     - −60.60
+     - −85.64
+     - −109.53
+     - −51.65
+     - −76.69
+     - −100.57
+
+Scaled to 1 GHz the bands lie within 1.4 dB of each other, so the ring's
+noise hardly depends on the band at a given control voltage. Its spectrum
+falls by about 25 dB a decade from 100 kHz to 1 MHz and by 24 dB a decade
+from 1 to 10 MHz.
+
 5.6 Charge pump, park driver and bias
 -------------------------------------
 
@@ -764,9 +950,15 @@ nulling offset has a mean of -14.4 ps and a standard deviation of 15.9 ps,
 its magnitude lies between 0.7 and 59.0 ps (sample 26, the worst of the 30
 that CI runs too), and every sample meets the 120 ps of
 static_phase_error_mismatch. The bench ``park`` moves the park driver between the taps
-as the gain trim does and reports the largest distance of vctrl from the tap
-320 to 480 ns after each move, when the next count window opens (design review
-R4). The bias starts during a 5 µs supply ramp at every corner
+as the band choice and the gain trim do (mid, bottom, top, high, low and mid
+again) and reports the largest distance of vctrl from the tap 320 to 480 ns
+after each move, when the next count window opens (design review R4). In a
+separate run with a 60-cycle hold at the top tap, vctrl came within 2 mV of
+the top tap 86, 137 and 78 ns after the 0.8 V move from the bottom tap at tt,
+ss and ff. The upward moves are driven by the 40 boost units, and the downward
+ones, limited by the 200 µA sink, took at most 9 cycles, so every move keeps
+the same 18 cycles before its window (transistors, bench park, commit
+bd86b0d). The bias starts during a 5 µs supply ramp at every corner
 (``benches/dev/bias_tb.sp``).
 
 5.7 Detector
@@ -915,8 +1107,11 @@ band drift of section 5.3 and are listed in ``signoff/pending``
 
 A write of CTRL.enable = 1 starts the sequence below. Cycles are reference
 cycles counted from the edge that takes the write. Every count window opens
-18 cycles after the move before it, which is 16 cycles of settling plus the
-two flip-flops of the count synchroniser.
+18 cycles after the move or band change before it, which is 16 cycles of
+settling plus the two flip-flops of the count synchroniser. The park bench
+shows every move of the sequence within 2 mV of its tap after at most 9
+cycles at tt, ss and ff (section 5.6), the move from the bottom tap to the top
+one included.
 
 .. list-table::
    :header-rows: 1
@@ -932,37 +1127,98 @@ two flip-flops of the count synchroniser.
      - 100
    * - band search
      - successive approximation on the band at the mid tap, three windows
-       of 32, then the neighbour on the side the last count points to, and
-       the band whose count is nearer 32 is kept
-     - 200
-     - 300
+       of 32
+     - 150
+     - 250
+   * - band choice
+     - the faster candidate counted at the bottom tap and the slower at the
+       top tap, 96 cycles each, and the band with more room kept
+     - 228
+     - 478
    * - gain trim
-     - 256-cycle counts at the low and the high tap
+     - 256-cycle counts at the high and then the low tap, in the chosen band
      - 548
-     - 848
+     - 1026
    * - return
      - results taken, parked at the mid tap again
      - 16
-     - 864
+     - 1042
    * - acquisition and lock
      - park released, lock set at the end of a 32-cycle window
      - at least 128
-     - at least 992
+     - at least 1170
 
-Release therefore comes 17.3 µs after the write, and an ideal loop shows lock
-at 19.8 µs. A write of N or of the recalibrate bit skips the start-up and
-releases 764 cycles after the write. With the band override the search is
-skipped.
+Release therefore comes 20.8 µs after the write, and an ideal loop shows lock
+at 23.4 µs. A write of N or of the recalibrate bit skips the start-up and
+releases 942 cycles after the write. With the band override the search and
+the choice are skipped.
+
+The last search window always counts an odd band, since its trial bit is
+set. When that count is too fast, the band measured is the faster candidate F
+and the next one the slower candidate S = F + 1. Otherwise S is the band
+measured and F = S − 1. A count too fast at band 7 leaves band 7 alone, and
+the choice is skipped. No other end case exists, and no band outside 0 to 7 is
+ever driven. The rooms are counted as integers in windows of 96, where one
+count is 1.04% of the target:
+
+- room of F below the target, r_F = 96 − c_F, with c_F its count at the
+  bottom tap (8/36 of VDD),
+- room of S above the target, r_S = c_S − 96, with c_S its count at the top
+  tap (24/36 of VDD).
+
+F is kept when 2·r_F + A[F] ≥ 2·r_S, and a tie keeps F. A negative room never
+wins, so S is kept when r_F alone is negative and F when r_S alone is. A[F] is the
+warming allowance of the pair F and F + 1, from the oscillator bench's window
+ends at -40 and 125 °C at tt on the extracted ring (one run of the bench
+osc through ``signoff sim`` on commit 353bdd4, transistors):
+warming over the whole range takes 4.7 to 11.1% off a band's top and adds 0.1
+to 8.7% at its bottom, the fast bands losing most at the top and the slow
+bands gaining most at the bottom. A[F] is the loss of S's room at the top
+less the loss of F's room at the bottom, in counts of 96.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10
+
+   * - Pair F, F + 1
+     - 0, 1
+     - 1, 2
+     - 2, 3
+     - 3, 4
+     - 4, 5
+     - 5, 6
+     - 6, 7
+   * - A[F], counts
+     - 10
+     - 8
+     - 5
+     - 2
+     - 0
+     - −2
+     - −3
+
+The allowance counts at half weight because the controller cannot know the
+temperature it calibrates at. Cooling widens both rooms on this ring, so the
+room that matters is the one at 125 °C, and the measured rooms reach it with
+the whole allowance from -40 °C and with none from 125 °C. At half weight the
+choice errs by at most half the allowance anywhere in the range. At full
+weight it moved N = 20 at tt into band 1 at 0.49 V (failure 12.2).
 
 The pump code is round(640/Δcount), computed by comparing Δcount·(2k − 1)
 with 1280 for each code k, and saturates at 8 and 15. The gain error is raised
 when Δcount is zero or negative or the unsaturated code lies outside 8 to 15.
 The band error is raised only when the line through the two counts puts the
-lock point outside the control window. With the taps at 11/36 and 21/36 of VDD
-and the window taken as 8/36 to 24/36 of VDD, that is when
-10·(256 − c_low) < −3·Δcount or 10·(256 − c_low) > 13·Δcount. On either error,
-or on a lock timeout, the loop stays parked at the mid tap with the flag set
-until N or the recalibrate bit is written.
+lock point outside the control window. With the taps at 11/36 and 21/36 of
+VDD a straight line would put the window at −0.3 to 1.3 tap spans from the low
+tap, but the ring's curve lies below the line at both ends, and the model
+bench's ring tables at tt and ss put the window's top at 1.20 to 1.27 spans
+and its bottom at −0.33 to −0.38. The error is therefore raised when
+10·(256 − c_low) < −3·Δcount or 20·(256 − c_low) > 23·Δcount, so that every
+target beyond band 0's top or below band 7's bottom raises it. Targets
+within about 3% inside those two ends raise it too, and all of them lie
+outside 500 to 1000 MHz at every corner (section 5.1). On either error, or on
+a lock timeout, the loop stays parked at the mid tap with the flag set until
+N or the recalibrate bit is written.
 
 Windows of 32 cycles run back to back from the release. Lock sets when the
 last four windows are each within one count of 32 and sum to exactly 128. From
@@ -1119,8 +1375,8 @@ of clock uncertainty and a hold margin of 0.1 ns. The constraints are in
      - its fb-domain part at most one fb period to the port
 
 The lock port changes on either clock, so it must be read through a
-synchroniser. Nothing else is cut. The routed block holds 1874 cells, 211 of
-them flip-flops, in a die of 38,000 µm². The bench ``flow`` reads its figures
+synchroniser. Nothing else is cut. The routed block holds 1483 cells besides
+its fill and tap cells, 209 of them flip-flops, in a die of 38,800 µm². The bench ``flow`` reads its figures
 from the flow's own reports: the violations from the detailed router's DRC
 report, checked against the router's last count in its log, and the worst
 setup and hold slack of every path group at each corner from OpenSTA on the
@@ -1141,16 +1397,16 @@ than 5%. The results of the CI run of section 8 are listed below.
      -
      - route_violations
    * - worst setup slack
-     - 0.159 ns (fb)
-     - 2.946 ns
+     - 0.160 ns
+     - 2.922 ns
      -
    * - worst hold slack
-     - 0.236 ns
-     - 0.104 ns
+     - 0.234 ns
+     - 0.073 ns
      -
    * - worst of setup and hold
-     - 0.159 ns
-     - 0.104 ns
+     - 0.160 ns
+     - 0.073 ns
      - slack_slow, slack_fast
 
 8. Verification
@@ -1181,7 +1437,7 @@ input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
      - static_phase_error_mismatch
    * - park
      - deck, tt, ss, ff
-     - park moves of the gain trim
+     - park moves of the band choice and the gain trim
      - park_settle (project row)
    * - divider
      - command, tt, ss, ff at -40 and 125 °C
@@ -1195,8 +1451,9 @@ input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
      - no_runt
    * - model
      - command, tt, ss, ff
-     - block runs at the corner, the loop model's cases and the jitter
-       estimate
+     - block runs at the corner, the loop model's cases (drift cases
+       included), the room after drift, the jitter estimate and the spot
+       phase noise
      - bandwidth_low, bandwidth_high, phase_margin, jitter, lock_time,
        lock_hold, ripple_jitter (stretch)
    * - loop
@@ -1242,24 +1499,21 @@ caught, the two release faults included: the pump code bus reversed read a
 bandwidth of 0.39 MHz at ss against the 2.0 MHz of bandwidth_low, and the
 post-divider's ungated select a narrowest pulse of 0.718 at ff against 0.8.
 
-The figures of sections 5.1, 5.2, 5.5, 7.1 and 9 come from one run of
-``.ci/run`` on a clean clone of commit 8c9525a with an empty HOME, on 8 cores,
-timed with ``/usr/bin/time``. It passed (exit 0). ``signoff run
+The figures of sections 5.1, 5.2, 5.4, 5.5, 7.1 and 9 come from one run of
+``.ci/run`` on a clean clone of commit 55cef72 with an empty HOME, on 8 cores,
+timed with ``/usr/bin/time``. ``signoff run
 signoff/scuclk_ring.toml`` ended SIGNOFF PASS, with its drc, lvs, pex, spec
 (ring_range at six corner ends) and fault checks passed. ``signoff run
-signoff/scuclk.toml`` ended SIGNOFF OPEN (not signed off): its spec check
-failed only jitter and lock_hold, which are on the pending list, and each of
-its three planted faults failed its row. All 144 CTest cases passed. The run
-took 1115 s (19 minutes) wall and 5289 s (1.47 CPU-hours) of user time, inside
-the 30 minutes and 1.5 CPU-hours that CI is held to, with 111 s of that
-margin. Two earlier runs of the same benches with other scheduling
-(``doc/failures.rst`` 11.8) took 5377 s (f17c1b9, every core
-starting a bench run) and 5686 s (9ca0b9d, the model bench on eight slots). A
-later run of 01fcd12 (documents only since 8c9525a) gave the same figures in 1031 s
-(17 minutes) and 4843 s (1.35 CPU-hours), with the model, loop and divider
-benches at 1440, 989 and 790 CPU-seconds and every longest run again under a
-third of its time-out. Those two runs of the same code differ by 9% in
-processor time, so a slower machine can pass 1.5 CPU-hours.
+signoff/scuclk.toml`` ended SIGNOFF FAIL: its spec check failed jitter, which
+is on the pending list, and the pending row of lock_hold, because lock_hold
+was met at tt, ss and ff and nothing failed under that row any more. The row
+was then taken off the list, with no change to the code. Each of the three
+planted faults that CI runs failed its row, and all 151 CTest cases passed.
+The run took 1130 s (19 minutes) wall and 5259 s (1.46 CPU-hours) of user
+time, inside the 30 minutes and 1.5 CPU-hours that CI is held to, with 141 s
+of that margin. Earlier runs of much the same benches took 4843 to 5686 s
+(01fcd12, 8c9525a, f17c1b9 and 9ca0b9d, ``doc/failures.rst`` 11.8), so a
+slower machine can pass 1.5 CPU-hours.
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
@@ -1267,7 +1521,8 @@ time. The processor time of each bench over all its corner runs and samples is
 listed below. The command benches print their own processor time with that of
 their simulations, and those figures are from the CI run. The deck benches
 cannot print theirs, so pump, park and ring were run alone with ``signoff
-sim`` on a clean clone of the same commit, timed with ``/usr/bin/time``. The
+sim`` on the commits named, timed with ``/usr/bin/time``. The pump bench has
+gained the ten devices of the wider tap select since. The
 longest run is the span from a run folder's creation to its last file in the
 CI run, against the bench's time-out.
 
@@ -1282,53 +1537,53 @@ CI run, against the bench's time-out.
      - Time-out
    * - model
      - 3
-     - 1521 s (CI)
-     - 241 s (ff)
+     - 1508 s (CI)
+     - 248 s (ff)
      - 1200 s
    * - loop
      - 3
-     - 1197 s (CI)
-     - 297 s (ff)
+     - 1104 s (CI)
+     - 285 s (tt)
      - 2400 s
    * - divider
      - 6
-     - 918 s (CI)
-     - 140 s (ss, -40 °C)
+     - 856 s (CI)
+     - 130 s (ss, -40 °C)
      - 900 s
    * - pump
      - 30 samples
-     - 355 s (alone)
-     - 17 s a sample
+     - 355 s (alone, 8c9525a)
+     - 15 s a sample
      - 600 s
    * - ring (drawn ring's configuration)
      - 6
-     - 307 s (alone)
-     - 57 s (ff, -40 °C)
+     - 307 s (alone, 8c9525a)
+     - 71 s (ss, -40 °C)
      - 600 s
    * - flow
      - 1
-     - 288 s (CI)
-     - 204 s
+     - 319 s (CI)
+     - 229 s
      - 1800 s
    * - osc
      - 6
-     - 286 s (CI)
+     - 277 s (CI)
      - 33 s (ff, -40 °C)
      - 1200 s
    * - postdiv
      - 3
-     - 156 s (CI)
-     - 56 s (ff)
+     - 162 s (CI)
+     - 60 s (ff)
      - 900 s
    * - logic
      - 1
-     - 14 s (CI)
-     - 15 s
+     - 19 s (CI)
+     - 18 s
      - 600 s
    * - park
      - 3
-     - 14 s (alone)
-     - 4 s (ff)
+     - 33 s (alone, bd86b0d)
+     - 8 s (tt)
      - 300 s
 
 The rest of the run's time went into the build, the planted faults (the park

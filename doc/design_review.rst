@@ -385,9 +385,9 @@ crossing corners, and stand in ``signoff/pending`` until they are built.
 The drawn ring, the flow and the rest of the specification were read: the
 ring, bias and divider netlists, the loop and model logs at tt, ss and ff, the
 datasheet, ``signoff/``, ``.ci/run`` and the pending list, and CI was run on a
-clean clone. The case answered so far is listed below. W2 to W7 and w8 concern the band search's choice and the
-drift it leaves, and stand in ``signoff/pending`` (``review_band_choice``)
-until they are built.
+clean clone. W1 is answered by the CI cost work, and W2 to W7 and w8, on the
+band search's choice and the drift it leaves, by the band chosen for room
+(section 8).
 
 .. list-table::
    :header-rows: 1
@@ -415,3 +415,120 @@ until they are built.
        run under a third of its time-out, with the processor time of each
        bench tabulated.
 
+
+8. Review of the band chosen for room
+=====================================
+
+The band search now counts the two candidate bands at the window's ends and
+keeps the one with more room (datasheet section 6). Before any logic was
+written, the changed plan was read by a reviewer given only the
+specification and the plan, who worked the cases X1 to X6 through it. The
+table below gives W2 to W7 and w8 of section 7 and those cases, with their
+fixes. Model figures come from the bench model in the CI run of 55cef72
+(datasheet section 8), and logic figures from ``tests/logic/run.sh``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - W2
+     - The nearer count at the mid tap ignores the ring's compressive curve.
+       At tt, N = 14 could be left in band 4 at 1.022 V with 7.3% to the
+       window's top, and at ss N = 14 calibrated at -40 °C needed 1.46 V at
+       125 °C.
+     - The faster candidate is counted at the bottom tap and the slower at
+       the top tap, and the band with more room is kept.
+     - Logic bench cases room_n11, room_n14 and room_n17, where the two rules
+       differ. The model bench prints the least room after drift for every
+       lock point: 5.99, -0.12 and 5.68% at tt, ss and ff, against 4.69,
+       5.84 and -0.50% with the nearer count (single runs of b7b5299, which
+       still held the nearer-count controller).
+   * - W3
+     - Bandwidth and margin at drifted lock points were printed but judged
+       nowhere.
+     - The model bench prints them for the temperature, supply and combined
+       drift cases, and the datasheet gives them (section 5.4). Those outside
+       2.0 to 4.0 MHz or under 55° stand in ``signoff/pending``.
+     - Bench model at tt, ss and ff, figures bw_drift, bw_supply and
+       bw_combined.
+   * - W4
+     - With 32-cycle windows one count is 3.1% of the target, and the wrong
+       band is taken with a probability near one half at tt, N = 17.
+     - Room windows of 96 cycles, one count 1.04%.
+     - Logic bench room cases at both count phases, each with its decision
+       more than 2.25 counts from the tie.
+   * - W5
+     - Rooms in volts favour the steeper band.
+     - Rooms compared in counts, as integers.
+     - Logic bench room_n14.
+   * - W6
+     - A line through the 0.55 and 1.05 V counts lies above the curve at both
+       ends, and warming moves a band's top and bottom unequally.
+     - Counts at the window-end taps (8/36 and 24/36 of VDD), and a warming
+       allowance per band pair from the oscillator bench.
+     - Logic bench room_allowance_decides.
+   * - W7
+     - At a crossover the best least room is (span − step)/(span + step),
+       8.1 to 10.1% at ss against up to 11.3% of drift.
+     - No change to the step. A model case calibrates at every combination
+       of the temperature and supply ends and moves to the opposite one.
+     - Bench model, combined drift case at every N: no fall of lock at tt,
+       ss and ff. Four calibrations at ss, -40 °C end in the gain error
+       (``signoff/pending``, trim_code_cold).
+   * - w8
+     - The new step could overrun the lock time, the band error could come
+       from a 32-cycle line, and b ± 1 could wrap in 3 bits.
+     - Release at 1042 cycles. The band error comes from the 256-cycle trim
+       counts. The last search window always counts an odd band, so only a
+       count too fast at band 7 leaves one candidate, and no band outside 0
+       to 7 is driven.
+     - lock_time_us 24.04, 24.04 and 26.60 µs at tt, ss and ff. Logic bench
+       room_band0_top and room_band7_bottom, which also check that no band
+       beyond the end is driven.
+   * - X1
+     - With the whole allowance, a calibration at 125 °C, where warming is
+       over, keeps the faster band with as little as 2% of room, which a
+       supply rise then takes. At tt it moved N = 20 to band 1 at 0.49 V.
+     - The allowance counts at half weight, which bounds the error to half
+       of it for a calibration anywhere from -40 to 125 °C.
+     - Logic bench room_half_allowance, which misses at full weight.
+       Failure 12.2.
+   * - X2
+     - The room budget needs an overlap at 125 °C well beyond the
+       specification's 10% of a span.
+     - No new row. The drawn ring overlaps by 43.6% or more of a span at
+       every corner, and the least room after drift is printed.
+     - Bench osc (band_overlap) and the model's room table. The least room
+       stands in ``signoff/pending`` (review_band_drift).
+   * - X3
+     - The band error took the window's top from a straight line, which
+       lies above the compressive curve, so a target just beyond band 0's
+       top was released and ended in the lock timeout.
+     - The top is taken at 1.15 tap spans, inside every ring table's top.
+     - Logic bench beyond_band0_top (misses with the old bound) and
+       below_band7_bottom. Failure 12.3.
+   * - X4
+     - The taps are fractions of VDD, so at 1.71 V the bottom tap lies at
+       0.38 V and the top at 1.14 V, which credits the faster band and
+       docks the slower one by a few counts.
+     - No fix here: the pump's window is not characterised at the supply
+       ends, and a fixed tap needs a voltage reference that the design
+       does not have. At ss (1.71 V) N = 16 is kept in band 1 at 0.505 V
+       with a least room after drift of -0.12%, and the model holds lock in
+       every case there.
+     - Bench model room table at ss. Stands in ``signoff/pending``
+       (review_band_drift).
+   * - X5
+     - Settling was planned for the longest move only.
+     - Every move is measured. The slowest, downward ones, come within 2 mV
+       in 9 cycles at tt, ss and ff, so all keep 18 cycles.
+     - Bench park, park_settle over every move of the sequence.
+   * - X6
+     - A reference lost inside a room window leaves a wrong count.
+     - Already handled: a lost reference sends the sequencer to wait for its
+       return and starts the search again, and the fb count is Gray coded.
+     - Logic bench room_reference_loss.

@@ -1000,3 +1000,104 @@ more processor time. Sign-off now starts bench runs on half the cores
 three slots, so that the machine carries about one simulation a core. CI on
 a clean clone of 8c9525a then took 1115 s and 5289 CPU-seconds, with the
 model bench at 1521.
+
+12. Band choice
+===============
+
+12.1 Lock points near the window's ends
+---------------------------------------
+
+The band search kept the neighbour whose count at the mid tap lay nearer the
+target. The ring's curve is compressive (its slope at 0.40 V is 1.5 to 1.6
+times that at 1.20 V), so a target just above a band's mid-tap frequency
+keeps that band with its lock point high in the window, where the slower
+neighbour would place it low with room on both sides. In the model bench's
+CI run of e9a682d and the single run of 353bdd4 at ss, N = 13 sat in band 3
+at 1.023 V and N = 14, calibrated at -40 °C, needed 1.47 V once the ring had
+warmed to 125 °C, which was the fall of lock_hold. The controller now counts
+both candidates at the window's ends and keeps the band with more room
+(section 6 of the datasheet).
+
+12.2 Warming allowance at full weight
+-------------------------------------
+
+The first build of the room rule kept the faster band when r_F + A[F] ≥ r_S,
+with A the whole warming from -40 to 125 °C. In a single model run at tt on
+commit 86b1406 it moved N = 20 from band 2 at 0.873 V to band 1 at 0.491 V,
+where the ring's bias noise is larger: the jitter estimate rose from 23.85 to
+28.62 ps, pm_drift_min_deg fell from 60.4° to 56.6° and lock_time_us rose
+from 22.40 to 26.92 µs. A calibration at 125 °C needs no allowance and one at
+-40 °C needs all of it, so the allowance now counts at half weight, which
+bounds the error to half of it anywhere in the range, and band 2 is kept at
+N = 20 (logic bench case room_half_allowance).
+
+12.3 Band error past band 0's top
+---------------------------------
+
+The band error took the window's top at 1.3 tap spans from the low tap, where
+a straight line through the tap counts meets 24/36 of VDD. The ring's curve
+lies below that line, and its tables put the top at 1.20 to 1.27 spans, so a
+target up to about 2% beyond band 0's top was taken as reachable. The loop
+was released, railed, and ended in the lock timeout instead of the band
+error. The top is now taken at 1.15 spans (logic bench case
+beyond_band0_top, which misses with the old bound).
+
+12.4 Room rule keeping a band below the window
+----------------------------------------------
+
+With a positive allowance the rule could keep the faster band while its room
+was negative, that is with the target below its bottom tap, whenever
+r_F + r_S < A[F]. On the drawn ring the two rooms sum to about 20 counts, but
+the Icarus sequence bench's linear ring, which barely covers one band step,
+reached it at N = 20 and raised the band error. A negative room now never
+wins over one that is not.
+
+12.5 Pump mismatch redrawn by the new tap select
+------------------------------------------------
+
+The first netlist of the 3-bit tap select placed its devices inside the tap
+select section of the charge pump. The kit draws mismatch in netlist order,
+so every pump sample was redrawn: the worst static phase error went from
+59.02 to 50.43 ps and samples moved by up to 8.6 ps. The new devices now
+close the subcircuit, and the samples moved by at most 0.03 ps, except
+sample 30 by 0.14 ps in one fitted cycle, within the bench's step
+uncertainty (section 11.3).
+
+12.6 Drift cases without the supply's other effects
+---------------------------------------------------
+
+The supply drift case moved the ring by its pushing but left the park taps
+and the pump's unit current at the corner's supply, although both are
+fractions of VDD. A calibration at a supply end, which the combined case
+needs, would then have parked at the wrong voltages. Both now follow the
+supply in the model, which moved the supply case's bandwidth by 5 to 10% at
+each corner (single runs of b7b5299 against f78e36d). The other temperature
+end's table had no pushing at all. Measuring it in every band cost about
+19 CPU-seconds a corner, so band 4 is measured and carried to the others,
+within 3% of a full measurement except band 0 at ss, -40 °C (39.9 against
+45.5%/V), which no ss lock point uses.
+
+12.7 Ring noise runs in slow bands
+----------------------------------
+
+The first run of ``make ring-noise`` stopped at band 4's pilot transient,
+whose stop time lay half a 5 ps step past the grid, with "timestep too
+small". The second stopped at band 7, where the 10 ns window of the bias step
+held fewer than three edges at 357 MHz. Stops are now rounded up to a whole
+step and the window is at least eight periods. The 1 GHz runs of the bench
+model gave the same figures before and after.
+
+12.8 Loop bench in the controller's band
+----------------------------------------
+
+The loop bench picks its preset band as the band whose middle lies nearest
+the target, which at ss and ff is no longer the band that the controller
+keeps for N = 20. A build that made the bench choose as the controller does
+(ring-alone runs at the bottom and top taps, the room rule) picked band 0 at
+ss and band 3 at ff. At ff the loop bench passed in band 3 at 0.640 V (lock
+error 76.6 ps, static phase error 6.2 ps, spur -38.1 dBc, model agreement
+10.6%, single run with ``signoff sim``). At ss the two held runs in band 0
+near 0.58 V did not settle in their 44 ns: the frequency of their halves
+moved from 995.66 to 994.57 MHz, and the bench stopped. A longer held run
+costs processor time that CI does not have, so the bench keeps its own
+choice and the case is listed.

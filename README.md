@@ -21,14 +21,15 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit 8c9525a described in the
-datasheet's section 8, which took 19 minutes and 5289 CPU-seconds (1.47
-CPU-hours) of user time on 8 cores and exited 0 (a run of 01fcd12, documents
-only since, gave the same figures in 17 minutes and 1.35 CPU-hours). It
-ended `SIGNOFF PASS` on the drawn ring's configuration and
-`SIGNOFF OPEN` (not signed off) on the main one, whose only failed rows
-(jitter and lock_hold) are on the pending list. Every bench's longest run
-under that run's load stayed under a third of its time-out. The table is written by
+The figures below come from the CI run of commit 55cef72 described in the
+datasheet's section 8, which took 19 minutes and 5259 CPU-seconds (1.46
+CPU-hours) of user time on 8 cores. It ended `SIGNOFF PASS` on the drawn
+ring's configuration. On the main one it failed jitter, which is on the
+pending list, and the pending row of lock_hold, which that run met at every
+corner; the row was then taken off the list with no change to the code, so
+the main configuration now ends `SIGNOFF OPEN` (not signed off). Every
+bench's longest run under that run's load stayed under a third of its
+time-out. The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
@@ -52,28 +53,28 @@ around the Verilated controller.
 | tuning_low | ≤ 500 MHz | 300.3 | 210.5 | 454.1 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | tuning_high | ≥ 1000 MHz | 1549.7 | 1252.5 | 1975.9 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | band_overlap | ≥ 10 % | 44.45 | 43.58 | 45.68 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
-| bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.42 | 2.53 | model fitted to transistor block runs (extracted ring), bench model |
-| bandwidth_high | ≤ 4.0 MHz | 3.00 | 3.14 | 3.13 | model fitted to transistor block runs (extracted ring), bench model |
-| phase_margin | ≥ 55 deg | 62.48 | 59.59 | 62.78 | model fitted to transistor block runs (extracted ring), bench model |
-| jitter | ≤ 15 ps | 23.85 | 22.63 | 19.82 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
-| lock_time | ≤ 30 us | 22.40 | 20.48 | 23.04 | model, bench model |
-| lock_hold | ≤ 0 | 0 | 1 | 0 | model, bench model |
-| ripple_jitter | ≤ 25 ps | 123.5 | 125.7 | 109.2 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 80.43 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
-| lock | ≤ 200 ps | 80.43 | 75.46 | 84.56 | settling run, bench loop |
-| reference_spur | ≤ -32 dBc | -40.19 | -43.94 | -37.45 | settling run, bench loop |
-| static_phase_error | ≤ 120 ps | 7.05 | 12.79 | 26.45 | settling run, bench loop |
+| bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.61 | 2.55 | model fitted to transistor block runs (extracted ring), bench model |
+| bandwidth_high | ≤ 4.0 MHz | 3.07 | 3.40 | 3.12 | model fitted to transistor block runs (extracted ring), bench model |
+| phase_margin | ≥ 55 deg | 61.99 | 57.41 | 62.79 | model fitted to transistor block runs (extracted ring), bench model |
+| jitter | ≤ 15 ps | 23.85 | 25.55 | 24.86 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
+| lock_time | ≤ 30 us | 24.04 | 24.04 | 26.60 | model, bench model |
+| lock_hold | ≤ 0 | 0 | 0 | 0 | model, bench model |
+| ripple_jitter | ≤ 25 ps | 123.5 | 155.9 | 121.1 | model, bench model (stretch) |
+| lock_typical | ≤ 200 ps | 80.13 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 80.13 | 75.45 | 84.52 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.18 | -43.94 | -37.45 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 7.02 | 12.81 | 26.44 | settling run, bench loop |
 | power | ≤ 14 mW | 5.90 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
-| model_agreement | ≤ 20 % | 11.85 | 9.91 | 12.10 | settling run against model, bench loop |
+| model_agreement | ≤ 20 % | 11.86 | 9.90 | 12.07 | settling run against model, bench loop |
 | static_phase_error_mismatch | ≤ 120 ps | 59.02 | — | — | transistors, bench pump (worst of 30 samples) |
 | divider_range | ≤ 0 | 0 | 0 | 0 | transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends) |
 | no_runt | ≥ 0.8 | 0.932 | 0.897 | 0.963 | transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
 | logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
 | route_violations | ≤ 0 | 0 | — | — | routed controller (OpenROAD flow, slow and fast Liberty), bench flow |
-| slack_slow | ≥ 0 ns | 0.159 | — | — | routed controller, ss_100C_1v60 with 5% derate, bench flow |
-| slack_fast | ≥ 0 ns | 0.104 | — | — | routed controller, ff_n40C_1v95 with 5% derate, bench flow |
-| park_settle | ≤ 2 mV | 0.434 | 0.487 | 0.429 | transistors, bench park |
+| slack_slow | ≥ 0 ns | 0.160 | — | — | routed controller, ss_100C_1v60 with 5% derate, bench flow |
+| slack_fast | ≥ 0 ns | 0.073 | — | — | routed controller, ff_n40C_1v95 with 5% derate, bench flow |
+| park_settle | ≤ 2 mV | 0.453 | 0.489 | 0.462 | transistors, bench park |
 
 The drawn ring's configuration `signoff/scuclk_ring.toml` passed DRC (KLayout
 and Magic), LVS (netgen) and extraction on the ring, bias and buffer, and its
@@ -83,9 +84,10 @@ ff in the same CI run.
 
 Rows still open stand, with their reasons and best figures, in
 `signoff/pending`, which CI prints. With the release bars (`signoff run
---release`, run once on each configuration, datasheet section 8) the drawn
-ring's configuration passed and the main one failed on jitter and lock_hold,
-with all of its five planted faults caught.
+--release`, run once on each configuration on an earlier commit, datasheet
+section 8) the drawn ring's configuration passed and the main one failed on
+jitter and lock_hold, with all of its five planted faults caught. The release
+bars have not been run since lock_hold was met.
 
 ## Set-up and use
 
@@ -114,8 +116,9 @@ and middle). `make loop-whole`
 runs the whole loop on transistors for 53 reference cycles (30 to 50
 CPU-minutes a corner), which CI does not run. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, and
-`make mismatch` the pump bench with 100 mismatch samples; their results are
-recorded in the datasheet (sections 5.9 and 5.6). `make behavioural` runs the
+`make mismatch` the pump bench with 100 mismatch samples, and `make
+ring-noise` the free ring's spot phase noise in every band; their results are
+recorded in the datasheet (sections 5.9, 5.6 and 5.5). `make behavioural` runs the
 behavioural loop that sized the run length of the loop bench.
 
 ## Layout of the repository
