@@ -655,6 +655,33 @@ void drift_cases(const LoopParams& params, CaseLog& cases)
     }
 }
 
+// From the enable write to lock, then over the drift that the plant's
+// functions begin at start, and the moved lock point recorded. A first lock
+// that never comes is a miss.
+void lock_and_move(LoopRunner& runner, int ndiv, double& start, const std::string& origin,
+                   std::vector<BootRecord>& points, CaseLog& cases)
+{
+    runner.write(reg::ndiv, ndiv);
+    runner.write(reg::ctrl, 1);
+    runner.flush_writes();
+    if (!runner.run_until_lock(lock_timeout)) {
+        cases.miss(origin + ": first lock not reached, status " + hex(runner.read(reg::status)) + ", band " +
+                   std::to_string(runner.read(reg::band) & 7));
+        cases.results.lock_drops += runner.drops();
+        return;
+    }
+    double v_start = runner.plant.filter().vctrl;
+    start = runner.time();
+    runner.run_for(drift_time);
+    BootRecord record = hold_and_record(runner, ndiv, 1, 0, origin, cases);
+    points.push_back(record);
+    int drops = runner.drops();
+    cases.results.lock_drops += drops;
+    if (cases.log)
+        std::fprintf(cases.log, "%-56s band %d  vctrl %.3f -> %.3f V  drops %d\n", origin.c_str(), record.band,
+                     v_start, record.vctrl, drops);
+}
+
 // Calibrated at the corner's supply, the supply is moved to the farther end
 // of 1.71 to 1.89 V over 100 us while locked (both ends when they are equally
 // far), and lock must hold. The ring follows by its pushing.
@@ -677,25 +704,7 @@ void supply_drift_cases(const LoopParams& params, CaseLog& cases)
             };
             char origin[80];
             std::snprintf(origin, sizeof origin, "supply N=%d to %.2f V", ndiv, params.vdd + target);
-            runner.write(reg::ndiv, ndiv);
-            runner.write(reg::ctrl, 1);
-            runner.flush_writes();
-            if (!runner.run_until_lock(lock_timeout)) {
-                cases.miss(std::string(origin) + ": first lock not reached, status " +
-                           hex(runner.read(reg::status)));
-                cases.results.lock_drops += runner.drops();
-                continue;
-            }
-            double v_start = runner.plant.filter().vctrl;
-            start = runner.time();
-            runner.run_for(drift_time);
-            BootRecord record = hold_and_record(runner, ndiv, 1, 0, origin, cases);
-            cases.results.supply_points.push_back(record);
-            int drops = runner.drops();
-            cases.results.lock_drops += drops;
-            if (cases.log)
-                std::fprintf(cases.log, "%-44s band %d  vctrl %.3f -> %.3f V  drops %d\n", origin, record.band,
-                             v_start, record.vctrl, drops);
+            lock_and_move(runner, ndiv, start, origin, cases.results.supply_points, cases);
         }
     }
 }
@@ -729,25 +738,7 @@ void combined_drift_cases(const LoopParams& params, CaseLog& cases)
             char origin[96];
             std::snprintf(origin, sizeof origin, "combined N=%d from %.0f C, %.2f V to %.0f C, %.2f V", ndiv,
                           temp_from, params.vdd + supply_from, temp_to, params.vdd + supply_to);
-            runner.write(reg::ndiv, ndiv);
-            runner.write(reg::ctrl, 1);
-            runner.flush_writes();
-            if (!runner.run_until_lock(lock_timeout)) {
-                cases.miss(std::string(origin) + ": first lock not reached, status " +
-                           hex(runner.read(reg::status)) + ", band " + std::to_string(runner.read(reg::band) & 7));
-                cases.results.lock_drops += runner.drops();
-                continue;
-            }
-            double v_start = runner.plant.filter().vctrl;
-            start = runner.time();
-            runner.run_for(drift_time);
-            BootRecord record = hold_and_record(runner, ndiv, 1, 0, origin, cases);
-            cases.results.combined_points.push_back(record);
-            int drops = runner.drops();
-            cases.results.lock_drops += drops;
-            if (cases.log)
-                std::fprintf(cases.log, "%-56s band %d  vctrl %.3f -> %.3f V  drops %d\n", origin, record.band,
-                             v_start, record.vctrl, drops);
+            lock_and_move(runner, ndiv, start, origin, cases.results.combined_points, cases);
         }
     }
 }
