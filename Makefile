@@ -120,13 +120,13 @@ unit: build
 
 # Both configurations run whole, even when the first fails. They run one
 # after the other: side by side, the ring's bench ran four times slower than
-# alone and passed its time-out. Sign-off starts bench runs on three
-# eighths of the cores (at least two), since the model, loop, divider and osc
-# benches run two to four simulations each. With more simulations than cores
-# each takes more processor time: 16 copies of a ring-table deck on 8 cores
-# took 40% more each than 8 copies. With a bench run on every core CI took
-# 5377 to 5686 CPU-seconds, and with one on every other core 5259 and 5605.
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores * 3 / 8 > 2 ? cores * 3 / 8 : 2 )))
+# alone and passed its time-out. Sign-off starts bench runs on half the
+# cores, since the model, loop, divider and osc benches run two or three
+# simulations each. With more simulations than cores each takes more
+# processor time: 16 copies of a ring-table deck on 8 cores took 40% more
+# each than 8 copies, and with a bench run on every core CI took 5377 to
+# 5686 CPU-seconds.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 3 ? cores / 2 : 2 )))
 signoff: build gds
 	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
