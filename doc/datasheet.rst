@@ -1487,14 +1487,15 @@ run only with the release bars (``signoff run --release``), and CI runs the
 other four.
 
 ``signoff run --release`` was run once on each configuration, on commit
-a32a600 (documents and scripts outside the benches changed since). On
+a32a600, before the band chosen for room, and not since. On
 ``signoff/scuclk_ring.toml`` it ended SIGNOFF PASS in 93 s, with the layout
 fault caught. On ``signoff/scuclk.toml`` it ended SIGNOFF FAIL (not signed
 off) in 1560 s wall and 9536 s of user time: its spec check passed 22 of 24
 rows, the flow rows among them, and failed jitter (23.8 ps at tt) and
-lock_hold (1 fall at ss), which stand in ``signoff/pending`` with three
-recorded attempts each but no ``out_of_reach`` record in the locked limits,
-so the release bars do not accept them. All five of its planted faults were
+lock_hold (1 fall at ss), which then stood in ``signoff/pending`` with
+three recorded attempts each but no ``out_of_reach`` record in the locked
+limits, so the release bars did not accept them. lock_hold has been met
+since (section 5.1). All five of its planted faults were
 caught, the two release faults included: the pump code bus reversed read a
 bandwidth of 0.39 MHz at ss against the 2.0 MHz of bandwidth_low, and the
 post-divider's ungated select a narrowest pulse of 0.718 at ff against 0.8.
@@ -1511,13 +1512,46 @@ was then taken off the list, with no change to the code. Each of the three
 planted faults that CI runs failed its row, and all 151 CTest cases passed.
 The run took 1130 s (19 minutes) wall and 5259 s (1.46 CPU-hours) of user
 time, inside the 30 minutes and 1.5 CPU-hours that CI is held to, with 141 s
-of that margin. Earlier runs of much the same benches took 4843 to 5686 s
-(01fcd12, 8c9525a, f17c1b9 and 9ca0b9d, ``doc/failures.rst`` 11.8), so a
-slower machine can pass 1.5 CPU-hours.
+of that margin.
+
+Later runs of the same way on the same machine are listed below. Each ended
+with exit 0, SIGNOFF PASS on the drawn ring's configuration and SIGNOFF OPEN
+on the main one, with the same figures as the run of 55cef72, and each
+bench's longest run under a third of its time-out. The code is that of
+55cef72 in every run except the model's drift cases, which share one step
+from dcf6117 on and give the same results on the saved parameters of every
+corner, and the number of bench runs at once. All three took more than
+1.5 CPU-hours, because the machine ran slower (``doc/failures.rst`` 11.9), so
+CI's processor time stands in ``signoff/pending`` (ci_cost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Commit
+     - Sign-off bench runs at once
+     - Wall
+     - User time
+     - CPU-hours
+   * - 9a1535a
+     - 4
+     - 1200 s
+     - 5605 s
+     - 1.56
+   * - e68d0ce
+     - 3
+     - 1447 s
+     - 5758 s
+     - 1.60
+   * - ea15cef
+     - 4
+     - 1212 s
+     - 5812 s
+     - 1.61
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
-time. The processor time of each bench over all its corner runs and samples is
+time, and three eighths bought none (run of e68d0ce). The processor time of each bench over all its corner runs and samples is
 listed below. The command benches print their own processor time with that of
 their simulations, and those figures are from the CI run. The deck benches
 cannot print theirs, so pump, park and ring were run alone with ``signoff

@@ -1001,6 +1001,24 @@ three slots, so that the machine carries about one simulation a core. CI on
 a clean clone of 8c9525a then took 1115 s and 5289 CPU-seconds, with the
 model bench at 1521.
 
+11.9 Processor time at the budget's edge
+----------------------------------------
+
+With the band chosen for room, runs of ``.ci/run`` on clean clones of the
+same code took 5259 CPU-seconds (55cef72), 5605 (9a1535a, documents only
+since), 5758 with sign-off on three eighths of the cores (e68d0ce) and 5812
+back on half of them (ea15cef), in 1130, 1200, 1447 and 1212 s of wall time. Every bench moved together from run to
+run (the model bench 1508, 1577, 1650 and 1651 CPU-seconds, the loop bench
+1104, 1236, 1270 and 1267, the divider bench 856, 936, 876 and 1016), so the
+spread is the
+machine's speed, not the scheduling, and fewer bench runs at once bought no
+processor time, so sign-off went back to half the cores. The band choice
+itself added about 60 CPU-seconds (the park bench's two moves, the logic
+bench's cases and the model's combined drift case). At this machine's
+middling speed CI needs about 5300 CPU-seconds against the 5400 of
+1.5 CPU-hours, and the last three runs passed it. No further cut was made in
+this round, and the case stands in ``signoff/pending`` (ci_cost).
+
 12. Band choice
 ===============
 
