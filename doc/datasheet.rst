@@ -695,7 +695,8 @@ The model bench also prints the room from each lock point of N = 10 to 20
 to the window's ends, at the corner and after the ring has moved to both
 temperature ends and both supply ends at fixed band. The least room after
 drift is 5.99% at tt, -0.12% at ss and 5.68% at ff. With the nearer-count
-band choice it was 4.69, 5.84 and -0.50% (single runs on b7b5299). At ss,
+band choice it was 4.69, 5.84 and -0.50% (model, single runs of the bench
+on b7b5299). At ss,
 N = 16 is kept in band 1 at 0.505 V. At 1.71 V the bottom and top taps sit
 20 and 60 mV below the window's ends, which credits the faster band, and the
 warming allowance adds to it (design review X4). Moved to -40 °C and 1.89 V

@@ -1114,7 +1114,8 @@ keeps for N = 20. A build that made the bench choose as the controller does
 (ring-alone runs at the bottom and top taps, the room rule) picked band 0 at
 ss and band 3 at ff. At ff the loop bench passed in band 3 at 0.640 V (lock
 error 76.6 ps, static phase error 6.2 ps, spur -38.1 dBc, model agreement
-10.6%, single run with ``signoff sim``). At ss the two held runs in band 0
+10.6%, from the bench's settling run with transistor detector, pump and
+filter, single run with ``signoff sim``). At ss the two held runs in band 0
 near 0.58 V did not settle in their 44 ns: the frequency of their halves
 moved from 995.66 to 994.57 MHz, and the bench stopped. A longer held run
 costs processor time that CI does not have, so the bench keeps its own

@@ -227,8 +227,8 @@ module sequence_tb;
 
     $timeformat(-9, 1, " ns", 0);
 
-    // Boot at N = 20. Bands 2 and 3 have nearly equal rooms on this linear
-    // ring (16.1 and 15.5 counts), so the allowance of 5 keeps band 2.
+    // Boot at N = 20. Band 2 has the larger room on this linear ring (16.1
+    // against 15.5 counts for band 3), so it is kept.
     begin_case("boot_readback");
     enable_loop();
     wait_lock(1500, locked);
@@ -399,7 +399,7 @@ module sequence_tb;
     end_case();
 
     // A loop 2% off never locks. The timeout comes 1000 cycles after the
-    // release, 1058 cycles after the enable.
+    // release, 1042 cycles after the enable.
     begin_case("lock_timeout");
     fb_offset = 0.02;
     enable_loop();
@@ -426,8 +426,8 @@ module sequence_tb;
     end_case();
 
     // Code override: a gain outside the code range raises no error. N = 19
-    // puts the target inside band 3. At N = 20 this flat ring's bands barely
-    // overlap, and the room rule keeps band 2 with its lock point at 0.36 V.
+    // puts the target well inside band 3, away from N = 20, where this flat
+    // ring's bands barely overlap.
     begin_case("override_code_range");
     ring_slope = 0.2;
     write(NDIV, 8'd19);
