@@ -1521,7 +1521,7 @@ on the main one, with the same figures as the run of 55cef72, and each
 bench's longest run under a third of its time-out. The code is that of
 55cef72 in every run except the model's drift cases, which share one step
 from dcf6117 on and give the same results on the saved parameters of every
-corner, and the number of bench runs at once. All three took more than
+corner, and the number of bench runs at once. All four took more than
 1.5 CPU-hours, because the machine ran slower (``doc/failures.rst`` 11.9), so
 CI's processor time stands in ``signoff/pending`` (ci_cost).
 
@@ -1549,6 +1549,11 @@ CI's processor time stands in ``signoff/pending`` (ci_cost).
      - 1212 s
      - 5812 s
      - 1.61
+   * - 7628c65
+     - 4
+     - 1296 s
+     - 6179 s
+     - 1.72
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor

@@ -29,8 +29,8 @@ pending list, and the pending row of lock_hold, which that run met at every
 corner; the row was then taken off the list with no change to the code, so
 the main configuration now ends `SIGNOFF OPEN` (not signed off). Every
 bench's longest run under that run's load stayed under a third of its
-time-out. Three later runs of the same code gave the same figures but took
-5605 to 5812 CPU-seconds, over the 1.5 CPU-hours that CI is held to, because
+time-out. Four later runs of the same code gave the same figures but took
+5605 to 6179 CPU-seconds, over the 1.5 CPU-hours that CI is held to, because
 the machine ran slower (datasheet section 8, `signoff/pending` ci_cost). The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
