@@ -19,7 +19,10 @@
 * thirtieth of the period still miscounted 8 of 11 values at the slowest
 * setting at ffp (162 ps) and a twentieth 7 at tt (188 ps), and a ninetieth
 * (45 ps) counted every value at ffp.
-.option method=trap xmu=0.4
+* KLU solves the same equations as the default sparse solver, faster, and
+* only the nodes that the checks read are kept.
+.option method=trap xmu=0.4 klu
+.save v(clk_fb) v(clk_post) v(fb_a) v(fb_b)
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------

@@ -3,7 +3,8 @@
 * park.sp -- vctrl against the selected tap 320 ns after each park move
 * ------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option method=trap
+* KLU solves the same equations as the default sparse solver, faster.
+.option method=trap klu
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------

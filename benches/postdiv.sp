@@ -10,7 +10,10 @@
 * at exactly 1 GHz as sums of sines. It drives both cmos_buffer through
 * 100 ohm, so the buffers see the ring's own swing and edges. The ring's
 * control path is not in this deck.
-.option method=trap
+* KLU solves the same equations as the default sparse solver, faster, and
+* only the nodes that the checks read are kept.
+.option method=trap klu
+.save v(clk_post) v(clk_out) i(vdut)
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------

@@ -3,7 +3,10 @@
 * pump.sp -- offset that nulls the pump's net charge in 1 GHz lock
 * ------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option method=trap
+* KLU solves the same equations as the default sparse solver, faster, and
+* only the nodes that the checks read are kept.
+.option method=trap klu
+.save v(ref) v(fb) i(vhold)
 .csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------

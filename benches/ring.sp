@@ -3,7 +3,10 @@
 * ring.sp -- ring frequency at settled control voltages
 * ------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.option method=trap
+* KLU solves the same equations as the default sparse solver, faster, and
+* only the nodes that the checks read are kept.
+.option method=trap klu
+.save v(ring_p) v(ring_n)
 
 * ------------------------------------------------------------------------------
 * Band and control staircase

@@ -557,7 +557,8 @@ std::string ring_transient(const Corner& corner, int band, double vctrl, double 
          << "* start-up nudge from the balanced operating point\n"
          << "Istart   0 p pwl(0 0 0.1n 0 0.11n 50u 0.15n 50u 0.16n 0)\n"
          << sources
-         << ".option method=trap reltol=1e-4\n.save";
+         // KLU only in transients: it breaks .noise
+         << ".option method=trap reltol=1e-4 klu\n.save";
     for (const auto& column : ring_columns)
         deck << " " << column;
     deck << "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
@@ -957,7 +958,7 @@ double feedback_edge(const Corner& corner, int n, double clock)
          << "Xdiv     clk" << bits(n, 5, "vdd", "0") << " fb vdd 0 feedback_divider\n"
          << "Xpfd     0 fb up upb dn dnb vdd 0 pfd\n"
          << "Cwfb     fb 0 5f\n"
-         << ".option method=trap\n.save v(fb)\n"
+         << ".option method=trap klu\n.save v(fb)\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
          << "tran " << time_step << " " << stop << " 0 " << time_step << " uic\n"
          << "wrdata jitter_divider.txt v(fb)\n.endc\n.end\n";
