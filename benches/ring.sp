@@ -54,7 +54,7 @@ XDamp     ib_amp    ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 a
 * ------------------------------------------------------------------------------
 * Ring, both buffers and their next stages
 * ------------------------------------------------------------------------------
-Xring     vctrl band2 band1 band0 en ring_p ring_n ib_ring vdd 0 ring
+Xring     vctrl band2 band1 band0 en 0 ring_p ring_n ib_ring vdd 0 ring
 Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd 0 cmos_buffer
 Xbuf_out  ring_p ring_n clk_post ib_buf vdd 0 cmos_buffer
 Xload_fb  clk_fb    0    0    vdd_logic vdd_logic load_fb   sky130_fd_sc_hd__inv_4

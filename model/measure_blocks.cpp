@@ -425,7 +425,7 @@ Filter measure_filter(const Corner& corner, double hold)
     deck << deck_head(corner, "filter impedance") << bias(true) << pump_and_filter(filter_code)
          << static_steering()
          << "Xring vctrl" << bits(filter_band, 3, "vdd", "0")
-         << " vdd ring_p ring_n ib_ring vdd 0 ring\n"
+         << " vdd 0 ring_p ring_n ib_ring vdd 0 ring\n"
          << "Xbuf_fb ring_p ring_n clk_fb ib_buf vdd 0 cmos_buffer\n"
          << "Xbuf_out ring_p ring_n clk_post ib_buf vdd 0 cmos_buffer\n"
          << "Cwrp ring_p 0 4f\nCwrn ring_n 0 4f\nCwcf clk_fb 0 5f\nCwcp clk_post 0 5f\n"
@@ -572,7 +572,7 @@ double measure_divider_delay(const Corner& corner, double hold)
          << "Vload vdd_load 0 {vdd}\nVc vc 0 " << number(hold) << "\n"
          << bias(true)
          << "Xpfd 0 fb up upb dn dnb vdd 0 pfd\n"
-         << "Xosc vc" << bits(delay_band, 3, "vdd", "0") << " vdd"
+         << "Xosc vc" << bits(delay_band, 3, "vdd", "0") << " vdd 0"
          << bits(delay_ratio, 5, "vdd", "0") << " vdd 0 0 fb clk_out ib_ring ib_buf vdd 0"
          << " scuclk_oscillator\n";
     for (int k = 1; k <= 4; ++k)
@@ -662,7 +662,7 @@ BandCurve measure_control_pole(const Corner& corner)
     std::ostringstream deck;
     deck << deck_head(corner, "ring control pole") << bias(true)
          << "Vc vc 0 dc " << number(controls.front()) << " ac 1\n"
-         << "Xring vc" << bits(pole_band, 3, "vdd", "0") << " vdd ring_p ring_n ib_ring vdd 0 ring\n"
+         << "Xring vc" << bits(pole_band, 3, "vdd", "0") << " vdd 0 ring_p ring_n ib_ring vdd 0 ring\n"
          << "Xbuf_fb ring_p ring_n clk_fb ib_buf vdd 0 cmos_buffer\n"
          << "Xbuf_out ring_p ring_n clk_post ib_buf vdd 0 cmos_buffer\n"
          << "Xload_fb clk_fb 0 0 vdd vdd load_fb sky130_fd_sc_hd__inv_4\n"

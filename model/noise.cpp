@@ -532,7 +532,7 @@ std::string ring_instance(int band, double vctrl)
          << "Xbias    vdd 0 vdd icp iamp iring ibuf bias\n"
          << "Xdcp     icp  icp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
          << "Xdamp    iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-         << "Xring    vc" << bits(band, 3, "vdd", "0") << " vdd p n iring vdd 0 ring\n"
+         << "Xring    vc" << bits(band, 3, "vdd", "0") << " vdd 0 p n iring vdd 0 ring\n"
          << "Xfb      p n fb   ibuf vdd 0 cmos_buffer\n"
          << "Xpo      p n po   ibuf vdd 0 cmos_buffer\n"
          << "Xlf      fb 0 0 vdd_load vdd_load lf sky130_fd_sc_hd__inv_4\n"

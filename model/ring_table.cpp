@@ -86,7 +86,7 @@ std::string points_head(const Corner& corner, double temp, const std::string& gr
          << "Xdcp    icp  icp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
          << "Xdamp   iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n\n"
          << "* ring, both buffers and their next stages\n"
-         << "Xring   vc band2 band1 band0 vdd p n iring vdd 0 ring\n"
+         << "Xring   vc band2 band1 band0 vdd 0 p n iring vdd 0 ring\n"
          << "Xfb     p n fb   ibuf vdd 0 cmos_buffer\n"
          << "Xpost   p n post ibuf vdd 0 cmos_buffer\n"
          << "Xlfb    fb   0 0 vdd vdd lfb   sky130_fd_sc_hd__inv_4\n"

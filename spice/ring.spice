@@ -47,7 +47,7 @@ XCN    outn   outp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 
 * Ring
 * ------------------------------------------------------------------------------
 
-.subckt ring vctrl band2 band1 band0 en outp outn ib_ring vdd vss
+.subckt ring vctrl band2 band1 band0 en fstart outp outn ib_ring vdd vss
 
 * enable and band decode
 * Kit logic cells, static once the band is set. t1 to t7 are the thermometer
@@ -67,9 +67,15 @@ XT7    b2n    nand10 vss vss vdd vdd t7     sky130_fd_sc_hd__nor2_1
 
 * fixed tail part
 * It is 80 uA of the bias block's current, whose rise with temperature offsets
-* part of the ring's slowing when hot.
+* part of the ring's slowing when hot. XPFIX's gate is filtered, because the
+* bias block's noise would otherwise reach all three tails through nbias.
+* The filter takes microseconds to settle from power-up, so XSF shorts XRF
+* while fstart is high, in the controller's idle and start-up states.
 XPPIN  ib_ring ib_ring vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA, L 2 for the supply error
-XPFIX  fix    ib_ring vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16  $ 80 uA, ring runs at vctrl 0 V
+XRF    ib_ring ibf    vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.3  $ 400 kohm, no DC current
+XSF    ib_ring fstart ibf    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ LVT NMOS: its source sits near 1 V, and a PMOS gets 0.5 V of Vsg at ss cold
+XCF    ibf    vdd     sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4  $ 2.5 pF: 160 kHz; to vdd so the gate follows the supply
+XPFIX  fix    ibf    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16  $ 80 uA, ring runs at vctrl 0 V
 XSFIX  nbias  enb    fix    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch, small drop
 
 * control part

@@ -37,7 +37,7 @@ XDAMP   ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.5
 * Ring, buffers and their loads
 * ------------------------------------------------------------------------------
 
-XRING   vctrl band2 band1 band0 en outp outn ib_ring vdd 0 ring
+XRING   vctrl band2 band1 band0 en 0 outp outn ib_ring vdd 0 ring
 XBFB    outp outn clk_fb   ib_buf vdd 0 cmos_buffer
 XBPOST  outp outn clk_post ib_buf vdd 0 cmos_buffer
 XLFB    clk_fb   0 0 vdd_load vdd_load load_fb   sky130_fd_sc_hd__inv_4

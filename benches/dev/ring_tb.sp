@@ -39,7 +39,7 @@ XDAMP   ib_amp ib_amp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0
 * Ring, buffers and their loads
 * ------------------------------------------------------------------------------
 
-XRING   vctrl band2 band1 band0 vdd_ring outp outn ib_ring vdd_ring 0 ring
+XRING   vctrl band2 band1 band0 vdd_ring 0 outp outn ib_ring vdd_ring 0 ring
 XBFB    outp outn clk_fb   ib_buf vdd_buf 0 cmos_buffer
 XBPOST  outp outn clk_post ib_buf vdd_buf 0 cmos_buffer
 XLFB    clk_fb   0 0 vdd_load vdd_load load_fb   sky130_fd_sc_hd__inv_4

@@ -221,7 +221,7 @@ OperatingPoint operating_point(const Corner& corner, int band, double control, c
          << "Xbias    vdd 0 vdd ib_cp ib_amp ib_ring ib_buf bias\n"
          << "Xpump    0 vdd 0 vdd 0 0 0 0 " << trim_pins << " cp_out c1_top ib_cp ib_amp vdd 0 charge_pump\n"
          << "Xfilter  cp_out c1_top vctrl 0 loop_filter\n"
-         << "Xring    vctrl" << bits(band, 3, "vdd", "0") << " vdd ring_p ring_n ib_ring vdd 0 ring\n"
+         << "Xring    vctrl" << bits(band, 3, "vdd", "0") << " vdd 0 ring_p ring_n ib_ring vdd 0 ring\n"
          << "Xbuf_fb  ring_p ring_n clk_fb ib_buf vdd 0 cmos_buffer\n"
          << "Xbuf_out ring_p ring_n clk_post ib_buf vdd 0 cmos_buffer\n\n"
          << std::setprecision(9)
@@ -269,7 +269,7 @@ std::string ring_instance(const std::string& id, int band, double control, bool 
          << "Xbias_" << id << " vdd 0 vdd icp_" << id << " iamp_" << id
          << " iring_" << id << " ibuf_" << id << " bias\n"
          << "Xring_" << id << " vc_" << id << bits(band, 3, "vdd", "0")
-         << " vdd p_" << id << " n_" << id << " iring_" << id << " vdd 0 ring\n"
+         << " vdd 0 p_" << id << " n_" << id << " iring_" << id << " vdd 0 ring\n"
          << "Xfb_" << id << " p_" << id << " n_" << id << " fb_" << id
          << " ibuf_" << id << " vdd 0 cmos_buffer\n"
          << "Xpo_" << id << " p_" << id << " n_" << id << " po_" << id
@@ -354,7 +354,7 @@ std::string loop_deck(const Corner& corner, const Setting& setting, int band, co
          << "Vref     ref_source 0 " << reference_source(corner.vdd, edges) << "\n"
          << "Rref     ref_source ref " << reference_impedance << "\n"
          << "Cwref    ref 0 50f\n\n"
-         << "Xpll ref clk_out vdd" << bits(band, 3, "vdd", "0")
+         << "Xpll ref clk_out vdd 0" << bits(band, 3, "vdd", "0")
          << code_pins(pump_code, 4, "icp") << " " << trim_pins
          << bits(setting.divide, 5, "vdd", "0") << " " << select_pins(setting.post_divide)
          << " vdd 0 scuclk\n\n"
