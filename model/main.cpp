@@ -201,6 +201,11 @@ void print_parameters(const LoopParams& params, const std::string& source)
     std::printf("  taps %.3f / %.3f / %.3f / %.3f / %.3f V, reset %.0f ps, divider delay %.0f ps\n",
                 params.tap_bottom, params.tap_low, params.tap_mid, params.tap_high, params.tap_top,
                 params.pfd_reset * 1e12, params.divider_delay * 1e12);
+    std::printf("  ring control-path pole, band %d:", control_pole_band);
+    for (std::size_t k = 0; k < params.control_pole.control.size(); ++k)
+        std::printf("%s %.1f MHz at %.2f V", k ? "," : "", params.control_pole.frequency[k] / 1e6,
+                    params.control_pole.control[k]);
+    std::printf("\n");
     for (const RingTable* table : {&params.ring, &params.ring_other})
         std::printf("  ring at %.0f C: band 7 %.1f MHz at 0.40 V, band 0 %.1f MHz at 1.20 V\n", table->temp,
                     table->band[7].at(0.40) / 1e6, table->band[0].at(1.20) / 1e6);

@@ -37,7 +37,6 @@ constexpr int    delay_ratio         = 10;
 constexpr double delay_stop          = 30e-9;
 constexpr double delay_from          = 5e-9;     // edges before are not judged
 constexpr double delay_spread        = 4e-12;    // last two latencies, settled
-constexpr int    pole_band           = 2;
 constexpr double pole_fit_from       = 1e6;      // the loop's band, where the
 constexpr double pole_fit_to         = 20e6;     // lag costs phase margin
 constexpr int    ring_chains         = 4;        // band chains of each ring table
@@ -662,7 +661,7 @@ BandCurve measure_control_pole(const Corner& corner)
     std::ostringstream deck;
     deck << deck_head(corner, "ring control pole") << bias(true)
          << "Vc vc 0 dc " << number(controls.front()) << " ac 1\n"
-         << "Xring vc" << bits(pole_band, 3, "vdd", "0") << " vdd 0 ring_p ring_n ib_ring vdd 0 ring\n"
+         << "Xring vc" << bits(control_pole_band, 3, "vdd", "0") << " vdd 0 ring_p ring_n ib_ring vdd 0 ring\n"
          << "Xbuf_fb ring_p ring_n clk_fb ib_buf vdd 0 cmos_buffer\n"
          << "Xbuf_out ring_p ring_n clk_post ib_buf vdd 0 cmos_buffer\n"
          << "Xload_fb clk_fb 0 0 vdd vdd load_fb sky130_fd_sc_hd__inv_4\n"

@@ -46,7 +46,9 @@ double divider_latency(const std::vector<double>& ring, const std::vector<double
                        const std::vector<double>& feedback, double from, double spread);
 
 // Pole of the ring's control path (vctrl to tail current) against vctrl, Hz,
-// from the AC response of the ring outputs' common mode at each table point.
+// from the AC response of the ring outputs' common mode at each table point,
+// in one band.
+constexpr int control_pole_band = 2;
 BandCurve measure_control_pole(const Corner& corner);
 
 // Single pole that gives the response's phase lag between from and to,

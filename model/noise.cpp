@@ -46,6 +46,9 @@ constexpr double divider_edge     = 80e-12;   // edges of the divider's clock so
 constexpr double trip_coarse_step = 0.02;     // V, detector input sweeps
 constexpr double trip_fine_step   = 0.5e-3;
 
+constexpr double lone_check_to    = 1e6;      // Hz, under the resistors' own poles
+constexpr double lone_tolerance   = 0.03;     // of 4kT R
+
 constexpr double jitter_from      = 10e3;     // Hz
 constexpr double jitter_to        = 20e6;
 constexpr double table_to         = 100e6;
@@ -114,6 +117,29 @@ std::vector<double> read_noise_density(const std::string& path,
         density.push_back(values[i] * values[i]);
     }
     return density;
+}
+
+double lone_resistor_noise(const Table& table, double temperature)
+{
+    if (!(temperature > 0))
+        throw MeasureError("resistor noise check needs a temperature above zero");
+    const auto& frequency = table.time();
+    const auto& output = table.column("onoise_spectrum");
+    const auto& input = table.column("inoise_spectrum");
+    std::vector<double> ratios;
+    for (std::size_t i = 0; i < table.rows(); ++i) {
+        if (frequency[i] > lone_check_to)
+            continue;
+        if (!(output[i] > 0) || !(input[i] > 0) || !std::isfinite(output[i] * input[i]))
+            throw MeasureError("resistor noise not above zero at " + std::to_string(frequency[i]) + " Hz");
+        ratios.push_back(output[i] * input[i] / (4 * boltzmann * temperature));
+    }
+    if (ratios.empty())
+        throw MeasureError("resistor noise check has no point up to " + std::to_string(lone_check_to) + " Hz");
+    double ratio = mean_of(ratios);
+    if (!(std::fabs(ratio - 1) <= lone_tolerance))
+        throw MeasureError("lone resistor gives " + std::to_string(ratio) + " of 4kT R in .noise");
+    return ratio;
 }
 
 std::vector<double> gated_density(const std::vector<double>& frequency,
@@ -846,16 +872,49 @@ void stage_noise(const Corner& corner, RingRuns& runs, std::vector<double>& freq
         }
 }
 
-std::vector<double> bias_noise(const Corner& corner, int band, double vctrl,
-                               const std::vector<double>& frequency)
+// ngspice makes the body of res_xhigh_po (XRF) a behavioural source, which
+// is noiseless unless enable_noisy_r is set before the deck is read. Lone
+// resistors of XRF's and XRVI's size in the same run must give 4kT R, so a
+// run in which either kind lost its thermal noise fails.
+struct BiasNoise {
+    std::vector<double> voltage;   // V^2/Hz on the tails' gate
+    std::string log;               // the lone resistors against 4kT R
+};
+
+BiasNoise bias_noise(const Corner& corner, int band, double vctrl, const std::vector<double>& frequency)
 {
     std::ostringstream deck;
     deck << deck_header(corner, "scuclk ring bias noise at the tails' gate", true)
          << ring_instance(band, vctrl)
-         << noise_control({noise_run(0, "v(xring.nbias)", "Vc", "onoise_spectrum",
-                                     "jitter_bias.txt")});
-    run_deck(corner, "jitter_bias", deck.str());
-    return read_noise_density(corner.folder + "/jitter_bias.txt", frequency);
+         << "Xlone_x  lone_x   0  0  sky130_fd_pr__res_xhigh_po w=0.35 l=54.3\n"
+         << "Ilone_x  0  lone_x   0 ac 1\n"
+         << "Xlone_h  lone_h   0  0  sky130_fd_pr__res_high_po w=0.69 l=16\n"
+         << "Ilone_h  0  lone_h   0 ac 1\n"
+         << noise_control({noise_run(0, "v(xring.nbias)", "Vc", "onoise_spectrum", "jitter_bias.txt"),
+                           noise_run(1, "v(lone_x)", "Ilone_x", "onoise_spectrum inoise_spectrum",
+                                     "jitter_lone_xhigh.txt"),
+                           noise_run(2, "v(lone_h)", "Ilone_h", "onoise_spectrum inoise_spectrum",
+                                     "jitter_lone_high.txt")});
+    run_deck(corner, "jitter_bias", deck.str(), {"enable_noisy_r"});
+
+    double ratios[2];
+    const char* tables[2] = {"jitter_lone_xhigh.txt", "jitter_lone_high.txt"};
+    for (int k = 0; k < 2; ++k) {
+        const std::string path = corner.folder + "/" + tables[k];
+        try {
+            ratios[k] = lone_resistor_noise(Table::read(path), corner.temp + 273.15);
+        } catch (const MeasureError& error) {
+            throw MeasureError(path + ": " + error.what());
+        }
+    }
+    BiasNoise result;
+    result.voltage = read_noise_density(corner.folder + "/jitter_bias.txt", frequency);
+    char line[160];
+    std::snprintf(line, sizeof line,
+                  "jitter: lone res_xhigh_po and res_high_po give %.4f and %.4f of 4kT R in the bias .noise run",
+                  ratios[0], ratios[1]);
+    result.log = line;
+    return result;
 }
 
 // ---------------------------------------------------------------------------
@@ -1032,7 +1091,9 @@ JitterRuns run_jitter_decks(const Corner& corner, int band, double vctrl, int co
     auto others = std::async(std::launch::async, [&] {
         PriorityScope inner(Priority::normal);
         const std::vector<double> grid = noise_grid();
-        result.ring.bias_voltage = bias_noise(corner, band, vctrl, grid);
+        BiasNoise bias = bias_noise(corner, band, vctrl, grid);
+        result.ring.bias_voltage = bias.voltage;
+        result.bias_log = bias.log;
         PumpNoise pump = pump_noise(corner, vctrl, code, grid);
         result.pump_on = pump.on;
         result.pump_off = pump.off;
@@ -1058,7 +1119,7 @@ JitterEstimate combine_jitter(const Corner& corner, const LoopPoint& point, cons
     if (std::fabs(runs.carrier / estimate.carrier - 1) > 1e-9)
         throw MeasureError("jitter decks were run for another carrier");
     const RingNoise& ring = runs.ring;
-    std::printf("%s\n", runs.log.c_str());
+    std::printf("%s\n%s\n", runs.log.c_str(), runs.bias_log.c_str());
     std::printf("jitter: stage .noise on ring_stage of the schematic %s/spice/ring.spice, held at points of "
                 "the ring in %s\n", corner.root.c_str(), corner.netlist.c_str());
     std::printf("jitter: ring %.2f MHz alone, band %d, vctrl %.4f V, %.3g Hz/V on the tails' gate\n",
@@ -1192,7 +1253,7 @@ FreeRingNoise free_ring_noise(const Corner& corner, int band, double vctrl, doub
     RingNoise ring;
     auto bias = std::async(std::launch::async, [&, priority = thread_priority()] {
         PriorityScope scope(priority);
-        return bias_noise(corner, band, vctrl, noise_grid());
+        return bias_noise(corner, band, vctrl, noise_grid()).voltage;
     });
     RingRuns runs = ring_runs(corner, band, vctrl, carrier);
     stage_noise(corner, runs, ring.frequency);

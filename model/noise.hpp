@@ -119,6 +119,14 @@ std::vector<double> read_noise_density(const std::string& path,
                                        const std::vector<double>& frequency,
                                        const std::string& column = "onoise_spectrum");
 
+// Thermal noise of a lone resistor against 4kT R, from a .noise run that
+// drives it by a current source and writes onoise_spectrum (V) and
+// inoise_spectrum (A). Their product is 4kT whatever the resistance. The
+// ratio is their mean over the points up to 1 MHz, under the resistor's own
+// poles. A ratio more than 3% from one, a missing column, a value not above
+// zero or no point in range throws.
+double lone_resistor_noise(const Table& table, double temperature);
+
 // Time-averaged baseband density of noise passed only while a pulse train
 // of the given duty and rate is high (or, with passed_high false, low): the
 // sum over harmonics k of |g_k|^2 S(|f - k rate|), g_k the pulse's Fourier
@@ -209,6 +217,7 @@ struct JitterRuns {
     RingNoise ring;
     std::vector<double> pump_on, pump_off;    // A^2/Hz into cp_out
     std::string log;                          // the free ring against its pilot
+    std::string bias_log;                     // the bias run's lone resistors
 };
 JitterRuns run_jitter_decks(const Corner& corner, int band, double vctrl, int code, double carrier);
 

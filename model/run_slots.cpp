@@ -85,12 +85,13 @@ int Slots::queued() const
 // ============================================================================
 // ngspice runs of the model bench
 // ============================================================================
-void run_deck(const Corner& corner, const std::string& name, const std::string& text)
+void run_deck(const Corner& corner, const std::string& name, const std::string& text,
+              const std::vector<std::string>& variables)
 {
     if (holding_slot)
-        run_ngspice(corner, name, text);
+        run_ngspice(corner, name, text, variables);
     else
-        bench_slots().run(current_priority, [&] { run_ngspice(corner, name, text); });
+        bench_slots().run(current_priority, [&] { run_ngspice(corner, name, text, variables); });
 }
 
 void run_in_slot(Priority priority, const std::function<void()>& chain)

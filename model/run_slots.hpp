@@ -65,7 +65,8 @@ constexpr int filler_slots  = 1;
 
 // run_ngspice in the bench's one pool, at the calling thread's priority.
 // Inside run_in_slot it runs in the slot held there.
-void run_deck(const Corner& corner, const std::string& name, const std::string& text);
+void run_deck(const Corner& corner, const std::string& name, const std::string& text,
+              const std::vector<std::string>& variables = {});
 
 // Holds one slot of the pool over a chain of runs, so that no other job
 // takes it between them.

@@ -75,7 +75,8 @@ Corner Corner::from_environment()
     return corner;
 }
 
-void run_ngspice(const Corner& corner, const std::string& name, const std::string& text)
+void run_ngspice(const Corner& corner, const std::string& name, const std::string& text,
+                 const std::vector<std::string>& variables)
 {
     std::string deck = corner.folder + "/" + name + ".sp";
     std::string log = corner.folder + "/" + name + ".log";
@@ -84,7 +85,10 @@ void run_ngspice(const Corner& corner, const std::string& name, const std::strin
         if (!(file << text))
             throw MeasureError("cannot write " + deck);
     }
-    std::string command = "cd '" + corner.folder + "' && ngspice -b '" + deck + "' > '" + log + "' 2>&1";
+    std::string command = "cd '" + corner.folder + "' && ngspice -b";
+    for (const auto& variable : variables)
+        command += " -D '" + variable + "'";
+    command += " '" + deck + "' > '" + log + "' 2>&1";
     int status = std::system(command.c_str());
     if (status != 0)
         throw MeasureError("ngspice failed on " + deck + " (status " + std::to_string(status) + "), see " + log);

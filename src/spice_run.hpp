@@ -41,8 +41,10 @@ NodeVoltages operating_point_nodes(const Table& table,
                                    const std::set<std::string>& skip);
 
 // Writes text to folder/name and runs ngspice -b on it with its log beside
-// it. A non-zero exit, a missing log or a simulator error line throws.
-void run_ngspice(const Corner& corner, const std::string& name, const std::string& text);
+// it. Each of variables is set (-D) before the deck is read. A non-zero
+// exit, a missing log or a simulator error line throws.
+void run_ngspice(const Corner& corner, const std::string& name, const std::string& text,
+                 const std::vector<std::string>& variables = {});
 
 std::string standard_cell_spice();
 

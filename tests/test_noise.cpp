@@ -130,6 +130,24 @@ RingNoise flat_ring(double white, double flicker_at_1mhz, double sum_factor)
     return ring;
 }
 
+// .noise table of a resistor driven by a current source: onoise and inoise
+// as ngspice writes them, with the given share of its 4kT R and a pole at
+// 200 MHz.
+Table lone_resistor_table(double resistance, double temperature, double share)
+{
+    const double boltzmann = 1.380649e-23;
+    std::string text = "frequency onoise_spectrum inoise_spectrum\n";
+    for (double f : decade_grid(1e4, 1e9, 10)) {
+        double roll_off = 1 / std::sqrt(1 + std::pow(f / 200e6, 2));
+        double output = std::sqrt(share * 4 * boltzmann * temperature * resistance) * roll_off;
+        double input = output / (resistance * roll_off);
+        char line[96];
+        std::snprintf(line, sizeof line, "%.6e %.6e %.6e\n", f, output, input);
+        text += line;
+    }
+    return Table::parse(text, "lone resistor");
+}
+
 std::string case_file(const std::string& name)
 {
     return std::string(SCUCLK_TEST_CASES) + "/" + name;
@@ -453,6 +471,36 @@ const std::map<std::string, std::function<void()>> cases = {
                       "other frequency grid");
         expect_throws([] { read_noise_density(case_file("noise_negative.txt"), {1e4, 1e5, 1e6}); },
                       "negative density");
+    }},
+    {"lone_resistor_known", [] {
+        expect_near(lone_resistor_noise(lone_resistor_table(400e3, 298.15, 1), 298.15), 1, 1e-4,
+                    "400 kohm at 25 C");
+        expect_near(lone_resistor_noise(lone_resistor_table(8e3, 233.15, 1.02), 233.15), 1.02, 1e-4,
+                    "8 kohm at -40 C, 2% high");
+    }},
+    {"lone_resistor_noiseless", [] {
+        // a body without its noise leaves the heads' 220 ohm of 400 kohm
+        expect_throws([] { lone_resistor_noise(lone_resistor_table(400e3, 298.15, 220 / 400e3), 298.15); },
+                      "noiseless body");
+        expect_throws([] { lone_resistor_noise(lone_resistor_table(400e3, 298.15, 2), 298.15); },
+                      "twice 4kT R");
+        expect_throws([] { lone_resistor_noise(lone_resistor_table(400e3, 298.15, 0.5), 298.15); },
+                      "half 4kT R");
+        expect_throws([] { lone_resistor_noise(lone_resistor_table(400e3, 398.15, 1), 298.15); },
+                      "run at 125 C judged at 25 C");
+    }},
+    {"lone_resistor_garbled", [] {
+        expect_throws([] { lone_resistor_noise(Table::parse("frequency onoise_spectrum\n1e4 8e-8\n", "one column"),
+                                               300); },
+                      "no inoise column");
+        expect_throws([] {
+            lone_resistor_noise(Table::parse("frequency onoise_spectrum inoise_spectrum\n1e4 8e-8 0\n", "zero"), 300);
+        }, "zero input noise");
+        expect_throws([] {
+            lone_resistor_noise(Table::parse("frequency onoise_spectrum inoise_spectrum\n2e6 8e-8 2e-13\n", "high"),
+                                300);
+        }, "no point up to 1 MHz");
+        expect_throws([] { lone_resistor_noise(lone_resistor_table(400e3, 300, 1), 0); }, "no temperature");
     }},
     {"receiver_trip_known", [] {
         expect_near(receiver_trip("coarse = 0.7823\ntrip = 0.7821\n", 0.02), 0.7821, 1e-12, "fine trip");
