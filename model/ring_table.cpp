@@ -155,8 +155,16 @@ std::vector<RingPoint*> run_group(const Corner& corner, double temp, const std::
             if (dynamic_cast<const UnsettledError*>(&error)) {
                 point.stretch *= 2;
             } else {
-                point.estimate /= 2;
-                measured.erase(&point);
+                // A ring well under its estimate ends its run before enough
+                // settled edges, and half the estimate would coarsen the next
+                // run's step below the rerun limit (band 4 of the schematic
+                // ring at tt, 20% under the estimate from band 3).
+                auto edges = crossings(table.time(), feedback, point.supply / 2, Edge::rising);
+                point.estimate = rerun_estimate(edges, point.estimate);
+                if (edges.size() >= 3)
+                    measured.insert(&point);
+                else
+                    measured.erase(&point);
             }
             again.push_back(&point);
             continue;
@@ -339,6 +347,16 @@ void fill_pushing(RingTable& other, const RingTable& own)
     const double ratio = share(other, pushing_band) / share(own, pushing_band);
     for (int band = 0; band < 8; ++band)
         other.pushing[band] = ratio * share(own, band) * other.band[band].at(tap_mid_share * other.vdd);
+}
+
+double rerun_estimate(const std::vector<double>& edges, double estimate)
+{
+    for (std::size_t k = 1; k < edges.size(); ++k)
+        if (!(edges[k] > edges[k - 1]))
+            throw MeasureError("ring edges do not rise at edge " + std::to_string(k));
+    if (edges.size() < 3)
+        return estimate / 2;
+    return 2 / (edges.back() - edges[edges.size() - 3]);
 }
 
 double point_frequency(const std::string& path, double threshold, double settle, int cycles)

@@ -98,6 +98,12 @@ struct UnsettledError : MeasureError {
 double settled_frequency(const std::vector<double>& time, const std::vector<double>& value,
                          double threshold, double settle, int cycles, double tolerance = 0.01);
 
+// Estimate for the rerun of a point whose run ended with too few settled
+// edges: the frequency over its last two periods, or half the old estimate
+// when the run has fewer than three rising edges. Edges that do not rise
+// throw.
+double rerun_estimate(const std::vector<double>& edges, double estimate);
+
 // Frequency of column v(fb) of one point's simulator table.
 double point_frequency(const std::string& path, double threshold, double settle, int cycles);
 

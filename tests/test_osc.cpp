@@ -94,6 +94,14 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([&] { settled_frequency(table.time(), table.column("v(fb)"), 0.9, 1e-9, 8); },
                       "three cycles for eight");
     }},
+    {"rerun_estimate", [] {
+        // a start-up that slows to 1.2 ns periods: the last two set the estimate
+        std::vector<double> edges = {0.5e-9, 1.2e-9, 2.2e-9, 3.4e-9, 4.6e-9};
+        expect_near(rerun_estimate(edges, 981e6) / (1 / 1.2e-9), 1, 1e-9, "last two periods");
+        expect_near(rerun_estimate({0.5e-9, 1.2e-9}, 981e6), 490.5e6, 1, "two edges halve the estimate");
+        expect_near(rerun_estimate({}, 981e6), 490.5e6, 1, "no edge halves the estimate");
+        expect_throws([] { rerun_estimate({0.5e-9, 2.2e-9, 1.2e-9}, 981e6); }, "edges out of order");
+    }},
     {"overlap_known", [] {
         // bands step by 1.2 and span 1.5: overlap (1.5 - 1.2) / (1.5 - 1) = 60%
         RingTable table = even_table(1.2, 1.5);
