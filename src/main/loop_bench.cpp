@@ -366,7 +366,9 @@ std::string loop_deck(const Corner& corner, const Setting& setting, int band, co
          << "Cwout  clk_out 0 50f\n\n"
          << preset_lines(point)
          << ".ic v(xpll.xcore.xosc.ring_p)={vdd} v(xpll.xcore.xosc.ring_n)={vdd-0.6}\n"
-         << ".option method=trap klu\n"
+         // No KLU here: at ff it stopped on "timestep too small" at a code
+         // driver's branch where the default solver runs through.
+         << ".option method=trap\n"
          << ".save " << loop_columns << "\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
          << "tran 5p " << stop << " 0 " << max_time_step << " uic\n"
@@ -943,7 +945,7 @@ std::string settling_deck(const Corner& corner, const Preset& preset, const Beha
          << ".model drive dac_bridge(out_low=0 out_high=" << corner.vdd << " t_rise=50p t_fall=50p)\n\n"
          << ".ic v(vctrl)=" << preset.control << " v(c1_top)=" << preset.control
          << " v(cp_out)=" << preset.control << "\n"
-         << ".option method=trap klu\n"
+         << ".option method=trap\n"
          << ".save v(ref) v(fb) v(clk_out) v(vctrl) v(c1_top)\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
          << "tran 5p " << stop << " 0 " << settling_time_step << "\n"
