@@ -1521,9 +1521,14 @@ on the main one, with the same figures as the run of 55cef72, and each
 bench's longest run under a third of its time-out. The code is that of
 55cef72 in every run except the model's drift cases, which share one step
 from dcf6117 on and give the same results on the saved parameters of every
-corner, and the number of bench runs at once. All four took more than
-1.5 CPU-hours, because the machine ran slower (``doc/failures.rst`` 11.9), so
-CI's processor time stands in ``signoff/pending`` (ci_cost).
+corner, and the number of bench runs at once. The first four took more than
+1.5 CPU-hours, because the machine ran slower (``doc/failures.rst`` 11.9).
+From 6b5a63d on, the transient decks other than the closed loop solve with
+KLU and the decks that kept every node keep only those their checks read
+(``doc/failures.rst`` 11.10). Its run gave the same figures to the last
+printed digit but one (phase margin 57.413° against 57.411° at ss), and took
+1092 s (18 minutes) wall and 4993 s (1.39 CPU-hours) of user time, inside the
+30 minutes and 1.5 CPU-hours that CI is held to, with 407 s of margin.
 
 .. list-table::
    :header-rows: 1
@@ -1554,6 +1559,11 @@ CI's processor time stands in ``signoff/pending`` (ci_cost).
      - 1296 s
      - 6179 s
      - 1.72
+   * - 6b5a63d
+     - 4
+     - 1092 s
+     - 4993 s
+     - 1.39
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
@@ -1561,10 +1571,10 @@ time, and three eighths bought none (run of e68d0ce). The processor time of each
 listed below. The command benches print their own processor time with that of
 their simulations, and those figures are from the CI run. The deck benches
 cannot print theirs, so pump, park and ring were run alone with ``signoff
-sim`` on the commits named, timed with ``/usr/bin/time``. The pump bench has
-gained the ten devices of the wider tap select since. The
-longest run is the span from a run folder's creation to its last file in the
-CI run, against the bench's time-out.
+sim`` on the commits named, timed with ``/usr/bin/time``, before the change
+of solver. The pump bench has gained the ten devices of the wider tap select
+since. The longest run is the span from a run folder's creation to its last
+file in the CI run of 6b5a63d, against the bench's time-out.
 
 .. list-table::
    :header-rows: 1
@@ -1577,18 +1587,18 @@ CI run, against the bench's time-out.
      - Time-out
    * - model
      - 3
-     - 1508 s (CI)
-     - 248 s (ff)
+     - 1454 s (CI)
+     - 251 s (ff)
      - 1200 s
    * - loop
      - 3
-     - 1104 s (CI)
-     - 285 s (tt)
+     - 1215 s (CI)
+     - 338 s (tt)
      - 2400 s
    * - divider
      - 6
-     - 856 s (CI)
-     - 130 s (ss, -40 °C)
+     - 754 s (CI)
+     - 118 s (ss, -40 °C)
      - 900 s
    * - pump
      - 30 samples
@@ -1598,32 +1608,32 @@ CI run, against the bench's time-out.
    * - ring (drawn ring's configuration)
      - 6
      - 307 s (alone, 8c9525a)
-     - 71 s (ss, -40 °C)
+     - 45 s (tt, -40 °C)
      - 600 s
    * - flow
      - 1
-     - 319 s (CI)
-     - 229 s
+     - 319 s (CI of 55cef72)
+     - 237 s
      - 1800 s
    * - osc
      - 6
-     - 277 s (CI)
-     - 33 s (ff, -40 °C)
+     - 242 s (CI)
+     - 31 s (ff, -40 °C)
      - 1200 s
    * - postdiv
      - 3
-     - 162 s (CI)
-     - 60 s (ff)
+     - 186 s (CI)
+     - 75 s (ff)
      - 900 s
    * - logic
      - 1
-     - 19 s (CI)
-     - 18 s
+     - 19 s (CI of 55cef72)
+     - 25 s
      - 600 s
    * - park
      - 3
      - 33 s (alone, bd86b0d)
-     - 8 s (tt)
+     - 11 s (tt)
      - 300 s
 
 The rest of the run's time went into the build, the planted faults (the park

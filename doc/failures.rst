@@ -1016,8 +1016,22 @@ processor time, so sign-off went back to half the cores. The band choice
 itself added about 60 CPU-seconds (the park bench's two moves, the logic
 bench's cases and the model's combined drift case). At this machine's
 middling speed CI needs about 5300 CPU-seconds against the 5400 of
-1.5 CPU-hours, and the last three runs passed it. No further cut was made in
-this round, and the case stands in ``signoff/pending`` (ci_cost).
+1.5 CPU-hours, and the last three runs passed it. A fifth run (7628c65) took 6179.
+The cut of entry 11.10 brought the run of 6b5a63d to 4993 CPU-seconds.
+
+11.10 KLU on the closed loop
+----------------------------
+
+Every transient deck was given ``.option klu`` and the decks that kept every
+node a ``.save`` of the nodes they read. Alone at tt each bench gave the same
+figures, and a ring-table deck took a fifth less processor time, the
+divider's slowest count a fifth less and the closed loop's ten cycles 9%
+less. In the CI run of 834a3f9 (4429 CPU-seconds) the ten transistor cycles
+at ff stopped on "timestep too small" at the branch of a pump-code driver,
+where the default solver runs through, so the loop bench gave no value there.
+The closed-loop decks went back to the default solver, and the run of
+6b5a63d passed in 4993 CPU-seconds. KLU also breaks ``.noise``, so the noise
+decks keep the default too.
 
 12. Band choice
 ===============

@@ -31,7 +31,9 @@ the main configuration now ends `SIGNOFF OPEN` (not signed off). Every
 bench's longest run under that run's load stayed under a third of its
 time-out. Four later runs of the same code gave the same figures but took
 5605 to 6179 CPU-seconds, over the 1.5 CPU-hours that CI is held to, because
-the machine ran slower (datasheet section 8, `signoff/pending` ci_cost). The table is written by
+the machine ran slower. With the transient decks solved by KLU, the run of
+6b5a63d gave the same figures in 18 minutes and 4993 CPU-seconds (1.39
+CPU-hours), inside the budget (datasheet section 8). The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
