@@ -29,7 +29,7 @@ set_load 0.010 [all_outputs]
 set_input_delay  -clock clk_ref -max 4.0 $bus_inputs
 set_input_delay  -clock clk_ref -min 0.5 $bus_inputs
 set status_output [get_ports lock]
-set block_outputs [get_ports {prdata[*] en band[*] icp[*] park tap[*] ndiv[*] sel1 sel2 sel4}]
+set block_outputs [get_ports {prdata[*] en fstart band[*] icp[*] park tap[*] ndiv[*] sel1 sel2 sel4}]
 set_output_delay -clock clk_ref -max 4.0 $block_outputs
 set_output_delay -clock clk_ref -max 1.0 $status_output
 set_output_delay -clock clk_ref -min 0.0 [all_outputs]

@@ -28,6 +28,7 @@ module scuclk_sequencer #(
   input  logic       lock_timeout_hit,
 
   output logic       en,
+  output logic       fstart,
   output logic       park,
   output logic [2:0] tap,
   output logic [2:0] band,
@@ -285,11 +286,13 @@ module scuclk_sequencer #(
       end
     end
 
-    // Reference lost, seen once the reference is back
+    // Reference lost, seen once the reference is back. A loss during the
+    // start-up restarts it instead, since WAIT_REF would begin the band
+    // search before the start-up had run its count.
     if (state != IDLE && ref_lost && !ref_lost_ack) begin
       ref_lost_event_next = 1'b1;
       timer_next          = '0;
-      state_next          = WAIT_REF;
+      state_next          = (state == STARTUP) ? STARTUP : WAIT_REF;
     end
 
     // Enable
@@ -341,6 +344,7 @@ module scuclk_sequencer #(
       ref_lost_event <= 1'b0;
       ref_lost_ack   <= 1'b0;
       en             <= 1'b0;
+      fstart         <= 1'b1;
       park           <= 1'b1;
       tap            <= TAP_MID;
       run            <= 1'b0;
@@ -363,6 +367,7 @@ module scuclk_sequencer #(
       ref_lost_event <= ref_lost_event_next;
       ref_lost_ack   <= ref_lost;
       en             <= (state_next != IDLE);
+      fstart         <= (state_next == IDLE || state_next == STARTUP);
       park           <= (state_next != TRACK);
       tap            <= tap_next;
       run            <= (state_next == TRACK);

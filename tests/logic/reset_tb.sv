@@ -51,6 +51,7 @@ module reset_tb;
   // ==========================================================================
   for (genvar c = 0; c < CASES; c++) begin : dut
     logic [7:0] prdata;
+    logic       fstart;
     logic [2:0] band;
     logic [3:0] icp;
     logic       park;
@@ -64,10 +65,10 @@ module reset_tb;
     scuclk_ctrl ctrl (
       .clk_ref, .rst_n, .fb(fb[c]),
       .psel, .penable, .pwrite, .paddr, .pwdata,
-      .prdata, .en(en[c]), .band, .icp, .park, .tap, .ndiv,
+      .prdata, .en(en[c]), .fstart, .band, .icp, .park, .tap, .ndiv,
       .sel1, .sel2, .sel4, .lock);
 
-    assign outputs[c] = {prdata, en[c], band, icp, park, tap, ndiv, sel1, sel2, sel4, lock};
+    assign outputs[c] = {prdata, en[c], fstart, band, icp, park, tap, ndiv, sel1, sel2, sel4, lock};
   end
 
   // ==========================================================================

@@ -20,6 +20,7 @@ module sequence_tb;
   logic [7:0] pwdata  = 8'd0;
   logic [7:0] prdata;
   logic       en;
+  logic       fstart;
   logic [2:0] band;
   logic [3:0] icp;
   logic       park;
@@ -141,6 +142,18 @@ module sequence_tb;
   always @(negedge lock)
     lock_falls++;
 
+  // Reference cycles with the filter bypass closed and open
+  int bypass_closed = 0;
+  int bypass_open   = 0;
+
+  always @(negedge clk_ref)
+    if (rst_n === 1'b1) begin
+      if (fstart === 1'b1)
+        bypass_closed++;
+      else
+        bypass_open++;
+    end
+
   int invariant_failures = 0;
 
   always @(negedge clk_ref) begin
@@ -152,10 +165,12 @@ module sequence_tb;
       // Reduction XOR is unknown when any bit is; $isunknown of this
       // concatenation read 1 in Icarus 13 with every bit known.
       else if (tap === 3'b011 || tap === 3'b101 || tap === 3'b111 ||
-               (^{prdata, en, band, icp, park, tap, ndiv, lock}) === 1'bx)
+               (^{prdata, en, fstart, band, icp, park, tap, ndiv, lock}) === 1'bx)
         broken = "unknown output or tap code";
       else if (!en && (!park || tap !== 3'b001))
         broken = "off but not parked at mid";
+      else if (!en && !fstart)
+        broken = "off with the filter bypass open";
       else if (lock && park)
         broken = "lock while parked";
     end
@@ -185,6 +200,7 @@ module sequence_tb;
     #(7.3);
     rst_n = 1'b0;
     #(53.0);
+    expect_true(fstart === 1'b1, "filter bypass closed in reset");
     rst_n = 1'b1;
     repeat (5) @(posedge clk_ref);
   endtask
@@ -208,6 +224,22 @@ module sequence_tb;
     end
   endtask
 
+  // Reference edges from now to the fall of fstart, read 1 ns after each
+  // edge. Reads limit + 1 when it has not fallen by then and 0 when it was
+  // not high to begin with.
+  task automatic edges_to_bypass_open(input int limit, output int edges);
+    edges = 0;
+    if (fstart !== 1'b1)
+      return;
+    while (edges <= limit) begin
+      @(posedge clk_ref);
+      #(1.0);
+      edges++;
+      if (fstart !== 1'b1)
+        return;
+    end
+  endtask
+
   task automatic expect_status(input logic [7:0] mask, input logic [7:0] value, input string what);
     logic [7:0] status;
     read(STATUS, status);
@@ -224,6 +256,9 @@ module sequence_tb;
     logic       locked;
     logic [7:0] value;
     int         falls;
+    int         edges;
+    int         closed;
+    int         opened;
 
     $timeformat(-9, 1, " ns", 0);
 
@@ -460,6 +495,90 @@ module sequence_tb;
     wait_lock(1500, locked);
     expect_true(locked, "lock after the reference returned");
     expect_status(8'h12, 8'h10, "reference lost, no lock lost");
+    end_case();
+
+    // Filter bypass: closed through the start-up, opened on the first
+    // settling of the band search, 100 edges after the enable, and kept open
+    // through every later step until the loop is disabled.
+    begin_case("filter_bypass");
+    expect_true(fstart === 1'b1 && !en, "bypass closed out of reset");
+    enable_loop();
+    edges_to_bypass_open(400, edges);
+    $display("  bypass opened %0d edges after the enable", edges);
+    expect_true(edges == 100 && fstart === 1'b0, "bypass opened 100 edges after the enable");
+    expect_true(ctrl.sequencer.state == 3'd2 && ctrl.sequencer.step == 3'd0, "first settling of the band search");
+    closed = bypass_closed;
+    wait_lock(1500, locked);
+    expect_true(locked, "lock after the band search and trim");
+    write(CTRL, 8'h03);
+    expect_true(!lock, "lock cleared by recalibrate");
+    wait_lock(1500, locked);
+    expect_true(locked, "relock after recalibrate");
+    write(NDIV, 8'd15);
+    expect_true(!lock, "lock cleared by the new N");
+    wait_lock(1500, locked);
+    expect_true(locked, "relock at N = 15");
+    ref_running = 1'b0;
+    #(3000.0);
+    ref_running = 1'b1;
+    wait_lock(1500, locked);
+    expect_true(locked, "relock after the reference returned");
+    expect_status(8'h10, 8'h10, "reference lost");
+    $display("  bypass closed for %0d reference cycles between the first settling and the disable", bypass_closed - closed);
+    expect_true(bypass_closed == closed, "bypass open from the first settling to the disable");
+    write(CTRL, 8'h00);
+    #(1.0);
+    expect_true(fstart === 1'b1 && !en, "bypass closed by the disable");
+    closed = bypass_closed;
+    opened = bypass_open;
+    repeat (50) @(posedge clk_ref);
+    #(REF_HALF + 1.0);
+    expect_true(bypass_closed - closed == 50 && bypass_open == opened, "bypass closed while off");
+    enable_loop();
+    edges_to_bypass_open(400, edges);
+    expect_true(edges == 100, "bypass opened 100 edges after the second enable");
+    end_case();
+
+    // Reference lost 40 edges into the start-up. The loss flag reaches the
+    // sequencer through two flip-flops, so the start-up restarts two edges
+    // after the reference's first edge back, runs its whole 100 cycles, and
+    // the bypass opens 102 edges after that first edge.
+    begin_case("reference_lost_startup");
+    enable_loop();
+    opened = bypass_open;
+    repeat (40) @(posedge clk_ref);
+    ref_running = 1'b0;
+    #(3000.0);
+    ref_running = 1'b1;
+    expect_true(bypass_open == opened && fstart === 1'b1, "bypass closed up to the loss");
+    @(posedge clk_ref);
+    #(1.0);
+    expect_true(fstart === 1'b1, "bypass closed on the first edge back");
+    edges_to_bypass_open(400, edges);
+    $display("  bypass opened %0d edges after the reference's first edge back", edges);
+    expect_true(edges == 102, "bypass opened 102 edges after the first edge back");
+    expect_true(ctrl.sequencer.state == 3'd2 && ctrl.sequencer.step == 3'd0, "first settling of the band search");
+    wait_lock(1500, locked);
+    expect_true(locked, "lock after the start-up");
+    expect_status(8'h12, 8'h10, "reference lost, no lock lost");
+    end_case();
+
+    // Enable toggled off and on within the start-up: the start-up begins
+    // again at the second write, with the bypass closed throughout.
+    begin_case("enable_toggle");
+    enable_loop();
+    opened = bypass_open;
+    repeat (30) @(posedge clk_ref);
+    write(CTRL, 8'h00);
+    expect_true(fstart === 1'b1 && !en, "bypass closed while off");
+    repeat (5) @(posedge clk_ref);
+    enable_loop();
+    expect_true(bypass_open == opened, "bypass closed through the toggle");
+    edges_to_bypass_open(400, edges);
+    $display("  bypass opened %0d edges after the second enable", edges);
+    expect_true(edges == 100, "bypass opened 100 edges after the second enable");
+    wait_lock(1500, locked);
+    expect_true(locked, "lock after the toggle");
     end_case();
 
     // Writes of every kind at random moments, then a clean start
