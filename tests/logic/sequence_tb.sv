@@ -126,6 +126,9 @@ module sequence_tb;
   // ==========================================================================
   localparam logic [3:0] CTRL = 0, NDIV = 1, POSTDIV = 2, BAND = 3, GAIN = 4, ICP = 5, STATUS = 6;
 
+  // Sequencer codes, read through the hierarchy
+  localparam logic [2:0] SETTLE = 3'd2, SEARCH_2 = 3'd0;
+
   int    failures = 0;
   int    case_failures;
   string case_name;
@@ -506,7 +509,7 @@ module sequence_tb;
     edges_to_bypass_open(400, edges);
     $display("  bypass opened %0d edges after the enable", edges);
     expect_true(edges == 100 && fstart === 1'b0, "bypass opened 100 edges after the enable");
-    expect_true(ctrl.sequencer.state == 3'd2 && ctrl.sequencer.step == 3'd0, "first settling of the band search");
+    expect_true(ctrl.sequencer.state == SETTLE && ctrl.sequencer.step == SEARCH_2, "first settling of the band search");
     closed = bypass_closed;
     wait_lock(1500, locked);
     expect_true(locked, "lock after the band search and trim");
@@ -557,7 +560,7 @@ module sequence_tb;
     edges_to_bypass_open(400, edges);
     $display("  bypass opened %0d edges after the reference's first edge back", edges);
     expect_true(edges == 102, "bypass opened 102 edges after the first edge back");
-    expect_true(ctrl.sequencer.state == 3'd2 && ctrl.sequencer.step == 3'd0, "first settling of the band search");
+    expect_true(ctrl.sequencer.state == SETTLE && ctrl.sequencer.step == SEARCH_2, "first settling of the band search");
     wait_lock(1500, locked);
     expect_true(locked, "lock after the start-up");
     expect_status(8'h12, 8'h10, "reference lost, no lock lost");
