@@ -87,9 +87,14 @@ echo "gain_code_mismatches = $mismatches"
 
 (cd "$work" && "$bench") > "$work/bench.log" 2>&1
 status=$?
-cat "$work/bench.log"
+grep -v '^failures = ' "$work/bench.log"
 [ $status -eq 0 ] || fail "scuclk_logic exited with status $status"
-[ -n "$(figure failures "$work/bench.log")" ] || fail "scuclk_logic printed no failures figure"
+bench_failures="$(figure failures "$work/bench.log")"
+[ -n "$bench_failures" ] || { cat "$work/bench.log" >&2; fail "scuclk_logic printed no failures figure"; }
+
+# The logic_bench row reads this one figure, so the directed cases are
+# counted in it with the loop bench's own.
+echo "failures = $((bench_failures + directed))"
 
 # ==============================================================================
 # Processor time
