@@ -33,7 +33,7 @@ module gain_code_tb;
       code_ok_expected = (raw >= 8 && raw <= 15);
       code_expected    = (raw < 8) ? 8 : (raw > 15) ? 15 : raw;
       lock_point       = 11.0 + real'(256 - low) / real'(delta) * 10.0;
-      window_expected  = (lock_point >= 8.0 - 1e-9) && (lock_point <= 24.0 + 1e-9);
+      window_expected  = (lock_point >= 8.0 - 1e-9) && (lock_point <= 22.5 + 1e-9);
     end else begin
       code_ok_expected = 1'b0;
       code_expected    = 15;

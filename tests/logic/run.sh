@@ -92,9 +92,9 @@ grep -v '^failures = ' "$work/bench.log"
 bench_failures="$(figure failures "$work/bench.log")"
 [ -n "$bench_failures" ] || { cat "$work/bench.log" >&2; fail "scuclk_logic printed no failures figure"; }
 
-# The logic_bench row reads this one figure, so the directed cases are
-# counted in it with the loop bench's own.
-echo "failures = $((bench_failures + directed))"
+# The logic_bench row reads this one figure, so the directed cases and the
+# gain code's mismatches are counted in it with the loop bench's own.
+echo "failures = $((bench_failures + directed + mismatches))"
 
 # ==============================================================================
 # Processor time
