@@ -18,7 +18,7 @@ NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66
 LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
 MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, LVTN, HVI, HVNTM, LVID = (93, 44), (94, 20), (125, 44), (75, 20), (125, 20), (81, 60)
-RPM, POLYRES = (86, 20), (66, 13)
+RPM, URPM, POLYRES = (86, 20), (79, 20), (66, 13)
 TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # ============================================================================
@@ -286,18 +286,18 @@ def tap_strip(d, cell, kind, x1, x2, y):
     d.box(cell, MET1, x1, y - 0.16, x2, y + 0.16)
 
 
-def mim(d, cell, x, y, width, length):
+def mim(d, cell, x, y, width, length, pitch=0.4):
     """cap_mim_m3_1 of width x length um, its met3 bottom plate 0.2 round the
-    capm; the top plate is met4 over a via3 array."""
+    capm; the top plate is met4 over a via3 array of the given pitch."""
     d.box(cell, MET3, x, y, x + width + 0.4, y + length + 0.4)
     d.box(cell, CAPM, x + 0.2, y + 0.2, x + width + 0.2, y + length + 0.2)
-    nx = int((width - 0.8) / 0.4 + 1e-6) + 1
-    ny = int((length - 0.8) / 0.4 + 1e-6) + 1
-    x0 = x + 0.2 + (width - (nx - 1) * 0.4 - 0.2) / 2
-    y0 = y + 0.2 + (length - (ny - 1) * 0.4 - 0.2) / 2
+    nx = int((width - 0.8) / pitch + 1e-6) + 1
+    ny = int((length - 0.8) / pitch + 1e-6) + 1
+    x0 = x + 0.2 + (width - (nx - 1) * pitch - 0.2) / 2
+    y0 = y + 0.2 + (length - (ny - 1) * pitch - 0.2) / 2
     for i in range(nx):
         for j in range(ny):
-            d.box(cell, VIA3, x0 + i * 0.4, y0 + j * 0.4, x0 + i * 0.4 + 0.2, y0 + j * 0.4 + 0.2)
+            d.box(cell, VIA3, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + 0.2, y0 + j * pitch + 0.2)
     d.box(cell, MET4, x + 0.4, y + 0.4, x + width, y + length)
 
 
@@ -314,17 +314,19 @@ def tap_column(d, cell, kind, x, y1, y2, rail=None):
     d.box(cell, MET1, x + 0.045, lo, x + 0.365, hi)
 
 
-def resistor(d, width, length):
-    """res_high_po cell, body along y from 0; its heads are on met1."""
-    key = ("res", width, length)
+def resistor(d, width, length, kind="high"):
+    """res_high_po or res_xhigh_po cell, body along y from 0; its heads are
+    on met1. The two differ only in the implant marker."""
+    key = ("res", kind, width, length)
     if key in d.cells:
         return d.cells[key]
-    cell = d.layout.create_cell(f"res_high_po_w{width:g}_l{length:g}".replace(".", "p"))
+    cell = d.layout.create_cell(f"res_{kind}_po_w{width:g}_l{length:g}".replace(".", "p"))
     half = width / 2
     top = length + 2 * HEAD
     d.box(cell, POLY, -half, 0, half, top)
     d.box(cell, POLYRES, -half, HEAD, half, top - HEAD)
-    d.box(cell, RPM, -half - 0.46, -0.2, half + 0.46, top + 0.2)
+    marker = {"high": RPM, "xhigh": URPM}[kind]
+    d.box(cell, marker, -half - 0.46, -0.2, half + 0.46, top + 0.2)
     d.box(cell, PSDM, -half - 0.325, -0.3, half + 0.325, top + 0.3)
     d.box(cell, NPC, -half - 0.095, -0.095, half + 0.095, top + 0.095)
 

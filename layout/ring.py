@@ -6,7 +6,9 @@
 # span between them. Each node climbs on metal 4 to its own column of seven
 # units, which stands straight over its half of the stage. The control part
 # (V-to-I, fixed part, tail reference and replica) is placed left of the
-# stages, and the band decoder, in kit logic cells, left of the bank.
+# stages, and the band decoder, in kit logic cells, left of the bank. The
+# fixed part's gate filter stands over the control part, away from the ring
+# nodes.
 
 import os
 import sys
@@ -332,7 +334,7 @@ CONTROL_NMOS = [
 ]
 CONTROL_PMOS = [
     ("XPPIN", "pfet_01v8_lvt", 8.0, 2.0, 1, "ib_ring", "vdd", "ib_ring"),
-    ("XPFIX", "pfet_01v8_lvt", 32.0, 2.0, 1, "ib_ring", "vdd", "fix"),
+    ("XPFIX", "pfet_01v8_lvt", 32.0, 2.0, 1, "ibf", "vdd", "fix"),
     ("XSFIX", "pfet_01v8", 4.0, 0.15, 1, "enb", "fix", "nbias"),
     "tap",
     ("XPVD", "pfet_01v8_lvt", 32.0, 1.0, 5, "vid", "vdd", "vid"),
@@ -353,9 +355,11 @@ def column_after(x, offset):
     return snap(offset * dev.COLUMN + count * dev.COLUMN)
 
 
-def draw_control(x0, ptap_y, reach):
+def draw_control(x0, ptap_y, reach, rising=()):
     """Control rows and channel from x0. `reach` gives the x that the track
-    of a net leaving the block must run to. Returns track y and the edges."""
+    of a net leaving the block must run to. The PMOS terminals of the nets in
+    `rising` get no track and are returned for the caller to take upward.
+    Returns track y, terminals and the edges."""
     stubs = []           # (net, x, y, side)
     taps = []            # (x, side)
     placed = []
@@ -403,7 +407,8 @@ def draw_control(x0, ptap_y, reach):
         device, info, x = item
         for key, net in zip("gsd", device[5:8]):
             px, py = info["points"][key]
-            pmos_points.append((net, x + px, py))
+            if net not in rising:
+                pmos_points.append((net, x + px, py))
     resistor_points = [("vis", resistor_x, resistor["points"]["b"][1]),
                        ("vir", resistor_x + dev.COLUMN, resistor["points"]["a"][1])]
 
@@ -440,6 +445,7 @@ def draw_control(x0, ptap_y, reach):
     for item in nmos_items:
         if item[0] != "tap":
             D.place(item[1], item[2], nmos_base)
+    raised = {net: [] for net in rising}
     for item in pmos_items:
         if item[0] == "tap":
             taps.append((item[1], "p"))
@@ -448,7 +454,10 @@ def draw_control(x0, ptap_y, reach):
         trans = D.place(info, x, pmos_base, mirrored=True)
         for key, net in zip("gsd", device[5:8]):
             point = trans * db.DPoint(*info["points"][key])
-            stubs.append((net, point.x, point.y, "p"))
+            if net in rising:
+                raised[net].append((point.x, point.y))
+            else:
+                stubs.append((net, point.x, point.y, "p"))
 
     # resistor standing right of the rows, heads brought up on stubs
     res_y = nmos_base
@@ -485,8 +494,9 @@ def draw_control(x0, ptap_y, reach):
             dev.tap_column(D, TOP, "ptap", x, nmos_base, nmos_top - 0.5, rail=ptap_y)
         else:
             dev.tap_column(D, TOP, "ntap", x, pmos_base - height(CONTROL_PMOS) + 0.5, pmos_base, rail=ntap_y)
+    pads_top = max(y for *_, y, side in stubs if side == "p") + 0.36
     return dict(track_y=track_y, right=right, ntap_y=ntap_y, top=ntap_y + 0.6,
-                channel=(channel_bottom, channel_top))
+                channel=(channel_bottom, channel_top), stubs=stubs, raised=raised, pads_top=pads_top)
 
 
 # ============================================================================
@@ -561,9 +571,10 @@ def track_via3(x, y):
     box(MET4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def draw_decoder(x0, y0, reach):
+def draw_decoder(x0, y0, reach, under=None):
     """Logic row with its rails at y0 and y0 + 2.72; `reach` gives the x that
-    the track of a net leaving the row must run to."""
+    the track of a net leaving the row must run to. A track that spans the
+    x range `under` drops to met2 across it."""
     pins = []
     x = x0
     for name, kind, nets in DECODER:
@@ -595,7 +606,15 @@ def draw_decoder(x0, y0, reach):
     channel = y0 + 2.96 + 0.6
     track_y = {net: channel + LOGIC_TRACK / 2 + index * LOGIC_PITCH for net, index in tracks.items()}
     for net, (lo, hi) in spans.items():
-        hwire(MET3, lo - 0.4, hi + 0.4, track_y[net], LOGIC_TRACK)
+        y = track_y[net]
+        if under and lo < under[0] and hi > under[1]:
+            hwire(MET3, lo - 0.4, under[0], y, LOGIC_TRACK)
+            hwire(MET2, under[0], under[1], y, LOGIC_TRACK)
+            hwire(MET3, under[1], hi + 0.4, y, LOGIC_TRACK)
+            for x in under:
+                track_stack(x, y)
+        else:
+            hwire(MET3, lo - 0.4, hi + 0.4, y, LOGIC_TRACK)
     for net, px, py in pins:
         pin_stack(px, py)
         vwire(MET2, px, py, track_y[net], 0.14)
@@ -604,12 +623,97 @@ def draw_decoder(x0, y0, reach):
     return dict(track_y=track_y, right=right, top=top, spans=spans)
 
 
+# ============================================================================
+# Filter of the fixed part
+# ============================================================================
+# The cap's bottom plate is vdd and shields its top plate (ibf, met4) from
+# the decoder's outputs, which pass under it on met2. The resistor runs from
+# the corner above the decoder to past the cap's far edge, under nothing but
+# the cap, and the bypass sits in that corner with its own substrate tap.
+FILTER_CAP  = 35.4                                # XCF, w = l
+FILTER_RES  = (0.35, 54.3)                        # XRF, res_xhigh_po
+BYPASS      = ("nfet_01v8_lvt", 0.42, 0.15, 1)    # XSF
+CAPM_SPACE  = 1.34                                # capm.11, to unrelated met3
+
+
+def draw_filter(control, decoder, under, vss_x, vss_y):
+    """Cap right of the decoder, bypass and resistor above it; returns the
+    fstart pin's y."""
+    # cap between the decoder's crossing vias, clear of the PMOS terminals
+    plate_x = snap(under[0] + 0.4 + CAPM_SPACE - 0.2 + 0.1)
+    plate_y = snap(control["pads_top"] + CAPM_SPACE - 0.2 + 0.1)
+    dev.mim(D, TOP, plate_x, plate_y, FILTER_CAP, FILTER_CAP, pitch=2.0)
+    plate_right = plate_x + FILTER_CAP + 0.4
+    top_left, top_right = plate_x + 0.4, plate_x + FILTER_CAP
+
+    # bottom plate down to the control's well tap, away from PMOS terminals
+    pmos_xs = [x for _, x, _, side in control["stubs"] if side == "p"]
+    x = plate_x + 1.0
+    while x < plate_right - 1.0:
+        if min(abs(x - p) for p in pmos_xs) > 1.0:
+            stack(x, control["ntap_y"], 1, 3)
+            vwire(MET3, x, control["ntap_y"], plate_y + 0.3, STUB)
+            x += 8.0
+        else:
+            x += 0.5
+
+    # ibf from XPFIX's gate up to the top plate's lower corner
+    (gate_x, gate_y), = control["raised"]["ibf"]
+    stack(gate_x, gate_y, 2, 4)
+    jog_y = plate_y - 0.3
+    join_x = top_left + 0.6
+    vwire(MET4, gate_x, gate_y - 0.2, jog_y + 0.2, 0.4)
+    hwire(MET4, gate_x - 0.2, join_x + 0.2, jog_y, 0.4)
+    vwire(MET4, join_x, jog_y - 0.2, plate_y + 1.0, 0.4)
+
+    # ib_ring climbs on met4 from XPPIN's gate
+    lane_x, lane_y = min((x, y) for net, x, y, side in control["stubs"] if net == "ib_ring" and side == "p")
+    stack(lane_x, lane_y, 3, 4)
+
+    # bypass and its tap, the tap's vss down to the decoder's ground rail
+    tap_x = vss_x - 0.205
+    base_y = snap(decoder["top"] + 2.2)
+    bypass = Placed(mos(*BYPASS, reach=(-1.0,)), tap_x - 1.3, base_y)
+    dev.tap_column(D, TOP, "ptap", tap_x, base_y - 0.1, base_y + 1.1)
+    stack(vss_x, base_y + 0.5, 1, 2)
+    vwire(MET2, vss_x, vss_y, base_y + 0.5, 0.3)
+    stack(vss_x, vss_y, 1, 2)
+
+    # fstart to the left edge, drain to the ib_ring lane, source to the top plate
+    fstart_x = bypass.x - 1.0
+    gate_via(bypass, fstart_x, upper=2)
+    hwire(MET2, -0.6, fstart_x + 0.2, bypass.gate_y, 0.4)
+    drain_x = bypass.xs("drains")[0]
+    hwire(MET2, lane_x - BAR / 2, drain_x + BAR / 2, bypass.drain_y, BAR)
+    stack(lane_x, bypass.drain_y, 2, 4)
+    source_x = bypass.xs("sources")[0]
+    stack(source_x, bypass.source_y, 2, 4)
+    hwire(MET4, source_x - 0.2, top_left + 1.0, bypass.source_y, 0.4)
+
+    # resistor, ib_ring head at the lane, ibf head past the cap
+    resistor = dev.resistor(D, *FILTER_RES, kind="xhigh")
+    head_a, head_b = resistor["points"]["a"][1], resistor["points"]["b"][1]
+    ibf_x = snap(plate_right + CAPM_SPACE - 0.2 + 0.27)
+    res_x, res_y = ibf_x + head_a, snap(base_y + 4.0)
+    D.place(resistor, res_x, res_y, rotated=True)
+    ring_x = res_x - head_b
+    stack(ibf_x, res_y, 1, 4)
+    hwire(MET4, top_right - 1.0, ibf_x + 0.2, res_y, 0.4)
+    stack(ring_x, res_y, 1, 4)
+    hwire(MET4, lane_x - 0.2, ring_x + 0.2, res_y, 0.4)
+    vwire(MET4, lane_x, lane_y, res_y + 0.2, 0.4)
+
+    D.label(MET4, (top_left + top_right) / 2, plate_y + FILTER_CAP / 2, "ibf")
+    return bypass.gate_y
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds"
 
     # control part at the left, stages right of it
     en_x, enb_x = -1.0, -1.8
-    control = draw_control(0.0, 0.0, {"nbias": None, "en": en_x, "enb": enb_x, "vctrl": -0.5, "ib_ring": -0.5})
+    control = draw_control(0.0, 0.0, {"nbias": None, "en": en_x, "enb": enb_x, "vctrl": -0.5, "ib_ring": -0.5},
+                           rising=("ibf",))
     ctrl_right = control["right"]
     core_x = snap(ctrl_right + 4.5)
     points = draw_core(core_x, 0.0)
@@ -645,7 +749,16 @@ def main():
     lane_x = {f"t{k + 1}": core_x - 2.4 - 0.8 * k for k in range(7)}
     reach = dict(lane_x)
     reach.update({"en": en_x, "enb": enb_x, "band0": -0.5, "band1": -0.5, "band2": -0.5})
-    decoder = draw_decoder(1.0, decoder_y, reach)
+
+    # the outputs' tracks cross under the filter cap between these vias
+    taps, x = [], 1.0
+    for _, kind, _ in DECODER:
+        if kind.startswith("tap"):
+            taps.append(x + LOGIC[kind]["width"] / 2)
+        x += LOGIC[kind]["width"]
+    under = (snap(x + 0.35), snap(min(lane_x.values()) - 1.05))
+    decoder = draw_decoder(1.0, decoder_y, reach, under)
+    fstart_y = draw_filter(control, decoder, under, taps[1], decoder_y)
     for k, y in enumerate(lines):
         net = f"t{k + 1}"
         x, ty = lane_x[net], decoder["track_y"][net]
@@ -672,6 +785,7 @@ def main():
     # ports and probe points
     for net in ("vctrl", "ib_ring"):
         D.label(MET2, -0.4, control["track_y"][net], net)
+    D.label(MET2, -0.4, fstart_y, "fstart")
     for net in ("en", "band0", "band1", "band2"):
         D.label(MET3, -0.4, decoder["track_y"][net], net)
     for net, y in points["track_y"].items():
