@@ -42,6 +42,10 @@ listed below. Control inputs are CMOS levels driven by the controller.
    * - en
      - in
      - enables the bias, and through it the whole loop
+   * - fstart
+     - in
+     - high shorts the resistor of the ring's fixed-part gate filter, so the
+       filter settles with the bias; low in operation
    * - band2..band0
      - in
      - oscillator band, 0 fastest, 7 slowest
@@ -66,8 +70,8 @@ listed below. Control inputs are CMOS levels driven by the controller.
      - 1.8 V supply and ground
 
 The controller ``scuclk_ctrl`` (``rtl/scuclk_ctrl.sv``) has the ports below.
-Its outputs en, band, icp, park, tap, ndiv and sel drive the analog ports of
-the same names.
+Its outputs en, fstart, band, icp, park, tap, ndiv and sel drive the analog
+ports of the same names.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +98,12 @@ the same names.
    * - en, band[2:0], icp[3:0], park, tap[2:0], ndiv[4:0], sel1, sel2, sel4
      - out
      - loop controls
+   * - fstart
+     - out
+     - ring filter bypass, from a flip-flop, 1 in reset: high in idle and
+       start-up, low from the first settling of the band search through
+       search, trim, tracking, reference waits and restarts, until the loop is
+       disabled
    * - lock
      - out
      - lock flag (STATUS bit 0), gated by the fb-domain reference-loss flag,
@@ -1123,7 +1133,8 @@ one included.
      - Cycles
      - Ends at
    * - start-up
-     - bias and ring enabled, parked at the mid tap, band 4
+     - bias and ring enabled, parked at the mid tap, band 4, the ring's
+       filter bypass closed
      - 100
      - 100
    * - band search
@@ -1150,7 +1161,10 @@ one included.
      - at least 1170
 
 Release therefore comes 20.8 µs after the write, and an ideal loop shows lock
-at 23.4 µs. A write of N or of the recalibrate bit skips the start-up and
+at 23.4 µs. The filter bypass opens with the move into the first search
+window's settling. A reference lost during the start-up restarts it with its
+full count, so the bypass stays closed until 100 cycles after the reference
+returns. A write of N or of the recalibrate bit skips the start-up and
 releases 942 cycles after the write. With the band override the search and
 the choice are skipped.
 
@@ -1665,7 +1679,12 @@ climbs on metal 4 to its own column of seven units, which stands over its
 half of the stage, with each unit's switch beside it in one finger. The
 control part (V-to-I, fixed part, tail reference and replica) is placed left
 of the stages, and the band decoder, in kit logic cells with their well taps,
-above it. Devices are drawn with few, tall fingers, with tap columns beside
+above it. The fixed part's 2.5 pF filter capacitor lies over the control part
+with its bottom plate on vdd, so that it shields the filter node, and the
+filter's resistor and bypass switch stand above the decoder, under no wire
+but that plate. Magic extracts the resistor as the kit's 0.35 µm xhigh_po
+model, 311 kΩ at tt where the schematic's generic model gives 400 kΩ, so the
+extracted filter corner lies near 200 kHz. Devices are drawn with few, tall fingers, with tap columns beside
 them, because every extracted finger is a device in every bench. The cells
 are listed below (extracted layout, ``signoff run signoff/scuclk_ring.toml``).
 
@@ -1678,9 +1697,9 @@ are listed below (extracted layout, ``signoff run signoff/scuclk_ring.toml``).
      - Area
      - Extracted devices
    * - ring
-     - 119.85 × 101.49 µm
-     - 12 164 µm²
-     - 165 MOS, 42 MIM, 1 resistor
+     - 119.85 × 114.39 µm
+     - 13 710 µm²
+     - 166 MOS, 43 MIM, 2 resistors
    * - bias
      - 79.30 × 19.92 µm
      - 1 580 µm²
@@ -1696,7 +1715,7 @@ The drawn ring is shown in ``doc/plots/ring_layout.png``, drawn by
 .. figure:: plots/ring_layout.png
    :width: 60%
 
-   Drawn ring (46.35 × 24.64 µm)
+   Drawn ring (119.85 × 114.39 µm)
 
 The routed controller is shown in ``doc/plots/controller_layout.png``, drawn
 by the same script from the final GDS of a single run of the bench ``flow``
