@@ -42,6 +42,10 @@ listed below. Control inputs are CMOS levels driven by the controller.
    * - en
      - in
      - enables the bias, and through it the whole loop
+   * - fstart
+     - in
+     - high shorts the resistor of the ring's fixed-part gate filter, so the
+       filter settles with the bias; low in operation
    * - band2..band0
      - in
      - oscillator band, 0 fastest, 7 slowest
@@ -66,8 +70,8 @@ listed below. Control inputs are CMOS levels driven by the controller.
      - 1.8 V supply and ground
 
 The controller ``scuclk_ctrl`` (``rtl/scuclk_ctrl.sv``) has the ports below.
-Its outputs en, band, icp, park, tap, ndiv and sel drive the analog ports of
-the same names.
+Its outputs en, fstart, band, icp, park, tap, ndiv and sel drive the analog
+ports of the same names.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +98,12 @@ the same names.
    * - en, band[2:0], icp[3:0], park, tap[2:0], ndiv[4:0], sel1, sel2, sel4
      - out
      - loop controls
+   * - fstart
+     - out
+     - ring filter bypass, from a flip-flop, 1 in reset: high in idle and
+       start-up, low from the first settling of the band search through
+       search, trim, tracking, reference waits and restarts, until the loop is
+       disabled
    * - lock
      - out
      - lock flag (STATUS bit 0), gated by the fb-domain reference-loss flag,
@@ -1123,7 +1133,8 @@ one included.
      - Cycles
      - Ends at
    * - start-up
-     - bias and ring enabled, parked at the mid tap, band 4
+     - bias and ring enabled, parked at the mid tap, band 4, the ring's
+       filter bypass closed
      - 100
      - 100
    * - band search
@@ -1150,7 +1161,10 @@ one included.
      - at least 1170
 
 Release therefore comes 20.8 µs after the write, and an ideal loop shows lock
-at 23.4 µs. A write of N or of the recalibrate bit skips the start-up and
+at 23.4 µs. The filter bypass opens with the move into the first search
+window's settling. A reference lost during the start-up restarts it with its
+full count, so the bypass stays closed until 100 cycles after the reference
+returns. A write of N or of the recalibrate bit skips the start-up and
 releases 942 cycles after the write. With the band override the search and
 the choice are skipped.
 
@@ -1521,9 +1535,14 @@ on the main one, with the same figures as the run of 55cef72, and each
 bench's longest run under a third of its time-out. The code is that of
 55cef72 in every run except the model's drift cases, which share one step
 from dcf6117 on and give the same results on the saved parameters of every
-corner, and the number of bench runs at once. All four took more than
-1.5 CPU-hours, because the machine ran slower (``doc/failures.rst`` 11.9), so
-CI's processor time stands in ``signoff/pending`` (ci_cost).
+corner, and the number of bench runs at once. The first four took more than
+1.5 CPU-hours, because the machine ran slower (``doc/failures.rst`` 11.9).
+From 6b5a63d on, the transient decks other than the closed loop solve with
+KLU and the decks that kept every node keep only those their checks read
+(``doc/failures.rst`` 11.10). Its run gave the same figures to the last
+printed digit but one (phase margin 57.413° against 57.411° at ss), and took
+1092 s (18 minutes) wall and 4993 s (1.39 CPU-hours) of user time, inside the
+30 minutes and 1.5 CPU-hours that CI is held to, with 407 s of margin.
 
 .. list-table::
    :header-rows: 1
@@ -1554,6 +1573,11 @@ CI's processor time stands in ``signoff/pending`` (ci_cost).
      - 1296 s
      - 6179 s
      - 1.72
+   * - 6b5a63d
+     - 4
+     - 1092 s
+     - 4993 s
+     - 1.39
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
@@ -1561,10 +1585,10 @@ time, and three eighths bought none (run of e68d0ce). The processor time of each
 listed below. The command benches print their own processor time with that of
 their simulations, and those figures are from the CI run. The deck benches
 cannot print theirs, so pump, park and ring were run alone with ``signoff
-sim`` on the commits named, timed with ``/usr/bin/time``. The pump bench has
-gained the ten devices of the wider tap select since. The
-longest run is the span from a run folder's creation to its last file in the
-CI run, against the bench's time-out.
+sim`` on the commits named, timed with ``/usr/bin/time``, before the change
+of solver. The pump bench has gained the ten devices of the wider tap select
+since. The longest run is the span from a run folder's creation to its last
+file in the CI run of 6b5a63d, against the bench's time-out.
 
 .. list-table::
    :header-rows: 1
@@ -1577,18 +1601,18 @@ CI run, against the bench's time-out.
      - Time-out
    * - model
      - 3
-     - 1508 s (CI)
-     - 248 s (ff)
+     - 1454 s (CI)
+     - 251 s (ff)
      - 1200 s
    * - loop
      - 3
-     - 1104 s (CI)
-     - 285 s (tt)
+     - 1215 s (CI)
+     - 338 s (tt)
      - 2400 s
    * - divider
      - 6
-     - 856 s (CI)
-     - 130 s (ss, -40 °C)
+     - 754 s (CI)
+     - 118 s (ss, -40 °C)
      - 900 s
    * - pump
      - 30 samples
@@ -1598,32 +1622,32 @@ CI run, against the bench's time-out.
    * - ring (drawn ring's configuration)
      - 6
      - 307 s (alone, 8c9525a)
-     - 71 s (ss, -40 °C)
+     - 45 s (tt, -40 °C)
      - 600 s
    * - flow
      - 1
-     - 319 s (CI)
-     - 229 s
+     - 319 s (CI of 55cef72)
+     - 237 s
      - 1800 s
    * - osc
      - 6
-     - 277 s (CI)
-     - 33 s (ff, -40 °C)
+     - 242 s (CI)
+     - 31 s (ff, -40 °C)
      - 1200 s
    * - postdiv
      - 3
-     - 162 s (CI)
-     - 60 s (ff)
+     - 186 s (CI)
+     - 75 s (ff)
      - 900 s
    * - logic
      - 1
-     - 19 s (CI)
-     - 18 s
+     - 19 s (CI of 55cef72)
+     - 25 s
      - 600 s
    * - park
      - 3
      - 33 s (alone, bd86b0d)
-     - 8 s (tt)
+     - 11 s (tt)
      - 300 s
 
 The rest of the run's time went into the build, the planted faults (the park
@@ -1655,7 +1679,12 @@ climbs on metal 4 to its own column of seven units, which stands over its
 half of the stage, with each unit's switch beside it in one finger. The
 control part (V-to-I, fixed part, tail reference and replica) is placed left
 of the stages, and the band decoder, in kit logic cells with their well taps,
-above it. Devices are drawn with few, tall fingers, with tap columns beside
+above it. The fixed part's 2.5 pF filter capacitor lies over the control part
+with its bottom plate on vdd, so that it shields the filter node, and the
+filter's resistor and bypass switch stand above the decoder, under no wire
+but that plate. Magic extracts the resistor as the kit's 0.35 µm xhigh_po
+model, 311 kΩ at tt where the schematic's generic model gives 400 kΩ, so the
+extracted filter corner lies near 200 kHz. Devices are drawn with few, tall fingers, with tap columns beside
 them, because every extracted finger is a device in every bench. The cells
 are listed below (extracted layout, ``signoff run signoff/scuclk_ring.toml``).
 
@@ -1668,9 +1697,9 @@ are listed below (extracted layout, ``signoff run signoff/scuclk_ring.toml``).
      - Area
      - Extracted devices
    * - ring
-     - 119.85 × 101.49 µm
-     - 12 164 µm²
-     - 165 MOS, 42 MIM, 1 resistor
+     - 119.85 × 114.39 µm
+     - 13 710 µm²
+     - 166 MOS, 43 MIM, 2 resistors
    * - bias
      - 79.30 × 19.92 µm
      - 1 580 µm²
@@ -1686,7 +1715,7 @@ The drawn ring is shown in ``doc/plots/ring_layout.png``, drawn by
 .. figure:: plots/ring_layout.png
    :width: 60%
 
-   Drawn ring (46.35 × 24.64 µm)
+   Drawn ring (119.85 × 114.39 µm)
 
 The routed controller is shown in ``doc/plots/controller_layout.png``, drawn
 by the same script from the final GDS of a single run of the bench ``flow``
