@@ -1,27 +1,27 @@
-* start -- ring frequency in the first count window after its tail filter opens
+* start -- ring's tail filter at its release and the first count window after it
 * ------------------------------------------------------------------------------
-* start.sp -- first count window after the filter bypass opens
+* start.sp -- quiet ring's start: filter release and first count window
 * ------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap klu
-.save v(ring_p) v(ring_n) v(ib_ring) v(xring.ibf)
+.save v(ring_p) v(ring_n) v(ib_ring) v(xring.ibf) v(en)
+.csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------
-* Setting and timing
+* Timing
 * ------------------------------------------------------------------------------
-* The ring starts from its operating point with the bypass closed (fstart
-* high), as through the controller's idle and start-up states, and gets a
-* short kick. Its mean frequency with the bypass closed, from 40 ns to the
-* release at 100 ns, is the settled reference. No DC current flows in the
-* filter, so ibf then sits where the open filter settles. A run with a
-* second ring, its filter open from the start, read the same frequency to
-* 1e-5 before the release (tt, schematic). The count window opens 18
-* reference cycles (360 ns) after the release and lasts 32 (640 ns).
-* Band 7 at vctrl 0.40 V is both the cheapest and the harshest setting. The
-* fixed part's share of the tail current, which scales a filter error into a
-* frequency error, does not depend on the band and is largest at the low end
-* of the control window, and the slowest band needs the fewest time steps.
-.param reference=40n release=100n settle=360n window=640n
+* The controller closes the filter bypass (fstart high) through its idle
+* and start-up states and opens it 100 reference cycles (2.0 us) after
+* enable. The band search's first count window opens 18 cycles (360 ns)
+* after the release and lasts 32 (640 ns).
+* Two runs share this deck, since the whole start from power-up would take
+* about 15 CPU-minutes a corner end on the extracted ring. The first brings
+* the bias up with the ring held off and reads the filtered gate at the
+* release. The second starts the running ring from its operating point
+* with the bypass closed and opens it at 80 ns.
+.param startup=2u enable=10n reference=30n release=80n settle=360n window=640n
+.csparam enable_time={enable}
+.csparam gate_time={enable+startup}
 .csparam reference_open={reference}
 .csparam release_time={release}
 .csparam window_open={release+settle}
@@ -33,12 +33,19 @@
 Vsupply   vdd       0    {vdd}
 Vlogic    vdd_logic 0    {vdd}
 Vband     band      0    {vdd}
+Vring_en  ring_en   0    {vdd}
 
 * ------------------------------------------------------------------------------
-* Bypass release
+* Enable and bypass drives
 * ------------------------------------------------------------------------------
-* The source holds the inverse of fstart, with a 100 ps edge through 1 kohm
-* into a kit inverter, as from the sequencer's flop.
+* Each source holds the inverse of its line, with 100 ps edges through
+* 1 kohm into a kit inverter, as from the sequencer's flops. The sources
+* are set for the second run and changed for the first. The enable
+* source's DC value is low, so that an operating point alone has the bias
+* on and gives the settled state.
+Ven       en_n      0    dc 0 pwl(0 0 1n 0)
+Ren       en_n      en_in 1k
+Xen       en_in     0    0    vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
 Vfstart   fstart_n  0    pwl(0 0 {release} 0 {release+0.1n} {vdd})
 Rfstart   fstart_n  fstart_in 1k
 Xfstart   fstart_in 0    0    vdd_logic vdd_logic fstart sky130_fd_sc_hd__inv_1
@@ -46,14 +53,18 @@ Xfstart   fstart_in 0    0    vdd_logic vdd_logic fstart sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Ring, its bias, both buffers and their next stages
 * ------------------------------------------------------------------------------
-* vctrl through R3 and C3 of the loop filter
+* Band 7 at vctrl 0.40 V is both the cheapest and the harshest setting. The
+* fixed part's share of the tail current, which scales a filter error into a
+* frequency error, does not depend on the band and is largest at the low end
+* of the control window, and the slowest band needs the fewest time steps.
+* vctrl comes through R3 and C3 of the loop filter.
 Vctrl     vctrl_src 0    0.40
 Rctrl     vctrl_src vctrl 4k
 Cctrl     vctrl     0    0.15p
-Xbias     vdd 0 vdd ib_cp ib_amp ib_ring ib_buf bias
+Xbias     vdd 0 en ib_cp ib_amp ib_ring ib_buf bias
 XDcp      ib_cp     ib_cp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDamp     ib_amp    ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xring     vctrl band band band vdd fstart ring_p ring_n ib_ring vdd 0 ring
+Xring     vctrl band band band ring_en fstart ring_p ring_n ib_ring vdd 0 ring
 Xbuf_fb   ring_p ring_n clk_fb   ib_buf vdd 0 cmos_buffer
 Xbuf_out  ring_p ring_n clk_post ib_buf vdd 0 cmos_buffer
 Xload_fb  clk_fb    0    0    vdd_logic vdd_logic load_fb   sky130_fd_sc_hd__inv_4
@@ -66,26 +77,89 @@ Ikick     0 ring_p pwl(0 0 0.1n 0 0.11n 50u 0.15n 50u 0.16n 0)
 set num_threads=1
 set numdgt=10
 
+* ============================================================================
+* First run: bias start-up with the bypass closed
+* ============================================================================
+* The ring's own enable is held low, so that it does not oscillate and the
+* run takes long steps. Its pin diode, filter, bypass and fixed-part gate
+* still load ib_ring. The fixed part's gate then sits in triode with no
+* drain current, which gives ibf more capacitance than in the running
+* ring, so its settling here is if anything slower.
+* Budget: a gate error dV moves the fixed part's current by gm/Id*dV and
+* the ring by about its share of the tail current times that. At 0.40 V
+* the share is at most 0.53 and the fixed part's gm/Id at most 7.1 /V
+* (ss, -40 C) over the six corner ends (schematic operating points), so
+* the 100 uV of row start_gate moves the ring by at most 0.04%. With the
+* 0.15% of row start_window the first count stays within 0.2%.
+alter Vring_en dc=0
+let enable_edge = enable_time + 0.1e-9
+alter @ven[pwl] = [ 0 $&vsupply $&enable_time $&vsupply $&enable_edge 0 ]
+alter @vfstart[pwl] = [ 0 0 1e-9 0 ]
+alter @ikick[pwl] = [ 0 0 1e-9 0 ]
+
+op
+let ib_ring_op = v(ib_ring)
+let ibf_op = v(xring.ibf)
+
+let gate_stop = gate_time + 10e-9
+tran 1n $&gate_stop 0 2n
+let en_rise = -1
+let ib_ring_gate = -1
+let ibf_gate = -1
+let en_half = vsupply/2
+meas tran en_rise when v(en)=$&en_half rise=1
+meas tran ib_ring_gate find v(ib_ring) at=$&gate_time
+meas tran ibf_gate find v(xring.ibf) at=$&gate_time
+let ib_ring_settled = op1.ib_ring_op
+let ibf_settled = op1.ibf_op
+let gate_found = en_rise gt enable_time and ib_ring_gate gt 0 and ibf_gate gt 0 and ibf_settled gt 0
+if gate_found
+  let ib_ring_shift = 1e6*(ib_ring_gate - ib_ring_settled)
+  let gate_shift = 1e6*(ibf_gate - ibf_settled)
+  let gate_error = abs(gate_shift)
+  echo "ib_ring_settled_v = $&ib_ring_settled"
+  echo "ib_ring_shift_uv = $&ib_ring_shift"
+  echo "gate_shift_uv = $&gate_shift"
+  echo "gate_error_uv = $&gate_error"
+else
+  echo "start: enable edge or filter nodes not read, no gate_error_uv"
+end
+
+* ============================================================================
+* Second run: release and first count window
+* ============================================================================
+* The ring starts from its operating point with the bypass closed and gets
+* a short kick. Its mean frequency with the bypass closed, from 30 ns to the
+* release, is the settled reference: no DC current flows in the filter, so
+* ibf then sits where the open filter settles. A run with a second ring,
+* its filter open from the start, read the same period to five digits
+* before the release (tt, schematic).
+alter Vring_en dc=$&vsupply
+alter @ven[pwl] = [ 0 0 1e-9 0 ]
+let release_edge = release_time + 0.1e-9
+alter @vfstart[pwl] = [ 0 0 $&release_time 0 $&release_edge $&vsupply ]
+alter @ikick[pwl] = [ 0 0 0.1e-9 0 0.11e-9 50e-6 0.15e-9 50e-6 0.16e-9 0 ]
+
 * ------------------------------------------------------------------------------
 * Period for the time step
 * ------------------------------------------------------------------------------
-* A short run gives the period once the ring's own start is over, and the
-* long run then takes 50 steps a cycle. Vectors stay with their run's plot,
-* so the period is handed on as text.
-tran 5p 50n 0 40p
+* A short run at 25 steps a cycle or more gives the period once the ring's
+* own start is over, and the long run then takes 50 steps a cycle. Vectors
+* stay with their run's plot, so the period is handed on as text.
+tran 5p 40n 0 80p
 let swing = v(ring_p) - v(ring_n)
 let probe_first = -1
 let probe_last = -1
-meas tran probe_first when swing=0 rise=1 td=25n
-meas tran probe_last when swing=0 rise=3 td=25n
-let probe_found = probe_first gt 25e-9 and probe_last gt probe_first
+meas tran probe_first when swing=0 rise=1 td=20n
+meas tran probe_last when swing=0 rise=3 td=20n
+let probe_found = probe_first gt 20e-9 and probe_last gt probe_first
 if probe_found
   let probe_period = (probe_last - probe_first)/2
   let probe_step = probe_period/50
   set period_text = "$&probe_period"
   set step_text = "$&probe_step"
 else
-  echo "start: fewer than 3 rising crossings from 25 to 50 ns, no window_error_pct"
+  echo "start: fewer than 3 rising crossings from 20 to 40 ns, no window_error_pct"
 end
 
 * ------------------------------------------------------------------------------
@@ -132,17 +206,17 @@ if probe_found
     let missing = missing + 1
   end
 
-* filter nodes just before the release and at the window's opening
-  let ibf_release = -1
-  let ib_ring_release = -1
-  let ibf_open = -1
-  let ib_ring_open = -1
-  let before_release = release_time - 0.5e-9
-  meas tran ibf_release find v(xring.ibf) at=$&before_release
-  meas tran ib_ring_release find v(ib_ring) at=$&before_release
-  meas tran ibf_open find v(xring.ibf) at=$&window_open
-  meas tran ib_ring_open find v(ib_ring) at=$&window_open
-  let nodes_found = ibf_release gt 0 and ib_ring_release gt 0 and ibf_open gt 0 and ib_ring_open gt 0
+* filter nodes, mean over the reference and over the window
+  let lag = v(xring.ibf) - v(ib_ring)
+  let gate_reference = -1
+  let ib_ring_reference = -1
+  let lag_reference = -1
+  let gate_window = -1
+  meas tran gate_reference avg v(xring.ibf) from=$&reference_open to=$&release_time
+  meas tran ib_ring_reference avg v(ib_ring) from=$&reference_open to=$&release_time
+  meas tran lag_reference avg lag from=$&reference_open to=$&release_time
+  meas tran gate_window avg v(xring.ibf) from=$&window_open to=$&window_close
+  let nodes_found = gate_reference gt 0 and ib_ring_reference gt 0 and gate_window gt 0 and lag_reference ne -1
   if not nodes_found
     echo "start: filter nodes not read"
     let missing = missing + 1
@@ -154,15 +228,15 @@ if probe_found
     let halves = 100*(f_late - f_early)/f_reference
     let f_reference_mhz = f_reference/1e6
     let f_window_mhz = f_window/1e6
-    let bypass_uv = 1e6*(ibf_release - ib_ring_release)
-    let open_uv = 1e6*(ibf_open - ib_ring_open)
+    let bypass_uv = 1e6*lag_reference
+    let offset_uv = 1e6*(gate_window - gate_reference)
     echo "start: $&reference_cycles and $&window_cycles cycles, time step $step_text s"
+    echo "ib_ring_v = $&ib_ring_reference"
+    echo "bypass_drop_uv = $&bypass_uv"
+    echo "window_gate_offset_uv = $&offset_uv"
     echo "f_reference_mhz = $&f_reference_mhz"
     echo "f_window_mhz = $&f_window_mhz"
     echo "window_halves_pct = $&halves"
-    echo "ib_ring_release_v = $&ib_ring_release"
-    echo "bypass_drop_uv = $&bypass_uv"
-    echo "window_gate_offset_uv = $&open_uv"
     echo "window_shift_pct = $&shift"
     echo "window_error_pct = $&error"
   else
