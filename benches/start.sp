@@ -1,6 +1,6 @@
 * start -- ring's tail filter at its release and the first count window after it
 * ------------------------------------------------------------------------------
-* start.sp -- quiet ring's start: filter release and first count window
+* start.sp -- filter release and first count window of the ring
 * ------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap klu
@@ -14,11 +14,10 @@
 * and start-up states and opens it 100 reference cycles (2.0 us) after
 * enable. The band search's first count window opens 18 cycles (360 ns)
 * after the release and lasts 32 (640 ns).
-* Two runs share this deck, since the whole start from power-up would take
-* about 15 CPU-minutes a corner end on the extracted ring. The first brings
-* the bias up with the ring held off and reads the filtered gate at the
-* release. The second starts the running ring from its operating point
-* with the bypass closed and opens it at 80 ns.
+* The running ring sets the cost, so the start is split into two runs. The
+* first brings the bias up with the ring held off and reads the filtered
+* gate at the release. The second starts the running ring from its
+* operating point with the bypass closed and opens it at 80 ns.
 .param startup=2u enable=10n reference=30n release=80n settle=360n window=640n
 .csparam enable_time={enable}
 .csparam gate_time={enable+startup}
@@ -88,7 +87,7 @@ set numdgt=10
 * Budget: a gate error dV moves the fixed part's current by gm/Id*dV and
 * the ring by about its share of the tail current times that. At 0.40 V
 * the share is at most 0.53 and the fixed part's gm/Id at most 7.1 /V
-* (ss, -40 C) over the six corner ends (schematic operating points), so
+* (schematic operating points at the six corner ends), so
 * the 100 uV of row start_gate moves the ring by at most 0.04%. With the
 * 0.15% of row start_window the first count stays within 0.2%.
 alter Vring_en dc=0
