@@ -532,3 +532,129 @@ fixes. Model figures come from the bench model in the CI run of 55cef72
      - Already handled: a lost reference sends the sequencer to wait for its
        return and starts the search again, and the fb count is Gray coded.
      - Logic bench room_reference_loss.
+
+9. Review of the quiet ring's start-up path
+==========================================
+
+The fixed tail part's mirror gate is now filtered (400 kΩ and 2.5 pF to
+vdd), and an LVT NMOS across the resistor, driven by the controller's
+registered output fstart, shorts it in IDLE and STARTUP (datasheet sections
+2, 3 and 6). The cases V4, V5, V7 to V10, V12 and v13 of section 6's review
+are answered below. Before any circuit was changed, the plan was read by a
+reviewer given only the specification and the plan, who worked the cases Y1
+to Y6 through it. Model figures are the bench model's on the extracted ring;
+start-up figures are the bench start's on the extracted ring, bias and
+buffers; logic figures come from ``tests/logic/run.sh``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - V4
+     - Jitter of 23.8 to 25.5 ps, 21 to 24 ps of it from noise on the tails'
+       common gate, and a held-back ring whose filter drifted for
+       microseconds after power-up.
+     - The filter and its bypass in the drawn ring. The tails'-gate part
+       fell to 7.0 to 7.1 ps and the estimate to 13.2, 11.2 and 13.7 ps at
+       tt, ss and ff (single runs of the model bench on the extracted ring
+       before the CI run).
+     - Row ``jitter`` of bench model; rows ``start_gate`` and
+       ``start_window`` of bench start.
+   * - V5, V8
+     - The V-to-I resistor's declared temperature law was never simulated.
+     - The drawn ring's V-to-I resistor is res_high_po, whose declared law
+       ngspice follows (7843.1, 8053.6 and 8531.6 Ω at -40, 25 and 125 °C,
+       equal to the kit's coefficients), so the ring tables and lock_hold
+       are already at the declared law. The filter's res_xhigh_po carries no
+       DC current, and its declared law moves the filter corner from 159 kHz
+       to 144 and 181 kHz and the jitter estimate by under 0.01 ps
+       (arithmetic on the bias noise spectra). The drawn bank already grows
+       by 1.125 a unit.
+     - CTest ``kit_high_po_law``; row ``lock_hold`` of bench model.
+   * - V7
+     - The loop bench had never run at the crossings, and at ss, -40 °C,
+       1.71 V its preset aligned the reference to a divider start-up edge.
+     - The preset places the reference on counted feedback edges only.
+       ``make loop-crossings`` runs the bench at both crossings.
+     - CTest of the edge picking; the crossing table of datasheet section
+       5.9.
+   * - V9
+     - A local one-shot would spread with the passives and miss a short
+       enable toggle, and a PMOS bypass would not turn on at ss cold.
+     - fstart comes from a flop set from the sequencer's next state, and the
+       bypass is an LVT NMOS of 0.42/0.15 µm with 0.85 to 0.98 V of
+       gate-source voltage at the six corner ends (5 to 25 kΩ on).
+     - Logic bench cases filter_bypass and enable_toggle.
+   * - V10
+     - A start-up row run from power-up at six corner ends would cost about
+       1.5 CPU-hours.
+     - The row is split. The bias starts from a real enable edge with the
+       ring held off but loading ib_ring with its own input devices, and
+       the filter node must lie within 100 µV of its settled value at 2 µs.
+       The running ring then starts from its operating point with the bypass
+       closed, is released, and the first 32-cycle window after 18 settling
+       cycles must lie within 0.15% of the ring before release. Band 7 at
+       0.40 V is both the cheapest setting and the one where the fixed part
+       carries the largest share of the tail. The loop bench presets every
+       ring node, the filter node included, from an operating point at the
+       run's own corner.
+     - Rows ``start_gate`` (worst 2.99 µV, ss 125 °C) and ``start_window``
+       (worst 0.019%, ss -40 °C), about 273 CPU-seconds a CI run.
+   * - V12
+     - A reference lost in STARTUP sent the sequencer into the band search
+       early.
+     - A loss seen in STARTUP restarts STARTUP with its full count, and the
+       lost-reference bit is still raised. A loss in the last two cycles of
+       STARTUP is seen after the synchroniser, when the search has begun, and
+       goes through WAIT_REF as before, after the full 100 cycles.
+     - Logic bench case reference_lost_startup.
+   * - v13
+     - res_xhigh_po's body is a behavioural source and noiseless in
+       ngspice, so the filter resistor's noise was missing.
+     - The bias noise run sets enable_noisy_r on ngspice's command line (it
+       has no effect inside ``.control``) and checks two lone resistors
+       against 4kTR within 3%. The filter resistor adds 0.13 to 0.15 ps to
+       the tails'-gate part.
+     - The lone-resistor check of bench model; CTests in ``test_noise``.
+   * - Y1
+     - A reference that gaps for 1 µs every 2.5 µs restarts STARTUP for
+       ever.
+     - No change. Every loss raises the sticky lost-reference bit, and a
+       loop cannot lock on such a reference. Without a reference the
+       controller, clocked by it, can do nothing.
+     - Logic bench reference_lost_startup (the bit is raised).
+   * - Y2
+     - The bias-alone part did not carry the filter's 2.5 pF, so a late
+       filter node at the release could be missed.
+     - The bias run holds the ring itself, disabled, so ib_ring carries the
+       pin diode, the bypass, the filter and the fixed part's gate, and the
+       row judges the filter node, not the bias current.
+     - Row ``start_gate``.
+   * - Y3
+     - A disable while the reference is lost could leave the filter
+       discharged with the bypass open.
+     - No change needed. The register port is clocked by the reference, so
+       no write lands while it is lost, and reset sets fstart high
+       asynchronously.
+     - Reset test (fstart known and high in reset).
+   * - Y4
+     - The 400 kΩ adds its own noise to the tails' gate.
+     - Counted (v13). It is 1 to 9% of the gate's noise density from
+       10 kHz to 1 MHz.
+     - Bench model, jitter_ring_bias_ps.
+   * - Y5
+     - The model cannot see the filter, and a preset from another corner
+       would start the loop far off.
+     - The start-up rows bound the filter's error at the first window, so
+       the model's settled tables hold there. Presets come from an operating
+       point at the run's own corner, temperature and supply.
+     - Rows ``start_gate`` and ``start_window``; the loop bench's preset
+       report.
+   * - Y6
+     - The filter resistor's declared temperature law is ignored.
+     - Its effect worked out by arithmetic (V5, V8): under 0.01 ps.
+     - None in CI.

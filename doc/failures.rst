@@ -245,10 +245,10 @@ operating point and settles over several microseconds. In the divider bench the
 counts came out fractional (10.3 for N = 10, 9.0 for N = 17) at three of six
 runs, and the loop bench preset band 0 at 0.71 V where the settled tables put
 1 GHz in band 2 near 0.98 V. The controller's 2 µs start-up would also run the
-band search on a drifting ring. That ring was held back
-(``spice/held_back/ring.spice``, included by no bench), and the ring of entries
-2.6 to 2.10 is kept until start-up handles the filter, for example by holding
-its resistor shorted while the bias starts.
+band search on a drifting ring. That ring was held back, included by no
+bench, and the ring of entries 2.6 to 2.10 was kept until the start-up held
+the filter's resistor shorted while the bias starts. The filter then came
+into the drawn ring with that bypass, and the held-back copy was removed.
 
 3. Bias and charge pump
 =======================
@@ -1134,3 +1134,59 @@ near 0.58 V did not settle in their 44 ns: the frequency of their halves
 moved from 995.66 to 994.57 MHz, and the bench stopped. A longer held run
 costs processor time that CI does not have, so the bench keeps its own
 choice and the case is listed.
+
+13. Quiet ring
+==============
+
+13.1 Noisy resistor option set too late
+---------------------------------------
+
+``set enable_noisy_r`` inside ``.control`` left res_xhigh_po's body
+noiseless, because ngspice reads the option when it parses the deck. The
+bias noise run passes it on the command line (``-D enable_noisy_r``), and two
+lone resistors in the same run must give 4kTR within 3%.
+
+13.2 Ring table rerun on half its estimate
+------------------------------------------
+
+On the schematic ring at tt, band 4 ran 20% under the estimate taken from
+band 3, so a run ended with too few edges. The rerun halved the estimate,
+which coarsened the step, and the last attempt stopped 54% above it. A rerun
+now takes its estimate from the run's own last two periods, and halving is
+kept for a run with fewer than three edges.
+
+13.3 Start bench lost its step between runs
+-------------------------------------------
+
+``destroy all`` between the period run and the main run of the start bench
+deleted the period, so the main run fell back to a 5 ps step and passed its
+time-out at tt. Values now pass between the runs as text. The period is read
+from 20 ns on, because the ring runs fast over its first cycles after the
+kick (435 against 311 MHz at tt).
+
+13.4 Device bypass hides the release step
+-----------------------------------------
+
+``.option bypass=1`` took 17% off the start bench at ff, 125 °C, but the
+window error went from 0.0068% to -0.0001%, because the skipped device
+evaluations missed the -73 µV step that the switch's charge puts on the
+filter node. It is not used.
+
+13.5 Logic tests that gated nothing
+-----------------------------------
+
+The logic bench printed its directed failures and the gain code test its
+mismatches, but the logic_bench row read only the Verilated bench's failure
+count. The gain code test still held the window top at 24/36 after the
+controller moved it to 1.15 tap spans, and printed 3304 mismatches that no
+row saw. The test now uses the controller's rule (0 mismatches), and both
+counts add into the figure the row reads.
+
+13.6 Schematic ring at ss
+-------------------------
+
+The model bench on the schematic ring stops at ss because band 1 runs faster
+than band 0 at -40 °C and 0.8 V (668 against 681 ps), and at ff N = 10 did
+not lock in 60 µs. The schematic has no wire loads and runs far faster than
+the drawn ring. Every bench simulates the extracted ring, which passes at tt,
+ss and ff, so the schematic's behaviour there was not pursued.

@@ -129,7 +129,7 @@ behavioural loop that sized the run length of the loop bench.
 
 | Folder | Content |
 |---|---|
-| `spice/` | one subcircuit a block, and the top level `scuclk.spice`; `spice/held_back/` holds a ring variant that no bench includes (datasheet 5.3) |
+| `spice/` | one subcircuit a block, and the top level `scuclk.spice` |
 | `src/` | measurement code and the transistor bench programs (`scuclk_loop`, `scuclk_osc`, `scuclk_divider`, `scuclk_postdiv`) |
 | `model/` | loop model, block measurements, linear analysis, jitter estimate, the bench `scuclk_model` and the logic bench `scuclk_logic` |
 | `rtl/` | SystemVerilog controller, one module a file, and its lint script |
