@@ -175,6 +175,32 @@ void check_ordered(const std::vector<double>& edges, const std::string& what)
 
 }  // namespace
 
+std::vector<double> counted_feedback_edges(const Table& table, const std::string& feedback_column,
+                                           const std::string& clock_column, double vdd, int divide)
+{
+    if (divide < 1)
+        throw MeasureError("a divide of " + std::to_string(divide) + " counts nothing");
+    if (!(vdd > 0))
+        throw MeasureError("no supply to cross the feedback and clock at");
+    const auto& time = table.time();
+    auto feedback = crossings(time, table.column(feedback_column), vdd / 2, Edge::rising);
+    auto clock = crossings(time, table.column(clock_column), vdd / 2, Edge::rising);
+    check_ordered(feedback, "feedback");
+    check_ordered(clock, "clock");
+
+    double previous = time.front();
+    for (auto edge = feedback.begin(); edge != feedback.end(); ++edge) {
+        auto counted = std::count_if(clock.begin(), clock.end(),
+                                     [&](double t) { return t > previous && t < *edge; });
+        if (counted >= divide)
+            return {edge, feedback.end()};
+        previous = *edge;
+    }
+    throw MeasureError("no edge at " + feedback_column + " ends a whole count of " +
+                       std::to_string(divide) + " clock cycles (" + std::to_string(feedback.size()) +
+                       " feedback and " + std::to_string(clock.size()) + " clock edges)");
+}
+
 double error_drift(const std::vector<PhaseSample>& samples, double reference_period)
 {
     if (samples.size() < 3)

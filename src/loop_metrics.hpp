@@ -9,6 +9,8 @@
 
 namespace scuclk {
 
+class Table;
+
 struct PhaseSample {
     double time;   // reference edge
     double error;  // feedback edge minus reference edge, s
@@ -68,6 +70,17 @@ std::vector<double> step_response(const std::vector<double>& errors,
 // error.
 double divider_phase_offset(const std::vector<double>& one,
                             const std::vector<double>& other);
+
+// Rising feedback edges of a run from power-up, from the first that ends a
+// whole count of the divider on: divide or more rising clock edges since the
+// feedback edge before it (or since the run's start). Edges before it come
+// from power-up or from a partial first count. Both columns are crossed at
+// vdd / 2. A missing column, clock or feedback edges out of order or not
+// finite, a divide below one, or no edge after a whole count throw.
+std::vector<double> counted_feedback_edges(const Table& table,
+                                           const std::string& feedback_column,
+                                           const std::string& clock_column,
+                                           double vdd, int divide);
 
 // Frequencies of the first and second halves of a run of like edges, the
 // middle edge counted in both. Fewer than three edges, a non-finite edge or

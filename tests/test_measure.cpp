@@ -51,6 +51,49 @@ CycleCount count_of(const DividedEdges& edges, int divide, int post_divide)
     return count_cycles(edges.feedback, edges.clock, edges.output, divide, post_divide);
 }
 
+// A held run's feedback and divider clock from power-up, sampled every
+// 10 ps to 64 ns with 20 ps ramps at 1.8 V. The clock's buffer rises once at
+// 0.1 ns, then the ring clocks it every nanosecond from 1.1 ns. The divider
+// output rises at 0.26 ns from power-up, ends a partial count of 17 cycles
+// at 17.45 ns, then a whole count of 20 every 20 ns, high for half of it.
+Table held_trace(bool startup_edge)
+{
+    auto level = [](double t, const std::vector<std::pair<double, double>>& pulses) {
+        for (const auto& [rise, fall] : pulses) {
+            if (t >= rise && t < fall)
+                return std::min(1.0, (t - rise) / 20e-12) * 1.8;
+            if (t >= fall && t < fall + 20e-12)
+                return (1 - (t - fall) / 20e-12) * 1.8;
+        }
+        return 0.0;
+    };
+    std::vector<std::pair<double, double>> clock{{0.1e-9, 0.6e-9}};
+    for (int k = 1; k < 64; ++k)
+        clock.push_back({(k + 0.1) * 1e-9, (k + 0.6) * 1e-9});
+    std::vector<std::pair<double, double>> feedback;
+    if (startup_edge)
+        feedback.push_back({0.26e-9, 5e-9});
+    for (double rise : {17.45e-9, 37.45e-9, 57.45e-9})
+        feedback.push_back({rise, rise + 10e-9});
+
+    std::string text = "time v(xpll.fb) v(clk_fb)\n";
+    char row[100];
+    for (int k = 0; k <= 6400; ++k) {
+        double t = k * 10e-12;
+        std::snprintf(row, sizeof row, "%.6e %.6f %.6f\n", t, level(t, feedback), level(t, clock));
+        text += row;
+    }
+    return Table::parse(text, "held trace");
+}
+
+void expect_edges(const std::vector<double>& edges, const std::vector<double>& expected,
+                  const std::string& what)
+{
+    expect(edges.size() == expected.size(), what + ": " + std::to_string(edges.size()) + " edges");
+    for (std::size_t k = 0; k < std::min(edges.size(), expected.size()); ++k)
+        expect_near(edges[k], expected[k], 1e-12, what + ", edge " + std::to_string(k));
+}
+
 // ============================================================================
 // Cases
 // ============================================================================
@@ -237,6 +280,38 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([] { divider_phase_offset({30e-9, 50e-9}, {30e-9, 50e-9, 70e-9}); }, "two edges");
         expect_throws([] { divider_phase_offset({30e-9, NAN, 70e-9}, {30e-9, 50e-9, 70e-9}); }, "not a number");
         expect_throws([] { divider_phase_offset({}, {}); }, "no edges");
+    }},
+    {"counted_edges_known", [] {
+        Table trace = held_trace(true);
+        auto counted = [&](int divide) {
+            return counted_feedback_edges(trace, "v(xpll.fb)", "v(clk_fb)", 1.8, divide);
+        };
+        // mid-ramp crossings: 10 ps after each rise
+        expect_edges(counted(20), {37.46e-9, 57.46e-9}, "start-up edge and partial count skipped");
+        expect_edges(counted(10), {17.46e-9, 37.46e-9, 57.46e-9}, "half the count keeps the partial one");
+        expect_edges(counted(17), {17.46e-9, 37.46e-9, 57.46e-9}, "17 clock edges after the start-up edge");
+        expect_edges(counted(18), {37.46e-9, 57.46e-9}, "one short of 18");
+        expect_edges(counted(1), {0.27e-9, 17.46e-9, 37.46e-9, 57.46e-9}, "the clock's start-up edge counts one");
+        // with no start-up edge the first interval runs from the start and
+        // holds the clock's own start-up edge too
+        Table plain = held_trace(false);
+        expect_edges(counted_feedback_edges(plain, "v(xpll.fb)", "v(clk_fb)", 1.8, 18),
+                     {17.46e-9, 37.46e-9, 57.46e-9}, "from the start");
+        expect_edges(counted_feedback_edges(plain, "v(xpll.fb)", "v(clk_fb)", 1.8, 20),
+                     {37.46e-9, 57.46e-9}, "from the start, whole count");
+    }},
+    {"counted_edges_garbled", [] {
+        Table trace = held_trace(true);
+        expect_throws([&] { counted_feedback_edges(trace, "v(fb)", "v(clk_fb)", 1.8, 20); }, "missing feedback");
+        expect_throws([&] { counted_feedback_edges(trace, "v(xpll.fb)", "v(clk)", 1.8, 20); }, "missing clock");
+        expect_throws([&] { counted_feedback_edges(trace, "v(xpll.fb)", "v(clk_fb)", 1.8, 21); },
+                      "no whole count of 21");
+        expect_throws([&] { counted_feedback_edges(trace, "v(xpll.fb)", "v(clk_fb)", 1.8, 0); }, "divide zero");
+        expect_throws([&] { counted_feedback_edges(trace, "v(xpll.fb)", "v(clk_fb)", NAN, 20); }, "no supply");
+        // clock and feedback swapped: the clock never holds 20 fb edges
+        expect_throws([&] { counted_feedback_edges(trace, "v(clk_fb)", "v(xpll.fb)", 1.8, 20); }, "swapped");
+        Table flat = Table::parse("time v(xpll.fb) v(clk_fb)\n0 0 0\n1e-9 0 1.8\n2e-9 0 0\n", "flat");
+        expect_throws([&] { counted_feedback_edges(flat, "v(xpll.fb)", "v(clk_fb)", 1.8, 1); }, "no feedback edge");
     }},
     {"half_frequencies_known", [] {
         // ten periods of 1 ns, then ten of 1.01 ns: the middle edge closes both halves

@@ -70,13 +70,15 @@ constexpr double max_time_step       = 20e-12;   // 50 points a 1 GHz cycle
 // Held runs (code at zero) start settled and last past the feedback edge
 // of the release cycle. Their part after the settling time gives the
 // frequency. The whole loop releases on cycle 6, the ten cycles on cycle 2.
+// The first counted feedback edge comes 20 to 41 ns into a run (one partial
+// and one whole count), and each run must give the edges up to release.
 struct HeldLength {
     double run;
     double settled_from;
-    int edges;  // feedback edges the run must give
+    int edges;  // counted feedback edges the run must give
 };
-constexpr HeldLength held_for_whole  = {140e-9, 70e-9, 7};
-constexpr HeldLength held_for_cycles = {44e-9, 20e-9, 3};
+constexpr HeldLength held_for_whole  = {164e-9, 70e-9, 7};
+constexpr HeldLength held_for_cycles = {84e-9, 20e-9, 3};
 constexpr int    held_edges_least    = 20;       // settled ring edges at divide_ratio
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
 constexpr double latency_from        = 5e-9;     // feedback edges before are not judged
@@ -465,16 +467,22 @@ HeldRun held_run(const Corner& corner, const Setting& setting, int band, double 
                            " in its settled part, fewer than " + std::to_string(least));
     auto settled = settled_frequency(output, "the held loop");
 
+    // The dividers start from zero, so fb rises once before the ring has run
+    // a cycle (0.15 ns at tt, 0.26 ns at ss, -40 C), and the first count is
+    // partial. A reference placed on such an edge left the loop 673 ps off
+    // before release at ss, -40 C, so the reference goes on counted edges only.
     auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
-    HeldRun run{control, settled.frequency, edges_after(table, "v(xpll.fb)", corner.vdd, 0),
+    auto counted = counted_feedback_edges(table, "v(xpll.fb)", "v(xpll.xcore.xosc.clk_fb)", corner.vdd,
+                                          setting.divide);
+    HeldRun run{control, settled.frequency, counted,
                 reference.empty() ? NAN : reference.front() - edges.front(), held_latency(table, corner.vdd)};
     if (run.feedback_edges.size() < std::size_t(length.edges))
         throw MeasureError("the held loop gave " + std::to_string(run.feedback_edges.size()) +
-                           " feedback edges, fewer than the cycles to release");
+                           " counted feedback edges, fewer than the cycles to release");
     if (!(std::fabs(run.reference_delay) < 100e-12))
         throw MeasureError("the held loop's reference pin shows no edge near its source's");
     std::printf("held loop: band %d, preset %.4f V, C1 %.4f V at the end, %.3f MHz, "
-                "halves %+.0f ppm apart, %zu fb edges from %.3f ns, divider latency %.1f ps, started from %s\n",
+                "halves %+.0f ppm apart, %zu counted fb edges from %.3f ns, divider latency %.1f ps, started from %s\n",
                 band, control, table.column("v(xpll.xcore.c1_top)").back(), run.frequency / 1e6,
                 settled.drift * 1e6, run.feedback_edges.size(), run.feedback_edges.front() * 1e9,
                 run.latency * 1e12, describe(point).c_str());
