@@ -9,7 +9,7 @@ TOOLS   := ngspice signoff verilator iverilog yosys openroad
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := ring bias cmos_buffer
 
-.PHONY: all deps build gds extract loop loop-whole model ring-noise osc logic flow crossings sweep mismatch unit signoff test pending behavioural plots clean
+.PHONY: all deps build gds extract loop loop-whole model ring-noise osc logic flow crossings loop-crossings sweep mismatch unit signoff test pending behavioural plots clean
 
 all: build gds
 
@@ -80,6 +80,12 @@ flow: build
 # 20 runs, about 30 CPU-minutes, three at a time.
 crossings: build extract
 	scripts/crossings.sh build/crossings
+
+# The loop bench at the crossings ssc and ffh, one run at a time: 8 to 12
+# minutes and about 500 CPU-seconds each. SCHEMATIC=1 runs the drawn
+# blocks' schematics and needs no extraction.
+loop-crossings: build $(if $(SCHEMATIC),,extract)
+	BENCHES=loop JOBS=1 SCHEMATIC=$(SCHEMATIC) scripts/crossings.sh build/loop_crossings ssc ffh
 
 # Ten reference cycles of the whole loop on transistors at every N and
 # post-divide, at CORNER: 33 runs of 3 to 5 CPU-minutes, four at a time.
