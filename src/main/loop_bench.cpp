@@ -953,6 +953,10 @@ std::string settling_deck(const Corner& corner, const Preset& preset, const Beha
          << ".model drive dac_bridge(out_low=0 out_high=" << corner.vdd << " t_rise=50p t_fall=50p)\n\n"
          << ".ic v(vctrl)=" << preset.control << " v(c1_top)=" << preset.control
          << " v(cp_out)=" << preset.control << "\n"
+         // The detector starts idle. Left to the operating point, its latches
+         // settled with up and dn both near 0.59 V at tt, and the first edges
+         // then kicked vctrl by 23 mV, so the held run's halves came 0.15% apart.
+         << ".ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}\n"
          << ".option method=trap\n"
          << ".save v(ref) v(fb) v(clk_out) v(vctrl) v(c1_top)\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
