@@ -12,7 +12,8 @@
 * Band and control staircase
 * ------------------------------------------------------------------------------
 * Band 0 switches in no bank unit, so it is the fastest band. vctrl starts at
-* 0.40 V and climbs in 0.20 V steps to 1.20 V. The first level is held for
+* 0.40 V and climbs in 0.40 V steps to 1.20 V, the window's ends and middle
+* as in the osc bench. The first level is held for
 * the ring's start-up, each later one for hold. A 40 ns hold leaves the
 * slowest level's window (882 MHz at ss, -40 C) about 7 ns short of the next
 * step. Holds of 120 and 45 ns read f_high_mhz 0.02% higher (extracted
@@ -37,10 +38,8 @@ Vband0    band0     0    {b0*vdd}
 * ------------------------------------------------------------------------------
 * R3 and C3 of the loop filter, so vctrl sees its real source.
 Vctrl     vctrl_src 0    pwl(0 0.4
-+ {first}              0.4  {first+ramp}          0.6
-+ {first+hold}         0.6  {first+hold+ramp}     0.8
-+ {first+2*hold}       0.8  {first+2*hold+ramp}   1.0
-+ {first+3*hold}       1.0  {first+3*hold+ramp}   1.2)
++ {first}              0.4  {first+ramp}          0.8
++ {first+hold}         0.8  {first+hold+ramp}     1.2)
 Rctrl     vctrl_src vctrl 4k
 Cctrl     vctrl     0    0.15p
 
@@ -69,11 +68,11 @@ Cwpost    clk_post  0    10f
 set num_threads=1
 let cycles = 16
 let settle = 15e-9
-let levels = 5
+let levels = 3
 let f_high = 0
 let missing = 0
 
-let stop = first_level + 4*level_hold
+let stop = first_level + 2*level_hold
 tran 10p $&stop 0 10p
 let swing = v(ring_p) - v(ring_n)
 
@@ -90,7 +89,7 @@ while level < levels
     let opens = first_level + (level - 1)*level_hold + settle
   end
   let closes = first_level + level*level_hold
-  let control = 0.4 + 0.2*level
+  let control = 0.4 + 0.4*level
   let edge_first = -1
   let edge_last = -1
   meas tran edge_first when swing=0 rise=1 td=$&opens

@@ -142,7 +142,9 @@ are given in the table below.
    * - ring
      - Three stages of a low-threshold NMOS pair (16/0.15 µm) with
        low-threshold PMOS diode and cross-coupled loads, on 96/0.5 µm tails.
-       The tail is a fixed 80 µA from ib_ring plus a native source follower
+       The tail is a fixed 80 µA from ib_ring, whose mirror gate is
+       filtered by 400 kΩ of res_xhigh_po and 2.5 pF to vdd with an LVT
+       NMOS bypass on fstart, plus a native source follower
        with 7.9 kΩ of res_high_po degeneration, mirrored into the tails by a
        stack of two 125/0.5 µm devices at 1/1.72 of a tail, whose drain is
        held at the tails' own voltage by a replica load. Seven MIM units of
@@ -611,14 +613,24 @@ lock point and the window's end after both is 3.1% at tt and 2.8% at ff, and
 (section 5.4, design review S2). The local slope at the lock points lies within
 0.91 to 1.09 of the tap chord at each corner's own temperature.
 
-A quieter ring was built and held back. Its fixed tail part has its mirror gate
-filtered at 160 kHz, and its tail reference runs at twice the current with four
-times the area. In the model it met the jitter row (10.6 to 11.7 ps) and held
-lock in every drift case, but the filter's 1 µs time constant leaves the ring
-drifting for microseconds after power-up. The benches that start from power-up
-then saw a moving frequency (the divider bench miscounted at three of six runs),
-and the controller's 2 µs start-up would run the band search on a drifting ring
-(failure 2.15).
+The fixed tail part's mirror gate is filtered at 160 kHz (400 kΩ and 2.5 pF
+to vdd, near 200 kHz as extracted), so that the bias block's noise no longer
+reaches the tails' common gate. The filter would take microseconds to settle
+from power-up (failure 2.15), so an LVT NMOS across its resistor, on the
+controller's fstart, shorts it through idle and start-up and opens it on the
+move into the first search window's settling (section 6). The bench ``start``
+holds the ring, its bias and both buffers, all extracted, at every corner and
+both temperature ends. The bias starts from a real enable edge with the ring
+held off, so that ib_ring carries the ring's own input devices and the filter,
+and the filter node must lie within 100 µV of its settled value at 2 µs (row
+``start_gate``). The running ring then starts from its operating point with the
+bypass closed, in band 7 at 0.40 V, where the fixed part carries the largest
+share of the tail and the run is cheapest, and the bypass is opened through a
+kit inverter. The mean frequency over the first 32-cycle window after 18
+settling cycles must lie within 0.15% of the ring's before release (row
+``start_window``). A 100 µV gate error moves the ring by at most 0.04%, so the
+first count is within 0.2%. The switch's charge lowers the filter node by
+about 65 µV, which the filter's resistor then restores.
 
 5.4 Loop model
 --------------
@@ -1112,6 +1124,48 @@ cases. At the lock points from reset the bandwidth is 2.18 to 3.23 MHz and
 the local slope 0.90 to 1.12 of the chord. These two misses belong to the
 band drift of section 5.3 and are listed in ``signoff/pending``
 (``crossing_runs``).
+
+The transistor loop (bench ``loop``) ran once at each of the two crossings of
+supply with temperature, ssc and ffh, outside CI (``make loop-crossings`` on
+commit 6b1c9b7, extracted ring with its filter, bias and buffers, single runs
+through ``scripts/run_bench.sh``, transistors). Both locked, and every figure
+met the row of the signed-off corners, as listed below. Lock, static phase
+error, spur and model agreement come from the settling run, and the counts and
+power from the ten cycles on transistors. These runs placed the reference on
+the first feedback edge after a whole count, 20 ns later than the rule of
+section 5.2 that the CI run uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure (row's limit)
+     - ssc
+     - ffh
+   * - preset band and vctrl
+     - 1, 0.820 V
+     - 3, 0.699 V
+   * - lock error (200 ps)
+     - 78.7 ps
+     - 96.1 ps
+   * - static phase error (120 ps)
+     - 12.9 ps
+     - 17.9 ps
+   * - drift before the step (1 ps a cycle)
+     - -0.016 ps
+     - +0.101 ps
+   * - reference spur (-32 dBc)
+     - -42.5 dBc
+     - -38.2 dBc
+   * - model agreement (20%)
+     - 6.7%
+     - 11.6%
+   * - output cycles in each of ten reference cycles
+     - 20
+     - 20
+   * - power (14 mW)
+     - 3.97 mW
+     - 6.85 mW
 
 6. Calibration and lock
 =======================

@@ -292,6 +292,7 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_edges(counted(17), {17.46e-9, 37.46e-9, 57.46e-9}, "17 clock edges after the start-up edge");
         expect_edges(counted(18), {37.46e-9, 57.46e-9}, "one short of 18");
         expect_edges(counted(1), {0.27e-9, 17.46e-9, 37.46e-9, 57.46e-9}, "the clock's start-up edge counts one");
+        expect_edges(counted(2), {17.46e-9, 37.46e-9, 57.46e-9}, "power-up edge dropped, partial count kept");
         // with no start-up edge the first interval runs from the start and
         // holds the clock's own start-up edge too
         Table plain = held_trace(false);

@@ -70,15 +70,17 @@ constexpr double max_time_step       = 20e-12;   // 50 points a 1 GHz cycle
 // Held runs (code at zero) start settled and last past the feedback edge
 // of the release cycle. Their part after the settling time gives the
 // frequency. The whole loop releases on cycle 6, the ten cycles on cycle 2.
-// The first counted feedback edge comes 20 to 41 ns into a run (one partial
-// and one whole count), and each run must give the edges up to release.
+// The first counted feedback edge, the end of the dividers' partial first
+// count, comes within about 20 ns, and each run must give the edges up to
+// release.
 struct HeldLength {
     double run;
     double settled_from;
     int edges;  // counted feedback edges the run must give
 };
-constexpr HeldLength held_for_whole  = {164e-9, 70e-9, 7};
-constexpr HeldLength held_for_cycles = {84e-9, 20e-9, 3};
+constexpr HeldLength held_for_whole  = {150e-9, 70e-9, 7};
+constexpr HeldLength held_for_cycles = {70e-9, 20e-9, 3};
+constexpr int    counted_from        = 2;        // clock edges before a usable fb edge
 constexpr int    held_edges_least    = 20;       // settled ring edges at divide_ratio
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
 constexpr double latency_from        = 5e-9;     // feedback edges before are not judged
@@ -470,12 +472,15 @@ HeldRun held_run(const Corner& corner, const Setting& setting, int band, double 
     auto settled = settled_frequency(output, "the held loop");
 
     // The dividers start from zero, so fb rises once before the ring has run
-    // a cycle (0.15 ns at tt, 0.26 ns at ss, -40 C), and the first count is
-    // partial. A reference placed on such an edge left the loop 673 ps off
-    // before release at ss, -40 C, so the reference goes on counted edges only.
+    // a cycle (0.15 ns at tt, 0.26 ns at ss, -40 C). A reference placed on
+    // that edge left the loop 673 ps off before release at ss, -40 C, so an
+    // edge needs two clock edges before it. The end of the partial first
+    // count is kept: the dividers stand at their terminal count there, and
+    // every count after it is whole, which the ten cycles check. Waiting for
+    // a whole count would add 20 ns to every closed-loop run.
     auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
     auto counted = counted_feedback_edges(table, "v(xpll.fb)", "v(xpll.xcore.xosc.clk_fb)", corner.vdd,
-                                          setting.divide);
+                                          counted_from);
     HeldRun run{control, settled.frequency, counted,
                 reference.empty() ? NAN : reference.front() - edges.front(), held_latency(table, corner.vdd)};
     if (run.feedback_edges.size() < std::size_t(length.edges))
