@@ -1190,3 +1190,24 @@ than band 0 at -40 °C and 0.8 V (668 against 681 ps), and at ff N = 10 did
 not lock in 60 µs. The schematic has no wire loads and runs far faster than
 the drawn ring. Every bench simulates the extracted ring, which passes at tt,
 ss and ff, so the schematic's behaviour there was not pursued.
+
+13.7 Settling run's detector from a free operating point
+--------------------------------------------------------
+
+With the ring's filter in place the loop bench failed at tt on the schematic
+with "the held settling run still drifts" (50.081 then 50.003 MHz). The
+settling deck solved a free operating point, which left the detector's up and
+dn both near 0.59 V, and the first edges kicked vctrl by 23 mV. The detector
+now starts idle (up and dn low), and the kick fell to 3 mV.
+
+13.8 Reference on a whole count
+-------------------------------
+
+To keep the reference off the dividers' power-up edge, the loop bench first
+used only feedback edges that end a whole count. The first such edge comes
+about 38 ns into a run, which lengthened the held runs from 44 to 84 ns and the
+ten cycles from 200 to 240 ns, about 70 CPU-seconds a corner. The end of the
+partial first count is as good a reference, because the dividers stand at
+their terminal count there and the ten cycles check every count after it, so
+an edge now needs only two ring edges before it (held runs 70 ns, ten cycles
+220 ns).
