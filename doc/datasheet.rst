@@ -407,7 +407,7 @@ controller's band for N = 20 (section 6): the bench runs band 1 at 1.02 V and
 band 4 at 1.00 V where the controller keeps band 0 near 0.59 V and band 3
 near 0.63 V. With the controller's choice the held runs at ss did not settle
 (failure 12.8), so the bench keeps its own choice, and the case stands in
-``signoff/pending`` (loop_band_choice). Two 70 ns runs of the whole closed-loop deck with the pump code held at
+``signoff/pending`` (loop_band_choice). Two 44 ns runs of the whole closed-loop deck with the pump code held at
 zero (held runs), 30 mV apart and started from the DC operating point of bias,
 pump, filter, ring and buffers, give the output frequency at two control
 voltages. Their frequency is taken from 20 ns on, and they are refused until it
@@ -421,8 +421,9 @@ reference on the preset's feedback edges. The dividers start from zero, so fb
 rises once before the ring has run a cycle, and the first count is partial. A
 feedback edge is used only with two or more ring edges before it, so the
 reference starts on the end of that partial count, where the dividers stand at
-their terminal count. At ss, -40 °C and 1.71 V a reference placed on the
-power-up edge had left the loop 673 ps off before release (design review V7). The pump code is written to 10
+their terminal count, as cycle 1, and cycle 0 has no reference edge. At ss,
+-40 °C and 1.71 V a reference placed on the power-up edge had left the loop
+673 ps off before release (design review V7). The pump code is written to 10
 through kit buffers before cycle 2, once a whole edge pair has cleared the
 detector's power-up state. The reference then leads by 400 ps for cycles 3 to
 5 and lags by 400 ps for cycles 6 to 8. The run fails unless it starts within

@@ -1209,5 +1209,7 @@ about 38 ns into a run, which lengthened the held runs from 44 to 84 ns and the
 ten cycles from 200 to 240 ns, about 70 CPU-seconds a corner. The end of the
 partial first count is as good a reference, because the dividers stand at
 their terminal count there and the ten cycles check every count after it, so
-an edge now needs only two ring edges before it (held runs 70 ns, ten cycles
-220 ns).
+an edge now needs only two ring edges before it. That edge is cycle 1 and
+cycle 0 gets no reference edge, so the held runs are 44 ns and the ten cycles
+200 ns again. The CI run of e13e772, with that edge as cycle 0 (held runs 70 ns,
+ten cycles 220 ns), took 5538 CPU-seconds, the loop bench 1587 of them.

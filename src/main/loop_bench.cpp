@@ -70,16 +70,16 @@ constexpr double max_time_step       = 20e-12;   // 50 points a 1 GHz cycle
 // Held runs (code at zero) start settled and last past the feedback edge
 // of the release cycle. Their part after the settling time gives the
 // frequency. The whole loop releases on cycle 6, the ten cycles on cycle 2.
-// The first counted feedback edge, the end of the dividers' partial first
-// count, comes within about 20 ns, and each run must give the edges up to
-// release.
+// Cycle 1 is the first counted feedback edge, the end of the dividers'
+// partial first count, within about 20 ns of the start, and cycle 0 has no
+// reference edge.
 struct HeldLength {
     double run;
     double settled_from;
     int edges;  // counted feedback edges the run must give
 };
-constexpr HeldLength held_for_whole  = {150e-9, 70e-9, 7};
-constexpr HeldLength held_for_cycles = {70e-9, 20e-9, 3};
+constexpr HeldLength held_for_whole  = {140e-9, 70e-9, 6};
+constexpr HeldLength held_for_cycles = {44e-9, 20e-9, 2};
 constexpr int    counted_from        = 2;        // clock edges before a usable fb edge
 constexpr int    held_edges_least    = 20;       // settled ring edges at divide_ratio
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run
@@ -425,7 +425,8 @@ double ring_frequency(const Corner& corner, int band, double control, double est
 struct HeldRun {
     double control;
     double frequency;                    // settled ring frequency
-    std::vector<double> feedback_edges;  // every one in the run
+    std::vector<double> feedback_edges;  // counted, from cycle 1
+    std::vector<double> all_feedback_edges;
     double reference_delay;
     double latency;                      // ring crossing to fb rise
 };
@@ -481,7 +482,7 @@ HeldRun held_run(const Corner& corner, const Setting& setting, int band, double 
     auto reference = edges_after(table, "v(ref)", corner.vdd, 0);
     auto counted = counted_feedback_edges(table, "v(xpll.fb)", "v(xpll.xcore.xosc.clk_fb)", corner.vdd,
                                           counted_from);
-    HeldRun run{control, settled.frequency, counted,
+    HeldRun run{control, settled.frequency, counted, edges_after(table, "v(xpll.fb)", corner.vdd, 0),
                 reference.empty() ? NAN : reference.front() - edges.front(), held_latency(table, corner.vdd)};
     if (run.feedback_edges.size() < std::size_t(length.edges))
         throw MeasureError("the held loop gave " + std::to_string(run.feedback_edges.size()) +
@@ -502,7 +503,7 @@ HeldRun held_run(const Corner& corner, const Setting& setting, int band, double 
 // differences that does not shrink towards time zero.
 bool same_divider_phase(const HeldRun& low, const HeldRun& high, double ring_frequency)
 {
-    double offset = divider_phase_offset(low.feedback_edges, high.feedback_edges);
+    double offset = divider_phase_offset(low.all_feedback_edges, high.all_feedback_edges);
     return std::fabs(offset) < divider_phase_limit / ring_frequency;
 }
 
@@ -650,6 +651,17 @@ std::vector<double> reference_edges(const std::vector<double>& feedback_edges, d
             : feedback_edges.back() + (cycle + 1 - int(feedback_edges.size())) * reference_period;
         edges.push_back(edge + shift(cycle) - reference_delay);
     }
+    return edges;
+}
+
+// A held run's counted edges start on cycle 1. Cycle 0 lies a period before
+// and is left out of the reference source.
+std::vector<double> from_cycle_one(const std::vector<double>& counted_edges)
+{
+    if (counted_edges.empty())
+        throw MeasureError("no counted feedback edge to place the reference on");
+    std::vector<double> edges{counted_edges.front() - reference_period};
+    edges.insert(edges.end(), counted_edges.begin(), counted_edges.end());
     return edges;
 }
 
@@ -833,12 +845,14 @@ void transistor_run(const Corner& corner, const Setting& setting, const Preset& 
             return -correction_offset;
         return 0.0;
     };
-    auto edges = reference_edges(preset.feedback_edges, preset.reference_delay, transistor_cycles + 1, shift);
+    auto edges = reference_edges(from_cycle_one(preset.feedback_edges), preset.reference_delay,
+                                 transistor_cycles + 1, shift);
     const double stop = edges.back() + cycles_tail;
     const double release = edges[first_judged] - reference_period / 2;
     OperatingPoint point = operating_point(corner, preset.band, preset.control, "cycles_point");
     report += "ten cycles on transistors: started from " + describe(point) + "\n";
-    run_ngspice(corner, "cycles", loop_deck(corner, setting, preset.band, point, edges, release, stop, "cycles.txt"));
+    run_ngspice(corner, "cycles", loop_deck(corner, setting, preset.band, point, {edges.begin() + 1, edges.end()},
+                                            release, stop, "cycles.txt"));
     Table table = Table::read(corner.folder + "/cycles.txt");
     auto samples = loop_phase(table, corner.vdd, stop, "v(xpll.fb)", cycles_tail / 2);
     write_trace(corner.folder + "/cycles_phase_error.txt", samples,
@@ -1105,12 +1119,13 @@ int run_bench(bool whole)
     auto parameters = std::async(std::launch::async, model_parameters, std::cref(corner), std::cref(preset));
 
     if (whole) {
-        auto edges = step_edges(preset.feedback_edges, preset.reference_delay, whole_schedule);
+        auto edges = step_edges(from_cycle_one(preset.feedback_edges), preset.reference_delay, whole_schedule);
         const double stop = edges.back() + reference_period / 2 + 2e-9;
         const double release = edges[whole_schedule.release] - reference_period / 2;
         OperatingPoint point = operating_point(corner, preset.band, preset.control, "loop_point");
         std::printf("closed loop: started from %s\n", describe(point).c_str());
-        run_ngspice(corner, "loop", loop_deck(corner, setting, preset.band, point, edges, release, stop, "loop.txt"));
+        run_ngspice(corner, "loop", loop_deck(corner, setting, preset.band, point, {edges.begin() + 1, edges.end()},
+                                              release, stop, "loop.txt"));
         Table table = Table::read(corner.folder + "/loop.txt");
         auto params = parameters.get();
         judge_closed_run(corner, table, edges, stop, "v(xpll.fb)", "the whole loop on transistors (run loop)",
