@@ -245,7 +245,7 @@ named in the last column.
      - transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C)
    * - tuning_high
      - ≥ 1000 MHz
-     - 1549.7
+     - 1549.8
      - 1252.5
      - 1975.9
      - transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C)
@@ -269,15 +269,15 @@ named in the last column.
      - model fitted to transistor block runs (extracted ring), bench model
    * - phase_margin
      - ≥ 55 deg
-     - 61.99
-     - 57.41
-     - 62.79
+     - 61.97
+     - 57.38
+     - 62.77
      - model fitted to transistor block runs (extracted ring), bench model
    * - jitter
      - ≤ 15 ps
-     - 23.85
-     - 25.55
-     - 24.86
+     - 13.20
+     - 11.19
+     - 13.70
      - model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model
    * - lock_time
      - ≤ 30 us
@@ -299,27 +299,27 @@ named in the last column.
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 80.13
+     - 79.07
      - —
      - —
      - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 80.13
-     - 75.45
-     - 84.52
+     - 79.07
+     - 77.56
+     - 84.07
      - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -40.18
-     - -43.94
-     - -37.45
+     - -40.30
+     - -43.72
+     - -37.48
      - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 7.02
-     - 12.81
-     - 26.44
+     - 10.03
+     - 7.92
+     - 26.56
      - settling run, bench loop
    * - power
      - ≤ 14 mW
@@ -329,9 +329,9 @@ named in the last column.
      - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
    * - model_agreement
      - ≤ 20 %
-     - 11.86
-     - 9.90
-     - 12.07
+     - 11.76
+     - 9.91
+     - 11.99
      - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
@@ -363,6 +363,24 @@ named in the last column.
      - —
      - —
      - RTL, bench logic
+   * - park_settle
+     - ≤ 2 mV
+     - 0.453
+     - 0.489
+     - 0.462
+     - transistors, bench park
+   * - start_gate
+     - ≤ 100 µV
+     - 0.017
+     - 2.987
+     - 0.491
+     - transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C)
+   * - start_window
+     - ≤ 0.15 %
+     - 0.0148
+     - 0.0188
+     - 0.0114
+     - transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C)
    * - route_violations
      - ≤ 0
      - 0
@@ -371,25 +389,19 @@ named in the last column.
      - routed controller (OpenROAD flow, slow and fast Liberty), bench flow
    * - slack_slow
      - ≥ 0 ns
-     - 0.160
+     - 0.203
      - —
      - —
      - routed controller, ss_100C_1v60 with 5% derate, bench flow
    * - slack_fast
      - ≥ 0 ns
-     - 0.073
+     - 0.074
      - —
      - —
      - routed controller, ff_n40C_1v95 with 5% derate, bench flow
-   * - park_settle
-     - ≤ 2 mV
-     - 0.453
-     - 0.489
-     - 0.462
-     - transistors, bench park
 
-The run that made these figures is named in section 8. Rows marked unmet stand
-in ``signoff/pending`` with their reasons.
+The run that made these figures is named in section 8. Every row is met at
+tt, ss and ff. ripple_jitter is a stretch row, printed and gating nothing.
 
 5.2 Closed loop
 ---------------
@@ -469,25 +481,28 @@ The checks of both runs in the CI run of section 8 are listed below.
      - 1, 1.018 V
      - 4, 1.004 V
    * - ten cycles: error at release (limit 100 ps)
-     - 3.9 ps
-     - 7.2 ps
-     - 8.7 ps
+     - 3.8 ps
+     - 3.6 ps
+     - 6.0 ps
    * - ten cycles: ring cycles a reference cycle
      - 20 to 20
      - 20 to 20
      - 20 to 20
    * - ten cycles: C1 while the reference leads, lags
-     - +0.92, -1.48 mV
-     - +0.68, -1.05 mV
-     - +1.30, -2.05 mV
+     - +0.92, -1.49 mV
+     - +0.69, -1.06 mV
+     - +1.31, -2.07 mV
    * - settling run: error before release (limit 100 ps)
-     - 36.9 ps
-     - 1.4 ps
-     - 2.6 ps
+     - 2.5 ps
+     - 2.3 ps
+     - 1.9 ps
    * - settling run: drift before the step (limit 1 ps a cycle)
-     - -0.10 ps
-     - +0.18 ps
-     - +0.03 ps
+     - +0.12 ps
+     - +0.05 ps
+     - +0.04 ps
+
+The settling run's error before release at tt fell from 36.9 to 2.5 ps when
+its detector was started idle (failure 13.7).
 
 ``make loop-whole`` runs the whole loop on transistors for 53 cycles instead
 (release on cycle 6, step on cycle 20), with the same judging. It is a
@@ -790,46 +805,48 @@ power.
      - ss
      - ff
    * - Total (limit 15 ps)
-     - 23.85 ps
-     - 22.63 ps
-     - 19.82 ps
+     - 13.20 ps
+     - 11.19 ps
+     - 13.70 ps
    * - Ring
-     - 23.81 ps
-     - 22.59 ps
-     - 19.79 ps
+     - 13.14 ps
+     - 11.06 ps
+     - 13.64 ps
    * - of which stages, white
      - 9.83 ps
-     - 9.00 ps
-     - 8.59 ps
+     - 8.05 ps
+     - 9.81 ps
    * - of which stages, flicker
      - 5.22 ps
-     - 3.62 ps
-     - 5.59 ps
+     - 2.97 ps
+     - 6.22 ps
    * - of which tails' common gate
-     - 21.05 ps
-     - 20.39 ps
-     - 16.93 ps
+     - 6.97 ps
+     - 6.99 ps
+     - 7.14 ps
    * - Pump and detector
      - 0.81 ps
-     - 0.93 ps
-     - 0.64 ps
+     - 1.09 ps
+     - 0.73 ps
    * - R1 and R3
      - 0.99 ps
-     - 1.01 ps
-     - 0.76 ps
+     - 1.25 ps
+     - 1.02 ps
    * - Detector receivers and divider edge
      - 0.05 ps
      - 0.06 ps
      - 0.04 ps
 
-The row is unmet at every corner. The noise on the tails' common gate, from the
-tail reference and the bias block through the fixed tail part, moves all three
-tails together and makes most of the total. It cannot be filtered on that node,
-because vctrl reaches the tails through it. A held-back ring (section 5.3)
-filtered the fixed part's gate and gave the reference four times the area at
-twice the current, and its estimate was 10.6 to 11.7 ps at tt, ss and ff. The
-drawn ring has the stacked reference and the quiet tails of that ring but not
-the filter, whose start-up path is not built yet.
+The row is met at every corner. Before the fixed part's gate was filtered the
+estimate was 23.85, 25.55 and 24.86 ps (CI run of 6b5a63d), 21.0 to 24.0 ps of
+it from noise on the tails' common gate, which moves all three tails together.
+That node cannot be filtered itself, because vctrl reaches the tails through
+it, so the filter sits on the fixed part's mirror gate, and the tails' gate
+part fell to 7.0 to 7.1 ps. The estimate counts the filter resistor's thermal
+noise, which ngspice gives only with enable_noisy_r set on its command line
+(failure 13.1); a lone resistor of each kind in the same run must give 4kTR
+within 3%, and both gave 1.0000. The resistor adds 0.13 to 0.15 ps to the
+tails' gate part.
 
 The phase noise at fixed offsets, at 1 GHz, is given below for the free
 ring (the extracted ring on its own bias at the band and control voltage of
@@ -849,34 +866,34 @@ above the free ring, where the loop's peaking and the pump's noise add to it.
      - ss
      - ff
    * - free ring, 100 kHz
-     - −52.2
-     - −52.0
-     - −50.3
+     - −53.4
+     - −54.1
+     - −51.1
    * - free ring, 1 MHz
-     - −77.4
-     - −76.4
-     - −76.2
+     - −83.1
+     - −84.6
+     - −81.8
    * - free ring, 10 MHz
-     - −101.3
-     - −100.8
-     - −100.4
+     - −105.1
+     - −106.1
+     - −104.6
    * - locked output, 100 kHz
-     - −90.0
-     - −89.2
-     - −91.4
+     - −91.2
+     - −91.2
+     - −92.2
    * - locked output, 1 MHz
-     - −85.2
-     - −85.6
-     - −85.0
+     - −90.9
+     - −93.8
+     - −90.7
    * - locked output, 10 MHz
-     - −99.1
-     - −98.1
-     - −97.9
+     - −102.8
+     - −103.3
+     - −102.1
 
 ``make ring-noise`` (``scuclk_model --ring-noise``, outside CI) runs the same
 decks on the free ring in every band at the mid tap (0.799 V) at tt. Its one
-run, on the binary of commit 1158e32, took 480 s wall and 1336 CPU-seconds,
-and gave the figures below at each band's own frequency and scaled to 1 GHz
+run, on the binary of commit 1158e32 before the fixed part's gate was
+filtered, took 480 s wall and 1336 CPU-seconds, and gave the figures below at each band's own frequency and scaled to 1 GHz
 by 20·log10(1 GHz/f) (model, estimate from the impulse sensitivity function
 and ``.noise``).
 
@@ -1514,6 +1531,11 @@ input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
      - deck, tt, ss, ff
      - park moves of the band choice and the gain trim
      - park_settle (project row)
+   * - start
+     - deck, tt, ss, ff at -40 and 125 °C
+     - bias from a real enable edge with the ring held off and its filter
+       bypass closed, then the running ring released by fstart
+     - start_gate, start_window (project rows)
    * - divider
      - command, tt, ss, ff at -40 and 125 °C
      - feedback dividers and buffers on the ring's replayed outputs at both
@@ -1575,34 +1597,30 @@ caught, the two release faults included: the pump code bus reversed read a
 bandwidth of 0.39 MHz at ss against the 2.0 MHz of bandwidth_low, and the
 post-divider's ungated select a narrowest pulse of 0.718 at ff against 0.8.
 
-The figures of sections 5.1, 5.2, 5.4, 5.5, 7.1 and 9 come from one run of
-``.ci/run`` on a clean clone of commit 55cef72 with an empty HOME, on 8 cores,
-timed with ``/usr/bin/time``. ``signoff run
-signoff/scuclk_ring.toml`` ended SIGNOFF PASS, with its drc, lvs, pex, spec
-(ring_range at six corner ends) and fault checks passed. ``signoff run
-signoff/scuclk.toml`` ended SIGNOFF FAIL: its spec check failed jitter, which
-is on the pending list, and the pending row of lock_hold, because lock_hold
-was met at tt, ss and ff and nothing failed under that row any more. The row
-was then taken off the list, with no change to the code. Each of the three
-planted faults that CI runs failed its row, and all 151 CTest cases passed.
-The run took 1130 s (19 minutes) wall and 5259 s (1.46 CPU-hours) of user
-time, inside the 30 minutes and 1.5 CPU-hours that CI is held to, with 141 s
-of that margin.
+The figures of sections 5.1, 5.2, 5.3, 5.4, 5.5, 7.1 and 9 come from one run
+of ``.ci/run`` on a clean clone of commit 426013f with an empty HOME, on 8
+cores, timed with ``/usr/bin/time``. ``signoff run signoff/scuclk_ring.toml``
+ended SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner
+ends) and fault checks passed, and ``signoff run signoff/scuclk.toml`` ended
+SIGNOFF PASS too: every row met at every corner, the project rows
+park_settle, start_gate and start_window included, and each of the four
+planted faults that CI runs failed its row. All 160 CTest cases passed. The
+run took 964 s (16 minutes) wall and 4705 s (1.31 CPU-hours) of user time,
+inside the 30 minutes and 1.5 CPU-hours that CI is held to. The run before it,
+of e13e772, gave the same figures but for the loop bench's, and took 5538 s,
+because the loop bench then waited for a whole count before its reference
+(failure 13.8).
 
-Later runs of the same way on the same machine are listed below. Each ended
-with exit 0, SIGNOFF PASS on the drawn ring's configuration and SIGNOFF OPEN
-on the main one, with the same figures as the run of 55cef72, and each
-bench's longest run under a third of its time-out. The code is that of
-55cef72 in every run except the model's drift cases, which share one step
-from dcf6117 on and give the same results on the saved parameters of every
-corner, and the number of bench runs at once. The first four took more than
-1.5 CPU-hours, because the machine ran slower (``doc/failures.rst`` 11.9).
-From 6b5a63d on, the transient decks other than the closed loop solve with
-KLU and the decks that kept every node keep only those their checks read
-(``doc/failures.rst`` 11.10). Its run gave the same figures to the last
-printed digit but one (phase margin 57.413° against 57.411° at ss), and took
-1092 s (18 minutes) wall and 4993 s (1.39 CPU-hours) of user time, inside the
-30 minutes and 1.5 CPU-hours that CI is held to, with 407 s of margin.
+Earlier runs of the same way on the same machine are listed below, all with
+exit 0 and each bench's longest run under a third of its time-out. Up to
+6b5a63d they ran the ring without its filter and gave the figures of the run
+of 55cef72 (SIGNOFF OPEN on the main configuration, with jitter unmet), and
+the first four took more than 1.5 CPU-hours because the machine ran slower
+(``doc/failures.rst`` 11.9). From 6b5a63d on, the transient decks other than
+the closed loop solve with KLU and the decks that kept every node keep only
+those their checks read (``doc/failures.rst`` 11.10), which gave the same
+figures to the last printed digit but one. The runs of e13e772 and 426013f
+hold the quiet ring and its start-up path.
 
 .. list-table::
    :header-rows: 1
@@ -1638,17 +1656,28 @@ printed digit but one (phase margin 57.413° against 57.411° at ss), and took
      - 1092 s
      - 4993 s
      - 1.39
+   * - e13e772
+     - 4
+     - 1087 s
+     - 5538 s
+     - 1.54
+   * - 426013f
+     - 4
+     - 964 s
+     - 4705 s
+     - 1.31
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
 time, and three eighths bought none (run of e68d0ce). The processor time of each bench over all its corner runs and samples is
 listed below. The command benches print their own processor time with that of
 their simulations, and those figures are from the CI run. The deck benches
-cannot print theirs, so pump, park and ring were run alone with ``signoff
-sim`` on the commits named, timed with ``/usr/bin/time``, before the change
-of solver. The pump bench has gained the ten devices of the wider tap select
-since. The longest run is the span from a run folder's creation to its last
-file in the CI run of 6b5a63d, against the bench's time-out.
+cannot print theirs, so pump, park, ring and start were run alone with
+``signoff sim`` on the commits named, timed with ``/usr/bin/time``; the pump,
+park and ring runs came before the change of solver, and the pump bench has
+gained the ten devices of the wider tap select since. The longest run is the
+span from a run folder's creation to its last file in the CI run of 426013f,
+against the bench's time-out.
 
 .. list-table::
    :header-rows: 1
@@ -1661,53 +1690,58 @@ file in the CI run of 6b5a63d, against the bench's time-out.
      - Time-out
    * - model
      - 3
-     - 1454 s (CI)
-     - 251 s (ff)
+     - 1290 s (CI)
+     - 208 s (ff)
      - 1200 s
    * - loop
      - 3
-     - 1215 s (CI)
-     - 338 s (tt)
+     - 1035 s (CI)
+     - 279 s (tt)
      - 2400 s
    * - divider
      - 6
-     - 754 s (CI)
-     - 118 s (ss, -40 °C)
+     - 712 s (CI)
+     - 107 s (ss, -40 °C)
      - 900 s
    * - pump
      - 30 samples
      - 355 s (alone, 8c9525a)
-     - 15 s a sample
+     - 14 s a sample
      - 600 s
    * - ring (drawn ring's configuration)
      - 6
      - 307 s (alone, 8c9525a)
-     - 45 s (tt, -40 °C)
+     - 36 s (tt, -40 °C)
      - 600 s
    * - flow
      - 1
      - 319 s (CI of 55cef72)
-     - 237 s
+     - 202 s
      - 1800 s
    * - osc
      - 6
-     - 242 s (CI)
-     - 31 s (ff, -40 °C)
+     - 220 s (CI)
+     - 27 s (ff, -40 °C)
      - 1200 s
    * - postdiv
      - 3
-     - 186 s (CI)
-     - 75 s (ff)
+     - 124 s (CI)
+     - 44 s (ff)
      - 900 s
    * - logic
      - 1
      - 19 s (CI of 55cef72)
-     - 25 s
+     - 17 s
      - 600 s
    * - park
      - 3
      - 33 s (alone, bd86b0d)
-     - 11 s (tt)
+     - 8 s (tt)
+   * - start
+     - 6
+     - 273 s (alone, e8c078f)
+     - 59 s (ff, 125 °C)
+     - 600 s
      - 300 s
 
 The rest of the run's time went into the build, the planted faults (the park
@@ -1792,9 +1826,9 @@ its drc (KLayout's deck and Magic's full rules), lvs (netgen) and pex checks on
 all three cells with no error. Density rules run only on cells marked for them
 and antenna rules are not run, and neither was run here. The row
 ``ring_range`` is judged on the bench ``ring`` (``benches/ring.sp``), which
-steps the control voltage of the extracted ring in band 0 from 0.4 to 1.2 V,
-on the extracted bias and buffers with a kit inverter on each buffer. Its
-figure is the frequency at 1.2 V, listed below (extracted layout).
+steps the control voltage of the extracted ring in band 0 over 0.4, 0.8 and
+1.2 V, on the extracted bias and buffers with a kit inverter on each buffer.
+Its figure is the frequency at 1.2 V, listed below (extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -1805,13 +1839,13 @@ figure is the frequency at 1.2 V, listed below (extracted layout).
      - ss
      - ff
    * - -40 °C
-     - 1730.5 MHz
-     - 1341.2 MHz
-     - 2188.2 MHz
+     - 1730.8 MHz
+     - 1342.2 MHz
+     - 2187.9 MHz
    * - 125 °C
-     - 1545.7 MHz
-     - 1248.6 MHz
-     - 1971.9 MHz
+     - 1544.6 MHz
+     - 1247.9 MHz
+     - 1970.2 MHz
 
 The configuration's planted fault, ``tests/faults/layout_plate_spacing.patch``,
 spaces the band units of a column by the MIM-to-MIM rule alone, which leaves

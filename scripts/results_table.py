@@ -45,6 +45,8 @@ rows = [
  ('divider_range','≤ 0','divider','miscounts',max,0,'tsf','transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends)'),
  ('no_runt','≥ 0.8','postdiv','min_pulse_ratio',min,3,'tsf','transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv'),
  ('park_settle','≤ 2 mV','park','park_settle_mv',max,3,'tsf','transistors, bench park'),
+ ('start_gate','≤ 100 µV','start','gate_error_uv',max,3,'tsf','transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C)'),
+ ('start_window','≤ 0.15 %','start','window_error_pct',max,4,'tsf','transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C)'),
  ('route_violations','≤ 0','flow','drc_violations',max,0,'t','routed controller (OpenROAD flow, slow and fast Liberty), bench flow'),
  ('slack_slow','≥ 0 ns','flow','slack_slow_ns',min,3,'t','routed controller, ss_100C_1v60 with 5% derate, bench flow'),
  ('slack_fast','≥ 0 ns','flow','slack_fast_ns',min,3,'t','routed controller, ff_n40C_1v95 with 5% derate, bench flow'),
@@ -55,7 +57,7 @@ for name,limit,bench,f,worst,nd,corners,src in rows:
     cells=[]
     for c in 'tsf':
         if c not in corners: cells.append('—'); continue
-        g = cmap[c] + ('_temp_*' if bench in ('osc','divider') else ('_sample_*' if bench=='pump' else ''))
+        g = cmap[c] + ('_temp_*' if bench in ('osc','divider','start') else ('_sample_*' if bench=='pump' else ''))
         v = fig(bench, g, f)
         cells.append(fmt(worst(v), nd) if v else 'no value')
     md.append(f'| {name} | {limit} | ' + ' | '.join(cells) + f' | {src} |')

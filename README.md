@@ -21,19 +21,13 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit 55cef72 described in the
-datasheet's section 8, which took 19 minutes and 5259 CPU-seconds (1.46
-CPU-hours) of user time on 8 cores. It ended `SIGNOFF PASS` on the drawn
-ring's configuration. On the main one it failed jitter, which is on the
-pending list, and the pending row of lock_hold, which that run met at every
-corner; the row was then taken off the list with no change to the code, so
-the main configuration now ends `SIGNOFF OPEN` (not signed off). Every
-bench's longest run under that run's load stayed under a third of its
-time-out. Four later runs of the same code gave the same figures but took
-5605 to 6179 CPU-seconds, over the 1.5 CPU-hours that CI is held to, because
-the machine ran slower. With the transient decks solved by KLU, the run of
-6b5a63d gave the same figures in 18 minutes and 4993 CPU-seconds (1.39
-CPU-hours), inside the budget (datasheet section 8). The table is written by
+The figures below come from the CI run of commit 426013f described in the
+datasheet's section 8, which took 16 minutes and 4705 CPU-seconds (1.31
+CPU-hours) of user time on 8 cores, inside the 30 minutes and 1.5 CPU-hours
+that CI is held to. Both configurations ended `SIGNOFF PASS`: every row of
+the specification is met at tt, ss and ff, and the main configuration's
+pending list holds only cases still open. Every bench's longest run under
+that run's load stayed under a third of its time-out. The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
 the CMOS buffers are drawn, and every bench simulates them as extracted layout
 (capacitance only). The detector, pump, filter and both dividers are schematic
@@ -55,35 +49,37 @@ around the Verilated controller.
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | tuning_low | ≤ 500 MHz | 300.3 | 210.5 | 454.1 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
-| tuning_high | ≥ 1000 MHz | 1549.7 | 1252.5 | 1975.9 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
+| tuning_high | ≥ 1000 MHz | 1549.8 | 1252.5 | 1975.9 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | band_overlap | ≥ 10 % | 44.45 | 43.58 | 45.68 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.61 | 2.55 | model fitted to transistor block runs (extracted ring), bench model |
 | bandwidth_high | ≤ 4.0 MHz | 3.07 | 3.40 | 3.12 | model fitted to transistor block runs (extracted ring), bench model |
-| phase_margin | ≥ 55 deg | 61.99 | 57.41 | 62.79 | model fitted to transistor block runs (extracted ring), bench model |
-| jitter | ≤ 15 ps | 23.85 | 25.55 | 24.86 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
+| phase_margin | ≥ 55 deg | 61.97 | 57.38 | 62.77 | model fitted to transistor block runs (extracted ring), bench model |
+| jitter | ≤ 15 ps | 13.20 | 11.19 | 13.70 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
 | lock_time | ≤ 30 us | 24.04 | 24.04 | 26.60 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 0 | 0 | model, bench model |
 | ripple_jitter | ≤ 25 ps | 123.5 | 155.9 | 121.1 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 80.13 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
-| lock | ≤ 200 ps | 80.13 | 75.45 | 84.52 | settling run, bench loop |
-| reference_spur | ≤ -32 dBc | -40.18 | -43.94 | -37.45 | settling run, bench loop |
-| static_phase_error | ≤ 120 ps | 7.02 | 12.81 | 26.44 | settling run, bench loop |
+| lock_typical | ≤ 200 ps | 79.07 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 79.07 | 77.56 | 84.07 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.30 | -43.72 | -37.48 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 10.03 | 7.92 | 26.56 | settling run, bench loop |
 | power | ≤ 14 mW | 5.90 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
-| model_agreement | ≤ 20 % | 11.86 | 9.90 | 12.07 | settling run against model, bench loop |
+| model_agreement | ≤ 20 % | 11.76 | 9.91 | 11.99 | settling run against model, bench loop |
 | static_phase_error_mismatch | ≤ 120 ps | 59.02 | — | — | transistors, bench pump (worst of 30 samples) |
 | divider_range | ≤ 0 | 0 | 0 | 0 | transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends) |
 | no_runt | ≥ 0.8 | 0.932 | 0.897 | 0.963 | transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
 | logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
-| route_violations | ≤ 0 | 0 | — | — | routed controller (OpenROAD flow, slow and fast Liberty), bench flow |
-| slack_slow | ≥ 0 ns | 0.160 | — | — | routed controller, ss_100C_1v60 with 5% derate, bench flow |
-| slack_fast | ≥ 0 ns | 0.073 | — | — | routed controller, ff_n40C_1v95 with 5% derate, bench flow |
 | park_settle | ≤ 2 mV | 0.453 | 0.489 | 0.462 | transistors, bench park |
+| start_gate | ≤ 100 µV | 0.017 | 2.987 | 0.491 | transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C) |
+| start_window | ≤ 0.15 % | 0.0148 | 0.0188 | 0.0114 | transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C) |
+| route_violations | ≤ 0 | 0 | — | — | routed controller (OpenROAD flow, slow and fast Liberty), bench flow |
+| slack_slow | ≥ 0 ns | 0.203 | — | — | routed controller, ss_100C_1v60 with 5% derate, bench flow |
+| slack_fast | ≥ 0 ns | 0.074 | — | — | routed controller, ff_n40C_1v95 with 5% derate, bench flow |
 
 The drawn ring's configuration `signoff/scuclk_ring.toml` passed DRC (KLayout
 and Magic), LVS (netgen) and extraction on the ring, bias and buffer, and its
-row ring_range (≥ 1000 MHz, extracted layout) read 1545.7, 1248.6 and
-1971.9 MHz at 125 °C and 1730.5, 1341.2 and 2188.2 MHz at -40 °C at tt, ss and
+row ring_range (≥ 1000 MHz, extracted layout) read 1544.6, 1247.9 and
+1970.2 MHz at 125 °C and 1730.8, 1342.2 and 2187.9 MHz at -40 °C at tt, ss and
 ff in the same CI run.
 
 Rows still open stand, with their reasons and best figures, in
