@@ -592,8 +592,7 @@ or ff.
 
 The lock transient at tt is shown in
 ``doc/plots/lock_transient_tt.png``, drawn by ``scripts/plot_lock.py`` from
-the tt loop run of the CI run of commit 6d2b20f. It was not redrawn from the
-later run of section 8, whose tt lock error is 0.55 ps lower.
+the tt loop run of the CI run of commit 426013f (section 8).
 
 .. figure:: plots/lock_transient_tt.png
    :width: 90%
@@ -782,8 +781,7 @@ jitter over 240 cycles against 0.396 ps predicted from the kicks, and a 10 MHz
 sine into the tails' gate gave a phase deviation within 0.1% of that predicted
 from the step's gain. The phase noise by source at tt is plotted in
 ``doc/plots/phase_noise_tt.png``, drawn by ``scripts/plot_phase_noise.py`` from
-the tt model run of the CI run of commit 6d2b20f. It was not redrawn from the
-later run of section 8, whose tt jitter is 0.02 ps higher.
+the tt model run of the CI run of commit 426013f (section 8).
 
 .. figure:: plots/phase_noise_tt.png
    :width: 90%
