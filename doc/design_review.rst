@@ -560,8 +560,7 @@ buffers; logic figures come from ``tests/logic/run.sh``.
        microseconds after power-up.
      - The filter and its bypass in the drawn ring. The tails'-gate part
        fell to 7.0 to 7.1 ps and the estimate to 13.2, 11.2 and 13.7 ps at
-       tt, ss and ff (single runs of the model bench on the extracted ring
-       before the CI run).
+       tt, ss and ff (bench model, CI run of 426013f).
      - Row ``jitter`` of bench model; rows ``start_gate`` and
        ``start_window`` of bench start.
    * - V5, V8
@@ -578,10 +577,13 @@ buffers; logic figures come from ``tests/logic/run.sh``.
    * - V7
      - The loop bench had never run at the crossings, and at ss, -40 °C,
        1.71 V its preset aligned the reference to a divider start-up edge.
-     - The preset places the reference on counted feedback edges only.
-       ``make loop-crossings`` runs the bench at both crossings.
-     - CTest of the edge picking; the crossing table of datasheet section
-       5.9.
+     - The preset uses a feedback edge only with two or more ring edges
+       before it, so the reference starts on the end of the dividers'
+       partial first count. ``make loop-crossings`` runs the bench at both
+       crossings, where it locked (lock error 78.7 and 96.1 ps).
+     - CTests ``counted_edges_known`` and ``counted_edges_garbled``; the
+       loop bench at tt, ss and ff in CI; the crossing table of datasheet
+       section 5.9.
    * - V9
      - A local one-shot would spread with the passives and miss a short
        enable toggle, and a PMOS bypass would not turn on at ss cold.
