@@ -890,10 +890,12 @@ above the free ring, where the loop's peaking and the pump's noise add to it.
 
 ``make ring-noise`` (``scuclk_model --ring-noise``, outside CI) runs the same
 decks on the free ring in every band at the mid tap (0.799 V) at tt. Its one
-run, on the binary of commit 1158e32 before the fixed part's gate was
-filtered, took 480 s wall and 1336 CPU-seconds, and gave the figures below at each band's own frequency and scaled to 1 GHz
-by 20·log10(1 GHz/f) (model, estimate from the impulse sensitivity function
-and ``.noise``).
+run on the ring with its filter, on the sources of commit 426013f beside other
+runs, took 555 s wall and 1239 CPU-seconds, and gave the figures below at each
+band's own frequency and scaled to 1 GHz by 20·log10(1 GHz/f) (model,
+estimate from the impulse sensitivity function and ``.noise``). Against the
+ring without the filter (commit 1158e32) the filter lowered the noise by 1.25 to 1.31
+dB at 100 kHz, 5.9 to 6.7 dB at 1 MHz and 3.7 to 4.6 dB at 10 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -909,73 +911,74 @@ and ``.noise``).
      - 10 MHz at 1 GHz
    * - 0
      - 1406.5
-     - −49.96
-     - −75.17
-     - −99.40
-     - −52.92
-     - −78.13
-     - −102.36
+     - −51.27
+     - −81.84
+     - −104.00
+     - −54.23
+     - −84.80
+     - −106.97
    * - 1
      - 1188.4
-     - −50.64
-     - −75.84
-     - −99.94
-     - −52.14
-     - −77.34
-     - −101.44
+     - −51.90
+     - −82.00
+     - −104.08
+     - −53.40
+     - −83.50
+     - −105.58
    * - 2
      - 966.0
-     - −52.00
-     - −77.16
-     - −101.18
-     - −51.70
-     - −76.86
-     - −100.88
+     - −53.25
+     - −83.12
+     - −105.08
+     - −52.95
+     - −82.82
+     - −104.78
    * - 3
      - 779.2
-     - −53.69
-     - −78.82
-     - −102.78
-     - −51.52
-     - −76.65
-     - −100.61
+     - −54.95
+     - −84.72
+     - −106.56
+     - −52.78
+     - −82.55
+     - −104.40
    * - 4
      - 631.6
-     - −55.49
-     - −80.58
-     - −104.50
-     - −51.49
-     - −76.59
-     - −100.51
+     - −56.76
+     - −86.49
+     - −108.24
+     - −52.77
+     - −82.50
+     - −104.25
    * - 5
      - 516.8
-     - −57.27
-     - −82.34
-     - −106.24
-     - −51.53
-     - −76.60
-     - −100.50
+     - −58.55
+     - −88.28
+     - −109.96
+     - −52.82
+     - −82.54
+     - −104.23
    * - 6
      - 427.1
-     - −58.97
-     - −84.02
-     - −107.91
-     - −51.58
-     - −76.63
-     - −100.52
+     - −60.27
+     - −90.01
+     - −111.65
+     - −52.88
+     - −82.63
+     - −104.26
    * - 7
      - 356.7
-     - −60.60
-     - −85.64
-     - −109.53
-     - −51.65
-     - −76.69
-     - −100.57
+     - −61.91
+     - −91.67
+     - −113.28
+     - −52.95
+     - −82.72
+     - −104.32
 
-Scaled to 1 GHz the bands lie within 1.4 dB of each other, so the ring's
-noise hardly depends on the band at a given control voltage. Its spectrum
-falls by about 25 dB a decade from 100 kHz to 1 MHz and by 24 dB a decade
-from 1 to 10 MHz.
+Scaled to 1 GHz the bands lie within 1.5 dB of each other at 100 kHz and
+within 2.3 and 2.7 dB at 1 and 10 MHz, the fast bands lowest, so the ring's
+noise depends little on the band at a given control voltage. Its spectrum
+falls by about 30 dB a decade from 100 kHz to 1 MHz, where flicker noise
+sets it, and by 22 dB a decade from 1 to 10 MHz.
 
 5.6 Charge pump, park driver and bias
 -------------------------------------
