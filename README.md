@@ -115,8 +115,9 @@ settled nine-point sweep of every band, where sign-off runs the window ends
 and middle). `make loop-whole`
 runs the whole loop on transistors for 53 reference cycles (30 to 50
 CPU-minutes a corner), which CI does not run. `make crossings` runs each
-block's shortest bench at the crossings of the specification's ranges, and
-`make mismatch` the pump bench with 100 mismatch samples, and `make
+block's shortest bench at the crossings of the specification's ranges,
+`make loop-crossings` the loop bench at ss, -40 °C and ff, 125 °C, both at
+1.71 V, and `make mismatch` the pump bench with 100 mismatch samples, and `make
 ring-noise` the free ring's spot phase noise in every band; their results are
 recorded in the datasheet (sections 5.9, 5.6 and 5.5). `make behavioural` runs the
 behavioural loop that sized the run length of the loop bench.
