@@ -419,7 +419,7 @@ controller's band for N = 20 (section 6): the bench runs band 1 at 1.02 V and
 band 4 at 1.00 V where the controller keeps band 0 near 0.59 V and band 3
 near 0.63 V. With the controller's choice the held runs at ss did not settle
 (failure 12.8), so the bench keeps its own choice, and the case stands in
-``signoff/pending`` (loop_band_choice). Two 44 ns runs of the whole closed-loop deck with the pump code held at
+``signoff/pending`` (loop_band_choice). Two 62 ns runs of the whole closed-loop deck with the pump code held at
 zero (held runs), 30 mV apart and started from the DC operating point of bias,
 pump, filter, ring and buffers, give the output frequency at two control
 voltages. Their frequency is taken from 20 ns on, and they are refused until it
@@ -1150,14 +1150,16 @@ band drift of section 5.3 and are listed in ``signoff/pending``
 (``crossing_runs``).
 
 The transistor loop (bench ``loop``) ran once at each of the two crossings of
-supply with temperature, ssc and ffh, outside CI (``make loop-crossings`` on
-commit 6b1c9b7, extracted ring with its filter, bias and buffers, single runs
-through ``scripts/run_bench.sh``, transistors). Both locked, and every figure
-met the row of the signed-off corners, as listed below. Lock, static phase
-error, spur and model agreement come from the settling run, and the counts and
-power from the ten cycles on transistors. These runs placed the reference on
-the first feedback edge after a whole count, 20 ns later than the rule of
-section 5.2 that the CI run uses.
+supply with temperature, ssc and ffh, outside CI (``make loop-crossings``,
+extracted ring with its filter, bias and buffers, single runs through
+``scripts/run_bench.sh``, transistors). Both locked, and every figure met the
+row of the signed-off corners, as listed below. Lock, static phase error,
+spur and model agreement come from the settling run, and the counts and power
+from the ten cycles on transistors. The runs are of the sources of the CI run
+of section 8 with its held runs at 62 ns, and at ffh with the detector started
+idle in the reset-pulse run too. Earlier, with 44 ns held runs, the bench
+stopped at both crossings (failure 13.8), and at ffh the reset-pulse run's
+operating point left dn high.
 
 .. list-table::
    :header-rows: 1
@@ -1170,20 +1172,20 @@ section 5.2 that the CI run uses.
      - 1, 0.820 V
      - 3, 0.699 V
    * - lock error (200 ps)
-     - 78.7 ps
-     - 96.1 ps
+     - 78.9 ps
+     - 95.8 ps
    * - static phase error (120 ps)
-     - 12.9 ps
+     - 13.0 ps
      - 17.9 ps
    * - drift before the step (1 ps a cycle)
-     - -0.016 ps
-     - +0.101 ps
+     - -0.018 ps
+     - +0.102 ps
    * - reference spur (-32 dBc)
      - -42.5 dBc
      - -38.2 dBc
    * - model agreement (20%)
      - 6.7%
-     - 11.6%
+     - 11.5%
    * - output cycles in each of ten reference cycles
      - 20
      - 20
@@ -1584,19 +1586,15 @@ post-divider and pump-code faults rerun long benches at every corner, so they
 run only with the release bars (``signoff run --release``), and CI runs the
 other four.
 
-``signoff run --release`` was run once on each configuration, on commit
-a32a600, before the band chosen for room, and not since. On
-``signoff/scuclk_ring.toml`` it ended SIGNOFF PASS in 93 s, with the layout
-fault caught. On ``signoff/scuclk.toml`` it ended SIGNOFF FAIL (not signed
-off) in 1560 s wall and 9536 s of user time: its spec check passed 22 of 24
-rows, the flow rows among them, and failed jitter (23.8 ps at tt) and
-lock_hold (1 fall at ss), which then stood in ``signoff/pending`` with
-three recorded attempts each but no ``out_of_reach`` record in the locked
-limits, so the release bars did not accept them. lock_hold has been met
-since (section 5.1). All five of its planted faults were
-caught, the two release faults included: the pump code bus reversed read a
-bandwidth of 0.39 MHz at ss against the 2.0 MHz of bandwidth_low, and the
-post-divider's ungated select a narrowest pulse of 0.718 at ff against 0.8.
+``signoff run signoff/scuclk.toml --release`` was run once on the clean clone
+of the CI run of 426013f, after that run, and ended SIGNOFF PASS in 1345 s
+wall and 5774 s of user time: its spec check passed all 26 rows, and all five
+of its planted faults were caught, the two release faults included. The pump
+code bus reversed read a bandwidth of 0.39 MHz at ss against the 2.0 MHz of
+bandwidth_low, and the post-divider's ungated select a narrowest pulse of 0.27
+at ff against 0.8. The drawn ring's configuration last ran with the release
+bars on commit a32a600, where it ended SIGNOFF PASS with its layout fault
+caught.
 
 The figures of sections 5.1, 5.2, 5.3, 5.4, 5.5, 7.1 and 9 come from one run
 of ``.ci/run`` on a clean clone of commit 426013f with an empty HOME, on 8

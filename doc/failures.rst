@@ -1210,6 +1210,9 @@ ten cycles from 200 to 240 ns, about 70 CPU-seconds a corner. The end of the
 partial first count is as good a reference, because the dividers stand at
 their terminal count there and the ten cycles check every count after it, so
 an edge now needs only two ring edges before it. That edge is cycle 1 and
-cycle 0 gets no reference edge, so the held runs are 44 ns and the ten cycles
-200 ns again. The CI run of e13e772, with that edge as cycle 0 (held runs 70 ns,
+cycle 0 gets no reference edge, so the ten cycles are 200 ns again. Held runs
+of 44 ns passed at tt, ss and ff, but at the crossings they failed: at ss,
+-40 °C, 1.71 V the held loop still drifted by 0.11% between its halves, and at
+ff, 125 °C, 1.71 V, where fb shows no power-up edge, they gave two feedback
+edges, one short of the dividers' phase check. The held runs last 62 ns. The CI run of e13e772, with that edge as cycle 0 (held runs 70 ns,
 ten cycles 220 ns), took 5538 CPU-seconds, the loop bench 1587 of them.

@@ -488,6 +488,9 @@ double measure_pfd_reset(const Corner& corner, double hold)
          << "Cwfb fb 0 5f\n"
          << "Xpfd ref fb up upb dn dnb vdd 0 pfd\n"
          << "Vhold hold 0 " << number(hold) << "\nRhold hold cp_out 1\n"
+         // The detector's latches are bistable, and at ff, 125 C, 1.71 V the
+         // operating point left dn high, so the run starts them idle.
+         << ".ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}\n"
          << ".save v(up) v(dn)\n"
          << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
          << "tran 5p " << number(ref_start + 3.25 * period) << " 0 20p\n"

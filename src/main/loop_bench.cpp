@@ -72,14 +72,16 @@ constexpr double max_time_step       = 20e-12;   // 50 points a 1 GHz cycle
 // frequency. The whole loop releases on cycle 6, the ten cycles on cycle 2.
 // Cycle 1 is the first counted feedback edge, the end of the dividers'
 // partial first count, within about 20 ns of the start, and cycle 0 has no
-// reference edge.
+// reference edge. At 44 ns the runs at ss, -40 C, 1.71 V still drifted by
+// 0.11%, and at ff, 125 C, 1.71 V, with no power-up edge, gave two feedback
+// edges, one short of the dividers' phase check, so they last 62 ns.
 struct HeldLength {
     double run;
     double settled_from;
     int edges;  // counted feedback edges the run must give
 };
 constexpr HeldLength held_for_whole  = {140e-9, 70e-9, 6};
-constexpr HeldLength held_for_cycles = {44e-9, 20e-9, 2};
+constexpr HeldLength held_for_cycles = {62e-9, 20e-9, 2};
 constexpr int    counted_from        = 2;        // clock edges before a usable fb edge
 constexpr int    held_edges_least    = 20;       // settled ring edges at divide_ratio
 constexpr double held_first_edge     = 30e-9;    // reference grid of a held run

@@ -82,12 +82,11 @@ row ring_range (≥ 1000 MHz, extracted layout) read 1544.6, 1247.9 and
 1970.2 MHz at 125 °C and 1730.8, 1342.2 and 2187.9 MHz at -40 °C at tt, ss and
 ff in the same CI run.
 
-Rows still open stand, with their reasons and best figures, in
+Cases still open stand, with their reasons and best figures, in
 `signoff/pending`, which CI prints. With the release bars (`signoff run
---release`, run once on each configuration on an earlier commit, datasheet
-section 8) the drawn ring's configuration passed and the main one failed on
-jitter and lock_hold, with all of its five planted faults caught. The release
-bars have not been run since lock_hold was met.
+signoff/scuclk.toml --release`, run once on the clean clone of 426013f,
+datasheet section 8) the main configuration ended `SIGNOFF PASS`, with all
+five of its planted faults caught.
 
 ## Set-up and use
 
