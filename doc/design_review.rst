@@ -580,7 +580,7 @@ buffers; logic figures come from ``tests/logic/run.sh``.
      - The preset uses a feedback edge only with two or more ring edges
        before it, so the reference starts on the end of the dividers'
        partial first count. ``make loop-crossings`` runs the bench at both
-       crossings, where it locked (lock error 78.7 and 96.1 ps).
+       crossings, where it locked (lock error 78.9 and 95.8 ps).
      - CTests ``counted_edges_known`` and ``counted_edges_garbled``; the
        loop bench at tt, ss and ff in CI; the crossing table of datasheet
        section 5.9.
