@@ -299,27 +299,27 @@ named in the last column.
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 79.07
+     - 79.34
      - —
      - —
      - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 79.07
-     - 77.56
-     - 84.07
+     - 79.34
+     - 77.59
+     - 84.28
      - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -40.30
+     - -40.29
      - -43.72
-     - -37.48
+     - -37.47
      - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 10.03
-     - 7.92
-     - 26.56
+     - 10.00
+     - 7.91
+     - 26.80
      - settling run, bench loop
    * - power
      - ≤ 14 mW
@@ -329,9 +329,9 @@ named in the last column.
      - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
    * - model_agreement
      - ≤ 20 %
-     - 11.76
-     - 9.91
-     - 11.99
+     - 11.85
+     - 9.95
+     - 12.15
      - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
@@ -479,9 +479,9 @@ The checks of both runs in the CI run of section 8 are listed below.
    * - preset band, control voltage
      - 2, 0.895 V
      - 1, 1.018 V
-     - 4, 1.004 V
+     - 4, 1.003 V
    * - ten cycles: error at release (limit 100 ps)
-     - 3.8 ps
+     - 3.7 ps
      - 3.6 ps
      - 6.0 ps
    * - ten cycles: ring cycles a reference cycle
@@ -489,17 +489,17 @@ The checks of both runs in the CI run of section 8 are listed below.
      - 20 to 20
      - 20 to 20
    * - ten cycles: C1 while the reference leads, lags
-     - +0.92, -1.49 mV
-     - +0.69, -1.06 mV
-     - +1.31, -2.07 mV
+     - +0.93, -1.48 mV
+     - +0.69, -1.04 mV
+     - +1.32, -2.05 mV
    * - settling run: error before release (limit 100 ps)
      - 2.5 ps
      - 2.3 ps
      - 1.9 ps
    * - settling run: drift before the step (limit 1 ps a cycle)
-     - +0.12 ps
+     - +0.11 ps
      - +0.05 ps
-     - +0.04 ps
+     - +0.03 ps
 
 The settling run's error before release at tt fell from 36.9 to 2.5 ps when
 its detector was started idle (failure 13.7).
@@ -1597,18 +1597,19 @@ bars on commit a32a600, where it ended SIGNOFF PASS with its layout fault
 caught.
 
 The figures of sections 5.1, 5.2, 5.3, 5.4, 5.5, 7.1 and 9 come from one run
-of ``.ci/run`` on a clean clone of commit 426013f with an empty HOME, on 8
+of ``.ci/run`` on a clean clone of commit ed2d5c4 with an empty HOME, on 8
 cores, timed with ``/usr/bin/time``. ``signoff run signoff/scuclk_ring.toml``
 ended SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner
 ends) and fault checks passed, and ``signoff run signoff/scuclk.toml`` ended
 SIGNOFF PASS too: every row met at every corner, the project rows
 park_settle, start_gate and start_window included, and each of the four
 planted faults that CI runs failed its row. All 160 CTest cases passed. The
-run took 964 s (16 minutes) wall and 4705 s (1.31 CPU-hours) of user time,
-inside the 30 minutes and 1.5 CPU-hours that CI is held to. The run before it,
-of e13e772, gave the same figures but for the loop bench's, and took 5538 s,
-because the loop bench then waited for a whole count before its reference
-(failure 13.8).
+run took 1067 s (18 minutes) wall and 5233 s (1.45 CPU-hours) of user time,
+inside the 30 minutes and 1.5 CPU-hours that CI is held to. The runs of
+e13e772 and 426013f before it gave the same figures but for the loop bench's,
+which moved by up to 0.3 ps with its held runs' length (failure 13.8). The
+phase noise and lock transient plots and the release run come from the run of
+426013f.
 
 Earlier runs of the same way on the same machine are listed below, all with
 exit 0 and each bench's longest run under a third of its time-out. Up to
@@ -1618,8 +1619,8 @@ the first four took more than 1.5 CPU-hours because the machine ran slower
 (``doc/failures.rst`` 11.9). From 6b5a63d on, the transient decks other than
 the closed loop solve with KLU and the decks that kept every node keep only
 those their checks read (``doc/failures.rst`` 11.10), which gave the same
-figures to the last printed digit but one. The runs of e13e772 and 426013f
-hold the quiet ring and its start-up path.
+figures to the last printed digit but one. The runs of e13e772, 426013f and
+ed2d5c4 hold the quiet ring and its start-up path.
 
 .. list-table::
    :header-rows: 1
@@ -1665,6 +1666,11 @@ hold the quiet ring and its start-up path.
      - 964 s
      - 4705 s
      - 1.31
+   * - ed2d5c4
+     - 4
+     - 1067 s
+     - 5233 s
+     - 1.45
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
@@ -1675,7 +1681,7 @@ cannot print theirs, so pump, park, ring and start were run alone with
 ``signoff sim`` on the commits named, timed with ``/usr/bin/time``; the pump,
 park and ring runs came before the change of solver, and the pump bench has
 gained the ten devices of the wider tap select since. The longest run is the
-span from a run folder's creation to its last file in the CI run of 426013f,
+span from a run folder's creation to its last file in the CI run of ed2d5c4,
 against the bench's time-out.
 
 .. list-table::
@@ -1689,57 +1695,57 @@ against the bench's time-out.
      - Time-out
    * - model
      - 3
-     - 1290 s (CI)
-     - 208 s (ff)
+     - 1343 s (CI)
+     - 222 s (ff)
      - 1200 s
    * - loop
      - 3
-     - 1035 s (CI)
-     - 279 s (tt)
+     - 1252 s (CI)
+     - 320 s (ff)
      - 2400 s
    * - divider
      - 6
-     - 712 s (CI)
-     - 107 s (ss, -40 °C)
+     - 766 s (CI)
+     - 120 s (ss, -40 °C)
      - 900 s
    * - pump
      - 30 samples
      - 355 s (alone, 8c9525a)
-     - 14 s a sample
+     - 16 s a sample
      - 600 s
    * - ring (drawn ring's configuration)
      - 6
      - 307 s (alone, 8c9525a)
-     - 36 s (tt, -40 °C)
+     - 35 s (tt, 125 °C)
      - 600 s
    * - flow
      - 1
      - 319 s (CI of 55cef72)
-     - 202 s
+     - 225 s
      - 1800 s
    * - osc
      - 6
-     - 220 s (CI)
-     - 27 s (ff, -40 °C)
+     - 254 s (CI)
+     - 35 s (ff, -40 °C)
      - 1200 s
    * - postdiv
      - 3
-     - 124 s (CI)
-     - 44 s (ff)
+     - 146 s (CI)
+     - 53 s (ff)
      - 900 s
    * - logic
      - 1
      - 19 s (CI of 55cef72)
-     - 17 s
+     - 21 s
      - 600 s
    * - park
      - 3
      - 33 s (alone, bd86b0d)
-     - 8 s (tt)
+     - 7 s (ff)
    * - start
      - 6
      - 273 s (alone, e8c078f)
-     - 59 s (ff, 125 °C)
+     - 79 s (ff, -40 °C)
      - 600 s
      - 300 s
 

@@ -21,8 +21,8 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit 426013f described in the
-datasheet's section 8, which took 16 minutes and 4705 CPU-seconds (1.31
+The figures below come from the CI run of commit ed2d5c4 described in the
+datasheet's section 8, which took 18 minutes and 5233 CPU-seconds (1.45
 CPU-hours) of user time on 8 cores, inside the 30 minutes and 1.5 CPU-hours
 that CI is held to. Both configurations ended `SIGNOFF PASS`: every row of
 the specification is met at tt, ss and ff, and the main configuration's
@@ -58,12 +58,12 @@ around the Verilated controller.
 | lock_time | ≤ 30 us | 24.04 | 24.04 | 26.60 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 0 | 0 | model, bench model |
 | ripple_jitter | ≤ 25 ps | 123.5 | 155.9 | 121.1 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 79.07 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
-| lock | ≤ 200 ps | 79.07 | 77.56 | 84.07 | settling run, bench loop |
-| reference_spur | ≤ -32 dBc | -40.30 | -43.72 | -37.48 | settling run, bench loop |
-| static_phase_error | ≤ 120 ps | 10.03 | 7.92 | 26.56 | settling run, bench loop |
+| lock_typical | ≤ 200 ps | 79.34 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 79.34 | 77.59 | 84.28 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.29 | -43.72 | -37.47 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 10.00 | 7.91 | 26.80 | settling run, bench loop |
 | power | ≤ 14 mW | 5.90 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
-| model_agreement | ≤ 20 % | 11.76 | 9.91 | 11.99 | settling run against model, bench loop |
+| model_agreement | ≤ 20 % | 11.85 | 9.95 | 12.15 | settling run against model, bench loop |
 | static_phase_error_mismatch | ≤ 120 ps | 59.02 | — | — | transistors, bench pump (worst of 30 samples) |
 | divider_range | ≤ 0 | 0 | 0 | 0 | transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends) |
 | no_runt | ≥ 0.8 | 0.932 | 0.897 | 0.963 | transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv |
