@@ -650,7 +650,8 @@ kit inverter. The mean frequency over the first 32-cycle window after 18
 settling cycles must lie within 0.15% of the ring's before release (row
 ``start_window``). A 100 µV gate error moves the ring by at most 0.04%, so the
 first count is within 0.2%. The switch's charge lowers the filter node by
-about 65 µV, which the filter's resistor then restores.
+about 65 µV (bench start on the extracted ring, single runs of e8c078f), which
+the filter's resistor then restores.
 
 5.4 Loop model
 --------------

@@ -589,7 +589,8 @@ buffers; logic figures come from ``tests/logic/run.sh``.
        enable toggle, and a PMOS bypass would not turn on at ss cold.
      - fstart comes from a flop set from the sequencer's next state, and the
        bypass is an LVT NMOS of 0.42/0.15 µm with 0.85 to 0.98 V of
-       gate-source voltage at the six corner ends (5 to 25 kΩ on).
+       gate-source voltage at the six corner ends (5 to 25 kΩ on; schematic
+       operating points, single runs).
      - Logic bench cases filter_bypass and enable_toggle.
    * - V10
      - A start-up row run from power-up at six corner ends would cost about
