@@ -310,7 +310,7 @@ Case trim_case(int count_low, int count_high, int code, bool error)
         int icp = runner.read(reg::icp) & 15;
         check.expect(gain == std::max(delta, 0), "GAIN reads " + std::to_string(gain) + " for delta " +
                                                      std::to_string(delta));
-        check.expect(icp >= 8 && icp <= 15, "code " + std::to_string(icp) + " outside 8 to 15");
+        check.expect(icp >= 7 && icp <= 15, "code " + std::to_string(icp) + " outside 7 to 15");
         if (code >= 0)
             check.expect(icp == code, "code " + std::to_string(icp) + ", expected " + std::to_string(code));
         check.expect(!(status_bits & status::band_error), "band error raised, status " + hex(status_bits));
@@ -638,7 +638,11 @@ const std::vector<std::pair<std::string, Case>> cases = {
     {"boot_n18",               boot_case(18)},
     {"boot_n19",               boot_case(19)},
     {"delta_too_small",        trim_case(241, 271, 15, true)},
-    {"delta_too_large",        trim_case(206, 306, 8, true)},
+    {"delta_too_large",        trim_case(206, 306, 7, true)},
+    {"code_delta_41",          trim_case(236, 277, 15, false)},
+    {"delta_40_beyond",        trim_case(236, 276, 15, true)},
+    {"code_delta_96",          trim_case(208, 304, 7, false)},
+    {"delta_97_beyond",        trim_case(208, 305, 7, true)},
     {"delta_zero",             trim_case(256, 256, -1, true)},
     {"delta_negative",         trim_case(288, 224, -1, true)},
     {"code_delta_45",          trim_case(234, 279, 14, false)},

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <future>
 #include <map>
 #include <set>
@@ -496,10 +497,10 @@ double mhz(double hz) { return hz / 1e6; }
 
 }  // namespace
 
-int chosen_band(const RingTable& table, double target)
+int chosen_band(const std::function<double(int, double)>& frequency, double vdd, double target)
 {
     auto count = [&](int band, double share, int window) {
-        return window * table.band[band].at(share * table.vdd) / target;
+        return window * frequency(band, share * vdd) / target;
     };
 
     // Successive approximation, too fast keeps the bit
@@ -524,6 +525,12 @@ int chosen_band(const RingTable& table, double target)
     if (room_faster < 0 && room_slower >= 0)
         return slower;
     return 2 * room_faster + room_allowance[faster] >= 2 * room_slower ? faster : slower;
+}
+
+int chosen_band(const RingTable& table, double target)
+{
+    return chosen_band([&table](int band, double control) { return table.band[band].at(control); }, table.vdd,
+                       target);
 }
 
 void print_kvco(const RingTable& table)

@@ -8,6 +8,7 @@
 #include "waveform.hpp"
 
 #include <array>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -143,6 +144,11 @@ void check_tuning(const RingTable& table);
 // frequencies: successive approximation at the mid tap, then the rooms of
 // the two candidates at the bottom and top taps.
 int chosen_band(const RingTable& table, double target);
+
+// The same choice on frequencies from a function of band and control
+// voltage, which is asked only for the points that the search visits: three
+// at the mid tap and two at the bottom and top taps.
+int chosen_band(const std::function<double(int, double)>& frequency, double vdd, double target);
 
 // KVCO of every band at the window ends and taps, and the taps' chord.
 void print_kvco(const RingTable& table);

@@ -4,9 +4,9 @@
 `timescale 1ns / 1ps
 
 module scuclk_gain_code #(
-  parameter int Q           = 640,   // code = round(Q / delta)
+  parameter int Q           = 630,   // code = round(Q / delta)
   parameter int WINDOW      = 256,   // count at lock over one trim window
-  parameter int CODE_MIN    = 8,
+  parameter int CODE_MIN    = 7,
   parameter int CODE_MAX    = 15
 ) (
   input  logic [8:0] count_low,

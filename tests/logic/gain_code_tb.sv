@@ -29,9 +29,9 @@ module gain_code_tb;
     gain_expected  = (delta < 0) ? 0 : (delta > 255) ? 255 : delta;
     slope_expected = (delta > 0);
     if (delta > 0) begin
-      raw              = $rtoi($floor(640.0 / delta + 0.5));
-      code_ok_expected = (raw >= 8 && raw <= 15);
-      code_expected    = (raw < 8) ? 8 : (raw > 15) ? 15 : raw;
+      raw              = $rtoi($floor(630.0 / delta + 0.5));
+      code_ok_expected = (raw >= 7 && raw <= 15);
+      code_expected    = (raw < 7) ? 7 : (raw > 15) ? 15 : raw;
       lock_point       = 11.0 + real'(256 - low) / real'(delta) * 10.0;
       window_expected  = (lock_point >= 8.0 - 1e-9) && (lock_point <= 22.5 + 1e-9);
     end else begin
@@ -72,7 +72,7 @@ module gain_code_tb;
 
     // Codes at the ends and middle of the expected gain range
     for (int i = 0; i < 3; i++) begin
-      delta      = (i == 0) ? 45 : (i == 1) ? 64 : 76;
+      delta      = (i == 0) ? 41 : (i == 1) ? 64 : 96;
       count_low  = 9'(256 - delta / 2);
       count_high = 9'(256 - delta / 2 + delta);
       #1;

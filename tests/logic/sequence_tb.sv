@@ -243,6 +243,31 @@ module sequence_tb;
     end
   endtask
 
+  // A gain trim on a ring of the given slope: lock at the code when the GAIN
+  // lies in the range, or the gain error with the loop parked at that code.
+  task automatic gain_range_case(input string name, input real slope, input logic in_range,
+                                 input logic [3:0] code, input int gain_least, input int gain_most);
+    logic       locked;
+    logic [7:0] value;
+    begin_case(name);
+    ring_slope = slope;
+    enable_loop();
+    wait_lock(1500, locked);
+    read(GAIN, value);
+    $display("  GAIN %0d, code %0d, band %0d", value, icp, band);
+    expect_true(value >= 8'(gain_least) && value <= 8'(gain_most),
+                $sformatf("GAIN %0d to %0d", gain_least, gain_most));
+    expect_true(icp == code, $sformatf("code %0d", code));
+    if (in_range) begin
+      expect_true(locked, "lock within 30 us");
+      expect_status(8'h0c, 8'h00, "no gain or band error");
+    end else begin
+      expect_true(!locked && park, "parked");
+      expect_status(8'h08, 8'h08, "gain error");
+    end
+    end_case();
+  endtask
+
   task automatic expect_status(input logic [7:0] mask, input logic [7:0] value, input string what);
     logic [7:0] status;
     read(STATUS, status);
@@ -384,9 +409,18 @@ module sequence_tb;
     wait_lock(1500, locked);
     read(GAIN, value);
     $display("  GAIN %0d, code %0d", value, icp);
-    expect_true(!locked && icp == 4'd8, "parked, code 8");
+    expect_true(!locked && icp == 4'd7, "parked, code 7");
     expect_status(8'h08, 8'h08, "gain error");
     end_case();
+
+    // Ends of the code range (Q = 630, code 7 to 15 covers a GAIN of 41 to
+    // 96) and just beyond them. A window's count moves by one with its phase
+    // against the reference, so each slope sits about 1.5 counts from the
+    // end on its side.
+    gain_range_case("gain_range_fast_end", 0.297, 1'b1, 4'd15, 41, 44);
+    gain_range_case("gain_beyond_fast_end", 0.276, 1'b0, 4'd15, 37, 40);
+    gain_range_case("gain_range_slow_end", 0.672, 1'b1, 4'd7, 93, 96);
+    gain_range_case("gain_beyond_slow_end", 0.712, 1'b0, 4'd7, 97, 100);
 
     begin_case("gain_error_negative");
     ring_slope = -0.6;
