@@ -1056,9 +1056,10 @@ to the clock, and the bench reports the narrowest output phase over half the
 
 Each block's shortest bench was run once outside CI at the crossings that the
 specification's ranges allow, with the drawn blocks as extracted layout
-(``make crossings`` on the circuits and benches of commit 01b615e,
-transistors). Later commits leave the circuits as they are, and the benches
-changed since are named below. The four crossings are listed below.
+(``make crossings`` on commit 7b75b05, transistors, two runs at a time, 932
+CPU-seconds and 6 minutes wall). The divider and post-divider ran on the
+ring's replayed clock (section 5.8), and the park bench with the five moves
+of the band choice and the gain trim. The four crossings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1101,40 +1102,39 @@ The results are listed below against the rows of the signed-off corners.
      - 194 / 1349 MHz, 56%
      - 439 / 1903 MHz, 47%
      - 337 / 1445 MHz, 43%
-     - 260 / 1879 MHz, 52%
+     - 260 / 1880 MHz, 52%
    * - feedback divider (divider): miscounts of 22
      - 0
      - 0
      - 0
-     - 6 at the slowest setting on the deck of 01b615e, 0 on the replayed
-       clock of 98b1bbc (-40 °C)
+     - 0
    * - post-divider (postdiv): runts, narrowest pulse
-     - 0, 0.93
-     - 0, 0.87
-     - 0, 0.90
-     - 0, 1.00
+     - 0, 0.926
+     - 0, 0.875
+     - 0, 0.895
+     - 0, 0.996
    * - detector, pump, filter (pump): static phase error, no mismatch
      - 33.5 ps
      - 34.1 ps
      - 0.4 ps
      - 37.4 ps
    * - park driver (park): settling
-     - 0.33 mV
-     - 1.07 mV
-     - 0.37 mV
-     - 0.48 mV
+     - 2.08 mV
+     - 1.21 mV
+     - 0.39 mV
+     - 1.44 mV
 
-Every figure met its row except the divider at ffp. There the deck's damped
-trapezoidal integration, at its step of a thirtieth of the 3.7 ns clock
-period, ran the ring 4.5% fast and miscounted at N = 11, 13, 15, 17, 18 and 19,
-while gear integration and a third of the step counted every N, so the deck's
-step was too coarse for that case (``doc/failures.rst`` 10.15). The divider
-and post-divider benches have since moved to the ring's replayed clock
-(section 5.8) with the step held to 45 ps at most, and the divider bench at
-ffp, -40 °C counted every N on commit 98b1bbc (1973.1 and 247.2 MHz clocks,
-transistors, single run of ``scripts/run_bench.sh``). The other crossings of
-the divider and post-divider were not run again on the new decks. The cmos_buffer runs inside the osc, divider and
-postdiv benches, and the loop filter inside the pump and park benches.
+Every figure met its row except the park driver at ssc. Its move from the
+mid tap down to the bottom tap (0.38 V at 1.71 V) lies 2.08 mV from the tap
+320 to 480 ns after the move, against the 2 mV of park_settle, and the other
+four moves there settle to 1.26 mV or less. The bottom-tap moves came with
+the band choice after the earlier crossing runs on 01b615e, whose park bench
+had none and gave 0.33 mV at ssc. The case stands in ``signoff/pending``
+(crossing_runs). On 01b615e's deck the divider had miscounted at ffp, where
+its step was too coarse (``doc/failures.rst`` 10.15), and it now counts
+every N there on the replayed clock. The cmos_buffer runs inside the osc,
+divider and postdiv benches, and the loop filter inside the pump and park
+benches.
 
 At ssl the settled sweep of every band (``make osc`` at that corner) gives a
 local slope of 1.19 of the tap chord at the low tap and 0.79 at the high tap
@@ -1743,12 +1743,12 @@ against the bench's time-out.
      - 3
      - 33 s (alone, bd86b0d)
      - 7 s (ff)
+     - 300 s
    * - start
      - 6
      - 273 s (alone, e8c078f)
      - 79 s (ff, -40 °C)
      - 600 s
-     - 300 s
 
 The rest of the run's time went into the build, the planted faults (the park
 bench again at three corners, the logic bench twice and one rebuild of the
