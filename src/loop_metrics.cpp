@@ -163,6 +163,32 @@ HalfFrequencies half_frequencies(const std::vector<double>& edges)
             mean_frequency({edges.begin() + middle, edges.end()})};
 }
 
+double bracketed_control(std::vector<std::pair<double, double>> points, double target)
+{
+    if (points.size() < 2)
+        throw MeasureError(std::to_string(points.size()) + " points bracket no target");
+    if (!std::isfinite(target))
+        throw MeasureError("the target is not a number");
+    for (const auto& [control, frequency] : points)
+        if (!std::isfinite(control) || !std::isfinite(frequency))
+            throw MeasureError("a point of the band is not a number");
+
+    std::sort(points.begin(), points.end());
+    for (std::size_t k = 1; k < points.size(); ++k)
+        if (!(points[k].first > points[k - 1].first) || !(points[k].second > points[k - 1].second))
+            throw MeasureError("the band's frequency does not rise with control at " +
+                               std::to_string(points[k].first) + " V");
+
+    for (std::size_t k = 1; k < points.size(); ++k) {
+        const auto& [low_control, low_frequency] = points[k - 1];
+        const auto& [high_control, high_frequency] = points[k];
+        if (low_frequency <= target && target <= high_frequency)
+            return low_control +
+                   (target - low_frequency) / (high_frequency - low_frequency) * (high_control - low_control);
+    }
+    return NAN;
+}
+
 namespace {
 
 void check_ordered(const std::vector<double>& edges, const std::string& what)

@@ -5,6 +5,7 @@
 
 #include <cstddef>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace scuclk {
@@ -70,6 +71,13 @@ std::vector<double> step_response(const std::vector<double>& errors,
 // error.
 double divider_phase_offset(const std::vector<double>& one,
                             const std::vector<double>& other);
+
+// Control voltage at which a band reaches the target, on the straight line
+// between its two neighbouring points (control, frequency) that bracket it.
+// The points may come in any order. NaN when no two points bracket the
+// target. Fewer than two points, a value that is not a number, or a
+// frequency that does not rise with control throw.
+double bracketed_control(std::vector<std::pair<double, double>> points, double target);
 
 // Rising feedback edges of a run from power-up, from the first that ends a
 // whole count of the divider on: divide or more rising clock edges since the

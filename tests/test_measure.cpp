@@ -332,6 +332,28 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([] { half_frequencies({1e-9, 3e-9, 2e-9, 4e-9}); }, "out of order");
         expect_throws([] { half_frequencies({1e-9, 1e-9, 2e-9}); }, "repeated edge");
     }},
+    {"bracketed_control_known", [] {
+        // band 0 at ss, 125 C: bottom tap, mid tap and window top
+        std::vector<std::pair<double, double>> points = {{0.38, 896e6}, {0.7592, 1076e6}, {1.2, 1252.5e6}};
+        const double expected = 0.38 + 104.0 / 180 * 0.3792;
+        expect_near(bracketed_control(points, 1e9), expected, 1e-12, "between the bottom and mid taps");
+        std::reverse(points.begin(), points.end());
+        expect_near(bracketed_control(points, 1e9), expected, 1e-12, "same points, other order");
+        expect_near(bracketed_control(points, 1.2e9), 0.7592 + 124.0 / 176.5 * 0.4408, 1e-12,
+                    "between the mid tap and the window top");
+        expect_near(bracketed_control(points, 896e6), 0.38, 1e-12, "on a point");
+        expect(std::isnan(bracketed_control(points, 800e6)), "below every point");
+        expect(std::isnan(bracketed_control(points, 1.3e9)), "above every point");
+    }},
+    {"bracketed_control_garbled", [] {
+        expect_throws([] { bracketed_control({}, 1e9); }, "no points");
+        expect_throws([] { bracketed_control({{0.4, 900e6}}, 1e9); }, "one point");
+        expect_throws([] { bracketed_control({{0.4, NAN}, {0.8, 1.1e9}}, 1e9); }, "frequency not a number");
+        expect_throws([] { bracketed_control({{NAN, 900e6}, {0.8, 1.1e9}}, 1e9); }, "control not a number");
+        expect_throws([] { bracketed_control({{0.4, 900e6}, {0.8, 1.1e9}}, NAN); }, "target not a number");
+        expect_throws([] { bracketed_control({{0.4, 1.1e9}, {0.8, 900e6}}, 1e9); }, "frequency falls");
+        expect_throws([] { bracketed_control({{0.4, 900e6}, {0.4, 1.1e9}}, 1e9); }, "control repeated");
+    }},
     {"samples_reached_known", [] {
         // edges every 20 ns; the run ends 1.5 ns after the last
         std::vector<PhaseSample> samples;

@@ -509,67 +509,134 @@ bool same_divider_phase(const HeldRun& low, const HeldRun& high, double ring_fre
     return std::fabs(offset) < divider_phase_limit / ring_frequency;
 }
 
+// ============================================================================
+// Band choice
+// ============================================================================
+// Ring-alone runs of the preset search, each point run once. A point starts
+// its run when it is first asked for, so points asked for together run side
+// by side, each sized by the scale of the last run to finish.
+class RingRuns {
+public:
+    explicit RingRuns(const Corner& corner) : corner(corner) {}
+
+    void start(int band, double control)
+    {
+        auto& run = runs[key(band, control)];
+        if (run.valid())
+            return;
+        run = std::async(std::launch::async, ring_frequency, std::cref(corner), band, control,
+                         scale * model::first_guess(band, control)).share();
+        order.emplace_back(band, control);
+    }
+
+    double frequency(int band, double control)
+    {
+        start(band, control);
+        double result = runs.at(key(band, control)).get();
+        scale = result / model::first_guess(band, control);
+        return result;
+    }
+
+    // Points of one band run so far, as control and frequency
+    std::vector<std::pair<double, double>> points(int band)
+    {
+        std::vector<std::pair<double, double>> result;
+        for (const auto& [run_band, control] : order)
+            if (run_band == band)
+                result.emplace_back(control, frequency(band, control));
+        return result;
+    }
+
+    const std::vector<std::pair<int, double>>& asked() const { return order; }
+
+private:
+    static std::pair<int, long> key(int band, double control) { return {band, std::lround(control * 1e4)}; }
+
+    const Corner& corner;
+    double scale = 1;
+    std::map<std::pair<int, long>, std::shared_future<double>> runs;
+    std::vector<std::pair<int, double>> order;
+};
+
+// The controller's counts at the mid tap and rooms at the bottom and top
+// taps, from the points its search asked for, in the order asked.
+void print_band_choice(RingRuns& runs, double vdd, double target, int band)
+{
+    const double mid = model::tap_mid_share * vdd;
+    const double bottom = model::tap_bottom_share * vdd;
+    std::printf("band search on the ring alone (transistors) as the controller counts, target %.3f MHz:\n",
+                target / 1e6);
+    std::vector<std::pair<int, double>> rooms;
+    for (const auto& [asked_band, control] : runs.asked()) {
+        double frequency = runs.frequency(asked_band, control);
+        double count = frequency / target;
+        if (std::fabs(control - mid) < 1e-6) {
+            std::printf("  band %d at the mid tap %.4f V: %8.3f MHz, count %6.2f of 32, %s\n", asked_band, control,
+                        frequency / 1e6, 32 * count, count > 1 ? "fast" : "slow");
+            continue;
+        }
+        bool at_bottom = std::fabs(control - bottom) < 1e-6;
+        double room = at_bottom ? 96 * (1 - count) : 96 * (count - 1);
+        rooms.emplace_back(asked_band, room);
+        std::printf("  band %d at the %s tap %.4f V: %8.3f MHz, room %+6.2f of 96\n", asked_band,
+                    at_bottom ? "bottom" : "top", control, frequency / 1e6, room);
+    }
+    if (rooms.size() == 2)
+        std::printf("band %d kept: rooms %+.2f in band %d and %+.2f in band %d, allowance %d of pair %d "
+                    "at half weight\n",
+                    band, rooms[0].second, rooms[0].first, rooms[1].second, rooms[1].first,
+                    model::room_allowance.at(rooms[0].first), rooms[0].first);
+    else
+        std::printf("band %d kept: still fast at the mid tap\n", band);
+}
+
 // The search starts at most together ngspice runs side by side (two or three).
 Preset find_preset(const Corner& corner, const Setting& setting, const HeldLength& length, int together)
 {
     const double target = setting.ring_frequency();
-    // band whose middle lies nearest the target (frequency falls as band rises)
-    const double middle = 0.5 * (window_low + window_high);
-    double scale = 1;
-    auto ring = [&](int band, double control) {
-        return ring_frequency(corner, band, control, scale * model::first_guess(band, control));
-    };
-    std::vector<double> at_middle(8, NAN);
-    auto middle_frequency = [&](int band) {
-        if (std::isnan(at_middle[band]))
-            at_middle[band] = ring(band, middle);
-        return at_middle[band];
-    };
+    const double bottom = model::tap_bottom_share * corner.vdd;
+    const double mid = model::tap_mid_share * corner.vdd;
+    const double top = model::tap_top_share * corner.vdd;
 
-    // The search starts at band 3 and at 1 GHz nearly always needs bands 1
-    // and 2, so those three go side by side. Band 2 scales the later
-    // estimates. With two runs at once, band 1 waits until the search needs it.
-    {
-        std::vector<int> first_bands = together >= 3 ? std::vector<int>{1, 2, 3} : std::vector<int>{2, 3};
-        std::vector<std::future<double>> first;
-        for (int band : first_bands)
-            first.push_back(std::async(std::launch::async, ring, band, middle));
-        for (std::size_t k = 0; k < first_bands.size(); ++k)
-            at_middle[first_bands[k]] = first[k].get();
-        scale = at_middle[2] / model::first_guess(2, middle);
-    }
-    int band = 3;
-    int direction = middle_frequency(band) > target ? 1 : -1;
-    while (band + direction >= 0 && band + direction <= 7) {
-        double here = std::fabs(std::log(middle_frequency(band) / target));
-        double next = std::fabs(std::log(middle_frequency(band + direction) / target));
-        if (next >= here)
-            break;
-        band += direction;
-    }
-
-    // the band's ends; step to a neighbour if the target lies outside
-    Preset preset;
-    for (int attempt = 0; attempt < 3 && preset.band < 0; ++attempt) {
-        auto window_top = std::async(std::launch::async, ring, band, window_high);
-        double low = ring(band, window_low);
-        double mid = middle_frequency(band);
-        double high = window_top.get();
-        if (target < low && band < 7) {
-            ++band;
-        } else if (target > high && band > 0) {
-            --band;
-        } else if (low <= target && target <= high) {
-            preset.band = band;
-            preset.control = target < mid
-                ? window_low + (target - low) / (mid - low) * (middle - window_low)
-                : middle + (target - mid) / (high - mid) * (window_high - middle);
-        } else {
-            break;
+    // The room rule asks for the bottom tap of the faster band and then the
+    // top tap of the band after it, so the second starts beside the first.
+    RingRuns ring(corner);
+    auto frequency = [&](int band, double control) {
+        if (together >= 2 && band < 7 && std::fabs(control - bottom) < 1e-9) {
+            ring.start(band, control);
+            ring.start(band + 1, top);
         }
+        return ring.frequency(band, control);
+    };
+    Preset preset;
+    preset.band = model::chosen_band(frequency, corner.vdd, target);
+    print_band_choice(ring, corner.vdd, target, preset.band);
+
+    // The first preset lies between the band's two points that bracket the
+    // target. The mid tap, then the window end, is added on the side that
+    // lacks one.
+    auto points = ring.points(preset.band);
+    preset.control = points.size() >= 2 ? bracketed_control(points, target) : NAN;
+    while (std::isnan(preset.control)) {
+        bool higher = std::all_of(points.begin(), points.end(),
+                                  [target](const auto& point) { return point.second < target; });
+        auto lowest = std::min_element(points.begin(), points.end());
+        auto highest = std::max_element(points.begin(), points.end());
+        double next = NAN;
+        for (double control : higher ? std::vector<double>{mid, window_high} : std::vector<double>{mid, window_low})
+            if (std::isnan(next) && (higher ? control > highest->first : control < lowest->first))
+                next = control;
+        if (std::isnan(next))
+            throw MeasureError("band " + std::to_string(preset.band) +
+                               ", the controller's choice, does not reach the target inside the control window");
+        points.emplace_back(next, ring.frequency(preset.band, next));
+        preset.control = bracketed_control(points, target);
     }
-    if (preset.band < 0)
-        throw MeasureError("no band reaches the target inside the control window");
+    if (!(preset.control >= window_low && preset.control <= window_high))
+        throw MeasureError("band " + std::to_string(preset.band) + " reaches the target at " +
+                           std::to_string(preset.control) + " V, outside the control window");
+    std::printf("preset search: band %d, first preset %.4f V from %zu ring-alone points of the band\n",
+                preset.band, preset.control, points.size());
 
     // A pair of held runs at once, a little apart, then a secant on the two
     // nearest the target until one lands or two bracket it on the same
