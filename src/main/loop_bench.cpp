@@ -193,6 +193,10 @@ struct OperatingPoint {
     NodeVoltages nodes;  // named as in the closed-loop deck
 };
 
+// The start pushes ring_p to the supply and ring_n this far below it.
+constexpr double start_split = 0.6;  // V
+constexpr int    bank_units  = 7;
+
 // Where each part of the operating point's deck sits in the closed-loop deck
 const std::map<std::string, std::string> core_places = {
     {"vdd",      ""},
@@ -215,6 +219,26 @@ const std::map<std::string, std::string> core_places = {
     {"clk_post", "xpll.xcore.xosc."},
 };
 
+// Adds step to the plates of one output's band bank whose unit is open in
+// band. Unit k is switched in from band k on, and its plate's name ends in k.
+void move_open_plates(OperatingPoint& point, const std::string& bank, int band, double step)
+{
+    int plates = 0;
+    for (auto& [node, voltage] : point.nodes) {
+        if (node.rfind(bank, 0) != 0)
+            continue;
+        ++plates;
+        int unit = node.back() - '0';
+        if (unit < 1 || unit > bank_units)
+            throw MeasureError("band bank node " + node + " names no unit");
+        if (unit > band)
+            voltage += step;
+    }
+    if (plates != bank_units)
+        throw MeasureError(point.run + " holds " + std::to_string(plates) + " plates of " + bank + ", not " +
+                           std::to_string(bank_units));
+}
+
 // The pump idles at code zero with up and down low, as the detector leaves
 // them between edges. Only a transient's starting point honours .ic without
 // uic, so the deck runs 2 fs and its first row is the operating point.
@@ -236,7 +260,17 @@ OperatingPoint operating_point(const Corner& corner, int band, double control, c
          << "tran 1f 2f\nwrdata " << name << ".txt all\n.endc\n.end\n";
     run_ngspice(corner, name, deck.str());
     Table table = Table::read(corner.folder + "/" + name + ".txt");
-    return {name, operating_point_nodes(table, core_places, {"ring_p", "ring_n"})};
+    OperatingPoint point{name, operating_point_nodes(table, core_places, {"ring_p", "ring_n"})};
+
+    // The open units' plates float, so the start's push on ring_p and ring_n
+    // carries them along. Each is preset by the same step, which keeps its
+    // charge as at the operating point. Left at the operating point, the
+    // plates on ring_p went 0.3 V below ground at ss, band 0, where the open
+    // switches conduct, and slowed the ring by 0.2% for over 100 ns.
+    const std::string ring = core_places.at("xring") + "xring.";
+    move_open_plates(point, ring + "xboutp", band, corner.vdd - table.column("ring_p").front());
+    move_open_plates(point, ring + "xboutn", band, corner.vdd - start_split - table.column("ring_n").front());
+    return point;
 }
 
 std::string preset_lines(const OperatingPoint& point)
@@ -371,7 +405,7 @@ std::string loop_deck(const Corner& corner, const Setting& setting, int band, co
          << "Xload4 clk_out 0 0 vdd_load vdd_load load4 sky130_fd_sc_hd__clkbuf_16\n"
          << "Cwout  clk_out 0 50f\n\n"
          << preset_lines(point)
-         << ".ic v(xpll.xcore.xosc.ring_p)={vdd} v(xpll.xcore.xosc.ring_n)={vdd-0.6}\n"
+         << ".ic v(xpll.xcore.xosc.ring_p)={vdd} v(xpll.xcore.xosc.ring_n)={vdd-" << start_split << "}\n"
          // No KLU here: at ff it stopped on "timestep too small" at a code
          // driver's branch where the default solver runs through.
          << ".option method=trap\n"
