@@ -412,18 +412,19 @@ The bench ``loop`` (program ``scuclk_loop``) therefore runs the two runs that
 the specification allows in its place, at 1 GHz, N = 20, post-divide 1, and
 each figure names its run.
 
-Both start from one preset. The band comes from runs of the ring alone on its
-own bias, each started and judged as a point of the oscillator bench, and is
-the band whose middle lies nearest the target. At ss and ff that is not the
-controller's band for N = 20 (section 6): the bench runs band 1 at 1.02 V and
-band 4 at 1.00 V where the controller keeps band 0 near 0.59 V and band 3
-near 0.63 V. With the controller's choice the held runs at ss did not settle
-(failure 12.8), so the bench keeps its own choice, and the case stands in
-``signoff/pending`` (loop_band_choice). Two 62 ns runs of the whole closed-loop deck with the pump code held at
+Both start from one preset at the controller's lock point. The band is the
+one that the controller keeps for N = 20 (section 6), chosen by the same rule
+from runs of the ring alone on its own bias, each started and judged as a
+point of the oscillator bench: three at the mid tap for the successive
+approximation, then the faster candidate at the bottom tap and the slower at
+the top tap for the rooms. The bench prints the counts and rooms it used.
+Two 62 ns runs of the whole closed-loop deck with the pump code held at
 zero (held runs), 30 mV apart and started from the DC operating point of bias,
 pump, filter, ring and buffers, give the output frequency at two control
 voltages. Their frequency is taken from 20 ns on, and they are refused until it
-has settled. Two that bracket
+has settled. The open band units' plates float, so each is preset moved by
+the same step as its output's start push, which keeps its operating-point
+charge (failure 12.9). Two that bracket
 the target with their dividers on the same ring edge give the preset control
 voltage and its feedback edges by interpolation, and otherwise a secant adds a
 run.

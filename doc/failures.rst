@@ -1135,6 +1135,26 @@ moved from 995.66 to 994.57 MHz, and the bench stopped. A longer held run
 costs processor time that CI does not have, so the bench keeps its own
 choice and the case is listed.
 
+12.9 Floating band plates under the ring's start push
+-----------------------------------------------------
+
+With the controller's band the held runs at ss, band 0, settled within the
+drift limit in 62 ns (halves 386 and 343 ppm apart), but the held loop ran
+0.9% below the ring alone at the same control voltage. A 200 ns copy of the
+held deck showed vctrl, C1, the ring's filtered tail gate, the bias and the
+V-to-I all steady, and the plates of the open band units on ring_p moving
+from -0.29 to -0.12 V. The deck starts the ring by pushing ring_p to the
+supply, and the plates, preset at the operating point, were carried 0.3 V
+below ground, where the open switches conduct and load the ring. The plates
+of every open unit are now preset by their output's step. The held loop
+rose by 0.25% at ss and 0.15% at ff and stayed flat from about 100 ns, and
+the halves came to 260 and 243 ppm apart at ss. What remains is the charge
+that the pump's switches inject at each detector edge with the code at zero
+(about 4 mV on vctrl, relaxing through R1 and C2). With this preset the loop
+bench ran at the controller's lock point at tt, ss and ff (band 2 at 0.889 V,
+band 0 at 0.601 V and band 3 at 0.637 V), which supersedes 12.8 (single
+runs with ``signoff sim``, transistors).
+
 13. Quiet ring
 ==============
 
