@@ -73,12 +73,62 @@ const BootRecord& worst_boot(const std::vector<BootRecord>& boots)
 }
 
 // ============================================================================
+// Lock judged by the loop
+// ============================================================================
+std::string HoldJudgement::describe() const
+{
+    char text[96];
+    std::snprintf(text, sizeof text, "%.3f ring cycles slipped, late rate %.2f ppm", slip, late_rate * 1e6);
+    return text;
+}
+
+HoldJudgement judge_hold(const std::vector<PhaseSample>& samples, int ndiv)
+{
+    if (ndiv < 1)
+        throw std::runtime_error("hold judgement: N below one");
+    if (samples.size() < 8)
+        throw std::runtime_error("hold judgement: fewer than eight reference rises");
+    const std::size_t count = samples.size();
+    const double period = (samples.back().time - samples.front().time) / (count - 1);
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!std::isfinite(samples[k].time) || !std::isfinite(samples[k].ring))
+            throw std::runtime_error("hold judgement: a sample is not a number");
+        // a missing rise would count as a slipped reference cycle
+        if (k > 0 && !(std::fabs(samples[k].time - samples[k - 1].time - period) < 0.01 * period))
+            throw std::runtime_error("hold judgement: reference rises not evenly spaced at sample " +
+                                     std::to_string(k));
+    }
+
+    auto slip = [&](std::size_t k) { return samples[k].ring - samples.front().ring - double(ndiv) * double(k); };
+    HoldJudgement judged;
+    judged.slip = slip(count - 1);
+
+    const std::size_t first = count / 2;
+    double mean_k = 0, mean_slip = 0;
+    for (std::size_t k = first; k < count; ++k) {
+        mean_k += double(k) / double(count - first);
+        mean_slip += slip(k) / double(count - first);
+    }
+    double covariance = 0, spread = 0;
+    for (std::size_t k = first; k < count; ++k) {
+        covariance += (double(k) - mean_k) * (slip(k) - mean_slip);
+        spread += (double(k) - mean_k) * (double(k) - mean_k);
+    }
+    judged.late_rate = covariance / spread / ndiv;
+    judged.off_target = std::fabs(judged.slip) >= slip_limit;
+    judged.growing = std::fabs(judged.late_rate) > rate_limit;
+    return judged;
+}
+
+// ============================================================================
 // Stand-in parameters
 // ============================================================================
 // Typical figures of the datasheet (tt, transistors, development benches):
 // band 0 from 1138 MHz at 0.4 V, 46% span over the window, adjacent bands
 // 1.18 apart, pushing 0.45 of the frequency per volt, Iunit 7.14 uA with
-// 0.36% mismatch, reset 317 ps. Nothing here is measured by this program.
+// 0.36% mismatch, reset 317 ps. The pump holds its current to 0.3 V from
+// either rail and falls straight to nothing at the rail. Nothing here is
+// measured by this program.
 LoopParams typical_parameters()
 {
     LoopParams params;
@@ -86,9 +136,17 @@ LoopParams typical_parameters()
     params.vdd = 1.8;
     params.temp = 25;
     params.reference = 50e6;
+    const double headroom = 0.3;
+    for (int k = 0; k <= 36; ++k)
+        params.pump.output.push_back(0.05 * k);
     for (int code = 0; code < 16; ++code) {
         params.pump.up[code] = code * 7.14e-6 * 1.0018;
         params.pump.down[code] = code * 7.14e-6 * 0.9982;
+        for (double cp_out : params.pump.output) {
+            params.pump.up_curve[code].push_back(
+                params.pump.up[code] * std::clamp((params.vdd - cp_out) / headroom, 0.0, 1.0));
+            params.pump.down_curve[code].push_back(params.pump.down[code] * std::clamp(cp_out / headroom, 0.0, 1.0));
+        }
     }
     params.filter = {10e3, 56e-12, 0.6e-12, 4e3, 0.15e-12};
     params.pfd_reset = 317e-12;
@@ -236,6 +294,18 @@ void LoopRunner::excuse_falls()
     excused.push_back({time()});
 }
 
+void LoopRunner::record_phase()
+{
+    phase_samples.clear();
+    recording = true;
+}
+
+std::vector<PhaseSample> LoopRunner::take_phase()
+{
+    recording = false;
+    return std::move(phase_samples);
+}
+
 void LoopRunner::run_for(double seconds)
 {
     double stop = time() + seconds;
@@ -282,6 +352,8 @@ void LoopRunner::on_edge(const ClockEdge& edge)
         return;
     }
 
+    if (recording && edge.rising)
+        phase_samples.push_back({edge.time, plant.ring_phase()});
     top.clk_ref = edge.rising;
     top.eval();
     if (edge.rising) {
@@ -363,6 +435,10 @@ namespace {
 constexpr double lock_timeout = 60e-6;    // s, twice the specification's lock time
 constexpr double hold_time    = 5e-6;     // s, locked run after each lock
 constexpr double drift_time   = 100e-6;   // s, ring moved between temperature ends
+// The detector drops lock at a net slip of two feedback cycles, which an
+// error of 0.1% builds in 40 us. The ring phase judges smaller errors over
+// the same hold.
+constexpr double moved_hold   = 40e-6;    // s, locked run after a drift
 
 int postdiv_code(int postdiv) { return postdiv == 1 ? 0 : postdiv == 2 ? 1 : 2; }
 
@@ -390,12 +466,22 @@ struct CaseLog {
         if (log)
             std::fprintf(log, "MISS %s\n", line.c_str());
     }
+
+    // A hold whose ring slipped while the lock bit stayed set is a fall
+    // that the detector has not yet seen.
+    void fall(const std::string& line)
+    {
+        results.falls.push_back(line);
+        ++results.lock_drops;
+        if (log)
+            std::fprintf(log, "FALL %s\n", line.c_str());
+    }
 };
 
 // Band, gain, code and status read back, vctrl now, and the post-divider
 // output over a locked hold.
 BootRecord hold_and_record(LoopRunner& runner, int ndiv, int postdiv, double locked_after,
-                           const std::string& origin, CaseLog& cases)
+                           const std::string& origin, CaseLog& cases, double hold = hold_time)
 {
     BootRecord record;
     record.ndiv = ndiv;
@@ -403,7 +489,9 @@ BootRecord hold_and_record(LoopRunner& runner, int ndiv, int postdiv, double loc
     record.lock_time = locked_after;
     record.origin = origin;
     double start_cycles = runner.ring_cycles(), start = runner.time();
-    runner.run_for(hold_time);
+    runner.record_phase();
+    runner.run_for(hold);
+    record.judged = judge_hold(runner.take_phase(), ndiv);
     record.output = (runner.ring_cycles() - start_cycles) / postdiv / (runner.time() - start);
     record.band = runner.read(reg::band) & 7;
     record.gain = runner.read(reg::gain);
@@ -423,7 +511,10 @@ BootRecord hold_and_record(LoopRunner& runner, int ndiv, int postdiv, double loc
     if (runner.plant.controls().postdiv != postdiv)
         cases.miss(origin + ": post-divide select is not the one-hot code of /" + std::to_string(postdiv));
     if (!runner.lock()) {
-        cases.miss(origin + ": lock not held over " + number(hold_time * 1e6, 0) + " us");
+        cases.miss(origin + ": lock not held over " + number(hold * 1e6, 0) + " us");
+        record.held = false;
+    } else if (record.judged.slipping()) {
+        cases.fall(origin + ": lock set, " + record.judged.describe() + " over " + number(hold * 1e6, 0) + " us");
         record.held = false;
     }
     return record;
@@ -613,6 +704,37 @@ void out_of_range_case(const LoopParams& params, CaseLog& cases)
     cases.results.lock_drops += runner.drops();
 }
 
+// From the enable write to lock, then over the drift that the plant's
+// functions begin at start and the hold after it, and the moved lock point
+// recorded. With trimmed, the calibration's own lock point goes to the lock
+// points first. A first lock that never comes is a miss.
+void lock_and_move(LoopRunner& runner, int ndiv, double& start, const std::string& origin,
+                   std::vector<BootRecord>& points, CaseLog& cases, bool trimmed)
+{
+    runner.write(reg::ndiv, ndiv);
+    runner.write(reg::ctrl, 1);
+    runner.flush_writes();
+    if (!runner.run_until_lock(lock_timeout)) {
+        cases.miss(origin + ": first lock not reached, status " + hex(runner.read(reg::status)) + ", band " +
+                   std::to_string(runner.read(reg::band) & 7) + ", gain " + std::to_string(runner.read(reg::gain)));
+        cases.results.lock_drops += runner.drops();
+        return;
+    }
+    if (trimmed)
+        cases.results.lock_points.push_back(hold_and_record(runner, ndiv, 1, 0, origin + ", trimmed", cases));
+    double v_start = runner.plant.filter().vctrl;
+    start = runner.time();
+    runner.run_for(drift_time);
+    BootRecord record =
+        hold_and_record(runner, ndiv, 1, 0, trimmed ? origin + ", moved" : origin, cases, moved_hold);
+    points.push_back(record);
+    int drops = runner.drops();
+    cases.results.lock_drops += drops;
+    if (cases.log)
+        std::fprintf(cases.log, "%-56s band %d  vctrl %.3f -> %.3f V  drops %d  slip %.3f\n", origin.c_str(),
+                     record.band, v_start, record.vctrl, drops, record.judged.slip);
+}
+
 // Calibrated at one temperature end, the ring is moved to the other over
 // 100 us while locked, and lock must hold.
 void drift_cases(const LoopParams& params, CaseLog& cases)
@@ -629,57 +751,9 @@ void drift_cases(const LoopParams& params, CaseLog& cases)
             };
             std::string origin = "drift N=" + std::to_string(ndiv) + " from the " +
                                  (direction == 0 ? "corner's temperature" : "other end");
-            runner.write(reg::ndiv, ndiv);
-            runner.write(reg::ctrl, 1);
-            runner.flush_writes();
-            if (!runner.run_until_lock(lock_timeout)) {
-                cases.miss(origin + ": first lock not reached, status " + hex(runner.read(reg::status)) +
-                           ", band " + std::to_string(runner.read(reg::band) & 7) + ", gain " +
-                           std::to_string(runner.read(reg::gain)));
-                cases.results.lock_drops += runner.drops();
-                continue;
-            }
-            BootRecord trimmed = hold_and_record(runner, ndiv, 1, 0, origin + ", trimmed", cases);
-            cases.results.lock_points.push_back(trimmed);
-            double v_start = runner.plant.filter().vctrl;
-            start = runner.time();
-            runner.run_for(drift_time);
-            BootRecord record = hold_and_record(runner, ndiv, 1, 0, origin + ", moved", cases);
-            cases.results.drift_points.push_back(record);
-            int drops = runner.drops();
-            cases.results.lock_drops += drops;
-            if (cases.log)
-                std::fprintf(cases.log, "%-44s band %d  vctrl %.3f -> %.3f V  drops %d\n", origin.c_str(),
-                             record.band, v_start, record.vctrl, drops);
+            lock_and_move(runner, ndiv, start, origin, cases.results.drift_points, cases, true);
         }
     }
-}
-
-// From the enable write to lock, then over the drift that the plant's
-// functions begin at start, and the moved lock point recorded. A first lock
-// that never comes is a miss.
-void lock_and_move(LoopRunner& runner, int ndiv, double& start, const std::string& origin,
-                   std::vector<BootRecord>& points, CaseLog& cases)
-{
-    runner.write(reg::ndiv, ndiv);
-    runner.write(reg::ctrl, 1);
-    runner.flush_writes();
-    if (!runner.run_until_lock(lock_timeout)) {
-        cases.miss(origin + ": first lock not reached, status " + hex(runner.read(reg::status)) + ", band " +
-                   std::to_string(runner.read(reg::band) & 7));
-        cases.results.lock_drops += runner.drops();
-        return;
-    }
-    double v_start = runner.plant.filter().vctrl;
-    start = runner.time();
-    runner.run_for(drift_time);
-    BootRecord record = hold_and_record(runner, ndiv, 1, 0, origin, cases);
-    points.push_back(record);
-    int drops = runner.drops();
-    cases.results.lock_drops += drops;
-    if (cases.log)
-        std::fprintf(cases.log, "%-56s band %d  vctrl %.3f -> %.3f V  drops %d\n", origin.c_str(), record.band,
-                     v_start, record.vctrl, drops);
 }
 
 // Calibrated at the corner's supply, the supply is moved to the farther end
@@ -704,14 +778,16 @@ void supply_drift_cases(const LoopParams& params, CaseLog& cases)
             };
             char origin[80];
             std::snprintf(origin, sizeof origin, "supply N=%d to %.2f V", ndiv, params.vdd + target);
-            lock_and_move(runner, ndiv, start, origin, cases.results.supply_points, cases);
+            lock_and_move(runner, ndiv, start, origin, cases.results.supply_points, cases, false);
         }
     }
 }
 
 // Calibrated at one temperature end and one end of the supply range, both
 // are moved to the opposite ends together over 100 us while locked, from
-// each of the four starting combinations, and lock must hold.
+// each of the four starting combinations, and lock must hold. The
+// calibrations' own lock points join the lock points, so that the figures
+// judge every end of temperature and supply.
 void combined_drift_cases(const LoopParams& params, CaseLog& cases)
 {
     for (int band = 0; band < 8; ++band)
@@ -738,7 +814,7 @@ void combined_drift_cases(const LoopParams& params, CaseLog& cases)
             char origin[96];
             std::snprintf(origin, sizeof origin, "combined N=%d from %.0f C, %.2f V to %.0f C, %.2f V", ndiv,
                           temp_from, params.vdd + supply_from, temp_to, params.vdd + supply_to);
-            lock_and_move(runner, ndiv, start, origin, cases.results.combined_points, cases);
+            lock_and_move(runner, ndiv, start, origin, cases.results.combined_points, cases, true);
         }
     }
 }

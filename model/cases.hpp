@@ -59,6 +59,39 @@ double lock_time(const std::vector<LevelChange>& lock_trace, double enable_write
 // Falls of lock that lie in no excused span.
 int uncommanded_falls(const std::vector<LevelChange>& lock_trace, const std::vector<Excuse>& excuses);
 
+// ============================================================================
+// Lock judged by the loop
+// ============================================================================
+// Ring phase at one reference rise.
+struct PhaseSample {
+    double time;    // s
+    double ring;    // ring cycles since the start
+};
+
+// A locked integer-N loop gains no ring cycle on N reference cycles. The
+// slip is the ring phase against N times the reference phase from the first
+// sample to the last, and the late rate its least-squares slope over the
+// last half, as a share of the output frequency.
+struct HoldJudgement {
+    double slip = 0;         // ring cycles
+    double late_rate = 0;
+    bool off_target = false;
+    bool growing = false;
+
+    bool slipping() const { return off_target || growing; }
+    std::string describe() const;
+};
+
+constexpr double slip_limit = 0.5;     // ring cycles over a hold
+constexpr double rate_limit = 1e-5;    // share, over a hold's last half
+
+// Judges a hold sampled at each of its reference rises, N fixed. Throws
+// with fewer than eight samples, samples out of time order or N below one.
+HoldJudgement judge_hold(const std::vector<PhaseSample>& samples, int ndiv);
+
+// ============================================================================
+// Lock records
+// ============================================================================
 struct BootRecord {
     int ndiv = 0;
     int postdiv = 0;
@@ -70,6 +103,7 @@ struct BootRecord {
     int status = 0;
     double vctrl = 0;       // V, at the end of the hold after lock
     double output = 0;      // Hz, post-divider output over the hold
+    HoldJudgement judged;   // ring phase over the hold
     bool other_table = false;  // ring at the other temperature end
     double supply = 0;      // V, at the end of the hold
     bool held = false;      // lock held over the hold at the expected output
@@ -142,6 +176,10 @@ public:
     // Ring cycles since the start, for the post-divider output.
     double ring_cycles() const { return plant.ring_phase(); }
 
+    // Ring phase at every reference rise from now until it is taken.
+    void record_phase();
+    std::vector<PhaseSample> take_phase();
+
     // Clock edges after which the post-divide select was not one-hot.
     int select_faults() const { return not_one_hot; }
 
@@ -164,6 +202,8 @@ private:
     bool forced_high = false;
     int not_one_hot = 0;
     double released = 0;
+    bool recording = false;
+    std::vector<PhaseSample> phase_samples;
 };
 
 // True when the controller was built into the library.
@@ -179,6 +219,7 @@ struct CaseResults {
     std::vector<BootRecord> supply_points; // after the supply moved to the other end of its range
     std::vector<BootRecord> combined_points; // after temperature and supply moved to the opposite ends
     int lock_drops = 0;
+    std::vector<std::string> falls;    // holds that slipped with the lock bit set
     std::vector<std::string> misses;   // a line for each failed expectation
 };
 

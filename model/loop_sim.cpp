@@ -54,6 +54,11 @@ void symmetric_eigen(Matrix a, Vector& values, Matrix& vectors)
         values[k] = a[k][k];
 }
 
+// The pump curves reach this close to each rail, and agree with the mid-tap
+// currents to this share there.
+constexpr double pump_curve_reach   = 0.1;    // V
+constexpr double pump_tap_agreement = 0.02;
+
 bool positive(double value) { return value > 0 && std::isfinite(value); }
 
 void require(bool condition, const std::string& what)
@@ -311,12 +316,14 @@ double Plant::pump_current() const
 {
     if (present.park)
         return 0;
+    if (!detector_up && !detector_down)
+        return 0;
     const double vdd = supply(now), scale = vdd / params.vdd;
     double current = 0;
-    if (detector_up && state.cp_out < vdd - settings.pump_headroom)
-        current += scale * params.pump.up[present.code];
-    if (detector_down && state.cp_out > settings.pump_headroom)
-        current -= scale * params.pump.down[present.code];
+    if (detector_up)
+        current += scale * params.pump.up_at(present.code, state.cp_out - (vdd - params.vdd));
+    if (detector_down)
+        current -= scale * params.pump.down_at(present.code, state.cp_out);
     return current;
 }
 
@@ -460,11 +467,45 @@ void check_band(const RingTable& table, int band, bool with_pushing = true)
         require(std::isfinite(table.pushing[band]), "ring pushing is not a number");
 }
 
+void check_output(const PumpTable& pump, double vdd)
+{
+    const auto& output = pump.output;
+    require(output.size() >= 2, "pump curves need two or more cp_out points");
+    for (std::size_t k = 0; k < output.size(); ++k) {
+        require(std::isfinite(output[k]), "pump curve cp_out is not a number");
+        if (k > 0)
+            require(output[k] > output[k - 1], "pump curve cp_out must rise");
+    }
+    require(output.front() <= pump_curve_reach && output.back() >= vdd - pump_curve_reach,
+            "pump curves must reach from ground to the supply");
+}
+
 void check_code(const PumpTable& pump, int code)
 {
-    require(code >= 1 && code <= 15, "pump code " + std::to_string(code) + " out of range");
-    require(positive(pump.up[code]) && positive(pump.down[code]),
-            "pump current of code " + std::to_string(code) + " must be positive");
+    const std::string name = "pump code " + std::to_string(code);
+    require(code >= 1 && code <= 15, name + " out of range");
+    require(positive(pump.up[code]) && positive(pump.down[code]), name + ": current must be positive");
+    const auto& up = pump.up_curve[code];
+    const auto& down = pump.down_curve[code];
+    require(up.size() == pump.output.size() && down.size() == pump.output.size(),
+            name + ": curve against cp_out missing or of the wrong length");
+    for (std::size_t k = 0; k < up.size(); ++k)
+        require(std::isfinite(up[k]) && std::isfinite(down[k]), name + ": curve value is not a number");
+    // the sources lose their headroom at the supply, the sinks at ground
+    require(up.front() > up.back() && down.back() > down.front(),
+            name + ": up must fall toward the supply and down toward ground");
+}
+
+// The curves and the mid-tap currents come from one pump at one corner.
+void check_curves_at_tap(const PumpTable& pump, int code, double tap)
+{
+    for (bool up : {true, false}) {
+        double curve = up ? pump.up_at(code, tap) : pump.down_at(code, tap);
+        double point = up ? pump.up[code] : pump.down[code];
+        require(std::fabs(curve / point - 1) <= pump_tap_agreement,
+                "pump code " + std::to_string(code) + ": " + (up ? "up" : "down") +
+                    " curve differs from the mid-tap current");
+    }
 }
 
 void check_common(const LoopParams& params)
@@ -488,11 +529,14 @@ void check_parameters(const LoopParams& params)
         check_band(params.ring, band);
         check_band(params.ring_other, band, false);
     }
+    check_output(params.pump, params.vdd);
     for (int code = 1; code < 16; ++code)
         check_code(params.pump, code);
     require(positive(params.tap_bottom) && params.tap_bottom < params.tap_low && params.tap_low < params.tap_mid &&
             params.tap_mid < params.tap_high && params.tap_high < params.tap_top && params.tap_top < params.vdd,
             "park taps must rise inside the supply");
+    for (int code = 1; code < 16; ++code)
+        check_curves_at_tap(params.pump, code, params.tap_mid);
 }
 
 void check_step_parameters(const LoopParams& params, int band, int code)
@@ -500,6 +544,7 @@ void check_step_parameters(const LoopParams& params, int band, int code)
     check_common(params);
     require(band >= 0 && band <= 7, "band " + std::to_string(band) + " out of range");
     check_band(params.ring, band);
+    check_output(params.pump, params.vdd);
     check_code(params.pump, code);
 }
 

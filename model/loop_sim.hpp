@@ -130,27 +130,27 @@ struct PlantSettings {
     // 253 ns the pump's development bench gives across corners.
     double park_time_constant = 40e-9;   // s, slowest parked mode
     double max_step           = 1e-9;    // s, phase integration sub-step
-    // The pump's sources have no headroom this close to a rail, and switch
-    // off there, so that cp_out stays inside the supply.
-    double pump_headroom      = 0.25;    // V
 };
 
 // The plant between clock edges:
 //     detector  up on a ref rise, dn on an fb rise; once both are on they stay
 //               on for pfd_reset and clear together, and an edge inside the
 //               reset is lost
-//     pump      i = up Iup(code) - dn Idn(code) into cp_out, 0 while parked,
-//               both in proportion to the supply (the unit current is 7/36
-//               of VDD across a resistor)
+//     pump      i = up Iup(code, cp_out - dVdd) - dn Idn(code, cp_out) into
+//               cp_out, 0 while parked, both in proportion to the supply
+//               (the unit current is 7/36 of VDD across a resistor). The
+//               curves run from ground to the supply, so the sources' own
+//               headroom ends the pump's range, and the up curve moves with
+//               the supply because its headroom is to VDD.
 //     park      the taps are fixed shares of the supply
 //     filter    C dv/dt = -G v + u, exact for constant i (Network)
 //     ring      f = (1 - b) (f_own(band, vctrl) + pushing_own dVdd)
 //                   + b (f_other(band, vctrl) + pushing_other dVdd),
 //               and a supply move on an other table without pushing throws
 //               phase = integral of f dt, in ring cycles
-//               The tables end at the control window and the frequency is
-//               held beyond their ends, so a loop that needs vctrl outside
-//               the window loses lock.
+//               The model's tables reach past the control window on both
+//               sides (model_table_controls) and hold the frequency beyond
+//               their ends.
 //     divider   fb rises divider_delay after the phase passes k N, falls
 //               after k N + N/2, with N taken at each rise
 

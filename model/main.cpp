@@ -191,11 +191,29 @@ void print_room_table(const LoopParams& params, const CaseResults& results, cons
     std::printf("  least room after drift at %s\n", worst_at.c_str());
 }
 
+// cp_out at which a pump curve has fallen to half its mid-tap current, from
+// the mid tap toward the rail it loses its headroom to; NaN if it never does.
+double half_current(const PumpTable& pump, int code, bool up, double tap)
+{
+    const double half = 0.5 * (up ? pump.up[code] : pump.down[code]);
+    const double step = 1e-3;
+    for (double cp_out = tap; up ? cp_out <= pump.output.back() : cp_out >= pump.output.front();
+         cp_out += up ? step : -step)
+        if ((up ? pump.up_at(code, cp_out) : pump.down_at(code, cp_out)) <= half)
+            return cp_out;
+    return NAN;
+}
+
 void print_parameters(const LoopParams& params, const std::string& source)
 {
     std::printf("loop parameters at %s, %.2f V, %.0f C (%s):\n", params.corner.c_str(), params.vdd, params.temp,
                 source.c_str());
     std::printf("  pump code 10: up %.2f uA, down %.2f uA\n", params.pump.up[10] * 1e6, params.pump.down[10] * 1e6);
+    std::printf("  pump against cp_out, half the mid-tap current: up at %.3f V (code 7) and %.3f V (code 15), "
+                "down at %.3f V (code 7) and %.3f V (code 15)\n",
+                half_current(params.pump, 7, true, params.tap_mid), half_current(params.pump, 15, true, params.tap_mid),
+                half_current(params.pump, 7, false, params.tap_mid),
+                half_current(params.pump, 15, false, params.tap_mid));
     std::printf("  filter: R1 %.0f ohm, C1 %.2f pF, C2 %.3f pF, R3 %.0f ohm, C3 %.3f pF\n", params.filter.r1,
                 params.filter.c1 * 1e12, params.filter.c2 * 1e12, params.filter.r3, params.filter.c3 * 1e12);
     std::printf("  taps %.3f / %.3f / %.3f / %.3f / %.3f V, reset %.0f ps, divider delay %.0f ps\n",
@@ -207,8 +225,9 @@ void print_parameters(const LoopParams& params, const std::string& source)
                     params.control_pole.control[k]);
     std::printf("\n");
     for (const RingTable* table : {&params.ring, &params.ring_other})
-        std::printf("  ring at %.0f C: band 7 %.1f MHz at 0.40 V, band 0 %.1f MHz at 1.20 V\n", table->temp,
-                    table->band[7].at(0.40) / 1e6, table->band[0].at(1.20) / 1e6);
+        std::printf("  ring at %.0f C: band 7 %.1f MHz at 0.40 V, band 0 %.1f MHz at 1.20 V, table from %.2f to "
+                    "%.2f V\n", table->temp, table->band[7].at(0.40) / 1e6, table->band[0].at(1.20) / 1e6,
+                    table->band[0].control.front(), table->band[0].control.back());
 }
 
 // Runs every case and prints the figures. Returns the 1 GHz lock point, or
@@ -285,6 +304,10 @@ Summary report_cases(const LoopParams& params, const CaseResults& results, const
     std::printf("  worst lock time: %s, counted from the enable write (%.3f us from the release of reset)\n",
                 worst.origin.c_str(), worst.from_reset * 1e6);
     std::printf("%slock_drops = %d\n", prefix.c_str(), results.lock_drops);
+    std::printf("  of which %zu holds slipped with the lock bit set (ring phase against N reference cycles, "
+                "at most %.1f ring cycles and %.0f ppm)\n", results.falls.size(), slip_limit, rate_limit * 1e6);
+    for (const auto& line : results.falls)
+        std::printf("  slipped in lock: %s\n", line.c_str());
 
     report_moved(params, results.drift_points, "the ring moved to the other temperature end", "drift", prefix);
     report_moved(params, results.supply_points, "the supply moved to the other end of its range", "supply",
@@ -330,6 +353,18 @@ void save_parameters(const LoopParams& params, const std::string& path)
             std::fprintf(file, " %.17g", value);
         std::fprintf(file, "\n");
     }
+    std::fprintf(file, "pump_output %zu", params.pump.output.size());
+    for (double value : params.pump.output)
+        std::fprintf(file, " %.17g", value);
+    std::fprintf(file, "\n");
+    for (const auto& [key, curves] : {std::pair{"pump_up", &params.pump.up_curve},
+                                      std::pair{"pump_down", &params.pump.down_curve}})
+        for (int code = 0; code < 16; ++code) {
+            std::fprintf(file, "%s %d", key, code);
+            for (double value : (*curves)[code])
+                std::fprintf(file, " %.17g", value);
+            std::fprintf(file, "\n");
+        }
     const Filter& f = params.filter;
     std::fprintf(file, "filter %.17g %.17g %.17g %.17g %.17g\n", f.r1, f.c1, f.c2, f.r3, f.c3);
     std::fprintf(file, "timing %.17g %.17g\ntaps %.17g %.17g %.17g %.17g %.17g\n", params.pfd_reset,
@@ -375,6 +410,24 @@ LoopParams load_parameters(const std::string& path)
         for (double& value : *currents)
             file >> value;
     }
+    std::size_t outputs = 0;
+    expect_key(file, "pump_output");
+    if (!(file >> outputs) || outputs < 2 || outputs > 1000)
+        throw MeasureError(path + ": bad pump_output line");
+    params.pump.output.resize(outputs);
+    for (double& value : params.pump.output)
+        file >> value;
+    for (const auto& [key, curves] : {std::pair{"pump_up", &params.pump.up_curve},
+                                      std::pair{"pump_down", &params.pump.down_curve}})
+        for (int code = 0; code < 16; ++code) {
+            int index = -1;
+            expect_key(file, key);
+            if (!(file >> index) || index != code)
+                throw MeasureError(path + ": bad " + key + " line " + std::to_string(code));
+            (*curves)[code].resize(outputs);
+            for (double& value : (*curves)[code])
+                file >> value;
+        }
     expect_key(file, "filter");
     file >> params.filter.r1 >> params.filter.c1 >> params.filter.c2 >> params.filter.r3 >> params.filter.c3;
     expect_key(file, "timing");

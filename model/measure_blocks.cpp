@@ -40,6 +40,7 @@ constexpr double delay_spread        = 4e-12;    // last two latencies, settled
 constexpr double pole_fit_from       = 1e6;      // the loop's band, where the
 constexpr double pole_fit_to         = 20e6;     // lag costs phase margin
 constexpr int    ring_chains         = 4;        // band chains of each ring table
+constexpr int    pump_curve_steps    = 36;       // cp_out steps from ground to the supply
 
 std::string bits(int value, int count, const std::string& high, const std::string& low)
 {
@@ -242,9 +243,9 @@ std::string describe(const LoopParams& params)
             if (curve.frequency.empty())
                 continue;
             std::snprintf(line, sizeof line,
-                          "  ring %4.0f C     band %d: %.1f to %.1f MHz, pushing %.0f MHz/V\n",
-                          table->temp, band, curve.frequency.front() / 1e6,
-                          curve.frequency.back() / 1e6, table->pushing[band] / 1e6);
+                          "  ring %4.0f C     band %d: %.1f to %.1f MHz over the window, pushing %.0f MHz/V\n",
+                          table->temp, band, curve.at(control_window_low) / 1e6,
+                          curve.at(control_window_high) / 1e6, table->pushing[band] / 1e6);
             text += line;
         }
     }
@@ -350,7 +351,10 @@ double worst_fit_error(const FilterSweep& sweep, const Filter& filter)
 // Pump currents and ladder taps
 // ============================================================================
 // Operating points with the steering held through kit inverters and cp_out
-// held at the mid tap: idle, up alone and down alone, at every code.
+// held at the mid tap: idle, up alone and down alone, at every code. Then the
+// same three states swept over cp_out from ground to the supply at every
+// code, since the sources' headroom shrinks as the code rises (at ss, 125 C
+// code 15 keeps 85% of its current 0.2 V below the supply and code 1 90%).
 void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
 {
     std::ostringstream deck;
@@ -379,6 +383,24 @@ void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
              << "alter Vup_in dc = " << high << "\nalter Vupb_in dc = 0\n"
              << "alter Vdn_in dc = 0\nalter Vdnb_in dc = " << high << "\n"
              << "op\nlet sink = i(Vhold)\necho \"down_" << tag << " = $&sink\" >> pump_table.txt\n"
+             << "alter Vdn_in dc = " << high << "\nalter Vdnb_in dc = 0\n";
+    }
+
+    // Each sweep is a plot of its own, dc1 to dc3 after the destroy, and the
+    // last plot takes the idle and up sweeps over.
+    std::string sweep = "dc Vhold 0 " + high + " " + number(corner.vdd / pump_curve_steps) + "\n";
+    deck << "set wr_singlescale\nset wr_vecnames\n";
+    for (int code = 0; code < 16; ++code) {
+        deck << "destroy all\n";
+        for (int bit = 0; bit < 4; ++bit)
+            deck << "alter Vicp" << bit << " dc = " << (((code >> bit) & 1) ? high : "0") << "\n";
+        deck << sweep << "let idle = i(Vhold)\n"
+             << "alter Vup_in dc = 0\nalter Vupb_in dc = " << high << "\n"
+             << sweep << "let up = i(Vhold) - dc1.idle\n"
+             << "alter Vup_in dc = " << high << "\nalter Vupb_in dc = 0\n"
+             << "alter Vdn_in dc = 0\nalter Vdnb_in dc = " << high << "\n"
+             << sweep << "let down = dc1.idle - i(Vhold)\nlet up = dc2.up\n"
+             << "wrdata pump_curve_" << code << ".txt up down\n"
              << "alter Vdn_in dc = " << high << "\nalter Vdnb_in dc = 0\n";
     }
     deck << ".endc\n.end\n";
@@ -410,6 +432,19 @@ void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
             throw MeasureError("pump code " + std::to_string(code) + " gives no current (up " +
                                std::to_string(pump.up[code]) + " A, down " +
                                std::to_string(pump.down[code]) + " A)");
+
+    for (int code = 0; code < 16; ++code) {
+        Table table = Table::read(corner.folder + "/pump_curve_" + std::to_string(code) + ".txt");
+        if (code == 0)
+            pump.output = table.time();
+        else if (table.time() != pump.output)
+            throw MeasureError("pump curve of code " + std::to_string(code) + " has other cp_out points");
+        pump.up_curve[code] = table.column("up");
+        pump.down_curve[code] = table.column("down");
+    }
+    if (pump.output.size() != static_cast<std::size_t>(pump_curve_steps) + 1)
+        throw MeasureError("pump curves have " + std::to_string(pump.output.size()) + " points, " +
+                           std::to_string(pump_curve_steps + 1) + " expected");
 }
 
 // ============================================================================
@@ -715,7 +750,8 @@ StagedBlocks start_blocks(const Corner& corner)
     params.reference = reference_frequency;
 
     auto own = std::async(std::launch::async, [&corner] {
-        return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own", Pushing::every_band, ring_chains);
+        return measure_ring_table(corner, corner.vdd, corner.temp, "ring_own", Pushing::every_band, ring_chains,
+                                  model_table_controls(corner.vdd));
     });
     auto pole = std::async(std::launch::async, [&corner] { return measure_control_pole(corner); });
     auto blocks = std::async(std::launch::async, [&corner, &params] {
@@ -739,7 +775,7 @@ StagedBlocks start_blocks(const Corner& corner)
     staged.other = std::async(std::launch::async, [&corner, own = params.ring] {
         PriorityScope scope(Priority::filler);
         RingTable other = measure_ring_table(corner, corner.vdd, other_temperature(corner.temp), "ring_other",
-                                             Pushing::one_band, ring_chains);
+                                             Pushing::one_band, ring_chains, model_table_controls(corner.vdd));
         fill_pushing(other, own);
         return other;
     });

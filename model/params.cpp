@@ -1,10 +1,11 @@
 // -----------------------------------------------------------------------------
-// params.cpp -- tuning-table look-ups
+// params.cpp -- ring-table and pump-curve look-ups
 // -----------------------------------------------------------------------------
 #include "params.hpp"
 
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace scuclk::model {
 
@@ -25,18 +26,45 @@ std::size_t segment(const std::vector<double>& x, double value)
     return k;
 }
 
+// Piecewise linear, held at the ends.
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double value)
+{
+    if (value <= x.front())
+        return y.front();
+    if (value >= x.back())
+        return y.back();
+    std::size_t k = segment(x, value);
+    double share = (value - x[k]) / (x[k + 1] - x[k]);
+    return y[k] + share * (y[k + 1] - y[k]);
+}
+
+double pump_curve_at(const std::vector<double>& output, const std::array<std::vector<double>, 16>& curves,
+                     int code, double cp_out)
+{
+    if (code < 0 || code > 15)
+        throw std::runtime_error("pump code " + std::to_string(code) + " out of range");
+    const std::vector<double>& curve = curves[code];
+    if (output.size() < 2 || curve.size() != output.size())
+        throw std::runtime_error("pump code " + std::to_string(code) + " has no curve against cp_out");
+    return interpolate(output, curve, cp_out);
+}
+
 }  // namespace
+
+double PumpTable::up_at(int code, double cp_out) const
+{
+    return pump_curve_at(output, up_curve, code, cp_out);
+}
+
+double PumpTable::down_at(int code, double cp_out) const
+{
+    return pump_curve_at(output, down_curve, code, cp_out);
+}
 
 double BandCurve::at(double vctrl) const
 {
     check(*this);
-    if (vctrl <= control.front())
-        return frequency.front();
-    if (vctrl >= control.back())
-        return frequency.back();
-    std::size_t k = segment(control, vctrl);
-    double share = (vctrl - control[k]) / (control[k + 1] - control[k]);
-    return frequency[k] + share * (frequency[k + 1] - frequency[k]);
+    return interpolate(control, frequency, vctrl);
 }
 
 double BandCurve::slope(double vctrl) const

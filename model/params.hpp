@@ -29,10 +29,20 @@ struct RingTable {
     std::array<double, 8> pushing{};  // Hz/V of supply, at the mid tap, each band
 };
 
-// Pump currents for every code, with cp_out at the mid tap.
+// Pump currents for every code, with cp_out at the mid tap and against
+// cp_out from ground to the supply, both at the corner's supply.
 struct PumpTable {
     std::array<double, 16> up{};    // A, sourced into cp_out
     std::array<double, 16> down{};  // A, sunk from cp_out
+
+    std::vector<double> output;                     // V, cp_out, rising
+    std::array<std::vector<double>, 16> up_curve;   // A at each output voltage
+    std::array<std::vector<double>, 16> down_curve;
+
+    // Piecewise linear in cp_out, held at the ends. A code whose curve does
+    // not match the output voltages throws.
+    double up_at(int code, double cp_out) const;
+    double down_at(int code, double cp_out) const;
 };
 
 // Third-order passive filter: R1 in series with C1 from cp_out, C2 on

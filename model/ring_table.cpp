@@ -206,6 +206,51 @@ std::vector<double> table_controls()
     return controls;
 }
 
+// The ring's V-to-I is a native NMOS over a resistor. At 0 V it carries
+// 2 to 13 uA at ss (cold and hot) against the fixed part's 80 uA, so the
+// table starts where the fixed part alone runs the ring, and 0.2 V holds the
+// bend where the V-to-I turns on. Above the window the V-to-I saturates from
+// about 1.4 V, and the pump's up current halves about 0.1 V below the supply
+// (ss and ff, transistors), where the table ends and the frequency is held.
+std::vector<double> model_table_controls(double vdd)
+{
+    constexpr double bottom = 0.0, below = 0.2;   // V
+    constexpr double pump_top = 0.1;              // V under the supply
+    const double top = vdd - pump_top;
+    if (!(top > control_window_high + 0.1))
+        throw MeasureError("supply of " + number(vdd) + " V leaves no room above the control window");
+    std::vector<double> controls{bottom, below};
+    for (double control : table_controls())
+        controls.push_back(control);
+    controls.push_back(0.5 * (control_window_high + top));
+    controls.push_back(top);
+    return controls;
+}
+
+BandCurve window_part(const BandCurve& curve)
+{
+    if (curve.control.size() < 2 || curve.control.size() != curve.frequency.size())
+        return curve;
+    constexpr double slack = 1e-9;
+    BandCurve part;
+    auto add = [&](double control, double frequency) {
+        part.control.push_back(control);
+        part.frequency.push_back(frequency);
+    };
+    if (curve.control.front() < control_window_low - slack && curve.control.back() > control_window_low)
+        add(control_window_low, curve.at(control_window_low));
+    for (std::size_t k = 0; k < curve.control.size(); ++k) {
+        double control = curve.control[k];
+        bool inside = control >= control_window_low - slack && control <= control_window_high + slack;
+        if (inside && (part.control.empty() || control > part.control.back() + slack))
+            add(control, curve.frequency[k]);
+    }
+    if (curve.control.back() > control_window_high + slack && curve.control.front() < control_window_high &&
+        (part.control.empty() || part.control.back() < control_window_high - slack))
+        add(control_window_high, curve.at(control_window_high));
+    return part;
+}
+
 std::vector<double> range_controls()
 {
     return {control_window_low, 0.5 * (control_window_low + control_window_high), control_window_high};
@@ -427,16 +472,18 @@ double chord_slope(const BandCurve& curve, double from, double to)
 
 double band_low(const BandCurve& curve)
 {
-    if (curve.frequency.empty())
-        throw MeasureError("empty band curve");
-    return *std::min_element(curve.frequency.begin(), curve.frequency.end());
+    BandCurve part = window_part(curve);
+    if (part.frequency.empty())
+        throw MeasureError("band curve has no point in the control window");
+    return *std::min_element(part.frequency.begin(), part.frequency.end());
 }
 
 double band_high(const BandCurve& curve)
 {
-    if (curve.frequency.empty())
-        throw MeasureError("empty band curve");
-    return *std::max_element(curve.frequency.begin(), curve.frequency.end());
+    BandCurve part = window_part(curve);
+    if (part.frequency.empty())
+        throw MeasureError("band curve has no point in the control window");
+    return *std::max_element(part.frequency.begin(), part.frequency.end());
 }
 
 double overlap_percent(const BandCurve& first, const BandCurve& second)
@@ -463,21 +510,23 @@ WorstOverlap least_overlap(const RingTable& table)
 void check_tuning(const RingTable& table)
 {
     for (int band = 0; band < 8; ++band) {
-        const BandCurve& curve = table.band[band];
+        const BandCurve& whole = table.band[band];
         std::string name = "band " + std::to_string(band);
-        if (curve.control.size() < 3 || curve.control.size() != curve.frequency.size())
-            throw MeasureError(name + ": fewer than three table points");
-        for (std::size_t k = 0; k < curve.control.size(); ++k) {
-            if (!std::isfinite(curve.frequency[k]) || !(curve.frequency[k] > 0))
-                throw MeasureError(name + ": no frequency at " + number(curve.control[k]) + " V");
-            if (k == 0)
-                continue;
-            if (!(curve.control[k] > curve.control[k - 1]))
+        if (whole.control.size() != whole.frequency.size())
+            throw MeasureError(name + ": control and frequency differ in length");
+        for (std::size_t k = 0; k < whole.control.size(); ++k) {
+            if (!std::isfinite(whole.frequency[k]) || !(whole.frequency[k] > 0))
+                throw MeasureError(name + ": no frequency at " + number(whole.control[k]) + " V");
+            if (k > 0 && !(whole.control[k] > whole.control[k - 1]))
                 throw MeasureError(name + ": control points not rising");
+        }
+        const BandCurve curve = window_part(whole);
+        if (curve.control.size() < 3)
+            throw MeasureError(name + ": fewer than three table points in the control window");
+        for (std::size_t k = 1; k < curve.control.size(); ++k)
             if (!(curve.frequency[k] > curve.frequency[k - 1]))
                 throw MeasureError(name + ": frequency does not rise with control near " +
                                    number(curve.control[k]) + " V");
-        }
         if (band > 0 && !(curve.at(0.5 * (control_window_low + control_window_high)) <
                           table.band[band - 1].at(0.5 * (control_window_low + control_window_high))))
             throw MeasureError(name + " is not slower than band " + std::to_string(band - 1));
@@ -542,7 +591,7 @@ void print_kvco(const RingTable& table)
     std::printf("kvco band  f_mid_mhz  at_%.2f  tap_%.3f  tap_%.3f  tap_%.3f  at_%.2f  chord  mid/chord\n",
                 control_window_low, taps[0], taps[1], taps[2], control_window_high);
     for (int band = 0; band < 8; ++band) {
-        const BandCurve& curve = table.band[band];
+        const BandCurve curve = window_part(table.band[band]);
         double chord = chord_slope(curve, taps[0], taps[2]);
         std::printf("kvco %d %9.1f %8.1f %9.1f %9.1f %9.1f %8.1f %6.1f %9.3f\n", band,
                     mhz(curve.at(taps[1])), mhz(local_slope(curve, control_window_low)),
@@ -578,7 +627,7 @@ void print_lock_points(const RingTable& table, const RingTable& other)
     for (int n = divide_low; n <= divide_high; ++n) {
         double target = n * reference_frequency;
         int band = chosen_band(table, target);
-        const BandCurve& curve = table.band[band];
+        const BandCurve curve = window_part(table.band[band]);
         double control = curve.control_for(target);
         if (std::isnan(control)) {
             std::printf("lock %.0f band %d outside the control window\n", mhz(target), band);

@@ -37,6 +37,16 @@ double first_guess(int band, double control);
 // Control voltages of every band curve, window ends included.
 std::vector<double> table_controls();
 
+// Control voltages of the model's ring tables at the given supply: those of
+// table_controls and two on each side of the window, so that the loop is
+// simulated past the window's ends.
+std::vector<double> model_table_controls(double vdd);
+
+// The part of a band curve inside the control window, with an end
+// interpolated where the curve runs past it. Everything that judges the
+// window reads the curve through this.
+BandCurve window_part(const BandCurve& curve);
+
 // The window ends and its middle: the band edges and the band order.
 std::vector<double> range_controls();
 
@@ -117,7 +127,7 @@ double local_slope(const BandCurve& curve, double vctrl);
 // Frequency change between two control voltages over their distance, Hz/V.
 double chord_slope(const BandCurve& curve, double from, double to);
 
-// Lowest and highest frequency of a band over its table.
+// Lowest and highest frequency of a band over the control window.
 double band_low(const BandCurve& curve);
 double band_high(const BandCurve& curve);
 
@@ -133,8 +143,9 @@ struct WorstOverlap {
 // Least overlap over the seven adjacent pairs.
 WorstOverlap least_overlap(const RingTable& table);
 
-// Throws MeasureError unless every band has rising control points, rising
-// frequency with control, and every band lies below the band before it.
+// Throws MeasureError unless every band has rising control points and
+// positive frequencies, frequency rising with control inside the window,
+// and every band below the band before it.
 void check_tuning(const RingTable& table);
 
 // ============================================================================
@@ -158,9 +169,9 @@ void print_kvco(const RingTable& table);
 // other's own pushing (NaN where it was not measured).
 void print_pushing(const RingTable& table, const RingTable& other);
 
-// Band, lock point, local slope against the taps' chord, and the room to
-// the window ends against pushing over the supply range plus the change to
-// other, for N = 10 to 20 at 50 MHz.
+// Band, lock point in the window, local slope against the taps' chord, and
+// the room to the window ends against pushing over the supply range plus
+// the change to other, for N = 10 to 20 at 50 MHz.
 void print_lock_points(const RingTable& table, const RingTable& other);
 
 }  // namespace scuclk::model
