@@ -737,23 +737,26 @@ void lock_and_move(LoopRunner& runner, int ndiv, double& start, const std::strin
 
 // Calibrated at one temperature end, the ring is moved to the other over
 // 100 us while locked, and lock must hold.
+void drift_case(const LoopParams& params, int ndiv, bool from_other_end, CaseLog& cases)
+{
+    LoopRunner runner(params, nullptr);
+    double from = from_other_end ? 1.0 : 0.0, to = 1 - from;
+    double start = -1;
+    runner.plant.table_blend = [&start, from, to](double t) {
+        if (start < 0 || t <= start)
+            return from;
+        return from + (to - from) * std::min(1.0, (t - start) / drift_time);
+    };
+    std::string origin = "drift N=" + std::to_string(ndiv) + " from the " +
+                         (from_other_end ? "other end" : "corner's temperature");
+    lock_and_move(runner, ndiv, start, origin, cases.results.drift_points, cases, true);
+}
+
 void drift_cases(const LoopParams& params, CaseLog& cases)
 {
-    for (int direction = 0; direction < 2; ++direction) {
-        for (int ndiv = 10; ndiv <= 20; ++ndiv) {
-            LoopRunner runner(params, nullptr);
-            double from = direction == 0 ? 0.0 : 1.0, to = 1 - from;
-            double start = -1;
-            runner.plant.table_blend = [&start, from, to](double t) {
-                if (start < 0 || t <= start)
-                    return from;
-                return from + (to - from) * std::min(1.0, (t - start) / drift_time);
-            };
-            std::string origin = "drift N=" + std::to_string(ndiv) + " from the " +
-                                 (direction == 0 ? "corner's temperature" : "other end");
-            lock_and_move(runner, ndiv, start, origin, cases.results.drift_points, cases, true);
-        }
-    }
+    for (bool from_other_end : {false, true})
+        for (int ndiv = 10; ndiv <= 20; ++ndiv)
+            drift_case(params, ndiv, from_other_end, cases);
 }
 
 // Calibrated at the corner's supply, the supply is moved to the farther end
@@ -829,6 +832,17 @@ BootRecord boot_from_reset(const LoopParams& params, int ndiv, int postdiv)
     CaseResults results;
     CaseLog cases{results, nullptr};
     return boot_and_record(params, ndiv, postdiv, cases);
+}
+
+CaseResults drift_case(const LoopParams& params, int ndiv, bool from_other_end)
+{
+    check_parameters(params);
+    if (!controller_available())
+        throw std::runtime_error("the controller rtl/scuclk_ctrl.sv was not built into the model");
+    CaseResults results;
+    CaseLog cases{results, nullptr};
+    drift_case(params, ndiv, from_other_end, cases);
+    return results;
 }
 
 CaseResults run_cases(const LoopParams& params, std::FILE* log)

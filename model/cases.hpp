@@ -227,6 +227,11 @@ struct CaseResults {
 // reads the ring table of the corner's temperature only.
 BootRecord boot_from_reset(const LoopParams& params, int ndiv, int postdiv);
 
+// One temperature drift case as run_cases runs it, calibrated at the
+// corner's temperature or at the other end, with its lock points, falls and
+// misses.
+CaseResults drift_case(const LoopParams& params, int ndiv, bool from_other_end);
+
 // Every case of the model bench at the parameters' corner, with a log.
 CaseResults run_cases(const LoopParams& params, std::FILE* log);
 

@@ -5,6 +5,7 @@
 #include "cases.hpp"
 #include "loop_sim.hpp"
 #include "measure_blocks.hpp"
+#include "params_file.hpp"
 #include "ring_table.hpp"
 #include "room.hpp"
 #include "run_slots.hpp"
@@ -14,14 +15,19 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <mutex>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <thread>
 #include <tuple>
 #include <vector>
+
+#include <unistd.h>
 
 using namespace scuclk::model;
 using namespace scuclk::test;
@@ -58,6 +64,45 @@ RingTable straight_table(double temp, double at_low, double at_high, double push
         table.pushing[band] = scale * pushing;
     }
     return table;
+}
+
+// Typical parameters with every pump current 1e-5 as large, so that a run
+// of the pump moves cp_out by microvolts.
+LoopParams faint_pump()
+{
+    LoopParams params = typical_parameters();
+    for (int code = 0; code < 16; ++code) {
+        params.pump.up[code] *= 1e-5;
+        params.pump.down[code] *= 1e-5;
+        for (double& current : params.pump.up_curve[code])
+            current *= 1e-5;
+        for (double& current : params.pump.down_curve[code])
+            current *= 1e-5;
+    }
+    return params;
+}
+
+// Reference rises every 20 ns, the ring phase a function of the rise's index.
+std::vector<PhaseSample> phase_trace(int count, const std::function<double(int)>& ring)
+{
+    std::vector<PhaseSample> samples;
+    for (int k = 0; k < count; ++k)
+        samples.push_back({10e-9 + 20e-9 * k, ring(k)});
+    return samples;
+}
+
+// Every band of the table at one frequency, whatever the control.
+void flatten(RingTable& table, double frequency)
+{
+    for (auto& curve : table.band) {
+        curve.control = {0.0, 1.8};
+        curve.frequency = {frequency, frequency};
+    }
+}
+
+std::string temporary_file(const std::string& stem)
+{
+    return (std::filesystem::temp_directory_path() / (stem + "_" + std::to_string(::getpid()) + ".txt")).string();
 }
 
 // Unequal parts, so that a swapped R or C shows.
@@ -602,6 +647,352 @@ const std::map<std::string, std::function<void()>> cases = {
         preset.code = 10;
         params.filter.c3 = NAN;
         expect_throws<std::runtime_error>([&] { phase_step_response(params, preset, 5, 1e-9, 20); }, "garbled filter");
+    }},
+    {"hold_judgement_known_answer", [] {
+        // N = 16 over 250 reference rises: settling, a slow slip both ways,
+        // a step alone and a late drift alone
+        HoldJudgement settling = judge_hold(phase_trace(250, [](int k) { return 16.0 * k + 0.05 * std::exp(-k / 40.0); }), 16);
+        expect_near(settling.slip, 0.05 * (std::exp(-249 / 40.0) - 1), 1e-9, "settling slip");
+        expect(!settling.slipping(), "a settling loop slips no cycle: " + settling.describe());
+        for (double sign : {1.0, -1.0}) {
+            HoldJudgement slow = judge_hold(phase_trace(250, [sign](int k) { return 16.0 * k * (1 + sign * 1.2e-3); }), 16);
+            expect_near(slow.slip, sign * 16 * 249 * 1.2e-3, 1e-9, "slow slip");
+            expect_near(slow.late_rate, sign * 1.2e-3, 1e-12, "slow slip's late rate");
+            expect(slow.off_target && slow.growing, "slow slip judged off target and growing");
+        }
+        HoldJudgement step = judge_hold(phase_trace(250, [](int k) { return 16.0 * k + (k >= 50 ? 0.6 : 0.0); }), 16);
+        expect_near(step.slip, 0.6, 1e-9, "step");
+        expect(step.off_target && !step.growing, "a step is off target, not growing");
+        HoldJudgement late = judge_hold(phase_trace(250, [](int k) { return 16.0 * k + 16 * 2e-5 * std::max(0, k - 125); }), 16);
+        expect_near(late.late_rate, 2e-5, 1e-12, "late drift");
+        expect(late.growing && !late.off_target, "a late drift is growing, not off target");
+    }},
+    {"hold_judgement_limits", [] {
+        auto slipped = [](double slip) {
+            return judge_hold(phase_trace(250, [slip](int k) { return 20.0 * k + (k >= 10 ? slip : 0.0); }), 20);
+        };
+        expect(!slipped(0.3).off_target && !slipped(-0.3).off_target, "0.3 ring cycles either way is in lock");
+        expect(slipped(0.6).off_target && slipped(-0.6).off_target, "0.6 ring cycles either way is off target");
+        auto drifting = [](double rate) {
+            return judge_hold(phase_trace(250, [rate](int k) { return 20.0 * k * (1 + rate); }), 20);
+        };
+        expect(!drifting(6e-6).growing && !drifting(-6e-6).growing, "6 ppm either way is in lock");
+        expect(drifting(1.5e-5).growing && drifting(-1.5e-5).growing, "15 ppm either way is growing");
+    }},
+    {"hold_judgement_garbled", [] {
+        auto even = [](int k) { return 16.0 * k; };
+        expect_throws<std::runtime_error>([&] { judge_hold(phase_trace(7, even), 16); }, "seven rises");
+        expect_throws<std::runtime_error>([&] { judge_hold(phase_trace(100, even), 0); }, "N of zero");
+        auto gap = phase_trace(100, even);
+        gap.erase(gap.begin() + 40);
+        expect_throws<std::runtime_error>([&] { judge_hold(gap, 16); }, "a missing rise");
+        auto nan = phase_trace(100, even);
+        nan[30].ring = NAN;
+        expect_throws<std::runtime_error>([&] { judge_hold(nan, 16); }, "a phase that is not a number");
+        auto backwards = phase_trace(100, even);
+        std::swap(backwards[20], backwards[21]);
+        expect_throws<std::runtime_error>([&] { judge_hold(backwards, 16); }, "rises out of order");
+    }},
+    {"slow_slip_counts_a_fall", [] {
+        // After the drift the ring sits 250 ppm off 1 GHz whatever vctrl,
+        // which the detector takes 160 us to see: a fall all the same
+        if (!controller_available()) {
+            expect(false, "controller not built");
+            return;
+        }
+        for (double error : {-2.5e-4, 2.5e-4}) {
+            LoopParams params = typical_parameters();
+            flatten(params.ring_other, 1e9 * (1 + error));
+            CaseResults results = drift_case(params, 20, false);
+            std::string what = "error " + std::to_string(error * 1e6) + " ppm: ";
+            expect(results.falls.size() == 1 && results.lock_drops == 1, what + "one fall");
+            if (!results.falls.empty())
+                expect(results.falls[0].find("drift N=20 from the corner's temperature, moved") == 0,
+                       what + "fall named: " + results.falls[0]);
+            expect(results.drift_points.size() == 1, what + "moved point recorded");
+            if (results.drift_points.empty())
+                continue;
+            const HoldJudgement& judged = results.drift_points[0].judged;
+            // 1999 reference periods of 20 ns at 1 GHz
+            expect_near(judged.slip, error * 1e9 * 1999 * 20e-9, 0.02, what + "slip over the hold");
+            expect_near(judged.late_rate, error, 1e-6, what + "late rate");
+            expect(!results.drift_points[0].held, what + "not held");
+        }
+    }},
+    {"locked_drift_counts_none", [] {
+        if (!controller_available()) {
+            expect(false, "controller not built");
+            return;
+        }
+        LoopParams params = typical_parameters();
+        for (auto& curve : params.ring_other.band)
+            for (double& frequency : curve.frequency)
+                frequency *= 1.003;
+        CaseResults results = drift_case(params, 20, false);
+        expect(results.falls.empty() && results.lock_drops == 0 && results.misses.empty(), "no fall, no miss");
+        expect(results.lock_points.size() == 1 && results.drift_points.size() == 1, "trimmed and moved points");
+        if (!results.drift_points.empty()) {
+            expect(results.drift_points[0].held, "moved point held");
+            expect(std::fabs(results.drift_points[0].judged.slip) < 0.1, "slip of the moved hold: " +
+                                                                             results.drift_points[0].judged.describe());
+        }
+    }},
+    {"lock_below_window_reached", [] {
+        // The other end is faster by as much as band 2 gains from 0.30 V to
+        // its lock point, so the moved lock sits at 0.30 V, below the window
+        if (!controller_available()) {
+            expect(false, "controller not built");
+            return;
+        }
+        LoopParams params = typical_parameters();
+        BootRecord boot = boot_from_reset(params, 20, 1);
+        expect(boot.band == 2 && boot.vctrl > 0.6, "N = 20 locks in band 2 inside the window");
+        const double faster = 1e9 / params.ring.band[boot.band].at(0.30);
+        for (int band = 0; band < 8; ++band) {
+            params.ring_other.band[band] = params.ring.band[band];
+            for (double& frequency : params.ring_other.band[band].frequency)
+                frequency *= faster;
+        }
+        CaseResults results = drift_case(params, 20, false);
+        expect(results.falls.empty() && results.lock_drops == 0 && results.misses.empty(), "held below the window");
+        if (!results.drift_points.empty()) {
+            expect_near(results.drift_points[0].vctrl, 0.30, 0.005, "moved lock point");
+            expect(results.drift_points[0].held, "moved point held");
+        }
+
+        // the same move on tables cut at the window cannot be followed
+        LoopParams cut = params;
+        for (RingTable* table : {&cut.ring, &cut.ring_other})
+            for (auto& curve : table->band)
+                curve = window_part(curve);
+        CaseResults clamped = drift_case(cut, 20, false);
+        expect(clamped.lock_drops >= 1, "tables cut at the window lose lock");
+    }},
+    {"model_table_controls", [] {
+        std::vector<double> controls = model_table_controls(1.71);
+        std::vector<double> expected{0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.405, 1.61};
+        expect(controls.size() == expected.size(), "thirteen points at 1.71 V");
+        for (std::size_t k = 0; k < std::min(controls.size(), expected.size()); ++k)
+            expect_near(controls[k], expected[k], 1e-12, "point " + std::to_string(k));
+        expect_near(model_table_controls(1.89).back(), 1.79, 1e-12, "top at 1.89 V");
+        expect_near(model_table_controls(1.89)[11], 1.495, 1e-12, "upper point at 1.89 V");
+        expect_throws([] { model_table_controls(1.3); }, "supply with no room above the window");
+        expect(table_controls().size() == 9, "the osc and loop benches' nine points");
+        expect_near(table_controls().front(), control_window_low, 1e-12, "their first point");
+        expect_near(table_controls().back(), control_window_high, 1e-12, "their last point");
+    }},
+    {"window_judged_on_extended_table", [] {
+        // band 3 from 600 MHz at 0 V; 800 to 1000 MHz over the window, and
+        // falling again above it
+        BandCurve curve;
+        curve.control = {0.0, 0.2, 0.4, 0.8, 1.2, 1.4, 1.6};
+        curve.frequency = {600e6, 700e6, 800e6, 900e6, 1000e6, 1020e6, 990e6};
+        BandCurve part = window_part(curve);
+        expect(part.control == std::vector<double>({0.4, 0.8, 1.2}), "window points");
+        expect(band_low(curve) == 800e6 && band_high(curve) == 1000e6, "band ends at the window ends");
+        BandCurve offset;
+        offset.control = {0.3, 0.5, 1.3};
+        offset.frequency = {750e6, 850e6, 1050e6};
+        part = window_part(offset);
+        expect(part.control == std::vector<double>({0.4, 0.5, 1.2}), "window ends interpolated");
+        if (part.frequency.size() == 3) {
+            expect_near(part.frequency.front(), 800e6, 1e-3, "frequency at 0.40 V");
+            expect_near(part.frequency.back(), 1025e6, 1e-3, "frequency at 1.20 V");
+        }
+
+        RingTable table = straight_table(25, 800e6, 1000e6, 200e6);
+        for (int band = 0; band < 8; ++band) {
+            double scale = std::pow(1.2, 3 - band);
+            table.band[band] = curve;
+            table.band[band].control.insert(table.band[band].control.begin() + 4, 1.0);
+            table.band[band].frequency.insert(table.band[band].frequency.begin() + 4, 950e6);
+            for (double& frequency : table.band[band].frequency)
+                frequency *= scale;
+        }
+        check_tuning(table);
+        RingTable window = table;
+        for (auto& band : window.band)
+            band = window_part(band);
+        expect_near(overlap_percent(table.band[2], table.band[3]), overlap_percent(window.band[2], window.band[3]),
+                    1e-9, "overlap over the window");
+        table.band[5].frequency[4] = table.band[5].frequency[3];
+        expect_throws([&] { check_tuning(table); }, "flat inside the window");
+        table = window;
+        table.band[6].frequency[1] = NAN;
+        expect_throws([&] { check_tuning(table); }, "no frequency in the window");
+    }},
+    {"pump_curve_known_answer", [] {
+        PumpTable pump;
+        pump.output = {0.0, 0.2, 0.4, 1.4, 1.6, 1.8};
+        pump.up_curve[7] = {40e-6, 40e-6, 40e-6, 38e-6, 30e-6, 0};
+        pump.down_curve[7] = {0, 30e-6, 40e-6, 40e-6, 39e-6, 39e-6};
+        expect_near(pump.up_at(7, 1.5), 34e-6, 1e-15, "up between 1.4 and 1.6 V");
+        expect_near(pump.up_at(7, 1.7), 15e-6, 1e-15, "up near the supply");
+        expect_near(pump.up_at(7, 1.9), 0, 1e-15, "up held past the supply");
+        expect_near(pump.up_at(7, -0.1), 40e-6, 1e-15, "up held below ground");
+        expect_near(pump.down_at(7, 0.1), 15e-6, 1e-15, "down near ground");
+        expect_near(pump.down_at(7, 0.3), 35e-6, 1e-15, "down below the window");
+        expect_near(pump.down_at(7, -0.5), 0, 1e-15, "down held below ground");
+        expect_throws<std::runtime_error>([&] { pump.up_at(8, 1.0); }, "code without a curve");
+        expect_throws<std::runtime_error>([&] { pump.down_at(16, 1.0); }, "code 16");
+        pump.down_curve[7].pop_back();
+        expect_throws<std::runtime_error>([&] { pump.down_at(7, 1.0); }, "curve one point short");
+    }},
+    {"pump_curve_in_plant", [] {
+        // faint typical currents, which fall straight from 0.3 V off either
+        // rail to nothing at the rail
+        const LoopParams params = faint_pump();
+        const double unit = params.pump.up[10], sink = params.pump.down[10];
+        auto charge = [&](const Plant& plant) {
+            const Filter& f = params.filter;
+            const FilterState& v = plant.filter();
+            return f.c1 * v.c1_top + f.c2 * v.cp_out + f.c3 * v.vctrl;
+        };
+
+        // up on from the first reference rise at 10 ns, the ring off; the
+        // up curve moves with the supply
+        for (auto [deviation, share] : {std::tuple{0.0, 0.5}, std::tuple{0.09, 0.8}, std::tuple{-0.09, 0.2}}) {
+            Plant plant(params);
+            plant.supply_deviation = [deviation = deviation](double) { return deviation; };
+            Controls controls;
+            controls.park = false;
+            controls.code = 10;
+            plant.set(controls);
+            plant.preset(0, {1.65, 1.65, 1.65}, 1e9);
+            double before = charge(plant);
+            while (plant.time() < 200e-9)
+                plant.advance(200e-9);
+            // in aC
+            double expected = (1.8 + deviation) / 1.8 * share * unit * 190e-9 * 1e18;
+            expect_near((charge(plant) - before) * 1e18, expected, 2e-3 * expected,
+                        "up at 1.65 V with the supply at " + std::to_string(1.8 + deviation) + " V");
+        }
+
+        // down on from the first feedback rise at 10.6 ns, the reference away;
+        // the down curve stays at ground
+        for (double deviation : {0.0, 0.09, -0.09}) {
+            LoopParams flat = params;
+            for (RingTable* table : {&flat.ring, &flat.ring_other}) {
+                flatten(*table, 1e9);
+                table->pushing.fill(0);
+            }
+            Plant plant(flat);
+            plant.supply_deviation = [deviation](double) { return deviation; };
+            Controls controls;
+            controls.enable = true;
+            controls.park = false;
+            controls.code = 10;
+            controls.ndiv = 20;
+            plant.set(controls);
+            plant.reference.first_edge = 1e-3;
+            plant.preset(0, {0.1, 0.1, 0.1}, 10.0);
+            double before = charge(plant);
+            while (plant.time() < 200.6e-9)
+                plant.advance(200.6e-9);
+            double expected = -(1.8 + deviation) / 1.8 * sink / 3 * 190e-9 * 1e18;
+            expect_near((charge(plant) - before) * 1e18, expected, 2e-3 * std::fabs(expected),
+                        "down at 0.10 V with the supply at " + std::to_string(1.8 + deviation) + " V");
+        }
+    }},
+    {"pump_curve_missing_or_garbled", [] {
+        auto broken = [](const std::function<void(LoopParams&)>& change, const std::string& what) {
+            LoopParams params = typical_parameters();
+            change(params);
+            expect_throws<std::runtime_error>([&] { check_parameters(params); }, what);
+            expect_throws<std::runtime_error>([&] { Plant plant(params); }, "plant on " + what);
+        };
+        broken([](LoopParams& p) { p.pump.output.clear(); }, "no cp_out points");
+        broken([](LoopParams& p) { p.pump.up_curve[9].pop_back(); }, "up curve of code 9 one point short");
+        broken([](LoopParams& p) { p.pump.down_curve[12].clear(); }, "no down curve for code 12");
+        broken([](LoopParams& p) { p.pump.down_curve[12][5] = NAN; }, "down current not a number");
+        broken([](LoopParams& p) { std::swap(p.pump.output[3], p.pump.output[4]); }, "cp_out not rising");
+        broken([](LoopParams& p) { std::swap(p.pump.up_curve[7], p.pump.down_curve[7]); }, "up and down swapped");
+        broken([](LoopParams& p) {
+            for (double& current : p.pump.up_curve[10])
+                current *= 2;
+        }, "up curve twice the mid-tap current");
+        broken([](LoopParams& p) {
+            for (double& current : p.pump.down_curve[4])
+                current = -current;
+        }, "down curve of the wrong sign");
+        broken([](LoopParams& p) {
+            std::vector<double> output;
+            for (double cp_out : p.pump.output)
+                if (cp_out >= 0.4 && cp_out <= 1.2)
+                    output.push_back(cp_out);
+            for (int code = 0; code < 16; ++code)
+                for (auto* curve : {&p.pump.up_curve[code], &p.pump.down_curve[code]}) {
+                    std::vector<double> inside;
+                    for (double cp_out : output)
+                        inside.push_back(code == 0 ? 0.0 : (curve == &p.pump.up_curve[code] ? p.pump.up_at(code, cp_out) : p.pump.down_at(code, cp_out)));
+                    *curve = inside;
+                }
+            p.pump.output = output;
+        }, "curves over the window alone");
+    }},
+    {"parameter_file_round_trip_and_garbled", [] {
+        const std::string path = temporary_file("scuclk_params");
+        LoopParams params = typical_parameters();
+        save_parameters(params, path);
+        LoopParams loaded = load_parameters(path);
+        expect(loaded.pump.output == params.pump.output, "cp_out points read back");
+        expect(loaded.pump.up_curve == params.pump.up_curve && loaded.pump.down_curve == params.pump.down_curve,
+               "pump curves read back to the bit");
+        expect(loaded.ring.band[2].control == params.ring.band[2].control, "ring table read back");
+
+        std::stringstream text;
+        text << std::ifstream(path).rdbuf();
+        const std::string whole = text.str();
+        auto garbled = [&](const std::function<std::string(std::string)>& change, const std::string& what) {
+            std::ofstream(path) << change(whole);
+            expect_throws<std::runtime_error>([&] { load_parameters(path); }, what);
+        };
+        auto drop_line = [](std::string text, const std::string& key) {
+            std::size_t at = text.find("\n" + key);
+            if (at != std::string::npos)
+                text.erase(at, text.find('\n', at + 1) - at);
+            return text;
+        };
+        garbled([&](std::string t) { return drop_line(t, "pump_output"); }, "no pump_output line");
+        garbled([&](std::string t) { return drop_line(t, "pump_up 5 "); }, "up curve of code 5 missing");
+        garbled([&](std::string t) { return drop_line(t, "pump_down 15 "); }, "down curve of code 15 missing");
+        garbled([](std::string t) {
+            std::size_t at = t.find("pump_down 3 ");
+            std::size_t end = t.find('\n', at);
+            return t.erase(t.rfind(' ', end - 1), end - t.rfind(' ', end - 1));
+        }, "down curve of code 3 one value short");
+        garbled([](std::string t) {
+            std::size_t at = t.find(' ', t.find("pump_up 11 ") + 11);
+            return t.replace(at + 1, 1, "x");
+        }, "a garbled up current");
+        garbled([](std::string t) {
+            std::size_t at = t.find("pump_up 2 ");
+            return t.replace(at, 10, "pump_up 3 ");
+        }, "codes out of order");
+        std::filesystem::remove(path);
+        expect_throws<std::runtime_error>([&] { load_parameters(path); }, "missing file");
+    }},
+    {"combined_calibrations_in_lock_points", [] {
+        if (!controller_available()) {
+            expect(false, "controller not built");
+            return;
+        }
+        CaseResults results = run_cases(typical_parameters(), nullptr);
+        expect(results.lock_drops == 0 && results.falls.empty(), "typical stand-in: no fall");
+        int trimmed = 0, cold_low = 0, cold_high = 0;
+        for (const auto& point : results.lock_points) {
+            if (point.origin.rfind("combined", 0) != 0)
+                continue;
+            expect(point.origin.find(", trimmed") != std::string::npos, "combined lock point is a calibration: " +
+                                                                           point.origin);
+            ++trimmed;
+            if (point.other_table && std::fabs(point.supply - 1.71) < 1e-9)
+                ++cold_low;
+            if (point.other_table && std::fabs(point.supply - 1.89) < 1e-9)
+                ++cold_high;
+        }
+        expect(trimmed == 44, "44 combined calibrations, " + std::to_string(trimmed) + " found");
+        expect(cold_low == 11 && cold_high == 11, "11 at the other end at each supply end");
     }},
     {"divider_latency_known", [] {
         DividerEdges edges = divider_edges();
