@@ -193,9 +193,13 @@ std::vector<RingPoint*> run_group(const Corner& corner, double temp, const std::
 // ============================================================================
 // Transistor runs
 // ============================================================================
+// Above the window the V-to-I saturates, and the guess rises at a sixth of
+// its slope inside.
 double first_guess(int band, double control)
 {
-    return first_band_guess / std::pow(band_step, band) * (0.7 + 0.6 * control);
+    double shape = 0.7 + 0.6 * std::min(control, control_window_high) +
+                   0.1 * std::max(0.0, control - control_window_high);
+    return first_band_guess / std::pow(band_step, band) * shape;
 }
 
 std::vector<double> table_controls()
@@ -274,10 +278,17 @@ void measure_ring_points(const Corner& corner, double temp, std::vector<RingPoin
         throw MeasureError("ring points need one or more chains of bands");
 
     // A single probe point sets the scale of the first guesses, so that a
-    // fast or slow corner does not rerun its whole first band.
+    // fast or slow corner does not rerun its whole first band. It is the
+    // first band's first point inside the control window, because the first
+    // guess follows the window's slope and misses the bend below it by up to
+    // a fifth when cold.
     double scale = 1;
     if (!estimated) {
-        const RingPoint& first = *bands.begin()->second.front();
+        const auto& first_band = bands.begin()->second;
+        auto inside = std::find_if(first_band.begin(), first_band.end(), [](const RingPoint* point) {
+            return point->control >= control_window_low - 1e-9 && point->control <= control_window_high + 1e-9;
+        });
+        const RingPoint& first = **(inside != first_band.end() ? inside : first_band.begin());
         RingPoint probe{first.band, first.control, first.supply, first_guess(first.band, first.control), 0};
         std::vector<RingPoint*> pending{&probe};
         std::set<const RingPoint*> measured;
