@@ -731,8 +731,10 @@ void lock_and_move(LoopRunner& runner, int ndiv, double& start, const std::strin
     int drops = runner.drops();
     cases.results.lock_drops += drops;
     if (cases.log)
-        std::fprintf(cases.log, "%-56s band %d  vctrl %.3f -> %.3f V  drops %d  slip %.3f\n", origin.c_str(),
-                     record.band, v_start, record.vctrl, drops, record.judged.slip);
+        std::fprintf(cases.log,
+                     "%-56s band %d  code %2d  vctrl %.3f -> %.3f V  up %.2f  down %.2f uA  drops %d  slip %.3f\n",
+                     origin.c_str(), record.band, record.code, v_start, record.vctrl,
+                     runner.plant.up_current() * 1e6, runner.plant.down_current() * 1e6, drops, record.judged.slip);
 }
 
 // Calibrated at one temperature end, the ring is moved to the other over

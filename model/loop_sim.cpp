@@ -312,19 +312,22 @@ double Plant::supply(double time) const
     return params.vdd + (supply_deviation ? supply_deviation(time) : 0.0);
 }
 
+double Plant::up_current() const
+{
+    const double vdd = supply(now);
+    return vdd / params.vdd * params.pump.up_at(present.code, state.cp_out - (vdd - params.vdd));
+}
+
+double Plant::down_current() const
+{
+    return supply(now) / params.vdd * params.pump.down_at(present.code, state.cp_out);
+}
+
 double Plant::pump_current() const
 {
-    if (present.park)
+    if (present.park || (!detector_up && !detector_down))
         return 0;
-    if (!detector_up && !detector_down)
-        return 0;
-    const double vdd = supply(now), scale = vdd / params.vdd;
-    double current = 0;
-    if (detector_up)
-        current += scale * params.pump.up_at(present.code, state.cp_out - (vdd - params.vdd));
-    if (detector_down)
-        current -= scale * params.pump.down_at(present.code, state.cp_out);
-    return current;
+    return (detector_up ? up_current() : 0.0) - (detector_down ? down_current() : 0.0);
 }
 
 double Plant::tap_voltage() const

@@ -190,6 +190,9 @@ public:
     double frequency_at(int band, double vctrl, double time) const;
     bool up() const { return detector_up; }
     bool down() const { return detector_down; }
+    // Pump currents at the present cp_out, code and supply, driven or not.
+    double up_current() const;
+    double down_current() const;
     const LoopParams& parameters() const { return params; }
     const LoopFilter& loop_filter() const { return network; }
 
