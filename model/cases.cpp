@@ -136,17 +136,16 @@ LoopParams typical_parameters()
     params.vdd = 1.8;
     params.temp = 25;
     params.reference = 50e6;
-    const double headroom = 0.3;
-    for (int k = 0; k <= 36; ++k)
-        params.pump.output.push_back(0.05 * k);
     for (int code = 0; code < 16; ++code) {
         params.pump.up[code] = code * 7.14e-6 * 1.0018;
         params.pump.down[code] = code * 7.14e-6 * 0.9982;
-        for (double cp_out : params.pump.output) {
-            params.pump.up_curve[code].push_back(
-                params.pump.up[code] * std::clamp((params.vdd - cp_out) / headroom, 0.0, 1.0));
-            params.pump.down_curve[code].push_back(params.pump.down[code] * std::clamp(cp_out / headroom, 0.0, 1.0));
-        }
+    }
+    const double headroom = 0.3;
+    for (int k = 0; k <= 36; ++k) {
+        double cp_out = 0.05 * k;
+        params.pump.output.push_back(cp_out);
+        params.pump.up_shape.push_back(std::clamp((params.vdd - cp_out) / headroom, 0.0, 1.0));
+        params.pump.down_shape.push_back(std::clamp(cp_out / headroom, 0.0, 1.0));
     }
     params.filter = {10e3, 56e-12, 0.6e-12, 4e3, 0.15e-12};
     params.pfd_reset = 317e-12;

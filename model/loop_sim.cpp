@@ -54,9 +54,9 @@ void symmetric_eigen(Matrix a, Vector& values, Matrix& vectors)
         values[k] = a[k][k];
 }
 
-// The pump curves reach this close to each rail, and agree with the mid-tap
-// currents to this share there.
-constexpr double pump_curve_reach   = 0.1;    // V
+// The pump shapes reach this close to each rail, and are whole at the mid
+// tap to this share.
+constexpr double pump_shape_reach   = 0.1;    // V
 constexpr double pump_tap_agreement = 0.02;
 
 bool positive(double value) { return value > 0 && std::isfinite(value); }
@@ -470,45 +470,36 @@ void check_band(const RingTable& table, int band, bool with_pushing = true)
         require(std::isfinite(table.pushing[band]), "ring pushing is not a number");
 }
 
-void check_output(const PumpTable& pump, double vdd)
+// The shapes reach from ground to the supply, the sources lose their
+// headroom toward the supply and the sinks toward ground, and both are
+// whole at the mid tap.
+void check_shapes(const PumpTable& pump, double vdd, double tap)
 {
     const auto& output = pump.output;
-    require(output.size() >= 2, "pump curves need two or more cp_out points");
+    require(output.size() >= 2, "pump shapes need two or more cp_out points");
+    require(pump.up_shape.size() == output.size() && pump.down_shape.size() == output.size(),
+            "pump shape against cp_out missing or of the wrong length");
     for (std::size_t k = 0; k < output.size(); ++k) {
-        require(std::isfinite(output[k]), "pump curve cp_out is not a number");
+        require(std::isfinite(output[k]) && std::isfinite(pump.up_shape[k]) && std::isfinite(pump.down_shape[k]),
+                "pump shape is not a number");
         if (k > 0)
-            require(output[k] > output[k - 1], "pump curve cp_out must rise");
+            require(output[k] > output[k - 1], "pump shape cp_out must rise");
     }
-    require(output.front() <= pump_curve_reach && output.back() >= vdd - pump_curve_reach,
-            "pump curves must reach from ground to the supply");
+    require(output.front() <= pump_shape_reach && output.back() >= vdd - pump_shape_reach,
+            "pump shapes must reach from ground to the supply");
+    require(pump.up_shape.front() > pump.up_shape.back() && pump.down_shape.back() > pump.down_shape.front(),
+            "pump up shape must fall toward the supply and down toward ground");
+    if (tap > 0)
+        require(std::fabs(pump.up_share(tap) - 1) <= pump_tap_agreement &&
+                    std::fabs(pump.down_share(tap) - 1) <= pump_tap_agreement,
+                "pump shape is not whole at the mid tap");
 }
 
 void check_code(const PumpTable& pump, int code)
 {
-    const std::string name = "pump code " + std::to_string(code);
-    require(code >= 1 && code <= 15, name + " out of range");
-    require(positive(pump.up[code]) && positive(pump.down[code]), name + ": current must be positive");
-    const auto& up = pump.up_curve[code];
-    const auto& down = pump.down_curve[code];
-    require(up.size() == pump.output.size() && down.size() == pump.output.size(),
-            name + ": curve against cp_out missing or of the wrong length");
-    for (std::size_t k = 0; k < up.size(); ++k)
-        require(std::isfinite(up[k]) && std::isfinite(down[k]), name + ": curve value is not a number");
-    // the sources lose their headroom at the supply, the sinks at ground
-    require(up.front() > up.back() && down.back() > down.front(),
-            name + ": up must fall toward the supply and down toward ground");
-}
-
-// The curves and the mid-tap currents come from one pump at one corner.
-void check_curves_at_tap(const PumpTable& pump, int code, double tap)
-{
-    for (bool up : {true, false}) {
-        double curve = up ? pump.up_at(code, tap) : pump.down_at(code, tap);
-        double point = up ? pump.up[code] : pump.down[code];
-        require(std::fabs(curve / point - 1) <= pump_tap_agreement,
-                "pump code " + std::to_string(code) + ": " + (up ? "up" : "down") +
-                    " curve differs from the mid-tap current");
-    }
+    require(code >= 1 && code <= 15, "pump code " + std::to_string(code) + " out of range");
+    require(positive(pump.up[code]) && positive(pump.down[code]),
+            "pump current of code " + std::to_string(code) + " must be positive");
 }
 
 void check_common(const LoopParams& params)
@@ -532,14 +523,12 @@ void check_parameters(const LoopParams& params)
         check_band(params.ring, band);
         check_band(params.ring_other, band, false);
     }
-    check_output(params.pump, params.vdd);
     for (int code = 1; code < 16; ++code)
         check_code(params.pump, code);
     require(positive(params.tap_bottom) && params.tap_bottom < params.tap_low && params.tap_low < params.tap_mid &&
             params.tap_mid < params.tap_high && params.tap_high < params.tap_top && params.tap_top < params.vdd,
             "park taps must rise inside the supply");
-    for (int code = 1; code < 16; ++code)
-        check_curves_at_tap(params.pump, code, params.tap_mid);
+    check_shapes(params.pump, params.vdd, params.tap_mid);
 }
 
 void check_step_parameters(const LoopParams& params, int band, int code)
@@ -547,7 +536,7 @@ void check_step_parameters(const LoopParams& params, int band, int code)
     check_common(params);
     require(band >= 0 && band <= 7, "band " + std::to_string(band) + " out of range");
     check_band(params.ring, band);
-    check_output(params.pump, params.vdd);
+    check_shapes(params.pump, params.vdd, params.tap_mid);
     check_code(params.pump, code);
 }
 

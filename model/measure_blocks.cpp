@@ -40,7 +40,8 @@ constexpr double delay_spread        = 4e-12;    // last two latencies, settled
 constexpr double pole_fit_from       = 1e6;      // the loop's band, where the
 constexpr double pole_fit_to         = 20e6;     // lag costs phase margin
 constexpr int    ring_chains         = 4;        // band chains of each ring table
-constexpr int    pump_curve_steps    = 36;       // cp_out steps from ground to the supply
+constexpr int    pump_shape_steps    = 36;       // cp_out steps from ground to the supply
+constexpr int    pump_shape_code     = 11;       // middle of the trimmed codes 7 to 15
 
 std::string bits(int value, int count, const std::string& high, const std::string& low)
 {
@@ -352,9 +353,12 @@ double worst_fit_error(const FilterSweep& sweep, const Filter& filter)
 // ============================================================================
 // Operating points with the steering held through kit inverters and cp_out
 // held at the mid tap: idle, up alone and down alone, at every code. Then the
-// same three states swept over cp_out from ground to the supply at every
-// code, since the sources' headroom shrinks as the code rises (at ss, 125 C
-// code 15 keeps 85% of its current 0.2 V below the supply and code 1 90%).
+// same three states swept over cp_out from ground to the supply at code 11,
+// whose shape scales every code. Against every code's own sweep at ss,
+// 125 C, the shape of codes 7 and 15 differs by at most 2.6% of their
+// mid-tap current, near 1.57 V (transistors). In the benches' HSPICE
+// compatibility mode a sweep point costs about as much as an operating
+// point, so one code stands for all.
 void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
 {
     std::ostringstream deck;
@@ -388,21 +392,17 @@ void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
 
     // Each sweep is a plot of its own, dc1 to dc3 after the destroy, and the
     // last plot takes the idle and up sweeps over.
-    std::string sweep = "dc Vhold 0 " + high + " " + number(corner.vdd / pump_curve_steps) + "\n";
-    deck << "set wr_singlescale\nset wr_vecnames\n";
-    for (int code = 0; code < 16; ++code) {
-        deck << "destroy all\n";
-        for (int bit = 0; bit < 4; ++bit)
-            deck << "alter Vicp" << bit << " dc = " << (((code >> bit) & 1) ? high : "0") << "\n";
-        deck << sweep << "let idle = i(Vhold)\n"
-             << "alter Vup_in dc = 0\nalter Vupb_in dc = " << high << "\n"
-             << sweep << "let up = i(Vhold) - dc1.idle\n"
-             << "alter Vup_in dc = " << high << "\nalter Vupb_in dc = 0\n"
-             << "alter Vdn_in dc = 0\nalter Vdnb_in dc = " << high << "\n"
-             << sweep << "let down = dc1.idle - i(Vhold)\nlet up = dc2.up\n"
-             << "wrdata pump_curve_" << code << ".txt up down\n"
-             << "alter Vdn_in dc = " << high << "\nalter Vdnb_in dc = 0\n";
-    }
+    std::string sweep = "dc Vhold 0 " + high + " " + number(corner.vdd / pump_shape_steps) + "\n";
+    deck << "set wr_singlescale\nset wr_vecnames\ndestroy all\n";
+    for (int bit = 0; bit < 4; ++bit)
+        deck << "alter Vicp" << bit << " dc = " << (((pump_shape_code >> bit) & 1) ? high : "0") << "\n";
+    deck << sweep << "let idle = i(Vhold)\n"
+         << "alter Vup_in dc = 0\nalter Vupb_in dc = " << high << "\n"
+         << sweep << "let up = i(Vhold) - dc1.idle\n"
+         << "alter Vup_in dc = " << high << "\nalter Vupb_in dc = 0\n"
+         << "alter Vdn_in dc = 0\nalter Vdnb_in dc = " << high << "\n"
+         << sweep << "let down = dc1.idle - i(Vhold)\nlet up = dc2.up\n"
+         << "wrdata pump_shape.txt up down\n";
     deck << ".endc\n.end\n";
     run_deck(corner, "pump_table", deck.str());
 
@@ -433,18 +433,17 @@ void measure_pump(const Corner& corner, PumpTable& pump, Ladder& ladder)
                                std::to_string(pump.up[code]) + " A, down " +
                                std::to_string(pump.down[code]) + " A)");
 
-    for (int code = 0; code < 16; ++code) {
-        Table table = Table::read(corner.folder + "/pump_curve_" + std::to_string(code) + ".txt");
-        if (code == 0)
-            pump.output = table.time();
-        else if (table.time() != pump.output)
-            throw MeasureError("pump curve of code " + std::to_string(code) + " has other cp_out points");
-        pump.up_curve[code] = table.column("up");
-        pump.down_curve[code] = table.column("down");
-    }
-    if (pump.output.size() != static_cast<std::size_t>(pump_curve_steps) + 1)
-        throw MeasureError("pump curves have " + std::to_string(pump.output.size()) + " points, " +
-                           std::to_string(pump_curve_steps + 1) + " expected");
+    Table shape = Table::read(corner.folder + "/pump_shape.txt");
+    pump.output = shape.time();
+    pump.up_shape = shape.column("up");
+    pump.down_shape = shape.column("down");
+    if (pump.output.size() != static_cast<std::size_t>(pump_shape_steps) + 1)
+        throw MeasureError("pump shape has " + std::to_string(pump.output.size()) + " points, " +
+                           std::to_string(pump_shape_steps + 1) + " expected");
+    for (double& share : pump.up_shape)
+        share /= pump.up[pump_shape_code];
+    for (double& share : pump.down_shape)
+        share /= pump.down[pump_shape_code];
 }
 
 // ============================================================================

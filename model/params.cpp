@@ -38,27 +38,40 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
     return y[k] + share * (y[k + 1] - y[k]);
 }
 
-double pump_curve_at(const std::vector<double>& output, const std::array<std::vector<double>, 16>& curves,
-                     int code, double cp_out)
+double shape_at(const std::vector<double>& output, const std::vector<double>& shape, double cp_out)
+{
+    if (output.size() < 2 || shape.size() != output.size())
+        throw std::runtime_error("pump has no shape against cp_out");
+    return interpolate(output, shape, cp_out);
+}
+
+double current_of(const std::array<double, 16>& currents, int code)
 {
     if (code < 0 || code > 15)
         throw std::runtime_error("pump code " + std::to_string(code) + " out of range");
-    const std::vector<double>& curve = curves[code];
-    if (output.size() < 2 || curve.size() != output.size())
-        throw std::runtime_error("pump code " + std::to_string(code) + " has no curve against cp_out");
-    return interpolate(output, curve, cp_out);
+    return currents[code];
 }
 
 }  // namespace
 
+double PumpTable::up_share(double cp_out) const
+{
+    return shape_at(output, up_shape, cp_out);
+}
+
+double PumpTable::down_share(double cp_out) const
+{
+    return shape_at(output, down_shape, cp_out);
+}
+
 double PumpTable::up_at(int code, double cp_out) const
 {
-    return pump_curve_at(output, up_curve, code, cp_out);
+    return current_of(up, code) * up_share(cp_out);
 }
 
 double PumpTable::down_at(int code, double cp_out) const
 {
-    return pump_curve_at(output, down_curve, code, cp_out);
+    return current_of(down, code) * down_share(cp_out);
 }
 
 double BandCurve::at(double vctrl) const

@@ -29,18 +29,22 @@ struct RingTable {
     std::array<double, 8> pushing{};  // Hz/V of supply, at the mid tap, each band
 };
 
-// Pump currents for every code, with cp_out at the mid tap and against
-// cp_out from ground to the supply, both at the corner's supply.
+// Pump currents for every code with cp_out at the mid tap, and their shape
+// against cp_out from ground to the supply, measured at one code, both at
+// the corner's supply.
 struct PumpTable {
     std::array<double, 16> up{};    // A, sourced into cp_out
     std::array<double, 16> down{};  // A, sunk from cp_out
 
-    std::vector<double> output;                     // V, cp_out, rising
-    std::array<std::vector<double>, 16> up_curve;   // A at each output voltage
-    std::array<std::vector<double>, 16> down_curve;
+    std::vector<double> output;      // V, cp_out, rising
+    std::vector<double> up_shape;    // share of the mid-tap current at each output voltage
+    std::vector<double> down_shape;
 
-    // Piecewise linear in cp_out, held at the ends. A code whose curve does
-    // not match the output voltages throws.
+    // Shapes piecewise linear in cp_out and held at the ends, and the
+    // currents as the mid-tap current times the shape. A shape that does
+    // not match the output voltages, or a code outside 0 to 15, throws.
+    double up_share(double cp_out) const;
+    double down_share(double cp_out) const;
     double up_at(int code, double cp_out) const;
     double down_at(int code, double cp_out) const;
 };

@@ -28,18 +28,15 @@ void save_parameters(const LoopParams& params, const std::string& path)
             std::fprintf(file, " %.17g", value);
         std::fprintf(file, "\n");
     }
-    std::fprintf(file, "pump_output %zu", params.pump.output.size());
-    for (double value : params.pump.output)
-        std::fprintf(file, " %.17g", value);
-    std::fprintf(file, "\n");
-    for (const auto& [key, curves] : {std::pair{"pump_up", &params.pump.up_curve},
-                                      std::pair{"pump_down", &params.pump.down_curve}})
-        for (int code = 0; code < 16; ++code) {
-            std::fprintf(file, "%s %d", key, code);
-            for (double value : (*curves)[code])
-                std::fprintf(file, " %.17g", value);
-            std::fprintf(file, "\n");
-        }
+    auto write_values = [file](const std::string& head, const std::vector<double>& values) {
+        std::fprintf(file, "%s", head.c_str());
+        for (double value : values)
+            std::fprintf(file, " %.17g", value);
+        std::fprintf(file, "\n");
+    };
+    write_values("pump_output " + std::to_string(params.pump.output.size()), params.pump.output);
+    write_values("pump_up_shape", params.pump.up_shape);
+    write_values("pump_down_shape", params.pump.down_shape);
     const Filter& f = params.filter;
     std::fprintf(file, "filter %.17g %.17g %.17g %.17g %.17g\n", f.r1, f.c1, f.c2, f.r3, f.c3);
     std::fprintf(file, "timing %.17g %.17g\ntaps %.17g %.17g %.17g %.17g %.17g\n", params.pfd_reset,
@@ -92,17 +89,13 @@ LoopParams load_parameters(const std::string& path)
     params.pump.output.resize(outputs);
     for (double& value : params.pump.output)
         file >> value;
-    for (const auto& [key, curves] : {std::pair{"pump_up", &params.pump.up_curve},
-                                      std::pair{"pump_down", &params.pump.down_curve}})
-        for (int code = 0; code < 16; ++code) {
-            int index = -1;
-            expect_key(file, key);
-            if (!(file >> index) || index != code)
-                throw MeasureError(path + ": bad " + key + " line " + std::to_string(code));
-            (*curves)[code].resize(outputs);
-            for (double& value : (*curves)[code])
-                file >> value;
-        }
+    for (const auto& [key, shape] : {std::pair{"pump_up_shape", &params.pump.up_shape},
+                                     std::pair{"pump_down_shape", &params.pump.down_shape}}) {
+        expect_key(file, key);
+        shape->resize(outputs);
+        for (double& value : *shape)
+            file >> value;
+    }
     expect_key(file, "filter");
     file >> params.filter.r1 >> params.filter.c1 >> params.filter.c2 >> params.filter.r3 >> params.filter.c3;
     expect_key(file, "timing");

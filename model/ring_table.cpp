@@ -214,8 +214,9 @@ std::vector<double> table_controls()
 // 2 to 13 uA at ss (cold and hot) against the fixed part's 80 uA, so the
 // table starts where the fixed part alone runs the ring, and 0.2 V holds the
 // bend where the V-to-I turns on. Above the window the V-to-I saturates from
-// about 1.4 V, and the pump's up current halves about 0.1 V below the supply
-// (ss and ff, transistors), where the table ends and the frequency is held.
+// about 1.4 V, and the pump's up current halves about 0.1 V under the supply
+// (ss and ff), where the table ends and the frequency is held. All four come
+// from .dc and transient runs of the extracted ring and the pump schematic.
 std::vector<double> model_table_controls(double vdd)
 {
     constexpr double bottom = 0.0, below = 0.2;   // V

@@ -74,10 +74,6 @@ LoopParams faint_pump()
     for (int code = 0; code < 16; ++code) {
         params.pump.up[code] *= 1e-5;
         params.pump.down[code] *= 1e-5;
-        for (double& current : params.pump.up_curve[code])
-            current *= 1e-5;
-        for (double& current : params.pump.down_curve[code])
-            current *= 1e-5;
     }
     return params;
 }
@@ -822,21 +818,30 @@ const std::map<std::string, std::function<void()>> cases = {
         expect_throws([&] { check_tuning(table); }, "no frequency in the window");
     }},
     {"pump_curve_known_answer", [] {
+        // code 7 at 40 uA up and 39 uA down, code 14 at twice that
         PumpTable pump;
+        pump.up[7] = 40e-6;
+        pump.down[7] = 39e-6;
+        pump.up[14] = 80e-6;
+        pump.down[14] = 78e-6;
         pump.output = {0.0, 0.2, 0.4, 1.4, 1.6, 1.8};
-        pump.up_curve[7] = {40e-6, 40e-6, 40e-6, 38e-6, 30e-6, 0};
-        pump.down_curve[7] = {0, 30e-6, 40e-6, 40e-6, 39e-6, 39e-6};
-        expect_near(pump.up_at(7, 1.5), 34e-6, 1e-15, "up between 1.4 and 1.6 V");
-        expect_near(pump.up_at(7, 1.7), 15e-6, 1e-15, "up near the supply");
+        pump.up_shape = {1.0, 1.0, 1.0, 0.95, 0.75, 0.0};
+        pump.down_shape = {0.0, 0.75, 1.0, 1.0, 1.0, 1.0};
+        expect_near(pump.up_at(7, 1.5) * 1e6, 34, 1e-9, "up between 1.4 and 1.6 V, uA");
+        expect_near(pump.up_at(14, 1.5) * 1e6, 68, 1e-9, "up of code 14 there, uA");
+        expect_near(pump.up_at(7, 1.7) * 1e6, 15, 1e-9, "up near the supply, uA");
         expect_near(pump.up_at(7, 1.9), 0, 1e-15, "up held past the supply");
-        expect_near(pump.up_at(7, -0.1), 40e-6, 1e-15, "up held below ground");
-        expect_near(pump.down_at(7, 0.1), 15e-6, 1e-15, "down near ground");
-        expect_near(pump.down_at(7, 0.3), 35e-6, 1e-15, "down below the window");
+        expect_near(pump.up_at(7, -0.1) * 1e6, 40, 1e-9, "up held below ground, uA");
+        expect_near(pump.down_at(7, 0.1) * 1e6, 39 * 0.375, 1e-9, "down near ground, uA");
+        expect_near(pump.down_at(14, 0.3) * 1e6, 78 * 0.875, 1e-9, "down of code 14 below the window, uA");
         expect_near(pump.down_at(7, -0.5), 0, 1e-15, "down held below ground");
-        expect_throws<std::runtime_error>([&] { pump.up_at(8, 1.0); }, "code without a curve");
+        expect_near(pump.down_share(1.0), 1, 1e-12, "down whole inside the window");
         expect_throws<std::runtime_error>([&] { pump.down_at(16, 1.0); }, "code 16");
-        pump.down_curve[7].pop_back();
-        expect_throws<std::runtime_error>([&] { pump.down_at(7, 1.0); }, "curve one point short");
+        expect_throws<std::runtime_error>([&] { pump.up_at(-1, 1.0); }, "code -1");
+        pump.down_shape.pop_back();
+        expect_throws<std::runtime_error>([&] { pump.down_at(7, 1.0); }, "shape one point short");
+        pump.up_shape.clear();
+        expect_throws<std::runtime_error>([&] { pump.up_at(7, 1.0); }, "no shape");
     }},
     {"pump_curve_in_plant", [] {
         // faint typical currents, which fall straight from 0.3 V off either
@@ -902,33 +907,32 @@ const std::map<std::string, std::function<void()>> cases = {
             expect_throws<std::runtime_error>([&] { Plant plant(params); }, "plant on " + what);
         };
         broken([](LoopParams& p) { p.pump.output.clear(); }, "no cp_out points");
-        broken([](LoopParams& p) { p.pump.up_curve[9].pop_back(); }, "up curve of code 9 one point short");
-        broken([](LoopParams& p) { p.pump.down_curve[12].clear(); }, "no down curve for code 12");
-        broken([](LoopParams& p) { p.pump.down_curve[12][5] = NAN; }, "down current not a number");
+        broken([](LoopParams& p) { p.pump.up_shape.pop_back(); }, "up shape one point short");
+        broken([](LoopParams& p) { p.pump.down_shape.clear(); }, "no down shape");
+        broken([](LoopParams& p) { p.pump.down_shape[5] = NAN; }, "down shape not a number");
         broken([](LoopParams& p) { std::swap(p.pump.output[3], p.pump.output[4]); }, "cp_out not rising");
-        broken([](LoopParams& p) { std::swap(p.pump.up_curve[7], p.pump.down_curve[7]); }, "up and down swapped");
+        broken([](LoopParams& p) { std::swap(p.pump.up_shape, p.pump.down_shape); }, "up and down swapped");
         broken([](LoopParams& p) {
-            for (double& current : p.pump.up_curve[10])
-                current *= 2;
-        }, "up curve twice the mid-tap current");
+            for (double& share : p.pump.up_shape)
+                share *= 2;
+        }, "up shape twice the mid-tap current");
         broken([](LoopParams& p) {
-            for (double& current : p.pump.down_curve[4])
-                current = -current;
-        }, "down curve of the wrong sign");
+            for (double& share : p.pump.down_shape)
+                share = -share;
+        }, "down shape of the wrong sign");
         broken([](LoopParams& p) {
-            std::vector<double> output;
+            PumpTable window = p.pump;
+            window.output.clear();
+            window.up_shape.clear();
+            window.down_shape.clear();
             for (double cp_out : p.pump.output)
-                if (cp_out >= 0.4 && cp_out <= 1.2)
-                    output.push_back(cp_out);
-            for (int code = 0; code < 16; ++code)
-                for (auto* curve : {&p.pump.up_curve[code], &p.pump.down_curve[code]}) {
-                    std::vector<double> inside;
-                    for (double cp_out : output)
-                        inside.push_back(code == 0 ? 0.0 : (curve == &p.pump.up_curve[code] ? p.pump.up_at(code, cp_out) : p.pump.down_at(code, cp_out)));
-                    *curve = inside;
+                if (cp_out >= 0.4 && cp_out <= 1.2) {
+                    window.output.push_back(cp_out);
+                    window.up_shape.push_back(p.pump.up_share(cp_out));
+                    window.down_shape.push_back(p.pump.down_share(cp_out));
                 }
-            p.pump.output = output;
-        }, "curves over the window alone");
+            p.pump = window;
+        }, "shapes over the window alone");
     }},
     {"parameter_file_round_trip_and_garbled", [] {
         const std::string path = temporary_file("scuclk_params");
@@ -936,8 +940,8 @@ const std::map<std::string, std::function<void()>> cases = {
         save_parameters(params, path);
         LoopParams loaded = load_parameters(path);
         expect(loaded.pump.output == params.pump.output, "cp_out points read back");
-        expect(loaded.pump.up_curve == params.pump.up_curve && loaded.pump.down_curve == params.pump.down_curve,
-               "pump curves read back to the bit");
+        expect(loaded.pump.up_shape == params.pump.up_shape && loaded.pump.down_shape == params.pump.down_shape,
+               "pump shapes read back to the bit");
         expect(loaded.ring.band[2].control == params.ring.band[2].control, "ring table read back");
 
         std::stringstream text;
@@ -954,21 +958,21 @@ const std::map<std::string, std::function<void()>> cases = {
             return text;
         };
         garbled([&](std::string t) { return drop_line(t, "pump_output"); }, "no pump_output line");
-        garbled([&](std::string t) { return drop_line(t, "pump_up 5 "); }, "up curve of code 5 missing");
-        garbled([&](std::string t) { return drop_line(t, "pump_down 15 "); }, "down curve of code 15 missing");
+        garbled([&](std::string t) { return drop_line(t, "pump_up_shape"); }, "no up shape");
+        garbled([&](std::string t) { return drop_line(t, "pump_down_shape"); }, "no down shape");
         garbled([](std::string t) {
-            std::size_t at = t.find("pump_down 3 ");
-            std::size_t end = t.find('\n', at);
-            return t.erase(t.rfind(' ', end - 1), end - t.rfind(' ', end - 1));
-        }, "down curve of code 3 one value short");
+            std::size_t end = t.find('\n', t.find("pump_down_shape"));
+            std::size_t last = t.rfind(' ', end - 1);
+            return t.erase(last, end - last);
+        }, "down shape one value short");
         garbled([](std::string t) {
-            std::size_t at = t.find(' ', t.find("pump_up 11 ") + 11);
+            std::size_t at = t.find(' ', t.find("pump_up_shape") + 14);
             return t.replace(at + 1, 1, "x");
-        }, "a garbled up current");
+        }, "a garbled up share");
         garbled([](std::string t) {
-            std::size_t at = t.find("pump_up 2 ");
-            return t.replace(at, 10, "pump_up 3 ");
-        }, "codes out of order");
+            std::size_t at = t.find("pump_output ");
+            return t.replace(at, 15, "pump_output 99 ");
+        }, "more cp_out points than given");
         std::filesystem::remove(path);
         expect_throws<std::runtime_error>([&] { load_parameters(path); }, "missing file");
     }},
