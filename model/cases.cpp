@@ -123,12 +123,26 @@ HoldJudgement judge_hold(const std::vector<PhaseSample>& samples, int ndiv)
 // ============================================================================
 // Stand-in parameters
 // ============================================================================
+void stand_in_pump_shape(PumpTable& pump, double vdd)
+{
+    const double headroom = 0.3;
+    const int steps = 36;
+    pump.output.clear();
+    pump.up_shape.clear();
+    pump.down_shape.clear();
+    for (int k = 0; k <= steps; ++k) {
+        double cp_out = vdd * k / steps;
+        pump.output.push_back(cp_out);
+        pump.up_shape.push_back(std::clamp((vdd - cp_out) / headroom, 0.0, 1.0));
+        pump.down_shape.push_back(std::clamp(cp_out / headroom, 0.0, 1.0));
+    }
+}
+
 // Typical figures of the datasheet (tt, transistors, development benches):
 // band 0 from 1138 MHz at 0.4 V, 46% span over the window, adjacent bands
 // 1.18 apart, pushing 0.45 of the frequency per volt, Iunit 7.14 uA with
-// 0.36% mismatch, reset 317 ps. The pump holds its current to 0.3 V from
-// either rail and falls straight to nothing at the rail. Nothing here is
-// measured by this program.
+// 0.36% mismatch, reset 317 ps, and the stand-in pump shape. Nothing here
+// is measured by this program.
 LoopParams typical_parameters()
 {
     LoopParams params;
@@ -140,13 +154,7 @@ LoopParams typical_parameters()
         params.pump.up[code] = code * 7.14e-6 * 1.0018;
         params.pump.down[code] = code * 7.14e-6 * 0.9982;
     }
-    const double headroom = 0.3;
-    for (int k = 0; k <= 36; ++k) {
-        double cp_out = 0.05 * k;
-        params.pump.output.push_back(cp_out);
-        params.pump.up_shape.push_back(std::clamp((params.vdd - cp_out) / headroom, 0.0, 1.0));
-        params.pump.down_shape.push_back(std::clamp(cp_out / headroom, 0.0, 1.0));
-    }
+    stand_in_pump_shape(params.pump, params.vdd);
     params.filter = {10e3, 56e-12, 0.6e-12, 4e3, 0.15e-12};
     params.pfd_reset = 317e-12;
     params.divider_delay = 0.6e-9;

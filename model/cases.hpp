@@ -239,4 +239,8 @@ CaseResults run_cases(const LoopParams& params, std::FILE* log);
 // datasheet, no simulation behind them.
 LoopParams typical_parameters();
 
+// Stand-in pump shape against cp_out: whole to 0.3 V from either rail and
+// falling straight to nothing at the rail.
+void stand_in_pump_shape(PumpTable& pump, double vdd);
+
 }  // namespace scuclk::model

@@ -107,6 +107,7 @@ LoopParams synthetic(double count_low = 224, double count_high = 288, double sca
         params.pump.up[code] = code * 7.2e-6 * 1.002;
         params.pump.down[code] = code * 7.2e-6 * 0.998;
     }
+    stand_in_pump_shape(params.pump, params.vdd);
     params.filter = {10e3, 56e-12, 0.6e-12, 4e3, 0.15e-12};
     params.pfd_reset = 320e-12;
     params.divider_delay = 0.6e-9;
