@@ -136,12 +136,12 @@ struct PlantSettings {
 //     detector  up on a ref rise, dn on an fb rise; once both are on they stay
 //               on for pfd_reset and clear together, and an edge inside the
 //               reset is lost
-//     pump      i = up Iup(code, cp_out - dVdd) - dn Idn(code, cp_out) into
-//               cp_out, 0 while parked, both in proportion to the supply
-//               (the unit current is 7/36 of VDD across a resistor). The
-//               curves run from ground to the supply, so the sources' own
-//               headroom ends the pump's range, and the up curve moves with
-//               the supply because its headroom is to VDD.
+//     pump      i = up Iup(code) Sup(cp_out - dVdd) - dn Idn(code) Sdn(cp_out)
+//               into cp_out, 0 while parked, both in proportion to the
+//               supply (the unit current is 7/36 of VDD across a resistor).
+//               The shapes S run from ground to the supply, so the sources'
+//               own headroom ends the pump's range, and the up shape moves
+//               with the supply because its headroom is to VDD.
 //     park      the taps are fixed shares of the supply
 //     filter    C dv/dt = -G v + u, exact for constant i (Network)
 //     ring      f = (1 - b) (f_own(band, vctrl) + pushing_own dVdd)

@@ -189,15 +189,14 @@ void print_room_table(const LoopParams& params, const CaseResults& results, cons
     std::printf("  least room after drift at %s\n", worst_at.c_str());
 }
 
-// cp_out at which a pump curve has fallen to half its mid-tap current, from
-// the mid tap toward the rail it loses its headroom to; NaN if it never does.
-double half_current(const PumpTable& pump, int code, bool up, double tap)
+// cp_out at which a pump shape has fallen to half, from the mid tap toward
+// the rail it loses its headroom to; NaN if it never does.
+double half_current(const PumpTable& pump, bool up, double tap)
 {
-    const double half = 0.5 * (up ? pump.up[code] : pump.down[code]);
     const double step = 1e-3;
     for (double cp_out = tap; up ? cp_out <= pump.output.back() : cp_out >= pump.output.front();
          cp_out += up ? step : -step)
-        if ((up ? pump.up_at(code, cp_out) : pump.down_at(code, cp_out)) <= half)
+        if ((up ? pump.up_share(cp_out) : pump.down_share(cp_out)) <= 0.5)
             return cp_out;
     return NAN;
 }
@@ -207,11 +206,8 @@ void print_parameters(const LoopParams& params, const std::string& source)
     std::printf("loop parameters at %s, %.2f V, %.0f C (%s):\n", params.corner.c_str(), params.vdd, params.temp,
                 source.c_str());
     std::printf("  pump code 10: up %.2f uA, down %.2f uA\n", params.pump.up[10] * 1e6, params.pump.down[10] * 1e6);
-    std::printf("  pump against cp_out, half the mid-tap current: up at %.3f V (code 7) and %.3f V (code 15), "
-                "down at %.3f V (code 7) and %.3f V (code 15)\n",
-                half_current(params.pump, 7, true, params.tap_mid), half_current(params.pump, 15, true, params.tap_mid),
-                half_current(params.pump, 7, false, params.tap_mid),
-                half_current(params.pump, 15, false, params.tap_mid));
+    std::printf("  pump against cp_out, half the mid-tap current: up at %.3f V, down at %.3f V\n",
+                half_current(params.pump, true, params.tap_mid), half_current(params.pump, false, params.tap_mid));
     std::printf("  filter: R1 %.0f ohm, C1 %.2f pF, C2 %.3f pF, R3 %.0f ohm, C3 %.3f pF\n", params.filter.r1,
                 params.filter.c1 * 1e12, params.filter.c2 * 1e12, params.filter.r3, params.filter.c3 * 1e12);
     std::printf("  taps %.3f / %.3f / %.3f / %.3f / %.3f V, reset %.0f ps, divider delay %.0f ps\n",

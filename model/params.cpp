@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// params.cpp -- ring-table and pump-curve look-ups
+// params.cpp -- ring-table and pump-shape look-ups
 // -----------------------------------------------------------------------------
 #include "params.hpp"
 
