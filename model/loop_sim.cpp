@@ -54,6 +54,11 @@ void symmetric_eigen(Matrix a, Vector& values, Matrix& vectors)
         values[k] = a[k][k];
 }
 
+// The pump shapes reach this close to each rail, and are whole at the mid
+// tap to this share.
+constexpr double pump_shape_reach   = 0.1;    // V
+constexpr double pump_tap_agreement = 0.02;
+
 bool positive(double value) { return value > 0 && std::isfinite(value); }
 
 void require(bool condition, const std::string& what)
@@ -307,17 +312,22 @@ double Plant::supply(double time) const
     return params.vdd + (supply_deviation ? supply_deviation(time) : 0.0);
 }
 
+double Plant::up_current() const
+{
+    const double vdd = supply(now);
+    return vdd / params.vdd * params.pump.up_at(present.code, state.cp_out - (vdd - params.vdd));
+}
+
+double Plant::down_current() const
+{
+    return supply(now) / params.vdd * params.pump.down_at(present.code, state.cp_out);
+}
+
 double Plant::pump_current() const
 {
-    if (present.park)
+    if (present.park || (!detector_up && !detector_down))
         return 0;
-    const double vdd = supply(now), scale = vdd / params.vdd;
-    double current = 0;
-    if (detector_up && state.cp_out < vdd - settings.pump_headroom)
-        current += scale * params.pump.up[present.code];
-    if (detector_down && state.cp_out > settings.pump_headroom)
-        current -= scale * params.pump.down[present.code];
-    return current;
+    return (detector_up ? up_current() : 0.0) - (detector_down ? down_current() : 0.0);
 }
 
 double Plant::tap_voltage() const
@@ -460,6 +470,31 @@ void check_band(const RingTable& table, int band, bool with_pushing = true)
         require(std::isfinite(table.pushing[band]), "ring pushing is not a number");
 }
 
+// The shapes reach from ground to the supply, the sources lose their
+// headroom toward the supply and the sinks toward ground, and both are
+// whole at the mid tap.
+void check_shapes(const PumpTable& pump, double vdd, double tap)
+{
+    const auto& output = pump.output;
+    require(output.size() >= 2, "pump shapes need two or more cp_out points");
+    require(pump.up_shape.size() == output.size() && pump.down_shape.size() == output.size(),
+            "pump shape against cp_out missing or of the wrong length");
+    for (std::size_t k = 0; k < output.size(); ++k) {
+        require(std::isfinite(output[k]) && std::isfinite(pump.up_shape[k]) && std::isfinite(pump.down_shape[k]),
+                "pump shape is not a number");
+        if (k > 0)
+            require(output[k] > output[k - 1], "pump shape cp_out must rise");
+    }
+    require(output.front() <= pump_shape_reach && output.back() >= vdd - pump_shape_reach,
+            "pump shapes must reach from ground to the supply");
+    require(pump.up_shape.front() > pump.up_shape.back() && pump.down_shape.back() > pump.down_shape.front(),
+            "pump up shape must fall toward the supply and down toward ground");
+    if (tap > 0)
+        require(std::fabs(pump.up_share(tap) - 1) <= pump_tap_agreement &&
+                    std::fabs(pump.down_share(tap) - 1) <= pump_tap_agreement,
+                "pump shape is not whole at the mid tap");
+}
+
 void check_code(const PumpTable& pump, int code)
 {
     require(code >= 1 && code <= 15, "pump code " + std::to_string(code) + " out of range");
@@ -493,6 +528,7 @@ void check_parameters(const LoopParams& params)
     require(positive(params.tap_bottom) && params.tap_bottom < params.tap_low && params.tap_low < params.tap_mid &&
             params.tap_mid < params.tap_high && params.tap_high < params.tap_top && params.tap_top < params.vdd,
             "park taps must rise inside the supply");
+    check_shapes(params.pump, params.vdd, params.tap_mid);
 }
 
 void check_step_parameters(const LoopParams& params, int band, int code)
@@ -500,6 +536,7 @@ void check_step_parameters(const LoopParams& params, int band, int code)
     check_common(params);
     require(band >= 0 && band <= 7, "band " + std::to_string(band) + " out of range");
     check_band(params.ring, band);
+    check_shapes(params.pump, params.vdd, params.tap_mid);
     check_code(params.pump, code);
 }
 

@@ -6,6 +6,7 @@
 #include "loop_sim.hpp"
 #include "measure_blocks.hpp"
 #include "noise.hpp"
+#include "params_file.hpp"
 #include "ring_table.hpp"
 #include "room.hpp"
 #include "run_slots.hpp"
@@ -15,12 +16,9 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <ctime>
 #include <filesystem>
-#include <fstream>
 #include <future>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -191,11 +189,25 @@ void print_room_table(const LoopParams& params, const CaseResults& results, cons
     std::printf("  least room after drift at %s\n", worst_at.c_str());
 }
 
+// cp_out at which a pump shape has fallen to half, from the mid tap toward
+// the rail it loses its headroom to; NaN if it never does.
+double half_current(const PumpTable& pump, bool up, double tap)
+{
+    const double step = 1e-3;
+    for (double cp_out = tap; up ? cp_out <= pump.output.back() : cp_out >= pump.output.front();
+         cp_out += up ? step : -step)
+        if ((up ? pump.up_share(cp_out) : pump.down_share(cp_out)) <= 0.5)
+            return cp_out;
+    return NAN;
+}
+
 void print_parameters(const LoopParams& params, const std::string& source)
 {
     std::printf("loop parameters at %s, %.2f V, %.0f C (%s):\n", params.corner.c_str(), params.vdd, params.temp,
                 source.c_str());
     std::printf("  pump code 10: up %.2f uA, down %.2f uA\n", params.pump.up[10] * 1e6, params.pump.down[10] * 1e6);
+    std::printf("  pump against cp_out, half the mid-tap current: up at %.3f V, down at %.3f V\n",
+                half_current(params.pump, true, params.tap_mid), half_current(params.pump, false, params.tap_mid));
     std::printf("  filter: R1 %.0f ohm, C1 %.2f pF, C2 %.3f pF, R3 %.0f ohm, C3 %.3f pF\n", params.filter.r1,
                 params.filter.c1 * 1e12, params.filter.c2 * 1e12, params.filter.r3, params.filter.c3 * 1e12);
     std::printf("  taps %.3f / %.3f / %.3f / %.3f / %.3f V, reset %.0f ps, divider delay %.0f ps\n",
@@ -207,8 +219,9 @@ void print_parameters(const LoopParams& params, const std::string& source)
                     params.control_pole.control[k]);
     std::printf("\n");
     for (const RingTable* table : {&params.ring, &params.ring_other})
-        std::printf("  ring at %.0f C: band 7 %.1f MHz at 0.40 V, band 0 %.1f MHz at 1.20 V\n", table->temp,
-                    table->band[7].at(0.40) / 1e6, table->band[0].at(1.20) / 1e6);
+        std::printf("  ring at %.0f C: band 7 %.1f MHz at 0.40 V, band 0 %.1f MHz at 1.20 V, table from %.2f to "
+                    "%.2f V\n", table->temp, table->band[7].at(0.40) / 1e6, table->band[0].at(1.20) / 1e6,
+                    table->band[0].control.front(), table->band[0].control.back());
 }
 
 // Runs every case and prints the figures. Returns the 1 GHz lock point, or
@@ -285,6 +298,10 @@ Summary report_cases(const LoopParams& params, const CaseResults& results, const
     std::printf("  worst lock time: %s, counted from the enable write (%.3f us from the release of reset)\n",
                 worst.origin.c_str(), worst.from_reset * 1e6);
     std::printf("%slock_drops = %d\n", prefix.c_str(), results.lock_drops);
+    std::printf("  of which %zu holds slipped with the lock bit set (ring phase against N reference cycles, "
+                "at most %.1f ring cycles and %.0f ppm)\n", results.falls.size(), slip_limit, rate_limit * 1e6);
+    for (const auto& line : results.falls)
+        std::printf("  slipped in lock: %s\n", line.c_str());
 
     report_moved(params, results.drift_points, "the ring moved to the other temperature end", "drift", prefix);
     report_moved(params, results.supply_points, "the supply moved to the other end of its range", "supply",
@@ -309,105 +326,6 @@ void report_ripple(const LoopParams& params, const BootRecord& lock, const std::
         std::printf("  time-domain plant at %.1f MHz: %.2f ps peak to peak\n", ripple / 1e6,
                     ripple_in_time(params, lock, ripple) * 1e12);
     std::printf("%sripple_dj_ps = %.3f\n", prefix.c_str(), linear);
-}
-
-// ============================================================================
-// Parameter file
-// ============================================================================
-// The measured parameters are written beside the bench's runs, so that the
-// cases can be replayed on them without the block simulations.
-void save_parameters(const LoopParams& params, const std::string& path)
-{
-    std::FILE* file = std::fopen(path.c_str(), "w");
-    if (!file)
-        throw MeasureError("cannot write " + path);
-    std::fprintf(file, "# loop parameters measured by the bench model at %s (generated)\n", params.corner.c_str());
-    std::fprintf(file, "corner %s\nsupply %.17g %.17g %.17g\n", params.corner.c_str(), params.vdd, params.temp,
-                 params.reference);
-    for (const auto* currents : {&params.pump.up, &params.pump.down}) {
-        std::fprintf(file, "pump");
-        for (double value : *currents)
-            std::fprintf(file, " %.17g", value);
-        std::fprintf(file, "\n");
-    }
-    const Filter& f = params.filter;
-    std::fprintf(file, "filter %.17g %.17g %.17g %.17g %.17g\n", f.r1, f.c1, f.c2, f.r3, f.c3);
-    std::fprintf(file, "timing %.17g %.17g\ntaps %.17g %.17g %.17g %.17g %.17g\n", params.pfd_reset,
-                 params.divider_delay, params.tap_bottom, params.tap_low, params.tap_mid, params.tap_high,
-                 params.tap_top);
-    for (const RingTable* table : {&params.ring, &params.ring_other}) {
-        std::fprintf(file, "ring %.17g %.17g\n", table->vdd, table->temp);
-        for (int band = 0; band < 8; ++band) {
-            const BandCurve& curve = table->band[band];
-            std::fprintf(file, "band %d %.17g %zu", band, table->pushing[band], curve.control.size());
-            for (std::size_t k = 0; k < curve.control.size(); ++k)
-                std::fprintf(file, " %.17g %.17g", curve.control[k], curve.frequency[k]);
-            std::fprintf(file, "\n");
-        }
-    }
-    std::fclose(file);
-}
-
-LoopParams load_parameters(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot read " + path);
-    std::string line;
-    do {
-        if (!std::getline(file, line))
-            throw MeasureError(path + ": empty");
-    } while (line.rfind("#", 0) == 0);
-
-    LoopParams params;
-    std::istringstream first(line);
-    std::string key;
-    auto expect_key = [&](std::istream& in, const char* name) {
-        if (!(in >> key) || key != name)
-            throw MeasureError(path + ": expected " + name);
-    };
-    expect_key(first, "corner");
-    first >> params.corner;
-    expect_key(file, "supply");
-    file >> params.vdd >> params.temp >> params.reference;
-    for (auto* currents : {&params.pump.up, &params.pump.down}) {
-        expect_key(file, "pump");
-        for (double& value : *currents)
-            file >> value;
-    }
-    expect_key(file, "filter");
-    file >> params.filter.r1 >> params.filter.c1 >> params.filter.c2 >> params.filter.r3 >> params.filter.c3;
-    expect_key(file, "timing");
-    file >> params.pfd_reset >> params.divider_delay;
-    expect_key(file, "taps");
-    file >> params.tap_bottom >> params.tap_low >> params.tap_mid >> params.tap_high >> params.tap_top;
-    for (RingTable* table : {&params.ring, &params.ring_other}) {
-        expect_key(file, "ring");
-        file >> table->vdd >> table->temp;
-        for (int band = 0; band < 8; ++band) {
-            int index = -1;
-            std::size_t points = 0;
-            expect_key(file, "band");
-            // the other end's table has no pushing, written as nan
-            std::string pushing;
-            file >> index >> pushing >> points;
-            char* end = nullptr;
-            table->pushing[band] = std::strtod(pushing.c_str(), &end);
-            if (pushing.empty() || *end != '\0')
-                throw MeasureError(path + ": bad pushing in band line " + std::to_string(band));
-            if (!file || index != band || points > 1000)
-                throw MeasureError(path + ": bad band line " + std::to_string(band));
-            BandCurve& curve = table->band[band];
-            curve.control.resize(points);
-            curve.frequency.resize(points);
-            for (std::size_t k = 0; k < points; ++k)
-                file >> curve.control[k] >> curve.frequency[k];
-        }
-    }
-    if (!file)
-        throw MeasureError(path + ": garbled number");
-    check_parameters(params);
-    return params;
 }
 
 // ============================================================================

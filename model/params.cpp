@@ -1,10 +1,11 @@
 // -----------------------------------------------------------------------------
-// params.cpp -- tuning-table look-ups
+// params.cpp -- ring-table and pump-shape look-ups
 // -----------------------------------------------------------------------------
 #include "params.hpp"
 
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace scuclk::model {
 
@@ -25,18 +26,58 @@ std::size_t segment(const std::vector<double>& x, double value)
     return k;
 }
 
+// Piecewise linear, held at the ends.
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double value)
+{
+    if (value <= x.front())
+        return y.front();
+    if (value >= x.back())
+        return y.back();
+    std::size_t k = segment(x, value);
+    double share = (value - x[k]) / (x[k + 1] - x[k]);
+    return y[k] + share * (y[k + 1] - y[k]);
+}
+
+double shape_at(const std::vector<double>& output, const std::vector<double>& shape, double cp_out)
+{
+    if (output.size() < 2 || shape.size() != output.size())
+        throw std::runtime_error("pump has no shape against cp_out");
+    return interpolate(output, shape, cp_out);
+}
+
+double current_of(const std::array<double, 16>& currents, int code)
+{
+    if (code < 0 || code > 15)
+        throw std::runtime_error("pump code " + std::to_string(code) + " out of range");
+    return currents[code];
+}
+
 }  // namespace
+
+double PumpTable::up_share(double cp_out) const
+{
+    return shape_at(output, up_shape, cp_out);
+}
+
+double PumpTable::down_share(double cp_out) const
+{
+    return shape_at(output, down_shape, cp_out);
+}
+
+double PumpTable::up_at(int code, double cp_out) const
+{
+    return current_of(up, code) * up_share(cp_out);
+}
+
+double PumpTable::down_at(int code, double cp_out) const
+{
+    return current_of(down, code) * down_share(cp_out);
+}
 
 double BandCurve::at(double vctrl) const
 {
     check(*this);
-    if (vctrl <= control.front())
-        return frequency.front();
-    if (vctrl >= control.back())
-        return frequency.back();
-    std::size_t k = segment(control, vctrl);
-    double share = (vctrl - control[k]) / (control[k + 1] - control[k]);
-    return frequency[k] + share * (frequency[k + 1] - frequency[k]);
+    return interpolate(control, frequency, vctrl);
 }
 
 double BandCurve::slope(double vctrl) const

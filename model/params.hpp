@@ -29,10 +29,24 @@ struct RingTable {
     std::array<double, 8> pushing{};  // Hz/V of supply, at the mid tap, each band
 };
 
-// Pump currents for every code, with cp_out at the mid tap.
+// Pump currents for every code with cp_out at the mid tap, and their shape
+// against cp_out from ground to the supply, measured at one code, both at
+// the corner's supply.
 struct PumpTable {
     std::array<double, 16> up{};    // A, sourced into cp_out
     std::array<double, 16> down{};  // A, sunk from cp_out
+
+    std::vector<double> output;      // V, cp_out, rising
+    std::vector<double> up_shape;    // share of the mid-tap current at each output voltage
+    std::vector<double> down_shape;
+
+    // Shapes piecewise linear in cp_out and held at the ends, and the
+    // currents as the mid-tap current times the shape. A shape that does
+    // not match the output voltages, or a code outside 0 to 15, throws.
+    double up_share(double cp_out) const;
+    double down_share(double cp_out) const;
+    double up_at(int code, double cp_out) const;
+    double down_at(int code, double cp_out) const;
 };
 
 // Third-order passive filter: R1 in series with C1 from cp_out, C2 on
