@@ -664,7 +664,18 @@ control-path pole, and the ring tables at both temperature ends) and runs the
 cases below from reset. The filter is solved exactly between events in its
 modes, the detector keeps both currents on for the measured reset width, the
 park driver settles with a 40 ns time constant, and the ring phase is
-integrated from the band tables with pushing. The cases take about 2 s.
+integrated from the band tables with pushing. The cases take about 5 s.
+
+The tables reach past the control window, so that a lock point drifted
+beyond a window end is simulated and not clamped. Each band is measured at
+0 V, where the fixed tail part alone runs the ring (the native V-to-I carries
+1.6 to 12.7 µA there against the fixed part's 80 µA at ss), at 0.2 V, across
+the window in steps of 0.1 V, and at two points above it up to 0.1 V under
+the supply, where the pump's up current has fallen to half. The pump's up and
+down currents against cp_out are one .dc shape at code 11, which scales every
+code's current at the mid tap, so the loop sees the real mismatch and the
+real end of the pump's range. Rows and tables that judge the window (range,
+overlap, KVCO, room) read the window part of each band only.
 
 The cases are listed below.
 
@@ -694,7 +705,14 @@ The cases are listed below.
        supply end, both moved to the opposite ends over 100 µs, every N
 
 Falls of lock after a write of N or CTRL, and from a stopped reference until
-lock sets again, are commanded. Every other fall counts in ``lock_drops``. The
+lock sets again, are commanded. Every other fall counts in ``lock_drops``.
+Lock is judged by the loop as well as by the lock bit. Over every hold the
+ring phase is compared with N reference cycles, and a hold that slips by
+half a ring cycle or more, or drifts by more than 10 ppm over its last half,
+while the lock bit is set counts as a fall and is printed by name. Each drift
+case holds for 40 µs after its move, long enough for the lock detector to
+act on a 0.1% error (two counts). The combined cases' calibrations at both
+temperature ends and both supply ends count among the trimmed lock points. The
 bandwidth and phase margin are taken from the linearised loop at every lock
 point that the controller reaches in these cases, with the trimmed code, the
 local KVCO at the lock point, the sampling delay e^(-sT/2), the divider delay

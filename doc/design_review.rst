@@ -661,3 +661,88 @@ buffers; logic figures come from ``tests/logic/run.sh``.
      - The filter resistor's declared temperature law is ignored.
      - Its effect worked out by arithmetic (V5, V8): under 0.01 ps.
      - None in CI.
+
+10. Review of lock judged by the loop and the calibration range
+===============================================================
+
+The model judged lock by the lock bit alone, the gain code fell short at the
+slow cold end of the range, and the transistor loop ran at a lock point the
+controller never chooses. The cases A1 to A3, a4 and a5 below were found on
+main at 5e6990f by reading the logs of a clean CI run. Before any logic was
+changed, the new code range (Z3) and a ring regulator (Z1, Z2) were read by a
+reviewer given only the specification and the plan. Model figures are the
+bench model's, fitted to transistor block runs on the extracted ring, bias
+and buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - A1
+     - At ss the combined drift case N = 16 ended 0.12% off its target with
+       the lock bit set, and lock_drops read 0. The ring table was clamped
+       at the window's ends, so a lock point below 0.40 V was never
+       simulated.
+     - Ring tables from 0 V to 0.1 V under the supply, pump currents
+       against cp_out, every hold judged on the ring phase against N
+       reference cycles (0.5 ring cycles or 10 ppm while the lock bit is
+       set counts as a fall, printed by name), and 40 µs holds after every
+       drift. The case now settles at 0.399 V and holds (failure 14.1).
+     - Row ``lock_hold`` of bench model at tt, ss and ff; CTests
+       ``slow_slip_counts_a_fall``, ``locked_drift_counts_none`` and
+       ``lock_below_window_reached`` with the hold judgement and pump shape
+       tests in ``test_model``.
+   * - A2
+     - The gain trim read a count difference of 86 at ss, -40 °C (N = 11)
+       against the 85 that code 8 covered, so the loop stayed parked with
+       the gain error inside the specified range.
+     - Q = 630 with code 7 to 15 (Z3, failure 14.4). The combined cases'
+       calibrations at both temperature ends and both supply ends are
+       judged by the bandwidth and phase margin rows.
+     - Logic cases ``gain_range_fast_end``, ``gain_beyond_fast_end``,
+       ``gain_range_slow_end`` and ``gain_beyond_slow_end`` (directed) and
+       ``code_delta_41``, ``delta_40_beyond``, ``code_delta_96`` and
+       ``delta_97_beyond`` (Verilated); the exhaustive gain code test; rows
+       ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of bench
+       model over 134 lock points a corner.
+   * - A3
+     - The loop bench preset the band whose middle lay nearest 1 GHz, not
+       the controller's band, at ss and ff.
+     - The bench chooses the band by the controller's rule on ring-alone
+       runs, and presets the floating band plates with the ring's start
+       push so that the held runs settle there (failure 12.9).
+     - Rows of bench loop at tt, ss and ff (band 2, 0 and 3); CTests
+       ``measure_bracketed_control_known`` and
+       ``measure_bracketed_control_garbled``.
+   * - a4
+     - Datasheet 5.3 gave superseded room figures, and section 8's CPU
+       table had a short row and a long one.
+     - Both mended.
+     - Datasheet sections 5.3 and 8.
+   * - a5
+     - The divider and post-divider crossing runs predated the replayed
+       clock decks.
+     - ``make crossings`` rerun on 7b75b05. Every block met its row except
+       the park driver's mid-to-bottom move at ssc (2.08 mV against 2 mV),
+       which stands in ``signoff/pending``.
+     - Datasheet section 5.9.
+   * - Z3
+     - Q = 640 with code 7 to 15 left the fast end 8.9% short of the gain
+       error.
+     - Q = 630.
+     - As A2.
+   * - Z1, Z2
+     - A regulated ring rail would need a reference whose temperature law
+       follows the ring's need, and leaves the tails no headroom at 1.71 V.
+     - Regulator withdrawn. Supply rejection stays open as the stretch row
+       ripple_jitter.
+     - None. The stretch row is printed by bench model.
+   * - Z4
+     - CI had little processor time left for new figures.
+     - The pump against cp_out is one .dc shape at code 11 and the table
+       adds four points a band, about 140 CPU-seconds a corner.
+     - The CI run of datasheet section 8, timed with ``/usr/bin/time``.

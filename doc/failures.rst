@@ -1236,3 +1236,53 @@ of 44 ns passed at tt, ss and ff, but at the crossings they failed: at ss,
 ff, 125 °C, 1.71 V, where fb shows no power-up edge, they gave two feedback
 edges, one short of the dividers' phase check. The held runs last 62 ns. The CI run of e13e772, with that edge as cycle 0 (held runs 70 ns,
 ten cycles 220 ns), took 5538 CPU-seconds, the loop bench 1587 of them.
+
+14. Lock judged by the loop
+===========================
+
+14.1 Lock bit read as lock
+--------------------------
+
+At ss the combined drift case N = 16, calibrated at 125 °C and 1.71 V and
+moved to -40 °C and 1.89 V, ended with the output at 800.924 MHz against
+800.000 MHz, and lock_drops read 0. The ring table stopped at 0.40 V and held
+its end value below it, so the loop ran vctrl down to 0.243 V on a ring that
+no longer slowed, and the case ended 5 µs after the move, before the lock
+detector had counted its second slipped cycle (about 33 µs at 0.12%). The
+model's ring tables now run from 0 V to 0.1 V under the supply, its pump
+currents follow cp_out, every hold is judged on the ring phase against N
+reference cycles (a fall at 0.5 ring cycles of slip or 10 ppm of drift while
+the lock bit is set), and the drift cases hold 40 µs after the move. The same
+case then settles at 0.399 V with up and down currents within 0.03% and slips
+0.015 ring cycles over its hold (bench model at ss, single run
+``model24_ss_4`` with ``signoff sim``). Judged the new way on the clamped
+table it would have slipped 37 ring cycles with the lock bit set.
+
+14.2 Pump table at sixteen codes
+--------------------------------
+
+The first sweep of the pump against cp_out ran every code. Under the benches'
+HSPICE compatibility every point inside the window needed gmin stepping, and
+the sixteen sweeps cost about 100 CPU-seconds a corner. The shapes of codes 7
+and 15 differ from code 11's by at most 2.6% of their mid-tap current (near
+1.57 V at ss), so one shape at code 11 scales every code's mid-tap current.
+
+14.3 Ring table probe outside the window
+----------------------------------------
+
+With the table extended to 0 V the ring table's probe point, which scales the
+first guesses of every band, ran at 0 V, where the first guess is poorest,
+and every chain at -40 °C ran twice (679 CPU-seconds for the model bench at
+ss). The probe now runs at the first point inside the window, and the first
+guess is held flat above 1.2 V, which brought the bench to 529 s.
+
+14.4 Gain code short at ss, cold
+--------------------------------
+
+Code 8 to 15 with Q = 640 covered a count difference of 42 to 85. At ss,
+-40 °C the drawn ring's lock points read up to 86 (N = 11 in band 3), so the
+trim raised the gain error and the loop stayed parked at the slow cold end of
+the specified range. Q = 630 with code 7 to 15 covers 41 to 96, so the first count difference
+that raises the error (40 or 97) lies 11% and 12% beyond the lock points'
+45 to 86, and every calibration at ss, -40 °C at both supply ends now locks
+(bench model at ss).

@@ -215,8 +215,11 @@ std::vector<double> table_controls()
 // table starts where the fixed part alone runs the ring, and 0.2 V holds the
 // bend where the V-to-I turns on. Above the window the V-to-I saturates from
 // about 1.4 V, and the pump's up current halves about 0.1 V under the supply
-// (ss and ff), where the table ends and the frequency is held. All four come
+// (ss and ff), where the table ends and the frequency is held. These come
 // from .dc and transient runs of the extracted ring and the pump schematic.
+// A point between the window's top and the table's end moved the curve by
+// at most 1.5% (1.4 V, hot) and cost about 24 CPU-seconds a corner, so the
+// top segment is one straight line.
 std::vector<double> model_table_controls(double vdd)
 {
     constexpr double bottom = 0.0, below = 0.2;   // V
@@ -227,7 +230,6 @@ std::vector<double> model_table_controls(double vdd)
     std::vector<double> controls{bottom, below};
     for (double control : table_controls())
         controls.push_back(control);
-    controls.push_back(0.5 * (control_window_high + top));
     controls.push_back(top);
     return controls;
 }

@@ -38,8 +38,8 @@ double first_guess(int band, double control);
 std::vector<double> table_controls();
 
 // Control voltages of the model's ring tables at the given supply: those of
-// table_controls and two on each side of the window, so that the loop is
-// simulated past the window's ends.
+// table_controls, two below the window and one above it, so that the loop
+// is simulated past the window's ends.
 std::vector<double> model_table_controls(double vdd);
 
 // The part of a band curve inside the control window, with an end

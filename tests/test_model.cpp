@@ -766,12 +766,11 @@ const std::map<std::string, std::function<void()>> cases = {
     }},
     {"model_table_controls", [] {
         std::vector<double> controls = model_table_controls(1.71);
-        std::vector<double> expected{0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.405, 1.61};
-        expect(controls.size() == expected.size(), "thirteen points at 1.71 V");
+        std::vector<double> expected{0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.61};
+        expect(controls.size() == expected.size(), "twelve points at 1.71 V");
         for (std::size_t k = 0; k < std::min(controls.size(), expected.size()); ++k)
             expect_near(controls[k], expected[k], 1e-12, "point " + std::to_string(k));
         expect_near(model_table_controls(1.89).back(), 1.79, 1e-12, "top at 1.89 V");
-        expect_near(model_table_controls(1.89)[11], 1.495, 1e-12, "upper point at 1.89 V");
         expect_throws([] { model_table_controls(1.3); }, "supply with no room above the window");
         expect(table_controls().size() == 9, "the osc and loop benches' nine points");
         expect_near(table_controls().front(), control_window_low, 1e-12, "their first point");

@@ -92,6 +92,9 @@ constexpr double drift_limit         = 1e-3;     // between the settled halves o
 constexpr double held_probe          = 0.03;     // V, second run of the first pair
 constexpr double divider_phase_limit = 0.3;      // ring cycles
 
+// Span of the model's ring curve on each side of the preset, V
+constexpr double model_ring_reach    = 0.2;
+
 // A held run within this of the target is taken as the preset.
 constexpr double preset_miss_limit   = 1e-3;
 constexpr double no_release          = 1;        // s, after the end of any run
@@ -798,9 +801,15 @@ model::LoopParams model_parameters(const Corner& corner, const Preset& preset)
     params.pfd_reset = model::measure_pfd_reset(corner, preset.control);
     params.divider_delay = preset.divider_latency;
 
+    // The step moves vctrl by millivolts, so the band is measured only at the
+    // table points within 0.2 V of the preset.
     std::vector<model::RingPoint> points;
     for (double control : model::table_controls())
-        points.push_back({preset.band, control, corner.vdd, 0, 0});
+        if (std::fabs(control - preset.control) <= model_ring_reach + 1e-9)
+            points.push_back({preset.band, control, corner.vdd, 0, 0});
+    if (points.size() < 3)
+        throw MeasureError("fewer than three table points lie within " + std::to_string(model_ring_reach) +
+                           " V of the preset");
     model::measure_ring_points(corner, corner.temp, points, "model_ring");
     params.ring.vdd = corner.vdd;
     params.ring.temp = corner.temp;
