@@ -192,7 +192,7 @@ where given).
      - 71.3 / 71.5 µA up / down
      - 57.1 µA at ss, 89.1 µA at ff
    * - Trim
-     - code = round(640/Δcount), 8 to 15
+     - code = round(630/Δcount), 7 to 15
      - Δcount over 256 reference cycles between the low and high taps
    * - Filter, fitted
      - R1 9.83 kΩ, C1 56.0 pF, C2 0.40 pF, R3 4.00 kΩ, C3 0.18 pF
@@ -258,20 +258,20 @@ named in the last column.
    * - bandwidth_low
      - ≥ 2.0 MHz
      - 2.52
-     - 2.61
-     - 2.55
+     - 2.57
+     - 2.52
      - model fitted to transistor block runs (extracted ring), bench model
    * - bandwidth_high
      - ≤ 4.0 MHz
-     - 3.07
+     - 3.17
      - 3.40
-     - 3.12
+     - 3.07
      - model fitted to transistor block runs (extracted ring), bench model
    * - phase_margin
      - ≥ 55 deg
-     - 61.97
-     - 57.38
-     - 62.77
+     - 61.16
+     - 57.34
+     - 63.06
      - model fitted to transistor block runs (extracted ring), bench model
    * - jitter
      - ≤ 15 ps
@@ -299,39 +299,39 @@ named in the last column.
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 79.34
+     - 78.95
      - —
      - —
      - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 79.34
-     - 77.59
-     - 84.28
+     - 78.95
+     - 76.00
+     - 76.15
      - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -40.29
-     - -43.72
-     - -37.47
+     - -40.30
+     - -43.54
+     - -38.13
      - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 10.00
-     - 7.91
-     - 26.80
+     - 9.70
+     - 7.10
+     - 6.87
      - settling run, bench loop
    * - power
      - ≤ 14 mW
-     - 5.90
+     - 5.89
      - —
      - —
      - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
    * - model_agreement
      - ≤ 20 %
-     - 11.85
-     - 9.95
-     - 12.15
+     - 11.61
+     - 8.21
+     - 10.54
      - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
@@ -389,13 +389,13 @@ named in the last column.
      - routed controller (OpenROAD flow, slow and fast Liberty), bench flow
    * - slack_slow
      - ≥ 0 ns
-     - 0.203
+     - 0.184
      - —
      - —
      - routed controller, ss_100C_1v60 with 5% derate, bench flow
    * - slack_fast
      - ≥ 0 ns
-     - 0.074
+     - 0.097
      - —
      - —
      - routed controller, ff_n40C_1v95 with 5% derate, bench flow
@@ -478,29 +478,39 @@ The checks of both runs in the CI run of section 8 are listed below.
      - ss
      - ff
    * - preset band, control voltage
-     - 2, 0.895 V
-     - 1, 1.018 V
-     - 4, 1.003 V
+     - 2, 0.889 V
+     - 0, 0.601 V
+     - 3, 0.637 V
+   * - model bench's controller, N = 20
+     - 2, 0.873 V
+     - 0, 0.586 V
+     - 3, 0.626 V
    * - ten cycles: error at release (limit 100 ps)
-     - 3.7 ps
      - 3.6 ps
-     - 6.0 ps
+     - 4.2 ps
+     - 2.2 ps
    * - ten cycles: ring cycles a reference cycle
      - 20 to 20
      - 20 to 20
      - 20 to 20
    * - ten cycles: C1 while the reference leads, lags
-     - +0.93, -1.48 mV
-     - +0.69, -1.04 mV
-     - +1.32, -2.05 mV
+     - +0.92, -1.48 mV
+     - +0.64, -1.06 mV
+     - +1.19, -2.18 mV
    * - settling run: error before release (limit 100 ps)
-     - 2.5 ps
-     - 2.3 ps
-     - 1.9 ps
+     - 2.4 ps
+     - 2.4 ps
+     - 2.7 ps
    * - settling run: drift before the step (limit 1 ps a cycle)
-     - +0.11 ps
-     - +0.05 ps
-     - +0.03 ps
+     - +0.02 ps
+     - -0.00 ps
+     - +0.01 ps
+
+The bench's band is the model bench's controller's at every corner. Its
+control voltage lies 11 to 16 mV above the model's lock point. The held
+runs, which set it, ran 0.1 to 0.3% below the ring alone at the same control
+voltage in the runs of failure 12.9, and the rest of the difference was not
+traced.
 
 The settling run's error before release at tt fell from 36.9 to 2.5 ps when
 its detector was started idle (failure 13.7).
@@ -628,11 +638,12 @@ runs ngspice without sign-off's start-up file.
 
 Pushing over 1.71 to 1.89 V at the mid tap is 18 to 26%/V on the drawn ring,
 3.2 to 4.7% over the range. At fixed band and control voltage the ring moves by
-up to 7.5% from one temperature end to the other. The room between the worst
-lock point and the window's end after both is 3.1% at tt and 2.8% at ff, and
--1.1% at ss, 125 °C, where the model's drift case at N = 14 loses lock
-(section 5.4, design review S2). The local slope at the lock points lies within
-0.91 to 1.09 of the tap chord at each corner's own temperature.
+up to 7.5% from one temperature end to the other. The least room between a
+lock point and its band's window end after both, at fixed band, is 5.99% at
+tt, -0.12% at ss and 5.68% at ff (section 5.4). The local slope at the lock
+points lies within 0.95 to 1.14 of the tap chord at each corner's own
+temperature, the 1.14 at ss in band 0 at 0.485 V (model bench, CI run of
+section 8).
 
 The fixed tail part's mirror gate is filtered at 160 kHz (400 kΩ and 2.5 pF
 to vdd, near 200 kHz as extracted), so that the bias block's noise no longer
@@ -736,22 +747,22 @@ rows hold the trimmed points only. The drifted figures outside 2.0 to
      - tt
      - ss
      - ff
-   * - trimmed
-     - 2.52 to 3.07 MHz, 61.99°
-     - 2.61 to 3.40 MHz, 57.41°
-     - 2.55 to 3.13 MHz, 62.79°
+   * - trimmed (134 points)
+     - 2.52 to 3.17 MHz, 61.16°
+     - 2.57 to 3.40 MHz, 57.34°
+     - 2.52 to 3.07 MHz, 63.06°
    * - temperature drift
-     - 2.14 to 3.65 MHz, 58.73°
-     - 1.87 to 4.46 MHz, 49.14°
-     - 1.96 to 4.29 MHz, 57.04°
+     - 2.14 to 3.65 MHz, 58.70°
+     - 1.91 to 4.46 MHz, 49.10°
+     - 1.85 to 4.13 MHz, 57.98°
    * - supply drift
-     - 2.42 to 3.26 MHz, 60.79°
-     - 2.96 to 3.47 MHz, 56.50°
-     - 2.36 to 2.77 MHz, 64.28°
+     - 2.42 to 3.26 MHz, 60.77°
+     - 2.96 to 3.47 MHz, 56.47°
+     - 2.25 to 2.72 MHz, 64.50°
    * - combined drift
-     - 1.89 to 4.14 MHz, 54.84°
-     - 1.67 to 5.25 MHz, 42.15°
-     - 1.73 to 4.65 MHz, 54.79°
+     - 1.89 to 4.14 MHz, 54.80°
+     - 1.63 to 5.25 MHz, 42.10°
+     - 1.65 to 4.65 MHz, 54.76°
 
 The model bench also prints the room from each lock point of N = 10 to 20
 to the window's ends, at the corner and after the ring has moved to both
@@ -762,9 +773,16 @@ on b7b5299). At ss,
 N = 16 is kept in band 1 at 0.505 V. At 1.71 V the bottom and top taps sit
 20 and 60 mV below the window's ends, which credits the faster band, and the
 warming allowance adds to it (design review X4). Moved to -40 °C and 1.89 V
-from that calibration, the combined case needs vctrl below the window and
-its output lies 0.12% off the target, though lock holds. Lock held in every
-drift case at tt, ss and ff.
+from that calibration, the combined case settles at 0.399 V, 1 mV below the
+window, where the pump's up and down currents still agree within 0.03%, and
+its ring phase slips by 0.015 cycles over the 40 µs hold. It is the only
+moved lock point outside the window at tt, ss and ff. Judged on the ring
+phase, no hold slipped and no lock fell in any case (lock_drops 0).
+
+With the table read below 0.40 V, the band search sees the ring at the bottom
+tap (0.38 V at 1.71 V) as it runs, not at the clamped window end, so at ss
+N = 10 is now kept in band 3 at 0.486 V (band 4 at 0.926 V before), with
+1.5% of least room after drift.
 
 5.5 Phase noise and jitter
 --------------------------
@@ -1319,9 +1337,15 @@ the whole allowance from -40 °C and with none from 125 °C. At half weight the
 choice errs by at most half the allowance anywhere in the range. At full
 weight it moved N = 20 at tt into band 1 at 0.49 V (failure 12.2).
 
-The pump code is round(640/Δcount), computed by comparing Δcount·(2k − 1)
-with 1280 for each code k, and saturates at 8 and 15. The gain error is raised
-when Δcount is zero or negative or the unsaturated code lies outside 8 to 15.
+The pump code is round(630/Δcount), computed by comparing Δcount·(2k − 1)
+with 1260 for each code k, and saturates at 7 and 15. The gain error is raised
+when Δcount is zero or negative or the unsaturated code lies outside 7 to 15,
+so the trim covers Δcount 41 to 96, and adjacent codes differ by at most
+14%. At ss, -40 °C the drawn ring reads up to 86 (N = 11 in band 3), which
+code 8 to 15 with Q = 640 left parked with the gain error (failure 14.4). In
+the CI run of section 8 the model's calibrations at every corner, both
+temperature ends and both supply ends use codes 7 to 14, and code 7 only at
+ss, calibrated at -40 °C.
 The band error is raised only when the line through the two counts puts the
 lock point outside the control window. With the taps at 11/36 and 21/36 of
 VDD a straight line would put the window at −0.3 to 1.3 tap spans from the low
@@ -1429,7 +1453,7 @@ by writing 1 to them.
      - when a new calibration starts
    * - 3
      - gain error
-     - when Δcount is not positive or the code lies outside 8 to 15
+     - when Δcount is not positive or the code lies outside 7 to 15
      - when a new calibration starts
    * - 4
      - reference lost
@@ -1617,19 +1641,19 @@ bars on commit a32a600, where it ended SIGNOFF PASS with its layout fault
 caught.
 
 The figures of sections 5.1, 5.2, 5.3, 5.4, 5.5, 7.1 and 9 come from one run
-of ``.ci/run`` on a clean clone of commit ed2d5c4 with an empty HOME, on 8
+of ``.ci/run`` on a clean clone of commit e61f56d with an empty HOME, on 8
 cores, timed with ``/usr/bin/time``. ``signoff run signoff/scuclk_ring.toml``
 ended SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner
 ends) and fault checks passed, and ``signoff run signoff/scuclk.toml`` ended
 SIGNOFF PASS too: every row met at every corner, the project rows
 park_settle, start_gate and start_window included, and each of the four
-planted faults that CI runs failed its row. All 160 CTest cases passed. The
-run took 1067 s (18 minutes) wall and 5233 s (1.45 CPU-hours) of user time,
-inside the 30 minutes and 1.5 CPU-hours that CI is held to. The runs of
-e13e772 and 426013f before it gave the same figures but for the loop bench's,
-which moved by up to 0.3 ps with its held runs' length (failure 13.8). The
-phase noise and lock transient plots and the release run come from the run of
-426013f.
+planted faults that CI runs failed its row. All 175 CTest cases passed. The
+run took 1047 s (17 minutes) wall and 5257 s (1.46 CPU-hours) of user time,
+inside the 30 minutes and 1.5 CPU-hours that CI is held to, with 143 s to
+spare. The same way on the merged code before the last cuts (commit 6141629)
+took 5627 s, over the budget (failure 14.5). The phase noise and lock
+transient plots come from the run of 426013f, and the release run below
+from e61f56d.
 
 Earlier runs of the same way on the same machine are listed below, all with
 exit 0 and each bench's longest run under a third of its time-out. Up to
@@ -1640,7 +1664,9 @@ the first four took more than 1.5 CPU-hours because the machine ran slower
 the closed loop solve with KLU and the decks that kept every node keep only
 those their checks read (``doc/failures.rst`` 11.10), which gave the same
 figures to the last printed digit but one. The runs of e13e772, 426013f and
-ed2d5c4 hold the quiet ring and its start-up path.
+ed2d5c4 hold the quiet ring and its start-up path, and those of 6141629 and
+e61f56d the model's tables past the window and the loop bench at the
+controller's band.
 
 .. list-table::
    :header-rows: 1
@@ -1691,6 +1717,16 @@ ed2d5c4 hold the quiet ring and its start-up path.
      - 1067 s
      - 5233 s
      - 1.45
+   * - 6141629
+     - 4
+     - 1141 s
+     - 5627 s
+     - 1.56
+   * - e61f56d
+     - 4
+     - 1047 s
+     - 5257 s
+     - 1.46
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
@@ -1701,7 +1737,7 @@ cannot print theirs, so pump, park, ring and start were run alone with
 ``signoff sim`` on the commits named, timed with ``/usr/bin/time``; the pump,
 park and ring runs came before the change of solver, and the pump bench has
 gained the ten devices of the wider tap select since. The longest run is the
-span from a run folder's creation to its last file in the CI run of ed2d5c4,
+span from a run folder's creation to its last file in the CI run of e61f56d,
 against the bench's time-out.
 
 .. list-table::
@@ -1715,18 +1751,18 @@ against the bench's time-out.
      - Time-out
    * - model
      - 3
-     - 1343 s (CI)
-     - 222 s (ff)
+     - 1556 s (CI)
+     - 256 s (ff)
      - 1200 s
    * - loop
      - 3
-     - 1252 s (CI)
-     - 320 s (ff)
+     - 1198 s (CI)
+     - 303 s (tt)
      - 2400 s
    * - divider
      - 6
-     - 766 s (CI)
-     - 120 s (ss, -40 °C)
+     - 735 s (CI)
+     - 105 s (ss, -40 °C)
      - 900 s
    * - pump
      - 30 samples
@@ -1736,37 +1772,37 @@ against the bench's time-out.
    * - ring (drawn ring's configuration)
      - 6
      - 307 s (alone, 8c9525a)
-     - 35 s (tt, 125 °C)
+     - 33 s (tt, 125 °C)
      - 600 s
    * - flow
      - 1
-     - 319 s (CI of 55cef72)
-     - 225 s
+     - 303 s (CI)
+     - 216 s
      - 1800 s
    * - osc
      - 6
-     - 254 s (CI)
-     - 35 s (ff, -40 °C)
+     - 250 s (CI)
+     - 31 s (ff, -40 °C)
      - 1200 s
    * - postdiv
      - 3
-     - 146 s (CI)
+     - 147 s (CI)
      - 53 s (ff)
      - 900 s
    * - logic
      - 1
-     - 19 s (CI of 55cef72)
+     - 21 s (CI)
      - 21 s
      - 600 s
    * - park
      - 3
      - 33 s (alone, bd86b0d)
-     - 7 s (ff)
+     - 8 s (ss)
      - 300 s
    * - start
      - 6
      - 273 s (alone, e8c078f)
-     - 79 s (ff, -40 °C)
+     - 62 s (ff, -40 °C)
      - 600 s
 
 The rest of the run's time went into the build, the planted faults (the park

@@ -691,7 +691,8 @@ and buffers.
        against cp_out, every hold judged on the ring phase against N
        reference cycles (0.5 ring cycles or 10 ppm while the lock bit is
        set counts as a fall, printed by name), and 40 µs holds after every
-       drift. The case now settles at 0.399 V and holds (failure 14.1).
+       drift. The case now settles at 0.399 V and holds, and no hold
+       slips at tt, ss or ff (failure 14.1, CI run of e61f56d).
      - Row ``lock_hold`` of bench model at tt, ss and ff; CTests
        ``slow_slip_counts_a_fall``, ``locked_drift_counts_none`` and
        ``lock_below_window_reached`` with the hold judgement and pump shape
@@ -715,7 +716,8 @@ and buffers.
      - The bench chooses the band by the controller's rule on ring-alone
        runs, and presets the floating band plates with the ring's start
        push so that the held runs settle there (failure 12.9).
-     - Rows of bench loop at tt, ss and ff (band 2, 0 and 3); CTests
+     - Rows of bench loop at tt, ss and ff (band 2, 0 and 3, the model
+       controller's bands for N = 20 at each corner); CTests
        ``measure_bracketed_control_known`` and
        ``measure_bracketed_control_garbled``.
    * - a4
@@ -743,6 +745,8 @@ and buffers.
      - None. The stretch row is printed by bench model.
    * - Z4
      - CI had little processor time left for new figures.
-     - The pump against cp_out is one .dc shape at code 11 and the table
-       adds four points a band, about 140 CPU-seconds a corner.
-     - The CI run of datasheet section 8, timed with ``/usr/bin/time``.
+     - The pump against cp_out is one .dc shape at code 11, and the tables
+       add three points a band (0 and 0.2 V, 0.1 V under the supply). A
+       coarser window grid was tried and dropped (failure 14.5).
+     - The CI run of datasheet section 8, timed with ``/usr/bin/time``:
+       5257 s of user time against 5400 s.

@@ -1282,7 +1282,72 @@ guess is held flat above 1.2 V, which brought the bench to 529 s.
 Code 8 to 15 with Q = 640 covered a count difference of 42 to 85. At ss,
 -40 °C the drawn ring's lock points read up to 86 (N = 11 in band 3), so the
 trim raised the gain error and the loop stayed parked at the slow cold end of
-the specified range. Q = 630 with code 7 to 15 covers 41 to 96, so the first count difference
-that raises the error (40 or 97) lies 11% and 12% beyond the lock points'
-45 to 86, and every calibration at ss, -40 °C at both supply ends now locks
-(bench model at ss).
+the specified range. Q = 630 with code 7 to 15 covers 41 to 96, and every calibration at ss,
+-40 °C at both supply ends now locks, five of them at code 7 (bench model at
+ss, CI run of e61f56d).
+
+14.5 Processor time of the tables past the window
+-------------------------------------------------
+
+With thirteen points a band in both ring tables (0 and 0.2 V below the
+window, two points above it) and the pump's shape against cp_out, the model
+bench took 494 to 580 CPU-seconds a corner, and CI on a clean clone of
+6141629 took 5627 s of user time against the 5400 s of 1.5 CPU-hours. A grid
+of 0.2 V inside the window saved 74 s a corner but moved bandwidth_low at ss
+from 2.57 to 2.43 MHz (retarget N = 10, band 4 at 0.93 V), because a parabola
+through points 0.2 V apart misses the curve's bend there, so the window keeps
+its 0.1 V steps. The point between the window's top and the table's end was
+dropped (at most 1.5% off the straight line, at 1.4 V hot), and the loop
+bench's model ring was measured only within 0.2 V of its preset. The model
+bench at ss then gave the same rows and lock points (bench model, single run
+with ``signoff sim``, 505 CPU-seconds), and CI on e61f56d took 5257 s.
+
+14.6 Rows that moved
+--------------------
+
+The rows below moved between the CI runs of ed2d5c4 and e61f56d. The
+bandwidth and phase margin rows now also judge the 44 calibrations of the
+combined cases at each temperature end and supply end, and the model's band
+search reads the ring at the bottom tap below 0.40 V at 1.71 V instead of
+the clamped table end, which moved some lock points. The loop rows come from
+the controller's band instead of the band nearest 1 GHz, and the slow corner's
+slack from the new gain code's logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - ed2d5c4 (tt, ss, ff)
+     - e61f56d (tt, ss, ff)
+   * - bandwidth_low
+     - 2.52, 2.61, 2.55 MHz
+     - 2.52, 2.57, 2.52 MHz
+   * - bandwidth_high
+     - 3.07, 3.40, 3.12 MHz
+     - 3.17, 3.40, 3.07 MHz
+   * - phase_margin
+     - 61.97, 57.38, 62.77°
+     - 61.16, 57.34, 63.06°
+   * - lock
+     - 79.34, 77.59, 84.28 ps
+     - 78.95, 76.00, 76.15 ps
+   * - reference_spur
+     - -40.29, -43.72, -37.47 dBc
+     - -40.30, -43.54, -38.13 dBc
+   * - static_phase_error
+     - 10.00, 7.91, 26.80 ps
+     - 9.70, 7.10, 6.87 ps
+   * - model_agreement
+     - 11.85, 9.95, 12.15%
+     - 11.61, 8.21, 10.54%
+   * - power (tt)
+     - 5.90 mW
+     - 5.89 mW
+   * - slack_slow, slack_fast
+     - 0.203, 0.074 ns
+     - 0.184, 0.097 ns
+
+bandwidth_low at ss and ff, bandwidth_high at tt, phase_margin at tt and ss,
+the spur at ss and slack_slow lost up to 0.81° or 0.1 MHz of margin. Each
+still meets its row, and none moved because a circuit was changed.

@@ -44,6 +44,8 @@ rows = [
  ('static_phase_error_mismatch','≤ 120 ps','pump','spe_ps',max,2,'t','transistors, bench pump (worst of 30 samples)'),
  ('divider_range','≤ 0','divider','miscounts',max,0,'tsf','transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends)'),
  ('no_runt','≥ 0.8','postdiv','min_pulse_ratio',min,3,'tsf','transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv'),
+ ('logic_bench','≤ 0','logic','failures',max,0,'t','RTL, bench logic'),
+ ('logic_reset','≤ 0','logic','unknown_outputs',max,0,'t','RTL, bench logic'),
  ('park_settle','≤ 2 mV','park','park_settle_mv',max,3,'tsf','transistors, bench park'),
  ('start_gate','≤ 100 µV','start','gate_error_uv',max,3,'tsf','transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C)'),
  ('start_window','≤ 0.15 %','start','window_error_pct',max,4,'tsf','transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C)'),

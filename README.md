@@ -21,8 +21,8 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit ed2d5c4 described in the
-datasheet's section 8, which took 18 minutes and 5233 CPU-seconds (1.45
+The figures below come from the CI run of commit e61f56d described in the
+datasheet's section 8, which took 17 minutes and 5257 CPU-seconds (1.46
 CPU-hours) of user time on 8 cores, inside the 30 minutes and 1.5 CPU-hours
 that CI is held to. Both configurations ended `SIGNOFF PASS`: every row of
 the specification is met at tt, ss and ff, and the main configuration's
@@ -39,31 +39,33 @@ transistors takes over 30 minutes a corner under CI's load, so the bench
 `loop` runs the two runs that the specification allows in its place: a
 settling run (detector, pump, filter and bias on transistors, an XSPICE
 oscillator and dividers fitted at the corner, 1 GHz, N = 20, a 1 ns step on the
-reference), which gives lock, spur, static phase error and the comparison with
+reference, at the band and control voltage that the controller reaches), which gives lock, spur, static phase error and the comparison with
 the model, and ten reference cycles of the whole loop on transistors, which
 give the power and must count 20 ring cycles a reference cycle and correct
 with the right sign. Model figures come from the bench `model`, which measures
 every block at the corner on transistors and runs the event-driven loop model
-around the Verilated controller.
+around the Verilated controller. The model's ring and pump tables reach past
+the control window, and it judges lock by the loop: a case whose ring phase
+slips against the reference while the lock bit is set counts in lock_hold.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | tuning_low | ≤ 500 MHz | 300.3 | 210.5 | 454.1 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | tuning_high | ≥ 1000 MHz | 1549.8 | 1252.5 | 1975.9 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | band_overlap | ≥ 10 % | 44.45 | 43.58 | 45.68 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
-| bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.61 | 2.55 | model fitted to transistor block runs (extracted ring), bench model |
-| bandwidth_high | ≤ 4.0 MHz | 3.07 | 3.40 | 3.12 | model fitted to transistor block runs (extracted ring), bench model |
-| phase_margin | ≥ 55 deg | 61.97 | 57.38 | 62.77 | model fitted to transistor block runs (extracted ring), bench model |
+| bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.57 | 2.52 | model fitted to transistor block runs (extracted ring), bench model |
+| bandwidth_high | ≤ 4.0 MHz | 3.17 | 3.40 | 3.07 | model fitted to transistor block runs (extracted ring), bench model |
+| phase_margin | ≥ 55 deg | 61.16 | 57.34 | 63.06 | model fitted to transistor block runs (extracted ring), bench model |
 | jitter | ≤ 15 ps | 13.20 | 11.19 | 13.70 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
 | lock_time | ≤ 30 us | 24.04 | 24.04 | 26.60 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 0 | 0 | model, bench model |
 | ripple_jitter | ≤ 25 ps | 123.5 | 155.9 | 121.1 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 79.34 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
-| lock | ≤ 200 ps | 79.34 | 77.59 | 84.28 | settling run, bench loop |
-| reference_spur | ≤ -32 dBc | -40.29 | -43.72 | -37.47 | settling run, bench loop |
-| static_phase_error | ≤ 120 ps | 10.00 | 7.91 | 26.80 | settling run, bench loop |
-| power | ≤ 14 mW | 5.90 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
-| model_agreement | ≤ 20 % | 11.85 | 9.95 | 12.15 | settling run against model, bench loop |
+| lock_typical | ≤ 200 ps | 78.95 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 78.95 | 76.00 | 76.15 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.30 | -43.54 | -38.13 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 9.70 | 7.10 | 6.87 | settling run, bench loop |
+| power | ≤ 14 mW | 5.89 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
+| model_agreement | ≤ 20 % | 11.61 | 8.21 | 10.54 | settling run against model, bench loop |
 | static_phase_error_mismatch | ≤ 120 ps | 59.02 | — | — | transistors, bench pump (worst of 30 samples) |
 | divider_range | ≤ 0 | 0 | 0 | 0 | transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends) |
 | no_runt | ≥ 0.8 | 0.932 | 0.897 | 0.963 | transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv |
@@ -73,8 +75,8 @@ around the Verilated controller.
 | start_gate | ≤ 100 µV | 0.017 | 2.987 | 0.491 | transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C) |
 | start_window | ≤ 0.15 % | 0.0148 | 0.0188 | 0.0114 | transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C) |
 | route_violations | ≤ 0 | 0 | — | — | routed controller (OpenROAD flow, slow and fast Liberty), bench flow |
-| slack_slow | ≥ 0 ns | 0.203 | — | — | routed controller, ss_100C_1v60 with 5% derate, bench flow |
-| slack_fast | ≥ 0 ns | 0.074 | — | — | routed controller, ff_n40C_1v95 with 5% derate, bench flow |
+| slack_slow | ≥ 0 ns | 0.184 | — | — | routed controller, ss_100C_1v60 with 5% derate, bench flow |
+| slack_fast | ≥ 0 ns | 0.097 | — | — | routed controller, ff_n40C_1v95 with 5% derate, bench flow |
 
 The drawn ring's configuration `signoff/scuclk_ring.toml` passed DRC (KLayout
 and Magic), LVS (netgen) and extraction on the ring, bias and buffer, and its
