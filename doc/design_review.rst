@@ -750,3 +750,90 @@ and buffers.
        coarser window grid was tried and dropped (failure 14.5).
      - The CI run of datasheet section 8, timed with ``/usr/bin/time``:
        5257 s of user time against 5400 s.
+
+After the change was built, the changed plan was read once more by a fresh
+reviewer given only the specification and the plan, by reading and
+arithmetic. Its cases B1 to B9 are answered below, with figures from the CI
+run of datasheet section 8 (model bench, fitted to transistor block runs)
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 32 28
+
+   * - No.
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - The pump's unit current follows the running supply while the trim
+       cancelled the supply it ran at, so a trim at 1.89 V run at 1.71 V
+       takes fc down by 9.5%, below 2.0 MHz at the budget's low edge.
+     - Not changed. The supply drift cases keep 2.25 to 3.47 MHz over the
+       three corners. With temperature moved too, the combined cases reach
+       1.63 MHz at ss, which stands in ``signoff/pending``
+       (drift_bandwidth_combined). Raising fc by R1/Rref is left for a
+       circuit change.
+     - Model bench, bw_supply and bw_combined figures.
+   * - B2
+     - The ring tables and the pump shape come from the corner's supply, so
+       after a supply ramp the table's top lies up to 0.18 V off the running
+       supply.
+     - In part. The plant reads the up current at cp_out less the supply's
+       move, so the pump stops sourcing at the running supply's reach. The
+       ring's table stays at the corner's supply moved by pushing. No moved
+       lock point lies above 1.20 V at tt, ss or ff. Tables at both supply
+       ends would cost about 250 CPU-seconds a corner, which CI does not
+       have, and the case stands in ``signoff/pending``
+       (model_supply_tables).
+     - Model bench drift log.
+   * - B3
+     - A sliding 128-cycle detector cannot see a frequency error under
+       0.78%.
+     - No change needed. The controller accumulates the count error from
+       the rise of lock and clears at two (datasheet section 6), so 0.5%
+       clears lock in about 8 µs.
+     - Logic bench cases ``stuck_half_percent`` and ``lock_slip``; planted
+       fault ``logic_sliding_lock_window``.
+   * - B4
+     - A feedback cycle slipped during the 100 µs move leaves one count,
+       which the detector forgives, and the hold after the move does not
+       see it.
+     - The ring phase is judged over the move as well. An excursion of half
+       a feedback cycle (N/2 ring cycles) from N reference cycles while the
+       lock bit is set counts as a fall. The largest at ss is 0.13 ring
+       cycles (replay of the CI run's parameters).
+     - CTest ``ramp_excursion_known_answer``; row ``lock_hold``.
+   * - B5
+     - Windows sampled at reference edges can leave Δcount two counts off,
+       which exceeds the rounding budget.
+     - No change. The model runs the Verilated controller with its own
+       counter, so the bandwidth rows include the real quantisation at 134
+       lock points a corner and meet 2.0 to 4.0 MHz.
+     - Rows ``bandwidth_low`` and ``bandwidth_high``.
+   * - B6
+     - The fast end keeps 9.8% to the last code-15 count (45 against 41).
+     - No change. The spare is taken to the first count that raises the
+       error (40), 11% below 45. No lock point of the CI run uses code 15.
+     - Logic cases ``gain_range_fast_end`` and ``gain_beyond_fast_end``.
+   * - B7
+     - round(630/Δcount) has ties at 60 and 84.
+     - No change needed. The logic rounds half up (Δcount·(2k − 1) ≤ 1260
+       for code k), checked against floor(630/Δcount + 1/2) for every pair
+       of counts.
+     - ``tests/logic/gain_code_tb.sv``.
+   * - B8
+     - Between 0.38 and 0.40 V the local slope is a parabola through 0.2,
+       0.4 and 0.5 V, across the V-to-I's turn-on.
+     - No change. Every trimmed lock point of the CI run lies at 0.486 V or
+       above. The one moved point at 0.399 V is a drift figure, listed in
+       ``signoff/pending``.
+     - Model bench lock tables.
+   * - B9
+     - The loop bench chooses on exact tap frequencies, while the
+       controller's counts carry one count of error, so a near tie could go
+       either way.
+     - No change. At N = 20 the half-weighted rooms differ by 9.8, 4.0 and
+       2.7 counts at ss, tt and ff, and the bench's band is the model
+       controller's at every corner.
+     - Loop bench log (counts and rooms); datasheet section 5.2.

@@ -82,6 +82,15 @@ std::string HoldJudgement::describe() const
     return text;
 }
 
+double largest_excursion(const std::vector<PhaseSample>& samples, int ndiv)
+{
+    judge_hold(samples, ndiv);
+    double largest = 0;
+    for (std::size_t k = 0; k < samples.size(); ++k)
+        largest = std::max(largest, std::fabs(samples[k].ring - samples.front().ring - double(ndiv) * double(k)));
+    return largest;
+}
+
 HoldJudgement judge_hold(const std::vector<PhaseSample>& samples, int ndiv)
 {
     if (ndiv < 1)
@@ -731,17 +740,29 @@ void lock_and_move(LoopRunner& runner, int ndiv, double& start, const std::strin
         cases.results.lock_points.push_back(hold_and_record(runner, ndiv, 1, 0, origin + ", trimmed", cases));
     double v_start = runner.plant.filter().vctrl;
     start = runner.time();
+    runner.record_phase();
     runner.run_for(drift_time);
+    double excursion = largest_excursion(runner.take_phase(), ndiv);
     BootRecord record =
         hold_and_record(runner, ndiv, 1, 0, trimmed ? origin + ", moved" : origin, cases, moved_hold);
     points.push_back(record);
+
+    // A feedback cycle slipped during the move leaves one count, which the
+    // detector forgives, so the ramp is judged on the ring phase too.
+    if (runner.lock() && excursion >= 0.5 * ndiv) {
+        cases.fall(origin + ": lock set, the ring phase left N reference cycles by " + number(excursion, 2) +
+                   " ring cycles during the move");
+        points.back().held = false;
+    }
     int drops = runner.drops();
     cases.results.lock_drops += drops;
     if (cases.log)
         std::fprintf(cases.log,
-                     "%-56s band %d  code %2d  vctrl %.3f -> %.3f V  up %.2f  down %.2f uA  drops %d  slip %.3f\n",
+                     "%-56s band %d  code %2d  vctrl %.3f -> %.3f V  up %.2f  down %.2f uA  drops %d  slip %.3f"
+                     "  ramp %.3f\n",
                      origin.c_str(), record.band, record.code, v_start, record.vctrl,
-                     runner.plant.up_current() * 1e6, runner.plant.down_current() * 1e6, drops, record.judged.slip);
+                     runner.plant.up_current() * 1e6, runner.plant.down_current() * 1e6, drops, record.judged.slip,
+                     excursion);
 }
 
 // Calibrated at one temperature end, the ring is moved to the other over

@@ -89,6 +89,12 @@ constexpr double rate_limit = 1e-5;    // share, over a hold's last half
 // with fewer than eight samples, samples out of time order or N below one.
 HoldJudgement judge_hold(const std::vector<PhaseSample>& samples, int ndiv);
 
+// Largest distance of the ring phase from N times the reference phase, from
+// the first sample on, in ring cycles. A slipped feedback cycle moves it by
+// N, a loop that tracks a drift by a small fraction of a cycle. Samples as
+// for judge_hold, which throws alike.
+double largest_excursion(const std::vector<PhaseSample>& samples, int ndiv);
+
 // ============================================================================
 // Lock records
 // ============================================================================

@@ -675,6 +675,24 @@ const std::map<std::string, std::function<void()>> cases = {
         expect(!drifting(6e-6).growing && !drifting(-6e-6).growing, "6 ppm either way is in lock");
         expect(drifting(1.5e-5).growing && drifting(-1.5e-5).growing, "15 ppm either way is growing");
     }},
+    {"ramp_excursion_known_answer", [] {
+        // N = 20: a tracking error of 0.03 ring cycles, then one slipped
+        // feedback cycle either way in the middle of the ramp
+        auto tracking = [](int k) { return 20.0 * k + 0.03 * std::sin(k / 30.0); };
+        expect_near(largest_excursion(phase_trace(250, tracking), 20), 0.03, 1e-4, "tracking");
+        for (double sign : {1.0, -1.0}) {
+            auto slipped = [sign](int k) { return 20.0 * k + (k >= 120 ? sign * 20.0 : 0.0) + 0.01 * k / 250.0; };
+            double expected = sign > 0 ? 20.0 + 0.01 * 249 / 250.0 : 20.0 - 0.01 * 120 / 250.0;
+            expect_near(largest_excursion(phase_trace(250, slipped), 20), expected, 1e-9, "one slipped cycle");
+        }
+        auto half = [](int k) { return 20.0 * k + (k >= 60 && k < 80 ? 9.0 : 0.0); };
+        expect_near(largest_excursion(phase_trace(250, half), 20), 9.0, 1e-9, "an excursion that returns");
+        auto even = [](int k) { return 16.0 * k; };
+        expect_throws<std::runtime_error>([&] { largest_excursion(phase_trace(7, even), 16); }, "seven rises");
+        auto nan = phase_trace(100, even);
+        nan[30].ring = NAN;
+        expect_throws<std::runtime_error>([&] { largest_excursion(nan, 16); }, "a phase that is not a number");
+    }},
     {"hold_judgement_garbled", [] {
         auto even = [](int k) { return 16.0 * k; };
         expect_throws<std::runtime_error>([&] { judge_hold(phase_trace(7, even), 16); }, "seven rises");
