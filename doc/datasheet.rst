@@ -1177,27 +1177,27 @@ At ssl the settled sweep of every band (``make osc`` at that corner) gives a
 local slope of 1.19 of the tap chord at the low tap and 0.79 at the high tap
 in band 0 (0.54 on the first ring), and 1.005 to 1.009 at the middle tap
 (transistors, single run). The model bench at ssl, one single run outside CI
-on the same circuits (model fitted to transistor block runs at ssl, extracted
-ring), gives bandwidths of 1.50 to 3.23 MHz over
-its 90 trimmed lock points, against the 2.0 MHz of bandwidth_low, with the
-least at a lock point drifted from the other temperature end (N = 19, band 3,
-1.05 V), a phase margin of at least 60.8°, and 2 lock falls in its drift
-cases. At the lock points from reset the bandwidth is 2.18 to 3.23 MHz and
-the local slope 0.90 to 1.12 of the chord. These two misses belong to the
-band drift of section 5.3 and are listed in ``signoff/pending``
-(``crossing_runs``).
+on e61f56d's sources (``BENCHES=model scripts/crossings.sh``, model fitted to
+transistor block runs at ssl, extracted ring), held lock in every case with
+no slipped hold (lock_drops 0), and gives bandwidths of 2.51 to 4.21 MHz and
+a phase margin of at least 55.1° over its 134 trimmed lock points. The
+4.21 MHz, above the 4.0 MHz of bandwidth_high, is the combined case N = 19
+calibrated at -40 °C and 1.89 V (band 2, code 11, 0.513 V), where the local
+slope lies well above the tap chord, and the lock points from reset give
+2.51 to 3.13 MHz. After the moves it gives 1.62 to 5.48 MHz, and the least
+room after drift is 2.69%. These misses belong to the ring's curvature
+(``ring_kvco_linearity``) and the band drift, and are listed in
+``signoff/pending`` (``crossing_runs``).
 
 The transistor loop (bench ``loop``) ran once at each of the two crossings of
-supply with temperature, ssc and ffh, outside CI (``make loop-crossings``,
-extracted ring with its filter, bias and buffers, single runs through
-``scripts/run_bench.sh``, transistors). Both locked, and every figure met the
-row of the signed-off corners, as listed below. Lock, static phase error,
-spur and model agreement come from the settling run, and the counts and power
-from the ten cycles on transistors. The runs are of the sources of the CI run
-of section 8 with its held runs at 62 ns, and at ffh with the detector started
-idle in the reset-pulse run too. Earlier, with 44 ns held runs, the bench
-stopped at both crossings (failure 13.8), and at ffh the reset-pulse run's
-operating point left dn high.
+supply with temperature, ssc and ffh, outside CI (``make loop-crossings`` on
+e61f56d's sources, extracted ring with its filter, bias and buffers, single
+runs through ``scripts/run_bench.sh``, transistors), each at the band that the
+controller's rule chooses there. Both locked, and every figure met the row of
+the signed-off corners, as listed below. Lock, static phase error, spur and
+model agreement come from the settling run, and the counts and power from
+the ten cycles on transistors. The runs before, at the band nearest 1 GHz
+(band 1 at 0.820 V at ssc), gave 78.9 ps of lock error at ssc.
 
 .. list-table::
    :header-rows: 1
@@ -1207,28 +1207,28 @@ operating point left dn high.
      - ssc
      - ffh
    * - preset band and vctrl
-     - 1, 0.820 V
-     - 3, 0.699 V
+     - 0, 0.558 V
+     - 3, 0.697 V
    * - lock error (200 ps)
-     - 78.9 ps
-     - 95.8 ps
+     - 62.8 ps
+     - 95.9 ps
    * - static phase error (120 ps)
-     - 13.0 ps
-     - 17.9 ps
+     - 10.0 ps
+     - 17.7 ps
    * - drift before the step (1 ps a cycle)
-     - -0.018 ps
-     - +0.102 ps
+     - +0.018 ps
+     - +0.097 ps
    * - reference spur (-32 dBc)
-     - -42.5 dBc
+     - -42.7 dBc
      - -38.2 dBc
    * - model agreement (20%)
-     - 6.7%
+     - 4.4%
      - 11.5%
    * - output cycles in each of ten reference cycles
      - 20
      - 20
    * - power (14 mW)
-     - 3.97 mW
+     - 3.60 mW
      - 6.85 mW
 
 6. Calibration and lock
