@@ -1630,15 +1630,15 @@ post-divider and pump-code faults rerun long benches at every corner, so they
 run only with the release bars (``signoff run --release``), and CI runs the
 other four.
 
-``signoff run signoff/scuclk.toml --release`` was run once on the clean clone
-of the CI run of 426013f, after that run, and ended SIGNOFF PASS in 1345 s
-wall and 5774 s of user time: its spec check passed all 26 rows, and all five
-of its planted faults were caught, the two release faults included. The pump
-code bus reversed read a bandwidth of 0.39 MHz at ss against the 2.0 MHz of
-bandwidth_low, and the post-divider's ungated select a narrowest pulse of 0.27
-at ff against 0.8. The drawn ring's configuration last ran with the release
-bars on commit a32a600, where it ended SIGNOFF PASS with its layout fault
-caught.
+``signoff run signoff/scuclk.toml --release`` was run once on a clean clone
+of e61f56d, beside other runs, and ended SIGNOFF PASS in 1492 s wall and
+6509 s of user time: its spec check passed every row, and all five of its
+planted faults were caught, the two release faults included. The pump code
+bus reversed read a bandwidth of 0.39 MHz at ss against the 2.0 MHz of
+bandwidth_low, and the post-divider's ungated select a narrowest pulse of
+0.27 at ff against 0.8. The drawn ring's configuration last ran with the
+release bars on commit a32a600, where it ended SIGNOFF PASS with its layout
+fault caught.
 
 The figures of sections 5.1, 5.2, 5.3, 5.4, 5.5, 7.1 and 9 come from one run
 of ``.ci/run`` on a clean clone of commit e61f56d with an empty HOME, on 8
@@ -1652,8 +1652,7 @@ run took 1047 s (17 minutes) wall and 5257 s (1.46 CPU-hours) of user time,
 inside the 30 minutes and 1.5 CPU-hours that CI is held to, with 143 s to
 spare. The same way on the merged code before the last cuts (commit 6141629)
 took 5627 s, over the budget (failure 14.5). The phase noise and lock
-transient plots come from the run of 426013f, and the release run below
-from e61f56d.
+transient plots come from the run of 426013f.
 
 Earlier runs of the same way on the same machine are listed below, all with
 exit 0 and each bench's longest run under a third of its time-out. Up to

@@ -86,7 +86,7 @@ ff in the same CI run.
 
 Cases still open stand, with their reasons and best figures, in
 `signoff/pending`, which CI prints. With the release bars (`signoff run
-signoff/scuclk.toml --release`, run once on the clean clone of 426013f,
+signoff/scuclk.toml --release`, run once on a clean clone of e61f56d,
 datasheet section 8) the main configuration ended `SIGNOFF PASS`, with all
 five of its planted faults caught.
 
