@@ -1651,7 +1651,14 @@ planted faults that CI runs failed its row. All 175 CTest cases passed. The
 run took 1047 s (17 minutes) wall and 5257 s (1.46 CPU-hours) of user time,
 inside the 30 minutes and 1.5 CPU-hours that CI is held to, with 143 s to
 spare. The same way on the merged code before the last cuts (commit 6141629)
-took 5627 s, over the budget (failure 14.5). The phase noise and lock
+took 5627 s, over the budget (failure 14.5). The last run the same way, on
+commit ca20ef5, which adds the judgement of the ring phase over each drift
+case's move (design review B4), gave the same row figures in 1043 s wall and
+5329 s of user time, 71 s inside the budget. Its largest excursion over a
+move was 0.13 ring cycles (ss), and every bench's longest run stayed under a
+third of its time-out (model 276 of 1200 s, loop 377 of 2400 s, divider 96
+of 900 s). The margin is thin, and the machine's speed moves by up to a
+third from run to run. The phase noise and lock
 transient plots come from the run of 426013f.
 
 Earlier runs of the same way on the same machine are listed below, all with
@@ -1726,6 +1733,11 @@ controller's band.
      - 1047 s
      - 5257 s
      - 1.46
+   * - ca20ef5
+     - 4
+     - 1043 s
+     - 5329 s
+     - 1.48
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor

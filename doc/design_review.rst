@@ -749,7 +749,7 @@ and buffers.
        add three points a band (0 and 0.2 V, 0.1 V under the supply). A
        coarser window grid was tried and dropped (failure 14.5).
      - The CI run of datasheet section 8, timed with ``/usr/bin/time``:
-       5257 s of user time against 5400 s.
+       5257 s of user time against 5400 s, and 5329 s on ca20ef5.
 
 After the change was built, the changed plan was read once more by a fresh
 reviewer given only the specification and the plan, by reading and
