@@ -680,9 +680,10 @@ integrated from the band tables with pushing. The cases take about 5 s.
 The tables reach past the control window, so that a lock point drifted
 beyond a window end is simulated and not clamped. Each band is measured at
 0 V, where the fixed tail part alone runs the ring (the native V-to-I carries
-1.6 to 12.7 µA there against the fixed part's 80 µA at ss), at 0.2 V, across
-the window in steps of 0.1 V, and at two points above it up to 0.1 V under
-the supply, where the pump's up current has fallen to half. The pump's up and
+1.6 to 12.7 µA there against the fixed part's 80 µA at ss, cold and hot, in
+a single .dc run of the extracted ring, transistors), at 0.2 V, across the
+window in steps of 0.1 V, and at 0.1 V under the supply, where the pump's up
+current has fallen to half (model bench's pump shape at ss and ff). The pump's up and
 down currents against cp_out are one .dc shape at code 11, which scales every
 code's current at the mid tap, so the loop sees the real mismatch and the
 real end of the pump's range. Rows and tables that judge the window (range,
