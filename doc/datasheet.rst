@@ -1658,8 +1658,10 @@ case's move (design review B4), gave the same row figures in 1043 s wall and
 5329 s of user time, 71 s inside the budget. Its largest excursion over a
 move was 0.13 ring cycles (ss), and every bench's longest run stayed under a
 third of its time-out (model 276 of 1200 s, loop 377 of 2400 s, divider 96
-of 900 s). The margin is thin, and the machine's speed moves by up to a
-third from run to run. The phase noise and lock
+of 900 s). A last run on 256235d, which changes only the datasheet, with a
+copy of shared/ beside the clone, gave the same row figures in 1005 s wall
+and 5000 s of user time (model 234 s, loop 284 s longest). The margin is
+thin, and the machine's speed moves by up to a third from run to run. The phase noise and lock
 transient plots come from the run of 426013f.
 
 Earlier runs of the same way on the same machine are listed below, all with
@@ -1739,6 +1741,11 @@ controller's band.
      - 1043 s
      - 5329 s
      - 1.48
+   * - 256235d
+     - 4
+     - 1005 s
+     - 5000 s
+     - 1.39
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor

@@ -26,8 +26,9 @@ datasheet's section 8, which took 17 minutes and 5257 CPU-seconds (1.46
 CPU-hours) of user time on 8 cores, inside the 30 minutes and 1.5 CPU-hours
 that CI is held to. The same way on commit ca20ef5, which adds the ramp's
 phase judgement to the model's drift cases, gave the same figures in 17
-minutes and 5329 CPU-seconds (1.48 CPU-hours), so CI has less than 2% of
-its processor budget to spare. Both configurations ended `SIGNOFF PASS`: every row of
+minutes and 5329 CPU-seconds (1.48 CPU-hours), and a last run on 256235d
+in 1005 s and 5000 CPU-seconds, so CI has between 1% and 7% of its
+processor budget to spare. Both configurations ended `SIGNOFF PASS`: every row of
 the specification is met at tt, ss and ff, and the main configuration's
 pending list holds only cases still open. Every bench's longest run under
 that run's load stayed under a third of its time-out. The table is written by
