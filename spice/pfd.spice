@@ -80,6 +80,5 @@ XMPdelay1       reset_sharp   reset_ramp    vdd           vdd  sky130_fd_pr__pfe
 XMNdelay1       reset_sharp   reset_ramp    vss           vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ low trip point on the slow ramp
 XMPdelay2       resetb        reset_sharp   vdd           vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ drives both output latches
 XMNdelay2       resetb        reset_sharp   vss           vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ drives both output latches
-Cwresetb        resetb        vss           2f $ estimated wire load
 
 .ends pfd
