@@ -3,21 +3,23 @@
 # ------------------------------------------------------------------------------
 # NMOS stand in a row over the substrate tap, PMOS mirrored above under the
 # well tap, and the signal nets run on metal-2 tracks in the channel between
-# them, as in bias.py. The up half (ref receiver, capture and arming latch,
-# output latch) is drawn left of the centre line and the dn half is its mirror
-# image right of it: each dn device stands at the mirrored place of its up
-# device, its net takes the up net's track, and so every wire of one path has
-# its twin of the same length on the other. The reset path stands on the
-# centre line: the reset NAND's up and dn gates as a mirrored pair, delay1 and
-# delay2 between them, and the delay resistor under the substrate tap. resetb
-# leaves delay2 on the centre line and its track reaches both output latches
-# symmetrically.
+# them, as in bias.py. The devices turn their gate and drain to the channel
+# and their source to the tap rail, and stand flush with the channel.
+#
+# The up half (ref receiver, capture and arming latch, output latch) is drawn
+# left of the centre line and the dn half is its mirror image right of it:
+# each dn device stands at the mirrored place of its up device and its net
+# takes the up net's track, so every wire of one path has a twin of the same
+# shape on the other. The reset path stands on the centre line: the reset
+# NAND's up and dn gates as a mirrored pair, delay1 and delay2 between them,
+# the delay resistor under the substrate tap. resetb leaves delay2 on the
+# centre line, and its track reaches both output latches symmetrically.
 #
 # ref enters at the left edge and fb at the right edge on their tracks; up,
-# upb, dn and dnb climb on metal 3 to the top edge (the side over the well
-# tap), which faces the charge pump.
+# upb, dn and dnb climb on metal 3 to the top edge, past the well tap, which
+# faces the charge pump.
 #
-# Device nets and sizes come from spice/pfd.spice; this file chooses only the
+# Device nets and sizes come from spice/pfd.spice; this file chooses the
 # order and the finger count. Run with $PYTHON_EXE from the project root.
 
 import math
@@ -34,7 +36,7 @@ from devices import BAR, COLUMN, MET1, MET2, MET3, STUB, snap   # noqa: E402
 SCHEMATIC   = "spice/pfd.spice"
 TRACK       = 0.40     # met2 channel track
 TRACK_PITCH = 0.80
-RAIL_GAP    = 1.20     # tap rail centre from the row's base line
+RAIL_GAP    = 0.80     # tap rail centre from the row's outer diffusion edge
 M3_PITCH    = 0.64     # least centre distance of two met3 verticals (0.34 wide, 0.3 apart)
 
 # ============================================================================
@@ -89,6 +91,69 @@ def read_schematic(path):
     return devices
 
 
+# ============================================================================
+# Transistor with its gate on the drain side
+# ============================================================================
+# devices.transistor with the gate bar moved from under the diffusion to past
+# the drain bar, so that gate and drain both face the channel and only the
+# source, mostly a supply, faces the tap rail. Points as there: gate, source
+# and drain on met2 one COLUMN apart from local x = 0; "height" is the
+# channel-side edge of the gate pad.
+def facing_transistor(d, kind, finger, length, fingers):
+    key = ("facing", kind, finger, length, fingers)
+    if key in d.cells:
+        return d.cells[key]
+    spec = dev.KINDS[kind]
+    cell = d.layout.create_cell(f"f{kind}_w{finger:g}_l{length:g}_f{fingers}".replace(".", "p"))
+    sd, pitch = dev.SD, length + dev.SD
+    left = 2 * COLUMN + 0.6
+    right = left + sd + fingers * pitch
+    d.box(cell, dev.DIFF, left, 0, right, finger)
+    d.box(cell, spec["implant"], left - 0.125, -0.125, right + 0.125, finger + 0.125)
+
+    source_y = 0.04 + BAR / 2
+    drain_y = finger + 0.25 + BAR / 2
+    # gate bar 0.14 of met1 past the drain strips, which end at drain_y + 0.16
+    poly_bottom = snap(drain_y + 0.16 + 0.14 + 0.13 - 0.165)
+    poly_top = poly_bottom + 0.33
+    gate_y = (poly_bottom + poly_top) / 2
+    for i in range(fingers):
+        x = left + sd + i * pitch
+        d.box(cell, dev.POLY, x, -0.13, x + length, poly_top)
+    centre = snap((left + right) / 2)
+    bar_left, bar_right = min(left + sd, centre - 0.17), max(right - sd, centre + 0.17)
+    d.box(cell, dev.POLY, bar_left, poly_bottom, bar_right, poly_top)
+    dev.cut_row(d, cell, dev.LICON, bar_left, bar_right, gate_y, dev.CUT, dev.CUT_PITCH, 0.08)
+    d.box(cell, dev.NPC, bar_left - 0.1, poly_bottom - 0.02, bar_right + 0.1, poly_top + 0.02)
+    d.box(cell, dev.LI, bar_left, gate_y - 0.085, bar_right, gate_y + 0.085)
+    dev.cut_row(d, cell, dev.MCON, bar_left + 0.05, bar_right - 0.05, gate_y, dev.CUT, dev.MCON_PITCH, 0.0)
+    d.box(cell, MET1, 0.0, gate_y - 0.13, bar_right + 0.05, gate_y + 0.13)
+    dev.via1(d, cell, 0.0, gate_y)
+
+    sources, drains = [], []
+    for i in range(fingers + 1):
+        x = left + i * pitch + sd / 2
+        dev.diff_contact(d, cell, x, 0.0, finger)
+        if i % 2 == 0:
+            sources.append(x)
+            d.box(cell, MET1, x - dev.STRIP / 2, 0.0, x + dev.STRIP / 2, max(finger, source_y + 0.16))
+            d.box(cell, dev.VIA1, x - 0.075, source_y - 0.075, x + 0.075, source_y + 0.075)
+        else:
+            drains.append(x)
+            d.box(cell, MET1, x - dev.STRIP / 2, 0.0, x + dev.STRIP / 2, drain_y + 0.16)
+            d.box(cell, dev.VIA1, x - 0.075, drain_y - 0.075, x + 0.075, drain_y + 0.075)
+    d.box(cell, MET2, COLUMN - BAR / 2, source_y - BAR / 2, max(sources) + BAR / 2, source_y + BAR / 2)
+    d.box(cell, MET2, 2 * COLUMN - BAR / 2, drain_y - BAR / 2, max(drains) + BAR / 2, drain_y + BAR / 2)
+
+    if spec["lvt"]:
+        d.box(cell, dev.LVTN, left + sd - 0.18, -0.18, right - sd + 0.18, finger + 0.18)
+
+    info = dict(cell=cell, width=right + 0.6, height=gate_y + BAR / 2,
+                points={"g": (0.0, gate_y), "s": (COLUMN, source_y), "d": (2 * COLUMN, drain_y)})
+    d.cells[key] = info
+    return info
+
+
 def floor_grid(x, offset):
     """Largest column point (offset in columns) at or below x."""
     return snap((math.floor(x / COLUMN - offset + 1e-6) + offset) * COLUMN)
@@ -99,23 +164,24 @@ class Layout:
         self.d = dev.Drawing("pfd")
         self.top = self.d.top
         self.schematic = read_schematic(SCHEMATIC)
-        self.placed = []      # (name, info, trans, row)
 
     def box(self, pair, x1, y1, x2, y2):
         self.d.box(self.top, pair, x1, y1, x2, y2)
 
     def info(self, name, fingers):
         kind, _, _, _, w, l = self.schematic[name]
-        return dev.transistor(self.d, kind, snap(w / fingers), l, fingers)
+        return facing_transistor(self.d, kind, snap(w / fingers), l, fingers)
 
-    def place(self, name, fingers, x, y, row, mirror_x):
+    @staticmethod
+    def trans(x, y, row, mirror_x):
         """Cell origin at (x, y); the PMOS row is flipped in y, the dn half in x."""
-        info = self.info(name, fingers)
         code = {(False, False): db.DTrans.R0, (False, True): db.DTrans.M0,
                 (True, False): db.DTrans.M90, (True, True): db.DTrans.R180}[(mirror_x, row == "p")]
-        trans = db.DTrans(code, db.DVector(snap(x), snap(y)))
-        self.top.insert(db.DCellInstArray(info["cell"].cell_index(), trans))
-        self.placed.append((name, info, trans, row))
+        return db.DTrans(code, db.DVector(snap(x), snap(y)))
+
+    def place(self, name, fingers, x, y, row, mirror_x):
+        info = self.info(name, fingers)
+        self.top.insert(db.DCellInstArray(info["cell"].cell_index(), self.trans(x, y, row, mirror_x)))
 
 
 def main():
@@ -151,16 +217,19 @@ def main():
     # ------------------------------------------------------------------
     # terminals: supply sources drop to their rail, the rest go to tracks
     # ------------------------------------------------------------------
-    def terminals(row, base):
+    def base_of(row, info, edge):
+        """Cell origin y that puts the cell's channel-side edge on `edge`."""
+        return edge - info["height"] if row == "n" else edge + info["height"]
+
+    def terminals(row, edge):
         stubs, drops = [], []
         for name, fingers, x, mirror_x in columns[row]:
             info = L.info(name, fingers)
+            base = base_of(row, info, edge)
             _, drain, gate, source, _, _ = sch[name]
             if name in SWAPPED:
                 drain, source = source, drain
-            code = {(False, False): db.DTrans.R0, (False, True): db.DTrans.M0,
-                    (True, False): db.DTrans.M90, (True, True): db.DTrans.R180}[(mirror_x, row == "p")]
-            trans = db.DTrans(code, db.DVector(snap(x), snap(base)))
+            trans = L.trans(x, base, row, mirror_x)
             for key, net in (("g", gate), ("s", source), ("d", drain)):
                 p = trans * db.DPoint(*info["points"][key])
                 px = RESETB_STUB_X if net == "resetb" and key == "d" else p.x
@@ -170,9 +239,11 @@ def main():
                     stubs.append((net, px, p.y, row))
         return stubs, drops
 
-    stubs, drops = terminals("n", 0.0)
+    # rows flush with the channel: the NMOS row's channel edge is nmos_height,
+    # with the tallest device's origin on y = 0
+    stubs, drops = terminals("n", nmos_height)
     # the PMOS terminals' y follow the channel, known only after the tracks:
-    # take them at base 0 and shift them later
+    # take them from a channel edge at 0 and shift them later
     pstubs, pdrops = terminals("p", 0.0)
 
     resistor = dev.resistor(d, 0.35, 6.3)
@@ -200,7 +271,7 @@ def main():
         twin = to_dn(net)
         if twin != net:
             lo, hi = spans[net]
-            assert abs(spans[twin][0] + hi) < 1e-6 and abs(spans[twin][1] + lo) < 1e-6, (net, spans[net], spans[twin])
+            assert abs(spans[twin][0] + hi) < 1e-6 and abs(spans[twin][1] + lo) < 1e-6, net
             units.append([net, twin])
         else:
             units.append([net])
@@ -221,17 +292,18 @@ def main():
     channel_bottom = nmos_height + 0.8
     track_y = {net: channel_bottom + 0.4 + i * TRACK_PITCH for net, i in index.items()}
     channel_top = channel_bottom + 0.4 + len(tracks) * TRACK_PITCH
-    pmos_base = snap(channel_top + 0.6 + pmos_height)
+    pmos_edge = snap(channel_top + 0.6)
+    pmos_base = pmos_edge + pmos_height
     rail_y = {"vss": -RAIL_GAP, "vdd": pmos_base + RAIL_GAP}
-    stubs += [(net, x, pmos_base + y, row) for net, x, y, row in pstubs]
-    drops += [(net, x, pmos_base + y) for net, x, y in pdrops]
+    stubs += [(net, x, pmos_edge + y, row) for net, x, y, row in pstubs]
+    drops += [(net, x, pmos_edge + y) for net, x, y in pdrops]
 
     # ------------------------------------------------------------------
     # devices
     # ------------------------------------------------------------------
-    for row, base in (("n", 0.0), ("p", pmos_base)):
+    for row, edge in (("n", nmos_height), ("p", pmos_edge)):
         for name, fingers, x, mirror_x in columns[row]:
-            L.place(name, fingers, x, base, row, mirror_x)
+            L.place(name, fingers, x, base_of(row, L.info(name, fingers), edge), row, mirror_x)
     d.place(resistor, res_x, res_y, rotated=True)
 
     # ------------------------------------------------------------------
@@ -310,12 +382,9 @@ def main():
             lo, hi = spans[n]
             d.label(MET2, (lo + hi) / 2, track_y[n], n)
 
-    if os.environ.get("PFD_VERBOSE"):
-        for net in sorted(spans, key=lambda n: (index[n], spans[n][0])):
-            print(f"  track {index[net]}  {net:14s} {spans[net][0]:8.2f} {spans[net][1]:8.2f}")
-        print("  risers", risers)
     width, height = d.write(out)
-    print(f"pfd: {width:.2f} x {height:.2f} um, {len(L.placed)} devices, {len(stubs)} stubs, {len(tracks)} tracks")
+    count = len(columns["n"]) + len(columns["p"])
+    print(f"pfd: {width:.2f} x {height:.2f} um, {count} transistors, {len(stubs)} stubs, {len(tracks)} tracks")
 
 
 if __name__ == "__main__":
