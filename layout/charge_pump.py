@@ -1,0 +1,519 @@
+# ------------------------------------------------------------------------------
+# charge_pump.py -- layout of the current-steering charge pump, klayout.db
+# ------------------------------------------------------------------------------
+# As in bias.py: NMOS stand in one row over the substrate tap, PMOS mirrored
+# above under the well tap, and every signal net runs on a metal-2 track in
+# the channel between them, reached by metal-3 stubs. The rows are cut into
+# sections placed side by side, left to right:
+#
+#   steering logic | code select | tap select | reference | park buffer |
+#   source and sink arrays | replica, steering switches and park switches
+#
+# so that up, upb, dn and dnb enter at the left edge, next to the gates they
+# drive, and cp_out and c1_top leave at the right edge, next to the switches.
+#
+# Under the substrate tap lies a band of passives: the supply ladder and the
+# reference string as parallel strips with a dummy strip at each end of each
+# group, then XRbuf and the four MIM capacitors. Their terminals climb on
+# metal 2 to metal-3 lanes under the substrate rail, and the lanes reach their
+# channel tracks on metal-4 risers through slots, gaps of two columns left
+# in both rows.
+#
+# The up sources (pfet w=4 l=1) and down sinks (nfet w=2 l=1) are arrays of
+# single units at one pitch, common-centroid about the array's middle, with
+# a dummy unit at each end (gate, source and drain on the rail). The replica
+# amplifier's native pair is an ABBA quad of w=2.5 fingers between dummies.
+# The other m= devices are drawn with tall fingers.
+#
+# Device sizes come from spice/charge_pump.spice; the script checks that every
+# device is drawn once with the schematic's total width.
+
+import os
+import re
+import sys
+from collections import defaultdict
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices as dev   # noqa: E402
+
+from devices import (BAR, COLUMN, MET1, MET2, MET3, MET4, NWELL, STUB, snap)   # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SPICE = os.path.join(HERE, "..", "spice", "charge_pump.spice")
+
+TRACK       = 0.40     # met2 channel track
+TRACK_PITCH = 0.80
+RAIL_GAP    = 1.20     # tap rail centre from the row's base line
+LANE        = 0.40     # met3 lane under the substrate rail
+LANE_PITCH  = 1.00
+STRIP_PITCH = 2.80     # resistor strips, rpm boxes 0.88 apart
+CAP_GAP     = 3.00     # between MIM bottom plates
+CAPM_SPACE  = 1.34     # capm to unrelated met3
+VIA3_PITCH  = 2.0      # sparse via3 array in the MIM top plates
+
+
+# ============================================================================
+# Schematic
+# ============================================================================
+def read_schematic(path):
+    """{name: dict(kind, nets, w, l, m)} of the subcircuit's elements."""
+    devices = {}
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if not words or not words[0].upper().startswith("X"):
+                continue
+            model = next(i for i, w in enumerate(words) if w.startswith("sky130_fd_pr__"))
+            values = dict(w.split("=") for w in words[model + 1:] if "=" in w)
+            devices[words[0]] = dict(kind=words[model][len("sky130_fd_pr__"):], nets=words[1:model],
+                                     w=float(values["w"]), l=float(values["l"]), m=int(values.get("m", 1)))
+    return devices
+
+
+SCHEMATIC = read_schematic(SPICE)
+
+
+def mos(name, fingers=None, finger=None):
+    """A schematic device as drawn: by default m fingers of its width."""
+    s = SCHEMATIC[name]
+    drain, gate, source = s["nets"][:3]
+    if fingers is None:
+        fingers, finger = s["m"], s["w"]
+    return dict(name=name, kind=s["kind"], w=finger, l=s["l"], f=fingers, g=gate, s=source, d=drain)
+
+
+def unit(name):
+    """One unit of a matched array: one finger of the schematic's width."""
+    return mos(name, 1, SCHEMATIC[name]["w"])
+
+
+def dummy(kind, w, l, rail):
+    return dict(name="dummy", kind=kind, w=w, l=l, f=1, g=rail, s=rail, d=rail)
+
+
+def slot(kind, net):
+    """A gap of two columns in both rows for a metal-4 riser: 'lane' from a
+    lane to the net's track, 'rail' from the net's tap rail to its track,
+    'through' from a lane past the channel to the well tap rail."""
+    return dict(slot=kind, net=net)
+
+
+# ============================================================================
+# Sections, left to right: (NMOS row, PMOS row)
+# ============================================================================
+UP_ARRAY = ["XMup3", "XMup2", "XMup3", "XMrepup", "XMup1", "XMup3", "XMrtailsrc", "XMup2", "XMup3", "XMup0",
+            "XMrefdiode", "XMup3", "XMup2", "XMrtailsrc", "XMup3", "XMup1", "XMrepup", "XMup3", "XMup2", "XMup3"]
+DN_ARRAY = ["XMdn3", "XMdn2", "XMdn3", "XMrepdn", "XMdn1", "XMdn3", "XMdn2", "XMdn3", "XMdn0",
+            "XMr6", "XMdn3", "XMdn2", "XMdn3", "XMdn1", "XMrepdn", "XMdn3", "XMdn2", "XMdn3"]
+
+
+def code_bit(k):
+    return ([mos(f"XMicpinv{k}n"), mos(f"XMtgup{k}n"), mos(f"XMtgdn{k}n"), mos(f"XMoffdn{k}")],
+            [mos(f"XMicpinv{k}p"), mos(f"XMtgup{k}p"), mos(f"XMoffup{k}"), mos(f"XMtgdn{k}p")])
+
+
+SECTIONS = [
+    # steering logic: one NAND or NOR per switch gate
+    ([mos(n) for n in ("XMparkinvn", "XMuo3", "XMuo4", "XMud3", "XMud4", "XMdo3", "XMdo4", "XMdd3", "XMdd4")],
+     [mos(n) for n in ("XMparkinvp", "XMuo1", "XMuo2", "XMud1", "XMud2", "XMdo1", "XMdo2", "XMdd1", "XMdd2")]),
+    # code select, a bit at a time
+    code_bit(0), code_bit(1), code_bit(2), code_bit(3),
+    # ladder taps up from the passives band, then the tap select
+    slot("lane", "tap_bottom"), slot("lane", "tap_low"), slot("lane", "tap_mid"),
+    slot("lane", "tap_high"), slot("lane", "tap_top"), slot("through", "vdd"),
+    ([mos(n) for n in ("XMtapinv0n", "XMtapinv1n", "XMtapinv2n", "XMselhighn", "XMsellown", "XMseloutern",
+                       "XMselmidn", "XMseltopn", "XMselbotn", "XMselendn", "XMselinnern")],
+     [mos(n) for n in ("XMtapinv0p", "XMtapinv1p", "XMtapinv2p", "XMselhighp", "XMsellowp", "XMselouterp",
+                       "XMselmidp", "XMseltopp", "XMselbotp", "XMselendp", "XMselinnerp")]),
+    # unit reference
+    slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
+    ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
+     [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
+    # park buffer and its bias
+    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"),
+    ([mos("XMbufdiode"), mos("XModiode"), mos("XMbtail"), mos("XMbtailpk", 1, 6.0), mos("XMbtailsw"),
+      mos("XMb1"), mos("XMb2"), mos("XMbgaten"), mos("XMccrunn"),
+      mos("XMbsinken"), mos("XMbsink", 2, 4.0), mos("XMbboostsk", 4, 10.0)],
+     [mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"), mos("XMb3pk", 2, 6.0), mos("XMb3sw"),
+      mos("XMb4pk", 2, 6.0), mos("XMb4sw"), mos("XMbgatep"), mos("XMbgateoff"), mos("XMccrunp"),
+      mos("XMbout", 4, 8.0), mos("XMbboost", 16, 10.0)]),
+    slot("lane", "dummy"),
+    # matched arrays, common centroid, a dummy unit at each end
+    ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
+     [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
+    # replica: tail, native quad ABBA between dummies, loads side by side
+    slot("lane", "replica"),
+    ([mos("XMrtaild"), mos("XMrtail"), dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"),
+      mos("XMr1", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr1", 1, 2.5),
+      dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"), mos("XMrepdnsw")],
+     [mos("XMr3"), mos("XMr4"), mos("XMr5"), mos("XMrepupsw")]),
+    slot("rail", "vss"), slot("rail", "vdd"),
+    # steering switches: the up pair over the down pair, output then dummy
+    ([mos("XMswdo"), mos("XMswdd")], [mos("XMswuo", 2, 6.0), mos("XMswud", 2, 6.0)]),
+    # park switches and the buffer's input select
+    ([mos("XMpkon"), mos("XMpk1n"), mos("XMinrunn"), mos("XMinparkn")],
+     [mos("XMpkop"), mos("XMpk1p", 2, 8.0), mos("XMinrunp"), mos("XMinparkp")]),
+]
+
+# ports reaching the cell's edges on their tracks
+LEFT_PORTS = ["up", "upb", "dn", "dnb", "park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2",
+              "ib_cp", "ib_amp"]
+RIGHT_PORTS = ["cp_out", "c1_top"]
+PROBES = ["tap_bottom", "tap_low", "tap_mid", "tap_high", "tap_top"]
+
+# ============================================================================
+# Passives band
+# ============================================================================
+# Ladder: strip k (1..36) is XRlad k between nodes k-1 and k; node k joins
+# strips k and k+1 at their upper heads when k is odd, at their lower heads
+# when even. Reference: strip k is XRref k, node k joined above when even.
+LADDER_TAPS = {7: "fraction", 8: "tap_bottom", 11: "tap_low", 16: "tap_mid", 21: "tap_high", 24: "tap_top",
+               36: "vdd", 0: "vss"}
+# which strip's head carries a tap up (its other head holds no tap)
+LADDER_PIN_STRIP = {7: 7, 8: 9, 11: 11, 16: 17, 21: 21, 24: 25, 36: 36, 0: 1}
+REF_NODES = {0: "rref_top", 5: "vss"}
+CAPS = [("XCref", 20.0, "ref_gate", "vss"), ("XCrep", 22.0, "replica", "vss"),
+        ("XCdummy", 22.0, "dummy", "vss"), ("XCbufrun", 22.1, "buf_stage", "cc_run")]
+
+
+def column_after(x, offset):
+    count = int((x - offset * COLUMN) / COLUMN + 0.999999)
+    return snap(offset * COLUMN + count * COLUMN)
+
+
+def check_sizes():
+    """Each schematic MOS drawn with its total width; returns the count drawn."""
+    drawn = defaultdict(float)
+    count = 0
+    for section in SECTIONS:
+        if isinstance(section, dict):
+            continue
+        for row in section:
+            for item in row:
+                if item["name"] != "dummy":
+                    drawn[item["name"]] += item["w"] * item["f"]
+                count += item["f"]
+    for name, s in SCHEMATIC.items():
+        if s["kind"].startswith(("res", "cap")):
+            continue
+        want = s["w"] * s["m"]
+        if abs(drawn.get(name, 0.0) - want) > 1e-6:
+            raise SystemExit(f"charge_pump.py: {name} drawn {drawn.get(name, 0.0):g} um wide, schematic {want:g}")
+    extra = set(drawn) - set(SCHEMATIC)
+    if extra:
+        raise SystemExit(f"charge_pump.py: not in the schematic: {sorted(extra)}")
+    return count
+
+
+class Router:
+    """Left-edge packing of spans into tracks."""
+
+    def __init__(self):
+        self.spans = {}
+
+    def add(self, net, x):
+        lo, hi = self.spans.get(net, (x, x))
+        self.spans[net] = (min(lo, x), max(hi, x))
+
+    def pack(self, gap):
+        index, ends = {}, []
+        for net, (lo, hi) in sorted(self.spans.items(), key=lambda item: (item[1][0], item[0])):
+            for i, end in enumerate(ends):
+                if end + gap < lo:
+                    ends[i] = hi
+                    index[net] = i
+                    break
+            else:
+                index[net] = len(ends)
+                ends.append(hi)
+        return index, len(ends)
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/charge_pump.gds"
+    drawn_fingers = check_sizes()
+    d = dev.Drawing("charge_pump")
+    top = d.top
+
+    def box(pair, x1, y1, x2, y2):
+        d.box(top, pair, x1, y1, x2, y2)
+
+    def hwire(pair, x1, x2, y, width):
+        box(pair, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+    def vwire(pair, x, y1, y2, width):
+        box(pair, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+    def stack(x, y, lower, upper):
+        dev.stack(d, top, x, y, lower, upper)
+
+    # ------------------------------------------------------------------
+    # placement in x
+    # ------------------------------------------------------------------
+    nmos, pmos, slots = [], [], []
+    x = 0.0
+    for section in SECTIONS:
+        x0 = column_after(x, 0)
+        if isinstance(section, dict):
+            slots.append(dict(section, x=x0 + COLUMN))
+            x = x0 + 2 * COLUMN
+            continue
+        ends = []
+        for row, placed, offset in ((section[0], nmos, 0.0), (section[1], pmos, 0.5)):
+            cx = x0
+            for item in row:
+                info = dev.transistor(d, item["kind"], item["w"], item["l"], item["f"])
+                cx = column_after(cx, offset)
+                placed.append((item, info, cx))
+                cx += info["width"]
+            ends.append(cx)
+        x = max(ends)
+    left = -1.0
+    right = x + 1.0
+    nmos_height = max(info["height"] for _, info, _ in nmos)
+    pmos_height = max(info["height"] for _, info, _ in pmos)
+
+    # ------------------------------------------------------------------
+    # terminals: supply terminals drop to their rail, the rest get stubs
+    # ------------------------------------------------------------------
+    stubs, drops = [], []
+    for placed, rail, side in ((nmos, "vss", "n"), (pmos, "vdd", "p")):
+        for item, info, x in placed:
+            for key in "gsd":
+                net = item[key]
+                point = (x + info["points"][key][0], info["points"][key][1], side)
+                if net == rail:
+                    drops.append((net,) + point)
+                else:
+                    stubs.append((net,) + point)
+
+    channel = Router()
+    for net, x, _, _ in stubs:
+        channel.add(net, x)
+    for s in slots:
+        if s["slot"] != "through":
+            channel.add(s["net"], s["x"])
+    for net in LEFT_PORTS:
+        channel.add(net, left + 0.3)
+    for net in RIGHT_PORTS:
+        channel.add(net, right - 0.3)
+    tracks, count = channel.pack(1.0)
+    channel_bottom = nmos_height + 0.8
+    track_y = {net: channel_bottom + 0.4 + i * TRACK_PITCH for net, i in tracks.items()}
+    channel_top = channel_bottom + 0.4 + count * TRACK_PITCH
+    pmos_base = snap(channel_top + 0.6 + pmos_height)
+    base = {"n": 0.0, "p": pmos_base}
+    sign = {"n": 1.0, "p": -1.0}
+    rail_y = {"n": -RAIL_GAP, "p": pmos_base + RAIL_GAP}
+
+    # rows
+    for item, info, x in nmos:
+        d.place(info, x, 0.0)
+    for item, info, x in pmos:
+        d.place(info, x, pmos_base, mirrored=True)
+
+    # tracks and stubs
+    for net, (lo, hi) in channel.spans.items():
+        hwire(MET2, lo - 0.3, hi + 0.3, track_y[net], TRACK)
+    for net, x, y, side in stubs:
+        y = base[side] + sign[side] * y
+        ty = track_y[net]
+        dev.via2(d, top, x, y)
+        vwire(MET3, x, y - STUB / 2 * sign[side], ty + STUB / 2 * sign[side], STUB)
+        dev.via2(d, top, x, ty)
+    for net, x, y, side in drops:
+        y = base[side] + sign[side] * y
+        target = rail_y[side]
+        vwire(MET2, x, min(y, target) - BAR / 2, max(y, target) + BAR / 2, BAR)
+        dev.via1(d, top, x, target)
+
+    # ------------------------------------------------------------------
+    # passives band under the substrate rail
+    # ------------------------------------------------------------------
+    pins = []          # (net, x, y, layer): climb on met2 to the net's lane
+    ground = []        # (x, y, layer): climb on met2 to the substrate rail
+    band_x = left + 1.0
+
+    # strips: the ladder, then the reference string, dummies at the ends
+    lad = dev.resistor(d, 1.0, 29.0)
+    ref = dev.resistor(d, 1.0, 28.8)
+    groups = []
+    xs = band_x + 1.0
+    for cell, count_, name in ((lad, 36, "ladder"), (ref, 5, "ref")):
+        strips = [xs + i * STRIP_PITCH for i in range(count_ + 2)]
+        groups.append((cell, strips, name))
+        xs = strips[-1] + 2 * STRIP_PITCH
+    strips_right = xs
+
+    # caps after the strips
+    cap_x = strips_right
+    caps = []
+    for name, size, top_net, bottom_net in CAPS:
+        caps.append((name, size, top_net, bottom_net, cap_x))
+        cap_x += size + 0.4 + CAP_GAP
+    xrbuf = dev.resistor(d, 1.0, 1.0)
+    xrbuf_x = cap_x + 1.0
+    band_right = xrbuf_x + xrbuf["height"] + 1.0
+
+    # lanes: pins first, to know their spans
+    lane_pins = []     # (net, x)
+    for cell, strips, name in groups:
+        head_lo, head_hi = cell["points"]["a"][1], cell["points"]["b"][1]
+        if name == "ladder":
+            for node, net in LADDER_TAPS.items():
+                k = LADDER_PIN_STRIP[node]
+                upper = (node % 2 == 1)
+                lane_pins.append((net, strips[k], "hi" if upper else "lo"))
+        else:
+            for node, net in REF_NODES.items():
+                k = node + 1 if node == 0 else node
+                upper = (node % 2 == 0)
+                lane_pins.append((net, strips[k], "hi" if upper else "lo"))
+    lanes = Router()
+    for net, x, _ in lane_pins:
+        if net != "vss":
+            lanes.add(net, x)
+    cap_pins = []
+    for name, size, top_net, bottom_net, cx in caps:
+        top_pin = cx + 0.4 + size * 0.6
+        bottom_pin = cx + 0.6
+        cap_pins.append((name, top_net, top_pin, bottom_net, bottom_pin))
+        lanes.add(top_net, top_pin)
+        if bottom_net != "vss":
+            lanes.add(bottom_net, bottom_pin)
+    head_a = xrbuf["points"]["a"][1]
+    head_b = xrbuf["points"]["b"][1]
+    # XRbuf lies along x, rotated: head a at x - head_a, head b at x - head_b
+    xrbuf_place_x = xrbuf_x + head_b
+    buf_pins = [("buf_zero", xrbuf_place_x - head_a), ("dummy", xrbuf_place_x - head_b)]
+    for net, px in buf_pins:
+        lanes.add(net, px)
+    for s in slots:
+        if s["slot"] in ("lane", "through"):
+            lanes.add(s["net"] if s["slot"] == "lane" else "vdd", s["x"])
+    lane_index, lane_count = lanes.pack(1.0)
+    lane_y = {net: -RAIL_GAP - 1.4 - i * LANE_PITCH for net, i in lane_index.items()}
+    band_top = -RAIL_GAP - 1.4 - lane_count * LANE_PITCH - 0.4
+
+    # strips placed with their upper heads at the band's top
+    for cell, strips, name in groups:
+        ry = band_top - 0.8 - cell["height"]
+        lo_y, hi_y = ry + cell["points"]["a"][1], ry + cell["points"]["b"][1]
+        for x in strips:
+            d.place(cell, x, ry)
+        n = len(strips) - 2
+        # chain jumpers on met1 between neighbouring heads
+        for k in range(1, n):
+            upper = (k % 2 == 1) if name == "ladder" else (k % 2 == 0)
+            hy = hi_y if upper else lo_y
+            hwire(MET1, strips[k], strips[k + 1], hy, 0.4)
+        # dummies: both heads on one met1 strip, up to the substrate rail
+        for x in (strips[0], strips[-1]):
+            vwire(MET1, x, lo_y, hi_y, 0.4)
+            ground.append((x, hi_y, 1))
+        # the vss end of the chain joins the nearer dummy at its head
+        for node, net in (LADDER_TAPS if name == "ladder" else REF_NODES).items():
+            if net != "vss":
+                continue
+            if name == "ladder":
+                hwire(MET1, strips[0], strips[1], lo_y, 0.4)
+            else:
+                hwire(MET1, strips[n], strips[n + 1], lo_y, 0.4)
+        for net, x, where in lane_pins:
+            if net == "vss" or x not in strips:
+                continue
+            pins.append((net, x, hi_y if where == "hi" else lo_y, 1))
+
+    # caps with their pins above them
+    cap_bottom = band_top - 2.4
+    for (name, size, top_net, bottom_net, cx), (_, _, top_pin, _, bottom_pin) in zip(caps, cap_pins):
+        cy = cap_bottom - size - 0.4
+        dev.mim(d, top, cx, cy, size, size, pitch=VIA3_PITCH)
+        capm_top = cy + size + 0.2
+        pin_y = snap(capm_top + CAPM_SPACE + 0.5)
+        # top plate on met4 out past the capm
+        vwire(MET4, top_pin, cy + size - 1.0, pin_y + 0.2, 0.6)
+        pins.append((top_net, top_pin, pin_y, 4))
+        # bottom plate, a met3 tab
+        vwire(MET3, bottom_pin, cy + size, pin_y + 0.36, STUB)
+        if bottom_net == "vss":
+            ground.append((bottom_pin, pin_y, 3))
+        else:
+            pins.append((bottom_net, bottom_pin, pin_y, 3))
+        d.label(MET4, cx + 0.4 + size / 2, cy + size / 2, top_net)
+
+    # XRbuf along x under the band's top
+    buf_y = band_top - 1.5
+    d.place(xrbuf, xrbuf_place_x, buf_y, rotated=True)
+    for net, px in buf_pins:
+        pins.append((net, px, buf_y, 1))
+
+    # pins up to their lanes, ground pins up to the rail
+    for net, x, y, layer in pins:
+        ly = lane_y[net]
+        if layer == 1:
+            stack(x, y, 1, 2)
+        elif layer == 3:
+            stack(x, y, 2, 3)
+        else:
+            stack(x, y, 2, 4)
+        vwire(MET2, x, y, ly, 0.3)
+        stack(x, ly, 2, 3)
+    for x, y, layer in ground:
+        if layer == 1:
+            stack(x, y, 1, 2)
+        else:
+            stack(x, y, 2, 3)
+        vwire(MET2, x, y, rail_y["n"], 0.3)
+        # a drop's via on the rail nearby takes this pin too
+        near = [dx for net, dx, _, side in drops if side == "n" and abs(dx - x) < 1.0]
+        if near:
+            hwire(MET2, x - 0.15, near[0], rail_y["n"], BAR)
+        else:
+            stack(x, rail_y["n"], 1, 2)
+    for net, (lo, hi) in lanes.spans.items():
+        hwire(MET3, lo - 0.3, hi + 0.3, lane_y[net], LANE)
+
+    # risers through the slots
+    for s in slots:
+        x, net = s["x"], s["net"]
+        if s["slot"] == "lane":
+            y1, y2 = lane_y[net], track_y[net]
+            stack(x, y1, 3, 4)
+            stack(x, y2, 2, 4)
+        elif s["slot"] == "through":
+            y1, y2 = lane_y["vdd"], rail_y["p"]
+            stack(x, y1, 3, 4)
+            stack(x, y2, 1, 4)
+        else:
+            y1, y2 = rail_y["n" if net == "vss" else "p"], track_y[net]
+            stack(x, y1, 1, 4)
+            stack(x, y2, 2, 4)
+        vwire(MET4, x, y1 - 0.2, y2 + 0.2, 0.4)
+
+    # ------------------------------------------------------------------
+    # taps, well, labels
+    # ------------------------------------------------------------------
+    left = min(left, band_x - 1.0)
+    right = max(right, band_right)
+    dev.tap_strip(d, top, "ptap", left, right, rail_y["n"])
+    dev.tap_strip(d, top, "ntap", left, right, rail_y["p"])
+    box(NWELL, left - 0.4, channel_top + 0.3, right + 0.4, rail_y["p"] + 0.6)
+
+    d.label(MET1, left + 0.5, rail_y["n"], "vss")
+    d.label(MET1, left + 0.5, rail_y["p"], "vdd")
+    for net in LEFT_PORTS:
+        d.label(MET2, channel.spans[net][0], track_y[net], net)
+    for net in RIGHT_PORTS:
+        d.label(MET2, channel.spans[net][1], track_y[net], net)
+    for net in PROBES:
+        s = next(s for s in slots if s["net"] == net)
+        d.label(MET2, s["x"], track_y[net], net)
+
+    width, height = d.write(out)
+    print(f"charge_pump: {width:.2f} x {height:.2f} um, {len(stubs)} stubs, {count} tracks, "
+          f"{lane_count} lanes, {drawn_fingers} fingers drawn")
+
+
+if __name__ == "__main__":
+    main()
