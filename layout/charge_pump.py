@@ -41,11 +41,11 @@ from devices import (BAR, COLUMN, MET1, MET2, MET3, MET4, NWELL, STUB, snap)   #
 HERE = os.path.dirname(os.path.abspath(__file__))
 SPICE = os.path.join(HERE, "..", "spice", "charge_pump.spice")
 
-TRACK       = 0.40     # met2 channel track
+TRACK       = 0.20     # met2 channel track, narrow for less coupling
 TRACK_PITCH = 0.80
 RAIL_GAP    = 1.20     # tap rail centre from the row's base line
 LANE        = 0.40     # met3 lane under the substrate rail
-LANE_PITCH  = 1.00
+LANE_PITCH  = 1.10
 STRIP_PITCH = 2.80     # resistor strips, rpm boxes 0.88 apart
 CAP_GAP     = 3.00     # between MIM bottom plates
 CAPM_SPACE  = 1.34     # capm to unrelated met3
@@ -113,11 +113,37 @@ def code_bit(k):
 
 
 SECTIONS = [
-    # steering logic: one NAND or NOR per switch gate
-    ([mos(n) for n in ("XMparkinvn", "XMuo3", "XMuo4", "XMud3", "XMud4", "XMdo3", "XMdo4", "XMdd3", "XMdd4")],
-     [mos(n) for n in ("XMparkinvp", "XMuo1", "XMuo2", "XMud1", "XMud2", "XMdo1", "XMdo2", "XMdd1", "XMdd2")]),
+    # steering logic at the detector's edge, one NAND or NOR per switch gate,
+    # each beside its switch: the output switches' drivers left of the
+    # switches, the dummy switches' drivers right of them
+    ([mos(n) for n in ("XMparkinvn", "XMuo3", "XMuo4", "XMdo3", "XMdo4")],
+     [mos(n) for n in ("XMparkinvp", "XMuo1", "XMuo2", "XMdo1", "XMdo2")]),
+    # steering switches: the up pair over the down pair, output then dummy
+    ([mos("XMswdo"), mos("XMswdd")], [mos("XMswuo", 3, 4.0), mos("XMswud", 3, 4.0)]),
+    ([mos(n) for n in ("XMdd3", "XMdd4", "XMud3", "XMud4")],
+     [mos(n) for n in ("XMdd1", "XMdd2", "XMud1", "XMud2")]),
+    slot("port", "cp_out"), slot("lane", "dummy"),
+    # park switches and the buffer's running input; C1 leaves by the top edge
+    ([mos("XMpkon"), mos("XMpk1n", 2, 3.0), mos("XMinrunn")],
+     [mos("XMpkop", 2, 4.0), mos("XMpk1p", 4, 4.0), mos("XMinrunp")]),
+    slot("port", "c1_top"),
+    "zone",
+    slot("lane", "replica"),
+    # replica: tail, native quad ABBA between dummies, loads side by side
+    ([mos("XMrepdnsw"), dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"),
+      mos("XMr1", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr1", 1, 2.5),
+      dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"), mos("XMrtail"), mos("XMrtaild")],
+     [mos("XMrepupsw"), mos("XMr3"), mos("XMr4"), mos("XMr5")]),
+    slot("rail", "vss"), slot("rail", "vdd"),
+    # matched arrays, common centroid, a dummy unit at each end
+    ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
+     [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
     # code select, a bit at a time
-    code_bit(0), code_bit(1), code_bit(2), code_bit(3),
+    code_bit(3), code_bit(2), code_bit(1), code_bit(0),
+    # unit reference
+    slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
+    ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
+     [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
     # ladder taps up from the passives band, then the tap select
     slot("lane", "tap_bottom"), slot("lane", "tap_low"), slot("lane", "tap_mid"),
     slot("lane", "tap_high"), slot("lane", "tap_top"), slot("through", "vdd"),
@@ -125,40 +151,19 @@ SECTIONS = [
                        "XMselmidn", "XMseltopn", "XMselbotn", "XMselendn", "XMselinnern")],
      [mos(n) for n in ("XMtapinv0p", "XMtapinv1p", "XMtapinv2p", "XMselhighp", "XMsellowp", "XMselouterp",
                        "XMselmidp", "XMseltopp", "XMselbotp", "XMselendp", "XMselinnerp")]),
-    # unit reference
-    slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
-    ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
-     [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
-    # park buffer and its bias
-    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"),
-    ([mos("XMbufdiode"), mos("XModiode"), mos("XMbtail"), mos("XMbtailpk", 1, 6.0), mos("XMbtailsw"),
-      mos("XMb1"), mos("XMb2"), mos("XMbgaten"), mos("XMccrunn"),
+    # park buffer, its bias and its input select
+    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"), slot("lane", "dummy#2"),
+    ([mos("XMinparkn"), mos("XMbufdiode"), mos("XModiode"), mos("XMbtail"),
+      mos("XMbtailpk", 1, 6.0), mos("XMbtailsw"), mos("XMb1"), mos("XMb2"), mos("XMbgaten"), mos("XMccrunn"),
       mos("XMbsinken"), mos("XMbsink", 2, 4.0), mos("XMbboostsk", 4, 10.0)],
-     [mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"), mos("XMb3pk", 2, 6.0), mos("XMb3sw"),
-      mos("XMb4pk", 2, 6.0), mos("XMb4sw"), mos("XMbgatep"), mos("XMbgateoff"), mos("XMccrunp"),
-      mos("XMbout", 4, 8.0), mos("XMbboost", 16, 10.0)]),
-    slot("lane", "dummy"),
-    # matched arrays, common centroid, a dummy unit at each end
-    ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
-     [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
-    # replica: tail, native quad ABBA between dummies, loads side by side
-    slot("lane", "replica"),
-    ([mos("XMrtaild"), mos("XMrtail"), dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"),
-      mos("XMr1", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr1", 1, 2.5),
-      dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"), mos("XMrepdnsw")],
-     [mos("XMr3"), mos("XMr4"), mos("XMr5"), mos("XMrepupsw")]),
-    slot("rail", "vss"), slot("rail", "vdd"),
-    # steering switches: the up pair over the down pair, output then dummy
-    ([mos("XMswdo"), mos("XMswdd")], [mos("XMswuo", 2, 6.0), mos("XMswud", 2, 6.0)]),
-    # park switches and the buffer's input select
-    ([mos("XMpkon"), mos("XMpk1n"), mos("XMinrunn"), mos("XMinparkn")],
-     [mos("XMpkop"), mos("XMpk1p", 2, 8.0), mos("XMinrunp"), mos("XMinparkp")]),
+     [mos("XMinparkp"), mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"),
+      mos("XMb3pk", 2, 6.0), mos("XMb3sw"), mos("XMb4pk", 2, 6.0), mos("XMb4sw"), mos("XMbgatep"),
+      mos("XMbgateoff"), mos("XMccrunp"), mos("XMbout", 4, 8.0), mos("XMbboost", 16, 10.0)]),
 ]
 
-# ports reaching the cell's edges on their tracks
-LEFT_PORTS = ["up", "upb", "dn", "dnb", "park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2",
-              "ib_cp", "ib_amp"]
-RIGHT_PORTS = ["cp_out", "c1_top"]
+# ports reaching the cell's edges on their tracks, or on metal 4 at the top
+LEFT_PORTS = ["up", "upb", "dn", "dnb"]
+RIGHT_PORTS = ["park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2", "ib_cp", "ib_amp"]
 PROBES = ["tap_bottom", "tap_low", "tap_mid", "tap_high", "tap_top"]
 
 # ============================================================================
@@ -186,7 +191,7 @@ def check_sizes():
     drawn = defaultdict(float)
     count = 0
     for section in SECTIONS:
-        if isinstance(section, dict):
+        if not isinstance(section, tuple):
             continue
         for row in section:
             for item in row:
@@ -203,6 +208,11 @@ def check_sizes():
     if extra:
         raise SystemExit(f"charge_pump.py: not in the schematic: {sorted(extra)}")
     return count
+
+
+def track_net(key):
+    """A lane's key is its net, with '#2' for a second lane of one net."""
+    return key.split("#")[0]
 
 
 class Router:
@@ -251,11 +261,15 @@ def main():
     # placement in x
     # ------------------------------------------------------------------
     nmos, pmos, slots = [], [], []
+    zone, boundary = 1, None
     x = 0.0
     for section in SECTIONS:
         x0 = column_after(x, 0)
+        if section == "zone":
+            zone, boundary = 2, x0
+            continue
         if isinstance(section, dict):
-            slots.append(dict(section, x=x0 + COLUMN))
+            slots.append(dict(section, x=x0 + COLUMN, zone=zone))
             x = x0 + 2 * COLUMN
             continue
         ends = []
@@ -264,24 +278,24 @@ def main():
             for item in row:
                 info = dev.transistor(d, item["kind"], item["w"], item["l"], item["f"])
                 cx = column_after(cx, offset)
-                placed.append((item, info, cx))
+                placed.append((item, info, cx, zone))
                 cx += info["width"]
             ends.append(cx)
         x = max(ends)
     left = -1.0
     right = x + 1.0
-    nmos_height = max(info["height"] for _, info, _ in nmos)
-    pmos_height = max(info["height"] for _, info, _ in pmos)
+    height = {(side, z): max(info["height"] for _, info, _, zz in placed if zz == z)
+              for side, placed in (("n", nmos), ("p", pmos)) for z in (1, 2)}
 
     # ------------------------------------------------------------------
     # terminals: supply terminals drop to their rail, the rest get stubs
     # ------------------------------------------------------------------
     stubs, drops = [], []
     for placed, rail, side in ((nmos, "vss", "n"), (pmos, "vdd", "p")):
-        for item, info, x in placed:
+        for item, info, x, z in placed:
             for key in "gsd":
                 net = item[key]
-                point = (x + info["points"][key][0], info["points"][key][1], side)
+                point = (x + info["points"][key][0], info["points"][key][1], (side, z))
                 if net == rail:
                     drops.append((net,) + point)
                 else:
@@ -292,165 +306,171 @@ def main():
         channel.add(net, x)
     for s in slots:
         if s["slot"] != "through":
-            channel.add(s["net"], s["x"])
+            channel.add(track_net(s["net"]), s["x"])
     for net in LEFT_PORTS:
         channel.add(net, left + 0.3)
     for net in RIGHT_PORTS:
         channel.add(net, right - 0.3)
     tracks, count = channel.pack(1.0)
-    channel_bottom = nmos_height + 0.8
+    # The steering zone at the left edge holds only the tracks that reach it,
+    # so its rows close in on a narrower channel: the switch gates' wires are
+    # the pump's most sensitive load.
+    local = 1 + max(i for net, i in tracks.items() if channel.spans[net][0] < boundary)
+    channel_bottom = height[("n", 2)] + 0.8
     track_y = {net: channel_bottom + 0.4 + i * TRACK_PITCH for net, i in tracks.items()}
-    channel_top = channel_bottom + 0.4 + count * TRACK_PITCH
-    pmos_base = snap(channel_top + 0.6 + pmos_height)
-    base = {"n": 0.0, "p": pmos_base}
+    channel_top = {1: channel_bottom + 0.4 + local * TRACK_PITCH, 2: channel_bottom + 0.4 + count * TRACK_PITCH}
+    base = {("n", 1): snap(channel_bottom - 0.8 - height[("n", 1)]), ("n", 2): 0.0,
+            ("p", 1): snap(channel_top[1] + 0.6 + height[("p", 1)]),
+            ("p", 2): snap(channel_top[2] + 0.6 + height[("p", 2)])}
     sign = {"n": 1.0, "p": -1.0}
-    rail_y = {"n": -RAIL_GAP, "p": pmos_base + RAIL_GAP}
+    rail_y = {key: y + (-RAIL_GAP if key[0] == "n" else RAIL_GAP) for key, y in base.items()}
 
     # rows
-    for item, info, x in nmos:
-        d.place(info, x, 0.0)
-    for item, info, x in pmos:
-        d.place(info, x, pmos_base, mirrored=True)
+    for item, info, x, z in nmos:
+        d.place(info, x, base[("n", z)])
+    for item, info, x, z in pmos:
+        d.place(info, x, base[("p", z)], mirrored=True)
 
     # tracks and stubs
     for net, (lo, hi) in channel.spans.items():
         hwire(MET2, lo - 0.3, hi + 0.3, track_y[net], TRACK)
-    for net, x, y, side in stubs:
-        y = base[side] + sign[side] * y
+    for net, x, y, key in stubs:
+        side = key[0]
+        y = base[key] + sign[side] * y
         ty = track_y[net]
         dev.via2(d, top, x, y)
         vwire(MET3, x, y - STUB / 2 * sign[side], ty + STUB / 2 * sign[side], STUB)
         dev.via2(d, top, x, ty)
-    for net, x, y, side in drops:
-        y = base[side] + sign[side] * y
-        target = rail_y[side]
+    for net, x, y, key in drops:
+        y = base[key] + sign[key[0]] * y
+        target = rail_y[key]
         vwire(MET2, x, min(y, target) - BAR / 2, max(y, target) + BAR / 2, BAR)
         dev.via1(d, top, x, target)
 
     # ------------------------------------------------------------------
     # passives band under the substrate rail
     # ------------------------------------------------------------------
-    pins = []          # (net, x, y, layer): climb on met2 to the net's lane
-    ground = []        # (x, y, layer): climb on met2 to the substrate rail
-    band_x = left + 1.0
-
-    # strips: the ladder, then the reference string, dummies at the ends
+    # Items left to right, each from no further left than its anchor: the
+    # replica and dummy caps under the switches, the strips under the
+    # reference and tap select, the buffer's cap and resistor under it.
+    slot_x = {s["net"]: s["x"] for s in slots}
     lad = dev.resistor(d, 1.0, 29.0)
     ref = dev.resistor(d, 1.0, 28.8)
-    groups = []
-    xs = band_x + 1.0
-    for cell, count_, name in ((lad, 36, "ladder"), (ref, 5, "ref")):
-        strips = [xs + i * STRIP_PITCH for i in range(count_ + 2)]
-        groups.append((cell, strips, name))
-        xs = strips[-1] + 2 * STRIP_PITCH
-    strips_right = xs
-
-    # caps after the strips
-    cap_x = strips_right
-    caps = []
-    for name, size, top_net, bottom_net in CAPS:
-        caps.append((name, size, top_net, bottom_net, cap_x))
-        cap_x += size + 0.4 + CAP_GAP
     xrbuf = dev.resistor(d, 1.0, 1.0)
-    xrbuf_x = cap_x + 1.0
-    band_right = xrbuf_x + xrbuf["height"] + 1.0
-
-    # lanes: pins first, to know their spans
-    lane_pins = []     # (net, x)
-    for cell, strips, name in groups:
-        head_lo, head_hi = cell["points"]["a"][1], cell["points"]["b"][1]
-        if name == "ladder":
-            for node, net in LADDER_TAPS.items():
-                k = LADDER_PIN_STRIP[node]
-                upper = (node % 2 == 1)
-                lane_pins.append((net, strips[k], "hi" if upper else "lo"))
+    caps = {name: (size, top_net, bottom_net) for name, size, top_net, bottom_net in CAPS}
+    order = [("cap", "XCrep", slot_x["replica"] - 30.0), ("cap", "XCdummy", 0.0),
+             ("strips", "ladder", slot_x["tap_bottom"] - 60.0), ("strips", "ref", 0.0),
+             ("cap", "XCref", 0.0), ("cap", "XCbufrun", slot_x["buf_stage"] - 10.0), ("xrbuf", "XRbuf", 0.0)]
+    placed_band = []
+    bx = left + 1.0
+    for kind, name, anchor in order:
+        bx = snap(max(bx, anchor))
+        if kind == "cap":
+            size = caps[name][0]
+            placed_band.append((kind, name, bx))
+            bx += size + 0.4 + CAP_GAP
+        elif kind == "strips":
+            count_ = 36 if name == "ladder" else 5
+            strips = [bx + 1.0 + i * STRIP_PITCH for i in range(count_ + 2)]
+            placed_band.append((kind, name, strips))
+            bx = strips[-1] + 2 * STRIP_PITCH
         else:
-            for node, net in REF_NODES.items():
-                k = node + 1 if node == 0 else node
-                upper = (node % 2 == 0)
-                lane_pins.append((net, strips[k], "hi" if upper else "lo"))
+            placed_band.append((kind, name, bx + 1.0))
+            bx += xrbuf["height"] + 2.0
+    band_right = bx
+
+    # pins: (lane key, x, which end)
     lanes = Router()
-    for net, x, _ in lane_pins:
-        if net != "vss":
-            lanes.add(net, x)
-    cap_pins = []
-    for name, size, top_net, bottom_net, cx in caps:
-        top_pin = cx + 0.4 + size * 0.6
-        bottom_pin = cx + 0.6
-        cap_pins.append((name, top_net, top_pin, bottom_net, bottom_pin))
-        lanes.add(top_net, top_pin)
-        if bottom_net != "vss":
-            lanes.add(bottom_net, bottom_pin)
-    head_a = xrbuf["points"]["a"][1]
-    head_b = xrbuf["points"]["b"][1]
-    # XRbuf lies along x, rotated: head a at x - head_a, head b at x - head_b
-    xrbuf_place_x = xrbuf_x + head_b
-    buf_pins = [("buf_zero", xrbuf_place_x - head_a), ("dummy", xrbuf_place_x - head_b)]
-    for net, px in buf_pins:
-        lanes.add(net, px)
+    strip_pins, cap_pins, buf_pins = [], [], []
+    for kind, name, where in placed_band:
+        if kind == "strips":
+            taps = LADDER_TAPS if name == "ladder" else REF_NODES
+            for node, net in taps.items():
+                if name == "ladder":
+                    k, upper = LADDER_PIN_STRIP[node], node % 2 == 1
+                else:
+                    k, upper = (1 if node == 0 else node), node % 2 == 0
+                if net != "vss":
+                    strip_pins.append((name, net, where[k], upper))
+                    lanes.add(net, where[k])
+        elif kind == "cap":
+            size, top_net, bottom_net = caps[name]
+            top_pin, bottom_pin = where + 0.4 + size * 0.6, where + 0.6
+            top_key = top_net if top_net != "dummy" else "dummy"
+            cap_pins.append((name, where, size, top_key, top_pin, bottom_net, bottom_pin))
+            lanes.add(top_key, top_pin)
+            if bottom_net != "vss":
+                lanes.add(bottom_net, bottom_pin)
+        else:
+            head_a, head_b = xrbuf["points"]["a"][1], xrbuf["points"]["b"][1]
+            # along x, rotated: head b at where, head a head_b - head_a right of it
+            place_x = where + head_b
+            buf_pins = [("dummy#2", place_x - head_b), ("buf_zero", place_x - head_a)]
+            for key, px in buf_pins:
+                lanes.add(key, px)
+            xrbuf_place = place_x
     for s in slots:
         if s["slot"] in ("lane", "through"):
             lanes.add(s["net"] if s["slot"] == "lane" else "vdd", s["x"])
     lane_index, lane_count = lanes.pack(1.0)
-    lane_y = {net: -RAIL_GAP - 1.4 - i * LANE_PITCH for net, i in lane_index.items()}
+    lane_y = {key: -RAIL_GAP - 1.4 - i * LANE_PITCH for key, i in lane_index.items()}
     band_top = -RAIL_GAP - 1.4 - lane_count * LANE_PITCH - 0.4
 
-    # strips placed with their upper heads at the band's top
-    for cell, strips, name in groups:
+    pins = []          # (lane key, x, y, layer): climb on met2 to the lane
+    ground = []        # (x, y, layer): climb on met2 to the substrate rail
+    for kind, name, where in placed_band:
+        if kind != "strips":
+            continue
+        cell = lad if name == "ladder" else ref
         ry = band_top - 0.8 - cell["height"]
         lo_y, hi_y = ry + cell["points"]["a"][1], ry + cell["points"]["b"][1]
-        for x in strips:
+        for x in where:
             d.place(cell, x, ry)
-        n = len(strips) - 2
+        n = len(where) - 2
         # chain jumpers on met1 between neighbouring heads
         for k in range(1, n):
             upper = (k % 2 == 1) if name == "ladder" else (k % 2 == 0)
-            hy = hi_y if upper else lo_y
-            hwire(MET1, strips[k], strips[k + 1], hy, 0.4)
+            hwire(MET1, where[k], where[k + 1], hi_y if upper else lo_y, 0.4)
         # dummies: both heads on one met1 strip, up to the substrate rail
-        for x in (strips[0], strips[-1]):
+        for x in (where[0], where[-1]):
             vwire(MET1, x, lo_y, hi_y, 0.4)
             ground.append((x, hi_y, 1))
-        # the vss end of the chain joins the nearer dummy at its head
-        for node, net in (LADDER_TAPS if name == "ladder" else REF_NODES).items():
-            if net != "vss":
-                continue
-            if name == "ladder":
-                hwire(MET1, strips[0], strips[1], lo_y, 0.4)
-            else:
-                hwire(MET1, strips[n], strips[n + 1], lo_y, 0.4)
-        for net, x, where in lane_pins:
-            if net == "vss" or x not in strips:
-                continue
-            pins.append((net, x, hi_y if where == "hi" else lo_y, 1))
+        # the vss end of the chain joins the nearer dummy at its lower head
+        if name == "ladder":
+            hwire(MET1, where[0], where[1], lo_y, 0.4)
+        else:
+            hwire(MET1, where[n], where[n + 1], lo_y, 0.4)
+        for group, net, x, upper in strip_pins:
+            if group == name:
+                pins.append((net, x, hi_y if upper else lo_y, 1))
 
     # caps with their pins above them
     cap_bottom = band_top - 2.4
-    for (name, size, top_net, bottom_net, cx), (_, _, top_pin, _, bottom_pin) in zip(caps, cap_pins):
+    for name, cx, size, top_key, top_pin, bottom_net, bottom_pin in cap_pins:
         cy = cap_bottom - size - 0.4
         dev.mim(d, top, cx, cy, size, size, pitch=VIA3_PITCH)
         capm_top = cy + size + 0.2
         pin_y = snap(capm_top + CAPM_SPACE + 0.5)
         # top plate on met4 out past the capm
         vwire(MET4, top_pin, cy + size - 1.0, pin_y + 0.2, 0.6)
-        pins.append((top_net, top_pin, pin_y, 4))
+        pins.append((top_key, top_pin, pin_y, 4))
         # bottom plate, a met3 tab
         vwire(MET3, bottom_pin, cy + size, pin_y + 0.36, STUB)
         if bottom_net == "vss":
             ground.append((bottom_pin, pin_y, 3))
         else:
             pins.append((bottom_net, bottom_pin, pin_y, 3))
-        d.label(MET4, cx + 0.4 + size / 2, cy + size / 2, top_net)
 
     # XRbuf along x under the band's top
-    buf_y = band_top - 1.5
-    d.place(xrbuf, xrbuf_place_x, buf_y, rotated=True)
-    for net, px in buf_pins:
-        pins.append((net, px, buf_y, 1))
+    if buf_pins:
+        buf_y = band_top - 1.5
+        d.place(xrbuf, xrbuf_place, buf_y, rotated=True)
+        for key, px in buf_pins:
+            pins.append((key, px, buf_y, 1))
 
     # pins up to their lanes, ground pins up to the rail
-    for net, x, y, layer in pins:
-        ly = lane_y[net]
+    for key, x, y, layer in pins:
+        ly = lane_y[key]
         if layer == 1:
             stack(x, y, 1, 2)
         elif layer == 3:
@@ -464,29 +484,35 @@ def main():
             stack(x, y, 1, 2)
         else:
             stack(x, y, 2, 3)
-        vwire(MET2, x, y, rail_y["n"], 0.3)
+        vwire(MET2, x, y, rail_y[("n", 2)], 0.3)
         # a drop's via on the rail nearby takes this pin too
-        near = [dx for net, dx, _, side in drops if side == "n" and abs(dx - x) < 1.0]
+        near = [dx for net, dx, _, key in drops if key == ("n", 2) and abs(dx - x) < 1.0]
         if near:
-            hwire(MET2, x - 0.15, near[0], rail_y["n"], BAR)
+            hwire(MET2, x - 0.15, near[0], rail_y[("n", 2)], BAR)
         else:
-            stack(x, rail_y["n"], 1, 2)
-    for net, (lo, hi) in lanes.spans.items():
-        hwire(MET3, lo - 0.3, hi + 0.3, lane_y[net], LANE)
+            stack(x, rail_y[("n", 2)], 1, 2)
+    for key, (lo, hi) in lanes.spans.items():
+        hwire(MET3, lo - 0.3, hi + 0.3, lane_y[key], LANE)
 
     # risers through the slots
+    top_edge = rail_y[("p", 2)] + 1.4
     for s in slots:
-        x, net = s["x"], s["net"]
+        x, key = s["x"], s["net"]
+        net = track_net(key)
         if s["slot"] == "lane":
-            y1, y2 = lane_y[net], track_y[net]
+            y1, y2 = lane_y[key], track_y[net]
             stack(x, y1, 3, 4)
             stack(x, y2, 2, 4)
         elif s["slot"] == "through":
-            y1, y2 = lane_y["vdd"], rail_y["p"]
+            y1, y2 = lane_y["vdd"], rail_y[("p", 2)]
             stack(x, y1, 3, 4)
             stack(x, y2, 1, 4)
+        elif s["slot"] == "port":
+            y1, y2 = track_y[net], top_edge
+            stack(x, y1, 2, 4)
+            d.label(MET4, x, y2 - 0.2, net)
         else:
-            y1, y2 = rail_y["n" if net == "vss" else "p"], track_y[net]
+            y1, y2 = rail_y[("n" if net == "vss" else "p", s["zone"])], track_y[net]
             stack(x, y1, 1, 4)
             stack(x, y2, 2, 4)
         vwire(MET4, x, y1 - 0.2, y2 + 0.2, 0.4)
@@ -494,14 +520,19 @@ def main():
     # ------------------------------------------------------------------
     # taps, well, labels
     # ------------------------------------------------------------------
-    left = min(left, band_x - 1.0)
     right = max(right, band_right)
-    dev.tap_strip(d, top, "ptap", left, right, rail_y["n"])
-    dev.tap_strip(d, top, "ntap", left, right, rail_y["p"])
-    box(NWELL, left - 0.4, channel_top + 0.3, right + 0.4, rail_y["p"] + 0.6)
+    # full-length rails, and the steering zone's own, joined at the left edge
+    dev.tap_strip(d, top, "ptap", left, right, rail_y[("n", 2)])
+    dev.tap_strip(d, top, "ntap", left, right, rail_y[("p", 2)])
+    dev.tap_strip(d, top, "ptap", left, boundary, rail_y[("n", 1)])
+    dev.tap_strip(d, top, "ntap", left, boundary, rail_y[("p", 1)])
+    vwire(MET1, left + 0.3, rail_y[("n", 2)], rail_y[("n", 1)], 0.4)
+    vwire(MET1, left + 0.3, rail_y[("p", 1)], rail_y[("p", 2)], 0.4)
+    box(NWELL, left - 0.4, channel_top[1] + 0.3, boundary + 0.4, rail_y[("p", 2)] + 0.6)
+    box(NWELL, boundary + 0.4, channel_top[2] + 0.3, right + 0.4, rail_y[("p", 2)] + 0.6)
 
-    d.label(MET1, left + 0.5, rail_y["n"], "vss")
-    d.label(MET1, left + 0.5, rail_y["p"], "vdd")
+    d.label(MET1, left + 0.5, rail_y[("n", 2)], "vss")
+    d.label(MET1, left + 0.5, rail_y[("p", 2)], "vdd")
     for net in LEFT_PORTS:
         d.label(MET2, channel.spans[net][0], track_y[net], net)
     for net in RIGHT_PORTS:
