@@ -6,11 +6,16 @@
 # the channel between them, reached by metal-3 stubs. The rows are cut into
 # sections placed side by side, left to right:
 #
-#   steering logic | code select | tap select | reference | park buffer |
-#   source and sink arrays | replica, steering switches and park switches
+#   steering logic and switches | park switches | replica | source and sink
+#   arrays | code select | reference | tap select | park buffer
 #
-# so that up, upb, dn and dnb enter at the left edge, next to the gates they
-# drive, and cp_out and c1_top leave at the right edge, next to the switches.
+# up, upb, dn and dnb enter at the left edge, next to the NAND and NOR gates
+# they drive; cp_out and c1_top leave by the top edge on metal 4 straight
+# over the switches. The four switch gates are the pump's most sensitive
+# wiring (their drivers are minimum gates, and 10 fF more on them moved the
+# nulling offset by tens of ps), so the steering zone up to the park
+# switches has rows that close in on a channel of only the tracks reaching
+# it, with its own tap rails, and each driver stands beside its switch.
 #
 # Under the substrate tap lies a band of passives: the supply ladder and the
 # reference string as parallel strips with a dummy strip at each end of each
@@ -29,7 +34,6 @@
 # device is drawn once with the schematic's total width.
 
 import os
-import re
 import sys
 from collections import defaultdict
 
@@ -396,9 +400,8 @@ def main():
         elif kind == "cap":
             size, top_net, bottom_net = caps[name]
             top_pin, bottom_pin = where + 0.4 + size * 0.6, where + 0.6
-            top_key = top_net if top_net != "dummy" else "dummy"
-            cap_pins.append((name, where, size, top_key, top_pin, bottom_net, bottom_pin))
-            lanes.add(top_key, top_pin)
+            cap_pins.append((name, where, size, top_net, top_pin, bottom_net, bottom_pin))
+            lanes.add(top_net, top_pin)
             if bottom_net != "vss":
                 lanes.add(bottom_net, bottom_pin)
         else:
