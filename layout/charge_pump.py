@@ -28,7 +28,11 @@
 # single units at one pitch, common-centroid about the array's middle, with
 # a dummy unit at each end (gate, source and drain on the rail). The replica
 # amplifier's native pair is an ABBA quad of w=2.5 fingers between dummies.
-# The other m= devices are drawn with tall fingers.
+# The park driver's mirror devices (XMbboost, XMbout, XMb3pk, XMb4pk, XMbsink,
+# XMbboostsk, XMbtailpk) are m fingers of the schematic's unit width: drawn
+# with tall fingers (w=10 and the like), the models' width bins moved their
+# ratios to the w=4 and w=2 units they mirror, and the park bench's settling
+# error at tt rose from 0.45 to 1.31 mV (limit 2 mV).
 #
 # Device sizes come from spice/charge_pump.spice; the script checks that every
 # device is drawn once with the schematic's total width.
@@ -158,11 +162,11 @@ SECTIONS = [
     # park buffer, its bias and its input select
     slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"), slot("lane", "dummy#2"),
     ([mos("XMinparkn"), mos("XMbufdiode"), mos("XModiode"), mos("XMbtail"),
-      mos("XMbtailpk", 1, 6.0), mos("XMbtailsw"), mos("XMb1"), mos("XMb2"), mos("XMbgaten"), mos("XMccrunn"),
-      mos("XMbsinken"), mos("XMbsink", 2, 4.0), mos("XMbboostsk", 4, 10.0)],
+      mos("XMbtailpk"), mos("XMbtailsw"), mos("XMb1"), mos("XMb2"), mos("XMbgaten"), mos("XMccrunn"),
+      mos("XMbsinken"), mos("XMbsink"), mos("XMbboostsk")],
      [mos("XMinparkp"), mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"),
-      mos("XMb3pk", 2, 6.0), mos("XMb3sw"), mos("XMb4pk", 2, 6.0), mos("XMb4sw"), mos("XMbgatep"),
-      mos("XMbgateoff"), mos("XMccrunp"), mos("XMbout", 4, 8.0), mos("XMbboost", 16, 10.0)]),
+      mos("XMb3pk"), mos("XMb3sw"), mos("XMb4pk"), mos("XMb4sw"), mos("XMbgatep"),
+      mos("XMbgateoff"), mos("XMccrunp"), mos("XMbout"), mos("XMbboost")]),
 ]
 
 # ports reaching the cell's edges on their tracks, or on metal 4 at the top
