@@ -172,6 +172,9 @@ SECTIONS = [
 # ports reaching the cell's edges on their tracks, or on metal 4 at the top
 LEFT_PORTS = ["up", "upb", "dn", "dnb"]
 RIGHT_PORTS = ["park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2", "ib_cp", "ib_amp"]
+# the sources' and sinks' common drains and the output run with an empty
+# track on each side
+ISOLATED = ("up_drain", "dn_drain", "cp_out")
 PROBES = ["tap_bottom", "tap_low", "tap_mid", "tap_high", "tap_top"]
 
 # ============================================================================
@@ -224,27 +227,39 @@ def track_net(key):
 
 
 class Router:
-    """Left-edge packing of spans into tracks."""
+    """Packing of spans into tracks, lowest free track first, in order of
+    their left ends. An isolated net keeps both neighbouring tracks empty
+    along its span."""
 
-    def __init__(self):
+    def __init__(self, isolated=()):
         self.spans = {}
+        self.isolated = set(isolated)
 
     def add(self, net, x):
         lo, hi = self.spans.get(net, (x, x))
         self.spans[net] = (min(lo, x), max(hi, x))
 
     def pack(self, gap):
-        index, ends = {}, []
+        index, used = {}, []
+
+        def free(i, lo, hi):
+            return i < 0 or i >= len(used) or all(b + gap < lo or hi + gap < a for a, b in used[i])
+
         for net, (lo, hi) in sorted(self.spans.items(), key=lambda item: (item[1][0], item[0])):
-            for i, end in enumerate(ends):
-                if end + gap < lo:
-                    ends[i] = hi
-                    index[net] = i
-                    break
-            else:
-                index[net] = len(ends)
-                ends.append(hi)
-        return index, len(ends)
+            alone = net in self.isolated
+            i = 0
+            while not (free(i, lo, hi) and (not alone or (free(i - 1, lo, hi) and free(i + 1, lo, hi)))):
+                i += 1
+            while len(used) <= i + 1:
+                used.append([])
+            used[i].append((lo, hi))
+            index[net] = i
+            if alone:
+                for j in (i - 1, i + 1):
+                    if j >= 0:
+                        used[j].append((lo, hi))
+        count = 1 + max(i for i in index.values())
+        return index, count
 
 
 def main():
@@ -309,7 +324,7 @@ def main():
                 else:
                     stubs.append((net,) + point)
 
-    channel = Router()
+    channel = Router(ISOLATED)
     for net, x, _, _ in stubs:
         channel.add(net, x)
     for s in slots:
