@@ -2,12 +2,12 @@
 # Makefile -- build, main job and tests of scuclk
 # ------------------------------------------------------------------------------
 BUILD   := build/cmake
-CONFIGS := signoff/scuclk_ring.toml signoff/scuclk.toml
+CONFIGS := signoff/scuclk_ring.toml signoff/scuclk_pump.toml signoff/scuclk.toml
 CORNER  ?= tt
 APT     := cmake g++ make
 TOOLS   := ngspice signoff verilator iverilog yosys openroad
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
-LAYOUTS := ring bias cmos_buffer
+LAYOUTS := ring bias cmos_buffer pfd charge_pump loop_filter
 
 .PHONY: all deps build gds extract loop loop-whole model ring-noise osc logic flow crossings loop-crossings sweep mismatch unit signoff test pending behavioural plots clean
 

@@ -5,7 +5,13 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * KLU solves the same equations as the default sparse solver, faster, and
 * only the nodes that the checks read are kept.
-.option method=trap klu
+* Truncation error is held tight with trtol, and the step limit is loose.
+* With the default trtol and a 100 ps limit, the drawn detector's charge per
+* cycle jumped by up to 2 fC from one offset to the next. At trtol 0.5 and
+* 200 ps the null lies 0.5 ps from a run at trtol 1 and 10 ps at ff (26.0
+* against 26.5 ps) and 0.1 ps at tt, in a third of that run's time
+* (extracted detector, pump, filter and bias, nominal devices).
+.option method=trap klu trtol=0.5
 .save v(ref) v(fb) i(vhold)
 .csparam vsupply={vdd}
 
@@ -13,11 +19,11 @@
 * Lock conditions
 * ------------------------------------------------------------------------------
 * Code 10 is what the trim gives near 1 GHz, and C1 is held at the lock
-* control voltage. fb runs 7 ps a cycle slower than ref, so the offset slides
-* from about -84 to +63 ps over the run, -70 to +63 ps over the fitted
+* control voltage. fb runs 14 ps a cycle slower than ref, so the offset slides
+* from about -92 to +62 ps over the run, -64 to +62 ps over the fitted
 * cycles, and each cycle sees a new one.
 .param vlock=0.8
-.param ref_period=20n slide=7p fb_lead=94p
+.param ref_period=20n slide=14p fb_lead=111p
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and static controls
@@ -77,15 +83,12 @@ Rhold     hold      c1_top 1
 .control
 set num_threads=1
 let threshold = vsupply/2
-* The null moves by up to 1.2 ps with a 200 ps step limit, and is a few ps
-* from its converged value at 100 ps (transistors, tt, seed 26: -59.0 ps
-* here, -63.7 ps at 50 ps, -63.9 ps at 25 ps).
-tran 10p 445.005n 0 100p
+tran 10p 245.005n 0 200p
 
 * ------------------------------------------------------------------------------
 * Charge per cycle against offset
 * ------------------------------------------------------------------------------
-* Cycles 2 to 21. The operating point already holds the replica loop near its
+* Cycles 2 to 11. The operating point already holds the replica loop near its
 * running value, and only the first cycle's charge is off (by up to 0.17 fC).
 * Ten cycles of lead-in gave the same null within 0.05 ps. The offset is
 * taken at the detector's pins, ref minus fb, so a positive one drives up.
@@ -96,7 +99,7 @@ let sum_xx = 0
 let sum_xy = 0
 let failed = 0
 let k = 2
-while k < 22
+while k < 12
   let window = 5e-9 + k*20e-9 - 4e-9
   let ref_edge = -1
   let fb_edge = -1
@@ -131,7 +134,7 @@ let null_ps = -intercept/gain
 * fC per ps is mA
 let icp_ua = abs(gain)*1e3
 let spe = abs(null_ps)
-if failed > 0 or cycles < 20
+if failed > 0 or cycles < 10
   let spe = 1e6
 end
 echo "cycles_fitted = $&cycles"
