@@ -6,8 +6,13 @@
 # the channel between them, reached by metal-3 stubs. The rows are cut into
 # sections placed side by side, left to right:
 #
-#   steering logic and switches | park switches | replica | source and sink
-#   arrays | code select | reference | tap select | park buffer
+#   steering logic and switches | park switches | park buffer | tap select |
+#   replica | source and sink arrays | code select | reference
+#
+# The park buffer stands beside the park switches so that its input,
+# buffer_in, joins cp_out through XMinrunn/p on a short wire: drawn at the
+# far end of the cell it carried about 80 fF, much of it to the code lines
+# and the sinks' gates, and cp_out saw it through the switch.
 #
 # up, upb, dn and dnb enter at the left edge, next to the NAND and NOR gates
 # they drive; cp_out and c1_top leave by the top edge on metal 4 straight
@@ -19,7 +24,7 @@
 #
 # Under the substrate tap lies a band of passives: the supply ladder and the
 # reference string as parallel strips with a dummy strip at each end of each
-# group, then XRbuf and the four MIM capacitors. Their terminals climb on
+# group, XRbuf and the four MIM capacitors. Their terminals climb on
 # metal 2 to metal-3 lanes under the substrate rail, and the lanes reach their
 # channel tracks on metal-4 risers through slots, gaps of two columns left
 # in both rows.
@@ -136,6 +141,22 @@ SECTIONS = [
      [mos("XMpkop", 2, 4.0), mos("XMpk1p", 4, 4.0), mos("XMinrunp")]),
     slot("port", "c1_top"),
     "zone",
+    # park buffer beside its running input: buffer_in stays a short wire off
+    # cp_out's load, and the dummy node stays in the left part of the cell
+    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"),
+    ([mos("XMinparkn"), mos("XMb2"), mos("XMb1"), mos("XMbtail"), mos("XMbtailsw"), mos("XMbtailpk"),
+      mos("XMbufdiode"), mos("XModiode"), mos("XMbgaten"), mos("XMccrunn"),
+      mos("XMbsinken"), mos("XMbsink"), mos("XMbboostsk")],
+     [mos("XMinparkp"), mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"),
+      mos("XMb3pk"), mos("XMb3sw"), mos("XMb4pk"), mos("XMb4sw"), mos("XMbgatep"),
+      mos("XMbgateoff"), mos("XMccrunp"), mos("XMbout"), mos("XMbboost")]),
+    # tap select, its ladder taps up from the passives band
+    slot("lane", "tap_bottom"), slot("lane", "tap_low"), slot("lane", "tap_mid"),
+    slot("lane", "tap_high"), slot("lane", "tap_top"), slot("through", "vdd"),
+    ([mos(n) for n in ("XMtapinv0n", "XMtapinv1n", "XMtapinv2n", "XMselhighn", "XMsellown", "XMseloutern",
+                       "XMselmidn", "XMseltopn", "XMselbotn", "XMselendn", "XMselinnern")],
+     [mos(n) for n in ("XMtapinv0p", "XMtapinv1p", "XMtapinv2p", "XMselhighp", "XMsellowp", "XMselouterp",
+                       "XMselmidp", "XMseltopp", "XMselbotp", "XMselendp", "XMselinnerp")]),
     slot("lane", "replica"),
     # replica: tail, native quad ABBA between dummies, loads side by side
     ([mos("XMrepdnsw"), dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"),
@@ -152,29 +173,14 @@ SECTIONS = [
     slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
     ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
      [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
-    # ladder taps up from the passives band, then the tap select
-    slot("lane", "tap_bottom"), slot("lane", "tap_low"), slot("lane", "tap_mid"),
-    slot("lane", "tap_high"), slot("lane", "tap_top"), slot("through", "vdd"),
-    ([mos(n) for n in ("XMtapinv0n", "XMtapinv1n", "XMtapinv2n", "XMselhighn", "XMsellown", "XMseloutern",
-                       "XMselmidn", "XMseltopn", "XMselbotn", "XMselendn", "XMselinnern")],
-     [mos(n) for n in ("XMtapinv0p", "XMtapinv1p", "XMtapinv2p", "XMselhighp", "XMsellowp", "XMselouterp",
-                       "XMselmidp", "XMseltopp", "XMselbotp", "XMselendp", "XMselinnerp")]),
-    # park buffer, its bias and its input select
-    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"), slot("lane", "dummy#2"),
-    ([mos("XMinparkn"), mos("XMbufdiode"), mos("XModiode"), mos("XMbtail"),
-      mos("XMbtailpk"), mos("XMbtailsw"), mos("XMb1"), mos("XMb2"), mos("XMbgaten"), mos("XMccrunn"),
-      mos("XMbsinken"), mos("XMbsink"), mos("XMbboostsk")],
-     [mos("XMinparkp"), mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"),
-      mos("XMb3pk"), mos("XMb3sw"), mos("XMb4pk"), mos("XMb4sw"), mos("XMbgatep"),
-      mos("XMbgateoff"), mos("XMccrunp"), mos("XMbout"), mos("XMbboost")]),
 ]
 
 # ports reaching the cell's edges on their tracks, or on metal 4 at the top
 LEFT_PORTS = ["up", "upb", "dn", "dnb"]
 RIGHT_PORTS = ["park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2", "ib_cp", "ib_amp"]
-# the sources' and sinks' common drains and the output run with an empty
-# track on each side
-ISOLATED = ("up_drain", "dn_drain", "cp_out")
+# the sources' and sinks' common drains, the output and the buffer's input
+# run with an empty track on each side
+ISOLATED = ("up_drain", "dn_drain", "cp_out", "buffer_in")
 PROBES = ["tap_bottom", "tap_low", "tap_mid", "tap_high", "tap_top"]
 
 # ============================================================================
@@ -219,11 +225,6 @@ def check_sizes():
     if extra:
         raise SystemExit(f"charge_pump.py: not in the schematic: {sorted(extra)}")
     return count
-
-
-def track_net(key):
-    """A lane's key is its net, with '#2' for a second lane of one net."""
-    return key.split("#")[0]
 
 
 class Router:
@@ -329,7 +330,7 @@ def main():
         channel.add(net, x)
     for s in slots:
         if s["slot"] != "through":
-            channel.add(track_net(s["net"]), s["x"])
+            channel.add(s["net"], s["x"])
     for net in LEFT_PORTS:
         channel.add(net, left + 0.3)
     for net in RIGHT_PORTS:
@@ -374,16 +375,17 @@ def main():
     # passives band under the substrate rail
     # ------------------------------------------------------------------
     # Items left to right, each from no further left than its anchor: the
-    # replica and dummy caps under the switches, the strips under the
-    # reference and tap select, the buffer's cap and resistor under it.
+    # dummy cap, the buffer's cap and resistor under the park buffer, the
+    # ladder under the tap select, the replica cap, the reference strips.
     slot_x = {s["net"]: s["x"] for s in slots}
     lad = dev.resistor(d, 1.0, 29.0)
     ref = dev.resistor(d, 1.0, 28.8)
     xrbuf = dev.resistor(d, 1.0, 1.0)
     caps = {name: (size, top_net, bottom_net) for name, size, top_net, bottom_net in CAPS}
-    order = [("cap", "XCrep", slot_x["replica"] - 30.0), ("cap", "XCdummy", 0.0),
-             ("strips", "ladder", slot_x["tap_bottom"] - 60.0), ("strips", "ref", 0.0),
-             ("cap", "XCref", 0.0), ("cap", "XCbufrun", slot_x["buf_stage"] - 10.0), ("xrbuf", "XRbuf", 0.0)]
+    order = [("cap", "XCdummy", slot_x["dummy"] - 20.0), ("cap", "XCbufrun", slot_x["buf_stage"] - 10.0),
+             ("xrbuf", "XRbuf", 0.0), ("strips", "ladder", slot_x["tap_bottom"] - 60.0),
+             ("cap", "XCrep", slot_x["replica"] - 30.0), ("strips", "ref", slot_x["fraction"] - 30.0),
+             ("cap", "XCref", 0.0)]
     placed_band = []
     bx = left + 1.0
     for kind, name, anchor in order:
@@ -427,7 +429,7 @@ def main():
             head_a, head_b = xrbuf["points"]["a"][1], xrbuf["points"]["b"][1]
             # along x, rotated: head b at where, head a head_b - head_a right of it
             place_x = where + head_b
-            buf_pins = [("dummy#2", place_x - head_b), ("buf_zero", place_x - head_a)]
+            buf_pins = [("dummy", place_x - head_b), ("buf_zero", place_x - head_a)]
             for key, px in buf_pins:
                 lanes.add(key, px)
             xrbuf_place = place_x
@@ -520,7 +522,7 @@ def main():
     top_edge = rail_y[("p", 2)] + 1.4
     for s in slots:
         x, key = s["x"], s["net"]
-        net = track_net(key)
+        net = key
         if s["slot"] == "lane":
             y1, y2 = lane_y[key], track_y[net]
             stack(x, y1, 3, 4)
