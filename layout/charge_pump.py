@@ -6,8 +6,8 @@
 # the channel between them, reached by metal-3 stubs. The rows are cut into
 # sections placed side by side, left to right:
 #
-#   steering logic and switches | park switches | park buffer | tap select |
-#   replica | source and sink arrays | code select | reference
+#   steering logic and switches | park switches | park buffer | replica |
+#   tap select | source and sink arrays | code select | reference
 #
 # The park buffer stands beside the park switches so that its input,
 # buffer_in, joins cp_out through XMinrunn/p on a short wire: drawn at the
@@ -150,6 +150,13 @@ SECTIONS = [
      [mos("XMinparkp"), mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"),
       mos("XMb3pk"), mos("XMb3sw"), mos("XMb4pk"), mos("XMb4sw"), mos("XMbgatep"),
       mos("XMbgateoff"), mos("XMccrunp"), mos("XMbout"), mos("XMbboost")]),
+    slot("lane", "replica"),
+    # replica next to the park buffer, so that cp_out's run to the XMr2 gates
+    # stays short; tail, native quad ABBA between dummies, loads side by side
+    ([mos("XMrepdnsw"), dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"),
+      mos("XMr1", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr1", 1, 2.5),
+      dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"), mos("XMrtail"), mos("XMrtaild")],
+     [mos("XMrepupsw"), mos("XMr3"), mos("XMr4"), mos("XMr5")]),
     # tap select, its ladder taps up from the passives band
     slot("lane", "tap_bottom"), slot("lane", "tap_low"), slot("lane", "tap_mid"),
     slot("lane", "tap_high"), slot("lane", "tap_top"), slot("through", "vdd"),
@@ -157,12 +164,6 @@ SECTIONS = [
                        "XMselmidn", "XMseltopn", "XMselbotn", "XMselendn", "XMselinnern")],
      [mos(n) for n in ("XMtapinv0p", "XMtapinv1p", "XMtapinv2p", "XMselhighp", "XMsellowp", "XMselouterp",
                        "XMselmidp", "XMseltopp", "XMselbotp", "XMselendp", "XMselinnerp")]),
-    slot("lane", "replica"),
-    # replica: tail, native quad ABBA between dummies, loads side by side
-    ([mos("XMrepdnsw"), dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"),
-      mos("XMr1", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr2", 1, 2.5), mos("XMr1", 1, 2.5),
-      dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"), mos("XMrtail"), mos("XMrtaild")],
-     [mos("XMrepupsw"), mos("XMr3"), mos("XMr4"), mos("XMr5")]),
     slot("rail", "vss"), slot("rail", "vdd"),
     # matched arrays, common centroid, a dummy unit at each end
     ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
@@ -376,15 +377,15 @@ def main():
     # ------------------------------------------------------------------
     # Items left to right, each from no further left than its anchor: the
     # dummy cap, the buffer's cap and resistor under the park buffer, the
-    # ladder under the tap select, the replica cap, the reference strips.
+    # replica cap, the ladder under the tap select, the reference strips.
     slot_x = {s["net"]: s["x"] for s in slots}
     lad = dev.resistor(d, 1.0, 29.0)
     ref = dev.resistor(d, 1.0, 28.8)
     xrbuf = dev.resistor(d, 1.0, 1.0)
     caps = {name: (size, top_net, bottom_net) for name, size, top_net, bottom_net in CAPS}
     order = [("cap", "XCdummy", slot_x["dummy"] - 20.0), ("cap", "XCbufrun", slot_x["buf_stage"] - 10.0),
-             ("xrbuf", "XRbuf", 0.0), ("strips", "ladder", slot_x["tap_bottom"] - 60.0),
-             ("cap", "XCrep", slot_x["replica"] - 30.0), ("strips", "ref", slot_x["fraction"] - 30.0),
+             ("xrbuf", "XRbuf", 0.0), ("cap", "XCrep", slot_x["replica"] - 30.0),
+             ("strips", "ladder", slot_x["tap_bottom"] - 60.0), ("strips", "ref", slot_x["fraction"] - 30.0),
              ("cap", "XCref", 0.0)]
     placed_band = []
     bx = left + 1.0
