@@ -56,6 +56,7 @@ SPICE = os.path.join(HERE, "..", "spice", "charge_pump.spice")
 
 TRACK       = 0.20     # met2 channel track, narrow for less coupling
 TRACK_PITCH = 0.80
+SHIELD_STEP = 3        # tracks from a shielded net to its shields
 RAIL_GAP    = 1.20     # tap rail centre from the row's base line
 LANE        = 0.40     # met3 lane under the substrate rail
 LANE_PITCH  = 1.10
@@ -107,7 +108,8 @@ def dummy(kind, w, l, rail):
 def slot(kind, net):
     """A gap of two columns in both rows for a metal-4 riser: 'lane' from a
     lane to the net's track, 'rail' from the net's tap rail to its track,
-    'through' from a lane past the channel to the well tap rail."""
+    'through' from a lane past the channel to the well tap rail, 'shield'
+    from the substrate tap rail to a shielded net's shield tracks."""
     return dict(slot=kind, net=net)
 
 
@@ -135,7 +137,7 @@ SECTIONS = [
     ([mos("XMswdo"), mos("XMswdd")], [mos("XMswuo", 3, 4.0), mos("XMswud", 3, 4.0)]),
     ([mos(n) for n in ("XMdd3", "XMdd4", "XMud3", "XMud4")],
      [mos(n) for n in ("XMdd1", "XMdd2", "XMud1", "XMud2")]),
-    slot("port", "cp_out"), slot("lane", "dummy"),
+    slot("port", "cp_out"), slot("shield", "cp_out"), slot("lane", "dummy"),
     # park switches and the buffer's running input; C1 leaves by the top edge
     ([mos("XMpkon"), mos("XMpk1n", 2, 3.0), mos("XMinrunn")],
      [mos("XMpkop", 2, 4.0), mos("XMpk1p", 4, 4.0), mos("XMinrunp")]),
@@ -179,9 +181,13 @@ SECTIONS = [
 # ports reaching the cell's edges on their tracks, or on metal 4 at the top
 LEFT_PORTS = ["up", "upb", "dn", "dnb"]
 RIGHT_PORTS = ["park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2", "ib_cp", "ib_amp"]
-# the sources' and sinks' common drains, the output and the buffer's input
-# run with an empty track on each side
-ISOLATED = ("up_drain", "dn_drain", "cp_out", "buffer_in")
+# the sources' and sinks' common drains and the buffer's input run with an
+# empty track on each side
+ISOLATED = ("up_drain", "dn_drain", "buffer_in")
+# cp_out runs between vss shield tracks two empty tracks away: its long run
+# beside the dummy and up_drain tracks coupled 5 to 8 fF into each, and the
+# park buffer cannot hold the dummy node above about 30 MHz
+SHIELDED = ("cp_out",)
 PROBES = ["tap_bottom", "tap_low", "tap_mid", "tap_high", "tap_top"]
 
 # ============================================================================
@@ -231,11 +237,13 @@ def check_sizes():
 class Router:
     """Packing of spans into tracks, lowest free track first, in order of
     their left ends. An isolated net keeps both neighbouring tracks empty
-    along its span."""
+    along its span; a shielded net keeps SHIELD_STEP - 1 empty tracks on
+    each side and gets the next track out on each side as a vss shield."""
 
-    def __init__(self, isolated=()):
+    def __init__(self, isolated=(), shielded=()):
         self.spans = {}
         self.isolated = set(isolated)
+        self.shielded = set(shielded)
 
     def add(self, net, x):
         lo, hi = self.spans.get(net, (x, x))
@@ -247,19 +255,24 @@ class Router:
         def free(i, lo, hi):
             return i < 0 or i >= len(used) or all(b + gap < lo or hi + gap < a for a, b in used[i])
 
+        shields = {}
         for net, (lo, hi) in sorted(self.spans.items(), key=lambda item: (item[1][0], item[0])):
-            alone = net in self.isolated
-            i = 0
-            while not (free(i, lo, hi) and (not alone or (free(i - 1, lo, hi) and free(i + 1, lo, hi)))):
+            reach = SHIELD_STEP if net in self.shielded else 1 if net in self.isolated else 0
+            i = reach if net in self.shielded else 0
+            while not all(free(j, lo, hi) for j in range(i - reach, i + reach + 1)):
                 i += 1
-            while len(used) <= i + 1:
+            while len(used) <= i + reach:
                 used.append([])
-            used[i].append((lo, hi))
             index[net] = i
-            if alone:
-                for j in (i - 1, i + 1):
-                    if j >= 0:
-                        used[j].append((lo, hi))
+            for j in range(i - reach, i + reach + 1):
+                if j >= 0:
+                    used[j].append((lo, hi))
+            if net in self.shielded:
+                shields[f"{net} shield below"] = (i - reach, (lo, hi))
+                shields[f"{net} shield above"] = (i + reach, (lo, hi))
+        for key, (i, span) in shields.items():
+            index[key] = i
+            self.spans[key] = span
         count = 1 + max(i for i in index.values())
         return index, count
 
@@ -326,7 +339,7 @@ def main():
                 else:
                     stubs.append((net,) + point)
 
-    channel = Router(ISOLATED)
+    channel = Router(ISOLATED, SHIELDED)
     for net, x, _, _ in stubs:
         channel.add(net, x)
     for s in slots:
@@ -532,6 +545,11 @@ def main():
             y1, y2 = lane_y["vdd"], rail_y[("p", 2)]
             stack(x, y1, 3, 4)
             stack(x, y2, 1, 4)
+        elif s["slot"] == "shield":
+            y1, y2 = rail_y[("n", s["zone"])], track_y[f"{net} shield above"]
+            stack(x, y1, 1, 4)
+            stack(x, track_y[f"{net} shield below"], 2, 4)
+            stack(x, y2, 2, 4)
         elif s["slot"] == "port":
             y1, y2 = track_y[net], top_edge
             stack(x, y1, 2, 4)
