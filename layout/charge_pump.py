@@ -184,10 +184,14 @@ RIGHT_PORTS = ["park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2", "
 # the sources' and sinks' common drains and the buffer's input run with an
 # empty track on each side
 ISOLATED = ("up_drain", "dn_drain", "buffer_in")
-# cp_out runs between vss shield tracks two empty tracks away: its long run
-# beside the dummy and up_drain tracks coupled 5 to 8 fF into each, and the
-# park buffer cannot hold the dummy node above about 30 MHz
+# cp_out runs between vss shield tracks two empty tracks away. Beside the
+# dummy and up_drain tracks it coupled 4 to 5 fF into each, and the park
+# buffer cannot hold the dummy node above about 30 MHz.
 SHIELDED = ("cp_out",)
+# The park switches take their dummy stub from the far end of the drain bar:
+# at the usual drain point it ran 1.28 um from the cp_out stub across the
+# channel and added 0.7 fF between the two.
+FAR_DRAIN = ("XMpkon", "XMpkop")
 PROBES = ["tap_bottom", "tap_low", "tap_mid", "tap_high", "tap_top"]
 
 # ============================================================================
@@ -203,6 +207,13 @@ LADDER_PIN_STRIP = {7: 7, 8: 9, 11: 11, 16: 17, 21: 21, 24: 25, 36: 36, 0: 1}
 REF_NODES = {0: "rref_top", 5: "vss"}
 CAPS = [("XCref", 20.0, "ref_gate", "vss"), ("XCrep", 22.0, "replica", "vss"),
         ("XCdummy", 22.0, "dummy", "vss"), ("XCbufrun", 22.1, "buf_stage", "cc_run")]
+
+
+def last_drain(item):
+    """Local x of a device's rightmost drain strip, as transistor() draws it."""
+    sd = 0.31 if item["kind"] == "nfet_03v3_nvt" else dev.SD
+    last = item["f"] if item["f"] % 2 else item["f"] - 1
+    return 2 * COLUMN + 0.6 + last * (item["l"] + sd) + sd / 2
 
 
 def column_after(x, offset):
@@ -333,7 +344,10 @@ def main():
         for item, info, x, z in placed:
             for key in "gsd":
                 net = item[key]
-                point = (x + info["points"][key][0], info["points"][key][1], (side, z))
+                px, py = info["points"][key]
+                if key == "d" and item["name"] in FAR_DRAIN:
+                    px = last_drain(item)
+                point = (x + px, py, (side, z))
                 if net == rail:
                     drops.append((net,) + point)
                 else:
