@@ -42,7 +42,7 @@ def vwire(pair, x, y1, y2, width):
 UNIT        = 33.31     # XC1_1 to XC1_25, w = l
 UNITS       = 5         # per side
 UNIT_GAP    = 1.0       # capm to capm
-C2          = 13.0      # XC2, w = l
+C2          = 12.0      # XC2, w = l
 C3          = 7.77      # XC3, w = l
 R1          = (1.0, 29.05)
 R3          = (1.0, 11.16)

@@ -42,12 +42,16 @@ XC1_25  c1_top  vss         sky130_fd_pr__cap_mim_m3_1 w=33.31  l=33.31
 * ------------------------------------------------------------------------------
 * Second pole
 * ------------------------------------------------------------------------------
-* C2 0.4 pF less 55 fF on cp_out: the pump presents 30 to 40 fF (switch and
-* park gate junctions, amplifier gates) and the drawn filter 20.4 fF (Magic,
-* to vss and c1_top; 16.5 fF of it is C2's own plate). The ring's
-* control path lags 3 to 7 degrees at the crossover (a pole of 31 to 76 MHz),
-* and 0.6 pF left 51.7 degrees of margin at ss with the first ring.
-XC2     cp_out  vss         sky130_fd_pr__cap_mim_m3_1 w=13.0   l=13.0
+* C2 0.4 pF less about 105 fF on cp_out: the pump's devices 30 to 40 fF and
+* its drawn wiring about 50 fF (switches, park switches, the replica's input
+* and the buffer's input switch), and the drawn filter 20.4 fF (Magic, to vss
+* and c1_top; 16.5 fF of it is C2's own plate). With C2 at 13.0 um the
+* model's filter fit read 0.452, 0.500 and 0.422 pF at tt, ss and ff, against
+* 0.402, 0.447 and 0.359 pF before the pump was drawn, and 12.0 um brings it
+* to 0.399, 0.440 and 0.376 pF. The ring's control path lags
+* 3 to 7 degrees at the crossover (a pole of 31 to 76 MHz), and 0.6 pF left
+* 51.7 degrees of margin at ss with the first ring.
+XC2     cp_out  vss         sky130_fd_pr__cap_mim_m3_1 w=12.0   l=12.0
 
 * ------------------------------------------------------------------------------
 * Third pole
