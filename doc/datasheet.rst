@@ -1838,13 +1838,16 @@ from the schematic.
 9. Layout
 =========
 
-The ring, the bias block and the buffer are drawn by short klayout.db
-scripts (``layout/ring.py``, ``layout/bias.py``, ``layout/cmos_buffer.py``) on
-the device and contact drawing of ``layout/devices.py``, since the kit's
-KLayout PCells do not run here. ``make gds`` writes the three GDS files to
-``build/gds``, and nothing drawn is committed. Magic extracts each cell with
-capacitance only, and both sign-off configurations simulate those netlists in
-place of the schematics.
+The ring, the bias block, the buffer, the detector, the charge pump and the
+loop filter are drawn by short klayout.db scripts (``layout/ring.py``,
+``layout/bias.py``, ``layout/cmos_buffer.py``, ``layout/pfd.py``,
+``layout/charge_pump.py``, ``layout/loop_filter.py``) on the device and
+contact drawing of ``layout/devices.py``, since the kit's KLayout PCells do
+not run here. ``make gds`` writes the six GDS files to ``build/gds``, and
+nothing drawn is committed. Magic extracts each cell with capacitance only,
+and every sign-off configuration simulates those netlists in place of the
+schematics. The two dividers are still schematics with estimated wire
+loads.
 
 The ring's three stages stand side by side in slices two bank columns wide,
 NMOS at the bottom and PMOS mirrored above, with the six node tracks between
@@ -1930,3 +1933,104 @@ Its figure is the frequency at 1.2 V, listed below (extracted layout).
 The configuration's planted fault, ``tests/faults/layout_plate_spacing.patch``,
 spaces the band units of a column by the MIM-to-MIM rule alone, which leaves
 their bottom plates closer than capm.2b allows, and the drc check fails on it.
+
+The detector, the pump and the filter are judged as drawn by
+``signoff/scuclk_pump.toml`` together with the drawn bias, whose bench holds
+all four. The detector and pump scripts take each device's nets and size from
+the schematic and place the devices in the order that the script lists, and
+LVS then compares the drawn connections with the schematic. The cells are
+listed below (extracted layout, ``signoff run signoff/scuclk_pump.toml``);
+the wiring capacitance is the pex figure, the sum of every extracted
+capacitor that is no device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 12 28 12
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted devices
+     - Wiring
+   * - pfd
+     - 152.56 × 20.74 µm
+     - 3 163 µm²
+     - 69 MOS, 1 resistor
+     - 313 fF
+   * - charge_pump
+     - 656.20 × 89.02 µm
+     - 58 415 µm²
+     - 255 MOS (6 dummies), 46 resistors (4 dummies), 4 MIM
+     - 2 983 fF
+   * - loop_filter
+     - 189.95 × 170.95 µm
+     - 32 472 µm²
+     - 27 MIM, 2 resistors
+     - 2 508 fF
+
+The detector's up half stands left of its centre line and its dn half is the
+mirror image, device for device and track for track, NMOS over the substrate
+tap and PMOS under the well tap with five metal-2 tracks between them. The
+reset path stands on the line, and resetb runs 18.56 µm to each output latch.
+The extracted capacitances of the nets that must match agree within 0.06 fF
+(up 13.77 fF and dn 13.84 fF in all, up_setb and dn_setb 9.51 fF, ref_clean
+and fb_clean 10.70 fF). ref and fb enter at the two side edges, and up, upb,
+dn and dnb leave at the top edge towards the pump. The wiring slows every
+stage by about half, so the reset pulse is longer than the schematic's
+(section 5.7).
+
+The pump is one row of NMOS over the substrate tap and one of PMOS under the
+well tap, cut into sections placed left to right: steering logic and
+switches, park switches, park buffer, replica amplifier, tap select, source
+and sink arrays, code select and reference. A band of passives lies under
+the substrate tap (the ladder and reference strings, XRbuf and the four MIM
+capacitors). The 20 up units (pfet w = 4 µm, l = 1 µm: the code's 15, the
+replica's 2, the amplifier tail's 2 and the reference diode) and the 18 down
+units (nfet w = 2 µm, l = 1 µm: the code's 15, the replica's 2 and the
+amplifier's diode) are each one common-centroid array of single units at a
+6.4 µm pitch with a dummy unit at each end. The replica amplifier's native
+pair is an ABBA quad of 2.5 µm fingers between dummies, and its loads stand
+side by side. The up and down steering pairs are drawn alike, cp_out's and
+dummy's switches from the same cell with the same stubs, and each switch's
+NAND or NOR driver stands beside it, which keeps the four switch gates at 9
+to 15 fF. The 36 ladder and 5 reference strips are parallel strips of 1 µm at
+a 2.8 µm pitch with a dummy strip at each end of each group. The park
+driver's mirrors are drawn as fingers of their unit width (failure 15.2). The
+park buffer stands beside the park switches, so that its input joins cp_out
+on a short wire (18 fF in all, failure 15.4), and cp_out runs on a metal-2
+track with two empty tracks and a vss track on each side. Extracted, cp_out
+carries 50.3 fF of wiring, 26.4 fF of it to vss, 2.9 fF to dummy and 2.7 fF
+to up_drain.
+
+The filter's C1 is a 5 × 5 array of 33.31 µm MIM units on one vss bottom
+plate under one metal-4 top plate. At tt the kit's model gives 56.03 pF for
+the array against 56.02 pF for one 167.2 µm plate, and Magic reads another
+2.48 pF from c1_top to vss beside the units (99 fF a unit), so the model's
+fit reads C1 about 4.4% above the schematic's. C2 and C3 stand in a column
+west of the array, and R1 and R3 west of them with a substrate tap column
+between. cp_out and vctrl run on metal 2 between vss wires to their ports,
+cp_out and c1_top on the west edge towards the pump and vctrl on the north
+edge towards the ring, and no other signal passes over them. The drawn
+filter puts 20.4 fF on cp_out and 9.8 fF on vctrl, 16.5 and 6.4 fF of which
+is Magic's reading of C2's and C3's own plates. C2 is 12.0 µm and C3 7.77 µm,
+so that each node's total stays as designed with the drawn pump and filter
+(failure 15.4).
+
+The pictures below are drawn by ``scripts/plot_layout.py`` from the built
+GDS.
+
+.. figure:: plots/pfd_layout.png
+   :width: 80%
+
+   Drawn detector (152.56 × 20.74 µm)
+
+.. figure:: plots/charge_pump_layout.png
+   :width: 100%
+
+   Drawn charge pump (656.20 × 89.02 µm)
+
+.. figure:: plots/loop_filter_layout.png
+   :width: 50%
+
+   Drawn loop filter (189.95 × 170.95 µm)
+
