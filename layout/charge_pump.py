@@ -6,17 +6,24 @@
 # the channel between them, reached by metal-3 stubs. The rows are cut into
 # sections placed side by side, left to right:
 #
-#   steering logic and switches | park switches | park buffer | replica |
-#   tap select | source and sink arrays | code select | reference
+#   source and sink arrays | steering logic and switches | park switches |
+#   park buffer | replica | tap select | code select | reference
+#
+# The arrays stand beside the steering switches so that their drains,
+# up_drain and dn_drain, are short: run 250 um to the switches they carried
+# 104 and 85 fF, and the charge they took as cp_out jumped by Icp x R1 in a
+# pulse never reached the filter. The drains take the outermost tracks, next
+# to the rows they come from. The gate buses run from the code select to the
+# arrays across the steering zone.
 #
 # The park buffer stands beside the park switches so that its input,
 # buffer_in, joins cp_out through XMinrunn/p on a short wire: drawn at the
 # far end of the cell it carried about 80 fF, much of it to the code lines
 # and the sinks' gates, and cp_out saw it through the switch.
 #
-# up, upb, dn and dnb enter at the left edge, next to the NAND and NOR gates
-# they drive; cp_out and c1_top leave by the top edge on metal 4 straight
-# over the switches. The four switch gates are the pump's most sensitive
+# up, upb, dn and dnb enter at the top edge on metal 4, beside the NAND and
+# NOR gates they drive; cp_out and c1_top leave the same way straight over
+# the switches. The four switch gates are the pump's most sensitive
 # wiring (their drivers are minimum gates, and 10 fF more on them moved the
 # nulling offset by tens of ps), so the steering zone up to the park
 # switches has rows that close in on a channel of only the tracks reaching
@@ -128,9 +135,14 @@ def code_bit(k):
 
 
 SECTIONS = [
-    # steering logic at the detector's edge, one NAND or NOR per switch gate,
-    # each beside its switch: the output switches' drivers left of the
-    # switches, the dummy switches' drivers right of them
+    # matched arrays, common centroid, a dummy unit at each end
+    ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
+     [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
+    # detector inputs from the top edge on four equal risers
+    slot("port", "up"), slot("port", "dnb"), slot("port", "upb"), slot("port", "dn"),
+    # steering logic, one NAND or NOR per switch gate, each beside its
+    # switch: the output switches' drivers left of the switches, the dummy
+    # switches' drivers right of them
     ([mos(n) for n in ("XMparkinvn", "XMuo3", "XMuo4", "XMdo3", "XMdo4")],
      [mos(n) for n in ("XMparkinvp", "XMuo1", "XMuo2", "XMdo1", "XMdo2")]),
     # steering switches: the up pair over the down pair, output then dummy
@@ -167,9 +179,6 @@ SECTIONS = [
      [mos(n) for n in ("XMtapinv0p", "XMtapinv1p", "XMtapinv2p", "XMselhighp", "XMsellowp", "XMselouterp",
                        "XMselmidp", "XMseltopp", "XMselbotp", "XMselendp", "XMselinnerp")]),
     slot("rail", "vss"), slot("rail", "vdd"),
-    # matched arrays, common centroid, a dummy unit at each end
-    ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
-     [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
     # code select, a bit at a time
     code_bit(3), code_bit(2), code_bit(1), code_bit(0),
     # unit reference
@@ -179,11 +188,16 @@ SECTIONS = [
 ]
 
 # ports reaching the cell's edges on their tracks, or on metal 4 at the top
-LEFT_PORTS = ["up", "upb", "dn", "dnb"]
 RIGHT_PORTS = ["park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2", "ib_cp", "ib_amp"]
 # the sources' and sinks' common drains and the buffer's input run with an
 # empty track on each side
 ISOLATED = ("up_drain", "dn_drain", "buffer_in")
+# The drains take the tracks next to their own rows: on middle tracks their
+# twenty stubs crossed the gate buses and carried most of the 74 fF.
+ROW_SIDE = {"dn_drain": "n", "park": "n", "up_drain": "p"}
+# The dummy track stays above park's: the park switches' far drain stubs are
+# off the column grid, and XMpkop's crossed XMpk1n's park stub at 0.52 um.
+ABOVE = {"dummy": "park"}
 # cp_out runs between vss shield tracks two empty tracks away. Beside the
 # dummy and up_drain tracks it coupled 4 to 5 fF into each, and the park
 # buffer cannot hold the dummy node above about 30 MHz.
@@ -249,12 +263,16 @@ class Router:
     """Packing of spans into tracks, lowest free track first, in order of
     their left ends. An isolated net keeps both neighbouring tracks empty
     along its span; a shielded net keeps SHIELD_STEP - 1 empty tracks on
-    each side and gets the next track out on each side as a vss shield."""
+    each side and gets the next track out on each side as a vss shield.
+    NMOS-side nets are packed first; a PMOS-side net goes above every track
+    along its span, and a net given in 'above' goes over another's track."""
 
-    def __init__(self, isolated=(), shielded=()):
+    def __init__(self, isolated=(), shielded=(), row_side=None, above=None):
         self.spans = {}
         self.isolated = set(isolated)
         self.shielded = set(shielded)
+        self.row_side = row_side or {}
+        self.above = above or {}
 
     def add(self, net, x):
         lo, hi = self.spans.get(net, (x, x))
@@ -266,10 +284,18 @@ class Router:
         def free(i, lo, hi):
             return i < 0 or i >= len(used) or all(b + gap < lo or hi + gap < a for a, b in used[i])
 
+        def order(item):
+            side = {"n": 0, "p": 2}.get(self.row_side.get(item[0]), 1)
+            return (side, item[1][0], item[0])
+
         shields = {}
-        for net, (lo, hi) in sorted(self.spans.items(), key=lambda item: (item[1][0], item[0])):
+        for net, (lo, hi) in sorted(self.spans.items(), key=order):
             reach = SHIELD_STEP if net in self.shielded else 1 if net in self.isolated else 0
             i = reach if net in self.shielded else 0
+            if self.row_side.get(net) == "p":
+                i = 1 + max([k for k in range(len(used)) if not free(k, lo, hi)], default=-1) + reach
+            if net in self.above:
+                i = max(i, index[self.above[net]] + 1 + reach)
             while not all(free(j, lo, hi) for j in range(i - reach, i + reach + 1)):
                 i += 1
             while len(used) <= i + reach:
@@ -353,14 +379,12 @@ def main():
                 else:
                     stubs.append((net,) + point)
 
-    channel = Router(ISOLATED, SHIELDED)
+    channel = Router(ISOLATED, SHIELDED, ROW_SIDE, ABOVE)
     for net, x, _, _ in stubs:
         channel.add(net, x)
     for s in slots:
         if s["slot"] != "through":
             channel.add(s["net"], s["x"])
-    for net in LEFT_PORTS:
-        channel.add(net, left + 0.3)
     for net in RIGHT_PORTS:
         channel.add(net, right - 0.3)
     tracks, count = channel.pack(1.0)
@@ -590,8 +614,6 @@ def main():
 
     d.label(MET1, left + 0.5, rail_y[("n", 2)], "vss")
     d.label(MET1, left + 0.5, rail_y[("p", 2)], "vdd")
-    for net in LEFT_PORTS:
-        d.label(MET2, channel.spans[net][0], track_y[net], net)
     for net in RIGHT_PORTS:
         d.label(MET2, channel.spans[net][1], track_y[net], net)
     for net in PROBES:
