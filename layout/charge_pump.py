@@ -135,6 +135,12 @@ def code_bit(k):
 
 
 SECTIONS = [
+    # unit reference
+    slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
+    ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
+     [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
+    # code select, a bit at a time
+    code_bit(0), code_bit(1), code_bit(2), code_bit(3),
     # matched arrays, common centroid, a dummy unit at each end
     ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
      [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
@@ -179,16 +185,11 @@ SECTIONS = [
      [mos(n) for n in ("XMtapinv0p", "XMtapinv1p", "XMtapinv2p", "XMselhighp", "XMsellowp", "XMselouterp",
                        "XMselmidp", "XMseltopp", "XMselbotp", "XMselendp", "XMselinnerp")]),
     slot("rail", "vss"), slot("rail", "vdd"),
-    # code select, a bit at a time
-    code_bit(3), code_bit(2), code_bit(1), code_bit(0),
-    # unit reference
-    slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
-    ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
-     [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
 ]
 
 # ports reaching the cell's edges on their tracks, or on metal 4 at the top
-RIGHT_PORTS = ["park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2", "ib_cp", "ib_amp"]
+LEFT_PORTS = ["icp0", "icp1", "icp2", "icp3", "ib_cp", "ib_amp"]
+RIGHT_PORTS = ["park", "tap0", "tap1", "tap2"]
 # the sources' and sinks' common drains and the buffer's input run with an
 # empty track on each side
 ISOLATED = ("up_drain", "dn_drain", "buffer_in")
@@ -385,6 +386,8 @@ def main():
     for s in slots:
         if s["slot"] != "through":
             channel.add(s["net"], s["x"])
+    for net in LEFT_PORTS:
+        channel.add(net, left + 0.3)
     for net in RIGHT_PORTS:
         channel.add(net, right - 0.3)
     tracks, count = channel.pack(1.0)
@@ -434,10 +437,10 @@ def main():
     ref = dev.resistor(d, 1.0, 28.8)
     xrbuf = dev.resistor(d, 1.0, 1.0)
     caps = {name: (size, top_net, bottom_net) for name, size, top_net, bottom_net in CAPS}
-    order = [("cap", "XCdummy", slot_x["dummy"] - 20.0), ("cap", "XCbufrun", slot_x["buf_stage"] - 10.0),
+    order = [("strips", "ref", 0.0), ("cap", "XCref", 0.0),
+             ("cap", "XCdummy", slot_x["dummy"] - 20.0), ("cap", "XCbufrun", slot_x["buf_stage"] - 10.0),
              ("xrbuf", "XRbuf", 0.0), ("cap", "XCrep", slot_x["replica"] - 30.0),
-             ("strips", "ladder", slot_x["tap_bottom"] - 60.0), ("strips", "ref", slot_x["fraction"] - 30.0),
-             ("cap", "XCref", 0.0)]
+             ("strips", "ladder", slot_x["tap_bottom"] - 60.0)]
     placed_band = []
     bx = left + 1.0
     for kind, name, anchor in order:
@@ -614,6 +617,8 @@ def main():
 
     d.label(MET1, left + 0.5, rail_y[("n", 2)], "vss")
     d.label(MET1, left + 0.5, rail_y[("p", 2)], "vdd")
+    for net in LEFT_PORTS:
+        d.label(MET2, channel.spans[net][0], track_y[net], net)
     for net in RIGHT_PORTS:
         d.label(MET2, channel.spans[net][1], track_y[net], net)
     for net in PROBES:
