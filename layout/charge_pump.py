@@ -6,15 +6,19 @@
 # the channel between them, reached by metal-3 stubs. The rows are cut into
 # sections placed side by side, left to right:
 #
-#   source and sink arrays | steering logic and switches | park switches |
-#   park buffer | replica | tap select | code select | reference
+#   reference | code select | source and sink arrays | steering logic and
+#   switches | park switches | park buffer | replica | tap select
 #
 # The arrays stand beside the steering switches so that their drains,
 # up_drain and dn_drain, are short: run 250 um to the switches they carried
 # 104 and 85 fF, and the charge they took as cp_out jumped by Icp x R1 in a
 # pulse never reached the filter. The drains take the outermost tracks, next
-# to the rows they come from. The gate buses run from the code select to the
-# arrays across the steering zone.
+# to the rows they come from. The code select and the reference stand left
+# of the arrays, so the gate buses stay out of the steering zone, and the
+# nets that must cross it to the replica and the park buffer (gate_dn,
+# rep_up, rep_dn, rtail_n, ib_amp, ib_cp) pass under it on lanes: on tracks
+# they widened its channel from 18 to 26 tracks, and cp_out and the switch
+# gates grew with their stubs.
 #
 # The park buffer stands beside the park switches so that its input,
 # buffer_in, joins cp_out through XMinrunn/p on a short wire: drawn at the
@@ -29,8 +33,8 @@
 # switches has rows that close in on a channel of only the tracks reaching
 # it, with its own tap rails, and each driver stands beside its switch.
 #
-# Under the substrate tap lies a band of passives: the supply ladder and the
-# reference string as parallel strips with a dummy strip at each end of each
+# Under the substrate tap lies a band of passives: the reference string and
+# the supply ladder as parallel strips with a dummy strip at each end of each
 # group, XRbuf and the four MIM capacitors. Their terminals climb on
 # metal 2 to metal-3 lanes under the substrate rail, and the lanes reach their
 # channel tracks on metal-4 risers through slots, gaps of two columns left
@@ -120,6 +124,13 @@ def slot(kind, net):
     return dict(slot=kind, net=net)
 
 
+def bridge(end, *nets):
+    """Slots taking each net from its track down to a lane: at the west end
+    of the lane the net's stubs to the left stay on one track, at the east
+    end those to the right on another."""
+    return [dict(slot="bridge", net=net, end=end) for net in nets]
+
+
 # ============================================================================
 # Sections, left to right: (NMOS row, PMOS row)
 # ============================================================================
@@ -139,11 +150,13 @@ SECTIONS = [
     slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
     ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
      [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
+    *bridge("west", "ib_amp", "ib_cp"),
     # code select, a bit at a time
     code_bit(0), code_bit(1), code_bit(2), code_bit(3),
     # matched arrays, common centroid, a dummy unit at each end
     ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
      [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
+    *bridge("west", "gate_dn", "rep_up", "rep_dn", "rtail_n"),
     # detector inputs from the top edge on four equal risers
     slot("port", "up"), slot("port", "dnb"), slot("port", "upb"), slot("port", "dn"),
     # steering logic, one NAND or NOR per switch gate, each beside its
@@ -163,14 +176,14 @@ SECTIONS = [
     "zone",
     # park buffer beside its running input: buffer_in stays a short wire off
     # cp_out's load, and the dummy node stays in the left part of the cell
-    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"),
+    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"), *bridge("east", "ib_amp", "ib_cp"),
     ([mos("XMinparkn"), mos("XMb2"), mos("XMb1"), mos("XMbtail"), mos("XMbtailsw"), mos("XMbtailpk"),
       mos("XMbufdiode"), mos("XModiode"), mos("XMbgaten"), mos("XMccrunn"),
       mos("XMbsinken"), mos("XMbsink"), mos("XMbboostsk")],
      [mos("XMinparkp"), mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"),
       mos("XMb3pk"), mos("XMb3sw"), mos("XMb4pk"), mos("XMb4sw"), mos("XMbgatep"),
       mos("XMbgateoff"), mos("XMccrunp"), mos("XMbout"), mos("XMbboost")]),
-    slot("lane", "replica"),
+    slot("lane", "replica"), *bridge("east", "gate_dn", "rep_up", "rep_dn", "rtail_n"),
     # replica next to the park buffer, so that cp_out's run to the XMr2 gates
     # stays short; tail, native quad ABBA between dummies, loads side by side
     ([mos("XMrepdnsw"), dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"),
@@ -380,18 +393,31 @@ def main():
                 else:
                     stubs.append((net,) + point)
 
+    # bridged nets: a track each side of the lane's west end
+    west = {s["net"]: s["x"] for s in slots if s["slot"] == "bridge" and s["end"] == "west"}
+
+    def track_of(net, x):
+        if net not in west:
+            return net
+        return f"{net} west" if x < west[net] else f"{net} east"
+
+    for s in slots:
+        if s["slot"] == "bridge":
+            s["track"] = f"{s['net']} {s['end']}"
+    stubs = [(track_of(net, x), x, y, key) for net, x, y, key in stubs]
+
     channel = Router(ISOLATED, SHIELDED, ROW_SIDE, ABOVE)
     for net, x, _, _ in stubs:
         channel.add(net, x)
     for s in slots:
         if s["slot"] != "through":
-            channel.add(s["net"], s["x"])
+            channel.add(s.get("track", s["net"]), s["x"])
     for net in LEFT_PORTS:
-        channel.add(net, left + 0.3)
+        channel.add(track_of(net, left + 0.3), left + 0.3)
     for net in RIGHT_PORTS:
-        channel.add(net, right - 0.3)
+        channel.add(track_of(net, right - 0.3), right - 0.3)
     tracks, count = channel.pack(1.0)
-    # The steering zone at the left edge holds only the tracks that reach it,
+    # The zone up to the park switches holds only the tracks that reach it,
     # so its rows close in on a narrower channel: the switch gates' wires are
     # the pump's most sensitive load.
     local = 1 + max(i for net, i in tracks.items() if channel.spans[net][0] < boundary)
@@ -430,8 +456,8 @@ def main():
     # passives band under the substrate rail
     # ------------------------------------------------------------------
     # Items left to right, each from no further left than its anchor: the
-    # dummy cap, the buffer's cap and resistor under the park buffer, the
-    # replica cap, the ladder under the tap select, the reference strips.
+    # reference strips and cap, the dummy cap, the buffer's cap and resistor
+    # under the park buffer, the replica cap, the ladder under the tap select.
     slot_x = {s["net"]: s["x"] for s in slots}
     lad = dev.resistor(d, 1.0, 29.0)
     ref = dev.resistor(d, 1.0, 28.8)
@@ -489,8 +515,8 @@ def main():
                 lanes.add(key, px)
             xrbuf_place = place_x
     for s in slots:
-        if s["slot"] in ("lane", "through"):
-            lanes.add(s["net"] if s["slot"] == "lane" else "vdd", s["x"])
+        if s["slot"] in ("lane", "bridge", "through"):
+            lanes.add("vdd" if s["slot"] == "through" else s["net"], s["x"])
     lane_index, lane_count = lanes.pack(1.0)
     lane_y = {key: -RAIL_GAP - 1.4 - i * LANE_PITCH for key, i in lane_index.items()}
     band_top = -RAIL_GAP - 1.4 - lane_count * LANE_PITCH - 0.4
@@ -578,8 +604,8 @@ def main():
     for s in slots:
         x, key = s["x"], s["net"]
         net = key
-        if s["slot"] == "lane":
-            y1, y2 = lane_y[key], track_y[net]
+        if s["slot"] in ("lane", "bridge"):
+            y1, y2 = lane_y[key], track_y[s.get("track", net)]
             stack(x, y1, 3, 4)
             stack(x, y2, 2, 4)
         elif s["slot"] == "through":
@@ -618,9 +644,11 @@ def main():
     d.label(MET1, left + 0.5, rail_y[("n", 2)], "vss")
     d.label(MET1, left + 0.5, rail_y[("p", 2)], "vdd")
     for net in LEFT_PORTS:
-        d.label(MET2, channel.spans[net][0], track_y[net], net)
+        key = track_of(net, left + 0.3)
+        d.label(MET2, channel.spans[key][0], track_y[key], net)
     for net in RIGHT_PORTS:
-        d.label(MET2, channel.spans[net][1], track_y[net], net)
+        key = track_of(net, right - 0.3)
+        d.label(MET2, channel.spans[key][1], track_y[key], net)
     for net in PROBES:
         s = next(s for s in slots if s["net"] == net)
         d.label(MET2, s["x"], track_y[net], net)
