@@ -6,24 +6,35 @@
 # the channel between them, reached by metal-3 stubs. The rows are cut into
 # sections placed side by side, left to right:
 #
-#   steering logic and switches | park switches | park buffer | replica |
-#   tap select | source and sink arrays | code select | reference
+#   reference | code select | source and sink arrays | steering logic and
+#   switches | park switches | park buffer | replica | tap select
+#
+# The arrays stand beside the steering switches so that their drains,
+# up_drain and dn_drain, are short: run 250 um to the switches they carried
+# 104 and 85 fF, and the charge they took as cp_out jumped by Icp x R1 in a
+# pulse never reached the filter. The drains take the outermost tracks, next
+# to the rows they come from. The code select and the reference stand left
+# of the arrays, so the gate buses stay out of the steering zone, and the
+# nets that must cross it to the replica and the park buffer (gate_dn,
+# rep_up, rep_dn, rtail_n, ib_amp, ib_cp) pass under it on lanes: on tracks
+# they widened its channel from 18 to 26 tracks, and cp_out and the switch
+# gates grew with their stubs.
 #
 # The park buffer stands beside the park switches so that its input,
 # buffer_in, joins cp_out through XMinrunn/p on a short wire: drawn at the
 # far end of the cell it carried about 80 fF, much of it to the code lines
 # and the sinks' gates, and cp_out saw it through the switch.
 #
-# up, upb, dn and dnb enter at the left edge, next to the NAND and NOR gates
-# they drive; cp_out and c1_top leave by the top edge on metal 4 straight
-# over the switches. The four switch gates are the pump's most sensitive
+# up, upb, dn and dnb enter at the top edge on metal 4, beside the NAND and
+# NOR gates they drive; cp_out and c1_top leave the same way straight over
+# the switches. The four switch gates are the pump's most sensitive
 # wiring (their drivers are minimum gates, and 10 fF more on them moved the
 # nulling offset by tens of ps), so the steering zone up to the park
 # switches has rows that close in on a channel of only the tracks reaching
 # it, with its own tap rails, and each driver stands beside its switch.
 #
-# Under the substrate tap lies a band of passives: the supply ladder and the
-# reference string as parallel strips with a dummy strip at each end of each
+# Under the substrate tap lies a band of passives: the reference string and
+# the supply ladder as parallel strips with a dummy strip at each end of each
 # group, XRbuf and the four MIM capacitors. Their terminals climb on
 # metal 2 to metal-3 lanes under the substrate rail, and the lanes reach their
 # channel tracks on metal-4 risers through slots, gaps of two columns left
@@ -113,6 +124,13 @@ def slot(kind, net):
     return dict(slot=kind, net=net)
 
 
+def bridge(end, *nets):
+    """Slots taking each net from its track down to a lane: at the west end
+    of the lane the net's stubs to the left stay on one track, at the east
+    end those to the right on another."""
+    return [dict(slot="bridge", net=net, end=end) for net in nets]
+
+
 # ============================================================================
 # Sections, left to right: (NMOS row, PMOS row)
 # ============================================================================
@@ -128,9 +146,22 @@ def code_bit(k):
 
 
 SECTIONS = [
-    # steering logic at the detector's edge, one NAND or NOR per switch gate,
-    # each beside its switch: the output switches' drivers left of the
-    # switches, the dummy switches' drivers right of them
+    # unit reference
+    slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
+    ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
+     [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
+    *bridge("west", "ib_amp", "ib_cp"),
+    # code select, a bit at a time
+    code_bit(0), code_bit(1), code_bit(2), code_bit(3),
+    # matched arrays, common centroid, a dummy unit at each end
+    ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
+     [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
+    *bridge("west", "gate_dn", "rep_up", "rep_dn", "rtail_n"),
+    # detector inputs from the top edge on four equal risers
+    slot("port", "up"), slot("port", "dnb"), slot("port", "upb"), slot("port", "dn"),
+    # steering logic, one NAND or NOR per switch gate, each beside its
+    # switch: the output switches' drivers left of the switches, the dummy
+    # switches' drivers right of them
     ([mos(n) for n in ("XMparkinvn", "XMuo3", "XMuo4", "XMdo3", "XMdo4")],
      [mos(n) for n in ("XMparkinvp", "XMuo1", "XMuo2", "XMdo1", "XMdo2")]),
     # steering switches: the up pair over the down pair, output then dummy
@@ -145,14 +176,14 @@ SECTIONS = [
     "zone",
     # park buffer beside its running input: buffer_in stays a short wire off
     # cp_out's load, and the dummy node stays in the left part of the cell
-    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"),
+    slot("lane", "buf_zero"), slot("lane", "cc_run"), slot("lane", "buf_stage"), *bridge("east", "ib_amp", "ib_cp"),
     ([mos("XMinparkn"), mos("XMb2"), mos("XMb1"), mos("XMbtail"), mos("XMbtailsw"), mos("XMbtailpk"),
       mos("XMbufdiode"), mos("XModiode"), mos("XMbgaten"), mos("XMccrunn"),
       mos("XMbsinken"), mos("XMbsink"), mos("XMbboostsk")],
      [mos("XMinparkp"), mos("XMbufbias"), mos("XMoutbias"), mos("XMb3"), mos("XMb4"),
       mos("XMb3pk"), mos("XMb3sw"), mos("XMb4pk"), mos("XMb4sw"), mos("XMbgatep"),
       mos("XMbgateoff"), mos("XMccrunp"), mos("XMbout"), mos("XMbboost")]),
-    slot("lane", "replica"),
+    slot("lane", "replica"), *bridge("east", "gate_dn", "rep_up", "rep_dn", "rtail_n"),
     # replica next to the park buffer, so that cp_out's run to the XMr2 gates
     # stays short; tail, native quad ABBA between dummies, loads side by side
     ([mos("XMrepdnsw"), dummy("nfet_03v3_nvt", 2.5, 0.9, "vss"),
@@ -167,23 +198,20 @@ SECTIONS = [
      [mos(n) for n in ("XMtapinv0p", "XMtapinv1p", "XMtapinv2p", "XMselhighp", "XMsellowp", "XMselouterp",
                        "XMselmidp", "XMseltopp", "XMselbotp", "XMselendp", "XMselinnerp")]),
     slot("rail", "vss"), slot("rail", "vdd"),
-    # matched arrays, common centroid, a dummy unit at each end
-    ([dummy("nfet_01v8", 2.0, 1.0, "vss")] + [unit(n) for n in DN_ARRAY] + [dummy("nfet_01v8", 2.0, 1.0, "vss")],
-     [dummy("pfet_01v8", 4.0, 1.0, "vdd")] + [unit(n) for n in UP_ARRAY] + [dummy("pfet_01v8", 4.0, 1.0, "vdd")]),
-    # code select, a bit at a time
-    code_bit(3), code_bit(2), code_bit(1), code_bit(0),
-    # unit reference
-    slot("lane", "fraction"), slot("lane", "rref_top"), slot("lane", "ref_gate"),
-    ([mos("XMra3"), mos("XMra4"), mos("XMfollow")],
-     [mos("XMdamp"), mos("XMdcp"), mos("XMreftail"), mos("XMra1"), mos("XMra2")]),
 ]
 
 # ports reaching the cell's edges on their tracks, or on metal 4 at the top
-LEFT_PORTS = ["up", "upb", "dn", "dnb"]
-RIGHT_PORTS = ["park", "icp0", "icp1", "icp2", "icp3", "tap0", "tap1", "tap2", "ib_cp", "ib_amp"]
+LEFT_PORTS = ["icp0", "icp1", "icp2", "icp3", "ib_cp", "ib_amp"]
+RIGHT_PORTS = ["park", "tap0", "tap1", "tap2"]
 # the sources' and sinks' common drains and the buffer's input run with an
 # empty track on each side
 ISOLATED = ("up_drain", "dn_drain", "buffer_in")
+# The drains take the tracks next to their own rows: on middle tracks their
+# twenty stubs crossed the gate buses and carried most of the 74 fF.
+ROW_SIDE = {"dn_drain": "n", "park": "n", "up_drain": "p"}
+# The dummy track stays above park's: the park switches' far drain stubs are
+# off the column grid, and XMpkop's crossed XMpk1n's park stub at 0.52 um.
+ABOVE = {"dummy": "park"}
 # cp_out runs between vss shield tracks two empty tracks away. Beside the
 # dummy and up_drain tracks it coupled 4 to 5 fF into each, and the park
 # buffer cannot hold the dummy node above about 30 MHz.
@@ -249,12 +277,16 @@ class Router:
     """Packing of spans into tracks, lowest free track first, in order of
     their left ends. An isolated net keeps both neighbouring tracks empty
     along its span; a shielded net keeps SHIELD_STEP - 1 empty tracks on
-    each side and gets the next track out on each side as a vss shield."""
+    each side and gets the next track out on each side as a vss shield.
+    NMOS-side nets are packed first; a PMOS-side net goes above every track
+    along its span, and a net given in 'above' goes over another's track."""
 
-    def __init__(self, isolated=(), shielded=()):
+    def __init__(self, isolated=(), shielded=(), row_side=None, above=None):
         self.spans = {}
         self.isolated = set(isolated)
         self.shielded = set(shielded)
+        self.row_side = row_side or {}
+        self.above = above or {}
 
     def add(self, net, x):
         lo, hi = self.spans.get(net, (x, x))
@@ -266,10 +298,18 @@ class Router:
         def free(i, lo, hi):
             return i < 0 or i >= len(used) or all(b + gap < lo or hi + gap < a for a, b in used[i])
 
+        def order(item):
+            side = {"n": 0, "p": 2}.get(self.row_side.get(item[0]), 1)
+            return (side, item[1][0], item[0])
+
         shields = {}
-        for net, (lo, hi) in sorted(self.spans.items(), key=lambda item: (item[1][0], item[0])):
+        for net, (lo, hi) in sorted(self.spans.items(), key=order):
             reach = SHIELD_STEP if net in self.shielded else 1 if net in self.isolated else 0
             i = reach if net in self.shielded else 0
+            if self.row_side.get(net) == "p":
+                i = 1 + max([k for k in range(len(used)) if not free(k, lo, hi)], default=-1) + reach
+            if net in self.above:
+                i = max(i, index[self.above[net]] + 1 + reach)
             while not all(free(j, lo, hi) for j in range(i - reach, i + reach + 1)):
                 i += 1
             while len(used) <= i + reach:
@@ -353,18 +393,31 @@ def main():
                 else:
                     stubs.append((net,) + point)
 
-    channel = Router(ISOLATED, SHIELDED)
+    # bridged nets: a track each side of the lane's west end
+    west = {s["net"]: s["x"] for s in slots if s["slot"] == "bridge" and s["end"] == "west"}
+
+    def track_of(net, x):
+        if net not in west:
+            return net
+        return f"{net} west" if x < west[net] else f"{net} east"
+
+    for s in slots:
+        if s["slot"] == "bridge":
+            s["track"] = f"{s['net']} {s['end']}"
+    stubs = [(track_of(net, x), x, y, key) for net, x, y, key in stubs]
+
+    channel = Router(ISOLATED, SHIELDED, ROW_SIDE, ABOVE)
     for net, x, _, _ in stubs:
         channel.add(net, x)
     for s in slots:
         if s["slot"] != "through":
-            channel.add(s["net"], s["x"])
+            channel.add(s.get("track", s["net"]), s["x"])
     for net in LEFT_PORTS:
-        channel.add(net, left + 0.3)
+        channel.add(track_of(net, left + 0.3), left + 0.3)
     for net in RIGHT_PORTS:
-        channel.add(net, right - 0.3)
+        channel.add(track_of(net, right - 0.3), right - 0.3)
     tracks, count = channel.pack(1.0)
-    # The steering zone at the left edge holds only the tracks that reach it,
+    # The zone up to the park switches holds only the tracks that reach it,
     # so its rows close in on a narrower channel: the switch gates' wires are
     # the pump's most sensitive load.
     local = 1 + max(i for net, i in tracks.items() if channel.spans[net][0] < boundary)
@@ -403,17 +456,17 @@ def main():
     # passives band under the substrate rail
     # ------------------------------------------------------------------
     # Items left to right, each from no further left than its anchor: the
-    # dummy cap, the buffer's cap and resistor under the park buffer, the
-    # replica cap, the ladder under the tap select, the reference strips.
+    # reference strips and cap, the dummy cap, the buffer's cap and resistor
+    # under the park buffer, the replica cap, the ladder under the tap select.
     slot_x = {s["net"]: s["x"] for s in slots}
     lad = dev.resistor(d, 1.0, 29.0)
     ref = dev.resistor(d, 1.0, 28.8)
     xrbuf = dev.resistor(d, 1.0, 1.0)
     caps = {name: (size, top_net, bottom_net) for name, size, top_net, bottom_net in CAPS}
-    order = [("cap", "XCdummy", slot_x["dummy"] - 20.0), ("cap", "XCbufrun", slot_x["buf_stage"] - 10.0),
+    order = [("strips", "ref", 0.0), ("cap", "XCref", 0.0),
+             ("cap", "XCdummy", slot_x["dummy"] - 20.0), ("cap", "XCbufrun", slot_x["buf_stage"] - 10.0),
              ("xrbuf", "XRbuf", 0.0), ("cap", "XCrep", slot_x["replica"] - 30.0),
-             ("strips", "ladder", slot_x["tap_bottom"] - 60.0), ("strips", "ref", slot_x["fraction"] - 30.0),
-             ("cap", "XCref", 0.0)]
+             ("strips", "ladder", slot_x["tap_bottom"] - 60.0)]
     placed_band = []
     bx = left + 1.0
     for kind, name, anchor in order:
@@ -462,8 +515,8 @@ def main():
                 lanes.add(key, px)
             xrbuf_place = place_x
     for s in slots:
-        if s["slot"] in ("lane", "through"):
-            lanes.add(s["net"] if s["slot"] == "lane" else "vdd", s["x"])
+        if s["slot"] in ("lane", "bridge", "through"):
+            lanes.add("vdd" if s["slot"] == "through" else s["net"], s["x"])
     lane_index, lane_count = lanes.pack(1.0)
     lane_y = {key: -RAIL_GAP - 1.4 - i * LANE_PITCH for key, i in lane_index.items()}
     band_top = -RAIL_GAP - 1.4 - lane_count * LANE_PITCH - 0.4
@@ -551,8 +604,8 @@ def main():
     for s in slots:
         x, key = s["x"], s["net"]
         net = key
-        if s["slot"] == "lane":
-            y1, y2 = lane_y[key], track_y[net]
+        if s["slot"] in ("lane", "bridge"):
+            y1, y2 = lane_y[key], track_y[s.get("track", net)]
             stack(x, y1, 3, 4)
             stack(x, y2, 2, 4)
         elif s["slot"] == "through":
@@ -591,9 +644,11 @@ def main():
     d.label(MET1, left + 0.5, rail_y[("n", 2)], "vss")
     d.label(MET1, left + 0.5, rail_y[("p", 2)], "vdd")
     for net in LEFT_PORTS:
-        d.label(MET2, channel.spans[net][0], track_y[net], net)
+        key = track_of(net, left + 0.3)
+        d.label(MET2, channel.spans[key][0], track_y[key], net)
     for net in RIGHT_PORTS:
-        d.label(MET2, channel.spans[net][1], track_y[net], net)
+        key = track_of(net, right - 0.3)
+        d.label(MET2, channel.spans[key][1], track_y[key], net)
     for net in PROBES:
         s = next(s for s in slots if s["net"] == net)
         d.label(MET2, s["x"], track_y[net], net)
