@@ -154,27 +154,31 @@ XMparkinvp  park_b      park        vdd         vdd sky130_fd_pr__pfet_01v8     
 XMparkinvn  park_b      park        vss         vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Park forces every source to the dummy node. The gate of each switch is a
-* single NAND or NOR so both sides of a pair see one gate delay.
+* single NAND or NOR so both sides of a pair see one gate delay. The gates
+* are twice their first size: the drawn switch gates carry 10 to 15 fF of
+* wire, and with cp_out at 0.6 V at ss, where the up switch's source sits
+* only 0.75 V above ground, the pump left 2.8 fC a cycle, a null offset of
+* 50 ps (10 ps at twice the width, pump bench on the extracted pump).
 * up to output: nand(up, park_b)
-XMuo1       up_out_b    up          vdd         vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuo2       up_out_b    park_b      vdd         vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuo3       up_out_b    up          up_out_mid  vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuo4       up_out_mid  park_b      vss         vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMuo1       up_out_b    up          vdd         vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMuo2       up_out_b    park_b      vdd         vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMuo3       up_out_b    up          up_out_mid  vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMuo4       up_out_mid  park_b      vss         vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * up to dummy: nor(upb, park)
-XMud1       up_dum_mid  park        vdd         vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMud2       up_dum_b    upb         up_dum_mid  vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMud3       up_dum_b    upb         vss         vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMud4       up_dum_b    park        vss         vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMud1       up_dum_mid  park        vdd         vdd sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMud2       up_dum_b    upb         up_dum_mid  vdd sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMud3       up_dum_b    upb         vss         vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMud4       up_dum_b    park        vss         vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * down from output: nor(dnb, park)
-XMdo1       dn_out_mid  park        vdd         vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdo2       dn_out      dnb         dn_out_mid  vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdo3       dn_out      dnb         vss         vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdo4       dn_out      park        vss         vss sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdo1       dn_out_mid  park        vdd         vdd sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdo2       dn_out      dnb         dn_out_mid  vdd sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdo3       dn_out      dnb         vss         vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdo4       dn_out      park        vss         vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * down from dummy: nand(dn, park_b)
-XMdd1       dn_dum      dn          vdd         vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdd2       dn_dum      park_b      vdd         vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdd3       dn_dum      dn          dn_dum_mid  vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdd4       dn_dum_mid  park_b      vss         vss sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdd1       dn_dum      dn          vdd         vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdd2       dn_dum      park_b      vdd         vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdd3       dn_dum      dn          dn_dum_mid  vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdd4       dn_dum_mid  park_b      vss         vss sky130_fd_pr__nfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Steering switches
