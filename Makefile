@@ -115,6 +115,7 @@ plots: build extract
 	scripts/run_bench.sh $(BUILD)/scuclk_loop tt build/plots/loop > build/plots/loop.log
 	python3 scripts/plot_lock.py build/plots/loop doc/plots/lock_transient_tt.png
 	$(PYTHON) scripts/plot_layout.py build/gds/ring.gds doc/plots/ring_layout.png
+	for cell in pfd charge_pump loop_filter; do $(PYTHON) scripts/plot_layout.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 	bash flow/run.sh > build/plots/flow.log
 	$(PYTHON) scripts/plot_layout.py build/flow/results/sky130hd/scuclk_ctrl/base/6_final.gds doc/plots/controller_layout.png
 
