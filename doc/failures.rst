@@ -1351,3 +1351,60 @@ slack from the new gain code's logic.
 bandwidth_low at ss and ff, bandwidth_high at tt, phase_margin at tt and ss,
 the spur at ss and slack_slow lost up to 0.81° or 0.1 MHz of margin. Each
 still meets its row, and none moved because a circuit was changed.
+
+15. The detector, pump and filter drawn
+=======================================
+
+15.1 Switch gates of the first pump drawing
+-------------------------------------------
+
+The first drawing of the pump placed the steering logic apart from the four
+steering switches, and each switch gate carried about 110 fF of wiring. Their
+drivers are minimum NAND and NOR gates, and the pump delivered 0.09 µA of net
+current in the pump bench. The steering zone now has rows that close in on a
+channel of only the tracks that reach it, each driver stands beside its
+switch, and the tracks there are 0.2 µm wide, which leaves 9 to 15 fF on each
+switch gate.
+
+15.2 Park driver's mirrors in tall fingers
+------------------------------------------
+
+Drawn with tall fingers (w = 10 µm and the like), the park driver's mirror
+devices fell into other width bins of the kit's models than the 4 µm and 2 µm
+units they mirror, and the park bench's settling error at tt rose from 0.45
+to 1.31 mV (limit 2 mV). With no wiring capacitance at all the figure was the
+same, so the devices caused it. They are now drawn as fingers of their unit
+width (0.44 mV), at the cost of about 50 more extracted devices.
+
+15.3 Pump bench's step limit with the drawn detector
+----------------------------------------------------
+
+With the drawn detector the pump bench's charge per cycle jumped by up to
+2 fC from one offset to the next at its 100 ps step limit, and the null read
+-19.4 ps at tt against -4.1 ps at 20 ps (extracted detector and filter,
+schematic pump). A 20 ps limit on the drawn pump cost 38 s a run, and the 30
+mismatch samples would have cost about 800 CPU-seconds more. The bench now
+holds the truncation error with trtol = 0.5 at a 200 ps limit and fits ten
+cycles of 14 ps steps: at ff its null lies 0.5 ps from a run at trtol = 1 and
+a 10 ps limit (26.0 against 26.5 ps) in about a third of that run's time.
+
+15.4 Park buffer's input across the pump
+----------------------------------------
+
+The park buffer stood at the far end of the first drawing, about 500 µm from
+the switch that joins its input to cp_out, and buffer_in carried about 80 fF,
+much of it to the code lines and a down sink's gate. Seen from cp_out through
+that minimum switch it was about 65 fF that fades above 20 MHz, and the loop
+model's fit of the filter (R1, C1, C2, R3 and C3 from an AC sweep of pump
+and filter) ended 7.7% off the sweep at ss and 12.7% at ff, against its 5%
+tolerance, so the model and loop benches stopped. The park buffer now stands
+beside the park switches (buffer_in 18 fF), and the replica amplifier beside
+it, so that cp_out reaches the amplifier's input on a short wire. The fit
+was then 5.23% off at ff at 31.6 MHz: cp_out coupled by 8.0 fF to dummy and
+7.3 fF to up_drain, which follow cp_out below the buffer's bandwidth and do
+not above it. cp_out's track now has two empty tracks and a vss track on
+each side (2.9 and 2.7 fF), and the fit is 3.7, 3.0 and 3.8% off at tt, ss
+and ff. The drawn pump puts about 50 fF more on cp_out than the schematic's
+estimate, and the fitted C2 read 0.452, 0.500 and 0.422 pF against 0.402,
+0.447 and 0.359 pF before, so C2 is now 12.0 µm instead of 13.0 µm (0.399,
+0.440 and 0.376 pF).
