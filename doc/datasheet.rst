@@ -260,25 +260,25 @@ named in the last column.
      - 2.52
      - 2.57
      - 2.52
-     - model fitted to transistor block runs (extracted ring), bench model
+     - model fitted to transistor block runs (extracted ring, detector, pump, filter), bench model
    * - bandwidth_high
      - ≤ 4.0 MHz
-     - 3.17
+     - 3.16
      - 3.40
      - 3.07
-     - model fitted to transistor block runs (extracted ring), bench model
+     - model fitted to transistor block runs (extracted ring, detector, pump, filter), bench model
    * - phase_margin
      - ≥ 55 deg
-     - 61.16
-     - 57.34
-     - 63.06
-     - model fitted to transistor block runs (extracted ring), bench model
+     - 61.34
+     - 57.57
+     - 63.25
+     - model fitted to transistor block runs (extracted ring, detector, pump, filter), bench model
    * - jitter
      - ≤ 15 ps
-     - 13.20
-     - 11.19
-     - 13.70
-     - model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model
+     - 13.23
+     - 11.23
+     - 13.74
+     - model, estimate from the impulse sensitivity function and .noise (extracted ring, detector, pump, filter), bench model
    * - lock_time
      - ≤ 30 us
      - 24.04
@@ -293,52 +293,52 @@ named in the last column.
      - model, bench model
    * - ripple_jitter
      - ≤ 25 ps
-     - 123.5
-     - 155.9
-     - 121.1
+     - 123.3
+     - 155.7
+     - 120.7
      - model, bench model (stretch)
    * - lock_typical
      - ≤ 200 ps
-     - 78.95
+     - 61.07
      - —
      - —
-     - settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop
+     - settling run (extracted detector, pump, filter, bias; XSPICE ring and dividers), bench loop
    * - lock
      - ≤ 200 ps
-     - 78.95
-     - 76.00
-     - 76.15
+     - 61.07
+     - 63.37
+     - 74.07
      - settling run, bench loop
    * - reference_spur
      - ≤ -32 dBc
-     - -40.30
-     - -43.54
-     - -38.13
+     - -40.69
+     - -43.84
+     - -38.39
      - settling run, bench loop
    * - static_phase_error
      - ≤ 120 ps
-     - 9.70
-     - 7.10
-     - 6.87
+     - 34.34
+     - 3.30
+     - 5.34
      - settling run, bench loop
    * - power
      - ≤ 14 mW
-     - 5.89
+     - 5.92
      - —
      - —
-     - ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop
+     - ten cycles of the whole loop on transistors (extracted ring, bias, buffers, detector, pump, filter; schematic dividers), bench loop
    * - model_agreement
      - ≤ 20 %
-     - 11.61
-     - 8.21
-     - 10.54
+     - 14.69
+     - 9.23
+     - 18.20
      - settling run against model, bench loop
    * - static_phase_error_mismatch
      - ≤ 120 ps
-     - 59.02
+     - 50.27
      - —
      - —
-     - transistors, bench pump (worst of 30 samples)
+     - transistors (extracted detector, pump, filter, bias), bench pump (worst of 30 samples)
    * - divider_range
      - ≤ 0
      - 0
@@ -365,10 +365,10 @@ named in the last column.
      - RTL, bench logic
    * - park_settle
      - ≤ 2 mV
-     - 0.453
-     - 0.489
-     - 0.462
-     - transistors, bench park
+     - 0.440
+     - 0.486
+     - 0.452
+     - transistors (extracted pump, filter, bias), bench park
    * - start_gate
      - ≤ 100 µV
      - 0.017
@@ -486,24 +486,24 @@ The checks of both runs in the CI run of section 8 are listed below.
      - 0, 0.586 V
      - 3, 0.626 V
    * - ten cycles: error at release (limit 100 ps)
-     - 3.6 ps
-     - 4.2 ps
+     - 5.9 ps
      - 2.2 ps
+     - 2.1 ps
    * - ten cycles: ring cycles a reference cycle
      - 20 to 20
      - 20 to 20
      - 20 to 20
    * - ten cycles: C1 while the reference leads, lags
-     - +0.92, -1.48 mV
-     - +0.64, -1.06 mV
-     - +1.19, -2.18 mV
+     - +0.64, -1.07 mV
+     - +0.52, -1.06 mV
+     - +0.81, -1.65 mV
    * - settling run: error before release (limit 100 ps)
-     - 2.4 ps
-     - 2.4 ps
+     - 6.3 ps
+     - 1.4 ps
      - 2.7 ps
    * - settling run: drift before the step (limit 1 ps a cycle)
-     - +0.02 ps
-     - -0.00 ps
+     - +0.10 ps
+     - +0.01 ps
      - +0.01 ps
 
 The bench's band is the model bench's controller's at every corner. Its
@@ -749,21 +749,21 @@ rows hold the trimmed points only. The drifted figures outside 2.0 to
      - ss
      - ff
    * - trimmed (134 points)
-     - 2.52 to 3.17 MHz, 61.16°
-     - 2.57 to 3.40 MHz, 57.34°
-     - 2.52 to 3.07 MHz, 63.06°
+     - 2.52 to 3.16 MHz, 61.34°
+     - 2.57 to 3.40 MHz, 57.57°
+     - 2.52 to 3.07 MHz, 63.25°
    * - temperature drift
-     - 2.14 to 3.65 MHz, 58.70°
-     - 1.91 to 4.46 MHz, 49.10°
-     - 1.85 to 4.13 MHz, 57.98°
+     - 2.14 to 3.65 MHz, 58.85°
+     - 1.91 to 4.46 MHz, 49.32°
+     - 1.85 to 4.13 MHz, 58.04°
    * - supply drift
-     - 2.42 to 3.26 MHz, 60.77°
-     - 2.96 to 3.47 MHz, 56.47°
-     - 2.25 to 2.72 MHz, 64.50°
+     - 2.42 to 3.25 MHz, 60.94°
+     - 2.96 to 3.47 MHz, 56.71°
+     - 2.25 to 2.72 MHz, 64.74°
    * - combined drift
-     - 1.89 to 4.14 MHz, 54.80°
-     - 1.63 to 5.25 MHz, 42.10°
-     - 1.65 to 4.65 MHz, 54.76°
+     - 1.89 to 4.14 MHz, 54.92°
+     - 1.63 to 5.25 MHz, 42.32°
+     - 1.65 to 4.65 MHz, 54.78°
 
 The model bench also prints the room from each lock point of N = 10 to 20
 to the window's ends, at the corner and after the ring has moved to both
@@ -842,37 +842,37 @@ power.
      - ss
      - ff
    * - Total (limit 15 ps)
-     - 13.20 ps
-     - 11.19 ps
-     - 13.70 ps
+     - 13.24 ps
+     - 11.23 ps
+     - 13.75 ps
    * - Ring
-     - 13.14 ps
-     - 11.06 ps
-     - 13.64 ps
+     - 13.16 ps
+     - 11.08 ps
+     - 13.68 ps
    * - of which stages, white
      - 9.83 ps
-     - 8.05 ps
+     - 8.04 ps
      - 9.81 ps
    * - of which stages, flicker
-     - 5.22 ps
-     - 2.97 ps
-     - 6.22 ps
+     - 5.24 ps
+     - 2.98 ps
+     - 6.24 ps
    * - of which tails' common gate
-     - 6.97 ps
-     - 6.99 ps
-     - 7.14 ps
+     - 7.01 ps
+     - 7.02 ps
+     - 7.19 ps
    * - Pump and detector
-     - 0.81 ps
-     - 1.09 ps
-     - 0.73 ps
+     - 0.98 ps
+     - 1.36 ps
+     - 0.92 ps
    * - R1 and R3
      - 0.99 ps
-     - 1.25 ps
+     - 1.24 ps
      - 1.02 ps
    * - Detector receivers and divider edge
      - 0.05 ps
-     - 0.06 ps
-     - 0.04 ps
+     - 0.07 ps
+     - 0.05 ps
 
 The row is met at every corner. Before the fixed part's gate was filtered the
 estimate was 23.85, 25.55 and 24.86 ps (CI run of 6b5a63d), 21.0 to 24.0 ps of
@@ -891,7 +891,7 @@ N = 20, with its buffers) and for the locked output, in which the loop's
 transfer functions shape every source (model, estimate from the impulse
 sensitivity function and ``.noise``, bench model of the run in section 8).
 At 100 kHz, inside the loop's bandwidth, the loop suppresses the ring's
-noise by 37 to 41 dB, and at 10 MHz the locked output lies 2.2 to 2.7 dB
+noise by 37 to 41 dB, and at 10 MHz the locked output lies 2.2 to 2.8 dB
 above the free ring, where the loop's peaking and the pump's noise add to it.
 
 .. list-table::
@@ -915,9 +915,9 @@ above the free ring, where the loop's peaking and the pump's noise add to it.
      - −106.1
      - −104.6
    * - locked output, 100 kHz
-     - −91.2
-     - −91.2
-     - −92.2
+     - −90.9
+     - −90.9
+     - −91.9
    * - locked output, 1 MHz
      - −90.9
      - −93.8
@@ -1022,20 +1022,24 @@ sets it, and by 22 dB a decade from 1 to 10 MHz.
 5.6 Charge pump, park driver and bias
 -------------------------------------
 
-The bench ``pump`` runs the detector, pump, filter and bias at the trim's
-1 GHz code in 30 mismatch samples at tt. The offset slides by 7 ps a cycle
-over one 0.45 µs run, and a line fitted to the net charge per cycle against
-the offset over cycles 2 to 21 (-70 to +63 ps) gives the offset that nulls it.
-The operating point holds the replica loop near its running value, so two
-lead-in cycles suffice (ten gave the same null within 0.03 ps). The null is
-not converged in the time step: the worst sample reads -59.0 ps at the bench's
-100 ps step limit, -63.7 ps at 50 ps and -63.9 ps at 25 ps, so the figure's
-numerical uncertainty is about 5 ps (``doc/failures.rst`` 11.3). ``make mismatch`` runs the same bench with 100 samples at tt
-outside CI (commit a32a600, 523 s wall, 1798 CPU-seconds, transistors): the
-nulling offset has a mean of -14.4 ps and a standard deviation of 15.9 ps,
-its magnitude lies between 0.7 and 59.0 ps (sample 26, the worst of the 30
-that CI runs too), and every sample meets the 120 ps of
-static_phase_error_mismatch. The bench ``park`` moves the park driver between the taps
+The bench ``pump`` runs the extracted detector, pump, filter and bias at the
+trim's 1 GHz code in 30 mismatch samples at tt. The offset slides by 14 ps a
+cycle over one 0.25 µs run, and a line fitted to the net charge per cycle
+against the offset over cycles 2 to 11 (-64 to +62 ps) gives the offset that
+nulls it. The operating point holds the replica loop near its running value,
+so two lead-in cycles suffice. The bench holds the truncation error with
+trtol = 0.5 at a 200 ps step limit: at ff its null lies 0.5 ps from a run at
+trtol = 1 and a 10 ps limit, and 0.1 ps at tt (``doc/failures.rst`` 15.3).
+The same bench on nominal devices at tt, ss and ff is the row pump_offset of
+``signoff/scuclk_pump.toml`` (section 9). With C1 held at 0.5 to 1.0 V
+instead of 0.8 V the nominal null spans +22.5 to -64.4 ps over the three
+corners (extracted layout, single runs with ``signoff sim``), so it moves by
+-80 to -105 ps a volt of control voltage. ``make mismatch`` runs the same bench
+with 100 samples at tt outside CI; its last run (commit a32a600, 523 s wall,
+1798 CPU-seconds) was on the schematic detector, pump and filter and the
+bench's earlier settings, where the nulling offset had a mean of -14.4 ps and
+a standard deviation of 15.9 ps, and it has not been run on the drawn
+blocks. The bench ``park`` moves the park driver between the taps
 as the band choice and the gain trim do (mid, bottom, top, high, low and mid
 again) and reports the largest distance of vctrl from the tap 320 to 480 ns
 after each move, when the next count window opens (design review R4). In a
@@ -1052,11 +1056,15 @@ bd86b0d). The bias starts during a 5 µs supply ramp at every corner
 
 The detector was run by ``benches/dev/pfd_tb.sp`` with ref through 1 kΩ and 1 ns
 edges and fb from a kit inverter. Up minus down is linear through zero with no
-dead zone at every corner (gain 0.98 to 1.00). The reset pulse is 317 ps at tt,
-399 ps at ss and 252 ps at ff, and 268 to 393 ps at the crossings of section
-5.9. The input stages differ in delay by -30 to +37 ps over the corners, and the
-up/upb crossings by up to 43 ps at ss. These figures are from the development
-bench of the first loop, and the detector is unchanged since.
+dead zone at every corner (gain 0.98 to 1.00). On the schematic the reset
+pulse was 317 ps at tt, 399 ps at ss and 252 ps at ff, and 268 to 393 ps at
+the crossings of section 5.9. The input stages differ in delay by -30 to +37
+ps over the corners, and the up/upb crossings by up to 43 ps at ss. These
+figures are from the development bench of the first loop, on the schematic.
+The drawn detector's wiring slows every stage by about half, and the model
+bench's reset run on the extracted detector reads 482, 601 and 389 ps at tt,
+ss and ff (``doc/failures.rst`` 15.7). The development bench has not been
+run on the drawn detector.
 
 5.8 Dividers
 ------------
@@ -1555,8 +1563,10 @@ than 5%. The results of the CI run of section 8 are listed below.
 CI (``.ci/run``) builds the bench programs, the model and the Verilated
 controller, runs the CTest cases of the measurement and model code (known-answer
 signals, both orders of a worst pick, a swapped sign, missing and garbled
-input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
-``signoff/scuclk.toml``. The benches of the second are listed below.
+input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml``,
+``signoff/scuclk_pump.toml`` and ``signoff/scuclk.toml``, in that order. The
+first two judge the drawn blocks (section 9), and the benches of the third are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1573,7 +1583,7 @@ input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
      - tuning_low, tuning_high, band_overlap
    * - pump
      - deck, 30 mismatch samples at tt
-     - detector, pump, filter, bias at the 1 GHz code
+     - extracted detector, pump, filter and bias at the 1 GHz code
      - static_phase_error_mismatch
    * - park
      - deck, tt, ss, ff
@@ -1620,16 +1630,17 @@ input), then runs ``signoff run`` on ``signoff/scuclk_ring.toml`` and then on
        Liberty views (section 7.1)
      - route_violations, slack_slow, slack_fast
 
-Six planted faults, each a patch applied to a copy, must turn a passing row
-into a failing one: the band units of a column spaced by the MIM-to-MIM rule
-alone (drc of ``signoff/scuclk_ring.toml``), the post-divider's divide-by-1
+Seven planted faults, each a patch applied to a copy, must turn a passing
+check into a failing one: the band units of a column spaced by the MIM-to-MIM
+rule alone (drc of ``signoff/scuclk_ring.toml``), C1's top plate strapped to
+cp_out, which shorts R1 (lvs of ``signoff/scuclk_pump.toml``), the post-divider's divide-by-1
 gate fed from the raw select (no_runt), the park driver's boost sink enabled
 by the inverted park line (park_settle), the lock detector judging a sliding
 window (logic_bench), the fb-domain Gray counters on a synchronous reset
 (logic_reset), and the pump code bus declared in reverse (bandwidth_low). The
 post-divider and pump-code faults rerun long benches at every corner, so they
 run only with the release bars (``signoff run --release``), and CI runs the
-other four.
+other five.
 
 ``signoff run signoff/scuclk.toml --release`` was run once on a clean clone
 of e61f56d, beside other runs, and ended SIGNOFF PASS in 1492 s wall and

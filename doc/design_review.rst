@@ -837,3 +837,66 @@ unless another run is named.
        2.7 counts at ss, tt and ff, and the bench's band is the model
        controller's at every corner.
      - Loop bench log (counts and rooms); datasheet section 5.2.
+
+11. Review of the drawn detector, pump and filter
+=================================================
+
+The detector, the pump and the filter were drawn and then simulated as
+extracted layout in every bench. The cases below were found by reading the
+logs and extracted netlists of single bench runs with ``signoff sim`` on the
+drawn blocks; the fix of each was run the same way before the CI run of
+section 8. No architecture changed, so no separate reviewer read them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - The park buffer's input ran about 500 µm across the pump and carried
+       80 fF, 9 fF of it to a down sink's gate and 6 fF to the replica
+       tail's bias. The model's filter fit ended 7.7% off at ss and 12.7%
+       at ff, and the model and loop benches stopped.
+     - Park buffer beside its input switch, replica beside it
+       (failure 15.4).
+     - The model and loop benches' filter fit (5% tolerance) at tt, ss and
+       ff.
+   * - D2
+     - cp_out coupled by 8.0 fF to dummy and 7.3 fF to up_drain, which
+       follow cp_out only below the park buffer's bandwidth; the fit was
+       5.23% off at ff.
+     - Two empty tracks and a vss track on each side of cp_out (2.9 and
+       2.7 fF); C2 from 13.0 to 12.0 µm for the drawn pump's 50 fF.
+     - Filter fit at tt, ss and ff (3.7, 3.0 and 3.8% off); row
+       ``phase_margin``.
+   * - D3
+     - The drain buses ran 250 µm and carried 104 and 85 fF; the model
+       agreement at ff rose to 19.93%.
+     - Arrays beside the steering switches (41.5 and 42.8 fF,
+       failure 15.5).
+     - Row ``model_agreement``.
+   * - D4
+     - The minimum steering drivers on the drawn switch gates left a static
+       phase error of 77.55 ps at ss (lock point 0.601 V).
+     - Steering drivers at twice their width (failure 15.6).
+     - Rows ``static_phase_error`` and ``pump_offset``; the pump bench at
+       0.5 to 1.0 V on cp_out.
+   * - D5
+     - The drawn detector's reset pulse is 1.6 times the schematic's at
+       every corner.
+     - No change (failure 15.7).
+     - Model bench reset run; rows ``reference_spur`` and ``jitter``.
+   * - D6
+     - A long pulse of the drawn pump delivers about 68 µA a unit of offset
+       at ff, where the model takes 89 µA from its operating-point table
+       (75 µA for the schematic pump).
+     - Not mended; open in ``signoff/pending`` as ``pump_pulse_gain``.
+     - Row ``model_agreement`` (18.20% at ff against 20%).
+   * - D7
+     - The pump bench's null moved by up to 15 ps with its step limit on
+       the drawn detector.
+     - trtol = 0.5 at a 200 ps limit over ten cycles (failure 15.3).
+     - Row ``pump_offset``; a run at trtol = 1 and 10 ps at tt and ff.

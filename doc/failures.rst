@@ -1408,3 +1408,95 @@ and ff. The drawn pump puts about 50 fF more on cp_out than the schematic's
 estimate, and the fitted C2 read 0.452, 0.500 and 0.422 pF against 0.402,
 0.447 and 0.359 pF before, so C2 is now 12.0 µm instead of 13.0 µm (0.399,
 0.440 and 0.376 pF).
+
+15.5 Drain buses across the pump
+--------------------------------
+
+With the source and sink arrays at the far side of the park buffer and the
+replica, up_drain and dn_drain ran about 250 µm to the steering switches and
+carried 103.5 and 84.7 fF of wiring. The loop bench's model agreement at ff
+rose from 10.54% of the step to 19.93% (limit 20%): in the first cycles after
+the 1 ns step the transistor loop moved 355 ps where the model moved 468 ps.
+The arrays now stand beside the steering switches, with the reference and
+code select beyond them, up_drain and dn_drain carry 41.5 and 42.8 fF, and
+the agreement at ff is 17.32% (bench loop, single runs with ``signoff sim``).
+The rest of the difference is the pump's charge in a long pulse: at ff,
+cp_out held at 0.6 V and offsets of -1 to +0.8 ns, the drawn pump delivers
+about 68 µA a unit of offset against the schematic's 75 µA and the 89 µA of
+the operating point that the model takes (pump bench with 200 ps steps of
+offset, both netlists, single runs). It stands in ``signoff/pending`` as
+``pump_pulse_gain``.
+
+15.6 Steering drivers for the drawn switch gates
+------------------------------------------------
+
+The loop bench's static phase error at ss rose from 7.10 ps to 77.55 ps with
+the drawn pump, at a lock point of 0.601 V. With cp_out at 0.6 V at ss the
+up switch's source sits about 0.75 V above ground, and its minimum NAND driver
+now charges 10 to 15 fF of drawn gate wiring. The pump bench at that voltage
+read a null of +49.9 ps (net charge -2.8 fC a cycle at zero offset). The
+sixteen steering driver devices are now twice their first width, and the
+null over cp_out from 0.5 to 1.0 V spans +22.5 to -64.4 ps at tt, ss and ff,
+against +68.5 to -76.1 ps before (pump bench, extracted pump, nominal
+devices). The loop bench's static phase error is 34.34, 3.30 and 5.34 ps at
+tt, ss and ff (single runs with ``signoff sim``).
+
+15.7 Detector's reset pulse as drawn
+------------------------------------
+
+The drawn detector's wiring slows each stage by about half, and the model
+bench's reset run reads 482, 601 and 389 ps at tt, ss and ff against 305, 383
+and 240 ps for the schematic. The longer reset keeps both pump paths on
+longer in every cycle, but the spur and jitter rows moved by less than 0.4 dB
+and 0.04 ps, so the delay resistor was left at 6.3 µm.
+
+15.8 Rows that moved
+--------------------
+
+The rows below moved between the CI runs of 256235d, with the detector, pump
+and filter as schematics, and of this work, with all three drawn. The loop
+and pump rows now come from the extracted blocks, and the model's fitted
+filter, pump table and reset from runs on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - schematic blocks (tt, ss, ff)
+     - drawn blocks (tt, ss, ff)
+   * - phase_margin
+     - 61.16, 57.34, 63.06°
+     - 61.34, 57.57, 63.25°
+   * - jitter
+     - 13.20, 11.19, 13.70 ps
+     - 13.24, 11.23, 13.75 ps
+   * - lock
+     - 78.95, 76.00, 76.15 ps
+     - 61.07, 63.37, 74.07 ps
+   * - reference_spur
+     - -40.30, -43.54, -38.13 dBc
+     - -40.69, -43.84, -38.39 dBc
+   * - static_phase_error
+     - 9.70, 7.10, 6.87 ps
+     - 34.34, 3.30, 5.34 ps
+   * - model_agreement
+     - 11.61, 8.21, 10.54%
+     - 14.69, 9.23, 18.20%
+   * - power (tt)
+     - 5.89 mW
+     - 5.92 mW
+   * - static_phase_error_mismatch (tt)
+     - 59.02 ps
+     - 50.27 ps
+   * - park_settle
+     - 0.453, 0.489, 0.462 mV
+     - 0.440, 0.486, 0.452 mV
+
+Every row still meets its limit. The static phase error at tt lost 25 ps of
+its 110 ps margin: the lock point there is 0.889 V, where the drawn pump's
+null lies near -29 ps (failure 15.6). The model agreement at ff lost most of
+its margin to the pump's charge in a long pulse (failure 15.5). The jitter
+grew by up to 0.05 ps, nearly all of it the pump's share through the longer
+reset (failure 15.7), and the power by 0.03 mW. The bandwidth rows moved by
+at most 0.01 MHz.

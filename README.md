@@ -32,10 +32,10 @@ processor budget to spare. Both configurations ended `SIGNOFF PASS`: every row o
 the specification is met at tt, ss and ff, and the main configuration's
 pending list holds only cases still open. Every bench's longest run under
 that run's load stayed under a third of its time-out. The table is written by
-`scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block and
-the CMOS buffers are drawn, and every bench simulates them as extracted layout
-(capacitance only). The detector, pump, filter and both dividers are schematic
-netlists with junction areas and estimated wire loads. The divider and
+`scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block,
+the CMOS buffers, the detector, the charge pump and the loop filter are drawn,
+and every bench simulates them as extracted layout (capacitance only). The two
+dividers are schematic netlists with junction areas and estimated wire loads. The divider and
 post-divider benches run the extracted ring alone on its own bias and replay
 one settled period of its outputs into the buffers and dividers, and the loop
 bench keeps the ring driving both dividers. The whole loop on
@@ -57,25 +57,25 @@ slips against the reference while the lock bit is set counts in lock_hold.
 | tuning_low | ≤ 500 MHz | 300.3 | 210.5 | 454.1 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | tuning_high | ≥ 1000 MHz | 1549.8 | 1252.5 | 1975.9 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
 | band_overlap | ≥ 10 % | 44.45 | 43.58 | 45.68 | transistors (extracted ring, bias, buffers), bench osc (worse of -40 and 125 °C) |
-| bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.57 | 2.52 | model fitted to transistor block runs (extracted ring), bench model |
-| bandwidth_high | ≤ 4.0 MHz | 3.17 | 3.40 | 3.07 | model fitted to transistor block runs (extracted ring), bench model |
-| phase_margin | ≥ 55 deg | 61.16 | 57.34 | 63.06 | model fitted to transistor block runs (extracted ring), bench model |
-| jitter | ≤ 15 ps | 13.20 | 11.19 | 13.70 | model, estimate from the impulse sensitivity function and .noise (extracted ring), bench model |
+| bandwidth_low | ≥ 2.0 MHz | 2.52 | 2.57 | 2.52 | model fitted to transistor block runs (extracted ring, detector, pump, filter), bench model |
+| bandwidth_high | ≤ 4.0 MHz | 3.16 | 3.40 | 3.07 | model fitted to transistor block runs (extracted ring, detector, pump, filter), bench model |
+| phase_margin | ≥ 55 deg | 61.34 | 57.57 | 63.25 | model fitted to transistor block runs (extracted ring, detector, pump, filter), bench model |
+| jitter | ≤ 15 ps | 13.23 | 11.23 | 13.74 | model, estimate from the impulse sensitivity function and .noise (extracted ring, detector, pump, filter), bench model |
 | lock_time | ≤ 30 us | 24.04 | 24.04 | 26.60 | model, bench model |
 | lock_hold | ≤ 0 | 0 | 0 | 0 | model, bench model |
-| ripple_jitter | ≤ 25 ps | 123.5 | 155.9 | 121.1 | model, bench model (stretch) |
-| lock_typical | ≤ 200 ps | 78.95 | — | — | settling run (transistor detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
-| lock | ≤ 200 ps | 78.95 | 76.00 | 76.15 | settling run, bench loop |
-| reference_spur | ≤ -32 dBc | -40.30 | -43.54 | -38.13 | settling run, bench loop |
-| static_phase_error | ≤ 120 ps | 9.70 | 7.10 | 6.87 | settling run, bench loop |
-| power | ≤ 14 mW | 5.89 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers), bench loop |
-| model_agreement | ≤ 20 % | 11.61 | 8.21 | 10.54 | settling run against model, bench loop |
-| static_phase_error_mismatch | ≤ 120 ps | 59.02 | — | — | transistors, bench pump (worst of 30 samples) |
+| ripple_jitter | ≤ 25 ps | 123.3 | 155.7 | 120.7 | model, bench model (stretch) |
+| lock_typical | ≤ 200 ps | 61.07 | — | — | settling run (extracted detector, pump, filter, bias; XSPICE ring and dividers), bench loop |
+| lock | ≤ 200 ps | 61.07 | 63.37 | 74.07 | settling run, bench loop |
+| reference_spur | ≤ -32 dBc | -40.69 | -43.84 | -38.39 | settling run, bench loop |
+| static_phase_error | ≤ 120 ps | 34.34 | 3.30 | 5.34 | settling run, bench loop |
+| power | ≤ 14 mW | 5.92 | — | — | ten cycles of the whole loop on transistors (extracted ring, bias, buffers, detector, pump, filter; schematic dividers), bench loop |
+| model_agreement | ≤ 20 % | 14.69 | 9.23 | 18.20 | settling run against model, bench loop |
+| static_phase_error_mismatch | ≤ 120 ps | 50.27 | — | — | transistors (extracted detector, pump, filter, bias), bench pump (worst of 30 samples) |
 | divider_range | ≤ 0 | 0 | 0 | 0 | transistors (dividers and buffers on a clock replayed from the extracted ring alone), bench divider (both temperature ends) |
 | no_runt | ≥ 0.8 | 0.932 | 0.897 | 0.963 | transistors (post-divider and buffer on a 1 GHz clock replayed from the extracted ring alone), bench postdiv |
 | logic_bench | ≤ 0 | 0 | — | — | RTL, bench logic |
 | logic_reset | ≤ 0 | 0 | — | — | RTL, bench logic |
-| park_settle | ≤ 2 mV | 0.453 | 0.489 | 0.462 | transistors, bench park |
+| park_settle | ≤ 2 mV | 0.440 | 0.486 | 0.452 | transistors (extracted pump, filter, bias), bench park |
 | start_gate | ≤ 100 µV | 0.017 | 2.987 | 0.491 | transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C) |
 | start_window | ≤ 0.15 % | 0.0148 | 0.0188 | 0.0114 | transistors (extracted ring, bias, buffers), bench start (worse of -40 and 125 °C) |
 | route_violations | ≤ 0 | 0 | — | — | routed controller (OpenROAD flow, slow and fast Liberty), bench flow |
@@ -110,7 +110,7 @@ On a fresh machine two commands do all the set-up (missing Debian packages are
 installed when run as root):
 
     make loop     # main job: the loop at 1 GHz (settling run and ten transistor cycles), typical corner, with its figures
-    make test     # unit tests, the layouts, then `signoff run` on signoff/scuclk_ring.toml and signoff/scuclk.toml
+    make test     # unit tests, the layouts, then `signoff run` on signoff/scuclk_ring.toml, signoff/scuclk_pump.toml and signoff/scuclk.toml
 
 `make loop` runs the loop program outside sign-off, so it ends with its figures
 and exit status 0 whether or not they meet their rows; `make test` judges them.
@@ -139,7 +139,7 @@ behavioural loop that sized the run length of the loop bench.
 | `benches/` | sign-off decks: pump and park run as they are, divider and postdiv through their commands |
 | `tests/` | CTest cases, planted faults (`tests/faults/`), Icarus tests and the logic bench command (`tests/logic/`) |
 | `benches/dev/` | development benches of each block, and the behavioural loop |
-| `layout/` | klayout.db scripts of the drawn blocks (ring, bias, cmos_buffer); `make gds` writes build/gds |
-| `signoff/` | sign-off configurations (main, and the drawn ring's analog one), the locked limits and the pending list |
+| `layout/` | klayout.db scripts of the drawn blocks (ring, bias, cmos_buffer, pfd, charge_pump, loop_filter); `make gds` writes build/gds |
+| `signoff/` | sign-off configurations (main, and the analog ones of the drawn ring and of the drawn detector, pump and filter), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures |
 | `scripts/` | corner model header, single bench and deck runners, crossing runs, plot generator |
