@@ -1159,21 +1159,36 @@ The results are listed below against the rows of the signed-off corners.
      - 0, 0.875
      - 0, 0.895
      - 0, 0.996
-   * - detector, pump, filter (pump): static phase error, no mismatch
+   * - detector, pump, filter (pump): static phase error, no mismatch;
+       schematic blocks
      - 33.5 ps
      - 34.1 ps
      - 0.4 ps
      - 37.4 ps
-   * - park driver (park): settling
+   * - the same, drawn blocks
+     - 33.5 ps
+     - 34.2 ps
+     - 4.2 ps
+     - 35.4 ps
+   * - park driver (park): settling; schematic blocks
      - 2.08 mV
      - 1.21 mV
      - 0.39 mV
      - 1.44 mV
+   * - the same, drawn blocks
+     - 2.07 mV
+     - 1.21 mV
+     - 0.39 mV
+     - 1.46 mV
 
-Every figure met its row except the park driver at ssc. Its move from the
-mid tap down to the bottom tap (0.38 V at 1.71 V) lies 2.08 mV from the tap
-320 to 480 ns after the move, against the 2 mV of park_settle, and the other
-four moves there settle to 1.26 mV or less. The bottom-tap moves came with
+The pump and park benches were run again at the four crossings on the drawn
+detector, pump and filter (``BENCHES="pump park" scripts/crossings.sh`` on
+commit 365d718, extracted layout, single runs). Every figure met its row
+except the park driver at ssc, on the schematic and on the drawn pump alike.
+Its move from the mid tap down to the bottom tap (0.38 V at 1.71 V) lies 2.07
+mV from the tap 320 to 480 ns after the move on the drawn pump (2.08 mV on
+the schematic), against the 2 mV of park_settle, and the other four moves
+there settle to 1.26 mV or less. The bottom-tap moves came with
 the band choice after the earlier crossing runs on 01b615e, whose park bench
 had none and gave 0.33 mV at ssc. The case stands in ``signoff/pending``
 (crossing_runs). On 01b615e's deck the divider had miscounted at ffp, where
@@ -1199,44 +1214,64 @@ room after drift is 2.69%. These misses belong to the ring's curvature
 ``signoff/pending`` (``crossing_runs``).
 
 The transistor loop (bench ``loop``) ran once at each of the two crossings of
-supply with temperature, ssc and ffh, outside CI (``make loop-crossings`` on
-e61f56d's sources, extracted ring with its filter, bias and buffers, single
-runs through ``scripts/run_bench.sh``, transistors), each at the band that the
-controller's rule chooses there. Both locked, and every figure met the row of
-the signed-off corners, as listed below. Lock, static phase error, spur and
+supply with temperature, ssc and ffh, outside CI, each at the band that the
+controller's rule chooses there: first on e61f56d's sources (extracted ring
+with its filter, bias and buffers, schematic detector, pump and filter), and
+again on 365d718's with the detector, pump and filter drawn
+(``BENCHES=loop JOBS=2 scripts/crossings.sh``, single runs, transistors).
+Every run locked, and every figure met the row of the signed-off corners, as
+listed below. Lock, static phase error, spur and
 model agreement come from the settling run, and the counts and power from
 the ten cycles on transistors. The runs before, at the band nearest 1 GHz
 (band 1 at 0.820 V at ssc), gave 78.9 ps of lock error at ssc.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 28 18 18 18 18
 
    * - Figure (row's limit)
-     - ssc
-     - ffh
+     - ssc, schematic blocks
+     - ffh, schematic blocks
+     - ssc, drawn blocks
+     - ffh, drawn blocks
    * - preset band and vctrl
+     - 0, 0.558 V
+     - 3, 0.697 V
      - 0, 0.558 V
      - 3, 0.697 V
    * - lock error (200 ps)
      - 62.8 ps
      - 95.9 ps
+     - 61.0 ps
+     - 98.6 ps
    * - static phase error (120 ps)
      - 10.0 ps
      - 17.7 ps
+     - 9.7 ps
+     - 20.5 ps
    * - drift before the step (1 ps a cycle)
      - +0.018 ps
      - +0.097 ps
+     - -0.007 ps
+     - +0.152 ps
    * - reference spur (-32 dBc)
      - -42.7 dBc
      - -38.2 dBc
+     - -41.7 dBc
+     - -37.5 dBc
    * - model agreement (20%)
      - 4.4%
      - 11.5%
+     - 5.5%
+     - 12.8%
    * - output cycles in each of ten reference cycles
      - 20
      - 20
+     - 20
+     - 20
    * - power (14 mW)
+     - 3.60 mW
+     - 6.85 mW
      - 3.60 mW
      - 6.85 mW
 
@@ -1652,27 +1687,28 @@ bandwidth_low, and the post-divider's ungated select a narrowest pulse of
 release bars on commit a32a600, where it ended SIGNOFF PASS with its layout
 fault caught.
 
-The figures of sections 5.1, 5.2, 5.3, 5.4, 5.5, 7.1 and 9 come from one run
-of ``.ci/run`` on a clean clone of commit e61f56d with an empty HOME, on 8
-cores, timed with ``/usr/bin/time``. ``signoff run signoff/scuclk_ring.toml``
-ended SIGNOFF PASS, with its drc, lvs, pex, spec (ring_range at six corner
-ends) and fault checks passed, and ``signoff run signoff/scuclk.toml`` ended
-SIGNOFF PASS too: every row met at every corner, the project rows
-park_settle, start_gate and start_window included, and each of the four
-planted faults that CI runs failed its row. All 175 CTest cases passed. The
-run took 1047 s (17 minutes) wall and 5257 s (1.46 CPU-hours) of user time,
-inside the 30 minutes and 1.5 CPU-hours that CI is held to, with 143 s to
-spare. The same way on the merged code before the last cuts (commit 6141629)
-took 5627 s, over the budget (failure 14.5). The last run the same way, on
-commit ca20ef5, which adds the judgement of the ring phase over each drift
-case's move (design review B4), gave the same row figures in 1043 s wall and
-5329 s of user time, 71 s inside the budget. Its largest excursion over a
-move was 0.13 ring cycles (ss), and every bench's longest run stayed under a
-third of its time-out (model 276 of 1200 s, loop 377 of 2400 s, divider 96
-of 900 s). A last run on 256235d, which changes only the datasheet, with a
-copy of shared/ beside the clone, gave the same row figures in 1005 s wall
-and 5000 s of user time (model 234 s, loop 284 s longest). The margin is
-thin, and the machine's speed moves by up to a third from run to run. The phase noise and lock
+The figures of sections 5.1, 5.2, 5.4, 5.5 and 9 come from one run of
+``.ci/run`` on a clean clone of commit 365d718 with an empty HOME and a copy
+of shared/ beside it, on 8 cores, timed with ``/usr/bin/time``. ``signoff
+run`` ended SIGNOFF PASS on all three configurations.
+``signoff/scuclk_ring.toml`` passed its drc, lvs, pex, spec (ring_range at
+six corner ends) and fault checks, ``signoff/scuclk_pump.toml`` its drc, lvs
+and pex checks on the four cells, its row pump_offset at tt, ss and ff and
+its planted fault, and ``signoff/scuclk.toml`` met every row at every corner,
+the project rows park_settle, start_gate and start_window included, and each
+of the three planted faults that it runs in CI failed its row (the park
+fault 254 to 272 mV against 2 mV). All 176 CTest cases passed. The run took
+930 s (16 minutes) wall and 4744 s (1.32 CPU-hours) of user time, inside the
+30 minutes and 1.5 CPU-hours that CI is held to, with 656 s to spare. Every
+bench's longest run stayed under a third of its time-out (loop 302 of
+2400 s, model 225 of 1200 s, flow 174 of 1800 s, divider 80 of 900 s, the
+drawn group's pump 19 of 600 s). The same code less the pump faults' layout
+rebuild (commit 85a3c52) gave the same row figures in 995 s wall and 5086 s
+of user time, and its park fault was not caught, because the fault changed
+the schematic while every bench simulated the drawn pump. The figures of
+sections 5.3 and 7.1 come from the run of e61f56d, whose ring, oscillator
+and controller are unchanged since, and before this work the runs of
+e61f56d, ca20ef5 and 256235d took 5257, 5329 and 5000 s of user time. The phase noise and lock
 transient plots come from the run of 426013f.
 
 Earlier runs of the same way on the same machine are listed below, all with
@@ -1757,6 +1793,11 @@ controller's band.
      - 1005 s
      - 5000 s
      - 1.39
+   * - 365d718
+     - 4
+     - 930 s
+     - 4744 s
+     - 1.32
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
@@ -1843,8 +1884,11 @@ in CI runs of 6d2b20f, dc26cd3 and 5bd5492 (2.33 to 2.84 CPU-hours), the
 divider bench's longest run took 508 to 723 s of its 900 s, the model's 408 to
 486 s and the loop's 674 to 812 s (``doc/failures.rst`` section 11).
 
-The detector, pump, filter and dividers are not drawn, so their figures come
-from the schematic.
+The processor times in the table above are from the runs named there, before
+the detector, pump and filter were drawn. In the CI run of 365d718 the
+command benches printed 1328 s (model), 1315 s (loop), 540 s (divider),
+187 s (osc) and 114 s (postdiv), and the pump bench's longest sample took
+11 s. The dividers are not drawn, so their figures come from the schematic.
 
 9. Layout
 =========
@@ -1969,15 +2013,15 @@ capacitor that is no device.
      - 69 MOS, 1 resistor
      - 313 fF
    * - charge_pump
-     - 656.20 × 89.02 µm
-     - 58 415 µm²
+     - 697.84 × 87.32 µm
+     - 60 935 µm²
      - 255 MOS (6 dummies), 46 resistors (4 dummies), 4 MIM
-     - 2 983 fF
+     - 2 851 fF
    * - loop_filter
      - 189.95 × 170.95 µm
      - 32 472 µm²
      - 27 MIM, 2 resistors
-     - 2 508 fF
+     - 2 506 fF
 
 The detector's up half stands left of its centre line and its dn half is the
 mirror image, device for device and track for track, NMOS over the substrate
@@ -1991,11 +2035,12 @@ stage by about half, so the reset pulse is longer than the schematic's
 (section 5.7).
 
 The pump is one row of NMOS over the substrate tap and one of PMOS under the
-well tap, cut into sections placed left to right: steering logic and
-switches, park switches, park buffer, replica amplifier, tap select, source
-and sink arrays, code select and reference. A band of passives lies under
-the substrate tap (the ladder and reference strings, XRbuf and the four MIM
-capacitors). The 20 up units (pfet w = 4 µm, l = 1 µm: the code's 15, the
+well tap, cut into sections placed left to right: reference, code select,
+source and sink arrays, steering logic and switches, park switches, park
+buffer, replica amplifier and tap select. A band of passives lies under the
+substrate tap (the ladder and reference strings, XRbuf and the four MIM
+capacitors). up, upb, dn and dnb enter at the top edge over the steering
+logic, and cp_out and c1_top leave at the top edge over the switches. The 20 up units (pfet w = 4 µm, l = 1 µm: the code's 15, the
 replica's 2, the amplifier tail's 2 and the reference diode) and the 18 down
 units (nfet w = 2 µm, l = 1 µm: the code's 15, the replica's 2 and the
 amplifier's diode) are each one common-centroid array of single units at a
@@ -2003,15 +2048,16 @@ amplifier's diode) are each one common-centroid array of single units at a
 pair is an ABBA quad of 2.5 µm fingers between dummies, and its loads stand
 side by side. The up and down steering pairs are drawn alike, cp_out's and
 dummy's switches from the same cell with the same stubs, and each switch's
-NAND or NOR driver stands beside it, which keeps the four switch gates at 9
-to 15 fF. The 36 ladder and 5 reference strips are parallel strips of 1 µm at
+NAND or NOR driver stands beside it. The 36 ladder and 5 reference strips are parallel strips of 1 µm at
 a 2.8 µm pitch with a dummy strip at each end of each group. The park
 driver's mirrors are drawn as fingers of their unit width (failure 15.2). The
-park buffer stands beside the park switches, so that its input joins cp_out
-on a short wire (18 fF in all, failure 15.4), and cp_out runs on a metal-2
-track with two empty tracks and a vss track on each side. Extracted, cp_out
-carries 50.3 fF of wiring, 26.4 fF of it to vss, 2.9 fF to dummy and 2.7 fF
-to up_drain.
+arrays stand beside the steering switches, so that up_drain and dn_drain
+carry 41.5 and 42.8 fF (failure 15.5), and the park buffer beside the park
+switches, so that its input joins cp_out on a short wire (18.7 fF in all,
+failure 15.4). cp_out runs on a metal-2 track with two empty tracks and a vss
+track on each side. Extracted, cp_out carries 51.0 fF of wiring, 27.5 fF of
+it to vss, 3.0 fF to dummy and 1.9 fF to up_drain, and the four switch gates
+10.4 to 14.9 fF.
 
 The filter's C1 is a 5 × 5 array of 33.31 µm MIM units on one vss bottom
 plate under one metal-4 top plate. At tt the kit's model gives 56.03 pF for
@@ -2038,10 +2084,30 @@ GDS.
 .. figure:: plots/charge_pump_layout.png
    :width: 100%
 
-   Drawn charge pump (656.20 × 89.02 µm)
+   Drawn charge pump (697.84 × 87.32 µm)
 
 .. figure:: plots/loop_filter_layout.png
    :width: 50%
 
    Drawn loop filter (189.95 × 170.95 µm)
 
+In the CI run of section 8, ``signoff run signoff/scuclk_pump.toml`` passed
+its drc (KLayout's deck and Magic's full rules), lvs (netgen) and pex checks
+on all four cells with no error. Its row ``pump_offset`` is judged on the
+bench ``pump`` with nominal devices, and its figures are listed below
+(extracted layout, limit 120 ps). The configuration's planted fault,
+``tests/faults/filter_zero_shorted.patch``, straps C1's top plate to the
+cp_out row, which shorts R1, and the lvs check fails on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16
+
+   * - pump_offset (≤ 120 ps)
+     - tt
+     - ss
+     - ff
+   * - nulling offset, magnitude
+     - 24.07 ps
+     - 17.79 ps
+     - 44.33 ps

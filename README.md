@@ -21,15 +21,11 @@ connects them. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of commit e61f56d described in the
-datasheet's section 8, which took 17 minutes and 5257 CPU-seconds (1.46
+The figures below come from the CI run of commit 365d718 described in the
+datasheet's section 8, which took 16 minutes and 4744 CPU-seconds (1.32
 CPU-hours) of user time on 8 cores, inside the 30 minutes and 1.5 CPU-hours
-that CI is held to. The same way on commit ca20ef5, which adds the ramp's
-phase judgement to the model's drift cases, gave the same figures in 17
-minutes and 5329 CPU-seconds (1.48 CPU-hours), and a last run on 256235d
-in 1005 s and 5000 CPU-seconds, so CI has between 1% and 7% of its
-processor budget to spare. Both configurations ended `SIGNOFF PASS`: every row of
-the specification is met at tt, ss and ff, and the main configuration's
+that CI is held to. All three configurations ended `SIGNOFF PASS`: every row
+of the specification is met at tt, ss and ff, and the main configuration's
 pending list holds only cases still open. Every bench's longest run under
 that run's load stayed under a third of its time-out. The table is written by
 `scripts/results_table.py` from that run's folder `build/signoff/scuclk/spec`. The ring, the bias block,
@@ -87,6 +83,11 @@ and Magic), LVS (netgen) and extraction on the ring, bias and buffer, and its
 row ring_range (≥ 1000 MHz, extracted layout) read 1544.6, 1247.9 and
 1970.2 MHz at 125 °C and 1730.8, 1342.2 and 2187.9 MHz at -40 °C at tt, ss and
 ff in the same CI run.
+
+The drawn detector, pump and filter's configuration `signoff/scuclk_pump.toml`
+passed DRC, LVS and extraction on the detector, pump, filter and bias, and its
+row pump_offset (≤ 120 ps, extracted layout, nominal devices) read 24.07,
+17.79 and 44.33 ps at tt, ss and ff in the same run.
 
 Cases still open stand, with their reasons and best figures, in
 `signoff/pending`, which CI prints. With the release bars (`signoff run
