@@ -75,6 +75,25 @@ class Drawing:
         return box.width(), box.height()
 
 
+class Sheet:
+    """Drawing calls bound to one cell of a Drawing."""
+
+    def __init__(self, d, cell):
+        self.d, self.cell = d, cell
+
+    def box(self, pair, x1, y1, x2, y2):
+        self.d.box(self.cell, pair, x1, y1, x2, y2)
+
+    def stack(self, x, y, lower, upper):
+        stack(self.d, self.cell, x, y, lower, upper)
+
+    def hwire(self, pair, x1, x2, y, width):
+        self.box(pair, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, pair, x, y1, y2, width):
+        self.box(pair, x - width / 2, y1, x + width / 2, y2)
+
+
 # ============================================================================
 # Contacts and vias
 # ============================================================================

@@ -20,20 +20,8 @@ D = dev.Drawing("loop_filter")
 TOP = D.top
 
 
-def box(pair, x1, y1, x2, y2):
-    D.box(TOP, pair, x1, y1, x2, y2)
-
-
-def stack(x, y, lower, upper):
-    dev.stack(D, TOP, x, y, lower, upper)
-
-
-def hwire(pair, x1, x2, y, width):
-    box(pair, x1, y - width / 2, x2, y + width / 2)
-
-
-def vwire(pair, x, y1, y2, width):
-    box(pair, x - width / 2, y1, x + width / 2, y2)
+SHEET = dev.Sheet(D, TOP)
+box, stack, hwire, vwire = SHEET.box, SHEET.stack, SHEET.hwire, SHEET.vwire
 
 
 # ============================================================================
