@@ -89,8 +89,9 @@ tran 10p 245.005n 0 200p
 * Charge per cycle against offset
 * ------------------------------------------------------------------------------
 * Cycles 2 to 11. The operating point already holds the replica loop near its
-* running value, and only the first cycle's charge is off (by up to 0.17 fC).
-* Ten cycles of lead-in gave the same null within 0.05 ps. The offset is
+* running value, and on the schematic pump only the first cycle's charge was
+* off (by up to 0.17 fC), and ten cycles of lead-in gave the same null within
+* 0.05 ps. The offset is
 * taken at the detector's pins, ref minus fb, so a positive one drives up.
 let cycles = 0
 let sum_x = 0
