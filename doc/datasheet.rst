@@ -1677,13 +1677,15 @@ post-divider and pump-code faults rerun long benches at every corner, so they
 run only with the release bars (``signoff run --release``), and CI runs the
 other five.
 
-``signoff run signoff/scuclk.toml --release`` was run once on a clean clone
-of e61f56d, beside other runs, and ended SIGNOFF PASS in 1492 s wall and
-6509 s of user time: its spec check passed every row, and all five of its
-planted faults were caught, the two release faults included. The pump code
-bus reversed read a bandwidth of 0.39 MHz at ss against the 2.0 MHz of
-bandwidth_low, and the post-divider's ungated select a narrowest pulse of
-0.27 at ff against 0.8. The drawn ring's configuration last ran with the
+``signoff run signoff/scuclk.toml --release`` was run on a clean clone of
+365d718, with the detector, pump and filter drawn, and ended SIGNOFF PASS in
+1283 s wall and 5807 s of user time: its spec check passed every row with the
+figures of the CI run, and all five of its planted faults were caught, the two
+release faults included. The pump code bus reversed, with the layouts rebuilt
+from the patched schematic, read a bandwidth of 0.39 MHz at ss against the
+2.0 MHz of bandwidth_low, and the post-divider's ungated select a narrowest
+pulse of 0.27 at ff against 0.8. The same run on e61f56d, before the three
+blocks were drawn, had ended SIGNOFF PASS as well. The drawn ring's configuration last ran with the
 release bars on commit a32a600, where it ended SIGNOFF PASS with its layout
 fault caught.
 

@@ -91,9 +91,9 @@ row pump_offset (≤ 120 ps, extracted layout, nominal devices) read 24.07,
 
 Cases still open stand, with their reasons and best figures, in
 `signoff/pending`, which CI prints. With the release bars (`signoff run
-signoff/scuclk.toml --release`, run once on a clean clone of e61f56d,
-datasheet section 8) the main configuration ended `SIGNOFF PASS`, with all
-five of its planted faults caught.
+signoff/scuclk.toml --release`, run on a clean clone of 365d718, datasheet
+section 8) the main configuration ended `SIGNOFF PASS`, with all five of its
+planted faults caught.
 
 ## Set-up and use
 
