@@ -1710,7 +1710,18 @@ of user time, and its park fault was not caught, because the fault changed
 the schematic while every bench simulated the drawn pump. The figures of
 sections 5.3 and 7.1 come from the run of e61f56d, whose ring, oscillator
 and controller are unchanged since, and before this work the runs of
-e61f56d, ca20ef5 and 256235d took 5257, 5329 and 5000 s of user time. The phase noise and lock
+e61f56d, ca20ef5 and 256235d took 5257, 5329 and 5000 s of user time. Two
+later runs the same way on e16d744, whose benches, netlists and layouts are
+those of 365d718 (the commits between change documents, comments and the
+layout scripts' helpers, with geometrically identical GDS), gave the same
+row figures, exit 0 and SIGNOFF PASS on all three configurations, but took
+5507 s and 5861 s of user time (1102 and 1136 s wall), over the 1.5
+CPU-hours that CI is held to. The loop bench alone printed 1315, 1657 and
+1846 s of processor time in the three runs, so the machine ran up to 40%
+slower, and the budget is not met with margin. Every bench's longest run
+stayed under a third of its time-out in those runs too (loop 391 of 2400 s
+at most). The case stands in ``signoff/pending`` as
+``ci_processor_budget``. The phase noise and lock
 transient plots come from the run of 426013f.
 
 Earlier runs of the same way on the same machine are listed below, all with
@@ -1800,6 +1811,16 @@ controller's band.
      - 930 s
      - 4744 s
      - 1.32
+   * - e16d744
+     - 4
+     - 1102 s
+     - 5507 s
+     - 1.53
+   * - e16d744
+     - 4
+     - 1136 s
+     - 5861 s
+     - 1.63
 
 Sign-off starts bench runs on half the cores (``SIGNOFF_JOBS``), because a
 simulation that shares its core with another takes about 40% more processor
