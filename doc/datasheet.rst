@@ -2050,7 +2050,8 @@ The detector's up half stands left of its centre line and its dn half is the
 mirror image, device for device and track for track, NMOS over the substrate
 tap and PMOS under the well tap with five metal-2 tracks between them. The
 reset path stands on the line, and resetb runs 18.56 µm to each output latch.
-The extracted capacitances of the nets that must match agree within 0.06 fF
+The extracted capacitances (Magic, layout of 365d718) of the nets that must
+match agree within 0.06 fF
 (up 13.77 fF and dn 13.84 fF in all, up_setb and dn_setb 9.51 fF, ref_clean
 and fb_clean 10.70 fF). ref and fb enter at the two side edges, and up, upb,
 dn and dnb leave at the top edge towards the pump. The wiring slows every
@@ -2078,9 +2079,9 @@ arrays stand beside the steering switches, so that up_drain and dn_drain
 carry 41.5 and 42.8 fF (failure 15.5), and the park buffer beside the park
 switches, so that its input joins cp_out on a short wire (18.7 fF in all,
 failure 15.4). cp_out runs on a metal-2 track with two empty tracks and a vss
-track on each side. Extracted, cp_out carries 51.0 fF of wiring, 27.5 fF of
-it to vss, 3.0 fF to dummy and 1.9 fF to up_drain, and the four switch gates
-10.4 to 14.9 fF.
+track on each side. Extracted (Magic, capacitance only, layout of 365d718), cp_out carries
+51.0 fF of wiring, 27.5 fF of it to vss, 3.0 fF to dummy and 1.9 fF to
+up_drain, and the four switch gates 10.4 to 14.9 fF.
 
 The filter's C1 is a 5 × 5 array of 33.31 µm MIM units on one vss bottom
 plate under one metal-4 top plate. At tt the kit's model gives 56.03 pF for
