@@ -35,7 +35,12 @@ listed below. Control inputs are CMOS levels driven by the controller.
      - Function
    * - ref
      - in
-     - 50 MHz reference, received by the detector's input stage
+     - 50 MHz reference, received by the detector's input stage. Its edges
+       must take at most 1 ns (0 to 100%) from a source of at most 1 kΩ. The
+       pump bench drives ref so, and the loop bench, which gives
+       static_phase_error, with 250 ps edges through 200 Ω. The receiver's
+       rising trip point lies below half supply, so a slower edge moves fb
+       ahead of ref at the pins and fails static_phase_error at ff.
    * - clk_out
      - out
      - output clock, drives four sky130_fd_sc_hd__clkbuf_16 and 50 fF
