@@ -1721,12 +1721,12 @@ those of 365d718 (the commits between change documents, comments and the
 layout scripts' helpers, with geometrically identical GDS), gave the same
 row figures, exit 0 and SIGNOFF PASS on all three configurations, but took
 5507 s and 5861 s of user time (1102 and 1136 s wall), over the 1.5
-CPU-hours that CI is held to, and a last run on 9323c26 (a datasheet
-change) took 6614 s (1307 s wall). The loop bench alone printed 1315, 1657,
-1846 and 1971 s of processor time in the four runs, so the machine ran up to
-half again slower, and the budget is not met with margin. Every bench's longest run
-stayed under a third of its time-out in those runs too (loop 507 of 2400 s
-at most). The case stands in ``signoff/pending`` as
+CPU-hours that CI is held to, and later runs on 9323c26 and 25cb126
+(datasheet changes) took 6614 s (1307 s wall) and 7550 s (1473 s wall). The
+loop bench alone printed 1315, 1657, 1846, 1971 and 2533 s of processor time
+in the five runs, so the machine ran up to 1.9 times slower, and the budget is
+not met. Every bench's longest run stayed under a third of its time-out in
+those runs too (loop 600 of 2400 s at most). The case stands in ``signoff/pending`` as
 ``ci_processor_budget``. The phase noise and lock
 transient plots come from the run of 426013f.
 
