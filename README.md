@@ -24,10 +24,10 @@ connects them. The datasheet is `doc/datasheet.rst`.
 The figures below come from the CI run of commit 365d718 described in the
 datasheet's section 8, which took 16 minutes and 4744 CPU-seconds (1.32
 CPU-hours) of user time on 8 cores, inside the 30 minutes and 1.5 CPU-hours
-that CI is held to. Two later runs of the same benches and layouts (commit
-e16d744 and 9323c26) gave the same figures but took 5507, 5861 and 6614
-CPU-seconds, over that budget, on a machine that ran up to half again slower; the case is open in
-`signoff/pending`. All three configurations ended `SIGNOFF PASS`: every row
+that CI is held to. Later runs of the same benches and layouts (commits
+e16d744, 9323c26 and 25cb126) gave the same figures but took 5507, 5861, 6614
+and 7550 CPU-seconds, over that budget, on a machine that ran up to 1.9 times
+slower. The case is open in `signoff/pending`. All three configurations ended `SIGNOFF PASS`: every row
 of the specification is met at tt, ss and ff, and the main configuration's
 pending list holds only cases still open. Every bench's longest run under
 that run's load stayed under a third of its time-out. The table is written by
