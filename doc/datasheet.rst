@@ -40,7 +40,9 @@ listed below. Control inputs are CMOS levels driven by the controller.
        pump bench drives ref so, and the loop bench, which gives
        static_phase_error, with 250 ps edges through 200 Ω. The receiver's
        rising trip point lies below half supply, so a slower edge moves fb
-       ahead of ref at the pins and fails static_phase_error at ff.
+       ahead of ref at the pins by a share of the edge, most at ff and cold,
+       and can fail static_phase_error there. No bench of the project drives
+       slower edges.
    * - clk_out
      - out
      - output clock, drives four sky130_fd_sc_hd__clkbuf_16 and 50 fF
