@@ -2148,3 +2148,12 @@ cp_out row, which shorts R1, and the lvs check fails on it.
      - 24.07 ps
      - 17.79 ps
      - 44.33 ps
+
+The native devices (nfet_03v3_nvt) of the ring and the pump sit inside the
+thick-oxide marker (hvi), whose spacing to diffusion and tap outside it
+(hvdifftap.23, 0.18 µm) the sign-off drc check does not report. The marker
+ends 0.30 µm under each gate bar, which covers the poly and leaves at least
+0.21 µm to the nearest tap in both cells. That spacing was measured on the
+layouts of this revision with the kit's KLayout deck, its front-end rules
+switched on, in a run made outside CI, and only its hvi and hvdifftap rules
+were read.

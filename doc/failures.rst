@@ -1500,3 +1500,17 @@ its margin to the pump's charge in a long pulse (failure 15.5). The jitter
 grew by up to 0.05 ps, nearly all of it the pump's share through the longer
 reset (failure 15.7), and the power by 0.03 mW. The bandwidth rows moved by
 at most 0.01 MHz.
+
+16. Kit rules outside the sign-off deck
+=======================================
+
+16.1 Thick-oxide marker over the tap rows
+-----------------------------------------
+
+The native devices of the ring and the pump had their thick-oxide marker
+(hvi) drawn 0.40 µm under the gate bar. Where a ptap row runs 0.51 µm under
+the bar, only 0.11 µm was left between the marker and the tap, against the
+kit's 0.18 µm (hvdifftap.23). The sign-off drc check does not report this
+rule, so it passed. The marker now ends 0.30 µm under the bar, which still
+covers the poly and leaves 0.21 µm to the tap. The extracted netlists of the
+ring and the pump came out byte for byte the same, so no figure moved.

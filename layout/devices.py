@@ -35,6 +35,7 @@ COLUMN      = 1.28     # pitch of a transistor's gate, source and drain points
 HEAD        = 2.08     # poly resistor head, 2 um contact slot
 SLOT        = 0.19     # poly resistor contact slot width
 SLOT_PITCH  = 0.36
+HVI_UNDER   = 0.30     # hvi under a thick gate's poly bar, 0.21 clear of a tap row 0.51 below it
 
 
 def snap(value):
@@ -217,7 +218,7 @@ def transistor(d, kind, finger, length, fingers):
     if spec["lvt"]:
         d.box(cell, LVTN, gate_left - 0.18, -0.18, gate_right + 0.18, finger + 0.18)
     if spec["thick"]:
-        d.box(cell, HVI, left - 0.4, poly_bottom - 0.4, right + 0.4, finger + 0.4)
+        d.box(cell, HVI, left - 0.4, poly_bottom - HVI_UNDER, right + 0.4, finger + 0.4)
         d.box(cell, HVNTM, left - 0.185, -0.185, right + 0.185, finger + 0.185)
         d.box(cell, LVID, gate_left - 0.1, -0.1, gate_right + 0.1, finger + 0.1)
 
@@ -281,7 +282,7 @@ def compact_transistor(d, kind, finger, length, fingers, reach=()):
     if spec["lvt"]:
         d.box(cell, LVTN, sd - 0.18, -0.18, right - sd + 0.18, finger + 0.18)
     if spec["thick"]:
-        d.box(cell, HVI, -0.4, poly_bottom - 0.4, right + 0.4, finger + 0.4)
+        d.box(cell, HVI, -0.4, poly_bottom - HVI_UNDER, right + 0.4, finger + 0.4)
         d.box(cell, HVNTM, -0.185, -0.185, right + 0.185, finger + 0.185)
         d.box(cell, LVID, sd - 0.1, -0.1, right - sd + 0.1, finger + 0.1)
 
