@@ -2153,7 +2153,7 @@ The native devices (nfet_03v3_nvt) of the ring and the pump sit inside the
 thick-oxide marker (hvi), whose spacing to diffusion and tap outside it
 (hvdifftap.23, 0.18 µm) the sign-off drc check does not report. The marker
 ends 0.30 µm under each gate bar, which covers the poly and leaves at least
-0.21 µm to the nearest tap in both cells. That spacing was measured on the
-layouts of this revision with the kit's KLayout deck, its front-end rules
-switched on, in a run made outside CI, and only its hvi and hvdifftap rules
-were read.
+0.21 µm to the nearest tap in both cells. The spacing was checked on the
+layouts of commit 224f0a8, outside CI. The kit's KLayout deck with its
+front-end rules switched on reported no hvi or hvdifftap item (no other item
+of that run was read), and a klayout.db separation check gave the 0.21 µm.
